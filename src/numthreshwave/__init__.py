@@ -1,0 +1,3 @@
+"""numthreshwave: standard-cell characterisation with multiple-voltage-threshold driver tables."""
+
+__version__ = "0.1.0"

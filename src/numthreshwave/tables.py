@@ -1,0 +1,200 @@
+# T(V, C) tables and their file format
+
+import json
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+FORMAT = "numthreshwave-mvtm 1"
+UNITS = {"time": "ns", "capacitance": "pF", "energy": "pJ", "power": "nW", "voltage": "V"}
+SCALE = {"ns": 1e-9, "ps": 1e-12, "pF": 1e-12, "fF": 1e-15, "pJ": 1e-12, "fJ": 1e-15,
+         "nW": 1e-9, "pW": 1e-12, "V": 1.0}
+
+
+class TableError(ValueError):
+    pass
+
+
+def _scale(units, quantity):
+    try:
+        return SCALE[units[quantity]]
+    except KeyError:
+        raise TableError(f"the table file gives no known unit for {quantity}") from None
+
+
+def _locate(axis, value, name):
+    """Finds the interval of a sorted axis that holds value; outside the axis is an error."""
+    low, high = axis[0], axis[-1]
+    span = high - low
+    if value < low - 1e-9 * span or value > high + 1e-9 * span:
+        raise TableError(f"{name} {value:.6g} lies outside the table's axis [{low:.6g}, {high:.6g}]")
+    index = int(np.searchsorted(axis, value, side="right")) - 1
+    index = min(max(index, 0), len(axis) - 2)
+    weight = (value - axis[index]) / (axis[index + 1] - axis[index])
+    return index, min(max(weight, 0.0), 1.0)
+
+
+@dataclass
+class MvtmTable:
+    """Crossing times T[slew][load][V], in seconds from the input crossing, for one arc and side state."""
+    cell: str
+    input: str
+    output: str
+    output_edge: str
+    input_edge: str
+    side: dict
+    shares: np.ndarray
+    slews: np.ndarray
+    loads: np.ndarray
+    times: np.ndarray
+    energy: np.ndarray
+    thresholds: dict = field(default_factory=dict)
+
+    @property
+    def name(self):
+        state = "".join(f"_{pin}{value}" for pin, value in sorted(self.side.items()))
+        return f"{self.input}-{self.output}-{self.output_edge}{state}"
+
+    def _weights(self, slew, load):
+        i, u = _locate(self.slews, slew, "slew")
+        j, w = _locate(self.loads, load, "load")
+        return i, u, j, w
+
+    def _bilinear(self, grid, slew, load):
+        i, u, j, w = self._weights(slew, load)
+        return ((1 - u) * (1 - w) * grid[i, j] + u * (1 - w) * grid[i + 1, j]
+                + (1 - u) * w * grid[i, j + 1] + u * w * grid[i + 1, j + 1])
+
+    def crossing(self, share, slew, load):
+        """Time at which the output has moved 'share' of the swing: linear in V, bilinear in slew and load."""
+        k, v = _locate(self.shares, share, "V share")
+        column = (1 - v) * self.times[:, :, k] + v * self.times[:, :, k + 1]
+        return float(self._bilinear(column, slew, load))
+
+    def delay_grid(self):
+        k = self._share_index(self.thresholds["output"])
+        return self.times[:, :, k]
+
+    def transition_grid(self):
+        low = self._share_index(self.thresholds["slew_low"])
+        high = self._share_index(self.thresholds["slew_high"])
+        return (self.times[:, :, high] - self.times[:, :, low]) / self.thresholds["derate"]
+
+    def delay(self, slew, load):
+        return float(self._bilinear(self.delay_grid(), slew, load))
+
+    def transition(self, slew, load):
+        return float(self._bilinear(self.transition_grid(), slew, load))
+
+    def _share_index(self, share):
+        matches = np.flatnonzero(np.isclose(self.shares, share, atol=1e-6))
+        if not len(matches):
+            raise TableError(f"V share {share} is not a threshold of the table")
+        return int(matches[0])
+
+
+@dataclass
+class Pair:
+    input: str
+    output: str
+    timing_sense: str
+    slews: np.ndarray
+    loads: np.ndarray
+    arcs: list
+    history: list
+
+
+@dataclass
+class CellTables:
+    kit: str
+    corner: str
+    cell: str
+    vdd: float
+    temp: float
+    area: float
+    header: dict
+    supplies: dict
+    pins: dict
+    leakage: list
+    pairs: list
+
+
+def thresholds_for(header, edge):
+    """Gives the output and slew thresholds of an output edge as shares of the swing from the start rail."""
+    def share(pct):
+        value = pct / 100.0
+        return round(value if edge == "rise" else 1.0 - value, 4)
+    low = share(header[f"slew_lower_threshold_pct_{edge}"])
+    high = share(header[f"slew_upper_threshold_pct_{edge}"])
+    return {"output": share(header[f"output_threshold_pct_{edge}"]),
+            "slew_low": min(low, high), "slew_high": max(low, high),
+            "derate": float(header["slew_derate_from_library"])}
+
+
+def save(document, path):
+    Path(path).write_text(json.dumps(document, indent=1) + "\n")
+
+
+def load(path):
+    """Reads a cell's table file into SI units."""
+    path = Path(path)
+    if not path.is_file():
+        raise TableError(f"table file {path} is missing")
+    try:
+        document = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise TableError(f"table file {path} is not valid JSON: {error}") from None
+    if document.get("format") != FORMAT:
+        raise TableError(f"{path} is not a {FORMAT} file")
+    units = document["units"]
+    time_scale = _scale(units, "time")
+    cap_scale = _scale(units, "capacitance")
+    energy_scale = _scale(units, "energy")
+    power_scale = _scale(units, "power")
+    header = document["header"]
+
+    pins = {}
+    for name, pin in document["pins"].items():
+        entry = dict(pin)
+        for key in ("rise_capacitance", "fall_capacitance", "max_capacitance"):
+            if key in entry:
+                entry[key] = entry[key] * cap_scale
+        pins[name] = entry
+
+    pairs = []
+    for pair in document["pairs"]:
+        slews = np.array(pair["slews"], dtype=float) * time_scale
+        loads = np.array(pair["loads"], dtype=float) * cap_scale
+        arcs = []
+        for arc in pair["arcs"]:
+            times = np.array(arc["crossings"], dtype=float) * time_scale
+            shares = np.array(arc["shares"], dtype=float)
+            if times.shape != (len(slews), len(loads), len(shares)):
+                raise TableError(f"{path}: {pair['input']}-{pair['output']} crossings have shape {times.shape}, "
+                                 f"not {(len(slews), len(loads), len(shares))}")
+            arcs.append(MvtmTable(document["cell"], pair["input"], pair["output"], arc["output_edge"],
+                                  arc["input_edge"], dict(arc["side"]), shares, slews, loads, times,
+                                  np.array(arc["energy"], dtype=float) * energy_scale,
+                                  thresholds_for(header, arc["output_edge"])))
+        pairs.append(Pair(pair["input"], pair["output"], pair["timing_sense"], slews, loads, arcs,
+                          pair.get("history", [])))
+
+    leakage = [{"when": item["when"], "power": item["power"] * power_scale} for item in document["leakage"]]
+    return CellTables(document["kit"], document["corner"], document["cell"], document["vdd"], document["temp"],
+                      document["area"], header, document["supplies"], pins, leakage, pairs)
+
+
+def find(cell_tables, input_pin, output_pin, output_edge, side=None):
+    """Returns the table of one arc; without a side state, the slowest one at the grid's middle."""
+    for pair in cell_tables.pairs:
+        if pair.input == input_pin and pair.output == output_pin:
+            candidates = [arc for arc in pair.arcs if arc.output_edge == output_edge]
+            if side is not None:
+                candidates = [arc for arc in candidates if arc.side == side]
+            if not candidates:
+                break
+            middle = (len(pair.slews) // 2, len(pair.loads) // 2)
+            return max(candidates, key=lambda arc: arc.delay_grid()[middle])
+    raise TableError(f"{cell_tables.cell} has no arc {input_pin}:{output_pin}:{output_edge}"
+                     + (f" with side state {side}" if side else ""))
