@@ -26,6 +26,7 @@ RAMP_START = 20e-12
 SETTLE_SHARE = 1e-3
 TAIL_FACTORS = (5.0, 10.0, 20.0)
 CHUNK_POINTS = 60
+DECKS = {}
 
 
 class CharacteriseError(RuntimeError):
@@ -94,7 +95,11 @@ def run_function(pool, setup_, cell):
             where = f"{cell.name} output {output} at {cellmod.when_text(vector) or 'no inputs'}"
             row[output] = cellmod.logic_level(volts, setup_.vdd, where)
         truth[key] = row
-        leakage[key] = -values[f"k{index}_idd"] * setup_.vdd
+        # count the power of every source, the inputs' gate leakage included
+        power = -values[f"k{index}_idd"] * setup_.vdd
+        for pin, value in vector.items():
+            power -= values[f"k{index}_i{pin.lower()}"] * value * setup_.vdd
+        leakage[key] = power
     cell.truth = truth
     cell.leakage = leakage
     return truth, leakage
@@ -152,6 +157,7 @@ def simulate_points(pool, setup_, cell, pair, arcs, wanted, drives=None):
     results = {arc.name: {} for arc in arcs}
     for arc, future in futures:
         results[arc.name].update(future.result())
+    DECKS[cell.name] = DECKS.get(cell.name, 0) + len(futures)
     return results
 
 
@@ -446,9 +452,11 @@ def characterise_cell(pool, kit_name, cell_name, out_dir, corner_name="tt", netl
     out_dir.mkdir(parents=True, exist_ok=True)
     path = out_dir / f"{cell.name}.mvtm.json"
     tables.save(document, path)
-    runs = 1 + sum(r["runs"] for r in results)
-    log(f"{kit_name} {cell.name}: {len(arcs)} arcs, {runs} transient points, {time.time() - started:.0f} s, wrote {path}")
-    return path, {"kit": kit_name, "cell": cell.name, "arcs": len(arcs), "points": runs,
+    runs = sum(r["runs"] for r in results)
+    decks_run = 1 + DECKS.get(cell.name, 0)
+    log(f"{kit_name} {cell.name}: {len(arcs)} arcs, {runs} transient points in {decks_run} ngspice runs, "
+        f"{time.time() - started:.0f} s, wrote {path}")
+    return path, {"kit": kit_name, "cell": cell.name, "arcs": len(arcs), "points": runs, "decks": decks_run,
                   "seconds": time.time() - started,
                   "grids": {f"{r['input']}-{r['output']}": f"{len(r['slews'])}x{len(r['loads'])}" for r in results},
                   "worst_centre_ratio": max(r["history"][-1]["worst_ratio"] for r in results)}

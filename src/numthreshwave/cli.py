@@ -2,6 +2,8 @@
 
 import argparse
 import csv
+import json
+import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -34,12 +36,21 @@ def _characterise(args):
         rows.append(summary)
     with open(out / "characterise.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["kit", "cell", "arcs", "transient_points", "grids", "worst_centre_ratio", "seconds"])
+        writer.writerow(["kit", "cell", "arcs", "transient_points", "ngspice_runs", "grids", "worst_centre_ratio",
+                         "seconds"])
         for row in rows:
             grids = " ".join(f"{pair}:{grid}" for pair, grid in row["grids"].items())
-            writer.writerow([row["kit"], row["cell"], row["arcs"], row["points"], grids,
+            writer.writerow([row["kit"], row["cell"], row["arcs"], row["points"], row["decks"], grids,
                              f"{row['worst_centre_ratio']:.3f}", f"{row['seconds']:.1f}"])
-    print(f"characterise: {kit.name} done in {time.time() - started:.0f} s", flush=True)
+    elapsed = time.time() - started
+    run = {"command": "numthreshwave " + " ".join(sys.argv[1:] if argv_of(args) is None else argv_of(args)),
+           "jobs": args.jobs or os.cpu_count(), "seconds": round(elapsed, 1)}
+    (out / "run.json").write_text(json.dumps(run, indent=1) + "\n")
+    print(f"characterise: {kit.name} done in {elapsed:.0f} s", flush=True)
+
+
+def argv_of(args):
+    return getattr(args, "argv", None)
 
 
 def _liberty(args):
@@ -80,6 +91,7 @@ def main(argv=None):
     args, _unknown = parser.parse_known_args(argv)
     if args.command == "characterise" or args.command == "liberty":
         args = parser.parse_args(argv)
+    args.argv = argv
     try:
         args.handler(args)
     except (kits.KitError, cells.CellError, tables.TableError, spice.SpiceError,

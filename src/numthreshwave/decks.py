@@ -78,6 +78,9 @@ def function_deck(cell, corner):
             control.append(f"print k{index}_{output.lower()}")
         control.append(f"let k{index}_idd = i(vdd_src)")
         control.append(f"print k{index}_idd")
+        for pin in cell.inputs:
+            control.append(f"let k{index}_i{pin.lower()} = i(v{pin.lower()}_src)")
+            control.append(f"print k{index}_i{pin.lower()}")
     fields = common(cell, corner)
     fields.update(
         input_params=side_params(cell.inputs),
@@ -86,6 +89,7 @@ def function_deck(cell, corner):
     )
     expect = [f"k{index}_{output.lower()}" for index, _ in enumerate(cell.vectors()) for output in cell.outputs]
     expect += [f"k{index}_idd" for index, _ in enumerate(cell.vectors())]
+    expect += [f"k{index}_i{pin.lower()}" for index, _ in enumerate(cell.vectors()) for pin in cell.inputs]
     return template("function.sp").substitute(fields), expect
 
 

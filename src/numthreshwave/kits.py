@@ -108,7 +108,7 @@ HEADER_KEYS = (
     "slew_derate_from_library", "nom_voltage", "nom_temperature", "nom_process",
 )
 
-_UNIT = re.compile(r"^\s*([0-9.]+)\s*([a-zA-Z]+)\s*$")
+_UNIT = re.compile(r"^\s*(\d+(?:\.\d*)?|\.\d+)\s*([a-zA-Z]+)\s*$")
 _UNIT_SCALE = {
     "s": 1.0, "ns": 1e-9, "ps": 1e-12, "us": 1e-6,
     "v": 1.0, "mv": 1e-3,

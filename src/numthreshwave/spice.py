@@ -200,7 +200,10 @@ def run(deck, use_cache=True):
     key = cache_key(deck)
     cached = BUILD / "cache" / key[:2] / f"{key}.json"
     if use_cache and cached.is_file():
-        return json.loads(cached.read_text())
+        values = json.loads(cached.read_text())
+        missing = [name for name in deck.expect if name.lower() not in values]
+        if not missing:
+            return values
 
     folder = run_folder(kit)
     prepare_folder(folder, kit)

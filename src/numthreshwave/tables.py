@@ -173,9 +173,13 @@ def load(path):
             if times.shape != (len(slews), len(loads), len(shares)):
                 raise TableError(f"{path}: {pair['input']}-{pair['output']} crossings have shape {times.shape}, "
                                  f"not {(len(slews), len(loads), len(shares))}")
+            energy = np.array(arc["energy"], dtype=float) * energy_scale
+            if energy.shape != (len(slews), len(loads)):
+                raise TableError(f"{path}: {pair['input']}-{pair['output']} energy has shape {energy.shape}, "
+                                 f"not {(len(slews), len(loads))}")
             arcs.append(MvtmTable(document["cell"], pair["input"], pair["output"], arc["output_edge"],
                                   arc["input_edge"], dict(arc["side"]), shares, slews, loads, times,
-                                  np.array(arc["energy"], dtype=float) * energy_scale,
+                                  energy,
                                   thresholds_for(header, arc["output_edge"])))
         pairs.append(Pair(pair["input"], pair["output"], pair["timing_sense"], slews, loads, arcs,
                           pair.get("history", [])))

@@ -1,0 +1,93 @@
+# numthreshwave build and checks
+
+SHELL := bash
+.SHELLFLAGS := -eu -o pipefail -c
+
+PYTHON ?= python3
+KITS ?= sky130A ihp-sg13g2
+CELLS ?= inv_2,nand2_1
+JOBS ?= $(shell nproc 2>/dev/null || echo 2)
+SIGNOFF_CONFIGS ?= sky130hd sg13g2
+
+VENV := .venv
+INSTALLED := $(VENV)/.installed
+NUMTHRESHWAVE := $(VENV)/bin/numthreshwave
+
+.PHONY: install characterise liberty test pending signoff check
+
+install: $(INSTALLED)
+
+# Create the venv
+$(VENV)/bin/python:
+	@$(PYTHON) -c 'import sys; sys.exit(sys.version_info < (3, 11))' \
+	  || { echo "install: $(PYTHON) is older than Python 3.11, pass a newer one as PYTHON=" >&2; exit 1; }
+	$(PYTHON) -m venv $(VENV)
+
+# Install the package and its test tools
+$(INSTALLED): pyproject.toml | $(VENV)/bin/python
+	$(VENV)/bin/python -m pip install --quiet -e ".[test]"
+	touch $@
+
+# Characterise each kit
+characterise: install
+	@for kit in $(KITS); do \
+	  start=$$(date +%s); \
+	  $(NUMTHRESHWAVE) characterise --kit $$kit --cells $(CELLS) --out build/lib/$$kit --jobs $(JOBS); \
+	  echo "characterise: $$kit took $$(( $$(date +%s) - start )) s"; \
+	done
+
+# Rewrite Liberty from stored tables
+# A fault's build runs this in a copy of the project, so it installs nothing, runs no
+# ngspice and names no absolute path.
+liberty:
+	@for kit in $(KITS); do \
+	  tables=(build/lib/$$kit/*.mvtm.json); \
+	  if [[ ! -e $${tables[0]} ]]; then echo "liberty: no tables in build/lib/$$kit" >&2; exit 1; fi; \
+	  $(NUMTHRESHWAVE) liberty "$${tables[@]}" --out build/lib/$$kit; \
+	done
+
+test: install
+	$(VENV)/bin/python -m pytest tests
+
+pending: install
+	$(VENV)/bin/python -m numthreshwave.pending signoff/pending --lib build/lib
+
+# Run every configuration
+# Each runs to the end whatever the other gave. The verdict is taken from the last line,
+# because PARTIAL exits 0 just as OPEN does.
+signoff:
+	@mkdir -p build; \
+	failed=0; \
+	for name in $(SIGNOFF_CONFIGS); do \
+	  echo "signoff: $$name"; \
+	  signoff run signoff/$$name.toml 2>&1 | tee build/signoff-$$name.txt || true; \
+	  verdict=$$(tail -n 1 build/signoff-$$name.txt | tr -d '\r' | sed 's/[[:space:]]*$$//'); \
+	  case "$$verdict" in \
+	    "SIGNOFF PASS"*|"SIGNOFF OPEN"*) echo "signoff: $$name ended with $$verdict" ;; \
+	    *) echo "signoff: $$name ended with '$$verdict'" >&2; failed=1 ;; \
+	  esac; \
+	done; \
+	exit $$failed
+
+# Run the whole check
+# A failed install or characterisation stops the chain, because every later step would
+# judge a stale venv or stale Liberty. Later failures let the remaining steps run.
+check:
+	@failed=0; \
+	summary=(); \
+	for step in install characterise test pending signoff; do \
+	  echo "check: $$step"; \
+	  start=$$(date +%s); \
+	  if $(MAKE) --no-print-directory $$step; then result=passed; else result=failed; failed=1; fi; \
+	  seconds=$$(( $$(date +%s) - start )); \
+	  echo "check: $$step $$result in $$seconds s"; \
+	  summary+=("$$(printf '  %-13s %-7s %6d s' $$step $$result $$seconds)"); \
+	  if [[ $$result == failed && ( $$step == install || $$step == characterise ) ]]; then break; fi; \
+	done; \
+	echo; \
+	echo "== steps =="; \
+	printf '%s\n' "$${summary[@]}"; \
+	echo; \
+	echo "== signoff/pending =="; \
+	cat signoff/pending; \
+	exit $$failed

@@ -1,0 +1,75 @@
+Design review
+=============
+
+This table tracks the seven findings of the design review of the architecture (rows 1 to 7) and the three cases of a second review (rows S1 to S3). Each row gives the failing case, its severity, the fix or the reason for none, the test or run that covers it, and its state. A row is fixed when the fix is in the code and the test or run that covers it is part of ``make check``. Issue numbers refer to the project's issue list, in which issue 3 is the MVTM solve and issue 5 the sweep.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 28 23 10
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - 1
+     - An IHP run leaves the kit's ``.spiceinit`` in the worker's run folder. The next sky130 run on that worker reads it and looks for the OSDI files under ``$PDK_ROOT/$PDK`` with ``PDK=sky130A``. ngspice prints ``Error opening osdi lib``, and every later sky130 run on that worker fails. The cache key also left out the ``.spiceinit``, its OSDI files, ``PDK``, ``PDK_ROOT`` and the files that the model section includes through the source path, so a changed kit could return stale results.
+     - high
+     - One run folder per kit and worker. The ``.spiceinit`` is written or removed before every run, and ``PDK`` and ``PDK_ROOT`` are set for every run. The cache key follows every include transitively and adds the ``.spiceinit`` text, the OSDI files, both variables and the ngspice version.
+     - ``tests/test_spice.py`` runs a sky130 deck after an IHP deck in the same worker, and checks that a changed included file misses the cache.
+     - fixed
+   * - 2
+     - The planted fault that reads the load axis in pF as fF. The misread axis ends far below every Cd,p of the drive solve, so the accuracy gate would stop on an error that the load lies outside the axis, and a crash is no catch.
+     - high
+     - The Liberty is written from the stored table file through the same reader as the MVTM solve, so the misread axis gives wrong Liberty values. A load outside the axis stays an error and is never counted as a catch. The accuracy gate gets a load whose Cd,p stays inside the axis under both readings (``pi:Cn=0.6f,R=20,Cf=0.3f``).
+     - ``tests/faults/load_axis_pf_as_ff.patch``, which must fail signoff ``arcs`` on value on nand2_1 of both kits. The load in the accuracy gate comes with the sweep (issue 5).
+     - Liberty part fixed. Accuracy gate part not built yet.
+   * - 3
+     - sg13g2_buf_8, A to X falling, 20 ps slew, ``pi:Cn=2f,R=1022,Cf=200f``. The resistor holds the far end back, so its crossing falls in the tail beyond the last threshold, and a straight tail gives a wire delay 6.4 % short of ngspice. Near the rail Cd,p grows well past Cn + Cf and past the 1 pF top of the planned load axis.
+     - high
+     - V thresholds from 0.05 to 0.95 in steps of 0.05, and 0.98. The load axis top is set per cell and is then extended by a pre-pass until no Cd,p of the sweep loads reaches it (at most three rounds). The bracket search of the solve stays inside the axis, and a Cd,p beyond it is an error that names the value and the axis end.
+     - Not yet covered. The case above and ``pi:Cn=20f,R=500,Cf=480f`` on buf_8 will be loads of the accuracy gate, with the MVTM solve (issue 3) and the sweep (issue 5).
+     - V thresholds and per-cell load top built. Pre-pass on Cd,p not built yet.
+   * - 4
+     - sg13g2_inv_2, rising output into 1 pF at a 5 ps slew. The transient stopped at 99 % of the swing, yet the full C·VDD² was subtracted, so the internal energy came out negative. The bias of 0.01·C·VDD² puts large loads outside signoff's factor of 1.35.
+     - medium
+     - The load's share is the charge that the load received in the window (C·VDD·Δv_out). The window ends after the input ramp has finished and the output has settled within 0.1 % of the rail.
+     - ``tests/test_energy.py`` compares the internal energy at the largest load with a hand calculation, for a rising and a falling output.
+     - fixed
+   * - 5
+     - sky130_fd_sc_hd__inv_2, A to Y falling, at the centre of one grid cell (1082 ps, 4.5 fF). Bilinear interpolation misses ngspice by 5.4 ps against 2 ps allowed, because the planned axes step by more than a factor of two. signoff's check between grid points fails.
+     - high
+     - After the first grid the centre of every grid cell is simulated, and an axis point is added wherever the interpolation error of delay or transition exceeds 2.5 % or 1 ps. At most three rounds and 16 points on each axis. Liberty and T(V, C) keep the same axes.
+     - ``tests/test_refine.py`` checks that refinement adds a point on a table with a known bend. signoff ``arcs`` checks the delays between grid points.
+     - fixed
+   * - 6
+     - ``pi:Cn=2f,R=342,Cf=200f`` with a 20 ps ramp, a row of the grid. The source paper's own MVTM misses the bounds there (gate delay −2.1 ps and near-end slew −16 % on slide 12), and the buf_8 cells of both kits are shielded in the same way. The plan had no error budget for table error, V spacing or the first step.
+     - high
+     - The gate's error budget allows at most 1 % for table interpolation and 0.3 ps for the ngspice time step, and leaves the rest to the method. The V spacing is 0.05. The MVTM work starts with a risk run on buf_8 and and2_4 at Cn = 2 fF with R = 342 Ω and 1022 Ω, and the design changes (for example with thresholds placed at the waveform's knee) if the slew still misses.
+     - Not yet covered. The risk run's report, then the accuracy gate on the grid, with the MVTM solve (issue 3) and the sweep (issue 5).
+     - V spacing built. Solve, risk run and gate not built yet.
+   * - 7
+     - One ``tran`` line for every point of a deck. The fastest ramp sets a small largest step for every point, and the slowest point sets the stop for all of them. sky130 xor2_1 rising into 1 pF needs 537,000 steps, and characterisation grows to 46 to 50 minutes on 2 cores.
+     - medium
+     - One ``tran`` per point. Its largest step is a fiftieth of the smaller of its own ramp and expected output transition, and its stop comes from the previous load's crossings at the same slew. The load axis top is set per cell, so weak cells do not run to large loads. The budget is recomputed from measured step costs.
+     - ``tests/test_steps.py`` checks the step and stop of each point. ``make check`` prints the characterisation time of each kit.
+     - fixed
+   * - S1
+     - One timing group per pin pair holds the slowest side state's delay. For xor2 and mux2 the faster side state then gets a delay that is too long, which hides hold failures on that path.
+     - high
+     - One timing group per side state, with ``when``, ``sdf_cond`` and its own ``timing_sense``. inv_2 and nand2_1 have one side state per arc and are not affected.
+     - Not yet covered. It is needed with xor2_1 and mux2_1 (issue 4), and is on the pending list as ``numthreshwave:liberty:side_state_groups``.
+     - not built yet
+   * - S2
+     - On a falling output the load's charge flows to ground and never passes through the supply, so subtracting or adding it biases the internal energy. Energy, leakage and pin capacitance had no check at a single point.
+     - medium
+     - The load term is applied on rising outputs only. Each of the three figures gets a check at one point.
+     - ``tests/test_energy.py`` (rise and fall), ``tests/test_pincap.py`` (pin capacitance against a second simulation), ``tests/test_leakage.py`` (leakage against a second operating point).
+     - fixed
+   * - S3
+     - A ``numthreshwave:drive`` row for an arc whose MVTM model misses made ``make check`` fail as soon as the cell's Liberty was written, although the cell's NLDM model can pass.
+     - medium
+     - The rule that a row may not name a written cell applies to ``present`` rows only (``src/numthreshwave/pending.py``). Keeping listed arcs out of the sweep belongs to the sweep (issue 5).
+     - ``tests/test_pending.py``
+     - Pending rule fixed. Sweep part not built yet.

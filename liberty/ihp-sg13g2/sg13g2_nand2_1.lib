@@ -1,0 +1,333 @@
+/* sg13g2_nand2_1 at tt (1.2 V, 25 C), characterised in ngspice by numthreshwave */
+library (numthreshwave_sg13g2_nand2_1_tt) {
+  delay_model : "table_lookup";
+  technology ("cmos");
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  current_unit : "1uA";
+  leakage_power_unit : "1pW";
+  pulling_resistance_unit : "1kohm";
+  capacitive_load_unit (1, pf);
+  input_threshold_pct_rise : 50;
+  input_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  slew_lower_threshold_pct_rise : 20;
+  slew_lower_threshold_pct_fall : 20;
+  slew_upper_threshold_pct_rise : 80;
+  slew_upper_threshold_pct_fall : 80;
+  slew_derate_from_library : 1;
+  nom_process : 1;
+  nom_voltage : 1.2;
+  nom_temperature : 25;
+  default_operating_conditions : tt;
+  operating_conditions (tt) {
+    process : 1;
+    voltage : 1.2;
+    temperature : 25;
+  }
+  voltage_map (VDD, 1.2);
+  voltage_map (VSS, 0);
+  default_max_transition : 1.5;
+  default_input_pin_cap : 0;
+  default_output_pin_cap : 0;
+  default_inout_pin_cap : 0;
+  default_leakage_power_density : 0;
+  default_cell_leakage_power : 0;
+  default_fanout_load : 1;
+  lu_table_template (delay_A_Y) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.005, 0.01129391, 0.0255105, 0.05762267, 0.09388989, 0.1301571, 0.2120769, 0.2939966, 0.4790355, 0.6640745, 1.082037, 1.5");
+    index_2 ("0.0005, 0.001006017, 0.002024142, 0.004072645, 0.006133474, 0.008194303, 0.01234076, 0.01648722, 0.02483005, 0.03317287, 0.04995892, 0.06674497, 0.1005191, 0.1342932, 0.2022479, 0.2702026");
+  }
+  power_lut_template (energy_A_Y) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.005, 0.01129391, 0.0255105, 0.05762267, 0.09388989, 0.1301571, 0.2120769, 0.2939966, 0.4790355, 0.6640745, 1.082037, 1.5");
+    index_2 ("0.0005, 0.001006017, 0.002024142, 0.004072645, 0.006133474, 0.008194303, 0.01234076, 0.01648722, 0.02483005, 0.03317287, 0.04995892, 0.06674497, 0.1005191, 0.1342932, 0.2022479, 0.2702026");
+  }
+  lu_table_template (delay_B_Y) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.005, 0.01129391, 0.0255105, 0.05762267, 0.09388989, 0.1301571, 0.2120769, 0.2939966, 0.4790355, 0.6640745, 1.082037, 1.5");
+    index_2 ("0.0005, 0.001006017, 0.002024142, 0.004072645, 0.008194303, 0.01234076, 0.01648722, 0.02483005, 0.03317287, 0.04995892, 0.06674497, 0.1005191, 0.1342932, 0.2022479, 0.2702026");
+  }
+  power_lut_template (energy_B_Y) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.005, 0.01129391, 0.0255105, 0.05762267, 0.09388989, 0.1301571, 0.2120769, 0.2939966, 0.4790355, 0.6640745, 1.082037, 1.5");
+    index_2 ("0.0005, 0.001006017, 0.002024142, 0.004072645, 0.008194303, 0.01234076, 0.01648722, 0.02483005, 0.03317287, 0.04995892, 0.06674497, 0.1005191, 0.1342932, 0.2022479, 0.2702026");
+  }
+  cell (sg13g2_nand2_1) {
+    area : 7.2576;
+    cell_leakage_power : 77.3711;
+    leakage_power () {
+      when : "!A&!B";
+      value : 47.1808;
+    }
+    leakage_power () {
+      when : "!A&B";
+      value : 64.9355;
+    }
+    leakage_power () {
+      when : "A&!B";
+      value : 38.3106;
+    }
+    leakage_power () {
+      when : "A&B";
+      value : 159.057;
+    }
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00374875;
+      rise_capacitance : 0.0037487;
+      fall_capacitance : 0.0037488;
+    }
+    pin (B) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0036443;
+      rise_capacitance : 0.00369346;
+      fall_capacitance : 0.00359513;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!A | !B";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 0.270203;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_A_Y) {
+          index_1 ("0.005, 0.01129391, 0.0255105, 0.05762267, 0.09388989, 0.1301571, 0.2120769, 0.2939966, 0.4790355, 0.6640745, 1.082037, 1.5");
+          index_2 ("0.0005, 0.001006017, 0.002024142, 0.004072645, 0.006133474, 0.008194303, 0.01234076, 0.01648722, 0.02483005, 0.03317287, 0.04995892, 0.06674497, 0.1005191, 0.1342932, 0.2022479, 0.2702026");
+          values ( \
+            "0.01539346, 0.01698144, 0.0200486, 0.02597083, 0.03179038, 0.0375511, 0.04906445, 0.06053191, 0.08355203, 0.1065434, 0.1527723, 0.1989852, 0.2919506, 0.3849076, 0.5719318, 0.7589517", \
+            "0.01767752, 0.01927687, 0.02239331, 0.02841761, 0.03431184, 0.04012517, 0.05170314, 0.06321258, 0.08628021, 0.1092975, 0.1555539, 0.201781, 0.2947611, 0.3877255, 0.5747571, 0.7617808", \
+            "0.02346344, 0.02500212, 0.02807146, 0.03411356, 0.04006329, 0.04593215, 0.0576013, 0.06917135, 0.09231665, 0.1153762, 0.1616856, 0.2079411, 0.3009515, 0.3939314, 0.5809791, 0.7680108", \
+            "0.03360361, 0.03604521, 0.04039711, 0.04760391, 0.05354441, 0.05941011, 0.07111931, 0.08274151, 0.1059756, 0.1291026, 0.1754907, 0.2217943, 0.3148555, 0.4078655, 0.5949453, 0.7819936", \
+            "0.04107863, 0.04434043, 0.05014213, 0.05977443, 0.06776923, 0.07468683, 0.08664633, 0.09826703, 0.1215257, 0.1446833, 0.1911229, 0.2374608, 0.3305673, 0.4235972, 0.6107069, 0.7977711", \
+            "0.04671, 0.0506437, 0.057658, 0.0693471, 0.0790541, 0.0874617, 0.1018088, 0.1139129, 0.1371726, 0.1603394, 0.2068032, 0.2531618, 0.3462953, 0.439349, 0.6264726, 0.8135498", \
+            "0.056018, 0.0611452, 0.0703527, 0.0858432, 0.0987991, 0.110033, 0.1292193, 0.1454087, 0.1725198, 0.195868, 0.2423517, 0.2887276, 0.3818976, 0.4749721, 0.6621247, 0.8492203", \
+            "0.0627766, 0.0688451, 0.0797857, 0.0983219, 0.1139321, 0.1275306, 0.1508183, 0.1704858, 0.2033853, 0.2307312, 0.2780054, 0.3243933, 0.4175717, 0.5106563, 0.6978215, 0.8849148", \
+            "0.0733876, 0.0811191, 0.0951219, 0.1190389, 0.139385, 0.157247, 0.1880957, 0.2143121, 0.2582924, 0.294828, 0.355229, 0.4050683, 0.4983286, 0.5914137, 0.7785707, 0.9656647", \
+            "0.0804937, 0.0895392, 0.1059591, 0.134125, 0.1582053, 0.1794448, 0.2163547, 0.2479212, 0.3011574, 0.3455155, 0.4188517, 0.4792176, 0.5791356, 0.6722926, 0.8594456, 1.046515", \
+            "0.0901103, 0.1014653, 0.1221583, 0.1578393, 0.1885333, 0.2157473, 0.2633743, 0.3044653, 0.3744833, 0.4333523, 0.5312343, 0.6119103, 0.7443633, 0.8530013, 1.042318, 1.22939", \
+            "0.094889, 0.108055, 0.132104, 0.173718, 0.209639, 0.241579, 0.297682, 0.346295, 0.429623, 0.500186, 0.61831, 0.716133, 0.876955, 1.008668, 1.224537, 1.41237" );
+        }
+        rise_transition (delay_A_Y) {
+          index_1 ("0.005, 0.01129391, 0.0255105, 0.05762267, 0.09388989, 0.1301571, 0.2120769, 0.2939966, 0.4790355, 0.6640745, 1.082037, 1.5");
+          index_2 ("0.0005, 0.001006017, 0.002024142, 0.004072645, 0.006133474, 0.008194303, 0.01234076, 0.01648722, 0.02483005, 0.03317287, 0.04995892, 0.06674497, 0.1005191, 0.1342932, 0.2022479, 0.2702026");
+          values ( \
+            "0.01207545, 0.01409858, 0.01816447, 0.02634806, 0.03458097, 0.04281731, 0.05938849, 0.07595927, 0.1092999, 0.1426403, 0.2097222, 0.2768039, 0.4117744, 0.546745, 0.8183101, 1.089875", \
+            "0.01207563, 0.01410143, 0.01816795, 0.02635319, 0.03458786, 0.04282286, 0.05938929, 0.07595748, 0.109297, 0.1426382, 0.2097208, 0.2768028, 0.4117737, 0.5467444, 0.8183098, 1.089875", \
+            "0.01311596, 0.01477451, 0.01835951, 0.02635297, 0.03458866, 0.04282264, 0.05939347, 0.07596284, 0.109303, 0.1426391, 0.2097168, 0.2767999, 0.4117718, 0.546743, 0.8183083, 1.089875", \
+            "0.02127441, 0.02273505, 0.02504604, 0.0306147, 0.0371584, 0.044272, 0.0596412, 0.075963, 0.1093045, 0.1426449, 0.2097267, 0.2768074, 0.4117685, 0.5467385, 0.8183052, 1.089872", \
+            "0.028891, 0.0307824, 0.0341771, 0.0399869, 0.0449836, 0.0507652, 0.0638871, 0.0782954, 0.1095662, 0.1426438, 0.2097268, 0.2768085, 0.4117798, 0.5467429, 0.8183007, 1.089869", \
+            "0.035484, 0.0377844, 0.0418727, 0.0487679, 0.0546545, 0.0597432, 0.0710156, 0.0838448, 0.1125096, 0.1435171, 0.209728, 0.2768072, 0.4117834, 0.5467497, 0.8183065, 1.089864", \
+            "0.0481202, 0.0512174, 0.0567234, 0.0658891, 0.073544, 0.0802519, 0.0919788, 0.1023594, 0.1261558, 0.1530745, 0.2128359, 0.277099, 0.4117773, 0.5467553, 0.8183216, 1.089881", \
+            "0.0589468, 0.062693, 0.0693945, 0.0805745, 0.089857, 0.0979406, 0.1118496, 0.1238277, 0.145199, 0.1687902, 0.2228611, 0.282475, 0.4118766, 0.5467523, 0.818326, 1.089894", \
+            "0.0800063, 0.0849237, 0.0937621, 0.1086598, 0.1211575, 0.1319795, 0.1504658, 0.166114, 0.1926084, 0.2152084, 0.2595193, 0.3103408, 0.4252121, 0.550372, 0.8183219, 1.089888", \
+            "0.0984466, 0.1042958, 0.1148686, 0.1327625, 0.147839, 0.1610184, 0.1835418, 0.202535, 0.2343746, 0.2610856, 0.3064775, 0.3506312, 0.453385, 0.5684092, 0.821139, 1.089898", \
+            "0.1351858, 0.1427238, 0.1563924, 0.1797055, 0.1994888, 0.216844, 0.246811, 0.27227, 0.314901, 0.350275, 0.409007, 0.458208, 0.545562, 0.642116, 0.863439, 1.107381", \
+            "0.168215, 0.177054, 0.193199, 0.220855, 0.244404, 0.265174, 0.301129, 0.331856, 0.383629, 0.426678, 0.497758, 0.556481, 0.654749, 0.741034, 0.93706, 1.159177" );
+        }
+        cell_fall (delay_A_Y) {
+          index_1 ("0.005, 0.01129391, 0.0255105, 0.05762267, 0.09388989, 0.1301571, 0.2120769, 0.2939966, 0.4790355, 0.6640745, 1.082037, 1.5");
+          index_2 ("0.0005, 0.001006017, 0.002024142, 0.004072645, 0.006133474, 0.008194303, 0.01234076, 0.01648722, 0.02483005, 0.03317287, 0.04995892, 0.06674497, 0.1005191, 0.1342932, 0.2022479, 0.2702026");
+          values ( \
+            "0.02306018, 0.02533258, 0.02976597, 0.03840439, 0.04693907, 0.05540623, 0.0723555, 0.08925413, 0.1231942, 0.1571016, 0.2252882, 0.2934558, 0.4305911, 0.5677167, 0.8436078, 1.119493", \
+            "0.02454587, 0.02686348, 0.03139755, 0.04020106, 0.04884707, 0.05739223, 0.07444251, 0.09140171, 0.1254095, 0.1593525, 0.2275775, 0.2957652, 0.4329217, 0.5700578, 0.8459597, 1.121851", \
+            "0.02927784, 0.03156025, 0.0360844, 0.04496882, 0.05371737, 0.06235345, 0.07953925, 0.09659065, 0.1307148, 0.1647278, 0.2330312, 0.3012602, 0.4384599, 0.5756184, 0.8515432, 1.127446", \
+            "0.04046351, 0.04325481, 0.04829401, 0.05698491, 0.06568451, 0.07432841, 0.09158501, 0.1087178, 0.1429755, 0.1770822, 0.2455053, 0.3138057, 0.4510881, 0.5882905, 0.8642609, 1.140187", \
+            "0.04943043, 0.05302533, 0.05951453, 0.07058013, 0.07996793, 0.08851453, 0.1056843, 0.1227951, 0.1570737, 0.1912189, 0.2597087, 0.3280586, 0.4654022, 0.6026416, 0.8786559, 1.154604", \
+            "0.0565362, 0.060806, 0.0685125, 0.0816297, 0.0928013, 0.1026711, 0.1201098, 0.1371457, 0.171365, 0.2055007, 0.2740078, 0.3423787, 0.4797584, 0.617024, 0.8930678, 1.169036", \
+            "0.0690623, 0.074543, 0.0844686, 0.1014293, 0.1158697, 0.1285805, 0.1507286, 0.1698748, 0.2041597, 0.2381699, 0.3065831, 0.3749367, 0.512325, 0.6496051, 0.9256833, 1.201673", \
+            "0.0789666, 0.0853909, 0.0970654, 0.117119, 0.1342663, 0.1493683, 0.1756648, 0.1983092, 0.2371551, 0.2712625, 0.3394744, 0.4077351, 0.5450548, 0.6823147, 0.9583758, 1.23437", \
+            "0.096631, 0.1047033, 0.1194232, 0.1448843, 0.1668304, 0.1862868, 0.2202929, 0.2495948, 0.2996504, 0.3421629, 0.4146114, 0.4825256, 0.6194827, 0.7565797, 1.032496, 1.308417", \
+            "0.1107721, 0.1201456, 0.1372496, 0.1669319, 0.192643, 0.215498, 0.2556734, 0.2904417, 0.3499402, 0.4004025, 0.4857696, 0.5580386, 0.6944916, 0.8313026, 1.106941, 1.38273", \
+            "0.1362413, 0.1479023, 0.1692193, 0.2063373, 0.2385983, 0.2674373, 0.3184053, 0.3628453, 0.4394763, 0.5047723, 0.6151493, 0.7079883, 0.8644803, 1.001448, 1.276101, 1.551371", \
+            "0.156835, 0.170291, 0.194923, 0.237907, 0.275359, 0.308874, 0.368275, 0.420271, 0.510389, 0.58762, 0.718703, 0.829058, 1.014343, 1.170077, 1.446441, 1.720981" );
+        }
+        fall_transition (delay_A_Y) {
+          index_1 ("0.005, 0.01129391, 0.0255105, 0.05762267, 0.09388989, 0.1301571, 0.2120769, 0.2939966, 0.4790355, 0.6640745, 1.082037, 1.5");
+          index_2 ("0.0005, 0.001006017, 0.002024142, 0.004072645, 0.006133474, 0.008194303, 0.01234076, 0.01648722, 0.02483005, 0.03317287, 0.04995892, 0.06674497, 0.1005191, 0.1342932, 0.2022479, 0.2702026");
+          values ( \
+            "0.01674631, 0.01949721, 0.02502362, 0.0361287, 0.04729009, 0.05844632, 0.08088718, 0.1033242, 0.148464, 0.1936011, 0.2844159, 0.3752292, 0.5579472, 0.7406644, 1.108297, 1.47593", \
+            "0.01674566, 0.01949807, 0.02502566, 0.03612941, 0.04728988, 0.05844502, 0.08088577, 0.1033244, 0.1484639, 0.193601, 0.2844158, 0.3752291, 0.5579472, 0.740664, 1.108297, 1.47593", \
+            "0.01672006, 0.01948399, 0.02502136, 0.03612976, 0.04729039, 0.0584481, 0.08088847, 0.1033251, 0.1484605, 0.1935992, 0.2844151, 0.3752288, 0.5579468, 0.7406645, 1.108296, 1.475929", \
+            "0.02285297, 0.02464533, 0.0286607, 0.0378052, 0.0478718, 0.0584684, 0.0808876, 0.1033274, 0.1484655, 0.1936056, 0.2844187, 0.3752292, 0.5579446, 0.7406627, 1.108296, 1.475928", \
+            "0.0303296, 0.0327199, 0.0371219, 0.0445354, 0.052965, 0.0621736, 0.082206, 0.1035209, 0.1484684, 0.1936047, 0.2844234, 0.3752353, 0.5579495, 0.7406663, 1.108294, 1.475927", \
+            "0.0366791, 0.0394433, 0.044449, 0.0531915, 0.0605973, 0.0686384, 0.0866584, 0.1063168, 0.1487942, 0.1936066, 0.2844181, 0.375239, 0.557953, 0.7406696, 1.108299, 1.475929", \
+            "0.0490014, 0.0525695, 0.0589559, 0.0697998, 0.0791277, 0.0875231, 0.1027047, 0.1191959, 0.1563851, 0.1969717, 0.2844282, 0.3752396, 0.5579596, 0.7406772, 1.108308, 1.475936", \
+            "0.0595591, 0.0638063, 0.0714247, 0.0842868, 0.0951783, 0.1048448, 0.1219959, 0.1371726, 0.1700011, 0.206851, 0.288302, 0.3755681, 0.5579523, 0.740678, 1.108318, 1.475939", \
+            "0.0800696, 0.0855316, 0.0953682, 0.1120667, 0.1262011, 0.1385886, 0.1601285, 0.1788211, 0.2116462, 0.2422236, 0.3120858, 0.3898675, 0.5600824, 0.740678, 1.108323, 1.47595", \
+            "0.0980726, 0.1044986, 0.1160891, 0.1358531, 0.1526561, 0.1674383, 0.193042, 0.2150181, 0.2528748, 0.2858007, 0.3480742, 0.4177825, 0.5747273, 0.745048, 1.10831, 1.475953", \
+            "0.1340869, 0.1422386, 0.1569682, 0.182173, 0.20374, 0.222791, 0.256026, 0.28457, 0.333143, 0.374364, 0.445133, 0.507013, 0.639508, 0.789069, 1.120797, 1.476507", \
+            "0.166569, 0.176085, 0.193327, 0.222884, 0.248212, 0.270668, 0.309966, 0.34389, 0.401777, 0.450723, 0.533474, 0.604107, 0.729155, 0.86191, 1.164769, 1.497339" );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_B_Y) {
+          index_1 ("0.005, 0.01129391, 0.0255105, 0.05762267, 0.09388989, 0.1301571, 0.2120769, 0.2939966, 0.4790355, 0.6640745, 1.082037, 1.5");
+          index_2 ("0.0005, 0.001006017, 0.002024142, 0.004072645, 0.008194303, 0.01234076, 0.01648722, 0.02483005, 0.03317287, 0.04995892, 0.06674497, 0.1005191, 0.1342932, 0.2022479, 0.2702026");
+          values ( \
+            "0.019308, 0.02084176, 0.02386469, 0.02979554, 0.04146423, 0.05306043, 0.06459376, 0.08771003, 0.1107675, 0.1570828, 0.2033504, 0.2963826, 0.3893795, 0.5764501, 0.7634964", \
+            "0.02165672, 0.02321411, 0.02627732, 0.03226369, 0.04399398, 0.05562136, 0.06717338, 0.09031051, 0.1133794, 0.159707, 0.205981, 0.29902, 0.3920203, 0.5790944, 0.7661425", \
+            "0.02739898, 0.0289648, 0.03205147, 0.03809039, 0.04989894, 0.06157535, 0.07316145, 0.09634145, 0.119436, 0.1657919, 0.2120806, 0.3051353, 0.3981438, 0.5852262, 0.7722785", \
+            "0.03988331, 0.04186541, 0.04549201, 0.05172021, 0.06355571, 0.07527111, 0.08689081, 0.1101213, 0.1332501, 0.1796484, 0.2259649, 0.3190499, 0.4120741, 0.5991737, 0.7862346", \
+            "0.04995413, 0.05258233, 0.05739443, 0.06572253, 0.07918123, 0.09092093, 0.1025489, 0.1257964, 0.148942, 0.1953648, 0.2416946, 0.3348021, 0.4278394, 0.6149531, 0.8020226", \
+            "0.0577848, 0.0609572, 0.0667743, 0.0768577, 0.0931864, 0.1065381, 0.1182796, 0.1415395, 0.16469, 0.2111251, 0.2574628, 0.3505747, 0.4436219, 0.6307454, 0.8178197", \
+            "0.071121, 0.0752895, 0.0829639, 0.0963458, 0.1181143, 0.1359143, 0.1511937, 0.1771596, 0.2003735, 0.2468187, 0.2931626, 0.3862834, 0.4793268, 0.6664497, 0.8535293", \
+            "0.0811124, 0.0860754, 0.095243, 0.1113145, 0.1376269, 0.15922, 0.1777579, 0.2092228, 0.2356945, 0.282583, 0.3289321, 0.4220517, 0.5150923, 0.7022024, 0.8892678", \
+            "0.0975366, 0.1039005, 0.1157036, 0.1365633, 0.17112, 0.1997575, 0.2244663, 0.2664859, 0.3017975, 0.3607145, 0.4097726, 0.5029675, 0.5959977, 0.7830807, 0.9701157", \
+            "0.1093615, 0.1168218, 0.1307021, 0.1553295, 0.1964268, 0.2307526, 0.2605263, 0.3113933, 0.3542393, 0.4257199, 0.4849906, 0.5838966, 0.6769866, 0.8640616, 1.051067", \
+            "0.1277173, 0.1371123, 0.1546383, 0.1858913, 0.2384843, 0.2828613, 0.3216773, 0.3886273, 0.4454873, 0.5408433, 0.6199893, 0.7506323, 0.8582293, 1.047103, 1.234113", \
+            "0.139844, 0.150756, 0.17115, 0.207613, 0.269231, 0.321496, 0.36743, 0.447122, 0.515279, 0.630335, 0.72626, 0.884821, 1.015216, 1.229585, 1.417209" );
+        }
+        rise_transition (delay_B_Y) {
+          index_1 ("0.005, 0.01129391, 0.0255105, 0.05762267, 0.09388989, 0.1301571, 0.2120769, 0.2939966, 0.4790355, 0.6640745, 1.082037, 1.5");
+          index_2 ("0.0005, 0.001006017, 0.002024142, 0.004072645, 0.008194303, 0.01234076, 0.01648722, 0.02483005, 0.03317287, 0.04995892, 0.06674497, 0.1005191, 0.1342932, 0.2022479, 0.2702026");
+          values ( \
+            "0.01621156, 0.01825116, 0.02234626, 0.03057578, 0.04711158, 0.06373012, 0.08033992, 0.1137411, 0.1471277, 0.2142785, 0.2814113, 0.416457, 0.5514823, 0.8231268, 1.09475", \
+            "0.01621056, 0.01825067, 0.02234511, 0.03057496, 0.04711168, 0.06373134, 0.08034134, 0.1137425, 0.1471278, 0.2142787, 0.2814116, 0.4164572, 0.5514825, 0.8231277, 1.094751", \
+            "0.01640023, 0.01831719, 0.02234157, 0.03057932, 0.04711298, 0.06373195, 0.08034172, 0.1137422, 0.1471291, 0.2142802, 0.2814118, 0.4164572, 0.5514826, 0.823128, 1.094751", \
+            "0.02265942, 0.02401776, 0.02695127, 0.0334622, 0.0480324, 0.063838, 0.0803486, 0.1137438, 0.1471306, 0.2142817, 0.2814143, 0.416458, 0.5514842, 0.8231258, 1.09475", \
+            "0.0306541, 0.0324616, 0.0357528, 0.0413596, 0.0535085, 0.0673268, 0.0821552, 0.1139001, 0.1471314, 0.2142825, 0.2814173, 0.4164608, 0.5514858, 0.8231283, 1.09475", \
+            "0.0375633, 0.0397225, 0.0436287, 0.050352, 0.061563, 0.0737381, 0.0871169, 0.1164336, 0.1478019, 0.2142825, 0.2814122, 0.4164654, 0.5514873, 0.823129, 1.09475", \
+            "0.050935, 0.0538249, 0.0590181, 0.0678179, 0.0818992, 0.0935254, 0.104419, 0.129165, 0.1566453, 0.2170404, 0.2816374, 0.4164656, 0.551485, 0.8231355, 1.094758", \
+            "0.0623205, 0.065853, 0.0721944, 0.0829037, 0.09982, 0.1135416, 0.1254623, 0.1474019, 0.1716833, 0.2265769, 0.2866484, 0.4165237, 0.5514941, 0.823142, 1.094751", \
+            "0.0839796, 0.0887303, 0.0972685, 0.1117069, 0.1344176, 0.1525708, 0.1680231, 0.1943438, 0.2168893, 0.2622228, 0.3136948, 0.4293225, 0.5548694, 0.8231372, 1.094767", \
+            "0.1024245, 0.1081706, 0.1185385, 0.136119, 0.163855, 0.1859796, 0.2047451, 0.2363052, 0.2628991, 0.3082363, 0.3532196, 0.4569374, 0.5724984, 0.825788, 1.094776", \
+            "0.1380478, 0.1456208, 0.1593327, 0.1826892, 0.219797, 0.249617, 0.274891, 0.317204, 0.352361, 0.410908, 0.460027, 0.547985, 0.645237, 0.867426, 1.111853", \
+            "0.169141, 0.178206, 0.194611, 0.222658, 0.26742, 0.303565, 0.33436, 0.38603, 0.428938, 0.499772, 0.558394, 0.656592, 0.743312, 0.940441, 1.16318" );
+        }
+        cell_fall (delay_B_Y) {
+          index_1 ("0.005, 0.01129391, 0.0255105, 0.05762267, 0.09388989, 0.1301571, 0.2120769, 0.2939966, 0.4790355, 0.6640745, 1.082037, 1.5");
+          index_2 ("0.0005, 0.001006017, 0.002024142, 0.004072645, 0.008194303, 0.01234076, 0.01648722, 0.02483005, 0.03317287, 0.04995892, 0.06674497, 0.1005191, 0.1342932, 0.2022479, 0.2702026");
+          values ( \
+            "0.02773179, 0.0299111, 0.03422, 0.04273061, 0.05962707, 0.07653293, 0.09340733, 0.1273231, 0.1612158, 0.2293895, 0.2975505, 0.4346795, 0.5718023, 0.8476899, 1.123573", \
+            "0.02999257, 0.03222121, 0.0366153, 0.04524626, 0.0622774, 0.07925381, 0.09617141, 0.1301339, 0.164053, 0.2322529, 0.3004278, 0.4375711, 0.5747005, 0.8505954, 1.126483", \
+            "0.03553091, 0.03777284, 0.04220739, 0.05094052, 0.06813405, 0.08521305, 0.1021975, 0.1362434, 0.1702128, 0.238469, 0.3066733, 0.4438472, 0.5809925, 0.8569037, 1.1328", \
+            "0.04730961, 0.04965411, 0.05407851, 0.06279541, 0.08006651, 0.09724211, 0.114309, 0.1484747, 0.1825232, 0.2508742, 0.3191344, 0.4563722, 0.5935512, 0.869497, 1.145411", \
+            "0.05736523, 0.06027103, 0.06572053, 0.07563363, 0.09314943, 0.1103521, 0.1274563, 0.161695, 0.1958012, 0.2642329, 0.3325441, 0.4698411, 0.6070541, 0.8830391, 1.158972", \
+            "0.0655204, 0.0689227, 0.075234, 0.0864987, 0.1060386, 0.1234323, 0.1405571, 0.1748398, 0.208987, 0.2774811, 0.3458341, 0.4831832, 0.620428, 0.8964468, 1.172401", \
+            "0.0796107, 0.0841034, 0.0923355, 0.10667, 0.1305727, 0.1511726, 0.1698762, 0.2045438, 0.2387597, 0.3073591, 0.3757899, 0.5132394, 0.6505434, 0.9266343, 1.202627", \
+            "0.0901187, 0.095604, 0.1056057, 0.1228439, 0.1510029, 0.1746986, 0.1958239, 0.2338776, 0.2685557, 0.3372557, 0.4057496, 0.5432845, 0.6806428, 0.9567938, 1.232825", \
+            "0.107501, 0.1148465, 0.1282043, 0.151103, 0.187975, 0.2182777, 0.2446796, 0.2909069, 0.3316756, 0.4047903, 0.4734629, 0.6111837, 0.7486507, 1.024931, 1.30103", \
+            "0.1209024, 0.1296888, 0.1456793, 0.1731383, 0.2173581, 0.2535384, 0.2847882, 0.338759, 0.385518, 0.4677046, 0.5409206, 0.6790996, 0.8166856, 1.093092, 1.36926", \
+            "0.1460783, 0.1571873, 0.1774853, 0.2126143, 0.2697183, 0.3166713, 0.3572183, 0.4266743, 0.4859053, 0.5874423, 0.6752943, 0.8303333, 0.9702813, 1.247082, 1.523423", \
+            "0.167638, 0.1805, 0.204067, 0.245003, 0.311974, 0.367396, 0.415407, 0.497821, 0.567962, 0.687148, 0.788792, 0.964684, 1.119253, 1.400953, 1.677566" );
+        }
+        fall_transition (delay_B_Y) {
+          index_1 ("0.005, 0.01129391, 0.0255105, 0.05762267, 0.09388989, 0.1301571, 0.2120769, 0.2939966, 0.4790355, 0.6640745, 1.082037, 1.5");
+          index_2 ("0.0005, 0.001006017, 0.002024142, 0.004072645, 0.008194303, 0.01234076, 0.01648722, 0.02483005, 0.03317287, 0.04995892, 0.06674497, 0.1005191, 0.1342932, 0.2022479, 0.2702026");
+          values ( \
+            "0.01674825, 0.01949834, 0.02502386, 0.03612874, 0.05844648, 0.08088722, 0.1033242, 0.1484639, 0.1936011, 0.2844159, 0.3752292, 0.5579472, 0.7406645, 1.108297, 1.475929", \
+            "0.01674919, 0.01950001, 0.02502596, 0.03612923, 0.05844495, 0.0808857, 0.1033243, 0.148464, 0.1936012, 0.2844159, 0.3752292, 0.5579472, 0.7406643, 1.108297, 1.475929", \
+            "0.01675534, 0.0195031, 0.02502743, 0.0361302, 0.0584481, 0.08088911, 0.1033254, 0.1484613, 0.1935993, 0.2844155, 0.3752289, 0.557947, 0.7406644, 1.108297, 1.475929", \
+            "0.0187285, 0.0211342, 0.0261096, 0.0364825, 0.0584515, 0.0808926, 0.1033268, 0.1484681, 0.1936048, 0.284419, 0.37523, 0.5579452, 0.7406632, 1.108296, 1.475929", \
+            "0.0236291, 0.026113, 0.0307952, 0.0400315, 0.0601303, 0.081403, 0.1033481, 0.1484678, 0.1936053, 0.2844203, 0.3752341, 0.5579513, 0.7406652, 1.108294, 1.475927", \
+            "0.0283231, 0.0309531, 0.0359966, 0.0455191, 0.0639541, 0.0840298, 0.1049516, 0.1485946, 0.1936066, 0.2844227, 0.3752386, 0.5579555, 0.7406678, 1.1083, 1.475928", \
+            "0.038909, 0.0419036, 0.0475246, 0.0578493, 0.0767022, 0.0944874, 0.1132676, 0.1535575, 0.195883, 0.2844467, 0.3752378, 0.5579571, 0.7406799, 1.108308, 1.475934", \
+            "0.0491257, 0.0524727, 0.0586942, 0.0699043, 0.0898141, 0.1082283, 0.1257892, 0.1628249, 0.2026202, 0.2873382, 0.3756368, 0.5579541, 0.7406724, 1.108318, 1.475936", \
+            "0.070748, 0.0747493, 0.0821673, 0.0953786, 0.1180395, 0.1381928, 0.1570113, 0.192864, 0.2277911, 0.3041809, 0.3861343, 0.5600377, 0.7406806, 1.108307, 1.475966", \
+            "0.0904926, 0.0950268, 0.103471, 0.1185201, 0.1440485, 0.1662164, 0.1865148, 0.2242878, 0.2599718, 0.330306, 0.4062741, 0.5710329, 0.744823, 1.108325, 1.475942", \
+            "0.1286383, 0.13438, 0.145058, 0.164072, 0.195907, 0.22293, 0.246991, 0.290213, 0.329488, 0.402851, 0.472621, 0.618506, 0.777603, 1.119391, 1.477206", \
+            "0.160635, 0.167486, 0.180286, 0.203018, 0.240845, 0.272539, 0.300499, 0.349699, 0.393302, 0.472367, 0.545574, 0.685538, 0.831373, 1.152401, 1.494609" );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_A_Y) {
+          index_1 ("0.005, 0.01129391, 0.0255105, 0.05762267, 0.09388989, 0.1301571, 0.2120769, 0.2939966, 0.4790355, 0.6640745, 1.082037, 1.5");
+          index_2 ("0.0005, 0.001006017, 0.002024142, 0.004072645, 0.006133474, 0.008194303, 0.01234076, 0.01648722, 0.02483005, 0.03317287, 0.04995892, 0.06674497, 0.1005191, 0.1342932, 0.2022479, 0.2702026");
+          values ( \
+            "0.005341813, 0.0053936, 0.005461795, 0.005531917, 0.005566818, 0.005587581, 0.005610928, 0.005623466, 0.005636622, 0.005643418, 0.005650368, 0.005653918, 0.005657997, 0.005659797, 0.005661291, 0.005661747", \
+            "0.005192603, 0.005249959, 0.005336011, 0.005439913, 0.005498657, 0.00553574, 0.005579127, 0.005603665, 0.005630741, 0.005645097, 0.005660087, 0.005667838, 0.005675997, 0.005678996, 0.005683133, 0.005685747", \
+            "0.005036181, 0.00508191, 0.005161841, 0.005279243, 0.005358734, 0.005414058, 0.005486126, 0.005529763, 0.005580699, 0.005608415, 0.005638425, 0.005654596, 0.005671315, 0.005680356, 0.005687931, 0.005693269", \
+            "0.004954803, 0.00497753, 0.005024713, 0.005110039, 0.005181848, 0.005241264, 0.005330257, 0.005392499, 0.005471795, 0.005520651, 0.005575661, 0.005606312, 0.005639032, 0.005656513, 0.00567377, 0.005683665", \
+            "0.00498128, 0.004989953, 0.005010678, 0.005059207, 0.005108421, 0.005154399, 0.005233336, 0.005295474, 0.00538464, 0.005443566, 0.005515417, 0.005556668, 0.005603148, 0.00562787, 0.005654565, 0.005668385", \
+            "0.005046817, 0.005045698, 0.005049058, 0.005069034, 0.005096635, 0.005128264, 0.005189006, 0.005242408, 0.005327394, 0.005388521, 0.005468312, 0.005516744, 0.005570985, 0.005602826, 0.005636803, 0.00565398", \
+            "0.005252698, 0.005235654, 0.005211066, 0.005185249, 0.005176903, 0.005178228, 0.005195818, 0.005221233, 0.00527665, 0.005326348, 0.005402721, 0.005455734, 0.005522257, 0.0055601, 0.005602479, 0.005627019", \
+            "0.005498071, 0.005468522, 0.005422406, 0.005361573, 0.005324604, 0.005302892, 0.005282563, 0.005280302, 0.005298052, 0.005326291, 0.00538297, 0.005429165, 0.005494171, 0.005534334, 0.005580396, 0.005606057", \
+            "0.006121868, 0.006069925, 0.005984389, 0.005859321, 0.00577133, 0.005706055, 0.005615631, 0.005557967, 0.005494408, 0.005466501, 0.005455123, 0.005465626, 0.00549896, 0.005528006, 0.005568872, 0.005592931", \
+            "0.006796762, 0.0067272, 0.006609792, 0.006430928, 0.006298815, 0.006197298, 0.006047354, 0.005942169, 0.005804692, 0.005722674, 0.005636114, 0.005598772, 0.005577801, 0.005580245, 0.005597434, 0.005611653", \
+            "0.008409868, 0.008310743, 0.00813804, 0.007861724, 0.00764717, 0.007474375, 0.007207071, 0.007007686, 0.006723059, 0.006528071, 0.006276414, 0.006123803, 0.0059525, 0.00586647, 0.005785633, 0.005750962", \
+            "0.01008491, 0.009964051, 0.009750202, 0.0093986, 0.009116619, 0.008884292, 0.008514988, 0.008231963, 0.007814496, 0.007516668, 0.00710979, 0.006843514, 0.006514391, 0.006322371, 0.006112899, 0.00600521" );
+        }
+        fall_power (energy_A_Y) {
+          index_1 ("0.005, 0.01129391, 0.0255105, 0.05762267, 0.09388989, 0.1301571, 0.2120769, 0.2939966, 0.4790355, 0.6640745, 1.082037, 1.5");
+          index_2 ("0.0005, 0.001006017, 0.002024142, 0.004072645, 0.006133474, 0.008194303, 0.01234076, 0.01648722, 0.02483005, 0.03317287, 0.04995892, 0.06674497, 0.1005191, 0.1342932, 0.2022479, 0.2702026");
+          values ( \
+            "-0.0004143438, -0.0003768431, -0.0003261954, -0.0002730392, -0.0002459608, -0.000229931, -0.0002117085, -0.0002016363, -0.0001908331, -0.0001851502, -0.0001792653, -0.0001762736, -0.0001732527, -0.0001717605, -0.0001703151, -0.000169651", \
+            "-0.0005822082, -0.0005354936, -0.0004652187, -0.0003803514, -0.000332008, -0.0003012288, -0.00026414, -0.0002428947, -0.0002196978, -0.000207379, -0.0001944213, -0.0001877468, -0.0001809315, -0.0001775098, -0.0001741048, -0.0001724566", \
+            "-0.0007591304, -0.0007174891, -0.0006466562, -0.0005439545, -0.0004750806, -0.0004268172, -0.0003637075, -0.0003249267, -0.0002796919, -0.0002543123, -0.0002269295, -0.000212653, -0.0001978601, -0.000190314, -0.000182673, -0.0001788757", \
+            "-0.0008633444, -0.0008402569, -0.0007953175, -0.0007153425, -0.0006494502, -0.0005958543, -0.000515365, -0.0004591374, -0.0003867178, -0.0003425595, -0.0002918199, -0.0002636379, -0.000233035, -0.0002172437, -0.0002010168, -0.0001927794", \
+            "-0.0008518492, -0.0008416462, -0.0008190193, -0.0007709633, -0.0007241599, -0.0006812962, -0.0006086069, -0.0005516964, -0.0004703692, -0.0004163084, -0.0003499556, -0.0003113864, -0.00026818, -0.0002446019, -0.0002196978, -0.0002070949", \
+            "-0.0007977252, -0.0007963396, -0.0007894471, -0.0007664136, -0.0007380406, -0.0007084638, -0.0006518101, -0.0006023419, -0.0005245379, -0.0004685703, -0.0003951819, -0.0003497907, -0.0002974367, -0.0002683194, -0.0002366401, -0.0002199584", \
+            "-0.0006133005, -0.0006263294, -0.0006450372, -0.0006637109, -0.0006683938, -0.0006654121, -0.0006476351, -0.0006232958, -0.0005721377, -0.0005266305, -0.00045647, -0.0004076539, -0.0003456554, -0.000308659, -0.0002669561, -0.0002441447", \
+            "-0.0003865097, -0.0004112055, -0.0004500325, -0.0005011135, -0.0005317792, -0.0005505195, -0.0005672299, -0.0005686309, -0.0005516124, -0.0005261487, -0.0004743398, -0.0004320157, -0.0003722695, -0.0003335282, -0.0002872053, -0.0002610436", \
+            "0.0002026737, 0.000155631, 7.811829e-05, -3.404443e-05, -0.0001129479, -0.0001717772, -0.0002537942, -0.0003064973, -0.0003655925, -0.0003920288, -0.0004038657, -0.0003954656, -0.0003666481, -0.000339855, -0.0003006384, -0.0002751558", \
+            "0.0008510076, 0.0007852059, 0.000674155, 0.0005082954, 0.0003876482, 0.0002938375, 0.0001557466, 5.831715e-05, -7.009877e-05, -0.0001479322, -0.0002308674, -0.0002673662, -0.0002895717, -0.0002889026, -0.0002741106, -0.0002591374", \
+            "0.002422146, 0.002323034, 0.002150846, 0.001881239, 0.001675868, 0.001512232, 0.00126098, 0.001074, 0.0008061138, 0.000621546, 0.000381395, 0.0002346198, 7.003094e-05, -1.448573e-05, -9.381577e-05, -0.000127789", \
+            "0.0040692, 0.003944979, 0.003725645, 0.003371861, 0.003094348, 0.002867928, 0.002513873, 0.002245125, 0.001850092, 0.001567753, 0.001179801, 0.0009244162, 0.0006072094, 0.0004220588, 0.0002193671, 0.000114395" );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        rise_power (energy_B_Y) {
+          index_1 ("0.005, 0.01129391, 0.0255105, 0.05762267, 0.09388989, 0.1301571, 0.2120769, 0.2939966, 0.4790355, 0.6640745, 1.082037, 1.5");
+          index_2 ("0.0005, 0.001006017, 0.002024142, 0.004072645, 0.008194303, 0.01234076, 0.01648722, 0.02483005, 0.03317287, 0.04995892, 0.06674497, 0.1005191, 0.1342932, 0.2022479, 0.2702026");
+          values ( \
+            "0.00709869, 0.007131749, 0.007149941, 0.007174061, 0.007202132, 0.007190179, 0.007232683, 0.007226549, 0.007264891, 0.007259716, 0.007298093, 0.007292845, 0.007331509, 0.007326351, 0.007364821", \
+            "0.006979044, 0.007017322, 0.007048277, 0.007089955, 0.007137591, 0.007136388, 0.007183842, 0.007184248, 0.00722617, 0.007224555, 0.007264852, 0.007261645, 0.007301509, 0.00729755, 0.00733602", \
+            "0.006832678, 0.006871056, 0.006911391, 0.006971428, 0.007044388, 0.007061417, 0.00711788, 0.007131535, 0.007182128, 0.007189153, 0.00723413, 0.007236563, 0.007277507, 0.007277391, 0.007316819", \
+            "0.006727413, 0.006750957, 0.006783864, 0.006841187, 0.006925673, 0.006961169, 0.007025915, 0.00705626, 0.007118444, 0.007139769, 0.007194486, 0.00720548, 0.007252303, 0.007257229, 0.007300014", \
+            "0.00668302, 0.006707623, 0.006724218, 0.00676384, 0.006837153, 0.006923029, 0.006938477, 0.007029346, 0.007045923, 0.007127563, 0.007136555, 0.007205533, 0.007208868, 0.007267157, 0.007262533", \
+            "0.006775812, 0.006797011, 0.006801459, 0.006811031, 0.00685316, 0.006884511, 0.006937884, 0.006970567, 0.007042034, 0.007075919, 0.007140437, 0.007161553, 0.007217655, 0.007230105, 0.007278405", \
+            "0.006911063, 0.006925012, 0.006910546, 0.006893456, 0.006885015, 0.00692901, 0.006912286, 0.006985919, 0.006992463, 0.007075708, 0.007087941, 0.007166039, 0.007171259, 0.007235942, 0.00723829", \
+            "0.007164764, 0.007169472, 0.007140348, 0.00709836, 0.00705175, 0.007016835, 0.00702336, 0.006994919, 0.007046492, 0.007055797, 0.007115736, 0.00713538, 0.007192434, 0.007204898, 0.007254384", \
+            "0.007704082, 0.007696938, 0.007640255, 0.007549582, 0.007425474, 0.007377216, 0.007290423, 0.007256958, 0.007184208, 0.007195973, 0.007165553, 0.007208125, 0.007196926, 0.00724935, 0.007241726", \
+            "0.008329005, 0.008312441, 0.008234318, 0.008104686, 0.007915959, 0.007790991, 0.007687059, 0.007553689, 0.007467836, 0.00736552, 0.007322058, 0.007288729, 0.007278125, 0.007277134, 0.007282048", \
+            "0.009828302, 0.009797117, 0.009683636, 0.009487681, 0.009182216, 0.008951356, 0.008770217, 0.008500605, 0.008309293, 0.008053475, 0.007890861, 0.007701225, 0.007607781, 0.007509975, 0.007462155", \
+            "0.01138585, 0.01134526, 0.01120651, 0.01096236, 0.01056798, 0.01025154, 0.01000545, 0.009614978, 0.009325665, 0.008919564, 0.008647102, 0.008299742, 0.008090405, 0.007868911, 0.007747277" );
+        }
+        fall_power (energy_B_Y) {
+          index_1 ("0.005, 0.01129391, 0.0255105, 0.05762267, 0.09388989, 0.1301571, 0.2120769, 0.2939966, 0.4790355, 0.6640745, 1.082037, 1.5");
+          index_2 ("0.0005, 0.001006017, 0.002024142, 0.004072645, 0.008194303, 0.01234076, 0.01648722, 0.02483005, 0.03317287, 0.04995892, 0.06674497, 0.1005191, 0.1342932, 0.2022479, 0.2702026");
+          values ( \
+            "-0.000319026, -0.0002979946, -0.0002687333, -0.0002366971, -0.0002093868, -0.0001974545, -0.0001907353, -0.0001834084, -0.0001795556, -0.0001754983, -0.0001734257, -0.0001713348, -0.0001703058, -0.0001693249, -0.0001688923", \
+            "-0.0004402162, -0.0004099113, -0.0003643516, -0.0003097578, -0.000258102, -0.0002333727, -0.0002190481, -0.0002032985, -0.0001948808, -0.0001859816, -0.0001813759, -0.0001766629, -0.000174296, -0.0001719542, -0.0001708376", \
+            "-0.0005901765, -0.0005579144, -0.0005046399, -0.000430587, -0.0003482628, -0.0003043659, -0.0002774438, -0.000245973, -0.0002282121, -0.0002090409, -0.00019907, -0.0001886955, -0.0001833982, -0.0001780492, -0.0001754146", \
+            "-0.0007219682, -0.0006975437, -0.0006536759, -0.0005829613, -0.0004857943, -0.0004236511, -0.0003814234, -0.0003273722, -0.0002947902, -0.0002577054, -0.0002371469, -0.0002148096, -0.0002033383, -0.000191639, -0.0001857105", \
+            "-0.0007761338, -0.0007578523, -0.0007238491, -0.0006657452, -0.0005773405, -0.000513182, -0.0004654683, -0.0004003916, -0.0003571056, -0.0003056148, -0.0002759784, -0.0002431303, -0.0002252378, -0.0002064441, -0.0001970236", \
+            "-0.0007961197, -0.0007820249, -0.0007549112, -0.0007075383, -0.0006313279, -0.0005716675, -0.0005245221, -0.0004551446, -0.0004075806, -0.0003471234, -0.0003103278, -0.0002686718, -0.0002457765, -0.0002209396, -0.0002079323", \
+            "-0.000779956, -0.000773084, -0.0007584661, -0.0007302681, -0.0006796947, -0.0006352091, -0.0005966731, -0.0005333004, -0.0004848784, -0.0004167173, -0.0003718901, -0.0003170365, -0.0002850909, -0.0002497552, -0.0002306351", \
+            "-0.0007074823, -0.0007080012, -0.0007057252, -0.0006956197, -0.0006688172, -0.0006404892, -0.0006133622, -0.0005640982, -0.0005223794, -0.0004579743, -0.0004121764, -0.0003522336, -0.0003154496, -0.0002727856, -0.0002492663", \
+            "-0.0003958763, -0.0004161536, -0.0004467456, -0.0004841842, -0.000517172, -0.0005281278, -0.0005297307, -0.0005206577, -0.0005050116, -0.0004695764, -0.0004370014, -0.0003861116, -0.0003495544, -0.0003030925, -0.0002752148", \
+            "5.880505e-05, 1.746724e-05, -4.958024e-05, -0.0001420864, -0.0002455719, -0.0003017217, -0.0003362019, -0.0003736787, -0.0003901586, -0.0003968371, -0.0003893007, -0.0003644103, -0.0003404136, -0.0003039154, -0.0002791589", \
+            "0.001359031, 0.001277626, 0.001137294, 0.0009235773, 0.0006485454, 0.0004762614, 0.0003567411, 0.0001982242, 9.724582e-05, -2.436216e-05, -9.253107e-05, -0.0001609262, -0.0001901993, -0.0002099227, -0.0002135873", \
+            "0.002815102, 0.002706178, 0.002513494, 0.002204733, 0.001776029, 0.00148811, 0.001279167, 0.0009896757, 0.0007954465, 0.0005444706, 0.0003882612, 0.0002037146, 0.0001013767, -4.545275e-06, -5.615487e-05" );
+        }
+      }
+    }
+  }
+}

@@ -1,0 +1,367 @@
+/* sky130_fd_sc_hd__nand2_1 at tt (1.8 V, 25 C), characterised in ngspice by numthreshwave */
+library (numthreshwave_sky130_fd_sc_hd__nand2_1_tt) {
+  delay_model : "table_lookup";
+  technology ("cmos");
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  current_unit : "1mA";
+  leakage_power_unit : "1nW";
+  pulling_resistance_unit : "1kohm";
+  capacitive_load_unit (1, pf);
+  input_threshold_pct_rise : 50;
+  input_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  slew_lower_threshold_pct_rise : 20;
+  slew_lower_threshold_pct_fall : 20;
+  slew_upper_threshold_pct_rise : 80;
+  slew_upper_threshold_pct_fall : 80;
+  slew_derate_from_library : 1;
+  nom_process : 1;
+  nom_voltage : 1.8;
+  nom_temperature : 25;
+  default_operating_conditions : tt;
+  operating_conditions (tt) {
+    process : 1;
+    voltage : 1.8;
+    temperature : 25;
+  }
+  voltage_map (VGND, 0);
+  voltage_map (VNB, 0);
+  voltage_map (VPB, 1.8);
+  voltage_map (VPWR, 1.8);
+  default_max_transition : 1.5;
+  default_input_pin_cap : 0;
+  default_output_pin_cap : 0;
+  default_inout_pin_cap : 0;
+  default_leakage_power_density : 0;
+  default_cell_leakage_power : 0;
+  default_fanout_load : 1;
+  lu_table_template (delay_A_Y) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.005, 0.01129391, 0.0255105, 0.05762267, 0.09388989, 0.1301571, 0.2120769, 0.2939966, 0.4790355, 0.6640745, 0.8730559, 1.082037, 1.291019, 1.5");
+    index_2 ("0.0005, 0.0009364923, 0.001345264, 0.001754036, 0.003285282, 0.004719282, 0.006153283, 0.008839143, 0.011525, 0.01655558, 0.02158616, 0.03100835, 0.04043054, 0.05807816, 0.07572578, 0.1418332");
+  }
+  power_lut_template (energy_A_Y) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.005, 0.01129391, 0.0255105, 0.05762267, 0.09388989, 0.1301571, 0.2120769, 0.2939966, 0.4790355, 0.6640745, 0.8730559, 1.082037, 1.291019, 1.5");
+    index_2 ("0.0005, 0.0009364923, 0.001345264, 0.001754036, 0.003285282, 0.004719282, 0.006153283, 0.008839143, 0.011525, 0.01655558, 0.02158616, 0.03100835, 0.04043054, 0.05807816, 0.07572578, 0.1418332");
+  }
+  lu_table_template (delay_B_Y) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.005, 0.01129391, 0.0255105, 0.05762267, 0.09388989, 0.1301571, 0.2120769, 0.2939966, 0.4790355, 0.6640745, 0.8730559, 1.082037, 1.291019, 1.5");
+    index_2 ("0.0005, 0.0009357658, 0.00134354, 0.001751315, 0.002514478, 0.003277642, 0.004705926, 0.00613421, 0.008807289, 0.01148037, 0.01648312, 0.02148587, 0.03084868, 0.04021148, 0.07525706, 0.140846");
+  }
+  power_lut_template (energy_B_Y) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.005, 0.01129391, 0.0255105, 0.05762267, 0.09388989, 0.1301571, 0.2120769, 0.2939966, 0.4790355, 0.6640745, 0.8730559, 1.082037, 1.291019, 1.5");
+    index_2 ("0.0005, 0.0009357658, 0.00134354, 0.001751315, 0.002514478, 0.003277642, 0.004705926, 0.00613421, 0.008807289, 0.01148037, 0.01648312, 0.02148587, 0.03084868, 0.04021148, 0.07525706, 0.140846");
+  }
+  cell (sky130_fd_sc_hd__nand2_1) {
+    area : 3.7536;
+    cell_leakage_power : 0.0014899;
+    leakage_power () {
+      when : "!A&!B";
+      value : 6.20253e-05;
+    }
+    leakage_power () {
+      when : "!A&B";
+      value : 0.00022502;
+    }
+    leakage_power () {
+      when : "A&!B";
+      value : 0.000216877;
+    }
+    leakage_power () {
+      when : "A&B";
+      value : 0.00545567;
+    }
+    pg_pin (VGND) {
+      voltage_name : VGND;
+      pg_type : primary_ground;
+    }
+    pg_pin (VNB) {
+      voltage_name : VNB;
+      pg_type : pwell;
+    }
+    pg_pin (VPB) {
+      voltage_name : VPB;
+      pg_type : nwell;
+    }
+    pg_pin (VPWR) {
+      voltage_name : VPWR;
+      pg_type : primary_power;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      capacitance : 0.00205623;
+      rise_capacitance : 0.00205644;
+      fall_capacitance : 0.00205602;
+    }
+    pin (B) {
+      direction : input;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      capacitance : 0.00200566;
+      rise_capacitance : 0.0020217;
+      fall_capacitance : 0.00198962;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!A | !B";
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      max_capacitance : 0.140846;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_A_Y) {
+          index_1 ("0.005, 0.01129391, 0.0255105, 0.05762267, 0.09388989, 0.1301571, 0.2120769, 0.2939966, 0.4790355, 0.6640745, 0.8730559, 1.082037, 1.291019, 1.5");
+          index_2 ("0.0005, 0.0009364923, 0.001345264, 0.001754036, 0.003285282, 0.004719282, 0.006153283, 0.008839143, 0.011525, 0.01655558, 0.02158616, 0.03100835, 0.04043054, 0.05807816, 0.07572578, 0.1418332");
+          values ( \
+            "0.01815583, 0.02204859, 0.02548316, 0.02879246, 0.04066238, 0.05147661, 0.06218399, 0.08211553, 0.101974, 0.1390899, 0.1761616, 0.2455507, 0.3149148, 0.4448072, 0.5746858, 1.061171", \
+            "0.02024621, 0.02407703, 0.0275333, 0.0308962, 0.04299256, 0.05395736, 0.06476514, 0.08481401, 0.1047446, 0.1419413, 0.1790597, 0.2484978, 0.3178889, 0.447809, 0.5777026, 1.064211", \
+            "0.02624729, 0.02986408, 0.03320908, 0.03651767, 0.048635, 0.05971035, 0.07063005, 0.09084295, 0.1108878, 0.1482202, 0.1854217, 0.2549522, 0.3243973, 0.4543742, 0.5842994, 1.070859", \
+            "0.03938061, 0.04392881, 0.04765041, 0.05085441, 0.06265481, 0.07364611, 0.08456591, 0.1048583, 0.1250025, 0.1624957, 0.1998196, 0.2695011, 0.3390402, 0.4691231, 0.5991103, 1.085772", \
+            "0.05075133, 0.05667383, 0.06148893, 0.06582103, 0.07932603, 0.09015163, 0.1009735, 0.1211897, 0.1413235, 0.1788583, 0.2162379, 0.2860123, 0.3556242, 0.4857976, 0.6158409, 1.102602", \
+            "0.0603853, 0.0675116, 0.0732953, 0.0784795, 0.0946085, 0.1069223, 0.1177344, 0.1378328, 0.1579092, 0.1954133, 0.2328006, 0.3026165, 0.3722674, 0.502504, 0.6325917, 1.119438", \
+            "0.0786734, 0.0880973, 0.0957471, 0.102595, 0.1237851, 0.1398151, 0.1536727, 0.1759907, 0.1959361, 0.2332711, 0.2705909, 0.3403853, 0.4100602, 0.5403558, 0.6705054, 1.157493", \
+            "0.094268, 0.1055774, 0.1147857, 0.1230398, 0.1485801, 0.167849, 0.1844459, 0.2110304, 0.2338395, 0.27153, 0.3087342, 0.3784242, 0.4480679, 0.5783656, 0.7085239, 1.19559", \
+            "0.1246487, 0.1392686, 0.1512739, 0.1620928, 0.1957679, 0.2212326, 0.2431337, 0.2780618, 0.3078268, 0.3551397, 0.3955364, 0.4649909, 0.5344541, 0.6646097, 0.7947287, 1.281782", \
+            "0.1515359, 0.1686882, 0.1828674, 0.1957048, 0.2359512, 0.2665669, 0.2929516, 0.3350284, 0.3708228, 0.4274946, 0.4756076, 0.5520656, 0.6213496, 0.7512586, 0.8812576, 1.368193", \
+            "0.1796144, 0.1990984, 0.2152745, 0.2299984, 0.2764404, 0.3120194, 0.3427864, 0.3919504, 0.4337874, 0.4999294, 0.5559124, 0.6444354, 0.7197294, 0.8494734, 0.9792814, 1.465956", \
+            "0.2061473, 0.2276213, 0.2455023, 0.2618053, 0.3135553, 0.3534373, 0.3880533, 0.4435193, 0.4907953, 0.5655343, 0.6287163, 0.7283433, 0.8127473, 0.9479553, 1.077567, 1.563888", \
+            "0.231607, 0.254831, 0.274211, 0.291915, 0.34831, 0.392006, 0.430058, 0.491218, 0.543445, 0.6261, 0.695955, 0.805931, 0.898861, 1.045946, 1.176046, 1.661961", \
+            "0.256272, 0.281067, 0.301821, 0.320754, 0.381323, 0.428454, 0.46961, 0.535958, 0.592756, 0.682756, 0.758838, 0.878551, 0.979543, 1.138943, 1.274656, 1.760158" );
+        }
+        rise_transition (delay_A_Y) {
+          index_1 ("0.005, 0.01129391, 0.0255105, 0.05762267, 0.09388989, 0.1301571, 0.2120769, 0.2939966, 0.4790355, 0.6640745, 0.8730559, 1.082037, 1.291019, 1.5");
+          index_2 ("0.0005, 0.0009364923, 0.001345264, 0.001754036, 0.003285282, 0.004719282, 0.006153283, 0.008839143, 0.011525, 0.01655558, 0.02158616, 0.03100835, 0.04043054, 0.05807816, 0.07572578, 0.1418332");
+          values ( \
+            "0.01395973, 0.01854216, 0.02283331, 0.02712425, 0.0431923, 0.05823656, 0.07327835, 0.1014503, 0.1296202, 0.1823853, 0.2351494, 0.333974, 0.4327976, 0.6178916, 0.8029852, 1.496338", \
+            "0.01395965, 0.01854606, 0.02283441, 0.02712517, 0.0431922, 0.05823619, 0.07327934, 0.1014526, 0.1296244, 0.1823885, 0.2351513, 0.3339739, 0.4327956, 0.6178897, 0.8029833, 1.496337", \
+            "0.01418383, 0.01854668, 0.02283464, 0.02712465, 0.04319247, 0.05823692, 0.07328015, 0.1014518, 0.1296245, 0.1823879, 0.2351514, 0.3339748, 0.4327979, 0.6178916, 0.8029851, 1.496336", \
+            "0.02044143, 0.0232942, 0.0263901, 0.0297708, 0.043847, 0.0582399, 0.0732803, 0.1014533, 0.129624, 0.1823897, 0.2351527, 0.3339746, 0.4327977, 0.6178911, 0.8029838, 1.496337", \
+            "0.0270554, 0.0309954, 0.034302, 0.0368917, 0.0485417, 0.0611308, 0.0746576, 0.1015257, 0.1296244, 0.1823898, 0.2351507, 0.3339755, 0.4327986, 0.6178903, 0.8029845, 1.496337", \
+            "0.0328719, 0.0373973, 0.0411299, 0.0445723, 0.0554715, 0.0665548, 0.0788051, 0.1037067, 0.1302222, 0.1823893, 0.2351546, 0.3339805, 0.4328041, 0.617895, 0.8029871, 1.496337", \
+            "0.0444, 0.0502457, 0.0549756, 0.0592498, 0.0728148, 0.0835106, 0.0934316, 0.1145492, 0.1378937, 0.1852865, 0.2356516, 0.3339806, 0.432803, 0.617893, 0.8029929, 1.496341", \
+            "0.054283, 0.0613804, 0.0670661, 0.0721778, 0.0880495, 0.1003519, 0.1113355, 0.1300828, 0.1507615, 0.1939447, 0.2408513, 0.3346097, 0.4328043, 0.6179034, 0.8029967, 1.496345", \
+            "0.0729912, 0.0825371, 0.0902273, 0.0970584, 0.1179597, 0.1336754, 0.1473187, 0.1696172, 0.1893702, 0.2251442, 0.2653858, 0.348809, 0.4388795, 0.6179909, 0.802989, 1.496348", \
+            "0.0889076, 0.1003884, 0.1097118, 0.1180778, 0.1436022, 0.1625584, 0.1788429, 0.2049424, 0.2276191, 0.2649272, 0.3001811, 0.3748504, 0.4575821, 0.625495, 0.803783, 1.49636", \
+            "0.1050808, 0.1182984, 0.1291762, 0.1389782, 0.1691462, 0.1915791, 0.2106709, 0.24099, 0.266914, 0.308855, 0.345738, 0.412896, 0.488282, 0.644799, 0.813775, 1.496361", \
+            "0.120098, 0.134729, 0.146874, 0.157883, 0.19215, 0.217753, 0.239527, 0.273877, 0.303006, 0.349526, 0.389878, 0.456683, 0.525884, 0.672065, 0.832459, 1.496348", \
+            "0.134351, 0.150173, 0.163405, 0.175454, 0.213311, 0.241833, 0.266108, 0.304353, 0.336607, 0.387636, 0.431438, 0.502825, 0.568335, 0.705262, 0.857693, 1.49948", \
+            "0.14806, 0.164912, 0.179079, 0.192049, 0.233051, 0.264235, 0.290877, 0.332821, 0.368086, 0.423562, 0.470785, 0.546978, 0.613995, 0.742976, 0.887954, 1.508779" );
+        }
+        cell_fall (delay_A_Y) {
+          index_1 ("0.005, 0.01129391, 0.0255105, 0.05762267, 0.09388989, 0.1301571, 0.2120769, 0.2939966, 0.4790355, 0.6640745, 0.8730559, 1.082037, 1.291019, 1.5");
+          index_2 ("0.0005, 0.0009364923, 0.001345264, 0.001754036, 0.003285282, 0.004719282, 0.006153283, 0.008839143, 0.011525, 0.01655558, 0.02158616, 0.03100835, 0.04043054, 0.05807816, 0.07572578, 0.1418332");
+          values ( \
+            "0.01476052, 0.01737071, 0.01972391, 0.02202586, 0.03044222, 0.03820838, 0.04593567, 0.06036076, 0.07476006, 0.1017032, 0.1286317, 0.1790533, 0.2294669, 0.3238823, 0.4182933, 0.7719426", \
+            "0.01631892, 0.01899959, 0.0214163, 0.02377292, 0.03232482, 0.04015937, 0.04792732, 0.06239905, 0.07682531, 0.1037972, 0.1307424, 0.1811797, 0.2316015, 0.3260254, 0.420441, 0.7740974", \
+            "0.02068188, 0.02338529, 0.02580961, 0.02819179, 0.03686344, 0.04478539, 0.05261694, 0.06716515, 0.08163925, 0.1086633, 0.1356375, 0.1861069, 0.2365466, 0.3309899, 0.4254153, 0.7790867", \
+            "0.0269231, 0.03112191, 0.03459731, 0.03774991, 0.04773051, 0.05568001, 0.06354691, 0.07816471, 0.09269431, 0.1197895, 0.1468085, 0.1973295, 0.2477998, 0.3422743, 0.4367179, 0.7904197", \
+            "0.03092463, 0.03631953, 0.04078083, 0.04482703, 0.05761093, 0.06749813, 0.07617053, 0.09083693, 0.1053657, 0.13248, 0.1595203, 0.2100694, 0.2605576, 0.3550553, 0.4495131, 0.8032376", \
+            "0.0333579, 0.0397633, 0.0450594, 0.0498492, 0.0649837, 0.0766673, 0.0868863, 0.1035147, 0.1181958, 0.1452796, 0.1723126, 0.2228657, 0.2733608, 0.3678649, 0.4623293, 0.8160684", \
+            "0.0357941, 0.0440945, 0.0509474, 0.0571525, 0.0767052, 0.0917632, 0.1049038, 0.1262013, 0.144652, 0.1744863, 0.2014722, 0.2519489, 0.3024141, 0.3968987, 0.4913547, 0.8450853", \
+            "0.0358519, 0.0457137, 0.0538723, 0.0612413, 0.084489, 0.1023751, 0.1179637, 0.1431872, 0.1649881, 0.2001019, 0.2304308, 0.281259, 0.3316417, 0.4260531, 0.5204746, 0.8741538", \
+            "0.0315357, 0.0442522, 0.0547705, 0.0643074, 0.0944, 0.1175607, 0.137737, 0.170334, 0.1984425, 0.2435567, 0.2823297, 0.3445555, 0.3982198, 0.4923206, 0.5865677, 0.9399987", \
+            "0.0238799, 0.0388965, 0.0513474, 0.0626132, 0.0982871, 0.1258014, 0.1497801, 0.1885203, 0.221906, 0.275416, 0.3213025, 0.3947272, 0.4577696, 0.5590966, 0.6530746, 1.006069", \
+            "0.0129706, 0.0301843, 0.0444491, 0.0574097, 0.0984584, 0.130179, 0.157864, 0.2026286, 0.2412079, 0.3030084, 0.3559504, 0.4404954, 0.5128954, 0.6288174, 0.7286234, 1.080954", \
+            "0.0005083, 0.0196364, 0.0354974, 0.0499226, 0.0956743, 0.1310933, 0.1620493, 0.2121483, 0.2553593, 0.3245743, 0.3838373, 0.4783883, 0.5592343, 0.6883783, 0.7992123, 1.156103", \
+            "-0.013043, 0.007792, 0.025084, 0.040822, 0.09079, 0.129537, 0.163438, 0.218365, 0.265778, 0.341758, 0.406806, 0.510525, 0.599126, 0.740438, 0.861464, 1.23151", \
+            "-0.027408, -0.005021, 0.01359, 0.030507, 0.084327, 0.12613, 0.16271, 0.222063, 0.273344, 0.355568, 0.425984, 0.538227, 0.634043, 0.786708, 0.917262, 1.307148" );
+        }
+        fall_transition (delay_A_Y) {
+          index_1 ("0.005, 0.01129391, 0.0255105, 0.05762267, 0.09388989, 0.1301571, 0.2120769, 0.2939966, 0.4790355, 0.6640745, 0.8730559, 1.082037, 1.291019, 1.5");
+          index_2 ("0.0005, 0.0009364923, 0.001345264, 0.001754036, 0.003285282, 0.004719282, 0.006153283, 0.008839143, 0.011525, 0.01655558, 0.02158616, 0.03100835, 0.04043054, 0.05807816, 0.07572578, 0.1418332");
+          values ( \
+            "0.01036612, 0.01350131, 0.01643355, 0.01936442, 0.03033045, 0.04059508, 0.05085804, 0.07007443, 0.08928817, 0.1252738, 0.1612586, 0.2286552, 0.2960506, 0.4222797, 0.5485083, 1.021355", \
+            "0.01036165, 0.01349977, 0.01643308, 0.01936454, 0.03033388, 0.04059816, 0.05086048, 0.07007593, 0.08928975, 0.1252754, 0.1612596, 0.2286552, 0.2960497, 0.4222785, 0.5485073, 1.021354", \
+            "0.01163817, 0.01423836, 0.01683844, 0.01954676, 0.03033169, 0.04059867, 0.05086163, 0.07007902, 0.08929195, 0.1252776, 0.1612615, 0.2286562, 0.2960509, 0.4222798, 0.5485079, 1.021353", \
+            "0.01717781, 0.02032631, 0.02301817, 0.02529754, 0.03364638, 0.0424306, 0.0517627, 0.0701519, 0.0892922, 0.1252807, 0.1612634, 0.2286588, 0.2960547, 0.4222822, 0.5485095, 1.021355", \
+            "0.0224284, 0.0261142, 0.0292123, 0.0320775, 0.0415719, 0.049015, 0.0570312, 0.073376, 0.0908413, 0.1253789, 0.1612656, 0.2286622, 0.2960586, 0.4222858, 0.5485133, 1.021357", \
+            "0.0272748, 0.0315034, 0.035007, 0.0382273, 0.048719, 0.057256, 0.0647919, 0.0794136, 0.0953977, 0.1276506, 0.1618174, 0.2286605, 0.2960591, 0.4222898, 0.5485153, 1.02136", \
+            "0.0369344, 0.0423288, 0.046727, 0.0507021, 0.0633761, 0.0734223, 0.0824708, 0.0978014, 0.111672, 0.1395471, 0.1700169, 0.2314303, 0.2963772, 0.4222921, 0.548518, 1.021368", \
+            "0.0453997, 0.0518249, 0.0570293, 0.061717, 0.0764432, 0.0879137, 0.0981309, 0.115194, 0.1305774, 0.1568156, 0.1842206, 0.2407057, 0.3015823, 0.4226272, 0.5485249, 1.021377", \
+            "0.0621282, 0.0704547, 0.0772091, 0.0832667, 0.1021321, 0.1165744, 0.1292231, 0.1499619, 0.1682874, 0.1988001, 0.2263123, 0.2751909, 0.3282488, 0.4371457, 0.5538919, 1.021385", \
+            "0.0769829, 0.086839, 0.0948393, 0.102059, 0.124468, 0.1415361, 0.1563935, 0.1805057, 0.2015606, 0.2361513, 0.2668739, 0.3184929, 0.3668551, 0.4655305, 0.5736131, 1.021601", \
+            "0.0924477, 0.1037626, 0.1129919, 0.1212956, 0.1471886, 0.1669117, 0.1840149, 0.2116207, 0.2355546, 0.274461, 0.3086329, 0.3652902, 0.416266, 0.507661, 0.607149, 1.030578", \
+            "0.1069912, 0.1195706, 0.1298552, 0.1391266, 0.1680928, 0.1901822, 0.2093287, 0.2401649, 0.266765, 0.309732, 0.347175, 0.408675, 0.463449, 0.555927, 0.648815, 1.049897", \
+            "0.120883, 0.134583, 0.145816, 0.155952, 0.187687, 0.211934, 0.232957, 0.266778, 0.295888, 0.342688, 0.383241, 0.449406, 0.507862, 0.605571, 0.695838, 1.076942", \
+            "0.134286, 0.149004, 0.16107, 0.172016, 0.206283, 0.232492, 0.255263, 0.291872, 0.323336, 0.373795, 0.417342, 0.487961, 0.549937, 0.652872, 0.745626, 1.109955" );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_B_Y) {
+          index_1 ("0.005, 0.01129391, 0.0255105, 0.05762267, 0.09388989, 0.1301571, 0.2120769, 0.2939966, 0.4790355, 0.6640745, 0.8730559, 1.082037, 1.291019, 1.5");
+          index_2 ("0.0005, 0.0009357658, 0.00134354, 0.001751315, 0.002514478, 0.003277642, 0.004705926, 0.00613421, 0.008807289, 0.01148037, 0.01648312, 0.02148587, 0.03084868, 0.04021148, 0.07525706, 0.140846");
+          values ( \
+            "0.02656121, 0.03001004, 0.03318389, 0.03631895, 0.04212199, 0.04786952, 0.05854772, 0.06917, 0.08897543, 0.1087315, 0.1456449, 0.1825198, 0.2514868, 0.3204259, 0.5783865, 1.061077", \
+            "0.02883582, 0.03233958, 0.03555965, 0.03873235, 0.04459183, 0.0503839, 0.06112473, 0.07179071, 0.09164571, 0.1114309, 0.1483757, 0.1852683, 0.2542535, 0.3232029, 0.5811796, 1.063879", \
+            "0.03475591, 0.03827565, 0.04151665, 0.04471424, 0.0506207, 0.05645819, 0.06726815, 0.07798795, 0.09791835, 0.1177609, 0.15477, 0.1917018, 0.2607295, 0.3297029, 0.5877183, 1.070439", \
+            "0.04938401, 0.05281081, 0.05600781, 0.05917001, 0.06504401, 0.07086931, 0.08168911, 0.09243581, 0.1124245, 0.1323156, 0.1694013, 0.2063935, 0.2754925, 0.3445103, 0.602604, 1.085372", \
+            "0.06424833, 0.06862273, 0.07238613, 0.07589513, 0.08186643, 0.08764423, 0.09840173, 0.1091138, 0.1290793, 0.1489734, 0.1860839, 0.2230974, 0.2922402, 0.3612914, 0.619451, 1.102263", \
+            "0.07687, 0.0820806, 0.086563, 0.0907202, 0.0978672, 0.104371, 0.11533, 0.1259984, 0.1459103, 0.1657767, 0.2028713, 0.2398889, 0.3090436, 0.3781138, 0.6363171, 1.119166", \
+            "0.1009037, 0.1077447, 0.113611, 0.1190603, 0.1283919, 0.1368517, 0.150993, 0.1635585, 0.1842794, 0.2040611, 0.2410587, 0.2780304, 0.3471612, 0.4162278, 0.6744666, 1.15737", \
+            "0.1212883, 0.1295221, 0.1365754, 0.1431315, 0.1543483, 0.1645045, 0.1814517, 0.1964509, 0.2210297, 0.2425193, 0.279489, 0.3163867, 0.3854423, 0.454476, 0.7126882, 1.195607", \
+            "0.1602781, 0.1710703, 0.1803386, 0.1889716, 0.203762, 0.2171583, 0.239502, 0.2592416, 0.2914387, 0.3194065, 0.3645154, 0.403481, 0.4723224, 0.5412175, 0.7992457, 1.282074", \
+            "0.1938933, 0.206724, 0.2177616, 0.228083, 0.2458114, 0.2619112, 0.2887874, 0.3125633, 0.3513129, 0.3849018, 0.4388726, 0.4852416, 0.5595606, 0.6283046, 0.8860216, 1.368708", \
+            "0.2282502, 0.2429756, 0.2557014, 0.2676084, 0.2881354, 0.3068304, 0.3381444, 0.3658874, 0.4111544, 0.4503864, 0.5133314, 0.5672514, 0.6532384, 0.7269024, 0.9842474, 1.466677", \
+            "0.2601753, 0.2765193, 0.2906693, 0.3039403, 0.3268783, 0.3478283, 0.3830173, 0.4142663, 0.4653673, 0.5096963, 0.5807853, 0.6416083, 0.7383513, 0.8208903, 1.082671, 1.564771", \
+            "0.290427, 0.308192, 0.323594, 0.338065, 0.363122, 0.386067, 0.4247, 0.459107, 0.515483, 0.564467, 0.643076, 0.710291, 0.817049, 0.907912, 1.181247, 1.66298", \
+            "0.319445, 0.338471, 0.354979, 0.37055, 0.397517, 0.422248, 0.46399, 0.501273, 0.562481, 0.615767, 0.701352, 0.774551, 0.890733, 0.989445, 1.279934, 1.761292" );
+        }
+        rise_transition (delay_B_Y) {
+          index_1 ("0.005, 0.01129391, 0.0255105, 0.05762267, 0.09388989, 0.1301571, 0.2120769, 0.2939966, 0.4790355, 0.6640745, 0.8730559, 1.082037, 1.291019, 1.5");
+          index_2 ("0.0005, 0.0009357658, 0.00134354, 0.001751315, 0.002514478, 0.003277642, 0.004705926, 0.00613421, 0.008807289, 0.01148037, 0.01648312, 0.02148587, 0.03084868, 0.04021148, 0.07525706, 0.140846");
+          values ( \
+            "0.02058555, 0.02519765, 0.02950771, 0.03381072, 0.04185474, 0.04989158, 0.06492247, 0.07994406, 0.1080423, 0.1361272, 0.1886685, 0.241192, 0.3394681, 0.4377242, 0.8054244, 1.493467", \
+            "0.02058552, 0.02519463, 0.02950288, 0.03380611, 0.04184943, 0.04988702, 0.06492066, 0.0799442, 0.1080428, 0.1361281, 0.1886697, 0.2411945, 0.33947, 0.4377259, 0.8054239, 1.493468", \
+            "0.02058382, 0.02519579, 0.02950278, 0.03380703, 0.04185111, 0.04988876, 0.06492021, 0.0799401, 0.1080386, 0.1361261, 0.1886705, 0.2411957, 0.3394712, 0.4377268, 0.8054263, 1.493468", \
+            "0.0232595, 0.027151, 0.0309254, 0.0348003, 0.0422744, 0.0499723, 0.0649205, 0.0799414, 0.1080416, 0.1361249, 0.1886671, 0.2411964, 0.3394719, 0.4377276, 0.8054278, 1.493469", \
+            "0.0299972, 0.0334083, 0.0365546, 0.0398501, 0.0463429, 0.0531675, 0.066588, 0.0806228, 0.1080445, 0.1361269, 0.1886704, 0.2411938, 0.3394759, 0.4377278, 0.8054284, 1.49347", \
+            "0.0359318, 0.0401607, 0.0437487, 0.0469733, 0.0526638, 0.0587341, 0.0709007, 0.0838545, 0.1095057, 0.1364078, 0.1886708, 0.2411982, 0.3394733, 0.4377286, 0.8054307, 1.493471", \
+            "0.048053, 0.0533652, 0.0578072, 0.0618827, 0.0688365, 0.0751477, 0.0856949, 0.0965882, 0.1188651, 0.1429013, 0.1909119, 0.2414855, 0.3394751, 0.4377331, 0.8054362, 1.493472", \
+            "0.0587226, 0.0650676, 0.0703051, 0.0751234, 0.0832075, 0.0904658, 0.102585, 0.1134635, 0.1330862, 0.1546501, 0.1987429, 0.2460619, 0.339921, 0.4377324, 0.8054451, 1.493477", \
+            "0.0791846, 0.0876667, 0.0946538, 0.1009799, 0.1115204, 0.1208349, 0.1361383, 0.1495719, 0.1716818, 0.1912856, 0.2282411, 0.2692054, 0.3531822, 0.4432777, 0.805446, 1.493505", \
+            "0.0963815, 0.1067496, 0.1152623, 0.1230087, 0.1358389, 0.1471109, 0.1654278, 0.1813441, 0.2070971, 0.2296054, 0.2666976, 0.3027653, 0.3783006, 0.4612636, 0.80615, 1.493485", \
+            "0.1133777, 0.1256048, 0.1357024, 0.1448464, 0.160034, 0.1733819, 0.1949627, 0.2135504, 0.24333, 0.268992, 0.310649, 0.347363, 0.41538, 0.49121, 0.815839, 1.493496", \
+            "0.128676, 0.142539, 0.154017, 0.164433, 0.181777, 0.197024, 0.221652, 0.242807, 0.276468, 0.305215, 0.351359, 0.391508, 0.458312, 0.528106, 0.834215, 1.493512", \
+            "0.142793, 0.158106, 0.170833, 0.182394, 0.201683, 0.218694, 0.246198, 0.269773, 0.307207, 0.338964, 0.389513, 0.433058, 0.504108, 0.569948, 0.859102, 1.49662", \
+            "0.156046, 0.172675, 0.186492, 0.199124, 0.22022, 0.238836, 0.268982, 0.294899, 0.33593, 0.370649, 0.425512, 0.472417, 0.548203, 0.61499, 0.88908, 1.505915" );
+        }
+        cell_fall (delay_B_Y) {
+          index_1 ("0.005, 0.01129391, 0.0255105, 0.05762267, 0.09388989, 0.1301571, 0.2120769, 0.2939966, 0.4790355, 0.6640745, 0.8730559, 1.082037, 1.291019, 1.5");
+          index_2 ("0.0005, 0.0009357658, 0.00134354, 0.001751315, 0.002514478, 0.003277642, 0.004705926, 0.00613421, 0.008807289, 0.01148037, 0.01648312, 0.02148587, 0.03084868, 0.04021148, 0.07525706, 0.140846");
+          values ( \
+            "0.01795595, 0.02048398, 0.0227806, 0.02504123, 0.02921969, 0.03336182, 0.04106897, 0.04874989, 0.06309011, 0.07741203, 0.1041973, 0.130972, 0.1810711, 0.2311643, 0.4186512, 0.7695245", \
+            "0.01989088, 0.02249627, 0.02485162, 0.02715882, 0.03140058, 0.03558572, 0.04334442, 0.05105506, 0.06543015, 0.07977241, 0.1065794, 0.1333671, 0.183478, 0.2335775, 0.4210742, 0.7719528", \
+            "0.02400462, 0.02665294, 0.02904617, 0.03139184, 0.03569938, 0.03993894, 0.04777225, 0.05553361, 0.06996915, 0.08434795, 0.1111946, 0.1380042, 0.1881395, 0.2382526, 0.4257718, 0.7766617", \
+            "0.03076892, 0.03416151, 0.03707861, 0.03982481, 0.04465431, 0.04919511, 0.05715261, 0.06498861, 0.07952561, 0.09397291, 0.1208998, 0.1477573, 0.1979461, 0.2480894, 0.4356566, 0.7865757", \
+            "0.03585873, 0.04011033, 0.04369253, 0.04700123, 0.05268243, 0.05791083, 0.06695033, 0.07538333, 0.09017153, 0.1046934, 0.1317133, 0.1586295, 0.2088831, 0.2590659, 0.4466972, 0.7976524", \
+            "0.0393155, 0.0443897, 0.0486359, 0.052529, 0.0591324, 0.0651078, 0.0752189, 0.0844611, 0.1004366, 0.1153397, 0.1424618, 0.1694437, 0.2197715, 0.2699969, 0.4577023, 0.8087011", \
+            "0.0437141, 0.0504318, 0.0560249, 0.0611239, 0.0696987, 0.0773579, 0.0900405, 0.1012857, 0.1200284, 0.1370135, 0.1662814, 0.1936954, 0.2442292, 0.2945759, 0.4824886, 0.8336073", \
+            "0.0453181, 0.053477, 0.0602589, 0.0664154, 0.0767448, 0.0859304, 0.1010416, 0.1143027, 0.1360047, 0.1551851, 0.1873876, 0.21692, 0.2685088, 0.319013, 0.5071884, 0.8584598", \
+            "0.043452, 0.054414, 0.0634883, 0.0717183, 0.0854666, 0.0976423, 0.1175574, 0.1349017, 0.1629333, 0.1872016, 0.2265642, 0.2612323, 0.3195681, 0.3732701, 0.5626824, 0.9144327", \
+            "0.0373508, 0.0507056, 0.0617475, 0.0717334, 0.0884052, 0.103146, 0.1272049, 0.1480954, 0.1817231, 0.2106608, 0.2570858, 0.2972188, 0.3628599, 0.4217082, 0.6177626, 0.9701786", \
+            "0.0276526, 0.0433591, 0.0563213, 0.0680579, 0.0876261, 0.1049167, 0.1331085, 0.1575581, 0.1968347, 0.2305278, 0.2843244, 0.3304424, 0.4046544, 0.4696444, 0.6788224, 1.032864", \
+            "0.016146, 0.0339092, 0.048574, 0.0618517, 0.0839933, 0.1035593, 0.1354593, 0.1631153, 0.2075003, 0.2455293, 0.3060953, 0.3578153, 0.4404233, 0.5117903, 0.7352153, 1.095263", \
+            "0.003479, 0.023066, 0.039247, 0.053907, 0.078366, 0.099991, 0.135264, 0.16585, 0.21493, 0.256954, 0.323805, 0.380762, 0.471376, 0.549088, 0.787236, 1.157365", \
+            "-0.009986, 0.011232, 0.028787, 0.044695, 0.071264, 0.094775, 0.133159, 0.166437, 0.219874, 0.265624, 0.338348, 0.400239, 0.498461, 0.58233, 0.835521, 1.219" );
+        }
+        fall_transition (delay_B_Y) {
+          index_1 ("0.005, 0.01129391, 0.0255105, 0.05762267, 0.09388989, 0.1301571, 0.2120769, 0.2939966, 0.4790355, 0.6640745, 0.8730559, 1.082037, 1.291019, 1.5");
+          index_2 ("0.0005, 0.0009357658, 0.00134354, 0.001751315, 0.002514478, 0.003277642, 0.004705926, 0.00613421, 0.008807289, 0.01148037, 0.01648312, 0.02148587, 0.03084868, 0.04021148, 0.07525706, 0.140846");
+          values ( \
+            "0.01037233, 0.01349878, 0.01642289, 0.01934573, 0.02481238, 0.03027568, 0.04049952, 0.05072143, 0.06984659, 0.08896898, 0.1247555, 0.1605412, 0.2275131, 0.2944837, 0.5451557, 1.014293", \
+            "0.0103774, 0.01350095, 0.01642403, 0.01934651, 0.02481384, 0.03027874, 0.04050304, 0.05072405, 0.06984795, 0.08897019, 0.1247571, 0.1605423, 0.2275131, 0.2944828, 0.5451547, 1.014293", \
+            "0.01084383, 0.01375376, 0.0165435, 0.01940434, 0.02483052, 0.03028405, 0.04050582, 0.0507251, 0.06984947, 0.08897243, 0.1247597, 0.1605439, 0.2275145, 0.2944841, 0.5451553, 1.014292", \
+            "0.01465754, 0.01742415, 0.01997996, 0.02239228, 0.02708269, 0.0319982, 0.041513, 0.0512751, 0.0699276, 0.0889749, 0.1247622, 0.1605471, 0.2275166, 0.2944867, 0.5451576, 1.014293", \
+            "0.0190806, 0.0220218, 0.0246642, 0.0272438, 0.0319735, 0.036636, 0.0451638, 0.0541699, 0.0717973, 0.0900042, 0.1249264, 0.160547, 0.2275214, 0.2944933, 0.5451582, 1.014295", \
+            "0.0233487, 0.0265546, 0.0293772, 0.0320921, 0.0369733, 0.0417019, 0.0503618, 0.0588212, 0.0752385, 0.0925876, 0.1263643, 0.1611, 0.2275216, 0.294494, 0.5451641, 1.014296", \
+            "0.0322426, 0.0360705, 0.0393739, 0.0424866, 0.0479536, 0.0530913, 0.06219, 0.0709164, 0.0868275, 0.1024735, 0.1333189, 0.1659598, 0.2295835, 0.295002, 0.545173, 1.014306", \
+            "0.0403943, 0.0447795, 0.0485297, 0.0520528, 0.058156, 0.0638082, 0.0736148, 0.0828074, 0.0991472, 0.1149844, 0.1441473, 0.1745135, 0.2350739, 0.2983536, 0.5451659, 1.014316", \
+            "0.0572026, 0.0626107, 0.0672409, 0.0715554, 0.0789848, 0.0857754, 0.0973193, 0.1078494, 0.1259265, 0.1427782, 0.1727675, 0.2019472, 0.2564597, 0.3144514, 0.5494053, 1.014325", \
+            "0.0726956, 0.0788791, 0.0841788, 0.0891822, 0.0977452, 0.1055548, 0.118722, 0.130616, 0.1506695, 0.1689631, 0.200651, 0.2306595, 0.2851403, 0.339129, 0.5613473, 1.01519", \
+            "0.0891632, 0.0960351, 0.1020118, 0.1076169, 0.1172894, 0.1261159, 0.1409796, 0.1543036, 0.176557, 0.1965888, 0.230597, 0.2620961, 0.3179008, 0.372138, 0.581973, 1.021739", \
+            "0.104764, 0.1122195, 0.1187483, 0.1249027, 0.1355549, 0.1453059, 0.1617053, 0.1763735, 0.200747, 0.222465, 0.258921, 0.292144, 0.349927, 0.405047, 0.608487, 1.033633", \
+            "0.119599, 0.127584, 0.134621, 0.141278, 0.152837, 0.163423, 0.181265, 0.197198, 0.223577, 0.246965, 0.285838, 0.320912, 0.380991, 0.437422, 0.639605, 1.050047", \
+            "0.133737, 0.142229, 0.149701, 0.15688, 0.169295, 0.180677, 0.199834, 0.216987, 0.245287, 0.270278, 0.31157, 0.348482, 0.411048, 0.469052, 0.673029, 1.070467" );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_A_Y) {
+          index_1 ("0.005, 0.01129391, 0.0255105, 0.05762267, 0.09388989, 0.1301571, 0.2120769, 0.2939966, 0.4790355, 0.6640745, 0.8730559, 1.082037, 1.291019, 1.5");
+          index_2 ("0.0005, 0.0009364923, 0.001345264, 0.001754036, 0.003285282, 0.004719282, 0.006153283, 0.008839143, 0.011525, 0.01655558, 0.02158616, 0.03100835, 0.04043054, 0.05807816, 0.07572578, 0.1418332");
+          values ( \
+            "0.005396743, 0.005552827, 0.005648267, 0.005713948, 0.005839672, 0.005892114, 0.005922355, 0.005954523, 0.00597229, 0.005990681, 0.006000648, 0.006010772, 0.006016172, 0.006021237, 0.006024268, 0.006029581", \
+            "0.005164741, 0.005309953, 0.005415887, 0.005497192, 0.005686366, 0.005777994, 0.005833986, 0.005895483, 0.00593125, 0.005969291, 0.005990606, 0.006012392, 0.006024345, 0.006035741, 0.006042268, 0.006052981", \
+            "0.004966182, 0.005067331, 0.005151143, 0.005224024, 0.005428756, 0.005552634, 0.005639046, 0.005743039, 0.005807611, 0.00587929, 0.005921126, 0.005965648, 0.005990685, 0.006015941, 0.006031468, 0.006052981", \
+            "0.004856868, 0.004909758, 0.004957352, 0.005001886, 0.005151214, 0.005264805, 0.005356277, 0.005487275, 0.005579232, 0.00569449, 0.005767484, 0.005850143, 0.005898598, 0.005951246, 0.005979405, 0.006028036", \
+            "0.004844735, 0.004874838, 0.004903262, 0.004931113, 0.005031196, 0.005116339, 0.005193039, 0.005313442, 0.005408453, 0.005538699, 0.005628241, 0.005736495, 0.005803883, 0.00587935, 0.005921941, 0.005993836", \
+            "0.004863185, 0.00488013, 0.00489698, 0.004915288, 0.004983963, 0.005047365, 0.005107223, 0.00520927, 0.005296396, 0.005424999, 0.005520358, 0.005642106, 0.005721048, 0.005812854, 0.005868077, 0.005961691", \
+            "0.004944257, 0.004943292, 0.004945039, 0.004948893, 0.004974507, 0.005005355, 0.005038482, 0.005102408, 0.005164165, 0.005269236, 0.005357369, 0.005484705, 0.005576079, 0.005688968, 0.005762149, 0.005893546", \
+            "0.0050506, 0.005036981, 0.005028199, 0.005023269, 0.005019411, 0.005028824, 0.005043738, 0.005079453, 0.005119482, 0.005196243, 0.005267796, 0.005383395, 0.005473843, 0.005595785, 0.005676158, 0.005834401", \
+            "0.005337088, 0.005299186, 0.005272314, 0.00525104, 0.005199734, 0.005173543, 0.005159153, 0.005149704, 0.005152857, 0.005176007, 0.005210363, 0.00528111, 0.005349979, 0.00546003, 0.005543911, 0.005722022", \
+            "0.005660727, 0.005600776, 0.005557001, 0.005522119, 0.005431735, 0.005378202, 0.005340581, 0.005295868, 0.005270952, 0.005252023, 0.005252817, 0.005279592, 0.00531929, 0.005398493, 0.005471337, 0.005651042", \
+            "0.00605417, 0.005970531, 0.005909782, 0.0058596, 0.005728068, 0.005646761, 0.00558682, 0.005507712, 0.005454828, 0.005395375, 0.005364237, 0.005345032, 0.00535167, 0.00539056, 0.005439645, 0.005598317", \
+            "0.006468259, 0.006362174, 0.006284289, 0.006220247, 0.006048899, 0.0059416, 0.005860779, 0.005750891, 0.005673042, 0.005576286, 0.005516465, 0.005455069, 0.00543053, 0.005429545, 0.005454097, 0.005572848", \
+            "0.006897576, 0.006770107, 0.006675734, 0.006597796, 0.006388468, 0.006255699, 0.006155078, 0.00601567, 0.005914781, 0.005783045, 0.005696065, 0.005596381, 0.005541951, 0.005500963, 0.00549667, 0.005569234", \
+            "0.007338629, 0.007190946, 0.007079437, 0.006989169, 0.006742599, 0.006584558, 0.006465217, 0.006297729, 0.00617434, 0.006010115, 0.005896946, 0.005760351, 0.005676822, 0.005595611, 0.005566401, 0.005585676" );
+        }
+        fall_power (energy_A_Y) {
+          index_1 ("0.005, 0.01129391, 0.0255105, 0.05762267, 0.09388989, 0.1301571, 0.2120769, 0.2939966, 0.4790355, 0.6640745, 0.8730559, 1.082037, 1.291019, 1.5");
+          index_2 ("0.0005, 0.0009364923, 0.001345264, 0.001754036, 0.003285282, 0.004719282, 0.006153283, 0.008839143, 0.011525, 0.01655558, 0.02158616, 0.03100835, 0.04043054, 0.05807816, 0.07572578, 0.1418332");
+          values ( \
+            "-0.0009854197, -0.0009118341, -0.0008693181, -0.0008407649, -0.0007858598, -0.0007641072, -0.0007515793, -0.0007393867, -0.0007328532, -0.0007262806, -0.0007227519, -0.0007192078, -0.0007173179, -0.0007154243, -0.0007144144, -0.00071286", \
+            "-0.001188219, -0.001088452, -0.001022658, -0.000974539, -0.0008746988, -0.0008312616, -0.0008057683, -0.0007786501, -0.0007633848, -0.0007474306, -0.0007386225, -0.0007302562, -0.0007257725, -0.0007212976, -0.0007189108, -0.0007152378", \
+            "-0.001420037, -0.001317916, -0.001241922, -0.001180301, -0.00103318, -0.0009568027, -0.0009101287, -0.0008564101, -0.000825096, -0.0007924612, -0.0007743308, -0.0007556865, -0.0007453277, -0.0007346104, -0.000729097, -0.0007205946", \
+            "-0.00160201, -0.001529868, -0.001468556, -0.001414135, -0.001255843, -0.001157382, -0.001086376, -0.0009993084, -0.0009446196, -0.000883201, -0.0008470958, -0.0008085165, -0.0007868644, -0.0007645246, -0.000752317, -0.0007327211", \
+            "-0.001656534, -0.001608465, -0.001565218, -0.001523273, -0.001390042, -0.00129454, -0.00121925, -0.001119061, -0.001050195, -0.0009678747, -0.0009170672, -0.0008611161, -0.0008297152, -0.0007956591, -0.0007767339, -0.0007466693", \
+            "-0.001664193, -0.001632211, -0.001600083, -0.001569709, -0.001462584, -0.001377128, -0.001306463, -0.001204874, -0.00113084, -0.001037398, -0.0009774373, -0.0009090698, -0.0008675259, -0.0008238669, -0.0007991511, -0.0007593467", \
+            "-0.001619946, -0.00161046, -0.001597079, -0.001582582, -0.001521763, -0.001465296, -0.001411733, -0.001323559, -0.001252479, -0.001152616, -0.001083005, -0.0009963913, -0.0009423356, -0.000881051, -0.0008451338, -0.0007858228", \
+            "-0.001537123, -0.001543639, -0.00154332, -0.001541139, -0.001514173, -0.001480224, -0.00144429, -0.001377709, -0.001317742, -0.001225577, -0.001154635, -0.001061726, -0.00100051, -0.0009283225, -0.0008842135, -0.0008094333", \
+            "-0.001283403, -0.001320485, -0.001344601, -0.001362085, -0.00139476, -0.001401413, -0.001397583, -0.001376138, -0.001346537, -0.001288068, -0.00123332, -0.001149276, -0.001086238, -0.001004477, -0.0009512867, -0.0008531803", \
+            "-0.0009771644, -0.001041147, -0.00108542, -0.001121449, -0.001205047, -0.001246004, -0.00126896, -0.001286708, -0.001286397, -0.001265987, -0.001235258, -0.001175081, -0.001122233, -0.00104554, -0.0009916425, -0.0008837837", \
+            "-0.000593769, -0.0006853173, -0.000751858, -0.0008059228, -0.0009427158, -0.001019776, -0.001070912, -0.001128716, -0.001159224, -0.001180189, -0.001178773, -0.001152366, -0.001118536, -0.001058832, -0.001010603, -0.0009044258", \
+            "-0.0001842124, -0.0003005288, -0.0003870603, -0.0004585275, -0.0006459815, -0.0007572, -0.0008353958, -0.0009319012, -0.0009915571, -0.001052864, -0.001079805, -0.00109044, -0.001079056, -0.001043122, -0.001006634, -0.000912126", \
+            "0.000243526, 0.0001046261, -3.506075e-07, -8.806068e-05, -0.0003237411, -0.0004680903, -0.0005724004, -0.0007067581, -0.0007943445, -0.0008947959, -0.0009504594, -0.0009982576, -0.001011656, -0.001003144, -0.0009818663, -0.0009074692", \
+            "0.0006846006, 0.0005251884, 0.000403417, 0.0003001073, 1.865863e-05, -0.0001571908, -0.0002877857, -0.0004586546, -0.0005745839, -0.0007136722, -0.0007974501, -0.0008827746, -0.0009215006, -0.0009435846, -0.0009400869, -0.000891989" );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        rise_power (energy_B_Y) {
+          index_1 ("0.005, 0.01129391, 0.0255105, 0.05762267, 0.09388989, 0.1301571, 0.2120769, 0.2939966, 0.4790355, 0.6640745, 0.8730559, 1.082037, 1.291019, 1.5");
+          index_2 ("0.0005, 0.0009357658, 0.00134354, 0.001751315, 0.002514478, 0.003277642, 0.004705926, 0.00613421, 0.008807289, 0.01148037, 0.01648312, 0.02148587, 0.03084868, 0.04021148, 0.07525706, 0.140846");
+          values ( \
+            "0.007776906, 0.007838206, 0.007827443, 0.007865656, 0.007882937, 0.00789506, 0.007905599, 0.007922708, 0.007938451, 0.007949399, 0.007964183, 0.007974366, 0.007988085, 0.00799787, 0.008019806, 0.008041974", \
+            "0.007608354, 0.007682398, 0.007685617, 0.007732265, 0.007764403, 0.00778817, 0.007815925, 0.007843722, 0.007871703, 0.00789004, 0.007912373, 0.007927245, 0.007945661, 0.00795827, 0.007983942, 0.008007774", \
+            "0.007418161, 0.007493492, 0.007507611, 0.007558279, 0.00760441, 0.007640994, 0.007689326, 0.007729477, 0.007777266, 0.007810521, 0.007849583, 0.007874364, 0.007903416, 0.007921802, 0.007956942, 0.007986174", \
+            "0.007276754, 0.007331855, 0.007348597, 0.007386995, 0.007430963, 0.007468888, 0.007528638, 0.007575551, 0.007641673, 0.007688986, 0.007749081, 0.00779042, 0.007838187, 0.007868127, 0.007924677, 0.007964827", \
+            "0.007239992, 0.007276102, 0.007297606, 0.007317966, 0.007353577, 0.00738591, 0.007437598, 0.007481768, 0.007547527, 0.00760039, 0.007670569, 0.007718934, 0.007780338, 0.007819852, 0.007894212, 0.007946827", \
+            "0.007241594, 0.007266838, 0.007281263, 0.007294074, 0.007321561, 0.007347993, 0.007400592, 0.007431555, 0.007492441, 0.007542236, 0.007613867, 0.007665449, 0.007734785, 0.007779496, 0.007867347, 0.00792908", \
+            "0.00729565, 0.00731664, 0.007319919, 0.007323639, 0.007331167, 0.007340004, 0.007363618, 0.007389818, 0.007435708, 0.00747647, 0.007539222, 0.007589335, 0.007660113, 0.007710738, 0.007815553, 0.007896933", \
+            "0.007379832, 0.007393878, 0.007382181, 0.007388244, 0.007387077, 0.007388072, 0.00740939, 0.007402863, 0.007430153, 0.007459512, 0.007509755, 0.007552616, 0.007617357, 0.007666892, 0.007779824, 0.007868386", \
+            "0.007623224, 0.007624777, 0.007609768, 0.007596922, 0.007577383, 0.007562315, 0.007542439, 0.007529378, 0.007516828, 0.007514418, 0.007528838, 0.00755055, 0.007591371, 0.007628234, 0.007728707, 0.0078208", \
+            "0.007906579, 0.007897076, 0.00785891, 0.007849992, 0.007815134, 0.007786461, 0.007749748, 0.007713291, 0.007672169, 0.007645993, 0.007619387, 0.007614986, 0.007625909, 0.007644587, 0.007715661, 0.007802013", \
+            "0.008254693, 0.00823335, 0.008198039, 0.008166644, 0.008115988, 0.008073516, 0.008004031, 0.007952239, 0.007884065, 0.007832708, 0.007772705, 0.007743163, 0.007716224, 0.007710134, 0.007733756, 0.00779788", \
+            "0.008622855, 0.008590561, 0.008545599, 0.008505309, 0.00844009, 0.008384756, 0.008299811, 0.008231927, 0.008134716, 0.008062463, 0.007967923, 0.007904761, 0.007834166, 0.007802604, 0.007779394, 0.007812", \
+            "0.009005463, 0.008962706, 0.008908819, 0.008860342, 0.008781238, 0.008713671, 0.008604241, 0.00851827, 0.008397022, 0.008302429, 0.008177563, 0.008088617, 0.007987673, 0.007931148, 0.007845644, 0.007840774", \
+            "0.009399111, 0.009346593, 0.009267282, 0.009228061, 0.009135868, 0.009056475, 0.008929082, 0.008832592, 0.008684858, 0.008571283, 0.008414422, 0.008302796, 0.008160918, 0.008068742, 0.007932913, 0.007882654" );
+        }
+        fall_power (energy_B_Y) {
+          index_1 ("0.005, 0.01129391, 0.0255105, 0.05762267, 0.09388989, 0.1301571, 0.2120769, 0.2939966, 0.4790355, 0.6640745, 0.8730559, 1.082037, 1.291019, 1.5");
+          index_2 ("0.0005, 0.0009357658, 0.00134354, 0.001751315, 0.002514478, 0.003277642, 0.004705926, 0.00613421, 0.008807289, 0.01148037, 0.01648312, 0.02148587, 0.03084868, 0.04021148, 0.07525706, 0.140846");
+          values ( \
+            "-0.0009006271, -0.0008501931, -0.0008220285, -0.0008029865, -0.0007795722, -0.0007654424, -0.0007500816, -0.0007409108, -0.0007320931, -0.0007273255, -0.0007224845, -0.0007198773, -0.0007172404, -0.0007158185, -0.0007136296, -0.0007124476", \
+            "-0.001067833, -0.0009901107, -0.0009410931, -0.0009060923, -0.000863409, -0.0008333996, -0.0008013528, -0.0007826348, -0.0007625293, -0.0007512205, -0.0007391507, -0.0007323639, -0.0007259524, -0.0007225019, -0.0007171846, -0.000714325", \
+            "-0.001278012, -0.001188931, -0.001126623, -0.001076061, -0.001007683, -0.0009599486, -0.0009017119, -0.0008659603, -0.0008246833, -0.0008009634, -0.0007752874, -0.0007609551, -0.0007462275, -0.0007380196, -0.0007251261, -0.0007184902", \
+            "-0.001464386, -0.001393595, -0.001336881, -0.001288099, -0.001211119, -0.001151521, -0.001069098, -0.001013054, -0.0009425976, -0.0008970888, -0.0008491828, -0.0008204702, -0.0007893843, -0.000772027, -0.0007442799, -0.0007284082", \
+            "-0.001544443, -0.001489688, -0.001443979, -0.001402986, -0.001336264, -0.001278541, -0.001194951, -0.001130683, -0.001046697, -0.0009884459, -0.0009201315, -0.0008795947, -0.000833243, -0.0008077947, -0.0007647638, -0.0007402035", \
+            "-0.001582253, -0.001537919, -0.001500338, -0.001465518, -0.001408204, -0.001356328, -0.001277986, -0.001214885, -0.00112484, -0.001061085, -0.0009827462, -0.0009325381, -0.00087413, -0.0008409849, -0.0007841192, -0.0007510646", \
+            "-0.001609002, -0.001577765, -0.001551985, -0.001527824, -0.00148549, -0.001446964, -0.001384256, -0.001329426, -0.00124523, -0.001179995, -0.00109084, -0.001028725, -0.0009543864, -0.0009074659, -0.0008247144, -0.0007741117", \
+            "-0.00159752, -0.001577443, -0.001558667, -0.001541603, -0.00151039, -0.001480425, -0.001431036, -0.001386593, -0.001314311, -0.001253519, -0.001165194, -0.001100665, -0.001016753, -0.0009624323, -0.0008607395, -0.0007961219", \
+            "-0.001499335, -0.001500091, -0.001498111, -0.001492585, -0.001481159, -0.00146855, -0.001442122, -0.001416998, -0.001369635, -0.001326536, -0.001256122, -0.001197241, -0.001112784, -0.001052333, -0.0009264229, -0.0008382668", \
+            "-0.001334011, -0.001355687, -0.001367558, -0.00137648, -0.001385193, -0.001387957, -0.00138443, -0.001375953, -0.001352519, -0.001326807, -0.001278353, -0.001232682, -0.001160901, -0.001103455, -0.0009729238, -0.0008705207", \
+            "-0.001090484, -0.001135658, -0.00116719, -0.001190461, -0.00122243, -0.001243744, -0.001267425, -0.00127811, -0.001281969, -0.001276111, -0.001253345, -0.001225549, -0.001172636, -0.001126296, -0.001003621, -0.0008963431", \
+            "-0.0008022316, -0.0008713234, -0.0009209728, -0.0009600851, -0.001016884, -0.001057622, -0.001108956, -0.001140858, -0.00117317, -0.001187541, -0.001191685, -0.001182952, -0.00115362, -0.001120343, -0.001017662, -0.0009125535", \
+            "-0.0004806104, -0.0005717253, -0.0006398121, -0.0006952918, -0.0007760812, -0.0008366495, -0.0009173991, -0.0009714856, -0.001034184, -0.001069991, -0.00110241, -0.001112947, -0.001108619, -0.001091048, -0.001014593, -0.0009191339", \
+            "-0.0001338048, -0.0002465312, -0.000330929, -0.0004025823, -0.0005083017, -0.0005888194, -0.0006986356, -0.0007762663, -0.0008700321, -0.000928617, -0.0009906275, -0.001021664, -0.001043156, -0.001043337, -0.0009975267, -0.0009170455" );
+        }
+      }
+    }
+  }
+}

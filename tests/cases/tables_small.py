@@ -1,0 +1,131 @@
+# Small table case
+
+import json
+import math
+import sys
+from pathlib import Path
+
+from numthreshwave import kits, tables
+
+HERE = Path(__file__).parent
+GENERATOR = "tests/cases/tables_small.py; synthetic crossing times from a closed-form surface, no simulation"
+
+KIT = "sky130A"
+CELL = "tables_small_inv"
+SHARES = [0.1, 0.2, 0.35, 0.5, 0.8, 0.9]
+SLEWS = [0.01, 0.1, 0.5]
+LOADS = [0.001, 0.01, 0.05]
+
+# coefficients a, b, c, d, e, f, g, h of each output edge, in ns, pF and shares of the swing
+SURFACES = {
+    "rise": (0.012, 0.31, 2.3, 1.7, 0.047, 0.021, 0.13, 37.0),
+    "fall": (0.009, 0.27, 1.9, 1.3, 0.041, 0.017, 0.11, 29.0),
+}
+ENERGY = {
+    "rise": (0.0011, 0.0023, 0.41, 0.9),
+    "fall": (0.0007, 0.0019, 0.05, 0.6),
+}
+
+
+def crossing(edge, share, slew, load):
+    """Crossing time in ns: bilinear in slew and load, bent in V, with squared terms that give each grid cell its own plane.
+
+    Without the squared terms a lookup in the wrong grid cell would still return the exact value.
+    """
+    a, b, c, d, e, f, g, h = SURFACES[edge]
+    return (a + b * slew + c * load + d * slew * load + e * share - f * math.log(1.0 - share)
+            + g * slew ** 2 + h * load ** 2)
+
+
+def energy(edge, slew, load):
+    a, b, c, d = ENERGY[edge]
+    return a + b * slew + c * load + d * slew * load
+
+
+def arc(output_edge, input_edge):
+    return {
+        "output_edge": output_edge, "input_edge": input_edge, "side": {}, "when": "", "shares": SHARES,
+        "crossings": [[[round(crossing(output_edge, v, s, c), 9) for v in SHARES] for c in LOADS] for s in SLEWS],
+        "energy": [[round(energy(output_edge, s, c), 9) for c in LOADS] for s in SLEWS],
+    }
+
+
+def header():
+    """Takes the kit's shipped header in the form that the characterisation writes it."""
+    shipped = kits.read_header(KIT)
+    keys = [key for key in kits.HEADER_KEYS if key != "capacitive_load_unit"]
+    return ({key: shipped[key] for key in keys}
+            | {"capacitive_load_unit": list(shipped["capacitive_load_unit"]),
+               "library_name": shipped["library_name"]})
+
+
+def small():
+    return {
+        "format": tables.FORMAT,
+        "generator": GENERATOR,
+        "units": {"time": "ns", "capacitance": "pF", "energy": "pJ", "power": "nW", "voltage": "V"},
+        "kit": KIT,
+        "corner": "tt",
+        "cell": CELL,
+        "library": kits.get(KIT).library,
+        "vdd": 1.8,
+        "temp": 25.0,
+        "area": 3.75,
+        "header": header(),
+        "supplies": {"VGND": "primary_ground", "VNB": "pwell", "VPB": "nwell", "VPWR": "primary_power"},
+        "pins": {
+            "A": {"direction": "input", "rise_capacitance": 0.00231, "fall_capacitance": 0.00217},
+            "Y": {"direction": "output", "function": "!A", "max_capacitance": 0.05},
+        },
+        "leakage": [{"when": "!A", "power": 0.0034}, {"when": "A", "power": 0.0085}],
+        "pairs": [{
+            "input": "A", "output": "Y", "timing_sense": "negative_unate",
+            "slews": SLEWS, "loads": LOADS, "history": [],
+            "arcs": [arc("rise", "fall"), arc("fall", "rise")],
+        }],
+    }
+
+
+def text(document):
+    return json.dumps(document, indent=1) + "\n"
+
+
+def broken():
+    """The small case spoiled in one way each, for the reader's error paths."""
+    wrong_format = small() | {"format": "numthreshwave-mvtm 0"}
+
+    short_crossings = small()
+    short_crossings["pairs"][0]["arcs"][1]["crossings"].pop()
+
+    short_energy = small()
+    short_energy["pairs"][0]["arcs"][1]["energy"].pop()
+
+    unknown_unit = small()
+    unknown_unit["units"]["time"] = "us"
+
+    # cut inside the first pair, after the generator line
+    whole = text(small())
+    garbled = whole[:whole.index('"pairs"') + 40]
+
+    return {
+        "tables_wrong_format.mvtm.json": text(wrong_format),
+        "tables_short_crossings.mvtm.json": text(short_crossings),
+        "tables_short_energy.mvtm.json": text(short_energy),
+        "tables_unknown_unit.mvtm.json": text(unknown_unit),
+        "tables_garbled.mvtm.json": garbled,
+    }
+
+
+def files():
+    return {"tables_small.mvtm.json": text(small())} | broken()
+
+
+def main():
+    for name, content in files().items():
+        (HERE / name).write_text(content)
+        print(f"wrote {HERE / name}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

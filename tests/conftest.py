@@ -1,0 +1,26 @@
+# Shared test fixtures
+
+from pathlib import Path
+
+import pytest
+
+from numthreshwave import spice
+
+
+@pytest.fixture(params=["sky130A", "ihp-sg13g2"])
+def kit_name(request):
+    return request.param
+
+
+@pytest.fixture
+def cases():
+    return Path(__file__).parent / "cases"
+
+
+@pytest.fixture
+def build(tmp_path, monkeypatch):
+    """Points the runner's build folder at a fresh folder and fixes the worker index."""
+    folder = tmp_path / "build"
+    monkeypatch.setattr(spice, "BUILD", folder)
+    monkeypatch.setitem(spice._WORKER, "index", 0)
+    return folder

@@ -1,0 +1,191 @@
+# Axis refinement tests
+
+import math
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from numthreshwave import cells, characterise
+
+TOP = 50e-15
+KINK = 80e-12
+CELL = SimpleNamespace(name="synthetic_inv")
+ARC = cells.Arc("A", "Y", "fall", "rise", {})
+
+
+@pytest.fixture(scope="module")
+def setup_():
+    return characterise.setup("sky130A")
+
+
+def point(delay, transition, shares):
+    """A parsed point whose crossings are a straight edge through the delay with the given transition."""
+    crossings = [delay + (share - 0.5) / 0.6 * transition for share in shares]
+    return {"crossings": crossings, "tin": 30e-12, "stop": 30e-12 + delay + 5 * transition, "settled": True,
+            "end": 0.0, "begin": 1.8, "supply_charge": 0.0, "load_charge": 0.0, "input_charge": 1e-15,
+            "expected_start": 1.8}
+
+
+def synthetic(delay, transition, calls):
+    def simulate_points(pool, setup_, cell, pair, arcs, wanted, drives=None):
+        calls.append(list(wanted))
+        shares = setup_.shares()
+        return {arc.name: {(s, c): point(delay(s, c), transition(s, c), shares) for s, c in wanted}
+                for arc in arcs}
+    return simulate_points
+
+
+def kinked(amplitude):
+    """Delay linear in load with a kink in slew at 80 ps; transition plane in both."""
+    def delay(slew, load):
+        return 20e-12 + 1e3 * load + amplitude * max(0.0, slew - KINK)
+    return delay
+
+
+def plane_transition(slew, load):
+    return 15e-12 + 0.5 * slew + 2e3 * load
+
+
+def wavy_delay(slew, load):
+    return (100e-12 + 30e-12 * math.sin(9 * math.log(slew / 5e-12))
+            + 30e-12 * math.sin(11 * math.log(load / 0.5e-15)))
+
+
+def refine(monkeypatch, setup_, delay, transition=plane_transition):
+    calls = []
+    monkeypatch.setattr(characterise, "simulate_points", synthetic(delay, transition, calls))
+    slews, loads, data, history, runs = characterise.refine_pair(None, setup_, CELL, "A-Y", [ARC], TOP, {})
+    print(f"{len(slews)} slews x {len(loads)} loads after {len(calls)} simulation calls")
+    for entry in history:
+        print(f"  round {entry['round']}: {entry['slews']}x{entry['loads']}, "
+              f"{entry['cells_missed']} cells missed, worst {entry['worst_ratio']:.2f}")
+    return slews, loads, history
+
+
+def bent_interval():
+    first = characterise.geometric(*characterise.SLEW_RANGE, characterise.SLEW_POINTS)
+    index = int(np.searchsorted(first, KINK)) - 1
+    return first[index], first[index + 1]
+
+
+@pytest.mark.parametrize("rounds", [1, characterise.REFINE_ROUNDS])
+def test_kink_in_slew_adds_slews_inside_it(monkeypatch, setup_, rounds):
+    monkeypatch.setattr(characterise, "REFINE_ROUNDS", rounds)
+    first_slews = characterise.geometric(*characterise.SLEW_RANGE, characterise.SLEW_POINTS)
+    first_loads = characterise.geometric(characterise.LOAD_BOTTOM, TOP, characterise.LOAD_POINTS)
+    slews, loads, history = refine(monkeypatch, setup_, kinked(1.0))
+    low, high = bent_interval()
+    added = [s for s in slews if s not in first_slews]
+    print(f"added slews {[f'{s * 1e12:.1f} ps' for s in added]}, bent interval {low * 1e12:.1f} to {high * 1e12:.1f} ps")
+
+    # check where points went
+    assert added and all(low < s < high for s in added)
+    assert loads == first_loads
+
+    # check that the rounds stopped at the limit, with a final check after the last one
+    numbered = [entry["round"] for entry in history if entry["round"] != "final"]
+    assert numbered == list(range(1, rounds + 1))
+    assert history[-1]["round"] == "final"
+    assert len(added) == rounds
+
+
+def test_refinement_stops_inside_the_bound(monkeypatch, setup_):
+    slews, loads, history = refine(monkeypatch, setup_, kinked(0.12))
+    low, high = bent_interval()
+    assert len(slews) == characterise.SLEW_POINTS + 1
+    assert any(low < s < high for s in slews)
+    assert [entry["round"] for entry in history] == [1, 2]
+    assert history[0]["cells_missed"] > 0
+    assert history[-1]["cells_missed"] == 0
+    assert history[-1]["worst_ratio"] <= 1.0
+
+
+def test_refinement_keeps_axes_within_limit(monkeypatch, setup_):
+    slews, loads, history = refine(monkeypatch, setup_, wavy_delay)
+    assert len(slews) <= characterise.MAX_AXIS_POINTS
+    assert len(loads) <= characterise.MAX_AXIS_POINTS
+    assert max(len(slews), len(loads)) == characterise.MAX_AXIS_POINTS
+    assert len([e for e in history if e["round"] != "final"]) <= characterise.REFINE_ROUNDS
+    assert slews == sorted(set(slews)) and loads == sorted(set(loads))
+
+
+def test_allowed_is_larger_of_percent_and_picosecond():
+    for reference, bound in ((200e-12, 5e-12), (-200e-12, 5e-12), (40e-12, 1e-12), (20e-12, 1e-12), (0.0, 1e-12)):
+        print(f"reference {reference * 1e12:g} ps: bound {characterise.allowed(reference) * 1e12:g} ps")
+        assert characterise.allowed(reference) == pytest.approx(bound, rel=1e-12)
+
+
+def centre_case(setup_, corner, centre, figure):
+    """One grid cell with equal corners and a centre that differs in delay or transition only."""
+    slews, loads = [10e-12, 30e-12], [1e-15, 3e-15]
+    shares = setup_.shares()
+    values = {(s, c): (corner, 20e-12) for s in slews for c in loads}
+    values[(20e-12, 2e-15)] = (centre, 20e-12)
+    if figure == "transition":
+        values = {key: (60e-12, value[0]) for key, value in values.items()}
+    data = {ARC.name: {key: point(*value, shares) for key, value in values.items()}}
+    return characterise.centre_errors(setup_, [ARC], slews, loads, data, shares)
+
+
+@pytest.mark.parametrize("figure", ["delay", "transition"])
+@pytest.mark.parametrize("corner, regime", [(200e-12, "percent"), (20e-12, "picosecond")])
+@pytest.mark.parametrize("share_of_bound, missed", [(1.01, True), (0.99, False)])
+def test_centre_error_at_the_bound(setup_, figure, corner, regime, share_of_bound, missed):
+    if regime == "percent":
+        centre = corner / (1 + share_of_bound * characterise.REFINE_PCT / 100)
+    else:
+        centre = corner - share_of_bound * characterise.REFINE_PS * 1e-12
+    misses, worst = centre_case(setup_, corner, centre, figure)
+    print(f"{figure}, {regime}: corners {corner * 1e12:g} ps, centre {centre * 1e12:.4f} ps, "
+          f"worst {worst:.4f} of the bound, {len(misses)} missed")
+    assert worst == pytest.approx(share_of_bound, rel=1e-6)
+    assert bool(misses) == missed
+
+
+def test_bilinear_by_hand():
+    slews, loads = [1.0, 2.0, 4.0], [10.0, 20.0, 50.0]
+    grid = [[1.0, 2.0, 4.0], [3.0, 5.0, 8.0], [7.0, 11.0, 19.0]]
+
+    # weights 0.25 in slew and 0.7 in load, last interval of both
+    last = 0.75 * 0.3 * 5.0 + 0.25 * 0.3 * 11.0 + 0.75 * 0.7 * 8.0 + 0.25 * 0.7 * 19.0
+    assert characterise.bilinear(slews, loads, grid, 2.5, 41.0) == pytest.approx(last, rel=1e-12)
+
+    # weights 0.5 in slew and 0.2 in load, first interval of both
+    first = 0.5 * 0.8 * 1.0 + 0.5 * 0.8 * 3.0 + 0.5 * 0.2 * 2.0 + 0.5 * 0.2 * 5.0
+    assert characterise.bilinear(slews, loads, grid, 1.5, 12.0) == pytest.approx(first, rel=1e-12)
+
+    # grid points, the top corner among them
+    for i, j in ((0, 0), (1, 2), (2, 2), (2, 0)):
+        assert characterise.bilinear(slews, loads, grid, slews[i], loads[j]) == pytest.approx(grid[i][j], rel=1e-12)
+
+
+def test_curvature_of_line_and_parabola():
+    axis = [0.0, 1.0, 3.0, 4.0]
+    parabola = [x * x for x in axis]
+    line = [3 * x + 1 for x in axis]
+    for index, expected in ((0, 0.25), (1, 1.0), (2, 0.25)):
+        found = characterise.curvature(parabola, axis, index)
+        print(f"interval {index}: parabola {found:.6g}, line {characterise.curvature(line, axis, index):.3g}")
+        assert found == pytest.approx(expected, rel=1e-9)
+        assert characterise.curvature(line, axis, index) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_choose_points_follows_the_bend(setup_):
+    slews, loads = [10e-12, 20e-12, 40e-12], [1e-15, 2e-15, 4e-15, 8e-15]
+    shares = setup_.shares()
+
+    def data_for(delay):
+        return {ARC.name: {(s, c): point(delay(s, c), 20e-12, shares) for s in slews for c in loads}}
+
+    # bend in load only
+    bent_load = data_for(lambda s, c: 20e-12 + 0.5 * s + 5e-12 * (c / 1e-15) ** 2)
+    added = characterise.choose_points(setup_, [(1, 1, ARC, characterise.delay_of)], slews, loads, bent_load, shares)
+    print(f"bend in load: adds slews {added[0]}, loads {added[1]}")
+    assert added == ([], [pytest.approx(3e-15, rel=1e-12)])
+
+    # bend in slew only
+    bent_slew = data_for(lambda s, c: 20e-12 + 1e3 * c + 1e10 * s ** 2)
+    added = characterise.choose_points(setup_, [(1, 1, ARC, characterise.delay_of)], slews, loads, bent_slew, shares)
+    print(f"bend in slew: adds slews {added[0]}, loads {added[1]}")
+    assert added == ([pytest.approx(30e-12, rel=1e-12)], [])

@@ -1,0 +1,120 @@
+# Per-point step and stop tests
+
+import re
+
+import pytest
+
+from numthreshwave import cells, characterise, decks, spice
+
+KIT = "ihp-sg13g2"
+FAST, SLOW = 10e-12, 500e-12
+LOADS = [1e-15, 4e-15, 16e-15]
+SET_NUMBER = re.compile(r"^set (stopv|tmaxv) = ([-+0-9.eE]+)$")
+NX_MAX = re.compile(r"^let nx_max = \(([-+0-9.eE]+) \+ nx_tr")
+
+
+@pytest.fixture(scope="module")
+def setup_():
+    return characterise.setup(KIT)
+
+
+@pytest.fixture(scope="module")
+def blocks(setup_):
+    """Splits the control text of two slews by three loads into one block of lines per point."""
+    cell = cells.load(KIT, "inv_2")
+    arc = cells.Arc("A", "Y", "fall", "rise", {})
+    points = [(slew, load, setup_.ramp(slew, arc.input_edge)) for slew in (FAST, SLOW) for load in LOADS]
+    control, _expect, names = decks.transition_control(
+        cell, setup_.corner, [(arc, setup_.input_threshold("rise"))], [points], setup_.shares(),
+        characterise.RAMP_START, characterise.TAIL_FACTORS[0])
+    found, current = {}, []
+    for line in control.splitlines():
+        current.append(line)
+        if line.startswith("print m"):
+            found[line.split()[1].split("_")[0]] = current
+            current = []
+    return {name: (slew, load, found[name]) for _arc, slew, load, name in names}
+
+
+def literal(lines, key):
+    for line in lines:
+        match = SET_NUMBER.match(line)
+        if match and match.group(1) == key:
+            return float(match.group(2))
+    return None
+
+
+def test_first_point_of_each_slew_sets_its_own_step_and_stop(blocks):
+    for name, (slew, load, lines) in blocks.items():
+        first = load == LOADS[0]
+        stop, step = literal(lines, "stopv"), literal(lines, "tmaxv")
+        print(f"{name}: slew {slew * 1e12:g} ps, load {load * 1e15:g} fF, stop {stop}, step {step}")
+        assert (stop is not None) == first
+        assert (step is not None) == first
+        assert sum(line.startswith("tran ") for line in lines) == 1
+
+
+def test_slow_slew_takes_larger_steps(setup_, blocks):
+    # compare the literal steps of the first points
+    fast = next(literal(lines, "tmaxv") for slew, load, lines in blocks.values() if slew == FAST and load == LOADS[0])
+    slow = next(literal(lines, "tmaxv") for slew, load, lines in blocks.values() if slew == SLOW and load == LOADS[0])
+    print(f"first step: fast slew {fast:.3e} s, slow slew {slow:.3e} s")
+    assert slow > fast
+
+    # compare the ramp caps of the chained steps
+    caps = {FAST: [], SLOW: []}
+    for name, (slew, load, lines) in blocks.items():
+        found = [float(match.group(1)) for match in map(NX_MAX.match, lines) if match]
+        print(f"{name}: step caps from the ramp {found}")
+        assert len(found) == (0 if load == LOADS[0] else 1)
+        caps[slew] += found
+    assert caps[FAST] == pytest.approx([setup_.ramp(FAST, "rise")] * 2, rel=1e-6)
+    assert caps[SLOW] == pytest.approx([setup_.ramp(SLOW, "rise")] * 2, rel=1e-6)
+    assert min(caps[SLOW]) > max(caps[FAST])
+
+
+def test_later_loads_chain_from_previous_point(blocks):
+    order = list(blocks)
+    for previous, name in zip(order, order[1:]):
+        slew, load, lines = blocks[name]
+        if load == LOADS[0]:
+            continue
+        chained = [line for line in lines if line.startswith("let nx_")]
+        named = set(re.findall(r"\b(m\d+)_v\d+", " ".join(chained)))
+        print(f"{name} chains from {sorted(named)}")
+        assert named == {previous}
+        assert blocks[previous][0] == slew
+        assert any(line.startswith("let nx_stop") for line in chained)
+        assert 'set stopv = "$&nx_stop"' in lines
+        assert 'set tmaxv = "$&nx_max"' in lines
+
+
+def test_real_deck_stops_per_point(setup_, tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "BUILD", tmp_path / "build")
+    monkeypatch.setitem(spice._WORKER, "index", 0)
+
+    # find the function and take the falling-output arc
+    cell = cells.load(KIT, "inv_2")
+    with spice.Pool(1) as pool:
+        characterise.run_function(pool, setup_, cell)
+    print(f"{cell.name}: Y = {cell.function('Y')}")
+    arc = next(arc for arc in cell.arcs() if arc.output_edge == "fall")
+
+    # run two slews by two loads in one deck
+    slews, loads = (FAST, 400e-12), (2e-15, 10e-15)
+    points = [(slew, load, setup_.ramp(slew, arc.input_edge)) for slew in slews for load in loads]
+    parsed = characterise._run_arc(setup_, cell, "A-Y", arc, setup_.input_threshold(arc.input_edge), points,
+                                   setup_.shares(), 20e3)
+    for (slew, load), point in sorted(parsed.items()):
+        print(f"slew {slew * 1e12:g} ps, load {load * 1e15:g} fF: stop {point['stop'] * 1e12:.1f} ps, "
+              f"settled {point['settled']}")
+
+    # check the stops
+    stops = [point["stop"] for point in parsed.values()]
+    assert len(set(stops)) == len(points)
+    assert all(point["settled"] for point in parsed.values())
+    for slew, load, ramp in points:
+        point = parsed[(slew, load)]
+        assert point["stop"] > point["tin"] + point["crossings"][-1]
+        if slew == slews[-1]:
+            assert point["stop"] > characterise.RAMP_START + ramp

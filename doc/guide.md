@@ -1,0 +1,190 @@
+# numthreshwave user guide
+
+numthreshwave characterises standard cells in ngspice on the kit's transistor netlist and device models. For each timing arc it measures the times at which the output crosses a set of voltage thresholds, over a grid of input slew and output load, and keeps them as a multiple-voltage-threshold table T(V, C). The NLDM Liberty that OpenSTA and Yosys read is written from that table file, through the same reader that the driver solve will use, so both models share one set of numbers. The driver solve steps along the voltage axis to compute the output waveform on an RC load, as in "Driver Waveform Computation for Timing Analysis with Multiple Voltage Threshold Driver Models" (DAC 2008, slides 7 to 10). It is not built yet, and neither are the `drive`, `sweep` and `sta-peer` commands.
+
+Every number in the tables comes from the project's own ngspice runs. No cell group of a shipped Liberty file is read, and a run that fails stops the command with an error, never with a default value.
+
+## Kits and corners
+
+| kit | cell library | netlist | device models | corner | signoff configuration |
+|---|---|---|---|---|---|
+| `sky130A` | sky130_fd_sc_hd | `libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice` | `libs.tech/combined/sky130.lib.spice`, section `tt` | 1.80 V, 25 °C | `signoff/sky130hd.toml` |
+| `ihp-sg13g2` | sg13g2_stdcell | `libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice` | `libs.tech/ngspice/models/cornerMOSlv.lib`, section `mos_tt`, with the kit's `.spiceinit` | 1.20 V, 25 °C | `signoff/sg13g2.toml` |
+
+Paths are relative to `$PDK_ROOT/<kit>`, and `PDK_ROOT` defaults to `/opt/pdk`. The kit files are used where they lie. Only the typical corner is characterised.
+
+From the kit's shipped Liberty file (`sky130_fd_sc_hd__tt_025C_1v80.lib` and `sg13g2_stdcell_typ_1p20V_25C.lib`) the library header alone is read with liberty-parser. It gives the units, the input, output and slew thresholds, `slew_derate_from_library` and the nominal conditions. These values set the measurements and are copied into the written header, so the project's figures and the kit's are measured alike. A nominal voltage that differs from the corner's is an error. An unknown kit name stops the command with the list of known kits.
+
+The cells built so far are inv_2 and nand2_1 of each kit. The remaining cells of the signoff configurations (xor2_1, and2_4 on sky130 or and2_1 on IHP, mux2_1 and buf_8) stand on the pending list.
+
+## Running a characterisation
+
+You characterise cells of one kit with
+
+```
+numthreshwave characterise --kit sky130A --cells inv_2,nand2_1 --out build/lib/sky130A
+```
+
+Cells can be named in full or by their short name. The cells run in parallel, and `--jobs` sets the number of ngspice workers (the number of cores by default). Progress is printed per cell and pin pair. `make characterise` does the same for both kits.
+
+| file in the output folder | contains |
+|---|---|
+| `<cell>.mvtm.json` | the table file of the cell, with every arc and side state |
+| `<cell>.lib` | the cell's NLDM Liberty, written from the table file |
+| `characterise.csv` | one row per cell with `kit`, `cell`, `arcs`, `transient_points`, `grids` (slews by loads per pin pair), `worst_centre_ratio` and `seconds` |
+
+## Characterising a cell
+
+### Ports, function and arcs
+
+The port order comes from the subcircuit line. Supply ports are recognised by name and tied to VDD or ground in every deck.
+
+| kit | port | role | tied to |
+|---|---|---|---|
+| sky130A | `VPWR` | primary_power | VDD |
+| sky130A | `VGND` | primary_ground | ground |
+| sky130A | `VPB` | nwell | VDD |
+| sky130A | `VNB` | pwell | ground |
+| ihp-sg13g2 | `VDD` | primary_power | VDD |
+| ihp-sg13g2 | `VSS` | primary_ground | ground |
+
+Every other port is a signal. A signal port that reaches only transistor gates is an input, and one that reaches a drain or source is an output. A port that reaches no transistor is an error.
+
+The function is found by a DC operating point at every input vector, all in one deck. An output within 10 % of a rail gives a logic value, and anything in between is an error. The truth table is written as a minimal sum of products in Liberty syntax. The same operating points give the leakage.
+
+An arc is an input pin, an output pin, an output edge and a side state. The side states of an input are the assignments of the other inputs under which the output follows that input. The input edge that causes each output edge follows from the truth table. The arcs of one pin pair share one slew axis and one load axis.
+
+### Axes
+
+| axis | first grid | at most | range | spacing |
+|---|---|---|---|---|
+| V, share of the swing from the starting rail | 20 | 20 | 0.05 to 0.95 in steps of 0.05, and 0.98 | fixed |
+| slew, between the library's slew thresholds | 8 | 16 | 5 ps to 1.5 ns | geometric, refined |
+| load | 10 | 16 | 0.5 fF to the pin pair's top | geometric, refined |
+
+The library's output and slew thresholds are always among the V thresholds. The top of the load axis is placed where the slower output edge of the pin pair reaches a 1.5 ns transition at the fastest slew. It is estimated from one run of every arc at 5 ps and 100 fF, as transition per farad, and kept between 20 fF and 2 pF. A strong cell therefore gets a long load axis and a weak one a short axis.
+
+### Decks and transient runs
+
+Each deck holds the points of one arc, up to about 60 of them, with the loads of one slew kept together. The deck loads the device models once, takes the cell's subcircuit from the kit netlist as it stands, ties the side inputs with DC sources and drives the switching input with a ramp. The ramp is straight from rail to rail and starts at 20 ps. Its full duration is the slew times `slew_derate_from_library`, divided by the span of the slew thresholds (0.6 for 20 % to 80 %).
+
+A `.control` block sets each slew and load with `alterparam` and `reset` and runs one `tran` line per point, each with its own largest step and stop time. The largest step is a fiftieth of the smaller of the point's input ramp and its expected output transition. For the first load of a slew, the expected transition and the stop come from the probe that set the load top. For every later load they come from the crossings that the previous load measured at the same slew, scaled by the ratio of the loads, so that the ramp has finished and the output has settled within 0.1 % of the rail at the stop. Every point is measured with `meas`:
+
+| measurement | meaning |
+|---|---|
+| `<point>_tin` | input crossing at the library's input threshold |
+| `<point>_v<i>` | output crossing at V threshold number i |
+| `<point>_q` | charge drawn from the supply over the run |
+| `<point>_qin` | charge drawn by the switching input over the run |
+| `<point>_vb`, `<point>_ve`, `<point>_te` | output voltage at the start and the end, and the stop time |
+
+A point whose output is not within 0.1 % of the rail at its stop makes the whole deck run again with a longer tail, at most three times, after which the arc fails with an error that names the slew and load. Output crossings out of order, a failed measurement and a missing value are errors too. A point that stops short of its last threshold never gives a shorter table.
+
+The delay is the output crossing at the output threshold less the input crossing at the input threshold. The transition is the time between the slew thresholds divided by `slew_derate_from_library`.
+
+### Refinement
+
+After the first grid, the centre of every grid cell is simulated for every arc of the pin pair and compared with bilinear interpolation of delay and transition. Where the error is larger than 2.5 % or 1 ps, whichever is larger, the midpoint of the axis that bends more in that grid cell is added (both axes where the smaller bend is at least half of the larger). The new grid is simulated and checked again, for at most three rounds and at most 16 points on each axis. After the third round the centres are checked once more. A table whose centres still miss is written all the same, and signoff `arcs` judges it between grid points. Each round is printed and stored in the table file's `history`. The worst ratio of error to bound goes into the `worst_centre_ratio` column of `characterise.csv`.
+
+### Pin capacitance, leakage and internal energy
+
+| figure | definition |
+|---|---|
+| pin capacitance | charge drawn by the switching input over the run, divided by VDD, at the slew point nearest 20 ps and the smallest load, for each input edge. The largest value over the side states is kept. |
+| leakage | supply current times VDD at the DC operating point of every input vector |
+| internal energy | supply charge times VDD over the window, less the load's share, less leakage over the window |
+
+The window of a point runs from the start of the run to its stop, after the input ramp has finished and the output has settled within 0.1 % of the rail. On a rising output the load's share is the charge that the load received in the window times VDD (C·VDD·Δv_out), because that charge came from the supply. On a falling output the load's charge goes to ground and nothing is subtracted for it. The leakage over the window is the leakage of the input vector before the edge up to the input crossing, and that of the vector after the edge from there to the stop.
+
+## The table file
+
+`characterise` writes one JSON file per cell, `<cell>.mvtm.json`, holding every arc. Its format tag is `numthreshwave-mvtm 1`, and its units are written in the file.
+
+| quantity | unit |
+|---|---|
+| time (slews, crossings) | ns |
+| capacitance (loads, pin capacitance, max_capacitance) | pF |
+| energy | pJ |
+| leakage power | nW |
+| voltage | V |
+
+| key | contains |
+|---|---|
+| `kit`, `corner`, `cell`, `library`, `vdd`, `temp`, `area` | the cell and its conditions, with the area from the kit LEF in µm² |
+| `header` | the values read from the kit's Liberty header |
+| `supplies` | supply ports and their roles |
+| `pins` | inputs with `rise_capacitance` and `fall_capacitance`, outputs with `function` and `max_capacitance` |
+| `leakage` | one entry per input vector, `when` and `power` |
+| `pairs` | one entry per pin pair with `input`, `output`, `timing_sense`, `slews`, `loads`, `history` and `arcs` |
+| `pairs[].arcs` | one entry per output edge and side state with `output_edge`, `input_edge`, `side`, `when`, `shares`, `crossings` and `energy` |
+
+`crossings` is T[slew][load][V] in ns from the input crossing, and `energy` is the internal energy [slew][load] in pJ. The reader converts everything to SI units. It interpolates linearly in V and bilinearly in slew and load, as STA tools do for NLDM. A value outside an axis raises an error that names the value and the axis range, and nothing is extrapolated. Asked for an arc without a side state, the reader returns the slowest side state at the middle of the grid.
+
+## The Liberty output
+
+Each cell is written as a library of its own, `<cell>.lib`, from its table file. `numthreshwave liberty` (or `make liberty` for both kits' `build/lib` folders) rewrites the Liberty from stored tables without running ngspice.
+
+| item | written as |
+|---|---|
+| header | the kit's units and thresholds, `nom_voltage`, `nom_temperature`, operating conditions named after the corner, one `voltage_map` per supply, `default_max_transition` at the top of the slew axis |
+| templates | one `lu_table_template` and one `power_lut_template` per pin pair, with that pair's slew and load axes |
+| cell | `area`, one `leakage_power` group per input vector with its `when`, `cell_leakage_power` as the mean over the vectors, one `pg_pin` per supply |
+| input pin | `rise_capacitance`, `fall_capacitance`, and `capacitance` as their mean |
+| output pin | `function`, `max_capacitance` as the smallest load top of its pin pairs |
+| timing | one group per pin pair, `timing_sense` from the function, `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition` |
+| internal_power | one group per pin pair, `rise_power` and `fall_power` in the library's capacitance unit times V² |
+
+At every grid point the timing group holds the delay of the slowest side state and the transition of that same state, and the internal power table takes the energy of that state. Cells with one side state per arc (inv_2, nand2_1) are not affected by this choice. Cells with several side states (xor2_1, mux2_1) need one timing group per side state with `when` and `sdf_cond`, which is not built yet.
+
+## The ngspice runner
+
+Decks run in a pool of worker processes, one per core unless `--jobs` is given. Each worker has one run folder per kit, `build/run/<kit>/<n>`. Before every run the kit's `.spiceinit` is written into the folder (IHP) or removed from it (sky130), and `PDK` and `PDK_ROOT` are set in the run's environment for both kits. This is needed because ngspice reads `./.spiceinit` at every start, and a folder left with the IHP file would break every later sky130 run. ngspice runs as `ngspice -b` with one thread, and the runner reads its `name = value` lines.
+
+A run fails on a non-zero exit, on any output line that contains `error` or `failed`, and on an expected value that is missing. The deck and log of a failed run are kept in `build/failed/<kit>/`.
+
+Results are cached in `build/cache/` under a SHA-256 key of the following:
+
+- the deck text,
+- the contents of every file it includes, followed through `.lib`, `.include` and the `.spiceinit` source path,
+- the `.spiceinit` text and the OSDI files it loads,
+- `PDK` and `PDK_ROOT`,
+- the output of `ngspice --version`.
+
+Set `NUMTHRESHWAVE_BUILD` to move `build/` elsewhere.
+
+## Checks
+
+`make check` runs these steps in order and prints a line with the result and time of each, a summary and the pending list at the end. A failed install or characterisation stops the chain, and any other failed step lets the remaining ones run but fails the check.
+
+| step | does |
+|---|---|
+| `install` | creates `.venv` and installs the project with pytest |
+| `characterise` | characterises the built cells of both kits into `build/lib/<kit>/` and prints the time per kit |
+| `test` | pytest on `tests/` |
+| `pending` | checks `signoff/pending` against the written Liberty |
+| `signoff` | `signoff run` on `signoff/sky130hd.toml` and `signoff/sg13g2.toml`, passing on `SIGNOFF PASS` or `SIGNOFF OPEN` |
+
+`KITS`, `CELLS` and `JOBS` can be set on the make command line.
+
+signoff reads the Liberty in `build/lib/<kit>/`. It checks that OpenSTA and Yosys read it and that the function holds in ngspice. Delays and slews must agree with fresh ngspice runs on and between grid points within 5 % or 2 ps, and their median error against the kit's own tables must be at most 25 %. The committed samples in `liberty/<kit>/` must equal the rebuilt ones. Faults are planted by the patches in `tests/faults/`, and each must make signoff fail on value, because a crash is never counted as a catch. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+
+## The pending list
+
+`signoff/pending` is the one list of what is not met or not built. Each row is a key, two or more spaces or a tab, and a reason of at least three words.
+
+| row | key | example |
+|---|---|---|
+| a cell not characterised yet, or left out because its model misses | `CONFIG:liberty:CELL/tt/present` | `sky130hd:liberty:sky130_fd_sc_hd__mux2_1/tt/present` |
+| an arc whose MVTM model misses, left out of `drive` and `sweep` | `numthreshwave:drive:KIT/CELL/ARC` | `numthreshwave:drive:ihp-sg13g2/sg13g2_buf_8/A-X-fall` |
+| a part of the specification not built yet | `numthreshwave:AREA:ITEM` | `numthreshwave:faults:cd_wrong_interval` |
+| a shortcoming of signoff itself | any key, with a reason that starts with `tool:` | |
+
+signoff checks the rows with its own keys and refuses a row under which nothing fails. The project checks the rest with `python -m numthreshwave.pending signoff/pending --lib build/lib`, which fails when
+
+- a reason has fewer than three words, or a key repeats,
+- a row names an accuracy gate (`numthreshwave:accuracy:*` or `numthreshwave:paths:*`), which may never stand on the list,
+- a `present` row names a cell that the written Liberty in `build/lib/` holds.
+
+A `numthreshwave:drive:` row may name a cell whose Liberty is written, because its NLDM model can pass while the MVTM model of one arc misses.
+
+The design review table in this folder lists the findings against the design and the test or run that covers each.
