@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table tracks the seven findings of the design review of the architecture (rows 1 to 7) and the three cases of a second review (rows S1 to S3). Each row gives the failing case, its severity, the fix or the reason for none, the test or run that covers it, and its state. A row is fixed when the fix is in the code and the test or run that covers it is part of ``make check``. Issue numbers refer to the project's issue list, in which issue 3 is the MVTM solve and issue 5 the sweep.
+The design review of the architecture found seven faults (rows 1 to 7), and a second review added three cases (rows S1 to S3). A row is fixed when its fix is in the code and the test or run that covers it is part of ``make check``. Parts that are not built yet stand on the pending list. Issue numbers refer to the project's issue list, in which issue 3 is the MVTM solve and issue 5 the sweep.
 
 .. list-table::
    :header-rows: 1
@@ -23,7 +23,7 @@ This table tracks the seven findings of the design review of the architecture (r
      - The planted fault that reads the load axis in pF as fF. The misread axis ends far below every Cd,p of the drive solve, so the accuracy gate would stop on an error that the load lies outside the axis, and a crash is no catch.
      - high
      - The Liberty is written from the stored table file through the same reader as the MVTM solve, so the misread axis gives wrong Liberty values. A load outside the axis stays an error and is never counted as a catch. The accuracy gate gets a load whose Cd,p stays inside the axis under both readings (``pi:Cn=0.6f,R=20,Cf=0.3f``).
-     - ``tests/faults/load_axis_pf_as_ff.patch``, which must fail signoff ``arcs`` on value on nand2_1 of both kits. The load in the accuracy gate comes with the sweep (issue 5).
+     - ``tests/faults/load_axis_pf_as_ff.patch``, which must fail signoff ``arcs`` on value on nand2_1 of both kits (the A to Y falling delay between grid points). The load in the accuracy gate comes with the sweep (issue 5).
      - Liberty part fixed. Accuracy gate part not built yet.
    * - 3
      - sg13g2_buf_8, A to X falling, 20 ps slew, ``pi:Cn=2f,R=1022,Cf=200f``. The resistor holds the far end back, so its crossing falls in the tail beyond the last threshold, and a straight tail gives a wire delay 6.4 % short of ngspice. Near the rail Cd,p grows well past Cn + Cf and past the 1 pF top of the planned load axis.
@@ -35,7 +35,7 @@ This table tracks the seven findings of the design review of the architecture (r
      - sg13g2_inv_2, rising output into 1 pF at a 5 ps slew. The transient stopped at 99 % of the swing, yet the full C·VDD² was subtracted, so the internal energy came out negative. The bias of 0.01·C·VDD² puts large loads outside signoff's factor of 1.35.
      - medium
      - The load's share is the charge that the load received in the window (C·VDD·Δv_out). The window ends after the input ramp has finished and the output has settled within 0.1 % of the rail.
-     - ``tests/test_energy.py`` compares the internal energy at the largest load with a hand calculation, for a rising and a falling output.
+     - ``tests/test_energy.py`` compares the internal energy of inv_2 at a large load with a hand calculation, for a rising output on both kits and a falling output on IHP.
      - fixed
    * - 5
      - sky130_fd_sc_hd__inv_2, A to Y falling, at the centre of one grid cell (1082 ps, 4.5 fF). Bilinear interpolation misses ngspice by 5.4 ps against 2 ps allowed, because the planned axes step by more than a factor of two. signoff's check between grid points fails.
@@ -65,11 +65,11 @@ This table tracks the seven findings of the design review of the architecture (r
      - On a falling output the load's charge flows to ground and never passes through the supply, so subtracting or adding it biases the internal energy. Energy, leakage and pin capacitance had no check at a single point.
      - medium
      - The load term is applied on rising outputs only. Each of the three figures gets a check at one point.
-     - ``tests/test_energy.py`` (rise and fall), ``tests/test_pincap.py`` (pin capacitance against a second simulation), ``tests/test_leakage.py`` (leakage against a second operating point).
+     - ``tests/test_energy.py`` (rise and fall), ``tests/test_pincap.py`` (pin capacitance of IHP nand2_1 against a slow ramp and an AC sweep) and ``tests/test_leakage.py`` (leakage of IHP nand2_1 against the ground current of a second operating point).
      - fixed
    * - S3
      - A ``numthreshwave:drive`` row for an arc whose MVTM model misses made ``make check`` fail as soon as the cell's Liberty was written, although the cell's NLDM model can pass.
      - medium
-     - The rule that a row may not name a written cell applies to ``present`` rows only (``src/numthreshwave/pending.py``). Keeping listed arcs out of the sweep belongs to the sweep (issue 5).
+     - The rule that a row may not name a written cell applies to ``present`` rows only (``src/numthreshwave/pending.py``). A listed arc must keep running in the sweep, reported as a miss outside the gate, and its row must fail once the arc passes. That part belongs to the sweep (issue 5) and stands on the pending list as ``numthreshwave:sweep:listed_arcs``.
      - ``tests/test_pending.py``
      - Pending rule fixed. Sweep part not built yet.

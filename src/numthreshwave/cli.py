@@ -43,14 +43,11 @@ def _characterise(args):
             writer.writerow([row["kit"], row["cell"], row["arcs"], row["points"], row["decks"], grids,
                              f"{row['worst_centre_ratio']:.3f}", f"{row['seconds']:.1f}"])
     elapsed = time.time() - started
-    run = {"command": "numthreshwave " + " ".join(sys.argv[1:] if argv_of(args) is None else argv_of(args)),
+    words = sys.argv[1:] if args.argv is None else args.argv
+    run = {"command": "numthreshwave " + " ".join(words),
            "jobs": args.jobs or os.cpu_count(), "seconds": round(elapsed, 1)}
     (out / "run.json").write_text(json.dumps(run, indent=1) + "\n")
     print(f"characterise: {kit.name} done in {elapsed:.0f} s", flush=True)
-
-
-def argv_of(args):
-    return getattr(args, "argv", None)
 
 
 def _liberty(args):
@@ -89,7 +86,7 @@ def main(argv=None):
         command.set_defaults(handler=_not_built(name))
 
     args, _unknown = parser.parse_known_args(argv)
-    if args.command == "characterise" or args.command == "liberty":
+    if args.command in ("characterise", "liberty"):
         args = parser.parse_args(argv)
     args.argv = argv
     try:

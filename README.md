@@ -41,7 +41,7 @@ signoff ends with a verdict line. Only a last line of `SIGNOFF PASS` is signed o
 
 ```
 pyproject.toml  Makefile  README.md  .ci/run
-src/numthreshwave/        cli, kits, cells, decks, spice, characterise, tables, liberty, units, pending
+src/numthreshwave/        cli, kits, cells, decks, spice, characterise, tables, liberty, units, pending, report
 src/numthreshwave/decks/  SPICE deck templates (*.sp)
 signoff/                  sky130hd.toml, sg13g2.toml, their locked *.limits.toml, pending
 spec/accuracy.toml        locked bounds of the project's own checks

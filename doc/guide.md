@@ -31,7 +31,8 @@ Cells can be named in full or by their short name. The cells run in parallel, an
 |---|---|
 | `<cell>.mvtm.json` | the table file of the cell, with every arc and side state |
 | `<cell>.lib` | the cell's NLDM Liberty, written from the table file |
-| `characterise.csv` | one row per cell with `kit`, `cell`, `arcs`, `transient_points`, `grids` (slews by loads per pin pair), `worst_centre_ratio` and `seconds` |
+| `characterise.csv` | one row per cell with `kit`, `cell`, `arcs`, `transient_points`, `ngspice_runs`, `grids` (slews by loads per pin pair), `worst_centre_ratio` and `seconds` |
+| `run.json` | the command line, the number of workers and the wall time of the run |
 
 ## Characterising a cell
 
@@ -50,7 +51,7 @@ The port order comes from the subcircuit line. Supply ports are recognised by na
 
 Every other port is a signal. A signal port that reaches only transistor gates is an input, and one that reaches a drain or source is an output. A port that reaches no transistor is an error.
 
-The function is found by a DC operating point at every input vector, all in one deck. An output within 10 % of a rail gives a logic value, and anything in between is an error. The truth table is written as a minimal sum of products in Liberty syntax. The same operating points give the leakage.
+The function is found by a DC operating point at every input vector, all in one deck. An output within 10 % of a rail gives a logic value, and anything in between is an error. The truth table is written as a minimal sum of products in Liberty syntax. The same operating points give the leakage. They are solved with gmin at 1e-15 S, because the default gmin would carry most of the leakage current.
 
 An arc is an input pin, an output pin, an output edge and a side state. The side states of an input are the assignments of the other inputs under which the output follows that input. The input edge that causes each output edge follows from the truth table. The arcs of one pin pair share one slew axis and one load axis.
 
@@ -91,7 +92,7 @@ After the first grid, the centre of every grid cell is simulated for every arc o
 | figure | definition |
 |---|---|
 | pin capacitance | charge drawn by the switching input over the run, divided by VDD, at the slew point nearest 20 ps and the smallest load, for each input edge. The largest value over the side states is kept. |
-| leakage | supply current times VDD at the DC operating point of every input vector |
+| leakage | power drawn from the supply and from the inputs held high, at the DC operating point of every input vector, so that gate leakage is counted |
 | internal energy | supply charge times VDD over the window, less the load's share, less leakage over the window |
 
 The window of a point runs from the start of the run to its stop, after the input ramp has finished and the output has settled within 0.1 % of the rail. On a rising output the load's share is the charge that the load received in the window times VDD (C·VDD·Δv_out), because that charge came from the supply. On a falling output the load's charge goes to ground and nothing is subtracted for it. The leakage over the window is the leakage of the input vector before the edge up to the input crossing, and that of the vector after the edge from there to the stop.
@@ -166,7 +167,20 @@ Set `NUMTHRESHWAVE_BUILD` to move `build/` elsewhere.
 
 `KITS`, `CELLS` and `JOBS` can be set on the make command line.
 
-signoff reads the Liberty in `build/lib/<kit>/`. It checks that OpenSTA and Yosys read it and that the function holds in ngspice. Delays and slews must agree with fresh ngspice runs on and between grid points within 5 % or 2 ps, and their median error against the kit's own tables must be at most 25 %. The committed samples in `liberty/<kit>/` must equal the rebuilt ones. Faults are planted by the patches in `tests/faults/`, and each must make signoff fail on value, because a crash is never counted as a catch. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+signoff reads the Liberty in `build/lib/<kit>/`. It checks that OpenSTA and Yosys read it and that the function holds in ngspice. Delays and slews must agree with fresh ngspice runs on and between grid points within 5 % or 2 ps, and their median error against the kit's own tables must be at most 25 %. The committed samples in `liberty/<kit>/` must equal the rebuilt ones. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+
+Each configuration also plants the faults in `tests/faults/` in a copy of the project, rebuilds the Liberty with `make liberty` and expects a named `arcs` item to fail. A fault must fail on value, because a crash is never counted as a catch.
+
+| fault | planted in | must fail, on both kits |
+|---|---|---|
+| `nand2_a_rise_fall_swapped.patch` (rise and fall tables swapped on the nand2_1 A arc) | the Liberty writer | `arcs`, nand2_1 A to Y falling delay |
+| `load_axis_pf_as_ff.patch` (load axis in pF read as fF) | the table reader, through which the Liberty is written | `arcs`, nand2_1 A to Y falling delay between grid points |
+
+The faults for the MVTM solve (Cd,p from the charge of the wrong interval) and for xor2_1 (one NMOS length doubled) stand on the pending list until their parts are built.
+
+## Reports
+
+`python -m numthreshwave.report --out FILE` writes a short characterisation report from the current `build/` folder. For each kit it gives the command, the number of workers and the wall time, one row per cell from `characterise.csv`, and the signoff verdict with the median error against the kit's tables where signoff has run. The report names the commit that it was built from, and says so when the work tree had uncommitted changes. Reports that are kept go into `reports/`.
 
 ## The pending list
 
@@ -175,7 +189,7 @@ signoff reads the Liberty in `build/lib/<kit>/`. It checks that OpenSTA and Yosy
 | row | key | example |
 |---|---|---|
 | a cell not characterised yet, or left out because its model misses | `CONFIG:liberty:CELL/tt/present` | `sky130hd:liberty:sky130_fd_sc_hd__mux2_1/tt/present` |
-| an arc whose MVTM model misses, left out of `drive` and `sweep` | `numthreshwave:drive:KIT/CELL/ARC` | `numthreshwave:drive:ihp-sg13g2/sg13g2_buf_8/A-X-fall` |
+| an arc whose MVTM model misses, still run by `sweep` and reported there as a miss | `numthreshwave:drive:KIT/CELL/ARC` | `numthreshwave:drive:ihp-sg13g2/sg13g2_buf_8/A-X-fall` |
 | a part of the specification not built yet | `numthreshwave:AREA:ITEM` | `numthreshwave:faults:cd_wrong_interval` |
 | a shortcoming of signoff itself | any key, with a reason that starts with `tool:` | |
 
