@@ -24,3 +24,13 @@ def build(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "BUILD", folder)
     monkeypatch.setitem(spice._WORKER, "index", 0)
     return folder
+
+
+@pytest.fixture(scope="module")
+def build_folder(tmp_path_factory):
+    """Shares one build folder among the tests of a module, for decks that several tests read."""
+    with pytest.MonkeyPatch.context() as patch:
+        folder = tmp_path_factory.mktemp("build")
+        patch.setattr(spice, "BUILD", folder)
+        patch.setitem(spice._WORKER, "index", 0)
+        yield folder

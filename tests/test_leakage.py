@@ -38,15 +38,6 @@ $control
 
 
 @pytest.fixture(scope="module")
-def build_folder(tmp_path_factory):
-    with pytest.MonkeyPatch.context() as patch:
-        folder = tmp_path_factory.mktemp("build")
-        patch.setattr(spice, "BUILD", folder)
-        patch.setitem(spice._WORKER, "index", 0)
-        yield folder
-
-
-@pytest.fixture(scope="module")
 def leakage(build_folder):
     """Gives each state's leakage from run_function and from the ground current."""
     setup_ = characterise.setup(KIT)

@@ -51,15 +51,6 @@ $control
 
 
 @pytest.fixture(scope="module")
-def build_folder(tmp_path_factory):
-    with pytest.MonkeyPatch.context() as patch:
-        folder = tmp_path_factory.mktemp("build")
-        patch.setattr(spice, "BUILD", folder)
-        patch.setitem(spice._WORKER, "index", 0)
-        yield folder
-
-
-@pytest.fixture(scope="module")
 def measured(build_folder):
     """Runs both edges of the pin at a fast and a slow ramp, and the AC sweep."""
     setup_ = characterise.setup(KIT)
