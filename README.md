@@ -49,9 +49,14 @@ liberty/<kit>/<cell>.lib  committed samples, compared with the rebuilt ones by s
 reports/                  short committed reports, each naming the run that made it
 tests/                    unit tests, cases/ (written here), fixtures/ (taken from elsewhere), faults/
 doc/                      user guide and design review table
+bench/                    benchmarks that print ratios
 ```
 
 `build/` holds everything else (tables, Liberty, run folders, the ngspice cache) and is not committed.
+
+## Benchmarks
+
+Speed is measured by counts, never by seconds. `.venv/bin/python bench/step_stop.py` runs nine points of one ihp-sg13g2 inv_2 arc twice, once with the project's own step and stop per point and once with the step of the fastest ramp and the longest stop for every point, and prints the ratio of ngspice time points.
 
 ## Further reading
 
