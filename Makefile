@@ -13,7 +13,7 @@ VENV := .venv
 INSTALLED := $(VENV)/.installed
 NUMTHRESHWAVE := $(VENV)/bin/numthreshwave
 
-.PHONY: install characterise liberty test pending signoff check
+.PHONY: install characterise liberty test pending signoff check report
 
 install: $(INSTALLED)
 
@@ -45,6 +45,10 @@ liberty:
 	  if [[ ! -e $${tables[0]} ]]; then echo "liberty: no tables in build/lib/$$kit" >&2; exit 1; fi; \
 	  $(NUMTHRESHWAVE) liberty "$${tables[@]}" --out build/lib/$$kit; \
 	done
+
+# Write the characterisation report and plots
+report: install
+	$(VENV)/bin/python -m numthreshwave.report --out build/report/characterise.md --plots build/report/plots
 
 test: install
 	$(VENV)/bin/python -m pytest tests

@@ -14,6 +14,11 @@ from . import cells, characterise, kits, liberty, spice, tables
 BUILT_CELLS = ["inv_2", "nand2_1"]
 
 
+def _cache_entries():
+    folder = spice.BUILD / "cache"
+    return sum(1 for _ in folder.glob("*/*.json")) if folder.is_dir() else 0
+
+
 def _characterise(args):
     kit = kits.get(args.kit)
     names = [kit.cell_name(name.strip()) for name in args.cells.split(",") if name.strip()]
@@ -24,6 +29,7 @@ def _characterise(args):
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     started = time.time()
+    cached_before = _cache_entries()
     print(f"characterise: {kit.name}, {len(names)} cells, {args.jobs or 'all'} jobs, into {out}", flush=True)
     with spice.Pool(args.jobs) as pool, ThreadPoolExecutor(len(names)) as threads:
         jobs = [threads.submit(characterise.characterise_cell, pool, kit.name, name, out) for name in names]
@@ -44,8 +50,11 @@ def _characterise(args):
                              f"{row['worst_centre_ratio']:.3f}", f"{row['seconds']:.1f}"])
     elapsed = time.time() - started
     words = sys.argv[1:] if args.argv is None else args.argv
+    decks_total = sum(summary["decks"] for _path, summary in results)
+    fresh = _cache_entries() - cached_before
     run = {"command": "numthreshwave " + " ".join(words),
-           "jobs": args.jobs or os.cpu_count(), "seconds": round(elapsed, 1)}
+           "jobs": args.jobs or os.cpu_count(), "seconds": round(elapsed, 1),
+           "ngspice_runs": decks_total, "from_cache": decks_total - fresh}
     (out / "run.json").write_text(json.dumps(run, indent=1) + "\n")
     print(f"characterise: {kit.name} done in {elapsed:.0f} s", flush=True)
 

@@ -7,6 +7,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from . import kits
 
 
@@ -38,7 +40,10 @@ def write(build, kit_names):
     build = Path(build)
     lines = ["# Characterisation report", "",
              f"This report was written by `python -m numthreshwave.report` from the build of commit {_commit()}.",
+             "It reads each kit's characterise.csv and run.json and the last signoff output in build/, and runs nothing itself.",
              "The transient points count every slew and load point of every arc, refinement centres included.",
+             "The refinement bound is half the arc bound (2.5 % or 1 ps, whichever is larger), so a share up to 2 "
+             "is still inside the 5 % or 2 ps that signoff allows.",
              ""]
     for name in kit_names:
         kit = kits.get(name)
@@ -50,14 +55,15 @@ def write(build, kit_names):
         run = json.loads(run_file.read_text())
         rows = list(csv.DictReader(table.open()))
         lines += [f"## {name}", "",
-                  f"Command: `{run['command']}` with {run['jobs']} workers, {run['seconds']:.0f} s of wall time.", ""]
-        lines += ["| cell | arcs | grids after refinement (slew x load) | transient points | ngspice runs | worst centre error, share of the bound |",
+                  f"Command: `{run['command']}` with {run['jobs']} workers, {run['seconds']:.0f} s of wall time, "
+                  f"{run['ngspice_runs']} ngspice runs of which {run['from_cache']} came from the cache.", ""]
+        lines += ["| cell | arcs | grids after refinement (slew x load) | transient points | ngspice runs | worst centre error, share of the refinement bound |",
                   "|---|---|---|---|---|---|"]
         for row in rows:
             lines.append(f"| {row['cell']} | {row['arcs']} | {row['grids']} | {row['transient_points']} | "
                          f"{row['ngspice_runs']} | {float(row['worst_centre_ratio']):.2f} |")
-        median = _median(build, kit.signoff if kit.signoff != "ihp-sg13g2" else "sg13g2")
         config = "sky130hd" if name == "sky130A" else "sg13g2"
+        median = _median(build, config)
         lines += ["", f"Signoff (`signoff run signoff/{config}.toml`): {_verdict(build, config)}"]
         if median is not None:
             lines.append(f"Median error against the kit's tables: {median:.1f} %.")
@@ -65,15 +71,61 @@ def write(build, kit_names):
     return "\n".join(lines)
 
 
+def plot_cell(table_path, out_path):
+    """Draws each arc's T(V) waveforms at the middle slew and the refined slew and load grid."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    from . import tables
+
+    cell_tables = tables.load(table_path)
+    arcs = [arc for pair in cell_tables.pairs for arc in pair.arcs]
+    figure, axes = plt.subplots(2, len(arcs), figsize=(4 * len(arcs), 7), squeeze=False)
+    for column, arc in enumerate(arcs):
+        middle = len(arc.slews) // 2
+        top = axes[0][column]
+        for load_index in range(0, len(arc.loads), max(1, len(arc.loads) // 5)):
+            times = arc.times[middle, load_index, :] * 1e12
+            top.plot(times, arc.shares, marker=".", label=f"{arc.loads[load_index] * 1e15:.1f} fF")
+        top.set_title(f"{arc.name}, slew {arc.slews[middle] * 1e12:.0f} ps", fontsize=9)
+        top.set_xlabel("time from the input crossing (ps)")
+        top.set_ylabel("share of the swing")
+        top.legend(fontsize=7)
+        bottom = axes[1][column]
+        grid_slews, grid_loads = np.meshgrid(arc.slews * 1e12, arc.loads * 1e15, indexing="ij")
+        bottom.scatter(grid_slews, grid_loads, s=6)
+        bottom.set_xscale("log")
+        bottom.set_yscale("log")
+        bottom.set_xlabel("input slew (ps)")
+        bottom.set_ylabel("load (fF)")
+        bottom.set_title(f"grid {len(arc.slews)} x {len(arc.loads)}", fontsize=9)
+    figure.suptitle(f"{cell_tables.kit} {cell_tables.cell}")
+    figure.tight_layout()
+    figure.savefig(out_path, dpi=90)
+    plt.close(figure)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m numthreshwave.report")
     parser.add_argument("--build", default="build")
     parser.add_argument("--kits", default="sky130A,ihp-sg13g2")
     parser.add_argument("--out", required=True)
+    parser.add_argument("--plots", help="folder for one PNG per cell: T(V) waveforms and the refined grid")
     args = parser.parse_args(argv)
-    text = write(args.build, [k for k in args.kits.split(",") if k])
+    kit_names = [k for k in args.kits.split(",") if k]
+    text = write(args.build, kit_names)
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     Path(args.out).write_text(text)
     print(f"report: wrote {args.out}")
+    if args.plots:
+        for name in kit_names:
+            folder = Path(args.plots) / name
+            folder.mkdir(parents=True, exist_ok=True)
+            for table_path in sorted((Path(args.build) / "lib" / name).glob("*.mvtm.json")):
+                out_path = folder / table_path.name.replace(".mvtm.json", ".png")
+                plot_cell(table_path, out_path)
+                print(f"report: drew {out_path}")
     return 0
 
 

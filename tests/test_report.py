@@ -1,0 +1,48 @@
+# Report tests
+
+import json
+
+import pytest
+
+from numthreshwave import report
+
+
+def write_build(folder):
+    lib = folder / "lib" / "ihp-sg13g2"
+    lib.mkdir(parents=True)
+    (lib / "characterise.csv").write_text(
+        "kit,cell,arcs,transient_points,ngspice_runs,grids,worst_centre_ratio,seconds\n"
+        "ihp-sg13g2,sg13g2_inv_2,2,832,21,A-Y:13x16,0.701,3.2\n")
+    (lib / "run.json").write_text(json.dumps({"command": "numthreshwave characterise", "jobs": 2, "seconds": 300.0,
+                                              "ngspice_runs": 21, "from_cache": 0}))
+    (folder / "signoff-sg13g2.txt").write_text("PASS  lock\nSIGNOFF OPEN sg13g2 (not signed off)\n")
+
+
+def test_report_lists_each_cell_and_the_verdict(tmp_path):
+    # write a build with one cell and read it back
+    write_build(tmp_path)
+    text = report.write(tmp_path, ["ihp-sg13g2"])
+    print(text)
+    assert "| sg13g2_inv_2 | 2 | A-Y:13x16 | 832 | 21 | 0.70 |" in text
+    assert "21 ngspice runs of which 0 came from the cache" in text
+    assert "SIGNOFF OPEN sg13g2" in text
+
+
+def test_report_names_a_signoff_that_was_not_run(tmp_path):
+    # drop the signoff output
+    write_build(tmp_path)
+    (tmp_path / "signoff-sg13g2.txt").unlink()
+    assert "Signoff (`signoff run signoff/sg13g2.toml`): not run" in report.write(tmp_path, ["ihp-sg13g2"])
+
+
+def test_report_fails_without_a_characterisation(tmp_path):
+    # ask for a kit whose build is missing
+    with pytest.raises(SystemExit, match="no characterisation"):
+        report.write(tmp_path, ["sky130A"])
+
+
+def test_report_fails_on_an_unknown_kit(tmp_path):
+    # ask for a kit that is not in the table
+    write_build(tmp_path)
+    with pytest.raises(Exception, match="nokit"):
+        report.write(tmp_path, ["nokit"])
