@@ -105,10 +105,6 @@ def run_function(pool, setup_, cell):
     return truth, leakage
 
 
-def crossing_names(shares):
-    return [f"v{i}" for i in range(len(shares))]
-
-
 def parse_point(values, name, setup_, arc, load, shares):
     tin = values[f"{name}_tin"]
     absolute = [values[f"{name}_v{i}"] for i in range(len(shares))]
@@ -118,6 +114,9 @@ def parse_point(values, name, setup_, arc, load, shares):
     start = 0.0 if arc.output_edge == "rise" else vdd
     end = values[f"{name}_ve"]
     settled = abs(end - target) <= SETTLE_SHARE * vdd
+    if abs(values[f"{name}_vb"] - start) > 0.1 * vdd:
+        raise CharacteriseError(f"{arc.name}: the output starts at {values[f'{name}_vb']:.3f} V, "
+                                f"not at its starting rail {start:g} V (load {load:.3g} F)")
     if any(b <= a for a, b in zip(absolute, absolute[1:])):
         raise CharacteriseError(f"{arc.name}: output crossings are not in order at load {load:.3g} F")
 

@@ -53,7 +53,7 @@ def write(cell_tables):
     header = cell_tables.header
     scales = {
         "time": kits.unit_scale(header["time_unit"]),
-        "capacitance": header["capacitive_load_unit"][0] * kits._UNIT_SCALE[header["capacitive_load_unit"][1].lower()],
+        "capacitance": header["capacitive_load_unit"][0] * kits.unit_scale(f"1{header['capacitive_load_unit'][1]}"),
         "voltage": kits.unit_scale(header["voltage_unit"]),
         "leakage": kits.unit_scale(header["leakage_power_unit"]),
     }
