@@ -180,12 +180,48 @@ def test_choose_points_follows_the_bend(setup_):
 
     # bend in load only
     bent_load = data_for(lambda s, c: 20e-12 + 0.5 * s + 5e-12 * (c / 1e-15) ** 2)
-    added = characterise.choose_points(setup_, [(1, 1, ARC, characterise.delay_of)], slews, loads, bent_load, shares)
+    added = characterise.choose_points(setup_, [(1, 1, ARC, characterise.delay_of, 2.0)], slews, loads, bent_load, shares)
     print(f"bend in load: adds slews {added[0]}, loads {added[1]}")
     assert added == ([], [pytest.approx(3e-15, rel=1e-12)])
 
     # bend in slew only
     bent_slew = data_for(lambda s, c: 20e-12 + 1e3 * c + 1e10 * s ** 2)
-    added = characterise.choose_points(setup_, [(1, 1, ARC, characterise.delay_of)], slews, loads, bent_slew, shares)
+    added = characterise.choose_points(setup_, [(1, 1, ARC, characterise.delay_of, 2.0)], slews, loads, bent_slew, shares)
     print(f"bend in slew: adds slews {added[0]}, loads {added[1]}")
     assert added == ([pytest.approx(30e-12, rel=1e-12)], [])
+
+
+def test_choose_points_takes_the_worst_cell_when_an_axis_is_nearly_full(setup_, monkeypatch):
+    slews = [10e-12, 20e-12, 40e-12]
+    loads = [1e-15, 2e-15, 4e-15, 8e-15]
+    shares = setup_.shares()
+    data = {ARC.name: {(s, c): point(20e-12 + 5e-12 * (c / 1e-15) ** 2, 20e-12, shares)
+                       for s in slews for c in loads}}
+
+    # leave room for one load point only
+    monkeypatch.setattr(characterise, "MAX_AXIS_POINTS", len(loads) + 1)
+
+    # rank two load intervals by their errors, in both orders
+    for first, second, expected in ((2.0, 1.5, 1.5e-15), (1.5, 2.0, 3e-15)):
+        misses = [(0, 0, ARC, characterise.delay_of, first), (0, 1, ARC, characterise.delay_of, second)]
+        added = characterise.choose_points(setup_, misses, slews, loads, data, shares)
+        print(f"ratios {first} and {second}: adds loads {added[1]}")
+        assert added[1] == [pytest.approx(expected, rel=1e-12)]
+
+
+def test_choose_points_keeps_room_for_later_rounds(setup_):
+    slews = [10e-12, 20e-12, 40e-12]
+    loads = [1e-15, 2e-15, 4e-15, 8e-15, 16e-15, 32e-15]
+    shares = setup_.shares()
+    data = {ARC.name: {(s, c): point(20e-12 + 5e-12 * (c / 1e-15) ** 2, 20e-12, shares)
+                       for s in slews for c in loads}}
+    misses = [(0, j, ARC, characterise.delay_of, 1.0 + j) for j in range(len(loads) - 1)]
+
+    # share the load room among the rounds left, the worst intervals first
+    room = characterise.MAX_AXIS_POINTS - len(loads)
+    for rounds_left, count in ((1, min(room, 5)), (2, min(5, -(-room // 2))), (3, min(5, -(-room // 3)))):
+        added = characterise.choose_points(setup_, misses, slews, loads, data, shares, rounds_left)
+        print(f"{rounds_left} rounds left: adds loads {added[1]}")
+        assert len(added[1]) == count
+        worst = sorted(((loads[j] + loads[j + 1]) / 2 for j in range(len(loads) - 1)), reverse=True)[:count]
+        assert added[1] == pytest.approx(sorted(worst), rel=1e-12)

@@ -241,7 +241,7 @@ def centre_errors(setup_, arcs, slews, loads, data, shares):
                     ratio = abs(estimate - simulated) / allowed(simulated)
                     worst = max(worst, ratio)
                     if ratio > 1.0:
-                        misses.append((i, j, arc, figure))
+                        misses.append((i, j, arc, figure, ratio))
     return misses, worst
 
 
@@ -260,21 +260,32 @@ def curvature(values, axis_values, index):
     return best
 
 
-def choose_points(setup_, misses, slews, loads, data, shares):
-    """For each cell that missed, adds the midpoint of the axis that bends more there, or both when they bend alike."""
-    new_slews, new_loads = set(), set()
-    for i, j, arc, figure in misses:
+def choose_points(setup_, misses, slews, loads, data, shares, rounds_left=1):
+    """For each cell that missed, picks the midpoint of the axis that bends more there, or both when they bend alike.
+
+    Each round takes at most its share of the room left on an axis, the midpoints of the worst cells first,
+    so that a bend found in a later round still finds room.
+    """
+    new_slews, new_loads = {}, {}
+    for miss in misses:
+        i, j, arc, figure, ratio = miss
         grid = np.array([[figure(data[arc.name][(s, c)], setup_, arc, shares) for c in loads] for s in slews])
         along_slew = max(curvature(grid[:, col], slews, i) for col in (j, j + 1))
         along_load = max(curvature(grid[row, :], loads, j) for row in (i, i + 1))
         top = max(along_slew, along_load)
         if along_slew >= 0.5 * top:
-            new_slews.add((slews[i] + slews[i + 1]) / 2)
+            point = (slews[i] + slews[i + 1]) / 2
+            new_slews[point] = max(new_slews.get(point, 0.0), ratio)
         if along_load >= 0.5 * top:
-            new_loads.add((loads[j] + loads[j + 1]) / 2)
-    room_slew = MAX_AXIS_POINTS - len(slews)
-    room_load = MAX_AXIS_POINTS - len(loads)
-    return sorted(new_slews)[:max(0, room_slew)], sorted(new_loads)[:max(0, room_load)]
+            point = (loads[j] + loads[j + 1]) / 2
+            new_loads[point] = max(new_loads.get(point, 0.0), ratio)
+
+    def worst_first(candidates, axis):
+        room = max(0, MAX_AXIS_POINTS - len(axis))
+        ranked = sorted(candidates, key=lambda point: (-candidates[point], point))
+        return sorted(ranked[:math.ceil(room / max(1, rounds_left))])
+
+    return worst_first(new_slews, slews), worst_first(new_loads, loads)
 
 
 def refine_pair(pool, setup_, cell, pair, arcs, top, drives):
@@ -305,12 +316,13 @@ def refine_pair(pool, setup_, cell, pair, arcs, top, drives):
         simulate(centres())
         misses, worst = centre_errors(setup_, arcs, slews, loads, data, shares)
         history.append({"round": round_number, "slews": len(slews), "loads": len(loads),
-                        "cells_missed": len({(i, j) for i, j, _a, _f in misses}), "worst_ratio": worst})
+                        "cells_missed": len({miss[:2] for miss in misses}), "worst_ratio": worst})
         log(f"  {cell.name} {pair}: round {round_number}, {len(slews)}x{len(loads)} grid, "
             f"{history[-1]['cells_missed']} cells over the bound, worst {worst:.2f} of it")
         if not misses:
             break
-        add_slews, add_loads = choose_points(setup_, misses, slews, loads, data, shares)
+        add_slews, add_loads = choose_points(setup_, misses, slews, loads, data, shares,
+                                             REFINE_ROUNDS - round_number + 1)
         if not add_slews and not add_loads:
             break
         slews = sorted(slews + add_slews)
@@ -320,7 +332,7 @@ def refine_pair(pool, setup_, cell, pair, arcs, top, drives):
         simulate(centres())
         misses, worst = centre_errors(setup_, arcs, slews, loads, data, shares)
         history.append({"round": "final", "slews": len(slews), "loads": len(loads),
-                        "cells_missed": len({(i, j) for i, j, _a, _f in misses}), "worst_ratio": worst})
+                        "cells_missed": len({miss[:2] for miss in misses}), "worst_ratio": worst})
         log(f"  {cell.name} {pair}: final check, {len(slews)}x{len(loads)} grid, "
             f"{history[-1]['cells_missed']} cells over the bound, worst {worst:.2f} of it")
     return slews, loads, data, history, runs

@@ -85,7 +85,7 @@ The delay is the output crossing at the output threshold less the input crossing
 
 ### Refinement
 
-After the first grid, the centre of every grid cell is simulated for every arc of the pin pair and compared with bilinear interpolation of delay and transition. Where the error is larger than 2.5 % or 1 ps, whichever is larger, the midpoint of the axis that bends more in that grid cell is added (both axes where the smaller bend is at least half of the larger). The new grid is simulated and checked again, for at most three rounds and at most 16 points on each axis. After the third round the centres are checked once more. A table whose centres still miss is written all the same, and signoff `arcs` judges it between grid points. Each round is printed and stored in the table file's `history`. The worst ratio of error to bound goes into the `worst_centre_ratio` column of `characterise.csv`.
+After the first grid, the centre of every grid cell is simulated for every arc of the pin pair and compared with bilinear interpolation of delay and transition. Where the error is larger than 2.5 % or 1 ps, whichever is larger, the midpoint of the axis that bends more in that grid cell is added (both axes where the smaller bend is at least half of the larger). A round adds at most its share of the room left on an axis (a third of it in the first round, half in the second, all in the third), taking the midpoints of the worst grid cells first, so that a bend that shows only on the finer grid still finds room. The new grid is simulated and checked again, for at most three rounds and at most 16 points on each axis. After the third round the centres are checked once more. A table whose centres still miss is written all the same, and signoff `arcs` judges it between grid points. Each round is printed and stored in the table file's `history`. The worst ratio of error to bound goes into the `worst_centre_ratio` column of `characterise.csv`.
 
 ### Pin capacitance, leakage and internal energy
 
