@@ -1,7 +1,6 @@
 # Cell ports, functions and arcs
 
 import itertools
-import re
 from dataclasses import dataclass, field
 from functools import lru_cache
 

@@ -1,6 +1,5 @@
 # Characterisation sweeps
 
-import json
 import math
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -152,11 +151,13 @@ def simulate_points(pool, setup_, cell, pair, arcs, wanted, drives=None):
             points += [(slew, load, ramp) for load in sorted(groups[slew])]
         drive = (drives or {}).get(arc.name, 20e3)
         for chunk in chunks(points):
-            futures.append((arc, pool.submit_call(_run_arc, setup_, cell, pair, arc, threshold, chunk, shares, drive)))
+            futures.append((arc, pool.submit_call(_run_arc_counted, setup_, cell, pair, arc, threshold, chunk,
+                                                  shares, drive)))
     results = {arc.name: {} for arc in arcs}
     for arc, future in futures:
-        results[arc.name].update(future.result())
-    DECKS[cell.name] = DECKS.get(cell.name, 0) + len(futures)
+        parsed, tries = future.result()
+        results[arc.name].update(parsed)
+        DECKS[cell.name] = DECKS.get(cell.name, 0) + tries
     return results
 
 
@@ -178,7 +179,12 @@ def chunks(points, size=CHUNK_POINTS):
 
 def _run_arc(setup_, cell, pair, arc, threshold, points, shares, drive):
     """Runs one arc's points, lengthening the stop times when a point had not settled."""
-    for tail in TAIL_FACTORS:
+    return _run_arc_counted(setup_, cell, pair, arc, threshold, points, shares, drive)[0]
+
+
+def _run_arc_counted(setup_, cell, pair, arc, threshold, points, shares, drive):
+    """Runs one arc's points and gives the parsed points and the number of decks it took."""
+    for tries, tail in enumerate(TAIL_FACTORS, start=1):
         text, expect, names = decks.transition_deck(
             cell, setup_.corner, pair, [(arc, threshold)], [points], shares, RAMP_START, tail, drive)
         values = spice.run(spice.Deck(text, cell.kit, expect, f"{cell.name} {arc.name}"))
@@ -190,7 +196,7 @@ def _run_arc(setup_, cell, pair, arc, threshold, points, shares, drive):
             if not point["settled"]:
                 unsettled.append((slew, load))
         if not unsettled:
-            return parsed
+            return parsed, tries
     slew, load = unsettled[0]
     raise CharacteriseError(
         f"{cell.name} {arc.name}: output not within {SETTLE_SHARE:.1%} of the rail at the stop time "
