@@ -35,6 +35,8 @@ signoff ends with a verdict line. Only a last line of `SIGNOFF PASS` is signed o
 | `numthreshwave liberty TABLES --out D` | stored `<cell>.mvtm.json` files | `D/<cell>.lib` |
 | `numthreshwave drive`, `sweep`, `sta-peer` | | not built yet, each stops with a message |
 
+After a characterisation, `make report` writes `build/report/characterise.md` (grids, run counts, wall time and the last signoff verdict of each kit) and one PNG per cell under `build/report/plots/` with the T(V) waveforms at the middle slew and the refined grid. The committed `reports/characterise.md` is such a report and names the commit whose build made it.
+
 `--kit` is `sky130A` or `ihp-sg13g2`. Cells can be given by full name or by the short name (`inv_2`). `--jobs` sets the number of ngspice workers and defaults to the number of cores. A failed run stops the command with an error, and a failed deck is kept with its log under `build/failed/<kit>/`.
 
 ## Layout
