@@ -189,7 +189,7 @@ def timing_sense(arcs):
     return "non_unate"
 
 
-def _implicants(names, ones):
+def _implicants(ones):
     """Lists the prime implicants of a function given by its true minterms (Quine-McCluskey)."""
     terms = {tuple(bits) for bits in ones}
     primes = set()
@@ -216,7 +216,7 @@ def sum_of_products(names, table):
         return "0"
     if len(ones) == len(table):
         return "1"
-    primes = sorted(_implicants(order, ones))
+    primes = sorted(_implicants(ones))
 
     # choose the smallest cover, fewest literals on a tie
     def covers(prime, minterm):

@@ -7,7 +7,7 @@ import os
 import re
 import shutil
 import subprocess
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import Future, ProcessPoolExecutor
 from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
@@ -245,15 +245,9 @@ class Pool:
         if self._executor:
             self._executor.shutdown()
 
-    def map(self, decks):
-        if self._executor is None:
-            return [run(deck) for deck in decks]
-        return list(self._executor.map(run, decks))
-
     def submit_call(self, function, *args):
         """Runs any function of this package in a worker, so that it uses that worker's run folder."""
         if self._executor is None:
-            from concurrent.futures import Future
             future = Future()
             try:
                 future.set_result(function(*args))
@@ -263,12 +257,4 @@ class Pool:
         return self._executor.submit(function, *args)
 
     def submit(self, deck):
-        if self._executor is None:
-            from concurrent.futures import Future
-            future = Future()
-            try:
-                future.set_result(run(deck))
-            except Exception as error:
-                future.set_exception(error)
-            return future
-        return self._executor.submit(run, deck)
+        return self.submit_call(run, deck)
