@@ -5,7 +5,13 @@ SHELL := bash
 
 PYTHON ?= python3
 KITS ?= sky130A ihp-sg13g2
-CELLS ?= inv_2,nand2_1
+
+# Cells of both kits
+# CI rebuilds CI_CELLS from an empty cache; make characterise builds every cell, and the
+# others are committed under liberty/<kit>/ with the report of that run.
+CI_CELLS := inv_2,nand2_1
+ALL_CELLS := inv_2,nand2_1
+CELLS ?= $(ALL_CELLS)
 JOBS ?= $(shell nproc 2>/dev/null || echo 2)
 SIGNOFF_CONFIGS ?= sky130hd sg13g2
 
@@ -13,7 +19,7 @@ VENV := .venv
 INSTALLED := $(VENV)/.installed
 NUMTHRESHWAVE := $(VENV)/bin/numthreshwave
 
-.PHONY: install characterise liberty test pending signoff check report
+.PHONY: install characterise characterise-ci liberty test pending signoff check report
 
 install: $(INSTALLED)
 
@@ -36,6 +42,11 @@ characterise: install
 	  echo "characterise: $$kit took $$(( $$(date +%s) - start )) s"; \
 	done
 
+# Characterise the CI cells from an empty cache
+characterise-ci: install
+	rm -rf build/cache
+	@$(MAKE) --no-print-directory characterise CELLS=$(CI_CELLS)
+
 # Rewrite Liberty from stored tables
 # A fault's build runs this in a copy of the project, so it installs nothing, runs no
 # ngspice and names no absolute path.
@@ -54,7 +65,7 @@ test: install
 	$(VENV)/bin/python -m pytest tests
 
 pending: install
-	$(VENV)/bin/python -m numthreshwave.pending signoff/pending --lib build/lib
+	$(VENV)/bin/python -m numthreshwave.pending signoff/pending --lib build/lib --lib liberty
 
 # Run every configuration
 # Each runs to the end whatever the other gave. The verdict is taken from the last line,
@@ -79,14 +90,14 @@ signoff:
 check:
 	@failed=0; \
 	summary=(); \
-	for step in install characterise test pending signoff; do \
+	for step in install characterise-ci test pending signoff; do \
 	  echo "check: $$step"; \
 	  start=$$(date +%s); \
 	  if $(MAKE) --no-print-directory $$step; then result=passed; else result=failed; failed=1; fi; \
 	  seconds=$$(( $$(date +%s) - start )); \
 	  echo "check: $$step $$result in $$seconds s"; \
-	  summary+=("$$(printf '  %-13s %-7s %6d s' $$step $$result $$seconds)"); \
-	  if [[ $$result == failed && ( $$step == install || $$step == characterise ) ]]; then break; fi; \
+	  summary+=("$$(printf '  %-16s %-7s %6d s' $$step $$result $$seconds)"); \
+	  if [[ $$result == failed && ( $$step == install || $$step == characterise-ci ) ]]; then break; fi; \
 	done; \
 	echo; \
 	echo "== steps =="; \

@@ -20,7 +20,7 @@ def steps_of(text, kit):
         folder = Path(folder)
         spice.prepare_folder(folder, kit)
         (folder / "deck.sp").write_text(text)
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=spice.kit_env(kit),
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=spice.kit_env(kit, folder),
                                 capture_output=True, text=True, stdin=subprocess.DEVNULL)
     rows = [int(n) for n in re.findall(r"No\. of Data Rows\s*:\s*(\d+)", result.stdout)]
     if result.returncode != 0 or len(rows) != len(SLEWS) * len(LOADS):
@@ -36,7 +36,7 @@ def one_step_for_all(text, ramp_fastest, stop_longest):
         if line.startswith(("let nx_", "set stopv", "set tmaxv")):
             continue
         lines.append(line)
-        if line.strip() == "set num_threads=1":
+        if line.strip() == ".control":
             lines.append(f"set stopv = {decks.number(stop_longest)}")
             lines.append(f"set tmaxv = {decks.number(ramp_fastest / 50)}")
     return "\n".join(lines) + "\n"
@@ -46,16 +46,17 @@ def main():
     setup = characterise.setup(KIT)
     kit = kits.get(KIT)
     cell = cells.load(KIT, CELL)
-    with spice.Pool(1) as pool:
-        characterise.run_function(pool, setup, cell)
+    with characterise.open_session(setup, cell) as session:
+        characterise.run_function(session, setup, cell)
     arc = next(a for a in cell.arcs() if a.output_edge == "rise")
     points = [(s, c, setup.ramp(s, arc.input_edge)) for s in SLEWS for c in LOADS]
     shares = setup.shares()
     print(f"bench: {KIT} {cell.name} {arc.name}, {len(SLEWS)} slews x {len(LOADS)} loads", flush=True)
 
     # run the project's decks, one step and stop per point
-    text, _expect, names = decks.transition_deck(cell, setup.corner, "A-Y", [(arc, setup.input_threshold("rise"))],
-                                                [points], shares, characterise.RAMP_START, 5.0)
+    commands, _expect, _names, _stops = decks.transition_control(
+        cell, setup.corner, [(arc, setup.input_threshold("rise"))], [points], shares, characterise.RAMP_START, 5.0)
+    text = spice.standalone(decks.session_circuit(cell, setup.corner), commands)
     own, longest = steps_of(text, kit)
     print(f"bench: per-point step and stop, {own} time points, longest stop {longest * 1e9:.2f} ns", flush=True)
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the architecture found seven faults (rows 1 to 7), and a second review added three cases (rows S1 to S3). A row is fixed when its fix is in the code and the test or run that covers it is part of ``make check``. Parts that are not built yet stand on the pending list. Issue numbers refer to the project's issue list, in which issue 3 is the MVTM solve and issue 5 the sweep.
+The design review of the architecture found seven faults (rows 1 to 7), a second review added three cases (rows S1 to S3), and the review of the change to one ngspice session per cell found six faults (rows R1 to R6). A row is fixed when its fix is in the code and the test or run that covers it is part of ``make check``. Parts that are not built yet stand on the pending list. Issue numbers refer to the project's issue list, in which issue 3 is the MVTM solve and issue 5 the sweep.
 
 .. list-table::
    :header-rows: 1
@@ -73,3 +73,39 @@ The design review of the architecture found seven faults (rows 1 to 7), and a se
      - The rule that a row may not name a written cell applies to ``present`` rows only (``src/numthreshwave/pending.py``). A listed arc must keep running in the sweep, reported as a miss outside the gate, and its row must fail once the arc passes. That part belongs to the sweep (issue 5) and stands on the pending list as ``numthreshwave:sweep:listed_arcs``.
      - ``tests/test_pending.py``
      - Pending rule fixed. Sweep part not built yet.
+   * - R1
+     - The recomputed budget left the 1,500 reference runs of the sweep as ``ngspice -b`` decks, each loading the sky130 models (9.3 s of CPU), about 58 minutes on 2 cores. It counted 28 arcs a kit instead of 32 and ran the xor2_1 fault rebuild as one session, for about 86 minutes in all.
+     - high
+     - Reference runs go into the cell's session. CI characterises a fixed list of cells (``CI_CELLS`` in the Makefile), and the other cells are built by ``make characterise`` and committed. A cell with two or more pin pairs is split over two workers when workers would stand idle.
+     - ``bench/sessions.py`` prints model loads per cell, points per arc, worker time per point and the projected CI time, and ``reports/characterise.md`` gives them before and after the change. ``tests/test_config.py`` checks that both signoff configurations follow the CI list. The CI run's time per step is in the closing note of the change. The reference runs come with the ngspice reference (issue 3).
+     - Sessions, CI list and split fixed. Reference runs in sessions not built yet.
+   * - R2
+     - In one session, ``alter`` of a side input followed by ``alterparam``, ``reset`` and ``op`` runs with the sourced values. The load columns all equal the sourced load, the two side states of a mux2_1 arc run the same, and nothing fails.
+     - high
+     - Every point sets the whole circuit state with ``alter`` (the input PWL, every side input and every load), and ``reset`` and ``alterparam`` are not used in a session.
+     - ``tests/test_session.py::test_point_sets_side_input_slew_and_load`` runs points that change the side input, the slew and the load in one session of IHP nand2_1, checks the side input by ``op`` and checks that the delay moves with the load and the input crossing with the slew.
+     - fixed
+   * - R3
+     - A ``tran`` that aborts with ``Timestep too small`` leaves the pipe session alive without an ``Error`` line, and ``meas ... integ`` then integrates silently over the part that ran.
+     - high
+     - Every point prints its last time value and its stop time, and a value short of the stop fails the block. ``aborted``, ``Timestep too small``, a failed ``meas`` and any stderr line outside the short list of harmless ones fail the block too.
+     - ``tests/test_session.py::test_abort_after_the_last_crossing_fails_the_block`` forces an abort after the last crossing, ``test_stop_check_alone_fails_a_short_point`` checks the stop rule just inside and just past its allowance, and ``test_failure_rules`` checks each rule on its own.
+     - fixed
+   * - R4
+     - The same block gave 226.8 ps after a block that set ``alterparam cl=30f`` and 193.7 ps in a fresh session, so a warm and an empty cache wrote different Liberty, and a block sent again after a restart ran from another state.
+     - high
+     - No ``alterparam`` in sessions, and every point sets the whole state, so a block's values do not depend on the blocks before it.
+     - ``tests/test_session.py::test_each_block_type_is_the_same_fresh_and_after_another`` runs the function, pin capacitance and refinement round blocks of IHP nand2_1 in fresh sessions and after another block, and compares every value exactly. ``test_session_restarts_once_and_gives_the_same_values`` compares a block sent again after a restart with a fresh session.
+     - fixed
+   * - R5
+     - With no ``./.spiceinit``, ngspice reads ``~/.spiceinit``, so a sky130 session ran whatever a home init file held, under an unchanged cache key.
+     - medium
+     - The runner writes a ``.spiceinit`` for both kits (the project's short one for sky130) and sets ``HOME`` to the run folder. The init file's text is in the cache key.
+     - ``tests/test_session.py::test_home_spiceinit_has_no_effect`` shows that an init file in the caller's home (``option reltol=0.5``) moves a sky130 inv_2 crossing in a plain batch run, and that a session run with that home gives exactly the values of an empty home.
+     - fixed
+   * - R6
+     - Plots were kept until a block ended. One slow IHP mux2_1 point adds 3.25 MB, so a block of about 270 such points held about 0.9 GB per worker.
+     - medium
+     - ``destroy all`` after every point.
+     - ``bench/sessions.py`` reports the peak memory of an sg13g2_mux2_1 session over one block of its first grid with and without ``destroy all``, and the peak of every session of the CI cells. ``reports/characterise.md`` gives the figures.
+     - fixed

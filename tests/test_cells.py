@@ -61,8 +61,9 @@ def test_function_deck_gives_truth_table(build, kit_name, cell_name):
     cell = cells.load(kit_name, cell_name)
 
     # run the operating points
-    with spice.Pool(1) as pool:
-        truth, leakage = characterise.run_function(pool, characterise.setup(kit_name), cell)
+    setup_ = characterise.setup(kit_name)
+    with characterise.open_session(setup_, cell) as session:
+        truth, leakage = characterise.run_function(session, setup_, cell)
     for key, row in truth.items():
         print(f"{cell.name} {cells.when_text(dict(key))}: Y={row['Y']}, leakage {leakage[key]:.3e} W")
 
@@ -78,8 +79,9 @@ def test_midrail_output_is_an_error(build, kit_name, cases):
     assert cell.inputs == ["A"] and cell.outputs == ["Y"]
 
     # run the operating points
-    with spice.Pool(1) as pool, pytest.raises(cells.CellError) as caught:
-        characterise.run_function(pool, characterise.setup(kit_name), cell)
+    setup_ = characterise.setup(kit_name)
+    with characterise.open_session(setup_, cell) as session, pytest.raises(cells.CellError) as caught:
+        characterise.run_function(session, setup_, cell)
     print(caught.value)
     assert "output Y" in str(caught.value)
 

@@ -1,5 +1,6 @@
 # Internal energy against a hand calculation
 
+import contextlib
 import math
 import re
 
@@ -24,20 +25,21 @@ CASES = [("ihp-sg13g2", "rise"), ("ihp-sg13g2", "fall"), ("sky130A", "rise")]
 
 
 class Bench:
-    """Runs each kit's inv_2 once and each arc and load once, keeping the raw values of every run."""
+    """Runs each kit's inv_2 in one session and each arc and load once, keeping the raw values of every block."""
 
-    def __init__(self, runs):
+    def __init__(self, runs, stack):
         self.runs = runs
-        self.setups, self.cells, self.points = {}, {}, {}
+        self.stack = stack
+        self.setups, self.cells, self.sessions, self.points = {}, {}, {}, {}
 
     def cell(self, kit_name):
         if kit_name not in self.cells:
             print(f"{kit_name}: function and leakage of inv_2", flush=True)
             self.setups[kit_name] = characterise.setup(kit_name)
             cell = cells.load(kit_name, "inv_2")
-            with spice.Pool(1) as pool:
-                characterise.run_function(pool, self.setups[kit_name], cell)
-            self.cells[kit_name] = cell
+            session = self.stack.enter_context(characterise.open_session(self.setups[kit_name], cell))
+            characterise.run_function(session, self.setups[kit_name], cell)
+            self.cells[kit_name], self.sessions[kit_name] = cell, session
         return self.setups[kit_name], self.cells[kit_name]
 
     def arc(self, kit_name, edge):
@@ -50,12 +52,10 @@ class Bench:
             setup_, cell = self.cell(kit_name)
             arc = self.arc(kit_name, edge)
             drive = DRIVES.get((kit_name, edge), 20e3) if load == LARGE[kit_name] else 20e3
-            ramp = setup_.ramp(SLEW, arc.input_edge)
             print(f"{kit_name}: {arc.name} at {SLEW * 1e12:g} ps, {load * 1e15:g} fF", flush=True)
-            found = characterise._run_arc(
-                setup_, cell, f"{arc.input}-{arc.output}", arc, setup_.input_threshold(arc.input_edge),
-                [(SLEW, load, ramp)], setup_.shares(), drive)
-            self.points[key] = (found[(SLEW, load)], self.runs[-1])
+            found = characterise.run_points(self.sessions[kit_name], setup_, cell, [(arc, [(SLEW, load)])],
+                                            f"{cell.name} {arc.name}", {arc.name: drive})
+            self.points[key] = (found[arc.name][(SLEW, load)], self.runs[-1])
         return self.points[key]
 
 
@@ -63,18 +63,18 @@ class Bench:
 def bench(tmp_path_factory):
     """Points the runner at a fresh build folder and records the values of every run."""
     runs = []
-    original = spice.run
+    original = spice.Session.run
 
-    def record(deck, use_cache=True):
-        values = original(deck, use_cache)
+    def record(session, block, use_cache=True):
+        values = original(session, block, use_cache)
         runs.append(values)
         return values
 
-    with pytest.MonkeyPatch.context() as patch:
+    with pytest.MonkeyPatch.context() as patch, contextlib.ExitStack() as stack:
         patch.setattr(spice, "BUILD", tmp_path_factory.mktemp("build"))
         patch.setitem(spice._WORKER, "index", 0)
-        patch.setattr(spice, "run", record)
-        yield Bench(runs)
+        patch.setattr(spice.Session, "run", record)
+        yield Bench(runs, stack)
 
 
 def close(value, reference, rel):
@@ -213,11 +213,11 @@ def test_window_ending_at_99_percent_keeps_energy(bench):
     tail = (point["crossings"][-1] - point["crossings"][shares.index(0.9)]) / math.log(5.0)
     stop = point["tin"] + point["crossings"][-1] + tail * math.log(2.0)
     ramp = setup_.ramp(SLEW, arc.input_edge)
-    text, expect, _names = decks.transition_deck(
-        cell, setup_.corner, f"{arc.input}-{arc.output}", [(arc, setup_.input_threshold(arc.input_edge))],
+    text, expect, _names, stops = decks.transition_control(
+        cell, setup_.corner, [(arc, setup_.input_threshold(arc.input_edge))],
         [[(SLEW, load, ramp)]], shares, characterise.RAMP_START, characterise.TAIL_FACTORS[0])
     text = re.sub(r"^set stopv = .*$", f"set stopv = {decks.number(stop)}", text, count=1, flags=re.MULTILINE)
-    values = spice.run(spice.Deck(text, cell.kit, expect, f"{cell.name} {arc.name} short window"))
+    values = bench.sessions[kit_name].run(spice.Block(text, expect, stops, f"{cell.name} {arc.name} short window"))
     short = characterise.parse_point(values, "m0", setup_, arc, load, shares)
     cut = characterise.energy(short, setup_, cell, arc, leak_before, leak_after)
     full = hand_energy(values, vdd, edge, load, leak_before, leak_after, load * vdd * vdd)

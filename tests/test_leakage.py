@@ -43,8 +43,8 @@ def leakage(build_folder):
     setup_ = characterise.setup(KIT)
     cell = cells.load(KIT, CELL)
     print(f"{KIT} {cell.name}: function and leakage", flush=True)
-    with spice.Pool(1) as pool:
-        characterise.run_function(pool, setup_, cell)
+    with characterise.open_session(setup_, cell) as session:
+        characterise.run_function(session, setup_, cell)
     print(f"{KIT} {cell.name}: ground current at {len(STATES)} states", flush=True)
     ground = ground_power(setup_, cell, STATES)
     found = {}

@@ -99,3 +99,19 @@ def test_garbled_line_fails(empty_lib, capsys):
     status, output = run("pending_garbled.txt", empty_lib, capsys)
     assert status == 1
     assert "line 2:" in output
+
+
+def test_present_row_fails_for_a_cell_in_the_second_folder(written_lib, tmp_path, capsys):
+    # hold the cell only in a second, committed folder
+    built = tmp_path / "built"
+    (built / "sky130A").mkdir(parents=True)
+    status = pending.main([str(CASES / "pending_present.txt"), "--lib", str(built), "--lib", str(written_lib)])
+    output = capsys.readouterr().out
+    print(output)
+    assert status == 1
+    assert "which the written library holds" in output
+
+    # a missing second folder is an error
+    status = pending.main([str(CASES / "pending_present.txt"), "--lib", str(built), "--lib", str(tmp_path / "none")])
+    print(capsys.readouterr().err)
+    assert status == 2

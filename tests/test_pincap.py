@@ -11,7 +11,7 @@ from numthreshwave import cells, characterise, decks, spice
 KIT = "ihp-sg13g2"
 CELL = "nand2_1"
 PIN = "B"
-FAST, SLOW = 20e-12, 1e-9
+SLOW = 1e-9
 LOAD = characterise.LOAD_BOTTOM
 
 # At 1 MHz the node between the two NMOS cannot follow while both are nearly off, which
@@ -55,24 +55,20 @@ def measured(build_folder):
     """Runs both edges of the pin at a fast and a slow ramp, and the AC sweep."""
     setup_ = characterise.setup(KIT)
     cell = cells.load(KIT, CELL)
-    with spice.Pool(1) as pool:
-        characterise.run_function(pool, setup_, cell)
-    arcs = [arc for arc in cell.arcs() if arc.input == PIN]
     vdd = setup_.vdd
+    with characterise.open_session(setup_, cell) as session:
+        characterise.run_function(session, setup_, cell)
+        arcs = [arc for arc in cell.arcs() if arc.input == PIN]
 
-    # simulate the transitions
-    points = []
-    for arc in arcs:
-        print(f"{KIT} {cell.name}: {arc.name} at {FAST * 1e12:g} ps and {SLOW * 1e12:g} ps", flush=True)
-        wanted = [(slew, LOAD, setup_.ramp(slew, arc.input_edge)) for slew in (FAST, SLOW)]
-        points.append(characterise._run_arc(
-            setup_, cell, f"{arc.input}-{arc.output}", arc, setup_.input_threshold(arc.input_edge),
-            wanted, setup_.shares(), 20e3))
+        # take the product's figures
+        print(f"{KIT} {cell.name}: pin capacitance of {PIN} at {characterise.PIN_SLEW * 1e12:g} ps", flush=True)
+        reported = characterise.pin_capacitance(session, setup_, cell, arcs)[PIN]
 
-    # take the product's figures and the slow ramp's
-    pair = {"slews": [FAST, SLOW], "loads": [LOAD], "arc_objects": arcs, "points": points}
-    reported = characterise.pin_capacitance(setup_, cell, [pair])[PIN]
-    slow = {arc.input_edge: abs(found[(SLOW, LOAD)]["input_charge"]) / vdd for arc, found in zip(arcs, points)}
+        # simulate the slow ramps
+        print(f"{KIT} {cell.name}: {PIN} at {SLOW * 1e12:g} ps", flush=True)
+        points = characterise.run_points(session, setup_, cell, [(arc, [(SLOW, LOAD)]) for arc in arcs],
+                                         f"{cell.name} {PIN} slow ramp")
+    slow = {arc.input_edge: abs(points[arc.name][(SLOW, LOAD)]["input_charge"]) / vdd for arc in arcs}
 
     print(f"{KIT} {cell.name}: AC sweep of {PIN} over {STEPS + 1} biases", flush=True)
     small_signal = ac_capacitance(setup_, cell, arcs[0])

@@ -28,7 +28,7 @@ def point(delay, transition, shares):
 
 
 def synthetic(delay, transition, calls):
-    def simulate_points(pool, setup_, cell, pair, arcs, wanted, drives=None):
+    def simulate_points(session, setup_, cell, pair, arcs, wanted, drives=None, label=""):
         calls.append(list(wanted))
         shares = setup_.shares()
         return {arc.name: {(s, c): point(delay(s, c), transition(s, c), shares) for s, c in wanted}
@@ -58,9 +58,9 @@ def refine(monkeypatch, setup_, delay, transition=plane_transition):
     slews, loads, data, history, runs = characterise.refine_pair(None, setup_, CELL, "A-Y", [ARC], TOP, {})
     print(f"{len(slews)} slews x {len(loads)} loads after {len(calls)} simulation calls")
     for entry in history:
-        print(f"  round {entry['round']}: {entry['slews']}x{entry['loads']}, "
-              f"{entry['cells_missed']} cells missed, worst {entry['worst_ratio']:.2f}")
-    return slews, loads, history
+        print(f"  round {entry['round']}: {entry['slews']}x{entry['loads']}, {entry['centres_checked']} centres "
+              f"checked, {entry['cells_missed']} cells missed, worst {entry['worst_ratio']:.2f}")
+    return slews, loads, history, calls
 
 
 def bent_interval():
@@ -74,7 +74,7 @@ def test_kink_in_slew_adds_slews_inside_it(monkeypatch, setup_, rounds):
     monkeypatch.setattr(characterise, "REFINE_ROUNDS", rounds)
     first_slews = characterise.geometric(*characterise.SLEW_RANGE, characterise.SLEW_POINTS)
     first_loads = characterise.geometric(characterise.LOAD_BOTTOM, TOP, characterise.LOAD_POINTS)
-    slews, loads, history = refine(monkeypatch, setup_, kinked(1.0))
+    slews, loads, history, _calls = refine(monkeypatch, setup_, kinked(1.0))
     low, high = bent_interval()
     added = [s for s in slews if s not in first_slews]
     print(f"added slews {[f'{s * 1e12:.1f} ps' for s in added]}, bent interval {low * 1e12:.1f} to {high * 1e12:.1f} ps")
@@ -91,18 +91,23 @@ def test_kink_in_slew_adds_slews_inside_it(monkeypatch, setup_, rounds):
 
 
 def test_refinement_stops_inside_the_bound(monkeypatch, setup_):
-    slews, loads, history = refine(monkeypatch, setup_, kinked(0.12))
+    slews, loads, history, _calls = refine(monkeypatch, setup_, kinked(0.12))
     low, high = bent_interval()
     assert len(slews) == characterise.SLEW_POINTS + 1
     assert any(low < s < high for s in slews)
-    assert [entry["round"] for entry in history] == [1, 2]
+    assert [entry["round"] for entry in history] == [1, 2, "final"]
     assert history[0]["cells_missed"] > 0
     assert history[-1]["cells_missed"] == 0
     assert history[-1]["worst_ratio"] <= 1.0
 
+    # the final check covers every centre, the rounds only the bent ones
+    everything = (len(slews) - 1) * (len(loads) - 1)
+    assert history[-1]["centres_checked"] == everything
+    assert 0 < history[0]["centres_checked"] < everything
+
 
 def test_refinement_keeps_axes_within_limit(monkeypatch, setup_):
-    slews, loads, history = refine(monkeypatch, setup_, wavy_delay)
+    slews, loads, history, _calls = refine(monkeypatch, setup_, wavy_delay)
     assert len(slews) <= characterise.MAX_AXIS_POINTS
     assert len(loads) <= characterise.MAX_AXIS_POINTS
     assert max(len(slews), len(loads)) == characterise.MAX_AXIS_POINTS
@@ -225,3 +230,88 @@ def test_choose_points_keeps_room_for_later_rounds(setup_):
         assert len(added[1]) == count
         worst = sorted(((loads[j] + loads[j + 1]) / 2 for j in range(len(loads) - 1)), reverse=True)[:count]
         assert added[1] == pytest.approx(sorted(worst), rel=1e-12)
+
+
+def plane_delay(slew, load):
+    return 20e-12 + 0.3 * slew + 1e3 * load
+
+
+def bump_delay(slew, load):
+    """A plane with a narrow bump in slew at the centre of one first-grid interval, zero at every grid point."""
+    low, high = bent_interval()
+    middle = (low + high) / 2
+    return plane_delay(slew, load) + 20e-12 * math.exp(-((slew - middle) / (0.02 * (high - low))) ** 2)
+
+
+def test_plane_checks_no_centre_until_the_final_check(monkeypatch, setup_):
+    slews, loads, history, calls = refine(monkeypatch, setup_, plane_delay)
+    everything = (len(slews) - 1) * (len(loads) - 1)
+
+    # simulate the grid, then every centre once
+    assert [entry["round"] for entry in history] == [1, "final"]
+    assert [entry["centres_checked"] for entry in history] == [0, everything]
+    assert [len(call) for call in calls] == [len(slews) * len(loads), everything]
+    assert history[-1]["worst_ratio"] < 1e-6
+
+
+def test_quiet_cell_that_misses_is_found_by_the_full_check(monkeypatch, setup_):
+    slews, loads, history, calls = refine(monkeypatch, setup_, bump_delay)
+    low, high = bent_interval()
+
+    # the bump hides between grid points, so round 1 checks nothing and the full check finds it
+    assert history[0]["centres_checked"] == 0
+    assert history[1]["centres_checked"] == (characterise.SLEW_POINTS - 1) * (characterise.LOAD_POINTS - 1)
+    assert history[1]["cells_missed"] > 0
+
+    # refine inside the bump's interval while rounds are left
+    assert any(low < s < high for s in slews)
+    assert history[-1]["round"] == "final"
+
+
+@pytest.mark.parametrize("ratio, checked", [(None, True), (0.2501, True), (characterise.QUIET_SHARE, True),
+                                            (0.2499, False), (0.0, False)])
+def test_needs_check_at_the_quarter(ratio, checked):
+    print(f"predicted {ratio}: checked {characterise.needs_check(ratio)}")
+    assert characterise.needs_check(ratio) == checked
+
+
+def quadratic_data(setup_, slews, loads, curvatures):
+    """Delay 20 ps plus a*(load/1 fF)^2 per arc, transition flat, for arcs named by their curvature a."""
+    shares = setup_.shares()
+    arcs = [cells.Arc("A", "Y", "fall", "rise", {"B": index}) for index in range(len(curvatures))]
+    data = {arc.name: {(s, c): point(20e-12 + a * (c / 1e-15) ** 2, 20e-12, shares) for s in slews for c in loads}
+            for arc, a in zip(arcs, curvatures)}
+    return arcs, data
+
+
+def test_predicted_ratio_against_hand_calculation(setup_):
+    slews, loads = [10e-12, 20e-12, 40e-12], [1e-15, 2e-15, 3e-15, 4e-15]
+    shares = setup_.shares()
+
+    # a parabola in load misses a straight line by a*h^2/4 at the midpoint; the bound is 1 ps here
+    for share in (0.26, 0.24):
+        a = 4 * share * 1e-12
+        arcs, data = quadratic_data(setup_, slews, loads, [a])
+        ratios = characterise.predicted_ratios(setup_, arcs, slews, loads, data, shares)
+        print(f"a = {a * 1e12:.2f} ps: predicted {sorted(set(round(r, 6) for r in ratios.values()))}")
+        assert all(r == pytest.approx(share, rel=1e-6) for r in ratios.values())
+        assert all(characterise.needs_check(r) == (share > characterise.QUIET_SHARE) for r in ratios.values())
+
+
+def test_predicted_ratio_takes_the_worst_arc_in_either_order(setup_):
+    slews, loads = [10e-12, 20e-12, 40e-12], [1e-15, 2e-15, 3e-15, 4e-15]
+    shares = setup_.shares()
+    for curvatures in ((0.4e-12, 1.2e-12), (1.2e-12, 0.4e-12)):
+        arcs, data = quadratic_data(setup_, slews, loads, curvatures)
+        ratios = characterise.predicted_ratios(setup_, arcs, slews, loads, data, shares)
+        print(f"curvatures {curvatures}: predicted {max(ratios.values()):.4f}")
+        assert max(ratios.values()) == pytest.approx(1.2 / 4, rel=1e-6)
+
+
+def test_short_axis_has_no_prediction(setup_):
+    slews, loads = [10e-12, 20e-12], [1e-15, 2e-15, 3e-15]
+    arcs, data = quadratic_data(setup_, slews, loads, [1e-12])
+    ratios = characterise.predicted_ratios(setup_, arcs, slews, loads, data, setup_.shares())
+    print(f"two slews: {ratios}")
+    assert set(ratios.values()) == {None}
+    assert all(characterise.needs_check(r) for r in ratios.values())

@@ -11,10 +11,11 @@ def write_build(folder):
     lib = folder / "lib" / "ihp-sg13g2"
     lib.mkdir(parents=True)
     (lib / "characterise.csv").write_text(
-        "kit,cell,arcs,transient_points,ngspice_runs,grids,worst_centre_ratio,seconds\n"
-        "ihp-sg13g2,sg13g2_inv_2,2,832,21,A-Y:13x16,0.701,3.2\n")
+        "kit,cell,arcs,transient_points,sessions,blocks,cached_blocks,simulated_points,grids,worst_centre_ratio,"
+        "seconds,ngspice_cpu_seconds,load_cpu_seconds,python_cpu_seconds,peak_mb,worker_peak_mb\n"
+        "ihp-sg13g2,sg13g2_inv_2,2,832,1,21,0,832,A-Y:13x16,0.701,3.2,150.4,0.21,6.0,34.2,60.1\n")
     (lib / "run.json").write_text(json.dumps({"command": "numthreshwave characterise", "jobs": 2, "seconds": 300.0,
-                                              "ngspice_runs": 21, "from_cache": 0}))
+                                              "sessions": 1, "blocks": 21, "cached_blocks": 0}))
     (folder / "signoff-sg13g2.txt").write_text("PASS  lock\nSIGNOFF OPEN sg13g2 (not signed off)\n")
 
 
@@ -23,9 +24,29 @@ def test_report_lists_each_cell_and_the_verdict(tmp_path):
     write_build(tmp_path)
     text = report.write(tmp_path, ["ihp-sg13g2"])
     print(text)
-    assert "| sg13g2_inv_2 | 2 | A-Y:13x16 | 832 | 21 | 0.70 |" in text
-    assert "21 ngspice runs of which 0 came from the cache" in text
+    assert "| sg13g2_inv_2 | 2 | A-Y:13x16 | 832 | 1 | 21 | 0.70 | 150 | 0.2 | 34 |" in text
+    assert "1 ngspice sessions, 21 blocks sent and 0 taken from the cache" in text
+    assert "Runner costs" not in text
     assert "SIGNOFF OPEN sg13g2" in text
+
+
+def test_report_takes_the_session_benchmark(tmp_path):
+    # write a benchmark table beside the build
+    write_build(tmp_path)
+    (tmp_path / "bench").mkdir()
+    (tmp_path / "bench" / "sessions.md").write_text("| kit | cell |\n|---|---|\n")
+    text = report.write(tmp_path, ["ihp-sg13g2"])
+    assert "## Runner costs before and after sessions\n\n| kit | cell |" in text
+
+
+def test_report_fails_on_a_csv_without_session_counts(tmp_path):
+    # give the batch runner's columns
+    write_build(tmp_path)
+    (tmp_path / "lib" / "ihp-sg13g2" / "characterise.csv").write_text(
+        "kit,cell,arcs,transient_points,ngspice_runs,grids,worst_centre_ratio,seconds\n"
+        "ihp-sg13g2,sg13g2_inv_2,2,832,21,A-Y:13x16,0.701,3.2\n")
+    with pytest.raises(KeyError, match="sessions"):
+        report.write(tmp_path, ["ihp-sg13g2"])
 
 
 def test_report_names_a_signoff_that_was_not_run(tmp_path):

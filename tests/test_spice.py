@@ -112,11 +112,12 @@ def test_spiceinit_follows_the_kit(build):
     (sky_folder / ".spiceinit").write_text(spice.spiceinit_text(ihp))
     values = spice.run(ramp_deck(), use_cache=False)
     print(f"sky130 last = {values['last']}")
-    assert not (sky_folder / ".spiceinit").exists()
-    assert (ihp_folder / ".spiceinit").exists()
+    assert (sky_folder / ".spiceinit").read_text() == spice.spiceinit_text(sky)
+    assert "osdi" not in spice.spiceinit_text(sky)
+    assert (ihp_folder / ".spiceinit").read_text() == spice.spiceinit_text(ihp)
 
 
-def test_spiceinit_removed_in_a_shared_folder(build, monkeypatch):
+def test_spiceinit_replaced_in_a_shared_folder(build, monkeypatch):
     shared = build / "run" / "shared"
     shared.mkdir(parents=True)
     monkeypatch.setattr(spice, "run_folder", lambda kit: shared)
@@ -128,8 +129,8 @@ def test_spiceinit_removed_in_a_shared_folder(build, monkeypatch):
 
     # run sky130 in the same folder
     values = spice.run(ramp_deck(), use_cache=False)
-    print(f"after sky130: .spiceinit present {(shared / '.spiceinit').exists()}, last = {values['last']}")
-    assert not (shared / ".spiceinit").exists()
+    print(f"after sky130: .spiceinit holds {(shared / '.spiceinit').read_text()!r}, last = {values['last']}")
+    assert (shared / ".spiceinit").read_text() == spice.spiceinit_text(kits.get("sky130A"))
 
 
 def test_cache_key_follows_included_file(tmp_path):

@@ -11,6 +11,7 @@ FAST, SLOW = 10e-12, 500e-12
 LOADS = [1e-15, 4e-15, 16e-15]
 SET_NUMBER = re.compile(r"^set (stopv|tmaxv) = ([-+0-9.eE]+)$")
 NX_MAX = re.compile(r"^let nx_max = \(([-+0-9.eE]+) \+ nx_tr")
+CHAIN_SET = re.compile(r'^set chain_(\w+) = "\$&(m\d+_v\d+)"$')
 
 
 @pytest.fixture(scope="module")
@@ -24,14 +25,14 @@ def blocks(setup_):
     cell = cells.load(KIT, "inv_2")
     arc = cells.Arc("A", "Y", "fall", "rise", {})
     points = [(slew, load, setup_.ramp(slew, arc.input_edge)) for slew in (FAST, SLOW) for load in LOADS]
-    control, _expect, names = decks.transition_control(
+    control, _expect, names, _stops = decks.transition_control(
         cell, setup_.corner, [(arc, setup_.input_threshold("rise"))], [points], setup_.shares(),
         characterise.RAMP_START, characterise.TAIL_FACTORS[0])
     found, current = {}, []
     for line in control.splitlines():
         current.append(line)
-        if line.startswith("print m"):
-            found[line.split()[1].split("_")[0]] = current
+        if line == "destroy all":
+            found[next(l for l in current if l.startswith("print m")).split()[1].split("_")[0]] = current
             current = []
     return {name: (slew, load, found[name]) for _arc, slew, load, name in names}
 
@@ -79,10 +80,14 @@ def test_later_loads_chain_from_previous_point(blocks):
         slew, load, lines = blocks[name]
         if load == LOADS[0]:
             continue
+
+        # read what the previous point kept and what this one takes
+        kept = {match.group(1): match.group(2) for match in map(CHAIN_SET.match, blocks[previous][2]) if match}
         chained = [line for line in lines if line.startswith("let nx_")]
-        named = set(re.findall(r"\b(m\d+)_v\d+", " ".join(chained)))
-        print(f"{name} chains from {sorted(named)}")
-        assert named == {previous}
+        taken = set(re.findall(r"\$chain_(\w+)", " ".join(chained)))
+        print(f"{name} takes {sorted(taken)} from {previous}, which kept {kept}")
+        assert taken and taken <= set(kept)
+        assert {value.split("_")[0] for value in kept.values()} == {previous}
         assert blocks[previous][0] == slew
         assert any(line.startswith("let nx_stop") for line in chained)
         assert 'set stopv = "$&nx_stop"' in lines
@@ -95,16 +100,16 @@ def test_real_deck_stops_per_point(setup_, tmp_path, monkeypatch):
 
     # find the function and take the falling-output arc
     cell = cells.load(KIT, "inv_2")
-    with spice.Pool(1) as pool:
-        characterise.run_function(pool, setup_, cell)
-    print(f"{cell.name}: Y = {cell.function('Y')}")
-    arc = next(arc for arc in cell.arcs() if arc.output_edge == "fall")
-
-    # run two slews by two loads in one deck
     slews, loads = (FAST, 400e-12), (2e-15, 10e-15)
-    points = [(slew, load, setup_.ramp(slew, arc.input_edge)) for slew in slews for load in loads]
-    parsed = characterise._run_arc(setup_, cell, "A-Y", arc, setup_.input_threshold(arc.input_edge), points,
-                                   setup_.shares(), 20e3)
+    with characterise.open_session(setup_, cell) as session:
+        characterise.run_function(session, setup_, cell)
+        print(f"{cell.name}: Y = {cell.function('Y')}")
+        arc = next(arc for arc in cell.arcs() if arc.output_edge == "fall")
+
+        # run two slews by two loads in one block
+        wanted = [(slew, load) for slew in slews for load in loads]
+        parsed = characterise.run_points(session, setup_, cell, [(arc, wanted)], "two slews")[arc.name]
+    points = [(slew, load, setup_.ramp(slew, arc.input_edge)) for slew, load in wanted]
     for (slew, load), point in sorted(parsed.items()):
         print(f"slew {slew * 1e12:g} ps, load {load * 1e15:g} fF: stop {point['stop'] * 1e12:.1f} ps, "
               f"settled {point['settled']}")

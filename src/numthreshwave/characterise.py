@@ -1,8 +1,8 @@
 # Characterisation sweeps
 
 import math
+import resource
 import time
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
 import numpy as np
@@ -24,8 +24,8 @@ PROBE_LOAD = 100e-15
 RAMP_START = 20e-12
 SETTLE_SHARE = 1e-3
 TAIL_FACTORS = (5.0, 10.0, 20.0)
-CHUNK_POINTS = 60
-DECKS = {}
+PIN_SLEW = 20e-12
+QUIET_SHARE = 0.25
 
 
 class CharacteriseError(RuntimeError):
@@ -81,10 +81,15 @@ def setup(kit_name, corner_name="tt"):
     return Setup(kit, corner, header)
 
 
-def run_function(pool, setup_, cell):
+def open_session(setup_, cell):
+    """Gives the cell's ngspice session; it starts at the first block that misses the cache."""
+    return spice.Session(setup_.kit.name, decks.session_circuit(cell, setup_.corner), cell.name)
+
+
+def run_function(session, setup_, cell):
     """Finds each output's logic value and the leakage at every input vector."""
-    text, expect = decks.function_deck(cell, setup_.corner)
-    values = pool.submit(spice.Deck(text, cell.kit, expect, f"{cell.name} function")).result()
+    commands, expect = decks.function_block(cell, setup_.corner)
+    values = session.run(spice.Block(commands, expect, label=f"{cell.name} function"))
     truth, leakage = {}, {}
     for index, vector in enumerate(cell.vectors()):
         key = cellmod.vector_key(vector)
@@ -136,71 +141,50 @@ def parse_point(values, name, setup_, arc, load, shares):
     }
 
 
-def simulate_points(pool, setup_, cell, pair, arcs, wanted, drives=None):
-    """Runs every (slew, load) point of 'wanted' for every arc of one pin pair; one deck per arc and slew group."""
+def run_points(session, setup_, cell, jobs, label, drives=None):
+    """Runs one block of points, jobs being (arc, [(slew, load), ...]) pairs; gives {arc name: {(slew, load): point}}.
+
+    A slew whose output had not settled at some stop is sent again in a block of its own
+    with a longer tail, at most len(TAIL_FACTORS) times in all.
+    """
     shares = setup_.shares()
-    groups = {}
-    for slew, load in wanted:
-        groups.setdefault(slew, []).append(load)
-    futures = []
-    for arc in arcs:
-        threshold = setup_.input_threshold(arc.input_edge)
-        points = []
-        for slew in sorted(groups):
-            ramp = setup_.ramp(slew, arc.input_edge)
-            points += [(slew, load, ramp) for load in sorted(groups[slew])]
-        drive = (drives or {}).get(arc.name, 20e3)
-        for chunk in chunks(points):
-            futures.append((arc, pool.submit_call(_run_arc_counted, setup_, cell, pair, arc, threshold, chunk,
-                                                  shares, drive)))
-    results = {arc.name: {} for arc in arcs}
-    for arc, future in futures:
-        parsed, tries = future.result()
-        results[arc.name].update(parsed)
-        DECKS[cell.name] = DECKS.get(cell.name, 0) + tries
-    return results
-
-
-def chunks(points, size=CHUNK_POINTS):
-    """Splits a list of points into decks of about 'size' points, keeping each slew's loads together."""
-    groups = {}
-    for point in points:
-        groups.setdefault(point[0], []).append(point)
-    out, current = [], []
-    for slew in sorted(groups):
-        if current and len(current) + len(groups[slew]) > size:
-            out.append(current)
-            current = []
-        current = current + groups[slew]
-    if current:
-        out.append(current)
-    return out
-
-
-def _run_arc(setup_, cell, pair, arc, threshold, points, shares, drive):
-    """Runs one arc's points, lengthening the stop times when a point had not settled."""
-    return _run_arc_counted(setup_, cell, pair, arc, threshold, points, shares, drive)[0]
-
-
-def _run_arc_counted(setup_, cell, pair, arc, threshold, points, shares, drive):
-    """Runs one arc's points and gives the parsed points and the number of decks it took."""
+    pending = [(arc, sorted(points)) for arc, points in jobs if points]
+    results = {arc.name: {} for arc, _points in jobs}
     for tries, tail in enumerate(TAIL_FACTORS, start=1):
-        text, expect, names = decks.transition_deck(
-            cell, setup_.corner, pair, [(arc, threshold)], [points], shares, RAMP_START, tail, drive)
-        values = spice.run(spice.Deck(text, cell.kit, expect, f"{cell.name} {arc.name}"))
-        parsed = {}
-        unsettled = []
-        for _arc_number, slew, load, name in names:
+        plan = [(arc, setup_.input_threshold(arc.input_edge)) for arc, _points in pending]
+        ramps = [[(slew, load, setup_.ramp(slew, arc.input_edge)) for slew, load in points]
+                 for arc, points in pending]
+        drive = [(drives or {}).get(arc.name, 20e3) for arc, _points in pending]
+        commands, expect, names, stops = decks.transition_control(
+            cell, setup_.corner, plan, ramps, shares, RAMP_START, tail, drive)
+        suffix = "" if tries == 1 else f", try {tries} with a longer tail"
+        block = spice.Block(commands, expect, stops, f"{label}{suffix}", sum(len(p) for _a, p in pending))
+        values = session.run(block)
+        unsettled = set()
+        for arc_number, slew, load, name in names:
+            arc = pending[arc_number][0]
             point = parse_point(values, name, setup_, arc, load, shares)
-            parsed[(slew, load)] = point
+            results[arc.name][(slew, load)] = point
             if not point["settled"]:
-                unsettled.append((slew, load))
-        if not unsettled:
-            return parsed, tries
-    slew, load = unsettled[0]
+                unsettled.add((arc.name, slew))
+        pending = [(arc, [p for p in points if (arc.name, p[0]) in unsettled]) for arc, points in pending]
+        pending = [(arc, points) for arc, points in pending if points]
+        if not pending:
+            return results
+    arc, points = pending[0]
+    slew, load = points[0]
     raise CharacteriseError(
         f"{cell.name} {arc.name}: output not within {SETTLE_SHARE:.1%} of the rail at the stop time "
         f"(slew {slew * 1e12:.1f} ps, load {load * 1e15:.2f} fF) after {len(TAIL_FACTORS)} tries")
+
+
+def simulate_points(session, setup_, cell, pair, arcs, wanted, drives=None, label="points"):
+    """Runs every (slew, load) point of 'wanted' for every arc of one pin pair, one block per arc."""
+    results = {}
+    for arc in arcs:
+        found = run_points(session, setup_, cell, [(arc, list(wanted))], f"{cell.name} {arc.name} {label}", drives)
+        results.update(found)
+    return results
 
 
 def delay_of(point, setup_, arc, shares):
@@ -233,22 +217,58 @@ def allowed(reference):
     return max(REFINE_PCT / 100.0 * abs(reference), REFINE_PS * 1e-12)
 
 
-def centre_errors(setup_, arcs, slews, loads, data, shares):
-    """Compares bilinear interpolation with simulation at every grid cell's centre."""
+def grid_cells(slews, loads):
+    return [(i, j) for i in range(len(slews) - 1) for j in range(len(loads) - 1)]
+
+
+def centre(slews, loads, cell):
+    i, j = cell
+    return (slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2
+
+
+def centre_errors(setup_, arcs, slews, loads, data, shares, cells=None):
+    """Compares bilinear interpolation with simulation at the centre of each grid cell given (all by default)."""
+    cells = grid_cells(slews, loads) if cells is None else cells
     misses, worst = [], 0.0
-    for i in range(len(slews) - 1):
-        for j in range(len(loads) - 1):
-            centre = ((slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2)
-            for arc in arcs:
-                for figure in (delay_of, transition_of):
-                    grid = [[figure(data[arc.name][(s, c)], setup_, arc, shares) for c in loads] for s in slews]
-                    simulated = figure(data[arc.name][centre], setup_, arc, shares)
-                    estimate = bilinear(slews, loads, grid, *centre)
-                    ratio = abs(estimate - simulated) / allowed(simulated)
-                    worst = max(worst, ratio)
-                    if ratio > 1.0:
-                        misses.append((i, j, arc, figure, ratio))
+    grids = {(arc.name, figure): [[figure(data[arc.name][(s, c)], setup_, arc, shares) for c in loads] for s in slews]
+             for arc in arcs for figure in (delay_of, transition_of)}
+    for i, j in cells:
+        middle = centre(slews, loads, (i, j))
+        for arc in arcs:
+            for figure in (delay_of, transition_of):
+                simulated = figure(data[arc.name][middle], setup_, arc, shares)
+                estimate = bilinear(slews, loads, grids[(arc.name, figure)], *middle)
+                ratio = abs(estimate - simulated) / allowed(simulated)
+                worst = max(worst, ratio)
+                if ratio > 1.0:
+                    misses.append((i, j, arc, figure, ratio))
     return misses, worst
+
+
+def needs_check(ratio):
+    """A grid cell is simulated in a round unless its predicted error is below QUIET_SHARE of the bound."""
+    return ratio is None or ratio >= QUIET_SHARE
+
+
+def predicted_ratios(setup_, arcs, slews, loads, data, shares):
+    """Predicts each grid cell's bilinear error, as a share of the bound, from the second differences of its neighbours.
+
+    The bend along each axis is the largest of curvature() over the cell's two edges on that
+    axis, and the two axes add. The bound is taken at the smallest corner value. A cell on an
+    axis of fewer than three points has no prediction (None).
+    """
+    if len(slews) < 3 or len(loads) < 3:
+        return {cell: None for cell in grid_cells(slews, loads)}
+    ratios = {cell: 0.0 for cell in grid_cells(slews, loads)}
+    for arc in arcs:
+        for figure in (delay_of, transition_of):
+            grid = np.array([[figure(data[arc.name][(s, c)], setup_, arc, shares) for c in loads] for s in slews])
+            for i, j in ratios:
+                along_slew = max(curvature(grid[:, column], slews, i) for column in (j, j + 1))
+                along_load = max(curvature(grid[row, :], loads, j) for row in (i, i + 1))
+                smallest = np.min(np.abs(grid[i:i + 2, j:j + 2]))
+                ratios[(i, j)] = max(ratios[(i, j)], (along_slew + along_load) / allowed(smallest))
+    return ratios
 
 
 def curvature(values, axis_values, index):
@@ -294,60 +314,76 @@ def choose_points(setup_, misses, slews, loads, data, shares, rounds_left=1):
     return worst_first(new_slews, slews), worst_first(new_loads, loads)
 
 
-def refine_pair(pool, setup_, cell, pair, arcs, top, drives):
-    """Simulates the first grid and the cell centres, and adds axis points where interpolation misses."""
+def refine_pair(session, setup_, cell, pair, arcs, top, drives):
+    """Simulates the first grid and the cell centres, and adds axis points where interpolation misses.
+
+    A round checks only the centres whose predicted error is at least QUIET_SHARE of the bound.
+    The last check of every pin pair covers every centre of the final grid, so a quiet cell
+    whose prediction was wrong is still found and, while rounds are left, refined.
+    """
     slews = geometric(*SLEW_RANGE, SLEW_POINTS)
     loads = geometric(LOAD_BOTTOM, top, LOAD_POINTS)
     data = {arc.name: {} for arc in arcs}
     shares = setup_.shares()
     runs = 0
 
-    def simulate(points):
+    def simulate(points, label):
         nonlocal runs
         points = [p for p in points if p not in data[arcs[0].name]]
         if not points:
             return
-        results = simulate_points(pool, setup_, cell, pair, arcs, points, drives)
+        results = simulate_points(session, setup_, cell, pair, arcs, points, drives, label)
         for name, values in results.items():
             data[name].update(values)
         runs += len(points) * len(arcs)
 
-    def centres():
-        return [((slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2)
-                for i in range(len(slews) - 1) for j in range(len(loads) - 1)]
+    def check(cells):
+        simulate([centre(slews, loads, c) for c in cells], f"round {round_number + 1} centres")
+        return centre_errors(setup_, arcs, slews, loads, data, shares, cells)
 
-    simulate([(s, c) for s in slews for c in loads])
+    def record(label, checked, misses, worst):
+        history.append({"round": label, "slews": len(slews), "loads": len(loads), "centres_checked": len(checked),
+                        "cells_missed": len({miss[:2] for miss in misses}), "worst_ratio": worst})
+        what = "final check" if label == "final" else f"round {label}"
+        log(f"  {cell.name} {pair}: {what}, {len(slews)}x{len(loads)} grid, {len(checked)} centres checked, "
+            f"{history[-1]['cells_missed']} cells over the bound, worst {worst:.2f} of it")
+
+    simulate([(s, c) for s in slews for c in loads], "grid")
     history = []
-    for round_number in range(1, REFINE_ROUNDS + 1):
-        simulate(centres())
-        misses, worst = centre_errors(setup_, arcs, slews, loads, data, shares)
-        history.append({"round": round_number, "slews": len(slews), "loads": len(loads),
-                        "cells_missed": len({miss[:2] for miss in misses}), "worst_ratio": worst})
-        log(f"  {cell.name} {pair}: round {round_number}, {len(slews)}x{len(loads)} grid, "
-            f"{history[-1]['cells_missed']} cells over the bound, worst {worst:.2f} of it")
-        if not misses:
+    round_number = 0
+    while True:
+        everything = grid_cells(slews, loads)
+        rounds_left = REFINE_ROUNDS - round_number
+        if rounds_left:
+            predicted = predicted_ratios(setup_, arcs, slews, loads, data, shares)
+            checked = [c for c in everything if needs_check(predicted[c])]
+        else:
+            checked = everything
+        misses, worst = check(checked)
+        additions = choose_points(setup_, misses, slews, loads, data, shares, rounds_left) if misses and rounds_left \
+            else ([], [])
+        if not (additions[0] or additions[1]) and len(checked) < len(everything):
+            # check the quiet cells too before stopping
+            record(round_number + 1, checked, misses, worst)
+            checked = everything
+            misses, worst = check(checked)
+            additions = choose_points(setup_, misses, slews, loads, data, shares, rounds_left) \
+                if misses and rounds_left else ([], [])
+        done = not (additions[0] or additions[1])
+        record("final" if done else round_number + 1, checked, misses, worst)
+        if done:
             break
-        add_slews, add_loads = choose_points(setup_, misses, slews, loads, data, shares,
-                                             REFINE_ROUNDS - round_number + 1)
-        if not add_slews and not add_loads:
-            break
-        slews = sorted(slews + add_slews)
-        loads = sorted(loads + add_loads)
-        simulate([(s, c) for s in slews for c in loads])
-    else:
-        simulate(centres())
-        misses, worst = centre_errors(setup_, arcs, slews, loads, data, shares)
-        history.append({"round": "final", "slews": len(slews), "loads": len(loads),
-                        "cells_missed": len({miss[:2] for miss in misses}), "worst_ratio": worst})
-        log(f"  {cell.name} {pair}: final check, {len(slews)}x{len(loads)} grid, "
-            f"{history[-1]['cells_missed']} cells over the bound, worst {worst:.2f} of it")
+        round_number += 1
+        slews = sorted(slews + additions[0])
+        loads = sorted(loads + additions[1])
+        simulate([(s, c) for s in slews for c in loads], f"round {round_number} grid")
     return slews, loads, data, history, runs
 
 
-def probe_top(pool, setup_, cell, pair, arcs):
+def probe_top(session, setup_, cell, pair, arcs):
     """Sets the top of the load axis where the slower output edge reaches the largest slew of the axis."""
     slew = SLEW_RANGE[0]
-    results = simulate_points(pool, setup_, cell, pair, arcs, [(slew, PROBE_LOAD)])
+    results = simulate_points(session, setup_, cell, pair, arcs, [(slew, PROBE_LOAD)], label="load probe")
     shares = setup_.shares()
     drives = {arc.name: transition_of(results[arc.name][(slew, PROBE_LOAD)], setup_, arc, shares) / PROBE_LOAD
               for arc in arcs}
@@ -359,17 +395,18 @@ def leakage_states(cell):
     return [{"when": cellmod.when_text(dict(key)), "power": power} for key, power in cell.leakage.items()]
 
 
-def pin_capacitance(setup_, cell, pairs):
-    """Charge drawn by each input over a ramp, divided by the swing, at the slew nearest 20 ps and the smallest load."""
+def pin_capacitance(session, setup_, cell, arcs):
+    """Charge drawn by each input over a ramp at PIN_SLEW into the smallest load, divided by the swing.
+
+    One point per arc, all in one block; the largest value over the side states is kept.
+    """
+    found = run_points(session, setup_, cell, [(arc, [(PIN_SLEW, LOAD_BOTTOM)]) for arc in arcs],
+                       f"{cell.name} pin capacitance")
     caps = {}
-    for pair in pairs:
-        slews, loads = pair["slews"], pair["loads"]
-        slew = min(slews, key=lambda s: abs(math.log(s / 20e-12)))
-        for arc, points in zip(pair["arc_objects"], pair["points"]):
-            charge = points[(slew, loads[0])]["input_charge"]
-            value = abs(charge) / setup_.vdd
-            entry = caps.setdefault(arc.input, {"rise": 0.0, "fall": 0.0})
-            entry[arc.input_edge] = max(entry[arc.input_edge], value)
+    for arc in arcs:
+        value = abs(found[arc.name][(PIN_SLEW, LOAD_BOTTOM)]["input_charge"]) / setup_.vdd
+        entry = caps.setdefault(arc.input, {"rise": 0.0, "fall": 0.0})
+        entry[arc.input_edge] = max(entry[arc.input_edge], value)
     return caps
 
 
@@ -437,43 +474,134 @@ def build_document(setup_, cell, functions, results, caps, shares):
     }
 
 
-def characterise_cell(pool, kit_name, cell_name, out_dir, corner_name="tt", netlist=None):
-    started = time.time()
+def pin_pairs(cell):
+    """Groups the cell's arcs by (input, output), in the order of the cell's inputs."""
+    pairs = {}
+    for arc in cell.arcs():
+        pairs.setdefault((arc.input, arc.output), []).append(arc)
+    return pairs
+
+
+def split_pairs(pairs, parts):
+    """Deals the pin pairs to parts, most arcs first, each to the part that holds the fewest arcs so far."""
+    order = list(pairs)
+    bins, sizes = [[] for _ in range(parts)], [0] * parts
+    for key in sorted(order, key=lambda k: (-len(pairs[k]), order.index(k))):
+        target = sizes.index(min(sizes))
+        bins[target].append(key)
+        sizes[target] += len(pairs[key])
+    return [sorted(keys, key=order.index) for keys in bins]
+
+
+@dataclass(frozen=True)
+class Task:
+    cell: str
+    part: int
+    parts: int
+    size: float
+
+
+def cell_size(kit_name, cell_name, netlist=None):
+    """Gives the pin pairs of a cell and the most arcs it can have, from its netlist alone."""
+    cell = cellmod.load(kit_name, cell_name, netlist)
+    pairs = len(cell.inputs) * len(cell.outputs)
+    return pairs, 2 * pairs * 2 ** max(0, len(cell.inputs) - 1)
+
+
+def plan_tasks(kit_name, names, jobs, netlist=None):
+    """Orders the cells largest first, and splits the largest in two while a worker would stand idle."""
+    sizes = {name: cell_size(kit_name, name, netlist) for name in names}
+    tasks = [Task(name, 0, 1, sizes[name][1]) for name in names]
+    while len(tasks) < jobs:
+        candidates = [task for task in tasks if task.parts == 1 and sizes[task.cell][0] >= 2]
+        if not candidates:
+            break
+        largest = max(candidates, key=lambda task: (task.size, task.cell))
+        tasks.remove(largest)
+        tasks += [Task(largest.cell, part, 2, largest.size / 2) for part in range(2)]
+    return sorted(tasks, key=lambda task: (-task.size, task.cell, task.part))
+
+
+def characterise_part(kit_name, cell_name, part=0, parts=1, corner_name="tt", netlist=None):
+    """Characterises one part of a cell's pin pairs in one ngspice session; runs in a worker."""
+    started, cpu = time.time(), time.process_time()
     setup_ = setup(kit_name, corner_name)
     cell = cellmod.load(kit_name, cell_name, netlist)
-    log(f"{kit_name} {cell.name}: inputs {','.join(cell.inputs)}, outputs {','.join(cell.outputs)}")
-    run_function(pool, setup_, cell)
+    name = cell.name if parts == 1 else f"{cell.name} part {part + 1} of {parts}"
+    with open_session(setup_, cell) as session:
+        session.name = name
+        run_function(session, setup_, cell)
+        if part == 0:
+            log(f"{kit_name} {cell.name}: inputs {','.join(cell.inputs)}, outputs {','.join(cell.outputs)}")
+            for output in cell.outputs:
+                log(f"{kit_name} {cell.name}: {output} = {cell.function(output)}")
+        pairs = pin_pairs(cell)
+        mine = split_pairs(pairs, parts)[part]
+        arcs = [arc for key in mine for arc in pairs[key]]
+        caps = pin_capacitance(session, setup_, cell, arcs) if arcs else {}
+        results = []
+        for pin, output in mine:
+            pair_arcs = pairs[(pin, output)]
+            label = f"{pin}-{output}"
+            top, drives = probe_top(session, setup_, cell, label, pair_arcs)
+            log(f"  {name} {label}: load axis 0.5 fF to {top * 1e15:.1f} fF")
+            slews, loads, data, history, runs = refine_pair(session, setup_, cell, label, pair_arcs, top, drives)
+            results.append({"input": pin, "output": output, "slews": slews, "loads": loads,
+                            "arc_objects": pair_arcs, "points": [data[arc.name] for arc in pair_arcs],
+                            "history": history, "runs": runs + len(pair_arcs)})
+    stats = dict(session.stats)
+    stats["python_seconds"] = time.process_time() - cpu
+    stats["python_peak_kb"] = resource.getrusage(resource.RUSAGE_SELF).ru_maxrss
+    return {"cell": cell.name, "part": part, "parts": parts, "truth": cell.truth, "leakage": cell.leakage,
+            "caps": caps, "results": results, "pin_points": len(arcs), "stats": stats,
+            "seconds": time.time() - started}
+
+
+def assemble_cell(kit_name, cell_name, found, out_dir, corner_name="tt", netlist=None):
+    """Joins the parts of a cell into its table file; gives the path and a summary row."""
+    setup_ = setup(kit_name, corner_name)
+    cell = cellmod.load(kit_name, cell_name, netlist)
+    found = sorted(found, key=lambda item: item["part"])
+    cell.truth, cell.leakage = found[0]["truth"], found[0]["leakage"]
+    if any(item["truth"] != cell.truth for item in found):
+        raise CharacteriseError(f"{cell.name}: the parts found different functions")
+    order = list(pin_pairs(cell))
+    results = sorted((r for item in found for r in item["results"]), key=lambda r: order.index((r["input"], r["output"])))
+    caps = {}
+    for item in found:
+        for pin, entry in item["caps"].items():
+            merged = caps.setdefault(pin, {"rise": 0.0, "fall": 0.0})
+            for edge in ("rise", "fall"):
+                merged[edge] = max(merged[edge], entry[edge])
     functions = {output: cell.function(output) for output in cell.outputs}
-    for output, text in functions.items():
-        log(f"{kit_name} {cell.name}: {output} = {text}")
-    arcs = cell.arcs()
-    pairs = {}
-    for arc in arcs:
-        pairs.setdefault((arc.input, arc.output), []).append(arc)
-    shares = setup_.shares()
-
-    def one_pair(item):
-        (pin, output), pair_arcs = item
-        label = f"{pin}-{output}"
-        top, drives = probe_top(pool, setup_, cell, label, pair_arcs)
-        log(f"  {cell.name} {label}: load axis 0.5 fF to {top * 1e15:.1f} fF")
-        slews, loads, data, history, runs = refine_pair(pool, setup_, cell, label, pair_arcs, top, drives)
-        return {"input": pin, "output": output, "slews": slews, "loads": loads, "arc_objects": pair_arcs,
-                "points": [data[arc.name] for arc in pair_arcs], "history": history, "runs": runs + len(pair_arcs)}
-
-    with ThreadPoolExecutor(max(1, len(pairs))) as threads:
-        results = list(threads.map(one_pair, pairs.items()))
-
-    caps = pin_capacitance(setup_, cell, results)
-    document = build_document(setup_, cell, functions, results, caps, shares)
+    document = build_document(setup_, cell, functions, results, caps, setup_.shares())
     out_dir.mkdir(parents=True, exist_ok=True)
     path = out_dir / f"{cell.name}.mvtm.json"
     tables.save(document, path)
-    runs = sum(r["runs"] for r in results)
-    decks_run = 1 + DECKS.get(cell.name, 0)
-    log(f"{kit_name} {cell.name}: {len(arcs)} arcs, {runs} transient points in {decks_run} ngspice runs, "
-        f"{time.time() - started:.0f} s, wrote {path}")
-    return path, {"kit": kit_name, "cell": cell.name, "arcs": len(arcs), "points": runs, "decks": decks_run,
-                  "seconds": time.time() - started,
+
+    stats = {}
+    for item in found:
+        spice.merge_stats(stats, item["stats"])
+    arcs = sum(len(r["arc_objects"]) for r in results)
+    points = sum(r["runs"] for r in results) + sum(item["pin_points"] for item in found)
+    seconds = max(item["seconds"] for item in found)
+    log(f"{kit_name} {cell.name}: {arcs} arcs, {points} transient points, {stats['sessions']} ngspice sessions, "
+        f"{stats['blocks']} blocks sent and {stats['cached_blocks']} from the cache, {seconds:.0f} s, wrote {path}")
+    return path, {"kit": kit_name, "cell": cell.name, "arcs": arcs, "points": points, "seconds": seconds,
                   "grids": {f"{r['input']}-{r['output']}": f"{len(r['slews'])}x{len(r['loads'])}" for r in results},
-                  "worst_centre_ratio": max(r["history"][-1]["worst_ratio"] for r in results)}
+                  "worst_centre_ratio": max(r["history"][-1]["worst_ratio"] for r in results),
+                  "stats": stats}
+
+
+def characterise_cells(pool, kit_name, names, out_dir, corner_name="tt", netlist=None):
+    """Spreads the cells over the pool, largest first, and writes each cell's table file."""
+    tasks = plan_tasks(kit_name, names, pool.jobs, netlist)
+    for task in tasks:
+        if task.parts > 1:
+            log(f"{kit_name} {task.cell}: part {task.part + 1} of {task.parts} goes to a worker of its own")
+    futures = [(task, pool.submit_call(characterise_part, kit_name, task.cell, task.part, task.parts,
+                                       corner_name, netlist)) for task in tasks]
+    found = {}
+    for task, future in futures:
+        found.setdefault(task.cell, []).append(future.result())
+    return [assemble_cell(kit_name, name, found[name], out_dir, corner_name, netlist) for name in names]

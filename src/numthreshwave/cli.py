@@ -3,20 +3,16 @@
 import argparse
 import csv
 import json
-import os
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import cells, characterise, kits, liberty, spice, tables
 
-BUILT_CELLS = ["inv_2", "nand2_1"]
 
-
-def _cache_entries():
-    folder = spice.BUILD / "cache"
-    return sum(1 for _ in folder.glob("*/*.json")) if folder.is_dir() else 0
+CSV_COLUMNS = ["kit", "cell", "arcs", "transient_points", "sessions", "blocks", "cached_blocks", "simulated_points",
+               "grids", "worst_centre_ratio", "seconds", "ngspice_cpu_seconds", "load_cpu_seconds",
+               "python_cpu_seconds", "peak_mb", "worker_peak_mb"]
 
 
 def _characterise(args):
@@ -29,11 +25,9 @@ def _characterise(args):
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     started = time.time()
-    cached_before = _cache_entries()
     print(f"characterise: {kit.name}, {len(names)} cells, {args.jobs or 'all'} jobs, into {out}", flush=True)
-    with spice.Pool(args.jobs) as pool, ThreadPoolExecutor(len(names)) as threads:
-        jobs = [threads.submit(characterise.characterise_cell, pool, kit.name, name, out) for name in names]
-        results = [job.result() for job in jobs]
+    with spice.Pool(args.jobs) as pool:
+        results = characterise.characterise_cells(pool, kit.name, names, out)
     rows = []
     for path, summary in results:
         lib_path = out / f"{summary['cell']}.lib"
@@ -42,21 +36,25 @@ def _characterise(args):
         rows.append(summary)
     with open(out / "characterise.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["kit", "cell", "arcs", "transient_points", "ngspice_runs", "grids", "worst_centre_ratio",
-                         "seconds"])
+        writer.writerow(CSV_COLUMNS)
         for row in rows:
+            stats = row["stats"]
             grids = " ".join(f"{pair}:{grid}" for pair, grid in row["grids"].items())
-            writer.writerow([row["kit"], row["cell"], row["arcs"], row["points"], row["decks"], grids,
-                             f"{row['worst_centre_ratio']:.3f}", f"{row['seconds']:.1f}"])
+            writer.writerow([row["kit"], row["cell"], row["arcs"], row["points"], stats["sessions"], stats["blocks"],
+                             stats["cached_blocks"], stats["points"], grids, f"{row['worst_centre_ratio']:.3f}",
+                             f"{row['seconds']:.1f}", f"{stats['cpu_seconds']:.2f}", f"{stats['load_cpu_seconds']:.2f}",
+                             f"{stats['python_seconds']:.2f}", f"{stats['peak_kb'] / 1024:.1f}",
+                             f"{stats['python_peak_kb'] / 1024:.1f}"])
     elapsed = time.time() - started
     words = sys.argv[1:] if args.argv is None else args.argv
-    decks_total = sum(summary["decks"] for _path, summary in results)
-    fresh = _cache_entries() - cached_before
-    run = {"command": "numthreshwave " + " ".join(words),
-           "jobs": args.jobs or os.cpu_count(), "seconds": round(elapsed, 1),
-           "ngspice_runs": decks_total, "from_cache": decks_total - fresh}
+    total = {}
+    for row in rows:
+        spice.merge_stats(total, row["stats"])
+    run = {"command": "numthreshwave " + " ".join(words), "jobs": pool.jobs, "seconds": round(elapsed, 1),
+           "sessions": total["sessions"], "blocks": total["blocks"], "cached_blocks": total["cached_blocks"]}
     (out / "run.json").write_text(json.dumps(run, indent=1) + "\n")
-    print(f"characterise: {kit.name} done in {elapsed:.0f} s", flush=True)
+    print(f"characterise: {kit.name} done in {elapsed:.0f} s, {total['sessions']} ngspice sessions, "
+          f"{total['blocks']} blocks sent, {total['cached_blocks']} from the cache", flush=True)
 
 
 def _liberty(args):

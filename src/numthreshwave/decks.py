@@ -1,4 +1,4 @@
-# SPICE deck templates
+# SPICE deck templates and session blocks
 
 import math
 from importlib import resources
@@ -13,6 +13,14 @@ def template(name):
 
 def node(pin):
     return f"n_{pin.lower()}"
+
+
+def source(pin):
+    return f"v{pin.lower()}_src"
+
+
+def load_name(pin):
+    return f"cload_{pin.lower()}"
 
 
 def instance_ports(cell):
@@ -49,48 +57,42 @@ def number(value):
     return f"{value:.9g}"
 
 
-def param_name(pin):
-    return f"v_{pin.lower()}"
-
-
-def side_sources(pins, skip=None):
-    lines = []
-    for pin in pins:
-        if pin != skip:
-            lines.append(f"V{pin.lower()}_src {node(pin)} 0 dc {{{param_name(pin)}}}")
-    return "\n".join(lines)
-
-
-def side_params(pins, skip=None):
-    return " ".join(f"{param_name(pin)}=0" for pin in pins if pin != skip)
-
-
-def function_deck(cell, corner):
-    """Operating points at every input vector: each output's level and the supply current."""
-    control = []
-    for index, vector in enumerate(cell.vectors()):
-        for pin, value in vector.items():
-            control.append(f"alterparam {param_name(pin)}={number(value * corner.vdd)}")
-        control.append("reset")
-        control.append("op")
-        for output in cell.outputs:
-            control.append(f"let k{index}_{output.lower()} = v({node(output)})")
-            control.append(f"print k{index}_{output.lower()}")
-        control.append(f"let k{index}_idd = i(vdd_src)")
-        control.append(f"print k{index}_idd")
-        for pin in cell.inputs:
-            control.append(f"let k{index}_i{pin.lower()} = i(v{pin.lower()}_src)")
-            control.append(f"print k{index}_i{pin.lower()}")
-    fields = common(cell, corner)
+def session_circuit(cell, corner, subckt_text=None):
+    """The circuit that a cell's session sources once: the cell, a PWL source on every input and a load on every output."""
+    fields = common(cell, corner, subckt_text)
     fields.update(
-        input_params=side_params(cell.inputs),
-        input_sources=side_sources(cell.inputs),
-        control="\n".join(control),
+        input_sources="\n".join(f"{source(pin).upper()} {node(pin)} 0 pwl(0 0 1 0)" for pin in cell.inputs),
+        loads="\n".join(f"{load_name(pin).capitalize()} {node(pin)} 0 1f" for pin in cell.outputs),
     )
-    expect = [f"k{index}_{output.lower()}" for index, _ in enumerate(cell.vectors()) for output in cell.outputs]
-    expect += [f"k{index}_idd" for index, _ in enumerate(cell.vectors())]
-    expect += [f"k{index}_i{pin.lower()}" for index, _ in enumerate(cell.vectors()) for pin in cell.inputs]
-    return template("function.sp").substitute(fields), expect
+    return template("session.sp").substitute(fields)
+
+
+def hold(pin, volts):
+    return f"alter @{source(pin)}[pwl] = [ 0 {number(volts)} 1 {number(volts)} ]"
+
+
+def ramp_source(pin, start, ramp, v0, v1):
+    return (f"alter @{source(pin)}[pwl] = [ 0 {number(v0)} {number(start)} {number(v0)} "
+            f"{number(start + ramp)} {number(v1)} ]")
+
+
+def function_block(cell, corner):
+    """Operating points at every input vector: each output's level and the current of every source."""
+    commands, expect = [], []
+    for index, vector in enumerate(cell.vectors()):
+        commands += [hold(pin, value * corner.vdd) for pin, value in vector.items()]
+        commands.append("op")
+        names = [f"k{index}_{output.lower()}" for output in cell.outputs]
+        commands += [f"let {name} = v({node(output)})" for name, output in zip(names, cell.outputs)]
+        names.append(f"k{index}_idd")
+        commands.append(f"let k{index}_idd = i(vdd_src)")
+        for pin in cell.inputs:
+            names.append(f"k{index}_i{pin.lower()}")
+            commands.append(f"let k{index}_i{pin.lower()} = i({source(pin)})")
+        commands.append("print " + " ".join(names))
+        commands.append("destroy all")
+        expect += names
+    return "\n".join(commands), expect
 
 
 def threshold_voltage(share, edge, vdd):
@@ -108,52 +110,61 @@ def first_guess(ramp, load, drive, tail_factor):
 
 
 def transition_control(cell, corner, plan, points, shares, start, tail_factor, drive=20e3):
-    """Writes one tran per point, each with its own largest step and stop time.
+    """Writes one tran per point, each setting the whole circuit state and ending with destroy all.
 
-    plan: the arcs of one pin pair; points: per arc, a list of (slew, load, ramp).
-    Each point's stop comes from the previous load's crossings at the same slew.
+    plan: (arc, input threshold) pairs; points: per arc, a list of (slew, load, ramp); drive: the
+    estimated transition per farad, one for all arcs or a list with one per arc.
+    Each later load of a slew takes its stop and step from the crossings that the previous
+    point left in the chain variables.
+    Gives the commands, the expected names, the (arc number, slew, load, name) of each point
+    and the (end time, stop time) name pairs.
     """
     vdd = corner.vdd
     last = len(shares) - 1
     low = shares.index(0.2) if 0.2 in shares else 0
     high = shares.index(0.8) if 0.8 in shares else last
     near = min(range(len(shares)), key=lambda i: abs(shares[i] - 0.9))
-    control, expect, names = [], [], []
+    chain = {"last": last, "near": near, "high": high, "low": low}
+    drives = list(drive) if isinstance(drive, (list, tuple)) else [drive] * len(plan)
+    control, expect, names, stops = [], [], [], []
     index = 0
     for arc_number, (arc, threshold_in) in enumerate(plan):
+        others = set(cell.inputs) - {arc.input} - set(arc.side)
+        if others:
+            raise ValueError(f"{arc.name} leaves inputs {sorted(others)} unset")
         previous = None
         for slew, load, ramp in points[arc_number]:
             name = f"m{index}"
             names.append((arc_number, slew, load, name))
-            first = previous is None or previous[0] != slew
-            if first:
+            control.append(f"* {name}: {arc.name}, slew {number(slew)}, load {number(load)}")
+
+            # set the whole circuit state
+            v0, v1 = (0.0, vdd) if arc.input_edge == "rise" else (vdd, 0.0)
+            control.append(ramp_source(arc.input, start, ramp, v0, v1))
+            control += [hold(pin, value * vdd) for pin, value in sorted(arc.side.items())]
+            control += [f"alter @{load_name(output)}[capacitance] = {number(load)}" for output in cell.outputs]
+
+            if previous is None or previous[0] != slew:
                 # first load of a slew: a generous stop and a fine step
-                stop, tmax = first_guess(ramp, load, drive, tail_factor)
+                stop, tmax = first_guess(ramp, load, drives[arc_number], tail_factor)
                 stop += start
                 control.append(f"set stopv = {number(stop)}")
                 control.append(f"set tmaxv = {number(tmax)}")
             else:
                 # later loads: stop and step from the previous point at this slew
-                prev_name, prev_load = previous[1], previous[2]
-                scale = load / prev_load
+                scale = load / previous[1]
                 control += [
-                    f"let nx_tau = ({prev_name}_v{last} - {prev_name}_v{near}) / {number(math.log((1 - shares[near]) / (1 - shares[last])))}",
-                    f"let nx_late = {prev_name}_v{last} - {number(start + ramp)}",
+                    f"let nx_tau = ($chain_last - $chain_near) / {number(math.log((1 - shares[near]) / (1 - shares[last])))}",
+                    f"let nx_late = $chain_last - {number(start + ramp)}",
                     "let nx_late = (nx_late + abs(nx_late)) / 2",
                     f"let nx_stop = {number(start + ramp + 20e-12)} + {number(scale * 1.2)} * (nx_late + {number(tail_factor)} * nx_tau)",
                     'set stopv = "$&nx_stop"',
-                    f"let nx_tr = abs({prev_name}_v{high} - {prev_name}_v{low})",
+                    "let nx_tr = abs($chain_high - $chain_low)",
                     f"let nx_max = ({number(ramp)} + nx_tr - abs({number(ramp)} - nx_tr)) / 100",
                     'set tmaxv = "$&nx_max"',
                 ]
-            v0, v1 = (0.0, vdd) if arc.input_edge == "rise" else (vdd, 0.0)
-            control.append(f"alterparam ramp={number(ramp)}")
-            control.append(f"alterparam cl={number(load)}")
-            control.append(f"alterparam v0={number(v0)}")
-            control.append(f"alterparam v1={number(v1)}")
-            for pin, value in sorted(arc.side.items()):
-                control.append(f"alterparam {param_name(pin)}={number(value * vdd)}")
-            control.append("reset")
+
+            # run and measure
             control.append("tran $tmaxv $stopv 0 $tmaxv")
             out_dir = "rise" if arc.output_edge == "rise" else "fall"
             control.append(f"meas tran {name}_tin when v({node(arc.input)})={number(threshold_in)} {arc.input_edge}=1")
@@ -161,29 +172,20 @@ def transition_control(cell, corner, plan, points, shares, start, tail_factor, d
                 volts = threshold_voltage(share, arc.output_edge, vdd)
                 control.append(f"meas tran {name}_v{number_v} when v({node(arc.output)})={number(volts)} {out_dir}=1")
             control.append(f"meas tran {name}_q integ i(vdd_src)")
-            control.append(f"meas tran {name}_qin integ i(vin_src)")
+            control.append(f"meas tran {name}_qin integ i({source(arc.input)})")
             control.append(f"let {name}_vb = v({node(arc.output)})[0]")
             control.append(f"let {name}_ve = v({node(arc.output)})[length(v({node(arc.output)})) - 1]")
             control.append(f"let {name}_te = time[length(time) - 1]")
-            control.append(f"print {name}_vb {name}_ve {name}_te")
-            expect += [f"{name}_tin", f"{name}_q", f"{name}_qin", f"{name}_vb", f"{name}_ve", f"{name}_te"]
+            control.append(f"let {name}_stop = $stopv")
+            control.append(f"print {name}_vb {name}_ve {name}_te {name}_stop")
+
+            # keep the crossings for the next load, then drop the plot
+            control += [f'set chain_{key} = "$&{name}_v{position}"' for key, position in chain.items()]
+            control.append("destroy all")
+            expect += [f"{name}_tin", f"{name}_q", f"{name}_qin", f"{name}_vb", f"{name}_ve", f"{name}_te",
+                       f"{name}_stop"]
             expect += [f"{name}_v{i}" for i in range(len(shares))]
-            previous = (slew, name, load)
+            stops.append((f"{name}_te", f"{name}_stop"))
+            previous = (slew, load)
             index += 1
-    return "\n".join(control), expect, names
-
-
-def transition_deck(cell, corner, pair, plan, points, shares, start, tail_factor, drive=20e3):
-    arc = plan[0][0]
-    control, expect, names = transition_control(cell, corner, plan, points, shares, start, tail_factor, drive)
-    fields = common(cell, corner)
-    fields.update(
-        pair=pair,
-        start=number(start),
-        switching=node(arc.input),
-        output=node(arc.output),
-        input_params=side_params(cell.inputs, skip=arc.input),
-        input_sources=side_sources(cell.inputs, skip=arc.input),
-        control=control,
-    )
-    return template("arc.sp").substitute(fields), expect, names
+    return "\n".join(control), expect, names, stops

@@ -17,10 +17,18 @@ class PendingError(RuntimeError):
     pass
 
 
-def written_cells(lib_folder):
-    lib_folder = Path(lib_folder)
-    if not lib_folder.is_dir():
-        raise PendingError(f"no library folder {lib_folder}")
+def written_cells(lib_folders):
+    """Names the cells that the Liberty files of the given folders hold, one subfolder per kit."""
+    cells = set()
+    folders = [lib_folders] if isinstance(lib_folders, (str, Path)) else lib_folders
+    for lib_folder in map(Path, folders):
+        if not lib_folder.is_dir():
+            raise PendingError(f"no library folder {lib_folder}")
+        cells |= _cells_in(lib_folder)
+    return cells
+
+
+def _cells_in(lib_folder):
     cells = set()
     for path in sorted(lib_folder.glob("*/*.lib")):
         name = path.name[: -len(".lib")]
@@ -34,11 +42,11 @@ def _names_gate(key):
     return any(key.startswith(prefix) or key == prefix.rstrip(":") for prefix in GATE_PREFIXES)
 
 
-def check(pending_path, lib_folder, echo=print):
+def check(pending_path, lib_folders, echo=print):
     pending_path = Path(pending_path)
     if not pending_path.is_file():
         raise PendingError(f"no pending list {pending_path}")
-    cells = written_cells(lib_folder)
+    cells = written_cells(lib_folders)
     rows = 0
     problems = []
     first_line = {}
@@ -89,7 +97,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m numthreshwave.pending",
                                      description="check the list of unmet figures against the written library")
     parser.add_argument("pending", help="the pending list (signoff/pending)")
-    parser.add_argument("--lib", required=True, help="folder of written Liberty, one folder per kit (build/lib)")
+    parser.add_argument("--lib", required=True, action="append",
+                        help="folder of written Liberty with one subfolder per kit (build/lib); may repeat")
     args = parser.parse_args(argv)
     try:
         _rows, problems = check(args.pending, args.lib, echo=lambda text: print(text, flush=True))

@@ -40,8 +40,11 @@ def write(build, kit_names):
     build = Path(build)
     lines = ["# Characterisation report", "",
              f"This report was written by `python -m numthreshwave.report` from the build of commit {_commit()}.",
-             "It reads each kit's characterise.csv and run.json and the last signoff output in build/, and runs nothing itself.",
-             "The transient points count every slew and load point of every arc, refinement centres included.",
+             "It reads each kit's characterise.csv and run.json, the last signoff output and the last session benchmark "
+             "in build/, and runs nothing itself.",
+             "The transient points count every slew and load point of every arc, refinement centres, the load probe "
+             "and the pin capacitance ramps included. A session is one ngspice process, so it is one load of the "
+             "device models.",
              "The refinement bound is half the arc bound (2.5 % or 1 ps, whichever is larger), so a share up to 2 "
              "is still inside the 5 % or 2 ps that signoff allows.",
              ""]
@@ -56,18 +59,26 @@ def write(build, kit_names):
         rows = list(csv.DictReader(table.open()))
         lines += [f"## {name}", "",
                   f"Command: `{run['command']}` with {run['jobs']} workers, {run['seconds']:.0f} s of wall time, "
-                  f"{run['ngspice_runs']} ngspice runs of which {run['from_cache']} came from the cache.", ""]
-        lines += ["| cell | arcs | grids after refinement (slew x load) | transient points | ngspice runs | worst centre error, share of the refinement bound |",
-                  "|---|---|---|---|---|---|"]
+                  f"{run['sessions']} ngspice sessions, {run['blocks']} blocks sent and {run['cached_blocks']} "
+                  f"taken from the cache.", ""]
+        lines += ["| cell | arcs | grids after refinement (slew x load) | transient points | sessions | blocks sent "
+                  "| worst centre error, share of the refinement bound | ngspice CPU s | of it loading | "
+                  "session peak MB |",
+                  "|---|---|---|---|---|---|---|---|---|---|"]
         for row in rows:
             lines.append(f"| {row['cell']} | {row['arcs']} | {row['grids']} | {row['transient_points']} | "
-                         f"{row['ngspice_runs']} | {float(row['worst_centre_ratio']):.2f} |")
+                         f"{row['sessions']} | {row['blocks']} | {float(row['worst_centre_ratio']):.2f} | "
+                         f"{float(row['ngspice_cpu_seconds']):.0f} | {float(row['load_cpu_seconds']):.1f} | "
+                         f"{float(row['peak_mb']):.0f} |")
         config = "sky130hd" if name == "sky130A" else "sg13g2"
         median = _median(build, config)
         lines += ["", f"Signoff (`signoff run signoff/{config}.toml`): {_verdict(build, config)}"]
         if median is not None:
             lines.append(f"Median error against the kit's tables: {median:.1f} %.")
         lines.append("")
+    bench = build / "bench" / "sessions.md"
+    if bench.is_file():
+        lines += ["## Runner costs before and after sessions", "", bench.read_text().rstrip(), ""]
     return "\n".join(lines)
 
 

@@ -1,0 +1,186 @@
+# Session runner counts against the batch runner
+
+import argparse
+import csv
+import json
+import os
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+from numthreshwave import cells as cellmod
+from numthreshwave import characterise, decks, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# The batch runner at commit 6c53a82 (one ngspice -b process per deck), characterising inv_2 and
+# nand2_1 of each kit from an empty cache with --jobs 2 on two cores of this machine, timed by
+# /usr/bin/time -v. CPU per point leaves out the model loads (load CPU times the ngspice runs).
+# Peak memory is that of the largest single process of the run.
+BEFORE = {
+    "sky130A": {"loads": {"inv_2": 29, "nand2_1": 45}, "points_per_arc": {"inv_2": 540, "nand2_1": 428},
+                "point_seconds": 0.128, "load_seconds": 9.22, "peak_mb": 96.9, "wall_seconds": 532},
+    "ihp-sg13g2": {"loads": {"inv_2": 27, "nand2_1": 43}, "points_per_arc": {"inv_2": 424, "nand2_1": 318},
+                   "point_seconds": 0.319, "load_seconds": 0.20, "peak_mb": 81.3, "wall_seconds": 351},
+}
+
+# arcs a kit of the specification's cells and of the CI cells
+LIBRARY_ARCS = 32
+CI_ARCS = 16
+CORES = 2
+
+
+def make_list(name):
+    for line in (ROOT / "Makefile").read_text().splitlines():
+        if line.startswith(f"{name} := "):
+            return line.split(":=", 1)[1].strip()
+    raise SystemExit(f"bench: the Makefile sets no {name}")
+
+
+def run_kit(kit_name, cells, jobs, folder):
+    """Characterises the cells of one kit from an empty cache in a build folder of its own."""
+    env = dict(os.environ, NUMTHRESHWAVE_BUILD=str(folder / "build"))
+    out = folder / "lib" / kit_name
+    command = [sys.executable, "-m", "numthreshwave.cli", "characterise", "--kit", kit_name, "--cells", cells,
+               "--out", str(out), "--jobs", str(jobs)]
+    print(f"bench: {' '.join(command[2:])}", flush=True)
+    subprocess.run(command, env=env, check=True)
+    rows = list(csv.DictReader((out / "characterise.csv").open()))
+    run = json.loads((out / "run.json").read_text())
+    return rows, run
+
+
+def figures(rows, run):
+    """Gives the counts and times of one kit's run, per cell and in all."""
+    cells = {}
+    for row in rows:
+        short = row["cell"].split("__")[-1].replace("sg13g2_", "")
+        simulated = int(row["simulated_points"])
+        worker = float(row["ngspice_cpu_seconds"]) - float(row["load_cpu_seconds"]) + float(row["python_cpu_seconds"])
+        cells[short] = {"loads": int(row["sessions"]), "arcs": int(row["arcs"]),
+                        "points": int(row["transient_points"]), "simulated": simulated, "worker": worker,
+                        "load": float(row["load_cpu_seconds"]) / max(1, int(row["sessions"])),
+                        "peak_mb": float(row["peak_mb"]), "worker_peak_mb": float(row["worker_peak_mb"])}
+    arcs = sum(cell["arcs"] for cell in cells.values())
+    points = sum(cell["points"] for cell in cells.values())
+    simulated = sum(cell["simulated"] for cell in cells.values())
+    worker = sum(cell["worker"] for cell in cells.values())
+    loads = [cell["load"] for cell in cells.values()]
+    return {"cells": cells, "points_per_arc": points / arcs, "point_seconds": worker / simulated,
+            "load_seconds": max(loads), "wall_seconds": run["seconds"]}
+
+
+def projection(points_per_arc, point_seconds, load_seconds, arcs, cells):
+    """Worker time of a kit's characterisation spread over CORES, in seconds."""
+    return (arcs * points_per_arc * point_seconds + cells * load_seconds) / CORES
+
+
+def mux_memory(folder):
+    """Peak memory of an sg13g2_mux2_1 session over one block of its first grid, with and without destroy all."""
+    os.environ["NUMTHRESHWAVE_BUILD"] = str(folder / "mux")
+    spice.BUILD = folder / "mux"
+    setup_ = characterise.setup("ihp-sg13g2")
+    cell = cellmod.load("ihp-sg13g2", "mux2_1")
+    with characterise.open_session(setup_, cell) as session:
+        characterise.run_function(session, setup_, cell)
+        pairs = characterise.pin_pairs(cell)
+        arcs = pairs[("S", "X")]
+        top, drives = characterise.probe_top(session, setup_, cell, "S-X", arcs)
+    arc = max(arcs, key=lambda a: drives[a.name])
+    slews = characterise.geometric(*characterise.SLEW_RANGE, characterise.SLEW_POINTS)
+    loads = characterise.geometric(characterise.LOAD_BOTTOM, top, characterise.LOAD_POINTS)
+    ramps = [[(s, c, setup_.ramp(s, arc.input_edge)) for s in slews for c in loads]]
+    commands, expect, _names, stops = decks.transition_control(
+        cell, setup_.corner, [(arc, setup_.input_threshold(arc.input_edge))], ramps, setup_.shares(),
+        characterise.RAMP_START, characterise.TAIL_FACTORS[0], drives[arc.name])
+    kept = "\n".join(line for line in commands.splitlines() if line != "destroy all")
+    peaks = {}
+    for label, text in (("destroy all after every point", commands), ("plots kept", kept)):
+        print(f"bench: sg13g2_mux2_1 {arc.name}, {len(ramps[0])} points in one block, {label}", flush=True)
+        with characterise.open_session(setup_, cell) as session:
+            session.run(spice.Block(text, expect, stops, label, len(ramps[0])), use_cache=False)
+        peaks[label] = session.stats["peak_kb"] / 1024
+    return arc.name, len(ramps[0]), peaks
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="bench/sessions.py")
+    parser.add_argument("--kits", default="sky130A,ihp-sg13g2")
+    parser.add_argument("--cells", default=make_list("CI_CELLS"))
+    parser.add_argument("--jobs", type=int, default=CORES)
+    parser.add_argument("--out", help="also write the tables as Markdown to this file")
+    args = parser.parse_args(argv)
+    lines = []
+
+    def say(text=""):
+        print(text, flush=True)
+        lines.append(text)
+
+    with tempfile.TemporaryDirectory() as scratch:
+        scratch = Path(scratch)
+        found = {kit: figures(*run_kit(kit, args.cells, args.jobs, scratch)) for kit in args.kits.split(",")}
+        mux = mux_memory(scratch)
+
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    say(f"`bench/sessions.py` at commit {commit.stdout.strip() or 'unknown'} on {len(os.sched_getaffinity(0))} cores: "
+        f"cells {args.cells} of each kit from an empty cache with --jobs {args.jobs}. The figures before come from "
+        "the batch runner at commit 6c53a82, one `ngspice -b` process per deck, characterising inv_2 and nand2_1 "
+        "of each kit from an empty cache with --jobs 2 on two cores of the same machine under /usr/bin/time -v.")
+    say()
+    say("| kit | cell | model loads before | model loads now | transient points per arc before | now | "
+        "worker peak MB | ngspice session peak MB |")
+    say("|---|---|---|---|---|---|---|---|")
+    for kit, result in found.items():
+        before = BEFORE[kit]
+        for short, cell in result["cells"].items():
+            say(f"| {kit} | {short} | {before['loads'].get(short, '-')} | {cell['loads']} | "
+                f"{before['points_per_arc'].get(short, '-')} | {cell['points'] / cell['arcs']:.0f} | "
+                f"{cell['worker_peak_mb']:.1f} | {cell['peak_mb']:.1f} |")
+    say()
+    say("| kit | worker s per point before | now | ratio | model load s | "
+        "projected CI characterisation on 2 cores before | now | ratio | projected whole library before | now | ratio |")
+    say("|---|---|---|---|---|---|---|---|---|---|---|")
+    total = {"ci_before": 0.0, "ci_now": 0.0, "lib_before": 0.0, "lib_now": 0.0}
+    for kit, result in found.items():
+        before = BEFORE[kit]
+        before_per_arc = sum(before["points_per_arc"].values()) / len(before["points_per_arc"])
+        before_loads_per_arc = sum(before["loads"].values()) / 6
+        ci_before = projection(before_per_arc, before["point_seconds"], before["load_seconds"] * before_loads_per_arc,
+                               CI_ARCS, CI_ARCS)
+        lib_before = projection(before_per_arc, before["point_seconds"],
+                                before["load_seconds"] * before_loads_per_arc, LIBRARY_ARCS, LIBRARY_ARCS)
+        ci_now = projection(result["points_per_arc"], result["point_seconds"], result["load_seconds"], CI_ARCS, 4)
+        lib_now = projection(result["points_per_arc"], result["point_seconds"], result["load_seconds"],
+                             LIBRARY_ARCS, 6)
+        total["ci_before"] += ci_before
+        total["ci_now"] += ci_now
+        total["lib_before"] += lib_before
+        total["lib_now"] += lib_now
+        say(f"| {kit} | {before['point_seconds']:.3f} | {result['point_seconds']:.3f} | "
+            f"{before['point_seconds'] / result['point_seconds']:.2f} | {result['load_seconds']:.1f} | "
+            f"{ci_before / 60:.1f} min | {ci_now / 60:.1f} min | {ci_before / ci_now:.2f} | "
+            f"{lib_before / 60:.1f} min | {lib_now / 60:.1f} min | {lib_before / lib_now:.2f} |")
+    say()
+    say(f"Both kits: CI characterisation {total['ci_before'] / 60:.1f} min before, {total['ci_now'] / 60:.1f} min now "
+        f"(ratio {total['ci_before'] / total['ci_now']:.2f}); whole library {total['lib_before'] / 60:.1f} min before, "
+        f"{total['lib_now'] / 60:.1f} min now (ratio {total['lib_before'] / total['lib_now']:.2f}).")
+    say("The projections take the measured points per arc and worker seconds per point to "
+        f"{CI_ARCS} arcs a kit (CI) and {LIBRARY_ARCS} (whole library), with one model load a cell now and "
+        "the measured loads per arc before, spread evenly over 2 cores.")
+    say()
+    arc_name, count, peaks = mux
+    say(f"| sg13g2_mux2_1 {arc_name}, one block of {count} points | ngspice session peak MB |")
+    say("|---|---|")
+    for label, peak in peaks.items():
+        say(f"| {label} | {peak:.1f} |")
+    say(f"ratio of the peaks: {peaks['plots kept'] / peaks['destroy all after every point']:.1f}")
+    if args.out:
+        Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+        Path(args.out).write_text("\n".join(lines) + "\n")
+        print(f"bench: wrote {args.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -11,9 +11,9 @@ make characterise
 make check
 ```
 
-`make characterise` installs the project into `.venv` and characterises the cells that are built so far (inv_2 and nand2_1) for both kits. It writes into `build/lib/<kit>/` a table file `<cell>.mvtm.json` and a Liberty file `<cell>.lib` for each cell, and one `characterise.csv` with the grid sizes, run counts and times.
+`make characterise` installs the project into `.venv` and characterises every cell that the project characterises (`ALL_CELLS` in the Makefile, inv_2 and nand2_1 so far) for both kits. It writes into `build/lib/<kit>/` a table file `<cell>.mvtm.json` and a Liberty file `<cell>.lib` for each cell, and one `characterise.csv` with the grid sizes, session and block counts, and times. Each cell runs in one ngspice session, so the device models are loaded once per cell.
 
-`make check` is the test command, and `.ci/run` calls it. It installs and characterises as above, runs pytest, checks the pending list (`signoff/pending`), runs both signoff configurations and prints the pending list at the end.
+`make check` is the test command, and `.ci/run` calls it. It installs, empties the ngspice cache and characterises the fixed list of CI cells (`CI_CELLS` in the Makefile: inv_2 and nand2_1 of each kit), runs pytest, checks the pending list (`signoff/pending`), runs both signoff configurations and prints the pending list at the end. CI rebuilds only the CI cells, because CI must end within 60 minutes on 2 cores. The other cells are built by `make characterise`, and their Liberty is committed under `liberty/<kit>/` with the report of that run. Each signoff configuration reads the rebuilt CI cells from `build/lib/<kit>/` and the other cells from `liberty/<kit>/`, so signoff simulates every cell on every run, and compares each rebuilt cell with its committed sample. Today the two lists hold the same cells.
 
 ### What the machine needs
 
@@ -37,7 +37,7 @@ signoff ends with a verdict line. Only a last line of `SIGNOFF PASS` is signed o
 
 After a characterisation, `make report` writes `build/report/characterise.md` (grids, run counts, wall time and the last signoff verdict of each kit) and one PNG per cell under `build/report/plots/` with the T(V) waveforms at the middle slew and the refined grid. The committed `reports/characterise.md` is such a report and names the commit whose build made it.
 
-`--kit` is `sky130A` or `ihp-sg13g2`. Cells can be given by full name or by the short name (`inv_2`). `--jobs` sets the number of ngspice workers and defaults to the number of cores. A failed run stops the command with an error, and a failed deck is kept with its log under `build/failed/<kit>/`.
+`--kit` is `sky130A` or `ihp-sg13g2`. Cells can be given by full name or by the short name (`inv_2`). `--jobs` sets the number of workers and defaults to the number of cores. Each worker holds one ngspice session per cell, and a cell with several pin pairs is split over two workers when workers would otherwise stand idle. A failed block stops the command with an error that names the cell, and its deck is kept with its log under `build/failed/<kit>/`.
 
 ## Layout
 
@@ -58,7 +58,14 @@ bench/                    benchmarks that print ratios
 
 ## Benchmarks
 
-Speed is measured by counts, never by seconds. `.venv/bin/python bench/step_stop.py` runs nine points of one ihp-sg13g2 inv_2 arc twice, once with the project's own step and stop per point and once with the step of the fastest ramp and the longest stop for every point, and prints the ratio of ngspice time points.
+Speed is measured by counts and ratios, never by timed tests.
+
+| benchmark | prints |
+|---|---|
+| `.venv/bin/python bench/step_stop.py` | ngspice time points of nine ihp-sg13g2 inv_2 points with the project's own step and stop per point against one step and stop for all, and their ratio |
+| `.venv/bin/python bench/sessions.py --out build/bench/sessions.md` | for the CI cells of each kit from an empty cache: model loads per cell, transient points per arc, worker seconds per point, peak memory per worker and per session, and the projected characterisation time of CI and of the whole library on 2 cores, each beside the figure of the batch runner before sessions and its ratio; then the peak memory of an sg13g2_mux2_1 session over one block with and without `destroy all` |
+
+Run `bench/sessions.py` under `taskset -c 0,1` to measure on two cores. It takes about 10 minutes.
 
 ## Further reading
 

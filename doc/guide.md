@@ -25,14 +25,25 @@ You characterise cells of one kit with
 numthreshwave characterise --kit sky130A --cells inv_2,nand2_1 --out build/lib/sky130A
 ```
 
-Cells can be named in full or by their short name. The cells run in parallel, and `--jobs` sets the number of ngspice workers (the number of cores by default). Progress is printed per cell and pin pair. `make characterise` does the same for both kits.
+Cells can be named in full or by their short name. Each cell is characterised by one worker in one ngspice session, and `--jobs` sets the number of workers (the number of cores by default). The largest cells start first. When there are more workers than cells, the largest cell with two or more pin pairs is split over two workers, so it loads the models twice. Progress is printed per cell, pin pair and refinement round. `make characterise` does the same for both kits and every cell that the project characterises.
 
 | file in the output folder | contains |
 |---|---|
 | `<cell>.mvtm.json` | the table file of the cell, with every arc and side state |
 | `<cell>.lib` | the cell's NLDM Liberty, written from the table file |
-| `characterise.csv` | one row per cell with `kit`, `cell`, `arcs`, `transient_points`, `ngspice_runs`, `grids` (slews by loads per pin pair), `worst_centre_ratio` and `seconds` |
-| `run.json` | the command line, the number of workers and the wall time of the run |
+| `characterise.csv` | one row per cell, with the columns below |
+| `run.json` | the command line, the number of workers, the wall time, and the sessions and blocks of the run |
+
+| column of `characterise.csv` | meaning |
+|---|---|
+| `arcs`, `grids` | arcs of the cell, and slews by loads after refinement per pin pair |
+| `transient_points` | points in the cell's tables and checks, from the cache or simulated |
+| `sessions` | ngspice sessions started, which is the number of model loads (1, or 2 for a split cell, and 0 when every block came from the cache) |
+| `blocks`, `cached_blocks`, `simulated_points` | command blocks sent to a session, blocks taken from the cache, and the points of the blocks sent |
+| `worst_centre_ratio` | worst centre error of the final check, as a share of the refinement bound |
+| `seconds` | wall time of the cell (of its slower part when split) |
+| `ngspice_cpu_seconds`, `load_cpu_seconds` | CPU time of the cell's sessions, and the part of it spent loading the circuit and models |
+| `python_cpu_seconds`, `worker_peak_mb`, `peak_mb` | CPU time of the worker's own Python, its peak memory, and the peak memory of the ngspice session |
 
 ## Characterising a cell
 
@@ -51,7 +62,7 @@ The port order comes from the subcircuit line. Supply ports are recognised by na
 
 Every other port is a signal. A signal port that reaches only transistor gates is an input, and one that reaches a drain or source is an output. A port that reaches no transistor is an error.
 
-The function is found by a DC operating point at every input vector, all in one deck. An output within 10 % of a rail gives a logic value, and anything in between is an error. The truth table is written as a minimal sum of products in Liberty syntax. The same operating points give the leakage. They are solved with gmin at 1e-15 S, because the default gmin would carry most of the leakage current.
+The function is found by a DC operating point at every input vector, all in one block of the cell's session. An output within 10 % of a rail gives a logic value, and anything in between is an error. The truth table is written as a minimal sum of products in Liberty syntax. The same operating points give the leakage. They are solved with gmin at 1e-15 S, because the default gmin would carry most of the leakage current.
 
 An arc is an input pin, an output pin, an output edge and a side state. The side states of an input are the assignments of the other inputs under which the output follows that input. The input edge that causes each output edge follows from the truth table. The arcs of one pin pair share one slew axis and one load axis.
 
@@ -65,11 +76,22 @@ An arc is an input pin, an output pin, an output edge and a side state. The side
 
 The library's output and slew thresholds are always among the V thresholds. The top of the load axis is placed where the slower output edge of the pin pair reaches a 1.5 ns transition at the fastest slew. It is estimated from one run of every arc at 5 ps and 100 fF, as transition per farad, and kept between 20 fF and 2 pF. A strong cell therefore gets a long load axis and a weak one a short axis.
 
-### Decks and transient runs
+### The session circuit and its blocks
 
-Each deck holds the points of one arc, up to about 60 of them, with the loads of one slew kept together. The deck loads the device models once, takes the cell's subcircuit from the kit netlist as it stands, ties the side inputs with DC sources and drives the switching input with a ramp. The ramp is straight from rail to rail and starts at 20 ps. Its full duration is the slew times `slew_derate_from_library`, divided by the span of the slew thresholds (0.6 for 20 % to 80 %).
+A cell's session sources one circuit: the device models, the cell's subcircuit taken from the kit netlist as it stands, a supply, a PWL source on every input and a capacitor on every output. The circuit sets gmin to 1e-15 S for every analysis. Everything else comes in blocks of commands, in this order:
 
-A `.control` block sets each slew and load with `alterparam` and `reset` and runs one `tran` line per point, each with its own largest step and stop time. The largest step is a fiftieth of the smaller of the point's input ramp and its expected output transition. For the first load of a slew, the expected transition and the stop come from the probe that set the load top. For every later load they come from the crossings that the previous load measured at the same slew, scaled by the ratio of the loads, so that the ramp has finished and the output has settled within 0.1 % of the rail at the stop. Every point is measured with `meas`:
+| block | points | per |
+|---|---|---|
+| function and leakage | one operating point per input vector | cell |
+| pin capacitance | one ramp per arc at 20 ps into 0.5 fF | cell |
+| load probe | one ramp per arc at 5 ps into 100 fF | pin pair |
+| grid, centres, new grid points | one per slew and load | arc and refinement round |
+
+Every point sets the whole state of the circuit with `alter`: the PWL of the switching input, the level of every side input and every load. It then runs one `tran`, measures, prints its end time, and removes its plot with `destroy all`. `alterparam` and `reset` are never used in a session, because `reset` restores every element to its sourced value and a parameter set by `alterparam` outlives the block that set it. A block's values therefore do not depend on the blocks that ran before it in the session.
+
+The input ramp is straight from rail to rail and starts at 20 ps. Its full duration is the slew times `slew_derate_from_library`, divided by the span of the slew thresholds (0.6 for 20 % to 80 %).
+
+Each point has its own `tran` line, with its own largest step and stop time. The largest step is a fiftieth of the smaller of the point's input ramp and its expected output transition. For the first load of a slew, the expected transition and the stop come from the probe that set the load top. For every later load they come from the crossings that the previous load measured at the same slew, scaled by the ratio of the loads, so that the ramp has finished and the output has settled within 0.1 % of the rail at the stop. Every point is measured with `meas`:
 
 | measurement | meaning |
 |---|---|
@@ -77,21 +99,22 @@ A `.control` block sets each slew and load with `alterparam` and `reset` and run
 | `<point>_v<i>` | output crossing at V threshold number i |
 | `<point>_q` | charge drawn from the supply over the run |
 | `<point>_qin` | charge drawn by the switching input over the run |
-| `<point>_vb`, `<point>_ve`, `<point>_te` | output voltage at the start and the end, and the stop time |
+| `<point>_vb`, `<point>_ve` | output voltage at the start and the end |
+| `<point>_te`, `<point>_stop` | the last time point of the run and the stop time that the point asked for |
 
-A point whose output is not within 0.1 % of the rail at its stop makes the whole deck run again with a longer tail, at most three times, after which the arc fails with an error that names the slew and load. Output crossings out of order, a failed measurement and a missing value are errors too. A point that stops short of its last threshold never gives a shorter table.
+The crossings of the last, near-rail and slew thresholds are kept in ngspice variables before the plot is destroyed, so that the next load of the same slew can take its step and stop from them. A slew with a point whose output is not within 0.1 % of the rail at its stop is sent again in a block of its own with a longer tail, at most three times in all, after which the arc fails with an error that names the slew and load. Output crossings out of order, a failed measurement and a missing value are errors too. A point that stops short of its last threshold never gives a shorter table.
 
 The delay is the output crossing at the output threshold less the input crossing at the input threshold. The transition is the time between the slew thresholds divided by `slew_derate_from_library`.
 
 ### Refinement
 
-After the first grid, the centre of every grid cell is simulated for every arc of the pin pair and compared with bilinear interpolation of delay and transition. Where the error is larger than 2.5 % or 1 ps, whichever is larger, the midpoint of the axis that bends more in that grid cell is added (both axes where the smaller bend is at least half of the larger). A round adds at most its share of the room left on an axis (a third of it in the first round, half in the second, all in the third), taking the midpoints of the worst grid cells first, so that a bend that shows only on the finer grid still finds room. The new grid is simulated and checked again, for at most three rounds and at most 16 points on each axis. After the third round the centres are checked once more. A table whose centres still miss is written all the same, and signoff `arcs` judges it between grid points. Each round is printed and stored in the table file's `history`. The worst ratio of error to bound goes into the `worst_centre_ratio` column of `characterise.csv`.
+After the first grid, the centres of the grid cells are simulated for every arc of the pin pair and compared with bilinear interpolation of delay and transition. A round simulates only the centres where they are needed. For each grid cell the bilinear error is predicted from the second differences of its neighbours along each axis (a parabola through three grid points), the two axes added, for every arc, delay and transition. A cell whose predicted error is below a quarter of the bound is not simulated in that round. When a round adds no axis point, every centre of the final grid is simulated before refinement stops, so a quiet cell whose prediction was wrong is still found and, while rounds are left, refined. Where the error is larger than 2.5 % or 1 ps, whichever is larger, the midpoint of the axis that bends more in that grid cell is added (both axes where the smaller bend is at least half of the larger). A round adds at most its share of the room left on an axis (a third of it in the first round, half in the second, all in the third), taking the midpoints of the worst grid cells first, so that a bend that shows only on the finer grid still finds room. The new grid is simulated and checked again, for at most three rounds and at most 16 points on each axis. The last check always covers every centre. A table whose centres still miss is written all the same, and signoff `arcs` judges it between grid points. Each check is printed and stored in the table file's `history`, with the number of centres it simulated. The worst ratio of error to bound in the final check goes into the `worst_centre_ratio` column of `characterise.csv`.
 
 ### Pin capacitance, leakage and internal energy
 
 | figure | definition |
 |---|---|
-| pin capacitance | charge drawn by the switching input over the run, divided by VDD, at the slew point nearest 20 ps and the smallest load, for each input edge. The largest value over the side states is kept. |
+| pin capacitance | charge drawn by the switching input over the run, divided by VDD, at a 20 ps slew into 0.5 fF, for each input edge. The largest value over the side states is kept. |
 | leakage | power drawn from the supply and from the inputs held high, at the DC operating point of every input vector, so that gate leakage is counted |
 | internal energy | supply charge times VDD over the window, less the load's share, less leakage over the window |
 
@@ -139,17 +162,27 @@ At every grid point the timing group holds the delay of the slowest side state a
 
 ## The ngspice runner
 
-Decks run in a pool of worker processes, one per core unless `--jobs` is given. Each worker has one run folder per kit, `build/run/<kit>/<n>`. Before every run the kit's `.spiceinit` is written into the folder (IHP) or removed from it (sky130), and `PDK` and `PDK_ROOT` are set in the run's environment for both kits. This is needed because ngspice reads `./.spiceinit` at every start, and a folder left with the IHP file would break every later sky130 run. ngspice runs as `ngspice -b` with one thread, and the runner reads its `name = value` lines.
+A session is one `ngspice -p` process with one thread, held by a worker while it works on one cell. Cells are spread over a pool of worker processes, and each worker has one run folder per kit, `build/run/<kit>/<n>`. Before a session starts, the runner writes the folder's `.spiceinit` (the kit's own for IHP, the project's short one for sky130), sets `HOME` to the run folder and sets `PDK` and `PDK_ROOT` for both kits. ngspice reads `./.spiceinit` and, when that is missing, `~/.spiceinit`, so an init file in your home or one left by the other kit can never reach a run. The session sources the cell's circuit once, which loads the models once per cell. Each block of commands is sent followed by an `echo` of a sentinel, and stdout and stderr are read up to the sentinel. Only whole `name = value` lines are taken as values, because pipe mode echoes every command after its prompt.
 
-A run fails on a non-zero exit, on any output line that contains `error` or `failed`, and on an expected value that is missing. The deck and log of a failed run are kept in `build/failed/<kit>/`.
+A block fails on any of these:
 
-Results are cached in `build/cache/` under a SHA-256 key of the following:
+- a line with `error`, `aborted`, `Timestep too small` or `failed` (a failed `meas`), outside the echoed commands,
+- a stderr line that is not on the short list of harmless messages (blank lines),
+- an expected name that is missing,
+- a point whose last time value is short of its stop time.
 
-- the deck text,
+The last rule matters because an aborted `tran` leaves the session alive, and a `meas ... integ` after it integrates silently over the part that ran. A block that fails stops the command with an error that names the cell, and its deck (the circuit with the block as its `.control` section, which `ngspice -b` runs alone) is kept with its log under `build/failed/<kit>/`. A session that exits during a block is started again once and the block is sent again, which gives the same values because every point sets the whole circuit state. A second exit is an error of the cell, and the deck is kept in the same way.
+
+Results are cached in `build/cache/` per block, under a SHA-256 key of the following:
+
+- the circuit text,
 - the contents of every file it includes, followed through `.lib`, `.include` and the `.spiceinit` source path,
 - the `.spiceinit` text and the OSDI files it loads,
 - `PDK` and `PDK_ROOT`,
-- the output of `ngspice --version`.
+- the output of `ngspice --version`,
+- the block's own commands.
+
+A block found in the cache sends nothing, and a session is started only when a cell has a block that misses the cache. A second run of a cell therefore starts no ngspice at all, and a changed point misses the cache for its own block only. Standalone decks (the checks in the tests and the benchmarks) run as `ngspice -b` in the same run folders, with the same init file, `HOME` and cache.
 
 Set `NUMTHRESHWAVE_BUILD` to move `build/` elsewhere.
 
@@ -160,14 +193,20 @@ Set `NUMTHRESHWAVE_BUILD` to move `build/` elsewhere.
 | step | does |
 |---|---|
 | `install` | creates `.venv` and installs the project with pytest |
-| `characterise` | characterises the built cells of both kits into `build/lib/<kit>/` and prints the time per kit |
+| `characterise-ci` | empties the ngspice cache and characterises the CI cells of both kits into `build/lib/<kit>/`, printing the time per kit |
 | `test` | pytest on `tests/` |
 | `pending` | checks `signoff/pending` against the written Liberty |
 | `signoff` | `signoff run` on `signoff/sky130hd.toml` and `signoff/sg13g2.toml`, passing on `SIGNOFF PASS` or `SIGNOFF OPEN` |
 
 `KITS`, `CELLS` and `JOBS` can be set on the make command line.
 
-signoff reads the Liberty in `build/lib/<kit>/`. It checks that OpenSTA and Yosys read it and that the function holds in ngspice. Delays and slews must agree with fresh ngspice runs on and between grid points within 5 % or 2 ps, and their median error against the kit's own tables must be at most 25 %. The committed samples in `liberty/<kit>/` must equal the rebuilt ones. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+### CI cells
+
+The Makefile holds two fixed lists. `CI_CELLS` (inv_2 and nand2_1 of each kit) is what `make check`, and so CI, rebuilds from an empty cache. `ALL_CELLS` is every cell that the project characterises, and `make characterise` builds them all. The other cells' Liberty is committed under `liberty/<kit>/` with the report of that run. CI keeps to the CI cells because CI must end within 60 minutes on 2 cores, and the fixed list carries every arc type and planted fault. Today the two lists are equal, and they part when the remaining cells are characterised.
+
+Each signoff configuration reads the CI cells from `build/lib/<kit>/` and every other cell from its committed file in `liberty/<kit>/`, so signoff simulates every cell on every run. Its `[[rebuilt]]` entries compare each rebuilt CI cell with its committed sample. `tests/test_config.py` checks that both configurations follow the two lists of the Makefile.
+
+signoff reads the Liberty named in each configuration. It checks that OpenSTA and Yosys read it and that the function holds in ngspice. Delays and slews must agree with fresh ngspice runs on and between grid points within 5 % or 2 ps, and their median error against the kit's own tables must be at most 25 %. The committed samples in `liberty/<kit>/` must equal the rebuilt ones. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 Each configuration also plants the faults in `tests/faults/` in a copy of the project, rebuilds the Liberty with `make liberty` and expects a named `arcs` item to fail. A fault must fail on value, because a crash is never counted as a catch.
 
