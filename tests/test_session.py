@@ -113,6 +113,9 @@ def test_stop_check_alone_fails_a_short_point():
 
 @pytest.mark.parametrize("stdout, stderr, expected", [
     ("x = 1\n", "\n\n", None),
+    ("x = 1\n", "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n", None),
+    ("x = 1\n", "Note: Starting true gmin stepping\n", "stderr: Note: Starting true gmin stepping"),
+    ("x = 1\n", "Note: Dynamic gmin stepping completed, more\n", "stderr: Note: Dynamic gmin stepping completed"),
     ("x = 1\n", "Warning: something new\n", "stderr: Warning: something new"),
     ("x = 1\ntran simulation(s) aborted\n", "", "aborted"),
     ("x = 1\n", "doAnalyses: TRAN:  Timestep too small; time = 5e-10\n", "Timestep too small"),

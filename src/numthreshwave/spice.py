@@ -31,9 +31,12 @@ STOP_SHARE = 1e-6
 # pipe mode echoes every command after its prompt
 _PROMPT = re.compile(r"^ngspice \d+ -> ")
 
-# stderr lines that a healthy session prints
+# stderr lines that a healthy session prints: blank lines, and the notes of an operating point
+# that converged by gmin stepping (sg13g2_mux2_1 at gmin 1e-15)
 HARMLESS = (
     re.compile(r"^\s*$"),
+    re.compile(r"^Note: Starting dynamic gmin stepping$"),
+    re.compile(r"^Note: Dynamic gmin stepping completed$"),
 )
 
 

@@ -35,7 +35,7 @@ signoff ends with a verdict line. Only a last line of `SIGNOFF PASS` is signed o
 | `numthreshwave liberty TABLES --out D` | stored `<cell>.mvtm.json` files | `D/<cell>.lib` |
 | `numthreshwave drive`, `sweep`, `sta-peer` | | not built yet, each stops with a message |
 
-After a characterisation, `make report` writes `build/report/characterise.md` (grids, run counts, wall time and the last signoff verdict of each kit) and one PNG per cell under `build/report/plots/` with the T(V) waveforms at the middle slew and the refined grid. The committed `reports/characterise.md` is such a report and names the commit whose build made it.
+After a characterisation, `make report` writes `build/report/characterise.md` (grids, session and block counts, times and the last signoff verdict of each kit, and the runner costs of `build/bench/sessions.md` where the benchmark has written it) and one PNG per cell under `build/report/plots/` with the T(V) waveforms at the middle slew and the refined grid. The committed `reports/characterise.md` is such a report and names the commit whose build made it.
 
 `--kit` is `sky130A` or `ihp-sg13g2`. Cells can be given by full name or by the short name (`inv_2`). `--jobs` sets the number of workers and defaults to the number of cores. Each worker holds one ngspice session per cell, and a cell with several pin pairs is split over two workers when workers would otherwise stand idle. A failed block stops the command with an error that names the cell, and its deck is kept with its log under `build/failed/<kit>/`.
 
