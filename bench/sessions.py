@@ -10,19 +10,20 @@ import tempfile
 from pathlib import Path
 
 from numthreshwave import cells as cellmod
-from numthreshwave import characterise, decks, spice
+from numthreshwave import characterise, decks, report, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 
 # The batch runner at commit 6c53a82 (one ngspice -b process per deck), characterising inv_2 and
-# nand2_1 of each kit from an empty cache with --jobs 2 on two cores of this machine, timed by
-# /usr/bin/time -v. CPU per point leaves out the model loads (load CPU times the ngspice runs).
-# Peak memory is that of the largest single process of the run.
+# nand2_1 of each kit from an empty cache with --jobs 2 on cores 6 and 7 of this machine, timed by
+# /usr/bin/time -v while this benchmark ran on cores 2 and 3. CPU per point is the run's whole CPU
+# time less the model loads (9.22 s sky130A and 0.20 s ihp-sg13g2 a process, the median of three
+# bare loads), over its transient points. Peak memory is that of the largest single process.
 BEFORE = {
     "sky130A": {"loads": {"inv_2": 29, "nand2_1": 45}, "points_per_arc": {"inv_2": 540, "nand2_1": 428},
-                "point_seconds": 0.128, "load_seconds": 9.22, "peak_mb": 96.9, "wall_seconds": 532},
+                "point_seconds": 0.175, "load_seconds": 9.22, "peak_mb": 96.8, "wall_seconds": 600},
     "ihp-sg13g2": {"loads": {"inv_2": 27, "nand2_1": 43}, "points_per_arc": {"inv_2": 424, "nand2_1": 318},
-                   "point_seconds": 0.319, "load_seconds": 0.20, "peak_mb": 81.3, "wall_seconds": 351},
+                   "point_seconds": 0.280, "load_seconds": 0.20, "peak_mb": 80.8, "wall_seconds": 307},
 }
 
 # arcs a kit of the specification's cells and of the CI cells
@@ -104,29 +105,53 @@ def mux_memory(folder):
     return arc.name, len(ramps[0]), peaks
 
 
+def measure(args):
+    """Runs the characterisations and the mux2_1 memory blocks; gives every figure that render() prints."""
+    with tempfile.TemporaryDirectory() as scratch:
+        scratch = Path(scratch)
+        found = {kit: figures(*run_kit(kit, args.cells, args.jobs, scratch)) for kit in args.kits.split(",")}
+        arc_name, count, peaks = mux_memory(scratch)
+    return {"commit": report.commit(), "cores": len(os.sched_getaffinity(0)), "cells": args.cells,
+            "jobs": args.jobs, "kits": found, "mux": {"arc": arc_name, "points": count, "peaks": peaks}}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="bench/sessions.py")
     parser.add_argument("--kits", default="sky130A,ihp-sg13g2")
     parser.add_argument("--cells", default=make_list("CI_CELLS"))
     parser.add_argument("--jobs", type=int, default=CORES)
-    parser.add_argument("--out", help="also write the tables as Markdown to this file")
+    parser.add_argument("--out", help="also write the tables as Markdown to this file, and the figures beside it as JSON")
+    parser.add_argument("--render", help="print the tables of a JSON file that an earlier run wrote, running nothing")
     args = parser.parse_args(argv)
+    if args.render:
+        measured = json.loads(Path(args.render).read_text())
+    else:
+        measured = measure(args)
+        if args.out:
+            Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+            Path(args.out).with_suffix(".json").write_text(json.dumps(measured, indent=1) + "\n")
+    lines = render(measured)
+    if args.out:
+        Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+        Path(args.out).write_text("\n".join(lines) + "\n")
+        print(f"bench: wrote {args.out}")
+    return 0
+
+
+def render(measured):
+    """Prints the tables of the measured figures beside the batch runner's."""
     lines = []
+    found = measured["kits"]
 
     def say(text=""):
         print(text, flush=True)
         lines.append(text)
 
-    with tempfile.TemporaryDirectory() as scratch:
-        scratch = Path(scratch)
-        found = {kit: figures(*run_kit(kit, args.cells, args.jobs, scratch)) for kit in args.kits.split(",")}
-        mux = mux_memory(scratch)
-
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    say(f"`bench/sessions.py` at commit {commit.stdout.strip() or 'unknown'} on {len(os.sched_getaffinity(0))} cores: "
-        f"cells {args.cells} of each kit from an empty cache with --jobs {args.jobs}. The figures before come from "
-        "the batch runner at commit 6c53a82, one `ngspice -b` process per deck, characterising inv_2 and nand2_1 "
-        "of each kit from an empty cache with --jobs 2 on two cores of the same machine under /usr/bin/time -v.")
+    say(f"`bench/sessions.py` at commit {measured['commit']} on {measured['cores']} cores: cells {measured['cells']} "
+        f"of each kit from an empty cache with --jobs {measured['jobs']}. The figures before come from the batch "
+        "runner at commit 6c53a82, one `ngspice -b` process per deck, characterising inv_2 and nand2_1 of each kit "
+        "from an empty cache with --jobs 2 on two other cores of the same machine, run at the same time as this "
+        "benchmark and timed by /usr/bin/time -v.")
     say()
     say("| kit | cell | model loads before | model loads now | transient points per arc before | now | "
         "worker peak MB | ngspice session peak MB |")
@@ -137,6 +162,14 @@ def main(argv=None):
             say(f"| {kit} | {short} | {before['loads'].get(short, '-')} | {cell['loads']} | "
                 f"{before['points_per_arc'].get(short, '-')} | {cell['points'] / cell['arcs']:.0f} | "
                 f"{cell['worker_peak_mb']:.1f} | {cell['peak_mb']:.1f} |")
+    say()
+    say("| kit | wall s of the run before | now | largest process MB before | now |")
+    say("|---|---|---|---|---|")
+    for kit, result in found.items():
+        before = BEFORE[kit]
+        largest = max(max(cell["peak_mb"], cell["worker_peak_mb"]) for cell in result["cells"].values())
+        say(f"| {kit} | {before['wall_seconds']:.0f} | {result['wall_seconds']:.0f} | {before['peak_mb']:.1f} | "
+            f"{largest:.1f} |")
     say()
     say("| kit | worker s per point before | now | ratio | model load s | "
         "projected CI characterisation on 2 cores before | now | ratio | projected whole library before | now | ratio |")
@@ -169,17 +202,13 @@ def main(argv=None):
         f"{CI_ARCS} arcs a kit (CI) and {LIBRARY_ARCS} (whole library), with one model load a cell now and "
         "the measured loads per arc before, spread evenly over 2 cores.")
     say()
-    arc_name, count, peaks = mux
-    say(f"| sg13g2_mux2_1 {arc_name}, one block of {count} points | ngspice session peak MB |")
+    mux = measured["mux"]
+    say(f"| sg13g2_mux2_1 {mux['arc']}, one block of {mux['points']} points | ngspice session peak MB |")
     say("|---|---|")
-    for label, peak in peaks.items():
+    for label, peak in mux["peaks"].items():
         say(f"| {label} | {peak:.1f} |")
-    say(f"ratio of the peaks: {peaks['plots kept'] / peaks['destroy all after every point']:.1f}")
-    if args.out:
-        Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-        Path(args.out).write_text("\n".join(lines) + "\n")
-        print(f"bench: wrote {args.out}")
-    return 0
+    say(f"ratio of the peaks: {mux['peaks']['plots kept'] / mux['peaks']['destroy all after every point']:.1f}")
+    return lines
 
 
 if __name__ == "__main__":

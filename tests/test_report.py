@@ -67,3 +67,10 @@ def test_report_fails_on_an_unknown_kit(tmp_path):
     write_build(tmp_path)
     with pytest.raises(Exception, match="nokit"):
         report.write(tmp_path, ["nokit"])
+
+
+def test_commit_outside_a_checkout_is_unknown(tmp_path, monkeypatch):
+    # leave the checkout
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setenv("GIT_CEILING_DIRECTORIES", str(tmp_path.parent))
+    assert report.commit() == "unknown"

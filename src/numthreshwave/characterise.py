@@ -341,6 +341,11 @@ def refine_pair(session, setup_, cell, pair, arcs, top, drives):
         simulate([centre(slews, loads, c) for c in cells], f"round {round_number + 1} centres")
         return centre_errors(setup_, arcs, slews, loads, data, shares, cells)
 
+    def grow(misses, rounds_left):
+        if not misses or not rounds_left:
+            return [], []
+        return choose_points(setup_, misses, slews, loads, data, shares, rounds_left)
+
     def record(label, checked, misses, worst):
         history.append({"round": label, "slews": len(slews), "loads": len(loads), "centres_checked": len(checked),
                         "cells_missed": len({miss[:2] for miss in misses}), "worst_ratio": worst})
@@ -360,15 +365,13 @@ def refine_pair(session, setup_, cell, pair, arcs, top, drives):
         else:
             checked = everything
         misses, worst = check(checked)
-        additions = choose_points(setup_, misses, slews, loads, data, shares, rounds_left) if misses and rounds_left \
-            else ([], [])
+        additions = grow(misses, rounds_left)
         if not (additions[0] or additions[1]) and len(checked) < len(everything):
             # check the quiet cells too before stopping
             record(round_number + 1, checked, misses, worst)
             checked = everything
             misses, worst = check(checked)
-            additions = choose_points(setup_, misses, slews, loads, data, shares, rounds_left) \
-                if misses and rounds_left else ([], [])
+            additions = grow(misses, rounds_left)
         done = not (additions[0] or additions[1])
         record("final" if done else round_number + 1, checked, misses, worst)
         if done:

@@ -7,7 +7,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import cells, characterise, kits, liberty, spice, tables
+from . import cells, characterise, kits, liberty, report, spice, tables
 
 
 CSV_COLUMNS = ["kit", "cell", "arcs", "transient_points", "sessions", "blocks", "cached_blocks", "simulated_points",
@@ -50,7 +50,8 @@ def _characterise(args):
     total = {}
     for row in rows:
         spice.merge_stats(total, row["stats"])
-    run = {"command": "numthreshwave " + " ".join(words), "jobs": pool.jobs, "seconds": round(elapsed, 1),
+    run = {"command": "numthreshwave " + " ".join(words), "commit": report.commit(), "jobs": pool.jobs,
+           "seconds": round(elapsed, 1),
            "sessions": total["sessions"], "blocks": total["blocks"], "cached_blocks": total["cached_blocks"]}
     (out / "run.json").write_text(json.dumps(run, indent=1) + "\n")
     print(f"characterise: {kit.name} done in {elapsed:.0f} s, {total['sessions']} ngspice sessions, "

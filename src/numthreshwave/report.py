@@ -12,12 +12,16 @@ import numpy as np
 from . import kits
 
 
-def _commit():
-    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
-    if result.returncode != 0:
-        raise SystemExit("report: cannot read the commit (not a git checkout?)")
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True)
-    return result.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
+def commit():
+    """Names the checkout's commit, or 'unknown' outside a git checkout."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True)
+    except FileNotFoundError:
+        return "unknown"
+    if head.returncode != 0:
+        return "unknown"
+    return head.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
 
 
 def _verdict(build, name):
@@ -39,7 +43,7 @@ def _median(build, name):
 def write(build, kit_names):
     build = Path(build)
     lines = ["# Characterisation report", "",
-             f"This report was written by `python -m numthreshwave.report` from the build of commit {_commit()}.",
+             f"This report was written by `python -m numthreshwave.report` at commit {commit()}.",
              "It reads each kit's characterise.csv and run.json, the last signoff output and the last session benchmark "
              "in build/, and runs nothing itself.",
              "The transient points count every slew and load point of every arc, refinement centres, the load probe "
@@ -58,7 +62,8 @@ def write(build, kit_names):
         run = json.loads(run_file.read_text())
         rows = list(csv.DictReader(table.open()))
         lines += [f"## {name}", "",
-                  f"Command: `{run['command']}` with {run['jobs']} workers, {run['seconds']:.0f} s of wall time, "
+                  f"Command: `{run['command']}` at commit {run.get('commit', 'not recorded')} "
+                  f"with {run['jobs']} workers, {run['seconds']:.0f} s of wall time, "
                   f"{run['sessions']} ngspice sessions, {run['blocks']} blocks sent and {run['cached_blocks']} "
                   f"taken from the cache.", ""]
         lines += ["| cell | arcs | grids after refinement (slew x load) | transient points | sessions | blocks sent "
