@@ -65,7 +65,7 @@ Speed is measured by counts and ratios, never by timed tests.
 | `.venv/bin/python bench/step_stop.py` | ngspice time points of nine ihp-sg13g2 inv_2 points with the project's own step and stop per point against one step and stop for all, and their ratio |
 | `.venv/bin/python bench/sessions.py --out build/bench/sessions.md` | for the CI cells of each kit from an empty cache: model loads per cell, transient points per arc, worker seconds per point, peak memory per worker and per session, and the projected characterisation time of CI and of the whole library on 2 cores, each beside the figure of the batch runner before sessions and its ratio; then the peak memory of an sg13g2_mux2_1 session over one block with and without `destroy all` |
 
-Run `bench/sessions.py` under `taskset -c 0,1` to measure on two cores. It takes about 10 minutes.
+Run `bench/sessions.py` under `taskset -c 0,1` to measure on two cores. It takes about 15 minutes. `--render build/bench/sessions.json` prints the tables of an earlier run again without running anything.
 
 ## Further reading
 

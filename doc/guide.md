@@ -219,7 +219,9 @@ The faults for the MVTM solve (Cd,p from the charge of the wrong interval) and f
 
 ## Reports
 
-`python -m numthreshwave.report --out FILE` writes a short characterisation report from the current `build/` folder. For each kit it gives the command, the number of workers and the wall time, one row per cell from `characterise.csv`, and the signoff verdict with the median error against the kit's tables where signoff has run. The report names the commit that it was built from, and says so when the work tree had uncommitted changes. Reports that are kept go into `reports/`.
+`python -m numthreshwave.report --out FILE` writes a short characterisation report from a `build/` folder (`--build` names another). For each kit it gives the command and the commit of the characterisation, the number of workers, the wall time, the sessions and blocks, one row per cell from `characterise.csv`, and the signoff verdict with the median error against the kit's tables where signoff has run. Where `bench/sessions.py --out build/bench/sessions.md` has run, its tables of the runner costs before and after sessions are added. A commit is named with "with uncommitted changes" when the work tree had them. Reports that are kept go into `reports/`.
+
+The committed `reports/characterise.md` was written from the build of a CI run on a clean clone (both kits on 2 cores, from an empty cache), whose Liberty equals the committed samples byte for byte, with the benchmark tables of a run of `bench/sessions.py` on two other cores of the same machine.
 
 ## The pending list
 
