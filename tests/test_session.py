@@ -152,11 +152,12 @@ def block_values(kit_name, cell_name, order, use_cache=False):
     blocks = {}
     commands, expect = decks.function_block(cell, setup_.corner)
     blocks["function"] = spice.Block(commands, expect, label="function")
+    pin_arcs = [a for a in arcs if a.input == arc.input]
     commands, expect, _names, stops = decks.transition_control(
-        cell, setup_.corner, [(a, setup_.input_threshold(a.input_edge)) for a in arcs],
-        [ramps([(characterise.PIN_SLEW, characterise.LOAD_BOTTOM)], a) for a in arcs], shares,
+        cell, setup_.corner, [(a, setup_.input_threshold(a.input_edge)) for a in pin_arcs],
+        [ramps([(characterise.PIN_SLEW, characterise.LOAD_BOTTOM)], a) for a in pin_arcs], shares,
         characterise.RAMP_START, characterise.TAIL_FACTORS[0])
-    blocks["pin capacitance"] = spice.Block(commands, expect, stops, "pin capacitance", len(arcs))
+    blocks["pin capacitance"] = spice.Block(commands, expect, stops, "pin capacitance", len(pin_arcs))
     round_points = [(slew, load) for slew in (15e-12, 150e-12) for load in (3e-15, 30e-15)]
     commands, expect, _names, stops = decks.transition_control(
         cell, setup_.corner, [(arc, setup_.input_threshold(arc.input_edge))], [ramps(round_points, arc)], shares,
@@ -310,3 +311,23 @@ def test_one_session_per_cell_and_none_when_cached(build, tmp_path, monkeypatch)
     third, _run = characterise_counts(tmp_path / "third")
     assert third["sessions"] == "1" and third["blocks"] == "1"
     assert int(third["cached_blocks"]) == int(first["blocks"]) - 1
+
+
+def test_split_cell_loads_twice_and_matches_one_session(build, tmp_path, monkeypatch):
+    small_grid(monkeypatch)
+
+    # characterise nand2_1 alone on two workers, so its two pin pairs split
+    split = tmp_path / "split"
+    assert cli.main(["characterise", "--kit", IHP, "--cells", "nand2_1", "--out", str(split), "--jobs", "2"]) == 0
+    row = next(csv.DictReader((split / "characterise.csv").open()))
+    print(f"split: sessions {row['sessions']}, blocks {row['blocks']}, grids {row['grids']}")
+    assert row["sessions"] == "2"
+    assert row["grids"].startswith("A-Y:") and " B-Y:" in row["grids"]
+
+    # characterise it again on one worker: every block is the same, so all come from the cache
+    whole = tmp_path / "whole"
+    assert cli.main(["characterise", "--kit", IHP, "--cells", "nand2_1", "--out", str(whole), "--jobs", "1"]) == 0
+    again = next(csv.DictReader((whole / "characterise.csv").open()))
+    print(f"one worker: sessions {again['sessions']}, from the cache {again['cached_blocks']}")
+    assert again["sessions"] == "0"
+    assert (split / "sg13g2_nand2_1.lib").read_text() == (whole / "sg13g2_nand2_1.lib").read_text()

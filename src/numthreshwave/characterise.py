@@ -81,9 +81,9 @@ def setup(kit_name, corner_name="tt"):
     return Setup(kit, corner, header)
 
 
-def open_session(setup_, cell):
+def open_session(setup_, cell, name=None):
     """Gives the cell's ngspice session; it starts at the first block that misses the cache."""
-    return spice.Session(setup_.kit.name, decks.session_circuit(cell, setup_.corner), cell.name)
+    return spice.Session(setup_.kit.name, decks.session_circuit(cell, setup_.corner), name or cell.name)
 
 
 def run_function(session, setup_, cell):
@@ -401,10 +401,13 @@ def leakage_states(cell):
 def pin_capacitance(session, setup_, cell, arcs):
     """Charge drawn by each input over a ramp at PIN_SLEW into the smallest load, divided by the swing.
 
-    One point per arc, all in one block; the largest value over the side states is kept.
+    One point per arc and one block per input pin, so that a cell split over two workers sends
+    the same blocks as a whole one. The largest value over the side states is kept.
     """
-    found = run_points(session, setup_, cell, [(arc, [(PIN_SLEW, LOAD_BOTTOM)]) for arc in arcs],
-                       f"{cell.name} pin capacitance")
+    found = {}
+    for pin in dict.fromkeys(arc.input for arc in arcs):
+        jobs = [(arc, [(PIN_SLEW, LOAD_BOTTOM)]) for arc in arcs if arc.input == pin]
+        found.update(run_points(session, setup_, cell, jobs, f"{cell.name} {pin} pin capacitance"))
     caps = {}
     for arc in arcs:
         value = abs(found[arc.name][(PIN_SLEW, LOAD_BOTTOM)]["input_charge"]) / setup_.vdd
@@ -531,8 +534,7 @@ def characterise_part(kit_name, cell_name, part=0, parts=1, corner_name="tt", ne
     setup_ = setup(kit_name, corner_name)
     cell = cellmod.load(kit_name, cell_name, netlist)
     name = cell.name if parts == 1 else f"{cell.name} part {part + 1} of {parts}"
-    with open_session(setup_, cell) as session:
-        session.name = name
+    with open_session(setup_, cell, name) as session:
         run_function(session, setup_, cell)
         if part == 0:
             log(f"{kit_name} {cell.name}: inputs {','.join(cell.inputs)}, outputs {','.join(cell.outputs)}")

@@ -83,7 +83,7 @@ A cell's session sources one circuit: the device models, the cell's subcircuit t
 | block | points | per |
 |---|---|---|
 | function and leakage | one operating point per input vector | cell |
-| pin capacitance | one ramp per arc at 20 ps into 0.5 fF | cell |
+| pin capacitance | one ramp per arc at 20 ps into 0.5 fF | input pin |
 | load probe | one ramp per arc at 5 ps into 100 fF | pin pair |
 | grid, centres, new grid points | one per slew and load | arc and refinement round |
 
