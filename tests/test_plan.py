@@ -61,6 +61,8 @@ def test_blocks_set_state_by_alter_only():
     transition, _expect, _names, _stops = decks.transition_control(
         cell, setup_.corner, [(arc, setup_.input_threshold("rise"))], ramps, setup_.shares(),
         characterise.RAMP_START, characterise.TAIL_FACTORS[0])
+    assert function.splitlines()[0] == "option gmin=1e-15"
+    assert transition.splitlines()[0] == "option gmin=1e-12"
     for label, text in (("function", function), ("transition", transition)):
         words = [line.split()[0] for line in text.splitlines() if line.strip()]
         print(f"{label}: {len(words)} commands, {words.count('alter')} alter, {words.count('destroy')} destroy")

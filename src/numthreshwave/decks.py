@@ -50,6 +50,14 @@ def common(cell, corner, subckt_text=None):
     }
 
 
+# Leakage is read at a gmin far below the default, which would otherwise carry most of the
+# current. Transients keep ngspice's default, because at 1e-15 the stacked node of a nand2_1
+# starts from another level and slow-ramp delays into small loads move by up to 0.5 ps.
+# Each block sets its own, so that no block depends on the one before it.
+OP_GMIN = 1e-15
+TRAN_GMIN = 1e-12
+
+
 def number(value):
     """Prints a number for ngspice with enough digits to keep picoseconds and attofarads."""
     if value == 0:
@@ -78,7 +86,7 @@ def ramp_source(pin, start, ramp, v0, v1):
 
 def function_block(cell, corner):
     """Operating points at every input vector: each output's level and the current of every source."""
-    commands, expect = [], []
+    commands, expect = [f"option gmin={number(OP_GMIN)}"], []
     for index, vector in enumerate(cell.vectors()):
         commands += [hold(pin, value * corner.vdd) for pin, value in vector.items()]
         commands.append("op")
@@ -126,7 +134,7 @@ def transition_control(cell, corner, plan, points, shares, start, tail_factor, d
     near = min(range(len(shares)), key=lambda i: abs(shares[i] - 0.9))
     chain = {"last": last, "near": near, "high": high, "low": low}
     drives = list(drive) if isinstance(drive, (list, tuple)) else [drive] * len(plan)
-    control, expect, names, stops = [], [], [], []
+    control, expect, names, stops = [f"option gmin={number(TRAN_GMIN)}"], [], [], []
     index = 0
     for arc_number, (arc, threshold_in) in enumerate(plan):
         others = set(cell.inputs) - {arc.input} - set(arc.side)

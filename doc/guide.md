@@ -78,7 +78,7 @@ The library's output and slew thresholds are always among the V thresholds. The 
 
 ### The session circuit and its blocks
 
-A cell's session sources one circuit: the device models, the cell's subcircuit taken from the kit netlist as it stands, a supply, a PWL source on every input and a capacitor on every output. The circuit sets gmin to 1e-15 S for every analysis. Everything else comes in blocks of commands, in this order:
+A cell's session sources one circuit: the device models, the cell's subcircuit taken from the kit netlist as it stands, a supply, a PWL source on every input and a capacitor on every output. Everything else comes in blocks of commands, in this order:
 
 | block | points | per |
 |---|---|---|
@@ -87,7 +87,7 @@ A cell's session sources one circuit: the device models, the cell's subcircuit t
 | load probe | one ramp per arc at 5 ps into 100 fF | pin pair |
 | grid, centres, new grid points | one per slew and load | arc and refinement round |
 
-Every point sets the whole state of the circuit with `alter`: the PWL of the switching input, the level of every side input and every load. It then runs one `tran`, measures, prints its end time, and removes its plot with `destroy all`. `alterparam` and `reset` are never used in a session, because `reset` restores every element to its sourced value and a parameter set by `alterparam` outlives the block that set it. A block's values therefore do not depend on the blocks that ran before it in the session.
+Every point sets the whole state of the circuit with `alter`: the PWL of the switching input, the level of every side input and every load. It then runs one `tran`, measures, prints its end time, and removes its plot with `destroy all`. `alterparam` and `reset` are never used in a session, because `reset` restores every element to its sourced value and a parameter set by `alterparam` outlives the block that set it. Each block also sets gmin first, 1e-15 S for the operating points and ngspice's default of 1e-12 S for the transients, so a block's values do not depend on the blocks that ran before it in the session.
 
 The input ramp is straight from rail to rail and starts at 20 ps. Its full duration is the slew times `slew_derate_from_library`, divided by the span of the slew thresholds (0.6 for 20 % to 80 %).
 
