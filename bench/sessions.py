@@ -16,14 +16,15 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # The batch runner at commit 6c53a82 (one ngspice -b process per deck), characterising inv_2 and
 # nand2_1 of each kit from an empty cache with --jobs 2 on cores 6 and 7 of this machine, timed by
-# /usr/bin/time -v while this benchmark ran on cores 2 and 3. CPU per point is the run's whole CPU
-# time less the model loads (9.22 s sky130A and 0.20 s ihp-sg13g2 a process, the median of three
-# bare loads), over its transient points. Peak memory is that of the largest single process.
+# /usr/bin/time -v while this benchmark's run at commit 0c299f6 used cores 2 and 3. The CPU time is
+# that of the whole run, every ngspice process and model load included, because a model load here
+# took from 5.2 to 9.6 s of CPU with the machine's load, so loads cannot be taken out reliably.
+# Peak memory is that of the largest single process.
 BEFORE = {
     "sky130A": {"loads": {"inv_2": 29, "nand2_1": 45}, "points_per_arc": {"inv_2": 540, "nand2_1": 428},
-                "point_seconds": 0.175, "load_seconds": 9.22, "peak_mb": 96.8, "wall_seconds": 600},
+                "arcs": 6, "points": 2792, "cpu_seconds": 761.9, "wall_seconds": 388, "peak_mb": 97.1},
     "ihp-sg13g2": {"loads": {"inv_2": 27, "nand2_1": 43}, "points_per_arc": {"inv_2": 424, "nand2_1": 318},
-                   "point_seconds": 0.280, "load_seconds": 0.20, "peak_mb": 80.8, "wall_seconds": 307},
+                   "arcs": 6, "points": 2120, "cpu_seconds": 442.5, "wall_seconds": 223, "peak_mb": 81.1},
 }
 
 # arcs a kit of the specification's cells and of the CI cells
@@ -63,18 +64,17 @@ def figures(rows, run):
                         "points": int(row["transient_points"]), "simulated": simulated, "worker": worker,
                         "load": float(row["load_cpu_seconds"]) / max(1, int(row["sessions"])),
                         "peak_mb": float(row["peak_mb"]), "worker_peak_mb": float(row["worker_peak_mb"])}
-    arcs = sum(cell["arcs"] for cell in cells.values())
-    points = sum(cell["points"] for cell in cells.values())
-    simulated = sum(cell["simulated"] for cell in cells.values())
-    worker = sum(cell["worker"] for cell in cells.values())
-    loads = [cell["load"] for cell in cells.values()]
-    return {"cells": cells, "points_per_arc": points / arcs, "point_seconds": worker / simulated,
-            "load_seconds": max(loads), "wall_seconds": run["seconds"]}
+    return {"cells": cells, "wall_seconds": run["seconds"]}
 
 
-def projection(points_per_arc, point_seconds, load_seconds, arcs, cells):
-    """Worker time of a kit's characterisation spread over CORES, in seconds."""
-    return (arcs * points_per_arc * point_seconds + cells * load_seconds) / CORES
+def totals(result):
+    """Adds a kit's cells: arcs, points, simulated points, and worker CPU with and without the model loads."""
+    cells = result["cells"].values()
+    loads = sum(cell["load"] * cell["loads"] for cell in cells)
+    worker = sum(cell["worker"] for cell in cells)
+    return {"arcs": sum(cell["arcs"] for cell in cells), "points": sum(cell["points"] for cell in cells),
+            "simulated": sum(cell["simulated"] for cell in cells), "cpu_seconds": worker + loads,
+            "load_seconds": loads}
 
 
 def mux_memory(folder):
@@ -171,36 +171,31 @@ def render(measured):
         say(f"| {kit} | {before['wall_seconds']:.0f} | {result['wall_seconds']:.0f} | {before['peak_mb']:.1f} | "
             f"{largest:.1f} |")
     say()
-    say("| kit | worker s per point before | now | ratio | model load s | "
-        "projected CI characterisation on 2 cores before | now | ratio | projected whole library before | now | ratio |")
+    say("| kit | CPU s of the run before | now | ratio | of it loading models now | worker CPU s per point before "
+        "| now | projected CI characterisation on 2 cores before | now | projected whole library before | now |")
     say("|---|---|---|---|---|---|---|---|---|---|---|")
     total = {"ci_before": 0.0, "ci_now": 0.0, "lib_before": 0.0, "lib_now": 0.0}
     for kit, result in found.items():
-        before = BEFORE[kit]
-        before_per_arc = sum(before["points_per_arc"].values()) / len(before["points_per_arc"])
-        before_loads_per_arc = sum(before["loads"].values()) / 6
-        ci_before = projection(before_per_arc, before["point_seconds"], before["load_seconds"] * before_loads_per_arc,
-                               CI_ARCS, CI_ARCS)
-        lib_before = projection(before_per_arc, before["point_seconds"],
-                                before["load_seconds"] * before_loads_per_arc, LIBRARY_ARCS, LIBRARY_ARCS)
-        ci_now = projection(result["points_per_arc"], result["point_seconds"], result["load_seconds"], CI_ARCS, 4)
-        lib_now = projection(result["points_per_arc"], result["point_seconds"], result["load_seconds"],
-                             LIBRARY_ARCS, 6)
-        total["ci_before"] += ci_before
-        total["ci_now"] += ci_now
-        total["lib_before"] += lib_before
-        total["lib_now"] += lib_now
-        say(f"| {kit} | {before['point_seconds']:.3f} | {result['point_seconds']:.3f} | "
-            f"{before['point_seconds'] / result['point_seconds']:.2f} | {result['load_seconds']:.1f} | "
-            f"{ci_before / 60:.1f} min | {ci_now / 60:.1f} min | {ci_before / ci_now:.2f} | "
-            f"{lib_before / 60:.1f} min | {lib_now / 60:.1f} min | {lib_before / lib_now:.2f} |")
+        before, now = BEFORE[kit], totals(result)
+        per_arc_before = before["cpu_seconds"] / before["arcs"]
+        per_arc_now = now["cpu_seconds"] / now["arcs"]
+        projected = {"ci_before": per_arc_before * CI_ARCS / CORES, "ci_now": per_arc_now * CI_ARCS / CORES,
+                     "lib_before": per_arc_before * LIBRARY_ARCS / CORES,
+                     "lib_now": per_arc_now * LIBRARY_ARCS / CORES}
+        for key, value in projected.items():
+            total[key] += value
+        say(f"| {kit} | {before['cpu_seconds']:.0f} | {now['cpu_seconds']:.0f} | "
+            f"{before['cpu_seconds'] / now['cpu_seconds']:.2f} | {now['load_seconds']:.1f} | "
+            f"{before['cpu_seconds'] / before['points']:.3f} | {now['cpu_seconds'] / now['simulated']:.3f} | "
+            f"{projected['ci_before'] / 60:.1f} min | {projected['ci_now'] / 60:.1f} min | "
+            f"{projected['lib_before'] / 60:.1f} min | {projected['lib_now'] / 60:.1f} min |")
     say()
     say(f"Both kits: CI characterisation {total['ci_before'] / 60:.1f} min before, {total['ci_now'] / 60:.1f} min now "
         f"(ratio {total['ci_before'] / total['ci_now']:.2f}); whole library {total['lib_before'] / 60:.1f} min before, "
         f"{total['lib_now'] / 60:.1f} min now (ratio {total['lib_before'] / total['lib_now']:.2f}).")
-    say("The projections take the measured points per arc and worker seconds per point to "
-        f"{CI_ARCS} arcs a kit (CI) and {LIBRARY_ARCS} (whole library), with one model load a cell now and "
-        "the measured loads per arc before, spread evenly over 2 cores.")
+    say(f"The projections scale each run's CPU per arc, model loads included, to {CI_ARCS} arcs a kit (CI) and "
+        f"{LIBRARY_ARCS} (whole library), spread evenly over {CORES} cores. Worker CPU per point is the run's CPU "
+        "over the points simulated.")
     say()
     mux = measured["mux"]
     say(f"| sg13g2_mux2_1 {mux['arc']}, one block of {mux['points']} points | ngspice session peak MB |")
