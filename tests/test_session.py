@@ -192,7 +192,7 @@ def test_each_block_type_is_the_same_fresh_and_after_another(build):
 
 
 def test_home_spiceinit_has_no_effect(build, tmp_path, monkeypatch):
-    setup_, cell, _session = session_for(SKY, "inv_2")
+    setup_, cell = characterise.setup(SKY), cells.load(SKY, "inv_2")
     arc = cells.Arc("A", "Y", "fall", "rise", {})
     block, names = arc_block(setup_, cell, arc, [(20e-12, 5e-15)], "home init")
     name = names[0][3]

@@ -95,6 +95,14 @@ def test_error_line_is_an_error(build):
     assert "planted" in str(caught.value)
 
 
+def test_abort_line_is_an_error(build):
+    # a batch deck follows the session's rule on aborted runs
+    with pytest.raises(spice.SpiceError) as caught:
+        spice.run(ramp_deck("echo tran simulation(s) aborted"))
+    print(caught.value)
+    assert "aborted" in str(caught.value)
+
+
 def test_spiceinit_follows_the_kit(build):
     ihp, sky = kits.get("ihp-sg13g2"), kits.get("sky130A")
     ihp_folder, sky_folder = spice.run_folder(ihp), spice.run_folder(sky)

@@ -197,14 +197,20 @@ def _missing(values, expect):
     return [f"missing values: {shown}"]
 
 
+_FAILURE_WORDS = ("error", "aborted", "timestep too small", "failed")
+
+
+def _failure_lines(text):
+    """Lists the lines that report an error, an abort or a failed measurement, passing over echoed commands."""
+    return [line.strip() for line in text.splitlines()
+            if not _PROMPT.match(line) and any(word in line.lower() for word in _FAILURE_WORDS)]
+
+
 def check_output(text, deck, returncode):
     problems = []
     if returncode != 0:
         problems.append(f"ngspice exited with {returncode}")
-    for line in text.splitlines():
-        lower = line.lower()
-        if "error" in lower or "failed" in lower:
-            problems.append(line.strip())
+    problems += _failure_lines(text)
     values = parse_output(text)
     problems += _missing(values, deck.expect)
     return values, problems
@@ -212,13 +218,7 @@ def check_output(text, deck, returncode):
 
 def check_block(stdout, stderr, block):
     """Applies the failure rules of a session block; gives the values and the list of problems."""
-    problems = []
-    for line in (stdout + "\n" + stderr).splitlines():
-        if _PROMPT.match(line):
-            continue
-        lower = line.lower()
-        if "error" in lower or "aborted" in lower or "timestep too small" in lower or "failed" in lower:
-            problems.append(line.strip())
+    problems = _failure_lines(stdout + "\n" + stderr)
     for line in stderr.splitlines():
         if not any(pattern.match(line) for pattern in HARMLESS) and line.strip() not in problems:
             problems.append(f"stderr: {line.strip()}")
