@@ -55,6 +55,9 @@ def wavy_delay(slew, load):
 def refine(monkeypatch, setup_, delay, transition=plane_transition):
     calls = []
     monkeypatch.setattr(characterise, "simulate_points", synthetic(delay, transition, calls))
+
+    # keep the load axis where the grid put it; the axis pre-pass has tests of its own
+    monkeypatch.setattr(characterise, "AXIS_LOADS", ())
     slews, loads, data, history, runs = characterise.refine_pair(None, setup_, CELL, "A-Y", [ARC], TOP, {})
     print(f"{len(slews)} slews x {len(loads)} loads after {len(calls)} simulation calls")
     for entry in history:
@@ -315,3 +318,84 @@ def test_short_axis_has_no_prediction(setup_):
     print(f"two slews: {ratios}")
     assert set(ratios.values()) == {None}
     assert all(characterise.needs_check(r) for r in ratios.values())
+
+
+def resistor_delay(ohms):
+    """An ideal resistor driver: every crossing is -R C ln(1 - V), whatever the slew."""
+    def crossings(slew, load, shares):
+        return [-ohms * load * math.log(1.0 - share) for share in shares]
+    return crossings
+
+
+def resistor_points(ohms, calls):
+    def simulate_points(session, setup_, cell, pair, arcs, wanted, drives=None, label=""):
+        calls.append((label, list(wanted)))
+        shares = setup_.shares()
+        found = {}
+        for arc in arcs:
+            found[arc.name] = {}
+            for s, c in wanted:
+                base = point(0.0, 1e-12, shares)
+                base["crossings"] = resistor_delay(ohms)(s, c, shares)
+                found[arc.name][(s, c)] = base
+        return found
+    return simulate_points
+
+
+@pytest.mark.parametrize("loads_text, rounds", [(("pi:Cn=20f,R=500,Cf=480f",), 1),
+                                                (("pi:Cn=20f,R=500,Cf=480f", "pi:Cn=400f,R=1022,Cf=200f"), 1)])
+def test_axis_grows_until_the_axis_loads_solve(monkeypatch, setup_, loads_text, rounds):
+    calls = []
+    monkeypatch.setattr(characterise, "simulate_points", resistor_points(2000.0, calls))
+    monkeypatch.setattr(characterise, "AXIS_LOADS", loads_text)
+    monkeypatch.setattr(characterise, "REFINE_ROUNDS", 0)
+    _slews, loads, data, _history, _runs = characterise.refine_pair(None, setup_, CELL, "A-Y", [ARC], TOP, {})
+    extensions = [label for label, _wanted in calls if label.startswith("axis extension")]
+    print(f"  top {loads[-1] * 1e15:.1f} fF after {extensions}")
+
+    # every axis load now solves inside the axis
+    assert loads[-1] > TOP and len(extensions) >= rounds
+    assert characterise.axis_shortfall(setup_, [ARC], _slews, loads, data, setup_.shares()) is None
+
+
+def test_axis_stops_growing_after_its_rounds(monkeypatch, setup_, capsys):
+    calls = []
+    monkeypatch.setattr(characterise, "simulate_points", resistor_points(2000.0, calls))
+    monkeypatch.setattr(characterise, "AXIS_LOADS", ("pi:Cn=20f,R=500,Cf=480f",))
+    monkeypatch.setattr(characterise, "AXIS_MARGIN", 1.0001)
+    monkeypatch.setattr(characterise, "REFINE_ROUNDS", 0)
+
+    # a needed Cd,p that grows ahead of each extension stands for a load that no axis can hold
+    tops = iter([100e-15, 200e-15, 400e-15, 800e-15])
+    monkeypatch.setattr(characterise, "axis_shortfall", lambda *args: next(tops))
+    characterise.refine_pair(None, setup_, CELL, "A-Y", [ARC], TOP, {})
+    extensions = [label for label, _wanted in calls if label.startswith("axis extension")]
+    printed = capsys.readouterr().out
+    print(printed)
+    assert len(extensions) == characterise.AXIS_ROUNDS
+    assert "still reaches 800.0 fF" in printed
+
+
+def test_extension_continues_the_axis_geometrically():
+    loads = characterise.geometric(0.5e-15, 100e-15, 10)
+    added = characterise.extension(loads, 400e-15)
+    ratios = [b / a for a, b in zip([loads[-1]] + added, added)]
+    print(f"  added {[round(c * 1e15, 1) for c in added]} fF, ratios {[round(r, 3) for r in ratios]}")
+    assert added[-1] == pytest.approx(400e-15 * characterise.AXIS_MARGIN)
+    assert max(ratios) <= loads[-1] / loads[-2] * (1 + 1e-9)
+    assert len(loads) + len(added) <= characterise.MAX_AXIS_POINTS - 3
+
+
+def test_threshold_step_gives_the_default_and_finer_grids():
+    assert characterise.shares_every(0.05) == [round(0.05 * i, 2) for i in range(1, 20)] + [0.98]
+    fine = characterise.shares_every(0.01)
+    print(f"  step 0.01: {len(fine)} thresholds, {fine[:3]} to {fine[-3:]}")
+    assert len(fine) == 98 and fine[-1] == 0.98 and fine[-2] == 0.97
+
+
+@pytest.mark.parametrize("step", [0.0049, 0.1001, 0.0, -0.05])
+def test_threshold_step_outside_its_range_is_an_error(step):
+    with pytest.raises(ValueError) as caught:
+        characterise.shares_every(step)
+    print(f"  {step}: {caught.value}")
+    assert "outside 0.005 to 0.1" in str(caught.value)

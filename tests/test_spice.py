@@ -1,6 +1,8 @@
 # Runner tests
 
+import multiprocessing
 import subprocess
+from pathlib import Path
 
 import pytest
 
@@ -101,6 +103,24 @@ def test_abort_line_is_an_error(build):
         spice.run(ramp_deck("echo tran simulation(s) aborted"))
     print(caught.value)
     assert "aborted" in str(caught.value)
+
+
+def _claim_in_child(queue):
+    queue.put(str(spice.run_folder(kits.get("sky130A"))))
+
+
+def test_two_processes_never_share_a_run_folder(build):
+    # claim a folder here, then in a forked child that starts from the same worker index
+    mine = spice.run_folder(kits.get("sky130A"))
+    context = multiprocessing.get_context("fork")
+    queue = context.Queue()
+    child = context.Process(target=_claim_in_child, args=(queue,))
+    child.start()
+    theirs = queue.get(timeout=60)
+    child.join(60)
+    print(f"parent {mine}, child {theirs}")
+    assert Path(theirs) != mine
+    assert spice.run_folder(kits.get("sky130A")) == mine
 
 
 def test_spiceinit_follows_the_kit(build):

@@ -8,9 +8,20 @@ from dataclasses import dataclass
 import numpy as np
 
 from . import cells as cellmod
-from . import decks, kits, spice, tables
+from . import decks, kits, mvtm, rc, spice, tables
 
-SHARES = [round(0.05 * i, 2) for i in range(1, 20)] + [0.98]
+LAST_SHARE = 0.98
+
+
+def shares_every(step):
+    """Gives the V thresholds: every multiple of step short of 0.98, then 0.98."""
+    if not 0.005 <= step <= 0.1:
+        raise ValueError(f"a threshold step of {step:g} lies outside 0.005 to 0.1 of the swing")
+    count = int(round(LAST_SHARE / step + 0.5))
+    return [share for share in (round(step * i, 4) for i in range(1, count + 1)) if share < LAST_SHARE] + [LAST_SHARE]
+
+
+SHARES = shares_every(0.05)
 SLEW_RANGE = (5e-12, 1.5e-9)
 SLEW_POINTS = 8
 LOAD_BOTTOM = 0.5e-15
@@ -21,11 +32,20 @@ REFINE_PCT = 2.5
 REFINE_PS = 1.0
 MAX_TRANSITION = 1.5e-9
 PROBE_LOAD = 100e-15
+PROBE_LAG = 1e-9
 RAMP_START = 20e-12
 SETTLE_SHARE = 1e-3
 TAIL_FACTORS = (5.0, 10.0, 20.0)
 PIN_SLEW = 20e-12
 QUIET_SHARE = 0.25
+
+# Loads that every table must solve inside its load axis at 20 ps: the specification's RC grid,
+# the drive example and the design review's loads. Cd,p passes Cn + Cf where the far end lags.
+AXIS_SLEW = 20e-12
+AXIS_LOADS = tuple(f"pi:Cn={near}f,R={ohms},Cf=200f" for near in (2, 100, 200, 400) for ohms in (20, 342, 1022)) + (
+    "pi:Cn=20f,R=500,Cf=480f", "pi:Cn=0.6f,R=20,Cf=0.3f", "ladder:Cn=20f,R=500,C=200f,Cf=280f,N=5")
+AXIS_ROUNDS = 3
+AXIS_MARGIN = 1.25
 
 
 class CharacteriseError(RuntimeError):
@@ -154,7 +174,7 @@ def run_points(session, setup_, cell, jobs, label, drives=None):
         plan = [(arc, setup_.input_threshold(arc.input_edge)) for arc, _points in pending]
         ramps = [[(slew, load, setup_.ramp(slew, arc.input_edge)) for slew, load in points]
                  for arc, points in pending]
-        drive = [(drives or {}).get(arc.name, 20e3) for arc, _points in pending]
+        drive = [(drives or {}).get(arc.name, (20e3, 0.0)) for arc, _points in pending]
         commands, expect, names, stops = decks.transition_control(
             cell, setup_.corner, plan, ramps, shares, RAMP_START, tail, drive)
         suffix = "" if tries == 1 else f", try {tries} with a longer tail"
@@ -314,6 +334,58 @@ def choose_points(setup_, misses, slews, loads, data, shares, rounds_left=1):
     return worst_first(new_slews, slews), worst_first(new_loads, loads)
 
 
+AXIS_REACH = 64.0
+
+
+def provisional_table(setup_, arc, slews, loads, data, shares, reach=1.0):
+    """Builds an arc's T(V, C) table from the points simulated so far.
+
+    With reach above 1 the table runs on past its top, linear in load from its last two
+    columns, up to reach times the top. Only the axis pre-pass reads such a table, to
+    estimate how far the axis must grow.
+    """
+    times = np.array([[data[arc.name][(s, c)]["crossings"] for c in loads] for s in slews])
+    axis = list(loads)
+    if reach > 1.0:
+        slope = (times[:, -1, :] - times[:, -2, :]) / (loads[-1] - loads[-2])
+        beyond = [loads[-1] * 2.0 ** k for k in range(1, int(math.log2(reach)) + 1)]
+        extra = [times[:, -1, :] + slope * (load - loads[-1]) for load in beyond]
+        times = np.concatenate([times, np.stack(extra, axis=1)], axis=1)
+        axis += beyond
+    return tables.MvtmTable(arc.input, arc.input, arc.output, arc.output_edge, arc.input_edge, dict(arc.side),
+                            np.array(shares), np.array(slews), np.array(axis), times,
+                            np.zeros((len(slews), len(axis))), tables.thresholds_for(setup_.header, arc.output_edge))
+
+
+def axis_shortfall(setup_, arcs, slews, loads, data, shares):
+    """Solves every axis load by MVTM on a table extrapolated past its top.
+
+    Gives the largest Cd,p that lies past the real top, or None when every solve stays inside.
+    """
+    needed = None
+    for arc in arcs:
+        table = provisional_table(setup_, arc, slews, loads, data, shares, AXIS_REACH)
+        for text in AXIS_LOADS:
+            try:
+                largest = float(mvtm.drive(table, AXIS_SLEW, rc.parse_load(text)).details["capacitances"].max())
+            except mvtm.SolveError as error:
+                if error.past_top is None:
+                    raise CharacteriseError(f"{arc.name} on {text}: {error}") from None
+                largest = error.past_top
+            if largest > loads[-1] * (1 + mvtm.EDGE_SHARE):
+                needed = max(needed or 0.0, largest)
+    return needed
+
+
+def extension(loads, needed):
+    """Continues the load axis geometrically up to a new top, leaving room for refinement."""
+    top = needed * AXIS_MARGIN
+    ratio = loads[-1] / loads[-2]
+    count = max(1, math.ceil(math.log(top / loads[-1]) / math.log(ratio)))
+    count = min(count, max(1, MAX_AXIS_POINTS - 3 - len(loads)))
+    return [float(v) for v in np.geomspace(loads[-1], top, count + 1)[1:]]
+
+
 def refine_pair(session, setup_, cell, pair, arcs, top, drives):
     """Simulates the first grid and the cell centres, and adds axis points where interpolation misses.
 
@@ -355,6 +427,22 @@ def refine_pair(session, setup_, cell, pair, arcs, top, drives):
 
     simulate([(s, c) for s in slews for c in loads], "grid")
     history = []
+
+    # extend the load axis until every axis load solves inside it
+    for number in range(1, AXIS_ROUNDS + 1):
+        needed = axis_shortfall(setup_, arcs, slews, loads, data, shares)
+        if needed is None:
+            break
+        added = extension(loads, needed)
+        log(f"  {cell.name} {pair}: Cd,p reaches {needed * 1e15:.1f} fF, past the load axis top "
+            f"{loads[-1] * 1e15:.1f} fF; extending it to {added[-1] * 1e15:.1f} fF")
+        loads = sorted(loads + added)
+        simulate([(s, c) for s in slews for c in added], f"axis extension {number}")
+    else:
+        needed = axis_shortfall(setup_, arcs, slews, loads, data, shares)
+        if needed is not None:
+            log(f"  {cell.name} {pair}: Cd,p still reaches {needed * 1e15:.1f} fF after {AXIS_ROUNDS} extensions; "
+                f"loads that need it stay outside the table")
     round_number = 0
     while True:
         everything = grid_cells(slews, loads)
@@ -384,13 +472,24 @@ def refine_pair(session, setup_, cell, pair, arcs, top, drives):
 
 
 def probe_top(session, setup_, cell, pair, arcs):
-    """Sets the top of the load axis where the slower output edge reaches the largest slew of the axis."""
+    """Sets the top of the load axis where the slower output edge reaches the largest slew of the axis.
+
+    Also gives each arc's (transition per farad, time to the last threshold) at the probe, from
+    which the first point of every slew takes its stop time.
+    """
     slew = SLEW_RANGE[0]
     results = simulate_points(session, setup_, cell, pair, arcs, [(slew, PROBE_LOAD)], label="load probe")
+
+    # reach the last threshold at the bottom load once, with a stop long enough for two stages
+    lags = simulate_points(session, setup_, cell, pair, arcs, [(slew, LOAD_BOTTOM)],
+                           {arc.name: (20e3, PROBE_LAG) for arc in arcs}, label="lag probe")
     shares = setup_.shares()
-    drives = {arc.name: transition_of(results[arc.name][(slew, PROBE_LOAD)], setup_, arc, shares) / PROBE_LOAD
-              for arc in arcs}
-    top = MAX_TRANSITION / max(drives.values())
+    drives = {}
+    for arc in arcs:
+        point = results[arc.name][(slew, PROBE_LOAD)]
+        lag = lags[arc.name][(slew, LOAD_BOTTOM)]["crossings"][-1]
+        drives[arc.name] = (transition_of(point, setup_, arc, shares) / PROBE_LOAD, lag)
+    top = MAX_TRANSITION / max(per_farad for per_farad, _lag in drives.values())
     return float(min(max(top, 20e-15), 2e-12)), drives
 
 

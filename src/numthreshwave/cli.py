@@ -7,7 +7,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import cells, characterise, kits, liberty, report, spice, tables
+from . import cells, ceff, characterise, drive, kits, liberty, metrics, mvtm, rc, report, spice, tables
 
 
 CSV_COLUMNS = ["kit", "cell", "arcs", "transient_points", "sessions", "blocks", "cached_blocks", "simulated_points",
@@ -22,6 +22,11 @@ def _characterise(args):
         raise SystemExit("characterise: --cells names no cell")
     for name in names:
         cells.read_subckt(kit, name)
+    if args.v_step is not None:
+        try:
+            characterise.SHARES = characterise.shares_every(args.v_step)
+        except ValueError as error:
+            raise SystemExit(f"characterise: --v-step: {error}")
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     started = time.time()
@@ -67,6 +72,17 @@ def _liberty(args):
         print(f"liberty: wrote {out / name}", flush=True)
 
 
+def _drive(args):
+    load = rc.parse_load(args.load)
+    slew = drive.parse_slew(args.slew)
+    drive.parse_arc(args.arc)
+    drive.parse_when(args.when)
+    bounds = metrics.load_bounds()
+    print(f"drive: {args.kit} {args.cell} {args.arc}, slew {slew * 1e12:g} ps, load {load.text}", flush=True)
+    result = drive.solve(args.kit, args.cell, args.arc, slew, load, args.when, Path(args.tables), args.jobs)
+    print(drive.report(result, bounds), flush=True)
+
+
 def _not_built(name):
     def command(_args):
         raise SystemExit(f"{name}: not built yet (see signoff/pending)")
@@ -82,6 +98,8 @@ def main(argv=None):
     command.add_argument("--cells", required=True, help="comma-separated cell names, full or short (inv_2)")
     command.add_argument("--out", required=True, help="output folder")
     command.add_argument("--jobs", type=int, default=None, help="ngspice workers (default: the number of cores)")
+    command.add_argument("--v-step", type=float, default=None,
+                         help="V thresholds every STEP of the swing, plus 0.98 (default 0.05); for studies of the method")
     command.set_defaults(handler=_characterise)
 
     command = commands.add_parser("liberty", help="write Liberty from stored table files")
@@ -89,18 +107,30 @@ def main(argv=None):
     command.add_argument("--out", required=True, help="output folder")
     command.set_defaults(handler=_liberty)
 
-    for name in ("drive", "sweep", "sta-peer"):
+    command = commands.add_parser("drive", help="solve one arc on an RC load by MVTM, single Ceff and ngspice")
+    command.add_argument("--kit", required=True, help=f"one of {', '.join(kits.KITS)}")
+    command.add_argument("--cell", required=True, help="cell name, full or short (nand2_1)")
+    command.add_argument("--arc", required=True, help="INPUT:OUTPUT:EDGE of the output, such as A:Y:fall")
+    command.add_argument("--slew", required=True, help="input slew between the library's thresholds, such as 20p")
+    command.add_argument("--load", required=True, help="pi:Cn=20f,R=500,Cf=480f or ladder:Cn=..,R=..,C=..,Cf=..,N=..")
+    command.add_argument("--when", default=None, help="side state such as B=1 (default: the slowest)")
+    command.add_argument("--tables", default=str(drive.TABLES),
+                         help="folder of table files, one subfolder per kit (default: build/lib)")
+    command.add_argument("--jobs", type=int, default=None, help="ngspice workers when the cell must be characterised")
+    command.set_defaults(handler=_drive)
+
+    for name in ("sweep", "sta-peer"):
         command = commands.add_parser(name, help="not built yet")
         command.set_defaults(handler=_not_built(name))
 
     args, _unknown = parser.parse_known_args(argv)
-    if args.command in ("characterise", "liberty"):
+    if args.command in ("characterise", "liberty", "drive"):
         args = parser.parse_args(argv)
     args.argv = argv
     try:
         args.handler(args)
-    except (kits.KitError, cells.CellError, tables.TableError, spice.SpiceError,
-            characterise.CharacteriseError) as error:
+    except (kits.KitError, cells.CellError, tables.TableError, spice.SpiceError, characterise.CharacteriseError,
+            rc.LoadError, drive.DriveError, mvtm.SolveError, ceff.CeffError, metrics.MetricsError) as error:
         print(f"numthreshwave {args.command}: error: {error}", file=sys.stderr)
         return 2
     return 0

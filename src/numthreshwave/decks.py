@@ -108,11 +108,15 @@ def threshold_voltage(share, edge, vdd):
     return share * vdd if edge == "rise" else (1.0 - share) * vdd
 
 
-def first_guess(ramp, load, drive, tail_factor):
-    """Stop time and largest step for the first load of a slew, from the arc's estimated drive (seconds per farad)."""
+def first_guess(ramp, load, drive, tail_factor, lag=0.0):
+    """Stop time and largest step for the first load of a slew.
+
+    drive is the arc's estimated transition per farad, and lag the time that the probe took
+    to reach the last threshold, which covers the internal stages of a cell such as and2.
+    """
     transition = drive * load
     tau = transition / math.log(4.0)
-    stop = ramp + tail_factor / 5.0 * (1.3 * math.log(1000.0) * tau + 100e-12)
+    stop = ramp + tail_factor / 5.0 * (1.3 * math.log(1000.0) * tau + 100e-12 + lag)
     tmax = min(ramp, max(2e-12, transition)) / 50
     return stop, tmax
 
@@ -121,7 +125,8 @@ def transition_control(cell, corner, plan, points, shares, start, tail_factor, d
     """Writes one tran per point, each setting the whole circuit state and ending with destroy all.
 
     plan: (arc, input threshold) pairs; points: per arc, a list of (slew, load, ramp); drive: the
-    estimated transition per farad, one for all arcs or a list with one per arc.
+    estimated transition per farad, or a (per farad, lag) pair, one for all arcs or a list with
+    one per arc.
     Each later load of a slew takes its stop and step from the crossings that the previous
     point left in the chain variables.
     Gives the commands, the expected names, the (arc number, slew, load, name) of each point
@@ -133,7 +138,10 @@ def transition_control(cell, corner, plan, points, shares, start, tail_factor, d
     high = shares.index(0.8) if 0.8 in shares else last
     near = min(range(len(shares)), key=lambda i: abs(shares[i] - 0.9))
     chain = {"last": last, "near": near, "high": high, "low": low}
-    drives = list(drive) if isinstance(drive, (list, tuple)) else [drive] * len(plan)
+    def pair(value):
+        return (float(value[0]), float(value[1])) if isinstance(value, tuple) else (float(value), 0.0)
+
+    drives = [pair(value) for value in drive] if isinstance(drive, list) else [pair(drive)] * len(plan)
     control, expect, names, stops = [f"option gmin={number(TRAN_GMIN)}"], [], [], []
     index = 0
     for arc_number, (arc, threshold_in) in enumerate(plan):
@@ -154,7 +162,7 @@ def transition_control(cell, corner, plan, points, shares, start, tail_factor, d
 
             if previous is None or previous[0] != slew:
                 # first load of a slew: a generous stop and a fine step
-                stop, tmax = first_guess(ramp, load, drives[arc_number], tail_factor)
+                stop, tmax = first_guess(ramp, load, *drives[arc_number][:1], tail_factor, drives[arc_number][1])
                 stop += start
                 control.append(f"set stopv = {number(stop)}")
                 control.append(f"set tmaxv = {number(tmax)}")
@@ -196,4 +204,110 @@ def transition_control(cell, corner, plan, points, shares, start, tail_factor, d
             stops.append((f"{name}_te", f"{name}_stop"))
             previous = (slew, load)
             index += 1
+    return "\n".join(control), expect, names, stops
+
+
+def shape_sections(shape):
+    """Reads a load shape ('lumped' or 'n<sections>') as its number of RC sections."""
+    if shape == "lumped":
+        return 0
+    if shape.startswith("n") and shape[1:].isdigit() and int(shape[1:]) > 0:
+        return int(shape[1:])
+    raise ValueError(f"load shape {shape!r} is neither 'lumped' nor 'n' and a number of sections")
+
+
+def line_node(output, section):
+    """The node after RC section 'section' of an output's line; section 0 is the near end."""
+    return node(output) if section == 0 else f"{node(output)}_{section}"
+
+
+def far_node(output, shape):
+    return line_node(output, shape_sections(shape))
+
+
+def reference_circuit(cell, corner, output, shape, subckt_text=None):
+    """The session circuit with one output's load capacitor replaced by an RC line of the given shape.
+
+    Every element of the line is sourced at a placeholder value, because each point sets them
+    all by alter.
+    """
+    if output not in cell.outputs:
+        raise ValueError(f"{cell.name} has no output {output} (outputs {', '.join(cell.outputs)})")
+    sections = shape_sections(shape)
+    network = [f"Cref_near {node(output)} 0 1f"]
+    for section in range(1, sections + 1):
+        network.append(f"Rref{section} {line_node(output, section - 1)} {line_node(output, section)} 1")
+        network.append(f"Cref{section} {line_node(output, section)} 0 1f")
+    fields = common(cell, corner, subckt_text)
+    fields.update(
+        output=output,
+        shape=shape,
+        input_sources="\n".join(f"{source(pin).upper()} {node(pin)} 0 pwl(0 0 1 0)" for pin in cell.inputs),
+        loads="\n".join(f"{load_name(pin).capitalize()} {node(pin)} 0 1f" for pin in cell.outputs if pin != output),
+        network="\n".join(network),
+    )
+    return template("reference.sp").substitute(fields)
+
+
+def reference_control(cell, corner, arc, points, threshold_in, shares, far_shares, start):
+    """Writes one tran per point on the reference circuit, each setting the whole circuit state.
+
+    points: (slew, ramp, load, stop, tmax) per point, every load of one shape. The near end is
+    measured at every share of 'shares' and the far end at every share of 'far_shares'.
+    Gives the commands, the expected names, the name of each point and the (end time, stop time)
+    name pairs.
+    """
+    others = set(cell.inputs) - {arc.input} - set(arc.side)
+    if others:
+        raise ValueError(f"{arc.name} leaves inputs {sorted(others)} unset")
+    shapes = {load.shape for _slew, _ramp, load, _stop, _tmax in points}
+    if len(shapes) != 1:
+        raise ValueError(f"one reference block takes loads of one shape, not {sorted(shapes)}")
+    shape = shapes.pop()
+    near, far = node(arc.output), far_node(arc.output, shape)
+    vdd = corner.vdd
+    out_dir = "rise" if arc.output_edge == "rise" else "fall"
+    control, expect, names, stops = [f"option gmin={number(TRAN_GMIN)}"], [], [], []
+    for index, (slew, ramp, load, stop, tmax) in enumerate(points):
+        name = f"r{index}"
+        names.append(name)
+        control.append(f"* {name}: {arc.name}, slew {number(slew)}, load {load.text}")
+
+        # set the input ramp and the side inputs
+        v0, v1 = (0.0, vdd) if arc.input_edge == "rise" else (vdd, 0.0)
+        control.append(ramp_source(arc.input, start, ramp, v0, v1))
+        control += [hold(pin, value * vdd) for pin, value in sorted(arc.side.items())]
+
+        # set every element of the line
+        near_capacitance, capacitances = load.node_capacitances()
+        control.append(f"alter @cref_near[capacitance] = {number(near_capacitance)}")
+        for section, (resistance, capacitance) in enumerate(zip(load.resistors(), capacitances), start=1):
+            control.append(f"alter @rref{section}[resistance] = {number(resistance)}")
+            control.append(f"alter @cref{section}[capacitance] = {number(capacitance)}")
+
+        # load any other output with the total, as characterisation does
+        control += [f"alter @{load_name(pin)}[capacitance] = {number(load.total)}"
+                    for pin in cell.outputs if pin != arc.output]
+
+        # run and measure both ends
+        control.append(f"tran {number(tmax)} {number(stop)} 0 {number(tmax)}")
+        control.append(f"meas tran {name}_tin when v({node(arc.input)})={number(threshold_in)} {arc.input_edge}=1")
+        for position, share in enumerate(shares):
+            volts = threshold_voltage(share, arc.output_edge, vdd)
+            control.append(f"meas tran {name}_n{position} when v({near})={number(volts)} {out_dir}=1")
+        for position, share in enumerate(far_shares):
+            volts = threshold_voltage(share, arc.output_edge, vdd)
+            control.append(f"meas tran {name}_f{position} when v({far})={number(volts)} {out_dir}=1")
+        control.append(f"let {name}_vb = v({near})[0]")
+        control.append(f"let {name}_fb = v({far})[0]")
+        control.append(f"let {name}_ve = v({far})[length(v({far})) - 1]")
+        control.append(f"let {name}_te = time[length(time) - 1]")
+        control.append(f"let {name}_stop = {number(stop)}")
+        control.append(f"print {name}_vb {name}_fb {name}_ve {name}_te {name}_stop")
+        control.append("destroy all")
+
+        expect += [f"{name}_tin", f"{name}_vb", f"{name}_fb", f"{name}_ve", f"{name}_te", f"{name}_stop"]
+        expect += [f"{name}_n{i}" for i in range(len(shares))]
+        expect += [f"{name}_f{i}" for i in range(len(far_shares))]
+        stops.append((f"{name}_te", f"{name}_stop"))
     return "\n".join(control), expect, names, stops

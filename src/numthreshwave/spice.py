@@ -1,5 +1,6 @@
 # ngspice runner
 
+import fcntl
 import hashlib
 import json
 import multiprocessing
@@ -240,10 +241,34 @@ def _init_worker(counter):
         counter.value += 1
 
 
+_CLAIMS = {}
+
+
 def run_folder(kit):
-    folder = BUILD / "run" / kit.name / str(_WORKER["index"])
-    folder.mkdir(parents=True, exist_ok=True)
-    return folder
+    """Gives this process a run folder of its own for the kit, held by a lock until the process exits.
+
+    Two commands that share a build folder, such as a drive beside a characterise, would
+    otherwise write and source each other's circuits. The claim is kept per process, because
+    a forked worker inherits the parent's table but not its right to the folder.
+    """
+    parent = BUILD / "run" / kit.name
+    key = (os.getpid(), str(parent.resolve()))
+    if key in _CLAIMS:
+        return _CLAIMS[key][0]
+    parent.mkdir(parents=True, exist_ok=True)
+    index = _WORKER["index"]
+    while True:
+        folder = parent / str(index)
+        folder.mkdir(exist_ok=True)
+        handle = open(folder / ".claim", "w")
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            handle.close()
+            index += 1
+            continue
+        _CLAIMS[key] = (folder, handle)
+        return folder
 
 
 def prepare_folder(folder, kit):

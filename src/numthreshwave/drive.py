@@ -1,0 +1,209 @@
+# One driver and load, three ways
+
+import re
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import cells, ceff, characterise, kits, metrics, mvtm, rc, reference, spice, tables, units
+
+TABLES = Path("build/lib")
+OWN_TABLES = Path("build/drive")
+PENDING = Path(__file__).resolve().parents[2] / "signoff" / "pending"
+LIMITS = ("the input is a ramp", "the output is monotonic", "the load and the slew lie inside the table")
+
+_ARC = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*):([A-Za-z_][A-Za-z0-9_]*):(rise|fall)\s*$")
+_STATE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([01])\s*$")
+
+
+class DriveError(ValueError):
+    pass
+
+
+def log(message):
+    print(message, flush=True)
+
+
+def parse_arc(text):
+    """Reads 'A:Y:fall' into input pin, output pin and output edge."""
+    match = _ARC.match(str(text))
+    if not match:
+        raise DriveError(f"arc {text!r}: expected INPUT:OUTPUT:rise or INPUT:OUTPUT:fall, such as A:Y:fall")
+    return match.groups()
+
+
+def parse_when(text):
+    """Reads a side state such as 'B=1' or 'A1=0,S=1' into a dict; None or '' gives None."""
+    if not text:
+        return None
+    side = {}
+    for item in str(text).split(","):
+        match = _STATE.match(item)
+        if not match:
+            raise DriveError(f"--when {text!r}: cannot read {item.strip()!r} as PIN=0 or PIN=1")
+        pin, value = match.groups()
+        if pin in side:
+            raise DriveError(f"--when {text!r}: {pin} is given twice")
+        side[pin] = int(value)
+    return side
+
+
+def parse_slew(text):
+    try:
+        slew = units.parse(text, "s")
+    except units.UnitError as error:
+        raise DriveError(f"--slew: {error}") from None
+    if not slew > 0:
+        raise DriveError(f"--slew {text!r}: the slew must be above zero")
+    return slew
+
+
+def table_path(kit_name, cell_name, folder=TABLES):
+    """Finds a cell's table file in the given folder, or where drive characterised it before."""
+    for base in (Path(folder), OWN_TABLES):
+        path = base / kit_name / f"{cell_name}.mvtm.json"
+        if path.is_file():
+            return path
+    return None
+
+
+def ensure_tables(kit_name, cell_name, folder=TABLES, jobs=None):
+    """Gives the cell's table file, characterising the cell first when no table exists."""
+    path = table_path(kit_name, cell_name, folder)
+    if path is not None:
+        return path
+    out = OWN_TABLES / kit_name
+    log(f"drive: no table of {cell_name} in {Path(folder) / kit_name}; characterising it into {out}")
+    started = time.time()
+    with spice.Pool(jobs) as pool:
+        [(path, _summary)] = characterise.characterise_cells(pool, kit_name, [cell_name], out)
+    log(f"drive: characterised {cell_name} in {time.time() - started:.0f} s")
+    return path
+
+
+def listed_arcs(path=PENDING):
+    """Names the arcs that signoff/pending holds as MVTM misses, as KIT/CELL/ARC."""
+    path = Path(path)
+    if not path.is_file():
+        raise DriveError(f"no pending list at {path}")
+    listed = {}
+    for line in path.read_text().splitlines():
+        words = line.split(None, 1)
+        if words and words[0].startswith("numthreshwave:drive:"):
+            listed[words[0][len("numthreshwave:drive:"):]] = words[1].strip() if len(words) > 1 else ""
+    return listed
+
+
+def state_text(side):
+    """Writes a side state as --when takes it, such as B=1."""
+    return ",".join(f"{pin}={value}" for pin, value in sorted(side.items())) or "no side inputs"
+
+
+def choose_table(cell_tables, input_pin, output_pin, edge, side):
+    """Picks the arc's table; without a side state, the slowest one."""
+    pairs = [pair for pair in cell_tables.pairs if (pair.input, pair.output) == (input_pin, output_pin)]
+    if not pairs:
+        known = ", ".join(f"{pair.input}:{pair.output}:{arc.output_edge}" for pair in cell_tables.pairs
+                          for arc in pair.arcs)
+        raise DriveError(f"{cell_tables.cell} has no arc {input_pin}:{output_pin}:{edge}; its arcs are {known}")
+    states = [arc.side for arc in pairs[0].arcs if arc.output_edge == edge]
+    if side is not None and side not in states:
+        shown = "; ".join(state_text(state) for state in states)
+        raise DriveError(f"{cell_tables.cell} {input_pin}:{output_pin}:{edge} has no side state "
+                         f"{state_text(side)}; its side states are {shown}")
+    return tables.find(cell_tables, input_pin, output_pin, edge, side)
+
+
+@dataclass
+class Result:
+    kit: str
+    cell: str
+    arc: str
+    side: dict
+    slew: float
+    load: rc.Load
+    table: object
+    methods: dict = field(default_factory=dict)
+    waves: dict = field(default_factory=dict)
+    seconds: dict = field(default_factory=dict)
+    reference: object = None
+
+    def error(self, method, figure):
+        return self.methods[method].get(figure) - self.methods["ngspice"].get(figure)
+
+
+def solve(kit_name, cell_name, arc_text, slew, load, when=None, folder=TABLES, jobs=None, listed=None):
+    """Runs MVTM, single Ceff and the ngspice reference on one arc, slew and load."""
+    kit = kits.get(kit_name)
+    cell_name = kit.cell_name(cell_name)
+    cells.read_subckt(kit, cell_name)
+    input_pin, output_pin, edge = parse_arc(arc_text)
+    side = parse_when(when) if isinstance(when, (str, type(None))) else dict(when)
+    path = ensure_tables(kit.name, cell_name, folder, jobs)
+    cell_tables = tables.load(path)
+    table = choose_table(cell_tables, input_pin, output_pin, edge, side)
+    if not table.slews[0] <= slew <= table.slews[-1]:
+        raise DriveError(f"slew {slew * 1e12:g} ps lies outside the table's slew axis, "
+                         f"{table.slews[0] * 1e12:g} to {table.slews[-1] * 1e12:g} ps")
+
+    # leave out an arc that the pending list holds as a miss
+    listed = listed_arcs() if listed is None else listed
+    key = f"{kit.name}/{cell_name}/{table.name}"
+    if key in listed:
+        raise DriveError(f"{key} is listed in signoff/pending as an MVTM miss ({listed[key]}), "
+                         f"so drive leaves it out until it passes")
+
+    result = Result(kit.name, cell_name, f"{input_pin}:{output_pin}:{edge}", dict(table.side), slew, load, table)
+
+    # solve by both methods on the table
+    for name, method in (("MVTM", mvtm.drive), ("Ceff", ceff.drive)):
+        started = time.perf_counter()
+        wave = method(table, slew, load)
+        result.methods[name] = wave.figures()
+        result.seconds[name] = time.perf_counter() - started
+        result.waves[name] = wave
+
+    # run the transistor netlist on the same load
+    started = time.perf_counter()
+    setup_ = characterise.setup(kit.name)
+    cell = cells.load(kit.name, cell_name)
+    arc = cells.Arc(table.input, table.output, table.output_edge, table.input_edge, dict(table.side))
+    [found] = reference.run(setup_, cell, arc, [(slew, load)], table=table)
+    result.methods["ngspice"] = found.figures
+    result.reference = found
+    result.seconds["ngspice"] = time.perf_counter() - started
+    return result
+
+
+def report(result, bounds):
+    """Writes the three figures by each method, each error against ngspice, and the method's limits."""
+    lines = []
+    side = state_text(result.side)
+    lines.append(f"{result.kit} {result.cell} {result.arc} ({side}), slew {result.slew * 1e12:g} ps, "
+                 f"load {result.load.text}")
+    lines.append("")
+    header = (f"{'figure':<14} {'MVTM ps':>9} {'Ceff ps':>9} {'ngspice ps':>11}   "
+              f"{'MVTM error':<20} {'Ceff error':<20} {'MVTM bound':<13}")
+    lines.append(header)
+    for figure in metrics.FIGURES:
+        pct, ps = metrics.bound(bounds, "drive", figure)
+        reference_value = result.methods["ngspice"].get(figure)
+        row = [f"{metrics.LABELS[figure]:<14}"]
+        row += [f"{result.methods[name].get(figure) * 1e12:>9.2f}" for name in ("MVTM", "Ceff")]
+        row.append(f"{reference_value * 1e12:>11.2f}  ")
+        for name in ("MVTM", "Ceff"):
+            error = result.error(name, figure)
+            share = 100.0 * error / reference_value if reference_value else float("nan")
+            row.append(f" {error * 1e12:+7.2f} ps {share:+6.1f} %  ")
+        verdict = "within" if metrics.within(result.methods["MVTM"].get(figure), reference_value, pct, ps) else "MISS"
+        row.append(f" {pct:g} % or {ps:g} ps, {verdict}")
+        lines.append(" ".join(row))
+    lines.append("")
+    capacitances = result.waves["MVTM"].details["capacitances"]
+    lines.append(f"MVTM Cd,p {capacitances.min() * 1e15:.2f} to {capacitances.max() * 1e15:.2f} fF over "
+                 f"{len(capacitances)} steps; Ceff {result.waves['Ceff'].details['ceff'] * 1e15:.2f} fF after "
+                 f"{result.waves['Ceff'].details['iterations']} iterations")
+    table = result.table
+    lines.append(f"limits: {'; '.join(LIMITS)} (slew {table.slews[0] * 1e12:g} to {table.slews[-1] * 1e12:g} ps, "
+                 f"load {table.loads[0] * 1e15:g} to {table.loads[-1] * 1e15:.1f} fF)")
+    return "\n".join(lines)

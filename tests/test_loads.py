@@ -1,0 +1,84 @@
+# Load strings and networks
+
+import pytest
+
+from numthreshwave import rc
+
+
+def test_pi_load_reads_engineering_units():
+    load = rc.parse_load("pi:Cn=20f,R=500,Cf=480f")
+    print(f"  {load.text}: near {load.near:.3g} F, R {load.resistance:g} ohm, far {load.far:.3g} F")
+    assert (load.near, load.resistance, load.far) == (pytest.approx(20e-15), 500.0, pytest.approx(480e-15))
+    assert load.total == pytest.approx(500e-15)
+    assert rc.parse_load(load.text) == load
+    assert rc.parse_load("pi:Cn=0.02p,R=0.5k,Cf=4.8e-13").text == load.text
+
+
+def test_ladder_splits_the_line_into_pi_sections():
+    load = rc.parse_load("ladder:Cn=20f,R=1k,C=200f,Cf=100f,N=4")
+    near, caps = load.node_capacitances()
+    print(f"  near {near * 1e15:.1f} fF, nodes {[round(c * 1e15, 1) for c in caps]} fF, resistors {load.resistors()}")
+    assert near == pytest.approx(45e-15)
+    assert caps == pytest.approx([50e-15, 50e-15, 50e-15, 125e-15])
+    assert load.resistors() == pytest.approx([250.0] * 4)
+    assert load.network.total == pytest.approx(load.total)
+    assert load.network.elmore() == pytest.approx(250 * (275e-15 + 225e-15 + 175e-15 + 125e-15))
+
+
+def test_lumped_loads_have_no_free_node():
+    for text in ("pi:Cn=20f,R=0,Cf=30f", "pi:Cn=20f,R=300,Cf=0"):
+        load = rc.parse_load(text)
+        print(f"  {text}: shape {load.shape}, near {load.network.near * 1e15:.1f} fF")
+        assert load.lumped and load.shape == "lumped" and load.network.size == 0
+    assert rc.parse_load("ladder:Cn=1f,R=10,C=5f,Cf=1f,N=3").shape == "n3"
+
+
+@pytest.mark.parametrize("text, words", [
+    ("pi:Cn=20f,R=500", "missing Cf"),
+    ("pi:Cn=20f,R=-500,Cf=480f", "zero or more"),
+    ("pi:Cn=20f,R=500,Cf=abc", "cannot read"),
+    ("pi:Cn=20f,R=500,Cf=480f,N=3", "N is not a value of a pi load"),
+    ("pi:Cn=20f,R=500,R=600,Cf=480f", "given twice"),
+    ("pi:Cn=20f;R=500;Cf=480f", "cannot read"),
+    ("pi:Cn=20f,,Cf=480f", "NAME=VALUE"),
+    ("ladder:Cn=20f,R=500,C=100f,Cf=480f,N=2.5", "whole number"),
+    ("ladder:Cn=20f,R=500,C=100f,Cf=480f,N=0", "whole number"),
+    ("ladder:Cn=20f,R=500,C=0,Cf=480f,N=3", "C above zero"),
+    ("pi:Cn=0,R=500,Cf=0", "no capacitance"),
+    ("tee:Cn=20f,R=500,Cf=480f", "expected pi"),
+    ("Cn=20f,R=500,Cf=480f", "expected pi"),
+    ("", "expected pi"),
+])
+def test_bad_load_is_a_clear_error(text, words):
+    with pytest.raises(rc.LoadError) as caught:
+        rc.parse_load(text)
+    print(f"  {text!r}: {caught.value}")
+    assert words in str(caught.value)
+
+
+def test_far_crossing_past_the_source_end():
+    # a ramp that ends before the far end crosses: the search goes on past the last point
+    network = rc.parse_load("pi:Cn=1f,R=10k,Cf=100f").network
+    found = network.far_crossing([0.0, 10e-12], [0.0, 1.0], 0.5)
+    # by hand: v = 1 - tau/T (e^{T/tau} - 1) e^{-t/tau}, tau = 1 ns, T = 10 ps
+    tau, ramp = 1e-9, 10e-12
+    import math
+    expected = tau * math.log(tau / ramp * (math.exp(ramp / tau) - 1) / 0.5)
+    print(f"  far end at 0.5 after {found * 1e12:.4f} ps, by hand {expected * 1e12:.4f} ps")
+    assert found == pytest.approx(expected, rel=1e-9)
+
+
+def test_far_crossing_of_an_unreached_level_is_an_error():
+    network = rc.parse_load("pi:Cn=1f,R=100,Cf=10f").network
+    with pytest.raises(rc.LoadError) as caught:
+        network.far_crossing([0.0, 10e-12], [0.0, 0.4], 0.5)
+    print(f"  {caught.value}")
+    assert "short of the level" in str(caught.value)
+
+
+def test_falling_source_crosses_downwards():
+    network = rc.parse_load("pi:Cn=1f,R=1k,Cf=50f").network
+    rising = network.far_crossing([0.0, 20e-12], [0.0, 1.0], 0.3)
+    falling = network.far_crossing([0.0, 20e-12], [1.0, 0.0], 0.7)
+    print(f"  rising to 0.3 at {rising * 1e12:.4f} ps, falling to 0.7 at {falling * 1e12:.4f} ps")
+    assert falling == pytest.approx(rising, rel=1e-9)
