@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the architecture found seven faults (rows 1 to 7), a second review added three cases (rows S1 to S3), and the review of the change to one ngspice session per cell found six faults (rows R1 to R6). A row is fixed when its fix is in the code and the test or run that covers it is part of ``make check``. Parts that are not built yet stand on the pending list. Issue numbers refer to the project's issue list, in which issue 3 is the MVTM solve and issue 5 the sweep.
+The design review of the architecture found seven faults (rows 1 to 7), a second review added three cases (rows S1 to S3), and the review of the change to one ngspice session per cell found six faults (rows R1 to R6). Rows D1 and D2 are faults found while the MVTM solve, the ngspice reference and the drive command were built. A row is fixed when its fix is in the code and the test or run that covers it is part of ``make check``. Parts that are not built yet stand on the pending list. Issue numbers refer to the project's issue list, in which issue 3 is the MVTM solve and issue 5 the sweep.
 
 .. list-table::
    :header-rows: 1
@@ -23,14 +23,14 @@ The design review of the architecture found seven faults (rows 1 to 7), a second
      - The planted fault that reads the load axis in pF as fF. The misread axis ends far below every Cd,p of the drive solve, so the accuracy gate would stop on an error that the load lies outside the axis, and a crash is no catch.
      - high
      - The Liberty is written from the stored table file through the same reader as the MVTM solve, so the misread axis gives wrong Liberty values. A load outside the axis stays an error and is never counted as a catch. The accuracy gate gets a load whose Cd,p stays inside the axis under both readings (``pi:Cn=0.6f,R=20,Cf=0.3f``).
-     - ``tests/faults/load_axis_pf_as_ff.patch``, which must fail signoff ``arcs`` on value on nand2_1 of both kits (the A to Y falling delay between grid points). The load in the accuracy gate comes with the sweep (issue 5).
+     - ``tests/faults/load_axis_pf_as_ff.patch``, which must fail signoff ``arcs`` on value on nand2_1 of both kits (the A to Y falling delay between grid points). The load ``pi:Cn=0.6f,R=20,Cf=0.3f`` is among the axis loads of the load axis pre-pass (``AXIS_LOADS`` in ``src/numthreshwave/characterise.py``). Its use in the accuracy gate comes with the sweep (issue 5).
      - Liberty part fixed. Accuracy gate part not built yet.
    * - 3
      - sg13g2_buf_8, A to X falling, 20 ps slew, ``pi:Cn=2f,R=1022,Cf=200f``. The resistor holds the far end back, so its crossing falls in the tail beyond the last threshold, and a straight tail gives a wire delay 6.4 % short of ngspice. Near the rail Cd,p grows well past Cn + Cf and past the 1 pF top of the planned load axis.
      - high
      - V thresholds from 0.05 to 0.95 in steps of 0.05, and 0.98. The load axis top is set per cell and is then extended by a pre-pass until no Cd,p of the sweep loads reaches it (at most three rounds). The bracket search of the solve stays inside the axis, and a Cd,p beyond it is an error that names the value and the axis end.
-     - Not yet covered. The case above and ``pi:Cn=20f,R=500,Cf=480f`` on buf_8 will be loads of the accuracy gate, with the MVTM solve (issue 3) and the sweep (issue 5).
-     - V thresholds and per-cell load top built. Pre-pass on Cd,p not built yet.
+     - ``tests/test_drive.py::test_finding_three_buffer_solves_inside_the_axis`` solves sg13g2_buf_8 A to X falling at 20 ps on ``pi:Cn=2f,R=1022,Cf=200f`` and ``pi:Cn=20f,R=500,Cf=480f`` with every Cd,p inside the load axis. ``test_capacitance_past_a_cut_axis_names_both_values`` in the same file and ``tests/test_mvtm.py::test_capacitance_past_axis_top_names_both_values`` check the error past the axis top, and the axis tests of ``tests/test_refine.py`` check the pre-pass. Both loads become loads of the accuracy gate with the sweep (issue 5).
+     - V thresholds, per-cell load top and pre-pass built. The loads of the accuracy gate come with the sweep (issue 5).
    * - 4
      - sg13g2_inv_2, rising output into 1 pF at a 5 ps slew. The transient stopped at 99 % of the swing, yet the full C·VDD² was subtracted, so the internal energy came out negative. The bias of 0.01·C·VDD² puts large loads outside signoff's factor of 1.35.
      - medium
@@ -47,8 +47,8 @@ The design review of the architecture found seven faults (rows 1 to 7), a second
      - ``pi:Cn=2f,R=342,Cf=200f`` with a 20 ps ramp, a row of the grid. The source paper's own MVTM misses the bounds there (gate delay −2.1 ps and near-end slew −16 % on slide 12), and the buf_8 cells of both kits are shielded in the same way. The plan had no error budget for table error, V spacing or the first step.
      - high
      - The gate's error budget allows at most 1 % for table interpolation and 0.3 ps for the ngspice time step, and leaves the rest to the method. The V spacing is 0.05. The MVTM work starts with a risk run on buf_8 and and2_4 at Cn = 2 fF with R = 342 Ω and 1022 Ω, and the design changes (for example with thresholds placed at the waveform's knee) if the slew still misses.
-     - Not yet covered. The risk run's report, then the accuracy gate on the grid, with the MVTM solve (issue 3) and the sweep (issue 5).
-     - V spacing built. Solve, risk run and gate not built yet.
+     - The risk run's report, ``reports/risk-run.md`` (written by ``python -m numthreshwave.risk``), gives each figure's error against ngspice and its split into table, time step and method. Then the accuracy gate on the grid, with the sweep (issue 5).
+     - V spacing, solve and risk run built. Accuracy gate not built yet.
    * - 7
      - One ``tran`` line for every point of a deck. The fastest ramp sets a small largest step for every point, and the slowest point sets the stop for all of them. sky130 xor2_1 rising into 1 pF needs 537,000 steps, and characterisation grows to 46 to 50 minutes on 2 cores.
      - medium
@@ -77,8 +77,8 @@ The design review of the architecture found seven faults (rows 1 to 7), a second
      - The recomputed budget left the 1,500 reference runs of the sweep as ``ngspice -b`` decks, each loading the sky130 models (9.3 s of CPU), about 58 minutes on 2 cores. It counted 28 arcs a kit instead of 32 and ran the xor2_1 fault rebuild as one session, for about 86 minutes in all.
      - high
      - Reference runs go into the cell's session. CI characterises a fixed list of cells (``CI_CELLS`` in the Makefile), and the other cells are built by ``make characterise`` and committed. A cell with two or more pin pairs is split over two workers when workers would stand idle.
-     - ``bench/sessions.py`` prints model loads per cell, points per arc, worker time per point and the projected CI time, and ``reports/characterise.md`` gives them before and after the change. ``tests/test_config.py`` checks that both signoff configurations follow the CI list. The CI run's time per step is in the closing note of the change. The reference runs come with the ngspice reference (issue 3).
-     - Sessions, CI list and split fixed. Reference runs in sessions not built yet.
+     - ``bench/sessions.py`` prints model loads per cell, points per arc, worker time per point and the projected CI time, and ``reports/characterise.md`` gives them before and after the change. ``tests/test_config.py`` checks that both signoff configurations follow the CI list. The CI run's time per step is in the closing note of the change. The reference runs are in sessions now, one per cell, output and load shape, with the loads of one shape looped by ``alter`` in one block (``src/numthreshwave/reference.py``, ``tests/test_reference.py``).
+     - Sessions, CI list, split and reference runs in sessions fixed.
    * - R2
      - In one session, ``alter`` of a side input followed by ``alterparam``, ``reset`` and ``op`` runs with the sourced values. The load columns all equal the sourced load, the two side states of a mux2_1 arc run the same, and nothing fails.
      - high
@@ -109,3 +109,15 @@ The design review of the architecture found seven faults (rows 1 to 7), a second
      - ``destroy all`` after every point.
      - ``bench/sessions.py`` reports the peak memory of an sg13g2_mux2_1 session over one block of its first grid with and without ``destroy all``, and the peak of every session of the CI cells. ``reports/characterise.md`` gives the figures.
      - fixed
+   * - D1
+     - Two ``characterise`` commands started at once on the same ``build/`` folder gave worker 0 of each command the same run folder, ``build/run/sky130A/0``. One session sourced the other's circuit, and a nand2_1 function block failed with ``vector n_y is not available``.
+     - high
+     - Each process claims a run folder of its own per kit by an exclusive lock, held until it exits, and takes the next free folder when its own is held.
+     - ``tests/test_spice.py::test_two_processes_never_share_a_run_folder``
+     - fixed
+   * - D2
+     - The first point of each slew in a sky130_fd_sc_hd__and2_4 rising block (5 ps, 0.5 fF) stopped at 137 ps at 1.749 V, short of the 0.98 threshold, because the first stop guess had no term for the internal delay of a two-stage cell. The failed ``meas`` stopped the characterisation.
+     - medium
+     - A lag probe per pin pair (5 ps, 0.5 fF, a stop of about 1 ns) measures the time to the last threshold, and the first point of each slew adds it to its stop.
+     - The characterisation of and2_4 in the risk run (``build/risk``). No unit test covers it.
+     - Lag probe built. Not covered by ``make check``.

@@ -13,6 +13,9 @@ def test_pi_load_reads_engineering_units():
     assert rc.parse_load(load.text) == load
     assert rc.parse_load("pi:Cn=0.02p,R=0.5k,Cf=4.8e-13").text == load.text
 
+    # a capacitance just inside the limit reads, and one just past it is refused
+    assert rc.parse_load("pi:Cn=1n,R=0,Cf=0").near == pytest.approx(1e-9)
+
 
 def test_ladder_splits_the_line_into_pi_sections():
     load = rc.parse_load("ladder:Cn=20f,R=1k,C=200f,Cf=100f,N=4")
@@ -45,6 +48,8 @@ def test_lumped_loads_have_no_free_node():
     ("ladder:Cn=20f,R=500,C=100f,Cf=480f,N=0", "whole number"),
     ("ladder:Cn=20f,R=500,C=0,Cf=480f,N=3", "C above zero"),
     ("pi:Cn=0,R=500,Cf=0", "no capacitance"),
+    ("pi:Cn=20,R=500,Cf=480f", "give a prefix"),
+    ("pi:Cn=20f,R=500,Cf=1.1n", "give a prefix"),
     ("tee:Cn=20f,R=500,Cf=480f", "expected pi"),
     ("Cn=20f,R=500,Cf=480f", "expected pi"),
     ("", "expected pi"),

@@ -7,7 +7,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import cells, ceff, characterise, drive, kits, liberty, metrics, mvtm, rc, report, spice, tables
+from . import cells, ceff, characterise, drive, kits, liberty, metrics, mvtm, rc, reference, report, spice, tables
 
 
 CSV_COLUMNS = ["kit", "cell", "arcs", "transient_points", "sessions", "blocks", "cached_blocks", "simulated_points",
@@ -79,7 +79,7 @@ def _drive(args):
     drive.parse_when(args.when)
     bounds = metrics.load_bounds()
     print(f"drive: {args.kit} {args.cell} {args.arc}, slew {slew * 1e12:g} ps, load {load.text}", flush=True)
-    result = drive.solve(args.kit, args.cell, args.arc, slew, load, args.when, Path(args.tables), args.jobs)
+    result = drive.solve(args.kit, args.cell, args.arc, slew, load, args.when, args.tables, args.jobs)
     print(drive.report(result, bounds), flush=True)
 
 
@@ -114,7 +114,7 @@ def main(argv=None):
     command.add_argument("--slew", required=True, help="input slew between the library's thresholds, such as 20p")
     command.add_argument("--load", required=True, help="pi:Cn=20f,R=500,Cf=480f or ladder:Cn=..,R=..,C=..,Cf=..,N=..")
     command.add_argument("--when", default=None, help="side state such as B=1 (default: the slowest)")
-    command.add_argument("--tables", default=str(drive.TABLES),
+    command.add_argument("--tables", default=None,
                          help="folder of table files, one subfolder per kit (default: build/lib)")
     command.add_argument("--jobs", type=int, default=None, help="ngspice workers when the cell must be characterised")
     command.set_defaults(handler=_drive)
@@ -130,7 +130,8 @@ def main(argv=None):
     try:
         args.handler(args)
     except (kits.KitError, cells.CellError, tables.TableError, spice.SpiceError, characterise.CharacteriseError,
-            rc.LoadError, drive.DriveError, mvtm.SolveError, ceff.CeffError, metrics.MetricsError) as error:
+            rc.LoadError, drive.DriveError, mvtm.SolveError, ceff.CeffError, metrics.MetricsError,
+            reference.ReferenceRunError) as error:
         print(f"numthreshwave {args.command}: error: {error}", file=sys.stderr)
         return 2
     return 0

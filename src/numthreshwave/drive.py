@@ -7,8 +7,6 @@ from pathlib import Path
 
 from . import cells, ceff, characterise, kits, metrics, mvtm, rc, reference, spice, tables, units
 
-TABLES = Path("build/lib")
-OWN_TABLES = Path("build/drive")
 PENDING = Path(__file__).resolve().parents[2] / "signoff" / "pending"
 LIMITS = ("the input is a ramp", "the output is monotonic", "the load and the slew lie inside the table")
 
@@ -58,22 +56,31 @@ def parse_slew(text):
     return slew
 
 
-def table_path(kit_name, cell_name, folder=TABLES):
+def tables_folder():
+    return spice.BUILD / "lib"
+
+
+def own_folder():
+    """Where drive characterises a cell that has no table: tables only, beside the build's Liberty."""
+    return spice.BUILD / "drive"
+
+
+def table_path(kit_name, cell_name, folder=None):
     """Finds a cell's table file in the given folder, or where drive characterised it before."""
-    for base in (Path(folder), OWN_TABLES):
+    for base in (Path(folder or tables_folder()), own_folder()):
         path = base / kit_name / f"{cell_name}.mvtm.json"
         if path.is_file():
             return path
     return None
 
 
-def ensure_tables(kit_name, cell_name, folder=TABLES, jobs=None):
+def ensure_tables(kit_name, cell_name, folder=None, jobs=None):
     """Gives the cell's table file, characterising the cell first when no table exists."""
     path = table_path(kit_name, cell_name, folder)
     if path is not None:
         return path
-    out = OWN_TABLES / kit_name
-    log(f"drive: no table of {cell_name} in {Path(folder) / kit_name}; characterising it into {out}")
+    out = own_folder() / kit_name
+    log(f"drive: no table of {cell_name} in {Path(folder or tables_folder()) / kit_name}; characterising it into {out}")
     started = time.time()
     with spice.Pool(jobs) as pool:
         [(path, _summary)] = characterise.characterise_cells(pool, kit_name, [cell_name], out)
@@ -132,7 +139,7 @@ class Result:
         return self.methods[method].get(figure) - self.methods["ngspice"].get(figure)
 
 
-def solve(kit_name, cell_name, arc_text, slew, load, when=None, folder=TABLES, jobs=None, listed=None):
+def solve(kit_name, cell_name, arc_text, slew, load, when=None, folder=None, jobs=None, listed=None):
     """Runs MVTM, single Ceff and the ngspice reference on one arc, slew and load."""
     kit = kits.get(kit_name)
     cell_name = kit.cell_name(cell_name)

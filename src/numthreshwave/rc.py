@@ -10,6 +10,8 @@ from scipy.optimize import brentq
 
 from . import units
 
+MAX_CAPACITANCE = 1e-9
+
 # doublings of the settling span when a crossing lies after the source's last point
 MAX_DOUBLINGS = 60
 
@@ -103,6 +105,10 @@ def parse_load(text):
     for key, value in values.items():
         if not np.isfinite(value) or value < 0:
             raise LoadError(f"load {text!r}: {key} must be a finite value of zero or more, not {value:g}")
+
+        # read a bare number as SI, but refuse a capacitance that can only be a missing prefix
+        if _UNITS[key] == "f" and value > MAX_CAPACITANCE:
+            raise LoadError(f"load {text!r}: {key} = {value:g} F is no wire load; give a prefix, such as 20f")
     sections = 1
     if kind == "ladder":
         if values["N"] != int(values["N"]) or values["N"] < 1:

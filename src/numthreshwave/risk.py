@@ -168,6 +168,24 @@ def render(kit_cases, unsolved, bounds, command, started, seconds):
         for kit, case, figure, error, reference_value in misses:
             lines.append(f"- {kit} {case['arc_cell']} {case['arc'].name} on {case['load'].text}: {NAMES[figure]} "
                          f"{error * 1e12:+.2f} ps ({100 * error / reference_value:+.1f} %)")
+        lines.append("")
+        lines.append("The table and time step parts stay below 1 ps at every point, so each miss is the method's "
+                     "own. Where the finer thresholds were solved, no missed figure comes inside its bound, so no "
+                     "placement of the thresholds, at the knee or elsewhere, can mend it, and the thresholds stay at "
+                     "0.05 to 0.95 in steps of 0.05, plus 0.98. Each arc with a miss stands on the pending list with "
+                     "its largest error, and `drive` refuses it until it passes:")
+        lines.append("")
+        lines.append("```")
+        worst = {}
+        for kit, case, figure, error, reference_value in misses:
+            key = f"numthreshwave:drive:{kit}/{case['arc_cell']}/{case['arc'].name}"
+            share = 100 * error / reference_value
+            if key not in worst or abs(share) > abs(worst[key][0]):
+                worst[key] = (share, figure, case["load"])
+        for key, (share, figure, load) in worst.items():
+            lines.append(f"{key}  {NAMES[figure]} {share:+.1f} % at Cn {load.near * 1e15:g} fF, "
+                         f"R {load.resistance:g} ohm in the risk run")
+        lines.append("```")
     else:
         lines.append("Every figure of every arc lies within its bound on both loads, so the thresholds stay at "
                      "0.05 to 0.95 in steps of 0.05, plus 0.98.")

@@ -1,6 +1,6 @@
 # numthreshwave
 
-numthreshwave characterises standard cells of two open PDKs, sky130A (sky130_fd_sc_hd) and ihp-sg13g2 (sg13g2_stdcell), in ngspice on the kit's own transistor netlist. For every timing arc it stores the times at which the output crosses 20 voltage thresholds, over a grid of input slew and load capacitance. These T(V, C) tables give NLDM Liberty that OpenSTA and Yosys read, and they are kept for a driver solve that steps along the voltage axis to compute the output waveform on an RC load, as in "Driver Waveform Computation for Timing Analysis with Multiple Voltage Threshold Driver Models" (DAC 2008, slides 7 to 10). Every number in the tables comes from the project's own ngspice runs. From the kit's shipped Liberty file only the library header (units and thresholds) is read.
+numthreshwave characterises standard cells of two open PDKs, sky130A (sky130_fd_sc_hd) and ihp-sg13g2 (sg13g2_stdcell), in ngspice on the kit's own transistor netlist. For every timing arc it stores the times at which the output crosses 20 voltage thresholds, over a grid of input slew and load capacitance. These T(V, C) tables give NLDM Liberty that OpenSTA and Yosys read. The `drive` command solves the driver's output waveform on an RC load from them by stepping along the voltage axis, as in "Driver Waveform Computation for Timing Analysis with Multiple Voltage Threshold Driver Models" (DAC 2008, slides 7 to 10), and prints its gate delay, near-end slew and wire delay beside those of the single effective-capacitance method and ngspice. Every number in the tables comes from the project's own ngspice runs. From the kit's shipped Liberty file only the library header (units and thresholds) is read.
 
 ## Setting up
 
@@ -31,19 +31,25 @@ signoff ends with a verdict line. Only a last line of `SIGNOFF PASS` is signed o
 
 | command | reads | writes |
 |---|---|---|
-| `numthreshwave characterise --kit K --cells A,B --out D [--jobs N]` | the kit files | `D/<cell>.mvtm.json`, `D/<cell>.lib`, `D/characterise.csv` |
+| `numthreshwave characterise --kit K --cells A,B --out D [--jobs N] [--v-step S]` | the kit files | `D/<cell>.mvtm.json`, `D/<cell>.lib`, `D/characterise.csv` |
 | `numthreshwave liberty TABLES --out D` | stored `<cell>.mvtm.json` files | `D/<cell>.lib` |
-| `numthreshwave drive`, `sweep`, `sta-peer` | | not built yet, each stops with a message |
+| `numthreshwave drive --kit K --cell C --arc A:Y:fall --slew 20p --load pi:Cn=20f,R=500,Cf=480f [--when B=1] [--tables D] [--jobs N]` | the cell's table file, or the kit files when there is none | `build/drive/<kit>/<cell>.mvtm.json` when the cell had to be characterised, nothing otherwise |
+| `numthreshwave sweep`, `sta-peer` | | not built yet, each stops with a message |
 
 After a characterisation, `make report` writes `build/report/characterise.md` (grids, session and block counts, times and the last signoff verdict of each kit, and the runner costs of `build/bench/sessions.md` where the benchmark has written it) and one PNG per cell under `build/report/plots/` with the T(V) waveforms at the middle slew and the refined grid. The committed `reports/characterise.md` is such a report and names the commit whose build made it.
 
 `--kit` is `sky130A` or `ihp-sg13g2`. Cells can be given by full name or by the short name (`inv_2`). `--jobs` sets the number of workers and defaults to the number of cores. Each worker holds one ngspice session per cell, and a cell with several pin pairs is split over two workers when workers would otherwise stand idle. A failed block stops the command with an error that names the cell, and its deck is kept with its log under `build/failed/<kit>/`.
 
+`--v-step` places the V thresholds every S of the swing (0.005 to 0.1, default 0.05), plus 0.98 and the library's thresholds. It is meant for studies of the threshold spacing.
+
+`drive` solves one arc at one input slew on one RC load by MVTM and by single Ceff on the cell's T(V, C) table, runs the transistor netlist on the same load in ngspice, and prints for each method the gate delay, the near-end slew and the wire delay. Each error is given against ngspice in ps and percent, with the MVTM bound of `spec/accuracy.toml`, followed by the method's limits. `--arc` is input, output and output edge. `--when` picks a side state, and the slowest one is used by default. The table is read from `--tables` (default `build/lib`, one subfolder per kit) and then from `build/drive/<kit>/`. A cell found in neither is characterised first into `build/drive/<kit>/`, with its table file only, and `--jobs` sets the workers for that. An arc listed in `signoff/pending` as `numthreshwave:drive:...` is refused. The user guide gives an example run.
+
 ## Layout
 
 ```
 pyproject.toml  Makefile  README.md  .ci/run
-src/numthreshwave/        cli, kits, cells, decks, spice, characterise, tables, liberty, units, pending, report
+src/numthreshwave/        cli, kits, cells, decks, spice, characterise, tables, liberty, units, pending, report,
+                          rc, metrics, mvtm, ceff, reference, drive, risk
 src/numthreshwave/decks/  SPICE deck templates (*.sp)
 signoff/                  sky130hd.toml, sg13g2.toml, their locked *.limits.toml, pending
 spec/accuracy.toml        locked bounds of the project's own checks
@@ -63,10 +69,23 @@ Speed is measured by counts and ratios, never by timed tests.
 | benchmark | prints |
 |---|---|
 | `.venv/bin/python bench/step_stop.py` | ngspice time points of nine ihp-sg13g2 inv_2 points with the project's own step and stop per point against one step and stop for all, and their ratio |
+| `.venv/bin/python bench/drive.py --out build/bench/drive.md` | on one arc and load (by default ihp-sg13g2 nand2_1 A to Y falling, 20 ps, `pi:Cn=20f,R=500,Cf=480f`, from `build/lib`), the mean wall and CPU time of MVTM and of Ceff over 20 calls, and of the ngspice reference from an empty cache, for the first point with the model load and per further point of the same session without it, and the ratios of the three methods with and without the model load |
 | `.venv/bin/python bench/sessions.py --out build/bench/sessions.md` | for the CI cells of each kit from an empty cache: model loads per cell, transient points per arc, worker seconds per point, peak memory per worker and per session, and the projected characterisation time of CI and of the whole library on 2 cores, each beside the figure of the batch runner before sessions and its ratio; then the peak memory of an sg13g2_mux2_1 session over one block with and without `destroy all` |
 
 Run `bench/sessions.py` under `taskset -c 0,1` to measure on two cores. It takes about 15 minutes. `--render build/bench/sessions.json` prints the tables of an earlier run again without running anything.
 
+`bench/drive.py` takes the same `--kit`, `--cell`, `--arc`, `--slew`, `--load` and `--tables` as `drive`, and `--repeats` for the number of timed calls.
+
+## The MVTM risk run
+
+Before the accuracy gate is built, the strongest drivers of each kit (buf_8 and and2_4 on sky130, buf_8 and and2_1 on IHP) are solved on `pi:Cn=2f,R=342,Cf=200f` and `pi:Cn=2f,R=1022,Cf=200f` at 20 ps. Characterise them into `build/risk/<kit>/`, and the buffers again with `--v-step 0.01` into `build/risk-fine/<kit>/`, then run
+
+```
+python -m numthreshwave.risk --tables build/risk --fine build/risk-fine --out reports/risk-run.md
+```
+
+The report gives every figure's error against ngspice by MVTM and Ceff, the split of each MVTM error into table, time step and method, the errors of the near-end crossings behind the slew, and the errors with the finer thresholds.
+
 ## Further reading
 
-The user guide in `doc/` describes the kits, how a cell is characterised, the table file, the Liberty output, the ngspice runner and the pending list. The design review table beside it lists each finding against the design and the test or run that covers it.
+The user guide in `doc/` describes the kits, how a cell is characterised, the table file, the Liberty output, RC loads and their solver, the MVTM and single Ceff methods, the ngspice reference, the `drive` command, the ngspice runner and the pending list. The design review table beside it lists each finding against the design and the test or run that covers it.

@@ -1,6 +1,6 @@
 # numthreshwave user guide
 
-numthreshwave characterises standard cells in ngspice on the kit's transistor netlist and device models. For each timing arc it measures the times at which the output crosses a set of voltage thresholds, over a grid of input slew and output load, and keeps them as a multiple-voltage-threshold table T(V, C). The NLDM Liberty that OpenSTA and Yosys read is written from that table file, through the same reader that the driver solve will use, so both models share one set of numbers. The driver solve steps along the voltage axis to compute the output waveform on an RC load, as in "Driver Waveform Computation for Timing Analysis with Multiple Voltage Threshold Driver Models" (DAC 2008, slides 7 to 10). It is not built yet, and neither are the `drive`, `sweep` and `sta-peer` commands.
+numthreshwave characterises standard cells in ngspice on the kit's transistor netlist and device models. For each timing arc it measures the times at which the output crosses a set of voltage thresholds, over a grid of input slew and output load, and keeps them as a multiple-voltage-threshold table T(V, C). The NLDM Liberty that OpenSTA and Yosys read is written from that table file, through the same reader that the driver solve uses, so both models share one set of numbers. The driver solve (MVTM) steps along the voltage axis to compute the output waveform on an RC load, as in "Driver Waveform Computation for Timing Analysis with Multiple Voltage Threshold Driver Models" (DAC 2008, slides 7 to 10). The `drive` command runs it on one arc and load beside the single effective-capacitance method and ngspice. The `sweep` and `sta-peer` commands are not built yet.
 
 Every number in the tables comes from the project's own ngspice runs. No cell group of a shipped Liberty file is read, and a run that fails stops the command with an error, never with a default value.
 
@@ -76,6 +76,19 @@ An arc is an input pin, an output pin, an output edge and a side state. The side
 
 The library's output and slew thresholds are always among the V thresholds. The top of the load axis is placed where the slower output edge of the pin pair reaches a 1.5 ns transition at the fastest slew. It is estimated from one run of every arc at 5 ps and 100 fF, as transition per farad, and kept between 20 fF and 2 pF. A strong cell therefore gets a long load axis and a weak one a short axis.
 
+That top is then extended where the MVTM solve needs it. Behind a line resistance the dynamic capacitance Cd,p of a step passes Cn + Cf late in the edge, so an axis that holds the total capacitance of a load can still be too short for its solve. After the first grid, every arc of the pin pair is solved by MVTM at a 20 ps slew on each of the axis loads below (`AXIS_LOADS` in `characterise.py`), on its table extrapolated linearly in load to 64 times its top. This extrapolated table is used only to estimate how far the axis must grow. Where a Cd,p passes the real top, the axis is continued geometrically at its last ratio up to 1.25 times the largest such Cd,p, and the new loads are simulated. This is repeated for at most three rounds, and the extension leaves room on the axis for refinement. When a Cd,p still passes the top after the third round, a line is printed and the loads that need it stay outside the table.
+
+| source | axis loads |
+|---|---|
+| the specification's RC grid | `pi:Cn=..,R=..,Cf=200f` with Cn of 2, 100, 200 and 400 fF and R of 20, 342 and 1022 Ω |
+| the `drive` example | `pi:Cn=20f,R=500,Cf=480f` |
+| the design review's load for the pF read as fF fault | `pi:Cn=0.6f,R=20,Cf=0.3f` |
+| the example's wire as a line | `ladder:Cn=20f,R=500,C=200f,Cf=280f,N=5` |
+
+The pre-pass raises the top of nand2_1 from about 142 fF to about 824 fF on sky130, and from 270 fF to about 808 fF on IHP. The Liberty `max_capacitance` follows the top.
+
+`characterise --v-step S` places the V thresholds every S of the swing instead of 0.05 (0.005 to 0.1), with 0.98 and the library's thresholds added. It is meant for studies of the threshold spacing, such as the risk run's tables with a step of 0.01.
+
 ### The session circuit and its blocks
 
 A cell's session sources one circuit: the device models, the cell's subcircuit taken from the kit netlist as it stands, a supply, a PWL source on every input and a capacitor on every output. Everything else comes in blocks of commands, in this order:
@@ -85,13 +98,16 @@ A cell's session sources one circuit: the device models, the cell's subcircuit t
 | function and leakage | one operating point per input vector | cell |
 | pin capacitance | one ramp per arc at 20 ps into 0.5 fF | input pin |
 | load probe | one ramp per arc at 5 ps into 100 fF | pin pair |
-| grid, centres, new grid points | one per slew and load | arc and refinement round |
+| lag probe | one ramp per arc at 5 ps into 0.5 fF, with a stop of about 1 ns | pin pair |
+| grid | one per slew and load | arc |
+| axis extension | one per slew and added load | arc and pre-pass round |
+| centres, new grid points | one per slew and load | arc and refinement round |
 
 Every point sets the whole state of the circuit with `alter`: the PWL of the switching input, the level of every side input and every load. It then runs one `tran`, measures, prints its end time, and removes its plot with `destroy all`. `alterparam` and `reset` are never used in a session, because `reset` restores every element to its sourced value and a parameter set by `alterparam` outlives the block that set it. Each block also sets gmin first, 1e-15 S for the operating points and ngspice's default of 1e-12 S for the transients, so a block's values do not depend on the blocks that ran before it in the session.
 
 The input ramp is straight from rail to rail and starts at 20 ps. Its full duration is the slew times `slew_derate_from_library`, divided by the span of the slew thresholds (0.6 for 20 % to 80 %).
 
-Each point has its own `tran` line, with its own largest step and stop time. The largest step is a fiftieth of the smaller of the point's input ramp and its expected output transition. For the first load of a slew, the expected transition and the stop come from the probe that set the load top. For every later load they come from the crossings that the previous load measured at the same slew, scaled by the ratio of the loads, so that the ramp has finished and the output has settled within 0.1 % of the rail at the stop. Every point is measured with `meas`:
+Each point has its own `tran` line, with its own largest step and stop time. The largest step is a fiftieth of the smaller of the point's input ramp and its expected output transition. For the first load of a slew, the expected transition comes from the probe that set the load top, and the stop from that transition plus the time that the lag probe took to reach the last threshold. The lag term is needed by cells with two stages, such as and2_4, whose internal delay kept the first point of a slew short of 0.98 of the swing at its stop. For every later load, the transition and the stop come from the crossings that the previous load measured at the same slew, scaled by the ratio of the loads, so that the ramp has finished and the output has settled within 0.1 % of the rail at the stop. Every point is measured with `meas`:
 
 | measurement | meaning |
 |---|---|
@@ -160,9 +176,116 @@ Each cell is written as a library of its own, `<cell>.lib`, from its table file.
 
 At every grid point the timing group holds the delay of the slowest side state and the transition of that same state, and the internal power table takes the energy of that state. Cells with one side state per arc (inv_2, nand2_1) are not affected by this choice. Cells with several side states (xor2_1, mux2_1) need one timing group per side state with `when` and `sdf_cond`, which is not built yet.
 
+## Driving an RC load
+
+A load is given as one string, either a pi model or a uniform line.
+
+| form | network |
+|---|---|
+| `pi:Cn=20f,R=500,Cf=480f` | near-end capacitance Cn, series resistance R and far-end capacitance Cf |
+| `ladder:Cn=20f,R=500,C=200f,Cf=280f,N=5` | Cn, then N pi sections of R/N and C/N, then Cf at the far end |
+
+A load with R = 0, or a pi load with Cf = 0, is a plain capacitor of its total capacitance. Values are SPICE numbers, with a scale suffix (f, p, n, u, m, k, meg, g, t) or an exponent, and may carry their unit (`480fF`, `0.5kohm`). A number without a suffix is in SI units, so `Cn=20` means 20 F. The names may be in any case.
+
+A load that cannot be used is an error that quotes it. This happens when a value is missing, given twice, not a value of that form, unreadable, negative or not finite, when N is not a whole number of 1 or more, when a ladder with a resistance has C = 0 (write it as a pi load), and when the load has no capacitance at all.
+
+## The RC solver
+
+The near end of the load is driven by an ideal voltage source that is piecewise linear in time, and the other nodes obey C·dx/dt = −G·x + g·u(t). Each segment of the source is solved exactly, not stepped. The node voltages, the source's value and its slope form one augmented vector, and their update over a segment of length h is the matrix exponential of the augmented matrix times h (Van Loan's construction), computed with `scipy.linalg.expm`.
+
+The charge that the source delivers over a segment comes from charge conservation. The network has no resistor to ground, so the source's charge is the change of charge on the capacitors, and it is exact whenever the node voltages are.
+
+A far-end crossing is found by `brentq` on the exact solution, inside the segment in which the far end passes the level. When the far end has not reached it by the source's last point, the source holds its last value and the search goes on in spans that start at the far end's Elmore delay and double, at most 60 times. A level beyond the source's last value is an error.
+
+The solver is checked against the analytic ramp response of one RC section, and against ngspice on a five-section ladder driven by a two-slope source, where every far-end crossing must agree within 1 % or 0.5 ps.
+
+BLAS is kept on one thread (`src/numthreshwave/__init__.py` sets `OPENBLAS_NUM_THREADS`, `OMP_NUM_THREADS` and `MKL_NUM_THREADS` to 1 unless they are set already). One waveform takes hundreds of matrix exponentials of 3×3 to 10×10, and a threaded BLAS beside busy ngspice workers makes each of them 10 to 40 times slower.
+
+## The MVTM solve
+
+The near-end waveform is piecewise linear between the thresholds V_0 < V_1 < … < V_P, where V_0 is the starting rail and V_P is 0.98 of the swing. Each step starts from the time T_p at V_p and the state of the RC load at T_p. For a trial end time t the near end moves linearly from V_p to V_{p+1} over [T_p, t], the RC solver gives the charge Q_p delivered into the load, and the dynamic capacitance of the step is Cd,p = Q_p / (V_{p+1} − V_p). The step is solved for t with `brentq` from
+
+```
+t − T_p = T(V_{p+1}, Cd,p(t)) − T(V_p, Cd,p(t))
+```
+
+so that the step takes as long as the table gives for a plain capacitor of Cd,p.
+
+For a short trial span the left side is smaller than the right. The upper end of the bracket is found by doubling from the table's span of the step at the smallest load, at most 60 times, until the left side exceeds the right. The search never goes past the span at which Cd,p reaches the top of the load axis. If the step is not solved there, it fails with an error that names the Cd,p and the axis top, and the error (`mvtm.SolveError`) holds that Cd,p in its `past_top` attribute, which the axis pre-pass reads. A Cd,p below the bottom of the axis is an error too.
+
+The table holds no crossing of the rail itself, so the first step is solved in Cd,p instead of t. Its start T_0 is the linear back-extrapolation from the crossings of V_1 and V_2 at the same Cd,p. Beyond 0.98 the near end goes on at the slope of the last step up to the rail and stays there. The far end follows from the RC solver on the whole near-end waveform.
+
+Times count from the input's crossing of its threshold, as in the table. The table is interpolated linearly in slew to the given input slew and then linearly in load and V. Every method gives the same three figures.
+
+| figure | definition |
+|---|---|
+| gate delay | near-end crossing of the output threshold |
+| near-end slew | time between the near end's crossings of the slew thresholds, divided by `slew_derate_from_library` |
+| wire delay | far-end crossing of the output threshold less the near-end crossing |
+
+From Python, a solve looks like this:
+
+```
+from numthreshwave import mvtm, rc, tables
+
+table = tables.find(tables.load("build/lib/sky130A/sky130_fd_sc_hd__nand2_1.mvtm.json"), "A", "Y", "fall")
+wave = mvtm.drive(table, 20e-12, rc.parse_load("pi:Cn=20f,R=500,Cf=480f"))
+print(wave.figures(), wave.details["capacitances"])
+```
+
+The waveform's times are in seconds, its voltages in shares of the swing from the starting rail, and its details hold the Cd,p of every step. A table of an ideal resistor driver (T = −R·C·ln(1 − V)) has an exact answer on every load, and `tests/test_mvtm.py` holds MVTM to it within 1 % for each figure, on both edges, on three pi loads and a ladder.
+
+## The single Ceff method
+
+The single Ceff method reads the table as NLDM does, as one delay and one transition at an effective capacitance. The near end is a ramp through the delay point with the table's transition, extended to the full swing. Ceff is the charge that this ramp delivers into the RC load up to 50 % of the swing, divided by half the swing. The iteration starts at the total capacitance of the load, or at the top of the load axis where the total lies past it, and stops when Ceff changes by less than 0.1 %. It fails with an error after 50 iterations. The far end again comes from the RC solver.
+
+## The ngspice reference
+
+The reference runs the kit's transistor netlist on the same load. Its circuit (`decks/reference.sp`) is the characterisation circuit with the output's load capacitor replaced by the RC line, a capacitor at the near end and a resistor and a capacitor per section. Every element of the line is set by `alter` at each point, like the input PWL and the side inputs, and any other output of the cell is loaded with the total capacitance.
+
+One session is started for each cell, output and load shape (a plain capacitor, or a number of sections). The loads of one shape are looped by `alter` in one block, so the models are loaded once per shape and not once per load.
+
+Each point has its own `tran`. The largest step is a hundredth of the shorter of the input ramp and the near end's estimated edge, which is the table's transition at the capacitance that the driver sees before the line shields it. The stop comes from the table, at the near end's 0.98 crossing at the total capacitance with a margin, plus several Elmore delays of the far end. A point whose far end is short of 0.98 of the swing at its stop is sent again on its own with a longer tail, at most three tries in all, after which the run fails with an error that names the slew and the load.
+
+The near end is measured at every V threshold and the far end at the output and slew thresholds, both from the input crossing. Both ends must start at their rail, the crossings of each end must be in order, and the far end must not cross a level before the near end. Reference blocks are cached like every other block, so a second `drive` of the same point starts no ngspice.
+
+## The drive command
+
+You compare the three methods on one arc with
+
+```
+numthreshwave drive --kit ihp-sg13g2 --cell nand2_1 --arc A:Y:fall --slew 20p --load pi:Cn=20f,R=500,Cf=480f
+```
+
+which prints
+
+```
+ihp-sg13g2 sg13g2_nand2_1 A:Y:fall (B=1), slew 20 ps, load pi:Cn=20f,R=500,Cf=480f
+
+figure           MVTM ps   Ceff ps  ngspice ps   MVTM error           Ceff error           MVTM bound
+gate delay       1848.29   1825.33     1849.17      -0.88 ps   -0.0 %     -23.84 ps   -1.3 %    5 % or 2 ps, within
+near-end slew    2827.97   2408.78     2821.65      +6.32 ps   +0.2 %    -412.86 ps  -14.6 %    10 % or 2 ps, within
+wire delay        243.63    239.98      242.72      +0.91 ps   +0.4 %      -2.74 ps   -1.1 %    5 % or 2 ps, within
+
+MVTM Cd,p 34.25 to 626.03 fF over 20 steps; Ceff 442.64 fF after 4 iterations
+limits: the input is a ramp; the output is monotonic; the load and the slew lie inside the table (slew 5 to 1500 ps, load 0.5 to 808.1 fF)
+```
+
+| column | contains |
+|---|---|
+| `MVTM ps`, `Ceff ps`, `ngspice ps` | the figure by each method |
+| `MVTM error`, `Ceff error` | the method less ngspice, in ps and in percent of ngspice |
+| `MVTM bound` | the figure's bound from `spec/accuracy.toml`, and whether MVTM is `within` it or a `MISS` |
+
+Below the table come the range of Cd,p over the MVTM steps, the Ceff and its iterations, and the limits of the methods with the table's slew and load axes. The input is a ramp, the output is taken as monotonic, and the load and the slew must lie inside the table. A slew outside the slew axis is refused before anything is solved, and a Cd,p outside the load axis stops the MVTM solve with the error described under the MVTM solve.
+
+`--arc` names the input pin, the output pin and the output edge. Where the arc has several side states, `--when` picks one (`--when B=1`, or `--when A0=1,S=0` for several pins), and the slowest at the middle of the grid is used by default. The header line shows the side state that was used.
+
+The table is read from `--tables` (default `build/lib`, with one subfolder per kit) and then from `build/drive/<kit>/`, both relative to the folder you run in. A cell found in neither is characterised first into `build/drive/<kit>/`. Only its table file is written there, and `--jobs` sets the workers. An arc that `signoff/pending` lists as `numthreshwave:drive:KIT/CELL/ARC`, with ARC written as input, output, output edge and side state (`A-Y-fall_B1`), is refused with the row's reason. An error in the input, the table or a solve prints a line that starts with `numthreshwave drive: error:` and ends the command with status 2.
+
 ## The ngspice runner
 
-A session is one `ngspice -p` process with one thread, held by a worker while it works on one cell. Cells are spread over a pool of worker processes, and each worker has one run folder per kit, `build/run/<kit>/<n>`. Before a session starts, the runner writes the folder's `.spiceinit` (the kit's own for IHP, the project's short one for sky130), sets `HOME` to the run folder and sets `PDK` and `PDK_ROOT` for both kits. ngspice reads `./.spiceinit` and, when that is missing, `~/.spiceinit`, so an init file in your home or one left by the other kit can never reach a run. The session sources the cell's circuit once, which loads the models once per cell. Each block of commands is sent followed by an `echo` of a sentinel, and stdout and stderr are read up to the sentinel. Only whole `name = value` lines are taken as values, because pipe mode echoes every command after its prompt.
+A session is one `ngspice -p` process with one thread, held by a worker while it works on one cell. Cells are spread over a pool of worker processes. Each process claims a run folder of its own per kit, `build/run/<kit>/<n>`, by an exclusive lock on the folder's `.claim` file that it holds until it exits, taking the first free n from its worker number up. Two commands that share `build/` (a `drive` beside a `characterise`) therefore never source each other's circuits. Before a session starts, the runner writes the folder's `.spiceinit` (the kit's own for IHP, the project's short one for sky130), sets `HOME` to the run folder and sets `PDK` and `PDK_ROOT` for both kits. ngspice reads `./.spiceinit` and, when that is missing, `~/.spiceinit`, so an init file in your home or one left by the other kit can never reach a run. The session sources the cell's circuit once, which loads the models once per cell. Each block of commands is sent followed by an `echo` of a sentinel, and stdout and stderr are read up to the sentinel. Only whole `name = value` lines are taken as values, because pipe mode echoes every command after its prompt.
 
 A block fails on any of these:
 
@@ -194,7 +317,7 @@ Set `NUMTHRESHWAVE_BUILD` to move `build/` elsewhere.
 |---|---|
 | `install` | creates `.venv` and installs the project with pytest |
 | `characterise-ci` | empties the ngspice cache and characterises the CI cells of both kits into `build/lib/<kit>/`, printing the time per kit |
-| `test` | pytest on `tests/` |
+| `test` | pytest on `tests/`. The drive tests read the CI cells' tables from `build/lib/`, and characterise sg13g2_buf_8 into `build/drive/ihp-sg13g2/` when its table is missing. |
 | `pending` | checks `signoff/pending` against the written Liberty |
 | `signoff` | `signoff run` on `signoff/sky130hd.toml` and `signoff/sg13g2.toml`, passing on `SIGNOFF PASS` or `SIGNOFF OPEN` |
 
@@ -208,14 +331,15 @@ Each signoff configuration reads the CI cells from `build/lib/<kit>/` and every 
 
 signoff reads the Liberty named in each configuration. It checks that OpenSTA and Yosys read it and that the function holds in ngspice. Delays and slews must agree with fresh ngspice runs on and between grid points within 5 % or 2 ps, and their median error against the kit's own tables must be at most 25 %. The committed samples in `liberty/<kit>/` must equal the rebuilt ones. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
-Each configuration also plants the faults in `tests/faults/` in a copy of the project, rebuilds the Liberty with `make liberty` and expects a named `arcs` item to fail. A fault must fail on value, because a crash is never counted as a catch.
+Each configuration also plants the faults in `tests/faults/` in a copy of the project. For a fault in the Liberty path, signoff rebuilds the Liberty with `make liberty` and expects a named `arcs` item to fail. The MVTM solve is not in the Liberty, so its fault entry runs its own test command instead and expects the given words in its output. A fault must fail on value, because a crash is never counted as a catch.
 
-| fault | planted in | must fail, on both kits |
-|---|---|---|
-| `nand2_a_rise_fall_swapped.patch` (rise and fall tables swapped on the nand2_1 A arc) | the Liberty writer | `arcs`, nand2_1 A to Y falling delay |
-| `load_axis_pf_as_ff.patch` (load axis in pF read as fF) | the table reader, through which the Liberty is written | `arcs`, nand2_1 A to Y falling delay between grid points |
+| fault | planted in | configurations | must fail |
+|---|---|---|---|
+| `nand2_a_rise_fall_swapped.patch` (rise and fall tables swapped on the nand2_1 A arc) | the Liberty writer | both | `arcs`, nand2_1 A to Y falling delay |
+| `load_axis_pf_as_ff.patch` (load axis in pF read as fF) | the table reader, through which the Liberty is written | both | `arcs`, nand2_1 A to Y falling delay between grid points |
+| `cd_wrong_interval.patch` (Cd,p formed from the charge of the interval one threshold behind) | `mvtm` | sky130hd only, because it does not depend on the kit | `.venv/bin/python -m pytest -p no:cacheprovider tests/test_mvtm.py -k resistor_driver`, which must print "off the exact solution" |
 
-The faults for the MVTM solve (Cd,p from the charge of the wrong interval) and for xor2_1 (one NMOS length doubled) stand on the pending list until their parts are built.
+The fault for xor2_1 (one NMOS length doubled) stands on the pending list until xor2_1 is characterised.
 
 ## Reports
 
@@ -230,8 +354,8 @@ The committed `reports/characterise.md` was written from the build of a CI run o
 | row | key | example |
 |---|---|---|
 | a cell not characterised yet, or left out because its model misses | `CONFIG:liberty:CELL/tt/present` | `sky130hd:liberty:sky130_fd_sc_hd__mux2_1/tt/present` |
-| an arc whose MVTM model misses, still run by `sweep` and reported there as a miss | `numthreshwave:drive:KIT/CELL/ARC` | `numthreshwave:drive:ihp-sg13g2/sg13g2_buf_8/A-X-fall` |
-| a part of the specification not built yet | `numthreshwave:AREA:ITEM` | `numthreshwave:faults:cd_wrong_interval` |
+| an arc whose MVTM model misses, refused by `drive`, still run by `sweep` and reported there as a miss | `numthreshwave:drive:KIT/CELL/ARC` | `numthreshwave:drive:ihp-sg13g2/sg13g2_buf_8/A-X-fall` |
+| a part of the specification not built yet | `numthreshwave:AREA:ITEM` | `numthreshwave:sweep:grid` |
 | a shortcoming of signoff itself | any key, with a reason that starts with `tool:` | |
 
 signoff checks the rows with its own keys and refuses a row under which nothing fails. The project checks the rest with `python -m numthreshwave.pending signoff/pending --lib build/lib`, which fails when
