@@ -48,7 +48,7 @@ The design review of the architecture found seven faults (rows 1 to 7), a second
      - high
      - The gate's error budget allows at most 1 % for table interpolation and 0.3 ps for the ngspice time step, and leaves the rest to the method. The V spacing is 0.05. The MVTM work starts with a risk run on buf_8 and and2_4 at Cn = 2 fF with R = 342 Ω and 1022 Ω, and the design changes (for example with thresholds placed at the waveform's knee) if the slew still misses.
      - The risk run's report, ``reports/risk-run.md`` (written by ``python -m numthreshwave.risk``), gives each figure's error against ngspice and its split into table, time step and method. Then the accuracy gate on the grid, with the sweep (issue 5).
-     - V spacing, solve and risk run built. Accuracy gate not built yet.
+     - V spacing, solve and risk run built. The run found the table and time step parts below 1 ps, and method errors past the bounds on the two-stage drivers at Cn = 2 fF (sky130 buf_8 and and2_4 falling, IHP buf_8), which thresholds every 0.01 of the swing do not mend. The thresholds stay, and those six arcs stand on the pending list as ``numthreshwave:drive`` rows with their largest error. Accuracy gate not built yet.
    * - 7
      - One ``tran`` line for every point of a deck. The fastest ramp sets a small largest step for every point, and the slowest point sets the stop for all of them. sky130 xor2_1 rising into 1 pF needs 537,000 steps, and characterisation grows to 46 to 50 minutes on 2 cores.
      - medium
@@ -119,5 +119,5 @@ The design review of the architecture found seven faults (rows 1 to 7), a second
      - The first point of each slew in a sky130_fd_sc_hd__and2_4 rising block (5 ps, 0.5 fF) stopped at 137 ps at 1.749 V, short of the 0.98 threshold, because the first stop guess had no term for the internal delay of a two-stage cell. The failed ``meas`` stopped the characterisation.
      - medium
      - A lag probe per pin pair (5 ps, 0.5 fF, a stop of about 1 ns) measures the time to the last threshold, and the first point of each slew adds it to its stop.
-     - The characterisation of and2_4 in the risk run (``build/risk``). No unit test covers it.
-     - Lag probe built. Not covered by ``make check``.
+     - ``tests/test_steps.py::test_probe_gives_the_lag_of_its_bottom_load`` and ``test_first_stop_covers_the_probed_lag`` check the mechanism on a synthetic probe. The and2_4 case itself ran in the risk run's characterisation (``build/risk``), and and2_4 is not among the CI cells, so ``make check`` does not run it.
+     - Lag probe built and its mechanism tested. The and2_4 case is not in ``make check``.

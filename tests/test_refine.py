@@ -343,7 +343,8 @@ def resistor_points(ohms, calls):
 
 
 @pytest.mark.parametrize("loads_text, rounds", [(("pi:Cn=20f,R=500,Cf=480f",), 1),
-                                                (("pi:Cn=20f,R=500,Cf=480f", "pi:Cn=400f,R=1022,Cf=200f"), 1)])
+                                                (("pi:Cn=20f,R=500,Cf=480f", "pi:Cn=400f,R=1022,Cf=200f"), 1),
+                                                (("pi:Cn=400f,R=1022,Cf=200f", "pi:Cn=20f,R=500,Cf=480f"), 1)])
 def test_axis_grows_until_the_axis_loads_solve(monkeypatch, setup_, loads_text, rounds):
     calls = []
     monkeypatch.setattr(characterise, "simulate_points", resistor_points(2000.0, calls))
@@ -399,3 +400,19 @@ def test_threshold_step_outside_its_range_is_an_error(step):
         characterise.shares_every(step)
     print(f"  {step}: {caught.value}")
     assert "outside 0.005 to 0.1" in str(caught.value)
+
+
+def test_shortfall_takes_the_largest_capacitance_in_either_order(monkeypatch, setup_):
+    calls = []
+    monkeypatch.setattr(characterise, "simulate_points", resistor_points(2000.0, calls))
+    monkeypatch.setattr(characterise, "REFINE_ROUNDS", 0)
+    monkeypatch.setattr(characterise, "AXIS_ROUNDS", 0)
+    found = {}
+    for order in (("pi:Cn=20f,R=500,Cf=480f", "pi:Cn=100f,R=20,Cf=200f"),
+                  ("pi:Cn=100f,R=20,Cf=200f", "pi:Cn=20f,R=500,Cf=480f")):
+        monkeypatch.setattr(characterise, "AXIS_LOADS", order)
+        slews, loads, data, _history, _runs = characterise.refine_pair(None, setup_, CELL, "A-Y", [ARC], TOP, {})
+        found[order] = characterise.axis_shortfall(setup_, [ARC], slews, loads, data, setup_.shares())
+    print(f"  needed tops {[round(v * 1e15, 2) for v in found.values()]} fF")
+    first, second = found.values()
+    assert first == second and first > 480e-15

@@ -123,3 +123,40 @@ def test_real_deck_stops_per_point(setup_, tmp_path, monkeypatch):
         assert point["stop"] > point["tin"] + point["crossings"][-1]
         if slew == slews[-1]:
             assert point["stop"] > characterise.RAMP_START + ramp
+
+
+def test_first_stop_covers_the_probed_lag(setup_):
+    # the lag probe measures the time to the last threshold, and each first point adds it to its stop
+    cell = cells.load(KIT, "inv_2")
+    arc = cells.Arc("A", "Y", "fall", "rise", {})
+    points = [(FAST, 0.5e-15, setup_.ramp(FAST, arc.input_edge))]
+    stops = {}
+    for lag in (0.0, 400e-12):
+        control, _expect, _names, _stops = decks.transition_control(
+            cell, setup_.corner, [(arc, setup_.input_threshold("rise"))], [points], setup_.shares(),
+            characterise.RAMP_START, characterise.TAIL_FACTORS[0], [(20e3, lag)])
+        stops[lag] = next(float(m.group(2)) for m in map(SET_NUMBER.match, control.splitlines())
+                          if m and m.group(1) == "stopv")
+    print(f"  first stop {stops[0.0] * 1e12:.1f} ps without a lag, {stops[400e-12] * 1e12:.1f} ps with 400 ps")
+    assert stops[400e-12] - stops[0.0] == pytest.approx(400e-12, rel=1e-6)
+
+
+def test_probe_gives_the_lag_of_its_bottom_load(monkeypatch, setup_):
+    cell = cells.load(KIT, "inv_2")
+    arc = cells.Arc("A", "Y", "fall", "rise", {})
+    shares = setup_.shares()
+    labels = []
+
+    def simulate_points(session, setup_, cell, pair, arcs, wanted, drives=None, label=""):
+        labels.append((label, wanted, drives))
+        (slew, load), = wanted
+        last = 300e-12 if load == characterise.LOAD_BOTTOM else 900e-12
+        crossings = [last * share / shares[-1] for share in shares]
+        return {arc.name: {(slew, load): {"crossings": crossings}}}
+
+    monkeypatch.setattr(characterise, "simulate_points", simulate_points)
+    _top, drives = characterise.probe_top(None, setup_, cell, "A-Y", [arc])
+    print(f"  probes {[(label, wanted) for label, wanted, _drives in labels]}, drive {drives[arc.name]}")
+    assert drives[arc.name][1] == pytest.approx(300e-12)
+    lag_probe = next(entry for entry in labels if entry[0] == "lag probe")
+    assert lag_probe[2][arc.name] == (20e3, characterise.PROBE_LAG)

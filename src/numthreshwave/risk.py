@@ -59,6 +59,18 @@ def split(case, figure):
     return total, table_part, step, total - table_part - step
 
 
+def pending_rows(misses):
+    """Writes one pending row per arc with a miss, holding the arc's largest error in percent."""
+    worst = {}
+    for kit, case, figure, error, reference_value in misses:
+        key = f"numthreshwave:drive:{kit}/{case['arc_cell']}/{case['arc'].name}"
+        share = 100 * error / reference_value
+        if key not in worst or abs(share) > abs(worst[key][0]):
+            worst[key] = (share, figure, case["load"])
+    return [f"{key}  {NAMES[figure]} {share:+.1f} % at Cn {load.near * 1e15:g} fF, R {load.resistance:g} ohm "
+            f"in the risk run" for key, (share, figure, load) in worst.items()]
+
+
 def render(kit_cases, unsolved, bounds, command, started, seconds):
     lines = ["# MVTM risk run", ""]
     lines.append("The strongest drivers of each kit are solved first on the near-end load where the source "
@@ -176,15 +188,7 @@ def render(kit_cases, unsolved, bounds, command, started, seconds):
                      "its largest error, and `drive` refuses it until it passes:")
         lines.append("")
         lines.append("```")
-        worst = {}
-        for kit, case, figure, error, reference_value in misses:
-            key = f"numthreshwave:drive:{kit}/{case['arc_cell']}/{case['arc'].name}"
-            share = 100 * error / reference_value
-            if key not in worst or abs(share) > abs(worst[key][0]):
-                worst[key] = (share, figure, case["load"])
-        for key, (share, figure, load) in worst.items():
-            lines.append(f"{key}  {NAMES[figure]} {share:+.1f} % at Cn {load.near * 1e15:g} fF, "
-                         f"R {load.resistance:g} ohm in the risk run")
+        lines += pending_rows(misses)
         lines.append("```")
     else:
         lines.append("Every figure of every arc lies within its bound on both loads, so the thresholds stay at "

@@ -185,9 +185,9 @@ A load is given as one string, either a pi model or a uniform line.
 | `pi:Cn=20f,R=500,Cf=480f` | near-end capacitance Cn, series resistance R and far-end capacitance Cf |
 | `ladder:Cn=20f,R=500,C=200f,Cf=280f,N=5` | Cn, then N pi sections of R/N and C/N, then Cf at the far end |
 
-A load with R = 0, or a pi load with Cf = 0, is a plain capacitor of its total capacitance. Values are SPICE numbers, with a scale suffix (f, p, n, u, m, k, meg, g, t) or an exponent, and may carry their unit (`480fF`, `0.5kohm`). A number without a suffix is in SI units, so `Cn=20` means 20 F. The names may be in any case.
+A load with R = 0, or a pi load with Cf = 0, is a plain capacitor of its total capacitance. Values are SPICE numbers, with a scale suffix (f, p, n, u, m, k, meg, g, t) or an exponent, and may carry their unit (`480fF`, `0.5kohm`). A number without a suffix is in SI units, and a capacitance above 1 nF is refused, so `Cn=20` is an error that asks for a suffix such as `20f`. The names may be in any case.
 
-A load that cannot be used is an error that quotes it. This happens when a value is missing, given twice, not a value of that form, unreadable, negative or not finite, when N is not a whole number of 1 or more, when a ladder with a resistance has C = 0 (write it as a pi load), and when the load has no capacitance at all.
+A load that cannot be used is an error that quotes it. This happens when a value is missing, given twice, not a value of that form, unreadable, negative or not finite, when N is not a whole number of 1 or more, when a ladder with a resistance has C = 0 (write it as a pi load), when a capacitance lies above 1 nF, and when the load has no capacitance at all.
 
 ## The RC solver
 
@@ -247,7 +247,7 @@ One session is started for each cell, output and load shape (a plain capacitor, 
 
 Each point has its own `tran`. The largest step is a hundredth of the shorter of the input ramp and the near end's estimated edge, which is the table's transition at the capacitance that the driver sees before the line shields it. The stop comes from the table, at the near end's 0.98 crossing at the total capacitance with a margin, plus several Elmore delays of the far end. A point whose far end is short of 0.98 of the swing at its stop is sent again on its own with a longer tail, at most three tries in all, after which the run fails with an error that names the slew and the load.
 
-The near end is measured at every V threshold and the far end at the output and slew thresholds, both from the input crossing. Both ends must start at their rail, the crossings of each end must be in order, and the far end must not cross a level before the near end. Reference blocks are cached like every other block, so a second `drive` of the same point starts no ngspice.
+The near end is measured at every V threshold and the far end at the output and slew thresholds, both from the input crossing. Both ends must start at their rail, and the crossings of each end must be in order. Reference blocks are cached like every other block, so a second `drive` of the same point starts no ngspice.
 
 ## The drive command
 
@@ -281,7 +281,7 @@ Below the table come the range of Cd,p over the MVTM steps, the Ceff and its ite
 
 `--arc` names the input pin, the output pin and the output edge. Where the arc has several side states, `--when` picks one (`--when B=1`, or `--when A0=1,S=0` for several pins), and the slowest at the middle of the grid is used by default. The header line shows the side state that was used.
 
-The table is read from `--tables` (default `build/lib`, with one subfolder per kit) and then from `build/drive/<kit>/`, both relative to the folder you run in. A cell found in neither is characterised first into `build/drive/<kit>/`. Only its table file is written there, and `--jobs` sets the workers. An arc that `signoff/pending` lists as `numthreshwave:drive:KIT/CELL/ARC`, with ARC written as input, output, output edge and side state (`A-Y-fall_B1`), is refused with the row's reason. An error in the input, the table or a solve prints a line that starts with `numthreshwave drive: error:` and ends the command with status 2.
+The table is read from `--tables` (default `build/lib`, with one subfolder per kit) and then from `build/drive/<kit>/`, both inside the build folder (`build/`, or the folder that `NUMTHRESHWAVE_BUILD` names). A cell found in neither is characterised first into `build/drive/<kit>/`. Only its table file is written there, and `--jobs` sets the workers. An arc that `signoff/pending` lists as `numthreshwave:drive:KIT/CELL/ARC`, with ARC written as input, output, output edge and side state (`A-Y-fall_B1`), is refused with the row's reason. An error in the input, the table or a solve prints a line that starts with `numthreshwave drive: error:` and ends the command with status 2.
 
 ## The ngspice runner
 
