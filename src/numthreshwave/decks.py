@@ -108,6 +108,12 @@ def threshold_voltage(share, edge, vdd):
     return share * vdd if edge == "rise" else (1.0 - share) * vdd
 
 
+def crossing_measures(prefix, probe, shares, edge, vdd):
+    """One meas per share: the first time the node passes that share of the swing on the output edge."""
+    return [f"meas tran {prefix}{position} when v({probe})={number(threshold_voltage(share, edge, vdd))} {edge}=1"
+            for position, share in enumerate(shares)]
+
+
 def first_guess(ramp, load, drive, tail_factor, lag=0.0):
     """Stop time and largest step for the first load of a slew.
 
@@ -182,11 +188,8 @@ def transition_control(cell, corner, plan, points, shares, start, tail_factor, d
 
             # run and measure
             control.append("tran $tmaxv $stopv 0 $tmaxv")
-            out_dir = "rise" if arc.output_edge == "rise" else "fall"
             control.append(f"meas tran {name}_tin when v({node(arc.input)})={number(threshold_in)} {arc.input_edge}=1")
-            for number_v, share in enumerate(shares):
-                volts = threshold_voltage(share, arc.output_edge, vdd)
-                control.append(f"meas tran {name}_v{number_v} when v({node(arc.output)})={number(volts)} {out_dir}=1")
+            control += crossing_measures(f"{name}_v", node(arc.output), shares, arc.output_edge, vdd)
             control.append(f"meas tran {name}_q integ i(vdd_src)")
             control.append(f"meas tran {name}_qin integ i({source(arc.input)})")
             control.append(f"let {name}_vb = v({node(arc.output)})[0]")
@@ -266,7 +269,6 @@ def reference_control(cell, corner, arc, points, threshold_in, shares, far_share
     shape = shapes.pop()
     near, far = node(arc.output), far_node(arc.output, shape)
     vdd = corner.vdd
-    out_dir = "rise" if arc.output_edge == "rise" else "fall"
     control, expect, names, stops = [f"option gmin={number(TRAN_GMIN)}"], [], [], []
     for index, (slew, ramp, load, stop, tmax) in enumerate(points):
         name = f"r{index}"
@@ -292,12 +294,8 @@ def reference_control(cell, corner, arc, points, threshold_in, shares, far_share
         # run and measure both ends
         control.append(f"tran {number(tmax)} {number(stop)} 0 {number(tmax)}")
         control.append(f"meas tran {name}_tin when v({node(arc.input)})={number(threshold_in)} {arc.input_edge}=1")
-        for position, share in enumerate(shares):
-            volts = threshold_voltage(share, arc.output_edge, vdd)
-            control.append(f"meas tran {name}_n{position} when v({near})={number(volts)} {out_dir}=1")
-        for position, share in enumerate(far_shares):
-            volts = threshold_voltage(share, arc.output_edge, vdd)
-            control.append(f"meas tran {name}_f{position} when v({far})={number(volts)} {out_dir}=1")
+        control += crossing_measures(f"{name}_n", near, shares, arc.output_edge, vdd)
+        control += crossing_measures(f"{name}_f", far, far_shares, arc.output_edge, vdd)
         control.append(f"let {name}_vb = v({near})[0]")
         control.append(f"let {name}_fb = v({far})[0]")
         control.append(f"let {name}_ve = v({far})[length(v({far})) - 1]")

@@ -2,7 +2,7 @@
 
 The strongest drivers of each kit are solved first on the near-end load where the source paper's own MVTM misses its bounds ("Driver Waveform Computation for Timing Analysis with Multiple Voltage Threshold Driver Models", slide 12: at Cn = 2 fF, R = 342 ohm, gate delay -2.1 ps and near-end slew -16 %). Each arc is driven by a 20 ps input ramp (slew between the library's thresholds) into `pi:Cn=2f,R=342,Cf=200f` and `pi:Cn=2f,R=1022,Cf=200f`, and solved by MVTM and single Ceff on the cell's T(V, C) table and by ngspice on the kit's transistor netlist with the same load.
 
-Run: `python -m numthreshwave.risk --tables build/risk --fine build/risk-fine --out reports/risk-run.md` at commit 30b00a5 with uncommitted changes, 2026-12-20 08:03 UTC, 3 s. The tables were characterised by `numthreshwave characterise` into build/risk/ at the same commit.
+Run: `python -m numthreshwave.risk --tables build/risk --fine build/risk-fine --out reports/risk-run.md` at commit 9a2023d, 2026-12-20 08:32 UTC, 99 s. The tables were characterised by `numthreshwave characterise` into build/risk/ at the same commit.
 
 ## Errors against ngspice
 
