@@ -163,7 +163,7 @@ def main(argv=None):
     kit = kits.get(args.kit)
     cell_name = kit.cell_name(args.cell)
     try:
-        input_pin, output_pin, edge = drive.parse_arc(args.arc)
+        input_pin, output_pin, edge = cells.parse_arc(args.arc)
         slew = drive.parse_slew(args.slew)
         load = rc.parse_load(args.load)
     except (drive.DriveError, rc.LoadError) as error:

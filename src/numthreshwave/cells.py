@@ -1,14 +1,26 @@
 # Cell ports, functions and arcs
 
 import itertools
+import re
 from dataclasses import dataclass, field
 from functools import lru_cache
 
 from . import kits
 
 
+_ARC_SPEC = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*):([A-Za-z_][A-Za-z0-9_]*):(rise|fall)\s*$")
+
+
 class CellError(ValueError):
     pass
+
+
+def parse_arc(text):
+    """Reads 'A:Y:fall' into input pin, output pin and output edge."""
+    match = _ARC_SPEC.match(str(text))
+    if not match:
+        raise CellError(f"arc {text!r}: expected INPUT:OUTPUT:rise or INPUT:OUTPUT:fall, such as A:Y:fall")
+    return match.groups()
 
 
 @dataclass

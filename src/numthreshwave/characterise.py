@@ -337,7 +337,7 @@ def choose_points(setup_, misses, slews, loads, data, shares, rounds_left=1):
 AXIS_REACH = 64.0
 
 
-def provisional_table(setup_, arc, slews, loads, data, shares, reach=1.0):
+def provisional_table(setup_, cell_name, arc, slews, loads, data, shares, reach=1.0):
     """Builds an arc's T(V, C) table from the points simulated so far.
 
     With reach above 1 the table runs on past its top, linear in load from its last two
@@ -352,19 +352,19 @@ def provisional_table(setup_, arc, slews, loads, data, shares, reach=1.0):
         extra = [times[:, -1, :] + slope * (load - loads[-1]) for load in beyond]
         times = np.concatenate([times, np.stack(extra, axis=1)], axis=1)
         axis += beyond
-    return tables.MvtmTable(arc.input, arc.input, arc.output, arc.output_edge, arc.input_edge, dict(arc.side),
+    return tables.MvtmTable(cell_name, arc.input, arc.output, arc.output_edge, arc.input_edge, dict(arc.side),
                             np.array(shares), np.array(slews), np.array(axis), times,
                             np.zeros((len(slews), len(axis))), tables.thresholds_for(setup_.header, arc.output_edge))
 
 
-def axis_shortfall(setup_, arcs, slews, loads, data, shares):
+def axis_shortfall(setup_, arcs, slews, loads, data, shares, cell_name=""):
     """Solves every axis load by MVTM on a table extrapolated past its top.
 
     Gives the largest Cd,p that lies past the real top, or None when every solve stays inside.
     """
     needed = None
     for arc in arcs:
-        table = provisional_table(setup_, arc, slews, loads, data, shares, AXIS_REACH)
+        table = provisional_table(setup_, cell_name, arc, slews, loads, data, shares, AXIS_REACH)
         for text in AXIS_LOADS:
             try:
                 largest = float(mvtm.drive(table, AXIS_SLEW, rc.parse_load(text)).details["capacitances"].max())
@@ -430,7 +430,7 @@ def refine_pair(session, setup_, cell, pair, arcs, top, drives):
 
     # extend the load axis until every axis load solves inside it
     for number in range(1, AXIS_ROUNDS + 1):
-        needed = axis_shortfall(setup_, arcs, slews, loads, data, shares)
+        needed = axis_shortfall(setup_, arcs, slews, loads, data, shares, cell.name)
         if needed is None:
             break
         added = extension(loads, needed)
@@ -439,7 +439,7 @@ def refine_pair(session, setup_, cell, pair, arcs, top, drives):
         loads = sorted(loads + added)
         simulate([(s, c) for s in slews for c in added], f"axis extension {number}")
     else:
-        needed = axis_shortfall(setup_, arcs, slews, loads, data, shares)
+        needed = axis_shortfall(setup_, arcs, slews, loads, data, shares, cell.name)
         if needed is not None:
             log(f"  {cell.name} {pair}: Cd,p still reaches {needed * 1e15:.1f} fF after {AXIS_ROUNDS} extensions; "
                 f"loads that need it stay outside the table")

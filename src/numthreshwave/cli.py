@@ -75,7 +75,7 @@ def _liberty(args):
 def _drive(args):
     load = rc.parse_load(args.load)
     slew = drive.parse_slew(args.slew)
-    drive.parse_arc(args.arc)
+    cells.parse_arc(args.arc)
     drive.parse_when(args.when)
     bounds = metrics.load_bounds()
     print(f"drive: {args.kit} {args.cell} {args.arc}, slew {slew * 1e12:g} ps, load {load.text}", flush=True)

@@ -168,7 +168,8 @@ def transition_control(cell, corner, plan, points, shares, start, tail_factor, d
 
             if previous is None or previous[0] != slew:
                 # first load of a slew: a generous stop and a fine step
-                stop, tmax = first_guess(ramp, load, *drives[arc_number][:1], tail_factor, drives[arc_number][1])
+                per_farad, lag = drives[arc_number]
+                stop, tmax = first_guess(ramp, load, per_farad, tail_factor, lag)
                 stop += start
                 control.append(f"set stopv = {number(stop)}")
                 control.append(f"set tmaxv = {number(tmax)}")

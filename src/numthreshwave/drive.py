@@ -10,7 +10,6 @@ from . import cells, ceff, characterise, kits, metrics, mvtm, rc, reference, spi
 PENDING = Path(__file__).resolve().parents[2] / "signoff" / "pending"
 LIMITS = ("the input is a ramp", "the output is monotonic", "the load and the slew lie inside the table")
 
-_ARC = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*):([A-Za-z_][A-Za-z0-9_]*):(rise|fall)\s*$")
 _STATE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([01])\s*$")
 
 
@@ -20,14 +19,6 @@ class DriveError(ValueError):
 
 def log(message):
     print(message, flush=True)
-
-
-def parse_arc(text):
-    """Reads 'A:Y:fall' into input pin, output pin and output edge."""
-    match = _ARC.match(str(text))
-    if not match:
-        raise DriveError(f"arc {text!r}: expected INPUT:OUTPUT:rise or INPUT:OUTPUT:fall, such as A:Y:fall")
-    return match.groups()
 
 
 def parse_when(text):
@@ -144,7 +135,7 @@ def solve(kit_name, cell_name, arc_text, slew, load, when=None, folder=None, job
     kit = kits.get(kit_name)
     cell_name = kit.cell_name(cell_name)
     cells.read_subckt(kit, cell_name)
-    input_pin, output_pin, edge = parse_arc(arc_text)
+    input_pin, output_pin, edge = cells.parse_arc(arc_text)
     side = parse_when(when) if isinstance(when, (str, type(None))) else dict(when)
     path = ensure_tables(kit.name, cell_name, folder, jobs)
     cell_tables = tables.load(path)

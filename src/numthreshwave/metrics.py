@@ -51,12 +51,7 @@ class Waveform:
     def near_crossing(self, share):
         if not self.shares[0] <= share <= self.shares[-1]:
             raise MetricsError(f"share {share} lies outside the near-end waveform [{self.shares[0]}, {self.shares[-1]}]")
-        index = int(np.searchsorted(self.shares, share, side="left"))
-        if self.shares[index] == share:
-            return float(self.times[index])
-        low, high = index - 1, index
-        weight = (share - self.shares[low]) / (self.shares[high] - self.shares[low])
-        return float(self.times[low] + weight * (self.times[high] - self.times[low]))
+        return float(np.interp(share, self.shares, self.times))
 
     def far_crossing(self, share):
         return self.load.network.far_crossing(self.times, self.shares, share)

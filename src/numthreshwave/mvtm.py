@@ -25,7 +25,7 @@ class Driver:
     """The crossing times T(V, C) of one arc at one input slew: linear in load and between thresholds."""
 
     def __init__(self, table, slew):
-        index, weight = tables._locate(table.slews, slew, "slew")
+        index, weight = tables.locate(table.slews, slew, "slew")
         self.grid = (1 - weight) * table.times[index] + weight * table.times[index + 1]
         self.loads = table.loads
         self.shares = table.shares
@@ -38,7 +38,7 @@ class Driver:
             load = self.top
         elif self.bottom * (1 - EDGE_SHARE) <= load < self.bottom:
             load = self.bottom
-        j, w = tables._locate(self.loads, load, "load")
+        j, w = tables.locate(self.loads, load, "load")
         return float((1 - w) * self.grid[j, k] + w * self.grid[j + 1, k])
 
     def span(self, k, load):

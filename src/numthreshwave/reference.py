@@ -41,21 +41,13 @@ def arc_text(arc):
     return f"{text} when {arc.when}" if arc.side else text
 
 
-def parse_arc(spec):
-    """Reads 'A:Y:fall' as (input pin, output pin, output edge)."""
-    parts = [part.strip() for part in str(spec).split(":")]
-    if len(parts) != 3 or not all(parts) or parts[2].lower() not in ("rise", "fall"):
-        raise cellmod.CellError(f"arc {spec!r}: expected INPUT:OUTPUT:rise or INPUT:OUTPUT:fall, such as A:Y:fall")
-    return parts[0], parts[1], parts[2].lower()
-
-
 def find_arc(setup_, cell, spec, side=None, session=None):
     """Gives the cell's arc for a spec such as 'A:Y:fall' and, where the cell has several, a side state such as {'B': 1}.
 
     The cell's function is found first where it is not known yet, in the session given or in
     one of its own (from the cache where the function block ran before).
     """
-    pin, output, edge = parse_arc(spec)
+    pin, output, edge = cellmod.parse_arc(spec)
     if not cell.truth:
         if session is None:
             with characterise.open_session(setup_, cell) as own:

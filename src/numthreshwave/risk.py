@@ -15,7 +15,6 @@ LOADS = ("pi:Cn=2f,R=342,Cf=200f", "pi:Cn=2f,R=1022,Cf=200f")
 CELLS = {"sky130A": ("sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__and2_4"),
          "ihp-sg13g2": ("sg13g2_buf_8", "sg13g2_and2_1")}
 FINE_STEP = 4.0
-NAMES = metrics.LABELS
 
 
 def log(message):
@@ -59,6 +58,11 @@ def split(case, figure):
     return total, table_part, step, total - table_part - step
 
 
+def row_start(kit, case):
+    """Opens a table row with the kit, cell, arc and line resistance of one case."""
+    return f"| {kit} | {case['arc_cell']} | {case['arc'].name} | {case['load'].resistance:g} | "
+
+
 def pending_rows(misses):
     """Writes one pending row per arc with a miss, holding the arc's largest error in percent."""
     worst = {}
@@ -67,7 +71,7 @@ def pending_rows(misses):
         share = 100 * error / reference_value
         if key not in worst or abs(share) > abs(worst[key][0]):
             worst[key] = (share, figure, case["load"])
-    return [f"{key}  {NAMES[figure]} {share:+.1f} % at Cn {load.near * 1e15:g} fF, R {load.resistance:g} ohm "
+    return [f"{key}  {metrics.LABELS[figure]} {share:+.1f} % at Cn {load.near * 1e15:g} fF, R {load.resistance:g} ohm "
             f"in the risk run" for key, (share, figure, load) in worst.items()]
 
 
@@ -104,8 +108,8 @@ def render(kit_cases, unsolved, bounds, command, started, seconds):
                 ok = metrics.within(mv.get(figure), reference_value, pct, ps)
                 if not ok:
                     misses.append((kit, case, figure, error, reference_value))
-                lines.append(f"| {kit} | {case['arc_cell']} | {case['arc'].name} | {case['load'].resistance:g} | "
-                             f"{NAMES[figure]} | {reference_value * 1e12:.2f} | {mv.get(figure) * 1e12:.2f} | "
+                lines.append(row_start(kit, case) +
+                             f"{metrics.LABELS[figure]} | {reference_value * 1e12:.2f} | {mv.get(figure) * 1e12:.2f} | "
                              f"{error * 1e12:+.2f} ps ({100 * error / reference_value:+.1f} %) | "
                              f"{ceff_error * 1e12:+.2f} ps ({100 * ceff_error / reference_value:+.1f} %) | "
                              f"{'yes' if ok else 'no'} |")
@@ -127,8 +131,8 @@ def render(kit_cases, unsolved, bounds, command, started, seconds):
         for case in cases:
             for figure in metrics.FIGURES:
                 total, table_part, step, method = split(case, figure)
-                lines.append(f"| {kit} | {case['arc_cell']} | {case['arc'].name} | {case['load'].resistance:g} | "
-                             f"{NAMES[figure]} | {total * 1e12:+.2f} | {table_part * 1e12:+.2f} | {step * 1e12:+.3f} | "
+                lines.append(row_start(kit, case) +
+                             f"{metrics.LABELS[figure]} | {total * 1e12:+.2f} | {table_part * 1e12:+.2f} | {step * 1e12:+.3f} | "
                              f"{method * 1e12:+.2f} | {case['middle'] * 1e15:.1f} |")
     lines.append("")
 
@@ -145,7 +149,7 @@ def render(kit_cases, unsolved, bounds, command, started, seconds):
             errors = crossing_errors(case)
             thresholds = case["mvtm"].thresholds
             values = [errors[round(thresholds[key], 4)] for key in ("slew_low", "output", "slew_high")]
-            lines.append(f"| {kit} | {case['arc_cell']} | {case['arc'].name} | {case['load'].resistance:g} | "
+            lines.append(row_start(kit, case)
                          + " | ".join(f"{value * 1e12:+.2f}" for value in values) + " |")
     lines.append("")
 
@@ -166,8 +170,8 @@ def render(kit_cases, unsolved, bounds, command, started, seconds):
                 reference_value = case["spice"].figures.get(figure)
                 coarse = case["mvtm"].figures().get(figure) - reference_value
                 fine = case["fine_mvtm"].figures().get(figure) - reference_value
-                lines.append(f"| {kit} | {case['arc_cell']} | {case['arc'].name} | {case['load'].resistance:g} | "
-                             f"{NAMES[figure]} | {coarse * 1e12:+.2f} ps ({100 * coarse / reference_value:+.1f} %) | "
+                lines.append(row_start(kit, case) +
+                             f"{metrics.LABELS[figure]} | {coarse * 1e12:+.2f} ps ({100 * coarse / reference_value:+.1f} %) | "
                              f"{fine * 1e12:+.2f} ps ({100 * fine / reference_value:+.1f} %) |")
         lines.append("")
 
@@ -178,7 +182,7 @@ def render(kit_cases, unsolved, bounds, command, started, seconds):
         lines.append(f"{len(misses)} figures miss their bound:")
         lines.append("")
         for kit, case, figure, error, reference_value in misses:
-            lines.append(f"- {kit} {case['arc_cell']} {case['arc'].name} on {case['load'].text}: {NAMES[figure]} "
+            lines.append(f"- {kit} {case['arc_cell']} {case['arc'].name} on {case['load'].text}: {metrics.LABELS[figure]} "
                          f"{error * 1e12:+.2f} ps ({100 * error / reference_value:+.1f} %)")
         lines.append("")
         lines.append("The table and time step parts stay below 1 ps at every point, so each miss is the method's "
@@ -239,7 +243,7 @@ def main(argv=None):
                                                      table.output_edge, dict(table.side))
                             case["fine_mvtm"] = mvtm.drive(fine_table, SLEW, case["load"])
                         mv, sp = case["mvtm"].figures(), case["spice"].figures
-                        log("  " + ", ".join(f"{NAMES[f]} {mv.get(f) * 1e12:.2f} ps against {sp.get(f) * 1e12:.2f} ps"
+                        log("  " + ", ".join(f"{metrics.LABELS[f]} {mv.get(f) * 1e12:.2f} ps against {sp.get(f) * 1e12:.2f} ps"
                                              for f in metrics.FIGURES))
                         kit_cases.setdefault(kit, []).append(case)
         sessions.close()

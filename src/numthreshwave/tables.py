@@ -23,7 +23,7 @@ def _scale(units, quantity):
         raise TableError(f"the table file gives no known unit for {quantity}") from None
 
 
-def _locate(axis, value, name):
+def locate(axis, value, name):
     """Finds the interval of a sorted axis that holds value; outside the axis is an error."""
     low, high = axis[0], axis[-1]
     span = high - low
@@ -57,8 +57,8 @@ class MvtmTable:
         return f"{self.input}-{self.output}-{self.output_edge}{state}"
 
     def _weights(self, slew, load):
-        i, u = _locate(self.slews, slew, "slew")
-        j, w = _locate(self.loads, load, "load")
+        i, u = locate(self.slews, slew, "slew")
+        j, w = locate(self.loads, load, "load")
         return i, u, j, w
 
     def _bilinear(self, grid, slew, load):
@@ -68,7 +68,7 @@ class MvtmTable:
 
     def crossing(self, share, slew, load):
         """Time at which the output has moved 'share' of the swing: linear in V, bilinear in slew and load."""
-        k, v = _locate(self.shares, share, "V share")
+        k, v = locate(self.shares, share, "V share")
         column = (1 - v) * self.times[:, :, k] + v * self.times[:, :, k + 1]
         return float(self._bilinear(column, slew, load))
 
