@@ -19,12 +19,6 @@ def say(message):
     print(f"bench: {message}", flush=True)
 
 
-def process_cpu(pid):
-    """Reads the user and system CPU seconds of a running process from /proc."""
-    fields = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()
-    return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
-
-
 def further_loads(load):
     """Gives loads of the same shape as the first, the far end scaled, or the near end where a pi load has no far end."""
     if load.far > 0:
@@ -33,7 +27,7 @@ def further_loads(load):
 
 
 def shown(figures):
-    return ", ".join(f"{name.replace('_', ' ')} {figures.get(name) * 1e12:.2f} ps" for name in metrics.FIGURES)
+    return ", ".join(f"{metrics.LABELS[name]} {figures.get(name) * 1e12:.2f} ps" for name in metrics.FIGURES)
 
 
 def time_method(name, method, table, slew, load, repeats):
@@ -71,7 +65,7 @@ def time_reference(kit_name, cell_name, table, slew, load):
             python = time.process_time() - cpu_started
             session = sessions.get(cell, arc.output, load.shape)
             pid = session.process.pid
-            first_cpu = process_cpu(pid)
+            first_cpu = session._usage(pid)[0]
             stats = dict(session.stats)
             timing["first"] = {"calls": 1, "wall": wall, "cpu": python + first_cpu, "ngspice": first_cpu}
             timing["load"] = {"calls": 1, "wall": stats["load_seconds"], "cpu": stats["load_cpu_seconds"],
@@ -87,7 +81,7 @@ def time_reference(kit_name, cell_name, table, slew, load):
                                   sessions=sessions)
             wall = time.perf_counter() - wall_started
             python = time.process_time() - cpu_started
-            block_cpu = process_cpu(pid) - first_cpu
+            block_cpu = session._usage(pid)[0] - first_cpu
             count = len(further)
             timing["further"] = {"calls": count, "wall": wall / count, "cpu": (python + block_cpu) / count,
                                  "ngspice": block_cpu / count}
