@@ -10,7 +10,7 @@ KIT = "ihp-sg13g2"
 FAST, SLOW = 10e-12, 500e-12
 LOADS = [1e-15, 4e-15, 16e-15]
 SET_NUMBER = re.compile(r"^set (stopv|tmaxv) = ([-+0-9.eE]+)$")
-NX_MAX = re.compile(r"^let nx_max = \(([-+0-9.eE]+) \+ nx_tr")
+NX_MAX = re.compile(r"^let nx_cap = \(([-+0-9.eE]+) \+ nx_tr")
 CHAIN_SET = re.compile(r'^set chain_(\w+) = "\$&(m\d+_v\d+)"$')
 
 
@@ -160,3 +160,62 @@ def test_probe_gives_the_lag_of_its_bottom_load(monkeypatch, setup_):
     assert drives[arc.name][1] == pytest.approx(300e-12)
     lag_probe = next(entry for entry in labels if entry[0] == "lag probe")
     assert lag_probe[2][arc.name] == (20e3, characterise.PROBE_LAG)
+
+
+@pytest.mark.parametrize("transition, floor", [(190e-12, False), (210e-12, True)])
+def test_step_floor_takes_over_just_past_the_ramp_bound(transition, floor):
+    # a 10 ps ramp bounds the step to 0.2 ps, which a thousandth of the transition passes at 200 ps
+    ramp, load = 10e-12, 100e-15
+    _stop, step = decks.first_guess(ramp, load, transition / load, characterise.TAIL_FACTORS[0])
+    expected = transition / decks.STEP_FLOOR if floor else ramp / 50
+    print(f"  transition {transition * 1e12:g} ps: step {step * 1e12:.4f} ps, expected {expected * 1e12:.4f} ps")
+    assert step == pytest.approx(expected, rel=1e-9)
+
+
+def test_step_floor_keeps_the_crossings(setup_, tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "BUILD", tmp_path / "build")
+    monkeypatch.setitem(spice._WORKER, "index", 0)
+
+    # chain a fast ramp from a small load to a large one, with and without the floor
+    cell = cells.load(KIT, "inv_2")
+    wanted = [(5e-12, 2e-15), (5e-12, 100e-15), (5e-12, 400e-15)]
+    found = {}
+    with characterise.open_session(setup_, cell) as session:
+        characterise.run_function(session, setup_, cell)
+        arc = next(arc for arc in cell.arcs() if arc.output_edge == "rise")
+        for label, divisor in (("floor", decks.STEP_FLOOR), ("ramp bound only", 1e30)):
+            monkeypatch.setattr(decks, "STEP_FLOOR", divisor)
+            points = characterise.run_points(session, setup_, cell, [(arc, wanted)], label)[arc.name]
+            found[label] = points[wanted[-1]]["crossings"]
+            before = points[wanted[-2]]["crossings"]
+
+    # check that the floor set the last point's step
+    shares = setup_.shares()
+    transition = before[shares.index(0.8)] - before[shares.index(0.2)]
+    ramp = setup_.ramp(wanted[-1][0], arc.input_edge)
+    print(f"  previous transition {transition * 1e12:.1f} ps: floor {transition / 1000 * 1e12:.3f} ps, "
+          f"ramp bound {min(ramp, transition) / 100 * 1e12:.3f} ps")
+    assert transition / 1000 > min(ramp, transition) / 100
+
+    # compare every threshold
+    for share, with_floor, without in zip(setup_.shares(), found["floor"], found["ramp bound only"]):
+        difference = with_floor - without
+        print(f"  share {share:.2f}: {without * 1e12:9.2f} ps without the floor, difference {difference * 1e12:+.3f} ps")
+        assert abs(difference) <= max(0.35e-12, 5e-4 * abs(without))
+
+
+def test_pin_capacitance_stop_covers_the_lag(monkeypatch, setup_):
+    # the pin capacitance block runs before the lag probe, so it takes the probe's own allowance
+    cell = cells.load(KIT, "inv_2")
+    arcs = [cells.Arc("A", "Y", "fall", "rise", {}), cells.Arc("A", "Y", "rise", "fall", {})]
+    seen = []
+
+    def run_points(session, setup_, cell, jobs, label, drives=None):
+        seen.append(drives)
+        return {arc.name: {(characterise.PIN_SLEW, characterise.LOAD_BOTTOM): {"input_charge": 1e-15}}
+                for arc, _points in jobs}
+
+    monkeypatch.setattr(characterise, "run_points", run_points)
+    caps = characterise.pin_capacitance(None, setup_, cell, arcs)
+    print(f"  drives {seen}, capacitances {caps}")
+    assert seen and all(drives[arc.name] == (20e3, characterise.PROBE_LAG) for drives in seen for arc in arcs)

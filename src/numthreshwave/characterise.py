@@ -501,12 +501,15 @@ def pin_capacitance(session, setup_, cell, arcs):
     """Charge drawn by each input over a ramp at PIN_SLEW into the smallest load, divided by the swing.
 
     One point per arc and one block per input pin, so that a cell split over two workers sends
-    the same blocks as a whole one. The largest value over the side states is kept.
+    the same blocks as a whole one. The largest value over the side states is kept. The stop
+    allows for the lag probe's delay, because a cell with internal stages (mux2_1) reaches
+    its last threshold long after the ramp.
     """
     found = {}
+    lagged = {arc.name: (20e3, PROBE_LAG) for arc in arcs}
     for pin in dict.fromkeys(arc.input for arc in arcs):
         jobs = [(arc, [(PIN_SLEW, LOAD_BOTTOM)]) for arc in arcs if arc.input == pin]
-        found.update(run_points(session, setup_, cell, jobs, f"{cell.name} {pin} pin capacitance"))
+        found.update(run_points(session, setup_, cell, jobs, f"{cell.name} {pin} pin capacitance", lagged))
     caps = {}
     for arc in arcs:
         value = abs(found[arc.name][(PIN_SLEW, LOAD_BOTTOM)]["input_charge"]) / setup_.vdd

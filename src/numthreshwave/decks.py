@@ -114,6 +114,13 @@ def crossing_measures(prefix, probe, shares, edge, vdd):
             for position, share in enumerate(shares)]
 
 
+# A step bound by a fast ramp is kept to at least a thousandth of the output transition. A 5 ps
+# ramp into a weak cell's largest load otherwise takes a 0.1 ps step over a 100 ns run (40 s a
+# point), while the ramp's corners are breakpoints of the source and the crossings move by less
+# than 0.35 ps (0.05 %) with the floor.
+STEP_FLOOR = 1000
+
+
 def first_guess(ramp, load, drive, tail_factor, lag=0.0):
     """Stop time and largest step for the first load of a slew.
 
@@ -123,7 +130,7 @@ def first_guess(ramp, load, drive, tail_factor, lag=0.0):
     transition = drive * load
     tau = transition / math.log(4.0)
     stop = ramp + tail_factor / 5.0 * (1.3 * math.log(1000.0) * tau + 100e-12 + lag)
-    tmax = min(ramp, max(2e-12, transition)) / 50
+    tmax = max(min(ramp, max(2e-12, transition)) / 50, transition / STEP_FLOOR)
     return stop, tmax
 
 
@@ -183,7 +190,9 @@ def transition_control(cell, corner, plan, points, shares, start, tail_factor, d
                     f"let nx_stop = {number(start + ramp + 20e-12)} + {number(scale * 1.2)} * (nx_late + {number(tail_factor)} * nx_tau)",
                     'set stopv = "$&nx_stop"',
                     "let nx_tr = abs($chain_high - $chain_low)",
-                    f"let nx_max = ({number(ramp)} + nx_tr - abs({number(ramp)} - nx_tr)) / 100",
+                    f"let nx_cap = ({number(ramp)} + nx_tr - abs({number(ramp)} - nx_tr)) / 100",
+                    f"let nx_floor = nx_tr / {STEP_FLOOR}",
+                    "let nx_max = (nx_cap + nx_floor + abs(nx_cap - nx_floor)) / 2",
                     'set tmaxv = "$&nx_max"',
                 ]
 
