@@ -116,8 +116,8 @@ def crossing_measures(prefix, probe, shares, edge, vdd):
 
 # A step bound by a fast ramp is kept to at least a thousandth of the output transition. A 5 ps
 # ramp into a weak cell's largest load otherwise takes a 0.1 ps step over a 100 ns run (40 s a
-# point), while the ramp's corners are breakpoints of the source and the crossings move by less
-# than 0.35 ps (0.05 %) with the floor.
+# point), while the ramp's corners are breakpoints of the source, so the crossings of such a
+# point move by less than 0.1 ps with the floor.
 STEP_FLOOR = 1000
 
 
