@@ -9,9 +9,10 @@ KITS ?= sky130A ihp-sg13g2
 # Cells of both kits
 # CI rebuilds CI_CELLS from an empty cache; make characterise builds every cell, and the
 # others are committed under liberty/<kit>/ with the report of that run.
-CI_CELLS := inv_2,nand2_1
-ALL_CELLS := inv_2,nand2_1
-CELLS ?= $(ALL_CELLS)
+CI_CELLS := inv_2,nand2_1,xor2_1,buf_8
+ALL_CELLS_sky130A := inv_2,nand2_1,xor2_1,and2_4,mux2_1,buf_8
+ALL_CELLS_ihp-sg13g2 := inv_2,nand2_1,xor2_1,and2_1,mux2_1,buf_8
+CELLS ?=
 JOBS ?= $(shell nproc 2>/dev/null || echo 2)
 SIGNOFF_CONFIGS ?= sky130hd sg13g2
 
@@ -35,10 +36,17 @@ $(INSTALLED): pyproject.toml | $(VENV)/bin/python
 	touch $@
 
 # Characterise each kit
+# With no CELLS, each kit takes its own list, since the and2 drive differs between the kits.
 characterise: install
 	@for kit in $(KITS); do \
 	  start=$$(date +%s); \
-	  $(NUMTHRESHWAVE) characterise --kit $$kit --cells $(CELLS) --out build/lib/$$kit --jobs $(JOBS); \
+	  cells='$(CELLS)'; \
+	  case $$kit in \
+	    sky130A) all='$(ALL_CELLS_sky130A)' ;; \
+	    ihp-sg13g2) all='$(ALL_CELLS_ihp-sg13g2)' ;; \
+	    *) echo "characterise: no cell list for kit $$kit" >&2; exit 1 ;; \
+	  esac; \
+	  $(NUMTHRESHWAVE) characterise --kit $$kit --cells $${cells:-$$all} --out build/lib/$$kit --jobs $(JOBS); \
 	  echo "characterise: $$kit took $$(( $$(date +%s) - start )) s"; \
 	done
 

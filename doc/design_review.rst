@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the architecture found seven faults (rows 1 to 7), a second review added three cases (rows S1 to S3), and the review of the change to one ngspice session per cell found six faults (rows R1 to R6). Rows D1 and D2 are faults found while the MVTM solve, the ngspice reference and the drive command were built. A row is fixed when its fix is in the code and the test or run that covers it is part of ``make check``. Parts that are not built yet stand on the pending list. Issue numbers refer to the project's issue list, in which issue 3 is the MVTM solve and issue 5 the sweep.
+The design review of the architecture found seven faults (rows 1 to 7), a second review added three cases (rows S1 to S3), and the review of the change to one ngspice session per cell found six faults (rows R1 to R6). Rows D1 and D2 are faults found while the MVTM solve, the ngspice reference and the drive command were built, and rows D3 and D4 while the remaining cells were characterised (issue 4). A row is fixed when its fix is in the code and the test or run that covers it is part of ``make check``. Parts that are not built yet stand on the pending list. Issue numbers refer to the project's issue list, in which issue 3 is the MVTM solve and issue 5 the sweep.
 
 .. list-table::
    :header-rows: 1
@@ -121,3 +121,16 @@ The design review of the architecture found seven faults (rows 1 to 7), a second
      - A lag probe per pin pair (5 ps, 0.5 fF, a stop of about 1 ns) measures the time to the last threshold, and the first point of each slew adds it to its stop.
      - ``tests/test_steps.py::test_probe_gives_the_lag_of_its_bottom_load`` and ``test_first_stop_covers_the_probed_lag`` check the mechanism on a synthetic probe. The and2_4 case itself ran in the risk run's characterisation (``build/risk``), and and2_4 is not among the CI cells, so ``make check`` does not run it.
      - Lag probe built and its mechanism tested. The and2_4 case is not in ``make check``.
+   * - D3
+     - The load axis pre-pass carries weak cells to large loads (sky130 xor2_1 from 70.9 fF to 836 fF). A 5 ps ramp into 836 fF took a largest step of a hundredth of the 8.3 ps ramp over a run of more than 100 ns, about 40 s of CPU for that one point, and sky130 xor2_1 alone took about 25 minutes on one worker.
+     - medium
+     - The largest step is never less than a thousandth of the expected output transition. The ramp's corners are breakpoints of the source, so ngspice still places time points on them.
+     - ``tests/test_steps.py::test_step_floor_keeps_the_crossings`` runs a chained IHP inv_2 point at 5 ps into 400 fF with and without the floor, and every crossing must agree within 0.35 ps or 0.05 %. ``test_step_floor_takes_over_just_past_the_ramp_bound`` checks the limit on both sides. ``bench/step_floor.py`` gives the CPU ratio and the crossing difference on the largest loads of xor2_1 and buf_8 of both kits.
+     - fixed
+   * - D4
+     - The pin capacitance block of sky130_fd_sc_hd__mux2_1 ran before the lag probe with no lag in its stop, and the output of the two-stage path had not crossed 0.3 of the swing at the stop. Its failed ``meas`` stopped the characterisation.
+     - medium
+     - The pin capacitance points take the lag probe's stop allowance (1 ns), as the lag probe itself does.
+     - ``tests/test_steps.py::test_pin_capacitance_stop_covers_the_lag`` checks that the pin capacitance points carry the allowance. The mux2_1 case itself is not among the CI cells, so ``make check`` does not run it, and ``make characterise`` runs it on both kits.
+     - Fixed and its mechanism tested. The mux2_1 case is not in ``make check``.
+

@@ -11,10 +11,51 @@ SUPPLIES = {
     "ihp-sg13g2": {"VDD": "primary_power", "VSS": "primary_ground"},
 }
 
+# inputs, output, rule and function text of each cell; and2 is and2_4 on sky130A and and2_1 on ihp-sg13g2
 CELLS = {
-    "inv_2": (["A"], lambda a: 1 - a, "!A"),
-    "nand2_1": (["A", "B"], lambda a, b: 1 - (a & b), "!A | !B"),
+    "inv_2": (["A"], "Y", lambda a: 1 - a, "!A"),
+    "nand2_1": (["A", "B"], "Y", lambda a, b: 1 - (a & b), "!A | !B"),
+    "xor2_1": (["A", "B"], "X", lambda a, b: a ^ b, "(!A&B) | (A&!B)"),
+    "and2": (["A", "B"], "X", lambda a, b: a & b, "(A&B)"),
+    "mux2_1": (["A0", "A1", "S"], "X", lambda a0, a1, s: a1 if s else a0, "(A0&!S) | (A1&S)"),
+    "buf_8": (["A"], "X", lambda a: a, "A"),
 }
+AND2 = {"sky130A": "and2_4", "ihp-sg13g2": "and2_1"}
+
+# arcs worked out by hand from each truth table: input pin, output edge, input edge and side state
+ARCS = {
+    "xor2_1": [
+        ("A", "rise", "rise", {"B": 0}), ("A", "fall", "fall", {"B": 0}),
+        ("A", "rise", "fall", {"B": 1}), ("A", "fall", "rise", {"B": 1}),
+        ("B", "rise", "rise", {"A": 0}), ("B", "fall", "fall", {"A": 0}),
+        ("B", "rise", "fall", {"A": 1}), ("B", "fall", "rise", {"A": 1}),
+    ],
+    "and2": [
+        ("A", "rise", "rise", {"B": 1}), ("A", "fall", "fall", {"B": 1}),
+        ("B", "rise", "rise", {"A": 1}), ("B", "fall", "fall", {"A": 1}),
+    ],
+    "mux2_1": [
+        ("A0", "rise", "rise", {"A1": 0, "S": 0}), ("A0", "fall", "fall", {"A1": 0, "S": 0}),
+        ("A0", "rise", "rise", {"A1": 1, "S": 0}), ("A0", "fall", "fall", {"A1": 1, "S": 0}),
+        ("A1", "rise", "rise", {"A0": 0, "S": 1}), ("A1", "fall", "fall", {"A0": 0, "S": 1}),
+        ("A1", "rise", "rise", {"A0": 1, "S": 1}), ("A1", "fall", "fall", {"A0": 1, "S": 1}),
+        ("S", "rise", "rise", {"A0": 0, "A1": 1}), ("S", "fall", "fall", {"A0": 0, "A1": 1}),
+        ("S", "rise", "fall", {"A0": 1, "A1": 0}), ("S", "fall", "rise", {"A0": 1, "A1": 0}),
+    ],
+    "buf_8": [
+        ("A", "rise", "rise", {}), ("A", "fall", "fall", {}),
+    ],
+}
+SENSES = {
+    "xor2_1": {"A": "non_unate", "B": "non_unate"},
+    "and2": {"A": "positive_unate", "B": "positive_unate"},
+    "mux2_1": {"A0": "positive_unate", "A1": "positive_unate", "S": "non_unate"},
+    "buf_8": {"A": "positive_unate"},
+}
+
+
+def kit_cell(kit_name, cell_name):
+    return AND2[kit_name] if cell_name == "and2" else cell_name
 
 
 def truth_table(names, rule, output="Y"):
@@ -46,30 +87,31 @@ def make_arcs(*senses):
 
 @pytest.mark.parametrize("cell_name", sorted(CELLS))
 def test_load_finds_ports(kit_name, cell_name):
-    cell = cells.load(kit_name, cell_name)
-    names, _rule, _function = CELLS[cell_name]
+    cell = cells.load(kit_name, kit_cell(kit_name, cell_name))
+    names, output, _rule, _function = CELLS[cell_name]
     print(f"{cell.name}: ports {cell.ports}, inputs {cell.inputs}, outputs {cell.outputs}")
-    assert cell.name == kits.get(kit_name).cell_name(cell_name)
+    assert cell.name == kits.get(kit_name).cell_name(kit_cell(kit_name, cell_name))
     assert cell.inputs == names
-    assert cell.outputs == ["Y"]
+    assert cell.outputs == [output]
     assert cell.supplies == SUPPLIES[kit_name]
 
 
 @pytest.mark.parametrize("cell_name", sorted(CELLS))
 def test_function_deck_gives_truth_table(build, kit_name, cell_name):
-    names, rule, function = CELLS[cell_name]
-    cell = cells.load(kit_name, cell_name)
+    names, output, rule, function = CELLS[cell_name]
+    cell = cells.load(kit_name, kit_cell(kit_name, cell_name))
 
     # run the operating points
     setup_ = characterise.setup(kit_name)
     with characterise.open_session(setup_, cell) as session:
         truth, leakage = characterise.run_function(session, setup_, cell)
     for key, row in truth.items():
-        print(f"{cell.name} {cells.when_text(dict(key))}: Y={row['Y']}, leakage {leakage[key]:.3e} W")
+        print(f"{cell.name} {cells.when_text(dict(key))}: {output}={row[output]}, leakage {leakage[key]:.3e} W")
 
     # compare with the expected table and function
-    assert truth == truth_table(names, rule)
-    assert cell.function("Y") == function
+    assert truth == truth_table(names, rule, output)
+    print(f"{cell.name}: function {cell.function(output)}")
+    assert cell.function(output) == function
 
 
 def test_midrail_output_is_an_error(build, kit_name, cases):
@@ -140,6 +182,31 @@ def test_timing_sense(senses, expected):
     arcs = make_arcs(*senses)
     assert cells.timing_sense(arcs) == expected
     assert cells.timing_sense(arcs[::-1]) == expected
+
+
+@pytest.mark.parametrize("cell_name", sorted(ARCS))
+def test_arcs_match_the_hand_list(cell_name):
+    names, output, rule, _function = CELLS[cell_name]
+    arcs = cells.list_arcs(names, [output], truth_table(names, rule, output))
+    for arc in arcs:
+        print(f"{cell_name} {arc.name}: input {arc.input_edge}, when {arc.when or 'always'}")
+
+    # compare arc by arc, in a fixed order
+    def order(row):
+        pin, output_edge, _input_edge, side = row
+        return pin, output_edge, sorted(side.items())
+
+    found = [(arc.input, arc.output_edge, arc.input_edge, arc.side) for arc in arcs]
+    assert all(arc.output == output for arc in arcs)
+    assert sorted(found, key=order) == sorted(ARCS[cell_name], key=order)
+
+    # check the sense of each pin pair, with the arcs in both orders
+    for pin, sense in SENSES[cell_name].items():
+        pin_arcs = [arc for arc in arcs if arc.input == pin]
+        print(f"{cell_name} {pin}->{output}: {cells.timing_sense(pin_arcs)}")
+        assert cells.timing_sense(pin_arcs) == sense
+        assert cells.timing_sense(pin_arcs[::-1]) == sense
+    assert sorted({arc.input for arc in arcs}) == sorted(SENSES[cell_name])
 
 
 def test_timing_sense_from_xor2_arcs():

@@ -28,15 +28,16 @@ def expected_libs(kit_name, ci_cells, all_cells):
 
 
 def test_make_lists_are_read():
-    text = "CI_CELLS := inv_2,xor2_1\nALL_CELLS := inv_2\n"
+    text = "CI_CELLS := inv_2,xor2_1\nALL_CELLS_sky130A := inv_2\n"
     assert make_list("CI_CELLS", text) == ["inv_2", "xor2_1"]
+    assert make_list("ALL_CELLS_sky130A", text) == ["inv_2"]
     with pytest.raises(AssertionError, match="no CELLS_X"):
         make_list("CELLS_X", text)
 
 
 @pytest.mark.parametrize("kit_name", sorted(CONFIGS))
 def test_config_reads_ci_cells_from_build_and_the_rest_from_liberty(kit_name):
-    ci_cells, all_cells = make_list("CI_CELLS"), make_list("ALL_CELLS")
+    ci_cells, all_cells = make_list("CI_CELLS"), make_list(f"ALL_CELLS_{kit_name}")
     print(f"CI_CELLS {ci_cells}, ALL_CELLS {all_cells}")
     assert set(ci_cells) <= set(all_cells)
     config = tomllib.loads((ROOT / "signoff" / f"{CONFIGS[kit_name]}.toml").read_text())
@@ -48,6 +49,11 @@ def test_config_reads_ci_cells_from_build_and_the_rest_from_liberty(kit_name):
     assert sorted(libs) == sorted(built + committed)
     pairs = sorted((entry["built"], entry["committed"]) for entry in config["rebuilt"])
     assert pairs == sorted((path, path.replace(f"build/lib/{kit_name}", f"liberty/{kit_name}")) for path in built)
+
+    # the whole list is the specification's
+    library = tomllib.loads((ROOT / "signoff" / f"{CONFIGS[kit_name]}.limits.toml").read_text())["library"]
+    kit = kits.get(kit_name)
+    assert sorted(kit.cell_name(cell) for cell in all_cells) == sorted(library["cells"])
 
     # every cell has a committed sample
     for path in built + committed:

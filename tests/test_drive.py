@@ -1,9 +1,11 @@
 # drive command on the characterised cells
 
+import dataclasses
+
 import numpy as np
 import pytest
 
-from numthreshwave import cli, drive, metrics, mvtm, rc, tables
+from numthreshwave import cli, drive, kits, metrics, mvtm, rc, tables
 
 EXAMPLE = "pi:Cn=20f,R=500,Cf=480f"
 FINDING_LOADS = ("pi:Cn=2f,R=1022,Cf=200f", EXAMPLE)
@@ -87,6 +89,105 @@ def test_bad_input_is_a_clear_error(capsys, words, message):
         base[flag] = value
     arguments = [item for pair in base.items() for item in pair]
     code, _out, err = run_cli(capsys, *arguments)
+    assert code == 2
+    assert message in err
+
+
+def built_tables(kit, cell):
+    """Reads a cell's tables from the build; a missing file fails here rather than start a characterisation."""
+    name = kits.get(kit).cell_name(cell)
+    path = drive.table_path(kit, name)
+    assert path is not None, f"no table file of {name} in {drive.tables_folder() / kit}"
+    return tables.load(path)
+
+
+@pytest.fixture(scope="module", params=["sky130A", "ihp-sg13g2"])
+def xor2(request):
+    """Solves xor2_1 A:X:rise for B=0, B=1 and without a side state, with the tables they came from."""
+    kit = request.param
+    cell_tables = built_tables(kit, "xor2_1")
+    load = rc.parse_load(EXAMPLE)
+    results = {}
+    for when in ("B=0", "B=1", None):
+        results[when] = drive.solve(kit, "xor2_1", "A:X:rise", 20e-12, load, when=when)
+        figures = results[when].methods
+        print(f"  {kit} xor2_1 A:X:rise --when {when}: {drive.state_text(results[when].side)}, input "
+              f"{results[when].table.input_edge}, gate delay MVTM {figures['MVTM'].gate_delay * 1e12:.2f} ps, "
+              f"ngspice {figures['ngspice'].gate_delay * 1e12:.2f} ps")
+    return kit, cell_tables, load, results
+
+
+@pytest.mark.parametrize("when, side, input_edge", [("B=0", {"B": 0}, "rise"), ("B=1", {"B": 1}, "fall")])
+def test_xor2_when_picks_the_named_state(xor2, when, side, input_edge):
+    _kit, cell_tables, load, results = xor2
+    result = results[when]
+    assert result.side == side
+    assert result.table.side == side
+    assert result.table.input_edge == input_edge
+
+    # solve the named table directly and compare
+    direct = mvtm.drive(tables.find(cell_tables, "A", "X", "rise", side), 20e-12, load).figures()
+    print(f"  {when}: through drive {result.methods['MVTM'].gate_delay * 1e12:.3f} ps, "
+          f"direct {direct.gate_delay * 1e12:.3f} ps")
+    assert result.methods["MVTM"].gate_delay == pytest.approx(direct.gate_delay, rel=1e-12)
+
+
+def test_xor2_states_differ(xor2):
+    _kit, _cell_tables, _load, results = xor2
+    low, high = (results[when].methods["MVTM"].gate_delay for when in ("B=0", "B=1"))
+    print(f"  gate delay B=0 {low * 1e12:.3f} ps, B=1 {high * 1e12:.3f} ps")
+    assert abs(low - high) > 0.1e-12
+
+
+def test_xor2_default_is_the_slowest_state(xor2):
+    _kit, _cell_tables, _load, results = xor2
+    delays = {when: results[when].methods["MVTM"].gate_delay for when in ("B=0", "B=1")}
+    chosen = results[None]
+    print(f"  default {drive.state_text(chosen.side)}, {chosen.methods['MVTM'].gate_delay * 1e12:.3f} ps; "
+          f"B=0 {delays['B=0'] * 1e12:.3f} ps, B=1 {delays['B=1'] * 1e12:.3f} ps")
+    assert chosen.methods["MVTM"].gate_delay == pytest.approx(max(delays.values()), rel=1e-12)
+
+
+@pytest.mark.parametrize("kit", ["sky130A", "ihp-sg13g2"])
+def test_xor2_default_is_slowest_at_the_asked_point(kit):
+    cell_tables = built_tables(kit, "xor2_1")
+    pair = next(pair for pair in cell_tables.pairs if (pair.input, pair.output) == ("A", "X"))
+    load = rc.parse_load(EXAMPLE)
+    for edge in ("rise", "fall"):
+        delays = {arc.side["B"]: mvtm.drive(arc, 20e-12, load).figures().gate_delay
+                  for arc in pair.arcs if arc.output_edge == edge}
+        print(f"  {kit} A:X:{edge} on {EXAMPLE}: B=0 {delays[0] * 1e12:.2f} ps, B=1 {delays[1] * 1e12:.2f} ps")
+        assert delays[0] != delays[1]
+
+        # pick with the side states in both orders
+        for arcs in (pair.arcs, pair.arcs[::-1]):
+            reordered = dataclasses.replace(cell_tables, pairs=[dataclasses.replace(pair, arcs=arcs)])
+            table = drive.choose_table(reordered, "A", "X", edge, None, 20e-12, load)
+            print(f"    arcs {[arc.name for arc in arcs]}: picks {table.name}")
+            assert table.side == {"B": max(delays, key=delays.get)}
+
+
+def test_default_state_follows_the_load_not_the_grid_middle():
+    # sky130 xor2_1 falling: B=0 is slower at the grid's middle, B=1 by about 1 ns on the example load
+    cell_tables = built_tables("sky130A", "xor2_1")
+    middle = tables.find(cell_tables, "A", "X", "fall")
+    chosen = drive.choose_table(cell_tables, "A", "X", "fall", None, 20e-12, rc.parse_load(EXAMPLE))
+    print(f"  grid middle picks {middle.name}, the example load picks {chosen.name}")
+    assert middle.side == {"B": 0}
+    assert chosen.side == {"B": 1}
+
+
+@pytest.mark.parametrize("when, message", [
+    ("A=1", "has no side state A=1"),
+    ("C=0", "has no side state C=0"),
+    ("B=0,B=1", "B is given twice"),
+    ("B=2", "cannot read 'B=2'"),
+    ("B", "cannot read 'B'"),
+])
+def test_impossible_when_on_xor2_is_a_clear_error(capsys, when, message):
+    built_tables("sky130A", "xor2_1")
+    code, _out, err = run_cli(capsys, "--kit", "sky130A", "--cell", "xor2_1", "--arc", "A:X:rise",
+                              "--slew", "20p", "--load", EXAMPLE, "--when", when)
     assert code == 2
     assert message in err
 

@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from numthreshwave import kits, liberty, tables
+from numthreshwave import cells, kits, liberty, tables
 
 CASES = Path(__file__).parent / "cases"
 SMALL = CASES / "tables_small.mvtm.json"
@@ -91,6 +91,35 @@ def lib_file(written, tmp_path_factory):
 def pin_group(library, name):
     cell = library.get_groups("cell")[0]
     return next(pin for pin in cell.get_groups("pin") if text_of(pin.args[0]) == name)
+
+
+def non_unate_cell(small, order):
+    """Gives the small cell an xor2-like A to Y pair: B=0 follows a rising A, B=1 inverts a falling A."""
+    follows = dataclasses.replace(state(ONE, {"B": 0}, edge="rise"), input_edge="rise")
+    inverts = state(TWO, {"B": 1}, edge="rise")
+    arcs = [follows, inverts] if order == "follows-first" else [inverts, follows]
+    pair = tables.Pair("A", "Y", cells.timing_sense(arcs), follows.slews, follows.loads, arcs, [])
+    pins = {"A": small.pins["A"], "B": small.pins["A"], "Y": small.pins["Y"] | {"function": "(!A&B) | (A&!B)"}}
+    return dataclasses.replace(small, cell="synthetic_xor2", pins=pins, pairs=[pair])
+
+
+@pytest.mark.parametrize("order", ["follows-first", "inverts-first"])
+def test_non_unate_table_takes_the_slower_state(small, order):
+    library = parse_liberty(liberty.write(non_unate_cell(small, order)))
+    timing = pin_group(library, "Y").get_groups("timing")[0]
+    cell_rise = np.array(timing.get_group("cell_rise").get_array("values"))
+    rise_transition = np.array(timing.get_group("rise_transition").get_array("values"))
+    print(f"{order}: sense {timing['timing_sense']}, cell_rise {cell_rise.tolist()} ns, "
+          f"rise_transition {rise_transition.tolist()} ns")
+    assert text_of(timing["timing_sense"]) == "non_unate"
+
+    # B=1 is the slower state at the first point, with its own transition in ns
+    assert cell_rise[0][0] == pytest.approx(TWO["delay"][0][0] * 1e-3, rel=1e-6)
+    assert rise_transition[0][0] == pytest.approx(TWO["transition"][0][0] * 1e-3, rel=1e-6)
+
+    # check the other points too, where either state can be the slower
+    assert cell_rise == pytest.approx(np.array(SLOWEST["delay"]) * 1e-3, rel=1e-6)
+    assert rise_transition == pytest.approx(np.array(SLOWEST["transition"]) * 1e-3, rel=1e-6)
 
 
 def test_header_is_the_kits(library):

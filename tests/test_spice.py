@@ -234,3 +234,28 @@ def test_parse_output_reads_value_lines():
     values = spice.parse_output(text)
     print(values)
     assert values == {"k0_y": 1.8, "k1_idd": -1.86581e-12, "tok": 5e-10, "q": 1.5e-15}
+
+
+COLLAPSE = ('doAnalyses: TRAN:  Timestep too small; time = 2.75226e-09, timestep = 5e-26: '
+            'trouble with node "vdd_src#branch"')
+
+
+@pytest.mark.parametrize("problems, end, when, expected", [
+    ([COLLAPSE, "tran simulation(s) aborted"], 2.75226321e-09, 2.75226321e-09, True),
+    ([COLLAPSE, "tran simulation(s) aborted"], 2.75226321e-09, 2.75226321e-09 * (1 + 2e-5), False),
+    ([COLLAPSE, "tran simulation(s) aborted"], 2.70e-09, 2.75226321e-09, False),
+    ([COLLAPSE, "tran simulation(s) aborted", "meas tran m0_v3 when v(n_x)=0.96 fall=1 failed!"],
+     2.75226321e-09, 2.75226321e-09, False),
+    ([COLLAPSE.replace("2.75226e-09", "2.75x26e-09"), "tran simulation(s) aborted"],
+     2.75226321e-09, 2.75226321e-09, False),
+    (["tran simulation(s) aborted"], 2.75226321e-09, 2.75226321e-09, False),
+], ids=["at the stop", "just past the stop's tolerance", "point short of its stop", "another failure",
+        "garbled time", "abort alone"])
+def test_collapse_at_the_stop_is_told_apart(problems, end, when, expected):
+    # place the collapse at the given time and the point's stop at 2.75226321 ns
+    problems = [problem.replace("2.75226e-09", f"{when:.6g}") if when != 2.75226321e-09 else problem
+                for problem in problems]
+    block = spice.Block("", ["m0_te", "m0_stop"], [("m0_te", "m0_stop")], "collapse", 1)
+    error = spice.SpiceError("failed", {"m0_te": end, "m0_stop": 2.75226321e-09}, problems)
+    print(f"  problems {problems}, end {end:.9g}: {spice.collapsed_at_stop(error, block)}")
+    assert spice.collapsed_at_stop(error, block) is expected

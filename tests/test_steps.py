@@ -219,3 +219,27 @@ def test_pin_capacitance_stop_covers_the_lag(monkeypatch, setup_):
     caps = characterise.pin_capacitance(None, setup_, cell, arcs)
     print(f"  drives {seen}, capacitances {caps}")
     assert seen and all(drives[arc.name] == (20e3, characterise.PROBE_LAG) for drives in seen for arc in arcs)
+
+
+def test_block_is_sent_again_after_a_collapse_at_the_stop(setup_):
+    cell = cells.load(KIT, "inv_2")
+    arc = cells.Arc("A", "Y", "fall", "rise", {})
+    shares = setup_.shares()
+    sent = []
+
+    class Session:
+        def run(self, block):
+            sent.append(block.label)
+            stop = 1e-9
+            values = {"m0_te": stop, "m0_stop": stop, "m0_tin": 1e-11, "m0_q": 0.0, "m0_qin": 0.0,
+                      "m0_vb": setup_.vdd, "m0_ve": 0.0}
+            values.update({f"m0_v{i}": 1e-11 + 1e-11 * (i + 1) for i in range(len(shares))})
+            if len(sent) == 1:
+                raise spice.SpiceError("failed", values, [
+                    f"doAnalyses: TRAN:  Timestep too small; time = {stop:g}, timestep = 5e-26", "tran simulation(s) aborted"])
+            return values
+
+    found = characterise.run_points(Session(), setup_, cell, [(arc, [(FAST, LOADS[0])])], "collapse")
+    print(f"  blocks sent: {sent}")
+    assert len(sent) == 2 and "try 2" in sent[1]
+    assert found[arc.name][(FAST, LOADS[0])]["settled"]

@@ -165,7 +165,8 @@ def run_points(session, setup_, cell, jobs, label, drives=None):
     """Runs one block of points, jobs being (arc, [(slew, load), ...]) pairs; gives {arc name: {(slew, load): point}}.
 
     A slew whose output had not settled at some stop is sent again in a block of its own
-    with a longer tail, at most len(TAIL_FACTORS) times in all.
+    with a longer tail, at most len(TAIL_FACTORS) times in all. So is a whole block whose
+    only failure is a step that collapsed at the stop of a point.
     """
     shares = setup_.shares()
     pending = [(arc, sorted(points)) for arc, points in jobs if points]
@@ -179,7 +180,14 @@ def run_points(session, setup_, cell, jobs, label, drives=None):
             cell, setup_.corner, plan, ramps, shares, RAMP_START, tail, drive)
         suffix = "" if tries == 1 else f", try {tries} with a longer tail"
         block = spice.Block(commands, expect, stops, f"{label}{suffix}", sum(len(p) for _a, p in pending))
-        values = session.run(block)
+        try:
+            values = session.run(block)
+        except spice.SpiceError as error:
+            if tries == len(TAIL_FACTORS) or not spice.collapsed_at_stop(error, block):
+                raise
+            log(f"  {cell.name}: {label}: ngspice's step collapsed at the stop of a point; "
+                f"sending the block again with a longer tail")
+            continue
         unsettled = set()
         for arc_number, slew, load, name in names:
             arc = pending[arc_number][0]

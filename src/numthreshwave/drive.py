@@ -97,8 +97,8 @@ def state_text(side):
     return ",".join(f"{pin}={value}" for pin, value in sorted(side.items())) or "no side inputs"
 
 
-def choose_table(cell_tables, input_pin, output_pin, edge, side):
-    """Picks the arc's table; without a side state, the slowest one."""
+def choose_table(cell_tables, input_pin, output_pin, edge, side, slew=None, load=None):
+    """Picks the arc's table; without a side state, the one whose MVTM gate delay is largest at the slew and load."""
     pairs = [pair for pair in cell_tables.pairs if (pair.input, pair.output) == (input_pin, output_pin)]
     if not pairs:
         known = ", ".join(f"{pair.input}:{pair.output}:{arc.output_edge}" for pair in cell_tables.pairs
@@ -109,7 +109,13 @@ def choose_table(cell_tables, input_pin, output_pin, edge, side):
         shown = "; ".join(state_text(state) for state in states)
         raise DriveError(f"{cell_tables.cell} {input_pin}:{output_pin}:{edge} has no side state "
                          f"{state_text(side)}; its side states are {shown}")
-    return tables.find(cell_tables, input_pin, output_pin, edge, side)
+    if side is not None or len(states) == 1 or slew is None:
+        return tables.find(cell_tables, input_pin, output_pin, edge, side)
+
+    # solve every side state, since the slowest one changes with the load
+    candidates = [tables.find(cell_tables, input_pin, output_pin, edge, state) for state in states]
+    delays = [mvtm.drive(table, slew, load).figures().gate_delay for table in candidates]
+    return candidates[max(range(len(candidates)), key=lambda index: delays[index])]
 
 
 @dataclass
@@ -143,6 +149,7 @@ def solve(kit_name, cell_name, arc_text, slew, load, when=None, folder=None, job
     if not table.slews[0] <= slew <= table.slews[-1]:
         raise DriveError(f"slew {slew * 1e12:g} ps lies outside the table's slew axis, "
                          f"{table.slews[0] * 1e12:g} to {table.slews[-1] * 1e12:g} ps")
+    table = choose_table(cell_tables, input_pin, output_pin, edge, side, slew, load)
 
     # leave out an arc that the pending list holds as a miss
     listed = listed_arcs() if listed is None else listed

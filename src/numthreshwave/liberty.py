@@ -4,6 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import cells as cellmod
 from . import kits, tables
 
 
@@ -42,6 +43,21 @@ def slowest(arcs, edge):
     energies = np.stack([arc.energy for arc in chosen])
     rows, cols = np.indices(pick.shape)
     return delays[pick, rows, cols], transitions[pick, rows, cols], energies[pick, rows, cols]
+
+
+def side_states(arcs):
+    """Groups a pin pair's arcs by side state, in the order first met; empty when there is only one state."""
+    states = {}
+    for arc in arcs:
+        states.setdefault(tuple(sorted(arc.side.items())), []).append(arc)
+    if len(states) < 2:
+        return []
+    return [(dict(key), members) for key, members in states.items()]
+
+
+def sdf_condition(side):
+    """Writes a side state as an SDF condition, such as B == 1'b0."""
+    return " && ".join(f"{pin} == 1'b{value}" for pin, value in sorted(side.items()))
 
 
 def library_name(cell_tables):
@@ -169,6 +185,21 @@ def write(cell_tables):
                 _table(lines, 8, f"cell_{edge}", template, slews, loads, delay / scales["time"])
                 _table(lines, 8, f"{edge}_transition", template, slews, loads, transition / scales["time"])
             add("      }")
+
+            # add a conditional group per side state where the pair has several
+            for side, arcs in side_states(pair.arcs):
+                add("      timing () {")
+                add(f"        related_pin : {_q(pair.input)};")
+                add(f"        timing_sense : {cellmod.timing_sense(arcs)};")
+                add("        timing_type : combinational;")
+                add(f"        when : {_q(cellmod.when_text(side))};")
+                add(f"        sdf_cond : {_q(sdf_condition(side))};")
+                for arc in sorted(arcs, key=lambda arc: arc.output_edge != "rise"):
+                    edge = arc.output_edge
+                    _table(lines, 8, f"cell_{edge}", template, slews, loads, arc.delay_grid() / scales["time"])
+                    _table(lines, 8, f"{edge}_transition", template, slews, loads,
+                           arc.transition_grid() / scales["time"])
+                add("      }")
         for pair in cell_tables.pairs:
             if pair.output != pin:
                 continue

@@ -84,6 +84,9 @@ def write(build, kit_names):
     bench = build / "bench" / "sessions.md"
     if bench.is_file():
         lines += ["## Runner costs before and after sessions", "", bench.read_text().rstrip(), ""]
+    throughput = build / "bench" / "throughput.md"
+    if throughput.is_file():
+        lines += ["## Characterisation throughput", "", throughput.read_text().rstrip(), ""]
     return "\n".join(lines)
 
 

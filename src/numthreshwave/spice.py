@@ -42,7 +42,10 @@ HARMLESS = (
 
 
 class SpiceError(RuntimeError):
-    pass
+    def __init__(self, message, values=None, problems=()):
+        super().__init__(message)
+        self.values = values or {}
+        self.problems = list(problems)
 
 
 @dataclass
@@ -232,6 +235,39 @@ def check_block(stdout, stderr, block):
     return values, problems
 
 
+_COLLAPSE = re.compile(r"timestep too small; time = ([-+0-9.eE]+)", re.IGNORECASE)
+_ABORTED = "tran simulation(s) aborted"
+
+
+def collapsed_at_stop(error, block):
+    """Tells whether a failed block's only problems are steps that collapsed at the very stop of points.
+
+    ngspice now and then shrinks its last step to nothing just short of the stop time and aborts
+    there. Such a point has every value, and the block can be sent again with other stops.
+    """
+    stops = []
+    for end_name, stop_name in block.stops:
+        end, stop = error.values.get(end_name.lower()), error.values.get(stop_name.lower())
+        if end is not None and stop is not None and end >= stop * (1.0 - STOP_SHARE):
+            stops.append(stop)
+    collapses = aborts = 0
+    for problem in error.problems:
+        match = _COLLAPSE.search(problem)
+        if match:
+            try:
+                when = float(match.group(1))
+            except ValueError:
+                return False
+            if not any(abs(when - stop) <= 1e-5 * stop for stop in stops):
+                return False
+            collapses += 1
+        elif problem.strip() == _ABORTED:
+            aborts += 1
+        else:
+            return False
+    return collapses > 0 and collapses == aborts
+
+
 _WORKER = {"index": 0}
 
 
@@ -400,7 +436,7 @@ class Session:
                                          "deck.out": f"{stdout}\n--- stderr ---\n{stderr}"})
             shown = "\n  ".join(problems[:10])
             raise SpiceError(f"{self.name}: {block.label} on {self.kit.name} failed "
-                             f"(deck and log in {keep}):\n  {shown}")
+                             f"(deck and log in {keep}):\n  {shown}", values, problems)
         cached.parent.mkdir(parents=True, exist_ok=True)
         cached.write_text(json.dumps(values))
         return values

@@ -11,9 +11,9 @@ make characterise
 make check
 ```
 
-`make characterise` installs the project into `.venv` and characterises every cell that the project characterises (`ALL_CELLS` in the Makefile, inv_2 and nand2_1 so far) for both kits. It writes into `build/lib/<kit>/` a table file `<cell>.mvtm.json` and a Liberty file `<cell>.lib` for each cell, and one `characterise.csv` with the grid sizes, session and block counts, and times. Each cell runs in one ngspice session, so the device models are loaded once per cell.
+`make characterise` installs the project into `.venv` and characterises every cell of the specification for both kits (`ALL_CELLS_sky130A` and `ALL_CELLS_ihp-sg13g2` in the Makefile: inv_2, nand2_1, xor2_1, and2, mux2_1 and buf_8, where the and2 is and2_4 on sky130A and and2_1 on ihp-sg13g2). It writes into `build/lib/<kit>/` a table file `<cell>.mvtm.json` and a Liberty file `<cell>.lib` for each cell, and one `characterise.csv` with the grid sizes, session and block counts, and times. Each cell runs in one ngspice session, so the device models are loaded once per cell.
 
-`make check` is the test command, and `.ci/run` calls it. It installs, empties the ngspice cache and characterises the fixed list of CI cells (`CI_CELLS` in the Makefile: inv_2 and nand2_1 of each kit), runs pytest, checks the pending list (`signoff/pending`), runs both signoff configurations and prints the pending list at the end. CI rebuilds only the CI cells, because CI must end within 60 minutes on 2 cores. The other cells are built by `make characterise`, and their Liberty is committed under `liberty/<kit>/` with the report of that run. Each signoff configuration reads the rebuilt CI cells from `build/lib/<kit>/` and the other cells from `liberty/<kit>/`, so signoff simulates every cell on every run, and compares each rebuilt cell with its committed sample. Today the two lists hold the same cells.
+`make check` is the test command, and `.ci/run` calls it. It installs, empties the ngspice cache and characterises the fixed list of CI cells (`CI_CELLS` in the Makefile: inv_2, nand2_1, xor2_1 and buf_8 of each kit), runs pytest, checks the pending list (`signoff/pending`), runs both signoff configurations and prints the pending list at the end. CI rebuilds only the CI cells, because CI must end within 60 minutes on 2 cores. The other cells are built by `make characterise`, and their Liberty is committed under `liberty/<kit>/` with the report of that run. Each signoff configuration reads the rebuilt CI cells from `build/lib/<kit>/` and the other cells from `liberty/<kit>/`, so signoff simulates every cell on every run, and compares each rebuilt cell with its committed sample.
 
 ### What the machine needs
 
@@ -42,7 +42,7 @@ After a characterisation, `make report` writes `build/report/characterise.md` (g
 
 `--v-step` places the V thresholds every S of the swing (0.005 to 0.1, default 0.05), plus 0.98 and the library's thresholds. It is meant for studies of the threshold spacing.
 
-`drive` solves one arc at one input slew on one RC load by MVTM and by single Ceff on the cell's T(V, C) table, runs the transistor netlist on the same load in ngspice, and prints for each method the gate delay, the near-end slew and the wire delay. Each error is given against ngspice in ps and percent, with the MVTM bound of `spec/accuracy.toml`, followed by the method's limits. `--arc` is input, output and output edge. `--when` picks a side state, and the slowest one is used by default. The table is read from `--tables` (default `build/lib`, one subfolder per kit) and then from `build/drive/<kit>/`. A cell found in neither is characterised first into `build/drive/<kit>/`, with its table file only, and `--jobs` sets the workers for that. An arc listed in `signoff/pending` as `numthreshwave:drive:...` is refused. The user guide gives an example run.
+`drive` solves one arc at one input slew on one RC load by MVTM and by single Ceff on the cell's T(V, C) table, runs the transistor netlist on the same load in ngspice, and prints for each method the gate delay, the near-end slew and the wire delay. Each error is given against ngspice in ps and percent, with the MVTM bound of `spec/accuracy.toml`, followed by the method's limits. `--arc` is input, output and output edge. `--when` picks a side state. By default the side state with the largest MVTM gate delay at that slew and load is used. The table is read from `--tables` (default `build/lib`, one subfolder per kit) and then from `build/drive/<kit>/`. A cell found in neither is characterised first into `build/drive/<kit>/`, with its table file only, and `--jobs` sets the workers for that. An arc listed in `signoff/pending` as `numthreshwave:drive:...` is refused. The user guide gives an example run.
 
 ## Layout
 
@@ -71,8 +71,9 @@ Speed is measured by counts and ratios, never by timed tests.
 | `.venv/bin/python bench/step_stop.py` | ngspice time points of nine ihp-sg13g2 inv_2 points with the project's own step and stop per point against one step and stop for all, and their ratio |
 | `.venv/bin/python bench/drive.py --out build/bench/drive.md` | on one arc and load (by default ihp-sg13g2 nand2_1 A to Y falling, 20 ps, `pi:Cn=20f,R=500,Cf=480f`, from `build/lib`), the mean wall and CPU time of MVTM and of Ceff over 20 calls, and of the ngspice reference from an empty cache, for the first point with the model load and per further point of the same session without it, and the ratios of the three methods with and without the model load |
 | `.venv/bin/python bench/sessions.py --out build/bench/sessions.md` | for the CI cells of each kit from an empty cache: model loads per cell, transient points per arc, worker seconds per point, peak memory per worker and per session, and the projected characterisation time of CI and of the whole library on 2 cores, each beside the figure of the batch runner before sessions and its ratio; then the peak memory of an sg13g2_mux2_1 session over one block with and without `destroy all` |
+| `.venv/bin/python bench/throughput.py --out build/bench/throughput.md` | for each kit, the whole library (`--cells all`, or `ci`, or a list) characterised from an empty cache with `--jobs 2` (by default): wall time, transient points, transients per second per core and per CPU second, the share of the CPU spent loading models, worker seconds per point against the first slice's estimate, and the wall time against the kit's share of the CI budget |
 
-Run `bench/sessions.py` under `taskset -c 0,1` to measure on two cores. It takes about 15 minutes. `--render build/bench/sessions.json` prints the tables of an earlier run again without running anything.
+Run `bench/sessions.py` and `bench/throughput.py` under `taskset -c 0,1` to measure on two cores. `bench/sessions.py` takes about 15 minutes, and `bench/throughput.py` on the whole library takes the time of a whole `make characterise` on two cores. `--render FILE.json` prints the tables of an earlier run again without running anything.
 
 `bench/drive.py` takes the same `--kit`, `--cell`, `--arc`, `--slew`, `--load` and `--tables` as `drive`, and `--repeats` for the number of timed calls.
 

@@ -107,7 +107,7 @@ Every point sets the whole state of the circuit with `alter`: the PWL of the swi
 
 The input ramp is straight from rail to rail and starts at 20 ps. Its full duration is the slew times `slew_derate_from_library`, divided by the span of the slew thresholds (0.6 for 20 % to 80 %).
 
-Each point has its own `tran` line, with its own largest step and stop time. The largest step is a fiftieth of the smaller of the point's input ramp and its expected output transition. For the first load of a slew, the expected transition comes from the probe that set the load top, and the stop from that transition plus the time that the lag probe took to reach the last threshold. The lag term is needed by cells with two stages, such as and2_4, whose internal delay kept the first point of a slew short of 0.98 of the swing at its stop. For every later load, the transition and the stop come from the crossings that the previous load measured at the same slew, scaled by the ratio of the loads, so that the ramp has finished and the output has settled within 0.1 % of the rail at the stop. Every point is measured with `meas`:
+Each point has its own `tran` line, with its own largest step and stop time. The largest step is a fiftieth of the smaller of the point's input ramp and its expected output transition (a hundredth for the later loads of a slew), and never less than a thousandth of that transition. The floor matters where a fast ramp drives a large load. A 5 ps ramp into sky130 xor2_1 at 836 fF would otherwise take a 0.17 ps step over a run of more than 100 ns, about 40 s of CPU for the one point, while the floor brings it under 2 s. The corners of the input ramp are breakpoints of the source, so ngspice still places time points on them. `bench/step_floor.py` runs the largest loads of xor2_1 and buf_8 of both kits at 5 ps both ways, and its report in `reports/step-floor.md` gives crossings that move by at most 0.06 ps, with 1.5 to 10 times less CPU on the slow points. `tests/test_steps.py` runs one such point both ways and allows 0.35 ps or 0.05 %. For the first load of a slew, the expected transition comes from the probe that set the load top, and the stop from that transition plus the time that the lag probe took to reach the last threshold. The lag term is needed by cells with two stages, such as and2_4, whose internal delay kept the first point of a slew short of 0.98 of the swing at its stop. For every later load, the transition and the stop come from the crossings that the previous load measured at the same slew, scaled by the ratio of the loads, so that the ramp has finished and the output has settled within 0.1 % of the rail at the stop. Every point is measured with `meas`:
 
 | measurement | meaning |
 |---|---|
@@ -171,10 +171,22 @@ Each cell is written as a library of its own, `<cell>.lib`, from its table file.
 | cell | `area`, one `leakage_power` group per input vector with its `when`, `cell_leakage_power` as the mean over the vectors, one `pg_pin` per supply |
 | input pin | `rise_capacitance`, `fall_capacitance`, and `capacitance` as their mean |
 | output pin | `function`, `max_capacitance` as the smallest load top of its pin pairs |
-| timing | one group per pin pair, `timing_sense` from the function, `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition` |
+| timing | one group per pin pair, `timing_sense` from the function, `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition`, and where the pair has several side states one more group per side state with `when`, `sdf_cond` and its own `timing_sense` |
 | internal_power | one group per pin pair, `rise_power` and `fall_power` in the library's capacitance unit times V² |
 
-At every grid point the timing group holds the delay of the slowest side state and the transition of that same state, and the internal power table takes the energy of that state. Cells with one side state per arc (inv_2, nand2_1) are not affected by this choice. Cells with several side states (xor2_1, mux2_1) need one timing group per side state with `when` and `sdf_cond`, which is not built yet.
+At every grid point the first timing group of a pin pair holds the delay of the slowest side state and the transition of that same state, and the internal power table takes the energy of that state. This group has no condition, so a tool that reads no `when` uses it for every state, and its `timing_sense` comes from the function (`non_unate` for xor2_1 A and B and for mux2_1 S).
+
+Where a pin pair has more than one side state (xor2_1 A and B, mux2_1 A0, A1 and S), the tables of each state follow in a conditional group of their own. The condition is written twice, as `when` in Liberty's syntax and as `sdf_cond` in SDF's.
+
+| cell | pin | side state | when | sdf_cond | timing_sense |
+|---|---|---|---|---|---|
+| xor2_1 | A | B = 0 | `!B` | `B == 1'b0` | positive_unate |
+| xor2_1 | A | B = 1 | `B` | `B == 1'b1` | negative_unate |
+| mux2_1 | A0 | S = 0, A1 = 0 | `!A1&!S` | `A1 == 1'b0 && S == 1'b0` | positive_unate |
+| mux2_1 | S | A0 = 0, A1 = 1 | `!A0&A1` | `A0 == 1'b0 && A1 == 1'b1` | positive_unate |
+| mux2_1 | S | A0 = 1, A1 = 0 | `A0&!A1` | `A0 == 1'b1 && A1 == 1'b0` | negative_unate |
+
+The conditional groups serve min-delay analysis. With only the slowest state's group, a hold check through xor2_1 or mux2_1 would take the slower state's delay for the faster one, which is optimistic for hold. OpenSTA reads all the groups of a pin pair without a warning, and with no case analysis it takes the largest delay over them for a max path and the smallest for a min path. `tests/test_liberty.py` times a path through the written xor2_1 of each kit in OpenSTA and checks both against the tables of the states. signoff `arcs` judges each conditional group against ngspice in its own state and the first group against the slowest state.
 
 ## Driving an RC load
 
@@ -279,7 +291,7 @@ limits: the input is a ramp; the output is monotonic; the load and the slew lie 
 
 Below the table come the range of Cd,p over the MVTM steps, the Ceff and its iterations, and the limits of the methods with the table's slew and load axes. The input is a ramp, the output is taken as monotonic, and the load and the slew must lie inside the table. A slew outside the slew axis is refused before anything is solved, and a Cd,p outside the load axis stops the MVTM solve with the error described under the MVTM solve.
 
-`--arc` names the input pin, the output pin and the output edge. Where the arc has several side states, `--when` picks one (`--when B=1`, or `--when A0=1,S=0` for several pins), and the slowest at the middle of the grid is used by default. The header line shows the side state that was used.
+`--arc` names the input pin, the output pin and the output edge. Where the arc has several side states, `--when` picks one (`--when B=1`, or `--when A1=0,S=0` for several pins, naming every side input of the state). By default every side state is solved by MVTM at the given slew and load, and the one with the largest gate delay is used, because the slowest state changes with the load (in `tests/test_drive.py`, sky130 xor2_1 A to X falling is slower with B = 0 at the middle of the grid and slower with B = 1 on `pi:Cn=20f,R=500,Cf=480f`). The header line shows the side state that was used.
 
 The table is read from `--tables` (default `build/lib`, with one subfolder per kit) and then from `build/drive/<kit>/`, both inside the build folder (`build/`, or the folder that `NUMTHRESHWAVE_BUILD` names). A cell found in neither is characterised first into `build/drive/<kit>/`. Only its table file is written there, and `--jobs` sets the workers. An arc that `signoff/pending` lists as `numthreshwave:drive:KIT/CELL/ARC`, with ARC written as input, output, output edge and side state (`A-Y-fall_B1`), is refused with the row's reason. An error in the input, the table or a solve prints a line that starts with `numthreshwave drive: error:` and ends the command with status 2.
 
@@ -317,7 +329,7 @@ Set `NUMTHRESHWAVE_BUILD` to move `build/` elsewhere.
 |---|---|
 | `install` | creates `.venv` and installs the project with pytest |
 | `characterise-ci` | empties the ngspice cache and characterises the CI cells of both kits into `build/lib/<kit>/`, printing the time per kit |
-| `test` | pytest on `tests/`. The drive tests read the CI cells' tables from `build/lib/`, and characterise sg13g2_buf_8 into `build/drive/ihp-sg13g2/` when its table is missing. |
+| `test` | pytest on `tests/`. The drive tests read the CI cells' tables from `build/lib/`. |
 | `pending` | checks `signoff/pending` against the written Liberty |
 | `signoff` | `signoff run` on `signoff/sky130hd.toml` and `signoff/sg13g2.toml`, passing on `SIGNOFF PASS` or `SIGNOFF OPEN` |
 
@@ -325,7 +337,7 @@ Set `NUMTHRESHWAVE_BUILD` to move `build/` elsewhere.
 
 ### CI cells
 
-The Makefile holds two fixed lists. `CI_CELLS` (inv_2 and nand2_1 of each kit) is what `make check`, and so CI, rebuilds from an empty cache. `ALL_CELLS` is every cell that the project characterises, and `make characterise` builds them all. The other cells' Liberty is committed under `liberty/<kit>/` with the report of that run. CI keeps to the CI cells because CI must end within 60 minutes on 2 cores, and the fixed list carries every arc type and planted fault. Today the two lists are equal, and they part when the remaining cells are characterised.
+The Makefile holds fixed lists. `CI_CELLS` (inv_2, nand2_1, xor2_1 and buf_8 of each kit) is what `make check`, and so CI, rebuilds from an empty cache. `ALL_CELLS_sky130A` and `ALL_CELLS_ihp-sg13g2` are the six cells of the specification in each kit, and `make characterise` builds them all. They differ only in the and2, which is and2_4 on sky130A and and2_1 on ihp-sg13g2. The other cells' Liberty (and2 and mux2_1) is committed under `liberty/<kit>/` with the report of that run. CI keeps to the CI cells because CI must end within 60 minutes on 2 cores. The CI cells carry every arc type (positive and negative unate, and non-unate with two side states), every planted fault and the strongest driver of the MVTM risk run.
 
 Each signoff configuration reads the CI cells from `build/lib/<kit>/` and every other cell from its committed file in `liberty/<kit>/`, so signoff simulates every cell on every run. Its `[[rebuilt]]` entries compare each rebuilt CI cell with its committed sample. `tests/test_config.py` checks that both configurations follow the two lists of the Makefile.
 
@@ -338,8 +350,9 @@ Each configuration also plants the faults in `tests/faults/` in a copy of the pr
 | `nand2_a_rise_fall_swapped.patch` (rise and fall tables swapped on the nand2_1 A arc) | the Liberty writer | both | `arcs`, nand2_1 A to Y falling delay |
 | `load_axis_pf_as_ff.patch` (load axis in pF read as fF) | the table reader, through which the Liberty is written | both | `arcs`, nand2_1 A to Y falling delay between grid points |
 | `cd_wrong_interval.patch` (Cd,p formed from the charge of the interval one threshold behind) | `mvtm` | sky130hd only, because it does not depend on the kit | `.venv/bin/python -m pytest -p no:cacheprovider tests/test_mvtm.py -k resistor_driver`, which must print "off the exact solution" |
+| `xor2_nmos_length.patch` (the length of the output pull-down NMOS X2 of sky130_fd_sc_hd__xor2_1 doubled, 0.15 to 0.30 µm) | the step that takes the cell's netlist into the deck | sky130hd | `arcs`, xor2_1 A to X falling delay |
 
-The fault for xor2_1 (one NMOS length doubled) stands on the pending list until xor2_1 is characterised.
+The xor2_1 fault changes only the project's own decks, so its build characterises xor2_1 again in the copy (`.venv/bin/numthreshwave characterise --kit sky130A --cells xor2_1 --out build/lib/sky130A --jobs 2`), which misses the cache because the circuit text differs. signoff still simulates the kit's netlist, so the slower falling output of the rebuilt Liberty shows as a miss.
 
 ## Reports
 
