@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the architecture found seven faults (rows 1 to 7), a second review added three cases (rows S1 to S3), and the review of the change to one ngspice session per cell found six faults (rows R1 to R6). Rows D1 and D2 are faults found while the MVTM solve, the ngspice reference and the drive command were built, and rows D3 and D4 while the remaining cells were characterised (issue 4). A row is fixed when its fix is in the code and the test or run that covers it is part of ``make check``. Parts that are not built yet stand on the pending list. Issue numbers refer to the project's issue list, in which issue 3 is the MVTM solve and issue 5 the sweep.
+The design review of the architecture found seven faults (rows 1 to 7), a second review added three cases (rows S1 to S3), and the review of the change to one ngspice session per cell found six faults (rows R1 to R6). Rows D1 and D2 are faults found while the MVTM solve, the ngspice reference and the drive command were built, and rows D3 to D5 while the remaining cells were characterised (issue 4). A row is fixed when its fix is in the code and the test or run that covers it is part of ``make check``. Parts that are not built yet stand on the pending list. Issue numbers refer to the project's issue list, in which issue 3 is the MVTM solve and issue 5 the sweep.
 
 .. list-table::
    :header-rows: 1
@@ -132,5 +132,11 @@ The design review of the architecture found seven faults (rows 1 to 7), a second
      - medium
      - The pin capacitance points take the lag probe's stop allowance (1 ns), as the lag probe itself does.
      - ``tests/test_steps.py::test_pin_capacitance_stop_covers_the_lag`` checks that the pin capacitance points carry the allowance. The mux2_1 case itself is not among the CI cells, so ``make check`` does not run it, and ``make characterise`` runs it on both kits.
+     - Fixed and its mechanism tested. The mux2_1 case is not in ``make check``.
+   * - D5
+     - sg13g2_mux2_1 S to X falling, 1.5 ns into 0.5 fF: ngspice shrank its last step to 5e-26 s at 2.75226 ns, the point's own stop, and printed ``Timestep too small`` and ``aborted`` after every value of the point was taken. The runner failed the block, as it must for any abort, and the characterisation stopped.
+     - medium
+     - A characterisation block whose only problems are such collapses, each within 1e-5 of the stop of a point that reached its stop, is sent again with the next longer tail. Any other abort, and a collapse anywhere else, still fails the block.
+     - ``tests/test_spice.py::test_collapse_at_the_stop_is_told_apart`` (a collapse at the stop, one just past the tolerance, a point short of its stop, another failure beside it, a garbled time, an abort alone) and ``tests/test_steps.py::test_block_is_sent_again_after_a_collapse_at_the_stop``. The mux2_1 case itself runs in ``make characterise`` only.
      - Fixed and its mechanism tested. The mux2_1 case is not in ``make check``.
 

@@ -122,6 +122,34 @@ def test_non_unate_table_takes_the_slower_state(small, order):
     assert rise_transition == pytest.approx(np.array(SLOWEST["transition"]) * 1e-3, rel=1e-6)
 
 
+@pytest.mark.parametrize("order", ["follows-first", "inverts-first"])
+def test_each_side_state_gets_a_conditional_group(small, order):
+    library = parse_liberty(liberty.write(non_unate_cell(small, order)))
+    groups = pin_group(library, "Y").get_groups("timing")
+    conditional = {text_of(group["when"]): group for group in groups if "when" in group}
+    print(f"{order}: {len(groups)} timing groups, conditions {sorted(conditional)}")
+    assert len(groups) == 3 and sorted(conditional) == ["!B", "B"]
+
+    # each state keeps its own sense, condition and tables
+    for when, figures, sense, condition in (("!B", ONE, "positive_unate", "B == 1'b0"),
+                                            ("B", TWO, "negative_unate", "B == 1'b1")):
+        group = conditional[when]
+        cell_rise = np.array(group.get_group("cell_rise").get_array("values"))
+        rise_transition = np.array(group.get_group("rise_transition").get_array("values"))
+        print(f"  {when}: {group['timing_sense']}, sdf_cond {group['sdf_cond']}, cell_rise {cell_rise.tolist()} ns")
+        assert text_of(group["timing_sense"]) == sense
+        assert text_of(group["sdf_cond"]) == condition
+        assert cell_rise == pytest.approx(np.array(figures["delay"]) * 1e-3, rel=1e-6)
+        assert rise_transition == pytest.approx(np.array(figures["transition"]) * 1e-3, rel=1e-6)
+
+
+def test_one_side_state_writes_no_condition(small):
+    library = parse_liberty(liberty.write(small))
+    groups = pin_group(library, "Y").get_groups("timing")
+    print(f"{len(groups)} timing groups")
+    assert len(groups) == 1 and "when" not in groups[0] and "sdf_cond" not in groups[0]
+
+
 def test_header_is_the_kits(library):
     header = kits.read_header("sky130A")
 

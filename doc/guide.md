@@ -306,7 +306,7 @@ A block fails on any of these:
 - an expected name that is missing,
 - a point whose last time value is short of its stop time.
 
-The last rule matters because an aborted `tran` leaves the session alive, and a `meas ... integ` after it integrates silently over the part that ran. A block that fails stops the command with an error that names the cell, and its deck (the circuit with the block as its `.control` section, which `ngspice -b` runs alone) is kept with its log under `build/failed/<kit>/`. A session that exits during a block is started again once and the block is sent again, which gives the same values because every point sets the whole circuit state. A second exit is an error of the cell, and the deck is kept in the same way.
+The last rule matters because an aborted `tran` leaves the session alive, and a `meas ... integ` after it integrates silently over the part that ran. One failure is sent again instead. ngspice now and then shrinks its last step to almost nothing just short of the stop time, prints `Timestep too small` with that time and aborts the `tran` there, after every value of the point was taken (sg13g2_mux2_1 S to X falling at 1.5 ns into 0.5 fF, a step of 5e-26 s at 2.75226 ns). When the only problems of a characterisation block are such collapses, each within 1e-5 of the stop of a point that reached its stop, and their `aborted` lines, the block is sent again with the next longer tail, so every stop moves. After the third try it fails like any other block. A block that fails stops the command with an error that names the cell, and its deck (the circuit with the block as its `.control` section, which `ngspice -b` runs alone) is kept with its log under `build/failed/<kit>/`. A session that exits during a block is started again once and the block is sent again, which gives the same values because every point sets the whole circuit state. A second exit is an error of the cell, and the deck is kept in the same way.
 
 Results are cached in `build/cache/` per block, under a SHA-256 key of the following:
 
