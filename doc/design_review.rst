@@ -124,8 +124,8 @@ The design review of the architecture found seven faults (rows 1 to 7), a second
    * - D3
      - The load axis pre-pass carries weak cells to large loads (sky130 xor2_1 from 70.9 fF to 836 fF). A 5 ps ramp into 836 fF took a largest step of a hundredth of the 8.3 ps ramp over a run of more than 100 ns, about 40 s of CPU for that one point, and sky130 xor2_1 alone took about 25 minutes on one worker.
      - medium
-     - The largest step is never less than a thousandth of the expected output transition. The ramp's corners are breakpoints of the source, so ngspice still places time points on them.
-     - ``tests/test_steps.py::test_step_floor_keeps_the_crossings`` runs a chained IHP inv_2 point at 5 ps into 400 fF with and without the floor, and every crossing must agree within 0.35 ps or 0.05 %. ``test_step_floor_takes_over_just_past_the_ramp_bound`` checks the limit on both sides. ``bench/step_floor.py`` gives the CPU ratio and the crossing difference on the largest loads of xor2_1 and buf_8 of both kits.
+     - The largest step is never less than a 300th of the expected output transition. The ramp's corners are breakpoints of the source, so ngspice still places time points on them. The first point of each slew takes as its expected transition at least the one that the lag probe measured at the bottom load, where the transition per farad times 0.5 fF had given 1.5 to 4.2 ps against 20 to 35 ps measured (sg13g2_xor2_1), and a step of 0.04 ps over a 2.5 ns ramp. With two or more workers, every cell with two or more pin pairs is split over two, so that xor2_1 does not run on one worker while the other stands idle.
+     - ``tests/test_steps.py::test_step_floor_keeps_the_crossings`` runs a chained IHP inv_2 point at 5 ps into 400 fF with and without the floor, and every crossing must agree within 0.35 ps or 0.05 %. ``test_step_floor_takes_over_just_past_the_ramp_bound`` checks the limit on both sides, ``test_first_step_follows_the_probed_bottom_transition`` the first point's step, and ``tests/test_plan.py`` the split. ``bench/step_floor.py`` gives the CPU ratio and the crossing difference on the largest loads of xor2_1 and buf_8 of both kits.
      - fixed
    * - D4
      - The pin capacitance block of sky130_fd_sc_hd__mux2_1 ran before the lag probe with no lag in its stop, and the output of the two-stage path had not crossed 0.3 of the swing at the stop. Its failed ``meas`` stopped the characterisation.

@@ -13,15 +13,17 @@ def describe(tasks):
 
 @pytest.mark.parametrize("names", [["sg13g2_inv_2", "sg13g2_nand2_1"], ["sg13g2_nand2_1", "sg13g2_inv_2"]])
 def test_largest_cell_starts_first_in_either_order(names):
-    tasks = characterise.plan_tasks(KIT, names, 2)
+    tasks = characterise.plan_tasks(KIT, names, 1)
     print(describe(tasks))
     assert describe(tasks) == [("sg13g2_nand2_1", 0, 1), ("sg13g2_inv_2", 0, 1)]
 
 
-def test_idle_worker_splits_the_largest_cell():
-    tasks = characterise.plan_tasks(KIT, ["sg13g2_inv_2", "sg13g2_nand2_1"], 3)
-    print(describe(tasks))
-    assert describe(tasks) == [("sg13g2_nand2_1", 0, 2), ("sg13g2_nand2_1", 1, 2), ("sg13g2_inv_2", 0, 1)]
+@pytest.mark.parametrize("jobs", [2, 3])
+def test_two_workers_split_every_cell_with_two_pin_pairs(jobs):
+    tasks = characterise.plan_tasks(KIT, ["sg13g2_inv_2", "sg13g2_xor2_1", "sg13g2_nand2_1"], jobs)
+    print(f"{jobs} workers: {describe(tasks)}")
+    assert describe(tasks) == [("sg13g2_nand2_1", 0, 2), ("sg13g2_nand2_1", 1, 2), ("sg13g2_xor2_1", 0, 2),
+                               ("sg13g2_xor2_1", 1, 2), ("sg13g2_inv_2", 0, 1)]
 
 
 def test_cell_is_split_in_two_at_most():

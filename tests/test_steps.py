@@ -158,13 +158,18 @@ def test_probe_gives_the_lag_of_its_bottom_load(monkeypatch, setup_):
     _top, drives = characterise.probe_top(None, setup_, cell, "A-Y", [arc])
     print(f"  probes {[(label, wanted) for label, wanted, _drives in labels]}, drive {drives[arc.name]}")
     assert drives[arc.name][1] == pytest.approx(300e-12)
+
+    # the bottom transition is the 20 to 80 % time of the lag probe, 300 ps over 0.98 of the swing
+    high, low = (share if arc.output_edge == "rise" else 1 - share for share in (0.8, 0.2))
+    expected = 300e-12 * abs(high - low) / shares[-1]
+    assert drives[arc.name][2] == pytest.approx(expected, rel=1e-6)
     lag_probe = next(entry for entry in labels if entry[0] == "lag probe")
     assert lag_probe[2][arc.name] == (20e3, characterise.PROBE_LAG)
 
 
-@pytest.mark.parametrize("transition, floor", [(190e-12, False), (210e-12, True)])
+@pytest.mark.parametrize("transition, floor", [(57e-12, False), (63e-12, True)])
 def test_step_floor_takes_over_just_past_the_ramp_bound(transition, floor):
-    # a 10 ps ramp bounds the step to 0.2 ps, which a thousandth of the transition passes at 200 ps
+    # a 10 ps ramp bounds the step to 0.2 ps, which a 300th of the transition passes at 60 ps
     ramp, load = 10e-12, 100e-15
     _stop, step = decks.first_guess(ramp, load, transition / load, characterise.TAIL_FACTORS[0])
     expected = transition / decks.STEP_FLOOR if floor else ramp / 50
@@ -193,9 +198,9 @@ def test_step_floor_keeps_the_crossings(setup_, tmp_path, monkeypatch):
     shares = setup_.shares()
     transition = before[shares.index(0.8)] - before[shares.index(0.2)]
     ramp = setup_.ramp(wanted[-1][0], arc.input_edge)
-    print(f"  previous transition {transition * 1e12:.1f} ps: floor {transition / 1000 * 1e12:.3f} ps, "
+    print(f"  previous transition {transition * 1e12:.1f} ps: floor {transition / 300 * 1e12:.3f} ps, "
           f"ramp bound {min(ramp, transition) / 100 * 1e12:.3f} ps")
-    assert transition / 1000 > min(ramp, transition) / 100
+    assert transition / 300 > min(ramp, transition) / 100
 
     # compare every threshold
     for share, with_floor, without in zip(setup_.shares(), found["floor"], found["ramp bound only"]):
@@ -243,3 +248,12 @@ def test_block_is_sent_again_after_a_collapse_at_the_stop(setup_):
     print(f"  blocks sent: {sent}")
     assert len(sent) == 2 and "try 2" in sent[1]
     assert found[arc.name][(FAST, LOADS[0])]["settled"]
+
+
+@pytest.mark.parametrize("least, expected", [(0.0, 2e-12 / 50), (30e-12, 30e-12 / 50)])
+def test_first_step_follows_the_probed_bottom_transition(least, expected):
+    # a slow ramp into the bottom load: drive times load alone says 2 ps, the probe measured 30 ps
+    ramp, load = 2.5e-9, 0.5e-15
+    _stop, step = decks.first_guess(ramp, load, 2e-12 / load / 2, characterise.TAIL_FACTORS[0], 0.0, least)
+    print(f"  least transition {least * 1e12:g} ps: step {step * 1e12:.3f} ps")
+    assert step == pytest.approx(expected, rel=1e-9)

@@ -482,8 +482,8 @@ def refine_pair(session, setup_, cell, pair, arcs, top, drives):
 def probe_top(session, setup_, cell, pair, arcs):
     """Sets the top of the load axis where the slower output edge reaches the largest slew of the axis.
 
-    Also gives each arc's (transition per farad, time to the last threshold) at the probe, from
-    which the first point of every slew takes its stop time.
+    Also gives each arc's (transition per farad, time to the last threshold, transition at the
+    bottom load), from which the first point of every slew takes its stop time and step.
     """
     slew = SLEW_RANGE[0]
     results = simulate_points(session, setup_, cell, pair, arcs, [(slew, PROBE_LOAD)], label="load probe")
@@ -495,9 +495,10 @@ def probe_top(session, setup_, cell, pair, arcs):
     drives = {}
     for arc in arcs:
         point = results[arc.name][(slew, PROBE_LOAD)]
-        lag = lags[arc.name][(slew, LOAD_BOTTOM)]["crossings"][-1]
-        drives[arc.name] = (transition_of(point, setup_, arc, shares) / PROBE_LOAD, lag)
-    top = MAX_TRANSITION / max(per_farad for per_farad, _lag in drives.values())
+        bottom = lags[arc.name][(slew, LOAD_BOTTOM)]
+        drives[arc.name] = (transition_of(point, setup_, arc, shares) / PROBE_LOAD, bottom["crossings"][-1],
+                            transition_of(bottom, setup_, arc, shares))
+    top = MAX_TRANSITION / max(drive[0] for drive in drives.values())
     return float(min(max(top, 20e-15), 2e-12)), drives
 
 
@@ -625,16 +626,17 @@ def cell_size(kit_name, cell_name, netlist=None):
 
 
 def plan_tasks(kit_name, names, jobs, netlist=None):
-    """Orders the cells largest first, and splits the largest in two while a worker would stand idle."""
+    """Orders the cells largest first; with two or more workers, every cell with two or more pin pairs goes to two.
+
+    Splitting costs one more model load a cell, and it keeps a slow cell (xor2_1, mux2_1) from
+    running on one worker while the others stand idle.
+    """
     sizes = {name: cell_size(kit_name, name, netlist) for name in names}
-    tasks = [Task(name, 0, 1, sizes[name][1]) for name in names]
-    while len(tasks) < jobs:
-        candidates = [task for task in tasks if task.parts == 1 and sizes[task.cell][0] >= 2]
-        if not candidates:
-            break
-        largest = max(candidates, key=lambda task: (task.size, task.cell))
-        tasks.remove(largest)
-        tasks += [Task(largest.cell, part, 2, largest.size / 2) for part in range(2)]
+    tasks = []
+    for name in names:
+        pairs, arcs = sizes[name]
+        parts = 2 if jobs >= 2 and pairs >= 2 else 1
+        tasks += [Task(name, part, parts, arcs / parts) for part in range(parts)]
     return sorted(tasks, key=lambda task: (-task.size, task.cell, task.part))
 
 

@@ -114,20 +114,23 @@ def crossing_measures(prefix, probe, shares, edge, vdd):
             for position, share in enumerate(shares)]
 
 
-# A step bound by a fast ramp is kept to at least a thousandth of the output transition. A 5 ps
+# A step bound by a fast ramp is kept to at least a 300th of the output transition. A 5 ps
 # ramp into a weak cell's largest load otherwise takes a 0.1 ps step over a 100 ns run (40 s a
-# point), while the ramp's corners are breakpoints of the source, so the crossings of such a
-# point move by less than 0.1 ps with the floor.
-STEP_FLOOR = 1000
+# point). The ramp's corners are breakpoints of the source, so the crossings of such a point
+# move by less than 1 ps in delays of several nanoseconds.
+STEP_FLOOR = 300
 
 
-def first_guess(ramp, load, drive, tail_factor, lag=0.0):
+def first_guess(ramp, load, drive, tail_factor, lag=0.0, least=0.0):
     """Stop time and largest step for the first load of a slew.
 
-    drive is the arc's estimated transition per farad, and lag the time that the probe took
-    to reach the last threshold, which covers the internal stages of a cell such as and2.
+    drive is the arc's estimated transition per farad, lag the time that the probe took to
+    reach the last threshold, which covers the internal stages of a cell such as and2, and
+    least the transition that the probe measured at the bottom load and the fastest slew.
+    The output's own capacitance keeps the transition above drive times load at small loads,
+    and a slower input only lengthens it.
     """
-    transition = drive * load
+    transition = max(drive * load, least)
     tau = transition / math.log(4.0)
     stop = ramp + tail_factor / 5.0 * (1.3 * math.log(1000.0) * tau + 100e-12 + lag)
     tmax = max(min(ramp, max(2e-12, transition)) / 50, transition / STEP_FLOOR)
@@ -138,8 +141,8 @@ def transition_control(cell, corner, plan, points, shares, start, tail_factor, d
     """Writes one tran per point, each setting the whole circuit state and ending with destroy all.
 
     plan: (arc, input threshold) pairs; points: per arc, a list of (slew, load, ramp); drive: the
-    estimated transition per farad, or a (per farad, lag) pair, one for all arcs or a list with
-    one per arc.
+    estimated transition per farad, or a (per farad, lag) or (per farad, lag, least transition)
+    tuple, one for all arcs or a list with one per arc.
     Each later load of a slew takes its stop and step from the crossings that the previous
     point left in the chain variables.
     Gives the commands, the expected names, the (arc number, slew, load, name) of each point
@@ -151,10 +154,11 @@ def transition_control(cell, corner, plan, points, shares, start, tail_factor, d
     high = shares.index(0.8) if 0.8 in shares else last
     near = min(range(len(shares)), key=lambda i: abs(shares[i] - 0.9))
     chain = {"last": last, "near": near, "high": high, "low": low}
-    def pair(value):
-        return (float(value[0]), float(value[1])) if isinstance(value, tuple) else (float(value), 0.0)
+    def estimate(value):
+        values = [float(item) for item in value] if isinstance(value, tuple) else [float(value)]
+        return tuple(values + [0.0] * (3 - len(values)))
 
-    drives = [pair(value) for value in drive] if isinstance(drive, list) else [pair(drive)] * len(plan)
+    drives = [estimate(value) for value in drive] if isinstance(drive, list) else [estimate(drive)] * len(plan)
     control, expect, names, stops = [f"option gmin={number(TRAN_GMIN)}"], [], [], []
     index = 0
     for arc_number, (arc, threshold_in) in enumerate(plan):
@@ -175,8 +179,8 @@ def transition_control(cell, corner, plan, points, shares, start, tail_factor, d
 
             if previous is None or previous[0] != slew:
                 # first load of a slew: a generous stop and a fine step
-                per_farad, lag = drives[arc_number]
-                stop, tmax = first_guess(ramp, load, per_farad, tail_factor, lag)
+                per_farad, lag, least = drives[arc_number]
+                stop, tmax = first_guess(ramp, load, per_farad, tail_factor, lag, least)
                 stop += start
                 control.append(f"set stopv = {number(stop)}")
                 control.append(f"set tmaxv = {number(tmax)}")

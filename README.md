@@ -38,7 +38,7 @@ signoff ends with a verdict line. Only a last line of `SIGNOFF PASS` is signed o
 
 After a characterisation, `make report` writes `build/report/characterise.md` (grids, session and block counts, times and the last signoff verdict of each kit, and the runner costs of `build/bench/sessions.md` where the benchmark has written it) and one PNG per cell under `build/report/plots/` with the T(V) waveforms at the middle slew and the refined grid. The committed `reports/characterise.md` is such a report and names the commit whose build made it.
 
-`--kit` is `sky130A` or `ihp-sg13g2`. Cells can be given by full name or by the short name (`inv_2`). `--jobs` sets the number of workers and defaults to the number of cores. Each worker holds one ngspice session per cell, and a cell with several pin pairs is split over two workers when workers would otherwise stand idle. A failed block stops the command with an error that names the cell, and its deck is kept with its log under `build/failed/<kit>/`.
+`--kit` is `sky130A` or `ihp-sg13g2`. Cells can be given by full name or by the short name (`inv_2`). `--jobs` sets the number of workers and defaults to the number of cores. Each worker holds one ngspice session per cell, and with two or more workers a cell with several pin pairs is split over two. A failed block stops the command with an error that names the cell, and its deck is kept with its log under `build/failed/<kit>/`.
 
 `--v-step` places the V thresholds every S of the swing (0.005 to 0.1, default 0.05), plus 0.98 and the library's thresholds. It is meant for studies of the threshold spacing.
 

@@ -25,7 +25,7 @@ You characterise cells of one kit with
 numthreshwave characterise --kit sky130A --cells inv_2,nand2_1 --out build/lib/sky130A
 ```
 
-Cells can be named in full or by their short name. Each cell is characterised by one worker in one ngspice session, and `--jobs` sets the number of workers (the number of cores by default). The largest cells start first. When there are more workers than cells, the largest cell with two or more pin pairs is split over two workers, so it loads the models twice. Progress is printed per cell, pin pair and refinement round. `make characterise` does the same for both kits and every cell that the project characterises.
+Cells can be named in full or by their short name. Each cell is characterised by one worker in one ngspice session, and `--jobs` sets the number of workers (the number of cores by default). The largest cells start first. With two or more workers, every cell with two or more pin pairs is split over two workers, each taking about half of its pin pairs, so such a cell loads the models twice. A slow cell such as xor2_1 would otherwise run on one worker while the others stand idle. Progress is printed per cell, pin pair and refinement round. `make characterise` does the same for both kits and every cell that the project characterises.
 
 | file in the output folder | contains |
 |---|---|
@@ -107,7 +107,7 @@ Every point sets the whole state of the circuit with `alter`: the PWL of the swi
 
 The input ramp is straight from rail to rail and starts at 20 ps. Its full duration is the slew times `slew_derate_from_library`, divided by the span of the slew thresholds (0.6 for 20 % to 80 %).
 
-Each point has its own `tran` line, with its own largest step and stop time. The largest step is a fiftieth of the smaller of the point's input ramp and its expected output transition (a hundredth for the later loads of a slew), and never less than a thousandth of that transition. The floor matters where a fast ramp drives a large load. A 5 ps ramp into sky130 xor2_1 at 836 fF would otherwise take a 0.17 ps step over a run of more than 100 ns, about 40 s of CPU for the one point, while the floor brings it under 2 s. The corners of the input ramp are breakpoints of the source, so ngspice still places time points on them. `bench/step_floor.py` runs the largest loads of xor2_1 and buf_8 of both kits at 5 ps both ways, and its report in `reports/step-floor.md` gives crossings that move by at most 0.06 ps, with 1.5 to 10 times less CPU on the slow points. `tests/test_steps.py` runs one such point both ways and allows 0.35 ps or 0.05 %. For the first load of a slew, the expected transition comes from the probe that set the load top, and the stop from that transition plus the time that the lag probe took to reach the last threshold. The lag term is needed by cells with two stages, such as and2_4, whose internal delay kept the first point of a slew short of 0.98 of the swing at its stop. For every later load, the transition and the stop come from the crossings that the previous load measured at the same slew, scaled by the ratio of the loads, so that the ramp has finished and the output has settled within 0.1 % of the rail at the stop. Every point is measured with `meas`:
+Each point has its own `tran` line, with its own largest step and stop time. The largest step is a fiftieth of the smaller of the point's input ramp and its expected output transition (a hundredth for the later loads of a slew), and never less than a 300th of that transition. The floor matters where a fast ramp drives a large load. A 5 ps ramp into sky130 xor2_1 at 836 fF would otherwise take a 0.17 ps step over a run of more than 100 ns, about 40 s of CPU for the one point. The corners of the input ramp are breakpoints of the source, so ngspice still places time points on them. `bench/step_floor.py` runs the largest loads of xor2_1 and buf_8 of both kits at 5 ps with the floor and with the ramp bound alone, and `reports/step-floor.md` gives the CPU of each and the largest difference of any crossing. `tests/test_steps.py` runs one such point both ways and allows 0.35 ps or 0.05 %. For the first load of a slew, the expected transition is the larger of two probe results: the transition per farad of the probe that set the load top, times the load, and the transition that the lag probe measured at the bottom load and the fastest slew. The second is needed because the output's own capacitance keeps the transition at 0.5 fF well above the first (for sg13g2_xor2_1 A to X, the table gives 20 to 35 ps at 5 ps and 0.5 fF, where the transition at 100 fF scaled down to 0.5 fF gives 1.5 to 4.2 ps), and a slower input only lengthens it. The stop follows from that transition plus the time that the lag probe took to reach the last threshold. The lag term is needed by cells with two stages, such as and2_4, whose internal delay kept the first point of a slew short of 0.98 of the swing at its stop. For every later load, the transition and the stop come from the crossings that the previous load measured at the same slew, scaled by the ratio of the loads, so that the ramp has finished and the output has settled within 0.1 % of the rail at the stop. Every point is measured with `meas`:
 
 | measurement | meaning |
 |---|---|
