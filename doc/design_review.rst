@@ -58,9 +58,9 @@ The design review of the architecture found seven faults (rows 1 to 7), a second
    * - S1
      - One timing group per pin pair holds the slowest side state's delay. For xor2 and mux2 the faster side state then gets a delay that is too long, which hides hold failures on that path.
      - high
-     - One timing group per side state, with ``when``, ``sdf_cond`` and its own ``timing_sense``. inv_2 and nand2_1 have one side state per arc and are not affected.
-     - Not yet covered. It is needed with xor2_1 and mux2_1 (issue 4), and is on the pending list as ``numthreshwave:liberty:side_state_groups``.
-     - not built yet
+     - One timing group per side state, with ``when``, ``sdf_cond`` and its own ``timing_sense``, after the group of the slowest state, which a tool that reads no condition uses for every state. inv_2, nand2_1, and2 and buf_8 have one side state per arc and are not affected.
+     - ``tests/test_liberty.py`` checks the conditional groups of a non-unate pair with unequal states in both orders, and one state writing no condition. ``tests/test_side_states.py`` times a path through the written xor2_1 of each kit in OpenSTA with no warning, and its max path must take the slowest state's table delay and its min path the fastest. signoff ``arcs`` judges each conditional group in its own state (items such as ``A-X@!B/fall``).
+     - fixed
    * - S2
      - On a falling output the load's charge flows to ground and never passes through the supply, so subtracting or adding it biases the internal energy. Energy, leakage and pin capacitance had no check at a single point.
      - medium

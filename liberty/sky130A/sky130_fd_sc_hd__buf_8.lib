@@ -41,13 +41,13 @@ library (numthreshwave_sky130_fd_sc_hd__buf_8_tt) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.005, 0.01129391, 0.0255105, 0.05762267, 0.1301571, 0.2939966, 0.4790355, 0.6640745, 1.082037, 1.5");
-    index_2 ("0.0005, 0.001173773, 0.002755487, 0.006468635, 0.01518542, 0.02541695, 0.03564848, 0.08368647, 0.1964579, 0.461194, 1.082674, 2.212822");
+    index_2 ("0.0005, 0.001173747, 0.002755365, 0.006468202, 0.01518407, 0.02541429, 0.03564451, 0.08367528, 0.1964272, 0.4611118, 1.082457, 2.212789");
   }
   power_lut_template (energy_A_X) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.005, 0.01129391, 0.0255105, 0.05762267, 0.1301571, 0.2939966, 0.4790355, 0.6640745, 1.082037, 1.5");
-    index_2 ("0.0005, 0.001173773, 0.002755487, 0.006468635, 0.01518542, 0.02541695, 0.03564848, 0.08368647, 0.1964579, 0.461194, 1.082674, 2.212822");
+    index_2 ("0.0005, 0.001173747, 0.002755365, 0.006468202, 0.01518407, 0.02541429, 0.03564451, 0.08367528, 0.1964272, 0.4611118, 1.082457, 2.212789");
   }
   cell (sky130_fd_sc_hd__buf_8) {
     area : 15.0144;
@@ -89,103 +89,103 @@ library (numthreshwave_sky130_fd_sc_hd__buf_8_tt) {
       function : "A";
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      max_capacitance : 2.21282;
+      max_capacitance : 2.21279;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (delay_A_X) {
           index_1 ("0.005, 0.01129391, 0.0255105, 0.05762267, 0.1301571, 0.2939966, 0.4790355, 0.6640745, 1.082037, 1.5");
-          index_2 ("0.0005, 0.001173773, 0.002755487, 0.006468635, 0.01518542, 0.02541695, 0.03564848, 0.08368647, 0.1964579, 0.461194, 1.082674, 2.212822");
+          index_2 ("0.0005, 0.001173747, 0.002755365, 0.006468202, 0.01518407, 0.02541429, 0.03564451, 0.08367528, 0.1964272, 0.4611118, 1.082457, 2.212789");
           values ( \
-            "0.04146631, 0.04250439, 0.04475234, 0.04942408, 0.05899675, 0.06933208, 0.07929573, 0.1245766, 0.2289275, 0.4727252, 1.044501, 2.083977", \
-            "0.0437256, 0.04476332, 0.04701146, 0.05168293, 0.0612521, 0.07158611, 0.08155181, 0.1268507, 0.2312078, 0.4750003, 1.046772, 2.0863", \
-            "0.04892949, 0.04996727, 0.05221399, 0.0568818, 0.06642355, 0.07672215, 0.08666725, 0.1319722, 0.2363802, 0.4801983, 1.051977, 2.091547", \
-            "0.06095961, 0.06198581, 0.06420461, 0.06880881, 0.07823261, 0.08844571, 0.09833981, 0.143636, 0.2481946, 0.4921458, 1.063989, 2.103594", \
-            "0.0820685, 0.0832024, 0.0856125, 0.0904772, 0.1001359, 0.1104202, 0.1203053, 0.1654883, 0.2701395, 0.5142823, 1.086248, 2.125911", \
-            "0.1082262, 0.1096836, 0.1127163, 0.118498, 0.1290791, 0.1397111, 0.1497006, 0.1949159, 0.2996263, 0.543816, 1.115935, 2.155665", \
-            "0.1239062, 0.1256587, 0.1292974, 0.1361477, 0.1480558, 0.1592936, 0.1695209, 0.2147214, 0.3193024, 0.5636001, 1.135742, 2.17556", \
-            "0.1326324, 0.1346138, 0.1387399, 0.1464945, 0.1597673, 0.1717743, 0.182342, 0.2277192, 0.332068, 0.5764716, 1.148545, 2.188414", \
-            "0.1390273, 0.1413803, 0.1463313, 0.1557033, 0.1716493, 0.1856033, 0.1972453, 0.2436283, 0.3475743, 0.5916383, 1.163909, 2.203835", \
-            "0.135115, 0.137714, 0.143251, 0.153865, 0.172004, 0.18773, 0.200661, 0.248796, 0.352523, 0.596274, 1.168541, 2.208782" );
+            "0.04146652, 0.04250435, 0.04475218, 0.04942357, 0.05899534, 0.06932945, 0.07929193, 0.1245662, 0.2288973, 0.4726394, 1.044235, 2.083904", \
+            "0.04372561, 0.04476309, 0.04701129, 0.05168242, 0.06125069, 0.07158351, 0.08154801, 0.1268402, 0.2311794, 0.4749209, 1.046548, 2.085951", \
+            "0.04892994, 0.04996717, 0.05221382, 0.05688128, 0.06642215, 0.07671955, 0.08666345, 0.1319618, 0.236352, 0.4801226, 1.05177, 2.091421", \
+            "0.06096091, 0.06198591, 0.06420451, 0.06880821, 0.07823121, 0.08844311, 0.09833601, 0.1436256, 0.2481663, 0.4920701, 1.063789, 2.103342", \
+            "0.0820649, 0.0832023, 0.0856123, 0.0904767, 0.1001345, 0.1104176, 0.1203015, 0.1654779, 0.2701105, 0.5142065, 1.086048, 2.125961", \
+            "0.1082049, 0.1096833, 0.1127161, 0.1184974, 0.1290776, 0.1397085, 0.1496968, 0.1949054, 0.2995979, 0.5437403, 1.115735, 2.155639", \
+            "0.1238904, 0.1256589, 0.1292971, 0.136147, 0.1480542, 0.1592908, 0.1695171, 0.2147109, 0.3192741, 0.5635243, 1.135542, 2.175529", \
+            "0.1326201, 0.1346138, 0.1387397, 0.1464941, 0.1597655, 0.1717714, 0.1823381, 0.2277089, 0.3320396, 0.5763956, 1.148345, 2.188383", \
+            "0.1390193, 0.1413823, 0.1463323, 0.1557023, 0.1716473, 0.1856003, 0.1972403, 0.2436183, 0.3475463, 0.5915623, 1.163709, 2.203806", \
+            "0.135112, 0.137712, 0.14325, 0.153864, 0.172001, 0.187726, 0.200657, 0.248785, 0.352495, 0.596198, 1.168341, 2.208751" );
         }
         rise_transition (delay_A_X) {
           index_1 ("0.005, 0.01129391, 0.0255105, 0.05762267, 0.1301571, 0.2939966, 0.4790355, 0.6640745, 1.082037, 1.5");
-          index_2 ("0.0005, 0.001173773, 0.002755487, 0.006468635, 0.01518542, 0.02541695, 0.03564848, 0.08368647, 0.1964579, 0.461194, 1.082674, 2.212822");
+          index_2 ("0.0005, 0.001173747, 0.002755365, 0.006468202, 0.01518407, 0.02541429, 0.03564451, 0.08367528, 0.1964272, 0.4611118, 1.082457, 2.212789");
           values ( \
-            "0.01016426, 0.01105354, 0.01304864, 0.01762248, 0.02839724, 0.04134154, 0.05449994, 0.1171727, 0.2650081, 0.6121004, 1.426888, 2.908544", \
-            "0.01016426, 0.01105373, 0.01304937, 0.01762518, 0.0283994, 0.04134277, 0.05450051, 0.1171728, 0.2650082, 0.6121005, 1.426888, 2.908551", \
-            "0.0101643, 0.01105359, 0.01304969, 0.01762634, 0.02840497, 0.04135085, 0.0545057, 0.1171741, 0.2650086, 0.6121005, 1.426889, 2.908551", \
-            "0.0102243, 0.0111159, 0.0131156, 0.0176969, 0.0284644, 0.0413901, 0.0545306, 0.117176, 0.2650105, 0.6121014, 1.426889, 2.908552", \
-            "0.0123902, 0.0132228, 0.0150936, 0.0194102, 0.0297235, 0.0422334, 0.0550964, 0.1172541, 0.2650107, 0.612105, 1.426889, 2.908551", \
-            "0.0172505, 0.0181136, 0.0199464, 0.0239026, 0.0331854, 0.0448182, 0.0570875, 0.1181966, 0.2653667, 0.6121058, 1.426897, 2.908555", \
-            "0.0216629, 0.022649, 0.0246946, 0.0287902, 0.0374753, 0.0481696, 0.0596668, 0.1190618, 0.2658392, 0.6124328, 1.426901, 2.908559", \
-            "0.0253648, 0.0264657, 0.028738, 0.0331525, 0.0417709, 0.0518135, 0.0626156, 0.1201654, 0.2661506, 0.6127309, 1.426973, 2.908571", \
-            "0.032253, 0.033571, 0.03631, 0.041492, 0.050793, 0.060279, 0.070003, 0.123412, 0.266895, 0.613275, 1.427417, 2.908594", \
-            "0.038001, 0.039472, 0.042578, 0.048476, 0.058705, 0.06843, 0.077673, 0.127577, 0.267937, 0.613596, 1.427755, 2.909019" );
+            "0.01018293, 0.0110535, 0.01304849, 0.01762196, 0.02839554, 0.04133822, 0.05449486, 0.117158, 0.264968, 0.6119926, 1.426602, 2.90848", \
+            "0.01018228, 0.0110541, 0.01304922, 0.01762465, 0.02839769, 0.04133935, 0.05449533, 0.1171581, 0.264968, 0.6119927, 1.426605, 2.908477", \
+            "0.01018366, 0.01105377, 0.01304948, 0.01762572, 0.02840325, 0.04134742, 0.0545005, 0.1171595, 0.2649683, 0.6119928, 1.426604, 2.908481", \
+            "0.010243, 0.0111156, 0.0131155, 0.0176963, 0.0284627, 0.0413869, 0.0545254, 0.1171614, 0.2649703, 0.6119934, 1.426605, 2.9085", \
+            "0.0124074, 0.0132224, 0.0150934, 0.0194098, 0.0297219, 0.0422301, 0.0550914, 0.1172395, 0.2649706, 0.6119971, 1.426603, 2.908505", \
+            "0.0172652, 0.018113, 0.0199464, 0.0239026, 0.0331839, 0.0448151, 0.0570827, 0.1181822, 0.2653267, 0.6119985, 1.426613, 2.90851", \
+            "0.0216653, 0.0226488, 0.0246945, 0.0287896, 0.0374737, 0.0481667, 0.0596622, 0.1190473, 0.2657992, 0.6123245, 1.426615, 2.908515", \
+            "0.025359, 0.0264673, 0.0287371, 0.0331525, 0.0417695, 0.0518119, 0.0626114, 0.1201512, 0.2661105, 0.6126236, 1.426689, 2.908528", \
+            "0.032239, 0.033574, 0.036306, 0.041492, 0.050791, 0.060276, 0.069998, 0.123399, 0.266855, 0.613166, 1.427132, 2.90855", \
+            "0.037986, 0.039473, 0.042577, 0.048476, 0.058704, 0.068429, 0.077671, 0.127562, 0.267897, 0.613488, 1.427469, 2.908975" );
         }
         cell_fall (delay_A_X) {
           index_1 ("0.005, 0.01129391, 0.0255105, 0.05762267, 0.1301571, 0.2939966, 0.4790355, 0.6640745, 1.082037, 1.5");
-          index_2 ("0.0005, 0.001173773, 0.002755487, 0.006468635, 0.01518542, 0.02541695, 0.03564848, 0.08368647, 0.1964579, 0.461194, 1.082674, 2.212822");
+          index_2 ("0.0005, 0.001173747, 0.002755365, 0.006468202, 0.01518407, 0.02541429, 0.03564451, 0.08367528, 0.1964272, 0.4611118, 1.082457, 2.212789");
           values ( \
-            "0.06682899, 0.06786965, 0.07005893, 0.07429036, 0.08184843, 0.08884283, 0.09488013, 0.1183792, 0.1657946, 0.2725112, 0.5220663, 0.9756849", \
-            "0.06919366, 0.07022613, 0.07241271, 0.07664971, 0.08420901, 0.09120891, 0.09724601, 0.120755, 0.1681734, 0.2748903, 0.5244466, 0.9780954", \
-            "0.07507855, 0.07610345, 0.07828455, 0.08250855, 0.09005275, 0.09704595, 0.1030813, 0.1265929, 0.1740147, 0.2807332, 0.5302897, 0.9839502", \
-            "0.08936921, 0.09039381, 0.09256971, 0.09678181, 0.1042974, 0.1112685, 0.1172962, 0.1408102, 0.1882484, 0.2949745, 0.5445359, 0.9982021", \
-            "0.1229622, 0.1239997, 0.1261593, 0.1303384, 0.137804, 0.144751, 0.1507751, 0.1743259, 0.2218287, 0.3286032, 0.5781908, 1.031867", \
-            "0.1874312, 0.1887364, 0.191396, 0.1964807, 0.2052503, 0.213037, 0.2195603, 0.2442394, 0.29226, 0.3990254, 0.6485917, 1.102279", \
-            "0.243495, 0.2450193, 0.248139, 0.2541217, 0.2644546, 0.2734769, 0.2808451, 0.3073562, 0.3567023, 0.4639446, 0.7133077, 1.166931", \
-            "0.2908856, 0.2925697, 0.2960437, 0.3027273, 0.3143032, 0.3244106, 0.3325995, 0.3610806, 0.4116145, 0.5192476, 0.7686866, 1.222291", \
-            "0.3813023, 0.3832493, 0.3872943, 0.3951413, 0.4088343, 0.4208543, 0.4305883, 0.4634243, 0.5169983, 0.6252303, 0.8750093, 1.328287", \
-            "0.459114, 0.461239, 0.465687, 0.474369, 0.489639, 0.503133, 0.514029, 0.550621, 0.607571, 0.716787, 0.966133, 1.419966" );
+            "0.06682508, 0.06786961, 0.07005877, 0.07428991, 0.08184743, 0.08884113, 0.09487783, 0.1183742, 0.165782, 0.2724701, 0.5219583, 0.9752866", \
+            "0.06918079, 0.07022612, 0.07241251, 0.07664931, 0.08420801, 0.09120691, 0.09724381, 0.12075, 0.1681609, 0.2748573, 0.5243527, 0.9779114", \
+            "0.07506255, 0.07610345, 0.07828445, 0.08250815, 0.09005175, 0.09704415, 0.1030791, 0.1265879, 0.1740022, 0.2807001, 0.5302024, 0.9838602", \
+            "0.08935431, 0.09039381, 0.09256951, 0.09678141, 0.1042963, 0.1112669, 0.117294, 0.1408051, 0.1882359, 0.2949414, 0.5444488, 0.9981651", \
+            "0.1229715, 0.1239997, 0.1261591, 0.1303379, 0.1378033, 0.1447493, 0.1507728, 0.1743201, 0.2218162, 0.3285701, 0.5781036, 1.031854", \
+            "0.1874841, 0.1887357, 0.1913976, 0.1964799, 0.2052491, 0.2130338, 0.2195579, 0.2442342, 0.2922475, 0.3989924, 0.6485045, 1.102266", \
+            "0.243559, 0.2450156, 0.2481399, 0.2541209, 0.2644532, 0.2734748, 0.2808425, 0.3073508, 0.3566896, 0.4639116, 0.7132207, 1.166917", \
+            "0.2909703, 0.2925743, 0.2960431, 0.3027264, 0.3143015, 0.3244083, 0.3325965, 0.3610747, 0.4116017, 0.5192146, 0.7685996, 1.222278", \
+            "0.3814023, 0.3832483, 0.3872943, 0.3951383, 0.4088323, 0.4208513, 0.4305853, 0.4634203, 0.5169853, 0.6251973, 0.8749213, 1.328274", \
+            "0.459215, 0.461236, 0.465687, 0.474368, 0.489637, 0.503129, 0.514025, 0.550613, 0.607557, 0.716754, 0.966046, 1.419959" );
         }
         fall_transition (delay_A_X) {
           index_1 ("0.005, 0.01129391, 0.0255105, 0.05762267, 0.1301571, 0.2939966, 0.4790355, 0.6640745, 1.082037, 1.5");
-          index_2 ("0.0005, 0.001173773, 0.002755487, 0.006468635, 0.01518542, 0.02541695, 0.03564848, 0.08368647, 0.1964579, 0.461194, 1.082674, 2.212822");
+          index_2 ("0.0005, 0.001173747, 0.002755365, 0.006468202, 0.01518407, 0.02541429, 0.03564451, 0.08367528, 0.1964272, 0.4611118, 1.082457, 2.212789");
           values ( \
-            "0.01209638, 0.01271031, 0.01398395, 0.01649436, 0.02144484, 0.02676017, 0.0318885, 0.0553675, 0.1117507, 0.2495638, 0.5774202, 1.174166", \
-            "0.01209637, 0.01270705, 0.01398154, 0.01649539, 0.0214466, 0.0267604, 0.0318889, 0.0553678, 0.1117504, 0.2495639, 0.5774202, 1.174166", \
-            "0.0120964, 0.0127074, 0.0139816, 0.0164953, 0.0214505, 0.0267658, 0.0318935, 0.0553717, 0.1117519, 0.2495642, 0.5774206, 1.174167", \
-            "0.0120966, 0.0127074, 0.013983, 0.0165025, 0.0214721, 0.0267953, 0.0319233, 0.0553864, 0.1117555, 0.2495674, 0.577422, 1.174167", \
-            "0.0122028, 0.0128181, 0.0141052, 0.0166475, 0.0216391, 0.0269577, 0.0320692, 0.0554613, 0.1117763, 0.2495706, 0.5774266, 1.174169", \
-            "0.0172481, 0.0179131, 0.019303, 0.0219398, 0.0266909, 0.0315295, 0.0362057, 0.0582152, 0.1128837, 0.2497049, 0.5774253, 1.174177", \
-            "0.022179, 0.0229328, 0.0245267, 0.0275545, 0.0328105, 0.0376982, 0.0421527, 0.0629238, 0.115989, 0.2508108, 0.5774628, 1.174188", \
-            "0.0264165, 0.0272299, 0.0289686, 0.0323156, 0.0380941, 0.0432838, 0.0477931, 0.0676935, 0.1187651, 0.2522016, 0.577981, 1.17421", \
-            "0.034428, 0.035316, 0.037261, 0.041123, 0.047882, 0.053853, 0.058823, 0.07823, 0.125597, 0.254898, 0.579257, 1.174797", \
-            "0.041085, 0.042009, 0.044073, 0.048278, 0.055789, 0.062415, 0.067871, 0.087893, 0.132783, 0.257769, 0.580414, 1.175672" );
+            "0.01210038, 0.0127103, 0.01398386, 0.01649406, 0.0214441, 0.02675878, 0.0318866, 0.0553621, 0.1117351, 0.2495206, 0.5773059, 1.174148", \
+            "0.01209947, 0.01270698, 0.01398145, 0.01649518, 0.0214459, 0.0267598, 0.031887, 0.0553623, 0.1117348, 0.2495206, 0.5773057, 1.174149", \
+            "0.0121, 0.0127073, 0.0139815, 0.0164951, 0.0214497, 0.0267645, 0.0318916, 0.0553662, 0.1117362, 0.2495208, 0.5773058, 1.174152", \
+            "0.0120994, 0.0127072, 0.0139829, 0.0165022, 0.0214714, 0.0267936, 0.0319214, 0.05538, 0.1117399, 0.2495241, 0.5773072, 1.174152", \
+            "0.0122032, 0.012818, 0.0141051, 0.0166472, 0.0216391, 0.0269568, 0.0320672, 0.0554559, 0.1117606, 0.2495274, 0.5773123, 1.17415", \
+            "0.0172416, 0.0179142, 0.0193022, 0.0219394, 0.0266902, 0.031528, 0.0362039, 0.0582102, 0.1128683, 0.2496617, 0.57731, 1.17416", \
+            "0.0221674, 0.022934, 0.0245263, 0.0275542, 0.0328097, 0.0376971, 0.042151, 0.062919, 0.1159739, 0.2507681, 0.5773485, 1.174172", \
+            "0.0263957, 0.027229, 0.0289685, 0.0323154, 0.0380937, 0.0432823, 0.0477914, 0.067689, 0.1187493, 0.2521593, 0.577867, 1.174192", \
+            "0.034404, 0.035316, 0.03726, 0.041121, 0.047882, 0.05385, 0.058821, 0.078225, 0.125583, 0.254855, 0.579143, 1.17478", \
+            "0.041063, 0.04201, 0.044073, 0.048277, 0.055788, 0.062413, 0.067868, 0.087886, 0.132768, 0.257726, 0.580299, 1.17569" );
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (energy_A_X) {
           index_1 ("0.005, 0.01129391, 0.0255105, 0.05762267, 0.1301571, 0.2939966, 0.4790355, 0.6640745, 1.082037, 1.5");
-          index_2 ("0.0005, 0.001173773, 0.002755487, 0.006468635, 0.01518542, 0.02541695, 0.03564848, 0.08368647, 0.1964579, 0.461194, 1.082674, 2.212822");
+          index_2 ("0.0005, 0.001173747, 0.002755365, 0.006468202, 0.01518407, 0.02541429, 0.03564451, 0.08367528, 0.1964272, 0.4611118, 1.082457, 2.212789");
           values ( \
-            "0.03201534, 0.03218257, 0.03255538, 0.03332098, 0.03470749, 0.03585417, 0.03665777, 0.03839297, 0.03938684, 0.03983999, 0.04003589, 0.04010396", \
-            "0.03178674, 0.03195775, 0.03232948, 0.03308896, 0.03446899, 0.03561603, 0.03642395, 0.03819497, 0.03920324, 0.03964642, 0.03981989, 0.03981596", \
-            "0.03137706, 0.03154717, 0.03191638, 0.03266506, 0.03398497, 0.03505281, 0.03582419, 0.03761537, 0.03872659, 0.03921982, 0.03940784, 0.03947396", \
-            "0.03070116, 0.03084427, 0.03115138, 0.0317656, 0.03283729, 0.03372783, 0.03440885, 0.03621512, 0.03764154, 0.03839265, 0.03870779, 0.03880796", \
-            "0.03003749, 0.03012517, 0.03032356, 0.03074104, 0.03154525, 0.03225831, 0.03282552, 0.03451112, 0.03619466, 0.03733037, 0.03788369, 0.03810596", \
-            "0.03001895, 0.03006036, 0.03015237, 0.03038733, 0.03089706, 0.03141032, 0.03184127, 0.03327258, 0.03498539, 0.03644697, 0.03735733, 0.03772796", \
-            "0.03063058, 0.03064266, 0.03068283, 0.03080511, 0.03114222, 0.03152264, 0.0318658, 0.03308162, 0.03469633, 0.03628784, 0.03734861, 0.03783555", \
-            "0.03148288, 0.03146687, 0.0314696, 0.03152636, 0.03173477, 0.03202141, 0.03229905, 0.03335656, 0.03485955, 0.03649306, 0.03773543, 0.03815995", \
-            "0.03385041, 0.03378274, 0.03370159, 0.03362749, 0.03365374, 0.03378216, 0.03394874, 0.03472799, 0.03603014, 0.03762416, 0.03901524, 0.03981317", \
-            "0.03658406, 0.03646167, 0.03628818, 0.03609654, 0.03597897, 0.03599039, 0.03608371, 0.03664318, 0.03776719, 0.03928491, 0.0407686, 0.04039192" );
+            "0.03201228, 0.03218266, 0.03255542, 0.03332094, 0.03470738, 0.03585398, 0.0366575, 0.03839143, 0.03938716, 0.03983465, 0.03998362, 0.04026616", \
+            "0.031788, 0.03195694, 0.03232952, 0.03308856, 0.0344696, 0.03561584, 0.03642368, 0.03819343, 0.03920356, 0.03964468, 0.03980362, 0.04068016", \
+            "0.03137706, 0.0315469, 0.03191641, 0.03266484, 0.03398486, 0.0350528, 0.03582392, 0.03761563, 0.03872691, 0.03922168, 0.03940957, 0.04003216", \
+            "0.03070098, 0.03084381, 0.03115213, 0.03176484, 0.03283718, 0.03372782, 0.03440858, 0.03621538, 0.03764007, 0.03839271, 0.03870952, 0.03893416", \
+            "0.03003263, 0.03012453, 0.03032341, 0.030741, 0.03154514, 0.03225758, 0.03282543, 0.03451139, 0.03619499, 0.03733043, 0.03788541, 0.03819616", \
+            "0.03002111, 0.03006009, 0.03015241, 0.03038729, 0.03089659, 0.03141013, 0.03184101, 0.03327104, 0.03498571, 0.03644523, 0.03735905, 0.03769215", \
+            "0.03062572, 0.0306431, 0.03068268, 0.03080507, 0.03114175, 0.03152245, 0.03186571, 0.03308189, 0.03469661, 0.03628789, 0.03735033, 0.03783574", \
+            "0.03147622, 0.0314675, 0.03146982, 0.03152632, 0.03173466, 0.03202176, 0.03229897, 0.03335682, 0.03485951, 0.03649309, 0.03773714, 0.03816014", \
+            "0.03384411, 0.03378265, 0.03370073, 0.03362763, 0.03365363, 0.03378215, 0.03394866, 0.03472826, 0.03603046, 0.03762412, 0.0390169, 0.03981337", \
+            "0.03657884, 0.03646085, 0.03628821, 0.0360965, 0.03597904, 0.03599038, 0.03608398, 0.03664345, 0.03776751, 0.03928495, 0.04075407, 0.04039212" );
         }
         fall_power (energy_A_X) {
           index_1 ("0.005, 0.01129391, 0.0255105, 0.05762267, 0.1301571, 0.2939966, 0.4790355, 0.6640745, 1.082037, 1.5");
-          index_2 ("0.0005, 0.001173773, 0.002755487, 0.006468635, 0.01518542, 0.02541695, 0.03564848, 0.08368647, 0.1964579, 0.461194, 1.082674, 2.212822");
+          index_2 ("0.0005, 0.001173747, 0.002755365, 0.006468202, 0.01518407, 0.02541429, 0.03564451, 0.08367528, 0.1964272, 0.4611118, 1.082457, 2.212789");
           values ( \
-            "0.05102136, 0.05130089, 0.05160869, 0.05232653, 0.05377661, 0.05497037, 0.05577533, 0.05742053, 0.05833978, 0.05876781, 0.05895551, 0.05904159", \
-            "0.05060466, 0.05085503, 0.05116769, 0.05189093, 0.05334587, 0.05454575, 0.05535827, 0.05701895, 0.0579391, 0.05836083, 0.05854385, 0.05862021", \
-            "0.05005871, 0.05027489, 0.05058035, 0.05129027, 0.05271893, 0.05390567, 0.05471207, 0.05638733, 0.05732836, 0.05775369, 0.05793581, 0.05800227", \
-            "0.04952087, 0.04969187, 0.04998167, 0.05065487, 0.05197823, 0.05308523, 0.05386157, 0.05557283, 0.05659702, 0.05707851, 0.05728961, 0.05736795", \
-            "0.04908329, 0.04915637, 0.04937561, 0.04990301, 0.05097761, 0.05193701, 0.05265503, 0.05446691, 0.05578756, 0.05649495, 0.05681297, 0.05694261", \
-            "0.04943069, 0.04939091, 0.04945535, 0.04971311, 0.05039045, 0.05117579, 0.05170751, 0.05353703, 0.0551752, 0.05621721, 0.05675555, 0.0569903", \
-            "0.05041798, 0.05037316, 0.0503188, 0.05037964, 0.05080624, 0.05133688, 0.05181352, 0.05343262, 0.0551554, 0.05641377, 0.05710331, 0.05739899", \
-            "0.051622, 0.0515266, 0.05137432, 0.051271, 0.05147782, 0.05188354, 0.05227396, 0.05373412, 0.05546176, 0.05682813, 0.05764169, 0.05800783", \
-            "0.05464185, 0.05446059, 0.05413353, 0.05372925, 0.05353863, 0.05369595, 0.05394579, 0.05507709, 0.05672102, 0.05822276, 0.0591942, 0.05965313", \
-            "0.05782622, 0.05758088, 0.0571235, 0.05647856, 0.05596394, 0.05592469, 0.05603216, 0.05690371, 0.05841031, 0.05995471, 0.06103217, 0.06155777" );
+            "0.05116751, 0.05130089, 0.05160851, 0.05232635, 0.05377643, 0.05497019, 0.05577497, 0.05742035, 0.05834284, 0.05876511, 0.05892365, 0.05896671", \
+            "0.05072687, 0.05085467, 0.05116769, 0.05188661, 0.05334821, 0.05454233, 0.05535791, 0.05701877, 0.05793892, 0.05836083, 0.05854007, 0.05872263", \
+            "0.05015303, 0.05027453, 0.05058035, 0.05129027, 0.05271893, 0.05390513, 0.05471189, 0.05638877, 0.05732818, 0.05775351, 0.05793581, 0.05796933", \
+            "0.04956695, 0.04968539, 0.04998149, 0.05065469, 0.05197805, 0.05308379, 0.05386121, 0.05557175, 0.05659702, 0.05707833, 0.05728961, 0.05735787", \
+            "0.04910363, 0.04915637, 0.04937561, 0.04990283, 0.05097689, 0.05193665, 0.05265485, 0.05446637, 0.05578738, 0.05649567, 0.05681279, 0.05693829", \
+            "0.04946183, 0.04939163, 0.04945571, 0.04970645, 0.05039045, 0.05117651, 0.05170733, 0.05353703, 0.0551743, 0.05621685, 0.05675555, 0.0569903", \
+            "0.05045092, 0.05037208, 0.05031916, 0.05037964, 0.05080624, 0.0513367, 0.05181352, 0.05343604, 0.05515774, 0.05641341, 0.05710313, 0.05739863", \
+            "0.05165854, 0.05152714, 0.05137702, 0.05127064, 0.05148232, 0.05188462, 0.05227378, 0.05373214, 0.05546446, 0.05682957, 0.05764043, 0.05800783", \
+            "0.0546728, 0.05446023, 0.05413353, 0.05372925, 0.05353863, 0.05369865, 0.05394561, 0.05508015, 0.05672084, 0.05822222, 0.05919528, 0.05965403", \
+            "0.05785105, 0.05758214, 0.0571235, 0.05647856, 0.05596394, 0.05592433, 0.05603198, 0.05690335, 0.05841031, 0.05995453, 0.06103181, 0.06156209" );
         }
       }
     }

@@ -41,13 +41,13 @@ library (numthreshwave_sky130_fd_sc_hd__inv_2_tt) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.005, 0.01129391, 0.0255105, 0.05762267, 0.09388989, 0.1301571, 0.2120769, 0.2939966, 0.3865161, 0.4790355, 0.6640745, 0.8730559, 1.082037, 1.291019, 1.5");
-    index_2 ("0.0005, 0.001011104, 0.002044662, 0.003089696, 0.00413473, 0.006248007, 0.008361283, 0.01263477, 0.01690825, 0.02555012, 0.03419199, 0.06914331, 0.1398221, 0.2827493, 0.5406474, 1.033777");
+    index_2 ("0.0005, 0.001011103, 0.002044657, 0.003089686, 0.004134715, 0.006247979, 0.008361243, 0.0126347, 0.01690815, 0.02554995, 0.03419174, 0.06914272, 0.1398208, 0.2827463, 0.5406469, 1.033786");
   }
   power_lut_template (energy_A_Y) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.005, 0.01129391, 0.0255105, 0.05762267, 0.09388989, 0.1301571, 0.2120769, 0.2939966, 0.3865161, 0.4790355, 0.6640745, 0.8730559, 1.082037, 1.291019, 1.5");
-    index_2 ("0.0005, 0.001011104, 0.002044662, 0.003089696, 0.00413473, 0.006248007, 0.008361283, 0.01263477, 0.01690825, 0.02555012, 0.03419199, 0.06914331, 0.1398221, 0.2827493, 0.5406474, 1.033777");
+    index_2 ("0.0005, 0.001011103, 0.002044657, 0.003089686, 0.004134715, 0.006247979, 0.008361243, 0.0126347, 0.01690815, 0.02554995, 0.03419174, 0.06914272, 0.1398208, 0.2827463, 0.5406469, 1.033786");
   }
   cell (sky130_fd_sc_hd__inv_2) {
     area : 3.7536;
@@ -89,133 +89,133 @@ library (numthreshwave_sky130_fd_sc_hd__inv_2_tt) {
       function : "!A";
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      max_capacitance : 1.03378;
+      max_capacitance : 1.03379;
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_A_Y) {
           index_1 ("0.005, 0.01129391, 0.0255105, 0.05762267, 0.09388989, 0.1301571, 0.2120769, 0.2939966, 0.3865161, 0.4790355, 0.6640745, 0.8730559, 1.082037, 1.291019, 1.5");
-          index_2 ("0.0005, 0.001011104, 0.002044662, 0.003089696, 0.00413473, 0.006248007, 0.008361283, 0.01263477, 0.01690825, 0.02555012, 0.03419199, 0.06914331, 0.1398221, 0.2827493, 0.5406474, 1.033777");
+          index_2 ("0.0005, 0.001011103, 0.002044657, 0.003089686, 0.004134715, 0.006247979, 0.008361243, 0.0126347, 0.01690815, 0.02554995, 0.03419174, 0.06914272, 0.1398208, 0.2827463, 0.5406469, 1.033786");
           values ( \
-            "0.01309544, 0.01550916, 0.02004634, 0.0243542, 0.02850824, 0.03666683, 0.04466591, 0.06063943, 0.07649753, 0.1084363, 0.1403061, 0.2690169, 0.5291227, 1.055017, 2.00376, 3.81815", \
-            "0.01555992, 0.01780078, 0.02217917, 0.02645809, 0.03063515, 0.03888622, 0.04697725, 0.0630899, 0.07904041, 0.1110907, 0.1430238, 0.2718403, 0.5320058, 1.057935, 2.006772, 3.821168", \
-            "0.0220932, 0.02414157, 0.02826814, 0.0323993, 0.03649307, 0.04468288, 0.05278365, 0.06897725, 0.08501665, 0.117209, 0.1492388, 0.2782427, 0.5385231, 1.06452, 2.013433, 3.827845", \
-            "0.03308081, 0.03650551, 0.04223781, 0.04706621, 0.05112781, 0.05911401, 0.06709401, 0.08318161, 0.09920501, 0.1314518, 0.1635593, 0.2927978, 0.5532743, 1.079395, 2.028399, 3.842846", \
-            "0.04255003, 0.04707013, 0.05459443, 0.06088363, 0.06635313, 0.07584173, 0.08390613, 0.09984253, 0.115778, 0.1479507, 0.1800459, 0.309362, 0.5699762, 1.096207, 2.045285, 3.85977", \
-            "0.0505391, 0.0560034, 0.0650863, 0.0726598, 0.0792162, 0.0905415, 0.100198, 0.1167672, 0.1326173, 0.1646874, 0.1967356, 0.3260327, 0.5867171, 1.113034, 2.062168, 3.876687", \
-            "0.065788, 0.0729965, 0.085015, 0.0950411, 0.1037185, 0.1186361, 0.131279, 0.1527236, 0.1707947, 0.2029382, 0.2348494, 0.3639612, 0.6246529, 1.151085, 2.100318, 3.914905", \
-            "0.079015, 0.0875859, 0.1019771, 0.1140434, 0.1245074, 0.1425001, 0.1577231, 0.183457, 0.2050141, 0.2413892, 0.2732851, 0.4021413, 0.6627428, 1.189193, 2.138492, 3.953132", \
-            "0.0926784, 0.1024918, 0.1190966, 0.1331139, 0.1453135, 0.1663406, 0.1841482, 0.2142085, 0.2393205, 0.2814778, 0.3167517, 0.4454598, 0.7058873, 1.232294, 2.181631, 3.996317", \
-            "0.1055128, 0.1163665, 0.13484, 0.1505314, 0.1642446, 0.1879575, 0.2080788, 0.2420603, 0.2704236, 0.3178976, 0.3574531, 0.4889247, 0.7491417, 1.275463, 2.224798, 4.039518", \
-            "0.1296507, 0.1422069, 0.1637582, 0.182233, 0.198485, 0.2267862, 0.2509372, 0.2918472, 0.3260142, 0.3830961, 0.4304476, 0.5761406, 0.8358876, 1.36196, 2.311206, 4.12595", \
-            "0.1553853, 0.1694966, 0.193855, 0.2148747, 0.2334744, 0.2660694, 0.2940534, 0.3416964, 0.3816034, 0.4483044, 0.5035444, 0.6719584, 0.9341494, 1.459841, 2.40891, 4.223607", \
-            "0.1800993, 0.1955183, 0.2222443, 0.2454083, 0.2659873, 0.3022303, 0.3335083, 0.3870283, 0.4320283, 0.5073743, 0.5697823, 0.7593853, 1.032646, 1.557893, 2.506744, 4.32132", \
-            "0.204115, 0.22067, 0.24946, 0.274496, 0.296799, 0.336227, 0.3704, 0.429138, 0.478715, 0.561946, 0.630945, 0.840277, 1.131308, 1.656086, 2.604666, 4.41908", \
-            "0.22762, 0.245182, 0.275811, 0.302518, 0.326362, 0.368635, 0.405397, 0.468835, 0.522582, 0.613064, 0.688201, 0.91603, 1.229787, 1.7544, 2.702591, 4.516889" );
+            "0.01309399, 0.01550915, 0.02004632, 0.02435416, 0.02850818, 0.03666673, 0.04466575, 0.06063899, 0.07649723, 0.1084352, 0.1403039, 0.2690073, 0.5290856, 1.054878, 2.003674, 3.818098", \
+            "0.01555903, 0.0178008, 0.02217915, 0.02645805, 0.03063509, 0.03888611, 0.04697709, 0.06308963, 0.07904011, 0.1110901, 0.1430228, 0.271836, 0.5319869, 1.057865, 2.006187, 3.820635", \
+            "0.02209187, 0.02414156, 0.02826812, 0.03239926, 0.03649301, 0.04468277, 0.05278349, 0.06897695, 0.08501625, 0.1172085, 0.149238, 0.2782406, 0.5385147, 1.064484, 2.013047, 3.827503", \
+            "0.03307801, 0.03650561, 0.04223781, 0.04706611, 0.05112771, 0.05911391, 0.06709391, 0.08318131, 0.09920471, 0.1314511, 0.1635584, 0.2927957, 0.5532693, 1.079378, 2.028223, 3.842709", \
+            "0.04254723, 0.04707013, 0.05459443, 0.06088353, 0.06635313, 0.07584153, 0.08390603, 0.09984223, 0.1157776, 0.1479501, 0.1800449, 0.3093598, 0.5699712, 1.096196, 2.045265, 3.859702", \
+            "0.0505396, 0.0560034, 0.0650862, 0.0726598, 0.0792161, 0.0905414, 0.1001978, 0.116767, 0.1326169, 0.1646868, 0.1967347, 0.3260306, 0.5867121, 1.113022, 2.062099, 3.876656", \
+            "0.0657935, 0.0729968, 0.085015, 0.0950409, 0.1037184, 0.118636, 0.1312788, 0.1527233, 0.1707943, 0.2029375, 0.2348485, 0.363959, 0.6246479, 1.151074, 2.100316, 3.914917", \
+            "0.0790265, 0.0875856, 0.1019771, 0.1140433, 0.1245072, 0.1424999, 0.1577229, 0.1834567, 0.2050136, 0.2413886, 0.2732841, 0.4021387, 0.6627378, 1.189181, 2.13849, 3.953167", \
+            "0.0926885, 0.1024919, 0.1190966, 0.1331137, 0.1453133, 0.1663404, 0.1841479, 0.214208, 0.23932, 0.281477, 0.3167507, 0.4454576, 0.7058823, 1.232282, 2.18163, 3.996352", \
+            "0.1055218, 0.1163661, 0.13484, 0.1505312, 0.1642444, 0.1879572, 0.2080784, 0.2420598, 0.270423, 0.3178967, 0.3574521, 0.4889225, 0.7491367, 1.275451, 2.224796, 4.039553", \
+            "0.129658, 0.1422073, 0.1637581, 0.1822329, 0.1984848, 0.2267858, 0.2509367, 0.2918466, 0.3260134, 0.3830951, 0.4304466, 0.5761386, 0.8358826, 1.361949, 2.311204, 4.125985", \
+            "0.1553913, 0.169497, 0.1938549, 0.2148745, 0.2334742, 0.2660694, 0.2940524, 0.3416954, 0.3816034, 0.4483034, 0.5035434, 0.6719554, 0.9341444, 1.459829, 2.408908, 4.223641", \
+            "0.1801043, 0.1955193, 0.2222443, 0.2454083, 0.2659863, 0.3022293, 0.3335073, 0.3870273, 0.4320273, 0.5073733, 0.5697803, 0.7593823, 1.032641, 1.557882, 2.506742, 4.321355", \
+            "0.204119, 0.220671, 0.249459, 0.274496, 0.296799, 0.336227, 0.370399, 0.429137, 0.478714, 0.561944, 0.630943, 0.840274, 1.131303, 1.656074, 2.604665, 4.419115", \
+            "0.227623, 0.245182, 0.27581, 0.302517, 0.326362, 0.368635, 0.405397, 0.468834, 0.522581, 0.613062, 0.688199, 0.916027, 1.229782, 1.754388, 2.70259, 4.516924" );
         }
         rise_transition (delay_A_Y) {
           index_1 ("0.005, 0.01129391, 0.0255105, 0.05762267, 0.09388989, 0.1301571, 0.2120769, 0.2939966, 0.3865161, 0.4790355, 0.6640745, 0.8730559, 1.082037, 1.291019, 1.5");
-          index_2 ("0.0005, 0.001011104, 0.002044662, 0.003089696, 0.00413473, 0.006248007, 0.008361283, 0.01263477, 0.01690825, 0.02555012, 0.03419199, 0.06914331, 0.1398221, 0.2827493, 0.5406474, 1.033777");
+          index_2 ("0.0005, 0.001011103, 0.002044657, 0.003089686, 0.004134715, 0.006247979, 0.008361243, 0.0126347, 0.01690815, 0.02554995, 0.03419174, 0.06914272, 0.1398208, 0.2827463, 0.5406469, 1.033786");
           values ( \
-            "0.00865442, 0.01134646, 0.01677561, 0.02226325, 0.02774861, 0.03883736, 0.04992368, 0.07233801, 0.09475051, 0.1400704, 0.1853921, 0.3686856, 0.7393356, 1.488865, 2.841318, 5.42735", \
-            "0.00865454, 0.0113466, 0.01677692, 0.02226449, 0.02774919, 0.03883825, 0.04992423, 0.07233971, 0.09475274, 0.1400747, 0.1853954, 0.3686853, 0.7393356, 1.488865, 2.841317, 5.427349", \
-            "0.00988295, 0.01201461, 0.01680452, 0.02226453, 0.02774906, 0.0388399, 0.04992548, 0.07234046, 0.09475434, 0.1400758, 0.1853958, 0.3686872, 0.7393371, 1.488865, 2.841318, 5.427349", \
-            "0.0162057, 0.0186921, 0.02224183, 0.0261166, 0.030444, 0.0400155, 0.0502707, 0.0723447, 0.0947534, 0.1400761, 0.1853987, 0.3686881, 0.7393379, 1.488867, 2.841317, 5.42735", \
-            "0.0215265, 0.0245283, 0.0295948, 0.0339976, 0.0374651, 0.0453541, 0.0542359, 0.0739535, 0.0950834, 0.1400769, 0.1853969, 0.3686906, 0.7393378, 1.488867, 2.841318, 5.427349", \
-            "0.0263408, 0.0298727, 0.0357354, 0.0407209, 0.0451709, 0.0527579, 0.060471, 0.0782427, 0.0977967, 0.1404106, 0.1853977, 0.3686907, 0.7393396, 1.488868, 2.841318, 5.42735", \
-            "0.0356414, 0.0403374, 0.0479876, 0.0543207, 0.0598376, 0.0694988, 0.0779506, 0.093002, 0.1095276, 0.1471783, 0.1882467, 0.3686935, 0.7393438, 1.488866, 2.841317, 5.427351", \
-            "0.0434804, 0.0491993, 0.0585292, 0.066174, 0.0727562, 0.0840799, 0.0938198, 0.1108165, 0.125715, 0.1591631, 0.1967634, 0.3687902, 0.7393477, 1.488876, 2.841316, 5.427351", \
-            "0.0512819, 0.0579779, 0.069008, 0.0780533, 0.0857923, 0.0989781, 0.110139, 0.1293214, 0.1459002, 0.176476, 0.2106382, 0.3724595, 0.7393385, 1.488878, 2.841315, 5.42735", \
-            "0.0583884, 0.0659023, 0.0784195, 0.0887473, 0.0975745, 0.1125548, 0.1251251, 0.1464595, 0.1646359, 0.1962996, 0.2275505, 0.3800479, 0.7393499, 1.488891, 2.841328, 5.427351", \
-            "0.0713736, 0.0801729, 0.0951309, 0.1076667, 0.1184646, 0.1367851, 0.1520661, 0.1775958, 0.1989648, 0.2354386, 0.2670126, 0.403403, 0.741681, 1.488891, 2.841333, 5.427347", \
-            "0.0849058, 0.0947917, 0.1118955, 0.1264665, 0.1391435, 0.1608123, 0.1789102, 0.2089905, 0.2338645, 0.275581, 0.311, 0.438694, 0.75476, 1.488891, 2.841352, 5.427369", \
-            "0.09775, 0.108483, 0.127292, 0.143535, 0.157794, 0.182385, 0.203042, 0.237391, 0.265619, 0.312501, 0.351705, 0.480216, 0.776275, 1.488887, 2.841339, 5.427347", \
-            "0.110163, 0.121583, 0.141802, 0.159439, 0.175054, 0.202207, 0.225176, 0.263493, 0.294945, 0.346844, 0.389845, 0.525727, 0.804068, 1.492255, 2.841365, 5.427385", \
-            "0.12229, 0.134267, 0.155688, 0.174537, 0.191314, 0.220731, 0.245785, 0.287781, 0.32231, 0.379076, 0.425761, 0.571116, 0.836738, 1.501786, 2.841472, 5.427348" );
+            "0.00866043, 0.01134645, 0.01677559, 0.0222632, 0.02774853, 0.03883721, 0.04992347, 0.07233885, 0.09474996, 0.1400727, 0.1853937, 0.368684, 0.7393301, 1.488851, 2.841304, 5.427391", \
+            "0.00866003, 0.01134667, 0.0167769, 0.02226445, 0.02774912, 0.03883811, 0.04992409, 0.07233931, 0.09475219, 0.1400737, 0.1853941, 0.368684, 0.7393301, 1.488851, 2.841313, 5.427399", \
+            "0.00989029, 0.01201445, 0.0168045, 0.02226448, 0.02774899, 0.03883974, 0.04992524, 0.07234007, 0.09475389, 0.1400748, 0.1853945, 0.3686841, 0.7393302, 1.488851, 2.841316, 5.427399", \
+            "0.01622919, 0.01869294, 0.02224184, 0.0261165, 0.030444, 0.0400153, 0.0502705, 0.0723444, 0.0947528, 0.1400751, 0.1853973, 0.3686849, 0.7393308, 1.488851, 2.841314, 5.4274", \
+            "0.0215347, 0.0245273, 0.0295947, 0.0339976, 0.037465, 0.0453541, 0.0542357, 0.0739531, 0.0950828, 0.1400759, 0.1853957, 0.3686876, 0.7393307, 1.488851, 2.841315, 5.427402", \
+            "0.0263397, 0.0298724, 0.0357354, 0.0407209, 0.0451709, 0.0527578, 0.0604708, 0.0782423, 0.0977962, 0.1404097, 0.1853965, 0.3686877, 0.7393325, 1.488851, 2.841318, 5.427399", \
+            "0.0356281, 0.0403373, 0.0479876, 0.0543207, 0.0598375, 0.0694986, 0.0779504, 0.0930018, 0.1095272, 0.1471774, 0.1882455, 0.3686904, 0.7393367, 1.488849, 2.841314, 5.4274", \
+            "0.0434595, 0.0491986, 0.0585291, 0.0661739, 0.0727562, 0.0840797, 0.0938196, 0.1108162, 0.1257146, 0.1591624, 0.1967623, 0.3687876, 0.7393406, 1.488859, 2.841314, 5.4274", \
+            "0.0512631, 0.0579769, 0.0690079, 0.0780533, 0.0857922, 0.098978, 0.1101388, 0.1293211, 0.1458999, 0.1764754, 0.2106351, 0.3724565, 0.7393314, 1.488862, 2.841312, 5.427399", \
+            "0.058371, 0.0659015, 0.0784195, 0.0887472, 0.0975744, 0.1125546, 0.1251248, 0.1464591, 0.1646355, 0.196299, 0.2275495, 0.380045, 0.7393428, 1.488874, 2.841326, 5.427401", \
+            "0.0713579, 0.0801718, 0.0951309, 0.1076666, 0.1184645, 0.1367848, 0.1520657, 0.1775953, 0.1989643, 0.2354383, 0.2670115, 0.4034003, 0.741674, 1.488875, 2.841331, 5.427397", \
+            "0.0848913, 0.0947897, 0.1118952, 0.1264666, 0.1391436, 0.1608116, 0.1789095, 0.20899, 0.2338641, 0.275581, 0.310999, 0.438691, 0.754753, 1.488876, 2.841349, 5.427419", \
+            "0.097736, 0.108483, 0.127293, 0.143535, 0.157794, 0.182384, 0.203042, 0.23739, 0.265619, 0.312501, 0.351704, 0.480213, 0.776269, 1.488871, 2.841336, 5.427397", \
+            "0.11015, 0.121581, 0.141802, 0.159439, 0.175053, 0.202206, 0.225175, 0.263493, 0.294943, 0.346843, 0.389844, 0.525725, 0.804062, 1.49224, 2.841363, 5.427435", \
+            "0.122277, 0.134267, 0.155687, 0.174538, 0.191315, 0.220732, 0.245785, 0.287781, 0.32231, 0.379075, 0.425759, 0.571113, 0.836732, 1.501769, 2.841469, 5.427396" );
         }
         cell_fall (delay_A_Y) {
           index_1 ("0.005, 0.01129391, 0.0255105, 0.05762267, 0.09388989, 0.1301571, 0.2120769, 0.2939966, 0.3865161, 0.4790355, 0.6640745, 0.8730559, 1.082037, 1.291019, 1.5");
-          index_2 ("0.0005, 0.001011104, 0.002044662, 0.003089696, 0.00413473, 0.006248007, 0.008361283, 0.01263477, 0.01690825, 0.02555012, 0.03419199, 0.06914331, 0.1398221, 0.2827493, 0.5406474, 1.033777");
+          index_2 ("0.0005, 0.001011103, 0.002044657, 0.003089686, 0.004134715, 0.006247979, 0.008361243, 0.0126347, 0.01690815, 0.02554995, 0.03419174, 0.06914272, 0.1398208, 0.2827463, 0.5406469, 1.033786");
           values ( \
-            "0.00764071, 0.00865781, 0.01056576, 0.01238594, 0.01415311, 0.01764967, 0.02109944, 0.02802124, 0.03491373, 0.04882137, 0.06271239, 0.1188528, 0.2323436, 0.4618259, 0.8758757, 1.667622", \
-            "0.00973464, 0.01073598, 0.01266454, 0.01452224, 0.0163239, 0.01987266, 0.02335698, 0.03031892, 0.0372341, 0.05116524, 0.06506885, 0.1212292, 0.2347298, 0.4642179, 0.8782824, 1.67003", \
-            "0.01274564, 0.01439006, 0.01715313, 0.01947017, 0.02147251, 0.02504486, 0.0285585, 0.03556816, 0.0425155, 0.0564844, 0.07040855, 0.1266031, 0.2401224, 0.4696204, 0.8836969, 1.675447", \
-            "0.01593257, 0.01849172, 0.02280271, 0.02643219, 0.02959171, 0.03505701, 0.03971381, 0.04766091, 0.05462121, 0.06860651, 0.08254791, 0.1387778, 0.2523192, 0.4818307, 0.8959163, 1.68767", \
-            "0.01736003, 0.02071593, 0.02635993, 0.03110813, 0.03524443, 0.04239983, 0.04849473, 0.05886353, 0.06760563, 0.08245783, 0.09637353, 0.152583, 0.2661203, 0.495633, 0.9097204, 1.701475", \
-            "0.0176818, 0.021713, 0.028486, 0.0341814, 0.0391362, 0.0477105, 0.0550092, 0.0674181, 0.0778577, 0.0954967, 0.1103122, 0.1664422, 0.2799516, 0.509448, 0.9235308, 1.715284", \
-            "0.0162668, 0.0215698, 0.0304786, 0.0379608, 0.0444706, 0.0557207, 0.0652918, 0.0815423, 0.0951911, 0.118174, 0.1374013, 0.1979368, 0.3112846, 0.5407059, 0.9547513, 1.746487", \
-            "0.0131693, 0.0195421, 0.0302374, 0.0392266, 0.0470399, 0.0605455, 0.07203, 0.0915171, 0.1078626, 0.1353533, 0.1583002, 0.2290566, 0.3427431, 0.5720306, 0.9860028, 1.777708", \
-            "0.0085029, 0.0159242, 0.0283775, 0.038843, 0.0479519, 0.0636928, 0.0770753, 0.0997735, 0.1188028, 0.1507706, 0.17742, 0.2593319, 0.3784169, 0.6074795, 1.021343, 1.812988", \
-            "0.0030274, 0.011378, 0.025396, 0.0371799, 0.0474424, 0.0651832, 0.0802722, 0.1058613, 0.1273114, 0.1633182, 0.1933019, 0.2852778, 0.4142388, 0.6430057, 1.056734, 1.848292", \
-            "-0.0094777, 0.0004748, 0.0172113, 0.0313135, 0.043589, 0.0648563, 0.0829448, 0.113654, 0.1393903, 0.1825728, 0.2184977, 0.3283917, 0.4813906, 0.7142836, 1.127597, 1.918962", \
-            "-0.0251842, -0.0137058, 0.0056461, 0.0219776, 0.0362302, 0.0609249, 0.0819717, 0.1177205, 0.1477015, 0.1980024, 0.2398269, 0.3675644, 0.5447174, 0.7951324, 1.207887, 1.998905", \
-            "-0.0419635, -0.0291691, -0.0075379, 0.0107586, 0.0267473, 0.0544892, 0.0781602, 0.1184013, 0.1521803, 0.2088763, 0.2560133, 0.3998343, 0.5987923, 0.8759063, 1.288342, 2.078961", \
-            "-0.059485, -0.045527, -0.021864, -0.001802, 0.015752, 0.046248, 0.072299, 0.11663, 0.153876, 0.216422, 0.268436, 0.427058, 0.646107, 0.950331, 1.368994, 2.159115", \
-            "-0.077552, -0.062551, -0.037046, -0.015372, 0.003609, 0.036643, 0.064876, 0.112991, 0.153432, 0.221406, 0.277952, 0.450371, 0.688168, 1.017694, 1.449824, 2.239372" );
+            "0.00764098, 0.00865781, 0.01056575, 0.01238592, 0.01415308, 0.01764963, 0.02109937, 0.02802112, 0.03491356, 0.04882109, 0.06271199, 0.1188514, 0.2323379, 0.4618051, 0.8756994, 1.667463", \
+            "0.00973482, 0.01073597, 0.01266454, 0.01452222, 0.01632387, 0.01987261, 0.02335691, 0.03031881, 0.03723393, 0.05116496, 0.06506845, 0.1212283, 0.2347268, 0.4642062, 0.8781638, 1.66993", \
+            "0.01274519, 0.01439006, 0.01715312, 0.01947016, 0.02147249, 0.02504482, 0.02855843, 0.03556804, 0.04251534, 0.05648411, 0.07040815, 0.1266022, 0.2401203, 0.4696145, 0.8836466, 1.675413", \
+            "0.01593224, 0.01849173, 0.02280269, 0.02643213, 0.02959166, 0.03505691, 0.03971371, 0.04766081, 0.05462111, 0.06860621, 0.08254751, 0.1387769, 0.252317, 0.4818258, 0.8958975, 1.687667", \
+            "0.01736303, 0.02071583, 0.02635993, 0.03110813, 0.03524443, 0.04239973, 0.04849453, 0.05886343, 0.06760543, 0.08245753, 0.09637313, 0.1525821, 0.2661181, 0.4956281, 0.9097194, 1.701485", \
+            "0.0176959, 0.0217136, 0.028486, 0.0341814, 0.0391361, 0.0477106, 0.055009, 0.0674179, 0.0778575, 0.0954964, 0.1103118, 0.1664413, 0.2799495, 0.509443, 0.9235308, 1.715299", \
+            "0.0162736, 0.0215699, 0.0304785, 0.0379608, 0.0444706, 0.0557206, 0.0652916, 0.081542, 0.0951908, 0.1181735, 0.1374008, 0.1979358, 0.3112824, 0.540701, 0.9547503, 1.746502", \
+            "0.0131752, 0.0195423, 0.0302374, 0.0392265, 0.0470398, 0.0605453, 0.0720297, 0.0915167, 0.1078622, 0.1353527, 0.1582996, 0.2290556, 0.3427409, 0.5720256, 0.9860018, 1.777723", \
+            "0.0085082, 0.0159242, 0.0283775, 0.0388429, 0.0479518, 0.0636926, 0.0770751, 0.0997731, 0.1188023, 0.15077, 0.1774193, 0.2593308, 0.3784147, 0.6074746, 1.021342, 1.813003", \
+            "0.0030322, 0.0113779, 0.0253959, 0.0371798, 0.0474423, 0.065183, 0.0802719, 0.1058609, 0.127311, 0.1633175, 0.1933011, 0.2852765, 0.4142367, 0.6430007, 1.056733, 1.848308", \
+            "-0.0094736, 0.0004747, 0.0172112, 0.0313134, 0.0435888, 0.064856, 0.0829444, 0.1136535, 0.1393897, 0.182572, 0.2184968, 0.3283901, 0.4813876, 0.7142786, 1.127597, 1.918977", \
+            "-0.0251807, -0.013706, 0.0056461, 0.0219774, 0.03623, 0.0609246, 0.0819713, 0.11772, 0.1477009, 0.1980015, 0.2398258, 0.3675624, 0.5447154, 0.7951274, 1.207886, 1.998921", \
+            "-0.0419605, -0.0291692, -0.0075379, 0.0107585, 0.0267471, 0.0544889, 0.0781598, 0.1184013, 0.1521793, 0.2088753, 0.2560113, 0.3998323, 0.5987893, 0.8759013, 1.288341, 2.078976", \
+            "-0.059482, -0.045527, -0.021864, -0.001802, 0.015752, 0.046247, 0.072299, 0.11663, 0.153875, 0.21642, 0.268435, 0.427055, 0.646104, 0.950325, 1.368993, 2.15913", \
+            "-0.07755, -0.062552, -0.037046, -0.015372, 0.003609, 0.036642, 0.064875, 0.11299, 0.153431, 0.221404, 0.277951, 0.450368, 0.688164, 1.017688, 1.449823, 2.239388" );
         }
         fall_transition (delay_A_Y) {
           index_1 ("0.005, 0.01129391, 0.0255105, 0.05762267, 0.09388989, 0.1301571, 0.2120769, 0.2939966, 0.3865161, 0.4790355, 0.6640745, 0.8730559, 1.082037, 1.291019, 1.5");
-          index_2 ("0.0005, 0.001011104, 0.002044662, 0.003089696, 0.00413473, 0.006248007, 0.008361283, 0.01263477, 0.01690825, 0.02555012, 0.03419199, 0.06914331, 0.1398221, 0.2827493, 0.5406474, 1.033777");
+          index_2 ("0.0005, 0.001011103, 0.002044657, 0.003089686, 0.004134715, 0.006247979, 0.008361243, 0.0126347, 0.01690815, 0.02554995, 0.03419174, 0.06914272, 0.1398208, 0.2827463, 0.5406469, 1.033786");
           values ( \
-            "0.00341407, 0.00449113, 0.00667278, 0.00888006, 0.01108729, 0.01555107, 0.02001467, 0.0290408, 0.03806671, 0.05631919, 0.07457118, 0.1483897, 0.2976679, 0.5995382, 1.144234, 2.185749", \
-            "0.00376304, 0.00465533, 0.00667287, 0.00887993, 0.01108728, 0.01555177, 0.02001461, 0.02904192, 0.03806768, 0.05631986, 0.07457188, 0.1483909, 0.2976683, 0.5995381, 1.144233, 2.185749", \
-            "0.00623146, 0.00730823, 0.00913836, 0.01065809, 0.01237572, 0.01618776, 0.02027297, 0.02904216, 0.03806761, 0.05631986, 0.07457343, 0.1483921, 0.2976689, 0.5995389, 1.144234, 2.185749", \
-            "0.01057809, 0.01217264, 0.01484787, 0.01712885, 0.01915443, 0.02275531, 0.02586222, 0.03266624, 0.0402442, 0.0568842, 0.0745803, 0.1483951, 0.2976718, 0.5995396, 1.144234, 2.18575", \
-            "0.0147492, 0.0168403, 0.0202865, 0.0231774, 0.0257126, 0.03017, 0.0340548, 0.0408704, 0.0470761, 0.0613932, 0.0772244, 0.1483927, 0.2976763, 0.5995412, 1.144235, 2.185751", \
-            "0.0184623, 0.0209848, 0.0251115, 0.0285377, 0.0315265, 0.0367297, 0.0412343, 0.0490692, 0.0558638, 0.068512, 0.0827102, 0.1491927, 0.2976747, 0.5995464, 1.144236, 2.185752", \
-            "0.02591, 0.0292523, 0.0346854, 0.0391648, 0.0430342, 0.0497107, 0.055422, 0.0652482, 0.0736687, 0.0882408, 0.1008094, 0.1580408, 0.2977632, 0.5995535, 1.14424, 2.185756", \
-            "0.0326234, 0.0366352, 0.0431648, 0.0485314, 0.0531618, 0.0611107, 0.0678755, 0.0794245, 0.0892599, 0.1061434, 0.1206134, 0.1728, 0.3020385, 0.5995543, 1.144256, 2.185757", \
-            "0.0396788, 0.0443361, 0.0519384, 0.0581945, 0.063576, 0.0728048, 0.0806269, 0.0939333, 0.1051997, 0.1244187, 0.1407982, 0.1938176, 0.3124632, 0.5995558, 1.144262, 2.185768", \
-            "0.0463551, 0.0515785, 0.0601298, 0.0671787, 0.0732415, 0.0836245, 0.0924086, 0.107312, 0.1198811, 0.1412432, 0.1593596, 0.217099, 0.3269969, 0.6014231, 1.144251, 2.18578", \
-            "0.0589357, 0.0651342, 0.0753349, 0.0837595, 0.0910374, 0.1034645, 0.1139883, 0.1317507, 0.1466759, 0.1718936, 0.1931448, 0.2601891, 0.3644742, 0.6160401, 1.144273, 2.185788", \
-            "0.0723114, 0.0794315, 0.0912316, 0.1010251, 0.1094695, 0.123948, 0.1361749, 0.1568151, 0.1740992, 0.2032008, 0.2276293, 0.3040291, 0.415624, 0.644522, 1.146434, 2.185795", \
-            "0.085104, 0.093008, 0.1061987, 0.1171995, 0.126702, 0.1430038, 0.1567715, 0.180014, 0.1994415, 0.2320775, 0.259382, 0.344323, 0.46722, 0.681771, 1.158618, 2.185812", \
-            "0.0974956, 0.1060737, 0.120505, 0.132585, 0.14305, 0.16102, 0.176211, 0.201842, 0.223254, 0.25916, 0.289125, 0.381993, 0.515394, 0.725546, 1.179073, 2.185789", \
-            "0.1096, 0.118761, 0.134299, 0.147358, 0.158721, 0.17822, 0.19474, 0.222584, 0.245862, 0.284839, 0.317314, 0.417604, 0.560873, 0.774278, 1.206122, 2.18624" );
+            "0.00341433, 0.00449113, 0.00667277, 0.00888003, 0.01108726, 0.015551, 0.02001459, 0.02904065, 0.03806649, 0.0563188, 0.07457063, 0.1483894, 0.2976656, 0.5995325, 1.144236, 2.185771", \
+            "0.00376317, 0.00465532, 0.00667285, 0.00887992, 0.01108725, 0.01555178, 0.02001453, 0.02904176, 0.03806747, 0.05631947, 0.07457134, 0.1483896, 0.2976657, 0.5995327, 1.144236, 2.185771", \
+            "0.00623155, 0.00730824, 0.00913835, 0.01065807, 0.0123757, 0.01618772, 0.02027289, 0.02904209, 0.03806748, 0.05631947, 0.07457289, 0.1483909, 0.297666, 0.5995325, 1.144235, 2.18577", \
+            "0.01057718, 0.01217272, 0.01484785, 0.01712883, 0.01915446, 0.02275521, 0.02586217, 0.03266602, 0.040244, 0.0568839, 0.0745798, 0.1483938, 0.2976689, 0.5995331, 1.144236, 2.185771", \
+            "0.0147497, 0.0168403, 0.0202866, 0.0231774, 0.025713, 0.0301699, 0.0340547, 0.0408703, 0.0470759, 0.061393, 0.0772239, 0.1483914, 0.2976734, 0.5995346, 1.144235, 2.185771", \
+            "0.0184508, 0.0209838, 0.0251116, 0.0285377, 0.0315265, 0.0367294, 0.0412341, 0.0490692, 0.0558637, 0.0685117, 0.0827098, 0.1491915, 0.2976718, 0.5995399, 1.144235, 2.185772", \
+            "0.0259035, 0.0292519, 0.0346853, 0.0391647, 0.0430342, 0.0497106, 0.0554219, 0.0652481, 0.0736685, 0.0882405, 0.100809, 0.1580396, 0.2977604, 0.5995464, 1.144239, 2.185776", \
+            "0.0326171, 0.0366349, 0.0431647, 0.0485314, 0.0531618, 0.0611107, 0.0678753, 0.0794247, 0.0892598, 0.106143, 0.120613, 0.1727991, 0.3020359, 0.5995482, 1.144255, 2.185777", \
+            "0.0396729, 0.0443364, 0.0519383, 0.0581945, 0.063576, 0.0728046, 0.0806267, 0.0939331, 0.1051995, 0.1244182, 0.1407978, 0.1938167, 0.3124606, 0.5995487, 1.144261, 2.185788", \
+            "0.0463493, 0.0515786, 0.0601297, 0.0671785, 0.0732414, 0.0836244, 0.0924085, 0.1073117, 0.1198808, 0.1412429, 0.1593591, 0.2170982, 0.3269946, 0.6014162, 1.14425, 2.1858", \
+            "0.0589303, 0.0651342, 0.075335, 0.0837594, 0.0910373, 0.1034644, 0.1139881, 0.1317504, 0.1466756, 0.1718931, 0.1931442, 0.2601881, 0.3644718, 0.6160336, 1.144273, 2.185807", \
+            "0.0723063, 0.0794317, 0.0912316, 0.101025, 0.1094694, 0.1239478, 0.1361746, 0.1568148, 0.1740988, 0.2032004, 0.227629, 0.3040275, 0.415623, 0.644517, 1.146434, 2.185815", \
+            "0.085099, 0.0930079, 0.1061986, 0.1171994, 0.1267022, 0.1430031, 0.1567708, 0.1800144, 0.199441, 0.2320772, 0.259381, 0.344321, 0.467217, 0.681767, 1.158617, 2.185832", \
+            "0.0974907, 0.1060736, 0.120504, 0.132584, 0.14305, 0.161019, 0.176212, 0.201841, 0.223254, 0.25916, 0.289124, 0.381992, 0.515391, 0.72554, 1.179073, 2.185809", \
+            "0.109595, 0.118762, 0.134299, 0.147358, 0.158721, 0.17822, 0.19474, 0.222583, 0.245861, 0.284838, 0.317313, 0.417603, 0.560871, 0.774273, 1.20612, 2.18626" );
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (energy_A_Y) {
           index_1 ("0.005, 0.01129391, 0.0255105, 0.05762267, 0.09388989, 0.1301571, 0.2120769, 0.2939966, 0.3865161, 0.4790355, 0.6640745, 0.8730559, 1.082037, 1.291019, 1.5");
-          index_2 ("0.0005, 0.001011104, 0.002044662, 0.003089696, 0.00413473, 0.006248007, 0.008361283, 0.01263477, 0.01690825, 0.02555012, 0.03419199, 0.06914331, 0.1398221, 0.2827493, 0.5406474, 1.033777");
+          index_2 ("0.0005, 0.001011103, 0.002044657, 0.003089686, 0.004134715, 0.006247979, 0.008361243, 0.0126347, 0.01690815, 0.02554995, 0.03419174, 0.06914272, 0.1398208, 0.2827463, 0.5406469, 1.033786");
           values ( \
-            "0.009543006, 0.009792348, 0.01012968, 0.01033676, 0.01047183, 0.01063564, 0.01072944, 0.01083207, 0.01088658, 0.01094348, 0.01097289, 0.01101938, 0.01104016, 0.01104707, 0.01106668, 0.01107517", \
-            "0.009259452, 0.009428369, 0.009697156, 0.009898824, 0.01005279, 0.01027132, 0.0104148, 0.01058997, 0.01069128, 0.01080416, 0.01086453, 0.01096178, 0.01101136, 0.01103807, 0.01103428, 0.01103916", \
-            "0.00909513, 0.009192515, 0.009362482, 0.009505884, 0.009627453, 0.009828877, 0.009985497, 0.01020927, 0.01035813, 0.01054374, 0.01065292, 0.0108413, 0.01094836, 0.01100387, 0.01101808, 0.01103916", \
-            "0.009049356, 0.009097421, 0.009185289, 0.009266664, 0.00933928, 0.009471037, 0.009585912, 0.009776554, 0.00992673, 0.01015112, 0.0103033, 0.01061283, 0.01081721, 0.01093418, 0.01098928, 0.01102116", \
-            "0.009102995, 0.009123413, 0.009171105, 0.009217704, 0.009263327, 0.009349931, 0.009429537, 0.009571694, 0.009695341, 0.009896917, 0.01005112, 0.0104116, 0.01068786, 0.01086038, 0.01095017, 0.01100316", \
-            "0.009183131, 0.009189077, 0.009209373, 0.009234084, 0.009262052, 0.009319117, 0.009375267, 0.009481714, 0.009579244, 0.009749501, 0.009889909, 0.01025165, 0.01057317, 0.01079069, 0.01091008, 0.01098703", \
-            "0.009407195, 0.00939181, 0.009372777, 0.009365303, 0.009364652, 0.009375456, 0.009393851, 0.00944219, 0.009495255, 0.009603042, 0.009703869, 0.010022, 0.01036872, 0.0106531, 0.01082334, 0.01093302", \
-            "0.00966823, 0.009633316, 0.009584762, 0.009550703, 0.009532592, 0.009507396, 0.00949948, 0.009503133, 0.009522802, 0.009580038, 0.009645283, 0.009891592, 0.01022548, 0.01053661, 0.01074808, 0.01087902", \
-            "0.009993076, 0.009936652, 0.0098564, 0.009801442, 0.009761011, 0.009705215, 0.00966976, 0.009632735, 0.009619368, 0.009627235, 0.009655761, 0.009824809, 0.01011513, 0.01042783, 0.01067049, 0.01082688", \
-            "0.01034091, 0.01026317, 0.01015232, 0.01007486, 0.01001679, 0.009932195, 0.009873519, 0.009799052, 0.009757498, 0.009721591, 0.009718533, 0.009808925, 0.01004619, 0.01034605, 0.01060126, 0.01079088", \
-            "0.01108472, 0.01096589, 0.01079508, 0.01067246, 0.01058235, 0.01044231, 0.01034458, 0.01020261, 0.01011068, 0.009996412, 0.009934103, 0.009880693, 0.009995715, 0.01024419, 0.01049248, 0.01070274", \
-            "0.01197768, 0.01181518, 0.01157869, 0.01141028, 0.01128093, 0.01108617, 0.01094272, 0.01073541, 0.01058966, 0.01039438, 0.01027148, 0.01006402, 0.01003725, 0.01019555, 0.01040355, 0.0106326", \
-            "0.01290859, 0.01270577, 0.01240669, 0.01219112, 0.01202505, 0.01177431, 0.01158892, 0.01131771, 0.01112372, 0.01085342, 0.0106739, 0.01031848, 0.01014945, 0.01020271, 0.0103677, 0.01056246", \
-            "0.01386638, 0.01362659, 0.01326799, 0.0130067, 0.01280427, 0.01249827, 0.01227148, 0.01193871, 0.01169846, 0.01135706, 0.01112289, 0.01062823, 0.01031763, 0.01025229, 0.01036162, 0.01052832", \
-            "0.01484418, 0.01457084, 0.01415593, 0.01384802, 0.01361193, 0.01324923, 0.01298301, 0.01258743, 0.01230362, 0.01189418, 0.01160858, 0.01097825, 0.01052579, 0.01033889, 0.0103241, 0.01049604" );
+            "0.009541854, 0.009792333, 0.01012968, 0.0103368, 0.01047188, 0.01063573, 0.01072939, 0.01083555, 0.01088655, 0.01094351, 0.01097316, 0.01102308, 0.01104996, 0.01105708, 0.01104126, 0.0110446", \
+            "0.009258642, 0.009428391, 0.009697154, 0.009898677, 0.01005284, 0.01027141, 0.01041475, 0.01058985, 0.01069125, 0.01080419, 0.01086462, 0.01096008, 0.01100676, 0.01100848, 0.01106286, 0.0110626", \
+            "0.00909396, 0.009192519, 0.00936248, 0.009505917, 0.009627502, 0.009828967, 0.009985628, 0.01020915, 0.0103581, 0.01054377, 0.01065282, 0.01084141, 0.01094736, 0.01099408, 0.01086306, 0.0108826", \
+            "0.009049932, 0.009097407, 0.009185144, 0.009266697, 0.009339149, 0.009470947, 0.009585863, 0.009776427, 0.009926703, 0.01015115, 0.01030321, 0.01061293, 0.01081801, 0.01093339, 0.01090086, 0.0109366", \
+            "0.009102689, 0.009123363, 0.009171103, 0.009217736, 0.009263196, 0.009349841, 0.009429488, 0.009571566, 0.009695314, 0.009896947, 0.01005121, 0.01041171, 0.01068687, 0.01085959, 0.01093915, 0.0109366", \
+            "0.009182771, 0.009189063, 0.009209371, 0.009234116, 0.009262101, 0.009319207, 0.009375218, 0.009481766, 0.009579216, 0.009749531, 0.009889817, 0.01025176, 0.01057397, 0.0107899, 0.01087926, 0.01095646", \
+            "0.009407177, 0.009391778, 0.009372775, 0.009365336, 0.009364701, 0.009375367, 0.009393982, 0.009442062, 0.009495227, 0.009603073, 0.009703957, 0.0100221, 0.01036772, 0.01065232, 0.01082493, 0.01092046", \
+            "0.009668698, 0.009633338, 0.009584796, 0.009550735, 0.00953264, 0.009507306, 0.009499612, 0.009503005, 0.009522775, 0.009580068, 0.00964519, 0.009891697, 0.01022628, 0.01053583, 0.01074786, 0.01088446", \
+            "0.00999331, 0.009936782, 0.009856398, 0.009801475, 0.00976106, 0.009705126, 0.009669891, 0.009632607, 0.00961934, 0.009627265, 0.009656208, 0.009824914, 0.01011594, 0.01042885, 0.01067027, 0.01083232", \
+            "0.01034098, 0.01026327, 0.01015232, 0.01007489, 0.01001666, 0.009932105, 0.009873651, 0.009798925, 0.00975747, 0.009721441, 0.009718081, 0.00980903, 0.01004699, 0.01034526, 0.01060104, 0.01077832", \
+            "0.01108454, 0.01096568, 0.0107951, 0.01067249, 0.0105824, 0.0104424, 0.01034453, 0.01020266, 0.01011066, 0.009996443, 0.00993401, 0.009880798, 0.009994717, 0.01024521, 0.01049226, 0.01070818", \
+            "0.01197732, 0.01181519, 0.01157871, 0.01141031, 0.01128098, 0.01108626, 0.01094267, 0.01073528, 0.01058964, 0.01039441, 0.01027157, 0.01006413, 0.01003625, 0.01019657, 0.01040334, 0.01062004", \
+            "0.01290806, 0.01270579, 0.01240671, 0.01219115, 0.0120251, 0.0117744, 0.01158887, 0.01131776, 0.0111237, 0.01085327, 0.01067381, 0.01031859, 0.01015025, 0.01020193, 0.01036748, 0.0105679", \
+            "0.01386557, 0.01362667, 0.01326801, 0.01300673, 0.01280432, 0.01249818, 0.01227143, 0.01193876, 0.01169843, 0.01135709, 0.01112297, 0.01062833, 0.01031663, 0.01025151, 0.0103614, 0.01051576", \
+            "0.01484346, 0.01457082, 0.01415594, 0.01384805, 0.01361197, 0.01324914, 0.01298297, 0.01258748, 0.01230359, 0.01189421, 0.01160848, 0.01097835, 0.0105248, 0.01033811, 0.01032388, 0.01050148" );
         }
         fall_power (energy_A_Y) {
           index_1 ("0.005, 0.01129391, 0.0255105, 0.05762267, 0.09388989, 0.1301571, 0.2120769, 0.2939966, 0.3865161, 0.4790355, 0.6640745, 0.8730559, 1.082037, 1.291019, 1.5");
-          index_2 ("0.0005, 0.001011104, 0.002044662, 0.003089696, 0.00413473, 0.006248007, 0.008361283, 0.01263477, 0.01690825, 0.02555012, 0.03419199, 0.06914331, 0.1398221, 0.2827493, 0.5406474, 1.033777");
+          index_2 ("0.0005, 0.001011103, 0.002044657, 0.003089686, 0.004134715, 0.006247979, 0.008361243, 0.0126347, 0.01690815, 0.02554995, 0.03419174, 0.06914272, 0.1398208, 0.2827463, 0.5406469, 1.033786");
           values ( \
-            "-0.003444265, -0.003261078, -0.003037788, -0.002914849, -0.002841373, -0.002760679, -0.002718631, -0.00267572, -0.002654065, -0.002631944, -0.002621612, -0.00260626, -0.00259874, -0.002594446, -0.002594597, -0.002590814", \
-            "-0.003866689, -0.003674268, -0.003399012, -0.003220777, -0.003101347, -0.002953819, -0.002872189, -0.002781632, -0.002735101, -0.002687348, -0.002663354, -0.002626456, -0.002608694, -0.002599864, -0.002596019, -0.002586854", \
-            "-0.004270501, -0.004113864, -0.003852234, -0.003652615, -0.003500515, -0.003288583, -0.003153583, -0.002991584, -0.002901115, -0.002803628, -0.002751914, -0.002671924, -0.002631104, -0.0026107, -0.002603346, -0.002597384", \
-            "-0.004517551, -0.004426381, -0.004250665, -0.004094875, -0.003958093, -0.003736225, -0.003569635, -0.003341036, -0.003196405, -0.003023876, -0.002927504, -0.002766298, -0.002680262, -0.002635666, -0.002614056, -0.002602946", \
-            "-0.004554559, -0.004500919, -0.004387519, -0.004279015, -0.004174939, -0.003990223, -0.003836323, -0.003601045, -0.003434887, -0.003221876, -0.003091448, -0.002863534, -0.002732138, -0.002662162, -0.002628281, -0.002610182", \
-            "-0.004520647, -0.004489669, -0.004418497, -0.00434216, -0.004265677, -0.004120832, -0.003989791, -0.003772172, -0.003605977, -0.003375362, -0.003226592, -0.002949178, -0.002780396, -0.002687739, -0.002642226, -0.002617418", \
-            "-0.004346066, -0.004353752, -0.004343438, -0.004317536, -0.004284542, -0.004207412, -0.004125566, -0.003968318, -0.0038297, -0.00360884, -0.003448478, -0.003108856, -0.002875886, -0.002739957, -0.002669861, -0.002632466", \
-            "-0.004106162, -0.004141622, -0.004179008, -0.004189448, -0.004188458, -0.004161333, -0.004119572, -0.004020159, -0.003918332, -0.003733581, -0.003585621, -0.00322915, -0.002955572, -0.002786073, -0.002695183, -0.00264611", \
-            "-0.003791253, -0.00385472, -0.003936567, -0.003983601, -0.004011645, -0.004033083, -0.004029159, -0.003987165, -0.003925425, -0.003790533, -0.003666765, -0.003325234, -0.003027896, -0.002829273, -0.002720297, -0.002660186", \
-            "-0.003445689, -0.003534213, -0.003656343, -0.003736407, -0.003790137, -0.003855063, -0.003884493, -0.003893925, -0.003870507, -0.003786574, -0.003691894, -0.003386921, -0.003083767, -0.002865381, -0.002741933, -0.002672912", \
-            "-0.002694964, -0.002827678, -0.003022276, -0.003159814, -0.003262936, -0.003404524, -0.003496216, -0.003598187, -0.003643816, -0.003657785, -0.003627977, -0.003429726, -0.003152527, -0.002917599, -0.002775825, -0.002692244", \
-            "-0.001786609, -0.001962041, -0.002228243, -0.002425019, -0.002577137, -0.002800265, -0.002954669, -0.003154037, -0.003271415, -0.00338937, -0.003431418, -0.003378175, -0.003171662, -0.002947479, -0.002797247, -0.002705258", \
-            "-0.000838473, -0.001050539, -0.001379771, -0.001629435, -0.001826682, -0.00212505, -0.002339395, -0.002630851, -0.002816575, -0.003034915, -0.003147055, -0.003248162, -0.003137266, -0.002949171, -0.002804105, -0.002710297", \
-            "0.0001360703, -0.0001082223, -0.0004932741, -0.0007912497, -0.001030329, -0.001398802, -0.001669803, -0.002050316, -0.002303, -0.002618108, -0.002799584, -0.003057543, -0.003059777, -0.002925446, -0.002796545, -0.002706769", \
-            "0.001129303, 0.0008568002, 0.0004210203, 7.99708e-05, -0.0001984047, -0.0006318931, -0.0009582298, -0.001423237, -0.001741777, -0.002153025, -0.002402578, -0.002818415, -0.002944506, -0.002878737, -0.002776189, -0.002697157" );
+            "-0.003444391, -0.003261078, -0.003037788, -0.002914849, -0.002841373, -0.002760679, -0.002718631, -0.00267572, -0.002654065, -0.002631944, -0.002621612, -0.002603326, -0.002597354, -0.002581288, -0.002562053, -0.00256178", \
+            "-0.003867301, -0.003674268, -0.00339903, -0.003220777, -0.003101347, -0.002953117, -0.002872189, -0.002781632, -0.002735101, -0.002687348, -0.002663354, -0.002626456, -0.002608352, -0.002602564, -0.002569073, -0.002569844", \
+            "-0.004270915, -0.00411381, -0.003852234, -0.003652669, -0.003500371, -0.003288619, -0.003153583, -0.002991584, -0.002901097, -0.002803628, -0.002751914, -0.002671924, -0.002631104, -0.002611636, -0.002598648, -0.002594162", \
+            "-0.004518181, -0.004426381, -0.004251763, -0.004095199, -0.003958093, -0.003735685, -0.003569653, -0.003341072, -0.003196423, -0.003023876, -0.002927504, -0.00276628, -0.002680262, -0.002635666, -0.002615172, -0.002603972", \
+            "-0.004554073, -0.004500973, -0.004387519, -0.004279015, -0.004175281, -0.003990223, -0.003836215, -0.003601045, -0.003434887, -0.003221876, -0.003091466, -0.002863534, -0.002732138, -0.002662162, -0.002628281, -0.002609984", \
+            "-0.004519405, -0.004489453, -0.004419505, -0.004342196, -0.004265677, -0.00412076, -0.003989791, -0.003772172, -0.003605977, -0.003375362, -0.00322661, -0.002949178, -0.002780432, -0.002687739, -0.002642226, -0.002617418", \
+            "-0.004345652, -0.004353482, -0.004343438, -0.004317536, -0.004284542, -0.004207412, -0.004125566, -0.003968426, -0.0038297, -0.00360884, -0.003448478, -0.00310864, -0.002875886, -0.002739993, -0.002669861, -0.002632466", \
+            "-0.004105838, -0.004141604, -0.004179008, -0.004189484, -0.004188458, -0.004161207, -0.004119572, -0.004020321, -0.003918332, -0.003733383, -0.003585621, -0.00322915, -0.002955572, -0.002786361, -0.002695183, -0.00264611", \
+            "-0.003790947, -0.003854972, -0.003936567, -0.003983601, -0.004011645, -0.004033083, -0.004029159, -0.003987165, -0.003925443, -0.003790533, -0.003666765, -0.003325234, -0.003027896, -0.002829183, -0.002720477, -0.002660186", \
+            "-0.003445437, -0.003534177, -0.003656343, -0.003736407, -0.003790461, -0.003855063, -0.003884493, -0.003893889, -0.003870507, -0.003786538, -0.003691894, -0.003386309, -0.003083785, -0.002865453, -0.002742203, -0.002672912", \
+            "-0.002694802, -0.002827678, -0.003022276, -0.003159814, -0.003262936, -0.003404488, -0.003496198, -0.003598241, -0.003643816, -0.003658325, -0.003628013, -0.003429726, -0.003152545, -0.002917617, -0.002775825, -0.002692244", \
+            "-0.001786501, -0.001962131, -0.002228225, -0.002425019, -0.002577137, -0.002800265, -0.002954669, -0.003154037, -0.003271415, -0.00338937, -0.003431418, -0.003378175, -0.003171734, -0.002947497, -0.002797247, -0.002705258", \
+            "-0.0008383939, -0.001050573, -0.001379769, -0.001629433, -0.001826682, -0.00212505, -0.002339395, -0.002630833, -0.002816575, -0.003034915, -0.003146929, -0.00324818, -0.003137212, -0.002949171, -0.002803943, -0.002710189", \
+            "0.00013613, -0.0001082156, -0.0004932723, -0.0007912461, -0.001030326, -0.001398798, -0.001669797, -0.002050316, -0.002303, -0.002618108, -0.002799584, -0.003057543, -0.003059777, -0.002925446, -0.002796401, -0.002706769", \
+            "0.001129348, 0.000856622, 0.0004210221, 7.997566e-05, -0.0001984011, -0.0006318877, -0.0009582244, -0.001423238, -0.00174177, -0.002153025, -0.002402578, -0.002818397, -0.002944506, -0.002878557, -0.002776171, -0.002697157" );
         }
       }
     }

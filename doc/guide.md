@@ -15,7 +15,7 @@ Paths are relative to `$PDK_ROOT/<kit>`, and `PDK_ROOT` defaults to `/opt/pdk`. 
 
 From the kit's shipped Liberty file (`sky130_fd_sc_hd__tt_025C_1v80.lib` and `sg13g2_stdcell_typ_1p20V_25C.lib`) the library header alone is read with liberty-parser. It gives the units, the input, output and slew thresholds, `slew_derate_from_library` and the nominal conditions. These values set the measurements and are copied into the written header, so the project's figures and the kit's are measured alike. A nominal voltage that differs from the corner's is an error. An unknown kit name stops the command with the list of known kits.
 
-The cells built so far are inv_2 and nand2_1 of each kit. The remaining cells of the signoff configurations (xor2_1, and2_4 on sky130 or and2_1 on IHP, mux2_1 and buf_8) stand on the pending list.
+Six cells of each kit are characterised: inv_2, nand2_1, xor2_1, the and2 (and2_4 on sky130, and2_1 on IHP), mux2_1 and buf_8. They hold 32 arcs a kit, counting every side state.
 
 ## Running a characterisation
 
@@ -356,7 +356,7 @@ The xor2_1 fault changes only the project's own decks, so its build characterise
 
 ## Reports
 
-`python -m numthreshwave.report --out FILE` writes a short characterisation report from a `build/` folder (`--build` names another). For each kit it gives the command and the commit of the characterisation, the number of workers, the wall time, the sessions and blocks, one row per cell from `characterise.csv`, and the signoff verdict with the median error against the kit's tables where signoff has run. Where `bench/sessions.py --out build/bench/sessions.md` has run, its tables of the runner costs before and after sessions are added. A commit is named with "with uncommitted changes" when the work tree had them. Reports that are kept go into `reports/`.
+`python -m numthreshwave.report --out FILE` writes a short characterisation report from a `build/` folder (`--build` names another). For each kit it gives the command and the commit of the characterisation, the number of workers, the wall time, the sessions and blocks, one row per cell from `characterise.csv`, and the signoff verdict with the median error against the kit's tables where signoff has run. Where `bench/sessions.py --out build/bench/sessions.md` has run, its tables of the runner costs before and after sessions are added, and where `bench/throughput.py --out build/bench/throughput.md` has run, its throughput tables. A commit is named with "with uncommitted changes" when the work tree had them. Reports that are kept go into `reports/`.
 
 The committed `reports/characterise.md` was written from the build of a CI run on a clean clone (both kits on 2 cores, from an empty cache), whose Liberty equals the committed samples byte for byte, with the benchmark tables of a run of `bench/sessions.py` on two other cores of the same machine.
 
