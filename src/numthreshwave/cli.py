@@ -30,6 +30,9 @@ def _characterise(args):
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     started = time.time()
+
+    # name the commit before the run, since the tree may change while it runs
+    checkout = report.commit()
     print(f"characterise: {kit.name}, {len(names)} cells, {args.jobs or 'all'} jobs, into {out}", flush=True)
     with spice.Pool(args.jobs) as pool:
         results = characterise.characterise_cells(pool, kit.name, names, out)
@@ -55,7 +58,7 @@ def _characterise(args):
     total = {}
     for row in rows:
         spice.merge_stats(total, row["stats"])
-    run = {"command": "numthreshwave " + " ".join(words), "commit": report.commit(), "jobs": pool.jobs,
+    run = {"command": "numthreshwave " + " ".join(words), "commit": checkout, "jobs": pool.jobs,
            "seconds": round(elapsed, 1),
            "sessions": total["sessions"], "blocks": total["blocks"], "cached_blocks": total["cached_blocks"]}
     (out / "run.json").write_text(json.dumps(run, indent=1) + "\n")
