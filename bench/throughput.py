@@ -66,15 +66,13 @@ def check_rows(rows, run, source):
             entry[column] = number(row[column], kind, f"{column} of {cell} in {source}")
         checked.append(entry)
 
-    # read the run, which must not have used a cache
+    # read the run; blocks from the cache are those that the run itself repeated, such as the
+    # function block of each part of a split cell, because the cache starts empty
     found = {}
     for key, kind in (("seconds", float), ("jobs", int), ("cached_blocks", int)):
         if key not in run:
             raise SystemExit(f"throughput: the run.json beside {source} has no {key}")
         found[key] = number(run[key], kind, f"{key} of the run.json beside {source}")
-    if found["cached_blocks"]:
-        raise SystemExit(f"throughput: the run of {source} took {found['cached_blocks']} blocks from the cache, "
-                         "so it did not start from an empty cache")
     if found["seconds"] <= 0 or found["jobs"] < 1:
         raise SystemExit(f"throughput: the run of {source} gives {found['seconds']} s with {found['jobs']} jobs")
     return checked, found
@@ -106,7 +104,8 @@ def kit_figures(rows, run, cores):
     wall, jobs = run["seconds"], run["jobs"]
     return {"cells": len(rows), "arcs": arcs,
             "points": sum(row["transient_points"] for row in rows), "simulated": simulated,
-            "sessions": sum(row["sessions"] for row in rows), "wall_seconds": wall, "jobs": jobs, "cores": cores,
+            "sessions": sum(row["sessions"] for row in rows), "repeated_blocks": run["cached_blocks"],
+            "wall_seconds": wall, "jobs": jobs, "cores": cores,
             "ngspice_cpu_seconds": ngspice, "load_cpu_seconds": loading, "python_cpu_seconds": python,
             "cpu_seconds": cpu, "per_second_per_core": simulated / (wall * jobs),
             "per_cpu_second": simulated / cpu, "load_share": loading / cpu,
@@ -125,6 +124,13 @@ def ratios(kit_name, figures):
             "estimate_ratio": figures["worker_seconds_per_point"] / estimate}
 
 
+def check_empty(folder):
+    """Refuses a scratch folder whose cache already holds a block."""
+    cache = Path(folder) / "build" / "cache"
+    if cache.exists() and any(cache.rglob("*.json")):
+        raise SystemExit(f"throughput: {cache} already holds blocks, so the run would not start from an empty cache")
+
+
 def measure(args, command):
     """Characterises each kit from an empty cache in a scratch folder of its own; gives every figure."""
     cores = sorted(os.sched_getaffinity(0))
@@ -136,6 +142,7 @@ def measure(args, command):
             names = cell_list(args.cells, kit_name)
             folder = Path(scratch) / kit_name
             say(f"{kit_name}: cells {names} with --jobs {args.jobs}, empty cache in {folder}")
+            check_empty(folder)
             sessions.run_kit(kit_name, names, args.jobs, folder)
 
             # read the run again, checking every number
@@ -161,12 +168,13 @@ def render(measured):
          f"({measured['core_list']}): `{measured['command']}`. Each kit was characterised from an empty cache "
          f"with --jobs {measured['jobs']}, cells {measured['cells']}.")
     show()
-    show("| kit | cells | arcs | transient points simulated | ngspice sessions | wall s | ngspice CPU s | "
-         "of it loading models | worker Python CPU s | cores | jobs |")
-    show("|---|---|---|---|---|---|---|---|---|---|---|")
+    show("| kit | cells | arcs | transient points simulated | ngspice sessions | blocks repeated within the run | "
+         "wall s | ngspice CPU s | of it loading models | worker Python CPU s | cores | jobs |")
+    show("|---|---|---|---|---|---|---|---|---|---|---|---|")
     for kit_name, figures in found.items():
         show(f"| {kit_name} | {figures['cells']} | {figures['arcs']} | {figures['simulated']} | "
-             f"{figures['sessions']} | {figures['wall_seconds']:.0f} | {figures['ngspice_cpu_seconds']:.0f} | "
+             f"{figures['sessions']} | {figures.get('repeated_blocks', 0)} | {figures['wall_seconds']:.0f} | "
+             f"{figures['ngspice_cpu_seconds']:.0f} | "
              f"{figures['load_cpu_seconds']:.1f} | {figures['python_cpu_seconds']:.0f} | {figures['cores']} | "
              f"{figures['jobs']} |")
     show()

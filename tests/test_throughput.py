@@ -82,11 +82,21 @@ def test_garbled_number_fails(bench, tmp_path):
     print(error.value)
 
 
-def test_cached_run_fails(bench, tmp_path):
-    # mark blocks as taken from the cache
+def test_filled_cache_fails(bench, tmp_path):
+    # an empty cache folder passes, one block in it fails
+    cache = tmp_path / "build" / "cache" / "ab"
+    cache.mkdir(parents=True)
+    bench.check_empty(tmp_path)
+    (cache / "abcdef.json").write_text("{}")
     with pytest.raises(SystemExit, match="not start from an empty cache") as error:
-        bench.read_run(write_run(tmp_path / "lib", cached=3))
+        bench.check_empty(tmp_path)
     print(error.value)
+
+
+def test_blocks_repeated_within_the_run_are_counted(bench, tmp_path):
+    _rows, found = bench.read_run(write_run(tmp_path / "lib", cached=3))
+    print(f"  {found}")
+    assert found["cached_blocks"] == 3
 
 
 def test_report_takes_the_throughput_tables(tmp_path):
