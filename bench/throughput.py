@@ -173,7 +173,7 @@ def render(measured):
     show("|---|---|---|---|---|---|---|---|---|---|---|---|")
     for kit_name, figures in found.items():
         show(f"| {kit_name} | {figures['cells']} | {figures['arcs']} | {figures['simulated']} | "
-             f"{figures['sessions']} | {figures.get('repeated_blocks', 0)} | {figures['wall_seconds']:.0f} | "
+             f"{figures['sessions']} | {figures['repeated_blocks']} | {figures['wall_seconds']:.0f} | "
              f"{figures['ngspice_cpu_seconds']:.0f} | "
              f"{figures['load_cpu_seconds']:.1f} | {figures['python_cpu_seconds']:.0f} | {figures['cores']} | "
              f"{figures['jobs']} |")
