@@ -176,7 +176,7 @@ Each cell is written as a library of its own, `<cell>.lib`, from its table file.
 
 At every grid point the first timing group of a pin pair holds the delay of the slowest side state and the transition of that same state, and the internal power table takes the energy of that state. This group has no condition, so a tool that reads no `when` uses it for every state, and its `timing_sense` comes from the function (`non_unate` for xor2_1 A and B and for mux2_1 S).
 
-Where a pin pair has more than one side state (xor2_1 A and B, mux2_1 A0, A1 and S), the tables of each state follow in a conditional group of their own. The condition is written twice, as `when` in Liberty's syntax and as `sdf_cond` in SDF's.
+Where a pin pair has more than one side state (xor2_1 A and B, mux2_1 A0, A1 and S), the tables of each state follow in a conditional group of their own. The condition is written twice, as `when` in Liberty's syntax and as `sdf_cond` in SDF's. Some of them:
 
 | cell | pin | side state | when | sdf_cond | timing_sense |
 |---|---|---|---|---|---|
@@ -186,7 +186,7 @@ Where a pin pair has more than one side state (xor2_1 A and B, mux2_1 A0, A1 and
 | mux2_1 | S | A0 = 0, A1 = 1 | `!A0&A1` | `A0 == 1'b0 && A1 == 1'b1` | positive_unate |
 | mux2_1 | S | A0 = 1, A1 = 0 | `A0&!A1` | `A0 == 1'b1 && A1 == 1'b0` | negative_unate |
 
-The conditional groups serve min-delay analysis. With only the slowest state's group, a hold check through xor2_1 or mux2_1 would take the slower state's delay for the faster one, which is optimistic for hold. OpenSTA reads all the groups of a pin pair without a warning, and with no case analysis it takes the largest delay over them for a max path and the smallest for a min path. `tests/test_liberty.py` times a path through the written xor2_1 of each kit in OpenSTA and checks both against the tables of the states. signoff `arcs` judges each conditional group against ngspice in its own state and the first group against the slowest state.
+The conditional groups serve min-delay analysis. With only the slowest state's group, a hold check through xor2_1 or mux2_1 would take the slower state's delay for the faster one, which is optimistic for hold. OpenSTA reads all the groups of a pin pair without a warning, and with no case analysis it takes the largest delay over them for a max path and the smallest for a min path. `tests/test_side_states.py` times a path through the written xor2_1 of each kit in OpenSTA and checks both against the tables of the states. signoff `arcs` judges each conditional group against ngspice in its own state and the first group against the slowest state.
 
 ## Driving an RC load
 
