@@ -44,7 +44,7 @@ def write(build, kit_names):
     build = Path(build)
     lines = ["# Characterisation report", "",
              f"This report was written by `python -m numthreshwave.report` at commit {commit()}.",
-             "It reads each kit's characterise.csv and run.json, the last signoff output and the last session benchmark "
+             "It reads each kit's characterise.csv and run.json, the last signoff output and the last session and throughput benchmarks "
              "in build/, and runs nothing itself.",
              "The transient points count every slew and load point of every arc, refinement centres, the load probe "
              "and the pin capacitance ramps included. A session is one ngspice process, so it is one load of the "

@@ -1,33 +1,41 @@
 # Characterisation report
 
-This report was written by `python -m numthreshwave.report` at commit 185c2a7.
+This report was written by `python -m numthreshwave.report` at commit 084045d.
 It reads each kit's characterise.csv and run.json, the last signoff output and the last session benchmark in build/, and runs nothing itself.
 The transient points count every slew and load point of every arc, refinement centres, the load probe and the pin capacitance ramps included. A session is one ngspice process, so it is one load of the device models.
 The refinement bound is half the arc bound (2.5 % or 1 ps, whichever is larger), so a share up to 2 is still inside the 5 % or 2 ps that signoff allows.
 
 ## sky130A
 
-Command: `numthreshwave characterise --kit sky130A --cells inv_2,nand2_1 --out build/lib/sky130A --jobs 2` at commit 9a2023d with 2 workers, 320 s of wall time, 2 ngspice sessions, 73 blocks sent and 0 taken from the cache.
+Command: `numthreshwave characterise --kit sky130A --cells inv_2,nand2_1,xor2_1,and2_4,mux2_1,buf_8 --out build/lib/sky130A --jobs 3` at commit 116c914 with 3 workers, 550 s of wall time, 10 ngspice sessions, 318 blocks sent and 3 taken from the cache.
 
 | cell | arcs | grids after refinement (slew x load) | transient points | sessions | blocks sent | worst centre error, share of the refinement bound | ngspice CPU s | of it loading | session peak MB |
 |---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__inv_2 | 2 | A-Y:15x16 | 1064 | 1 | 24 | 0.90 | 133 | 6.6 | 105 |
-| sky130_fd_sc_hd__nand2_1 | 4 | A-Y:14x16 B-Y:14x15 | 1864 | 1 | 49 | 0.89 | 306 | 6.6 | 132 |
+| sky130_fd_sc_hd__inv_2 | 2 | A-Y:15x16 | 1064 | 1 | 24 | 0.90 | 97 | 6.4 | 84 |
+| sky130_fd_sc_hd__nand2_1 | 4 | A-Y:14x16 B-Y:14x15 | 1864 | 2 | 49 | 0.89 | 122 | 10.8 | 80 |
+| sky130_fd_sc_hd__xor2_1 | 8 | A-X:11x14 B-X:12x14 | 2664 | 2 | 75 | 0.80 | 327 | 10.7 | 80 |
+| sky130_fd_sc_hd__and2_4 | 4 | A-X:10x12 B-X:10x12 | 960 | 2 | 35 | 0.99 | 227 | 11.3 | 164 |
+| sky130_fd_sc_hd__mux2_1 | 12 | A0-X:10x13 A1-X:10x13 S-X:10x13 | 3128 | 2 | 117 | 0.80 | 553 | 12.8 | 106 |
+| sky130_fd_sc_hd__buf_8 | 2 | A-X:10x12 | 488 | 1 | 18 | 0.92 | 157 | 4.8 | 95 |
 
-Signoff (`signoff run signoff/sky130hd.toml`): SIGNOFF OPEN sky130hd (not signed off): 6 passed; open: liberty; not applicable: spec, goals
-Median error against the kit's tables: 6.3 %.
+Signoff (`signoff run signoff/sky130hd.toml`): SIGNOFF PASS sky130hd: 7 passed; not applicable: spec, goals
+Median error against the kit's tables: 13.3 %.
 
 ## ihp-sg13g2
 
-Command: `numthreshwave characterise --kit ihp-sg13g2 --cells inv_2,nand2_1 --out build/lib/ihp-sg13g2 --jobs 2` at commit 9a2023d with 2 workers, 418 s of wall time, 2 ngspice sessions, 67 blocks sent and 0 taken from the cache.
+Command: `numthreshwave characterise --kit ihp-sg13g2 --cells inv_2,nand2_1,xor2_1,and2_1,mux2_1,buf_8 --out build/lib/ihp-sg13g2 --jobs 3` at commit 116c914 with 3 workers, 715 s of wall time, 10 ngspice sessions, 266 blocks sent and 3 taken from the cache.
 
 | cell | arcs | grids after refinement (slew x load) | transient points | sessions | blocks sent | worst centre error, share of the refinement bound | ngspice CPU s | of it loading | session peak MB |
 |---|---|---|---|---|---|---|---|---|---|
-| sg13g2_inv_2 | 2 | A-Y:13x16 | 866 | 1 | 24 | 0.94 | 128 | 0.1 | 37 |
-| sg13g2_nand2_1 | 4 | A-Y:12x15 B-Y:12x14 | 1430 | 1 | 43 | 0.96 | 407 | 0.1 | 64 |
+| sg13g2_inv_2 | 2 | A-Y:13x16 | 866 | 1 | 24 | 0.94 | 62 | 0.2 | 38 |
+| sg13g2_nand2_1 | 4 | A-Y:12x15 B-Y:12x14 | 1430 | 2 | 43 | 0.96 | 139 | 0.3 | 35 |
+| sg13g2_xor2_1 | 8 | A-X:10x14 B-X:12x14 | 2500 | 2 | 75 | 0.97 | 748 | 0.3 | 104 |
+| sg13g2_and2_1 | 4 | A-X:8x12 B-X:8x12 | 700 | 2 | 27 | 0.94 | 130 | 0.3 | 25 |
+| sg13g2_mux2_1 | 12 | A0-X:8x12 A1-X:8x12 S-X:8x12 | 2100 | 2 | 77 | 0.96 | 846 | 0.3 | 59 |
+| sg13g2_buf_8 | 2 | A-X:9x11 | 382 | 1 | 20 | 0.98 | 76 | 0.2 | 32 |
 
-Signoff (`signoff run signoff/sg13g2.toml`): SIGNOFF OPEN sg13g2 (not signed off): 6 passed; open: liberty; not applicable: spec, goals
-Median error against the kit's tables: 6.0 %.
+Signoff (`signoff run signoff/sg13g2.toml`): SIGNOFF PASS sg13g2: 7 passed; not applicable: spec, goals
+Median error against the kit's tables: 2.9 %.
 
 ## Runner costs before and after sessions
 
@@ -58,3 +66,25 @@ The projections scale each run's CPU per arc, model loads included, to 16 arcs a
 | destroy all after every point | 45.4 |
 | plots kept | 178.5 |
 ratio of the peaks: 3.9
+
+## Characterisation throughput
+
+`bench/throughput.py` at commit 594a038 on 2 cores (6,7): `bench/throughput.py --jobs 2 --out build/bench/throughput.md`. Each kit was characterised from an empty cache with --jobs 2, cells all.
+
+| kit | cells | arcs | transient points simulated | ngspice sessions | blocks repeated within the run | wall s | ngspice CPU s | of it loading models | worker Python CPU s | cores | jobs |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| sky130A | 6 | 32 | 10391 | 10 | 3 | 785 | 1464 | 55.9 | 81 | 2 | 2 |
+| ihp-sg13g2 | 6 | 32 | 8030 | 10 | 3 | 1010 | 1883 | 1.6 | 66 | 2 | 2 |
+
+| kit | transients per s per core | transients per CPU s | model loads, share of CPU | worker CPU s per point | first slice estimate | ratio |
+|---|---|---|---|---|---|---|
+| sky130A | 6.62 | 6.73 | 0.036 | 0.143 | 0.11 | 1.30 |
+| ihp-sg13g2 | 3.98 | 4.12 | 0.001 | 0.243 | 0.19 | 1.28 |
+
+| kit | wall s | CI budget for its arcs, s | share of it | projected CI characterisation on 2 cores, min | share of the kit's half of CI |
+|---|---|---|---|---|---|
+| sky130A | 785 | 3600 | 0.22 | 6.4 | 0.21 |
+| ihp-sg13g2 | 1010 | 3600 | 0.28 | 8.1 | 0.27 |
+
+Both kits: projected CI characterisation 14.6 min, 0.24 of the 60-minute CI budget.
+Transients per second per core are the points simulated over the wall time times the jobs. Worker CPU per point leaves the model loads out, as the first slice's estimate did (at commit b2f90d3 on 2 cores). The CI budget of 60 minutes is shared by the 32 arcs of the CI cells of both kits, and each kit's run is set against the share of its own arcs. This budget also covers the reference runs, signoff and the tests, and the wall time compares with it only at --jobs 2 on 2 cores. The projection spreads the run's CPU per arc, model loads included, over 16 arcs a kit and 2 cores.
