@@ -1,7 +1,7 @@
 # Characterisation report
 
-This report was written by `python -m numthreshwave.report` at commit 084045d.
-It reads each kit's characterise.csv and run.json, the last signoff output and the last session benchmark in build/, and runs nothing itself.
+This report was written by `python -m numthreshwave.report` at commit 23bf497.
+It reads each kit's characterise.csv and run.json, the last signoff output and the last session and throughput benchmarks in build/, and runs nothing itself.
 The transient points count every slew and load point of every arc, refinement centres, the load probe and the pin capacitance ramps included. A session is one ngspice process, so it is one load of the device models.
 The refinement bound is half the arc bound (2.5 % or 1 ps, whichever is larger), so a share up to 2 is still inside the 5 % or 2 ps that signoff allows.
 
