@@ -1,5 +1,6 @@
 # Conditional timing groups in OpenSTA
 
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -44,10 +45,10 @@ def test_max_and_min_paths_take_the_slowest_and_fastest_states(kit_name, tmp_pat
     netlist = tmp_path / "top.v"
     netlist.write_text("module top (a, b, y);\n  input a, b;\n  output y;\n"
                        f"  {cell} u1 (.A(a), .B(b), .X(y));\nendmodule\n")
-    env = {"SIDE_LIB": str(library), "SIDE_NETLIST": str(netlist), "SIDE_SLEW": f"{SLEW / time_unit:g}",
-           "SIDE_LOAD": f"{LOAD / cap_unit:g}", "PATH": "/usr/local/bin:/usr/bin:/bin"}
+    env = dict(os.environ, SIDE_LIB=str(library), SIDE_NETLIST=str(netlist), SIDE_SLEW=f"{SLEW / time_unit:g}",
+               SIDE_LOAD=f"{LOAD / cap_unit:g}")
     result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(CASES / "side_state_paths.tcl")],
-                            capture_output=True, text=True, env=env, cwd=tmp_path)
+                            capture_output=True, text=True, env=env, cwd=tmp_path, stdin=subprocess.DEVNULL)
     print(result.stdout[-1500:])
     assert result.returncode == 0, result.stderr
     warnings = [line for line in (result.stdout + result.stderr).splitlines() if re.search(r"warning|error", line, re.I)]

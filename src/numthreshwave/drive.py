@@ -109,6 +109,9 @@ def choose_table(cell_tables, input_pin, output_pin, edge, side, slew=None, load
         shown = "; ".join(state_text(state) for state in states)
         raise DriveError(f"{cell_tables.cell} {input_pin}:{output_pin}:{edge} has no side state "
                          f"{state_text(side)}; its side states are {shown}")
+    if slew is not None and not pairs[0].slews[0] <= slew <= pairs[0].slews[-1]:
+        raise DriveError(f"slew {slew * 1e12:g} ps lies outside the table's slew axis, "
+                         f"{pairs[0].slews[0] * 1e12:g} to {pairs[0].slews[-1] * 1e12:g} ps")
     if side is not None or len(states) == 1 or slew is None:
         return tables.find(cell_tables, input_pin, output_pin, edge, side)
 
@@ -145,10 +148,6 @@ def solve(kit_name, cell_name, arc_text, slew, load, when=None, folder=None, job
     side = parse_when(when) if isinstance(when, (str, type(None))) else dict(when)
     path = ensure_tables(kit.name, cell_name, folder, jobs)
     cell_tables = tables.load(path)
-    table = choose_table(cell_tables, input_pin, output_pin, edge, side)
-    if not table.slews[0] <= slew <= table.slews[-1]:
-        raise DriveError(f"slew {slew * 1e12:g} ps lies outside the table's slew axis, "
-                         f"{table.slews[0] * 1e12:g} to {table.slews[-1] * 1e12:g} ps")
     table = choose_table(cell_tables, input_pin, output_pin, edge, side, slew, load)
 
     # leave out an arc that the pending list holds as a miss
