@@ -173,6 +173,11 @@ def write(cell_tables):
             slews = pair.slews / scales["time"]
             loads = pair.loads / scales["capacitance"]
             template = f"delay_{pair.input}_{pair.output}"
+
+            def timing_tables(edge, delay, transition):
+                _table(lines, 8, f"cell_{edge}", template, slews, loads, delay / scales["time"])
+                _table(lines, 8, f"{edge}_transition", template, slews, loads, transition / scales["time"])
+
             add("      timing () {")
             add(f"        related_pin : {_q(pair.input)};")
             add(f"        timing_sense : {pair.timing_sense};")
@@ -182,8 +187,7 @@ def write(cell_tables):
                 if picked is None:
                     continue
                 delay, transition, _energy = picked
-                _table(lines, 8, f"cell_{edge}", template, slews, loads, delay / scales["time"])
-                _table(lines, 8, f"{edge}_transition", template, slews, loads, transition / scales["time"])
+                timing_tables(edge, delay, transition)
             add("      }")
 
             # add a conditional group per side state where the pair has several
@@ -195,10 +199,7 @@ def write(cell_tables):
                 add(f"        when : {_q(cellmod.when_text(side))};")
                 add(f"        sdf_cond : {_q(sdf_condition(side))};")
                 for arc in sorted(arcs, key=lambda arc: arc.output_edge != "rise"):
-                    edge = arc.output_edge
-                    _table(lines, 8, f"cell_{edge}", template, slews, loads, arc.delay_grid() / scales["time"])
-                    _table(lines, 8, f"{edge}_transition", template, slews, loads,
-                           arc.transition_grid() / scales["time"])
+                    timing_tables(arc.output_edge, arc.delay_grid(), arc.transition_grid())
                 add("      }")
         for pair in cell_tables.pairs:
             if pair.output != pin:
