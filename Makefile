@@ -73,7 +73,7 @@ test: install
 	$(VENV)/bin/python -m pytest tests
 
 pending: install
-	$(VENV)/bin/python -m numthreshwave.pending signoff/pending --lib build/lib --lib liberty
+	$(VENV)/bin/python -m numthreshwave.pending signoff/pending
 
 # Run every configuration
 # Each runs to the end whatever the other gave. The verdict is taken from the last line,
