@@ -10,7 +10,7 @@ import tempfile
 from pathlib import Path
 
 from numthreshwave import cells as cellmod
-from numthreshwave import characterise, decks, report, spice
+from numthreshwave import axes, characterise, decks, report, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -89,8 +89,8 @@ def mux_memory(folder):
         arcs = pairs[("S", "X")]
         top, drives = characterise.probe_top(session, setup_, cell, "S-X", arcs)
     arc = max(arcs, key=lambda a: drives[a.name])
-    slews = characterise.geometric(*characterise.SLEW_RANGE, characterise.SLEW_POINTS)
-    loads = characterise.geometric(characterise.LOAD_BOTTOM, top, characterise.LOAD_POINTS)
+    slews = axes.geometric(*axes.SLEW_RANGE, axes.SLEW_POINTS)
+    loads = axes.geometric(axes.LOAD_BOTTOM, top, axes.LOAD_POINTS)
     ramps = [[(s, c, setup_.ramp(s, arc.input_edge)) for s in slews for c in loads]]
     commands, expect, _names, stops = decks.transition_control(
         cell, setup_.corner, [(arc, setup_.input_threshold(arc.input_edge))], ramps, setup_.shares(),

@@ -106,7 +106,12 @@ def reported(setup_, cell, arc, load, point):
     result = {"input": arc.input, "output": arc.output, "slews": [SLEW], "loads": [load],
               "arc_objects": [arc], "points": [{(SLEW, load): point}], "history": []}
     functions = {output: cell.function(output) for output in cell.outputs}
-    document = characterise.build_document(setup_, cell, functions, [result], {}, setup_.shares())
+
+    # stand in for the output pin's limits, which a one-point table cannot give
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(characterise, "max_capacitance", lambda *args: load)
+        patch.setattr(characterise, "output_range", lambda *args: tables.SolvedRange(load, 1.0, load))
+        document = characterise.build_document(setup_, cell, functions, [result], {}, setup_.shares())
     return document["pairs"][0]["arcs"][0]["energy"][0][0] * tables.SCALE[document["units"]["energy"]]
 
 

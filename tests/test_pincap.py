@@ -6,13 +6,13 @@ from string import Template
 import numpy as np
 import pytest
 
-from numthreshwave import cells, characterise, decks, spice
+from numthreshwave import axes, cells, characterise, decks, spice
 
 KIT = "ihp-sg13g2"
 CELL = "nand2_1"
 PIN = "B"
 SLOW = 1e-9
-LOAD = characterise.LOAD_BOTTOM
+LOAD = axes.LOAD_BOTTOM
 
 # At 1 MHz the node between the two NMOS cannot follow while both are nearly off, which
 # lowered pin B by 1 %. 1 kHz and 1 Hz give the same figure, and 120 steps of 10 mV are

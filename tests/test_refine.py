@@ -6,7 +6,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from numthreshwave import cells, characterise
+from numthreshwave import axes, cells, characterise
 
 TOP = 50e-15
 KINK = 80e-12
@@ -27,13 +27,12 @@ def point(delay, transition, shares):
             "expected_start": 1.8}
 
 
-def synthetic(delay, transition, calls):
-    def simulate_points(session, setup_, cell, pair, arcs, wanted, drives=None, label=""):
+def synthetic(setup_, delay, transition, calls):
+    def simulate(wanted, label):
         calls.append(list(wanted))
         shares = setup_.shares()
-        return {arc.name: {(s, c): point(delay(s, c), transition(s, c), shares) for s, c in wanted}
-                for arc in arcs}
-    return simulate_points
+        return {ARC.name: {(s, c): point(delay(s, c), transition(s, c), shares) for s, c in wanted}}
+    return simulate
 
 
 def kinked(amplitude):
@@ -44,7 +43,8 @@ def kinked(amplitude):
 
 
 def plane_transition(slew, load):
-    return 15e-12 + 0.5 * slew + 2e3 * load
+    """Passes the largest transition inside the first load axis, so the axis keeps its top."""
+    return 15e-12 + 0.5 * slew + 20e3 * load
 
 
 def wavy_delay(slew, load):
@@ -54,11 +54,11 @@ def wavy_delay(slew, load):
 
 def refine(monkeypatch, setup_, delay, transition=plane_transition):
     calls = []
-    monkeypatch.setattr(characterise, "simulate_points", synthetic(delay, transition, calls))
 
     # keep the load axis where the grid put it; the axis pre-pass has tests of its own
-    monkeypatch.setattr(characterise, "AXIS_LOADS", ())
-    slews, loads, data, history, runs = characterise.refine_pair(None, setup_, CELL, "A-Y", [ARC], TOP, {})
+    monkeypatch.setattr(axes, "axis_shortfall", lambda *args, **kwargs: None)
+    slews, loads, data, history, runs, _solved = axes.refine_pair(synthetic(setup_, delay, transition, calls),
+                                                                  setup_, CELL, "A-Y", [ARC], TOP)
     print(f"{len(slews)} slews x {len(loads)} loads after {len(calls)} simulation calls")
     for entry in history:
         print(f"  round {entry['round']}: {entry['slews']}x{entry['loads']}, {entry['centres_checked']} centres "
@@ -67,16 +67,16 @@ def refine(monkeypatch, setup_, delay, transition=plane_transition):
 
 
 def bent_interval():
-    first = characterise.geometric(*characterise.SLEW_RANGE, characterise.SLEW_POINTS)
+    first = axes.geometric(*axes.SLEW_RANGE, axes.SLEW_POINTS)
     index = int(np.searchsorted(first, KINK)) - 1
     return first[index], first[index + 1]
 
 
-@pytest.mark.parametrize("rounds", [1, characterise.REFINE_ROUNDS])
+@pytest.mark.parametrize("rounds", [1, axes.REFINE_ROUNDS])
 def test_kink_in_slew_adds_slews_inside_it(monkeypatch, setup_, rounds):
-    monkeypatch.setattr(characterise, "REFINE_ROUNDS", rounds)
-    first_slews = characterise.geometric(*characterise.SLEW_RANGE, characterise.SLEW_POINTS)
-    first_loads = characterise.geometric(characterise.LOAD_BOTTOM, TOP, characterise.LOAD_POINTS)
+    monkeypatch.setattr(axes, "REFINE_ROUNDS", rounds)
+    first_slews = axes.geometric(*axes.SLEW_RANGE, axes.SLEW_POINTS)
+    first_loads = axes.geometric(axes.LOAD_BOTTOM, TOP, axes.LOAD_POINTS)
     slews, loads, history, _calls = refine(monkeypatch, setup_, kinked(1.0))
     low, high = bent_interval()
     added = [s for s in slews if s not in first_slews]
@@ -96,7 +96,7 @@ def test_kink_in_slew_adds_slews_inside_it(monkeypatch, setup_, rounds):
 def test_refinement_stops_inside_the_bound(monkeypatch, setup_):
     slews, loads, history, _calls = refine(monkeypatch, setup_, kinked(0.12))
     low, high = bent_interval()
-    assert len(slews) == characterise.SLEW_POINTS + 1
+    assert len(slews) == axes.SLEW_POINTS + 1
     assert any(low < s < high for s in slews)
     assert [entry["round"] for entry in history] == [1, 2, "final"]
     assert history[0]["cells_missed"] > 0
@@ -111,17 +111,17 @@ def test_refinement_stops_inside_the_bound(monkeypatch, setup_):
 
 def test_refinement_keeps_axes_within_limit(monkeypatch, setup_):
     slews, loads, history, _calls = refine(monkeypatch, setup_, wavy_delay)
-    assert len(slews) <= characterise.MAX_AXIS_POINTS
-    assert len(loads) <= characterise.MAX_AXIS_POINTS
-    assert max(len(slews), len(loads)) == characterise.MAX_AXIS_POINTS
-    assert len([e for e in history if e["round"] != "final"]) <= characterise.REFINE_ROUNDS
+    assert len(slews) <= axes.MAX_AXIS_POINTS
+    assert len(loads) <= axes.MAX_AXIS_POINTS
+    assert max(len(slews), len(loads)) == axes.MAX_AXIS_POINTS
+    assert len([e for e in history if e["round"] != "final"]) <= axes.REFINE_ROUNDS
     assert slews == sorted(set(slews)) and loads == sorted(set(loads))
 
 
 def test_allowed_is_larger_of_percent_and_picosecond():
     for reference, bound in ((200e-12, 5e-12), (-200e-12, 5e-12), (40e-12, 1e-12), (20e-12, 1e-12), (0.0, 1e-12)):
-        print(f"reference {reference * 1e12:g} ps: bound {characterise.allowed(reference) * 1e12:g} ps")
-        assert characterise.allowed(reference) == pytest.approx(bound, rel=1e-12)
+        print(f"reference {reference * 1e12:g} ps: bound {axes.allowed(reference) * 1e12:g} ps")
+        assert axes.allowed(reference) == pytest.approx(bound, rel=1e-12)
 
 
 def centre_case(setup_, corner, centre, figure):
@@ -133,7 +133,7 @@ def centre_case(setup_, corner, centre, figure):
     if figure == "transition":
         values = {key: (60e-12, value[0]) for key, value in values.items()}
     data = {ARC.name: {key: point(*value, shares) for key, value in values.items()}}
-    return characterise.centre_errors(setup_, [ARC], slews, loads, data, shares)
+    return axes.centre_errors(setup_, [ARC], slews, loads, data, shares)
 
 
 @pytest.mark.parametrize("figure", ["delay", "transition"])
@@ -141,9 +141,9 @@ def centre_case(setup_, corner, centre, figure):
 @pytest.mark.parametrize("share_of_bound, missed", [(1.01, True), (0.99, False)])
 def test_centre_error_at_the_bound(setup_, figure, corner, regime, share_of_bound, missed):
     if regime == "percent":
-        centre = corner / (1 + share_of_bound * characterise.REFINE_PCT / 100)
+        centre = corner / (1 + share_of_bound * axes.REFINE_PCT / 100)
     else:
-        centre = corner - share_of_bound * characterise.REFINE_PS * 1e-12
+        centre = corner - share_of_bound * axes.REFINE_PS * 1e-12
     misses, worst = centre_case(setup_, corner, centre, figure)
     print(f"{figure}, {regime}: corners {corner * 1e12:g} ps, centre {centre * 1e12:.4f} ps, "
           f"worst {worst:.4f} of the bound, {len(misses)} missed")
@@ -157,15 +157,15 @@ def test_bilinear_by_hand():
 
     # weights 0.25 in slew and 0.7 in load, last interval of both
     last = 0.75 * 0.3 * 5.0 + 0.25 * 0.3 * 11.0 + 0.75 * 0.7 * 8.0 + 0.25 * 0.7 * 19.0
-    assert characterise.bilinear(slews, loads, grid, 2.5, 41.0) == pytest.approx(last, rel=1e-12)
+    assert axes.bilinear(slews, loads, grid, 2.5, 41.0) == pytest.approx(last, rel=1e-12)
 
     # weights 0.5 in slew and 0.2 in load, first interval of both
     first = 0.5 * 0.8 * 1.0 + 0.5 * 0.8 * 3.0 + 0.5 * 0.2 * 2.0 + 0.5 * 0.2 * 5.0
-    assert characterise.bilinear(slews, loads, grid, 1.5, 12.0) == pytest.approx(first, rel=1e-12)
+    assert axes.bilinear(slews, loads, grid, 1.5, 12.0) == pytest.approx(first, rel=1e-12)
 
     # grid points, the top corner among them
     for i, j in ((0, 0), (1, 2), (2, 2), (2, 0)):
-        assert characterise.bilinear(slews, loads, grid, slews[i], loads[j]) == pytest.approx(grid[i][j], rel=1e-12)
+        assert axes.bilinear(slews, loads, grid, slews[i], loads[j]) == pytest.approx(grid[i][j], rel=1e-12)
 
 
 def test_curvature_of_line_and_parabola():
@@ -173,10 +173,10 @@ def test_curvature_of_line_and_parabola():
     parabola = [x * x for x in axis]
     line = [3 * x + 1 for x in axis]
     for index, expected in ((0, 0.25), (1, 1.0), (2, 0.25)):
-        found = characterise.curvature(parabola, axis, index)
-        print(f"interval {index}: parabola {found:.6g}, line {characterise.curvature(line, axis, index):.3g}")
+        found = axes.curvature(parabola, axis, index)
+        print(f"interval {index}: parabola {found:.6g}, line {axes.curvature(line, axis, index):.3g}")
         assert found == pytest.approx(expected, rel=1e-9)
-        assert characterise.curvature(line, axis, index) == pytest.approx(0.0, abs=1e-12)
+        assert axes.curvature(line, axis, index) == pytest.approx(0.0, abs=1e-12)
 
 
 def test_choose_points_follows_the_bend(setup_):
@@ -188,13 +188,13 @@ def test_choose_points_follows_the_bend(setup_):
 
     # bend in load only
     bent_load = data_for(lambda s, c: 20e-12 + 0.5 * s + 5e-12 * (c / 1e-15) ** 2)
-    added = characterise.choose_points(setup_, [(1, 1, ARC, characterise.delay_of, 2.0)], slews, loads, bent_load, shares)
+    added = axes.choose_points(setup_, [(1, 1, ARC, axes.delay_of, 2.0)], slews, loads, bent_load, shares)
     print(f"bend in load: adds slews {added[0]}, loads {added[1]}")
     assert added == ([], [pytest.approx(3e-15, rel=1e-12)])
 
     # bend in slew only
     bent_slew = data_for(lambda s, c: 20e-12 + 1e3 * c + 1e10 * s ** 2)
-    added = characterise.choose_points(setup_, [(1, 1, ARC, characterise.delay_of, 2.0)], slews, loads, bent_slew, shares)
+    added = axes.choose_points(setup_, [(1, 1, ARC, axes.delay_of, 2.0)], slews, loads, bent_slew, shares)
     print(f"bend in slew: adds slews {added[0]}, loads {added[1]}")
     assert added == ([pytest.approx(30e-12, rel=1e-12)], [])
 
@@ -207,12 +207,12 @@ def test_choose_points_takes_the_worst_cell_when_an_axis_is_nearly_full(setup_, 
                        for s in slews for c in loads}}
 
     # leave room for one load point only
-    monkeypatch.setattr(characterise, "MAX_AXIS_POINTS", len(loads) + 1)
+    monkeypatch.setattr(axes, "MAX_AXIS_POINTS", len(loads) + 1)
 
     # rank two load intervals by their errors, in both orders
     for first, second, expected in ((2.0, 1.5, 1.5e-15), (1.5, 2.0, 3e-15)):
-        misses = [(0, 0, ARC, characterise.delay_of, first), (0, 1, ARC, characterise.delay_of, second)]
-        added = characterise.choose_points(setup_, misses, slews, loads, data, shares)
+        misses = [(0, 0, ARC, axes.delay_of, first), (0, 1, ARC, axes.delay_of, second)]
+        added = axes.choose_points(setup_, misses, slews, loads, data, shares)
         print(f"ratios {first} and {second}: adds loads {added[1]}")
         assert added[1] == [pytest.approx(expected, rel=1e-12)]
 
@@ -223,12 +223,12 @@ def test_choose_points_keeps_room_for_later_rounds(setup_):
     shares = setup_.shares()
     data = {ARC.name: {(s, c): point(20e-12 + 5e-12 * (c / 1e-15) ** 2, 20e-12, shares)
                        for s in slews for c in loads}}
-    misses = [(0, j, ARC, characterise.delay_of, 1.0 + j) for j in range(len(loads) - 1)]
+    misses = [(0, j, ARC, axes.delay_of, 1.0 + j) for j in range(len(loads) - 1)]
 
     # share the load room among the rounds left, the worst intervals first
-    room = characterise.MAX_AXIS_POINTS - len(loads)
+    room = axes.MAX_AXIS_POINTS - len(loads)
     for rounds_left, count in ((1, min(room, 5)), (2, min(5, -(-room // 2))), (3, min(5, -(-room // 3)))):
-        added = characterise.choose_points(setup_, misses, slews, loads, data, shares, rounds_left)
+        added = axes.choose_points(setup_, misses, slews, loads, data, shares, rounds_left)
         print(f"{rounds_left} rounds left: adds loads {added[1]}")
         assert len(added[1]) == count
         worst = sorted(((loads[j] + loads[j + 1]) / 2 for j in range(len(loads) - 1)), reverse=True)[:count]
@@ -263,7 +263,7 @@ def test_quiet_cell_that_misses_is_found_by_the_full_check(monkeypatch, setup_):
 
     # the bump hides between grid points, so round 1 checks nothing and the full check finds it
     assert history[0]["centres_checked"] == 0
-    assert history[1]["centres_checked"] == (characterise.SLEW_POINTS - 1) * (characterise.LOAD_POINTS - 1)
+    assert history[1]["centres_checked"] == (axes.SLEW_POINTS - 1) * (axes.LOAD_POINTS - 1)
     assert history[1]["cells_missed"] > 0
 
     # refine inside the bump's interval while rounds are left
@@ -271,11 +271,11 @@ def test_quiet_cell_that_misses_is_found_by_the_full_check(monkeypatch, setup_):
     assert history[-1]["round"] == "final"
 
 
-@pytest.mark.parametrize("ratio, checked", [(None, True), (0.2501, True), (characterise.QUIET_SHARE, True),
+@pytest.mark.parametrize("ratio, checked", [(None, True), (0.2501, True), (axes.QUIET_SHARE, True),
                                             (0.2499, False), (0.0, False)])
 def test_needs_check_at_the_quarter(ratio, checked):
-    print(f"predicted {ratio}: checked {characterise.needs_check(ratio)}")
-    assert characterise.needs_check(ratio) == checked
+    print(f"predicted {ratio}: checked {axes.needs_check(ratio)}")
+    assert axes.needs_check(ratio) == checked
 
 
 def quadratic_data(setup_, slews, loads, curvatures):
@@ -295,10 +295,10 @@ def test_predicted_ratio_against_hand_calculation(setup_):
     for share in (0.26, 0.24):
         a = 4 * share * 1e-12
         arcs, data = quadratic_data(setup_, slews, loads, [a])
-        ratios = characterise.predicted_ratios(setup_, arcs, slews, loads, data, shares)
+        ratios = axes.predicted_ratios(setup_, arcs, slews, loads, data, shares)
         print(f"a = {a * 1e12:.2f} ps: predicted {sorted(set(round(r, 6) for r in ratios.values()))}")
         assert all(r == pytest.approx(share, rel=1e-6) for r in ratios.values())
-        assert all(characterise.needs_check(r) == (share > characterise.QUIET_SHARE) for r in ratios.values())
+        assert all(axes.needs_check(r) == (share > axes.QUIET_SHARE) for r in ratios.values())
 
 
 def test_predicted_ratio_takes_the_worst_arc_in_either_order(setup_):
@@ -306,7 +306,7 @@ def test_predicted_ratio_takes_the_worst_arc_in_either_order(setup_):
     shares = setup_.shares()
     for curvatures in ((0.4e-12, 1.2e-12), (1.2e-12, 0.4e-12)):
         arcs, data = quadratic_data(setup_, slews, loads, curvatures)
-        ratios = characterise.predicted_ratios(setup_, arcs, slews, loads, data, shares)
+        ratios = axes.predicted_ratios(setup_, arcs, slews, loads, data, shares)
         print(f"curvatures {curvatures}: predicted {max(ratios.values()):.4f}")
         assert max(ratios.values()) == pytest.approx(1.2 / 4, rel=1e-6)
 
@@ -314,77 +314,10 @@ def test_predicted_ratio_takes_the_worst_arc_in_either_order(setup_):
 def test_short_axis_has_no_prediction(setup_):
     slews, loads = [10e-12, 20e-12], [1e-15, 2e-15, 3e-15]
     arcs, data = quadratic_data(setup_, slews, loads, [1e-12])
-    ratios = characterise.predicted_ratios(setup_, arcs, slews, loads, data, setup_.shares())
+    ratios = axes.predicted_ratios(setup_, arcs, slews, loads, data, setup_.shares())
     print(f"two slews: {ratios}")
     assert set(ratios.values()) == {None}
-    assert all(characterise.needs_check(r) for r in ratios.values())
-
-
-def resistor_delay(ohms):
-    """An ideal resistor driver: every crossing is -R C ln(1 - V), whatever the slew."""
-    def crossings(slew, load, shares):
-        return [-ohms * load * math.log(1.0 - share) for share in shares]
-    return crossings
-
-
-def resistor_points(ohms, calls):
-    def simulate_points(session, setup_, cell, pair, arcs, wanted, drives=None, label=""):
-        calls.append((label, list(wanted)))
-        shares = setup_.shares()
-        found = {}
-        for arc in arcs:
-            found[arc.name] = {}
-            for s, c in wanted:
-                base = point(0.0, 1e-12, shares)
-                base["crossings"] = resistor_delay(ohms)(s, c, shares)
-                found[arc.name][(s, c)] = base
-        return found
-    return simulate_points
-
-
-@pytest.mark.parametrize("loads_text, rounds", [(("pi:Cn=20f,R=500,Cf=480f",), 1),
-                                                (("pi:Cn=20f,R=500,Cf=480f", "pi:Cn=400f,R=1022,Cf=200f"), 1),
-                                                (("pi:Cn=400f,R=1022,Cf=200f", "pi:Cn=20f,R=500,Cf=480f"), 1)])
-def test_axis_grows_until_the_axis_loads_solve(monkeypatch, setup_, loads_text, rounds):
-    calls = []
-    monkeypatch.setattr(characterise, "simulate_points", resistor_points(2000.0, calls))
-    monkeypatch.setattr(characterise, "AXIS_LOADS", loads_text)
-    monkeypatch.setattr(characterise, "REFINE_ROUNDS", 0)
-    _slews, loads, data, _history, _runs = characterise.refine_pair(None, setup_, CELL, "A-Y", [ARC], TOP, {})
-    extensions = [label for label, _wanted in calls if label.startswith("axis extension")]
-    print(f"  top {loads[-1] * 1e15:.1f} fF after {extensions}")
-
-    # every axis load now solves inside the axis
-    assert loads[-1] > TOP and len(extensions) >= rounds
-    assert characterise.axis_shortfall(setup_, [ARC], _slews, loads, data, setup_.shares()) is None
-
-
-def test_axis_stops_growing_after_its_rounds(monkeypatch, setup_, capsys):
-    calls = []
-    monkeypatch.setattr(characterise, "simulate_points", resistor_points(2000.0, calls))
-    monkeypatch.setattr(characterise, "AXIS_LOADS", ("pi:Cn=20f,R=500,Cf=480f",))
-    monkeypatch.setattr(characterise, "AXIS_MARGIN", 1.0001)
-    monkeypatch.setattr(characterise, "REFINE_ROUNDS", 0)
-
-    # a needed Cd,p that grows ahead of each extension stands for a load that no axis can hold
-    tops = iter([100e-15, 200e-15, 400e-15, 800e-15])
-    monkeypatch.setattr(characterise, "axis_shortfall", lambda *args: next(tops))
-    characterise.refine_pair(None, setup_, CELL, "A-Y", [ARC], TOP, {})
-    extensions = [label for label, _wanted in calls if label.startswith("axis extension")]
-    printed = capsys.readouterr().out
-    print(printed)
-    assert len(extensions) == characterise.AXIS_ROUNDS
-    assert "still reaches 800.0 fF" in printed
-
-
-def test_extension_continues_the_axis_geometrically():
-    loads = characterise.geometric(0.5e-15, 100e-15, 10)
-    added = characterise.extension(loads, 400e-15)
-    ratios = [b / a for a, b in zip([loads[-1]] + added, added)]
-    print(f"  added {[round(c * 1e15, 1) for c in added]} fF, ratios {[round(r, 3) for r in ratios]}")
-    assert added[-1] == pytest.approx(400e-15 * characterise.AXIS_MARGIN)
-    assert max(ratios) <= loads[-1] / loads[-2] * (1 + 1e-9)
-    assert len(loads) + len(added) <= characterise.MAX_AXIS_POINTS - 3
+    assert all(axes.needs_check(r) for r in ratios.values())
 
 
 def test_threshold_step_gives_the_default_and_finer_grids():
@@ -400,19 +333,3 @@ def test_threshold_step_outside_its_range_is_an_error(step):
         characterise.shares_every(step)
     print(f"  {step}: {caught.value}")
     assert "outside 0.005 to 0.1" in str(caught.value)
-
-
-def test_shortfall_takes_the_largest_capacitance_in_either_order(monkeypatch, setup_):
-    calls = []
-    monkeypatch.setattr(characterise, "simulate_points", resistor_points(2000.0, calls))
-    monkeypatch.setattr(characterise, "REFINE_ROUNDS", 0)
-    monkeypatch.setattr(characterise, "AXIS_ROUNDS", 0)
-    found = {}
-    for order in (("pi:Cn=20f,R=500,Cf=480f", "pi:Cn=100f,R=20,Cf=200f"),
-                  ("pi:Cn=100f,R=20,Cf=200f", "pi:Cn=20f,R=500,Cf=480f")):
-        monkeypatch.setattr(characterise, "AXIS_LOADS", order)
-        slews, loads, data, _history, _runs = characterise.refine_pair(None, setup_, CELL, "A-Y", [ARC], TOP, {})
-        found[order] = characterise.axis_shortfall(setup_, [ARC], slews, loads, data, setup_.shares())
-    print(f"  needed tops {[round(v * 1e15, 2) for v in found.values()]} fF")
-    first, second = found.values()
-    assert first == second and first > 480e-15

@@ -1,6 +1,7 @@
 # Report tests
 
 import json
+from pathlib import Path
 
 import pytest
 
@@ -18,6 +19,10 @@ def write_build(folder):
                                               "sessions": 1, "blocks": 21, "cached_blocks": 0}))
     (folder / "signoff-sg13g2.txt").write_text("PASS  lock\nSIGNOFF OPEN sg13g2 (not signed off)\n")
 
+    # take the small table case as the cell's table file
+    small = Path(__file__).parent / "cases" / "tables_small.mvtm.json"
+    (lib / "sg13g2_inv_2.mvtm.json").write_text(small.read_text())
+
 
 def test_report_lists_each_cell_and_the_verdict(tmp_path):
     # write a build with one cell and read it back
@@ -28,6 +33,7 @@ def test_report_lists_each_cell_and_the_verdict(tmp_path):
     assert "1 ngspice sessions, 21 blocks sent and 0 taken from the cache" in text
     assert "Runner costs" not in text
     assert "SIGNOFF OPEN sg13g2" in text
+    assert "| sg13g2_inv_2 | Y | 50.0 | 600.0 | 2000 | 0.5 | 50 |" in text
 
 
 def test_report_takes_the_session_benchmark(tmp_path):
@@ -74,3 +80,12 @@ def test_commit_outside_a_checkout_is_unknown(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     monkeypatch.setenv("GIT_CEILING_DIRECTORIES", str(tmp_path.parent))
     assert report.commit() == "unknown"
+
+
+def test_report_without_a_table_file_fails(tmp_path):
+    write_build(tmp_path)
+    (tmp_path / "lib" / "ihp-sg13g2" / "sg13g2_inv_2.mvtm.json").unlink()
+    with pytest.raises(SystemExit, match="missing") as caught:
+        report.write(tmp_path, ["ihp-sg13g2"])
+    print(caught.value)
+

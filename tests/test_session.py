@@ -6,7 +6,7 @@ import subprocess
 
 import pytest
 
-from numthreshwave import cells, characterise, cli, decks, spice
+from numthreshwave import axes, cells, characterise, cli, decks, spice
 
 IHP = "ihp-sg13g2"
 SKY = "sky130A"
@@ -155,7 +155,7 @@ def block_values(kit_name, cell_name, order, use_cache=False):
     pin_arcs = [a for a in arcs if a.input == arc.input]
     commands, expect, _names, stops = decks.transition_control(
         cell, setup_.corner, [(a, setup_.input_threshold(a.input_edge)) for a in pin_arcs],
-        [ramps([(characterise.PIN_SLEW, characterise.LOAD_BOTTOM)], a) for a in pin_arcs], shares,
+        [ramps([(characterise.PIN_SLEW, axes.LOAD_BOTTOM)], a) for a in pin_arcs], shares,
         characterise.RAMP_START, characterise.TAIL_FACTORS[0])
     blocks["pin capacitance"] = spice.Block(commands, expect, stops, "pin capacitance", len(pin_arcs))
     round_points = [(slew, load) for slew in (15e-12, 150e-12) for load in (3e-15, 30e-15)]
@@ -273,13 +273,16 @@ def test_second_exit_is_an_error_that_keeps_the_deck(nand, cases, build):
 
 
 def small_grid(monkeypatch):
-    # A small grid keeps this test short; the counts do not depend on the grid's size.
-    monkeypatch.setattr(characterise, "SLEW_POINTS", 3)
-    monkeypatch.setattr(characterise, "LOAD_POINTS", 3)
-    monkeypatch.setattr(characterise, "REFINE_ROUNDS", 1)
-    monkeypatch.setattr(characterise, "MAX_AXIS_POINTS", 4)
-    monkeypatch.setattr(characterise, "SLEW_RANGE", (5e-12, 40e-12))
-    monkeypatch.setattr(characterise, "MAX_TRANSITION", 100e-12)
+    # A small grid and a small solved range keep this test short; the counts do not depend on either.
+    monkeypatch.setattr(axes, "SLEW_POINTS", 3)
+    monkeypatch.setattr(axes, "LOAD_POINTS", 3)
+    monkeypatch.setattr(axes, "REFINE_ROUNDS", 1)
+    monkeypatch.setattr(axes, "MAX_AXIS_POINTS", 4)
+    monkeypatch.setattr(axes, "SLEW_RANGE", (5e-12, 40e-12))
+    monkeypatch.setattr(axes, "MAX_TRANSITION", 40e-12)
+    monkeypatch.setattr(axes, "GRID_TOTAL", 5e-15)
+    monkeypatch.setattr(axes, "RANGE_RESISTANCES", (100.0,))
+    monkeypatch.setattr(axes, "AXIS_LOADS", ())
 
 
 def characterise_counts(out):

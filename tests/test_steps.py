@@ -4,7 +4,7 @@ import re
 
 import pytest
 
-from numthreshwave import cells, characterise, decks, spice
+from numthreshwave import axes, cells, characterise, decks, spice
 
 KIT = "ihp-sg13g2"
 FAST, SLOW = 10e-12, 500e-12
@@ -150,7 +150,7 @@ def test_probe_gives_the_lag_of_its_bottom_load(monkeypatch, setup_):
     def simulate_points(session, setup_, cell, pair, arcs, wanted, drives=None, label=""):
         labels.append((label, wanted, drives))
         (slew, load), = wanted
-        last = 300e-12 if load == characterise.LOAD_BOTTOM else 900e-12
+        last = 300e-12 if load == axes.LOAD_BOTTOM else 900e-12
         crossings = [last * share / shares[-1] for share in shares]
         return {arc.name: {(slew, load): {"crossings": crossings}}}
 
@@ -217,7 +217,7 @@ def test_pin_capacitance_stop_covers_the_lag(monkeypatch, setup_):
 
     def run_points(session, setup_, cell, jobs, label, drives=None):
         seen.append(drives)
-        return {arc.name: {(characterise.PIN_SLEW, characterise.LOAD_BOTTOM): {"input_charge": 1e-15}}
+        return {arc.name: {(characterise.PIN_SLEW, axes.LOAD_BOTTOM): {"input_charge": 1e-15}}
                 for arc, _points in jobs}
 
     monkeypatch.setattr(characterise, "run_points", run_points)

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from numthreshwave import tables
+from numthreshwave import rc, tables
 from numthreshwave.tables import TableError
 
 CASES = Path(__file__).parent / "cases"
@@ -126,9 +126,12 @@ def test_outside_axis_names_value_and_range(small, share, slew, load, axis, valu
 
 @pytest.mark.parametrize("name, pattern", [
     ("tables_garbled.mvtm.json", "not valid JSON"),
-    ("tables_wrong_format.mvtm.json", "numthreshwave-mvtm 1"),
+    ("tables_wrong_format.mvtm.json", tables.FORMAT),
     ("tables_short_crossings.mvtm.json", "shape"),
     ("tables_unknown_unit.mvtm.json", "unit for time"),
+    ("tables_no_range.mvtm.json", "no solved range"),
+    ("tables_no_max_capacitance.mvtm.json", "no max_capacitance"),
+    ("tables_negative_range.mvtm.json", "not a positive number"),
 ])
 def test_load_refuses_bad_file(name, pattern):
     with pytest.raises(TableError, match=pattern) as caught:
@@ -164,6 +167,9 @@ def test_units_convert_to_si(small):
     print(f"pins {small.pins}, leakage {small.leakage}")
     assert small.pins["A"]["rise_capacitance"] == pytest.approx(2.31e-15, rel=1e-12)
     assert small.pins["Y"]["max_capacitance"] == pytest.approx(5e-14, rel=1e-12)
+    solved = small.pins["Y"]["solved_range"]
+    print(f"solved range {solved.text()}")
+    assert (solved.total, solved.resistance, solved.near) == pytest.approx((6e-13, 2000.0, 5e-19), rel=1e-12)
     assert small.leakage[0]["power"] == pytest.approx(3.4e-12, rel=1e-12)
 
 
@@ -196,3 +202,62 @@ def test_find_by_side_state(small):
         with pytest.raises(TableError) as caught:
             tables.find(cell_tables, *args, side=side)
         print(caught.value)
+
+
+# limit load: transitions of 0.2, 0.9, 1.3 and 1.7 ns on loads of 10, 40, 100 and 250 fF
+LIMIT_LOADS = [10e-15, 40e-15, 100e-15, 250e-15]
+LIMIT_TRANSITIONS = [0.2e-9, 0.9e-9, 1.3e-9, 1.7e-9]
+
+
+@pytest.mark.parametrize("limit, expected", [
+    (1.0e-9, 40e-15 + 0.1 / 0.4 * 60e-15),
+    (1.5e-9, 100e-15 + 0.2 / 0.4 * 150e-15),
+    (1.7e-9, 250e-15),
+    (0.9e-9, 40e-15),
+])
+def test_limit_load_by_hand(limit, expected):
+    found = tables.limit_load(LIMIT_LOADS, LIMIT_TRANSITIONS, limit)
+    print(f"  limit {limit * 1e12:g} ps: {found * 1e15:.4f} fF, by hand {expected * 1e15:.4f} fF")
+    assert found == pytest.approx(expected, rel=1e-12)
+
+
+def test_limit_load_takes_the_first_crossing():
+    bumpy = [0.2e-9, 1.6e-9, 1.4e-9, 1.8e-9]
+    found = tables.limit_load(LIMIT_LOADS, bumpy, 1.5e-9)
+    print(f"  first crossing at {found * 1e15:.4f} fF")
+    assert found == pytest.approx(10e-15 + 1.3 / 1.4 * 30e-15, rel=1e-12)
+
+
+@pytest.mark.parametrize("loads, transitions, pattern", [
+    (LIMIT_LOADS, [0.2e-9, 0.9e-9, 1.3e-9, 1.4999e-9], "short of 1500 ps"),
+    (LIMIT_LOADS, [1.5e-9, 1.6e-9, 1.7e-9, 1.8e-9], "already past"),
+    (LIMIT_LOADS, [0.2e-9, float("nan"), 1.3e-9, 1.7e-9], "not a finite number"),
+    (LIMIT_LOADS, LIMIT_TRANSITIONS[:3], "one transition per load"),
+    ([10e-15, 40e-15, 40e-15, 250e-15], LIMIT_TRANSITIONS, "do not rise"),
+    ([10e-15], [2e-9], "one transition per load"),
+])
+def test_limit_load_refuses(loads, transitions, pattern):
+    with pytest.raises(TableError, match=pattern) as caught:
+        tables.limit_load(loads, transitions, 1.5e-9)
+    print(f"  {caught.value}")
+
+
+RANGE = tables.SolvedRange(600e-15, 2000.0, 0.5e-15)
+
+
+@pytest.mark.parametrize("text, passed", [
+    ("pi:Cn=0.5f,R=2000,Cf=599.5f", []),
+    ("pi:Cn=0.5f,R=2000,Cf=599.6f", ["total capacitance"]),
+    ("pi:Cn=0.5f,R=2000.01,Cf=200f", ["resistance"]),
+    ("pi:Cn=0.4999f,R=20,Cf=200f", ["near-end capacitance"]),
+    ("pi:Cn=0.3f,R=3000,Cf=700f", ["total capacitance", "resistance", "near-end capacitance"]),
+    ("ladder:Cn=0.3f,R=1000,C=100f,Cf=100f,N=8", []),
+    ("pi:Cn=0.3f,R=0,Cf=100f", []),
+])
+def test_solved_range_names_each_limit_passed(text, passed):
+    found = RANGE.passes(rc.parse_load(text))
+    print(f"  {text}: {found}")
+    assert len(found) == len(passed)
+    for words, message in zip(passed, found):
+        assert words in message
+

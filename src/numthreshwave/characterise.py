@@ -1,14 +1,11 @@
 # Characterisation sweeps
 
-import math
 import resource
 import time
 from dataclasses import dataclass
 
-import numpy as np
-
 from . import cells as cellmod
-from . import decks, kits, mvtm, rc, spice, tables
+from . import axes, decks, kits, spice, tables
 
 LAST_SHARE = 0.98
 
@@ -22,30 +19,12 @@ def shares_every(step):
 
 
 SHARES = shares_every(0.05)
-SLEW_RANGE = (5e-12, 1.5e-9)
-SLEW_POINTS = 8
-LOAD_BOTTOM = 0.5e-15
-LOAD_POINTS = 10
-MAX_AXIS_POINTS = 16
-REFINE_ROUNDS = 3
-REFINE_PCT = 2.5
-REFINE_PS = 1.0
-MAX_TRANSITION = 1.5e-9
 PROBE_LOAD = 100e-15
 PROBE_LAG = 1e-9
 RAMP_START = 20e-12
 SETTLE_SHARE = 1e-3
 TAIL_FACTORS = (5.0, 10.0, 20.0)
 PIN_SLEW = 20e-12
-QUIET_SHARE = 0.25
-
-# Loads that every table must solve inside its load axis at 20 ps: the specification's RC grid,
-# the drive example and the design review's loads. Cd,p passes Cn + Cf where the far end lags.
-AXIS_SLEW = 20e-12
-AXIS_LOADS = tuple(f"pi:Cn={near}f,R={ohms},Cf=200f" for near in (2, 100, 200, 400) for ohms in (20, 342, 1022)) + (
-    "pi:Cn=20f,R=500,Cf=480f", "pi:Cn=0.6f,R=20,Cf=0.3f", "ladder:Cn=20f,R=500,C=200f,Cf=280f,N=5")
-AXIS_ROUNDS = 3
-AXIS_MARGIN = 1.25
 
 
 class CharacteriseError(RuntimeError):
@@ -54,10 +33,6 @@ class CharacteriseError(RuntimeError):
 
 def log(message):
     print(message, flush=True)
-
-
-def geometric(low, high, count):
-    return [float(v) for v in np.geomspace(low, high, count)]
 
 
 @dataclass
@@ -215,268 +190,11 @@ def simulate_points(session, setup_, cell, pair, arcs, wanted, drives=None, labe
     return results
 
 
-def delay_of(point, setup_, arc, shares):
-    share = setup_.header[f"output_threshold_pct_{arc.output_edge}"] / 100.0
-    share = share if arc.output_edge == "rise" else 1.0 - share
-    return point["crossings"][shares.index(round(share, 4))]
-
-
-def transition_of(point, setup_, arc, shares):
-    edge = arc.output_edge
-    lower = setup_.header[f"slew_lower_threshold_pct_{edge}"] / 100.0
-    upper = setup_.header[f"slew_upper_threshold_pct_{edge}"] / 100.0
-    if edge == "fall":
-        lower, upper = 1.0 - upper, 1.0 - lower
-    first = point["crossings"][shares.index(round(lower, 4))]
-    second = point["crossings"][shares.index(round(upper, 4))]
-    return (second - first) / setup_.header["slew_derate_from_library"]
-
-
-def bilinear(slews, loads, grid, slew, load):
-    i = max(0, min(len(slews) - 2, np.searchsorted(slews, slew) - 1))
-    j = max(0, min(len(loads) - 2, np.searchsorted(loads, load) - 1))
-    u = (slew - slews[i]) / (slews[i + 1] - slews[i])
-    w = (load - loads[j]) / (loads[j + 1] - loads[j])
-    return ((1 - u) * (1 - w) * grid[i][j] + u * (1 - w) * grid[i + 1][j]
-            + (1 - u) * w * grid[i][j + 1] + u * w * grid[i + 1][j + 1])
-
-
-def allowed(reference):
-    return max(REFINE_PCT / 100.0 * abs(reference), REFINE_PS * 1e-12)
-
-
-def grid_cells(slews, loads):
-    return [(i, j) for i in range(len(slews) - 1) for j in range(len(loads) - 1)]
-
-
-def centre(slews, loads, cell):
-    i, j = cell
-    return (slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2
-
-
-def centre_errors(setup_, arcs, slews, loads, data, shares, cells=None):
-    """Compares bilinear interpolation with simulation at the centre of each grid cell given (all by default)."""
-    cells = grid_cells(slews, loads) if cells is None else cells
-    misses, worst = [], 0.0
-    grids = {(arc.name, figure): [[figure(data[arc.name][(s, c)], setup_, arc, shares) for c in loads] for s in slews]
-             for arc in arcs for figure in (delay_of, transition_of)}
-    for i, j in cells:
-        middle = centre(slews, loads, (i, j))
-        for arc in arcs:
-            for figure in (delay_of, transition_of):
-                simulated = figure(data[arc.name][middle], setup_, arc, shares)
-                estimate = bilinear(slews, loads, grids[(arc.name, figure)], *middle)
-                ratio = abs(estimate - simulated) / allowed(simulated)
-                worst = max(worst, ratio)
-                if ratio > 1.0:
-                    misses.append((i, j, arc, figure, ratio))
-    return misses, worst
-
-
-def needs_check(ratio):
-    """A grid cell is simulated in a round unless its predicted error is below QUIET_SHARE of the bound."""
-    return ratio is None or ratio >= QUIET_SHARE
-
-
-def predicted_ratios(setup_, arcs, slews, loads, data, shares):
-    """Predicts each grid cell's bilinear error, as a share of the bound, from the second differences of its neighbours.
-
-    The bend along each axis is the largest of curvature() over the cell's two edges on that
-    axis, and the two axes add. The bound is taken at the smallest corner value. A cell on an
-    axis of fewer than three points has no prediction (None).
-    """
-    if len(slews) < 3 or len(loads) < 3:
-        return {cell: None for cell in grid_cells(slews, loads)}
-    ratios = {cell: 0.0 for cell in grid_cells(slews, loads)}
-    for arc in arcs:
-        for figure in (delay_of, transition_of):
-            grid = np.array([[figure(data[arc.name][(s, c)], setup_, arc, shares) for c in loads] for s in slews])
-            for i, j in ratios:
-                along_slew = max(curvature(grid[:, column], slews, i) for column in (j, j + 1))
-                along_load = max(curvature(grid[row, :], loads, j) for row in (i, i + 1))
-                smallest = np.min(np.abs(grid[i:i + 2, j:j + 2]))
-                ratios[(i, j)] = max(ratios[(i, j)], (along_slew + along_load) / allowed(smallest))
-    return ratios
-
-
-def curvature(values, axis_values, index):
-    """Estimates the linear-interpolation error inside interval 'index' from a quadratic through a neighbour."""
-    best = 0.0
-    for left in (index - 1, index):
-        if left < 0 or left + 2 >= len(axis_values):
-            continue
-        x = axis_values[left:left + 3]
-        y = values[left:left + 3]
-        coefficients = np.polyfit(x, y, 2)
-        mid = (axis_values[index] + axis_values[index + 1]) / 2
-        linear = (y[index - left] + y[index - left + 1]) / 2
-        best = max(best, abs(np.polyval(coefficients, mid) - linear))
-    return best
-
-
-def choose_points(setup_, misses, slews, loads, data, shares, rounds_left=1):
-    """For each cell that missed, picks the midpoint of the axis that bends more there, or both when they bend alike.
-
-    Each round takes at most its share of the room left on an axis, the midpoints of the worst cells first,
-    so that a bend found in a later round still finds room.
-    """
-    new_slews, new_loads = {}, {}
-    for miss in misses:
-        i, j, arc, figure, ratio = miss
-        grid = np.array([[figure(data[arc.name][(s, c)], setup_, arc, shares) for c in loads] for s in slews])
-        along_slew = max(curvature(grid[:, col], slews, i) for col in (j, j + 1))
-        along_load = max(curvature(grid[row, :], loads, j) for row in (i, i + 1))
-        top = max(along_slew, along_load)
-        if along_slew >= 0.5 * top:
-            point = (slews[i] + slews[i + 1]) / 2
-            new_slews[point] = max(new_slews.get(point, 0.0), ratio)
-        if along_load >= 0.5 * top:
-            point = (loads[j] + loads[j + 1]) / 2
-            new_loads[point] = max(new_loads.get(point, 0.0), ratio)
-
-    def worst_first(candidates, axis):
-        room = max(0, MAX_AXIS_POINTS - len(axis))
-        ranked = sorted(candidates, key=lambda point: (-candidates[point], point))
-        return sorted(ranked[:math.ceil(room / max(1, rounds_left))])
-
-    return worst_first(new_slews, slews), worst_first(new_loads, loads)
-
-
-AXIS_REACH = 64.0
-
-
-def provisional_table(setup_, cell_name, arc, slews, loads, data, shares, reach=1.0):
-    """Builds an arc's T(V, C) table from the points simulated so far.
-
-    With reach above 1 the table runs on past its top, linear in load from its last two
-    columns, up to reach times the top. Only the axis pre-pass reads such a table, to
-    estimate how far the axis must grow.
-    """
-    times = np.array([[data[arc.name][(s, c)]["crossings"] for c in loads] for s in slews])
-    axis = list(loads)
-    if reach > 1.0:
-        slope = (times[:, -1, :] - times[:, -2, :]) / (loads[-1] - loads[-2])
-        beyond = [loads[-1] * 2.0 ** k for k in range(1, int(math.log2(reach)) + 1)]
-        extra = [times[:, -1, :] + slope * (load - loads[-1]) for load in beyond]
-        times = np.concatenate([times, np.stack(extra, axis=1)], axis=1)
-        axis += beyond
-    return tables.MvtmTable(cell_name, arc.input, arc.output, arc.output_edge, arc.input_edge, dict(arc.side),
-                            np.array(shares), np.array(slews), np.array(axis), times,
-                            np.zeros((len(slews), len(axis))), tables.thresholds_for(setup_.header, arc.output_edge))
-
-
-def axis_shortfall(setup_, arcs, slews, loads, data, shares, cell_name=""):
-    """Solves every axis load by MVTM on a table extrapolated past its top.
-
-    Gives the largest Cd,p that lies past the real top, or None when every solve stays inside.
-    """
-    needed = None
-    for arc in arcs:
-        table = provisional_table(setup_, cell_name, arc, slews, loads, data, shares, AXIS_REACH)
-        for text in AXIS_LOADS:
-            try:
-                largest = float(mvtm.drive(table, AXIS_SLEW, rc.parse_load(text)).details["capacitances"].max())
-            except mvtm.SolveError as error:
-                if error.past_top is None:
-                    raise CharacteriseError(f"{arc.name} on {text}: {error}") from None
-                largest = error.past_top
-            if largest > loads[-1] * (1 + mvtm.EDGE_SHARE):
-                needed = max(needed or 0.0, largest)
-    return needed
-
-
-def extension(loads, needed):
-    """Continues the load axis geometrically up to a new top, leaving room for refinement."""
-    top = needed * AXIS_MARGIN
-    ratio = loads[-1] / loads[-2]
-    count = max(1, math.ceil(math.log(top / loads[-1]) / math.log(ratio)))
-    count = min(count, max(1, MAX_AXIS_POINTS - 3 - len(loads)))
-    return [float(v) for v in np.geomspace(loads[-1], top, count + 1)[1:]]
-
-
-def refine_pair(session, setup_, cell, pair, arcs, top, drives):
-    """Simulates the first grid and the cell centres, and adds axis points where interpolation misses.
-
-    A round checks only the centres whose predicted error is at least QUIET_SHARE of the bound.
-    The last check of every pin pair covers every centre of the final grid, so a quiet cell
-    whose prediction was wrong is still found and, while rounds are left, refined.
-    """
-    slews = geometric(*SLEW_RANGE, SLEW_POINTS)
-    loads = geometric(LOAD_BOTTOM, top, LOAD_POINTS)
-    data = {arc.name: {} for arc in arcs}
-    shares = setup_.shares()
-    runs = 0
-
+def pair_simulator(session, setup_, cell, pair, arcs, drives):
+    """Gives the simulate(points, label) that the axis refinement calls for one pin pair."""
     def simulate(points, label):
-        nonlocal runs
-        points = [p for p in points if p not in data[arcs[0].name]]
-        if not points:
-            return
-        results = simulate_points(session, setup_, cell, pair, arcs, points, drives, label)
-        for name, values in results.items():
-            data[name].update(values)
-        runs += len(points) * len(arcs)
-
-    def check(cells):
-        simulate([centre(slews, loads, c) for c in cells], f"round {round_number + 1} centres")
-        return centre_errors(setup_, arcs, slews, loads, data, shares, cells)
-
-    def grow(misses, rounds_left):
-        if not misses or not rounds_left:
-            return [], []
-        return choose_points(setup_, misses, slews, loads, data, shares, rounds_left)
-
-    def record(label, checked, misses, worst):
-        history.append({"round": label, "slews": len(slews), "loads": len(loads), "centres_checked": len(checked),
-                        "cells_missed": len({miss[:2] for miss in misses}), "worst_ratio": worst})
-        what = "final check" if label == "final" else f"round {label}"
-        log(f"  {cell.name} {pair}: {what}, {len(slews)}x{len(loads)} grid, {len(checked)} centres checked, "
-            f"{history[-1]['cells_missed']} cells over the bound, worst {worst:.2f} of it")
-
-    simulate([(s, c) for s in slews for c in loads], "grid")
-    history = []
-
-    # extend the load axis until every axis load solves inside it
-    for number in range(1, AXIS_ROUNDS + 1):
-        needed = axis_shortfall(setup_, arcs, slews, loads, data, shares, cell.name)
-        if needed is None:
-            break
-        added = extension(loads, needed)
-        log(f"  {cell.name} {pair}: Cd,p reaches {needed * 1e15:.1f} fF, past the load axis top "
-            f"{loads[-1] * 1e15:.1f} fF; extending it to {added[-1] * 1e15:.1f} fF")
-        loads = sorted(loads + added)
-        simulate([(s, c) for s in slews for c in added], f"axis extension {number}")
-    else:
-        needed = axis_shortfall(setup_, arcs, slews, loads, data, shares, cell.name)
-        if needed is not None:
-            log(f"  {cell.name} {pair}: Cd,p still reaches {needed * 1e15:.1f} fF after {AXIS_ROUNDS} extensions; "
-                f"loads that need it stay outside the table")
-    round_number = 0
-    while True:
-        everything = grid_cells(slews, loads)
-        rounds_left = REFINE_ROUNDS - round_number
-        if rounds_left:
-            predicted = predicted_ratios(setup_, arcs, slews, loads, data, shares)
-            checked = [c for c in everything if needs_check(predicted[c])]
-        else:
-            checked = everything
-        misses, worst = check(checked)
-        additions = grow(misses, rounds_left)
-        if not (additions[0] or additions[1]) and len(checked) < len(everything):
-            # check the quiet cells too before stopping
-            record(round_number + 1, checked, misses, worst)
-            checked = everything
-            misses, worst = check(checked)
-            additions = grow(misses, rounds_left)
-        done = not (additions[0] or additions[1])
-        record("final" if done else round_number + 1, checked, misses, worst)
-        if done:
-            break
-        round_number += 1
-        slews = sorted(slews + additions[0])
-        loads = sorted(loads + additions[1])
-        simulate([(s, c) for s in slews for c in loads], f"round {round_number} grid")
-    return slews, loads, data, history, runs
+        return simulate_points(session, setup_, cell, pair, arcs, points, drives, label)
+    return simulate
 
 
 def probe_top(session, setup_, cell, pair, arcs):
@@ -485,20 +203,20 @@ def probe_top(session, setup_, cell, pair, arcs):
     Also gives each arc's (transition per farad, time to the last threshold, transition at the
     bottom load), from which the first point of every slew takes its stop time and step.
     """
-    slew = SLEW_RANGE[0]
+    slew = axes.SLEW_RANGE[0]
     results = simulate_points(session, setup_, cell, pair, arcs, [(slew, PROBE_LOAD)], label="load probe")
 
     # reach the last threshold at the bottom load once, with a stop long enough for two stages
-    lags = simulate_points(session, setup_, cell, pair, arcs, [(slew, LOAD_BOTTOM)],
+    lags = simulate_points(session, setup_, cell, pair, arcs, [(slew, axes.LOAD_BOTTOM)],
                            {arc.name: (20e3, PROBE_LAG) for arc in arcs}, label="lag probe")
     shares = setup_.shares()
     drives = {}
     for arc in arcs:
         point = results[arc.name][(slew, PROBE_LOAD)]
-        bottom = lags[arc.name][(slew, LOAD_BOTTOM)]
-        drives[arc.name] = (transition_of(point, setup_, arc, shares) / PROBE_LOAD, bottom["crossings"][-1],
-                            transition_of(bottom, setup_, arc, shares))
-    top = MAX_TRANSITION / max(drive[0] for drive in drives.values())
+        bottom = lags[arc.name][(slew, axes.LOAD_BOTTOM)]
+        drives[arc.name] = (axes.transition_of(point, setup_, arc, shares) / PROBE_LOAD, bottom["crossings"][-1],
+                            axes.transition_of(bottom, setup_, arc, shares))
+    top = axes.MAX_TRANSITION / max(drive[0] for drive in drives.values())
     return float(min(max(top, 20e-15), 2e-12)), drives
 
 
@@ -517,11 +235,11 @@ def pin_capacitance(session, setup_, cell, arcs):
     found = {}
     lagged = {arc.name: (20e3, PROBE_LAG) for arc in arcs}
     for pin in dict.fromkeys(arc.input for arc in arcs):
-        jobs = [(arc, [(PIN_SLEW, LOAD_BOTTOM)]) for arc in arcs if arc.input == pin]
+        jobs = [(arc, [(PIN_SLEW, axes.LOAD_BOTTOM)]) for arc in arcs if arc.input == pin]
         found.update(run_points(session, setup_, cell, jobs, f"{cell.name} {pin} pin capacitance", lagged))
     caps = {}
     for arc in arcs:
-        value = abs(found[arc.name][(PIN_SLEW, LOAD_BOTTOM)]["input_charge"]) / setup_.vdd
+        value = abs(found[arc.name][(PIN_SLEW, axes.LOAD_BOTTOM)]["input_charge"]) / setup_.vdd
         entry = caps.setdefault(arc.input, {"rise": 0.0, "fall": 0.0})
         entry[arc.input_edge] = max(entry[arc.input_edge], value)
     return caps
@@ -531,6 +249,32 @@ def energy(point, setup_, cell, arc, leak_before, leak_after):
     """Internal energy: supply energy less the load's share where the supply charged it, less leakage over the window."""
     window_leak = leak_before * point["tin"] + leak_after * (point["stop"] - point["tin"])
     return (point["supply_charge"] - point["load_charge"]) * setup_.vdd - window_leak
+
+
+def max_capacitance(setup_, cell, output, results, shares, limit):
+    """Gives the smallest load at which any arc of the output reaches 'limit' at the largest slew, on the table."""
+    found = []
+    for result in results:
+        slews, loads = result["slews"], result["loads"]
+        for arc, points in zip(result["arc_objects"], result["points"]):
+            row = [axes.transition_of(points[(slews[-1], load)], setup_, arc, shares) for load in loads]
+            if row[-1] >= limit:
+                found.append(tables.limit_load(loads, row, limit))
+    if not found:
+        raise CharacteriseError(f"{cell.name} {output}: no arc reaches a transition of {limit * 1e12:g} ps at the "
+                                f"largest slew inside its load axis, so it has no max_capacitance")
+    return min(found)
+
+
+def output_range(cell, output, results, largest):
+    """Joins the solved ranges of an output's pin pairs: the total from max_capacitance, the narrowest R and Cn."""
+    total = max(largest, axes.GRID_TOTAL)
+    short = [result for result in results if result["solved"].total < total * (1 - 1e-9)]
+    if short:
+        raise CharacteriseError(f"{cell.name} {output}: the pre-pass of {short[0]['input']}-{output} solved totals "
+                                f"up to {short[0]['solved'].total * 1e15:.1f} fF only, short of {total * 1e15:.1f} fF")
+    return tables.SolvedRange(total, min(result["solved"].resistance for result in results),
+                              max(result["solved"].near for result in results))
 
 
 def build_document(setup_, cell, functions, results, caps, shares):
@@ -547,10 +291,15 @@ def build_document(setup_, cell, functions, results, caps, shares):
         cap = caps.get(pin, {"rise": 0.0, "fall": 0.0})
         pins[pin] = {"direction": "input", "rise_capacitance": cap["rise"] / cap_unit,
                      "fall_capacitance": cap["fall"] / cap_unit}
+    limit = max(result["slews"][-1] for result in results)
     for output in cell.outputs:
-        tops = [r["loads"][-1] for r in results if r["output"] == output]
-        pins[output] = {"direction": "output", "function": functions[output],
-                        "max_capacitance": min(tops) / cap_unit if tops else 0.0}
+        mine = [result for result in results if result["output"] == output]
+        largest = max_capacitance(setup_, cell, output, mine, shares, limit)
+        solved = output_range(cell, output, mine, largest)
+        pins[output] = {"direction": "output", "function": functions[output], "max_capacitance": largest / cap_unit,
+                        "solved_range": {"total": solved.total / cap_unit,
+                                         "resistance": solved.resistance / tables.SCALE[units["resistance"]],
+                                         "near": solved.near / cap_unit}}
 
     pairs = []
     for result in results:
@@ -662,10 +411,11 @@ def characterise_part(kit_name, cell_name, part=0, parts=1, corner_name="tt", ne
             label = f"{pin}-{output}"
             top, drives = probe_top(session, setup_, cell, label, pair_arcs)
             log(f"  {name} {label}: load axis 0.5 fF to {top * 1e15:.1f} fF")
-            slews, loads, data, history, runs = refine_pair(session, setup_, cell, label, pair_arcs, top, drives)
+            simulate = pair_simulator(session, setup_, cell, label, pair_arcs, drives)
+            slews, loads, data, history, runs, solved = axes.refine_pair(simulate, setup_, cell, label, pair_arcs, top)
             results.append({"input": pin, "output": output, "slews": slews, "loads": loads,
                             "arc_objects": pair_arcs, "points": [data[arc.name] for arc in pair_arcs],
-                            "history": history, "runs": runs + len(pair_arcs)})
+                            "history": history, "runs": runs + len(pair_arcs), "solved": solved})
     stats = dict(session.stats)
     stats["python_seconds"] = time.process_time() - cpu
     stats["python_peak_kb"] = resource.getrusage(resource.RUSAGE_SELF).ru_maxrss

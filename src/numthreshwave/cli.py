@@ -7,7 +7,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import cells, ceff, characterise, drive, kits, liberty, metrics, mvtm, rc, reference, report, spice, tables
+from . import axes, cells, ceff, characterise, drive, kits, liberty, metrics, mvtm, rc, reference, report, spice, tables
 
 
 CSV_COLUMNS = ["kit", "cell", "arcs", "transient_points", "sessions", "blocks", "cached_blocks", "simulated_points",
@@ -133,7 +133,7 @@ def main(argv=None):
     try:
         args.handler(args)
     except (kits.KitError, cells.CellError, tables.TableError, spice.SpiceError, characterise.CharacteriseError,
-            rc.LoadError, drive.DriveError, mvtm.SolveError, ceff.CeffError, metrics.MetricsError,
+            axes.AxisError, rc.LoadError, drive.DriveError, mvtm.SolveError, ceff.CeffError, metrics.MetricsError,
             reference.ReferenceRunError) as error:
         print(f"numthreshwave {args.command}: error: {error}", file=sys.stderr)
         return 2

@@ -8,7 +8,8 @@ from pathlib import Path
 from . import cells, ceff, characterise, kits, metrics, mvtm, rc, reference, spice, tables, units
 
 PENDING = Path(__file__).resolve().parents[2] / "signoff" / "pending"
-LIMITS = ("the input is a ramp", "the output is monotonic", "the load and the slew lie inside the table")
+LIMITS = ("the input is a ramp", "the output is monotonic", "the slew lies inside the table",
+          "the load lies inside the output's solved range")
 
 _STATE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([01])\s*$")
 
@@ -97,6 +98,27 @@ def state_text(side):
     return ",".join(f"{pin}={value}" for pin, value in sorted(side.items())) or "no side inputs"
 
 
+def solved_range(cell_tables, output_pin):
+    pin = cell_tables.pins.get(output_pin)
+    if pin is None or pin.get("direction") != "output":
+        raise DriveError(f"{cell_tables.cell} has no output {output_pin}")
+    return pin["solved_range"]
+
+
+def check_range(cell_tables, output_pin, load):
+    """Refuses a load outside the output's solved range before any solve, naming each limit that it passes.
+
+    An output that the cell lacks is left to choose_table, whose error lists the cell's arcs.
+    """
+    if output_pin not in cell_tables.pins:
+        return
+    solved = solved_range(cell_tables, output_pin)
+    passed = solved.passes(load)
+    if passed:
+        raise DriveError(f"load {load.text} lies outside the solved range of {cell_tables.cell} {output_pin} "
+                         f"({solved.text()}): {'; '.join(passed)}")
+
+
 def choose_table(cell_tables, input_pin, output_pin, edge, side, slew=None, load=None):
     """Picks the arc's table; without a side state, the one whose MVTM gate delay is largest at the slew and load."""
     pairs = [pair for pair in cell_tables.pairs if (pair.input, pair.output) == (input_pin, output_pin)]
@@ -134,6 +156,7 @@ class Result:
     waves: dict = field(default_factory=dict)
     seconds: dict = field(default_factory=dict)
     reference: object = None
+    solved: object = None
 
     def error(self, method, figure):
         return self.methods[method].get(figure) - self.methods["ngspice"].get(figure)
@@ -148,6 +171,7 @@ def solve(kit_name, cell_name, arc_text, slew, load, when=None, folder=None, job
     side = parse_when(when) if isinstance(when, (str, type(None))) else dict(when)
     path = ensure_tables(kit.name, cell_name, folder, jobs)
     cell_tables = tables.load(path)
+    check_range(cell_tables, output_pin, load)
     table = choose_table(cell_tables, input_pin, output_pin, edge, side, slew, load)
 
     # leave out an arc that the pending list holds as a miss
@@ -157,7 +181,8 @@ def solve(kit_name, cell_name, arc_text, slew, load, when=None, folder=None, job
         raise DriveError(f"{key} is listed in signoff/pending as an MVTM miss ({listed[key]}), "
                          f"so drive leaves it out until it passes")
 
-    result = Result(kit.name, cell_name, f"{input_pin}:{output_pin}:{edge}", dict(table.side), slew, load, table)
+    result = Result(kit.name, cell_name, f"{input_pin}:{output_pin}:{edge}", dict(table.side), slew, load, table,
+                    solved=solved_range(cell_tables, output_pin))
 
     # solve by both methods on the table
     for name, method in (("MVTM", mvtm.drive), ("Ceff", ceff.drive)):
@@ -208,6 +233,7 @@ def report(result, bounds):
                  f"{len(capacitances)} steps; Ceff {result.waves['Ceff'].details['ceff'] * 1e15:.2f} fF after "
                  f"{result.waves['Ceff'].details['iterations']} iterations")
     table = result.table
-    lines.append(f"limits: {'; '.join(LIMITS)} (slew {table.slews[0] * 1e12:g} to {table.slews[-1] * 1e12:g} ps, "
-                 f"load {table.loads[0] * 1e15:g} to {table.loads[-1] * 1e15:.1f} fF)")
+    lines.append(f"limits: {'; '.join(LIMITS)} (slew {table.slews[0] * 1e12:g} to {table.slews[-1] * 1e12:g} ps; "
+                 f"solved range {result.solved.text()}; load axis {table.loads[0] * 1e15:g} to "
+                 f"{table.loads[-1] * 1e15:.1f} fF)")
     return "\n".join(lines)

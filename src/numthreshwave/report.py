@@ -75,6 +75,7 @@ def write(build, kit_names):
                          f"{row['sessions']} | {row['blocks']} | {float(row['worst_centre_ratio']):.2f} | "
                          f"{float(row['ngspice_cpu_seconds']):.0f} | {float(row['load_cpu_seconds']):.1f} | "
                          f"{float(row['peak_mb']):.0f} |")
+        lines += [""] + load_limits(folder, [row["cell"] for row in rows])
         config = "sky130hd" if name == "sky130A" else "sg13g2"
         median = _median(build, config)
         lines += ["", f"Signoff (`signoff run signoff/{config}.toml`): {_verdict(build, config)}"]
@@ -88,6 +89,29 @@ def write(build, kit_names):
     if throughput.is_file():
         lines += ["## Characterisation throughput", "", throughput.read_text().rstrip(), ""]
     return "\n".join(lines)
+
+
+def load_limits(folder, cell_names):
+    """Tabulates each output's max_capacitance, solved range and load axis top from the cells' table files."""
+    from . import tables
+
+    lines = ["| cell | output | max_capacitance fF | solved range: total fF | R ohm | Cn fF | load axis top fF |",
+             "|---|---|---|---|---|---|---|"]
+    for cell_name in cell_names:
+        path = folder / f"{cell_name}.mvtm.json"
+        try:
+            cell_tables = tables.load(path)
+        except tables.TableError as error:
+            raise SystemExit(f"report: {error}") from None
+        for output, pin in cell_tables.pins.items():
+            if pin["direction"] != "output":
+                continue
+            solved = pin["solved_range"]
+            top = max(pair.loads[-1] for pair in cell_tables.pairs if pair.output == output)
+            lines.append(f"| {cell_name} | {output} | {pin['max_capacitance'] * 1e15:.1f} | "
+                         f"{solved.total * 1e15:.1f} | {solved.resistance:g} | {solved.near * 1e15:g} | "
+                         f"{top * 1e15:.0f} |")
+    return lines
 
 
 def plot_cell(table_path, out_path):

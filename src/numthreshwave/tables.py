@@ -6,10 +6,13 @@ from pathlib import Path
 
 import numpy as np
 
-FORMAT = "numthreshwave-mvtm 1"
-UNITS = {"time": "ns", "capacitance": "pF", "energy": "pJ", "power": "nW", "voltage": "V"}
+FORMAT = "numthreshwave-mvtm 2"
+UNITS = {"time": "ns", "capacitance": "pF", "energy": "pJ", "power": "nW", "voltage": "V", "resistance": "ohm"}
 SCALE = {"ns": 1e-9, "ps": 1e-12, "pF": 1e-12, "fF": 1e-15, "pJ": 1e-12, "fJ": 1e-15,
-         "nW": 1e-9, "pW": 1e-12, "V": 1.0}
+         "nW": 1e-9, "pW": 1e-12, "V": 1.0, "ohm": 1.0, "kohm": 1e3}
+
+# a load this close past a limit of the solved range counts as on it, to absorb rounding of the written load
+RANGE_SHARE = 1e-9
 
 
 class TableError(ValueError):
@@ -33,6 +36,64 @@ def locate(axis, value, name):
     index = min(max(index, 0), len(axis) - 2)
     weight = (value - axis[index]) / (axis[index + 1] - axis[index])
     return index, min(max(weight, 0.0), 1.0)
+
+
+def limit_load(loads, transitions, limit):
+    """Gives the smallest load at which the transition reaches limit, linear between the two loads around it.
+
+    A transition that never reaches the limit inside the axis, or is past it already at the
+    bottom load, is an error.
+    """
+    loads = np.asarray(loads, dtype=float)
+    transitions = np.asarray(transitions, dtype=float)
+    if loads.ndim != 1 or loads.shape != transitions.shape or len(loads) < 2:
+        raise TableError(f"a limit load needs one transition per load on an axis of two or more loads, "
+                         f"not {transitions.shape} transitions on {loads.shape} loads")
+    if not (np.all(np.isfinite(loads)) and np.all(np.isfinite(transitions))):
+        raise TableError("a load or transition of the limit search is not a finite number")
+    if np.any(np.diff(loads) <= 0):
+        raise TableError("the loads of the limit search do not rise")
+    if transitions[0] >= limit:
+        raise TableError(f"the transition {transitions[0] * 1e12:.4g} ps at the bottom load "
+                         f"{loads[0] * 1e15:.4g} fF is already past {limit * 1e12:g} ps")
+    above = np.flatnonzero(transitions >= limit)
+    if not len(above):
+        raise TableError(f"the transition reaches only {transitions.max() * 1e12:.4g} ps by the load axis top "
+                         f"{loads[-1] * 1e15:.4g} fF, short of {limit * 1e12:g} ps")
+    j = int(above[0])
+    weight = (limit - transitions[j - 1]) / (transitions[j] - transitions[j - 1])
+    return float(loads[j - 1] + weight * (loads[j] - loads[j - 1]))
+
+
+@dataclass(frozen=True)
+class SolvedRange:
+    """The loads that every solve on an output's tables finishes inside its load axis."""
+    total: float
+    resistance: float
+    near: float
+
+    def passes(self, load):
+        """Names each limit that a load passes; empty when the load lies inside the range.
+
+        The near-end capacitance is that of the near-end node: Cn, with half a section of a
+        ladder's line, or the whole load where it is lumped.
+        """
+        found = []
+        if load.total > self.total * (1 + RANGE_SHARE):
+            found.append(f"its total capacitance {load.total * 1e15:.4g} fF is above the largest total, "
+                         f"{self.total * 1e15:.4g} fF")
+        if load.resistance > self.resistance * (1 + RANGE_SHARE):
+            found.append(f"its resistance {load.resistance:.4g} ohm is above the largest resistance, "
+                         f"{self.resistance:.4g} ohm")
+        near = load.network.near
+        if near < self.near * (1 - RANGE_SHARE):
+            found.append(f"its near-end capacitance {near * 1e15:.4g} fF is below the smallest near-end "
+                         f"capacitance, {self.near * 1e15:.4g} fF")
+        return found
+
+    def text(self):
+        return (f"total up to {self.total * 1e15:.1f} fF, R up to {self.resistance:g} ohm, "
+                f"Cn from {self.near * 1e15:g} fF")
 
 
 @dataclass
@@ -160,6 +221,8 @@ def load(path):
         for key in ("rise_capacitance", "fall_capacitance", "max_capacitance"):
             if key in entry:
                 entry[key] = entry[key] * cap_scale
+        if entry.get("direction") == "output":
+            entry["solved_range"] = _solved_range(path, name, entry, units, cap_scale)
         pins[name] = entry
 
     pairs = []
@@ -187,6 +250,21 @@ def load(path):
     leakage = [{"when": item["when"], "power": item["power"] * power_scale} for item in document["leakage"]]
     return CellTables(document["kit"], document["corner"], document["cell"], document["vdd"], document["temp"],
                       document["area"], header, document["supplies"], pins, leakage, pairs)
+
+
+def _solved_range(path, name, entry, units, cap_scale):
+    """Reads an output's max_capacitance and solved range, both required."""
+    if "max_capacitance" not in entry:
+        raise TableError(f"{path}: output {name} has no max_capacitance")
+    written = entry.get("solved_range")
+    if not isinstance(written, dict) or set(written) != {"total", "resistance", "near"}:
+        raise TableError(f"{path}: output {name} has no solved range (total, resistance and near)")
+    values = {key: written[key] for key in ("total", "resistance", "near")}
+    if not all(isinstance(value, (int, float)) and np.isfinite(value) and value > 0 for value in values.values()):
+        raise TableError(f"{path}: output {name} has a solved range with a value that is not a positive number: "
+                         f"{values}")
+    return SolvedRange(values["total"] * cap_scale, values["resistance"] * _scale(units, "resistance"),
+                       values["near"] * cap_scale)
 
 
 def find(cell_tables, input_pin, output_pin, output_edge, side=None):

@@ -63,7 +63,7 @@ def small():
     return {
         "format": tables.FORMAT,
         "generator": GENERATOR,
-        "units": {"time": "ns", "capacitance": "pF", "energy": "pJ", "power": "nW", "voltage": "V"},
+        "units": {"time": "ns", "capacitance": "pF", "energy": "pJ", "power": "nW", "voltage": "V", "resistance": "ohm"},
         "kit": KIT,
         "corner": "tt",
         "cell": CELL,
@@ -75,7 +75,8 @@ def small():
         "supplies": {"VGND": "primary_ground", "VNB": "pwell", "VPB": "nwell", "VPWR": "primary_power"},
         "pins": {
             "A": {"direction": "input", "rise_capacitance": 0.00231, "fall_capacitance": 0.00217},
-            "Y": {"direction": "output", "function": "!A", "max_capacitance": 0.05},
+            "Y": {"direction": "output", "function": "!A", "max_capacitance": 0.05,
+                  "solved_range": {"total": 0.6, "resistance": 2000.0, "near": 0.0005}},
         },
         "leakage": [{"when": "!A", "power": 0.0034}, {"when": "A", "power": 0.0085}],
         "pairs": [{
@@ -103,6 +104,15 @@ def broken():
     unknown_unit = small()
     unknown_unit["units"]["time"] = "us"
 
+    no_range = small()
+    del no_range["pins"]["Y"]["solved_range"]
+
+    no_max_capacitance = small()
+    del no_max_capacitance["pins"]["Y"]["max_capacitance"]
+
+    negative_range = small()
+    negative_range["pins"]["Y"]["solved_range"]["resistance"] = -2000.0
+
     # cut inside the first pair, after the generator line
     whole = text(small())
     garbled = whole[:whole.index('"pairs"') + 40]
@@ -112,6 +122,9 @@ def broken():
         "tables_short_crossings.mvtm.json": text(short_crossings),
         "tables_short_energy.mvtm.json": text(short_energy),
         "tables_unknown_unit.mvtm.json": text(unknown_unit),
+        "tables_no_range.mvtm.json": text(no_range),
+        "tables_no_max_capacitance.mvtm.json": text(no_max_capacitance),
+        "tables_negative_range.mvtm.json": text(negative_range),
         "tables_garbled.mvtm.json": garbled,
     }
 
