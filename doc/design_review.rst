@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the architecture found seven faults (rows 1 to 7), a second review added three cases (rows S1 to S3), and the review of the change to one ngspice session per cell found six faults (rows R1 to R6). Rows D1 and D2 are faults found while the MVTM solve, the ngspice reference and the drive command were built, and rows D3 to D5 while the remaining cells were characterised (issue 4). A row is fixed when its fix is in the code and the test or run that covers it is part of ``make check``. Parts that are not built yet stand on the pending list. Issue numbers refer to the project's issue list, in which issue 3 is the MVTM solve and issue 5 the sweep.
+The design review of the architecture found seven faults (rows 1 to 7), a second review added three cases (rows S1 to S3), and the review of the change to one ngspice session per cell found six faults (rows R1 to R6). Rows D1 and D2 are faults found while the MVTM solve, the ngspice reference and the drive command were built, and rows D3 to D5 while the remaining cells were characterised (issue 4). Rows D6 and D7 are defects found by running the written library as a user would, and rows M2 and M4 are two findings of the review of the driver methods and the load range. All four are fixed by the load range work (issue 15). A row is fixed when its fix is in the code and the test or run that covers it is part of ``make check``. Parts that are not built yet stand on the pending list. Issue numbers refer to the project's issue list, in which issue 3 is the MVTM solve and issue 5 the sweep.
 
 .. list-table::
    :header-rows: 1
@@ -23,13 +23,13 @@ The design review of the architecture found seven faults (rows 1 to 7), a second
      - The planted fault that reads the load axis in pF as fF. The misread axis ends far below every Cd,p of the drive solve, so the accuracy gate would stop on an error that the load lies outside the axis, and a crash is no catch.
      - high
      - The Liberty is written from the stored table file through the same reader as the MVTM solve, so the misread axis gives wrong Liberty values. A load outside the axis stays an error and is never counted as a catch. The accuracy gate gets a load whose Cd,p stays inside the axis under both readings (``pi:Cn=0.6f,R=20,Cf=0.3f``).
-     - ``tests/faults/load_axis_pf_as_ff.patch``, which must fail signoff ``arcs`` on value on nand2_1 of both kits (the A to Y falling delay between grid points). The load ``pi:Cn=0.6f,R=20,Cf=0.3f`` is among the axis loads of the load axis pre-pass (``AXIS_LOADS`` in ``src/numthreshwave/characterise.py``). Its use in the accuracy gate comes with the sweep (issue 5).
+     - ``tests/faults/load_axis_pf_as_ff.patch``, which must fail signoff ``arcs`` on value on nand2_1 of both kits (the A to Y falling delay between grid points). The load ``pi:Cn=0.6f,R=20,Cf=0.3f`` is among the axis loads of the load axis pre-pass (``AXIS_LOADS`` in ``src/numthreshwave/axes.py``). Its use in the accuracy gate comes with the sweep (issue 5).
      - Liberty part fixed. Accuracy gate part not built yet.
    * - 3
      - sg13g2_buf_8, A to X falling, 20 ps slew, ``pi:Cn=2f,R=1022,Cf=200f``. The resistor holds the far end back, so its crossing falls in the tail beyond the last threshold, and a straight tail gives a wire delay 6.4 % short of ngspice. Near the rail Cd,p grows well past Cn + Cf and past the 1 pF top of the planned load axis.
      - high
      - V thresholds from 0.05 to 0.95 in steps of 0.05, and 0.98. The load axis top is set per cell and is then extended by a pre-pass until no Cd,p of the sweep loads reaches it (at most three rounds). The bracket search of the solve stays inside the axis, and a Cd,p beyond it is an error that names the value and the axis end.
-     - ``tests/test_drive.py::test_finding_three_buffer_solves_inside_the_axis`` solves sg13g2_buf_8 A to X falling at 20 ps on ``pi:Cn=2f,R=1022,Cf=200f`` and ``pi:Cn=20f,R=500,Cf=480f`` with every Cd,p inside the load axis. ``test_capacitance_past_a_cut_axis_names_both_values`` in the same file and ``tests/test_mvtm.py::test_capacitance_past_axis_top_names_both_values`` check the error past the axis top, and the axis tests of ``tests/test_refine.py`` check the pre-pass. Both loads become loads of the accuracy gate with the sweep (issue 5).
+     - ``tests/test_drive.py::test_finding_three_buffer_solves_inside_the_axis`` solves sg13g2_buf_8 A to X falling at 20 ps on ``pi:Cn=2f,R=1022,Cf=200f`` and ``pi:Cn=20f,R=500,Cf=480f`` with every Cd,p inside the load axis. ``test_capacitance_past_a_cut_axis_names_both_values`` in the same file and ``tests/test_mvtm.py::test_capacitance_past_axis_top_names_both_values`` check the error past the axis top, and ``tests/test_axes.py`` checks the pre-pass. Both loads become loads of the accuracy gate with the sweep (issue 5).
      - V thresholds, per-cell load top and pre-pass built. The loads of the accuracy gate come with the sweep (issue 5).
    * - 4
      - sg13g2_inv_2, rising output into 1 pF at a 5 ps slew. The transient stopped at 99 % of the swing, yet the full C·VDD² was subtracted, so the internal energy came out negative. The bias of 0.01·C·VDD² puts large loads outside signoff's factor of 1.35.
@@ -70,8 +70,8 @@ The design review of the architecture found seven faults (rows 1 to 7), a second
    * - S3
      - A ``numthreshwave:drive`` row for an arc whose MVTM model misses made ``make check`` fail as soon as the cell's Liberty was written, although the cell's NLDM model can pass.
      - medium
-     - The rule that a row may not name a written cell applies to ``present`` rows only (``src/numthreshwave/pending.py``). A listed arc must keep running in the sweep, reported as a miss outside the gate, and its row must fail once the arc passes. That part belongs to the sweep (issue 5) and stands on the pending list as ``numthreshwave:sweep:listed_arcs``.
-     - ``tests/test_pending.py``
+     - The project's checker (``src/numthreshwave/pending.py``) reads no Liberty and checks no row against the written library, so a ``numthreshwave:drive`` row stands whatever cells are written. The ``present`` rows carry signoff's own keys, and signoff refuses its own rows under which nothing fails, so the project does not check them a second time. A listed arc must keep running in the sweep, reported as a miss outside the gate, and its row must fail once the arc passes. That part belongs to the sweep (issue 5) and stands on the pending list as ``numthreshwave:sweep:listed_arcs``.
+     - ``tests/test_pending.py::test_drive_row_passes``, beside the checker's tests of the form, the reasons and the keys in the same file.
      - Pending rule fixed. Sweep part not built yet.
    * - R1
      - The recomputed budget left the 1,500 reference runs of the sweep as ``ngspice -b`` decks, each loading the sky130 models (9.3 s of CPU), about 58 minutes on 2 cores. It counted 28 arcs a kit instead of 32 and ran the xor2_1 fault rebuild as one session, for about 86 minutes in all.
@@ -139,4 +139,27 @@ The design review of the architecture found seven faults (rows 1 to 7), a second
      - A characterisation block whose only problems are such collapses, each within 1e-5 of the stop of a point that reached its stop, is sent again with the next longer tail. Any other abort, and a collapse anywhere else, still fails the block.
      - ``tests/test_spice.py::test_collapse_at_the_stop_is_told_apart`` (a collapse at the stop, one just past the tolerance, a point short of its stop, another failure beside it, a garbled time, an abort alone) and ``tests/test_steps.py::test_block_is_sent_again_after_a_collapse_at_the_stop``. The mux2_1 case itself runs in ``make characterise`` only.
      - Fixed and its mechanism tested. The mux2_1 case is not in ``make check``.
-
+   * - D6
+     - Every written output pin carried the top of its load axis as ``max_capacitance``, for example 0.836 pF on sky130_fd_sc_hd__xor2_1, whose falling transition reaches 1.5 ns at about 70 fF. OpenSTA therefore accepted loads on which a cell hands on transitions of several ns, past the slew axis of every receiving cell.
+     - high
+     - After the first grid the load axis is extended, at most three rounds (``transition extension`` blocks), until the slowest arc of the pin pair passes 1.5 ns at the largest slew. This is the top of the slew axis and the written header's ``default_max_transition``. ``max_capacitance`` is then the smallest load at which any arc of the output reaches that transition at the largest slew, interpolated linearly on the final table (``tables.limit_load``, ``characterise.max_capacitance``). An output that does not reach it inside its axis is an error, never a default.
+     - ``tests/test_max_capacitance.py`` (``test_max_capacitance_by_hand_in_either_order``, ``test_max_capacitance_in_the_first_interval``, ``test_output_that_never_reaches_the_limit_is_an_error`` and ``test_max_capacitance_against_a_second_simulation``, which runs sky130 xor2_1 in ngspice at its ``max_capacitance`` and the largest slew), ``tests/test_tables.py`` (``test_limit_load_by_hand``, ``test_limit_load_refuses``) and ``tests/test_axes.py::test_axis_reaches_the_largest_transition_first``.
+     - fixed
+   * - D7
+     - ``drive`` stopped in the middle of a solve on loads whose total lies inside the table. On the sky130A nand2_1 table, A to Y falling at 20 ps, ``pi:Cn=5f,R=2000,Cf=500f`` stopped with "Cd,p reaches 917.1 fF, past 824.4 fF", and ``pi:Cn=2f,R=1022,Cf=598f`` the same way at 867.6 fF. The printed limit said only that the load and the slew lie inside the table. Loads drawn at random failed this way on 12 of 72 cases over both kits, and sky130 inv_2 ``pi:Cn=0.3f,R=1022,Cf=200f`` was refused with a message about the axis bottom.
+     - high
+     - Each output pin has a solved range (``tables.SolvedRange``), stored in the table file under ``pins.<output>.solved_range`` (format ``numthreshwave-mvtm 2``). Its largest total is the larger of ``max_capacitance`` and 600 fF, its largest resistance the largest of 2000, 1400 and 1022 Ω that the axis can afford, and its smallest near-end capacitance 0.5 fF. The pre-pass solves the range's worst shapes at every slew and the axis loads at 20 ps on the table extrapolated past its top, and extends the axis until all of them solve. After refinement every case is solved again on the final table, and a Cd,p past the axis top is an error of the characterisation. ``drive`` refuses a load outside the range before any solve, with an error that names each limit it passes (``drive.check_range``), and its limits line prints the range. The inv_2 load lies below the smallest near-end capacitance and is now refused before the solve with that limit named.
+     - ``tests/test_max_capacitance.py::test_nand2_loads_that_failed_mid_solve_now_meet_the_bounds`` (both nand2_1 loads against ngspice within the accuracy bounds), ``test_drive_refuses_a_load_just_past_each_limit_before_any_solve`` and ``test_worst_shapes_just_inside_solve_at_both_slew_ends`` in the same file, ``tests/test_tables.py::test_solved_range_names_each_limit_passed`` and ``tests/test_axes.py``.
+     - fixed
+   * - M2
+     - sg13g2_buf_8 reaches a rising transition of only 1.471 ns at its 2.93 pF load axis top, so its ``max_capacitance`` at 1.5 ns lay off the table.
+     - high
+     - The axis is first extended until the slowest arc passes the header's ``default_max_transition``, then ``max_capacitance`` is interpolated on the table, and only then does the pre-pass run.
+     - ``tests/test_max_capacitance.py::test_buf8_max_capacitance_lies_on_its_table`` and ``test_max_capacitance_against_a_second_simulation``.
+     - fixed
+   * - M4
+     - Cd,p keeps growing with R as the near end settles on the divider of driver and wire. sky130 inv_2 A to Y falling at 20 ps on ``pi:Cn=2f,R=5000,Cf=400f`` reaches a Cd,p of 3.07 pF, and the worst shape of sky130 buf_8 at 1138 fF with R = 2 kΩ reaches 18.4 pF, so a worst shape at a fixed R is not the worst and the axis top that it sets can be too short.
+     - medium
+     - The solved range is stated by its largest total, largest R and smallest Cn, chosen per cell. R is the largest of 2000, 1400 and 1022 Ω whose worst shapes need a load axis top of at most 16 times the total, and 1022 Ω is taken whatever it needs. The pre-pass solves the worst shapes at every slew of the axis, and a load outside the range is refused before the solve.
+     - ``tests/test_axes.py`` (``test_range_takes_the_largest_affordable_resistance``, ``test_axis_grows_until_every_case_of_the_range_solves`` and ``test_case_still_short_after_the_rounds_is_an_error``) and the tests of row D7.
+     - fixed

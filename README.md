@@ -13,7 +13,7 @@ make check
 
 `make characterise` installs the project into `.venv` and characterises every cell of the specification for both kits (`ALL_CELLS_sky130A` and `ALL_CELLS_ihp-sg13g2` in the Makefile: inv_2, nand2_1, xor2_1, and2, mux2_1 and buf_8, where the and2 is and2_4 on sky130A and and2_1 on ihp-sg13g2). It writes into `build/lib/<kit>/` a table file `<cell>.mvtm.json` and a Liberty file `<cell>.lib` for each cell, and one `characterise.csv` with the grid sizes, session and block counts, and times. Each cell runs in one ngspice session, so the device models are loaded once per cell.
 
-`make check` is the test command, and `.ci/run` calls it. It installs, empties the ngspice cache and characterises the fixed list of CI cells (`CI_CELLS` in the Makefile: inv_2, nand2_1, xor2_1 and buf_8 of each kit), runs pytest, checks the pending list (`signoff/pending`), runs both signoff configurations and prints the pending list at the end. CI rebuilds only the CI cells, because CI must end within 60 minutes on 2 cores. The other cells are built by `make characterise`, and their Liberty is committed under `liberty/<kit>/` with the report of that run. Each signoff configuration reads the rebuilt CI cells from `build/lib/<kit>/` and the other cells from `liberty/<kit>/`, so signoff simulates every cell on every run, and compares each rebuilt cell with its committed sample.
+`make check` is the test command, and `.ci/run` calls it. It installs, empties the ngspice cache and characterises the fixed list of CI cells (`CI_CELLS` in the Makefile: inv_2, nand2_1, xor2_1 and buf_8 of each kit), runs pytest, checks the form, reasons and keys of the pending list (`signoff/pending`), runs both signoff configurations and prints the pending list at the end. CI rebuilds only the CI cells, because CI must end within 60 minutes on 2 cores. The other cells are built by `make characterise`, and their Liberty is committed under `liberty/<kit>/` with the report of that run. Each signoff configuration reads the rebuilt CI cells from `build/lib/<kit>/` and the other cells from `liberty/<kit>/`, so signoff simulates every cell on every run, and compares each rebuilt cell with its committed sample.
 
 ### What the machine needs
 
@@ -24,6 +24,8 @@ make check
 | OpenSTA (`sta`) and Yosys | Read the written Liberty in signoff. |
 | `signoff` | A tool that the project needs. It is installed on the machine, not kept in the repository. |
 | the kits | `PDK_ROOT` must point at the folder that holds `sky130A` and `ihp-sg13g2` (default `/opt/pdk`). |
+
+`.ci/run` takes the first of `python3`, `python3.13`, `python3.12` and `python3.11` found by name on PATH that is Python 3.11 or newer and hands it to make, and `make` on its own creates `.venv` with `python3` from PATH. You pass another interpreter as `PYTHON=/path/to/python3`, to `.ci/run` as an environment variable (`PYTHON=/path/to/python3 .ci/run`) and to make as `make check PYTHON=/path/to/python3`.
 
 signoff ends with a verdict line. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. `make check` accepts either verdict, but an open run is not signed off.
 
@@ -42,14 +44,14 @@ After a characterisation, `make report` writes `build/report/characterise.md` (g
 
 `--v-step` places the V thresholds every S of the swing (0.005 to 0.1, default 0.05), plus 0.98 and the library's thresholds. It is meant for studies of the threshold spacing.
 
-`drive` solves one arc at one input slew on one RC load by MVTM and by single Ceff on the cell's T(V, C) table, runs the transistor netlist on the same load in ngspice, and prints for each method the gate delay, the near-end slew and the wire delay. Each error is given against ngspice in ps and percent, with the MVTM bound of `spec/accuracy.toml`, followed by the method's limits. `--arc` is input, output and output edge. `--when` picks a side state. By default the side state with the largest MVTM gate delay at that slew and load is used. The table is read from `--tables` (default `build/lib`, one subfolder per kit) and then from `build/drive/<kit>/`. A cell found in neither is characterised first into `build/drive/<kit>/`, with its table file only, and `--jobs` sets the workers for that. An arc listed in `signoff/pending` as `numthreshwave:drive:...` is refused. The user guide gives an example run.
+`drive` solves one arc at one input slew on one RC load by MVTM and by single Ceff on the cell's T(V, C) table, runs the transistor netlist on the same load in ngspice, and prints for each method the gate delay, the near-end slew and the wire delay. Each error is given against ngspice in ps and percent, with the MVTM bound of `spec/accuracy.toml`, followed by the method's limits. `--arc` is input, output and output edge. `--when` picks a side state. By default the side state with the largest MVTM gate delay at that slew and load is used. The table is read from `--tables` (default `build/lib`, one subfolder per kit) and then from `build/drive/<kit>/`. A cell found in neither is characterised first into `build/drive/<kit>/`, with its table file only, and `--jobs` sets the workers for that. The table file states a solved range for each output pin (the largest total capacitance, the largest series resistance and the smallest near-end capacitance that the characterisation solved), and `drive` refuses a load outside it before any solve, with an error that names each limit the load passes. The limits line prints the range with the slew and load axes. An arc listed in `signoff/pending` as `numthreshwave:drive:...` is refused. The user guide gives an example run.
 
 ## Layout
 
 ```
 pyproject.toml  Makefile  README.md  .ci/run
-src/numthreshwave/        cli, kits, cells, decks, spice, characterise, tables, liberty, units, pending, report,
-                          rc, metrics, mvtm, ceff, reference, drive, risk
+src/numthreshwave/        cli, kits, cells, decks, spice, characterise, axes, tables, liberty, units, pending,
+                          report, rc, metrics, mvtm, ceff, reference, drive, risk
 src/numthreshwave/decks/  SPICE deck templates (*.sp)
 signoff/                  sky130hd.toml, sg13g2.toml, their locked *.limits.toml, pending
 spec/accuracy.toml        locked bounds of the project's own checks
@@ -89,4 +91,4 @@ The report gives every figure's error against ngspice by MVTM and Ceff, the spli
 
 ## Further reading
 
-The user guide in `doc/` describes the kits, how a cell is characterised, the table file, the Liberty output, RC loads and their solver, the MVTM and single Ceff methods, the ngspice reference, the `drive` command, the ngspice runner and the pending list. The design review table beside it lists each finding against the design and the test or run that covers it.
+The user guide in `doc/` describes the kits, how a cell is characterised (with its load axis, `max_capacitance` and solved range), the table file, the Liberty output, RC loads and their solver, the MVTM and single Ceff methods, the ngspice reference, the `drive` command, the ngspice runner and the pending list. The design review table beside it lists each finding against the design and the test or run that covers it.

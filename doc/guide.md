@@ -25,7 +25,7 @@ You characterise cells of one kit with
 numthreshwave characterise --kit sky130A --cells inv_2,nand2_1 --out build/lib/sky130A
 ```
 
-Cells can be named in full or by their short name. Each cell is characterised by one worker in one ngspice session, and `--jobs` sets the number of workers (the number of cores by default). The largest cells start first. With two or more workers, every cell with two or more pin pairs is split over two workers, each taking about half of its pin pairs, so such a cell loads the models twice. A slow cell such as xor2_1 would otherwise run on one worker while the others stand idle. Progress is printed per cell, pin pair and refinement round. `make characterise` does the same for both kits and every cell that the project characterises.
+Cells can be named in full or by their short name. Each cell is characterised by one worker in one ngspice session, and `--jobs` sets the number of workers (the number of cores by default). The largest cells start first. With two or more workers, every cell with two or more pin pairs is split over two workers, each taking about half of its pin pairs, so such a cell loads the models twice. A slow cell such as xor2_1 would otherwise run on one worker while the others stand idle. Progress is printed per cell, pin pair, extension of the load axis and refinement round, with the estimate of `max_capacitance` and the solved range of each pin pair. `make characterise` does the same for both kits and every cell that the project characterises.
 
 | file in the output folder | contains |
 |---|---|
@@ -72,11 +72,40 @@ An arc is an input pin, an output pin, an output edge and a side state. The side
 |---|---|---|---|---|
 | V, share of the swing from the starting rail | 20 | 20 | 0.05 to 0.95 in steps of 0.05, and 0.98 | fixed |
 | slew, between the library's slew thresholds | 8 | 16 | 5 ps to 1.5 ns | geometric, refined |
-| load | 10 | 16 | 0.5 fF to the pin pair's top | geometric, refined |
+| load | 10 | 16 | 0.5 fF to the pin pair's top | geometric, extended and refined |
 
-The library's output and slew thresholds are always among the V thresholds. The top of the load axis is placed where the slower output edge of the pin pair reaches a 1.5 ns transition at the fastest slew. It is estimated from one run of every arc at 5 ps and 100 fF, as transition per farad, and kept between 20 fF and 2 pF. A strong cell therefore gets a long load axis and a weak one a short axis.
+The library's output and slew thresholds are always among the V thresholds. The first top of the load axis is placed where the slower output edge of the pin pair reaches a 1.5 ns transition at the fastest slew. It is estimated from one run of every arc at 5 ps and 100 fF, as transition per farad, and kept between 20 fF and 2 pF. A strong cell therefore gets a long load axis and a weak one a short axis.
 
-That top is then extended where the MVTM solve needs it. Behind a line resistance the dynamic capacitance Cd,p of a step passes Cn + Cf late in the edge, so an axis that holds the total capacitance of a load can still be too short for its solve. After the first grid, every arc of the pin pair is solved by MVTM at a 20 ps slew on each of the axis loads below (`AXIS_LOADS` in `characterise.py`), on its table extrapolated linearly in load to 64 times its top. This extrapolated table is used only to estimate how far the axis must grow. Where a Cd,p passes the real top, the axis is continued geometrically at its last ratio up to 1.25 times the largest such Cd,p, and the new loads are simulated. This is repeated for at most three rounds, and the extension leaves room on the axis for refinement. When a Cd,p still passes the top after the third round, a line is printed and the loads that need it stay outside the table.
+After the first grid the top is extended in two stages, first until `max_capacitance` lies on the table and then until every load of the output's solved range solves inside it. Each stage runs at most three rounds. A round continues the axis geometrically at its last ratio up to 1.25 times the load that it needs, and simulates the added loads at every slew. It adds at least one load but otherwise stops short of the last three of the 16 points, which stay free for refinement.
+
+#### Largest transition and max_capacitance
+
+The top of the slew axis, 1.5 ns, is also the `default_max_transition` of the written header. The load axis is first extended until the slowest arc of the pin pair passes that transition at the largest slew. Where no arc passes it yet, the transition of each arc at the largest slew is continued in a straight line from the last two loads, and the axis is extended towards the smallest load at which one of them would reach 1.5 ns (blocks `transition extension 1` to `3`). If no arc passes 1.5 ns after the third round, the pin pair fails with an error, because `max_capacitance` must be found on the table and is never extrapolated.
+
+The `max_capacitance` of an output pin is the smallest load at which any arc of the output, over all its pin pairs, reaches 1.5 ns at the largest slew. It is interpolated linearly on the final table, between the two loads around the first load at which the transition reaches the limit (`tables.limit_load`). An output whose arcs all stay below the limit inside their load axes is an error of the characterisation, never a default, and so is a transition that is past the limit already at the bottom load. `max_capacitance` is a design limit for STA and lies below the load axis top, which has to hold the dynamic capacitance of RC loads as well.
+
+#### Solved range
+
+Behind a line resistance the dynamic capacitance Cd,p of a step passes Cn + Cf late in the edge, and it keeps growing with R as the near end settles on the divider of driver and wire. An axis that holds the total capacitance of a load can therefore be far too short for its solve, and no fixed resistance sets the top that a cell needs. Each output pin has a solved range instead, the loads on which the MVTM solve on its tables finishes inside the load axis. It is given by three limits:
+
+| limit | value |
+|---|---|
+| largest total capacitance | the larger of `max_capacitance` and 600 fF, the largest total of the specification's RC grid (Cn 400 fF and Cf 200 fF) |
+| largest series resistance | 2000, 1400 or 1022 Ω, the largest that the load axis can afford (see the pre-pass below) |
+| smallest near-end capacitance | 0.5 fF, the bottom of the load axis |
+
+A load that lies exactly on a limit is inside the range, and a relative margin of 1e-9 absorbs the rounding of a written load. The near-end capacitance of a load is the capacitance of its near-end node. This is Cn for a pi load and Cn plus half a section of the line (C/2N) for a ladder. A lumped load (R = 0, or a pi load with Cf = 0) counts with its whole capacitance.
+
+Each pin pair chooses its own limits. An output takes its largest total as the table above gives it, the smallest resistance of its pin pairs and the largest of their near-end capacitances. A pin pair whose pre-pass solved a smaller total than its output needs is an error. The range is stored in the table file and printed by `drive`, which refuses any load outside it before it solves anything.
+
+#### Load axis pre-pass
+
+Once an arc passes 1.5 ns, the pre-pass estimates `max_capacitance` from the arcs of the pin pair on the table as it stands, and sets the range's total from it. The cases of the range are then solved by MVTM for every arc of the pin pair:
+
+- the two worst shapes at every slew of the axis, both with Cn and R at their limits and the total at its limit: a pi load with the rest of the total at the far end, and a ladder of 8 sections with the rest split evenly between the line and the far end,
+- the axis loads below at a 20 ps slew (`AXIS_LOADS` in `axes.py`).
+
+The resistance is chosen first. The worst shapes alone are solved with R at 2000 Ω, then at 1400 Ω, and the first resistance whose worst shapes need a load axis top of at most 16 times the range's total is taken. Otherwise the range takes 1022 Ω, the largest R of the grid, whatever it needs, so that every load of the grid lies inside the range. Every case of the range is then solved, and where a Cd,p passes the real top, the axis is extended for the largest such Cd,p (blocks `axis extension 1` to `3`). These solves run on the arc's table extrapolated linearly in load to 64 times its top. The extrapolated table is used only to estimate how far the axis must grow.
 
 | source | axis loads |
 |---|---|
@@ -85,7 +114,7 @@ That top is then extended where the MVTM solve needs it. Behind a line resistanc
 | the design review's load for the pF read as fF fault | `pi:Cn=0.6f,R=20,Cf=0.3f` |
 | the example's wire as a line | `ladder:Cn=20f,R=500,C=200f,Cf=280f,N=5` |
 
-The pre-pass raises the top of nand2_1 from about 142 fF to about 824 fF on sky130, and from 270 fF to about 808 fF on IHP. The Liberty `max_capacitance` follows the top.
+Refinement follows the pre-pass. After the final check of refinement, `max_capacitance` is estimated again on the final table, the range's total is raised to it where it grew, and every case of the range is solved again on the final table without extrapolation. A Cd,p past the load axis top there is an error of the characterisation that names the case and the range. A case that still needs a longer axis after the third round of the pre-pass therefore ends the characterisation with this error. A load inside the range that stops in the middle of a solve is a defect of the characterisation.
 
 `characterise --v-step S` places the V thresholds every S of the swing instead of 0.05 (0.005 to 0.1), with 0.98 and the library's thresholds added. It is meant for studies of the threshold spacing, such as the risk run's tables with a step of 0.01.
 
@@ -100,6 +129,7 @@ A cell's session sources one circuit: the device models, the cell's subcircuit t
 | load probe | one ramp per arc at 5 ps into 100 fF | pin pair |
 | lag probe | one ramp per arc at 5 ps into 0.5 fF, with a stop of about 1 ns | pin pair |
 | grid | one per slew and load | arc |
+| transition extension | one per slew and added load | arc and round of the extension for `max_capacitance` |
 | axis extension | one per slew and added load | arc and pre-pass round |
 | centres, new grid points | one per slew and load | arc and refinement round |
 
@@ -124,7 +154,7 @@ The delay is the output crossing at the output threshold less the input crossing
 
 ### Refinement
 
-After the first grid, the centres of the grid cells are simulated for every arc of the pin pair and compared with bilinear interpolation of delay and transition. A round simulates only the centres where they are needed. For each grid cell the bilinear error is predicted from the second differences of its neighbours along each axis (a parabola through three grid points), the two axes added, for every arc, delay and transition. A cell whose predicted error is below a quarter of the bound is not simulated in that round. When a round adds no axis point, every centre of the final grid is simulated before refinement stops, so a quiet cell whose prediction was wrong is still found and, while rounds are left, refined. Where the error is larger than 2.5 % or 1 ps, whichever is larger, the midpoint of the axis that bends more in that grid cell is added (both axes where the smaller bend is at least half of the larger). A round adds at most its share of the room left on an axis (a third of it in the first round, half in the second, all in the third), taking the midpoints of the worst grid cells first, so that a bend that shows only on the finer grid still finds room. The new grid is simulated and checked again, for at most three rounds and at most 16 points on each axis. The last check always covers every centre. A table whose centres still miss is written all the same, and signoff `arcs` judges it between grid points. Each check is printed and stored in the table file's `history`, with the number of centres it simulated. The worst ratio of error to bound in the final check goes into the `worst_centre_ratio` column of `characterise.csv`.
+After the load axis pre-pass, the centres of the grid cells are simulated for every arc of the pin pair and compared with bilinear interpolation of delay and transition. A round simulates only the centres where they are needed. For each grid cell the bilinear error is predicted from the second differences of its neighbours along each axis (a parabola through three grid points), the two axes added, for every arc, delay and transition. A cell whose predicted error is below a quarter of the bound is not simulated in that round. When a round adds no axis point, every centre of the final grid is simulated before refinement stops, so a quiet cell whose prediction was wrong is still found and, while rounds are left, refined. Where the error is larger than 2.5 % or 1 ps, whichever is larger, the midpoint of the axis that bends more in that grid cell is added (both axes where the smaller bend is at least half of the larger). A round adds at most its share of the room left on an axis (a third of it in the first round, half in the second, all in the third), taking the midpoints of the worst grid cells first, so that a bend that shows only on the finer grid still finds room. The new grid is simulated and checked again, for at most three rounds and at most 16 points on each axis. The last check always covers every centre. A table whose centres still miss is written all the same, and signoff `arcs` judges it between grid points. Each check is printed and stored in the table file's `history`, with the number of centres it simulated. The worst ratio of error to bound in the final check goes into the `worst_centre_ratio` column of `characterise.csv`.
 
 ### Pin capacitance, leakage and internal energy
 
@@ -138,27 +168,31 @@ The window of a point runs from the start of the run to its stop, after the inpu
 
 ## The table file
 
-`characterise` writes one JSON file per cell, `<cell>.mvtm.json`, holding every arc. Its format tag is `numthreshwave-mvtm 1`, and its units are written in the file.
+`characterise` writes one JSON file per cell, `<cell>.mvtm.json`, holding every arc. Its format tag is `numthreshwave-mvtm 2`, and its units are written in the file.
 
 | quantity | unit |
 |---|---|
 | time (slews, crossings) | ns |
-| capacitance (loads, pin capacitance, max_capacitance) | pF |
+| capacitance (loads, pin capacitance, `max_capacitance`, total and near-end capacitance of the solved range) | pF |
 | energy | pJ |
 | leakage power | nW |
 | voltage | V |
+| resistance (solved range) | ohm |
 
 | key | contains |
 |---|---|
 | `kit`, `corner`, `cell`, `library`, `vdd`, `temp`, `area` | the cell and its conditions, with the area from the kit LEF in µm² |
 | `header` | the values read from the kit's Liberty header |
 | `supplies` | supply ports and their roles |
-| `pins` | inputs with `rise_capacitance` and `fall_capacitance`, outputs with `function` and `max_capacitance` |
+| `pins` | inputs with `rise_capacitance` and `fall_capacitance`, outputs with `function`, `max_capacitance` and `solved_range` |
+| `pins.<output>.solved_range` | the output's solved range, `total` (largest total capacitance), `resistance` (largest series resistance) and `near` (smallest near-end capacitance) |
 | `leakage` | one entry per input vector, `when` and `power` |
 | `pairs` | one entry per pin pair with `input`, `output`, `timing_sense`, `slews`, `loads`, `history` and `arcs` |
 | `pairs[].arcs` | one entry per output edge and side state with `output_edge`, `input_edge`, `side`, `when`, `shares`, `crossings` and `energy` |
 
 `crossings` is T[slew][load][V] in ns from the input crossing, and `energy` is the internal energy [slew][load] in pJ. The reader converts everything to SI units. It interpolates linearly in V and bilinearly in slew and load, as STA tools do for NLDM. A value outside an axis raises an error that names the value and the axis range, and nothing is extrapolated. Asked for an arc without a side state, the reader returns the slowest side state at the middle of the grid.
+
+The reader refuses a file with another format tag, so a table file written before the solved range existed must be characterised again. It also refuses an output pin without `max_capacitance` or without a `solved_range` that holds exactly `total`, `resistance` and `near`, each a positive number. No default stands in for either. The resistance is read in the unit that `units.resistance` names (`ohm` or `kohm`).
 
 ## The Liberty output
 
@@ -170,7 +204,7 @@ Each cell is written as a library of its own, `<cell>.lib`, from its table file.
 | templates | one `lu_table_template` and one `power_lut_template` per pin pair, with that pair's slew and load axes |
 | cell | `area`, one `leakage_power` group per input vector with its `when`, `cell_leakage_power` as the mean over the vectors, one `pg_pin` per supply |
 | input pin | `rise_capacitance`, `fall_capacitance`, and `capacitance` as their mean |
-| output pin | `function`, `max_capacitance` as the smallest load top of its pin pairs |
+| output pin | `function`, and `max_capacitance` from the table file, the smallest load at which any arc of the output reaches `default_max_transition` at the largest slew |
 | timing | one group per pin pair, `timing_sense` from the function, `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition`, and where the pair has several side states one more group per side state with `when`, `sdf_cond` and its own `timing_sense` |
 | internal_power | one group per pin pair, `rise_power` and `fall_power` in the library's capacitance unit times V² |
 
@@ -280,7 +314,7 @@ near-end slew    2827.97   2408.78     2821.65      +6.32 ps   +0.2 %    -412.86
 wire delay        243.63    239.98      242.72      +0.91 ps   +0.4 %      -2.74 ps   -1.1 %    5 % or 2 ps, within
 
 MVTM Cd,p 34.25 to 626.03 fF over 20 steps; Ceff 442.64 fF after 4 iterations
-limits: the input is a ramp; the output is monotonic; the load and the slew lie inside the table (slew 5 to 1500 ps, load 0.5 to 808.1 fF)
+limits: the input is a ramp; the output is monotonic; the slew lies inside the table; the load lies inside the output's solved range (slew 5 to 1500 ps; solved range total up to ... fF, R up to ... ohm, Cn from 0.5 fF; load axis 0.5 to ... fF)
 ```
 
 | column | contains |
@@ -289,7 +323,9 @@ limits: the input is a ramp; the output is monotonic; the load and the slew lie 
 | `MVTM error`, `Ceff error` | the method less ngspice, in ps and in percent of ngspice |
 | `MVTM bound` | the figure's bound from `spec/accuracy.toml`, and whether MVTM is `within` it or a `MISS` |
 
-Below the table come the range of Cd,p over the MVTM steps, the Ceff and its iterations, and the limits of the methods with the table's slew and load axes. The input is a ramp, the output is taken as monotonic, and the load and the slew must lie inside the table. A slew outside the slew axis is refused before anything is solved, and a Cd,p outside the load axis stops the MVTM solve with the error described under the MVTM solve.
+Below the table come the range of Cd,p over the MVTM steps, the Ceff and its iterations, and the limits of the methods. The input is a ramp and the output is taken as monotonic. The slew must lie inside the table's slew axis, and the load inside the output's solved range (see Axes), whose limits the line prints with the load axis of the arc's pin pair.
+
+The load is checked against the solved range as soon as the table file is read, ahead of the slew, the side state and the pending list, and a load outside it is refused before anything is solved. The error quotes the load and the range and names each limit that the load passes (its total capacitance above the largest total, its resistance above the largest resistance, or its near-end capacitance below the smallest near-end capacitance). A slew outside the slew axis is refused before anything is solved too. The characterisation has solved the range's worst shapes on the final table, and on a load inside the range every Cd,p is expected to stay inside the load axis. A load inside the range that stops in the middle of a solve, with the error described under the MVTM solve, is a defect of the characterisation.
 
 `--arc` names the input pin, the output pin and the output edge. Where the arc has several side states, `--when` picks one (`--when B=1`, or `--when A1=0,S=0` for several pins, naming every side input of the state). By default every side state is solved by MVTM at the given slew and load, and the one with the largest gate delay is used, because the slowest state changes with the load (in `tests/test_drive.py`, sky130 xor2_1 A to X falling is slower with B = 0 at the middle of the grid and slower with B = 1 on `pi:Cn=20f,R=500,Cf=480f`). The header line shows the side state that was used.
 
@@ -330,7 +366,7 @@ Set `NUMTHRESHWAVE_BUILD` to move `build/` elsewhere.
 | `install` | creates `.venv` and installs the project with pytest |
 | `characterise-ci` | empties the ngspice cache and characterises the CI cells of both kits into `build/lib/<kit>/`, printing the time per kit |
 | `test` | pytest on `tests/`. The drive tests read the CI cells' tables from `build/lib/`. |
-| `pending` | checks `signoff/pending` against the written Liberty |
+| `pending` | checks the form, reasons and keys of `signoff/pending` (see The pending list) |
 | `signoff` | `signoff run` on `signoff/sky130hd.toml` and `signoff/sg13g2.toml`, passing on `SIGNOFF PASS` or `SIGNOFF OPEN` |
 
 `KITS`, `CELLS` and `JOBS` can be set on the make command line.
@@ -371,11 +407,13 @@ The committed `reports/characterise.md` was written from the build of a CI run o
 | a part of the specification not built yet | `numthreshwave:AREA:ITEM` | `numthreshwave:sweep:grid` |
 | a shortcoming of signoff itself | any key, with a reason that starts with `tool:` | |
 
-signoff checks the rows with its own keys and refuses a row under which nothing fails. The project checks the rest with `python -m numthreshwave.pending signoff/pending --lib build/lib`, which fails when
+signoff checks the rows with its own keys, the `present` rows among them, and refuses a row under which nothing fails. The project does not check those rows a second time and reads no Liberty for the list. `python -m numthreshwave.pending signoff/pending` (the `pending` step of `make check`) checks the form of every row and fails when
 
+- a line is not a key, two or more spaces or a tab, and a reason,
 - a reason has fewer than three words, or a key repeats,
-- a row names an accuracy gate (`numthreshwave:accuracy:*` or `numthreshwave:paths:*`), which may never stand on the list,
-- a `present` row names a cell that the written Liberty in `build/lib/` holds.
+- a row names an accuracy gate (`numthreshwave:accuracy:*` or `numthreshwave:paths:*`), which may never stand on the list.
+
+It prints every row and the number of problems. It ends with status 1 when a row has a problem and with status 2 when the list is missing.
 
 A `numthreshwave:drive:` row may name a cell whose Liberty is written, because its NLDM model can pass while the MVTM model of one arc misses.
 
