@@ -140,7 +140,7 @@ The design review of the architecture found seven faults (rows 1 to 7), a second
      - ``tests/test_spice.py::test_collapse_at_the_stop_is_told_apart`` (a collapse at the stop, one just past the tolerance, a point short of its stop, another failure beside it, a garbled time, an abort alone) and ``tests/test_steps.py::test_block_is_sent_again_after_a_collapse_at_the_stop``. The mux2_1 case itself runs in ``make characterise`` only.
      - Fixed and its mechanism tested. The mux2_1 case is not in ``make check``.
    * - D6
-     - Every written output pin carried the top of its load axis as ``max_capacitance``, for example 0.836 pF on sky130_fd_sc_hd__xor2_1, whose falling transition reaches 1.5 ns at about 70 fF. OpenSTA therefore accepted loads on which a cell hands on transitions of several ns, past the slew axis of every receiving cell.
+     - Every written output pin carried the top of its load axis as ``max_capacitance``, for example 0.836 pF on sky130_fd_sc_hd__xor2_1, whose A to X rising transition with B = 1 reaches 1.5 ns at about 70 fF at the largest slew. OpenSTA therefore accepted loads on which a cell hands on transitions of several ns, past the slew axis of every receiving cell.
      - high
      - After the first grid the load axis is extended, at most three rounds (``transition extension`` blocks), until the slowest arc of the pin pair passes 1.5 ns at the largest slew. This is the top of the slew axis and the written header's ``default_max_transition``. ``max_capacitance`` is then the smallest load at which any arc of the output reaches that transition at the largest slew, interpolated linearly on the final table (``tables.limit_load``, ``characterise.max_capacitance``). An output that does not reach it inside its axis is an error, never a default.
      - ``tests/test_max_capacitance.py`` (``test_max_capacitance_by_hand_in_either_order``, ``test_max_capacitance_in_the_first_interval``, ``test_output_that_never_reaches_the_limit_is_an_error`` and ``test_max_capacitance_against_a_second_simulation``, which runs sky130 xor2_1 in ngspice at its ``max_capacitance`` and the largest slew), ``tests/test_tables.py`` (``test_limit_load_by_hand``, ``test_limit_load_refuses``) and ``tests/test_axes.py::test_axis_reaches_the_largest_transition_first``.

@@ -2,6 +2,7 @@
 
 from types import SimpleNamespace
 
+import numpy as np
 import pytest
 
 from numthreshwave import axes, cells, characterise, drive, kits, metrics, mvtm, rc, reference, tables
@@ -210,3 +211,36 @@ def test_nand2_loads_that_failed_mid_solve_now_meet_the_bounds(text):
         value, simulated = result.methods["MVTM"].get(figure), result.methods["ngspice"].get(figure)
         assert metrics.within(value, simulated, pct, ps), f"{figure} {value * 1e12:.2f} ps against {simulated * 1e12:.2f} ps"
     assert "solved range total up to" in drive.report(result, bounds)
+
+
+def random_loads(solved, count, generator):
+    """Draws pi and ladder loads inside a range, log-uniform in total, Cn and R, with the wire share uniform."""
+    loads = []
+    while len(loads) < count:
+        total = float(np.exp(generator.uniform(np.log(2e-15), np.log(solved.total))))
+        near = float(np.exp(generator.uniform(np.log(solved.near), np.log(total))))
+        ohms = float(np.exp(generator.uniform(np.log(10.0), np.log(solved.resistance))))
+        rest = total - near
+        if len(loads) % 2:
+            wire = rest * generator.uniform(0.05, 1.0)
+            load = rc.Load("ladder", near, ohms, wire, rest - wire, int(generator.integers(1, 10)))
+        else:
+            load = rc.Load("pi", near, ohms, 0.0, rest, 1)
+        if not solved.passes(load):
+            loads.append(load)
+    return loads
+
+
+@pytest.mark.parametrize("kit_name", ["sky130A", "ihp-sg13g2"])
+@pytest.mark.parametrize("short", CI_CELLS)
+def test_random_loads_inside_the_range_solve(kit_name, short):
+    found = cell_tables(kit_name, short)
+    generator = np.random.default_rng(20261220)
+    for pair in found.pairs:
+        solved = found.pins[pair.output]["solved_range"]
+        for arc in pair.arcs:
+            for load in random_loads(solved, 6, generator):
+                slew = float(np.exp(generator.uniform(np.log(pair.slews[0]), np.log(pair.slews[-1]))))
+                wave = mvtm.drive(arc, slew, load)
+                assert wave.details["capacitances"].max() <= pair.loads[-1]
+            print(f"  {found.cell} {arc.name}: 6 loads inside {solved.text()} solve")
