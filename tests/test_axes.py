@@ -149,9 +149,11 @@ def test_range_takes_the_largest_affordable_resistance(monkeypatch, setup_, stro
     for affordable, expected in ((needs[first] * 1.0001, first), (needs[first] * 0.9999, second),
                                  (needs[second] * 0.9999, last), (needs[last] * 0.5, last)):
         monkeypatch.setattr(axes, "AFFORDABLE_TOP", affordable)
-        solved = axes.choose_range(setup_, [ARC], slews, loads, data, shares, total)
-        print(f"  affordable {affordable:.4f} times the total: R {solved.resistance:g} ohm")
+        solved, found = axes.choose_range(setup_, [ARC], slews, loads, data, shares, total)
+        print(f"  affordable {affordable:.4f} times the total: R {solved.resistance:g} ohm, needs "
+              f"{found[0] / total:.4f} times the total")
         assert solved.resistance == expected and solved.total == total and solved.near == axes.LOAD_BOTTOM
+        assert found[0] / total == pytest.approx(needs[expected], rel=1e-12)
 
 
 def test_axis_grows_until_every_case_of_the_range_solves(monkeypatch, setup_):

@@ -280,15 +280,15 @@ def choose_range(setup_, arcs, slews, loads, data, shares, total, cell_name=""):
     """Picks the largest resistance of RANGE_RESISTANCES whose worst shapes need at most AFFORDABLE_TOP times the total.
 
     The last resistance is the grid's largest and is taken whatever it needs, so that every
-    grid load lies inside the range.
+    grid load lies inside the range. Gives the range and the shortfall of its worst shapes.
     """
     for ohms in RANGE_RESISTANCES:
         solved = tables.SolvedRange(total, ohms, LOAD_BOTTOM)
         found = axis_shortfall(setup_, arcs, slews, loads, data, shares, solved, cell_name, shapes_only=True)
         needed = loads[-1] if found is None else found[0]
         if needed <= AFFORDABLE_TOP * total:
-            return solved
-    return solved
+            break
+    return solved, found
 
 
 def extension(loads, needed):
@@ -305,8 +305,8 @@ def refine_pair(simulate, setup_, cell, pair, arcs, top):
 
     simulate(points, label) runs (slew, load) points for every arc and gives {arc name: {point: values}}.
     The load axis is first extended until an arc passes MAX_TRANSITION at the largest slew, so
-    that max_capacitance lies on the table, and then until every case of the solved range
-    solves inside it. A refinement round checks only the centres whose predicted error is at
+    that max_capacitance lies on the table, and then until the worst shapes of the solved range
+    solve inside it. After refinement every case of the range must solve on the final table. A refinement round checks only the centres whose predicted error is at
     least QUIET_SHARE of the bound, and the last check covers every centre of the final grid.
     Gives the axes, the points, the history, the number of points run and the solved range.
     """
@@ -366,12 +366,13 @@ def refine_pair(simulate, setup_, cell, pair, arcs, top):
 
     # choose the solved range on the table as it stands
     limit = limit_estimate(setup_, arcs, slews, loads, data, shares)
-    solved = choose_range(setup_, arcs, slews, loads, data, shares, max(limit, GRID_TOTAL), cell.name)
+    solved, found = choose_range(setup_, arcs, slews, loads, data, shares, max(limit, GRID_TOTAL), cell.name)
     log(f"  {cell.name} {pair}: max_capacitance about {limit * 1e15:.1f} fF; solved range {solved.text()}")
 
-    # extend the load axis until every case of the range solves inside it
+    # extend the load axis until the worst shapes solve inside it; the axis loads join them in the final check
     for number in range(1, AXIS_ROUNDS + 1):
-        found = axis_shortfall(setup_, arcs, slews, loads, data, shares, solved, cell.name)
+        if number > 1:
+            found = axis_shortfall(setup_, arcs, slews, loads, data, shares, solved, cell.name, shapes_only=True)
         if found is None:
             break
         needed, worst = found

@@ -105,7 +105,7 @@ Once an arc passes 1.5 ns, the pre-pass estimates `max_capacitance` from the arc
 - the two worst shapes at every slew of the axis, both with Cn and R at their limits and the total at its limit: a pi load with the rest of the total at the far end, and a ladder of 8 sections with the rest split evenly between the line and the far end,
 - the axis loads below at a 20 ps slew (`AXIS_LOADS` in `axes.py`).
 
-The resistance is chosen first. The worst shapes alone are solved with R at 2000 Ω, then at 1400 Ω, and the first resistance whose worst shapes need a load axis top of at most 16 times the range's total is taken. Otherwise the range takes 1022 Ω, the largest R of the grid, whatever it needs, so that every load of the grid lies inside the range. Every case of the range is then solved, and where a Cd,p passes the real top, the axis is extended for the largest such Cd,p (blocks `axis extension 1` to `3`). These solves run on the arc's table extrapolated linearly in load to 64 times its top. The extrapolated table is used only to estimate how far the axis must grow.
+The resistance is chosen first. The worst shapes alone are solved with R at 2000 Ω, then at 1400 Ω, and the first resistance whose worst shapes need a load axis top of at most 16 times the range's total is taken. Otherwise the range takes 1022 Ω, the largest R of the grid, whatever it needs, so that every load of the grid lies inside the range. Where a Cd,p of the worst shapes passes the real top, the axis is extended for the largest such Cd,p (blocks `axis extension 1` to `3`), and the worst shapes are solved again. The axis loads, whose Cd,p lies below that of the worst shapes on every cell characterised here, join them only in the final check on the final table. These solves run on the arc's table extrapolated linearly in load to 64 times its top. The extrapolated table is used only to estimate how far the axis must grow.
 
 | source | axis loads |
 |---|---|
