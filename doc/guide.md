@@ -309,13 +309,15 @@ which prints
 ihp-sg13g2 sg13g2_nand2_1 A:Y:fall (B=1), slew 20 ps, load pi:Cn=20f,R=500,Cf=480f
 
 figure           MVTM ps   Ceff ps  ngspice ps   MVTM error           Ceff error           MVTM bound
-gate delay       1848.29   1825.33     1849.17      -0.88 ps   -0.0 %     -23.84 ps   -1.3 %    5 % or 2 ps, within
-near-end slew    2827.97   2408.78     2821.65      +6.32 ps   +0.2 %    -412.86 ps  -14.6 %    10 % or 2 ps, within
+gate delay       1848.29   1825.00     1849.17      -0.88 ps   -0.0 %     -24.17 ps   -1.3 %    5 % or 2 ps, within
+near-end slew    2827.97   2408.79     2821.65      +6.33 ps   +0.2 %    -412.86 ps  -14.6 %    10 % or 2 ps, within
 wire delay        243.63    239.98      242.72      +0.91 ps   +0.4 %      -2.74 ps   -1.1 %    5 % or 2 ps, within
 
 MVTM Cd,p 34.25 to 626.03 fF over 20 steps; Ceff 442.64 fF after 4 iterations
-limits: the input is a ramp; the output is monotonic; the slew lies inside the table; the load lies inside the output's solved range (slew 5 to 1500 ps; solved range total up to ... fF, R up to ... ohm, Cn from 0.5 fF; load axis 0.5 to ... fF)
+limits: the input is a ramp; the output is monotonic; the slew lies inside the table; the load lies inside the output's solved range (slew 5 to 1500 ps; solved range total up to 600.0 fF, R up to 2000 ohm, Cn from 0.5 fF; load axis 0.5 to 1613.2 fF)
 ```
+
+These figures come from the tables of `make characterise` at commit a409b49, the run that the characterisation report describes.
 
 | column | contains |
 |---|---|
