@@ -1,41 +1,79 @@
 # Characterisation report
 
-This report was written by `python -m numthreshwave.report` at commit 23bf497.
+This report was written by `python -m numthreshwave.report` at commit 3de3d0c.
 It reads each kit's characterise.csv and run.json, the last signoff output and the last session and throughput benchmarks in build/, and runs nothing itself.
+Both kits were characterised by `make characterise JOBS=6` under `taskset -c 2-7` on an 8-core machine, from an empty cache. A CI run on the other two cores overlapped the sky130A part, so the wall and CPU times of this run are not those of an idle machine. The signoff lines come from `make signoff` at commit b7d372d on these Liberty files.
 The transient points count every slew and load point of every arc, refinement centres, the load probe and the pin capacitance ramps included. A session is one ngspice process, so it is one load of the device models.
 The refinement bound is half the arc bound (2.5 % or 1 ps, whichever is larger), so a share up to 2 is still inside the 5 % or 2 ps that signoff allows.
 
 ## sky130A
 
-Command: `numthreshwave characterise --kit sky130A --cells inv_2,nand2_1,xor2_1,and2_4,mux2_1,buf_8 --out build/lib/sky130A --jobs 3` at commit 116c914 with 3 workers, 550 s of wall time, 10 ngspice sessions, 318 blocks sent and 3 taken from the cache.
+Command: `numthreshwave characterise --kit sky130A --cells inv_2,nand2_1,xor2_1,and2_4,mux2_1,buf_8 --out build/lib/sky130A --jobs 6` at commit a409b49 with 6 workers, 696 s of wall time, 10 ngspice sessions, 340 blocks sent and 1 taken from the cache.
 
 | cell | arcs | grids after refinement (slew x load) | transient points | sessions | blocks sent | worst centre error, share of the refinement bound | ngspice CPU s | of it loading | session peak MB |
 |---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__inv_2 | 2 | A-Y:15x16 | 1064 | 1 | 24 | 0.90 | 97 | 6.4 | 84 |
-| sky130_fd_sc_hd__nand2_1 | 4 | A-Y:14x16 B-Y:14x15 | 1864 | 2 | 49 | 0.89 | 122 | 10.8 | 80 |
-| sky130_fd_sc_hd__xor2_1 | 8 | A-X:11x14 B-X:12x14 | 2664 | 2 | 75 | 0.80 | 327 | 10.7 | 80 |
-| sky130_fd_sc_hd__and2_4 | 4 | A-X:10x12 B-X:10x12 | 960 | 2 | 35 | 0.99 | 227 | 11.3 | 164 |
-| sky130_fd_sc_hd__mux2_1 | 12 | A0-X:10x13 A1-X:10x13 S-X:10x13 | 3128 | 2 | 117 | 0.80 | 553 | 12.8 | 106 |
-| sky130_fd_sc_hd__buf_8 | 2 | A-X:10x12 | 488 | 1 | 18 | 0.92 | 157 | 4.8 | 95 |
+| sky130_fd_sc_hd__inv_2 | 2 | A-Y:15x16 | 1058 | 1 | 24 | 1.05 | 156 | 8.1 | 85 |
+| sky130_fd_sc_hd__nand2_1 | 4 | A-Y:14x16 B-Y:14x15 | 1866 | 2 | 50 | 0.89 | 156 | 11.8 | 79 |
+| sky130_fd_sc_hd__xor2_1 | 8 | A-X:11x14 B-X:12x14 | 2660 | 2 | 77 | 0.80 | 573 | 14.2 | 81 |
+| sky130_fd_sc_hd__and2_4 | 4 | A-X:10x13 B-X:10x13 | 1040 | 2 | 40 | 0.99 | 298 | 14.2 | 162 |
+| sky130_fd_sc_hd__mux2_1 | 12 | A0-X:10x13 A1-X:10x13 S-X:10x13 | 3128 | 2 | 129 | 0.80 | 930 | 14.2 | 105 |
+| sky130_fd_sc_hd__buf_8 | 2 | A-X:10x14 | 568 | 1 | 20 | 0.92 | 294 | 9.6 | 95 |
+
+| cell | output | max_capacitance fF | solved range: total fF | R ohm | Cn fF | load axis top fF |
+|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__inv_2 | Y | 282.4 | 600.0 | 2000 | 0.5 | 2997 |
+| sky130_fd_sc_hd__nand2_1 | Y | 140.2 | 600.0 | 2000 | 0.5 | 1426 |
+| sky130_fd_sc_hd__xor2_1 | X | 69.7 | 600.0 | 2000 | 0.5 | 1822 |
+| sky130_fd_sc_hd__and2_4 | X | 567.6 | 600.0 | 2000 | 0.5 | 6081 |
+| sky130_fd_sc_hd__mux2_1 | X | 142.1 | 600.0 | 2000 | 0.5 | 1829 |
+| sky130_fd_sc_hd__buf_8 | X | 1137.8 | 1137.8 | 1400 | 0.5 | 16129 |
 
 Signoff (`signoff run signoff/sky130hd.toml`): SIGNOFF PASS sky130hd: 7 passed; not applicable: spec, goals
-Median error against the kit's tables: 13.3 %.
+Median error against the kit's tables: 13.4 %.
 
 ## ihp-sg13g2
 
-Command: `numthreshwave characterise --kit ihp-sg13g2 --cells inv_2,nand2_1,xor2_1,and2_1,mux2_1,buf_8 --out build/lib/ihp-sg13g2 --jobs 3` at commit 116c914 with 3 workers, 715 s of wall time, 10 ngspice sessions, 266 blocks sent and 3 taken from the cache.
+Command: `numthreshwave characterise --kit ihp-sg13g2 --cells inv_2,nand2_1,xor2_1,and2_1,mux2_1,buf_8 --out build/lib/ihp-sg13g2 --jobs 6` at commit a409b49 with 6 workers, 1307 s of wall time, 10 ngspice sessions, 299 blocks sent and 1 taken from the cache.
 
 | cell | arcs | grids after refinement (slew x load) | transient points | sessions | blocks sent | worst centre error, share of the refinement bound | ngspice CPU s | of it loading | session peak MB |
 |---|---|---|---|---|---|---|---|---|---|
-| sg13g2_inv_2 | 2 | A-Y:13x16 | 866 | 1 | 24 | 0.94 | 62 | 0.2 | 38 |
-| sg13g2_nand2_1 | 4 | A-Y:12x15 B-Y:12x14 | 1430 | 2 | 43 | 0.96 | 139 | 0.3 | 35 |
-| sg13g2_xor2_1 | 8 | A-X:10x14 B-X:12x14 | 2500 | 2 | 75 | 0.97 | 748 | 0.3 | 104 |
-| sg13g2_and2_1 | 4 | A-X:8x12 B-X:8x12 | 700 | 2 | 27 | 0.94 | 130 | 0.3 | 25 |
-| sg13g2_mux2_1 | 12 | A0-X:8x12 A1-X:8x12 S-X:8x12 | 2100 | 2 | 77 | 0.96 | 846 | 0.3 | 59 |
-| sg13g2_buf_8 | 2 | A-X:9x11 | 382 | 1 | 20 | 0.98 | 76 | 0.2 | 32 |
+| sg13g2_inv_2 | 2 | A-Y:15x16 | 1026 | 1 | 28 | 1.08 | 165 | 0.2 | 44 |
+| sg13g2_nand2_1 | 4 | A-Y:12x15 B-Y:12x14 | 1432 | 2 | 48 | 0.96 | 278 | 0.5 | 34 |
+| sg13g2_xor2_1 | 8 | A-X:10x14 B-X:12x14 | 2496 | 2 | 80 | 0.97 | 1471 | 0.5 | 154 |
+| sg13g2_and2_1 | 4 | A-X:8x13 B-X:8x13 | 760 | 2 | 32 | 0.94 | 270 | 0.5 | 25 |
+| sg13g2_mux2_1 | 12 | A0-X:8x13 A1-X:8x13 S-X:8x13 | 2280 | 2 | 89 | 0.96 | 1837 | 0.4 | 60 |
+| sg13g2_buf_8 | 2 | A-X:9x13 | 452 | 1 | 22 | 0.98 | 161 | 0.2 | 34 |
+
+| cell | output | max_capacitance fF | solved range: total fF | R ohm | Cn fF | load axis top fF |
+|---|---|---|---|---|---|---|
+| sg13g2_inv_2 | Y | 734.3 | 734.3 | 2000 | 0.5 | 5116 |
+| sg13g2_nand2_1 | Y | 270.7 | 600.0 | 2000 | 0.5 | 1613 |
+| sg13g2_xor2_1 | X | 179.2 | 600.0 | 2000 | 0.5 | 2266 |
+| sg13g2_and2_1 | X | 372.3 | 600.0 | 2000 | 0.5 | 2275 |
+| sg13g2_mux2_1 | X | 372.4 | 600.0 | 2000 | 0.5 | 2257 |
+| sg13g2_buf_8 | X | 2985.0 | 2985.0 | 1022 | 0.5 | 43735 |
 
 Signoff (`signoff run signoff/sg13g2.toml`): SIGNOFF PASS sg13g2: 7 passed; not applicable: spec, goals
-Median error against the kit's tables: 2.9 %.
+Median error against the kit's tables: 2.8 %.
+
+## Cost of the longer load axes
+
+The load axis now reaches past `max_capacitance` to the Cd,p of the solved range's worst shapes, so the axes of weak cells are 2 to 4 times longer than before, and those of the buffers 7 to 15 times. The number of points hardly changes, since the axis keeps its 16-point limit. The CI cells were characterised with `--jobs 2` from an empty cache by the code of commit c003fa4 (before) and of commit a409b49 (now), each kit and version on two cores of its own, all four runs at once on the 8-core machine. Both versions therefore ran under the same load, which roughly doubles CPU times against an idle machine.
+
+| kit | cell | points before | now | ngspice CPU s before | now | Python CPU s before | now |
+|---|---|---|---|---|---|---|---|
+| sky130A | sky130_fd_sc_hd__inv_2 | 1064 | 1058 | 147 | 160 | 13 | 22 |
+| sky130A | sky130_fd_sc_hd__nand2_1 | 1864 | 1866 | 232 | 241 | 28 | 51 |
+| sky130A | sky130_fd_sc_hd__xor2_1 | 2664 | 2660 | 572 | 608 | 45 | 87 |
+| sky130A | sky130_fd_sc_hd__buf_8 | 488 | 568 | 241 | 294 | 7 | 16 |
+| ihp-sg13g2 | sg13g2_inv_2 | 866 | 1026 | 127 | 159 | 11 | 20 |
+| ihp-sg13g2 | sg13g2_nand2_1 | 1430 | 1432 | 264 | 283 | 23 | 42 |
+| ihp-sg13g2 | sg13g2_xor2_1 | 2500 | 2496 | 1270 | 1387 | 39 | 75 |
+| ihp-sg13g2 | sg13g2_buf_8 | 382 | 452 | 122 | 161 | 5 | 14 |
+
+The wall time of the CI cells grew from 680 s to 794 s on sky130A (1.17 times) and from 1019 s to 1105 s on ihp-sg13g2 (1.08 times). The Python time is the MVTM pre-pass, which solves the worst shapes at every slew. Commit b7d372d, after this measurement, reuses the solves of the range choice in the first extension round and leaves the axis loads to the final check, which removes part of it.
+
+The sections below are carried over from the report at commit c003fa4. Their benchmarks were not run again for this report, and they describe the load axes before this change.
 
 ## Runner costs before and after sessions
 
