@@ -100,8 +100,11 @@ def test_blocks_repeated_within_the_run_are_counted(bench, tmp_path):
 
 
 def test_report_takes_the_throughput_tables(tmp_path):
-    # write a build with one cell and the benchmark's tables
-    write_run(tmp_path / "lib" / "ihp-sg13g2")
+    # write a build with two cells, the small table case as each cell's table file, and the benchmark's tables
+    folder = write_run(tmp_path / "lib" / "ihp-sg13g2")
+    small = (Path(__file__).parent / "cases" / "tables_small.mvtm.json").read_text()
+    for cell in ("sg13g2_inv_2", "sg13g2_nand2_1"):
+        (folder / f"{cell}.mvtm.json").write_text(small)
     (tmp_path / "bench").mkdir()
     (tmp_path / "bench" / "throughput.md").write_text("| kit | cells |\n|---|---|\n")
     text = report.write(tmp_path, ["ihp-sg13g2"])
