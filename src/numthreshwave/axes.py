@@ -182,13 +182,13 @@ def transition_row(setup_, arc, slews, loads, data, shares):
     return [transition_of(data[arc.name][(slews[-1], load)], setup_, arc, shares) for load in loads]
 
 
-def limit_estimate(setup_, arcs, slews, loads, data, shares):
-    """Gives the smallest load at which any arc reaches MAX_TRANSITION at the largest slew, or None past the top."""
+def limit_estimate(setup_, arcs, slews, loads, data, shares, limit=MAX_TRANSITION):
+    """Gives the smallest load at which any arc reaches 'limit' at the largest slew, or None past the top."""
     found = []
     for arc in arcs:
         row = transition_row(setup_, arc, slews, loads, data, shares)
-        if row[-1] >= MAX_TRANSITION:
-            found.append(tables.limit_load(loads, row, MAX_TRANSITION))
+        if row[-1] >= limit:
+            found.append(tables.limit_load(loads, row, limit))
     return min(found) if found else None
 
 

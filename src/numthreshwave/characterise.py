@@ -255,11 +255,11 @@ def max_capacitance(setup_, cell, output, results, shares, limit):
     """Gives the smallest load at which any arc of the output reaches 'limit' at the largest slew, on the table."""
     found = []
     for result in results:
-        slews, loads = result["slews"], result["loads"]
-        for arc, points in zip(result["arc_objects"], result["points"]):
-            row = [axes.transition_of(points[(slews[-1], load)], setup_, arc, shares) for load in loads]
-            if row[-1] >= limit:
-                found.append(tables.limit_load(loads, row, limit))
+        arcs = result["arc_objects"]
+        data = {arc.name: points for arc, points in zip(arcs, result["points"])}
+        largest = axes.limit_estimate(setup_, arcs, result["slews"], result["loads"], data, shares, limit)
+        if largest is not None:
+            found.append(largest)
     if not found:
         raise CharacteriseError(f"{cell.name} {output}: no arc reaches a transition of {limit * 1e12:g} ps at the "
                                 f"largest slew inside its load axis, so it has no max_capacitance")
