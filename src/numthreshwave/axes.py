@@ -182,8 +182,9 @@ def transition_row(setup_, arc, slews, loads, data, shares):
     return [transition_of(data[arc.name][(slews[-1], load)], setup_, arc, shares) for load in loads]
 
 
-def limit_estimate(setup_, arcs, slews, loads, data, shares, limit=MAX_TRANSITION):
-    """Gives the smallest load at which any arc reaches 'limit' at the largest slew, or None past the top."""
+def limit_estimate(setup_, arcs, slews, loads, data, shares, limit=None):
+    """Gives the smallest load at which any arc reaches 'limit' (MAX_TRANSITION) at the largest slew, or None past the top."""
+    limit = MAX_TRANSITION if limit is None else limit
     found = []
     for arc in arcs:
         row = transition_row(setup_, arc, slews, loads, data, shares)
