@@ -20,7 +20,9 @@ VENV := .venv
 INSTALLED := $(VENV)/.installed
 NUMTHRESHWAVE := $(VENV)/bin/numthreshwave
 
-.PHONY: install characterise characterise-ci liberty test pending signoff check report
+GRIDS := tests/cases/rc_grid.csv,tests/cases/rc_heldout.csv
+
+.PHONY: install characterise characterise-ci liberty test sweep sweep-all pending signoff check report
 
 install: $(INSTALLED)
 
@@ -72,6 +74,15 @@ report: install
 test: install
 	$(VENV)/bin/python -m pytest tests
 
+# Sweep the CI cells on the grid and held-out loads, and gate MVTM
+sweep: install
+	$(NUMTHRESHWAVE) sweep --grid $(GRIDS) --kits sky130A,ihp-sg13g2 --cells $(CI_CELLS) --jobs $(JOBS)
+
+# Sweep every cell of build/lib, as make characterise left it, and write the accuracy report
+sweep-all: install
+	$(NUMTHRESHWAVE) sweep --grid $(GRIDS) --kits sky130A,ihp-sg13g2 --out build/sweep-all --jobs $(JOBS) \
+	  --report build/report/accuracy.md
+
 pending: install
 	$(VENV)/bin/python -m numthreshwave.pending signoff/pending
 
@@ -98,7 +109,7 @@ signoff:
 check:
 	@failed=0; \
 	summary=(); \
-	for step in install characterise-ci test pending signoff; do \
+	for step in install characterise-ci test sweep pending signoff; do \
 	  echo "check: $$step"; \
 	  start=$$(date +%s); \
 	  if $(MAKE) --no-print-directory $$step; then result=passed; else result=failed; failed=1; fi; \

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the architecture found seven faults (rows 1 to 7), a second review added three cases (rows S1 to S3), and the review of the change to one ngspice session per cell found six faults (rows R1 to R6). Rows D1 and D2 are faults found while the MVTM solve, the ngspice reference and the drive command were built, and rows D3 to D5 while the remaining cells were characterised (issue 4). Rows D6 and D7 are defects found by running the written library as a user would, and rows M2 and M4 are two findings of the review of the driver methods and the load range. All four are fixed by the load range work (issue 15). A row is fixed when its fix is in the code and the test or run that covers it is part of ``make check``. Parts that are not built yet stand on the pending list. Issue numbers refer to the project's issue list, in which issue 3 is the MVTM solve and issue 5 the sweep.
+The design review of the architecture found seven faults (rows 1 to 7), a second review added three cases (rows S1 to S3), and the review of the change to one ngspice session per cell found six faults (rows R1 to R6). Rows D1 and D2 are faults found while the MVTM solve, the ngspice reference and the drive command were built, and rows D3 to D5 while the remaining cells were characterised (issue 4). Rows D6 and D7 are defects found by running the written library as a user would, and rows M2 and M4 are two findings of the review of the driver methods and the load range. All four are fixed by the load range work (issue 15). Rows M1, M3 and M8 are findings of the same review that the sweep and its accuracy gate cover (issue 16). A row is fixed when its fix is in the code and the test or run that covers it is part of ``make check``. Parts that are not built yet stand on the pending list. Issue numbers refer to the project's issue list, in which issue 3 is the MVTM solve, issue 5 the sweep as first planned and issue 16 the sweep that replaced it.
 
 .. list-table::
    :header-rows: 1
@@ -23,14 +23,14 @@ The design review of the architecture found seven faults (rows 1 to 7), a second
      - The planted fault that reads the load axis in pF as fF. The misread axis ends far below every Cd,p of the drive solve, so the accuracy gate would stop on an error that the load lies outside the axis, and a crash is no catch.
      - high
      - The Liberty is written from the stored table file through the same reader as the MVTM solve, so the misread axis gives wrong Liberty values. A load outside the axis stays an error and is never counted as a catch. The accuracy gate gets a load whose Cd,p stays inside the axis under both readings (``pi:Cn=0.6f,R=20,Cf=0.3f``).
-     - ``tests/faults/load_axis_pf_as_ff.patch``, which must fail signoff ``arcs`` on value on nand2_1 of both kits (the A to Y falling delay between grid points). The load ``pi:Cn=0.6f,R=20,Cf=0.3f`` is among the axis loads of the load axis pre-pass (``AXIS_LOADS`` in ``src/numthreshwave/axes.py``). Its use in the accuracy gate comes with the sweep (issue 5).
-     - Liberty part fixed. Accuracy gate part not built yet.
+     - ``tests/faults/load_axis_pf_as_ff.patch``, which must fail signoff ``arcs`` on value on nand2_1 of both kits (the A to Y falling delay between grid points). The load ``pi:Cn=0.6f,R=20,Cf=0.3f`` is among the axis loads of the load axis pre-pass (``AXIS_LOADS`` in ``src/numthreshwave/axes.py``) and among the held-out loads of the accuracy gate (``tests/cases/rc_heldout.csv``) at every slew class on every cell. ``tests/test_sweep.py::test_cd_wrong_interval_fault_fails_the_gate_on_value`` runs the gate with the planted MVTM fault and checks that it fails on value and not on an error.
+     - fixed
    * - 3
      - sg13g2_buf_8, A to X falling, 20 ps slew, ``pi:Cn=2f,R=1022,Cf=200f``. The resistor holds the far end back, so its crossing falls in the tail beyond the last threshold, and a straight tail gives a wire delay 6.4 % short of ngspice. Near the rail Cd,p grows well past Cn + Cf and past the 1 pF top of the planned load axis.
      - high
      - V thresholds from 0.05 to 0.95 in steps of 0.05, and 0.98. The load axis top is set per cell and is then extended by a pre-pass until no Cd,p of the sweep loads reaches it (at most three rounds). The bracket search of the solve stays inside the axis, and a Cd,p beyond it is an error that names the value and the axis end.
-     - ``tests/test_drive.py::test_finding_three_buffer_solves_inside_the_axis`` solves sg13g2_buf_8 A to X falling at 20 ps on ``pi:Cn=2f,R=1022,Cf=200f`` and ``pi:Cn=20f,R=500,Cf=480f`` with every Cd,p inside the load axis. ``test_capacitance_past_a_cut_axis_names_both_values`` in the same file and ``tests/test_mvtm.py::test_capacitance_past_axis_top_names_both_values`` check the error past the axis top, and ``tests/test_axes.py`` checks the pre-pass. Both loads become loads of the accuracy gate with the sweep (issue 5).
-     - V thresholds, per-cell load top and pre-pass built. The loads of the accuracy gate come with the sweep (issue 5).
+     - ``tests/test_drive.py::test_finding_three_buffer_solves_inside_the_axis`` solves sg13g2_buf_8 A to X falling at 20 ps on ``pi:Cn=2f,R=1022,Cf=200f`` and ``pi:Cn=20f,R=500,Cf=480f`` with every Cd,p inside the load axis. ``test_capacitance_past_a_cut_axis_names_both_values`` in the same file and ``tests/test_mvtm.py::test_capacitance_past_axis_top_names_both_values`` check the error past the axis top, and ``tests/test_axes.py`` checks the pre-pass. Both loads are held-out loads of the accuracy gate at every slew class on both buf_8 cells (``make sweep``).
+     - fixed
    * - 4
      - sg13g2_inv_2, rising output into 1 pF at a 5 ps slew. The transient stopped at 99 % of the swing, yet the full C·VDD² was subtracted, so the internal energy came out negative. The bias of 0.01·C·VDD² puts large loads outside signoff's factor of 1.35.
      - medium
@@ -47,8 +47,8 @@ The design review of the architecture found seven faults (rows 1 to 7), a second
      - ``pi:Cn=2f,R=342,Cf=200f`` with a 20 ps ramp, a row of the grid. The source paper's own MVTM misses the bounds there (gate delay −2.1 ps and near-end slew −16 % on slide 12), and the buf_8 cells of both kits are shielded in the same way. The plan had no error budget for table error, V spacing or the first step.
      - high
      - The gate's error budget allows at most 1 % for table interpolation and 0.3 ps for the ngspice time step, and leaves the rest to the method. The V spacing is 0.05. The MVTM work starts with a risk run on buf_8 and and2_4 at Cn = 2 fF with R = 342 Ω and 1022 Ω, and the design changes (for example with thresholds placed at the waveform's knee) if the slew still misses.
-     - The risk run's report, ``reports/risk-run.md`` (written by ``python -m numthreshwave.risk``), gives each figure's error against ngspice and its split into table, time step and method. Then the accuracy gate on the grid, with the sweep (issue 5).
-     - V spacing, solve and risk run built. The run found the table and time step parts below 1 ps, and method errors past the bounds on the two-stage drivers at Cn = 2 fF (sky130 buf_8 and and2_4 falling, IHP buf_8), which thresholds every 0.01 of the swing do not mend. The thresholds stay, and those six arcs stand on the pending list as ``numthreshwave:drive`` rows with their largest error. Accuracy gate not built yet.
+     - The risk run's report, ``reports/risk-run.md`` (written by ``python -m numthreshwave.risk``), gives each figure's error against ngspice and its split into table, time step and method. Then the accuracy gate on the grid (``tests/cases/rc_grid.csv`` in ``make sweep``), which judges every arc of the CI cells at this load and the rest of the grid.
+     - V spacing, solve, risk run and gate built. The run found the table and time step parts below 1 ps, and method errors past the bounds on the two-stage drivers at Cn = 2 fF, which thresholds every 0.01 of the swing do not mend. The gate confirms them, and every arc and slew class that misses stands on the pending list as a ``numthreshwave:drive:KIT/CELL/ARC@CLASS`` row with its worst error, slew and load.
    * - 7
      - One ``tran`` line for every point of a deck. The fastest ramp sets a small largest step for every point, and the slowest point sets the stop for all of them. sky130 xor2_1 rising into 1 pF needs 537,000 steps, and characterisation grows to 46 to 50 minutes on 2 cores.
      - medium
@@ -162,4 +162,22 @@ The design review of the architecture found seven faults (rows 1 to 7), a second
      - medium
      - The solved range is stated by its largest total, largest R and smallest Cn, chosen per cell. R is the largest of 2000, 1400 and 1022 Ω whose worst shapes need a load axis top of at most 16 times the total, and 1022 Ω is taken whatever it needs. The pre-pass solves the worst shapes at every slew of the axis, and a load outside the range is refused before the solve.
      - ``tests/test_axes.py`` (``test_range_takes_the_largest_affordable_resistance``, ``test_axis_grows_until_every_case_of_the_range_solves`` and ``test_case_still_short_after_the_rounds_is_an_error``) and the tests of row D7.
+     - fixed
+   * - M1
+     - sky130 inv_2 A to Y falling at a 500 ps slew on ``pi:Cn=2f,R=1022,Cf=200f``. ngspice gives 359.8 ps of gate delay and MVTM 246.5 ps (−31.5 %), and on the specification's ``pi:Cn=20f,R=500,Cf=480f`` MVTM is −10.3 %. The grid has only a 20 ps ramp, so a gate on it would not see either.
+     - high
+     - The held-out loads of the accuracy gate cover the slew axis at 20 ps, 200 ps, 500 ps and 1.5 ns on every arc of the CI cells, with the design review's loads and the specification's load at each, and one pi and one ladder load drawn inside each cell's solved range.
+     - ``tests/cases/rc_heldout.csv`` in the gate of ``make sweep``, and ``tests/test_sweep.py::test_heldout_covers_the_slew_axis_and_the_named_loads``. The sweep measures both cases (−31.5 % and −10.3 % gate delay), and the arc stands on the pending list at 200 ps, 500 ps and 1.5 ns. The table current source that is to mend it is issue 17.
+     - gate built. The method's misses stand on the list.
+   * - M3
+     - The six arcs that the pending list held as MVTM misses were refused by ``drive``, so no method ran on the arcs that need one and the failing cases dropped out of every report.
+     - high
+     - A listed arc is solved by every method, and its misses are printed as listed misses with the row's reason. The sweep fails on a listed row under which nothing misses, so a mended arc leaves the list.
+     - ``tests/test_drive.py::test_listed_arc_is_solved_and_printed_as_a_listed_miss``, ``tests/test_sweep.py::test_listed_arc_runs_as_a_listed_miss_and_a_second_sweep_starts_no_ngspice`` and ``test_listed_row_with_nothing_missing_fails``.
+     - fixed
+   * - M8
+     - MVTM misses at 500 ps or 1.5 ns on most arcs of the CI cells while it passes at 20 ps on most of them, so a pending row per arc would make every point of those arcs a listed miss, and a 20 ps regression on inv_2 or nand2_1 would pass CI.
+     - high
+     - Rows are keyed by arc and slew class (``numthreshwave:drive:KIT/CELL/ARC@CLASS``), and only the points of a listed arc in its listed class are listed misses.
+     - ``tests/test_sweep.py::test_listed_class_passes_and_another_class_fails``, and the same arc through real ngspice runs in ``test_listed_arc_runs_as_a_listed_miss_and_a_second_sweep_starts_no_ngspice``.
      - fixed

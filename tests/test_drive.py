@@ -192,14 +192,23 @@ def test_impossible_when_on_xor2_is_a_clear_error(capsys, when, message):
     assert message in err
 
 
-def test_listed_arc_is_left_out(tmp_path):
+def test_listed_arc_is_solved_and_printed_as_a_listed_miss(tmp_path):
+    # IHP inv_2 rising on this load misses by about -10.8 % gate delay at 20 ps
     pending = tmp_path / "pending"
-    pending.write_text("numthreshwave:drive:sky130A/sky130_fd_sc_hd__nand2_1/A-Y-fall_B1  gate delay 9.9 % planted here\n")
-    with pytest.raises(drive.DriveError) as caught:
-        drive.solve("sky130A", "nand2_1", "A:Y:fall", 20e-12, rc.parse_load(EXAMPLE),
-                    listed=drive.listed_arcs(pending))
-    print(f"  {caught.value}")
-    assert "listed in signoff/pending" in str(caught.value) and "9.9 %" in str(caught.value)
+    pending.write_text("numthreshwave:drive:ihp-sg13g2/sg13g2_inv_2/A-Y-rise@20p  gate delay -10.8 % planted here\n")
+    load = rc.parse_load("pi:Cn=3.1f,R=1397,Cf=200.2f")
+    result = drive.solve("ihp-sg13g2", "inv_2", "A:Y:rise", 20e-12, load, listed=drive.listed_arcs(pending))
+    text = drive.report(result, metrics.load_bounds())
+    print(text)
+    assert result.listed == "gate delay -10.8 % planted here"
+    assert "ngspice" in result.methods and "listed miss" in text and "MISS" not in text
+
+    # the same arc in another slew class is not listed
+    other = drive.solve("ihp-sg13g2", "inv_2", "A:Y:rise", 500e-12, rc.parse_load("pi:Cn=2f,R=1022,Cf=200f"),
+                        listed=drive.listed_arcs(pending))
+    text = drive.report(other, metrics.load_bounds())
+    print(text)
+    assert other.listed is None and other.key.endswith("@500p") and "MISS" in text
 
 
 def test_missing_pending_list_is_an_error(tmp_path):

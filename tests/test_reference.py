@@ -263,5 +263,18 @@ def test_step_and_stop_follow_the_table():
     print(f"  ramp {ramp * 1e12:.2f} ps, stop {stop * 1e12:.1f} ps, step {step * 1e12:.4f} ps, "
           f"settling {settle * 1e12:.1f} ps, Elmore {elmore * 1e12:.1f} ps")
     assert finer == pytest.approx(step / 4)
-    assert step <= ramp / reference.STEPS_PER_EDGE
+    assert step <= max(ramp / reference.STEPS_PER_EDGE, (stop - characterise.RAMP_START) / reference.STEP_FLOOR)
     assert stop > characterise.RAMP_START + ramp / 2 + settle + 5 * elmore
+
+
+@pytest.mark.parametrize("ramp, edge, expected", [
+    (33e-12, 5e-9, 5e-9 / 300),
+    (1e-9, 50e-12, 50e-12 / 100),
+    (10e-12, 1e-12, 1e-12 / 100),
+    (1e-12 * 0.99 * 1000 / 3, 1e-9, 1e-9 / 300),
+    (1e-12 * 1.01 * 1000 / 3, 1e-9, 1.01e-9 / 300),
+])
+def test_largest_step_has_the_floor_of_the_edge(ramp, edge, expected):
+    step = reference.largest_step(ramp, edge)
+    print(f"  ramp {ramp * 1e12:.2f} ps, edge {edge * 1e12:.2f} ps: step {step * 1e12:.4f} ps")
+    assert step == pytest.approx(expected)

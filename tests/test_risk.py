@@ -14,7 +14,7 @@ def test_each_arc_keeps_its_largest_error_in_either_order():
     for order in ((small, large), (large, small)):
         rows = risk.pending_rows(list(order))
         print("\n".join(f"  {row}" for row in rows))
-        assert rows == ["numthreshwave:drive:sky130A/sky130_fd_sc_hd__buf_8/A-X-fall  near-end slew -30.0 % "
+        assert rows == ["numthreshwave:drive:sky130A/sky130_fd_sc_hd__buf_8/A-X-fall@20p  near-end slew -30.0 % "
                         "at Cn 2 fF, R 1022 ohm in the risk run"]
 
 def test_arcs_get_a_row_each():
@@ -24,6 +24,6 @@ def test_arcs_get_a_row_each():
               "gate_delay", 6e-12, 100e-12)
     rows = risk.pending_rows([first, second])
     print("\n".join(f"  {row}" for row in rows))
-    assert [row.split()[0] for row in rows] == ["numthreshwave:drive:sky130A/sky130_fd_sc_hd__buf_8/A-X-fall",
-                                                "numthreshwave:drive:sky130A/sky130_fd_sc_hd__buf_8/A-X-rise"]
+    assert [row.split()[0] for row in rows] == ["numthreshwave:drive:sky130A/sky130_fd_sc_hd__buf_8/A-X-fall@20p",
+                                                "numthreshwave:drive:sky130A/sky130_fd_sc_hd__buf_8/A-X-rise@20p"]
     assert "+6.0 %" in rows[1]

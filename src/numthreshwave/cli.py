@@ -7,7 +7,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import axes, cells, ceff, characterise, drive, kits, liberty, metrics, mvtm, rc, reference, report, spice, tables
+from . import axes, cells, ceff, characterise, drive, kits, liberty, metrics, mvtm, rc, reference, report, spice, sweep, tables
 
 
 CSV_COLUMNS = ["kit", "cell", "arcs", "transient_points", "sessions", "blocks", "cached_blocks", "simulated_points",
@@ -86,6 +86,18 @@ def _drive(args):
     print(drive.report(result, bounds), flush=True)
 
 
+def _sweep(args):
+    grids = [item.strip() for text in args.grid for item in text.split(",") if item.strip()]
+    kit_names = [kits.get(item.strip()).name for item in args.kits.split(",") if item.strip()]
+    cell_names = [item.strip() for item in (args.cells or "").split(",") if item.strip()] or None
+    if not grids or not kit_names:
+        raise SystemExit("sweep: --grid and --kits must name at least one file and one kit")
+    verdict, _records, _stats = sweep.run(grids, kit_names, cell_names, args.tables, args.out, args.pending, args.jobs,
+                                          report.commit(), args.report)
+    sweep.report_verdict(verdict)
+    return 0 if verdict.passed else 1
+
+
 def _not_built(name):
     def command(_args):
         raise SystemExit(f"{name}: not built yet (see signoff/pending)")
@@ -122,22 +134,34 @@ def main(argv=None):
     command.add_argument("--jobs", type=int, default=None, help="ngspice workers when the cell must be characterised")
     command.set_defaults(handler=_drive)
 
-    for name in ("sweep", "sta-peer"):
-        command = commands.add_parser(name, help="not built yet")
-        command.set_defaults(handler=_not_built(name))
+    command = commands.add_parser("sweep", help="solve every arc on the RC grid by MVTM, single Ceff and ngspice, "
+                                                 "and judge MVTM against the accuracy bounds")
+    command.add_argument("--grid", required=True, action="append",
+                         help="grid or held-out CSV files, comma-separated or given again")
+    command.add_argument("--kits", required=True, help=f"comma-separated kits among {', '.join(kits.KITS)}")
+    command.add_argument("--cells", default=None, help="comma-separated cell names (default: every cell with a table)")
+    command.add_argument("--tables", default=None, help="folder of table files, one subfolder per kit (default: build/lib)")
+    command.add_argument("--out", default=None, help="folder for results, plots and summary (default: build/sweep)")
+    command.add_argument("--pending", default=None, help="the pending list (default: signoff/pending)")
+    command.add_argument("--jobs", type=int, default=None, help="ngspice workers (default: the number of cores)")
+    command.add_argument("--report", default=None, help="also write the accuracy report to this file")
+    command.set_defaults(handler=_sweep)
+
+    command = commands.add_parser("sta-peer", help="not built yet")
+    command.set_defaults(handler=_not_built("sta-peer"))
 
     args, _unknown = parser.parse_known_args(argv)
-    if args.command in ("characterise", "liberty", "drive"):
+    if args.command in ("characterise", "liberty", "drive", "sweep"):
         args = parser.parse_args(argv)
     args.argv = argv
     try:
-        args.handler(args)
+        code = args.handler(args)
     except (kits.KitError, cells.CellError, tables.TableError, spice.SpiceError, characterise.CharacteriseError,
             axes.AxisError, rc.LoadError, drive.DriveError, mvtm.SolveError, ceff.CeffError, metrics.MetricsError,
-            reference.ReferenceRunError) as error:
+            reference.ReferenceRunError, sweep.SweepError) as error:
         print(f"numthreshwave {args.command}: error: {error}", file=sys.stderr)
         return 2
-    return 0
+    return code or 0
 
 
 if __name__ == "__main__":

@@ -80,17 +80,33 @@ def ensure_tables(kit_name, cell_name, folder=None, jobs=None):
     return path
 
 
-def listed_arcs(path=PENDING):
-    """Names the arcs that signoff/pending holds as MVTM misses, as KIT/CELL/ARC."""
+def listed_arcs(path=PENDING, method="drive"):
+    """Reads the rows that signoff/pending holds for one method, as {KIT/CELL/ARC@CLASS: reason}.
+
+    A row of the method without a known slew class after '@' is an error, since it could not
+    be matched to any point.
+    """
     path = Path(path)
     if not path.is_file():
         raise DriveError(f"no pending list at {path}")
+    prefix = f"numthreshwave:{method}:"
+    known = [name for name, _slew in metrics.SLEW_CLASSES]
     listed = {}
-    for line in path.read_text().splitlines():
+    for number, line in enumerate(path.read_text().splitlines(), 1):
         words = line.split(None, 1)
-        if words and words[0].startswith("numthreshwave:drive:"):
-            listed[words[0][len("numthreshwave:drive:"):]] = words[1].strip() if len(words) > 1 else ""
+        if not words or not words[0].startswith(prefix):
+            continue
+        key = words[0][len(prefix):]
+        arc, _at, slew_class = key.rpartition("@")
+        if not arc or slew_class not in known or arc.count("/") != 2:
+            raise DriveError(f"{path} line {number}: {words[0]} is not keyed as {prefix}KIT/CELL/ARC@CLASS "
+                             f"with CLASS one of {', '.join(known)}")
+        listed[key] = words[1].strip() if len(words) > 1 else ""
     return listed
+
+
+def listed_key(kit_name, cell_name, arc_name, slew):
+    return f"{kit_name}/{cell_name}/{arc_name}@{metrics.slew_class(slew)}"
 
 
 def state_text(side):
@@ -157,6 +173,8 @@ class Result:
     seconds: dict = field(default_factory=dict)
     reference: object = None
     solved: object = None
+    listed: str = None
+    key: str = ""
 
     def error(self, method, figure):
         return self.methods[method].get(figure) - self.methods["ngspice"].get(figure)
@@ -174,15 +192,12 @@ def solve(kit_name, cell_name, arc_text, slew, load, when=None, folder=None, job
     check_range(cell_tables, output_pin, load)
     table = choose_table(cell_tables, input_pin, output_pin, edge, side, slew, load)
 
-    # leave out an arc that the pending list holds as a miss
+    # solve a listed arc like any other; its misses in the listed class are printed as listed
     listed = listed_arcs() if listed is None else listed
-    key = f"{kit.name}/{cell_name}/{table.name}"
-    if key in listed:
-        raise DriveError(f"{key} is listed in signoff/pending as an MVTM miss ({listed[key]}), "
-                         f"so drive leaves it out until it passes")
+    key = listed_key(kit.name, cell_name, table.name, slew)
 
     result = Result(kit.name, cell_name, f"{input_pin}:{output_pin}:{edge}", dict(table.side), slew, load, table,
-                    solved=solved_range(cell_tables, output_pin))
+                    solved=solved_range(cell_tables, output_pin), listed=listed.get(key), key=key)
 
     # solve by both methods on the table
     for name, method in (("MVTM", mvtm.drive), ("Ceff", ceff.drive)):
@@ -225,9 +240,14 @@ def report(result, bounds):
             share = 100.0 * error / reference_value if reference_value else float("nan")
             row.append(f" {error * 1e12:+7.2f} ps {share:+6.1f} %  ")
         verdict = "within" if metrics.within(result.methods["MVTM"].get(figure), reference_value, pct, ps) else "MISS"
+        if verdict == "MISS" and result.listed is not None:
+            verdict = "listed miss"
         row.append(f" {pct:g} % or {ps:g} ps, {verdict}")
         lines.append(" ".join(row))
     lines.append("")
+    if result.listed is not None:
+        lines.append(f"listed in signoff/pending as numthreshwave:drive:{result.key} ({result.listed}), "
+                     f"so an MVTM miss in slew class {result.key.rpartition('@')[2]} does not fail")
     capacitances = result.waves["MVTM"].details["capacitances"]
     lines.append(f"MVTM Cd,p {capacitances.min() * 1e15:.2f} to {capacitances.max() * 1e15:.2f} fF over "
                  f"{len(capacitances)} steps; Ceff {result.waves['Ceff'].details['ceff'] * 1e15:.2f} fF after "

@@ -10,6 +10,9 @@ FIGURES = ("gate_delay", "near_end_slew", "wire_delay")
 LABELS = {"gate_delay": "gate delay", "near_end_slew": "near-end slew", "wire_delay": "wire delay"}
 SPEC = Path(__file__).resolve().parents[2] / "spec" / "accuracy.toml"
 
+# Slew classes of the held-out loads, by name and slew between the library's thresholds
+SLEW_CLASSES = (("20p", 20e-12), ("200p", 200e-12), ("500p", 500e-12), ("1.5n", 1.5e-9))
+
 
 class MetricsError(ValueError):
     pass
@@ -63,6 +66,13 @@ class Waveform:
         """Gives the near end in volts, for plots and playback."""
         shares = np.asarray(self.shares)
         return shares * vdd if self.edge == "rise" else (1.0 - shares) * vdd
+
+
+def slew_class(slew):
+    """Names the slew class nearest to a slew on a log scale; a tie goes to the faster class."""
+    if not slew > 0:
+        raise MetricsError(f"slew {slew!r} must be above zero to have a slew class")
+    return min(SLEW_CLASSES, key=lambda item: (abs(np.log(slew / item[1])), item[1]))[0]
 
 
 def load_bounds(path=SPEC):

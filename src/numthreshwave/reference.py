@@ -9,6 +9,10 @@ from . import characterise, decks, metrics, rc, spice, tables
 SETTLED_SHARE = 0.98
 STEPS_PER_EDGE = 100
 
+# A fast ramp into a slow edge would otherwise set a step a hundred times finer than the edge
+# needs for the whole run; the floor is the characterisation's own, a 300th of the edge.
+STEP_FLOOR = decks.STEP_FLOOR
+
 # (stretch of the settling estimate, far-end Elmore delays added) for each try of a point
 TRIES = ((1.2, 5.0), (2.0, 10.0), (4.0, 20.0))
 
@@ -111,7 +115,7 @@ def timing(setup_, arc, slew, load, table, stretch, elmores, step_divisor):
 
     The stop leaves the near end's 0.98 crossing, estimated at the total capacitance, and several
     far-end Elmore delays after the input crossing. The step is a hundredth of the shorter of the
-    input ramp and the near end's edge.
+    input ramp and the near end's edge, and at least a STEP_FLOOR-th of the edge.
     """
     ramp = setup_.ramp(slew, arc.input_edge)
     level = setup_.input_threshold(arc.input_edge) / setup_.vdd
@@ -135,8 +139,13 @@ def timing(setup_, arc, slew, load, table, stretch, elmores, step_divisor):
     # add the far end's lag behind the near end
     wire = load.resistance * (load.far + load.wire / 2) if not load.lumped else 0.0
     stop = max(crossing + stretch * settle, characterise.RAMP_START + ramp) + elmores * wire + MARGIN
-    step = min(ramp, edge) / STEPS_PER_EDGE / step_divisor
+    step = largest_step(ramp, edge) / step_divisor
     return ramp, stop, step
+
+
+def largest_step(ramp, edge):
+    """Gives a hundredth of the shorter of the ramp and the edge, and no less than a STEP_FLOOR-th of the edge."""
+    return max(min(ramp, edge) / STEPS_PER_EDGE, edge / STEP_FLOOR)
 
 
 def far_shares(setup_, arc):

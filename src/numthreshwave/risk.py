@@ -67,7 +67,7 @@ def pending_rows(misses):
     """Writes one pending row per arc with a miss, holding the arc's largest error in percent."""
     worst = {}
     for kit, case, figure, error, reference_value in misses:
-        key = f"numthreshwave:drive:{kit}/{case['arc_cell']}/{case['arc'].name}"
+        key = f"numthreshwave:drive:{kit}/{case['arc_cell']}/{case['arc'].name}@{metrics.slew_class(SLEW)}"
         share = 100 * error / reference_value
         if key not in worst or abs(share) > abs(worst[key][0]):
             worst[key] = (share, figure, case["load"])
@@ -188,8 +188,8 @@ def render(kit_cases, unsolved, bounds, command, started, seconds):
         lines.append("The table and time step parts stay below 1 ps at every point, so each miss is the method's "
                      "own. Where the finer thresholds were solved, no missed figure comes inside its bound, so no "
                      "placement of the thresholds, at the knee or elsewhere, can mend it, and the thresholds stay at "
-                     "0.05 to 0.95 in steps of 0.05, plus 0.98. Each arc with a miss stands on the pending list with "
-                     "its largest error, and `drive` refuses it until it passes:")
+                     "0.05 to 0.95 in steps of 0.05, plus 0.98. Each arc with a miss stands on the pending list in "
+                     "the 20 ps slew class with its largest error, and is printed as a listed miss until it passes:")
         lines.append("")
         lines.append("```")
         lines += pending_rows(misses)

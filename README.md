@@ -13,7 +13,7 @@ make check
 
 `make characterise` installs the project into `.venv` and characterises every cell of the specification for both kits (`ALL_CELLS_sky130A` and `ALL_CELLS_ihp-sg13g2` in the Makefile: inv_2, nand2_1, xor2_1, and2, mux2_1 and buf_8, where the and2 is and2_4 on sky130A and and2_1 on ihp-sg13g2). It writes into `build/lib/<kit>/` a table file `<cell>.mvtm.json` and a Liberty file `<cell>.lib` for each cell, and one `characterise.csv` with the grid sizes, session and block counts, and times. Each cell runs in one ngspice session, so the device models are loaded once per cell.
 
-`make check` is the test command, and `.ci/run` calls it. It installs, empties the ngspice cache and characterises the fixed list of CI cells (`CI_CELLS` in the Makefile: inv_2, nand2_1, xor2_1 and buf_8 of each kit), runs pytest, checks the form, reasons and keys of the pending list (`signoff/pending`), runs both signoff configurations and prints the pending list at the end. CI rebuilds only the CI cells, because CI must end within 60 minutes on 2 cores. The other cells are built by `make characterise`, and their Liberty is committed under `liberty/<kit>/` with the report of that run. Each signoff configuration reads the rebuilt CI cells from `build/lib/<kit>/` and the other cells from `liberty/<kit>/`, so signoff simulates every cell on every run, and compares each rebuilt cell with its committed sample.
+`make check` is the test command, and `.ci/run` calls it. It installs, empties the ngspice cache and characterises the fixed list of CI cells (`CI_CELLS` in the Makefile: inv_2, nand2_1, xor2_1 and buf_8 of each kit), runs pytest, runs the accuracy gate on the CI cells (`make sweep`), checks the form, reasons and keys of the pending list (`signoff/pending`), runs both signoff configurations and prints the pending list at the end. CI rebuilds only the CI cells, because CI must end within 60 minutes on 2 cores. The other cells are built by `make characterise`, and their Liberty is committed under `liberty/<kit>/` with the report of that run. Each signoff configuration reads the rebuilt CI cells from `build/lib/<kit>/` and the other cells from `liberty/<kit>/`, so signoff simulates every cell on every run, and compares each rebuilt cell with its committed sample.
 
 ### What the machine needs
 
@@ -36,7 +36,8 @@ signoff ends with a verdict line. Only a last line of `SIGNOFF PASS` is signed o
 | `numthreshwave characterise --kit K --cells A,B --out D [--jobs N] [--v-step S]` | the kit files | `D/<cell>.mvtm.json`, `D/<cell>.lib`, `D/characterise.csv` |
 | `numthreshwave liberty TABLES --out D` | stored `<cell>.mvtm.json` files | `D/<cell>.lib` |
 | `numthreshwave drive --kit K --cell C --arc A:Y:fall --slew 20p --load pi:Cn=20f,R=500,Cf=480f [--when B=1] [--tables D] [--jobs N]` | the cell's table file, or the kit files when there is none | `build/drive/<kit>/<cell>.mvtm.json` when the cell had to be characterised, nothing otherwise |
-| `numthreshwave sweep`, `sta-peer` | | not built yet, each stops with a message |
+| `numthreshwave sweep --grid F1,F2 --kits K1,K2 [--cells A,B] [--tables D] [--out D] [--pending F] [--jobs N] [--report F]` | the grid files, the cells' table files, `signoff/pending` | `build/sweep/<kit>/results.csv`, histograms per kit, cell and figure, `build/sweep/summary.md` |
+| `numthreshwave sta-peer` | | not built yet, stops with a message |
 
 After a characterisation, `make report` writes `build/report/characterise.md` (grids, session and block counts, times and the last signoff verdict of each kit, and the runner costs of `build/bench/sessions.md` where the benchmark has written it) and one PNG per cell under `build/report/plots/` with the T(V) waveforms at the middle slew and the refined grid. The committed `reports/characterise.md` is such a report and names the commit whose build made it.
 
@@ -44,14 +45,16 @@ After a characterisation, `make report` writes `build/report/characterise.md` (g
 
 `--v-step` places the V thresholds every S of the swing (0.005 to 0.1, default 0.05), plus 0.98 and the library's thresholds. It is meant for studies of the threshold spacing.
 
-`drive` solves one arc at one input slew on one RC load by MVTM and by single Ceff on the cell's T(V, C) table, runs the transistor netlist on the same load in ngspice, and prints for each method the gate delay, the near-end slew and the wire delay. Each error is given against ngspice in ps and percent, with the MVTM bound of `spec/accuracy.toml`, followed by the method's limits. `--arc` is input, output and output edge. `--when` picks a side state. By default the side state with the largest MVTM gate delay at that slew and load is used. The table is read from `--tables` (default `build/lib`, one subfolder per kit) and then from `build/drive/<kit>/`. A cell found in neither is characterised first into `build/drive/<kit>/`, with its table file only, and `--jobs` sets the workers for that. The table file states a solved range for each output pin (the largest total capacitance, the largest series resistance and the smallest near-end capacitance that the characterisation solved), and `drive` refuses a load outside it before any solve, with an error that names each limit the load passes. The limits line prints the range with the slew and load axes. An arc listed in `signoff/pending` as `numthreshwave:drive:...` is refused. The user guide gives an example run.
+`drive` solves one arc at one input slew on one RC load by MVTM and by single Ceff on the cell's T(V, C) table, runs the transistor netlist on the same load in ngspice, and prints for each method the gate delay, the near-end slew and the wire delay. Each error is given against ngspice in ps and percent, with the MVTM bound of `spec/accuracy.toml`, followed by the method's limits. `--arc` is input, output and output edge. `--when` picks a side state. By default the side state with the largest MVTM gate delay at that slew and load is used. The table is read from `--tables` (default `build/lib`, one subfolder per kit) and then from `build/drive/<kit>/`. A cell found in neither is characterised first into `build/drive/<kit>/`, with its table file only, and `--jobs` sets the workers for that. The table file states a solved range for each output pin (the largest total capacitance, the largest series resistance and the smallest near-end capacitance that the characterisation solved), and `drive` refuses a load outside it before any solve, with an error that names each limit the load passes. The limits line prints the range with the slew and load axes. An arc listed in `signoff/pending` as `numthreshwave:drive:KIT/CELL/ARC@CLASS` is solved like any other, and its misses in that slew class are printed as listed misses. The user guide gives an example run.
+
+`sweep` drives every arc and side state of the cells at every slew and load of the grid files (`tests/cases/rc_grid.csv`, the specification's RC grid at 20 ps, and `tests/cases/rc_heldout.csv`, held-out loads at 20 ps, 200 ps, 500 ps and 1.5 ns), solves each point by MVTM, single Ceff and ngspice, and judges MVTM against `spec/accuracy.toml`. A miss fails unless its arc and slew class stand on the pending list, and a listed row under which nothing misses fails too. It ends with status 1 when the gate fails. `make sweep` runs it on the CI cells, and `make sweep-all` on every cell of `build/lib/` with the accuracy report. The user guide describes the files and the outputs.
 
 ## Layout
 
 ```
 pyproject.toml  Makefile  README.md  .ci/run
 src/numthreshwave/        cli, kits, cells, decks, spice, characterise, axes, tables, liberty, units, pending,
-                          report, rc, metrics, mvtm, ceff, reference, drive, risk
+                          report, rc, metrics, mvtm, ceff, reference, drive, risk, sweep
 src/numthreshwave/decks/  SPICE deck templates (*.sp)
 signoff/                  sky130hd.toml, sg13g2.toml, their locked *.limits.toml, pending
 spec/accuracy.toml        locked bounds of the project's own checks
@@ -81,7 +84,7 @@ Run `bench/sessions.py` and `bench/throughput.py` under `taskset -c 0,1` to meas
 
 ## The MVTM risk run
 
-Before the accuracy gate is built, the strongest drivers of each kit (buf_8 and and2_4 on sky130, buf_8 and and2_1 on IHP) are solved on `pi:Cn=2f,R=342,Cf=200f` and `pi:Cn=2f,R=1022,Cf=200f` at 20 ps. Characterise them into `build/risk/<kit>/`, and the buffers again with `--v-step 0.01` into `build/risk-fine/<kit>/`, then run
+Before the accuracy gate was built, the strongest drivers of each kit (buf_8 and and2_4 on sky130, buf_8 and and2_1 on IHP) are solved on `pi:Cn=2f,R=342,Cf=200f` and `pi:Cn=2f,R=1022,Cf=200f` at 20 ps. Characterise them into `build/risk/<kit>/`, and the buffers again with `--v-step 0.01` into `build/risk-fine/<kit>/`, then run
 
 ```
 python -m numthreshwave.risk --tables build/risk --fine build/risk-fine --out reports/risk-run.md
@@ -91,4 +94,4 @@ The report gives every figure's error against ngspice by MVTM and Ceff, the spli
 
 ## Further reading
 
-The user guide in `doc/` describes the kits, how a cell is characterised (with its load axis, `max_capacitance` and solved range), the table file, the Liberty output, RC loads and their solver, the MVTM and single Ceff methods, the ngspice reference, the `drive` command, the ngspice runner and the pending list. The design review table beside it lists each finding against the design and the test or run that covers it.
+The user guide in `doc/` describes the kits, how a cell is characterised (with its load axis, `max_capacitance` and solved range), the table file, the Liberty output, RC loads and their solver, the MVTM and single Ceff methods, the ngspice reference, the `drive` command, the sweep and its accuracy gate, the ngspice runner and the pending list. The design review table beside it lists each finding against the design and the test or run that covers it.

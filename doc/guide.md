@@ -291,7 +291,7 @@ The reference runs the kit's transistor netlist on the same load. Its circuit (`
 
 One session is started for each cell, output and load shape (a plain capacitor, or a number of sections). The loads of one shape are looped by `alter` in one block, so the models are loaded once per shape and not once per load.
 
-Each point has its own `tran`. The largest step is a hundredth of the shorter of the input ramp and the near end's estimated edge, which is the table's transition at the capacitance that the driver sees before the line shields it. The stop comes from the table, at the near end's 0.98 crossing at the total capacitance with a margin, plus several Elmore delays of the far end. A point whose far end is short of 0.98 of the swing at its stop is sent again on its own with a longer tail, at most three tries in all, after which the run fails with an error that names the slew and the load.
+Each point has its own `tran`. The largest step is a hundredth of the shorter of the input ramp and the near end's estimated edge, which is the table's transition at the capacitance that the driver sees before the line shields it, and never less than a 300th of that edge, the characterisation's own floor. Without the floor a 20 ps ramp into a slow edge set a step a hundred times finer than the edge needs for the whole run, and the reference runs of the sweep's CI cells took 18.8 CPU minutes instead of 5.4. On those 994 points the floor moved no ngspice figure by more than 0.05 % (at most 1.95 ps, on a 7.4 ns gate delay). The stop comes from the table, at the near end's 0.98 crossing at the total capacitance with a margin, plus several Elmore delays of the far end. A point whose far end is short of 0.98 of the swing at its stop is sent again on its own with a longer tail, at most three tries in all, after which the run fails with an error that names the slew and the load.
 
 The near end is measured at every V threshold and the far end at the output and slew thresholds, both from the input crossing. Both ends must start at their rail, and the crossings of each end must be in order. Reference blocks are cached like every other block, so a second `drive` of the same point starts no ngspice.
 
@@ -323,7 +323,7 @@ These figures come from the tables of `make characterise` at commit a409b49, the
 |---|---|
 | `MVTM ps`, `Ceff ps`, `ngspice ps` | the figure by each method |
 | `MVTM error`, `Ceff error` | the method less ngspice, in ps and in percent of ngspice |
-| `MVTM bound` | the figure's bound from `spec/accuracy.toml`, and whether MVTM is `within` it or a `MISS` |
+| `MVTM bound` | the figure's bound from `spec/accuracy.toml`, and whether MVTM is `within` it, a `MISS`, or a `listed miss` of an arc and slew class that the pending list holds |
 
 Below the table come the range of Cd,p over the MVTM steps, the Ceff and its iterations, and the limits of the methods. The input is a ramp and the output is taken as monotonic. The slew must lie inside the table's slew axis, and the load inside the output's solved range (see Axes), whose limits the line prints with the load axis of the arc's pin pair.
 
@@ -331,7 +331,38 @@ The load is checked against the solved range as soon as the table file is read, 
 
 `--arc` names the input pin, the output pin and the output edge. Where the arc has several side states, `--when` picks one (`--when B=1`, or `--when A1=0,S=0` for several pins, naming every side input of the state). By default every side state is solved by MVTM at the given slew and load, and the one with the largest gate delay is used, because the slowest state changes with the load (in `tests/test_drive.py`, sky130 xor2_1 A to X falling is slower with B = 0 at the middle of the grid and slower with B = 1 on `pi:Cn=20f,R=500,Cf=480f`). The header line shows the side state that was used.
 
-The table is read from `--tables` (default `build/lib`, with one subfolder per kit) and then from `build/drive/<kit>/`, both inside the build folder (`build/`, or the folder that `NUMTHRESHWAVE_BUILD` names). A cell found in neither is characterised first into `build/drive/<kit>/`. Only its table file is written there, and `--jobs` sets the workers. An arc that `signoff/pending` lists as `numthreshwave:drive:KIT/CELL/ARC`, with ARC written as input, output, output edge and side state (`A-Y-fall_B1`), is refused with the row's reason. An error in the input, the table or a solve prints a line that starts with `numthreshwave drive: error:` and ends the command with status 2.
+The table is read from `--tables` (default `build/lib`, with one subfolder per kit) and then from `build/drive/<kit>/`, both inside the build folder (`build/`, or the folder that `NUMTHRESHWAVE_BUILD` names). A cell found in neither is characterised first into `build/drive/<kit>/`. Only its table file is written there, and `--jobs` sets the workers. An arc that `signoff/pending` lists as `numthreshwave:drive:KIT/CELL/ARC@CLASS` is solved like any other. ARC is written as input, output, output edge and side state (`A-Y-fall_B1`), and CLASS is the slew class nearest to the slew on a log scale (`20p`, `200p`, `500p` or `1.5n`). Its misses in that class are printed as `listed miss`, with a line that quotes the row's reason. An error in the input, the table or a solve prints a line that starts with `numthreshwave drive: error:` and ends the command with status 2.
+
+## The sweep and the accuracy gate
+
+The sweep proves the method where it is used, on RC loads that are no characterisation point. Every arc and side state of each cell is driven at each slew and load of the grid files, solved by MVTM and single Ceff on the cell's table, and run in ngspice on the kit's netlist, and MVTM is judged against the bounds of `spec/accuracy.toml`:
+
+```
+numthreshwave sweep --grid tests/cases/rc_grid.csv,tests/cases/rc_heldout.csv --kits sky130A,ihp-sg13g2 --cells inv_2,nand2_1,xor2_1,buf_8
+```
+
+| file | holds |
+|---|---|
+| `tests/cases/rc_grid.csv` | the specification's grid, `pi:Cn=..,R=..,Cf=200f` with Cn 2, 100, 200 and 400 fF and R 20, 342 and 1022 ohm, at a 20 ps ramp, on every arc |
+| `tests/cases/rc_heldout.csv` | for each cell of both kits, at 20 ps, 200 ps, 500 ps and 1.5 ns: `pi:Cn=0.6f,R=20,Cf=0.3f`, `pi:Cn=2f,R=1022,Cf=200f`, `pi:Cn=20f,R=500,Cf=480f`, and one pi and one ladder load drawn inside the cell's solved range with seed 20261220, plus `pi:Cn=3.1f,R=1397,Cf=200.2f` at 20 ps on sg13g2_inv_2 |
+
+Each file is written by the Python script of the same name beside it, and a test checks that the committed file is what its script writes. A row is `kit,cell,arc,slew,load,origin`, where `*` stands for any kit, cell or arc and a slew takes the units of `--slew`. A missing file, a wrong header, a row that cannot be read, a kit that does not exist, a cell or arc that the tables do not hold, a grid without rows and an arc that no row reaches are errors, and so is a load outside the cell's solved range. Nothing is skipped.
+
+`--tables` (default `build/lib`) gives the table files, and without `--cells` every table file of each kit is swept. The cells are spread over `--jobs` workers, and each cell runs its reference points in its own sessions, one per output and load shape, with every point cached, so a second sweep of the same tables starts no ngspice. The command writes into `--out` (default `build/sweep`):
+
+| output | contains |
+|---|---|
+| `<kit>/results.csv` | one row per point: kit, cell, arc, side state, origin, slew class, slew, load, the three figures by MVTM, Ceff and ngspice in ps, the MVTM errors of the two near-end slew crossings, the largest Cd,p and Ceff, and `ok` or the error of a method that failed |
+| `<kit>/<cell>_<figure>.png` | histograms of the MVTM and Ceff errors in percent of ngspice for each figure, with the bound dashed |
+| `summary.md` | the gate's verdict, the worst point of each figure class for MVTM and Ceff, the worst MVTM error per slew class, the crossing errors behind the worst near-end slew, the listed misses, and a pending row for every arc and slew class that misses |
+
+`--report FILE` also writes the accuracy report, the worst and median errors per kit, cell, slew class and figure, with the source paper's results on its grid (slide 12) beside the same loads.
+
+The gate is judged on the results as written and read back. A point misses when an MVTM figure is off ngspice by more than its bound (5 % or 2 ps for gate and wire delay, 10 % or 2 ps for the near-end slew, whichever is larger). Misses are grouped by arc and slew class. A group that `signoff/pending` holds as `numthreshwave:drive:KIT/CELL/ARC@CLASS` is printed as a listed miss, and every other group fails the gate with its worst point. A point that a method could not solve fails. A listed row of a swept cell under which nothing misses fails too, so that a mended arc leaves the list, and so does a row that names an arc the cell does not have. A row of a cell that the run did not sweep is printed as not judged. The command ends with status 1 when the gate fails and with status 2 on an error.
+
+The near-end slew is the difference of two crossings, so the errors of both add, and it has one class bound of 10 % or 2 ps. `summary.md` gives the MVTM error of each crossing at the worst near-end slew point as the measured reason.
+
+`make sweep` runs the gate on the CI cells with both files, as a step of `make check`. `make sweep-all` sweeps every cell that `make characterise` left in `build/lib/` into `build/sweep-all/` and writes `build/report/accuracy.md`. The committed `reports/accuracy.md` is such a report, and it names the characterisation run whose tables it read.
 
 ## The ngspice runner
 
@@ -367,7 +398,8 @@ Set `NUMTHRESHWAVE_BUILD` to move `build/` elsewhere.
 |---|---|
 | `install` | creates `.venv` and installs the project with pytest |
 | `characterise-ci` | empties the ngspice cache and characterises the CI cells of both kits into `build/lib/<kit>/`, printing the time per kit |
-| `test` | pytest on `tests/`. The drive tests read the CI cells' tables from `build/lib/`. |
+| `test` | pytest on `tests/`. The drive and sweep tests read the CI cells' tables from `build/lib/`. |
+| `sweep` | `make sweep`, the accuracy gate on the CI cells (see The sweep and the accuracy gate) |
 | `pending` | checks the form, reasons and keys of `signoff/pending` (see The pending list) |
 | `signoff` | `signoff run` on `signoff/sky130hd.toml` and `signoff/sg13g2.toml`, passing on `SIGNOFF PASS` or `SIGNOFF OPEN` |
 
@@ -387,7 +419,7 @@ Each configuration also plants the faults in `tests/faults/` in a copy of the pr
 |---|---|---|---|
 | `nand2_a_rise_fall_swapped.patch` (rise and fall tables swapped on the nand2_1 A arc) | the Liberty writer | both | `arcs`, nand2_1 A to Y falling delay |
 | `load_axis_pf_as_ff.patch` (load axis in pF read as fF) | the table reader, through which the Liberty is written | both | `arcs`, nand2_1 A to Y falling delay between grid points |
-| `cd_wrong_interval.patch` (Cd,p formed from the charge of the interval one threshold behind) | `mvtm` | sky130hd only, because it does not depend on the kit | `.venv/bin/python -m pytest -p no:cacheprovider tests/test_mvtm.py -k resistor_driver`, which must print "off the exact solution" |
+| `cd_wrong_interval.patch` (Cd,p formed from the charge of the interval one threshold behind) | `mvtm` | sky130hd only, because it does not depend on the kit | `.venv/bin/python -m pytest -p no:cacheprovider tests/test_mvtm.py -k resistor_driver`, which must print "off the exact solution". `tests/test_sweep.py` also applies it to a copy of the package and runs the accuracy gate on two loads of sg13g2_inv_2, which must fail on value. |
 | `xor2_nmos_length.patch` (the length of the output pull-down NMOS X2 of sky130_fd_sc_hd__xor2_1 doubled, 0.15 to 0.30 µm) | the step that takes the cell's netlist into the deck | sky130hd | `arcs`, xor2_1 A to X falling delay |
 
 The xor2_1 fault changes only the project's own decks, so its build characterises xor2_1 again in the copy (`.venv/bin/numthreshwave characterise --kit sky130A --cells xor2_1 --out build/lib/sky130A --jobs 2`), which misses the cache because the circuit text differs. signoff still simulates the kit's netlist, so the slower falling output of the rebuilt Liberty shows as a miss.
@@ -405,8 +437,8 @@ The committed `reports/characterise.md` was written from the build of a CI run o
 | row | key | example |
 |---|---|---|
 | a cell not characterised yet, or left out because its model misses | `CONFIG:liberty:CELL/tt/present` | `sky130hd:liberty:sky130_fd_sc_hd__mux2_1/tt/present` |
-| an arc whose MVTM model misses, refused by `drive`, still run by `sweep` and reported there as a miss | `numthreshwave:drive:KIT/CELL/ARC` | `numthreshwave:drive:ihp-sg13g2/sg13g2_buf_8/A-X-fall` |
-| a part of the specification not built yet | `numthreshwave:AREA:ITEM` | `numthreshwave:sweep:grid` |
+| an arc and slew class on which MVTM misses, still solved by `drive` and `sweep` and printed as a listed miss until it passes | `numthreshwave:drive:KIT/CELL/ARC@CLASS` | `numthreshwave:drive:ihp-sg13g2/sg13g2_buf_8/A-X-fall@20p` |
+| a part of the specification not built yet | `numthreshwave:AREA:ITEM` | `numthreshwave:sta-peer:opensta` |
 | a shortcoming of signoff itself | any key, with a reason that starts with `tool:` | |
 
 signoff checks the rows with its own keys, the `present` rows among them, and refuses a row under which nothing fails. The project does not check those rows a second time and reads no Liberty for the list. `python -m numthreshwave.pending signoff/pending` (the `pending` step of `make check`) checks the form of every row and fails when
@@ -417,6 +449,6 @@ signoff checks the rows with its own keys, the `present` rows among them, and re
 
 It prints every row and the number of problems. It ends with status 1 when a row has a problem and with status 2 when the list is missing.
 
-A `numthreshwave:drive:` row may name a cell whose Liberty is written, because its NLDM model can pass while the MVTM model of one arc misses.
+A `numthreshwave:drive:` row may name a cell whose Liberty is written, because its NLDM model can pass while the MVTM model of one arc misses. Such a row must carry a slew class after `@`, and `drive` and `sweep` refuse a list with one that does not. The sweep checks these rows against its points (see The sweep and the accuracy gate).
 
 The design review table in this folder lists the findings against the design and the test or run that covers each.
