@@ -644,7 +644,8 @@ def accuracy_report(records, bounds, run_text):
                  "and solved by MVTM and single Ceff on the cell's T(V, C) table and by ngspice on the kit's "
                  "transistor netlist. Errors are in percent of ngspice. The worst is the error of largest size, "
                  "with its sign. MVTM is gated at 5 % or 2 ps for gate and wire delay and 10 % or 2 ps for the "
-                 "near-end slew, and the points of an arc and slew class on the pending list are listed misses.")
+                 "near-end slew, and the points of an arc and slew class on the pending list are listed misses. The "
+                 "table current source and OpenSTA are not part of this run.")
     lines += ["", run_text, ""]
 
     # worst and median per kit, cell and class
