@@ -595,7 +595,12 @@ def tables_run(folder, kit_name):
 def report_verdict(verdict, echo=log):
     """Prints the gate's verdict: listed misses, rows not judged here, failures and the worst points."""
     for key, reason, found in verdict.listed_misses:
-        echo(f"sweep: listed miss {key} ({reason}): {len(found)} figures miss, worst {worst(found).text()}")
+        points = {}
+        for error in found:
+            points.setdefault(id(error.record), []).append(error)
+        echo(f"sweep: listed miss {key} ({reason}): {len(points)} points miss")
+        for errors in points.values():
+            echo(f"sweep:   listed miss {worst(errors).text()}")
     for key, reason in verdict.unjudged:
         echo(f"sweep: not judged here, its cell was not swept: numthreshwave:drive:{key}")
     for figure in metrics.FIGURES:
