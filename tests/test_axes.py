@@ -28,7 +28,7 @@ def resistor_point(ohms, load, shares):
 
 def resistor_simulator(setup_, drivers, calls):
     """Gives simulate(points, label) for arcs driven by ideal resistors, drivers being (arc, ohms) pairs."""
-    def simulate(wanted, label):
+    def simulate(wanted, label, limits=None):
         calls.append((label, list(wanted)))
         shares = setup_.shares()
         return {arc.name: {(s, c): resistor_point(ohms, c, shares) for s, c in wanted} for arc, ohms in drivers}
@@ -77,7 +77,7 @@ def test_transition_that_never_reaches_the_limit_is_an_error(monkeypatch, setup_
     calls = []
 
     # saturate the transition at 1 ns, as no real driver would
-    def simulate(wanted, label):
+    def simulate(wanted, label, limits=None):
         calls.append(label)
         shares = setup_.shares()
         found = {}

@@ -28,7 +28,7 @@ def point(delay, transition, shares):
 
 
 def synthetic(setup_, delay, transition, calls):
-    def simulate(wanted, label):
+    def simulate(wanted, label, limits=None):
         calls.append(list(wanted))
         shares = setup_.shares()
         return {ARC.name: {(s, c): point(delay(s, c), transition(s, c), shares) for s, c in wanted}}

@@ -5,7 +5,7 @@ from dataclasses import replace
 
 import numpy as np
 
-from . import mvtm, rc, tables
+from . import decks, mvtm, rc, tables
 
 SLEW_RANGE = (5e-12, 1.5e-9)
 SLEW_POINTS = 8
@@ -89,9 +89,13 @@ def centre(slews, loads, cell):
     return (slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2
 
 
-def centre_errors(setup_, arcs, slews, loads, data, shares, cells=None):
-    """Compares bilinear interpolation with simulation at the centre of each grid cell given (all by default)."""
+def centre_errors(setup_, arcs, slews, loads, data, shares, cells=None, centres=None):
+    """Compares bilinear interpolation with simulation at the centre of each grid cell given (all by default).
+
+    The centres are read from 'centres' where given, and from 'data' otherwise.
+    """
     cells = grid_cells(slews, loads) if cells is None else cells
+    centres = data if centres is None else centres
     misses, worst = [], 0.0
     grids = {(arc.name, figure): [[figure(data[arc.name][(s, c)], setup_, arc, shares) for c in loads] for s in slews]
              for arc in arcs for figure in (delay_of, transition_of)}
@@ -99,13 +103,32 @@ def centre_errors(setup_, arcs, slews, loads, data, shares, cells=None):
         middle = centre(slews, loads, (i, j))
         for arc in arcs:
             for figure in (delay_of, transition_of):
-                simulated = figure(data[arc.name][middle], setup_, arc, shares)
+                simulated = figure(centres[arc.name][middle], setup_, arc, shares)
                 estimate = bilinear(slews, loads, grids[(arc.name, figure)], *middle)
                 ratio = abs(estimate - simulated) / allowed(simulated)
                 worst = max(worst, ratio)
                 if ratio > 1.0:
                     misses.append((i, j, arc, figure, ratio))
     return misses, worst
+
+
+def check_limits(setup_, arcs, slews, loads, data, shares, cells):
+    """Gives each arc's stop and largest step for the centres of the cells given.
+
+    A centre has a smaller slew and load than its cell's top corner, so its output passes 0.9
+    of the swing before that corner passes 0.98, and the check stops there. Its step follows
+    the table points' rule on the shortest transition of the four corners.
+    """
+    low, high = shares.index(0.2), shares.index(0.8)
+    limits = {arc.name: {} for arc in arcs}
+    for arc in arcs:
+        for i, j in cells:
+            corners = [data[arc.name][(s, c)] for s in slews[i:i + 2] for c in loads[j:j + 2]]
+            stop = max(point["tin"] + point["crossings"][-1] for point in corners)
+            transition = min(abs(point["crossings"][high] - point["crossings"][low]) for point in corners)
+            slew, load = centre(slews, loads, (i, j))
+            limits[arc.name][(slew, load)] = (stop, decks.largest_step(setup_.ramp(slew, arc.input_edge), transition))
+    return limits
 
 
 def needs_check(ratio):
@@ -304,27 +327,35 @@ def extension(loads, needed):
 def refine_pair(simulate, setup_, cell, pair, arcs, top):
     """Sets a pin pair's axes: the first grid, the load axis pre-pass, and refinement of the cell centres.
 
-    simulate(points, label) runs (slew, load) points for every arc and gives {arc name: {point: values}}.
+    simulate(points, label, limits=None) runs (slew, load) points for every arc and gives {arc
+    name: {point: values}}. With limits, each arc's {point: (stop, largest step)}, the points are
+    centre checks, which carry a delay and a transition only and are kept apart from the table.
     The load axis is first extended until an arc passes MAX_TRANSITION at the largest slew, so
     that max_capacitance lies on the table, and then until the worst shapes of the solved range
-    solve inside it. After refinement every case of the range must solve on the final table. A refinement round checks only the centres whose predicted error is at
-    least QUIET_SHARE of the bound, and the last check covers every centre of the final grid.
+    solve inside it. After refinement every case of the range must solve on the final table.
+    A refinement round checks only the centres whose predicted error is at least QUIET_SHARE
+    of the bound, and the last check covers every centre of the final grid.
     Gives the axes, the points, the history, the number of points run and the solved range.
+    Each history entry counts the table points and checks that its round ran, the first grid
+    and the extensions in the first entry.
     """
     slews = geometric(*SLEW_RANGE, SLEW_POINTS)
     loads = geometric(LOAD_BOTTOM, top, LOAD_POINTS)
     data = {arc.name: {} for arc in arcs}
+    centres = {arc.name: {} for arc in arcs}
     shares = setup_.shares()
     runs = 0
+    spent = {"table_points": 0, "check_points": 0}
 
     def run(points, label):
         nonlocal runs
-        points = [p for p in points if p not in data[arcs[0].name]]
+        points = [p for p in dict.fromkeys(points) if p not in data[arcs[0].name]]
         if not points:
             return
         for name, values in simulate(points, label).items():
             data[name].update(values)
         runs += len(points) * len(arcs)
+        spent["table_points"] += len(points) * len(arcs)
 
     def extend(needed, label):
         nonlocal loads
@@ -333,9 +364,17 @@ def refine_pair(simulate, setup_, cell, pair, arcs, top):
         run([(s, c) for s in slews for c in added], label)
         return added
 
-    def check(cells):
-        run([centre(slews, loads, c) for c in cells], f"round {round_number + 1} centres")
-        return centre_errors(setup_, arcs, slews, loads, data, shares, cells)
+    def check(cells, label):
+        nonlocal runs
+        fresh = [c for c in cells if centre(slews, loads, c) not in centres[arcs[0].name]]
+        if fresh:
+            limits = check_limits(setup_, arcs, slews, loads, data, shares, fresh)
+            found = simulate([centre(slews, loads, c) for c in fresh], label, limits=limits)
+            for name, values in found.items():
+                centres[name].update(values)
+            runs += len(fresh) * len(arcs)
+            spent["check_points"] += len(fresh) * len(arcs)
+        return centre_errors(setup_, arcs, slews, loads, data, shares, cells, centres)
 
     def grow(misses, rounds_left):
         if not misses or not rounds_left:
@@ -344,7 +383,8 @@ def refine_pair(simulate, setup_, cell, pair, arcs, top):
 
     def record(label, checked, misses, worst):
         history.append({"round": label, "slews": len(slews), "loads": len(loads), "centres_checked": len(checked),
-                        "cells_missed": len({miss[:2] for miss in misses}), "worst_ratio": worst})
+                        "cells_missed": len({miss[:2] for miss in misses}), "worst_ratio": worst, **spent})
+        spent.update(table_points=0, check_points=0)
         what = "final check" if label == "final" else f"round {label}"
         log(f"  {cell.name} {pair}: {what}, {len(slews)}x{len(loads)} grid, {len(checked)} centres checked, "
             f"{history[-1]['cells_missed']} cells over the bound, worst {worst:.2f} of it")
@@ -390,13 +430,13 @@ def refine_pair(simulate, setup_, cell, pair, arcs, top):
             checked = [c for c in everything if needs_check(predicted[c])]
         else:
             checked = everything
-        misses, worst = check(checked)
+        misses, worst = check(checked, f"round {round_number + 1} centres" if rounds_left else "final centres")
         additions = grow(misses, rounds_left)
         if not (additions[0] or additions[1]) and len(checked) < len(everything):
             # check the quiet cells too before stopping
             record(round_number + 1, checked, misses, worst)
             checked = everything
-            misses, worst = check(checked)
+            misses, worst = check(checked, f"round {round_number + 1} quiet centres")
             additions = grow(misses, rounds_left)
         done = not (additions[0] or additions[1])
         record("final" if done else round_number + 1, checked, misses, worst)

@@ -26,6 +26,9 @@ SETTLE_SHARE = 1e-3
 TAIL_FACTORS = (5.0, 10.0, 20.0)
 PIN_SLEW = 20e-12
 
+# Centre checks are read for delay and transition alone, so they are measured up to 0.9 only
+CHECK_SHARE = 0.9
+
 
 class CharacteriseError(RuntimeError):
     pass
@@ -104,7 +107,13 @@ def run_function(session, setup_, cell):
     return truth, leakage
 
 
-def parse_point(values, name, setup_, arc, load, shares):
+def check_shares(shares):
+    """Gives the thresholds of a centre check: those of the table up to the first at or past CHECK_SHARE."""
+    reach = next(share for share in shares if share >= CHECK_SHARE)
+    return [share for share in shares if share <= reach]
+
+
+def parse_point(values, name, setup_, arc, load, shares, check=False):
     tin = values[f"{name}_tin"]
     absolute = [values[f"{name}_v{i}"] for i in range(len(shares))]
     crossings = [t - tin for t in absolute]
@@ -112,7 +121,7 @@ def parse_point(values, name, setup_, arc, load, shares):
     target = vdd if arc.output_edge == "rise" else 0.0
     start = 0.0 if arc.output_edge == "rise" else vdd
     end = values[f"{name}_ve"]
-    settled = abs(end - target) <= SETTLE_SHARE * vdd
+    settled = abs(end - target) <= ((1.0 - shares[-1]) if check else SETTLE_SHARE) * vdd
     if abs(values[f"{name}_vb"] - start) > 0.1 * vdd:
         raise CharacteriseError(f"{arc.name}: the output starts at {values[f'{name}_vb']:.3f} V, "
                                 f"not at its starting rail {start:g} V (load {load:.3g} F)")
@@ -136,13 +145,51 @@ def parse_point(values, name, setup_, arc, load, shares):
     }
 
 
-def run_points(session, setup_, cell, jobs, label, drives=None):
+def run_points(session, setup_, cell, jobs, label, drives=None, limits=None):
     """Runs one block of points, jobs being (arc, [(slew, load), ...]) pairs; gives {arc name: {(slew, load): point}}.
 
     A slew whose output had not settled at some stop is sent again in a block of its own
     with a longer tail, at most len(TAIL_FACTORS) times in all. So is a whole block whose
     only failure is a step that collapsed at the stop of a point.
+    With limits, {(slew, load): (stop, largest step)}, the points are centre checks. They are
+    measured up to CHECK_SHARE and stopped where the caller says, so they carry a delay and a
+    transition but no energy and no whole curve.
     """
+    if limits is None:
+        return send_points(session, setup_, cell, jobs, label, drives)
+    try:
+        return send_checks(session, setup_, cell, jobs, label, limits)
+    except (spice.SpiceError, CharacteriseError) as error:
+        # restart the session, because a failed tran leaves its vectors behind
+        log(f"  {cell.name}: {label}: the short checks failed ({str(error).splitlines()[0]}); "
+            f"running them as table points in a new session")
+        session.close()
+        return send_points(session, setup_, cell, jobs, label, drives)
+
+
+def send_checks(session, setup_, cell, jobs, label, limits):
+    """Runs centre checks with the given stops and steps, once; a check short of CHECK_SHARE is an error."""
+    shares = check_shares(setup_.shares())
+    pending = [(arc, sorted(points)) for arc, points in jobs if points]
+    plan = [(arc, setup_.input_threshold(arc.input_edge)) for arc, _points in pending]
+    ramps = [[(slew, load, setup_.ramp(slew, arc.input_edge), *limits[(slew, load)]) for slew, load in points]
+             for arc, points in pending]
+    commands, expect, names, stops = decks.transition_control(
+        cell, setup_.corner, plan, ramps, shares, RAMP_START, TAIL_FACTORS[0])
+    block = spice.Block(commands, expect, stops, f"{label}, checks", sum(len(p) for _a, p in pending))
+    values = session.run(block)
+    results = {arc.name: {} for arc, _points in jobs}
+    for arc_number, slew, load, name in names:
+        arc = pending[arc_number][0]
+        point = parse_point(values, name, setup_, arc, load, shares, check=True)
+        if not point["settled"]:
+            raise CharacteriseError(f"{cell.name} {arc.name}: the check at slew {slew * 1e12:.1f} ps, load "
+                                    f"{load * 1e15:.2f} fF ended short of {shares[-1]:.0%} of the swing")
+        results[arc.name][(slew, load)] = point
+    return results
+
+
+def send_points(session, setup_, cell, jobs, label, drives=None):
     shares = setup_.shares()
     pending = [(arc, sorted(points)) for arc, points in jobs if points]
     results = {arc.name: {} for arc, _points in jobs}
@@ -181,19 +228,23 @@ def run_points(session, setup_, cell, jobs, label, drives=None):
         f"(slew {slew * 1e12:.1f} ps, load {load * 1e15:.2f} fF) after {len(TAIL_FACTORS)} tries")
 
 
-def simulate_points(session, setup_, cell, pair, arcs, wanted, drives=None, label="points"):
-    """Runs every (slew, load) point of 'wanted' for every arc of one pin pair, one block per arc."""
+def simulate_points(session, setup_, cell, pair, arcs, wanted, drives=None, label="points", limits=None):
+    """Runs every (slew, load) point of 'wanted' for every arc of one pin pair, one block per arc.
+
+    limits, where given, holds each arc's {(slew, load): (stop, largest step)} of centre checks.
+    """
     results = {}
     for arc in arcs:
-        found = run_points(session, setup_, cell, [(arc, list(wanted))], f"{cell.name} {arc.name} {label}", drives)
+        found = run_points(session, setup_, cell, [(arc, list(wanted))], f"{cell.name} {arc.name} {label}", drives,
+                           None if limits is None else limits[arc.name])
         results.update(found)
     return results
 
 
 def pair_simulator(session, setup_, cell, pair, arcs, drives):
-    """Gives the simulate(points, label) that the axis refinement calls for one pin pair."""
-    def simulate(points, label):
-        return simulate_points(session, setup_, cell, pair, arcs, points, drives, label)
+    """Gives the simulate(points, label, limits=None) that the axis refinement calls for one pin pair."""
+    def simulate(points, label, limits=None):
+        return simulate_points(session, setup_, cell, pair, arcs, points, drives, label, limits)
     return simulate
 
 

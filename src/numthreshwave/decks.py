@@ -121,6 +121,11 @@ def crossing_measures(prefix, probe, shares, edge, vdd):
 STEP_FLOOR = 300
 
 
+def largest_step(ramp, transition):
+    """The step bound of a point: a fiftieth of the smaller of ramp and transition, but at least STEP_FLOOR's share."""
+    return max(min(ramp, transition) / 50, transition / STEP_FLOOR)
+
+
 def first_guess(ramp, load, drive, tail_factor, lag=0.0, least=0.0):
     """Stop time and largest step for the first load of a slew.
 
@@ -140,11 +145,12 @@ def first_guess(ramp, load, drive, tail_factor, lag=0.0, least=0.0):
 def transition_control(cell, corner, plan, points, shares, start, tail_factor, drive=20e3):
     """Writes one tran per point, each setting the whole circuit state and ending with destroy all.
 
-    plan: (arc, input threshold) pairs; points: per arc, a list of (slew, load, ramp); drive: the
+    plan: (arc, input threshold) pairs; points: per arc, a list of (slew, load, ramp), or of
+    (slew, load, ramp, stop, largest step) for a point whose absolute stop and step are given; drive: the
     estimated transition per farad, or a (per farad, lag) or (per farad, lag, least transition)
     tuple, one for all arcs or a list with one per arc.
     Each later load of a slew takes its stop and step from the crossings that the previous
-    point left in the chain variables.
+    point left in the chain variables, unless they are given.
     Gives the commands, the expected names, the (arc number, slew, load, name) of each point
     and the (end time, stop time) name pairs.
     """
@@ -166,7 +172,7 @@ def transition_control(cell, corner, plan, points, shares, start, tail_factor, d
         if others:
             raise ValueError(f"{arc.name} leaves inputs {sorted(others)} unset")
         previous = None
-        for slew, load, ramp in points[arc_number]:
+        for slew, load, ramp, *given in points[arc_number]:
             name = f"m{index}"
             names.append((arc_number, slew, load, name))
             control.append(f"* {name}: {arc.name}, slew {number(slew)}, load {number(load)}")
@@ -177,7 +183,11 @@ def transition_control(cell, corner, plan, points, shares, start, tail_factor, d
             control += [hold(pin, value * vdd) for pin, value in sorted(arc.side.items())]
             control += [f"alter @{load_name(output)}[capacitance] = {number(load)}" for output in cell.outputs]
 
-            if previous is None or previous[0] != slew:
+            if given:
+                stop, tmax = given
+                control.append(f"set stopv = {number(stop)}")
+                control.append(f"set tmaxv = {number(tmax)}")
+            elif previous is None or previous[0] != slew:
                 # first load of a slew: a generous stop and a fine step
                 per_farad, lag, least = drives[arc_number]
                 stop, tmax = first_guess(ramp, load, per_farad, tail_factor, lag, least)
