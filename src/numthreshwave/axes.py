@@ -17,6 +17,10 @@ REFINE_PCT = 2.5
 REFINE_PS = 1.0
 QUIET_SHARE = 0.25
 
+# Centre checks are measured up to CHECK_SHARE and stopped where the cell's larger load passes CHECK_STOP
+CHECK_SHARE = 0.9
+CHECK_STOP = 0.95
+
 # The slew axis top is the written default_max_transition, and max_capacitance is the load
 # at which the slowest arc of an output reaches it at that slew.
 MAX_TRANSITION = SLEW_RANGE[1]
@@ -115,16 +119,19 @@ def centre_errors(setup_, arcs, slews, loads, data, shares, cells=None, centres=
 def check_limits(setup_, arcs, slews, loads, data, shares, cells):
     """Gives each arc's stop and largest step for the centres of the cells given.
 
-    A centre has a smaller slew and load than its cell's top corner, so its output passes 0.9
-    of the swing before that corner passes 0.98, and the check stops there. Its step follows
-    the table points' rule on the shortest transition of the four corners.
+    The stop is the centre's input crossing plus the later of the two crossings at CHECK_STOP
+    at the cell's larger load, each counted from its own input crossing. The centre has the
+    smaller load and a slew between the two, so its output passes CHECK_SHARE before that.
+    The step follows the table points' rule on the shortest transition of the four corners.
     """
     low, high = shares.index(0.2), shares.index(0.8)
+    last = next(index for index, share in enumerate(shares) if share >= CHECK_STOP)
     limits = {arc.name: {} for arc in arcs}
     for arc in arcs:
         for i, j in cells:
             corners = [data[arc.name][(s, c)] for s in slews[i:i + 2] for c in loads[j:j + 2]]
-            stop = max(point["tin"] + point["crossings"][-1] for point in corners)
+            larger = [data[arc.name][(s, loads[j + 1])] for s in slews[i:i + 2]]
+            stop = sum(point["tin"] for point in larger) / 2 + max(point["crossings"][last] for point in larger)
             transition = min(abs(point["crossings"][high] - point["crossings"][low]) for point in corners)
             slew, load = centre(slews, loads, (i, j))
             limits[arc.name][(slew, load)] = (stop, decks.largest_step(setup_.ramp(slew, arc.input_edge), transition))

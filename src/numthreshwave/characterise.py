@@ -26,8 +26,6 @@ SETTLE_SHARE = 1e-3
 TAIL_FACTORS = (5.0, 10.0, 20.0)
 PIN_SLEW = 20e-12
 
-# Centre checks are read for delay and transition alone, so they are measured up to 0.9 only
-CHECK_SHARE = 0.9
 
 
 class CharacteriseError(RuntimeError):
@@ -108,8 +106,8 @@ def run_function(session, setup_, cell):
 
 
 def check_shares(shares):
-    """Gives the thresholds of a centre check: those of the table up to the first at or past CHECK_SHARE."""
-    reach = next(share for share in shares if share >= CHECK_SHARE)
+    """Gives the thresholds of a centre check: those of the table up to the first at or past axes.CHECK_SHARE."""
+    reach = next(share for share in shares if share >= axes.CHECK_SHARE)
     return [share for share in shares if share <= reach]
 
 
@@ -152,7 +150,7 @@ def run_points(session, setup_, cell, jobs, label, drives=None, limits=None):
     with a longer tail, at most len(TAIL_FACTORS) times in all. So is a whole block whose
     only failure is a step that collapsed at the stop of a point.
     With limits, {(slew, load): (stop, largest step)}, the points are centre checks. They are
-    measured up to CHECK_SHARE and stopped where the caller says, so they carry a delay and a
+    measured up to axes.CHECK_SHARE and stopped where the caller says, so they carry a delay and a
     transition but no energy and no whole curve.
     """
     if limits is None:
@@ -168,7 +166,7 @@ def run_points(session, setup_, cell, jobs, label, drives=None, limits=None):
 
 
 def send_checks(session, setup_, cell, jobs, label, limits):
-    """Runs centre checks with the given stops and steps, once; a check short of CHECK_SHARE is an error."""
+    """Runs centre checks with the given stops and steps, once; a check short of its last threshold is an error."""
     shares = check_shares(setup_.shares())
     pending = [(arc, sorted(points)) for arc, points in jobs if points]
     plan = [(arc, setup_.input_threshold(arc.input_edge)) for arc, _points in pending]

@@ -131,7 +131,8 @@ A cell's session sources one circuit: the device models, the cell's subcircuit t
 | grid | one per slew and load | arc |
 | transition extension | one per slew and added load | arc and round of the extension for `max_capacitance` |
 | axis extension | one per slew and added load | arc and pre-pass round |
-| centres, new grid points | one per slew and load | arc and refinement round |
+| centre checks | one per grid cell not checked before, measured up to 0.9 of the swing | arc and refinement round |
+| new grid points | one per slew and load | arc and refinement round |
 
 Every point sets the whole state of the circuit with `alter`: the PWL of the switching input, the level of every side input and every load. It then runs one `tran`, measures, prints its end time, and removes its plot with `destroy all`. `alterparam` and `reset` are never used in a session, because `reset` restores every element to its sourced value and a parameter set by `alterparam` outlives the block that set it. Each block also sets gmin first, 1e-15 S for the operating points and ngspice's default of 1e-12 S for the transients, so a block's values do not depend on the blocks that ran before it in the session.
 
@@ -152,9 +153,15 @@ The crossings of the last, near-rail and slew thresholds are kept in ngspice var
 
 The delay is the output crossing at the output threshold less the input crossing at the input threshold. The transition is the time between the slew thresholds divided by `slew_derate_from_library`.
 
+#### Centre checks
+
+A centre check is read for its delay and transition alone, so it is measured only up to the first V threshold at or past 0.9 of the swing and stopped soon after. Its stop is its own input crossing plus the later of two crossings of 0.95 of the swing, those at the grid cell's larger load and its two slews, each counted from its own input crossing. The centre has the smaller load and a slew between the two, so its output passes 0.9 before that. Its largest step follows the rule of the table points, taken on the shortest transition of the four corners. The delay and transition of a check agree with those of a table point at the same slew and load to within 0.05 ps, the difference coming from the step (`tests/test_checks.py`), and the final check still simulates every centre that no earlier round checked.
+
+A check whose output is not past its last threshold at the stop fails its block, and so does any other failure of the block. The session is then restarted, because a failed `tran` leaves its vectors behind, and the block's points are run again as table points, with every threshold and the generous stops. A check carries no energy and no whole curve, so a centre that becomes a grid point, where both of its cell's axes are split, is simulated again as a table point.
+
 ### Refinement
 
-After the load axis pre-pass, the centres of the grid cells are simulated for every arc of the pin pair and compared with bilinear interpolation of delay and transition. A round simulates only the centres where they are needed. For each grid cell the bilinear error is predicted from the second differences of its neighbours along each axis (a parabola through three grid points), the two axes added, for every arc, delay and transition. A cell whose predicted error is below a quarter of the bound is not simulated in that round. When a round adds no axis point, every centre of the final grid is simulated before refinement stops, so a quiet cell whose prediction was wrong is still found and, while rounds are left, refined. Where the error is larger than 2.5 % or 1 ps, whichever is larger, the midpoint of the axis that bends more in that grid cell is added (both axes where the smaller bend is at least half of the larger). A round adds at most its share of the room left on an axis (a third of it in the first round, half in the second, all in the third), taking the midpoints of the worst grid cells first, so that a bend that shows only on the finer grid still finds room. The new grid is simulated and checked again, for at most three rounds and at most 16 points on each axis. The last check always covers every centre. A table whose centres still miss is written all the same, and signoff `arcs` judges it between grid points. Each check is printed and stored in the table file's `history`, with the number of centres it simulated. The worst ratio of error to bound in the final check goes into the `worst_centre_ratio` column of `characterise.csv`.
+After the load axis pre-pass, the centres of the grid cells are simulated for every arc of the pin pair and compared with bilinear interpolation of delay and transition. A round simulates only the centres where they are needed. For each grid cell the bilinear error is predicted from the second differences of its neighbours along each axis (a parabola through three grid points), the two axes added, for every arc, delay and transition. A cell whose predicted error is below a quarter of the bound is not simulated in that round. When a round adds no axis point, every centre of the final grid is simulated before refinement stops, so a quiet cell whose prediction was wrong is still found and, while rounds are left, refined. Where the error is larger than 2.5 % or 1 ps, whichever is larger, the midpoint of the axis that bends more in that grid cell is added (both axes where the smaller bend is at least half of the larger). A round adds at most its share of the room left on an axis (a third of it in the first round, half in the second, all in the third), taking the midpoints of the worst grid cells first, so that a bend that shows only on the finer grid still finds room. The new grid is simulated and checked again, for at most three rounds and at most 16 points on each axis. The last check always covers every centre. A table whose centres still miss is written all the same, and signoff `arcs` judges it between grid points. Each check is printed and stored in the table file's `history`, with the number of centres it covered and the table points (`table_points`) and checks (`check_points`) that its round simulated, over all arcs of the pin pair. The first entry also counts the first grid and the extensions of the load axis. The worst ratio of error to bound in the final check goes into the `worst_centre_ratio` column of `characterise.csv`.
 
 ### Pin capacitance, leakage and internal energy
 
