@@ -356,7 +356,7 @@ def refine_pair(simulate, setup_, cell, pair, arcs, top):
 
     def run(points, label):
         nonlocal runs
-        points = [p for p in dict.fromkeys(points) if p not in data[arcs[0].name]]
+        points = [p for p in points if p not in data[arcs[0].name]]
         if not points:
             return
         for name, values in simulate(points, label).items():

@@ -27,7 +27,6 @@ TAIL_FACTORS = (5.0, 10.0, 20.0)
 PIN_SLEW = 20e-12
 
 
-
 class CharacteriseError(RuntimeError):
     pass
 
