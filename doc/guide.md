@@ -369,6 +369,8 @@ The gate is judged on the results as written and read back. A point misses when 
 
 The near-end slew is the difference of two crossings, so the errors of both add, and it has one class bound of 10 % or 2 ps. `summary.md` gives the MVTM error of each crossing at the worst near-end slew point as the measured reason.
 
+The two histograms `doc/accuracy-sky130A.png` and `doc/accuracy-ihp-sg13g2.png` show the MVTM errors of every cell of each kit by slew class. `doc/accuracy_plots.py` writes them from the results of `make sweep-all`.
+
 `make sweep` runs the gate on the CI cells with both files, as a step of `make check`. `make sweep-all` sweeps every cell that `make characterise` left in `build/lib/` into `build/sweep-all/` and writes `build/report/accuracy.md`. The committed `reports/accuracy.md` is such a report, and it names the characterisation run whose tables it read.
 
 ## The ngspice runner

@@ -1,23 +1,23 @@
 # Characterisation report
 
-This report was written by `python -m numthreshwave.report` at commit 3de3d0c.
+This report was written by `python -m numthreshwave.report` at commit 0059945 with uncommitted changes.
 It reads each kit's characterise.csv and run.json, the last signoff output and the last session and throughput benchmarks in build/, and runs nothing itself.
-Both kits were characterised by `make characterise JOBS=6` under `taskset -c 2-7` on an 8-core machine, from an empty cache. A CI run on the other two cores overlapped the sky130A part, so the wall and CPU times of this run are not those of an idle machine. The signoff lines come from `make signoff` at commit b7d372d on these Liberty files.
+Both kits were characterised by `make characterise JOBS=6` under `taskset -c 2-7` on an 8-core machine, from an empty cache, while the other two cores were idle but for a 46 s run of unit tests. The uncommitted changes at that time were in the user guide and its plots only. The signoff lines come from `make signoff` on these Liberty files, run under `taskset -c 2-7` right after.
 The transient points count every slew and load point of every arc, refinement centres, the load probe and the pin capacitance ramps included. A session is one ngspice process, so it is one load of the device models.
 The refinement bound is half the arc bound (2.5 % or 1 ps, whichever is larger), so a share up to 2 is still inside the 5 % or 2 ps that signoff allows.
 
 ## sky130A
 
-Command: `numthreshwave characterise --kit sky130A --cells inv_2,nand2_1,xor2_1,and2_4,mux2_1,buf_8 --out build/lib/sky130A --jobs 6` at commit a409b49 with 6 workers, 696 s of wall time, 10 ngspice sessions, 340 blocks sent and 1 taken from the cache.
+Command: `numthreshwave characterise --kit sky130A --cells inv_2,nand2_1,xor2_1,and2_4,mux2_1,buf_8 --out build/lib/sky130A --jobs 6` at commit 0059945 with 6 workers, 555 s of wall time, 10 ngspice sessions, 327 blocks sent and 0 taken from the cache.
 
 | cell | arcs | grids after refinement (slew x load) | transient points | sessions | blocks sent | worst centre error, share of the refinement bound | ngspice CPU s | of it loading | session peak MB |
 |---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__inv_2 | 2 | A-Y:15x16 | 1058 | 1 | 24 | 1.05 | 156 | 8.1 | 85 |
-| sky130_fd_sc_hd__nand2_1 | 4 | A-Y:14x16 B-Y:14x15 | 1866 | 2 | 50 | 0.89 | 156 | 11.8 | 79 |
-| sky130_fd_sc_hd__xor2_1 | 8 | A-X:11x14 B-X:12x14 | 2660 | 2 | 77 | 0.80 | 573 | 14.2 | 81 |
-| sky130_fd_sc_hd__and2_4 | 4 | A-X:10x13 B-X:10x13 | 1040 | 2 | 40 | 0.99 | 298 | 14.2 | 162 |
-| sky130_fd_sc_hd__mux2_1 | 12 | A0-X:10x13 A1-X:10x13 S-X:10x13 | 3128 | 2 | 129 | 0.80 | 930 | 14.2 | 105 |
-| sky130_fd_sc_hd__buf_8 | 2 | A-X:10x14 | 568 | 1 | 20 | 0.92 | 294 | 9.6 | 95 |
+| sky130_fd_sc_hd__inv_2 | 2 | A-Y:15x16 | 1094 | 1 | 24 | 1.05 | 104 | 6.6 | 84 |
+| sky130_fd_sc_hd__nand2_1 | 4 | A-Y:14x16 B-Y:14x15 | 1918 | 2 | 46 | 0.89 | 182 | 20.0 | 80 |
+| sky130_fd_sc_hd__xor2_1 | 8 | A-X:11x14 B-X:12x14 | 2684 | 2 | 76 | 0.80 | 464 | 19.4 | 80 |
+| sky130_fd_sc_hd__and2_4 | 4 | A-X:10x13 B-X:10x13 | 1040 | 2 | 40 | 0.99 | 232 | 19.4 | 80 |
+| sky130_fd_sc_hd__mux2_1 | 12 | A0-X:10x13 A1-X:10x13 S-X:10x13 | 3128 | 2 | 121 | 0.80 | 744 | 20.1 | 87 |
+| sky130_fd_sc_hd__buf_8 | 2 | A-X:10x14 | 572 | 1 | 20 | 0.92 | 218 | 7.8 | 85 |
 
 | cell | output | max_capacitance fF | solved range: total fF | R ohm | Cn fF | load axis top fF |
 |---|---|---|---|---|---|---|
@@ -33,16 +33,16 @@ Median error against the kit's tables: 13.4 %.
 
 ## ihp-sg13g2
 
-Command: `numthreshwave characterise --kit ihp-sg13g2 --cells inv_2,nand2_1,xor2_1,and2_1,mux2_1,buf_8 --out build/lib/ihp-sg13g2 --jobs 6` at commit a409b49 with 6 workers, 1307 s of wall time, 10 ngspice sessions, 299 blocks sent and 1 taken from the cache.
+Command: `numthreshwave characterise --kit ihp-sg13g2 --cells inv_2,nand2_1,xor2_1,and2_1,mux2_1,buf_8 --out build/lib/ihp-sg13g2 --jobs 6` at commit 0059945 with uncommitted changes with 6 workers, 895 s of wall time, 10 ngspice sessions, 295 blocks sent and 1 taken from the cache.
 
 | cell | arcs | grids after refinement (slew x load) | transient points | sessions | blocks sent | worst centre error, share of the refinement bound | ngspice CPU s | of it loading | session peak MB |
 |---|---|---|---|---|---|---|---|---|---|
-| sg13g2_inv_2 | 2 | A-Y:15x16 | 1026 | 1 | 28 | 1.08 | 165 | 0.2 | 44 |
-| sg13g2_nand2_1 | 4 | A-Y:12x15 B-Y:12x14 | 1432 | 2 | 48 | 0.96 | 278 | 0.5 | 34 |
-| sg13g2_xor2_1 | 8 | A-X:10x14 B-X:12x14 | 2496 | 2 | 80 | 0.97 | 1471 | 0.5 | 154 |
-| sg13g2_and2_1 | 4 | A-X:8x13 B-X:8x13 | 760 | 2 | 32 | 0.94 | 270 | 0.5 | 25 |
-| sg13g2_mux2_1 | 12 | A0-X:8x13 A1-X:8x13 S-X:8x13 | 2280 | 2 | 89 | 0.96 | 1837 | 0.4 | 60 |
-| sg13g2_buf_8 | 2 | A-X:9x13 | 452 | 1 | 22 | 0.98 | 161 | 0.2 | 34 |
+| sg13g2_inv_2 | 2 | A-Y:15x16 | 1060 | 1 | 26 | 1.08 | 117 | 0.2 | 38 |
+| sg13g2_nand2_1 | 4 | A-Y:12x15 B-Y:12x14 | 1456 | 2 | 48 | 0.96 | 214 | 0.5 | 33 |
+| sg13g2_xor2_1 | 8 | A-X:10x14 B-X:12x14 | 2516 | 2 | 79 | 0.97 | 971 | 0.6 | 49 |
+| sg13g2_and2_1 | 4 | A-X:8x13 B-X:8x13 | 760 | 2 | 32 | 0.94 | 203 | 0.3 | 24 |
+| sg13g2_mux2_1 | 12 | A0-X:8x13 A1-X:8x13 S-X:8x13 | 2280 | 2 | 89 | 0.96 | 1247 | 0.4 | 54 |
+| sg13g2_buf_8 | 2 | A-X:9x13 | 452 | 1 | 21 | 0.98 | 104 | 0.2 | 26 |
 
 | cell | output | max_capacitance fF | solved range: total fF | R ohm | Cn fF | load axis top fF |
 |---|---|---|---|---|---|---|
@@ -55,8 +55,32 @@ Command: `numthreshwave characterise --kit ihp-sg13g2 --cells inv_2,nand2_1,xor2
 
 Signoff (`signoff run signoff/sg13g2.toml`): SIGNOFF PASS sg13g2: 7 passed; not applicable: spec, goals
 Median error against the kit's tables: 2.8 %.
+## Cost of the centre checks
+
+A centre check is read for its delay and transition alone, so it is now measured only up to 0.9 of the swing and stopped where its grid cell's larger load passes 0.95 (see the user guide, Centre checks). The axes, the grids and every refinement decision stay as they were, and only the cost of a check falls. A centre that later becomes a grid point is simulated again as a table point, which adds a few points. The CI cells were characterised side by side with `make characterise-ci JOBS=2` from an empty cache, the code of commit 36226f0 on cores 4 and 5 and that of commit 60439d0 on cores 6 and 7 of the same machine at the same time.
+
+| kit | cell | transient points before | now | ngspice CPU s before | now |
+|---|---|---|---|---|---|
+| sky130A | sky130_fd_sc_hd__inv_2 | 1058 | 1094 | 136 | 78 |
+| sky130A | sky130_fd_sc_hd__nand2_1 | 1866 | 1918 | 199 | 161 |
+| sky130A | sky130_fd_sc_hd__xor2_1 | 2660 | 2684 | 381 | 310 |
+| sky130A | sky130_fd_sc_hd__buf_8 | 568 | 572 | 243 | 176 |
+| ihp-sg13g2 | sg13g2_inv_2 | 1026 | 1060 | 140 | 103 |
+| ihp-sg13g2 | sg13g2_nand2_1 | 1432 | 1456 | 199 | 197 |
+| ihp-sg13g2 | sg13g2_xor2_1 | 2496 | 2516 | 1161 | 646 |
+| ihp-sg13g2 | sg13g2_buf_8 | 452 | 452 | 136 | 89 |
+
+| kit | wall s before | now |
+|---|---|---|
+| sky130A | 568 | 450 |
+| ihp-sg13g2 | 877 | 613 |
+| both | 1446 | 1064 |
+
+Per cell the CPU is noisy on a shared machine, and an earlier side-by-side run of the first version of the change measured IHP nand2_1 at 1.15 times its CPU before while both kits fell by 24 % and 27 %.
 
 ## Cost of the longer load axes
+
+This section is carried over from the report at commit af64254, which measured the change of the load axes at commit a409b49.
 
 The load axis now reaches past `max_capacitance` to the Cd,p of the solved range's worst shapes, so the axes of weak cells are 2 to 4 times longer than before, and those of the buffers 7 to 15 times. The number of points hardly changes, since the axis keeps its 16-point limit. The CI cells were characterised with `--jobs 2` from an empty cache by the code of commit c003fa4 (before) and of commit a409b49 (now), each kit and version on two cores of its own, all four runs at once on the 8-core machine. Both versions therefore ran under the same load, which roughly doubles CPU times against an idle machine.
 
@@ -73,7 +97,7 @@ The load axis now reaches past `max_capacitance` to the Cd,p of the solved range
 
 The wall time of the CI cells grew from 680 s to 794 s on sky130A (1.17 times) and from 1019 s to 1105 s on ihp-sg13g2 (1.08 times). The Python time is the MVTM pre-pass, which solves the worst shapes at every slew. Commit b7d372d, after this measurement, reuses the solves of the range choice in the first extension round and leaves the axis loads to the final check, which removes part of it.
 
-The sections below are carried over from the report at commit c003fa4. Their benchmarks were not run again for this report, and they describe the load axes before this change.
+The sections below are carried over from the report at commit c003fa4. Their benchmarks were not run again for this report, and they describe the load axes and centre checks before these changes.
 
 ## Runner costs before and after sessions
 
