@@ -298,7 +298,7 @@ The reference runs the kit's transistor netlist on the same load. Its circuit (`
 
 One session is started for each cell, output and load shape (a plain capacitor, or a number of sections). The loads of one shape are looped by `alter` in one block, so the models are loaded once per shape and not once per load.
 
-Each point has its own `tran`. The largest step is a hundredth of the shorter of the input ramp and the near end's estimated edge, which is the table's transition at the capacitance that the driver sees before the line shields it, and never less than a 300th of that edge, the characterisation's own floor. Without the floor a 20 ps ramp into a slow edge set a step a hundred times finer than the edge needs for the whole run. The sweep of the CI cells on the tables of `make characterise` at a409b49 took 18.8 minutes of CPU without the floor and 5.4 with it, and over its 994 points the floor moved no ngspice figure by more than 0.05 % (at most 1.95 ps, on a gate delay of 7.4 ns). The stop comes from the table, at the near end's 0.98 crossing at the total capacitance with a margin, plus several Elmore delays of the far end. A point whose far end is short of 0.98 of the swing at its stop is sent again on its own with a longer tail, at most three tries in all, after which the run fails with an error that names the slew and the load.
+Each point has its own `tran`. The largest step is a hundredth of the shorter of the input ramp and the near end's estimated edge, which is the table's transition at the capacitance that the driver sees before the line shields it, and never less than a 300th of that edge, the characterisation's own floor. Without the floor a 20 ps ramp into a slow edge set a step a hundred times finer than the edge needs for the whole run. The sweep of the CI cells on the tables of `make characterise` at a409b49 took 18.8 minutes of CPU without the floor and 5.4 with it, and over its 994 points the floor moved no ngspice figure by more than 0.05 % (at most 1.95 ps, on a gate delay of 7.4 ns) or by more than 1.1 % of the point's bound. No figure below 100 ps moved by more than 0.021 ps, inside the 0.3 ps that the error budget allows the time step. The stop comes from the table, at the near end's 0.98 crossing at the total capacitance with a margin, plus several Elmore delays of the far end. A point whose far end is short of 0.98 of the swing at its stop is sent again on its own with a longer tail, at most three tries in all, after which the run fails with an error that names the slew and the load.
 
 The near end is measured at every V threshold and the far end at the output and slew thresholds, both from the input crossing. Both ends must start at their rail, and the crossings of each end must be in order. Reference blocks are cached like every other block, so a second `drive` of the same point starts no ngspice.
 
