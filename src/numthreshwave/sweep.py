@@ -1,6 +1,7 @@
 # RC grid sweep and accuracy gate
 
 import csv
+import json
 import math
 import time
 from dataclasses import dataclass
@@ -403,7 +404,7 @@ def where(error):
     return f"{record['cell']} {record['arc']}, {record['slew_ps']:g} ps, `{record['load']}`"
 
 
-def summary(records, verdict, bounds, run_text, plots):
+def summary(records, verdict, bounds, run_text, plots, commit=""):
     """Writes summary.md: the gate's verdict, the worst point of each class, listed misses and rows to list."""
     lines = ["# Sweep of MVTM and single Ceff against ngspice", "", run_text, ""]
     kit_names = list(dict.fromkeys(record["kit"] for record in records))
@@ -480,7 +481,7 @@ def summary(records, verdict, bounds, run_text, plots):
         lines += [f"- numthreshwave:drive:{key}  {reason}" for key, reason in verdict.unjudged]
         lines.append("")
     lines += ["## Rows for every arc and class that misses", "", "```"]
-    lines += pending_rows(verdict, run_text.split(" at commit ")[-1].split(",")[0] if " at commit " in run_text else "")
+    lines += pending_rows(verdict, commit or "an unnamed commit")
     lines += ["```", ""]
 
     # plots
@@ -572,7 +573,7 @@ def run(grid_paths, kit_names, cell_names=None, folder=None, out=None, pending=N
                 + f"` at commit {commit or 'unknown'}, {seconds:.0f} s, {stats.get('sessions', 0)} ngspice sessions, "
                 f"{stats.get('blocks', 0)} blocks sent and {stats.get('cached_blocks', 0)} taken from the cache. "
                 f"Tables: {tables_text}.")
-    (out / "summary.md").write_text(summary(everything, verdict, bounds, run_text, plots))
+    (out / "summary.md").write_text(summary(everything, verdict, bounds, run_text, plots, commit))
     log(f"sweep: wrote {out / 'summary.md'} and {len(plots)} histograms")
     if report_path:
         Path(report_path).parent.mkdir(parents=True, exist_ok=True)
@@ -583,8 +584,6 @@ def run(grid_paths, kit_names, cell_names=None, folder=None, out=None, pending=N
 
 def tables_run(folder, kit_name):
     """Names the characterisation run that wrote a kit's tables, from its run.json where there is one."""
-    import json
-
     path = Path(folder) / kit_name / "run.json"
     if not path.is_file():
         return f"{Path(folder) / kit_name} (no run.json)"
