@@ -74,14 +74,21 @@ report: install
 test: install
 	$(VENV)/bin/python -m pytest tests
 
-# Sweep the CI cells on the grid and held-out loads, and gate MVTM
+# Sweep the CI cells on the grid and held-out loads, and gate MVTM and the table current source
 sweep: install
 	$(NUMTHRESHWAVE) sweep --grid $(GRIDS) --kits sky130A,ihp-sg13g2 --cells $(CI_CELLS) --jobs $(JOBS)
 
-# Sweep every cell of build/lib, as make characterise left it, and write the accuracy report
+# Sweep every cell of build/lib, as make characterise left it, and write the accuracy reports
+# The current source's report splits its worst errors with ngspice runs of its own, so it is
+# written even where a gate fails, and the sweep's status is kept for the end.
 sweep-all: install
+	status=0; \
 	$(NUMTHRESHWAVE) sweep --grid $(GRIDS) --kits sky130A,ihp-sg13g2 --out build/sweep-all --jobs $(JOBS) \
-	  --report build/report/accuracy.md
+	  --report build/report/accuracy.md || status=$$?; \
+	if [[ $$status -gt 1 ]]; then exit $$status; fi; \
+	$(VENV)/bin/python -m numthreshwave.current_report --results build/sweep-all --tables build/lib \
+	  --out build/report/current-source.md; \
+	exit $$status
 
 pending: install
 	$(VENV)/bin/python -m numthreshwave.pending signoff/pending

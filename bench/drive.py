@@ -1,4 +1,4 @@
-# MVTM and Ceff against ngspice on one arc
+# MVTM, the table current source and Ceff against ngspice on one arc
 
 import argparse
 import dataclasses
@@ -8,7 +8,7 @@ import tempfile
 import time
 from pathlib import Path
 
-from numthreshwave import cells, ceff, characterise, drive, kits, metrics, mvtm, rc, reference, report, spice, tables
+from numthreshwave import cells, ceff, characterise, current, drive, kits, metrics, mvtm, rc, reference, report, spice, tables
 
 # Further loads scale the far-end capacitance by these factors. They average to one, so the
 # per-point time of the block compares with the first point's load.
@@ -107,7 +107,7 @@ def time_reference(kit_name, cell_name, table, slew, load):
 
 def render(heading, timing, figures, notes):
     lines = [heading, ""]
-    rows = (("MVTM", "MVTM"), ("Ceff", "Ceff"), ("ngspice, first point", "first"),
+    rows = (("MVTM", "MVTM"), ("current source", "current source"), ("Ceff", "Ceff"), ("ngspice, first point", "first"),
             ("of it, session start and model load", "load"), ("ngspice, per further point", "further"))
     lines.append("| method | calls | mean wall ms | mean CPU ms | of the CPU, ngspice ms |")
     lines.append("|---|---|---|---|---|")
@@ -124,7 +124,8 @@ def render(heading, timing, figures, notes):
     lines.append("|---|---|---|---|---|")
     for name, (per_point, first), bottom in (("ngspice / MVTM", ("further", "first"), "MVTM"),
                                              ("ngspice / Ceff", ("further", "first"), "Ceff"),
-                                             ("MVTM / Ceff", ("MVTM", "MVTM"), "Ceff")):
+                                             ("MVTM / Ceff", ("MVTM", "MVTM"), "Ceff"),
+                                             ("current source / MVTM", ("current source", "current source"), "MVTM")):
         values = [timing[top][measure] / timing[bottom][measure] for top in (per_point, first)
                   for measure in ("wall", "cpu")]
         lines.append(f"| {name} | " + " | ".join(f"{value:,.1f}" for value in values) + " |")
@@ -149,7 +150,7 @@ def main(argv=None):
     parser.add_argument("--slew", default="20p", help="input slew, such as 20p or 20ps")
     parser.add_argument("--load", default="pi:Cn=20f,R=500,Cf=480f")
     parser.add_argument("--tables", default="build/lib", help="folder that holds <kit>/<cell>.mvtm.json")
-    parser.add_argument("--repeats", type=int, default=20, help="timed calls of MVTM and of Ceff")
+    parser.add_argument("--repeats", type=int, default=20, help="timed calls of MVTM, the current source and Ceff")
     parser.add_argument("--out", help="also write the result tables as Markdown to this file")
     args = parser.parse_args(argv)
 
@@ -176,6 +177,11 @@ def main(argv=None):
     except mvtm.SolveError as error:
         raise SystemExit(f"bench: MVTM cannot solve {load.text} on {path} (load axis up to "
                          f"{table.loads[-1] * 1e15:.1f} fF): {error}") from None
+    try:
+        figures["current source"], timing["current source"] = time_method("current source", current.drive, table, slew,
+                                                                          load, args.repeats)
+    except current.CurrentError as error:
+        raise SystemExit(f"bench: the table current source cannot solve {load.text} on {path}: {error}") from None
     figures["Ceff"], timing["Ceff"] = time_method("Ceff", ceff.drive, table, slew, load, args.repeats)
 
     # time the reference
@@ -186,7 +192,8 @@ def main(argv=None):
                     if "ngspice-" in line), "ngspice")
     heading = (f"`bench/drive.py` at commit {report.commit()} on {len(os.sched_getaffinity(0))} cores, "
                f"{version}, {kit.name} {cell_name} {args.arc} ({side}), "
-               f"slew {slew * 1e12:g} ps, load {load.text}. MVTM and Ceff are means over {args.repeats} calls after "
+               f"slew {slew * 1e12:g} ps, load {load.text}. MVTM, the table current source and Ceff are means over "
+               f"{args.repeats} calls after "
                f"one untimed call. ngspice ran from an empty cache, and the further points are "
                f"{len(FURTHER_FACTORS)} loads of the same shape in one block of the same session. The CPU of ngspice "
                "rows adds this process's CPU to that of the ngspice process.")

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the architecture found seven faults (rows 1 to 7), a second review added three cases (rows S1 to S3), and the review of the change to one ngspice session per cell found six faults (rows R1 to R6). Rows D1 and D2 are faults found while the MVTM solve, the ngspice reference and the drive command were built, and rows D3 to D5 while the remaining cells were characterised (issue 4). Rows D6 and D7 are defects found by running the written library as a user would, and rows M2 and M4 are two findings of the review of the driver methods and the load range. All four are fixed by the load range work (issue 15). Rows M1, M3 and M8 are findings of the same review that the sweep and its accuracy gate cover (issue 16). A row is fixed when its fix is in the code and the test or run that covers it is part of ``make check``. Parts that are not built yet stand on the pending list. Issue numbers refer to the project's issue list, in which issue 3 is the MVTM solve, issue 5 the sweep as first planned and issue 16 the sweep that replaced it.
+The design review of the architecture found seven faults (rows 1 to 7), a second review added three cases (rows S1 to S3), and the review of the change to one ngspice session per cell found six faults (rows R1 to R6). Rows D1 and D2 are faults found while the MVTM solve, the ngspice reference and the drive command were built, and rows D3 to D5 while the remaining cells were characterised (issue 4). Rows D6 and D7 are defects found by running the written library as a user would, and rows M2 and M4 are two findings of the review of the driver methods and the load range. All four are fixed by the load range work (issue 15). Rows M1, M3 and M8 are findings of the same review that the sweep and its accuracy gate cover (issue 16), and rows M5 to M7 and M9 are those that the table current source covers (issue 17). A row is fixed when its fix is in the code and the test or run that covers it is part of ``make check``. Parts that are not built yet stand on the pending list. Issue numbers refer to the project's issue list, in which issue 3 is the MVTM solve, issue 5 the sweep as first planned and issue 16 the sweep that replaced it.
 
 .. list-table::
    :header-rows: 1
@@ -167,8 +167,8 @@ The design review of the architecture found seven faults (rows 1 to 7), a second
      - sky130 inv_2 A to Y falling at a 500 ps slew on ``pi:Cn=2f,R=1022,Cf=200f``. ngspice gives 359.8 ps of gate delay and MVTM 246.5 ps (−31.5 %), and on the specification's ``pi:Cn=20f,R=500,Cf=480f`` MVTM is −10.3 %. The grid has only a 20 ps ramp, so a gate on it would not see either.
      - high
      - The held-out loads of the accuracy gate cover the slew axis at 20 ps, 200 ps, 500 ps and 1.5 ns on every arc of the CI cells, with the design review's loads and the specification's load at each, and one pi and one ladder load drawn inside each cell's solved range.
-     - ``tests/cases/rc_heldout.csv`` in the gate of ``make sweep``, and ``tests/test_sweep.py::test_heldout_covers_the_slew_axis_and_the_named_loads``. The sweep measures both cases (−31.5 % and −10.3 % gate delay), and the arc stands on the pending list at 200 ps, 500 ps and 1.5 ns. The table current source that is to mend it is issue 17.
-     - gate built. The method's misses stand on the list.
+     - ``tests/cases/rc_heldout.csv`` in the gate of ``make sweep``, and ``tests/test_sweep.py::test_heldout_covers_the_slew_axis_and_the_named_loads``. The sweep measures both cases (−31.5 % and −10.3 % gate delay), and the arc stands on the pending list at 200 ps, 500 ps and 1.5 ns. The table current source gives −1.5 % and −0.1 % on the two cases (``tests/test_current.py::test_time_variant_case_against_ngspice``).
+     - gate built. MVTM's misses stand on the list.
    * - M3
      - The six arcs that the pending list held as MVTM misses were refused by ``drive``, so no method ran on the arcs that need one and the failing cases dropped out of every report.
      - high
@@ -181,3 +181,27 @@ The design review of the architecture found seven faults (rows 1 to 7), a second
      - Rows are keyed by arc and slew class (``numthreshwave:drive:KIT/CELL/ARC@CLASS``), and only the points of a listed arc in its listed class are listed misses.
      - ``tests/test_sweep.py::test_listed_class_passes_and_another_class_fails``, and the same arc through real ngspice runs in ``test_listed_arc_runs_as_a_listed_miss_and_a_second_sweep_starts_no_ngspice``.
      - fixed
+   * - M5
+     - The sky130 buf_8 A to X rising gate delay on ``pi:Cn=2f,R=1022,Cf=200f`` by the anchored step moved from −2.7 % to −19.4 % as C_o went over the 5.1 to 10.8 fF that small-signal runs give at different biases, so a C_o set by hand or from one bias decides the result.
+     - medium
+     - C_o is fitted per arc and edge during characterisation on six points of its own (three pi loads from the solved range at 50 ps and 800 ps), never on a gate load, and stored in the table file with its unit, loads and slews. The ac charge per volt over the swing stands beside it as the second determination.
+     - ``tests/test_calibrate.py`` (the calibration loads, their overlap with a gate load as an error, the fit in both orders of two valleys, and C_o against its ac determination on both buf_8 rising arcs), ``tests/test_sweep.py::test_grid_row_on_a_calibration_load_is_refused``, and the current source's gate of ``make sweep``.
+     - fixed
+   * - M6
+     - The ideal 2 kΩ resistor driver's table on ``pi:Cn=20f,R=500,Cf=480f``, stepped in sub-steps of 0.01 of the swing, put the wire delay 4.6 % off its exact value, because the current jumps at every threshold and a voltage-stepping solve stalls there.
+     - high
+     - One step per threshold interval, with both currents read on that interval's curve.
+     - ``tests/test_current.py``: the resistor driver against its exact solution within 1 % on both edges on three pi loads and a ladder, and the wire delay of this case within 0.5 % (0.17 %).
+     - fixed
+   * - M7
+     - C_o from an ac run of the output (6.27 fF sky130 buf_8, 15.0 fF IHP buf_8) put buf_8 rising on ``pi:Cn=2f,R=1022,Cf=200f`` at −9.0 % gate delay (sky130) and −18.3 % near-end slew (IHP). The bounds held only for C_o from 3.2 to 5.4 fF and from 8.7 to 12.9 fF.
+     - high
+     - C_o is an effective value fitted on RC loads of its own, and the ac determination (6.20 fF and 15.01 fF here, at 11 biases and 100 MHz) must agree with it within a factor of 2. An arc where the two disagree fails the current source's gate unless it stands on the list as ``numthreshwave:current-co:KIT/CELL/ARC``.
+     - ``tests/test_calibrate.py::test_output_capacitance_agrees_with_its_ac_determination`` and ``test_ac_capacitance_against_a_transient_step``, ``tests/test_sweep.py::test_output_capacitance_disagreement_just_past_a_factor_of_two_fails``, and the gate. The fitted C_o of buf_8 rising is 4.89 fF on sky130 and 12.80 fF on IHP. Eight fall arcs of the two-stage cells that CI does not rebuild (sky130 and2_4 and mux2_1, IHP mux2_1) disagree by 2.08 to 2.46 times and stand on the list.
+     - fixed for the CI cells. The eight arcs stand on the list.
+   * - M9
+     - The budget rows added up to 26.8 to 32.3 min on idle cores before the current source, and its solves at 10 times MVTM on 1,500 points would add 4 min.
+     - medium
+     - The RC solver steps the chain in its modes instead of by a matrix exponential, and takes a single node in scalars, which makes an MVTM solve on a pi load about six times cheaper. The current source costs about the same as MVTM a solve (``bench/drive.py``).
+     - The CI time per step in the closing note, ``reports/drive-bench.md`` and the ``numthreshwave:budget:ci_time`` row while CI takes more than 30 minutes on 2 idle cores.
+     - open while the budget row stands.

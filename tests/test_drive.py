@@ -29,15 +29,18 @@ def test_example_nand2_meets_the_drive_bounds(kit, bounds):
     print(drive.report(result, bounds))
     for figure in metrics.FIGURES:
         pct, ps = metrics.bound(bounds, "drive", figure)
-        value, reference = result.methods["MVTM"].get(figure), result.methods["ngspice"].get(figure)
-        assert metrics.within(value, reference, pct, ps), f"MVTM {figure} {value * 1e12:.2f} ps against {reference * 1e12:.2f} ps"
+        for method in ("MVTM", "current source"):
+            value, reference = result.methods[method].get(figure), result.methods["ngspice"].get(figure)
+            assert metrics.within(value, reference, pct, ps), \
+                f"{method} {figure} {value * 1e12:.2f} ps against {reference * 1e12:.2f} ps"
 
 
-def test_command_prints_three_methods_and_the_limits(capsys):
+def test_command_prints_four_methods_and_the_limits(capsys):
     code, out, _err = run_cli(capsys, "--kit", "ihp-sg13g2", "--cell", "sg13g2_nand2_1", "--arc", "A:Y:fall",
                               "--slew", "20p", "--load", EXAMPLE)
     assert code == 0
-    for words in ("gate delay", "near-end slew", "wire delay", "MVTM", "Ceff", "ngspice", "limits:",
+    for words in ("gate delay", "near-end slew", "wire delay", "MVTM", "current ps", "Ceff", "ngspice", "C_o",
+                  "limits:",
                   "the input is a ramp", "the output is monotonic"):
         assert words in out
 
@@ -193,22 +196,27 @@ def test_impossible_when_on_xor2_is_a_clear_error(capsys, when, message):
 
 
 def test_listed_arc_is_solved_and_printed_as_a_listed_miss(tmp_path):
-    # IHP inv_2 rising on this load misses by about -10.8 % gate delay at 20 ps
+    # IHP inv_2 rising on this load misses at 20 ps by MVTM and by the table current source
     pending = tmp_path / "pending"
-    pending.write_text("numthreshwave:drive:ihp-sg13g2/sg13g2_inv_2/A-Y-rise@20p  gate delay -10.8 % planted here\n")
+    pending.write_text("numthreshwave:drive:ihp-sg13g2/sg13g2_inv_2/A-Y-rise@20p  gate delay -10.8 % planted here\n"
+                       "numthreshwave:current:ihp-sg13g2/sg13g2_inv_2/A-Y-rise@20p  gate delay -6.9 % planted here\n")
+    listed = {word: drive.listed_arcs(pending, word) for _name, word in drive.GATED}
     load = rc.parse_load("pi:Cn=3.1f,R=1397,Cf=200.2f")
-    result = drive.solve("ihp-sg13g2", "inv_2", "A:Y:rise", 20e-12, load, listed=drive.listed_arcs(pending))
+    result = drive.solve("ihp-sg13g2", "inv_2", "A:Y:rise", 20e-12, load, listed=listed)
     text = drive.report(result, metrics.load_bounds())
     print(text)
-    assert result.listed == "gate delay -10.8 % planted here"
-    assert "ngspice" in result.methods and "listed miss" in text and "MISS" not in text
+    assert result.listed == {"MVTM": "gate delay -10.8 % planted here",
+                             "current source": "gate delay -6.9 % planted here"}
+    assert "ngspice" in result.methods and "current source" in result.methods
+    assert "MVTM listed miss" in text and "MISS" not in text
+    assert "numthreshwave:current:ihp-sg13g2/sg13g2_inv_2/A-Y-rise@20p" in text
 
     # the same arc in another slew class is not listed
     other = drive.solve("ihp-sg13g2", "inv_2", "A:Y:rise", 500e-12, rc.parse_load("pi:Cn=2f,R=1022,Cf=200f"),
-                        listed=drive.listed_arcs(pending))
+                        listed=listed)
     text = drive.report(other, metrics.load_bounds())
     print(text)
-    assert other.listed is None and other.key.endswith("@500p") and "MISS" in text
+    assert other.listed == {} and other.key.endswith("@500p") and "MVTM MISS" in text
 
 
 def test_missing_pending_list_is_an_error(tmp_path):

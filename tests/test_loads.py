@@ -87,3 +87,42 @@ def test_falling_source_crosses_downwards():
     falling = network.far_crossing([0.0, 20e-12], [1.0, 0.0], 0.7)
     print(f"  rising to 0.3 at {rising * 1e12:.4f} ps, falling to 0.7 at {falling * 1e12:.4f} ps")
     assert falling == pytest.approx(rising, rel=1e-9)
+
+
+def van_loan(network, state, start, end, duration):
+    """Steps the chain by the matrix exponential of its augmented matrix, the solver's former method."""
+    import numpy as np
+    from scipy.linalg import expm
+
+    n = network.size
+    conductance, coupling = np.zeros((n, n)), np.zeros(n)
+    for k, resistor in enumerate(network.resistors):
+        conductance[k, k] += 1 / resistor
+        if k == 0:
+            coupling[0] += 1 / resistor
+        else:
+            conductance[k - 1, k - 1] += 1 / resistor
+            conductance[k, k - 1] -= 1 / resistor
+            conductance[k - 1, k] -= 1 / resistor
+    matrix = np.zeros((n + 2, n + 2))
+    matrix[:n, :n] = -conductance / network.caps[:, None]
+    matrix[:n, n] = coupling / network.caps
+    matrix[n, n + 1] = 1.0
+    return (expm(matrix * duration) @ np.concatenate([state, [start, (end - start) / duration]]))[:n]
+
+
+@pytest.mark.parametrize("text", ["pi:Cn=2f,R=1022,Cf=200f", "pi:Cn=0.6f,R=20,Cf=0.3f",
+                                  "ladder:Cn=2f,R=1022,C=100f,Cf=100f,N=8", "ladder:Cn=0.6f,R=20,C=0.3f,Cf=0.3f,N=4"])
+def test_modal_step_matches_the_matrix_exponential(text):
+    import numpy as np
+
+    network = rc.parse_load(text).network
+    rng = np.random.default_rng(20261221)
+    worst = 0.0
+    for duration in np.geomspace(1e-16, 1e-8, 17):
+        state = rng.uniform(0.0, 1.0, network.size)
+        for start, end in ((0.2, 0.7), (0.9, 0.1), (0.5, 0.5)):
+            found = network.step(state, start, end, duration)
+            worst = max(worst, float(np.max(np.abs(found - van_loan(network, state, start, end, duration)))))
+    print(f"  {text}: largest difference {worst:.2e} of the swing")
+    assert worst < 1e-13

@@ -297,9 +297,9 @@ def characterise_counts(out):
 def test_one_session_per_cell_and_none_when_cached(build, tmp_path, monkeypatch):
     small_grid(monkeypatch)
 
-    # characterise from an empty cache
+    # characterise from an empty cache: the cell's session, then the reference and ac sessions of C_o
     first, _run = characterise_counts(tmp_path / "first")
-    assert first["sessions"] == "1"
+    assert first["sessions"] == "3"
     assert int(first["blocks"]) > 3 and first["cached_blocks"] == "0"
 
     # characterise again
@@ -319,12 +319,12 @@ def test_one_session_per_cell_and_none_when_cached(build, tmp_path, monkeypatch)
 def test_split_cell_loads_twice_and_matches_one_session(build, tmp_path, monkeypatch):
     small_grid(monkeypatch)
 
-    # characterise nand2_1 alone on two workers, so its two pin pairs split
+    # characterise nand2_1 alone on two workers, so its two pin pairs split; C_o takes two more
     split = tmp_path / "split"
     assert cli.main(["characterise", "--kit", IHP, "--cells", "nand2_1", "--out", str(split), "--jobs", "2"]) == 0
     row = next(csv.DictReader((split / "characterise.csv").open()))
     print(f"split: sessions {row['sessions']}, blocks {row['blocks']}, grids {row['grids']}")
-    assert row["sessions"] == "2"
+    assert row["sessions"] == "4"
     assert row["grids"].startswith("A-Y:") and " B-Y:" in row["grids"]
 
     # characterise it again on one worker: every block is the same, so all come from the cache

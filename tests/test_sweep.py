@@ -28,14 +28,21 @@ def generator(name):
 
 
 def record(kit="sky130A", cell="sky130_fd_sc_hd__inv_2", arc="A-Y-fall", slew_class="20p", mvtm=(100.0, 100.0, 100.0),
-           spice=(100.0, 100.0, 100.0), status="ok", load="pi:Cn=2f,R=342,Cf=200f"):
-    """Builds one parsed results row with the given MVTM and ngspice figures in ps."""
+           spice=(100.0, 100.0, 100.0), status="ok", load="pi:Cn=2f,R=342,Cf=200f", current=None, co=(1.2, 1.3)):
+    """Builds one parsed results row with the given MVTM, current source and ngspice figures in ps.
+
+    The current source takes the MVTM figures where none are given; co holds C_o and its ac
+    determination in fF.
+    """
     row = {name: None for name in sweep.COLUMNS}
     row.update(kit=kit, cell=cell, arc=arc, when="no side inputs", origin="test", slew_class=slew_class,
                slew_ps=dict(metrics.SLEW_CLASSES)[slew_class] * 1e12, load=load, total_ff=202.0, status=status,
-               mvtm_low_crossing_error_ps=0.0, mvtm_high_crossing_error_ps=0.0, mvtm_cdp_max_ff=1.0, ceff_ff=1.0)
-    for figure, mine, theirs in zip(metrics.FIGURES, mvtm, spice):
+               mvtm_low_crossing_error_ps=0.0, mvtm_high_crossing_error_ps=0.0, mvtm_cdp_max_ff=1.0, ceff_ff=1.0,
+               current_low_crossing_error_ps=0.0, current_high_crossing_error_ps=0.0, current_clamps=0.0,
+               current_co_ff=co[0], current_co_ac_ff=co[1])
+    for figure, mine, source, theirs in zip(metrics.FIGURES, mvtm, current or mvtm, spice):
         row[f"mvtm_{figure}_ps"] = mine
+        row[f"current_{figure}_ps"] = source
         row[f"ceff_{figure}_ps"] = mine
         row[f"ngspice_{figure}_ps"] = theirs
     return row
@@ -254,13 +261,13 @@ def test_listed_class_passes_and_another_class_fails():
     sweep.report_verdict(verdict, echo=lines.append)
     print("  " + "\n  ".join(lines))
     assert verdict.passed and [item[0] for item in verdict.listed_misses] == [key]
-    assert any(line.startswith(f"sweep: listed miss {key}") for line in lines)
+    assert any(line.startswith(f"sweep: MVTM listed miss numthreshwave:drive:{key}") for line in lines)
 
     # the same arc missing in another class
     verdict = sweep.judge([slow, fast], BOUNDS, listed, SWEPT)
     print(f"  {verdict.failures}")
     assert not verdict.passed
-    assert verdict.failures == [f"sky130A/sky130_fd_sc_hd__inv_2/A-Y-fall@20p misses and is not listed: "
+    assert verdict.failures == [f"numthreshwave:drive:sky130A/sky130_fd_sc_hd__inv_2/A-Y-fall@20p misses and is not listed: "
                                 f"{sweep.worst(sweep.errors_of(fast, BOUNDS)).text()}"]
 
 
@@ -285,6 +292,76 @@ def test_listed_row_naming_no_swept_arc_fails():
     assert not verdict.passed and "names no arc" in verdict.failures[0]
 
 
+# the table current source's gate
+
+def test_current_source_is_judged_apart_from_mvtm():
+    # MVTM within its bounds and the current source 8 % off, then the other way round
+    key = "sky130A/sky130_fd_sc_hd__inv_2/A-Y-fall@20p"
+    source_miss = record(current=(92.0, 100.0, 100.0))
+    mvtm_miss = record(mvtm=(92.0, 100.0, 100.0), current=(100.0, 100.0, 100.0))
+    for found, failing in ((source_miss, "current"), (mvtm_miss, "mvtm")):
+        verdicts = {method: sweep.judge([found], BOUNDS, {}, SWEPT, method) for method, _word in sweep.GATED}
+        print(f"  {failing} misses: " + "; ".join(f"{method} {verdict.failures}" for method, verdict in verdicts.items()))
+        assert [method for method, verdict in verdicts.items() if not verdict.passed] == [failing]
+        word = sweep.ROW_WORD[failing]
+        assert verdicts[failing].failures[0].startswith(f"numthreshwave:{word}:{key} misses and is not listed")
+
+    # a row of the current source lists its miss and leaves MVTM's gate alone
+    verdict = sweep.judge([source_miss], BOUNDS, {key: "gate delay -8 % here"}, SWEPT, "current")
+    assert verdict.passed and [item[0] for item in verdict.listed_misses] == [key]
+    assert sweep.pending_rows(sweep.judge([source_miss], BOUNDS, {}, SWEPT, "current"), "test", "current")[0] \
+        .startswith(f"numthreshwave:current:{key}  gate delay -8.0 %")
+
+
+@pytest.mark.parametrize("co, agrees", [((1.0, 1.999), True), ((1.999, 1.0), True), ((1.0, 2.001), False),
+                                        ((2.001, 1.0), False)])
+def test_output_capacitance_disagreement_just_past_a_factor_of_two_fails(co, agrees):
+    verdict = sweep.judge([record(co=co)], BOUNDS, {}, SWEPT, "current")
+    print(f"  C_o {co[0]} fF, ac {co[1]} fF: {verdict.failures}")
+    assert verdict.passed == agrees
+    if not agrees:
+        assert "numthreshwave:current-co:sky130A/sky130_fd_sc_hd__inv_2/A-Y-fall is not listed" in verdict.failures[0]
+
+
+def test_listed_disagreement_passes_and_a_mended_one_fails():
+    key = "sky130A/sky130_fd_sc_hd__inv_2/A-Y-fall"
+    listed = {key: "C_o 0.8 fF against ac 1.96 fF here"}
+    verdict = sweep.judge([record(co=(0.8, 1.96))], BOUNDS, {}, SWEPT, "current", listed)
+    print(f"  listed: {verdict.listed_disagreements}")
+    assert verdict.passed and [item[0] for item in verdict.listed_disagreements] == [key]
+    verdict = sweep.judge([record(co=(1.2, 1.3))], BOUNDS, {}, SWEPT, "current", listed)
+    print(f"  mended: {verdict.failures}")
+    assert not verdict.passed and "C_o and its ac determination agree; remove the row" in verdict.failures[0]
+
+
+@pytest.mark.parametrize("row, message", [
+    ("numthreshwave:current-co:sky130A/sky130_fd_sc_hd__inv_2  C_o off here", "is not keyed"),
+    ("numthreshwave:current-co:sky130A/sky130_fd_sc_hd__inv_2/A-Y-fall@20p  C_o off here", "is not keyed"),
+])
+def test_garbled_disagreement_row_fails(tmp_path, row, message):
+    path = tmp_path / "pending"
+    path.write_text(row + "\n")
+    with pytest.raises(sweep.SweepError, match=message) as caught:
+        sweep.listed_agreements(path)
+    print(f"  {caught.value}")
+
+
+def test_grid_row_on_a_calibration_load_is_refused(tmp_path):
+    # a row on one of inv_2's calibration loads cannot judge the current source
+    path = drive.table_path("ihp-sg13g2", "sg13g2_inv_2")
+    assert path is not None, "no table of sg13g2_inv_2; run make characterise-ci first"
+    [table] = [arc for pair in tables.load(path).pairs for arc in pair.arcs if arc.name == "A-Y-rise"]
+    text = table.calibration["loads"][0]
+    grid = tmp_path / "grid.csv"
+    grid.write_text(HEADER + f'\nihp-sg13g2,sg13g2_inv_2,A-Y-rise,20p,"{text}",case\n'
+                    + 'ihp-sg13g2,sg13g2_inv_2,A-Y-fall,20p,"pi:Cn=100f,R=342,Cf=200f",case\n')
+    pending = tmp_path / "pending"
+    pending.write_text("")
+    with pytest.raises(sweep.SweepError, match="is a calibration load of C_o") as caught:
+        sweep.run([grid], ["ihp-sg13g2"], ["inv_2"], out=tmp_path / "out", pending=pending, jobs=1)
+    print(f"  {caught.value}")
+
+
 # Ceff and MVTM against a hand calculation
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
@@ -307,7 +384,7 @@ def test_ceff_and_mvtm_on_a_capacitor_match_the_closed_form(edge):
     print(f"  {edge}: by hand {gate * 1e3:.3f} ps, {slope * 1e3:.3f} ps; Ceff {made['ceff_gate_delay_ps']} ps, "
           f"{made['ceff_near_end_slew_ps']} ps, wire {made['ceff_wire_delay_ps']} ps; MVTM {made['mvtm_gate_delay_ps']} ps")
     assert made["status"] == "ok"
-    for method in ("ceff", "mvtm"):
+    for method in ("ceff", "mvtm", "current"):
         assert float(made[f"{method}_gate_delay_ps"]) == pytest.approx(gate * 1e3, rel=1e-4)
         assert float(made[f"{method}_near_end_slew_ps"]) == pytest.approx(slope * 1e3, rel=1e-4)
         assert abs(float(made[f"{method}_wire_delay_ps"])) < 1e-6
@@ -327,26 +404,33 @@ def test_listed_arc_runs_as_a_listed_miss_and_a_second_sweep_starts_no_ngspice(t
     grid = tmp_path / "grid.csv"
     grid.write_text(SMALL_GRID)
     pending = tmp_path / "pending"
-    pending.write_text("numthreshwave:drive:ihp-sg13g2/sg13g2_inv_2/A-Y-rise@20p  gate delay -10.8 % off the grid\n")
+    pending.write_text("numthreshwave:drive:ihp-sg13g2/sg13g2_inv_2/A-Y-rise@20p  gate delay -10.8 % off the grid\n"
+                       "numthreshwave:current:ihp-sg13g2/sg13g2_inv_2/A-Y-rise@20p  gate delay -6.9 % off the grid\n")
     runs = []
     for number in (1, 2):
         print(f"  sweep {number}")
-        verdict, records, stats = sweep.run([grid], ["ihp-sg13g2"], ["inv_2"], out=tmp_path / "out", pending=pending,
-                                            jobs=1, commit="test")
+        verdicts, records, stats = sweep.run([grid], ["ihp-sg13g2"], ["inv_2"], out=tmp_path / "out",
+                                             pending=pending, jobs=1, commit="test")
         lines = []
-        sweep.report_verdict(verdict, echo=lines.append)
+        for method, _word in sweep.GATED:
+            sweep.report_verdict(verdicts[method], echo=lines.append, method=method)
         print("  " + "\n  ".join(lines))
-        runs.append((verdict, records, stats))
+        runs.append((verdicts, records, stats))
 
-    # the listed class is a listed miss, the other class of the same arc fails
-    verdict, records, stats = runs[0]
+    # the listed class is a listed miss of both methods; MVTM fails in the other class of the same arc
+    verdicts, records, stats = runs[0]
     assert len(records) == 3 and all(record["status"] == "ok" for record in records)
-    assert [key for key, _reason, _found in verdict.listed_misses] == ["ihp-sg13g2/sg13g2_inv_2/A-Y-rise@20p"]
-    assert [failure.split(" ")[0] for failure in verdict.failures] == ["ihp-sg13g2/sg13g2_inv_2/A-Y-rise@500p"]
+    for method, _word in sweep.GATED:
+        assert [key for key, _reason, _found in verdicts[method].listed_misses] == \
+            ["ihp-sg13g2/sg13g2_inv_2/A-Y-rise@20p"]
+    assert [failure.split(" ")[0] for failure in verdicts["mvtm"].failures] == \
+        ["numthreshwave:drive:ihp-sg13g2/sg13g2_inv_2/A-Y-rise@500p"]
+    assert verdicts["current"].passed
 
     # the outputs are written, and the second sweep takes every block from the cache
     summary = (tmp_path / "out" / "summary.md").read_text()
-    assert "## Accuracy gate: FAILED" in summary and "A-Y-rise@500p" in summary
+    assert "## Accuracy gate of MVTM: FAILED" in summary and "A-Y-rise@500p" in summary
+    assert "## Accuracy gate of current source: passed" in summary
     assert (tmp_path / "out" / "ihp-sg13g2" / "sg13g2_inv_2_gate_delay.png").is_file()
     second = runs[1][2]
     print(f"  second sweep: {second.get('sessions', 0)} sessions, {second.get('cached_blocks', 0)} cached blocks")

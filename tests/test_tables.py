@@ -132,11 +132,31 @@ def test_outside_axis_names_value_and_range(small, share, slew, load, axis, valu
     ("tables_no_range.mvtm.json", "no solved range"),
     ("tables_no_max_capacitance.mvtm.json", "no max_capacitance"),
     ("tables_negative_range.mvtm.json", "not a positive number"),
+    ("tables_no_output_capacitance.mvtm.json", "A-Y-fall has no output capacitance C_o"),
+    ("tables_zero_output_capacitance.mvtm.json", "A-Y-rise has an output capacitance C_o of 0.0 pF"),
+    ("tables_negative_output_capacitance.mvtm.json", "A-Y-fall has an output capacitance C_o of -0.0017 pF"),
 ])
 def test_load_refuses_bad_file(name, pattern):
     with pytest.raises(TableError, match=pattern) as caught:
         tables.load(CASES / name)
     print(f"{name}: {caught.value}")
+
+
+def test_output_capacitance_reads_in_farads(small):
+    rise, fall = small.pairs[0].arcs
+    print(f"C_o rise {rise.output_capacitance:.4g} F (ac {rise.calibration['ac']:.4g} F), "
+          f"fall {fall.output_capacitance:.4g} F")
+    assert (rise.output_edge, fall.output_edge) == ("rise", "fall")
+    assert rise.output_capacitance == pytest.approx(2.1e-15, rel=1e-12)
+    assert fall.output_capacitance == pytest.approx(1.7e-15, rel=1e-12)
+    assert rise.calibration["ac"] == pytest.approx(2.6e-15, rel=1e-12)
+    assert rise.calibration["slews"] == pytest.approx([50e-12, 800e-12], rel=1e-12)
+
+
+def test_calibration_reads_a_file_without_output_capacitance():
+    table = tables.load(CASES / "tables_no_output_capacitance.mvtm.json", calibrated=False).pairs[0].arcs[1]
+    print(f"{table.name}: C_o {table.output_capacitance}")
+    assert table.output_capacitance is None and table.calibration == {}
 
 
 def test_load_refuses_missing_file(tmp_path):

@@ -516,7 +516,22 @@ def characterise_cells(pool, kit_name, names, out_dir, corner_name="tt", netlist
             log(f"{kit_name} {task.cell}: part {task.part + 1} of {task.parts} goes to a worker of its own")
     futures = [(task, pool.submit_call(characterise_part, kit_name, task.cell, task.part, task.parts,
                                        corner_name, netlist)) for task in tasks]
-    found = {}
+
+    # write each cell's tables once its parts are in, then calibrate its C_o on the pool
+    from . import calibrate
+    found, written, calibrations = {}, {}, {}
     for task, future in futures:
         found.setdefault(task.cell, []).append(future.result())
-    return [assemble_cell(kit_name, name, found[name], out_dir, corner_name, netlist) for name in names]
+        if len(found[task.cell]) == task.parts:
+            written[task.cell] = assemble_cell(kit_name, task.cell, found[task.cell], out_dir, corner_name, netlist)
+            calibrations[task.cell] = pool.submit_call(calibrate.calibrate_cell, kit_name, task.cell,
+                                                       written[task.cell][0], calibrate.GATE_GRIDS, netlist)
+    results = []
+    for name in names:
+        path, summary = written[name]
+        calibration = calibrations[name].result()
+        summary["calibration"] = calibration
+        spice.merge_stats(summary["stats"], calibration["stats"])
+        summary["seconds"] += calibration["seconds"]
+        results.append((path, summary))
+    return results

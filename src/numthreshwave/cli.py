@@ -7,7 +7,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import axes, cells, ceff, characterise, drive, kits, liberty, metrics, mvtm, rc, reference, report, spice, sweep, tables
+from . import axes, calibrate, cells, ceff, current, characterise, drive, kits, liberty, metrics, mvtm, rc, reference, report, spice, sweep, tables
 
 
 CSV_COLUMNS = ["kit", "cell", "arcs", "transient_points", "sessions", "blocks", "cached_blocks", "simulated_points",
@@ -92,10 +92,11 @@ def _sweep(args):
     cell_names = [item.strip() for item in (args.cells or "").split(",") if item.strip()] or None
     if not grids or not kit_names:
         raise SystemExit("sweep: --grid and --kits must name at least one file and one kit")
-    verdict, _records, _stats = sweep.run(grids, kit_names, cell_names, args.tables, args.out, args.pending, args.jobs,
-                                          report.commit(), args.report)
-    sweep.report_verdict(verdict)
-    return 0 if verdict.passed else 1
+    verdicts, _records, _stats = sweep.run(grids, kit_names, cell_names, args.tables, args.out, args.pending,
+                                           args.jobs, report.commit(), args.report)
+    for method, _word in sweep.GATED:
+        sweep.report_verdict(verdicts[method], method=method)
+    return 0 if all(verdict.passed for verdict in verdicts.values()) else 1
 
 
 def _not_built(name):
@@ -134,8 +135,9 @@ def main(argv=None):
     command.add_argument("--jobs", type=int, default=None, help="ngspice workers when the cell must be characterised")
     command.set_defaults(handler=_drive)
 
-    command = commands.add_parser("sweep", help="solve every arc on the RC grid by MVTM, single Ceff and ngspice, "
-                                                 "and judge MVTM against the accuracy bounds")
+    command = commands.add_parser("sweep", help="solve every arc on the RC grid by MVTM, the table current source, "
+                                                 "single Ceff and ngspice, and judge MVTM and the current source "
+                                                 "against the accuracy bounds")
     command.add_argument("--grid", required=True, action="append",
                          help="grid or held-out CSV files, comma-separated or given again")
     command.add_argument("--kits", required=True, help=f"comma-separated kits among {', '.join(kits.KITS)}")
@@ -158,7 +160,8 @@ def main(argv=None):
         code = args.handler(args)
     except (kits.KitError, cells.CellError, tables.TableError, spice.SpiceError, characterise.CharacteriseError,
             axes.AxisError, rc.LoadError, drive.DriveError, mvtm.SolveError, ceff.CeffError, metrics.MetricsError,
-            reference.ReferenceRunError, sweep.SweepError) as error:
+            reference.ReferenceRunError, sweep.SweepError, current.CurrentError,
+            calibrate.CalibrationError) as error:
         print(f"numthreshwave {args.command}: error: {error}", file=sys.stderr)
         return 2
     return code or 0

@@ -333,3 +333,37 @@ def reference_control(cell, corner, arc, points, threshold_in, shares, far_share
         expect += [f"{name}_f{i}" for i in range(len(far_shares))]
         stops.append((f"{name}_te", f"{name}_stop"))
     return "\n".join(control), expect, names, stops
+
+
+def output_ac_circuit(cell, corner, output, subckt_text=None):
+    """The cell with DC sources on its inputs and one output forced by a source that also carries the ac signal."""
+    if output not in cell.outputs:
+        raise ValueError(f"{cell.name} has no output {output} (outputs {', '.join(cell.outputs)})")
+    fields = common(cell, corner, subckt_text)
+    fields.update(
+        output=output,
+        output_node=node(output),
+        input_sources="\n".join(f"{source(pin).upper()} {node(pin)} 0 dc 0" for pin in cell.inputs),
+        loads="\n".join(f"{load_name(pin).capitalize()} {node(pin)} 0 1f" for pin in cell.outputs if pin != output),
+    )
+    return template("output_ac.sp").substitute(fields)
+
+
+def output_ac_control(cell, corner, states, biases, frequency):
+    """Writes one ac run per input state and output bias; each prints the output's capacitance there.
+
+    The capacitance is the imaginary part of the forced output's admittance over 2 pi f. The
+    source's branch current flows into its positive node, so the node draws minus that current.
+    """
+    commands, expect = [f"option gmin={number(TRAN_GMIN)}"], []
+    for index, state in enumerate(states):
+        commands += [f"alter {source(pin)} dc = {number(value * corner.vdd)}" for pin, value in sorted(state.items())]
+        for position, volts in enumerate(biases):
+            name = f"c{index}_{position}"
+            commands.append(f"alter vout_src dc = {number(volts)}")
+            commands.append(f"ac lin 1 {number(frequency)} {number(frequency)}")
+            commands.append(f"let {name} = -imag(i(vout_src)) / (2 * pi * {number(frequency)})")
+            commands.append(f"print {name}")
+            commands.append("destroy all")
+            expect.append(name)
+    return "\n".join(commands), expect

@@ -1,11 +1,11 @@
-# One driver and load, three ways
+# One driver and load, four ways
 
 import re
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import cells, ceff, characterise, kits, metrics, mvtm, rc, reference, spice, tables, units
+from . import cells, ceff, characterise, current, kits, metrics, mvtm, rc, reference, spice, tables, units
 
 PENDING = Path(__file__).resolve().parents[2] / "signoff" / "pending"
 LIMITS = ("the input is a ramp", "the output is monotonic", "the slew lies inside the table",
@@ -173,15 +173,22 @@ class Result:
     seconds: dict = field(default_factory=dict)
     reference: object = None
     solved: object = None
-    listed: str = None
+    listed: dict = field(default_factory=dict)
     key: str = ""
 
     def error(self, method, figure):
         return self.methods[method].get(figure) - self.methods["ngspice"].get(figure)
 
 
+GATED = (("MVTM", "drive"), ("current source", "current"))
+
+
 def solve(kit_name, cell_name, arc_text, slew, load, when=None, folder=None, jobs=None, listed=None):
-    """Runs MVTM, single Ceff and the ngspice reference on one arc, slew and load."""
+    """Runs MVTM, the table current source, single Ceff and the ngspice reference on one arc, slew and load.
+
+    listed maps each gated method's row word to its rows, {word: {KIT/CELL/ARC@CLASS: reason}},
+    read from signoff/pending when not given.
+    """
     kit = kits.get(kit_name)
     cell_name = kit.cell_name(cell_name)
     cells.read_subckt(kit, cell_name)
@@ -193,14 +200,16 @@ def solve(kit_name, cell_name, arc_text, slew, load, when=None, folder=None, job
     table = choose_table(cell_tables, input_pin, output_pin, edge, side, slew, load)
 
     # solve a listed arc like any other; its misses in the listed class are printed as listed
-    listed = listed_arcs() if listed is None else listed
+    if listed is None:
+        listed = {word: listed_arcs(method=word) for _name, word in GATED}
     key = listed_key(kit.name, cell_name, table.name, slew)
 
     result = Result(kit.name, cell_name, f"{input_pin}:{output_pin}:{edge}", dict(table.side), slew, load, table,
-                    solved=solved_range(cell_tables, output_pin), listed=listed.get(key), key=key)
+                    solved=solved_range(cell_tables, output_pin), key=key,
+                    listed={name: listed[word][key] for name, word in GATED if key in listed.get(word, {})})
 
-    # solve by both methods on the table
-    for name, method in (("MVTM", mvtm.drive), ("Ceff", ceff.drive)):
+    # solve by each method on the table
+    for name, method in (("MVTM", mvtm.drive), ("current source", current.drive), ("Ceff", ceff.drive)):
         started = time.perf_counter()
         wave = method(table, slew, load)
         result.methods[name] = wave.figures()
@@ -220,39 +229,50 @@ def solve(kit_name, cell_name, arc_text, slew, load, when=None, folder=None, job
 
 
 def report(result, bounds):
-    """Writes the three figures by each method, each error against ngspice, and the method's limits."""
+    """Writes the three figures by each method, each error against ngspice, and the methods' limits."""
     lines = []
     side = state_text(result.side)
     lines.append(f"{result.kit} {result.cell} {result.arc} ({side}), slew {result.slew * 1e12:g} ps, "
                  f"load {result.load.text}")
     lines.append("")
-    header = (f"{'figure':<14} {'MVTM ps':>9} {'Ceff ps':>9} {'ngspice ps':>11}   "
-              f"{'MVTM error':<20} {'Ceff error':<20} {'MVTM bound':<13}")
+    names = ("MVTM", "current source", "Ceff")
+    header = (f"{'figure':<14} {'MVTM ps':>9} {'current ps':>11} {'Ceff ps':>9} {'ngspice ps':>11}   "
+              f"{'MVTM error':<20} {'current error':<20} {'Ceff error':<20} {'bound':<13}")
     lines.append(header)
     for figure in metrics.FIGURES:
         pct, ps = metrics.bound(bounds, "drive", figure)
         reference_value = result.methods["ngspice"].get(figure)
         row = [f"{metrics.LABELS[figure]:<14}"]
-        row += [f"{result.methods[name].get(figure) * 1e12:>9.2f}" for name in ("MVTM", "Ceff")]
+        row += [f"{result.methods[name].get(figure) * 1e12:>{width}.2f}" for name, width in zip(names, (9, 11, 9))]
         row.append(f"{reference_value * 1e12:>11.2f}  ")
-        for name in ("MVTM", "Ceff"):
+        for name in names:
             error = result.error(name, figure)
             share = 100.0 * error / reference_value if reference_value else float("nan")
             row.append(f" {error * 1e12:+7.2f} ps {share:+6.1f} %  ")
-        verdict = "within" if metrics.within(result.methods["MVTM"].get(figure), reference_value, pct, ps) else "MISS"
-        if verdict == "MISS" and result.listed is not None:
-            verdict = "listed miss"
-        row.append(f" {pct:g} % or {ps:g} ps, {verdict}")
+        verdicts = []
+        for name, _word in GATED:
+            verdict = "within" if metrics.within(result.methods[name].get(figure), reference_value, pct, ps) else "MISS"
+            if verdict == "MISS" and name in result.listed:
+                verdict = "listed miss"
+            verdicts.append(f"{'MVTM' if name == 'MVTM' else 'current'} {verdict}")
+        row.append(f" {pct:g} % or {ps:g} ps: {', '.join(verdicts)}")
         lines.append(" ".join(row))
     lines.append("")
-    if result.listed is not None:
-        lines.append(f"listed in signoff/pending as numthreshwave:drive:{result.key} ({result.listed}), "
-                     f"so an MVTM miss in slew class {result.key.rpartition('@')[2]} does not fail")
+    slew_class = result.key.rpartition("@")[2]
+    for name, word in GATED:
+        if name in result.listed:
+            lines.append(f"listed in signoff/pending as numthreshwave:{word}:{result.key} ({result.listed[name]}), "
+                         f"so a {name} miss in slew class {slew_class} does not fail")
     capacitances = result.waves["MVTM"].details["capacitances"]
     lines.append(f"MVTM Cd,p {capacitances.min() * 1e15:.2f} to {capacitances.max() * 1e15:.2f} fF over "
                  f"{len(capacitances)} steps; Ceff {result.waves['Ceff'].details['ceff'] * 1e15:.2f} fF after "
                  f"{result.waves['Ceff'].details['iterations']} iterations")
+    source = result.waves["current source"].details
     table = result.table
+    lines.append(f"current source C' {source['loads'].min() * 1e15:.2f} to {source['loads'].max() * 1e15:.2f} fF "
+                 f"over {len(source['loads'])} intervals, {source['clamps']['bottom']} clamps at the axis bottom and "
+                 f"{source['clamps']['top']} at its top; C_o {source['output_capacitance'] * 1e15:.2f} fF "
+                 f"(ac {table.calibration['ac'] * 1e15:.2f} fF)")
     lines.append(f"limits: {'; '.join(LIMITS)} (slew {table.slews[0] * 1e12:g} to {table.slews[-1] * 1e12:g} ps; "
                  f"solved range {result.solved.text()}; load axis {table.loads[0] * 1e15:g} to "
                  f"{table.loads[-1] * 1e15:.1f} fF)")

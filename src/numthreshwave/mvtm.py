@@ -1,5 +1,7 @@
 # Voltage-stepping driver solve
 
+import bisect
+
 import numpy as np
 from scipy.optimize import brentq
 
@@ -32,14 +34,23 @@ class Driver:
         self.bottom = float(table.loads[0])
         self.top = float(table.loads[-1])
 
+        # keep plain lists for the lookups, which run thousands of times a solve
+        self._axis = [float(load) for load in table.loads]
+        self._rows = self.grid.tolist()
+
     def time(self, k, load):
         """Gives the crossing of threshold k at a load inside the axis."""
         if self.top < load <= self.top * (1 + EDGE_SHARE):
             load = self.top
         elif self.bottom * (1 - EDGE_SHARE) <= load < self.bottom:
             load = self.bottom
-        j, w = tables.locate(self.loads, load, "load")
-        return float((1 - w) * self.grid[j, k] + w * self.grid[j + 1, k])
+        axis = self._axis
+        if not axis[0] <= load <= axis[-1]:
+            j, w = tables.locate(self.loads, load, "load")
+        else:
+            j = min(bisect.bisect_right(axis, load) - 1, len(axis) - 2)
+            w = (load - axis[j]) / (axis[j + 1] - axis[j])
+        return (1 - w) * self._rows[j][k] + w * self._rows[j + 1][k]
 
     def span(self, k, load):
         """Gives the time from threshold k to threshold k + 1 at one load."""

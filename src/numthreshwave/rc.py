@@ -1,16 +1,19 @@
 # RC loads and their exact response
 
+import math
 import re
 from dataclasses import dataclass
 from functools import cached_property
 
 import numpy as np
-from scipy.linalg import expm
 from scipy.optimize import brentq
 
 from . import units
 
 MAX_CAPACITANCE = 1e-9
+
+# below this product of a mode's rate and the step, its ramp response is taken from a series
+SERIES_LIMIT = 1e-3
 
 # doublings of the settling span when a crossing lies after the source's last point
 MAX_DOUBLINGS = 60
@@ -126,8 +129,9 @@ class Network:
 
     Node k (k = 1..n) has capacitance caps[k-1] to ground and resistor resistors[k-1] to node k-1.
     The far end is node n, or node 0 when the chain has no resistor. Each segment of a
-    piecewise-linear source is solved exactly by the exponential of an augmented matrix
-    (Van Loan's construction) holding the states, the source value and its slope.
+    piecewise-linear source is solved exactly in the chain's modes: C^-1/2 G C^-1/2 is
+    symmetric, so its eigenvectors give real decaying modes, and a ramp's response in each
+    mode has a closed form.
     """
 
     def __init__(self, near, resistors, caps):
@@ -153,10 +157,14 @@ class Network:
                 conductance[k - 1, k - 1] += g
                 conductance[k, k - 1] -= g
                 conductance[k - 1, k] -= g
-        self.matrix = np.zeros((n + 2, n + 2))
-        self.matrix[:n, :n] = -conductance / self.caps[:, None]
-        self.matrix[:n, n] = coupling / self.caps
-        self.matrix[n, n + 1] = 1.0
+        # split the chain into modes
+        root = np.sqrt(self.caps)
+        rates, vectors = np.linalg.eigh(conductance / root[:, None] / root[None, :])
+        self.rates = rates
+        self.to_nodes = vectors / root[:, None]
+        self.to_modes = vectors.T * root[None, :]
+        self.drive = self.to_modes @ (coupling / self.caps)
+        self.single_rate = float(rates[0]) if n == 1 else None
 
     @property
     def total(self):
@@ -172,8 +180,25 @@ class Network:
         if duration <= 0:
             raise LoadError(f"a source segment of {duration:.3g} s has no length")
         slope = (end - start) / duration
-        augmented = np.concatenate([state, [start, slope]])
-        return (expm(self.matrix * duration) @ augmented)[: self.size]
+
+        # take a single node in scalars, which is several times faster for the pi loads
+        if self.size == 1:
+            x = self.single_rate * duration
+            second = (0.5 * (1 - x / 3 * (1 - x / 4 * (1 - x / 5))) if x < SERIES_LIMIT
+                      else (x + math.expm1(-x)) / (x * x))
+            return np.array([math.exp(-x) * float(state[0]) - start * math.expm1(-x)
+                             + slope * self.single_rate * duration * duration * second])
+
+        # decay each mode and add its response to the ramp
+        x = self.rates * duration
+        decay = np.exp(-x)
+        first = -np.expm1(-x) / self.rates
+        small = x < SERIES_LIMIT
+        safe = np.where(small, 1.0, x)
+        second = duration ** 2 * np.where(small, 0.5 * (1 - x / 3 * (1 - x / 4 * (1 - x / 5))),
+                                          (x + np.expm1(-x)) / safe ** 2)
+        modes = decay * (self.to_modes @ state) + self.drive * (start * first + slope * second)
+        return self.to_nodes @ modes
 
     def charge(self, state, start, end, duration):
         """Gives the charge that the source delivers over one segment, and the node voltages at its end.

@@ -4,20 +4,29 @@ import csv
 import json
 import math
 import time
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from . import cells, ceff, characterise, drive, kits, metrics, mvtm, reference, rc, spice, tables, units
+from . import calibrate, cells, ceff, characterise, current, drive, kits, metrics, mvtm, reference, rc, spice, tables, units
 
 ANY = "*"
 GRID_COLUMNS = ("kit", "cell", "arc", "slew", "load", "origin")
-METHODS = (("mvtm", "MVTM"), ("ceff", "Ceff"), ("ngspice", "ngspice"))
+METHODS = (("mvtm", "MVTM"), ("current", "current source"), ("ceff", "Ceff"), ("ngspice", "ngspice"))
+LABEL = dict(METHODS)
+
+# gated methods and the word of their rows in the pending list
+GATED = (("mvtm", "drive"), ("current", "current"))
+ROW_WORD = dict(GATED)
+AGREEMENT_WORD = "current-co"
+
 COLUMNS = (["kit", "cell", "arc", "when", "origin", "slew_class", "slew_ps", "load", "total_ff", "status"]
            + [f"{method}_{figure}_ps" for method, _label in METHODS for figure in metrics.FIGURES]
-           + ["mvtm_low_crossing_error_ps", "mvtm_high_crossing_error_ps", "mvtm_cdp_max_ff", "ceff_ff"])
-NUMBERS = [name for name in COLUMNS if name.endswith(("_ps", "_ff"))]
+           + ["mvtm_low_crossing_error_ps", "mvtm_high_crossing_error_ps", "mvtm_cdp_max_ff",
+              "current_low_crossing_error_ps", "current_high_crossing_error_ps", "current_clamps",
+              "current_co_ff", "current_co_ac_ff", "ceff_ff"])
+NUMBERS = [name for name in COLUMNS if name.endswith(("_ps", "_ff")) or name == "current_clamps"]
 OK = "ok"
 
 
@@ -143,6 +152,20 @@ def point_row(kit_name, table, row, found):
     except (mvtm.SolveError, tables.TableError, metrics.MetricsError) as error:
         problems.append(f"MVTM: {error}")
 
+    # solve by the table current source
+    try:
+        wave = current.drive(table, row.slew, row.load)
+        for figure, value in vars(wave.figures()).items():
+            record[f"current_{figure}_ps"] = number(value * 1e12)
+        low, high = crossing_errors(wave, found)
+        record["current_low_crossing_error_ps"] = number(low * 1e12)
+        record["current_high_crossing_error_ps"] = number(high * 1e12)
+        record["current_clamps"] = str(sum(wave.details["clamps"].values()))
+        record["current_co_ff"] = number(table.output_capacitance * 1e15)
+        record["current_co_ac_ff"] = number(table.calibration["ac"] * 1e15)
+    except (current.CurrentError, mvtm.SolveError, tables.TableError, metrics.MetricsError) as error:
+        problems.append(f"current source: {error}")
+
     # solve by single Ceff
     try:
         single = ceff.drive(table, row.slew, row.load)
@@ -178,7 +201,14 @@ def sweep_cell(kit_name, cell_name, table_path, rows):
                         raise SweepError(f"{row.where}: load {row.load.text} lies outside the solved range of "
                                          f"{cell_name} {table.output}: {'; '.join(passed)}")
 
-                # run ngspice, then both methods on the table
+                # refuse a row on a load that C_o was calibrated on
+                calibrated = [rc.parse_load(text) for text in table.calibration.get("loads", [])]
+                for row in chosen:
+                    if any(calibrate.same_load(row.load, load) for load in calibrated):
+                        raise SweepError(f"{row.where}: load {row.load.text} is a calibration load of C_o on "
+                                         f"{cell_name} {table.name}, so it cannot judge the table current source")
+
+                # run ngspice, then every method on the table
                 arc = cells.Arc(table.input, table.output, table.output_edge, table.input_edge, dict(table.side))
                 clock = time.time()
                 found = reference.run(setup_, cell, arc, [(row.slew, row.load) for row in chosen], table=table,
@@ -189,7 +219,7 @@ def sweep_cell(kit_name, cell_name, table_path, rows):
                 records += made
                 failed = sum(record["status"] != OK for record in made)
                 log(f"sweep: {kit_name} {cell_name} {table.name}: {len(made)} points, ngspice {spent:.1f} s, "
-                    f"MVTM and Ceff {time.time() - clock:.1f} s" + (f", {failed} not solved" if failed else ""))
+                    f"MVTM, current source and Ceff {time.time() - clock:.1f} s" + (f", {failed} not solved" if failed else ""))
         for session in sessions.open.values():
             spice.merge_stats(stats, session.stats)
     stats["seconds"] = time.time() - started
@@ -269,6 +299,7 @@ class Error:
 
 
 def errors_of(record, bounds, method="mvtm"):
+    """Gives one method's error on each figure of a solved point."""
     found = []
     for figure in metrics.FIGURES:
         pct, ps = metrics.bound(bounds, "drive", figure)
@@ -292,21 +323,26 @@ class Verdict:
     unjudged: list
     misses: dict
     errors: list
+    listed_disagreements: list = field(default_factory=list)
 
     @property
     def passed(self):
         return not self.failures
 
 
-def judge(records, bounds, listed, swept):
-    """Judges MVTM on every point; gives the failures, the listed misses and the rows not judged here.
+def judge(records, bounds, listed, swept, method="mvtm", agreements=None):
+    """Judges one method on every point; gives the failures, the listed misses and the rows not judged here.
 
-    listed maps KIT/CELL/ARC@CLASS to its pending reason; swept holds (kit, cell) for every cell
-    whose results are given. A miss under a listed key is a listed miss, any other miss and any
-    point that was not solved fail, and a listed key of a swept cell with no miss under it fails.
+    listed maps KIT/CELL/ARC@CLASS to its pending reason under the method's word; swept holds
+    (kit, cell) for every cell whose results are given. A miss under a listed key is a listed
+    miss, any other miss and any point that was not solved fail, and a listed key of a swept
+    cell with no miss under it fails. The table current source also fails an arc whose C_o
+    and its ac determination differ by more than calibrate.AGREEMENT either way, unless
+    agreements (KIT/CELL/ARC: reason) lists it.
     """
     if not records:
         raise SweepError("the sweep has no points to judge")
+    word = ROW_WORD[method]
     failures, listed_misses, errors = [], [], []
     misses = {}
     arcs = {}
@@ -316,7 +352,7 @@ def judge(records, bounds, listed, swept):
             failures.append(f"{record['kit']} {record['cell']} {record['arc']} at {record['slew_ps']:g} ps on "
                             f"{record['load']} was not solved: {record['status']}")
             continue
-        found = errors_of(record, bounds)
+        found = errors_of(record, bounds, method)
         errors += found
         for error in found:
             if error.ratio > 1.0:
@@ -327,7 +363,7 @@ def judge(records, bounds, listed, swept):
         if key in listed:
             listed_misses.append((key, listed[key], found))
         else:
-            failures.append(f"{key} misses and is not listed: {worst(found).text()}")
+            failures.append(f"numthreshwave:{word}:{key} misses and is not listed: {worst(found).text()}")
 
     # judge every listed key of a swept cell
     unjudged = []
@@ -337,27 +373,81 @@ def judge(records, bounds, listed, swept):
         if (kit_name, cell_name) not in swept:
             unjudged.append((key, reason))
         elif arc_name not in arcs.get((kit_name, cell_name), set()):
-            failures.append(f"numthreshwave:drive:{key} names no arc that was swept on {kit_name} {cell_name}")
+            failures.append(f"numthreshwave:{word}:{key} names no arc that was swept on {kit_name} {cell_name}")
         elif key not in misses:
-            failures.append(f"numthreshwave:drive:{key} is listed ({reason}), but nothing misses under it; "
+            failures.append(f"numthreshwave:{word}:{key} is listed ({reason}), but nothing misses under it; "
                             f"remove the row")
-    return Verdict(failures, listed_misses, unjudged, misses, errors)
+    listed_disagreements = []
+    if method == "current":
+        agreements = agreements or {}
+        found = disagreements(records)
+        for key, text in found.items():
+            if key in agreements:
+                listed_disagreements.append((key, agreements[key], text))
+            else:
+                failures.append(f"numthreshwave:{AGREEMENT_WORD}:{key} is not listed: {text}")
+        for key, reason in agreements.items():
+            kit_name, cell_name, arc_name = key.split("/", 2)
+            if (kit_name, cell_name) not in swept:
+                unjudged.append((key, reason))
+            elif arc_name not in arcs.get((kit_name, cell_name), set()):
+                failures.append(f"numthreshwave:{AGREEMENT_WORD}:{key} names no arc that was swept on {kit_name} "
+                                f"{cell_name}")
+            elif key not in found:
+                failures.append(f"numthreshwave:{AGREEMENT_WORD}:{key} is listed ({reason}), but C_o and its ac "
+                                f"determination agree; remove the row")
+    return Verdict(failures, listed_misses, unjudged, misses, errors, listed_disagreements)
 
 
-def pending_rows(verdict, commit):
-    """Writes a pending row for every key that misses and is not listed, with its worst error."""
+def disagreements(records):
+    """Gives KIT/CELL/ARC: text for every arc whose C_o lies more than calibrate.AGREEMENT from its ac determination."""
+    found, seen = {}, set()
+    for record in records:
+        key = f"{record['kit']}/{record['cell']}/{record['arc']}"
+        if record["status"] != OK or key in seen:
+            continue
+        seen.add(key)
+        value, second = record["current_co_ff"], record["current_co_ac_ff"]
+        if not (value > 0 and second > 0):
+            found[key] = f"C_o {value:g} fF and its ac determination {second:g} fF must both be above zero"
+        elif max(value / second, second / value) > calibrate.AGREEMENT:
+            found[key] = (f"C_o {value:.3g} fF and its ac determination {second:.3g} fF differ by "
+                          f"{max(value / second, second / value):.2f} times, more than {calibrate.AGREEMENT:g}")
+    return found
+
+
+def listed_agreements(path):
+    """Reads the rows of arcs whose C_o may disagree with its ac determination, as {KIT/CELL/ARC: reason}."""
+    path = Path(path)
+    if not path.is_file():
+        raise SweepError(f"no pending list at {path}")
+    prefix = f"numthreshwave:{AGREEMENT_WORD}:"
+    found = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split(None, 1)
+        if not words or not words[0].startswith(prefix):
+            continue
+        key = words[0][len(prefix):]
+        if key.count("/") != 2 or "@" in key:
+            raise SweepError(f"{path} line {number}: {words[0]} is not keyed as {prefix}KIT/CELL/ARC")
+        found[key] = words[1].strip() if len(words) > 1 else ""
+    return found
+
+
+def pending_rows(verdict, commit, method="mvtm"):
+    """Writes a pending row for every key that misses, with its worst error."""
     rows = []
     for key, found in sorted(verdict.misses.items()):
         error = worst(found)
         record = error.record
-        rows.append(f"numthreshwave:drive:{key}  {metrics.LABELS[error.figure]} {error.share:+.1f} % "
+        rows.append(f"numthreshwave:{ROW_WORD[method]}:{key}  {metrics.LABELS[error.figure]} {error.share:+.1f} % "
                     f"({error.value * 1e12:+.1f} ps) at slew {record['slew_ps']:g} ps on {record['load']} in the "
                     f"sweep at {commit}")
     return rows
 
 
 def histograms(records, bounds, folder):
-    """Draws the MVTM and Ceff errors of every kit, cell and figure, in percent of ngspice, with the bound."""
+    """Draws the errors of every method, kit, cell and figure, in percent of ngspice, with the bound."""
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
@@ -371,7 +461,7 @@ def histograms(records, bounds, folder):
         for figure in metrics.FIGURES:
             pct, _ps = metrics.bound(bounds, "drive", figure)
             shares = {}
-            for method, label in METHODS[:2]:
+            for method, label in METHODS[:-1]:
                 shares[label] = [100.0 * (record[f"{method}_{figure}_ps"] - record[f"ngspice_{figure}_ps"])
                                  / record[f"ngspice_{figure}_ps"] for record in group if record[f"ngspice_{figure}_ps"]]
             figure_, axes = pyplot.subplots(figsize=(6, 3.5))
@@ -404,85 +494,119 @@ def where(error):
     return f"{record['cell']} {record['arc']}, {record['slew_ps']:g} ps, `{record['load']}`"
 
 
-def summary(records, verdict, bounds, run_text, plots, commit=""):
-    """Writes summary.md: the gate's verdict, the worst point of each class, listed misses and rows to list."""
-    lines = ["# Sweep of MVTM and single Ceff against ngspice", "", run_text, ""]
+def summary(records, verdicts, bounds, run_text, plots, commit=""):
+    """Writes summary.md: each gate's verdict, the worst point of each class, listed misses and rows to list."""
+    lines = ["# Sweep of MVTM, the table current source and single Ceff against ngspice", "", run_text, ""]
     kit_names = list(dict.fromkeys(record["kit"] for record in records))
     solved = [record for record in records if record["status"] == OK]
+    lines.append(f"{len(records)} points, {len(solved)} solved by every method. MVTM and the table current source "
+                 "are gated at the bounds of spec/accuracy.toml, and Ceff is reported beside them without a gate.")
+    lines.append("")
 
-    # verdict
-    lines += [f"## Accuracy gate: {'passed' if verdict.passed else 'FAILED'}", ""]
-    lines.append(f"{len(records)} points, {len(solved)} solved by both methods. MVTM is gated at the bounds of "
-                 "spec/accuracy.toml, and Ceff is reported beside it without a gate.")
-    lines.append("")
-    lines += [f"- {failure}" for failure in verdict.failures] or ["Every point that the list does not hold lies "
-                                                                  "within its bounds."]
-    lines.append("")
+    # verdicts
+    for method, word in GATED:
+        verdict = verdicts[method]
+        lines += [f"## Accuracy gate of {LABEL[method]}: {'passed' if verdict.passed else 'FAILED'}", ""]
+        lines += [f"- {failure}" for failure in verdict.failures] or [
+            "Every point that the list does not hold lies within its bounds."]
+        lines.append("")
 
     # worst point of each class
     lines += ["## Worst point of each figure class", ""]
-    lines.append("| kit | figure | bound | MVTM worst point | MVTM error | Ceff worst point | Ceff error |")
-    lines.append("|---|---|---|---|---|---|---|")
+    lines.append("| kit | figure | bound | method | worst point | error |")
+    lines.append("|---|---|---|---|---|---|")
     for kit_name in kit_names:
         group = [record for record in solved if record["kit"] == kit_name]
         for figure in metrics.FIGURES:
             pct, ps = metrics.bound(bounds, "drive", figure)
-            picks = [worst([error for record in group for error in errors_of(record, bounds, method)
-                            if error.figure == figure]) for method in ("mvtm", "ceff")]
-            cells_ = [f"{where(pick)} | {percent(pick)}" if pick else "none | none" for pick in picks]
-            lines.append(f"| {kit_name} | {metrics.LABELS[figure]} | {pct:g} % or {ps:g} ps | {cells_[0]} | {cells_[1]} |")
+            for method, label in METHODS[:-1]:
+                pick = worst([error for record in group for error in errors_of(record, bounds, method)
+                              if error.figure == figure])
+                shown = f"{where(pick)} | {percent(pick)}" if pick else "none | none"
+                lines.append(f"| {kit_name} | {metrics.LABELS[figure]} | {pct:g} % or {ps:g} ps | {label} | {shown} |")
     lines.append("")
 
     # worst by slew class
-    lines += ["## Worst MVTM error by slew class", ""]
-    lines.append("| kit | slew class | points | " + " | ".join(metrics.LABELS[f] for f in metrics.FIGURES) + " |")
-    lines.append("|---|---|---|" + "---|" * len(metrics.FIGURES))
-    for kit_name in kit_names:
-        for name, _slew in metrics.SLEW_CLASSES:
-            group = [record for record in solved if record["kit"] == kit_name and record["slew_class"] == name]
-            if not group:
-                continue
-            picks = [worst([error for record in group for error in errors_of(record, bounds) if error.figure == figure])
-                     for figure in metrics.FIGURES]
-            lines.append(f"| {kit_name} | {name} | {len(group)} | "
-                         + " | ".join(f"{percent(pick)}, {pick.ratio:.2f} of the bound" for pick in picks) + " |")
-    lines.append("")
+    for method, _word in GATED:
+        lines += [f"## Worst {LABEL[method]} error by slew class", ""]
+        lines.append("| kit | slew class | points | " + " | ".join(metrics.LABELS[f] for f in metrics.FIGURES) + " |")
+        lines.append("|---|---|---|" + "---|" * len(metrics.FIGURES))
+        for kit_name in kit_names:
+            for name, _slew in metrics.SLEW_CLASSES:
+                group = [record for record in solved if record["kit"] == kit_name and record["slew_class"] == name]
+                if not group:
+                    continue
+                picks = [worst([error for record in group for error in errors_of(record, bounds, method)
+                                if error.figure == figure]) for figure in metrics.FIGURES]
+                lines.append(f"| {kit_name} | {name} | {len(group)} | "
+                             + " | ".join(f"{percent(pick)}, {pick.ratio:.2f} of the bound" for pick in picks) + " |")
+        lines.append("")
 
     # reason of the slew class bound
     lines += ["## Near-end slew", ""]
     lines.append("The near-end slew is the difference of two crossings, so the errors of both add, and its bound "
-                 "is 10 % or 2 ps as one class. At the worst near-end slew point of each kit, the MVTM error of "
-                 "each crossing is:")
+                 "is 10 % or 2 ps as one class. At the worst near-end slew point of each kit and gated method, the "
+                 "error of each crossing is:")
     lines.append("")
-    lines.append("| kit | worst point | slew error | lower crossing error | upper crossing error |")
-    lines.append("|---|---|---|---|---|")
+    lines.append("| kit | method | worst point | slew error | lower crossing error | upper crossing error |")
+    lines.append("|---|---|---|---|---|---|")
     for kit_name in kit_names:
-        pick = worst([error for record in solved if record["kit"] == kit_name
-                      for error in errors_of(record, bounds) if error.figure == "near_end_slew"])
-        if pick:
-            record = pick.record
-            lines.append(f"| {kit_name} | {where(pick)} | {percent(pick)} | "
-                         f"{record['mvtm_low_crossing_error_ps']:+.2f} ps | {record['mvtm_high_crossing_error_ps']:+.2f} ps |")
+        for method, _word in GATED:
+            pick = worst([error for record in solved if record["kit"] == kit_name
+                          for error in errors_of(record, bounds, method) if error.figure == "near_end_slew"])
+            if pick:
+                record = pick.record
+                lines.append(f"| {kit_name} | {LABEL[method]} | {where(pick)} | {percent(pick)} | "
+                             f"{record[f'{method}_low_crossing_error_ps']:+.2f} ps | "
+                             f"{record[f'{method}_high_crossing_error_ps']:+.2f} ps |")
+    lines.append("")
+
+    # C_o of every arc
+    lines += ["## Output capacitance C_o", ""]
+    lines.append(f"C_o is calibrated on loads of its own during characterisation. Its ac determination must lie "
+                 f"within a factor of {calibrate.AGREEMENT:g}.")
+    lines.append("")
+    lines.append("| kit | cell | arc | C_o fF | ac fF | ratio | clamps of C' |")
+    lines.append("|---|---|---|---|---|---|---|")
+    arcs = {}
+    for record in solved:
+        entry = arcs.setdefault((record["kit"], record["cell"], record["arc"]), [record, 0])
+        entry[1] += int(record["current_clamps"])
+    for (kit_name, cell_name, arc_name), (record, clamps) in arcs.items():
+        lines.append(f"| {kit_name} | {cell_name} | {arc_name} | {record['current_co_ff']:.2f} | "
+                     f"{record['current_co_ac_ff']:.2f} | {record['current_co_ff'] / record['current_co_ac_ff']:.2f} | "
+                     f"{clamps} |")
     lines.append("")
 
     # listed misses and rows
-    lines += ["## Listed misses", ""]
-    if verdict.listed_misses:
-        lines.append("| row | reason in the list | points that miss | worst here |")
-        lines.append("|---|---|---|---|")
-        for key, reason, found in verdict.listed_misses:
-            points = len({id(error.record) for error in found})
-            lines.append(f"| {key} | {reason} | {points} | {worst(found).text()} |")
-    else:
-        lines.append("No point of a listed arc and class misses.")
-    lines.append("")
-    if verdict.unjudged:
-        lines += ["Rows of cells that this sweep did not run, not judged here:", ""]
-        lines += [f"- numthreshwave:drive:{key}  {reason}" for key, reason in verdict.unjudged]
+    for method, word in GATED:
+        verdict = verdicts[method]
+        lines += [f"## Listed misses of {LABEL[method]}", ""]
+        if verdict.listed_misses:
+            lines.append("| row | reason in the list | points that miss | worst here |")
+            lines.append("|---|---|---|---|")
+            for key, reason, found in verdict.listed_misses:
+                points = len({id(error.record) for error in found})
+                lines.append(f"| numthreshwave:{word}:{key} | {reason} | {points} | {worst(found).text()} |")
+        else:
+            lines.append("No point of a listed arc and class misses.")
         lines.append("")
-    lines += ["## Rows for every arc and class that misses", "", "```"]
-    lines += pending_rows(verdict, commit or "an unnamed commit")
-    lines += ["```", ""]
+        if verdict.unjudged:
+            lines += ["Rows of cells that this sweep did not run, not judged here:", ""]
+            lines += [f"- numthreshwave:{word if '@' in key else AGREEMENT_WORD}:{key}  {reason}"
+                      for key, reason in verdict.unjudged]
+            lines.append("")
+        if verdict.listed_disagreements:
+            lines += ["Listed arcs whose C_o and ac determination disagree:", ""]
+            lines += [f"- numthreshwave:{AGREEMENT_WORD}:{key} ({reason}): {text}"
+                      for key, reason, text in verdict.listed_disagreements]
+            lines.append("")
+        lines += [f"Rows for every arc and class where {LABEL[method]} misses:", "", "```"]
+        lines += pending_rows(verdict, commit or "an unnamed commit", method)
+        if method == "current":
+            lines += [f"numthreshwave:{AGREEMENT_WORD}:{key}  {text} in the sweep at {commit or 'an unnamed commit'}"
+                      for key, text in sorted(disagreements(records).items())]
+        lines += ["```", ""]
 
     # plots
     if plots:
@@ -525,12 +649,13 @@ def check_rows(rows, arcs_of):
 
 def run(grid_paths, kit_names, cell_names=None, folder=None, out=None, pending=None, jobs=None, commit="",
         report_path=None):
-    """Sweeps every arc of the cells on the grid files, writes the results, plots and summary, and judges MVTM."""
+    """Sweeps every arc of the cells on the grid files, writes the results, plots and summary, and judges MVTM and
+    the table current source; gives the verdict of each by method, the records and the ngspice counts."""
     started = time.time()
     folder = Path(folder or drive.tables_folder())
     out = Path(out or out_folder())
     rows = [row for path in grid_paths for row in read_grid(path)]
-    listed = drive.listed_arcs(pending or drive.PENDING)
+    listed = {method: drive.listed_arcs(pending or drive.PENDING, word) for method, word in GATED}
     bounds = metrics.load_bounds()
 
     # find the tables and check every row against them
@@ -564,7 +689,9 @@ def run(grid_paths, kit_names, cell_names=None, folder=None, out=None, pending=N
         write_results([record for (kit_, _name), found in records.items() if kit_ == kit_name for record in found], path)
         everything += read_results(path)
         log(f"sweep: wrote {path}")
-    verdict = judge(everything, bounds, listed, set(records))
+    agreements = listed_agreements(pending or drive.PENDING)
+    verdicts = {method: judge(everything, bounds, listed[method], set(records), method, agreements)
+                for method, _word in GATED}
     plots = histograms(everything, bounds, out)
     seconds = time.time() - started
     tables_text = "; ".join(tables_run(folder, kit_name) for kit_name in kit_names)
@@ -573,13 +700,13 @@ def run(grid_paths, kit_names, cell_names=None, folder=None, out=None, pending=N
                 + f"` at commit {commit or 'unknown'}, {seconds:.0f} s, {stats.get('sessions', 0)} ngspice sessions, "
                 f"{stats.get('blocks', 0)} blocks sent and {stats.get('cached_blocks', 0)} taken from the cache. "
                 f"Tables: {tables_text}.")
-    (out / "summary.md").write_text(summary(everything, verdict, bounds, run_text, plots, commit))
+    (out / "summary.md").write_text(summary(everything, verdicts, bounds, run_text, plots, commit))
     log(f"sweep: wrote {out / 'summary.md'} and {len(plots)} histograms")
     if report_path:
         Path(report_path).parent.mkdir(parents=True, exist_ok=True)
         Path(report_path).write_text(accuracy_report(everything, bounds, run_text))
         log(f"sweep: wrote {report_path}")
-    return verdict, everything, stats
+    return verdicts, everything, stats
 
 
 def tables_run(folder, kit_name):
@@ -591,25 +718,29 @@ def tables_run(folder, kit_name):
     return f"{Path(folder) / kit_name} from `{run.get('command', '?')}` at {run.get('commit', '?')}"
 
 
-def report_verdict(verdict, echo=log):
-    """Prints the gate's verdict: listed misses, rows not judged here, failures and the worst points."""
+def report_verdict(verdict, echo=log, method="mvtm"):
+    """Prints one gate's verdict: listed misses, rows not judged here, failures and the worst points."""
+    word, label = ROW_WORD[method], LABEL[method]
     for key, reason, found in verdict.listed_misses:
         points = {}
         for error in found:
             points.setdefault(id(error.record), []).append(error)
-        echo(f"sweep: listed miss {key} ({reason}): {len(points)} points miss")
+        echo(f"sweep: {label} listed miss numthreshwave:{word}:{key} ({reason}): {len(points)} points miss")
         for errors in points.values():
             echo(f"sweep:   listed miss {worst(errors).text()}")
+    for key, reason, text in verdict.listed_disagreements:
+        echo(f"sweep: listed disagreement numthreshwave:{AGREEMENT_WORD}:{key} ({reason}): {text}")
     for key, reason in verdict.unjudged:
-        echo(f"sweep: not judged here, its cell was not swept: numthreshwave:drive:{key}")
+        row_word = AGREEMENT_WORD if "@" not in key else word
+        echo(f"sweep: not judged here, its cell was not swept: numthreshwave:{row_word}:{key}")
     for figure in metrics.FIGURES:
         pick = worst([error for error in verdict.errors if error.figure == figure])
         if pick:
-            echo(f"sweep: worst MVTM {metrics.LABELS[figure]}: {pick.text()}")
+            echo(f"sweep: worst {label} {metrics.LABELS[figure]}: {pick.text()}")
     for failure in verdict.failures:
-        echo(f"sweep: FAIL {failure}")
-    echo(f"sweep: accuracy gate {'passed' if verdict.passed else 'FAILED'}, {len(verdict.failures)} failures, "
-         f"{len(verdict.listed_misses)} listed rows missing as listed")
+        echo(f"sweep: FAIL {label}: {failure}")
+    echo(f"sweep: accuracy gate of {label} {'passed' if verdict.passed else 'FAILED'}, {len(verdict.failures)} "
+         f"failures, {len(verdict.listed_misses)} listed rows missing as listed")
 
 
 # The source paper's results on its RC grid at a 20 ps ramp ("Driver Waveform Computation for

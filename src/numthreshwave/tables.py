@@ -6,10 +6,12 @@ from pathlib import Path
 
 import numpy as np
 
-FORMAT = "numthreshwave-mvtm 2"
+FORMAT = "numthreshwave-mvtm 3"
 UNITS = {"time": "ns", "capacitance": "pF", "energy": "pJ", "power": "nW", "voltage": "V", "resistance": "ohm"}
 SCALE = {"ns": 1e-9, "ps": 1e-12, "pF": 1e-12, "fF": 1e-15, "pJ": 1e-12, "fJ": 1e-15,
          "nW": 1e-9, "pW": 1e-12, "V": 1.0, "ohm": 1.0, "kohm": 1e3}
+
+CAPACITANCE_UNITS = ("pF", "fF")
 
 # a load this close past a limit of the solved range counts as on it, to absorb rounding of the written load
 RANGE_SHARE = 1e-9
@@ -111,6 +113,8 @@ class MvtmTable:
     times: np.ndarray
     energy: np.ndarray
     thresholds: dict = field(default_factory=dict)
+    output_capacitance: float = None
+    calibration: dict = field(default_factory=dict)
 
     @property
     def name(self):
@@ -197,8 +201,12 @@ def save(document, path):
     Path(path).write_text(json.dumps(document, indent=1) + "\n")
 
 
-def load(path):
-    """Reads a cell's table file into SI units."""
+def load(path, calibrated=True):
+    """Reads a cell's table file into SI units.
+
+    Every arc must hold its output capacitance C_o; only the calibration, which writes it,
+    reads a file without it by passing calibrated=False.
+    """
     path = Path(path)
     if not path.is_file():
         raise TableError(f"table file {path} is missing")
@@ -240,16 +248,44 @@ def load(path):
             if energy.shape != (len(slews), len(loads)):
                 raise TableError(f"{path}: {pair['input']}-{pair['output']} energy has shape {energy.shape}, "
                                  f"not {(len(slews), len(loads))}")
+            output, calibration = _output_capacitance(path, f"{pair['input']}-{pair['output']}-{arc['output_edge']}",
+                                                      arc, calibrated)
             arcs.append(MvtmTable(document["cell"], pair["input"], pair["output"], arc["output_edge"],
                                   arc["input_edge"], dict(arc["side"]), shares, slews, loads, times,
                                   energy,
-                                  thresholds_for(header, arc["output_edge"])))
+                                  thresholds_for(header, arc["output_edge"]), output, calibration))
         pairs.append(Pair(pair["input"], pair["output"], pair["timing_sense"], slews, loads, arcs,
                           pair.get("history", [])))
 
     leakage = [{"when": item["when"], "power": item["power"] * power_scale} for item in document["leakage"]]
     return CellTables(document["kit"], document["corner"], document["cell"], document["vdd"], document["temp"],
                       document["area"], header, document["supplies"], pins, leakage, pairs)
+
+
+def _output_capacitance(path, name, arc, calibrated):
+    """Reads an arc's C_o and the record of its calibration; a value that is not above zero is an error."""
+    entry = arc.get("output_capacitance")
+    if entry is None:
+        if calibrated:
+            raise TableError(f"{path}: arc {name} has no output capacitance C_o; calibrate the cell")
+        return None, {}
+    if not isinstance(entry, dict) or "value" not in entry or "unit" not in entry:
+        raise TableError(f"{path}: arc {name} gives its output capacitance without a value and a unit")
+    value, unit = entry["value"], entry["unit"]
+    if unit not in CAPACITANCE_UNITS:
+        raise TableError(f"{path}: arc {name} gives its output capacitance in {unit!r}, not a capacitance unit")
+    if not isinstance(value, (int, float)) or not np.isfinite(value) or value <= 0:
+        raise TableError(f"{path}: arc {name} has an output capacitance C_o of {value!r} {unit}; it must be above zero")
+    scale = SCALE[unit]
+    calibration = {key: item for key, item in entry.items() if key not in ("value", "unit")}
+    second = calibration.get("ac")
+    if not isinstance(second, (int, float)) or not np.isfinite(second) or second <= 0:
+        raise TableError(f"{path}: arc {name} has no ac determination of its output capacitance above zero "
+                         f"({second!r})")
+    calibration["ac"] = second * scale
+    if "slews" in calibration:
+        calibration["slews"] = [slew * SCALE[calibration.get("slew_unit", "ns")] for slew in calibration["slews"]]
+    return value * scale, calibration
 
 
 def _solved_range(path, name, entry, units, cap_scale):

@@ -42,11 +42,18 @@ def energy(edge, slew, load):
     return a + b * slew + c * load + d * slew * load
 
 
+# C_o and its ac determination of each output edge, in pF; made up, not calibrated
+OUTPUT_CAPACITANCE = {"rise": (0.0021, 0.0026), "fall": (0.0017, 0.0023)}
+
+
 def arc(output_edge, input_edge):
+    value, second = OUTPUT_CAPACITANCE[output_edge]
     return {
         "output_edge": output_edge, "input_edge": input_edge, "side": {}, "when": "", "shares": SHARES,
         "crossings": [[[round(crossing(output_edge, v, s, c), 9) for v in SHARES] for c in LOADS] for s in SLEWS],
         "energy": [[round(energy(output_edge, s, c), 9) for c in LOADS] for s in SLEWS],
+        "output_capacitance": {"value": value, "unit": "pF", "slews": [0.05, 0.8], "slew_unit": "ns",
+                               "loads": ["pi:Cn=1.5f,R=1200,Cf=150f"], "worst_ratio": 0.0, "ac": second},
     }
 
 
@@ -113,6 +120,15 @@ def broken():
     negative_range = small()
     negative_range["pins"]["Y"]["solved_range"]["resistance"] = -2000.0
 
+    no_output_capacitance = small()
+    del no_output_capacitance["pairs"][0]["arcs"][1]["output_capacitance"]
+
+    zero_output_capacitance = small()
+    zero_output_capacitance["pairs"][0]["arcs"][0]["output_capacitance"]["value"] = 0.0
+
+    negative_output_capacitance = small()
+    negative_output_capacitance["pairs"][0]["arcs"][1]["output_capacitance"]["value"] = -0.0017
+
     # cut inside the first pair, after the generator line
     whole = text(small())
     garbled = whole[:whole.index('"pairs"') + 40]
@@ -125,6 +141,9 @@ def broken():
         "tables_no_range.mvtm.json": text(no_range),
         "tables_no_max_capacitance.mvtm.json": text(no_max_capacitance),
         "tables_negative_range.mvtm.json": text(negative_range),
+        "tables_no_output_capacitance.mvtm.json": text(no_output_capacitance),
+        "tables_zero_output_capacitance.mvtm.json": text(zero_output_capacitance),
+        "tables_negative_output_capacitance.mvtm.json": text(negative_output_capacitance),
         "tables_garbled.mvtm.json": garbled,
     }
 

@@ -1,0 +1,47 @@
+# Trimmed tables of the current source cases
+
+import json
+import sys
+from pathlib import Path
+
+HERE = Path(__file__).parent
+ROOT = HERE.parents[1]
+
+# The cases of cells that CI does not rebuild, each cut to its arc and the two axis slews around
+# its own: (kit, cell, pair, arc name, slew in ns)
+CASES = (("sky130A", "sky130_fd_sc_hd__and2_4", ("A", "X"), "A-X-fall_B1", 0.02),)
+
+
+def arc_name(pair, arc):
+    state = "".join(f"_{pin}{value}" for pin, value in sorted(arc["side"].items()))
+    return f"{pair['input']}-{pair['output']}-{arc['output_edge']}{state}"
+
+
+def trim(document, pins, name, slew):
+    """Keeps one arc and the two axis slews around a slew; every value is copied from the table file unchanged."""
+    [pair] = [pair for pair in document["pairs"] if (pair["input"], pair["output"]) == pins]
+    [arc] = [arc for arc in pair["arcs"] if arc_name(pair, arc) == name]
+    above = next((index for index, value in enumerate(pair["slews"]) if value > slew), None)
+    if not above:
+        raise SystemExit(f"{name}: the slew {slew} ns lies outside the table's slew axis")
+    keep = [above - 1, above]
+    arc = dict(arc, crossings=[arc["crossings"][index] for index in keep],
+               energy=[arc["energy"][index] for index in keep])
+    pair = dict(pair, slews=[pair["slews"][index] for index in keep], arcs=[arc], history=[])
+    return dict(document, pairs=[pair],
+                generator=f"tests/cases/current_tables.py from {document['generator']}; one arc and two slews")
+
+
+def main(argv=None):
+    folder = Path((argv or sys.argv[1:] or [ROOT / "build" / "lib"])[0])
+    for kit, cell, pins, name, slew in CASES:
+        source = folder / kit / f"{cell}.mvtm.json"
+        document = json.loads(source.read_text())
+        path = HERE / f"current_{cell}_{name}.mvtm.json"
+        path.write_text(json.dumps(trim(document, pins, name, slew), indent=1) + "\n")
+        print(f"wrote {path} from {source}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,6 +1,6 @@
 # numthreshwave
 
-numthreshwave characterises standard cells of two open PDKs, sky130A (sky130_fd_sc_hd) and ihp-sg13g2 (sg13g2_stdcell), in ngspice on the kit's own transistor netlist. For every timing arc it stores the times at which the output crosses 20 voltage thresholds, over a grid of input slew and load capacitance. These T(V, C) tables give NLDM Liberty that OpenSTA and Yosys read. The `drive` command solves the driver's output waveform on an RC load from them by stepping along the voltage axis, as in "Driver Waveform Computation for Timing Analysis with Multiple Voltage Threshold Driver Models" (DAC 2008, slides 7 to 10), and prints its gate delay, near-end slew and wire delay beside those of the single effective-capacitance method and ngspice. Every number in the tables comes from the project's own ngspice runs. From the kit's shipped Liberty file only the library header (units and thresholds) is read.
+numthreshwave characterises standard cells of two open PDKs, sky130A (sky130_fd_sc_hd) and ihp-sg13g2 (sg13g2_stdcell), in ngspice on the kit's own transistor netlist. For every timing arc it stores the times at which the output crosses 20 voltage thresholds, over a grid of input slew and load capacitance. These T(V, C) tables give NLDM Liberty that OpenSTA and Yosys read. The `drive` command solves the driver's output waveform on an RC load from them by stepping along the voltage axis, as in "Driver Waveform Computation for Timing Analysis with Multiple Voltage Threshold Driver Models" (DAC 2008, slides 7 to 10), and prints its gate delay, near-end slew and wire delay beside those of a table current source, which reads the same table as a time-variant driver current, the single effective-capacitance method and ngspice. Every number in the tables comes from the project's own ngspice runs. From the kit's shipped Liberty file only the library header (units and thresholds) is read.
 
 ## Setting up
 
@@ -11,9 +11,9 @@ make characterise
 make check
 ```
 
-`make characterise` installs the project into `.venv` and characterises every cell of the specification for both kits (`ALL_CELLS_sky130A` and `ALL_CELLS_ihp-sg13g2` in the Makefile: inv_2, nand2_1, xor2_1, and2, mux2_1 and buf_8, where the and2 is and2_4 on sky130A and and2_1 on ihp-sg13g2). It writes into `build/lib/<kit>/` a table file `<cell>.mvtm.json` and a Liberty file `<cell>.lib` for each cell, and one `characterise.csv` with the grid sizes, session and block counts, and times. Each cell runs in one ngspice session, so the device models are loaded once per cell.
+`make characterise` installs the project into `.venv` and characterises every cell of the specification for both kits (`ALL_CELLS_sky130A` and `ALL_CELLS_ihp-sg13g2` in the Makefile: inv_2, nand2_1, xor2_1, and2, mux2_1 and buf_8, where the and2 is and2_4 on sky130A and and2_1 on ihp-sg13g2). It writes into `build/lib/<kit>/` a table file `<cell>.mvtm.json` and a Liberty file `<cell>.lib` for each cell, and one `characterise.csv` with the grid sizes, session and block counts, and times. Each table file also holds the output capacitance C_o of every arc, which the characterisation fits on six RC load points of its own for the table current source. Each cell runs in one ngspice session, so the device models are loaded once per cell.
 
-`make check` is the test command, and `.ci/run` calls it. It installs, empties the ngspice cache and characterises the fixed list of CI cells (`CI_CELLS` in the Makefile: inv_2, nand2_1, xor2_1 and buf_8 of each kit), runs pytest, runs the accuracy gate on the CI cells (`make sweep`), checks the form, reasons and keys of the pending list (`signoff/pending`), runs both signoff configurations and prints the pending list at the end. CI rebuilds only the CI cells, because CI must end within 60 minutes on 2 cores. The other cells are built by `make characterise`, and their Liberty is committed under `liberty/<kit>/` with the report of that run. Each signoff configuration reads the rebuilt CI cells from `build/lib/<kit>/` and the other cells from `liberty/<kit>/`, so signoff simulates every cell on every run, and compares each rebuilt cell with its committed sample.
+`make check` is the test command, and `.ci/run` calls it. It installs, empties the ngspice cache and characterises the fixed list of CI cells (`CI_CELLS` in the Makefile: inv_2, nand2_1, xor2_1 and buf_8 of each kit), runs pytest, runs the accuracy gates of MVTM and of the table current source on the CI cells (`make sweep`), checks the form, reasons and keys of the pending list (`signoff/pending`), runs both signoff configurations and prints the pending list at the end. CI rebuilds only the CI cells, because CI must end within 60 minutes on 2 cores. The other cells are built by `make characterise`, and their Liberty is committed under `liberty/<kit>/` with the report of that run. Each signoff configuration reads the rebuilt CI cells from `build/lib/<kit>/` and the other cells from `liberty/<kit>/`, so signoff simulates every cell on every run, and compares each rebuilt cell with its committed sample.
 
 ### What the machine needs
 
@@ -45,16 +45,17 @@ After a characterisation, `make report` writes `build/report/characterise.md` (g
 
 `--v-step` places the V thresholds every S of the swing (0.005 to 0.1, default 0.05), plus 0.98 and the library's thresholds. It is meant for studies of the threshold spacing.
 
-`drive` solves one arc at one input slew on one RC load by MVTM and by single Ceff on the cell's T(V, C) table, runs the transistor netlist on the same load in ngspice, and prints for each method the gate delay, the near-end slew and the wire delay. Each error is given against ngspice in ps and percent, with the MVTM bound of `spec/accuracy.toml`, followed by the method's limits. `--arc` is input, output and output edge. `--when` picks a side state. By default the side state with the largest MVTM gate delay at that slew and load is used. The table is read from `--tables` (default `build/lib`, one subfolder per kit) and then from `build/drive/<kit>/`. A cell found in neither is characterised first into `build/drive/<kit>/`, with its table file only, and `--jobs` sets the workers for that. The table file states a solved range for each output pin (the largest total capacitance, the largest series resistance and the smallest near-end capacitance that the characterisation solved), and `drive` refuses a load outside it before any solve, with an error that names each limit the load passes. The limits line prints the range with the slew and load axes. An arc listed in `signoff/pending` as `numthreshwave:drive:KIT/CELL/ARC@CLASS` is solved like any other, and its misses in that slew class are printed as listed misses. The user guide gives an example run.
+`drive` solves one arc at one input slew on one RC load by MVTM, by the table current source and by single Ceff on the cell's T(V, C) table, runs the transistor netlist on the same load in ngspice, and prints for each method the gate delay, the near-end slew and the wire delay. Each error is given against ngspice in ps and percent, with the bound of `spec/accuracy.toml` and whether MVTM and the current source hold it, followed by the methods' limits. `--arc` is input, output and output edge. `--when` picks a side state. By default the side state with the largest MVTM gate delay at that slew and load is used. The table is read from `--tables` (default `build/lib`, one subfolder per kit) and then from `build/drive/<kit>/`. A cell found in neither is characterised first into `build/drive/<kit>/`, with its table file only, and `--jobs` sets the workers for that. The table file states a solved range for each output pin (the largest total capacitance, the largest series resistance and the smallest near-end capacitance that the characterisation solved), and `drive` refuses a load outside it before any solve, with an error that names each limit the load passes. The limits line prints the range with the slew and load axes. An arc listed in `signoff/pending` as `numthreshwave:drive:KIT/CELL/ARC@CLASS` (MVTM) or `numthreshwave:current:KIT/CELL/ARC@CLASS` (the current source) is solved like any other, and its misses by that method in that slew class are printed as listed misses. The user guide gives an example run.
 
-`sweep` drives every arc and side state of the cells at every slew and load of the grid files (`tests/cases/rc_grid.csv`, the specification's RC grid at 20 ps, and `tests/cases/rc_heldout.csv`, held-out loads at 20 ps, 200 ps, 500 ps and 1.5 ns), solves each point by MVTM, single Ceff and ngspice, and judges MVTM against `spec/accuracy.toml`. A miss fails unless its arc and slew class stand on the pending list, and a listed row under which nothing misses fails too. It ends with status 1 when the gate fails. `make sweep` runs it on the CI cells, and `make sweep-all` on every cell of `build/lib/` with the accuracy report. The user guide describes the files and the outputs.
+`sweep` drives every arc and side state of the cells at every slew and load of the grid files (`tests/cases/rc_grid.csv`, the specification's RC grid at 20 ps, and `tests/cases/rc_heldout.csv`, held-out loads at 20 ps, 200 ps, 500 ps and 1.5 ns), solves each point by MVTM, the table current source, single Ceff and ngspice, and judges MVTM and the current source against `spec/accuracy.toml`, each in a gate of its own. A miss fails unless its method, arc and slew class stand on the pending list, and a listed row under which nothing misses fails too. The current source's gate also fails an arc whose C_o lies more than a factor of 2 from its ac determination, unless the list holds it. It ends with status 1 when either gate fails. `make sweep` runs it on the CI cells, and `make sweep-all` on every cell of `build/lib/` with the accuracy report and the current source's report (`python -m numthreshwave.current_report`). The user guide describes the files and the outputs.
 
 ## Layout
 
 ```
 pyproject.toml  Makefile  README.md  .ci/run
 src/numthreshwave/        cli, kits, cells, decks, spice, characterise, axes, tables, liberty, units, pending,
-                          report, rc, metrics, mvtm, ceff, reference, drive, risk, sweep
+                          report, rc, metrics, mvtm, current, calibrate, ceff, reference, drive, risk, sweep,
+                          current_report
 src/numthreshwave/decks/  SPICE deck templates (*.sp)
 signoff/                  sky130hd.toml, sg13g2.toml, their locked *.limits.toml, pending
 spec/accuracy.toml        locked bounds of the project's own checks
@@ -74,7 +75,7 @@ Speed is measured by counts and ratios, never by timed tests.
 | benchmark | prints |
 |---|---|
 | `.venv/bin/python bench/step_stop.py` | ngspice time points of nine ihp-sg13g2 inv_2 points with the project's own step and stop per point against one step and stop for all, and their ratio |
-| `.venv/bin/python bench/drive.py --out build/bench/drive.md` | on one arc and load (by default ihp-sg13g2 nand2_1 A to Y falling, 20 ps, `pi:Cn=20f,R=500,Cf=480f`, from `build/lib`), the mean wall and CPU time of MVTM and of Ceff over 20 calls, and of the ngspice reference from an empty cache, for the first point with the model load and per further point of the same session without it, and the ratios of the three methods with and without the model load |
+| `.venv/bin/python bench/drive.py --out build/bench/drive.md` | on one arc and load (by default ihp-sg13g2 nand2_1 A to Y falling, 20 ps, `pi:Cn=20f,R=500,Cf=480f`, from `build/lib`), the mean wall and CPU time of MVTM, of the table current source and of Ceff over 20 calls, and of the ngspice reference from an empty cache, for the first point with the model load and per further point of the same session without it, and the ratios of the methods with and without the model load, with the current source against MVTM |
 | `.venv/bin/python bench/sessions.py --out build/bench/sessions.md` | for the CI cells of each kit from an empty cache: model loads per cell, transient points per arc, worker seconds per point, peak memory per worker and per session, and the projected characterisation time of CI and of the whole library on 2 cores, each beside the figure of the batch runner before sessions and its ratio; then the peak memory of an sg13g2_mux2_1 session over one block with and without `destroy all` |
 | `.venv/bin/python bench/throughput.py --out build/bench/throughput.md` | for each kit, the whole library (`--cells all`, or `ci`, or a list) characterised from an empty cache with `--jobs 2` (by default): wall time, transient points, transients per second per core and per CPU second, the share of the CPU spent loading models, worker seconds per point against the first slice's estimate, and the wall time against the kit's share of the CI budget |
 
@@ -94,4 +95,4 @@ The report gives every figure's error against ngspice by MVTM and Ceff, the spli
 
 ## Further reading
 
-The user guide in `doc/` describes the kits, how a cell is characterised (with its load axis, `max_capacitance` and solved range), the table file, the Liberty output, RC loads and their solver, the MVTM and single Ceff methods, the ngspice reference, the `drive` command, the sweep and its accuracy gate, the ngspice runner and the pending list. The design review table beside it lists each finding against the design and the test or run that covers it.
+The user guide in `doc/` describes the kits, how a cell is characterised (with its load axis, `max_capacitance` and solved range), the table file, the Liberty output, RC loads and their solver, the MVTM method, the table current source and its output capacitance, the single Ceff method, the ngspice reference, the `drive` command, the sweep and its accuracy gate, the ngspice runner and the pending list. The design review table beside it lists each finding against the design and the test or run that covers it.

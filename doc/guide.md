@@ -175,7 +175,7 @@ The window of a point runs from the start of the run to its stop, after the inpu
 
 ## The table file
 
-`characterise` writes one JSON file per cell, `<cell>.mvtm.json`, holding every arc. Its format tag is `numthreshwave-mvtm 2`, and its units are written in the file.
+`characterise` writes one JSON file per cell, `<cell>.mvtm.json`, holding every arc. Its format tag is `numthreshwave-mvtm 3`, and its units are written in the file.
 
 | quantity | unit |
 |---|---|
@@ -195,11 +195,12 @@ The window of a point runs from the start of the run to its stop, after the inpu
 | `pins.<output>.solved_range` | the output's solved range, `total` (largest total capacitance), `resistance` (largest series resistance) and `near` (smallest near-end capacitance) |
 | `leakage` | one entry per input vector, `when` and `power` |
 | `pairs` | one entry per pin pair with `input`, `output`, `timing_sense`, `slews`, `loads`, `history` and `arcs` |
-| `pairs[].arcs` | one entry per output edge and side state with `output_edge`, `input_edge`, `side`, `when`, `shares`, `crossings` and `energy` |
+| `pairs[].arcs` | one entry per output edge and side state with `output_edge`, `input_edge`, `side`, `when`, `shares`, `crossings`, `energy` and `output_capacitance` |
+| `pairs[].arcs[].output_capacitance` | the arc's C_o for the table current source: `value` in `unit` (`pF` or `fF`), the calibration's `slews` (in `slew_unit`) and `loads`, its `worst_ratio` on its own points, and `ac`, the second determination in the same unit |
 
 `crossings` is T[slew][load][V] in ns from the input crossing, and `energy` is the internal energy [slew][load] in pJ. The reader converts everything to SI units. It interpolates linearly in V and bilinearly in slew and load, as STA tools do for NLDM. A value outside an axis raises an error that names the value and the axis range, and nothing is extrapolated. Asked for an arc without a side state, the reader returns the slowest side state at the middle of the grid.
 
-The reader refuses a file with another format tag, so a table file written before the solved range existed must be characterised again. It also refuses an output pin without `max_capacitance` or without a `solved_range` that holds exactly `total`, `resistance` and `near`, each a positive number. No default stands in for either. The resistance is read in the unit that `units.resistance` names (`ohm` or `kohm`).
+The reader refuses a file with another format tag, so a table file written before the solved range or C_o existed must be characterised again. It refuses an arc without `output_capacitance`, or whose value or `ac` is zero, negative or not a number, or whose unit is not a capacitance. It also refuses an output pin without `max_capacitance` or without a `solved_range` that holds exactly `total`, `resistance` and `near`, each a positive number. No default stands in for either. The resistance is read in the unit that `units.resistance` names (`ohm` or `kohm`).
 
 ## The Liberty output
 
@@ -244,7 +245,7 @@ A load that cannot be used is an error that quotes it. This happens when a value
 
 ## The RC solver
 
-The near end of the load is driven by an ideal voltage source that is piecewise linear in time, and the other nodes obey C·dx/dt = −G·x + g·u(t). Each segment of the source is solved exactly, not stepped. The node voltages, the source's value and its slope form one augmented vector, and their update over a segment of length h is the matrix exponential of the augmented matrix times h (Van Loan's construction), computed with `scipy.linalg.expm`.
+The near end of the load is driven by an ideal voltage source that is piecewise linear in time, and the other nodes obey C·dx/dt = −G·x + g·u(t). Each segment of the source is solved exactly, not stepped. The matrix C^−1/2·G·C^−1/2 is symmetric, so its eigenvectors split the chain into real modes that decay at its eigenvalues, and over a segment of length h each mode takes its decay and its closed-form response to the ramp. The modes are found once per load, which makes a step several times cheaper than the matrix exponential of the augmented matrix (Van Loan's construction) that the solver used before. A test holds the two within 1e−13 of the swing on pi and ladder loads from 0.1 fs to 10 ns, and a single node is taken in scalars.
 
 The charge that the source delivers over a segment comes from charge conservation. The network has no resistor to ground, so the source's charge is the change of charge on the capacitors, and it is exact whenever the node voltages are.
 
@@ -252,7 +253,7 @@ A far-end crossing is found by `brentq` on the exact solution, inside the segmen
 
 The solver is checked against the analytic ramp response of one RC section, and against ngspice on a five-section ladder driven by a two-slope source, where every far-end crossing must agree within 1 % or 0.5 ps.
 
-BLAS is kept on one thread (`src/numthreshwave/__init__.py` sets `OPENBLAS_NUM_THREADS`, `OMP_NUM_THREADS` and `MKL_NUM_THREADS` to 1 unless they are set already). One waveform takes hundreds of matrix exponentials of 3×3 to 10×10, and a threaded BLAS beside busy ngspice workers makes each of them 10 to 40 times slower.
+BLAS is kept on one thread (`src/numthreshwave/__init__.py` sets `OPENBLAS_NUM_THREADS`, `OMP_NUM_THREADS` and `MKL_NUM_THREADS` to 1 unless they are set already). One waveform takes hundreds of small matrix products, and a threaded BLAS beside busy ngspice workers makes each of them 10 to 40 times slower.
 
 ## The MVTM solve
 
@@ -287,6 +288,56 @@ print(wave.figures(), wave.details["capacitances"])
 ```
 
 The waveform's times are in seconds, its voltages in shares of the swing from the starting rail, and its details hold the Cd,p of every step. A table of an ideal resistor driver (T = −R·C·ln(1 − V)) has an exact answer on every load, and `tests/test_mvtm.py` holds MVTM to it within 1 % for each figure, on both edges, on three pi loads and a ladder.
+
+## The table current source
+
+MVTM takes each step's duration from the table curve of one capacitance, as if the driver's current depended on the output voltage alone. A slow input ramp, or the output stage of a two-stage cell that is still turning on, makes the driver's current change with time during the output edge, and on a shielded load MVTM then misses by up to a third of the gate delay (see `reports/accuracy.md`). The table current source reads the same table as a driver current that follows the time as well as the voltage.
+
+The driver is a current source I(t, V) in parallel with its own output capacitance C_o. Inside threshold interval k, the table curve of the load C' that passes through the point (t, V) gives
+
+```
+I(t, V) = (C' + C_o) · (V_{k+1} − V_k) / (T(V_{k+1}, C') − T(V_k, C'))
+```
+
+with C' clamped to the load axis. The near end is stepped one threshold interval at a time and moves linearly from V_k to V_{k+1} over the step. The step's duration Δ solves the charge balance
+
+```
+Q(Δ) + C_o · (V_{k+1} − V_k) = Δ · (I(T_k, V_k) + I(T_k + Δ, V_{k+1})) / 2
+```
+
+where Q is the charge into the load from the RC solver and both currents are read on interval k. The curve through a threshold crossing is found by inverting T(V_k, C) in C, which is linear between axis loads and must rise with the load. A crossing before the bottom curve or after the top curve takes that end's load, and each such clamp is counted in the waveform's details. The table holds no crossing below the first threshold, so the solve starts there at the time that MVTM's first step gives. Beyond 0.98 the near end goes on at the slope of the last step up to the rail.
+
+The steps are never finer than the threshold intervals. The table is linear in V inside an interval, so the current jumps at every threshold, and a voltage-stepping solve with finer steps stalls there. On the ideal 2 kΩ resistor driver's table with `pi:Cn=20f,R=500,Cf=480f`, one step per interval gives a wire delay 0.17 % off the exact solution (`tests/test_current.py`), against 4.6 % with steps of 0.01 of the swing (design review, row M6).
+
+On a plain capacitor the trajectory stays on the capacitor's own curve, so the method reads the table whatever C_o is. For a driver whose current depends on V alone, C_o tends to zero and the method gives the resistor driver's exact solution within 1 % on both edges and on pi and ladder loads. From Python, a solve reads C_o from the table:
+
+```
+from numthreshwave import current, rc, tables
+
+table = tables.find(tables.load("build/lib/sky130A/sky130_fd_sc_hd__inv_2.mvtm.json"), "A", "Y", "fall")
+wave = current.drive(table, 500e-12, rc.parse_load("pi:Cn=2f,R=1022,Cf=200f"))
+print(wave.figures(), wave.details["loads"], wave.details["clamps"])
+```
+
+`current.drive(table, slew, load, output)` takes another C_o in farads. A table without C_o, or a C_o of zero or less, is an error (`current.CurrentError`).
+
+### Output capacitance C_o
+
+C_o is an effective value rather than a device capacitance. The bounds hold on sky130 buf_8 rising only for C_o between about 3.2 and 5.4 fF, and the small-signal capacitance of its output is 6.2 fF (design review, row M7). `characterise` therefore fits C_o per arc and edge, after the cell's tables are written, on points simulated for that purpose:
+
+| load | near-end capacitance | resistance | far-end capacitance |
+|---|---|---|---|
+| 1 | 3 times the solved range's smallest Cn | 0.6 of its largest R | 0.25 of its largest total |
+| 2 | 24 times the smallest Cn | 0.3 of the largest R | 0.5 of the largest total |
+| 3 | 4 times the smallest Cn | 0.9 of the largest R | 0.08 of the largest total |
+
+Each load is run in ngspice at 50 ps and at 800 ps, six points an arc, in reference sessions of the cell. A near-end capacitance takes at most a quarter of the range's total, and a slew past the table's slew axis takes the axis end, so that a small range or a short axis (as in the session tests) still gives points inside it. For an output whose solved range is 600 fF, 2 kΩ and 0.5 fF, the loads are `pi:Cn=1.5f,R=1200,Cf=150f`, `pi:Cn=12f,R=600,Cf=300f` and `pi:Cn=2f,R=1800,Cf=48f`. A calibration load that a row of `tests/cases/rc_grid.csv` or `tests/cases/rc_heldout.csv` also puts on the cell is an error, so no point of the accuracy gate enters C_o. The sweep refuses a row on a calibration load for the same reason.
+
+C_o minimises the largest error over the six points, as a share of its bound, plus the mean of those shares. The worst share alone is flat wherever one point's error does not depend on C_o, and a search on it can stop at the edge of a steep rise. The search scans 13 values from 0.1 to 100 fF on a log scale, then searches between the neighbours of the best to 1 % of C_o.
+
+The second determination is the output's charge per volt over the swing with the inputs in the arc's final state: an ac run at 100 MHz of the output forced by a voltage source (`decks/output_ac.sp`), at 11 biases from 0 to VDD, averaged over the swing. The two must agree within a factor of 2. A test checks the ac capacitance at one bias against the charge of a 10 mV step in a transient run.
+
+The table file keeps C_o, its unit, the calibration's slews and loads, its worst share on them, and the ac value, under each arc's `output_capacitance`.
 
 ## The single Ceff method
 
@@ -342,7 +393,7 @@ The table is read from `--tables` (default `build/lib`, with one subfolder per k
 
 ## The sweep and the accuracy gate
 
-The sweep proves the method where it is used, on RC loads that are no characterisation point. Every arc and side state of each cell is driven at each slew and load of the grid files, solved by MVTM and single Ceff on the cell's table, and run in ngspice on the kit's netlist, and MVTM is judged against the bounds of `spec/accuracy.toml`:
+The sweep proves the methods where they are used, on RC loads that are no characterisation or calibration point. Every arc and side state of each cell is driven at each slew and load of the grid files, solved by MVTM, the table current source and single Ceff on the cell's table, and run in ngspice on the kit's netlist. MVTM and the table current source are each judged against the bounds of `spec/accuracy.toml`:
 
 ```
 numthreshwave sweep --grid tests/cases/rc_grid.csv,tests/cases/rc_heldout.csv --kits sky130A,ihp-sg13g2 --cells inv_2,nand2_1,xor2_1,buf_8
@@ -353,19 +404,19 @@ numthreshwave sweep --grid tests/cases/rc_grid.csv,tests/cases/rc_heldout.csv --
 | `tests/cases/rc_grid.csv` | the specification's grid, `pi:Cn=..,R=..,Cf=200f` with Cn 2, 100, 200 and 400 fF and R 20, 342 and 1022 ohm, at a 20 ps ramp, on every arc |
 | `tests/cases/rc_heldout.csv` | for each cell of both kits, at 20 ps, 200 ps, 500 ps and 1.5 ns: `pi:Cn=0.6f,R=20,Cf=0.3f`, `pi:Cn=2f,R=1022,Cf=200f`, `pi:Cn=20f,R=500,Cf=480f`, and one pi and one ladder load drawn inside the cell's solved range with seed 20261220, plus `pi:Cn=3.1f,R=1397,Cf=200.2f` at 20 ps on sg13g2_inv_2 |
 
-Each file is written by the Python script of the same name beside it, and a test checks that the committed file is what its script writes. A row is `kit,cell,arc,slew,load,origin`, where `*` stands for any kit, cell or arc and a slew takes the units of `--slew`. A missing file, a wrong header, a row that cannot be read, a kit that does not exist, a cell or arc that the tables do not hold, a grid without rows and an arc that no row reaches are errors, and so is a load outside the cell's solved range. Nothing is skipped.
+Each file is written by the Python script of the same name beside it, and a test checks that the committed file is what its script writes. A row is `kit,cell,arc,slew,load,origin`, where `*` stands for any kit, cell or arc and a slew takes the units of `--slew`. A missing file, a wrong header, a row that cannot be read, a kit that does not exist, a cell or arc that the tables do not hold, a grid without rows and an arc that no row reaches are errors, and so is a load outside the cell's solved range or a load that C_o of the arc was calibrated on. Nothing is skipped.
 
 `--tables` (default `build/lib`) gives the table files, and without `--cells` every table file of each kit is swept. The cells are spread over `--jobs` workers, and each cell runs its reference points in its own sessions, one per output and load shape, with every point cached, so a second sweep of the same tables starts no ngspice. The command writes into `--out` (default `build/sweep`):
 
 | output | contains |
 |---|---|
-| `<kit>/results.csv` | one row per point: kit, cell, arc, side state, origin, slew class, slew, load, the three figures by MVTM, Ceff and ngspice in ps, the MVTM errors of the two near-end slew crossings, the largest Cd,p and Ceff, and `ok` or the error of a method that failed |
-| `<kit>/<cell>_<figure>.png` | histograms of the MVTM and Ceff errors in percent of ngspice for each figure, with the bound dashed |
-| `summary.md` | the gate's verdict, the worst point of each figure class for MVTM and Ceff, the worst MVTM error per slew class, the crossing errors behind the worst near-end slew, the listed misses, and a pending row for every arc and slew class that misses |
+| `<kit>/results.csv` | one row per point: kit, cell, arc, side state, origin, slew class, slew, load, the three figures by MVTM, the table current source, Ceff and ngspice in ps, the errors of the two near-end slew crossings by MVTM and by the current source, the largest Cd,p, the clamps of C', C_o and its ac determination, Ceff, and `ok` or the error of a method that failed |
+| `<kit>/<cell>_<figure>.png` | histograms of the MVTM, current source and Ceff errors in percent of ngspice for each figure, with the bound dashed |
+| `summary.md` | each gate's verdict, the worst point of each figure class by every method, the worst error per slew class of both gated methods, the crossing errors behind the worst near-end slew, C_o of every arc beside its ac determination, the listed misses, and a pending row for every arc and slew class that misses |
 
 `--report FILE` also writes the accuracy report, the worst and median errors per kit, cell, slew class and figure, with the source paper's results on its grid (slide 12) beside the same loads.
 
-The gate is judged on the results as written and read back. A point misses when an MVTM figure is off ngspice by more than its bound (5 % or 2 ps for gate and wire delay, 10 % or 2 ps for the near-end slew, whichever is larger). Misses are grouped by arc and slew class. A group that `signoff/pending` holds as `numthreshwave:drive:KIT/CELL/ARC@CLASS` is printed as a listed miss, and every other group fails the gate with its worst point. A point that a method could not solve fails. A listed row of a swept cell under which nothing misses fails too, so that a mended arc leaves the list, and so does a row that names an arc the cell does not have. A row of a cell that the run did not sweep is printed as not judged. The command ends with status 1 when the gate fails and with status 2 on an error.
+The gates are judged on the results as written and read back, one for MVTM and one for the table current source. A point misses when a figure is off ngspice by more than its bound (5 % or 2 ps for gate and wire delay, 10 % or 2 ps for the near-end slew, whichever is larger). Misses are grouped by method, arc and slew class. A group that `signoff/pending` holds as `numthreshwave:drive:KIT/CELL/ARC@CLASS` (MVTM) or `numthreshwave:current:KIT/CELL/ARC@CLASS` (the current source) is printed as a listed miss, and every other group fails its gate with its worst point. The current source's gate also fails an arc whose C_o and ac determination differ by more than a factor of 2, unless the list holds it as `numthreshwave:current-co:KIT/CELL/ARC`. A point that a method could not solve fails. A listed row of a swept cell under which nothing misses fails too, so that a mended arc leaves the list, and so does a row that names an arc the cell does not have. A row of a cell that the run did not sweep is printed as not judged. The command ends with status 1 when either gate fails and with status 2 on an error.
 
 The near-end slew is the difference of two crossings, so the errors of both add, and it has one class bound of 10 % or 2 ps. `summary.md` gives the MVTM error of each crossing at the worst near-end slew point as the measured reason.
 
