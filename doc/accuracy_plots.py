@@ -1,7 +1,8 @@
 # Accuracy histograms for the user guide
 #
-# Writes doc/accuracy-<kit>.png from the results of make sweep-all: the MVTM error of each
-# figure against ngspice, one histogram per slew class. Run it from the project's root with
+# Writes doc/accuracy-<kit>.png from the results of make sweep-all: the error of each figure
+# against ngspice by MVTM (top row) and by the table current source (bottom row), one
+# histogram per slew class. Run it from the project's root with
 # .venv/bin/python doc/accuracy_plots.py [build/sweep-all].
 
 import sys
@@ -16,26 +17,28 @@ from matplotlib import pyplot  # noqa: E402
 from numthreshwave import metrics, sweep  # noqa: E402
 
 SPAN = 40.0
+METHODS = (("mvtm", "MVTM"), ("current", "current source"))
 
 
 def plot(records, kit_name, path, bounds):
-    figure, axes = pyplot.subplots(1, len(metrics.FIGURES), figsize=(12, 3.6), sharey=True)
+    figure, grid = pyplot.subplots(len(METHODS), len(metrics.FIGURES), figsize=(12, 6.4), sharey=True)
     bins = np.linspace(-SPAN, SPAN, 41)
-    for axis, name in zip(axes, metrics.FIGURES):
-        pct, ps = metrics.bound(bounds, "drive", name)
-        for label, _slew in metrics.SLEW_CLASSES:
-            group = [record for record in records if record["slew_class"] == label]
-            values = sweep.shares_of(group, "mvtm", name)
-            axis.hist(np.clip(values, -SPAN, SPAN), bins=bins, histtype="step", linewidth=1.4,
-                      label=f"{label} ({len(values)})")
-        for edge in (-pct, pct):
-            axis.axvline(edge, color="black", linestyle="--", linewidth=0.8)
-        axis.set_yscale("log")
-        axis.set_xlabel(f"MVTM {metrics.LABELS[name]} error (%), ±{pct:g} % dashed")
-    axes[0].set_ylabel("points")
-    axes[-1].legend(title="slew class", fontsize=8)
-    figure.suptitle(f"{kit_name}: MVTM against ngspice on the grid and held-out loads, errors past ±{SPAN:g} % "
-                    "in the end bins", fontsize=10)
+    for axes, (method, label) in zip(grid, METHODS):
+        for axis, name in zip(axes, metrics.FIGURES):
+            pct, ps = metrics.bound(bounds, "drive", name)
+            for slew_class, _slew in metrics.SLEW_CLASSES:
+                group = [record for record in records if record["slew_class"] == slew_class]
+                values = sweep.shares_of(group, method, name)
+                axis.hist(np.clip(values, -SPAN, SPAN), bins=bins, histtype="step", linewidth=1.4,
+                          label=f"{slew_class} ({len(values)})")
+            for edge in (-pct, pct):
+                axis.axvline(edge, color="black", linestyle="--", linewidth=0.8)
+            axis.set_yscale("log")
+            axis.set_xlabel(f"{label} {metrics.LABELS[name]} error (%), ±{pct:g} % dashed")
+        axes[0].set_ylabel("points")
+    grid[0][-1].legend(title="slew class", fontsize=8)
+    figure.suptitle(f"{kit_name}: MVTM and the table current source against ngspice on the grid and held-out "
+                    f"loads, errors past ±{SPAN:g} % in the end bins", fontsize=10)
     figure.tight_layout()
     figure.savefig(path, dpi=80)
     pyplot.close(figure)

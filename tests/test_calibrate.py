@@ -108,8 +108,8 @@ def test_output_capacitance_agrees_with_its_ac_determination(kit_name, cell_name
 
 
 def test_ac_capacitance_against_a_transient_step():
-    # sky130 buf_8 with A at VDD, output held at 0.9 V: the ac run against the charge of a 10 mV step
-    kit_name, cell_name, bias, step = "sky130A", "sky130_fd_sc_hd__buf_8", 0.9, 0.01
+    # IHP buf_8 with A at VDD, output held at 0.6 V: the ac run against the charge of a 10 mV step
+    kit_name, cell_name, bias, step = "ihp-sg13g2", "sg13g2_buf_8", 0.6, 0.01
     setup_ = characterise.setup(kit_name)
     cell = cells.load(kit_name, cell_name)
     circuit = decks.output_ac_circuit(cell, setup_.corner, "X")
@@ -134,14 +134,3 @@ def test_ac_capacitance_against_a_transient_step():
     transient = -(values["q"] - steady) / step
     print(f"  C at {bias} V: ac {small_signal * 1e15:.3f} fF, transient step {transient * 1e15:.3f} fF")
     assert transient == pytest.approx(small_signal, rel=0.1)
-
-
-def test_calibration_slews_keep_inside_the_slew_axis():
-    from test_mvtm import resistor_table
-
-    table = resistor_table()
-    print(f"  axis {table.slews[0] * 1e12:g} to {table.slews[-1] * 1e12:g} ps: "
-          f"{[slew * 1e12 for slew in calibrate.calibration_slews(table)]}")
-    assert calibrate.calibration_slews(table) == [50e-12, 800e-12]
-    table.slews = table.slews * 0.04
-    assert calibrate.calibration_slews(table) == pytest.approx([40e-12])

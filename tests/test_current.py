@@ -117,6 +117,23 @@ def test_output_capacitance_comes_from_the_table():
     assert other.times[3] != wave.times[3]
 
 
+@pytest.fixture(scope="module")
+def shared_sessions():
+    """Keeps one set of reference sessions a kit over the cases, so a cell loads its models once."""
+    from numthreshwave import characterise, reference
+
+    opened = {}
+
+    def get(kit_name):
+        if kit_name not in opened:
+            opened[kit_name] = reference.Sessions(characterise.setup(kit_name))
+        return opened[kit_name]
+
+    yield get
+    for sessions in opened.values():
+        sessions.close()
+
+
 # The cases of the architecture's section on time-variant drivers: kit, cell, arc, slew, load,
 # and where the cell's table comes from. and2_4 is not a CI cell, so its arc is cut from the
 # tables of make characterise into a case file.
@@ -133,7 +150,7 @@ NGSPICE_CASES = (
 @pytest.mark.parametrize("kit_name, cell_name, arc_name, slew, text, case_file", NGSPICE_CASES,
                          ids=[f"{case[1].split('__')[-1]}-{case[2]}-{case[3] * 1e12:g}p-{case[4]}"
                               for case in NGSPICE_CASES])
-def test_time_variant_case_against_ngspice(kit_name, cell_name, arc_name, slew, text, case_file):
+def test_time_variant_case_against_ngspice(kit_name, cell_name, arc_name, slew, text, case_file, shared_sessions):
     from numthreshwave import cells, characterise, drive, reference
 
     path = case_file or drive.table_path(kit_name, cell_name)
@@ -146,7 +163,8 @@ def test_time_variant_case_against_ngspice(kit_name, cell_name, arc_name, slew, 
     steps = mvtm.drive(table, slew, load).figures()
     setup_ = characterise.setup(kit_name)
     arc = cells.Arc(table.input, table.output, table.output_edge, table.input_edge, dict(table.side))
-    [found] = reference.run(setup_, cells.load(kit_name, cell_name), arc, [(slew, load)], table=table)
+    [found] = reference.run(setup_, cells.load(kit_name, cell_name), arc, [(slew, load)], table=table,
+                            sessions=shared_sessions(kit_name))
 
     # judge the current source at the gate's bounds, as a listed miss where the list holds the arc
     bounds = metrics.load_bounds()

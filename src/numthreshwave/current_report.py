@@ -62,7 +62,7 @@ def split_point(record, folder):
     return parts, middle
 
 
-def render(records, bounds, run_text, tables_text, folder, splits, started, seconds):
+def render(records, bounds, run_text, folder, splits, started, seconds):
     lines = ["# The table current source against MVTM and single Ceff", ""]
     lines.append("The table current source drives the near end with the current read from the T(V, C) table "
                  "curve that passes through the present point, in parallel with the arc's output capacitance "
@@ -76,14 +76,36 @@ def render(records, bounds, run_text, tables_text, folder, splits, started, seco
     lines.append("")
     lines.append(f"Sweep: {run_text}")
     lines.append("")
-    lines.append(f"Tables: {tables_text}")
-    lines.append("")
     lines.append(f"This report: `python -m numthreshwave.current_report` at commit {report.commit()}, {started}, "
-                 f"{seconds:.0f} s, with the ngspice runs of the split below.")
+                 f"{seconds:.0f} s. The split below takes three ngspice runs a point, from the cache where they ran "
+                 "before.")
+    lines.append("")
+
+    # where the current source misses
+    solved = [record for record in records if record["status"] == sweep.OK]
+    swept = {(record["kit"], record["cell"]) for record in records}
+    verdict = sweep.judge(records, bounds, {}, swept, "current")
+    lines += ["## Where the table current source misses", ""]
+    if verdict.misses:
+        lines.append(f"{len(verdict.misses)} of {len({sweep.key_of(record) for record in solved})} arcs and slew classes "
+                     "miss a bound on at least one point. Each stands on the pending list as "
+                     "`numthreshwave:current:KIT/CELL/ARC@CLASS`, and its worst point is:")
+        lines.append("")
+        lines += [f"- {key}: {sweep.worst(found).text()}" for key, found in sorted(verdict.misses.items())]
+    else:
+        lines.append("Every point of every arc and slew class lies within its bounds.")
+    lines.append("")
+    found = sweep.disagreements(records)
+    if found:
+        lines.append(f"{len(found)} arcs have a C_o that lies more than a factor of 2 from its ac determination, and "
+                     "each stands on the list as `numthreshwave:current-co:KIT/CELL/ARC`:")
+        lines.append("")
+        lines += [f"- {key}: {text}" for key, text in sorted(found.items())]
+    else:
+        lines.append("C_o of every arc lies within a factor of 2 of its ac determination.")
     lines.append("")
 
     # worst errors per class
-    solved = [record for record in records if record["status"] == sweep.OK]
     lines += ["## Worst error by kit and slew class", ""]
     head = " | ".join(f"{metrics.LABELS[figure]} {sweep.LABEL[method]}" for figure in metrics.FIGURES
                       for method in GATED_LABELS)
@@ -187,7 +209,6 @@ def main(argv=None):
     if run_text is None:
         print(f"current-report: error: {summary} has no run line", file=sys.stderr)
         return 2
-    tables_text = "; ".join(sweep.tables_run(args.tables, kit_name) for kit_name in kit_names)
     log(f"{len(records)} points from {args.results}")
 
     # split the worst point of each kit and figure
@@ -204,8 +225,7 @@ def main(argv=None):
                 print(f"current-report: error: {error}", file=sys.stderr)
                 return 2
             splits[(kit_name, figure)] = (pick, parts, middle)
-    text = render(records, bounds, run_text[len("Run: "):], tables_text, args.tables, splits, started,
-                  time.time() - clock)
+    text = render(records, bounds, run_text[len("Run: "):], args.tables, splits, started, time.time() - clock)
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     Path(args.out).write_text(text + "\n")
     log(f"wrote {args.out}")

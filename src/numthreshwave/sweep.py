@@ -780,7 +780,8 @@ def accuracy_report(records, bounds, run_text):
                  "transistor netlist. Errors are in percent of ngspice. The worst is the error of largest size, "
                  "with its sign. MVTM is gated at 5 % or 2 ps for gate and wire delay and 10 % or 2 ps for the "
                  "near-end slew, and the points of an arc and slew class on the pending list are listed misses. The "
-                 "table current source and OpenSTA are not part of this run.")
+                 "same run solves the table current source, whose errors reports/current-source.md gives, and "
+                 "OpenSTA is not part of it.")
     lines += ["", run_text, ""]
 
     # worst and median per kit, cell and class

@@ -1,8 +1,8 @@
 # Accuracy of MVTM and single Ceff against ngspice
 
-Each point is one arc and side state of a cell, driven at one input slew into one RC load of the specification's grid (tests/cases/rc_grid.csv) or of the held-out loads (tests/cases/rc_heldout.csv), and solved by MVTM and single Ceff on the cell's T(V, C) table and by ngspice on the kit's transistor netlist. Errors are in percent of ngspice. The worst is the error of largest size, with its sign. MVTM is gated at 5 % or 2 ps for gate and wire delay and 10 % or 2 ps for the near-end slew, and the points of an arc and slew class on the pending list are listed misses. The table current source and OpenSTA are not part of this run.
+Each point is one arc and side state of a cell, driven at one input slew into one RC load of the specification's grid (tests/cases/rc_grid.csv) or of the held-out loads (tests/cases/rc_heldout.csv), and solved by MVTM and single Ceff on the cell's T(V, C) table and by ngspice on the kit's transistor netlist. Errors are in percent of ngspice. The worst is the error of largest size, with its sign. MVTM is gated at 5 % or 2 ps for gate and wire delay and 10 % or 2 ps for the near-end slew, and the points of an arc and slew class on the pending list are listed misses. The same run solves the table current source, whose errors reports/current-source.md gives, and OpenSTA is not part of it.
 
-Run: `numthreshwave sweep --grid tests/cases/rc_grid.csv,tests/cases/rc_heldout.csv --kits sky130A,ihp-sg13g2` at commit 0059945 with uncommitted changes (the Liberty samples and documents of this characterisation, no code), 189 s, 36 ngspice sessions, 192 blocks sent and 0 taken from the cache. Tables: build/lib/sky130A from `numthreshwave characterise --kit sky130A --cells inv_2,nand2_1,xor2_1,and2_4,mux2_1,buf_8 --out build/lib/sky130A --jobs 6` at 0059945; build/lib/ihp-sg13g2 from `numthreshwave characterise --kit ihp-sg13g2 --cells inv_2,nand2_1,xor2_1,and2_1,mux2_1,buf_8 --out build/lib/ihp-sg13g2 --jobs 6` at 0059945 with uncommitted changes.
+Run: `numthreshwave sweep --grid tests/cases/rc_grid.csv,tests/cases/rc_heldout.csv --kits sky130A,ihp-sg13g2` at commit eead819 with uncommitted changes, 154 s, 36 ngspice sessions, 192 blocks sent and 0 taken from the cache. Tables: build/lib/sky130A from `numthreshwave characterise --kit sky130A --cells inv_2,nand2_1,xor2_1,and2_4,mux2_1,buf_8 --out build/lib/sky130A --jobs 6` at eead819; build/lib/ihp-sg13g2 from `numthreshwave characterise --kit ihp-sg13g2 --cells inv_2,nand2_1,xor2_1,and2_1,mux2_1,buf_8 --out build/lib/ihp-sg13g2 --jobs 6` at eead819 with uncommitted changes.
 
 ## Errors by cell and slew class
 
