@@ -71,8 +71,20 @@ liberty:
 report: install
 	$(VENV)/bin/python -m numthreshwave.report --out build/report/characterise.md --plots build/report/plots
 
+# Run pytest in two processes side by side
+# The second takes the session, cell and reference tests, which spend most of their time in
+# ngspice, and every other test file goes to the first. The second's output follows the first's.
+TEST_SHARD := tests/test_session.py tests/test_cells.py tests/test_reference.py
+
 test: install
-	$(VENV)/bin/python -m pytest tests
+	@mkdir -p build; \
+	$(VENV)/bin/python -m pytest $(TEST_SHARD) > build/test-shard.log 2>&1 & shard=$$!; \
+	status=0; \
+	$(VENV)/bin/python -m pytest tests $(addprefix --ignore=,$(TEST_SHARD)) || status=$$?; \
+	wait $$shard || status=$$?; \
+	echo "test: $(TEST_SHARD), run beside the tests above:"; \
+	cat build/test-shard.log; \
+	exit $$status
 
 # Sweep the CI cells on the grid and held-out loads, and gate MVTM and the table current source
 sweep: install

@@ -1,5 +1,6 @@
 # Runner tests
 
+import json
 import multiprocessing
 import subprocess
 from pathlib import Path
@@ -259,3 +260,12 @@ def test_collapse_at_the_stop_is_told_apart(problems, end, when, expected):
     error = spice.SpiceError("failed", {"m0_te": end, "m0_stop": 2.75226321e-09}, problems)
     print(f"  problems {problems}, end {end:.9g}: {spice.collapsed_at_stop(error, block)}")
     assert spice.collapsed_at_stop(error, block) is expected
+
+
+def test_cache_entry_is_written_whole(tmp_path):
+    cached = tmp_path / "ab" / "abcdef.json"
+    spice.store(cached, {"t_cross": 1.25e-10})
+    spice.store(cached, {"t_cross": 1.5e-10})
+    left = sorted(path.name for path in cached.parent.iterdir())
+    print(f"  {left}")
+    assert left == ["abcdef.json"] and json.loads(cached.read_text()) == {"t_cross": 1.5e-10}

@@ -15,7 +15,7 @@ PROJECT = Path(__file__).resolve().parents[2]
 # the accuracy gate's loads, which the calibration loads must stay apart from
 GATE_GRIDS = (PROJECT / "tests" / "cases" / "rc_grid.csv", PROJECT / "tests" / "cases" / "rc_heldout.csv")
 
-# Calibration points: every load at every slew. Each load is the near-end capacitance as a
+# Calibration points take every load at every slew. Each load is the near-end capacitance as a
 # multiple of the solved range's smallest, then the resistance and the far-end capacitance as
 # shares of its largest resistance and total. A near-end capacitance never takes more than
 # NEAR_SHARE of the total, and a slew past the table's slew axis takes the axis end, which
@@ -24,13 +24,13 @@ SLEWS = (50e-12, 800e-12)
 LOADS = ((3.0, 0.6, 0.25), (24.0, 0.3, 0.5), (4.0, 0.9, 0.08))
 NEAR_SHARE = 0.25
 
-# C_o search: a scan over a log grid, then a bounded search between the neighbours of the best
+# C_o search by a scan over a log grid, then a bounded search between the neighbours of the best
 SEARCH_LOW = 0.1e-15
 SEARCH_HIGH = 100e-15
 SCAN_POINTS = 13
 SEARCH_TOLERANCE = 0.01
 
-# second determination: small-signal runs at evenly spaced output biases over the swing
+# second determination by small-signal runs at evenly spaced output biases over the swing
 AC_BIASES = 11
 AC_FREQUENCY = 1e8
 AGREEMENT = 2.0

@@ -320,6 +320,14 @@ def _keep(kit, key, files):
     return keep
 
 
+def store(cached, values):
+    """Writes a cache entry whole or not at all, since another process may read it at the same moment."""
+    cached.parent.mkdir(parents=True, exist_ok=True)
+    partial = cached.with_name(f"{cached.name}.{os.getpid()}.part")
+    partial.write_text(json.dumps(values))
+    os.replace(partial, cached)
+
+
 def run(deck, use_cache=True):
     """Runs one standalone deck with ngspice -b in this worker's run folder, from the cache where possible."""
     kit = kits.get(deck.kit)
@@ -345,8 +353,7 @@ def run(deck, use_cache=True):
         shown = "\n  ".join(problems[:10])
         raise SpiceError(f"{deck.label} on {kit.name} failed (deck and log in {keep}):\n  {shown}")
 
-    cached.parent.mkdir(parents=True, exist_ok=True)
-    cached.write_text(json.dumps(values))
+    store(cached, values)
     return values
 
 
@@ -437,8 +444,7 @@ class Session:
             shown = "\n  ".join(problems[:10])
             raise SpiceError(f"{self.name}: {block.label} on {self.kit.name} failed "
                              f"(deck and log in {keep}):\n  {shown}", values, problems)
-        cached.parent.mkdir(parents=True, exist_ok=True)
-        cached.write_text(json.dumps(values))
+        store(cached, values)
         return values
 
     def _start(self):

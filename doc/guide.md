@@ -458,9 +458,9 @@ Set `NUMTHRESHWAVE_BUILD` to move `build/` elsewhere.
 | step | does |
 |---|---|
 | `install` | creates `.venv` and installs the project with pytest |
-| `characterise-ci` | empties the ngspice cache and characterises the CI cells of both kits into `build/lib/<kit>/`, printing the time per kit |
-| `test` | pytest on `tests/`. The drive and sweep tests read the CI cells' tables from `build/lib/`. |
-| `sweep` | `make sweep`, the accuracy gate on the CI cells (see The sweep and the accuracy gate) |
+| `characterise-ci` | empties the ngspice cache and characterises the CI cells of both kits into `build/lib/<kit>/`, C_o of every arc included, printing the time per kit |
+| `test` | pytest on `tests/` in two processes side by side. The session, cell and reference tests (`TEST_SHARD` in the Makefile), which spend most of their time in ngspice, run in the second, whose output is printed after the first's, and every other test file runs in the first. The two share the ngspice cache, whose entries are written whole. The drive and sweep tests read the CI cells' tables from `build/lib/`. |
+| `sweep` | `make sweep`, the accuracy gates of MVTM and of the table current source on the CI cells (see The sweep and the accuracy gate) |
 | `pending` | checks the form, reasons and keys of `signoff/pending` (see The pending list) |
 | `signoff` | `signoff run` on `signoff/sky130hd.toml` and `signoff/sg13g2.toml`, passing on `SIGNOFF PASS` or `SIGNOFF OPEN` |
 
