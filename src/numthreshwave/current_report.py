@@ -107,6 +107,11 @@ def render(records, bounds, run_text, folder, splits, started, seconds):
 
     # worst errors per class
     lines += ["## Worst error by kit and slew class", ""]
+    lines.append("Each cell gives the error in percent of ngspice at the point whose error is the largest share of "
+                 "its bound, with that share in parentheses. A share above 1 misses. The worst point is taken by "
+                 "share because a figure of a few picoseconds can be many percent off and still inside the 2 ps "
+                 "of its bound.")
+    lines.append("")
     head = " | ".join(f"{metrics.LABELS[figure]} {sweep.LABEL[method]}" for figure in metrics.FIGURES
                       for method in GATED_LABELS)
     lines.append(f"| kit | slew class | points | {head} |")
@@ -115,15 +120,21 @@ def render(records, bounds, run_text, folder, splits, started, seconds):
     for kit_name in kit_names:
         for name, _slew in metrics.SLEW_CLASSES:
             group = [record for record in solved if record["kit"] == kit_name and record["slew_class"] == name]
-            if group:
-                lines.append(f"| {kit_name} | {name} | {len(group)} | " + " | ".join(
-                    f"{worst_share(group, method, figure):+.1f}" for figure in metrics.FIGURES
-                    for method in GATED_LABELS) + " |")
+            if not group:
+                continue
+            cells_ = []
+            for figure in metrics.FIGURES:
+                for method in GATED_LABELS:
+                    pick = sweep.worst([error for record in group for error in sweep.errors_of(record, bounds, method)
+                                        if error.figure == figure])
+                    cells_.append(f"{pick.share:+.1f} ({pick.ratio:.2f})")
+            lines.append(f"| {kit_name} | {name} | {len(group)} | " + " | ".join(cells_) + " |")
     lines.append("")
 
     # worst errors per arc and class
     lines += ["## Worst error by arc and slew class", ""]
-    lines.append("Where the table current source misses a bound, its figure is in bold.")
+    lines.append("Each cell gives the error of largest size in percent of ngspice, with its sign. Where the table "
+                 "current source misses a bound, its figure is in bold.")
     lines.append("")
     lines.append(f"| kit | cell | arc | slew class | points | {head} |")
     lines.append("|---|---|---|---|---|" + "---|" * (3 * len(metrics.FIGURES)))

@@ -4,7 +4,7 @@ The table current source drives the near end with the current read from the T(V,
 
 Sweep: `numthreshwave sweep --grid tests/cases/rc_grid.csv,tests/cases/rc_heldout.csv --kits sky130A,ihp-sg13g2` at commit eead819 with uncommitted changes, 154 s, 36 ngspice sessions, 192 blocks sent and 0 taken from the cache. Tables: build/lib/sky130A from `numthreshwave characterise --kit sky130A --cells inv_2,nand2_1,xor2_1,and2_4,mux2_1,buf_8 --out build/lib/sky130A --jobs 6` at eead819; build/lib/ihp-sg13g2 from `numthreshwave characterise --kit ihp-sg13g2 --cells inv_2,nand2_1,xor2_1,and2_1,mux2_1,buf_8 --out build/lib/ihp-sg13g2 --jobs 6` at eead819 with uncommitted changes.
 
-This report: `python -m numthreshwave.current_report` at commit eead819 with uncommitted changes, 2026-12-21 02:41 UTC, 2 s. The split below takes three ngspice runs a point, from the cache where they ran before.
+This report: `python -m numthreshwave.current_report` at commit cf736dc with uncommitted changes, 2026-12-21 03:26 UTC, 3 s. The split below takes three ngspice runs a point, from the cache where they ran before.
 
 ## Where the table current source misses
 
@@ -26,20 +26,22 @@ This report: `python -m numthreshwave.current_report` at commit eead819 with unc
 
 ## Worst error by kit and slew class
 
+Each cell gives the error in percent of ngspice at the point whose error is the largest share of its bound, with that share in parentheses. A share above 1 misses. The worst point is taken by share because a figure of a few picoseconds can be many percent off and still inside the 2 ps of its bound.
+
 | kit | slew class | points | gate delay MVTM | gate delay current source | gate delay Ceff | near-end slew MVTM | near-end slew current source | near-end slew Ceff | wire delay MVTM | wire delay current source | wire delay Ceff |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| sky130A | 20p | 512 | -17.4 | -3.3 | -74.3 | -41.1 | +4.3 | -91.4 | +6.6 | -3.0 | -39.9 |
-| sky130A | 200p | 160 | -18.3 | -2.9 | -34.7 | -36.4 | +3.6 | -88.9 | -6.6 | -6.6 | -38.7 |
-| sky130A | 500p | 160 | -31.5 | -2.5 | -46.9 | -34.3 | +2.6 | -84.8 | +10.4 | -5.4 | -37.8 |
-| sky130A | 1.5n | 160 | -24.1 | -2.6 | -24.3 | -29.5 | -3.0 | -74.1 | -5.4 | -5.4 | -31.5 |
-| ihp-sg13g2 | 20p | 514 | -13.8 | -9.0 | -66.9 | -30.7 | -8.4 | -94.0 | +4.3 | -2.2 | -42.8 |
-| ihp-sg13g2 | 200p | 160 | -34.7 | -3.2 | -30.7 | -30.8 | +4.3 | -84.3 | +6.5 | -3.4 | -38.3 |
-| ihp-sg13g2 | 500p | 160 | -27.0 | -2.9 | -26.4 | -31.0 | +4.4 | -77.1 | +8.2 | -3.4 | -30.9 |
-| ihp-sg13g2 | 1.5n | 160 | -18.5 | +1.5 | -35.0 | -27.6 | +5.3 | -76.1 | -4.4 | -4.6 | -33.3 |
+| sky130A | 20p | 512 | -17.4 (3.47) | -3.3 (0.67) | -74.3 (14.86) | -41.1 (4.11) | +4.3 (0.23) | -91.4 (9.14) | +6.6 (1.33) | +2.0 (0.40) | -39.9 (7.98) |
+| sky130A | 200p | 160 | -18.3 (3.67) | -2.9 (0.59) | -34.7 (6.94) | -36.4 (3.64) | +3.6 (0.36) | -88.9 (8.89) | +3.0 (0.59) | -1.7 (0.34) | -38.7 (7.74) |
+| sky130A | 500p | 160 | -31.5 (6.29) | -2.3 (0.46) | -46.9 (9.37) | -34.3 (3.43) | +2.6 (0.26) | -84.8 (8.48) | +10.4 (2.07) | +2.9 (0.57) | -37.8 (7.55) |
+| sky130A | 1.5n | 160 | -24.1 (4.81) | -2.6 (0.53) | -24.3 (4.85) | -29.5 (2.95) | -3.0 (0.30) | -74.1 (7.41) | +4.4 (0.89) | -3.2 (0.63) | -31.5 (6.30) |
+| ihp-sg13g2 | 20p | 514 | -13.8 (2.75) | -9.0 (1.81) | -66.9 (13.39) | -30.7 (3.07) | -8.4 (0.84) | -94.0 (9.40) | +4.3 (0.86) | -1.7 (0.35) | -42.8 (8.55) |
+| ihp-sg13g2 | 200p | 160 | -34.7 (6.94) | -3.2 (0.64) | -30.7 (6.15) | -30.8 (3.08) | +4.3 (0.43) | -84.3 (8.43) | +6.5 (1.31) | +1.1 (0.22) | -38.3 (7.66) |
+| ihp-sg13g2 | 500p | 160 | -27.0 (5.39) | -2.9 (0.57) | -26.4 (5.27) | -31.0 (3.10) | +4.4 (0.44) | -77.1 (7.71) | +8.2 (1.63) | -1.0 (0.20) | -30.9 (6.18) |
+| ihp-sg13g2 | 1.5n | 160 | -18.5 (3.70) | +1.5 (0.31) | -35.0 (7.00) | -27.6 (2.76) | +5.3 (0.53) | -76.1 (7.61) | +4.0 (0.80) | -4.6 (0.91) | -33.3 (6.67) |
 
 ## Worst error by arc and slew class
 
-Where the table current source misses a bound, its figure is in bold.
+Each cell gives the error of largest size in percent of ngspice, with its sign. Where the table current source misses a bound, its figure is in bold.
 
 | kit | cell | arc | slew class | points | gate delay MVTM | gate delay current source | gate delay Ceff | near-end slew MVTM | near-end slew current source | near-end slew Ceff | wire delay MVTM | wire delay current source | wire delay Ceff |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
