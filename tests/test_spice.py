@@ -269,3 +269,49 @@ def test_cache_entry_is_written_whole(tmp_path):
     left = sorted(path.name for path in cached.parent.iterdir())
     print(f"  {left}")
     assert left == ["abcdef.json"] and json.loads(cached.read_text()) == {"t_cross": 1.5e-10}
+
+
+def test_trim_keeps_the_named_subcircuits_and_every_line_outside():
+    text = "\n".join(["* models", ".param a=1", ".subckt keep_me d g s b", ".model m nmos", "+ level=54", ".ends",
+                      ".subckt drop_me d g s b", ".model n nmos", ".ends drop_me", ".param b=2", ""])
+    kept = spice.trim_subcircuits(text, {"keep_me"})
+    print("  " + kept.replace("\n", " | "))
+    assert kept.splitlines() == ["* models", ".param a=1", ".subckt keep_me d g s b", ".model m nmos", "+ level=54",
+                                 ".ends", ".param b=2"]
+
+
+def test_trimmed_sky130_library_gives_the_same_transient(build):
+    kit = kits.get("sky130A")
+    corner = kit.corner("tt")
+    library = spice.model_library(kit, corner)
+    text = library.read_text()
+    fets = (library.parent / "continuous__models_fet.spice").read_text()
+    print(f"  {library}: {len(text.splitlines())} lines, FET models cut to {len(fets.splitlines())} lines")
+    kept = {line.split()[1] for line in fets.splitlines() if line.lower().startswith(".subckt")}
+    print(f"  subcircuits kept: {sorted(kept)}")
+    assert {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"} <= kept
+    assert "sky130_fd_pr__nfet_g5v0d10v5" not in kept
+    assert spice.model_library(kits.get("ihp-sg13g2"), kits.get("ihp-sg13g2").corner("tt")) == \
+        kits.get("ihp-sg13g2").path(kits.get("ihp-sg13g2").corner("tt").models)
+
+    # run one inverter on the kit's own library and on the trimmed copy
+    body = "\n".join(["Vdd vdd 0 1.8", "Vin in 0 pwl(0 0 100p 0 150p 1.8)",
+                      "X1 out in vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15",
+                      "X2 out in 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15", "C1 out 0 10f",
+                      ".control", "tran 0.1p 600p", "meas tran t50 when v(out)=0.9 fall=1", "print t50", ".endc",
+                      ".end"])
+    found = {}
+    for label, path in (("kit", kit.path(corner.models)), ("trimmed", library)):
+        deck = spice.Deck(f"* inverter on the {label} library\n.lib \"{path}\" tt\n{body}\n", kit.name, ["t50"], label)
+        found[label] = spice.run(deck, use_cache=False)["t50"]
+        print(f"  {label} library: 50 % crossing {found[label]:.9e} s")
+    assert found["trimmed"] == found["kit"]
+
+
+def test_library_without_the_section_is_an_error(build, tmp_path):
+    import dataclasses
+
+    kit = kits.get("sky130A")
+    corner = dataclasses.replace(kit.corner("tt"), section="nosection")
+    with pytest.raises(spice.SpiceError, match="has no section nosection"):
+        spice.model_library(kit, corner)

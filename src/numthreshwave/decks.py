@@ -4,7 +4,7 @@ import math
 from importlib import resources
 from string import Template
 
-from . import kits
+from . import kits, spice
 
 
 def template(name):
@@ -41,7 +41,7 @@ def common(cell, corner, subckt_text=None):
     kit = kits.get(cell.kit)
     return {
         "cell": cell.name,
-        "models": str(kit.path(corner.models)),
+        "models": str(spice.model_library(kit, corner)),
         "section": corner.section,
         "temp": f"{corner.temp:g}",
         "vdd": f"{corner.vdd:g}",

@@ -19,6 +19,7 @@ class Corner:
     vdd: float
     temp: float
     header: str
+    trim: tuple = ()
 
 
 @dataclass(frozen=True)
@@ -60,7 +61,8 @@ KITS = {
         lef="libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef",
         corners=(
             Corner("tt", "libs.tech/combined/sky130.lib.spice", "tt", 1.80, 25.0,
-                   "libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"),
+                   "libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib",
+                   trim=("continuous/models_fet.spice",)),
         ),
         signoff="sky130hd",
         cell_prefix="sky130_fd_sc_hd__",

@@ -143,6 +143,87 @@ def included_files(text, here, folders, seen=None):
     return seen
 
 
+_SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
+_ENDS = re.compile(r"^\s*\.ends\b", re.IGNORECASE)
+_SECTION = re.compile(r"^\s*\.(lib|endl)\s+(\S+)\s*$", re.IGNORECASE)
+_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+
+
+def trim_subcircuits(text, used):
+    """Keeps the lines outside every subcircuit and the subcircuits whose names are in used."""
+    kept, keep = [], True
+    for line in text.splitlines():
+        match = _SUBCKT.match(line)
+        if match:
+            keep = match.group(1) in used
+        if keep:
+            kept.append(line)
+        if _ENDS.match(line):
+            keep = True
+    return "\n".join(kept) + "\n"
+
+
+def write_whole(path, text):
+    """Writes a file whole, and leaves one with the same text untouched."""
+    if path.is_file() and path.read_text() == text:
+        return
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_name(f"{path.name}.{os.getpid()}.part")
+    partial.write_text(text)
+    os.replace(partial, path)
+
+
+def model_library(kit, corner):
+    """Gives the library file for a corner's .lib line: the kit's own, or a trimmed copy in the build folder.
+
+    sky130's tt section includes the models of every FET of the process, 42,000 lines that
+    take several seconds a session to parse. The copy holds the same section with every
+    include made absolute, and for each file named in corner.trim it includes a copy that
+    keeps only the subcircuits that the kit's cell netlist names, so the cells' devices
+    read the same cards.
+    """
+    source = kit.path(corner.models)
+    if not corner.trim:
+        return source
+    if not source.is_file():
+        raise SpiceError(f"the model library {source} of {kit.name} is missing")
+
+    # cut the corner's section out of the library
+    lines, inside, found = [], False, False
+    for line in source.read_text().splitlines():
+        match = _SECTION.match(line)
+        if match and match.group(2).lower() == corner.section.lower():
+            inside = match.group(1).lower() == "lib"
+            found = True
+            continue
+        if inside:
+            lines.append(line)
+    if not found:
+        raise SpiceError(f"{source} has no section {corner.section}")
+
+    # point every include at the kit, or at a trimmed copy
+    folder = BUILD / "models" / kit.name / corner.name
+    used = set(_NAME.findall(kit.path(kit.netlist).read_text()))
+    section = []
+    for line in lines:
+        match = _INCLUDE.match(line)
+        if not match or not (match.group(2)):
+            section.append(line)
+            continue
+        name = match.group(2)
+        target = (source.parent / name).resolve()
+        if name in corner.trim:
+            trimmed = folder / name.replace("/", "__")
+            write_whole(trimmed, f"* {target} with only the subcircuits of {kit.library}, written by numthreshwave\n"
+                        + trim_subcircuits(target.read_text(), used))
+            target = trimmed.resolve()
+        section.append(f'.include "{target}"')
+    library = folder / source.name
+    write_whole(library, "\n".join([f"* section {corner.section} of {source}, written by numthreshwave",
+                                    f".lib {corner.section}", *section, f".endl {corner.section}", ""]))
+    return library.resolve()
+
+
 @lru_cache(maxsize=None)
 def ngspice_version():
     try:

@@ -321,6 +321,8 @@ print(wave.figures(), wave.details["loads"], wave.details["clamps"])
 
 `current.drive(table, slew, load, output)` takes another C_o in farads. A table without C_o, or a C_o of zero or less, is an error (`current.CurrentError`).
 
+In `make sweep-all` at eead819 the table current source holds every bound on 254 of the 256 arcs and slew classes of both kits, where MVTM holds 136. It misses on IHP inv_2 at 20 ps on strongly shielded loads, by −9.0 % gate delay falling on `pi:Cn=2f,R=1022,Cf=200f` and −6.9 % rising on `pi:Cn=3.1f,R=1397,Cf=200.2f`, and both stand on the pending list. `reports/current-source.md` gives the worst errors by arc and slew class beside those of MVTM and Ceff.
+
 ### Output capacitance C_o
 
 C_o is an effective value rather than a device capacitance. The bounds hold on sky130 buf_8 rising only for C_o between about 3.2 and 5.4 fF, and the small-signal capacitance of its output is 6.2 fF (design review, row M7). `characterise` therefore fits C_o per arc and edge, after the cell's tables are written, on points simulated for that purpose:
@@ -448,6 +450,8 @@ Results are cached in `build/cache/` per block, under a SHA-256 key of the follo
 - the block's own commands.
 
 A block found in the cache sends nothing, and a session is started only when a cell has a block that misses the cache. A second run of a cell therefore starts no ngspice at all, and a changed point misses the cache for its own block only. Standalone decks (the checks in the tests and the benchmarks) run as `ngspice -b` in the same run folders, with the same init file, `HOME` and cache.
+
+sky130's `tt` section includes the models of every FET of the process, 42,000 lines whose parsing took 5 to 8 s of every sky130 session. The decks therefore load a copy of that section from `build/models/sky130A/tt/sky130.lib.spice`, written at the first run. It includes every file of the section by its absolute path in the kit, except `continuous/models_fet.spice`, for which it includes a copy that keeps only the subcircuits whose names the kit's cell netlist uses (`sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8_hvt`) with every line outside a subcircuit. A model load then takes about 1 s of CPU. The copy is part of the cache key like any included file. All six sky130 cells characterised from an empty cache with the copy gave table and Liberty files byte for byte equal to those of `make characterise` at eead819, which loaded the kit's own library, and `tests/test_spice.py` runs one inverter on both. The IHP library loads in a fraction of a second and is used as it is.
 
 Set `NUMTHRESHWAVE_BUILD` to move `build/` elsewhere.
 
