@@ -125,12 +125,5 @@ def drive(table, ramp, load, output=None):
         time, state = step(family, network, k, time, state, output, loads)
         times.append(time)
 
-    # continue the last slope up to the rail
-    shares = [0.0] + [float(share) for share in driver.shares]
-    slope = (shares[-1] - shares[-2]) / (times[-1] - times[-2])
-    times.append(times[-1] + (1.0 - shares[-1]) / slope)
-    shares.append(1.0)
-
-    return metrics.Waveform(np.array(times), np.array(shares), load, table.output_edge, table.thresholds,
-                            "current source", {"loads": np.array(loads), "clamps": dict(family.clamps),
-                                               "output_capacitance": output})
+    return mvtm.waveform(driver, times, table, load, "current source",
+                         {"loads": np.array(loads), "clamps": dict(family.clamps), "output_capacitance": output})

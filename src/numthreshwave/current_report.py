@@ -20,8 +20,7 @@ def log(message):
 
 def worst_share(group, method, figure):
     """Gives the error of largest size in percent of ngspice, with its sign."""
-    values = sweep.shares_of(group, method, figure)
-    return max(values, key=abs) if values else float("nan")
+    return sweep.largest(sweep.shares_of(group, method, figure))
 
 
 def split_point(record, folder):

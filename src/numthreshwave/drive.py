@@ -80,29 +80,37 @@ def ensure_tables(kit_name, cell_name, folder=None, jobs=None):
     return path
 
 
+def pending_rows(path, word, keyed, form):
+    """Reads the rows of signoff/pending under numthreshwave:WORD: as {key: reason}; a key that keyed refuses is an error."""
+    path = Path(path)
+    if not path.is_file():
+        raise DriveError(f"no pending list at {path}")
+    prefix = f"numthreshwave:{word}:"
+    rows = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split(None, 1)
+        if not words or not words[0].startswith(prefix):
+            continue
+        key = words[0][len(prefix):]
+        if not keyed(key):
+            raise DriveError(f"{path} line {number}: {words[0]} is not keyed as {prefix}{form}")
+        rows[key] = words[1].strip() if len(words) > 1 else ""
+    return rows
+
+
 def listed_arcs(path=PENDING, method="drive"):
     """Reads the rows that signoff/pending holds for one method, as {KIT/CELL/ARC@CLASS: reason}.
 
     A row of the method without a known slew class after '@' is an error, since it could not
     be matched to any point.
     """
-    path = Path(path)
-    if not path.is_file():
-        raise DriveError(f"no pending list at {path}")
-    prefix = f"numthreshwave:{method}:"
     known = [name for name, _slew in metrics.SLEW_CLASSES]
-    listed = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        words = line.split(None, 1)
-        if not words or not words[0].startswith(prefix):
-            continue
-        key = words[0][len(prefix):]
+
+    def keyed(key):
         arc, _at, slew_class = key.rpartition("@")
-        if not arc or slew_class not in known or arc.count("/") != 2:
-            raise DriveError(f"{path} line {number}: {words[0]} is not keyed as {prefix}KIT/CELL/ARC@CLASS "
-                             f"with CLASS one of {', '.join(known)}")
-        listed[key] = words[1].strip() if len(words) > 1 else ""
-    return listed
+        return bool(arc) and slew_class in known and arc.count("/") == 2
+
+    return pending_rows(path, method, keyed, f"KIT/CELL/ARC@CLASS with CLASS one of {', '.join(known)}")
 
 
 def listed_key(kit_name, cell_name, arc_name, slew):

@@ -173,11 +173,14 @@ def drive(table, ramp, load):
         times.append(time)
         loads.append(capacitance)
 
-    # continue the last slope up to the rail
+    return waveform(driver, times, table, load, "MVTM", {"capacitances": np.array(loads)})
+
+
+def waveform(driver, times, table, load, method, details):
+    """Joins the rail and the threshold crossings into a waveform, the last slope continued up to the rail."""
     shares = [0.0] + [float(share) for share in driver.shares]
     slope = (shares[-1] - shares[-2]) / (times[-1] - times[-2])
-    times.append(times[-1] + (1.0 - shares[-1]) / slope)
+    times = times + [times[-1] + (1.0 - shares[-1]) / slope]
     shares.append(1.0)
-
-    return metrics.Waveform(np.array(times), np.array(shares), load, table.output_edge, table.thresholds,
-                            "MVTM", {"capacitances": np.array(loads)})
+    return metrics.Waveform(np.array(times), np.array(shares), load, table.output_edge, table.thresholds, method,
+                            details)

@@ -130,6 +130,21 @@ def crossing_errors(wave, found):
     return errors
 
 
+def gated_columns(method, wave, found, table):
+    """Gives the columns of one gated method at one point: its figures, its slew crossing errors and its details."""
+    columns = {f"{method}_{figure}_ps": number(value * 1e12) for figure, value in vars(wave.figures()).items()}
+    low, high = crossing_errors(wave, found)
+    columns[f"{method}_low_crossing_error_ps"] = number(low * 1e12)
+    columns[f"{method}_high_crossing_error_ps"] = number(high * 1e12)
+    if method == "mvtm":
+        columns["mvtm_cdp_max_ff"] = number(float(np.max(wave.details["capacitances"])) * 1e15)
+    else:
+        columns["current_clamps"] = str(sum(wave.details["clamps"].values()))
+        columns["current_co_ff"] = number(table.output_capacitance * 1e15)
+        columns["current_co_ac_ff"] = number(table.calibration["ac"] * 1e15)
+    return columns
+
+
 def point_row(kit_name, table, row, found):
     """Solves one point by MVTM and Ceff and writes it beside its ngspice reference."""
     record = {name: "" for name in COLUMNS}
@@ -140,31 +155,13 @@ def point_row(kit_name, table, row, found):
         record[f"ngspice_{figure}_ps"] = number(found.figures.get(figure) * 1e12)
     problems = []
 
-    # solve by MVTM
-    try:
-        wave = mvtm.drive(table, row.slew, row.load)
-        for figure, value in vars(wave.figures()).items():
-            record[f"mvtm_{figure}_ps"] = number(value * 1e12)
-        low, high = crossing_errors(wave, found)
-        record["mvtm_low_crossing_error_ps"] = number(low * 1e12)
-        record["mvtm_high_crossing_error_ps"] = number(high * 1e12)
-        record["mvtm_cdp_max_ff"] = number(float(np.max(wave.details["capacitances"])) * 1e15)
-    except (mvtm.SolveError, tables.TableError, metrics.MetricsError) as error:
-        problems.append(f"MVTM: {error}")
-
-    # solve by the table current source
-    try:
-        wave = current.drive(table, row.slew, row.load)
-        for figure, value in vars(wave.figures()).items():
-            record[f"current_{figure}_ps"] = number(value * 1e12)
-        low, high = crossing_errors(wave, found)
-        record["current_low_crossing_error_ps"] = number(low * 1e12)
-        record["current_high_crossing_error_ps"] = number(high * 1e12)
-        record["current_clamps"] = str(sum(wave.details["clamps"].values()))
-        record["current_co_ff"] = number(table.output_capacitance * 1e15)
-        record["current_co_ac_ff"] = number(table.calibration["ac"] * 1e15)
-    except (current.CurrentError, mvtm.SolveError, tables.TableError, metrics.MetricsError) as error:
-        problems.append(f"current source: {error}")
+    # solve by MVTM and by the table current source
+    for method, solve in (("mvtm", mvtm.drive), ("current", current.drive)):
+        try:
+            wave = solve(table, row.slew, row.load)
+            record.update(gated_columns(method, wave, found, table))
+        except (current.CurrentError, mvtm.SolveError, tables.TableError, metrics.MetricsError) as error:
+            problems.append(f"{LABEL[method]}: {error}")
 
     # solve by single Ceff
     try:
@@ -418,20 +415,11 @@ def disagreements(records):
 
 def listed_agreements(path):
     """Reads the rows of arcs whose C_o may disagree with its ac determination, as {KIT/CELL/ARC: reason}."""
-    path = Path(path)
-    if not path.is_file():
-        raise SweepError(f"no pending list at {path}")
-    prefix = f"numthreshwave:{AGREEMENT_WORD}:"
-    found = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        words = line.split(None, 1)
-        if not words or not words[0].startswith(prefix):
-            continue
-        key = words[0][len(prefix):]
-        if key.count("/") != 2 or "@" in key:
-            raise SweepError(f"{path} line {number}: {words[0]} is not keyed as {prefix}KIT/CELL/ARC")
-        found[key] = words[1].strip() if len(words) > 1 else ""
-    return found
+    try:
+        return drive.pending_rows(path, AGREEMENT_WORD, lambda key: key.count("/") == 2 and "@" not in key,
+                                  "KIT/CELL/ARC")
+    except drive.DriveError as error:
+        raise SweepError(str(error)) from None
 
 
 def pending_rows(verdict, commit, method="mvtm"):
