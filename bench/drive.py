@@ -8,7 +8,7 @@ import tempfile
 import time
 from pathlib import Path
 
-from numthreshwave import cells, ceff, characterise, current, drive, kits, metrics, mvtm, rc, reference, report, spice, tables
+from numthreshwave import ceff, cells, current, drive, kits, metrics, mvtm, rc, reference, report, spice, tables, testbench
 
 # Further loads scale the far-end capacitance by these factors. They average to one, so the
 # per-point time of the block compares with the first point's load.
@@ -45,7 +45,7 @@ def time_method(name, method, table, slew, load, repeats):
 
 def time_reference(kit_name, cell_name, table, slew, load):
     """Runs the reference from an empty cache; times the first point apart from the further points of the same session."""
-    setup_ = characterise.setup(kit_name)
+    setup_ = testbench.setup(kit_name)
     cell = cells.load(kit_name, cell_name)
     arc = cells.Arc(table.input, table.output, table.output_edge, table.input_edge, dict(table.side))
     further = further_loads(load)

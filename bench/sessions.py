@@ -10,7 +10,7 @@ import tempfile
 from pathlib import Path
 
 from numthreshwave import cells as cellmod
-from numthreshwave import axes, characterise, decks, report, spice
+from numthreshwave import axes, characterise, decks, report, spice, testbench
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -81,10 +81,10 @@ def mux_memory(folder):
     """Peak memory of an sg13g2_mux2_1 session over one block of its first grid, with and without destroy all."""
     os.environ["NUMTHRESHWAVE_BUILD"] = str(folder / "mux")
     spice.BUILD = folder / "mux"
-    setup_ = characterise.setup("ihp-sg13g2")
+    setup_ = testbench.setup("ihp-sg13g2")
     cell = cellmod.load("ihp-sg13g2", "mux2_1")
-    with characterise.open_session(setup_, cell) as session:
-        characterise.run_function(session, setup_, cell)
+    with testbench.open_session(setup_, cell) as session:
+        testbench.run_function(session, setup_, cell)
         pairs = characterise.pin_pairs(cell)
         arcs = pairs[("S", "X")]
         top, drives = characterise.probe_top(session, setup_, cell, "S-X", arcs)
@@ -94,12 +94,12 @@ def mux_memory(folder):
     ramps = [[(s, c, setup_.ramp(s, arc.input_edge)) for s in slews for c in loads]]
     commands, expect, _names, stops = decks.transition_control(
         cell, setup_.corner, [(arc, setup_.input_threshold(arc.input_edge))], ramps, setup_.shares(),
-        characterise.RAMP_START, characterise.TAIL_FACTORS[0], drives[arc.name])
+        testbench.RAMP_START, characterise.TAIL_FACTORS[0], drives[arc.name])
     kept = "\n".join(line for line in commands.splitlines() if line != "destroy all")
     peaks = {}
     for label, text in (("destroy all after every point", commands), ("plots kept", kept)):
         print(f"bench: sg13g2_mux2_1 {arc.name}, {len(ramps[0])} points in one block, {label}", flush=True)
-        with characterise.open_session(setup_, cell) as session:
+        with testbench.open_session(setup_, cell) as session:
             session.run(spice.Block(text, expect, stops, label, len(ramps[0])), use_cache=False)
         peaks[label] = session.stats["peak_kb"] / 1024
     return arc.name, len(ramps[0]), peaks

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from numthreshwave import cells, characterise, decks, report, spice
+from numthreshwave import cells, characterise, decks, report, spice, testbench
 
 # fast ramps into the largest loads of the weakest and strongest CI cells, chained from a smaller load
 POINTS = [
@@ -28,12 +28,12 @@ def session_cpu(session):
 def run_case(kit_name, cell_name, pin, slew, loads, folder):
     """Runs every arc of one input at one slew over the loads, with the floor and without it."""
     spice.BUILD = folder / kit_name / cell_name
-    setup_ = characterise.setup(kit_name)
+    setup_ = testbench.setup(kit_name)
     cell = cells.load(kit_name, cell_name)
     wanted = [(slew, load) for load in loads]
     rows = []
-    with characterise.open_session(setup_, cell) as session:
-        characterise.run_function(session, setup_, cell)
+    with testbench.open_session(setup_, cell) as session:
+        testbench.run_function(session, setup_, cell)
         arcs = [arc for arc in cell.arcs() if arc.input == pin]
         _top, drives = characterise.probe_top(session, setup_, cell, f"{pin}-{cell.outputs[0]}", arcs)
         for arc in arcs:

@@ -6,7 +6,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from numthreshwave import cells, characterise, decks, kits, spice
+from numthreshwave import cells, decks, kits, spice, testbench
 
 KIT = "ihp-sg13g2"
 CELL = "inv_2"
@@ -43,11 +43,11 @@ def one_step_for_all(text, ramp_fastest, stop_longest):
 
 
 def main():
-    setup = characterise.setup(KIT)
+    setup = testbench.setup(KIT)
     kit = kits.get(KIT)
     cell = cells.load(KIT, CELL)
-    with characterise.open_session(setup, cell) as session:
-        characterise.run_function(session, setup, cell)
+    with testbench.open_session(setup, cell) as session:
+        testbench.run_function(session, setup, cell)
     arc = next(a for a in cell.arcs() if a.output_edge == "rise")
     points = [(s, c, setup.ramp(s, arc.input_edge)) for s in SLEWS for c in LOADS]
     shares = setup.shares()
@@ -55,7 +55,7 @@ def main():
 
     # run the project's decks, one step and stop per point
     commands, _expect, _names, _stops = decks.transition_control(
-        cell, setup.corner, [(arc, setup.input_threshold("rise"))], [points], shares, characterise.RAMP_START, 5.0)
+        cell, setup.corner, [(arc, setup.input_threshold("rise"))], [points], shares, testbench.RAMP_START, 5.0)
     text = spice.standalone(decks.session_circuit(cell, setup.corner), commands)
     own, longest = steps_of(text, kit)
     print(f"bench: per-point step and stop, {own} time points, longest stop {longest * 1e9:.2f} ns", flush=True)

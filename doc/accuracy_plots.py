@@ -14,7 +14,7 @@ import numpy as np
 matplotlib.use("Agg")
 from matplotlib import pyplot  # noqa: E402
 
-from numthreshwave import metrics, sweep  # noqa: E402
+from numthreshwave import accuracy, metrics, results  # noqa: E402
 
 SPAN = 40.0
 METHODS = (("mvtm", "MVTM"), ("current", "current source"))
@@ -28,7 +28,7 @@ def plot(records, kit_name, path, bounds):
             pct, ps = metrics.bound(bounds, "drive", name)
             for slew_class, _slew in metrics.SLEW_CLASSES:
                 group = [record for record in records if record["slew_class"] == slew_class]
-                values = sweep.shares_of(group, method, name)
+                values = accuracy.shares_of(group, method, name)
                 axis.hist(np.clip(values, -SPAN, SPAN), bins=bins, histtype="step", linewidth=1.4,
                           label=f"{slew_class} ({len(values)})")
             for edge in (-pct, pct):
@@ -48,7 +48,7 @@ def main(argv):
     folder = Path(argv[0] if argv else "build/sweep-all")
     bounds = metrics.load_bounds()
     for kit_name in ("sky130A", "ihp-sg13g2"):
-        records = sweep.read_results(folder / kit_name / "results.csv")
+        records = results.read_results(folder / kit_name / "results.csv")
         path = Path(__file__).parent / f"accuracy-{kit_name}.png"
         plot(records, kit_name, path, bounds)
         print(f"accuracy_plots: wrote {path} from {len(records)} points")

@@ -5,7 +5,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from numthreshwave import axes, cells, characterise, rc, tables
+from numthreshwave import axes, cells, rc, tables, testbench
 
 TOP = 50e-15
 CELL = SimpleNamespace(name="synthetic_inv")
@@ -15,7 +15,7 @@ SLOW_ARC = cells.Arc("B", "Y", "fall", "rise", {})
 
 @pytest.fixture(scope="module")
 def setup_():
-    return characterise.setup("sky130A")
+    return testbench.setup("sky130A")
 
 
 def resistor_point(ohms, load, shares):

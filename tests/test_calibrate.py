@@ -5,13 +5,13 @@ import math
 import numpy as np
 import pytest
 
-from numthreshwave import calibrate, cells, characterise, decks, drive, rc, spice, sweep, tables
+from numthreshwave import calibrate, cells, decks, drive, grid, rc, spice, tables, testbench
 
 RANGE = tables.SolvedRange(600e-15, 2000.0, 0.5e-15)
 
 
 def row(text, kit="*", cell="*"):
-    return sweep.GridRow(kit, cell, "*", 20e-12, rc.parse_load(text), "case", "case line 1")
+    return grid.GridRow(kit, cell, "*", 20e-12, rc.parse_load(text), "case", "case line 1")
 
 
 def test_calibration_loads_follow_the_solved_range():
@@ -61,7 +61,7 @@ def test_committed_grids_stay_apart_from_every_calibration_load():
 
 
 def test_missing_grid_file_is_an_error(tmp_path):
-    with pytest.raises(sweep.SweepError, match="no grid file"):
+    with pytest.raises(grid.GridError, match="no grid file"):
         calibrate.gate_rows([tmp_path / "absent.csv"])
 
 
@@ -103,14 +103,14 @@ def test_output_capacitance_agrees_with_its_ac_determination(kit_name, cell_name
     value, second = table.output_capacitance, table.calibration["ac"]
     print(f"  {cell_name} A-X-rise: C_o {value * 1e15:.2f} fF, ac {second * 1e15:.2f} fF, "
           f"ratio {value / second:.2f}, loads {', '.join(table.calibration['loads'])}")
-    assert 1 / calibrate.AGREEMENT <= value / second <= calibrate.AGREEMENT
+    assert 1 / grid.AGREEMENT <= value / second <= grid.AGREEMENT
     assert len(table.calibration["loads"]) == len(calibrate.LOADS)
 
 
 def test_ac_capacitance_against_a_transient_step():
     # IHP buf_8 with A at VDD, output held at 0.6 V: the ac run against the charge of a 10 mV step
     kit_name, cell_name, bias, step = "ihp-sg13g2", "sg13g2_buf_8", 0.6, 0.01
-    setup_ = characterise.setup(kit_name)
+    setup_ = testbench.setup(kit_name)
     cell = cells.load(kit_name, cell_name)
     circuit = decks.output_ac_circuit(cell, setup_.corner, "X")
     commands, expect = decks.output_ac_control(cell, setup_.corner, [{"A": 1}], [bias], calibrate.AC_FREQUENCY)

@@ -4,7 +4,7 @@ import itertools
 
 import pytest
 
-from numthreshwave import cells, characterise, kits, spice
+from numthreshwave import cells, kits, spice, testbench
 
 SUPPLIES = {
     "sky130A": {"VGND": "primary_ground", "VNB": "pwell", "VPB": "nwell", "VPWR": "primary_power"},
@@ -102,9 +102,9 @@ def test_function_deck_gives_truth_table(build, kit_name, cell_name):
     cell = cells.load(kit_name, kit_cell(kit_name, cell_name))
 
     # run the operating points
-    setup_ = characterise.setup(kit_name)
-    with characterise.open_session(setup_, cell) as session:
-        truth, leakage = characterise.run_function(session, setup_, cell)
+    setup_ = testbench.setup(kit_name)
+    with testbench.open_session(setup_, cell) as session:
+        truth, leakage = testbench.run_function(session, setup_, cell)
     for key, row in truth.items():
         print(f"{cell.name} {cells.when_text(dict(key))}: {output}={row[output]}, leakage {leakage[key]:.3e} W")
 
@@ -121,9 +121,9 @@ def test_midrail_output_is_an_error(build, kit_name, cases):
     assert cell.inputs == ["A"] and cell.outputs == ["Y"]
 
     # run the operating points
-    setup_ = characterise.setup(kit_name)
-    with characterise.open_session(setup_, cell) as session, pytest.raises(cells.CellError) as caught:
-        characterise.run_function(session, setup_, cell)
+    setup_ = testbench.setup(kit_name)
+    with testbench.open_session(setup_, cell) as session, pytest.raises(cells.CellError) as caught:
+        testbench.run_function(session, setup_, cell)
     print(caught.value)
     assert "output Y" in str(caught.value)
 

@@ -2,7 +2,7 @@
 
 import pytest
 
-from numthreshwave import axes, cells, characterise, reference
+from numthreshwave import axes, cells, characterise, reference, testbench
 
 KIT = "sky130A"
 ARC = cells.Arc("A", "Y", "fall", "rise", {})
@@ -12,7 +12,7 @@ LOADS = [10e-15, 30e-15]
 
 @pytest.fixture(scope="module")
 def setup_():
-    return characterise.setup(KIT)
+    return testbench.setup(KIT)
 
 
 def edge_point(tin, delay, transition, shares):
@@ -23,7 +23,7 @@ def edge_point(tin, delay, transition, shares):
 
 @pytest.mark.parametrize("step, last", [(0.05, 0.9), (0.04, 0.92), (0.1, 0.9), (0.03, 0.9)])
 def test_check_thresholds_end_at_the_first_past_0_9(step, last):
-    shares = characterise.shares_every(step)
+    shares = testbench.shares_every(step)
     found = characterise.check_shares(shares)
     print(f"  step {step}: check thresholds {found[0]} to {found[-1]}, {len(found)} of {len(shares)}")
     assert found[-1] == last
@@ -70,9 +70,9 @@ def test_check_settles_just_past_its_last_threshold(setup_, past, settled):
 
 def table_and_checks(build, limits_for):
     """Runs the four corners as table points, then the centre as a table point and as a check."""
-    setup_ = characterise.setup(KIT)
+    setup_ = testbench.setup(KIT)
     cell = cells.load(KIT, "inv_2")
-    with characterise.open_session(setup_, cell) as session:
+    with testbench.open_session(setup_, cell) as session:
         arc = reference.find_arc(setup_, cell, "A:Y:fall", session=session)
         middle = axes.centre(SLEWS, LOADS, (0, 0))
         print(f"{KIT} {cell.name} {arc.name}: corners and centre as table points", flush=True)

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from numthreshwave import current, metrics, mvtm, rc, tables
+from numthreshwave import current, metrics, mvtm, rc, tables, testbench
 from test_mvtm import ANALYTIC_SHARE, SLEW, exact, resistor_table, show
 
 CASES = __import__("pathlib").Path(__file__).parent / "cases"
@@ -126,7 +126,7 @@ def shared_sessions():
 
     def get(kit_name):
         if kit_name not in opened:
-            opened[kit_name] = reference.Sessions(characterise.setup(kit_name))
+            opened[kit_name] = reference.Sessions(testbench.setup(kit_name))
         return opened[kit_name]
 
     yield get
@@ -161,7 +161,7 @@ def test_time_variant_case_against_ngspice(kit_name, cell_name, arc_name, slew, 
     # solve by both methods and by ngspice
     source = current.drive(table, slew, load).figures()
     steps = mvtm.drive(table, slew, load).figures()
-    setup_ = characterise.setup(kit_name)
+    setup_ = testbench.setup(kit_name)
     arc = cells.Arc(table.input, table.output, table.output_edge, table.input_edge, dict(table.side))
     [found] = reference.run(setup_, cells.load(kit_name, cell_name), arc, [(slew, load)], table=table,
                             sessions=shared_sessions(kit_name))

@@ -2,7 +2,7 @@
 
 import pytest
 
-from numthreshwave import current_report, sweep
+from numthreshwave import current_report, results
 from test_sweep import record
 
 
@@ -24,7 +24,7 @@ def test_summary_without_its_run_line_fails(tmp_path, capsys):
     for kit_name in ("sky130A", "ihp-sg13g2"):
         path = tmp_path / kit_name / "results.csv"
         path.parent.mkdir()
-        sweep.write_results([{name: ("" if value is None else value) for name, value in record(kit=kit_name).items()}],
+        results.write_results([{name: ("" if value is None else value) for name, value in record(kit=kit_name).items()}],
                             path)
     (tmp_path / "summary.md").write_text("# Sweep\n\nno run line here\n")
     code = current_report.main(["--results", str(tmp_path), "--out", str(tmp_path / "report.md")])

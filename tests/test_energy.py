@@ -6,7 +6,7 @@ import re
 
 import pytest
 
-from numthreshwave import cells, characterise, decks, spice, tables
+from numthreshwave import cells, characterise, decks, spice, tables, testbench
 
 SLEW = 5e-12
 SMALL = 0.5e-15
@@ -35,10 +35,10 @@ class Bench:
     def cell(self, kit_name):
         if kit_name not in self.cells:
             print(f"{kit_name}: function and leakage of inv_2", flush=True)
-            self.setups[kit_name] = characterise.setup(kit_name)
+            self.setups[kit_name] = testbench.setup(kit_name)
             cell = cells.load(kit_name, "inv_2")
-            session = self.stack.enter_context(characterise.open_session(self.setups[kit_name], cell))
-            characterise.run_function(session, self.setups[kit_name], cell)
+            session = self.stack.enter_context(testbench.open_session(self.setups[kit_name], cell))
+            testbench.run_function(session, self.setups[kit_name], cell)
             self.cells[kit_name], self.sessions[kit_name] = cell, session
         return self.setups[kit_name], self.cells[kit_name]
 
@@ -220,7 +220,7 @@ def test_window_ending_at_99_percent_keeps_energy(bench):
     ramp = setup_.ramp(SLEW, arc.input_edge)
     text, expect, _names, stops = decks.transition_control(
         cell, setup_.corner, [(arc, setup_.input_threshold(arc.input_edge))],
-        [[(SLEW, load, ramp)]], shares, characterise.RAMP_START, characterise.TAIL_FACTORS[0])
+        [[(SLEW, load, ramp)]], shares, testbench.RAMP_START, characterise.TAIL_FACTORS[0])
     text = re.sub(r"^set stopv = .*$", f"set stopv = {decks.number(stop)}", text, count=1, flags=re.MULTILINE)
     values = bench.sessions[kit_name].run(spice.Block(text, expect, stops, f"{cell.name} {arc.name} short window"))
     short = characterise.parse_point(values, "m0", setup_, arc, load, shares)

@@ -4,7 +4,7 @@ from string import Template
 
 import pytest
 
-from numthreshwave import cells, characterise, decks, kits, spice
+from numthreshwave import cells, decks, kits, spice, testbench
 
 KIT = "ihp-sg13g2"
 CELL = "nand2_1"
@@ -40,11 +40,11 @@ $control
 @pytest.fixture(scope="module")
 def leakage(build_folder):
     """Gives each state's leakage from run_function and from the ground current."""
-    setup_ = characterise.setup(KIT)
+    setup_ = testbench.setup(KIT)
     cell = cells.load(KIT, CELL)
     print(f"{KIT} {cell.name}: function and leakage", flush=True)
-    with characterise.open_session(setup_, cell) as session:
-        characterise.run_function(session, setup_, cell)
+    with testbench.open_session(setup_, cell) as session:
+        testbench.run_function(session, setup_, cell)
     print(f"{KIT} {cell.name}: ground current at {len(STATES)} states", flush=True)
     ground = ground_power(setup_, cell, STATES)
     found = {}

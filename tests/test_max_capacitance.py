@@ -5,7 +5,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from numthreshwave import axes, cells, characterise, drive, kits, metrics, mvtm, rc, reference, tables
+from numthreshwave import axes, cells, characterise, drive, kits, metrics, mvtm, rc, reference, tables, testbench
 
 LIMIT = 1.5e-9
 SLEWS = [20e-12, 1.5e-9]
@@ -21,7 +21,7 @@ SLOW_ROWS = [[40.0, 500.0, 1400.0], [1000.0, 1420.0, 1520.0]]
 
 @pytest.fixture(scope="module")
 def setup_():
-    return characterise.setup("sky130A")
+    return testbench.setup("sky130A")
 
 
 def point(transition, shares):
@@ -134,7 +134,7 @@ def test_max_capacitance_against_a_second_simulation():
     found = cell_tables(kit_name, "xor2_1")
     largest = found.pins["X"]["max_capacitance"]
     arc, pair, _load = slowest_at_the_limit(found, "X")
-    setup_ = characterise.setup(kit_name)
+    setup_ = testbench.setup(kit_name)
     cell = cells.load(kit_name, found.cell)
     spice_arc = cells.Arc(arc.input, arc.output, arc.output_edge, arc.input_edge, dict(arc.side))
     load = rc.parse_load(f"pi:Cn={largest * 1e15:.6g}f,R=0,Cf=0")

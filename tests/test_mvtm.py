@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from numthreshwave import ceff, characterise, metrics, mvtm, rc, tables
+from numthreshwave import ceff, metrics, mvtm, rc, tables, testbench
 
 DRIVER_OHMS = 2000.0
 SLEW = 20e-12
@@ -17,7 +17,7 @@ ANALYTIC_SHARE = 0.01
 
 def resistor_table(edge="fall", top=2e-12, shares=None):
     """T(V, C) = -R C ln(1 - V) of an ideal resistor driver with a step input, on a fine load axis."""
-    shares = np.array(characterise.SHARES if shares is None else shares)
+    shares = np.array(testbench.SHARES if shares is None else shares)
     loads = np.geomspace(0.5e-15, top, 60)
     slews = np.array([5e-12, 1e-9])
     times = np.empty((len(slews), len(loads), len(shares)))

@@ -6,7 +6,7 @@ from string import Template
 import numpy as np
 import pytest
 
-from numthreshwave import axes, cells, characterise, decks, spice
+from numthreshwave import axes, cells, characterise, decks, spice, testbench
 
 KIT = "ihp-sg13g2"
 CELL = "nand2_1"
@@ -53,11 +53,11 @@ $control
 @pytest.fixture(scope="module")
 def measured(build_folder):
     """Runs both edges of the pin at a fast and a slow ramp, and the AC sweep."""
-    setup_ = characterise.setup(KIT)
+    setup_ = testbench.setup(KIT)
     cell = cells.load(KIT, CELL)
     vdd = setup_.vdd
-    with characterise.open_session(setup_, cell) as session:
-        characterise.run_function(session, setup_, cell)
+    with testbench.open_session(setup_, cell) as session:
+        testbench.run_function(session, setup_, cell)
         arcs = [arc for arc in cell.arcs() if arc.input == PIN]
 
         # take the product's figures

@@ -2,7 +2,7 @@
 
 import pytest
 
-from numthreshwave import cells, characterise, decks
+from numthreshwave import cells, characterise, decks, testbench
 
 KIT = "ihp-sg13g2"
 
@@ -55,14 +55,14 @@ def test_split_pairs_balances_arcs(order):
 
 
 def test_blocks_set_state_by_alter_only():
-    setup_ = characterise.setup(KIT)
+    setup_ = testbench.setup(KIT)
     cell = cells.load(KIT, "nand2_1")
     arc = cells.Arc("A", "Y", "fall", "rise", {"B": 1})
     function, _expect = decks.function_block(cell, setup_.corner)
     ramps = [[(20e-12, 2e-15, setup_.ramp(20e-12, "rise")), (20e-12, 8e-15, setup_.ramp(20e-12, "rise"))]]
     transition, _expect, _names, _stops = decks.transition_control(
         cell, setup_.corner, [(arc, setup_.input_threshold("rise"))], ramps, setup_.shares(),
-        characterise.RAMP_START, characterise.TAIL_FACTORS[0])
+        testbench.RAMP_START, characterise.TAIL_FACTORS[0])
     assert function.splitlines()[0] == "option gmin=1e-15"
     assert transition.splitlines()[0] == "option gmin=1e-12"
     for label, text in (("function", function), ("transition", transition)):
@@ -79,9 +79,9 @@ def test_blocks_set_state_by_alter_only():
 
 
 def test_arc_that_leaves_an_input_unset_is_an_error():
-    setup_ = characterise.setup(KIT)
+    setup_ = testbench.setup(KIT)
     cell = cells.load(KIT, "nand2_1")
     arc = cells.Arc("A", "Y", "fall", "rise", {})
     with pytest.raises(ValueError, match="leaves inputs"):
         decks.transition_control(cell, setup_.corner, [(arc, 0.6)], [[(20e-12, 2e-15, 33e-12)]], setup_.shares(),
-                                 characterise.RAMP_START, characterise.TAIL_FACTORS[0])
+                                 testbench.RAMP_START, characterise.TAIL_FACTORS[0])

@@ -2,7 +2,7 @@
 
 import pytest
 
-from numthreshwave import cells, characterise
+from numthreshwave import cells, characterise, testbench
 
 SHARES = [0.2, 0.5, 0.8]
 
@@ -16,7 +16,7 @@ def values(begin=0.0, end=1.2, crossings=(1.1e-10, 1.2e-10, 1.3e-10)):
 
 @pytest.fixture(scope="module")
 def setup():
-    return characterise.setup("ihp-sg13g2")
+    return testbench.setup("ihp-sg13g2")
 
 
 @pytest.fixture

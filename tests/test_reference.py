@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from numthreshwave import cells, characterise, metrics, rc, reference, spice, tables
+from numthreshwave import cells, characterise, metrics, rc, reference, spice, tables, testbench
 
 SKY = "sky130A"
 IHP = "ihp-sg13g2"
@@ -24,11 +24,11 @@ LEVELS = {"f10": 0.18, "f50": 0.9, "f90": 1.62}
 
 @pytest.mark.parametrize("kit_name, spec", [(SKY, "A:Y:fall"), (IHP, "A:Y:rise")])
 def test_lumped_load_matches_the_characterisation_runner(build, kit_name, spec):
-    setup_ = characterise.setup(kit_name)
+    setup_ = testbench.setup(kit_name)
     cell = cells.load(kit_name, "inv_2")
 
     # characterisation runner at 10 fF in the cell's own session
-    with characterise.open_session(setup_, cell) as session:
+    with testbench.open_session(setup_, cell) as session:
         arc = reference.find_arc(setup_, cell, spec, session=session)
         print(f"{kit_name} {cell.name} {arc.name}: characterisation point", flush=True)
         found = characterise.run_points(session, setup_, cell, [(arc, [(SLEW, 10e-15)])], "second simulation")
@@ -55,7 +55,7 @@ def test_lumped_load_matches_the_characterisation_runner(build, kit_name, spec):
 @pytest.mark.parametrize("kit_name, spec", [(SKY, "A:Y:fall"), (IHP, "A:Y:rise")])
 def test_far_end_of_a_pi_load_lags_by_about_its_elmore_delay(build, kit_name, spec):
     # write the inverter's arc out, so that no function block loads the models once more
-    setup_ = characterise.setup(kit_name)
+    setup_ = testbench.setup(kit_name)
     cell = cells.load(kit_name, "inv_2")
     edge = spec.split(":")[2]
     arc = cells.Arc("A", "Y", edge, "fall" if edge == "rise" else "rise", {})
@@ -144,7 +144,7 @@ def test_one_rc_section_follows_its_analytic_ramp_response():
 
 
 def test_arc_that_the_cell_lacks_names_the_arcs(build):
-    setup_ = characterise.setup(IHP)
+    setup_ = testbench.setup(IHP)
     buffer = cells.load(IHP, "buf_2")
     with pytest.raises(cells.CellError) as caught:
         reference.find_arc(setup_, buffer, "A:Y:rise")
@@ -166,7 +166,7 @@ def test_arc_that_the_cell_lacks_names_the_arcs(build):
 
 @pytest.mark.parametrize("slew", [0.0, -20e-12, float("nan")])
 def test_slew_of_zero_or_below_is_an_error(build, slew):
-    setup_ = characterise.setup(IHP)
+    setup_ = testbench.setup(IHP)
     cell = cells.load(IHP, "inv_2")
     arc = cells.Arc("A", "Y", "fall", "rise", {})
     with pytest.raises(ValueError, match="slew") as caught:
@@ -215,7 +215,7 @@ class ShortSessions:
 
 
 def test_short_far_end_is_sent_again_then_fails():
-    setup_ = characterise.setup(IHP)
+    setup_ = testbench.setup(IHP)
     cell = cells.load(IHP, "inv_2")
     arc = cells.Arc("A", "Y", "fall", "rise", {})
     points = [(SLEW, PI), (1.5 * SLEW, PI)]
@@ -241,7 +241,7 @@ def test_short_far_end_is_sent_again_then_fails():
 
 
 def test_step_and_stop_follow_the_table():
-    setup_ = characterise.setup(IHP)
+    setup_ = testbench.setup(IHP)
     arc = cells.Arc("A", "Y", "fall", "rise", {})
     shares = np.array(setup_.shares())
     slews = np.array([10e-12, 100e-12])
@@ -263,8 +263,8 @@ def test_step_and_stop_follow_the_table():
     print(f"  ramp {ramp * 1e12:.2f} ps, stop {stop * 1e12:.1f} ps, step {step * 1e12:.4f} ps, "
           f"settling {settle * 1e12:.1f} ps, Elmore {elmore * 1e12:.1f} ps")
     assert finer == pytest.approx(step / 4)
-    assert step <= max(ramp / reference.STEPS_PER_EDGE, (stop - characterise.RAMP_START) / reference.STEP_FLOOR)
-    assert stop > characterise.RAMP_START + ramp / 2 + settle + 5 * elmore
+    assert step <= max(ramp / reference.STEPS_PER_EDGE, (stop - testbench.RAMP_START) / reference.STEP_FLOOR)
+    assert stop > testbench.RAMP_START + ramp / 2 + settle + 5 * elmore
 
 
 @pytest.mark.parametrize("ramp, edge, expected", [

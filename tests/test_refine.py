@@ -6,7 +6,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from numthreshwave import axes, cells, characterise
+from numthreshwave import axes, cells, testbench
 
 TOP = 50e-15
 KINK = 80e-12
@@ -16,7 +16,7 @@ ARC = cells.Arc("A", "Y", "fall", "rise", {})
 
 @pytest.fixture(scope="module")
 def setup_():
-    return characterise.setup("sky130A")
+    return testbench.setup("sky130A")
 
 
 def point(delay, transition, shares):
@@ -321,8 +321,8 @@ def test_short_axis_has_no_prediction(setup_):
 
 
 def test_threshold_step_gives_the_default_and_finer_grids():
-    assert characterise.shares_every(0.05) == [round(0.05 * i, 2) for i in range(1, 20)] + [0.98]
-    fine = characterise.shares_every(0.01)
+    assert testbench.shares_every(0.05) == [round(0.05 * i, 2) for i in range(1, 20)] + [0.98]
+    fine = testbench.shares_every(0.01)
     print(f"  step 0.01: {len(fine)} thresholds, {fine[:3]} to {fine[-3:]}")
     assert len(fine) == 98 and fine[-1] == 0.98 and fine[-2] == 0.97
 
@@ -330,6 +330,6 @@ def test_threshold_step_gives_the_default_and_finer_grids():
 @pytest.mark.parametrize("step", [0.0049, 0.1001, 0.0, -0.05])
 def test_threshold_step_outside_its_range_is_an_error(step):
     with pytest.raises(ValueError) as caught:
-        characterise.shares_every(step)
+        testbench.shares_every(step)
     print(f"  {step}: {caught.value}")
     assert "outside 0.005 to 0.1" in str(caught.value)

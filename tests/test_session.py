@@ -6,7 +6,7 @@ import subprocess
 
 import pytest
 
-from numthreshwave import axes, cells, characterise, cli, decks, spice
+from numthreshwave import axes, cells, characterise, cli, decks, spice, testbench
 
 IHP = "ihp-sg13g2"
 SKY = "sky130A"
@@ -34,9 +34,9 @@ destroy all"""
 
 
 def session_for(kit_name, cell_name):
-    setup_ = characterise.setup(kit_name)
+    setup_ = testbench.setup(kit_name)
     cell = cells.load(kit_name, cell_name)
-    return setup_, cell, characterise.open_session(setup_, cell)
+    return setup_, cell, testbench.open_session(setup_, cell)
 
 
 def arc_block(setup_, cell, arc, points, label):
@@ -44,7 +44,7 @@ def arc_block(setup_, cell, arc, points, label):
     ramps = [[(slew, load, setup_.ramp(slew, arc.input_edge)) for slew, load in points]]
     commands, expect, names, stops = decks.transition_control(
         cell, setup_.corner, [(arc, setup_.input_threshold(arc.input_edge))], ramps, setup_.shares(),
-        characterise.RAMP_START, characterise.TAIL_FACTORS[0])
+        testbench.RAMP_START, characterise.TAIL_FACTORS[0])
     return spice.Block(commands, expect, stops, label, len(points)), names
 
 
@@ -60,7 +60,7 @@ def nand(build):
     """An IHP nand2_1 session with its function known, and the A to Y falling arc (B held at 1)."""
     setup_, cell, session = session_for(IHP, "nand2_1")
     with session:
-        characterise.run_function(session, setup_, cell)
+        testbench.run_function(session, setup_, cell)
         arc = next(arc for arc in cell.arcs() if arc.input == "A" and arc.output_edge == "fall")
         print(f"{cell.name}: {arc.name}, side state {arc.when}", flush=True)
         yield setup_, cell, session, arc
@@ -85,7 +85,7 @@ def test_point_sets_side_input_slew_and_load(nand):
     assert delays[(20e-12, 40e-15)] > 3 * delays[(20e-12, 2e-15)]
     for _arc, slew, load, name in names:
         ramp = setup_.ramp(slew, arc.input_edge)
-        expected = characterise.RAMP_START + ramp * setup_.input_threshold(arc.input_edge) / vdd
+        expected = testbench.RAMP_START + ramp * setup_.input_threshold(arc.input_edge) / vdd
         assert values[f"{name}_tin"] == pytest.approx(expected, rel=1e-4)
 
 
@@ -141,9 +141,9 @@ def block_values(kit_name, cell_name, order, use_cache=False):
     with the first block of 'order' (its function block is then a cache hit and sends nothing).
     """
     setup_, cell, session = session_for(kit_name, cell_name)
-    with characterise.open_session(setup_, cell) as first:
-        characterise.run_function(first, setup_, cell)
-    characterise.run_function(session, setup_, cell)
+    with testbench.open_session(setup_, cell) as first:
+        testbench.run_function(first, setup_, cell)
+    testbench.run_function(session, setup_, cell)
     assert session.process is None
     arcs = cell.arcs()
     shares = setup_.shares()
@@ -156,12 +156,12 @@ def block_values(kit_name, cell_name, order, use_cache=False):
     commands, expect, _names, stops = decks.transition_control(
         cell, setup_.corner, [(a, setup_.input_threshold(a.input_edge)) for a in pin_arcs],
         [ramps([(characterise.PIN_SLEW, axes.LOAD_BOTTOM)], a) for a in pin_arcs], shares,
-        characterise.RAMP_START, characterise.TAIL_FACTORS[0])
+        testbench.RAMP_START, characterise.TAIL_FACTORS[0])
     blocks["pin capacitance"] = spice.Block(commands, expect, stops, "pin capacitance", len(pin_arcs))
     round_points = [(slew, load) for slew in (15e-12, 150e-12) for load in (3e-15, 30e-15)]
     commands, expect, _names, stops = decks.transition_control(
         cell, setup_.corner, [(arc, setup_.input_threshold(arc.input_edge))], [ramps(round_points, arc)], shares,
-        characterise.RAMP_START, characterise.TAIL_FACTORS[0])
+        testbench.RAMP_START, characterise.TAIL_FACTORS[0])
     blocks["refinement round"] = spice.Block(commands, expect, stops, "refinement round", len(round_points))
     found = {}
     with session:
@@ -192,7 +192,7 @@ def test_each_block_type_is_the_same_fresh_and_after_another(build):
 
 
 def test_home_spiceinit_has_no_effect(build, tmp_path, monkeypatch):
-    setup_, cell = characterise.setup(SKY), cells.load(SKY, "inv_2")
+    setup_, cell = testbench.setup(SKY), cells.load(SKY, "inv_2")
     arc = cells.Arc("A", "Y", "fall", "rise", {})
     block, names = arc_block(setup_, cell, arc, [(20e-12, 5e-15)], "home init")
     name = names[0][3]
@@ -201,7 +201,7 @@ def test_home_spiceinit_has_no_effect(build, tmp_path, monkeypatch):
     clean_home = tmp_path / "clean"
     clean_home.mkdir()
     monkeypatch.setenv("HOME", str(clean_home))
-    with characterise.open_session(setup_, cell) as session:
+    with testbench.open_session(setup_, cell) as session:
         clean = session.run(block, use_cache=False)
 
     # show that the init file changes a batch run that reads it
@@ -224,7 +224,7 @@ def test_home_spiceinit_has_no_effect(build, tmp_path, monkeypatch):
 
     # run the session with that home
     monkeypatch.setenv("HOME", str(home))
-    with characterise.open_session(setup_, cell) as session:
+    with testbench.open_session(setup_, cell) as session:
         found = session.run(block, use_cache=False)
     print(f"session with the init in the caller's home: crossing {found[f'{name}_v10']:.7e} s")
     assert found == clean

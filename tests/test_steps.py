@@ -4,7 +4,7 @@ import re
 
 import pytest
 
-from numthreshwave import axes, cells, characterise, decks, spice
+from numthreshwave import axes, cells, characterise, decks, spice, testbench
 
 KIT = "ihp-sg13g2"
 FAST, SLOW = 10e-12, 500e-12
@@ -16,7 +16,7 @@ CHAIN_SET = re.compile(r'^set chain_(\w+) = "\$&(m\d+_v\d+)"$')
 
 @pytest.fixture(scope="module")
 def setup_():
-    return characterise.setup(KIT)
+    return testbench.setup(KIT)
 
 
 @pytest.fixture(scope="module")
@@ -27,7 +27,7 @@ def blocks(setup_):
     points = [(slew, load, setup_.ramp(slew, arc.input_edge)) for slew in (FAST, SLOW) for load in LOADS]
     control, _expect, names, _stops = decks.transition_control(
         cell, setup_.corner, [(arc, setup_.input_threshold("rise"))], [points], setup_.shares(),
-        characterise.RAMP_START, characterise.TAIL_FACTORS[0])
+        testbench.RAMP_START, characterise.TAIL_FACTORS[0])
     found, current = {}, []
     for line in control.splitlines():
         current.append(line)
@@ -101,8 +101,8 @@ def test_real_deck_stops_per_point(setup_, tmp_path, monkeypatch):
     # find the function and take the falling-output arc
     cell = cells.load(KIT, "inv_2")
     slews, loads = (FAST, 400e-12), (2e-15, 10e-15)
-    with characterise.open_session(setup_, cell) as session:
-        characterise.run_function(session, setup_, cell)
+    with testbench.open_session(setup_, cell) as session:
+        testbench.run_function(session, setup_, cell)
         print(f"{cell.name}: Y = {cell.function('Y')}")
         arc = next(arc for arc in cell.arcs() if arc.output_edge == "fall")
 
@@ -122,7 +122,7 @@ def test_real_deck_stops_per_point(setup_, tmp_path, monkeypatch):
         point = parsed[(slew, load)]
         assert point["stop"] > point["tin"] + point["crossings"][-1]
         if slew == slews[-1]:
-            assert point["stop"] > characterise.RAMP_START + ramp
+            assert point["stop"] > testbench.RAMP_START + ramp
 
 
 def test_first_stop_covers_the_probed_lag(setup_):
@@ -134,7 +134,7 @@ def test_first_stop_covers_the_probed_lag(setup_):
     for lag in (0.0, 400e-12):
         control, _expect, _names, _stops = decks.transition_control(
             cell, setup_.corner, [(arc, setup_.input_threshold("rise"))], [points], setup_.shares(),
-            characterise.RAMP_START, characterise.TAIL_FACTORS[0], [(20e3, lag)])
+            testbench.RAMP_START, characterise.TAIL_FACTORS[0], [(20e3, lag)])
         stops[lag] = next(float(m.group(2)) for m in map(SET_NUMBER.match, control.splitlines())
                           if m and m.group(1) == "stopv")
     print(f"  first stop {stops[0.0] * 1e12:.1f} ps without a lag, {stops[400e-12] * 1e12:.1f} ps with 400 ps")
@@ -185,8 +185,8 @@ def test_step_floor_keeps_the_crossings(setup_, tmp_path, monkeypatch):
     cell = cells.load(KIT, "inv_2")
     wanted = [(5e-12, 2e-15), (5e-12, 100e-15), (5e-12, 400e-15)]
     found = {}
-    with characterise.open_session(setup_, cell) as session:
-        characterise.run_function(session, setup_, cell)
+    with testbench.open_session(setup_, cell) as session:
+        testbench.run_function(session, setup_, cell)
         arc = next(arc for arc in cell.arcs() if arc.output_edge == "rise")
         for label, divisor in (("floor", decks.STEP_FLOOR), ("ramp bound only", 1e30)):
             monkeypatch.setattr(decks, "STEP_FLOOR", divisor)

@@ -9,12 +9,12 @@ from pathlib import Path
 
 import pytest
 
-from numthreshwave import drive, metrics, rc, reference, sweep, tables
+from numthreshwave import drive, gate, grid, metrics, rc, reference, results, sweep, tables
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).resolve().parents[1]
 BOUNDS = metrics.load_bounds()
-HEADER = ",".join(sweep.GRID_COLUMNS)
+HEADER = ",".join(grid.GRID_COLUMNS)
 CI_CELLS = {"sky130A": ("sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__xor2_1",
                         "sky130_fd_sc_hd__buf_8"),
             "ihp-sg13g2": ("sg13g2_inv_2", "sg13g2_nand2_1", "sg13g2_xor2_1", "sg13g2_buf_8")}
@@ -34,7 +34,7 @@ def record(kit="sky130A", cell="sky130_fd_sc_hd__inv_2", arc="A-Y-fall", slew_cl
     The current source takes the MVTM figures where none are given; co holds C_o and its ac
     determination in fF.
     """
-    row = {name: None for name in sweep.COLUMNS}
+    row = {name: None for name in results.COLUMNS}
     row.update(kit=kit, cell=cell, arc=arc, when="no side inputs", origin="test", slew_class=slew_class,
                slew_ps=dict(metrics.SLEW_CLASSES)[slew_class] * 1e12, load=load, total_ff=202.0, status=status,
                mvtm_low_crossing_error_ps=0.0, mvtm_high_crossing_error_ps=0.0, mvtm_cdp_max_ff=1.0, ceff_ff=1.0,
@@ -63,7 +63,7 @@ def test_committed_grids_match_their_generators(tmp_path):
 
 
 def test_rc_grid_is_the_specification_grid():
-    rows = sweep.read_grid(CASES / "rc_grid.csv")
+    rows = grid.read_grid(CASES / "rc_grid.csv")
     found = {(round(row.load.near * 1e15, 6), row.load.resistance, round(row.load.far * 1e15, 6)) for row in rows}
     wanted = {(near, ohms, 200) for near in (2, 100, 200, 400) for ohms in (20, 342, 1022)}
     print(f"  {len(rows)} rows, slews {sorted({row.slew for row in rows})}")
@@ -73,14 +73,14 @@ def test_rc_grid_is_the_specification_grid():
 
 
 def test_heldout_covers_the_slew_axis_and_the_named_loads():
-    rows = sweep.read_grid(CASES / "rc_heldout.csv")
-    grid = {row.load.text for row in sweep.read_grid(CASES / "rc_grid.csv")}
+    rows = grid.read_grid(CASES / "rc_heldout.csv")
+    grid_loads = {row.load.text for row in grid.read_grid(CASES / "rc_grid.csv")}
     for kit_name, names in CI_CELLS.items():
         for name in names:
             mine = [row for row in rows if (row.kit, row.cell) == (kit_name, name)]
             classes = {metrics.slew_class(row.slew) for row in mine}
             kinds = {row.load.kind for row in mine}
-            texts = {row.load.text for row in mine} | grid
+            texts = {row.load.text for row in mine} | grid_loads
             print(f"  {kit_name} {name}: {len(mine)} rows, classes {sorted(classes)}, kinds {sorted(kinds)}")
             assert classes == {"20p", "200p", "500p", "1.5n"}
             assert kinds == {"pi", "ladder"}
@@ -88,10 +88,12 @@ def test_heldout_covers_the_slew_axis_and_the_named_loads():
                 assert text in texts
     inv = [row for row in rows if row.cell == "sg13g2_inv_2" and row.load.text == "pi:Cn=3.1f,R=1397,Cf=200.2f"]
     assert [metrics.slew_class(row.slew) for row in inv] == ["20p"]
+    drawn = [row for row in rows if row.cell == "sky130_fd_sc_hd__inv_2" and row.load.text == "pi:Cn=1f,R=1446,Cf=272.6f"]
+    assert [(metrics.slew_class(row.slew), row.origin) for row in drawn] == [("20p", "review draw")]
 
 
 def test_heldout_loads_lie_inside_the_built_solved_ranges():
-    rows = sweep.read_grid(CASES / "rc_heldout.csv")
+    rows = grid.read_grid(CASES / "rc_heldout.csv")
     checked = 0
     for kit_name, names in CI_CELLS.items():
         for name in names:
@@ -124,14 +126,14 @@ def test_bad_grid_file_fails(tmp_path, text, message):
     path = tmp_path / "grid.csv"
     if text is not None:
         path.write_text(text)
-    with pytest.raises(sweep.SweepError) as caught:
-        sweep.read_grid(path)
+    with pytest.raises(grid.GridError) as caught:
+        grid.read_grid(path)
     print(f"  {caught.value}")
     assert message in str(caught.value)
 
 
 def test_row_naming_a_missing_arc_fails():
-    row = sweep.GridRow("sky130A", "sky130_fd_sc_hd__inv_2", "A-Y-fal", 20e-12, rc.parse_load("pi:Cn=2f,R=20,Cf=2f"),
+    row = grid.GridRow("sky130A", "sky130_fd_sc_hd__inv_2", "A-Y-fal", 20e-12, rc.parse_load("pi:Cn=2f,R=20,Cf=2f"),
                         "test", "test line 2")
     with pytest.raises(sweep.SweepError) as caught:
         sweep.check_rows([row], {("sky130A", "sky130_fd_sc_hd__inv_2"): {"A-Y-fall", "A-Y-rise"}})
@@ -175,7 +177,7 @@ def test_point_just_past_a_bound_fails_and_just_inside_passes(figure, reference_
         for step, passes in ((0.999, True), (1.001, False)):
             mvtm = [reference_ps] * 3
             mvtm[index] = reference_ps + sign * step * allowed
-            verdict = sweep.judge([record(mvtm=tuple(mvtm), spice=(reference_ps,) * 3)], BOUNDS, {}, SWEPT)
+            verdict = gate.judge([record(mvtm=tuple(mvtm), spice=(reference_ps,) * 3)], BOUNDS, {}, SWEPT)
             print(f"  {figure}, reference {reference_ps:g} ps, error {sign * step * allowed:+.4f} ps of "
                   f"{allowed:g} ps allowed: {'passed' if verdict.passed else 'failed'}")
             assert verdict.passed == passes
@@ -186,34 +188,34 @@ def test_worst_is_the_same_in_both_orders():
     large = record(mvtm=(100.0, 100.0, 96.0), arc="A-Y-rise")
     picks = []
     for records in ([small, large], [large, small]):
-        errors = [error for row in records for error in sweep.errors_of(row, BOUNDS)]
-        pick = sweep.worst(errors)
+        errors = [error for row in records for error in gate.errors_of(row, BOUNDS)]
+        pick = gate.worst(errors)
         print(f"  order {[row['arc'] for row in records]}: worst {pick.text()}")
         picks.append((pick.record["arc"], pick.figure))
     assert picks[0] == picks[1] == ("A-Y-rise", "wire_delay")
 
 
 def test_point_not_solved_fails():
-    verdict = sweep.judge([record(status="MVTM: Cd,p past the axis top")], BOUNDS, {}, SWEPT)
+    verdict = gate.judge([record(status="MVTM: Cd,p past the axis top")], BOUNDS, {}, SWEPT)
     print(f"  {verdict.failures}")
     assert not verdict.passed and "was not solved" in verdict.failures[0]
 
 
 def test_empty_sweep_fails():
     with pytest.raises(sweep.SweepError):
-        sweep.judge([], BOUNDS, {}, SWEPT)
+        gate.judge([], BOUNDS, {}, SWEPT)
 
 
 def results_file(tmp_path, rows):
     path = tmp_path / "results.csv"
     text_rows = [{name: ("" if value is None else value) for name, value in row.items()} for row in rows]
-    sweep.write_results(text_rows, path)
+    results.write_results(text_rows, path)
     return path
 
 
 def test_results_round_trip(tmp_path):
     path = results_file(tmp_path, [record(mvtm=(101.5, 99.0, 100.25))])
-    [back] = sweep.read_results(path)
+    [back] = results.read_results(path)
     print(f"  read back MVTM gate delay {back['mvtm_gate_delay_ps']} ps")
     assert back["mvtm_gate_delay_ps"] == 101.5 and back["mvtm_wire_delay_ps"] == 100.25
 
@@ -242,7 +244,7 @@ def test_bad_results_file_fails(tmp_path, damage, message):
     elif damage == "class":
         path.write_text(lines[0] + "\n" + lines[1].replace(",20p,", ",30p,", 1) + "\n")
     with pytest.raises(sweep.SweepError) as caught:
-        sweep.read_results(path)
+        results.read_results(path)
     print(f"  {damage}: {caught.value}")
     assert message in str(caught.value)
 
@@ -256,38 +258,38 @@ def test_listed_class_passes_and_another_class_fails():
     fast = record(slew_class="20p", mvtm=(70.0, 100.0, 100.0))
 
     # a miss in the listed class alone
-    verdict = sweep.judge([slow, record(slew_class="20p")], BOUNDS, listed, SWEPT)
+    verdict = gate.judge([slow, record(slew_class="20p")], BOUNDS, listed, SWEPT)
     lines = []
-    sweep.report_verdict(verdict, echo=lines.append)
+    gate.report_verdict(verdict, echo=lines.append)
     print("  " + "\n  ".join(lines))
     assert verdict.passed and [item[0] for item in verdict.listed_misses] == [key]
     assert any(line.startswith(f"sweep: MVTM listed miss numthreshwave:drive:{key}") for line in lines)
 
     # the same arc missing in another class
-    verdict = sweep.judge([slow, fast], BOUNDS, listed, SWEPT)
+    verdict = gate.judge([slow, fast], BOUNDS, listed, SWEPT)
     print(f"  {verdict.failures}")
     assert not verdict.passed
     assert verdict.failures == [f"numthreshwave:drive:sky130A/sky130_fd_sc_hd__inv_2/A-Y-fall@20p misses and is not listed: "
-                                f"{sweep.worst(sweep.errors_of(fast, BOUNDS)).text()}"]
+                                f"{gate.worst(gate.errors_of(fast, BOUNDS)).text()}"]
 
 
 def test_listed_row_with_nothing_missing_fails():
     listed = {"sky130A/sky130_fd_sc_hd__inv_2/A-Y-fall@20p": "gate delay 9 % mended since"}
-    verdict = sweep.judge([record()], BOUNDS, listed, SWEPT)
+    verdict = gate.judge([record()], BOUNDS, listed, SWEPT)
     print(f"  {verdict.failures}")
     assert not verdict.passed and "nothing misses under it" in verdict.failures[0]
 
 
 def test_listed_row_of_a_cell_not_swept_is_not_judged():
     listed = {"sky130A/sky130_fd_sc_hd__and2_4/A-X-fall_B1@20p": "gate delay -17.4 % in the risk run"}
-    verdict = sweep.judge([record()], BOUNDS, listed, SWEPT)
+    verdict = gate.judge([record()], BOUNDS, listed, SWEPT)
     print(f"  unjudged {verdict.unjudged}, failures {verdict.failures}")
     assert verdict.passed and [key for key, _reason in verdict.unjudged] == list(listed)
 
 
 def test_listed_row_naming_no_swept_arc_fails():
     listed = {"sky130A/sky130_fd_sc_hd__inv_2/A-Y-rise_B1@20p": "gate delay 9 % here"}
-    verdict = sweep.judge([record()], BOUNDS, listed, SWEPT)
+    verdict = gate.judge([record()], BOUNDS, listed, SWEPT)
     print(f"  {verdict.failures}")
     assert not verdict.passed and "names no arc" in verdict.failures[0]
 
@@ -300,23 +302,23 @@ def test_current_source_is_judged_apart_from_mvtm():
     source_miss = record(current=(92.0, 100.0, 100.0))
     mvtm_miss = record(mvtm=(92.0, 100.0, 100.0), current=(100.0, 100.0, 100.0))
     for found, failing in ((source_miss, "current"), (mvtm_miss, "mvtm")):
-        verdicts = {method: sweep.judge([found], BOUNDS, {}, SWEPT, method) for method, _word in sweep.GATED}
+        verdicts = {method: gate.judge([found], BOUNDS, {}, SWEPT, method) for method, _word in gate.GATED}
         print(f"  {failing} misses: " + "; ".join(f"{method} {verdict.failures}" for method, verdict in verdicts.items()))
         assert [method for method, verdict in verdicts.items() if not verdict.passed] == [failing]
-        word = sweep.ROW_WORD[failing]
+        word = gate.ROW_WORD[failing]
         assert verdicts[failing].failures[0].startswith(f"numthreshwave:{word}:{key} misses and is not listed")
 
     # a row of the current source lists its miss and leaves MVTM's gate alone
-    verdict = sweep.judge([source_miss], BOUNDS, {key: "gate delay -8 % here"}, SWEPT, "current")
+    verdict = gate.judge([source_miss], BOUNDS, {key: "gate delay -8 % here"}, SWEPT, "current")
     assert verdict.passed and [item[0] for item in verdict.listed_misses] == [key]
-    assert sweep.pending_rows(sweep.judge([source_miss], BOUNDS, {}, SWEPT, "current"), "test", "current")[0] \
+    assert gate.pending_rows(gate.judge([source_miss], BOUNDS, {}, SWEPT, "current"), "test", "current")[0] \
         .startswith(f"numthreshwave:current:{key}  gate delay -8.0 %")
 
 
 @pytest.mark.parametrize("co, agrees", [((1.0, 1.999), True), ((1.999, 1.0), True), ((1.0, 2.001), False),
                                         ((2.001, 1.0), False)])
 def test_output_capacitance_disagreement_just_past_a_factor_of_two_fails(co, agrees):
-    verdict = sweep.judge([record(co=co)], BOUNDS, {}, SWEPT, "current")
+    verdict = gate.judge([record(co=co)], BOUNDS, {}, SWEPT, "current")
     print(f"  C_o {co[0]} fF, ac {co[1]} fF: {verdict.failures}")
     assert verdict.passed == agrees
     if not agrees:
@@ -326,10 +328,10 @@ def test_output_capacitance_disagreement_just_past_a_factor_of_two_fails(co, agr
 def test_listed_disagreement_passes_and_a_mended_one_fails():
     key = "sky130A/sky130_fd_sc_hd__inv_2/A-Y-fall"
     listed = {key: "C_o 0.8 fF against ac 1.96 fF here"}
-    verdict = sweep.judge([record(co=(0.8, 1.96))], BOUNDS, {}, SWEPT, "current", listed)
+    verdict = gate.judge([record(co=(0.8, 1.96))], BOUNDS, {}, SWEPT, "current", listed)
     print(f"  listed: {verdict.listed_disagreements}")
     assert verdict.passed and [item[0] for item in verdict.listed_disagreements] == [key]
-    verdict = sweep.judge([record(co=(1.2, 1.3))], BOUNDS, {}, SWEPT, "current", listed)
+    verdict = gate.judge([record(co=(1.2, 1.3))], BOUNDS, {}, SWEPT, "current", listed)
     print(f"  mended: {verdict.failures}")
     assert not verdict.passed and "C_o and its ac determination agree; remove the row" in verdict.failures[0]
 
@@ -342,7 +344,7 @@ def test_garbled_disagreement_row_fails(tmp_path, row, message):
     path = tmp_path / "pending"
     path.write_text(row + "\n")
     with pytest.raises(sweep.SweepError, match=message) as caught:
-        sweep.listed_agreements(path)
+        gate.listed_agreements(path)
     print(f"  {caught.value}")
 
 
@@ -352,13 +354,13 @@ def test_grid_row_on_a_calibration_load_is_refused(tmp_path):
     assert path is not None, "no table of sg13g2_inv_2; run make characterise-ci first"
     [table] = [arc for pair in tables.load(path).pairs for arc in pair.arcs if arc.name == "A-Y-rise"]
     text = table.calibration["loads"][0]
-    grid = tmp_path / "grid.csv"
-    grid.write_text(HEADER + f'\nihp-sg13g2,sg13g2_inv_2,A-Y-rise,20p,"{text}",case\n'
+    grid_path = tmp_path / "grid.csv"
+    grid_path.write_text(HEADER + f'\nihp-sg13g2,sg13g2_inv_2,A-Y-rise,20p,"{text}",case\n'
                     + 'ihp-sg13g2,sg13g2_inv_2,A-Y-fall,20p,"pi:Cn=100f,R=342,Cf=200f",case\n')
     pending = tmp_path / "pending"
     pending.write_text("")
     with pytest.raises(sweep.SweepError, match="is a calibration load of C_o") as caught:
-        sweep.run([grid], ["ihp-sg13g2"], ["inv_2"], out=tmp_path / "out", pending=pending, jobs=1)
+        sweep.run([grid_path], ["ihp-sg13g2"], ["inv_2"], out=tmp_path / "out", pending=pending, jobs=1)
     print(f"  {caught.value}")
 
 
@@ -379,7 +381,7 @@ def test_ceff_and_mvtm_on_a_capacitor_match_the_closed_form(edge):
     load = rc.parse_load(f"pi:Cn={load_pf * 1e3:g}f,R=0,Cf=0")
     found = reference.ReferencePoint(slew * 1e-9, load, {}, {}, metrics.Figures(gate * 1e-9, slope * 1e-9, 0.0), 0.0, 1)
     found.near = {share: small.crossing(edge, share, slew, load_pf) * 1e-9 for share in small.SHARES}
-    row = sweep.GridRow("sky130A", "*", "*", slew * 1e-9, load, "test", "test")
+    row = grid.GridRow("sky130A", "*", "*", slew * 1e-9, load, "test", "test")
     made = sweep.point_row("sky130A", table, row, found)
     print(f"  {edge}: by hand {gate * 1e3:.3f} ps, {slope * 1e3:.3f} ps; Ceff {made['ceff_gate_delay_ps']} ps, "
           f"{made['ceff_near_end_slew_ps']} ps, wire {made['ceff_wire_delay_ps']} ps; MVTM {made['mvtm_gate_delay_ps']} ps")
@@ -401,26 +403,26 @@ SMALL_GRID = HEADER + "\n" + "\n".join([
 
 
 def test_listed_arc_runs_as_a_listed_miss_and_a_second_sweep_starts_no_ngspice(tmp_path):
-    grid = tmp_path / "grid.csv"
-    grid.write_text(SMALL_GRID)
+    grid_path = tmp_path / "grid.csv"
+    grid_path.write_text(SMALL_GRID)
     pending = tmp_path / "pending"
     pending.write_text("numthreshwave:drive:ihp-sg13g2/sg13g2_inv_2/A-Y-rise@20p  gate delay -10.8 % off the grid\n"
                        "numthreshwave:current:ihp-sg13g2/sg13g2_inv_2/A-Y-rise@20p  gate delay -6.9 % off the grid\n")
     runs = []
     for number in (1, 2):
         print(f"  sweep {number}")
-        verdicts, records, stats = sweep.run([grid], ["ihp-sg13g2"], ["inv_2"], out=tmp_path / "out",
+        verdicts, records, stats = sweep.run([grid_path], ["ihp-sg13g2"], ["inv_2"], out=tmp_path / "out",
                                              pending=pending, jobs=1, commit="test")
         lines = []
-        for method, _word in sweep.GATED:
-            sweep.report_verdict(verdicts[method], echo=lines.append, method=method)
+        for method, _word in gate.GATED:
+            gate.report_verdict(verdicts[method], echo=lines.append, method=method)
         print("  " + "\n  ".join(lines))
         runs.append((verdicts, records, stats))
 
     # the listed class is a listed miss of both methods; MVTM fails in the other class of the same arc
     verdicts, records, stats = runs[0]
     assert len(records) == 3 and all(record["status"] == "ok" for record in records)
-    for method, _word in sweep.GATED:
+    for method, _word in gate.GATED:
         assert [key for key, _reason, _found in verdicts[method].listed_misses] == \
             ["ihp-sg13g2/sg13g2_inv_2/A-Y-rise@20p"]
     assert [failure.split(" ")[0] for failure in verdicts["mvtm"].failures] == \
@@ -446,8 +448,8 @@ FAULT_GRID = HEADER + "\n" + "\n".join([
 
 
 def test_cd_wrong_interval_fault_fails_the_gate_on_value(tmp_path):
-    grid = tmp_path / "grid.csv"
-    grid.write_text(FAULT_GRID)
+    grid_path = tmp_path / "grid.csv"
+    grid_path.write_text(FAULT_GRID)
     pending = tmp_path / "pending"
     pending.write_text("")
 
@@ -462,7 +464,7 @@ def test_cd_wrong_interval_fault_fails_the_gate_on_value(tmp_path):
     # sweep with the package as it is, then with the fault
     outcomes = {}
     for name, source in (("as built", ROOT / "src"), ("with the fault", copy / "src")):
-        result = subprocess.run([sys.executable, "-m", "numthreshwave.cli", "sweep", "--grid", str(grid), "--kits",
+        result = subprocess.run([sys.executable, "-m", "numthreshwave.cli", "sweep", "--grid", str(grid_path), "--kits",
                                  "ihp-sg13g2", "--cells", "inv_2", "--pending", str(pending), "--out",
                                  str(tmp_path / name.replace(" ", "_")), "--jobs", "1"],
                                 cwd=ROOT, env={**os.environ, "PYTHONPATH": str(source)},

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import minimize_scalar
 
-from . import cells, characterise, current, decks, metrics, mvtm, rc, reference, spice, tables
+from . import cells, current, decks, grid, metrics, mvtm, rc, reference, spice, tables, testbench
 
 PROJECT = Path(__file__).resolve().parents[2]
 
@@ -33,10 +33,6 @@ SEARCH_TOLERANCE = 0.01
 # second determination by small-signal runs at evenly spaced output biases over the swing
 AC_BIASES = 11
 AC_FREQUENCY = 1e8
-AGREEMENT = 2.0
-
-# two loads closer than this share in every value are the same load
-SAME_SHARE = 1e-6
 
 
 class CalibrationError(RuntimeError):
@@ -69,29 +65,19 @@ def calibration_slews(table):
     return sorted({min(max(slew, low), high) for slew in SLEWS})
 
 
-def same_load(first, second):
-    """Tells whether two loads are the same shape with the same values."""
-    if (first.kind, first.sections) != (second.kind, second.sections):
-        return False
-    pairs = ((first.near, second.near), (first.resistance, second.resistance), (first.wire, second.wire),
-             (first.far, second.far))
-    return all(abs(a - b) <= SAME_SHARE * max(abs(a), abs(b)) for a, b in pairs)
-
-
 def check_apart(kit_name, cell_name, loads, rows):
     """Refuses a calibration load that a grid or held-out row also puts on the cell."""
     for row in rows:
         if row.kit not in ("*", kit_name) or row.cell not in ("*", cell_name):
             continue
         for load in loads:
-            if same_load(load, row.load):
+            if grid.same_load(load, row.load):
                 raise CalibrationError(f"calibration load {load.text} of {cell_name} is also a load of the accuracy "
                                        f"gate ({row.where}); the calibration must stay apart from the gate's loads")
 
 
 def gate_rows(paths=GATE_GRIDS):
-    from . import sweep
-    return [row for path in paths for row in sweep.read_grid(path)]
+    return [row for path in paths for row in grid.read_grid(path)]
 
 
 def ratios(table, points, output, bounds):
@@ -166,7 +152,7 @@ def output_charge(setup_, cell, output, arcs, session):
 def calibrate_cell(kit_name, cell_name, path, grid_paths=GATE_GRIDS, netlist=None):
     """Calibrates C_o of every arc of a cell's table file and writes it into the file; runs in a worker."""
     started = time.time()
-    setup_ = characterise.setup(kit_name)
+    setup_ = testbench.setup(kit_name)
     cell = cells.load(kit_name, cell_name, netlist)
     cell_tables = tables.load(path, calibrated=False)
     document = json.loads(Path(path).read_text())

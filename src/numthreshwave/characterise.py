@@ -5,23 +5,10 @@ import time
 from dataclasses import dataclass
 
 from . import cells as cellmod
-from . import axes, decks, kits, spice, tables
+from . import axes, decks, kits, spice, tables, testbench
 
-LAST_SHARE = 0.98
-
-
-def shares_every(step):
-    """Gives the V thresholds: every multiple of step short of 0.98, then 0.98."""
-    if not 0.005 <= step <= 0.1:
-        raise ValueError(f"a threshold step of {step:g} lies outside 0.005 to 0.1 of the swing")
-    count = int(round(LAST_SHARE / step + 0.5))
-    return [share for share in (round(step * i, 4) for i in range(1, count + 1)) if share < LAST_SHARE] + [LAST_SHARE]
-
-
-SHARES = shares_every(0.05)
 PROBE_LOAD = 100e-15
 PROBE_LAG = 1e-9
-RAMP_START = 20e-12
 SETTLE_SHARE = 1e-3
 TAIL_FACTORS = (5.0, 10.0, 20.0)
 PIN_SLEW = 20e-12
@@ -33,75 +20,6 @@ class CharacteriseError(RuntimeError):
 
 def log(message):
     print(message, flush=True)
-
-
-@dataclass
-class Setup:
-    kit: kits.Kit
-    corner: kits.Corner
-    header: dict
-
-    @property
-    def vdd(self):
-        return self.corner.vdd
-
-    def span(self, edge):
-        lower = self.header[f"slew_lower_threshold_pct_{edge}"]
-        upper = self.header[f"slew_upper_threshold_pct_{edge}"]
-        return (upper - lower) / 100.0
-
-    def ramp(self, slew, edge):
-        """Turns a table slew into the full rail-to-rail duration of the input ramp."""
-        return slew * self.header["slew_derate_from_library"] / self.span(edge)
-
-    def input_threshold(self, edge):
-        return self.header[f"input_threshold_pct_{edge}"] / 100.0 * self.vdd
-
-    def shares(self):
-        """The table's V thresholds, with the library's output and slew thresholds among them."""
-        extra = set()
-        for edge in ("rise", "fall"):
-            for key in ("output_threshold_pct", "slew_lower_threshold_pct", "slew_upper_threshold_pct"):
-                pct = self.header[f"{key}_{edge}"] / 100.0
-                extra.add(round(pct if edge == "rise" else 1.0 - pct, 4))
-        return sorted(set(SHARES) | extra)
-
-
-def setup(kit_name, corner_name="tt"):
-    kit = kits.get(kit_name)
-    corner = kit.corner(corner_name)
-    header = kits.read_header(kit_name, corner_name)
-    if abs(header["nom_voltage"] - corner.vdd) > 1e-6:
-        raise CharacteriseError(f"{kit_name}: header nom_voltage {header['nom_voltage']} V differs from the corner's {corner.vdd} V")
-    return Setup(kit, corner, header)
-
-
-def open_session(setup_, cell, name=None):
-    """Gives the cell's ngspice session; it starts at the first block that misses the cache."""
-    return spice.Session(setup_.kit.name, decks.session_circuit(cell, setup_.corner), name or cell.name)
-
-
-def run_function(session, setup_, cell):
-    """Finds each output's logic value and the leakage at every input vector."""
-    commands, expect = decks.function_block(cell, setup_.corner)
-    values = session.run(spice.Block(commands, expect, label=f"{cell.name} function"))
-    truth, leakage = {}, {}
-    for index, vector in enumerate(cell.vectors()):
-        key = cellmod.vector_key(vector)
-        row = {}
-        for output in cell.outputs:
-            volts = values[f"k{index}_{output.lower()}"]
-            where = f"{cell.name} output {output} at {cellmod.when_text(vector) or 'no inputs'}"
-            row[output] = cellmod.logic_level(volts, setup_.vdd, where)
-        truth[key] = row
-        # count the power of every source, the inputs' gate leakage included
-        power = -values[f"k{index}_idd"] * setup_.vdd
-        for pin, value in vector.items():
-            power -= values[f"k{index}_i{pin.lower()}"] * value * setup_.vdd
-        leakage[key] = power
-    cell.truth = truth
-    cell.leakage = leakage
-    return truth, leakage
 
 
 def check_shares(shares):
@@ -172,7 +90,7 @@ def send_checks(session, setup_, cell, jobs, label, limits):
     ramps = [[(slew, load, setup_.ramp(slew, arc.input_edge), *limits[(slew, load)]) for slew, load in points]
              for arc, points in pending]
     commands, expect, names, stops = decks.transition_control(
-        cell, setup_.corner, plan, ramps, shares, RAMP_START, TAIL_FACTORS[0])
+        cell, setup_.corner, plan, ramps, shares, testbench.RAMP_START, TAIL_FACTORS[0])
     block = spice.Block(commands, expect, stops, f"{label}, checks", sum(len(p) for _a, p in pending))
     values = session.run(block)
     results = {arc.name: {} for arc, _points in jobs}
@@ -196,7 +114,7 @@ def send_points(session, setup_, cell, jobs, label, drives=None):
                  for arc, points in pending]
         drive = [(drives or {}).get(arc.name, (20e3, 0.0)) for arc, _points in pending]
         commands, expect, names, stops = decks.transition_control(
-            cell, setup_.corner, plan, ramps, shares, RAMP_START, tail, drive)
+            cell, setup_.corner, plan, ramps, shares, testbench.RAMP_START, tail, drive)
         suffix = "" if tries == 1 else f", try {tries} with a longer tail"
         block = spice.Block(commands, expect, stops, f"{label}{suffix}", sum(len(p) for _a, p in pending))
         try:
@@ -440,11 +358,11 @@ def plan_tasks(kit_name, names, jobs, netlist=None):
 def characterise_part(kit_name, cell_name, part=0, parts=1, corner_name="tt", netlist=None):
     """Characterises one part of a cell's pin pairs in one ngspice session; runs in a worker."""
     started, cpu = time.time(), time.process_time()
-    setup_ = setup(kit_name, corner_name)
+    setup_ = testbench.setup(kit_name, corner_name)
     cell = cellmod.load(kit_name, cell_name, netlist)
     name = cell.name if parts == 1 else f"{cell.name} part {part + 1} of {parts}"
-    with open_session(setup_, cell, name) as session:
-        run_function(session, setup_, cell)
+    with testbench.open_session(setup_, cell, name) as session:
+        testbench.run_function(session, setup_, cell)
         if part == 0:
             log(f"{kit_name} {cell.name}: inputs {','.join(cell.inputs)}, outputs {','.join(cell.outputs)}")
             for output in cell.outputs:
@@ -474,7 +392,7 @@ def characterise_part(kit_name, cell_name, part=0, parts=1, corner_name="tt", ne
 
 def assemble_cell(kit_name, cell_name, found, out_dir, corner_name="tt", netlist=None):
     """Joins the parts of a cell into its table file; gives the path and a summary row."""
-    setup_ = setup(kit_name, corner_name)
+    setup_ = testbench.setup(kit_name, corner_name)
     cell = cellmod.load(kit_name, cell_name, netlist)
     found = sorted(found, key=lambda item: item["part"])
     cell.truth, cell.leakage = found[0]["truth"], found[0]["leakage"]
@@ -506,32 +424,3 @@ def assemble_cell(kit_name, cell_name, found, out_dir, corner_name="tt", netlist
                   "grids": {f"{r['input']}-{r['output']}": f"{len(r['slews'])}x{len(r['loads'])}" for r in results},
                   "worst_centre_ratio": max(r["history"][-1]["worst_ratio"] for r in results),
                   "stats": stats}
-
-
-def characterise_cells(pool, kit_name, names, out_dir, corner_name="tt", netlist=None):
-    """Spreads the cells over the pool, largest first, and writes each cell's table file."""
-    tasks = plan_tasks(kit_name, names, pool.jobs, netlist)
-    for task in tasks:
-        if task.parts > 1:
-            log(f"{kit_name} {task.cell}: part {task.part + 1} of {task.parts} goes to a worker of its own")
-    futures = [(task, pool.submit_call(characterise_part, kit_name, task.cell, task.part, task.parts,
-                                       corner_name, netlist)) for task in tasks]
-
-    # write each cell's tables once its parts are in, then calibrate its C_o on the pool
-    from . import calibrate
-    found, written, calibrations = {}, {}, {}
-    for task, future in futures:
-        found.setdefault(task.cell, []).append(future.result())
-        if len(found[task.cell]) == task.parts:
-            written[task.cell] = assemble_cell(kit_name, task.cell, found[task.cell], out_dir, corner_name, netlist)
-            calibrations[task.cell] = pool.submit_call(calibrate.calibrate_cell, kit_name, task.cell,
-                                                       written[task.cell][0], calibrate.GATE_GRIDS, netlist)
-    results = []
-    for name in names:
-        path, summary = written[name]
-        calibration = calibrations[name].result()
-        summary["calibration"] = calibration
-        spice.merge_stats(summary["stats"], calibration["stats"])
-        summary["seconds"] += calibration["seconds"]
-        results.append((path, summary))
-    return results

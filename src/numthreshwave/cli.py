@@ -7,7 +7,8 @@ import sys
 import time
 from pathlib import Path
 
-from . import axes, calibrate, cells, ceff, current, characterise, drive, kits, liberty, metrics, mvtm, rc, reference, report, spice, sweep, tables
+from . import (axes, build, calibrate, cells, ceff, current, characterise, drive, gate, grid, kits, liberty, metrics, mvtm,
+               rc, reference, report, spice, sweep, tables, testbench)
 
 
 CSV_COLUMNS = ["kit", "cell", "arcs", "transient_points", "sessions", "blocks", "cached_blocks", "simulated_points",
@@ -24,7 +25,7 @@ def _characterise(args):
         cells.read_subckt(kit, name)
     if args.v_step is not None:
         try:
-            characterise.SHARES = characterise.shares_every(args.v_step)
+            testbench.SHARES = testbench.shares_every(args.v_step)
         except ValueError as error:
             raise SystemExit(f"characterise: --v-step: {error}")
     out = Path(args.out)
@@ -35,7 +36,7 @@ def _characterise(args):
     checkout = report.commit()
     print(f"characterise: {kit.name}, {len(names)} cells, {args.jobs or 'all'} jobs, into {out}", flush=True)
     with spice.Pool(args.jobs) as pool:
-        results = characterise.characterise_cells(pool, kit.name, names, out)
+        results = build.characterise_cells(pool, kit.name, names, out)
     rows = []
     for path, summary in results:
         lib_path = out / f"{summary['cell']}.lib"
@@ -94,8 +95,8 @@ def _sweep(args):
         raise SystemExit("sweep: --grid and --kits must name at least one file and one kit")
     verdicts, _records, _stats = sweep.run(grids, kit_names, cell_names, args.tables, args.out, args.pending,
                                            args.jobs, report.commit(), args.report)
-    for method, _word in sweep.GATED:
-        sweep.report_verdict(verdicts[method], method=method)
+    for method, _word in gate.GATED:
+        gate.report_verdict(verdicts[method], method=method)
     return 0 if all(verdict.passed for verdict in verdicts.values()) else 1
 
 
@@ -160,8 +161,8 @@ def main(argv=None):
         code = args.handler(args)
     except (kits.KitError, cells.CellError, tables.TableError, spice.SpiceError, characterise.CharacteriseError,
             axes.AxisError, rc.LoadError, drive.DriveError, mvtm.SolveError, ceff.CeffError, metrics.MetricsError,
-            reference.ReferenceRunError, sweep.SweepError, current.CurrentError,
-            calibrate.CalibrationError) as error:
+            reference.ReferenceRunError, sweep.SweepError, current.CurrentError, calibrate.CalibrationError,
+            testbench.SetupError, grid.GridError) as error:
         print(f"numthreshwave {args.command}: error: {error}", file=sys.stderr)
         return 2
     return code or 0

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import cells, characterise, current, metrics, rc, reference, report, spice, sweep, tables
+from . import accuracy, cells, current, gate, metrics, rc, reference, report, results, spice, tables, testbench
 
 FINE_STEP = 4.0
 ORDER = {name: index for index, (name, _slew) in enumerate(metrics.SLEW_CLASSES)}
@@ -20,7 +20,7 @@ def log(message):
 
 def worst_share(group, method, figure):
     """Gives the error of largest size in percent of ngspice, with its sign."""
-    return sweep.largest(sweep.shares_of(group, method, figure))
+    return accuracy.largest(accuracy.shares_of(group, method, figure))
 
 
 def split_point(record, folder):
@@ -34,7 +34,7 @@ def split_point(record, folder):
     cell_tables = tables.load(Path(folder) / kit_name / f"{cell_name}.mvtm.json")
     [table] = [arc for pair in cell_tables.pairs for arc in pair.arcs if arc.name == record["arc"]]
     slew, load = record["slew_ps"] * 1e-12, rc.parse_load(record["load"])
-    setup_ = characterise.setup(kit_name)
+    setup_ = testbench.setup(kit_name)
     cell = cells.load(kit_name, cell_name)
     arc = cells.Arc(table.input, table.output, table.output_edge, table.input_edge, dict(table.side))
 
@@ -81,20 +81,20 @@ def render(records, bounds, run_text, folder, splits, started, seconds):
     lines.append("")
 
     # where the current source misses
-    solved = [record for record in records if record["status"] == sweep.OK]
+    solved = [record for record in records if record["status"] == results.OK]
     swept = {(record["kit"], record["cell"]) for record in records}
-    verdict = sweep.judge(records, bounds, {}, swept, "current")
+    verdict = gate.judge(records, bounds, {}, swept, "current")
     lines += ["## Where the table current source misses", ""]
     if verdict.misses:
-        lines.append(f"{len(verdict.misses)} of {len({sweep.key_of(record) for record in solved})} arcs and slew classes "
+        lines.append(f"{len(verdict.misses)} of {len({results.key_of(record) for record in solved})} arcs and slew classes "
                      "miss a bound on at least one point. Each stands on the pending list as "
                      "`numthreshwave:current:KIT/CELL/ARC@CLASS`, and its worst point is:")
         lines.append("")
-        lines += [f"- {key}: {sweep.worst(found).text()}" for key, found in sorted(verdict.misses.items())]
+        lines += [f"- {key}: {gate.worst(found).text()}" for key, found in sorted(verdict.misses.items())]
     else:
         lines.append("Every point of every arc and slew class lies within its bounds.")
     lines.append("")
-    found = sweep.disagreements(records)
+    found = gate.disagreements(records)
     if found:
         lines.append(f"{len(found)} arcs have a C_o that lies more than a factor of 2 from its ac determination, and "
                      "each stands on the list as `numthreshwave:current-co:KIT/CELL/ARC`:")
@@ -111,7 +111,7 @@ def render(records, bounds, run_text, folder, splits, started, seconds):
                  "share because a figure of a few picoseconds can be many percent off and still inside the 2 ps "
                  "of its bound.")
     lines.append("")
-    head = " | ".join(f"{metrics.LABELS[figure]} {sweep.LABEL[method]}" for figure in metrics.FIGURES
+    head = " | ".join(f"{metrics.LABELS[figure]} {results.LABEL[method]}" for figure in metrics.FIGURES
                       for method in GATED_LABELS)
     lines.append(f"| kit | slew class | points | {head} |")
     lines.append("|---|---|---|" + "---|" * (3 * len(metrics.FIGURES)))
@@ -124,7 +124,7 @@ def render(records, bounds, run_text, folder, splits, started, seconds):
             cells_ = []
             for figure in metrics.FIGURES:
                 for method in GATED_LABELS:
-                    pick = sweep.worst([error for record in group for error in sweep.errors_of(record, bounds, method)
+                    pick = gate.worst([error for record in group for error in gate.errors_of(record, bounds, method)
                                         if error.figure == figure])
                     cells_.append(f"{pick.share:+.1f} ({pick.ratio:.2f})")
             lines.append(f"| {kit_name} | {name} | {len(group)} | " + " | ".join(cells_) + " |")
@@ -147,7 +147,7 @@ def render(records, bounds, run_text, folder, splits, started, seconds):
             for method in GATED_LABELS:
                 text = f"{worst_share(group, method, figure):+.1f}"
                 if method == "current":
-                    errors = [error for record in group for error in sweep.errors_of(record, bounds, method)
+                    errors = [error for record in group for error in gate.errors_of(record, bounds, method)
                               if error.figure == figure]
                     if any(error.ratio > 1.0 for error in errors):
                         text = f"**{text}**"
@@ -186,7 +186,7 @@ def render(records, bounds, run_text, folder, splits, started, seconds):
     lines.append("|---|---|---|---|---|---|---|---|")
     for (kit_name, figure), (error, parts, middle) in splits.items():
         total, table_part, step, method = parts[figure]
-        lines.append(f"| {kit_name} | {metrics.LABELS[figure]} | {sweep.where(error)} | {total * 1e12:+.2f} | "
+        lines.append(f"| {kit_name} | {metrics.LABELS[figure]} | {accuracy.where(error)} | {total * 1e12:+.2f} | "
                      f"{table_part * 1e12:+.2f} | {step * 1e12:+.3f} | {method * 1e12:+.2f} | {middle * 1e15:.1f} |")
     lines.append("")
     return "\n".join(lines)
@@ -207,8 +207,8 @@ def main(argv=None):
     records = []
     try:
         for kit_name in kit_names:
-            records += sweep.read_results(Path(args.results) / kit_name / "results.csv")
-    except sweep.SweepError as error:
+            records += results.read_results(Path(args.results) / kit_name / "results.csv")
+    except results.SweepError as error:
         print(f"current-report: error: {error}", file=sys.stderr)
         return 2
     summary = Path(args.results) / "summary.md"
@@ -224,10 +224,10 @@ def main(argv=None):
     # split the worst point of each kit and figure
     splits = {}
     for kit_name in kit_names:
-        errors = [error for record in records if record["kit"] == kit_name and record["status"] == sweep.OK
-                  for error in sweep.errors_of(record, bounds, "current")]
+        errors = [error for record in records if record["kit"] == kit_name and record["status"] == results.OK
+                  for error in gate.errors_of(record, bounds, "current")]
         for figure in metrics.FIGURES:
-            pick = sweep.worst([error for error in errors if error.figure == figure])
+            pick = gate.worst([error for error in errors if error.figure == figure])
             log(f"{kit_name} {metrics.LABELS[figure]}: splitting {pick.text()}")
             try:
                 parts, middle = split_point(pick.record, args.tables)

@@ -5,7 +5,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import cells, ceff, characterise, current, kits, metrics, mvtm, rc, reference, spice, tables, units
+from . import build, cells, ceff, current, kits, metrics, mvtm, rc, reference, spice, tables, testbench, units
 
 PENDING = Path(__file__).resolve().parents[2] / "signoff" / "pending"
 LIMITS = ("the input is a ramp", "the output is monotonic", "the slew lies inside the table",
@@ -75,7 +75,7 @@ def ensure_tables(kit_name, cell_name, folder=None, jobs=None):
     log(f"drive: no table of {cell_name} in {Path(folder or tables_folder()) / kit_name}; characterising it into {out}")
     started = time.time()
     with spice.Pool(jobs) as pool:
-        [(path, _summary)] = characterise.characterise_cells(pool, kit_name, [cell_name], out)
+        [(path, _summary)] = build.characterise_cells(pool, kit_name, [cell_name], out)
     log(f"drive: characterised {cell_name} in {time.time() - started:.0f} s")
     return path
 
@@ -226,7 +226,7 @@ def solve(kit_name, cell_name, arc_text, slew, load, when=None, folder=None, job
 
     # run the transistor netlist on the same load
     started = time.perf_counter()
-    setup_ = characterise.setup(kit.name)
+    setup_ = testbench.setup(kit.name)
     cell = cells.load(kit.name, cell_name)
     arc = cells.Arc(table.input, table.output, table.output_edge, table.input_edge, dict(table.side))
     [found] = reference.run(setup_, cell, arc, [(slew, load)], table=table)

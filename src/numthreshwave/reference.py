@@ -4,7 +4,7 @@ import math
 from dataclasses import dataclass
 
 from . import cells as cellmod
-from . import characterise, decks, metrics, rc, spice, tables
+from . import decks, metrics, rc, spice, tables, testbench
 
 SETTLED_SHARE = 0.98
 STEPS_PER_EDGE = 100
@@ -54,10 +54,10 @@ def find_arc(setup_, cell, spec, side=None, session=None):
     pin, output, edge = cellmod.parse_arc(spec)
     if not cell.truth:
         if session is None:
-            with characterise.open_session(setup_, cell) as own:
-                characterise.run_function(own, setup_, cell)
+            with testbench.open_session(setup_, cell) as own:
+                testbench.run_function(own, setup_, cell)
         else:
-            characterise.run_function(session, setup_, cell)
+            testbench.run_function(session, setup_, cell)
     arcs = cell.arcs()
     wanted = None if side is None else {name: int(value) for name, value in side.items()}
     matches = [arc for arc in arcs if arc.input == pin and arc.output == output and arc.output_edge == edge
@@ -119,7 +119,7 @@ def timing(setup_, arc, slew, load, table, stretch, elmores, step_divisor):
     """
     ramp = setup_.ramp(slew, arc.input_edge)
     level = setup_.input_threshold(arc.input_edge) / setup_.vdd
-    crossing = characterise.RAMP_START + ramp * (level if arc.input_edge == "rise" else 1.0 - level)
+    crossing = testbench.RAMP_START + ramp * (level if arc.input_edge == "rise" else 1.0 - level)
     total = load.total
 
     # estimate the settling time and the near end's edge
@@ -138,7 +138,7 @@ def timing(setup_, arc, slew, load, table, stretch, elmores, step_divisor):
 
     # add the far end's lag behind the near end
     wire = load.resistance * (load.far + load.wire / 2) if not load.lumped else 0.0
-    stop = max(crossing + stretch * settle, characterise.RAMP_START + ramp) + elmores * wire + MARGIN
+    stop = max(crossing + stretch * settle, testbench.RAMP_START + ramp) + elmores * wire + MARGIN
     step = largest_step(ramp, edge) / step_divisor
     return ramp, stop, step
 
@@ -233,7 +233,7 @@ def run_block(session, setup_, cell, arc, points, table, try_number, step_diviso
         planned.append((slew, ramp, load, stop, step))
     commands, expect, names, stops = decks.reference_control(
         cell, setup_.corner, arc, planned, setup_.input_threshold(arc.input_edge), setup_.shares(),
-        far_shares(setup_, arc), characterise.RAMP_START)
+        far_shares(setup_, arc), testbench.RAMP_START)
     suffix = "" if try_number == 1 else f", try {try_number} with a longer tail"
     label = f"{cell.name} {arc.name} reference {points[0][1].shape}{suffix}"
     values = session.run(spice.Block(commands, expect, stops, label, len(points)))

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kits
+from . import kits, tables
 
 
 def commit():
@@ -93,8 +93,6 @@ def write(build, kit_names):
 
 def load_limits(folder, cell_names):
     """Tabulates each output's max_capacitance, solved range and load axis top from the cells' table files."""
-    from . import tables
-
     lines = ["| cell | output | max_capacitance fF | solved range: total fF | R ohm | Cn fF | load axis top fF |",
              "|---|---|---|---|---|---|---|"]
     for cell_name in cell_names:
@@ -119,8 +117,6 @@ def plot_cell(table_path, out_path):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-
-    from . import tables
 
     cell_tables = tables.load(table_path)
     arcs = [arc for pair in cell_tables.pairs for arc in pair.arcs]

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import cells, ceff, characterise, metrics, mvtm, rc, reference, report, tables
+from . import cells, ceff, metrics, mvtm, rc, reference, report, tables, testbench
 
 SLEW = 20e-12
 LOADS = ("pi:Cn=2f,R=342,Cf=200f", "pi:Cn=2f,R=1022,Cf=200f")
@@ -220,7 +220,7 @@ def main(argv=None):
     bounds = metrics.load_bounds()
     kit_cases, unsolved = {}, []
     for kit, names in CELLS.items():
-        setup_ = characterise.setup(kit)
+        setup_ = testbench.setup(kit)
         sessions = reference.Sessions(setup_)
         for name in names:
             path = Path(args.tables) / kit / f"{name}.mvtm.json"

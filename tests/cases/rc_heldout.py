@@ -44,8 +44,10 @@ FIXED = ("pi:Cn=0.6f,R=20,Cf=0.3f", "pi:Cn=2f,R=1022,Cf=200f", "pi:Cn=20f,R=500,
 # The specification's grid at 20 ps, left out here because rc_grid.csv holds it
 GRID_20P = {"pi:Cn=2f,R=1022,Cf=200f"}
 
-# Loads found off the grid where MVTM missed on an arc that the list did not hold
-EXTRA = ((("ihp-sg13g2", "sg13g2_inv_2"), "20p", "pi:Cn=3.1f,R=1397,Cf=200.2f"),)
+# Loads found off the grid where MVTM missed on an arc that the list did not hold. The sky130
+# inv_2 load comes from a draw at a review, off the grid and inside the solved range.
+EXTRA = ((("ihp-sg13g2", "sg13g2_inv_2"), "20p", "pi:Cn=3.1f,R=1397,Cf=200.2f", "off-grid miss"),
+         (("sky130A", "sky130_fd_sc_hd__inv_2"), "20p", "pi:Cn=1f,R=1446,Cf=272.6f", "review draw"))
 
 
 def number(value):
@@ -88,9 +90,9 @@ def rows():
                     found.append((kit, cell, "*", slew, load, "review" if load != FIXED[2] else "specification"))
             for load in drawn(draw, total, resistance):
                 found.append((kit, cell, "*", slew, load, f"drawn, seed {SEED}"))
-        for (extra_kit, extra_cell), slew, load in EXTRA:
+        for (extra_kit, extra_cell), slew, load, origin in EXTRA:
             if (extra_kit, extra_cell) == (kit, cell):
-                found.append((kit, cell, "*", slew, load, "off-grid miss"))
+                found.append((kit, cell, "*", slew, load, origin))
     return found
 
 

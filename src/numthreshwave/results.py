@@ -1,0 +1,69 @@
+# Sweep results files
+
+import csv
+import math
+from pathlib import Path
+
+from . import metrics
+
+METHODS = (("mvtm", "MVTM"), ("current", "current source"), ("ceff", "Ceff"), ("ngspice", "ngspice"))
+LABEL = dict(METHODS)
+
+COLUMNS = (["kit", "cell", "arc", "when", "origin", "slew_class", "slew_ps", "load", "total_ff", "status"]
+           + [f"{method}_{figure}_ps" for method, _label in METHODS for figure in metrics.FIGURES]
+           + ["mvtm_low_crossing_error_ps", "mvtm_high_crossing_error_ps", "mvtm_cdp_max_ff",
+              "current_low_crossing_error_ps", "current_high_crossing_error_ps", "current_clamps",
+              "current_co_ff", "current_co_ac_ff", "ceff_ff"])
+NUMBERS = [name for name in COLUMNS if name.endswith(("_ps", "_ff")) or name == "current_clamps"]
+OK = "ok"
+
+
+class SweepError(RuntimeError):
+    pass
+
+
+def write_results(records, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, COLUMNS, lineterminator="\n")
+        writer.writeheader()
+        writer.writerows(records)
+
+
+def read_results(path):
+    """Reads a results file back; a missing file, a wrong header, an empty file or an unparsed value fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise SweepError(f"no results file {path}")
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if tuple(reader.fieldnames or ()) != tuple(COLUMNS):
+            raise SweepError(f"{path}: the header is not that of a sweep's results")
+        records = []
+        for number, record in enumerate(reader, 2):
+            if None in record or any(value is None for value in record.values()):
+                raise SweepError(f"{path} line {number}: {len(record)} fields, not {len(COLUMNS)}")
+            solved = record["status"] == OK
+            for name in NUMBERS:
+                text = record[name].strip()
+                needed = solved or name.startswith("ngspice_") or name == "slew_ps" or name == "total_ff"
+                if not text and not needed:
+                    record[name] = None
+                    continue
+                try:
+                    record[name] = float(text)
+                except ValueError:
+                    raise SweepError(f"{path} line {number}: {name} {text!r} is not a number") from None
+                if not math.isfinite(record[name]):
+                    raise SweepError(f"{path} line {number}: {name} {text!r} is not finite")
+            if record["slew_class"] not in dict(metrics.SLEW_CLASSES):
+                raise SweepError(f"{path} line {number}: unknown slew class {record['slew_class']!r}")
+            records.append(record)
+    if not records:
+        raise SweepError(f"{path} holds no points")
+    return records
+
+
+def key_of(record):
+    return f"{record['kit']}/{record['cell']}/{record['arc']}@{record['slew_class']}"

@@ -13,7 +13,7 @@ make check
 
 `make characterise` installs the project into `.venv` and characterises every cell of the specification for both kits (`ALL_CELLS_sky130A` and `ALL_CELLS_ihp-sg13g2` in the Makefile: inv_2, nand2_1, xor2_1, and2, mux2_1 and buf_8, where the and2 is and2_4 on sky130A and and2_1 on ihp-sg13g2). It writes into `build/lib/<kit>/` a table file `<cell>.mvtm.json` and a Liberty file `<cell>.lib` for each cell, and one `characterise.csv` with the grid sizes, session and block counts, and times. Each table file also holds the output capacitance C_o of every arc, which the characterisation fits on six RC load points of its own for the table current source. Each cell runs in one ngspice session, so the device models are loaded once per cell.
 
-`make check` is the test command, and `.ci/run` calls it. It installs, empties the ngspice cache and characterises the fixed list of CI cells (`CI_CELLS` in the Makefile: inv_2, nand2_1, xor2_1 and buf_8 of each kit), runs pytest in two processes side by side, runs the accuracy gates of MVTM and of the table current source on the CI cells (`make sweep`), checks the form, reasons and keys of the pending list (`signoff/pending`), runs both signoff configurations and prints the pending list at the end. CI rebuilds only the CI cells, because CI must end within 60 minutes on 2 cores. The other cells are built by `make characterise`, and their Liberty is committed under `liberty/<kit>/` with the report of that run. Each signoff configuration reads the rebuilt CI cells from `build/lib/<kit>/` and the other cells from `liberty/<kit>/`, so signoff simulates every cell on every run, and compares each rebuilt cell with its committed sample.
+`make check` is the test command, and `.ci/run` calls it. It installs, empties the ngspice cache and characterises the fixed list of CI cells (`CI_CELLS` in the Makefile: inv_2, nand2_1, xor2_1 and buf_8 of each kit), runs pytest in two processes side by side, runs the accuracy gates of MVTM and of the table current source on the CI cells (`make sweep`), checks the form, reasons and keys of the pending list (`signoff/pending`), runs both signoff configurations and prints the pending list at the end. CI rebuilds only the CI cells, to keep CI within the project's budget of 30 minutes on 2 idle cores from an empty cache. The last measured clean-clone run, at 3152080, took 31.2 min on 2 idle cores, over the budget, so `numthreshwave:budget:ci_time` stays on the pending list. The other cells are built by `make characterise`, and their Liberty is committed under `liberty/<kit>/` with the report of that run. Each signoff configuration reads the rebuilt CI cells from `build/lib/<kit>/` and the other cells from `liberty/<kit>/`, so signoff simulates every cell on every run, and compares each rebuilt cell with its committed sample.
 
 ### What the machine needs
 
@@ -53,9 +53,12 @@ After a characterisation, `make report` writes `build/report/characterise.md` (g
 
 ```
 pyproject.toml  Makefile  README.md  .ci/run
-src/numthreshwave/        cli, kits, cells, decks, spice, characterise, axes, tables, liberty, units, pending,
-                          report, rc, metrics, mvtm, current, calibrate, ceff, reference, drive, risk, sweep,
-                          current_report
+src/numthreshwave/        modules in three layers, each importing only its own layer and those below:
+                          commands: cli, drive, sweep, gate, accuracy, report, current_report, risk
+                          methods and runs: mvtm, current, ceff, rc, grid, axes, characterise, calibrate,
+                            build, reference, testbench
+                          runner and data: spice, decks, cells, kits, tables, liberty, results, metrics, units,
+                            pending
 src/numthreshwave/decks/  SPICE deck templates (*.sp)
 signoff/                  sky130hd.toml, sg13g2.toml, their locked *.limits.toml, pending
 spec/accuracy.toml        locked bounds of the project's own checks
@@ -66,7 +69,7 @@ doc/                      user guide and design review table
 bench/                    benchmarks that print ratios
 ```
 
-`build/` holds everything else (tables, Liberty, run folders, the ngspice cache) and is not committed.
+`build/` holds everything else (tables, Liberty, run folders, the ngspice cache) and is not committed. `tests/test_layers.py` reads every module's imports, at the top and inside functions, and fails on an import circle, naming its modules.
 
 ## Benchmarks
 

@@ -1,6 +1,6 @@
 # numthreshwave user guide
 
-numthreshwave characterises standard cells in ngspice on the kit's transistor netlist and device models. For each timing arc it measures the times at which the output crosses a set of voltage thresholds, over a grid of input slew and output load, and keeps them as a multiple-voltage-threshold table T(V, C). The NLDM Liberty that OpenSTA and Yosys read is written from that table file, through the same reader that the driver solve uses, so both models share one set of numbers. The driver solve (MVTM) steps along the voltage axis to compute the output waveform on an RC load, as in "Driver Waveform Computation for Timing Analysis with Multiple Voltage Threshold Driver Models" (DAC 2008, slides 7 to 10). The `drive` command runs it on one arc and load beside the single effective-capacitance method and ngspice. The `sweep` and `sta-peer` commands are not built yet.
+numthreshwave characterises standard cells in ngspice on the kit's transistor netlist and device models. For each timing arc it measures the times at which the output crosses a set of voltage thresholds, over a grid of input slew and output load, and keeps them as a multiple-voltage-threshold table T(V, C). The NLDM Liberty that OpenSTA and Yosys read is written from that table file, through the same reader that the driver solve uses, so both models share one set of numbers. The driver solve (MVTM) steps along the voltage axis to compute the output waveform on an RC load, as in "Driver Waveform Computation for Timing Analysis with Multiple Voltage Threshold Driver Models" (DAC 2008, slides 7 to 10). The `drive` command runs it on one arc and load beside the table current source, the single effective-capacitance method and ngspice, and the `sweep` command does so over a grid of loads and slews with an accuracy gate. The `sta-peer` command is not built yet.
 
 Every number in the tables comes from the project's own ngspice runs. No cell group of a shipped Liberty file is read, and a run that fails stops the command with an error, never with a default value.
 
@@ -405,7 +405,7 @@ numthreshwave sweep --grid tests/cases/rc_grid.csv,tests/cases/rc_heldout.csv --
 | file | holds |
 |---|---|
 | `tests/cases/rc_grid.csv` | the specification's grid, `pi:Cn=..,R=..,Cf=200f` with Cn 2, 100, 200 and 400 fF and R 20, 342 and 1022 ohm, at a 20 ps ramp, on every arc |
-| `tests/cases/rc_heldout.csv` | for each cell of both kits, at 20 ps, 200 ps, 500 ps and 1.5 ns: `pi:Cn=0.6f,R=20,Cf=0.3f`, `pi:Cn=2f,R=1022,Cf=200f`, `pi:Cn=20f,R=500,Cf=480f`, and one pi and one ladder load drawn inside the cell's solved range with seed 20261220, plus `pi:Cn=3.1f,R=1397,Cf=200.2f` at 20 ps on sg13g2_inv_2 |
+| `tests/cases/rc_heldout.csv` | for each cell of both kits, at 20 ps, 200 ps, 500 ps and 1.5 ns: `pi:Cn=0.6f,R=20,Cf=0.3f`, `pi:Cn=2f,R=1022,Cf=200f`, `pi:Cn=20f,R=500,Cf=480f`, and one pi and one ladder load drawn inside the cell's solved range with seed 20261220, plus `pi:Cn=3.1f,R=1397,Cf=200.2f` at 20 ps on sg13g2_inv_2 and `pi:Cn=1f,R=1446,Cf=272.6f`, a load drawn at a review, at 20 ps on sky130_fd_sc_hd__inv_2 |
 
 Each file is written by the Python script of the same name beside it, and a test checks that the committed file is what its script writes. A row is `kit,cell,arc,slew,load,origin`, where `*` stands for any kit, cell or arc and a slew takes the units of `--slew`. A missing file, a wrong header, a row that cannot be read, a kit that does not exist, a cell or arc that the tables do not hold, a grid without rows and an arc that no row reaches are errors, and so is a load outside the cell's solved range or a load that C_o of the arc was calibrated on. Nothing is skipped.
 
@@ -472,7 +472,7 @@ Set `NUMTHRESHWAVE_BUILD` to move `build/` elsewhere.
 
 ### CI cells
 
-The Makefile holds fixed lists. `CI_CELLS` (inv_2, nand2_1, xor2_1 and buf_8 of each kit) is what `make check`, and so CI, rebuilds from an empty cache. `ALL_CELLS_sky130A` and `ALL_CELLS_ihp-sg13g2` are the six cells of the specification in each kit, and `make characterise` builds them all. They differ only in the and2, which is and2_4 on sky130A and and2_1 on ihp-sg13g2. The other cells' Liberty (and2 and mux2_1) is committed under `liberty/<kit>/` with the report of that run. CI keeps to the CI cells because CI must end within 60 minutes on 2 cores. The CI cells carry every arc type (positive and negative unate, and non-unate with two side states), every planted fault and the strongest driver of the MVTM risk run.
+The Makefile holds fixed lists. `CI_CELLS` (inv_2, nand2_1, xor2_1 and buf_8 of each kit) is what `make check`, and so CI, rebuilds from an empty cache. `ALL_CELLS_sky130A` and `ALL_CELLS_ihp-sg13g2` are the six cells of the specification in each kit, and `make characterise` builds them all. They differ only in the and2, which is and2_4 on sky130A and and2_1 on ihp-sg13g2. The other cells' Liberty (and2 and mux2_1) is committed under `liberty/<kit>/` with the report of that run. CI keeps to the CI cells to stay within the project's budget of 30 minutes on 2 idle cores from an empty cache. The CI cells carry every arc type (positive and negative unate, and non-unate with two side states), every planted fault and the strongest driver of the MVTM risk run.
 
 Each signoff configuration reads the CI cells from `build/lib/<kit>/` and every other cell from its committed file in `liberty/<kit>/`, so signoff simulates every cell on every run. Its `[[rebuilt]]` entries compare each rebuilt CI cell with its committed sample. `tests/test_config.py` checks that both configurations follow the two lists of the Makefile.
 
