@@ -321,7 +321,7 @@ print(wave.figures(), wave.details["loads"], wave.details["clamps"])
 
 `current.drive(table, slew, load, output)` takes another C_o in farads. A table without C_o, or a C_o of zero or less, is an error (`current.CurrentError`).
 
-In `make sweep-all` at eead819 the table current source holds every bound on 254 of the 256 arcs and slew classes of both kits, where MVTM holds 136. It misses on IHP inv_2 at 20 ps on strongly shielded loads, by −9.0 % gate delay falling on `pi:Cn=2f,R=1022,Cf=200f` and −6.9 % rising on `pi:Cn=3.1f,R=1397,Cf=200.2f`, and both stand on the pending list. `reports/current-source.md` gives the worst errors by arc and slew class beside those of MVTM and Ceff.
+In `make sweep-all` at 0beca4e the table current source holds every bound on 254 of the 256 arcs and slew classes of both kits, where MVTM holds 135. It misses on IHP inv_2 at 20 ps on strongly shielded loads, by −9.0 % gate delay falling on `pi:Cn=2f,R=1022,Cf=200f` and −6.9 % rising on `pi:Cn=3.1f,R=1397,Cf=200.2f`, and both stand on the pending list. `reports/current-source.md` gives the worst errors by arc and slew class beside those of MVTM and Ceff.
 
 ### Output capacitance C_o
 
@@ -423,7 +423,7 @@ The gates are judged on the results as written and read back, one for MVTM and o
 
 The near-end slew is the difference of two crossings, so the errors of both add, and it has one class bound of 10 % or 2 ps. `summary.md` gives the MVTM error of each crossing at the worst near-end slew point as the measured reason.
 
-The two histograms `doc/accuracy-sky130A.png` and `doc/accuracy-ihp-sg13g2.png` show the errors of MVTM and of the table current source on every cell of each kit by slew class, from `make sweep-all` at eead819. `doc/accuracy_plots.py` writes them from the results of `make sweep-all`.
+The two histograms `doc/accuracy-sky130A.png` and `doc/accuracy-ihp-sg13g2.png` show the errors of MVTM and of the table current source on every cell of each kit by slew class, from `make sweep-all` at 0beca4e. `doc/accuracy_plots.py` writes them from the results of `make sweep-all`.
 
 `make sweep` runs the gate on the CI cells with both files, as a step of `make check`. `make sweep-all` sweeps every cell that `make characterise` left in `build/lib/` into `build/sweep-all/` and writes `build/report/accuracy.md`. The committed `reports/accuracy.md` is such a report, and it names the characterisation run whose tables it read.
 
@@ -495,7 +495,7 @@ The xor2_1 fault changes only the project's own decks, so its build characterise
 
 `python -m numthreshwave.report --out FILE` writes a short characterisation report from a `build/` folder (`--build` names another). For each kit it gives the command and the commit of the characterisation, the number of workers, the wall time, the sessions and blocks, one row per cell from `characterise.csv`, and the signoff verdict with the median error against the kit's tables where signoff has run. Where `bench/sessions.py --out build/bench/sessions.md` has run, its tables of the runner costs before and after sessions are added, and where `bench/throughput.py --out build/bench/throughput.md` has run, its throughput tables. A commit is named with "with uncommitted changes" when the work tree had them. Reports that are kept go into `reports/`.
 
-The committed `reports/characterise.md` was written from the build of `make characterise JOBS=6` at eead819 from an empty cache, whose Liberty equals the committed samples byte for byte, and carries over the benchmark sections of earlier reports, each naming its run.
+The committed `reports/characterise.md` was written from the build of `make characterise JOBS=6` at 0beca4e from an empty cache, whose Liberty equals the committed samples byte for byte, and carries over the benchmark sections of earlier reports, each naming its run.
 
 ## The pending list
 

@@ -2,7 +2,7 @@
 
 Each point is one arc and side state of a cell, driven at one input slew into one RC load of the specification's grid (tests/cases/rc_grid.csv) or of the held-out loads (tests/cases/rc_heldout.csv), and solved by MVTM and single Ceff on the cell's T(V, C) table and by ngspice on the kit's transistor netlist. Errors are in percent of ngspice. The worst is the error of largest size, with its sign. MVTM is gated at 5 % or 2 ps for gate and wire delay and 10 % or 2 ps for the near-end slew, and the points of an arc and slew class on the pending list are listed misses. The same run solves the table current source, whose errors reports/current-source.md gives, and OpenSTA is not part of it.
 
-Run: `numthreshwave sweep --grid tests/cases/rc_grid.csv,tests/cases/rc_heldout.csv --kits sky130A,ihp-sg13g2` at commit eead819 with uncommitted changes, 154 s, 36 ngspice sessions, 192 blocks sent and 0 taken from the cache. Tables: build/lib/sky130A from `numthreshwave characterise --kit sky130A --cells inv_2,nand2_1,xor2_1,and2_4,mux2_1,buf_8 --out build/lib/sky130A --jobs 6` at eead819; build/lib/ihp-sg13g2 from `numthreshwave characterise --kit ihp-sg13g2 --cells inv_2,nand2_1,xor2_1,and2_1,mux2_1,buf_8 --out build/lib/ihp-sg13g2 --jobs 6` at eead819 with uncommitted changes.
+Run: `numthreshwave sweep --grid tests/cases/rc_grid.csv,tests/cases/rc_heldout.csv --kits sky130A,ihp-sg13g2` at commit 0beca4e, 128 s, 36 ngspice sessions, 192 blocks sent and 0 taken from the cache. Tables: build/lib/sky130A from `numthreshwave characterise --kit sky130A --cells inv_2,nand2_1,xor2_1,and2_4,mux2_1,buf_8 --out build/lib/sky130A --jobs 6` at 0beca4e; build/lib/ihp-sg13g2 from `numthreshwave characterise --kit ihp-sg13g2 --cells inv_2,nand2_1,xor2_1,and2_1,mux2_1,buf_8 --out build/lib/ihp-sg13g2 --jobs 6` at 0beca4e.
 
 ## Errors by cell and slew class
 
@@ -40,7 +40,7 @@ Run: `numthreshwave sweep --grid tests/cases/rc_grid.csv,tests/cases/rc_heldout.
 | sky130A | sky130_fd_sc_hd__buf_8 | 200p | 10 | -12.3 / -5.0 | -30.4 / -4.9 | -36.4 / -1.7 | -88.9 / -52.8 | +3.0 / +0.1 | -38.7 / -16.0 |
 | sky130A | sky130_fd_sc_hd__buf_8 | 500p | 10 | -12.3 / -4.0 | -27.1 / -4.2 | -34.3 / -0.7 | -84.7 / -52.1 | +3.7 / +0.3 | -37.8 / -16.6 |
 | sky130A | sky130_fd_sc_hd__buf_8 | 1.5n | 10 | -15.9 / -3.6 | -24.3 / -1.1 | -29.5 / -0.8 | -74.1 / -16.3 | +4.4 / +0.1 | -31.5 / -1.3 |
-| sky130A | sky130_fd_sc_hd__inv_2 | 20p | 32 | -2.2 / -0.0 | -74.3 / -0.3 | +4.3 / -0.0 | -91.4 / -4.7 | +1.3 / +0.4 | -34.7 / -0.7 |
+| sky130A | sky130_fd_sc_hd__inv_2 | 20p | 34 | +5.1 / -0.0 | -76.9 / -0.3 | +4.3 / -0.1 | -97.4 / -5.5 | -1.5 / +0.3 | -38.1 / -0.8 |
 | sky130A | sky130_fd_sc_hd__inv_2 | 200p | 10 | -18.3 / -1.5 | -34.7 / -1.4 | +1.1 / -0.1 | -74.3 / -12.2 | +1.6 / +0.5 | -32.0 / -1.1 |
 | sky130A | sky130_fd_sc_hd__inv_2 | 500p | 10 | -31.5 / -3.2 | -18.3 / -2.0 | -4.7 / -0.2 | -50.5 / -3.5 | +10.4 / -0.4 | -12.2 / -0.2 |
 | sky130A | sky130_fd_sc_hd__inv_2 | 1.5n | 10 | -24.1 / -5.4 | -10.1 / -1.8 | -12.6 / -1.6 | -27.3 / -6.7 | +2.9 / -0.8 | -5.2 / +0.2 |

@@ -1,24 +1,24 @@
 # Characterisation report
 
-This report was written by `python -m numthreshwave.report` at commit eead819 with uncommitted changes.
+This report was written by `python -m numthreshwave.report` at commit 0beca4e.
 It reads each kit's characterise.csv and run.json, the last signoff output and the last session and throughput benchmarks in build/, and runs nothing itself.
-Both kits were characterised by `make characterise JOBS=6` under `taskset -c 2-7` on an 8-core machine, from an empty cache, while three runs of `bench/drive.py` and one `drive` command ran on the other cores. The uncommitted changes during the ihp-sg13g2 run were in the user guide, the pending list, the tests and the opening text of the accuracy report, and none touched the characterisation. The signoff lines come from `make signoff` on these Liberty files, run under `taskset -c 2-7` after the sweep. Every Liberty file equals the committed sample byte for byte, and every table file equals that of an earlier run of the same commit whose blocks came from the cache.
+Both kits were characterised by `make characterise JOBS=6` in a clean clone of commit 0beca4e on an 8-core machine, from an empty cache, with no other run on the machine. The signoff lines come from `make signoff` on these Liberty files in the same clone, run after the sweep. Every Liberty file equals the committed sample byte for byte, and every table and Liberty file equals that of a characterisation of commit 3152080 from an empty cache in another clone.
 Each cell's time, sessions and blocks include the calibration of its C_o, which runs after its tables are written: one reference session and one small-signal session per output. The transient points count the characterisation alone.
 The transient points count every slew and load point of every arc, refinement centres, the load probe and the pin capacitance ramps included. A session is one ngspice process, so it is one load of the device models.
 The refinement bound is half the arc bound (2.5 % or 1 ps, whichever is larger), so a share up to 2 is still inside the 5 % or 2 ps that signoff allows.
 
 ## sky130A
 
-Command: `numthreshwave characterise --kit sky130A --cells inv_2,nand2_1,xor2_1,and2_4,mux2_1,buf_8 --out build/lib/sky130A --jobs 6` at commit eead819 with 6 workers, 388 s of wall time, 22 ngspice sessions, 364 blocks sent and 1 taken from the cache.
+Command: `numthreshwave characterise --kit sky130A --cells inv_2,nand2_1,xor2_1,and2_4,mux2_1,buf_8 --out build/lib/sky130A --jobs 6` at commit 0beca4e with 6 workers, 303 s of wall time, 22 ngspice sessions, 364 blocks sent and 1 taken from the cache.
 
 | cell | arcs | grids after refinement (slew x load) | transient points | sessions | blocks sent | worst centre error, share of the refinement bound | ngspice CPU s | of it loading | session peak MB |
 |---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__inv_2 | 2 | A-Y:15x16 | 1094 | 3 | 27 | 1.05 | 71 | 18.2 | 84 |
-| sky130_fd_sc_hd__nand2_1 | 4 | A-Y:14x16 B-Y:14x15 | 1918 | 4 | 51 | 0.89 | 144 | 29.8 | 80 |
-| sky130_fd_sc_hd__xor2_1 | 8 | A-X:11x14 B-X:12x14 | 2684 | 4 | 84 | 0.80 | 293 | 26.2 | 81 |
-| sky130_fd_sc_hd__and2_4 | 4 | A-X:10x13 B-X:10x13 | 1040 | 4 | 45 | 0.99 | 161 | 30.7 | 80 |
-| sky130_fd_sc_hd__mux2_1 | 12 | A0-X:10x13 A1-X:10x13 S-X:10x13 | 3128 | 4 | 134 | 0.80 | 491 | 28.7 | 87 |
-| sky130_fd_sc_hd__buf_8 | 2 | A-X:10x14 | 572 | 3 | 23 | 0.92 | 134 | 20.0 | 85 |
+| sky130_fd_sc_hd__inv_2 | 2 | A-Y:15x16 | 1094 | 3 | 27 | 1.05 | 68 | 0.8 | 49 |
+| sky130_fd_sc_hd__nand2_1 | 4 | A-Y:14x16 B-Y:14x15 | 1918 | 4 | 51 | 0.89 | 105 | 0.9 | 45 |
+| sky130_fd_sc_hd__xor2_1 | 8 | A-X:11x14 B-X:12x14 | 2684 | 4 | 84 | 0.80 | 301 | 1.1 | 62 |
+| sky130_fd_sc_hd__and2_4 | 4 | A-X:10x13 B-X:10x13 | 1040 | 4 | 45 | 0.99 | 155 | 1.1 | 42 |
+| sky130_fd_sc_hd__mux2_1 | 12 | A0-X:10x13 A1-X:10x13 S-X:10x13 | 3128 | 4 | 134 | 0.80 | 442 | 1.0 | 82 |
+| sky130_fd_sc_hd__buf_8 | 2 | A-X:10x14 | 572 | 3 | 23 | 0.92 | 141 | 0.9 | 53 |
 
 | cell | output | max_capacitance fF | solved range: total fF | R ohm | Cn fF | load axis top fF |
 |---|---|---|---|---|---|---|
@@ -34,16 +34,16 @@ Median error against the kit's tables: 13.4 %.
 
 ## ihp-sg13g2
 
-Command: `numthreshwave characterise --kit ihp-sg13g2 --cells inv_2,nand2_1,xor2_1,and2_1,mux2_1,buf_8 --out build/lib/ihp-sg13g2 --jobs 6` at commit eead819 with uncommitted changes with 6 workers, 660 s of wall time, 22 ngspice sessions, 333 blocks sent and 1 taken from the cache.
+Command: `numthreshwave characterise --kit ihp-sg13g2 --cells inv_2,nand2_1,xor2_1,and2_1,mux2_1,buf_8 --out build/lib/ihp-sg13g2 --jobs 6` at commit 0beca4e with 6 workers, 568 s of wall time, 22 ngspice sessions, 333 blocks sent and 1 taken from the cache.
 
 | cell | arcs | grids after refinement (slew x load) | transient points | sessions | blocks sent | worst centre error, share of the refinement bound | ngspice CPU s | of it loading | session peak MB |
 |---|---|---|---|---|---|---|---|---|---|
-| sg13g2_inv_2 | 2 | A-Y:15x16 | 1060 | 3 | 29 | 1.08 | 101 | 0.6 | 39 |
-| sg13g2_nand2_1 | 4 | A-Y:12x15 B-Y:12x14 | 1456 | 4 | 53 | 0.96 | 146 | 0.6 | 32 |
-| sg13g2_xor2_1 | 8 | A-X:10x14 B-X:12x14 | 2516 | 4 | 88 | 0.97 | 714 | 0.9 | 49 |
-| sg13g2_and2_1 | 4 | A-X:8x13 B-X:8x13 | 760 | 4 | 37 | 0.94 | 148 | 1.0 | 24 |
-| sg13g2_mux2_1 | 12 | A0-X:8x13 A1-X:8x13 S-X:8x13 | 2280 | 4 | 102 | 0.96 | 925 | 0.8 | 54 |
-| sg13g2_buf_8 | 2 | A-X:9x13 | 452 | 3 | 24 | 0.98 | 86 | 0.4 | 26 |
+| sg13g2_inv_2 | 2 | A-Y:15x16 | 1060 | 3 | 29 | 1.08 | 81 | 0.6 | 39 |
+| sg13g2_nand2_1 | 4 | A-Y:12x15 B-Y:12x14 | 1456 | 4 | 53 | 0.96 | 121 | 0.7 | 32 |
+| sg13g2_xor2_1 | 8 | A-X:10x14 B-X:12x14 | 2516 | 4 | 88 | 0.97 | 577 | 0.8 | 48 |
+| sg13g2_and2_1 | 4 | A-X:8x13 B-X:8x13 | 760 | 4 | 37 | 0.94 | 122 | 0.6 | 23 |
+| sg13g2_mux2_1 | 12 | A0-X:8x13 A1-X:8x13 S-X:8x13 | 2280 | 4 | 102 | 0.96 | 773 | 0.7 | 52 |
+| sg13g2_buf_8 | 2 | A-X:9x13 | 452 | 3 | 24 | 0.98 | 75 | 0.6 | 26 |
 
 | cell | output | max_capacitance fF | solved range: total fF | R ohm | Cn fF | load axis top fF |
 |---|---|---|---|---|---|---|
@@ -59,24 +59,24 @@ Median error against the kit's tables: 2.8 %.
 
 ## Cost of the C_o calibration
 
-Each arc's C_o is fitted on six reference points of its own (three pi loads at 50 ps and 800 ps), and each output's small-signal capacitance is read at 11 biases for every arc's final input state (see the user guide, Output capacitance C_o). The lines below come from the log of the same run. The time is the worker's wall time for the cell's calibration, ngspice and the fit together, and most of it on sky130A is the two model loads (about 5.6 s each).
+Each arc's C_o is fitted on six reference points of its own (three pi loads at 50 ps and 800 ps), and each output's small-signal capacitance is read at 11 biases for every arc's final input state (see the user guide, Output capacitance C_o). The lines below come from the log of the same run. The time is the worker's wall time for the cell's calibration, ngspice and the fit together.
 
 | kit | cell | arcs | sessions | blocks sent | seconds |
 |---|---|---|---|---|---|
-| sky130A | sky130_fd_sc_hd__inv_2 | 2 | 2 | 3 | 16 |
-| sky130A | sky130_fd_sc_hd__nand2_1 | 4 | 2 | 5 | 19 |
-| sky130A | sky130_fd_sc_hd__buf_8 | 2 | 2 | 3 | 21 |
-| sky130A | sky130_fd_sc_hd__and2_4 | 4 | 2 | 5 | 25 |
-| sky130A | sky130_fd_sc_hd__xor2_1 | 8 | 2 | 9 | 29 |
-| sky130A | sky130_fd_sc_hd__mux2_1 | 12 | 2 | 13 | 34 |
-| ihp-sg13g2 | sg13g2_inv_2 | 2 | 2 | 3 | 4 |
-| ihp-sg13g2 | sg13g2_buf_8 | 2 | 2 | 3 | 6 |
-| ihp-sg13g2 | sg13g2_nand2_1 | 4 | 2 | 5 | 6 |
+| sky130A | sky130_fd_sc_hd__inv_2 | 2 | 2 | 3 | 2 |
+| sky130A | sky130_fd_sc_hd__nand2_1 | 4 | 2 | 5 | 4 |
+| sky130A | sky130_fd_sc_hd__buf_8 | 2 | 2 | 3 | 5 |
+| sky130A | sky130_fd_sc_hd__and2_4 | 4 | 2 | 5 | 5 |
+| sky130A | sky130_fd_sc_hd__xor2_1 | 8 | 2 | 9 | 6 |
+| sky130A | sky130_fd_sc_hd__mux2_1 | 12 | 2 | 13 | 11 |
+| ihp-sg13g2 | sg13g2_inv_2 | 2 | 2 | 3 | 3 |
+| ihp-sg13g2 | sg13g2_buf_8 | 2 | 2 | 3 | 7 |
+| ihp-sg13g2 | sg13g2_nand2_1 | 4 | 2 | 5 | 7 |
 | ihp-sg13g2 | sg13g2_and2_1 | 4 | 2 | 5 | 9 |
 | ihp-sg13g2 | sg13g2_xor2_1 | 8 | 2 | 9 | 19 |
-| ihp-sg13g2 | sg13g2_mux2_1 | 12 | 2 | 13 | 34 |
+| ihp-sg13g2 | sg13g2_mux2_1 | 12 | 2 | 13 | 38 |
 
-On the CI cells the calibration took 85 s of worker time on sky130A and 35 s on ihp-sg13g2.
+On the CI cells the calibration took 17 s of worker time on sky130A and 36 s on ihp-sg13g2.
 
 The sections below are carried over from the report committed at 443d81c, which described `make characterise` at 0059945, and were not measured again.
 

@@ -2,9 +2,9 @@
 
 The table current source drives the near end with the current read from the T(V, C) table curve that passes through the present point, in parallel with the arc's output capacitance C_o, one threshold interval a step. Its points are those of the accuracy gate: the specification's grid (tests/cases/rc_grid.csv) and the held-out loads (tests/cases/rc_heldout.csv), on every arc of every cell, each solved by MVTM, the table current source and single Ceff on the cell's table and by ngspice on the kit's transistor netlist. Errors are in percent of ngspice, and the worst is the error of largest size with its sign. Both gated methods are held to 5 % or 2 ps for gate and wire delay and 10 % or 2 ps for the near-end slew.
 
-Sweep: `numthreshwave sweep --grid tests/cases/rc_grid.csv,tests/cases/rc_heldout.csv --kits sky130A,ihp-sg13g2` at commit eead819 with uncommitted changes, 154 s, 36 ngspice sessions, 192 blocks sent and 0 taken from the cache. Tables: build/lib/sky130A from `numthreshwave characterise --kit sky130A --cells inv_2,nand2_1,xor2_1,and2_4,mux2_1,buf_8 --out build/lib/sky130A --jobs 6` at eead819; build/lib/ihp-sg13g2 from `numthreshwave characterise --kit ihp-sg13g2 --cells inv_2,nand2_1,xor2_1,and2_1,mux2_1,buf_8 --out build/lib/ihp-sg13g2 --jobs 6` at eead819 with uncommitted changes.
+Sweep: `numthreshwave sweep --grid tests/cases/rc_grid.csv,tests/cases/rc_heldout.csv --kits sky130A,ihp-sg13g2` at commit 0beca4e, 128 s, 36 ngspice sessions, 192 blocks sent and 0 taken from the cache. Tables: build/lib/sky130A from `numthreshwave characterise --kit sky130A --cells inv_2,nand2_1,xor2_1,and2_4,mux2_1,buf_8 --out build/lib/sky130A --jobs 6` at 0beca4e; build/lib/ihp-sg13g2 from `numthreshwave characterise --kit ihp-sg13g2 --cells inv_2,nand2_1,xor2_1,and2_1,mux2_1,buf_8 --out build/lib/ihp-sg13g2 --jobs 6` at 0beca4e.
 
-This report: `python -m numthreshwave.current_report` at commit cf736dc with uncommitted changes, 2026-12-21 03:26 UTC, 3 s. The split below takes three ngspice runs a point, from the cache where they ran before.
+This report: `python -m numthreshwave.current_report` at commit 0beca4e, 2026-12-21 09:27 UTC, 14 s. The split below takes three ngspice runs a point, from the cache where they ran before.
 
 ## Where the table current source misses
 
@@ -30,7 +30,7 @@ Each cell gives the error in percent of ngspice at the point whose error is the 
 
 | kit | slew class | points | gate delay MVTM | gate delay current source | gate delay Ceff | near-end slew MVTM | near-end slew current source | near-end slew Ceff | wire delay MVTM | wire delay current source | wire delay Ceff |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| sky130A | 20p | 512 | -17.4 (3.47) | -3.3 (0.67) | -74.3 (14.86) | -41.1 (4.11) | +4.3 (0.23) | -91.4 (9.14) | +6.6 (1.33) | +2.0 (0.40) | -39.9 (7.98) |
+| sky130A | 20p | 514 | -17.4 (3.47) | -3.3 (0.67) | -76.9 (15.38) | -41.1 (4.11) | +4.3 (0.23) | -97.4 (9.74) | +6.6 (1.33) | -2.4 (0.48) | -39.9 (7.98) |
 | sky130A | 200p | 160 | -18.3 (3.67) | -2.9 (0.59) | -34.7 (6.94) | -36.4 (3.64) | +3.6 (0.36) | -88.9 (8.89) | +3.0 (0.59) | -1.7 (0.34) | -38.7 (7.74) |
 | sky130A | 500p | 160 | -31.5 (6.29) | -2.3 (0.46) | -46.9 (9.37) | -34.3 (3.43) | +2.6 (0.26) | -84.8 (8.48) | +10.4 (2.07) | +2.9 (0.57) | -37.8 (7.55) |
 | sky130A | 1.5n | 160 | -24.1 (4.81) | -2.6 (0.53) | -24.3 (4.85) | -29.5 (2.95) | -3.0 (0.30) | -74.1 (7.41) | +4.4 (0.89) | -3.2 (0.63) | -31.5 (6.30) |
@@ -197,11 +197,11 @@ Each cell gives the error of largest size in percent of ngspice, with its sign. 
 | sky130A | sky130_fd_sc_hd__buf_8 | A-X-rise | 200p | 5 | -12.3 | -2.9 | -30.4 | -2.0 | +0.9 | -88.9 | +3.0 | -0.5 | -38.7 |
 | sky130A | sky130_fd_sc_hd__buf_8 | A-X-rise | 500p | 5 | -12.3 | -0.9 | -27.1 | -2.4 | +1.0 | -84.7 | +3.7 | +0.8 | -37.8 |
 | sky130A | sky130_fd_sc_hd__buf_8 | A-X-rise | 1.5n | 5 | -15.9 | -0.5 | -24.3 | -3.7 | +1.5 | -74.1 | +4.4 | -0.7 | -31.5 |
-| sky130A | sky130_fd_sc_hd__inv_2 | A-Y-fall | 20p | 16 | -2.2 | -2.2 | -74.3 | -1.8 | -1.7 | -91.4 | -1.1 | -0.9 | -34.7 |
+| sky130A | sky130_fd_sc_hd__inv_2 | A-Y-fall | 20p | 17 | +5.1 | -2.2 | -76.9 | -1.8 | -1.7 | -97.4 | -1.5 | -0.9 | -38.1 |
 | sky130A | sky130_fd_sc_hd__inv_2 | A-Y-fall | 200p | 5 | -18.3 | -1.0 | -34.7 | +0.9 | -1.4 | -74.3 | -1.3 | -1.3 | -32.0 |
 | sky130A | sky130_fd_sc_hd__inv_2 | A-Y-fall | 500p | 5 | -31.5 | -2.5 | -18.3 | -4.7 | -1.6 | -50.5 | +10.4 | +2.9 | -12.2 |
 | sky130A | sky130_fd_sc_hd__inv_2 | A-Y-fall | 1.5n | 5 | -24.1 | -2.6 | -10.1 | -12.6 | -3.0 | -24.2 | +2.9 | -1.8 | +4.0 |
-| sky130A | sky130_fd_sc_hd__inv_2 | A-Y-rise | 20p | 16 | +0.3 | -0.9 | -11.2 | +4.3 | +4.3 | -38.5 | +1.3 | +1.3 | -6.0 |
+| sky130A | sky130_fd_sc_hd__inv_2 | A-Y-rise | 20p | 17 | +0.3 | -0.9 | -28.8 | +4.3 | +4.3 | -58.9 | +1.3 | -2.4 | -14.9 |
 | sky130A | sky130_fd_sc_hd__inv_2 | A-Y-rise | 200p | 5 | -5.3 | +0.7 | -9.9 | +1.1 | -0.6 | -38.5 | +1.6 | -1.2 | -6.0 |
 | sky130A | sky130_fd_sc_hd__inv_2 | A-Y-rise | 500p | 5 | -9.5 | +0.6 | -8.1 | +1.2 | +1.4 | -36.7 | -1.2 | -1.2 | -6.0 |
 | sky130A | sky130_fd_sc_hd__inv_2 | A-Y-rise | 1.5n | 5 | -12.3 | -1.3 | -2.2 | -4.0 | -1.9 | -27.3 | -1.2 | -3.2 | -5.2 |
