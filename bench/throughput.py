@@ -20,7 +20,7 @@ import sessions
 ESTIMATE_SECONDS = {"sky130A": 0.11, "ihp-sg13g2": 0.19}
 
 # CI must end within this many minutes on 2 cores, both kits from an empty cache
-CI_MINUTES = 60
+CI_MINUTES = 30
 CI_KITS = 2
 
 INTEGER_COLUMNS = ("arcs", "transient_points", "simulated_points", "sessions")

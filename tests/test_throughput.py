@@ -49,7 +49,7 @@ def test_throughput_of_two_cells(bench, tmp_path):
     # set it against the CI budget and the first slice's estimate
     against = bench.ratios("ihp-sg13g2", figures)
     print(against)
-    assert against["budget_seconds"] == pytest.approx(3600 * 6 / 32)
+    assert against["budget_seconds"] == pytest.approx(1800 * 6 / 32)
     assert against["projected_ci_seconds"] == pytest.approx(250.0 / 6 * 16 / 2)
     assert against["estimate_ratio"] == pytest.approx(249.5 / 2000 / 0.19)
 
