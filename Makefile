@@ -22,7 +22,7 @@ NUMTHRESHWAVE := $(VENV)/bin/numthreshwave
 
 GRIDS := tests/cases/rc_grid.csv,tests/cases/rc_heldout.csv
 
-.PHONY: install characterise characterise-ci liberty test sweep sweep-all pending signoff check report
+.PHONY: install characterise characterise-ci liberty test sweep sweep-all sta-peer sta-peer-all pending signoff check report
 
 install: $(INSTALLED)
 
@@ -102,6 +102,19 @@ sweep-all: install
 	  --out build/report/current-source.md; \
 	exit $$status
 
+# Time the CI cells on the SPEF nets by OpenSTA under each calculator beside the drive methods
+# Each net file is read back first. Points that make sweep ran come from the ngspice cache.
+NETS := tests/cases/net_*.spef
+
+sta-peer: install
+	$(NUMTHRESHWAVE) sta-peer --net $(NETS) --kits sky130A,ihp-sg13g2 --cells $(CI_CELLS) --jobs $(JOBS) \
+	  --sweep-grid $(GRIDS)
+
+# Time every cell of build/lib, as make characterise left it, and write the report
+sta-peer-all: install
+	$(NUMTHRESHWAVE) sta-peer --net $(NETS) --kits sky130A,ihp-sg13g2 --out build/sta-peer-all --jobs $(JOBS) \
+	  --sweep-grid $(GRIDS) --report build/report/sta-peer.md
+
 pending: install
 	$(VENV)/bin/python -m numthreshwave.pending signoff/pending
 
@@ -128,7 +141,7 @@ signoff:
 check:
 	@failed=0; \
 	summary=(); \
-	for step in install characterise-ci test sweep pending signoff; do \
+	for step in install characterise-ci test sweep sta-peer pending signoff; do \
 	  echo "check: $$step"; \
 	  start=$$(date +%s); \
 	  if $(MAKE) --no-print-directory $$step; then result=passed; else result=failed; failed=1; fi; \

@@ -8,7 +8,7 @@ import time
 from pathlib import Path
 
 from . import (axes, build, calibrate, cells, ceff, current, characterise, drive, gate, grid, kits, liberty, metrics, mvtm,
-               rc, reference, report, spice, sweep, tables, testbench)
+               rc, reference, report, spef, spice, stapeer, opensta, sweep, tables, testbench)
 
 
 CSV_COLUMNS = ["kit", "cell", "arcs", "transient_points", "sessions", "blocks", "cached_blocks", "simulated_points",
@@ -100,10 +100,22 @@ def _sweep(args):
     return 0 if all(verdict.passed for verdict in verdicts.values()) else 1
 
 
-def _not_built(name):
-    def command(_args):
-        raise SystemExit(f"{name}: not built yet (see signoff/pending)")
-    return command
+def _sta_peer(args):
+    nets = [item.strip() for text in args.net for item in text.split(",") if item.strip()]
+    kit_names = [kits.get(item.strip()).name for item in args.kits.split(",") if item.strip()]
+    cell_names = [item.strip() for item in (args.cells or "").split(",") if item.strip()] or None
+    if not nets or not kit_names:
+        raise SystemExit("sta-peer: --net and --kits must name at least one file and one kit")
+    sweep_grids = [item.strip() for item in args.sweep_grid.split(",") if item.strip()]
+    records, _run_text = stapeer.run(nets, kit_names, cell_names, args.tables, args.out, args.jobs, report.commit(),
+                                     sweep_grids, args.report)
+    for record in records:
+        print(f"sta-peer: {record['kit']} {record['cell']} {record['arc']} ({record['when']}) on {record['net']}, "
+              f"{record['load']} at {record['slew_ps']:g} ps, times in ps with the error against ngspice", flush=True)
+        for line in stapeer.point_lines(record):
+            print(f"  {line}", flush=True)
+    print(f"sta-peer: {len(records)} points; the summary is {Path(args.out or stapeer.out_folder()) / 'summary.md'}")
+    return 0
 
 
 def main(argv=None):
@@ -150,19 +162,29 @@ def main(argv=None):
     command.add_argument("--report", default=None, help="also write the accuracy report to this file")
     command.set_defaults(handler=_sweep)
 
-    command = commands.add_parser("sta-peer", help="not built yet")
-    command.set_defaults(handler=_not_built("sta-peer"))
+    command = commands.add_parser("sta-peer", help="time every arc on SPEF nets by OpenSTA under each of its delay "
+                                                    "calculators, beside MVTM, the table current source, Ceff and ngspice")
+    command.add_argument("--net", required=True, nargs="+", action="extend",
+                         help="SPEF net files such as tests/cases/net_*.spef, comma-separated or several")
+    command.add_argument("--kits", default=",".join(kits.KITS), help=f"comma-separated kits (default: {','.join(kits.KITS)})")
+    command.add_argument("--cells", default=None, help="comma-separated cell names (default: every cell with a table)")
+    command.add_argument("--tables", default=None, help="folder of table files, one subfolder per kit (default: build/lib)")
+    command.add_argument("--out", default=None, help="folder for results and summary (default: build/sta-peer)")
+    command.add_argument("--jobs", type=int, default=None, help="ngspice workers (default: the number of cores)")
+    command.add_argument("--sweep-grid", default="",
+                         help="the sweep's grid files, comma-separated, so that points the sweep ran come from the cache")
+    command.add_argument("--report", default=None, help="also write the short report, without every point, to this file")
+    command.set_defaults(handler=_sta_peer)
 
     args, _unknown = parser.parse_known_args(argv)
-    if args.command in ("characterise", "liberty", "drive", "sweep"):
-        args = parser.parse_args(argv)
+    args = parser.parse_args(argv)
     args.argv = argv
     try:
         code = args.handler(args)
     except (kits.KitError, cells.CellError, tables.TableError, spice.SpiceError, characterise.CharacteriseError,
             axes.AxisError, rc.LoadError, drive.DriveError, mvtm.SolveError, ceff.CeffError, metrics.MetricsError,
             reference.ReferenceRunError, sweep.SweepError, current.CurrentError, calibrate.CalibrationError,
-            testbench.SetupError, grid.GridError) as error:
+            testbench.SetupError, grid.GridError, stapeer.PeerError, opensta.StaError, spef.SpefError) as error:
         print(f"numthreshwave {args.command}: error: {error}", file=sys.stderr)
         return 2
     return code or 0

@@ -24,7 +24,7 @@ def points_for(rows, kit_name, cell_name, arc_name):
     """Gives the rows that reach one arc, the first of any repeated slew and load kept."""
     found, seen = [], set()
     for row in rows:
-        key = (round(row.slew * 1e15), row.load.text)
+        key = point_key(row)
         if row.matches(kit_name, cell_name, arc_name) and key not in seen:
             seen.add(key)
             found.append(row)
@@ -92,8 +92,28 @@ def point_row(kit_name, table, row, found):
     return record
 
 
-def sweep_cell(kit_name, cell_name, table_path, rows):
-    """Runs every arc and side state of one cell on its rows; gives the result rows and the ngspice counts."""
+def point_key(row):
+    return (round(row.slew * 1e15), row.load.text)
+
+
+def reference_points(setup_, cell, arc, table, chosen, swept, sessions):
+    """Runs ngspice on the chosen rows. Those that the sweep's own rows hold go in the sweep's own blocks, so
+    that the cache gives them back where the sweep has run."""
+    found = {}
+    held = {point_key(row) for row in swept}
+    if any(point_key(row) in held for row in chosen):
+        points = reference.run(setup_, cell, arc, [(row.slew, row.load) for row in swept], table=table, sessions=sessions)
+        found = {point_key(row): point for row, point in zip(swept, points)}
+    rest = [row for row in chosen if point_key(row) not in found]
+    if rest:
+        points = reference.run(setup_, cell, arc, [(row.slew, row.load) for row in rest], table=table, sessions=sessions)
+        found.update((point_key(row), point) for row, point in zip(rest, points))
+    return [found[point_key(row)] for row in chosen]
+
+
+def sweep_cell(kit_name, cell_name, table_path, rows, swept_rows=()):
+    """Runs every arc and side state of one cell on its rows; gives the result rows and the ngspice counts.
+    Rows that swept_rows, the sweep's own grid, also holds are run in the sweep's blocks."""
     started = time.time()
     setup_ = testbench.setup(kit_name)
     cell = cells.load(kit_name, cell_name)
@@ -125,8 +145,8 @@ def sweep_cell(kit_name, cell_name, table_path, rows):
                 # run ngspice, then every method on the table
                 arc = cells.Arc(table.input, table.output, table.output_edge, table.input_edge, dict(table.side))
                 clock = time.time()
-                found = reference.run(setup_, cell, arc, [(row.slew, row.load) for row in chosen], table=table,
-                                      sessions=sessions)
+                found = reference_points(setup_, cell, arc, table, chosen,
+                                         points_for(swept_rows, kit_name, cell_name, table.name), sessions)
                 spent = time.time() - clock
                 clock = time.time()
                 made = [point_row(kit_name, table, row, point) for row, point in zip(chosen, found)]
