@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the architecture found seven faults (rows 1 to 7), a second review added three cases (rows S1 to S3), and the review of the change to one ngspice session per cell found six faults (rows R1 to R6). Rows D1 and D2 are faults found while the MVTM solve, the ngspice reference and the drive command were built, and rows D3 to D5 while the remaining cells were characterised (issue 4). Rows D6 and D7 are defects found by running the written library as a user would, and rows M2 and M4 are two findings of the review of the driver methods and the load range. All four are fixed by the load range work (issue 15). Rows M1, M3 and M8 are findings of the same review that the sweep and its accuracy gate cover (issue 16), and rows M5 to M7 and M9 are those that the table current source covers (issue 17). A row is fixed when its fix is in the code and the test or run that covers it is part of ``make check``. Parts that are not built yet stand on the pending list. Issue numbers refer to the project's issue list, in which issue 3 is the MVTM solve, issue 5 the sweep as first planned and issue 16 the sweep that replaced it.
+The design review of the architecture found seven faults (rows 1 to 7), a second review added three cases (rows S1 to S3), and the review of the change to one ngspice session per cell found six faults (rows R1 to R6). Rows D1 and D2 are faults found while the MVTM solve, the ngspice reference and the drive command were built, and rows D3 to D5 while the remaining cells were characterised (issue 4). Rows D6 and D7 are defects found by running the written library as a user would, and rows M2 and M4 are two findings of the review of the driver methods and the load range. All four are fixed by the load range work (issue 15). Rows M1, M3 and M8 are findings of the same review that the sweep and its accuracy gate cover (issue 16), and rows M5 to M7 and M9 are those that the table current source covers (issue 17). Rows P1 and P2 are findings of the review of the OpenSTA peer, paths, playback and the next release, which the OpenSTA peer covers (issue 23). A row is fixed when its fix is in the code and the test or run that covers it is part of ``make check``. Parts that are not built yet stand on the pending list. Issue numbers refer to the project's issue list, in which issue 3 is the MVTM solve, issue 5 the sweep as first planned and issue 16 the sweep that replaced it.
 
 .. list-table::
    :header-rows: 1
@@ -205,3 +205,15 @@ The design review of the architecture found seven faults (rows 1 to 7), a second
      - The RC solver steps the chain in its modes instead of by a matrix exponential, and takes a single node in scalars, which makes an MVTM solve on a pi load about six times cheaper, in the sweep and in the characterisation's pre-pass. The current source costs 0.8 to 1.2 times MVTM a solve (``bench/drive.py``), pytest runs in two processes side by side, and sky130 sessions load a copy of the model section whose FET models keep only the two devices of the cell library, which cuts a model load from 5 to 8 s to about 1 s with byte-equal tables.
      - The CI time per step in the closing note and ``reports/drive-bench.md``. CI on a clean clone on 2 idle cores took 31.4 min at 965f7cc, with the test step at 353 s, and 26.9 min at cf736dc, where pytest runs in two processes side by side (install 63 s, characterisation of the CI cells with C_o 893 s, tests 192 s, sweep 164 s, signoff 292 s). With the trimmed sky130 models at a4c9ae8 the tests took 148 s and the sweep 117 s, but the host ran slower (characterisation 1234 s, signoff 361 s), and the whole run took 32.5 min. At 8db3e3c a clean clone took 18.3 min (install 52 s, characterisation of the CI cells with C_o 751 s, tests 41 s, sweep 60 s, signoff 186 s), and the characterisation ran 1.66 times faster than at 3152080 with the same work, so the host's speed sets most of the spread.
      - met at 8db3e3c, and the ``numthreshwave:budget:ci_time`` row is off the list.
+   * - P1
+     - sky130 nand2_1 on the SPEF of ``pi:Cn=20f,R=500,Cf=480f`` to a port with ``set_load 0``. ``report_dcalc`` from the driver pin to the port prints nothing under any calculator, and the ``Slew =`` line of the arc gives the table's slew at Ceff (3.315 ns) where OpenSTA puts 3.685 ns on the driver pin. ``dmp_ceff_two_pole`` set after another calculator in the same process gives a wire delay of 0, ``prima`` gives exactly the figures of ``dmp_ceff_elmore``, the default digits in ns are too coarse for the comparison, and ``report_parasitic_annotation`` finds the input nets unannotated. A peer read from these reports would compare the wrong figures with no error.
+     - high
+     - The gate delay, the slew at the driver pin and the wire delay come from ``report_checks -unconstrained -fields {slew cap} -digits 6`` per output edge (the driver pin's delay and slew, and the port's delay). ``report_dcalc -digits 6`` gives the table slew, the driver waveform slew and Ceff of the group that the side state enables, after a listing of the pin pair's timing edges, because it prints no ``when``. Its delay must equal the path's gate delay except under ``arnoldi``, which prints the table value at the total capacitance. Each kit and calculator runs in a fresh OpenSTA process with ``set_delay_calculator`` before ``read_spef``. ``prima`` and ``ccs_ceff`` are not run, with the measured reason (``LEFT_OUT`` in ``src/numthreshwave/stapeer.py``). Every net of the netlist is in the SPEF, and each input net is one 1 mΩ link, because ``dmp_ceff_two_pole`` of OpenSTA 3.1.0 stops on an assertion at a net whose only resistor is 0 Ω. Every net file is read back before the runs, and each run's SPEF is checked, for no warning and no unannotated or partly annotated driver. A warning or error line, a missing section, an unknown line, an input edge that differs from the arc's, or a point that a method cannot solve fails the command and names the net, the cell and the arc.
+     - ``tests/test_opensta.py`` (the parser on the fixture of real output in ``tests/fixtures/opensta/``, garbled lines, missing sections, empty output, warnings and unannotated drivers). ``tests/test_stapeer.py::test_lumped_cap_gives_the_written_table``, the second determination, on both kits and both edges off the grid points. ``test_committed_net_reads_back`` and ``test_net_that_cannot_be_annotated_fails`` in the same file for the read-back, and ``test_two_pole_alone_equals_the_full_run`` for the fresh process. The read-back of every net file in ``make sta-peer``.
+     - fixed
+   * - P2
+     - sky130 xor2_1 A to X falling with B = 0 held by ``set_case_analysis``, at 20 ps on ``pi:Cn=20f,R=500,Cf=480f``. OpenSTA takes the delay from the ``when !B`` group but puts on X the slew of the ``when B`` group, 3690.8 ps against 2210.3 ps of its own group. A path through xor2_1 in that state then moves by OpenSTA's merging, not by the library. The slew on the pin is the largest over every timing group into the output pin, those of a held side input included, so sky130 nand2_1 A to Y rising with B = 1 at 33 ps into 37 fF takes the slew of B's table.
+     - high
+     - The peer writes both slews, OpenSTA's at the driver pin and the own slew of the enabled group. Where the slew at the pin lies more than 1e-4 of it above the own slew, the ``slew_group`` column of ``results.csv`` names the group that it came from, of any input pin. The summary states that OpenSTA's slew is the largest over every timing group into the output pin, and lists these points under "Slews from another group". The path part, a path stage with several side states put in the state with the largest transition and the reported xor2_1 path, belongs to the whole paths, which are not built yet and stand on the pending list as ``numthreshwave:timing:whole_paths``.
+     - ``tests/test_opensta.py::test_xor_groups_and_the_merged_slew`` on the fixture of real output, ``tests/test_stapeer.py::test_xor_pin_slew_comes_from_another_group`` on both kits, ``test_largest_group_in_both_orders`` for the naming of the group, and the pin slew of nand2_1 in ``test_lumped_cap_gives_the_written_table``, which must be the largest of A's and B's transition tables. The "Slews from another group" table of the summary.
+     - Fixed for the peer report. The paths part is open.

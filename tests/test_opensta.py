@@ -171,3 +171,18 @@ def test_tcl_words():
     with pytest.raises(opensta.StaError):
         opensta.tcl_word("a}b")
     print("  lists, brackets and a stray brace")
+
+
+def test_missing_opensta_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(opensta.shutil, "which", lambda name: None)
+    with pytest.raises(opensta.StaError, match="not on PATH"):
+        opensta.run({"calculator": "lumped_cap"}, tmp_path)
+    print("  no sta on PATH fails")
+
+
+def test_stopped_run_keeps_its_output(tmp_path):
+    with pytest.raises(opensta.StaError, match="stopped with status|Error"):
+        opensta.run({"calculator": "no_such_calculator", "liberty_files": [], "netlist": "none.v", "top": "peer",
+                     "spef_file": "none.spef", "input_slews": [], "holds": [], "arcs": [], "paths": []}, tmp_path)
+    assert (tmp_path / "sta.out").is_file()
+    print(f"  an unknown calculator stops the run: {(tmp_path / 'sta.out').read_text().strip()[:80]}")

@@ -11,9 +11,6 @@ from numthreshwave import cli, grid, kits, nldm, opensta, rc, spef, stapeer, swe
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
 OUTPUTS = {"inv_2": "Y", "nand2_1": "Y", "xor2_1": "X"}
-SENSE = {"inv_2": "negative", "nand2_1": "negative"}
-
-pytestmark = pytest.mark.skipif(shutil.which("sta") is None, reason="needs OpenSTA (sta) on PATH")
 
 
 def committed(kit_name, short):
@@ -165,6 +162,16 @@ def test_repeated_net_fails(tmp_path):
     with pytest.raises(stapeer.PeerError, match="no SPEF file"):
         stapeer.read_nets([tmp_path / "none.spef"])
     print("  a repeated load and a missing file fail")
+
+
+def test_warning_names_the_driver_and_its_net():
+    drivers = [instance("sky130A", "nand2_1", "A", {"B": 1}, net_of(CASES / name), number)
+               for number, name in enumerate(("net_grid_01.spef", "net_heldout_07.spef"))]
+    message = "sta.out line 12: Warning 1647: peer.spef line 88, pin d1/Z not found."
+    text = stapeer.named(drivers, message)
+    assert "d1" in text and "net_heldout_07.spef" in text and "A to Y" in text and "B=1" in text
+    assert stapeer.named(drivers, "sta.out line 3: Warning: no instance named here") == ""
+    print(f"  {message}{text}")
 
 
 def test_unheld_side_input_fails(tmp_path):

@@ -1,6 +1,7 @@
 # OpenSTA as a peer
 
 import csv
+import re
 import statistics
 import time
 from dataclasses import dataclass
@@ -170,8 +171,22 @@ def sta_run(kit_name, calculator, instances, liberty_files, outputs_of, folder):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "peer.v").write_text(verilog("peer", instances, outputs_of))
     spef.write(design_spef("peer", instances, outputs_of), folder / "peer.spef")
-    text = opensta.run(settings_for(calculator, liberty_files, instances, folder), folder)
+    try:
+        text = opensta.run(settings_for(calculator, liberty_files, instances, folder), folder)
+    except opensta.StaError as error:
+        raise opensta.StaError(f"{kit_name} {calculator}: {error}{named(instances, str(error))}") from None
     return read_run(text, instances, calculator, folder / "sta.out")
+
+
+def named(instances, message):
+    """Names the cell, arc and net of the first driver instance that a message of OpenSTA mentions."""
+    by_name = {instance.name: instance for instance in instances}
+    for found in re.findall(r"\b(d\d+)(?=[/_:\s.,)]|$)", message):
+        if found in by_name:
+            instance = by_name[found]
+            return (f" (instance {found}: {instance.cell} {instance.input} to {instance.output}, "
+                    f"{drive.state_text(instance.side)}, net {instance.net.path})")
+    return ""
 
 
 def read_run(text, instances, calculator, where):
@@ -374,7 +389,7 @@ def run(net_paths, kit_names, cell_names=None, folder=None, out=None, jobs=None,
     run_text = (f"Run: `numthreshwave sta-peer --net {' '.join(str(net.path) for net in nets)} --kits "
                 f"{','.join(kit_names)}" + (f" --cells {','.join(cell_names)}" if cell_names else "")
                 + f"` at commit {commit or 'unknown'}, {seconds:.0f} s, {len(kit_names) * len(CALCULATORS)} OpenSTA "
-                f"processes, {stats.get('blocks', 0)} ngspice blocks sent and {stats.get('cached_blocks', 0)} taken "
+                f"timing processes and {len(kit_names) * len(nets)} read-back processes, {stats.get('blocks', 0)} ngspice blocks sent and {stats.get('cached_blocks', 0)} taken "
                 f"from the cache. Tables: {'; '.join(sweep.tables_run(folder, kit_name) for kit_name in kit_names)}.")
     (out / "summary.md").write_text(summary(records, run_text))
     if report_path:

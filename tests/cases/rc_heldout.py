@@ -45,9 +45,11 @@ FIXED = ("pi:Cn=0.6f,R=20,Cf=0.3f", "pi:Cn=2f,R=1022,Cf=200f", "pi:Cn=20f,R=500,
 GRID_20P = {"pi:Cn=2f,R=1022,Cf=200f"}
 
 # Loads found off the grid where MVTM missed on an arc that the list did not hold. The sky130
-# inv_2 load comes from a draw at a review, off the grid and inside the solved range.
+# inv_2 load comes from a draw at a review, off the grid and inside the solved range. The IHP
+# nand2_1 load is sky130 nand2_1's drawn ladder at 200 ps, on which sta-peer found the miss.
 EXTRA = ((("ihp-sg13g2", "sg13g2_inv_2"), "20p", "pi:Cn=3.1f,R=1397,Cf=200.2f", "off-grid miss"),
-         (("sky130A", "sky130_fd_sc_hd__inv_2"), "20p", "pi:Cn=1f,R=1446,Cf=272.6f", "review draw"))
+         (("sky130A", "sky130_fd_sc_hd__inv_2"), "20p", "pi:Cn=1f,R=1446,Cf=272.6f", "review draw"),
+         (("ihp-sg13g2", "sg13g2_nand2_1"), "200p", "ladder:Cn=0.831f,R=767,C=23.9f,Cf=25.8f,N=4", "sta-peer miss"))
 
 
 def number(value):

@@ -13,7 +13,7 @@ make check
 
 `make characterise` installs the project into `.venv` and characterises every cell of the specification for both kits (`ALL_CELLS_sky130A` and `ALL_CELLS_ihp-sg13g2` in the Makefile: inv_2, nand2_1, xor2_1, and2, mux2_1 and buf_8, where the and2 is and2_4 on sky130A and and2_1 on ihp-sg13g2). It writes into `build/lib/<kit>/` a table file `<cell>.mvtm.json` and a Liberty file `<cell>.lib` for each cell, and one `characterise.csv` with the grid sizes, session and block counts, and times. Each table file also holds the output capacitance C_o of every arc, which the characterisation fits on six RC load points of its own for the table current source. Each cell runs in one ngspice session, so the device models are loaded once per cell.
 
-`make check` is the test command, and `.ci/run` calls it. It installs, empties the ngspice cache and characterises the fixed list of CI cells (`CI_CELLS` in the Makefile: inv_2, nand2_1, xor2_1 and buf_8 of each kit), runs pytest in two processes side by side, runs the accuracy gates of MVTM and of the table current source on the CI cells (`make sweep`), checks the form, reasons and keys of the pending list (`signoff/pending`), runs both signoff configurations and prints the pending list at the end. CI rebuilds only the CI cells, to keep CI within the project's budget of 30 minutes on 2 idle cores from an empty cache. The last measured clean-clone run, at 8db3e3c, took 18.3 min on 2 idle cores (install 52 s, characterise-ci 751 s, test 41 s, sweep 60 s, signoff 186 s). The same checks took 31.2 min at 3152080 on a slower host. The other cells are built by `make characterise`, and their Liberty is committed under `liberty/<kit>/` with the report of that run. Each signoff configuration reads the rebuilt CI cells from `build/lib/<kit>/` and the other cells from `liberty/<kit>/`, so signoff simulates every cell on every run, and compares each rebuilt cell with its committed sample.
+`make check` is the test command, and `.ci/run` calls it. It installs, empties the ngspice cache and characterises the fixed list of CI cells (`CI_CELLS` in the Makefile: inv_2, nand2_1, xor2_1 and buf_8 of each kit), runs pytest in two processes side by side, runs the accuracy gates of MVTM and of the table current source on the CI cells (`make sweep`), times the CI cells on the committed SPEF nets in OpenSTA beside the drive methods after reading every net file back (`make sta-peer`), checks the form, reasons and keys of the pending list (`signoff/pending`), runs both signoff configurations and prints the pending list at the end. CI rebuilds only the CI cells, to keep CI within the project's budget of 30 minutes on 2 idle cores from an empty cache. The last measured clean-clone run, at 8db3e3c before the sta-peer step was added, took 18.3 min on 2 idle cores (install 52 s, characterise-ci 751 s, test 41 s, sweep 60 s, signoff 186 s). The same checks took 31.2 min at 3152080 on a slower host. The other cells are built by `make characterise`, and their Liberty is committed under `liberty/<kit>/` with the report of that run. Each signoff configuration reads the rebuilt CI cells from `build/lib/<kit>/` and the other cells from `liberty/<kit>/`, so signoff simulates every cell on every run, and compares each rebuilt cell with its committed sample.
 
 ### What the machine needs
 
@@ -21,7 +21,7 @@ make check
 |---|---|
 | Python 3.11 or later | The packages are numpy, scipy, pandas, matplotlib and liberty-parser, each installed under that name, and pytest for the tests. |
 | ngspice | Runs every deck. |
-| OpenSTA (`sta`) and Yosys | Read the written Liberty in signoff. |
+| OpenSTA (`sta`) and Yosys | Read the written Liberty in signoff. OpenSTA also runs in `sta-peer` and its tests, whose workarounds were measured on version 3.1.0. |
 | `signoff` | A tool that the project needs. It is installed on the machine, not kept in the repository. |
 | the kits | `PDK_ROOT` must point at the folder that holds `sky130A` and `ihp-sg13g2` (default `/opt/pdk`). |
 
@@ -37,7 +37,7 @@ signoff ends with a verdict line. Only a last line of `SIGNOFF PASS` is signed o
 | `numthreshwave liberty TABLES --out D` | stored `<cell>.mvtm.json` files | `D/<cell>.lib` |
 | `numthreshwave drive --kit K --cell C --arc A:Y:fall --slew 20p --load pi:Cn=20f,R=500,Cf=480f [--when B=1] [--tables D] [--jobs N]` | the cell's table file, or the kit files when there is none | `build/drive/<kit>/<cell>.mvtm.json` when the cell had to be characterised, nothing otherwise |
 | `numthreshwave sweep --grid F1,F2 --kits K1,K2 [--cells A,B] [--tables D] [--out D] [--pending F] [--jobs N] [--report F]` | the grid files, the cells' table files, `signoff/pending` | `build/sweep/<kit>/results.csv`, histograms per kit, cell and figure, `build/sweep/summary.md` |
-| `numthreshwave sta-peer` | | not built yet, stops with a message |
+| `numthreshwave sta-peer --net F1,F2 [--kits K1,K2] [--cells A,B] [--tables D] [--out D] [--jobs N] [--sweep-grid F1,F2] [--report F]` | the SPEF net files, the cells' table files and the Liberty beside them, the sweep's grid files | `build/sta-peer/results.csv`, `build/sta-peer/summary.md`, and per kit the OpenSTA design, script and output of each calculator and the read-back of every net file |
 
 After a characterisation, `make report` writes `build/report/characterise.md` (grids, session and block counts, times and the last signoff verdict of each kit, and the runner costs of `build/bench/sessions.md` where the benchmark has written it) and one PNG per cell under `build/report/plots/` with the T(V) waveforms at the middle slew and the refined grid. The committed `reports/characterise.md` is such a report and names the commit whose build made it.
 
@@ -49,17 +49,20 @@ After a characterisation, `make report` writes `build/report/characterise.md` (g
 
 `sweep` drives every arc and side state of the cells at every slew and load of the grid files (`tests/cases/rc_grid.csv`, the specification's RC grid at 20 ps, and `tests/cases/rc_heldout.csv`, held-out loads at 20 ps, 200 ps, 500 ps and 1.5 ns), solves each point by MVTM, the table current source, single Ceff and ngspice, and judges MVTM and the current source against `spec/accuracy.toml`, each in a gate of its own. A miss fails unless its method, arc and slew class stand on the pending list, and a listed row under which nothing misses fails too. The current source's gate also fails an arc whose C_o lies more than a factor of 2 from its ac determination, unless the list holds it. It ends with status 1 when either gate fails. `make sweep` runs it on the CI cells, and `make sweep-all` on every cell of `build/lib/` with the accuracy report and the current source's report (`python -m numthreshwave.current_report`). The user guide describes the files and the outputs.
 
+`sta-peer` times the same arcs in OpenSTA under the delay calculators `dmp_ceff_elmore`, `dmp_ceff_two_pole`, `arnoldi` and `lumped_cap`, beside MVTM, the table current source, single Ceff and ngspice at the same points. The loads are SPEF net files. The committed ones (`tests/cases/net_*.spef`, written by `tests/cases/nets.py`) hold the 12 loads of the grid at 20 ps and nine held-out loads at the slews of their rows. OpenSTA reads the Liberty beside each table file, and every net file is first read back with the kit's nand2_1 as its driver and must give no warning and no unannotated driver. The command prints the gate delay, the slew at the driver pin and the wire delay of every source against ngspice, and gates nothing. An OpenSTA warning, a report line that the parser does not know or a point that a method cannot solve stops it with an error that names the net, the cell and the arc. OpenSTA puts on a driver pin the largest slew over every timing group into it, a held side input's included, and the results name the group that each slew came from. `make sta-peer` runs it on the CI cells, with the ngspice points of `make sweep` taken from the cache, and `make sta-peer-all` on every cell of `build/lib/` with the report `build/report/sta-peer.md`. The user guide describes the design, the figures and the outputs.
+
 ## Layout
 
 ```
 pyproject.toml  Makefile  README.md  .ci/run
 src/numthreshwave/        modules in three layers, each importing only its own layer and those below:
-                          commands: cli, drive, sweep, gate, accuracy, report, current_report, risk
-                          methods and runs: mvtm, current, ceff, rc, grid, axes, characterise, calibrate,
+                          commands: cli, drive, sweep, gate, accuracy, report, current_report, risk, stapeer
+                          methods and runs: mvtm, current, ceff, rc, spef, grid, axes, characterise, calibrate,
                             build, reference, testbench
-                          runner and data: spice, decks, cells, kits, tables, liberty, results, metrics, units,
-                            pending
+                          runner and data: spice, opensta, decks, cells, kits, tables, liberty, nldm, results,
+                            metrics, units, pending
 src/numthreshwave/decks/  SPICE deck templates (*.sp)
+src/numthreshwave/tcl/    OpenSTA scripts (*.tcl)
 signoff/                  sky130hd.toml, sg13g2.toml, their locked *.limits.toml, pending
 spec/accuracy.toml        locked bounds of the project's own checks
 liberty/<kit>/<cell>.lib  committed samples, compared with the rebuilt ones by signoff
@@ -98,4 +101,4 @@ The report gives every figure's error against ngspice by MVTM and Ceff, the spli
 
 ## Further reading
 
-The user guide in `doc/` describes the kits, how a cell is characterised (with its load axis, `max_capacitance` and solved range), the table file, the Liberty output, RC loads and their solver, the MVTM method, the table current source and its output capacitance, the single Ceff method, the ngspice reference, the `drive` command, the sweep and its accuracy gate, the ngspice runner and the pending list. The design review table beside it lists each finding against the design and the test or run that covers it.
+The user guide in `doc/` describes the kits, how a cell is characterised (with its load axis, `max_capacitance` and solved range), the table file, the Liberty output, RC loads and their solver, the MVTM method, the table current source and its output capacitance, the single Ceff method, the ngspice reference, the `drive` command, the sweep and its accuracy gate, OpenSTA as a peer, the ngspice runner and the pending list. The design review table beside it lists each finding against the design and the test or run that covers it.

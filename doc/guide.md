@@ -1,6 +1,6 @@
 # numthreshwave user guide
 
-numthreshwave characterises standard cells in ngspice on the kit's transistor netlist and device models. For each timing arc it measures the times at which the output crosses a set of voltage thresholds, over a grid of input slew and output load, and keeps them as a multiple-voltage-threshold table T(V, C). The NLDM Liberty that OpenSTA and Yosys read is written from that table file, through the same reader that the driver solve uses, so both models share one set of numbers. The driver solve (MVTM) steps along the voltage axis to compute the output waveform on an RC load, as in "Driver Waveform Computation for Timing Analysis with Multiple Voltage Threshold Driver Models" (DAC 2008, slides 7 to 10). The `drive` command runs it on one arc and load beside the table current source, the single effective-capacitance method and ngspice, and the `sweep` command does so over a grid of loads and slews with an accuracy gate. The `sta-peer` command is not built yet.
+numthreshwave characterises standard cells in ngspice on the kit's transistor netlist and device models. For each timing arc it measures the times at which the output crosses a set of voltage thresholds, over a grid of input slew and output load, and keeps them as a multiple-voltage-threshold table T(V, C). The NLDM Liberty that OpenSTA and Yosys read is written from that table file, through the same reader that the driver solve uses, so both models share one set of numbers. The driver solve (MVTM) steps along the voltage axis to compute the output waveform on an RC load, as in "Driver Waveform Computation for Timing Analysis with Multiple Voltage Threshold Driver Models" (DAC 2008, slides 7 to 10). The `drive` command runs it on one arc and load beside the table current source, the single effective-capacitance method and ngspice, and the `sweep` command does so over a grid of loads and slews with an accuracy gate. The `sta-peer` command times the same arcs on RC nets in OpenSTA, under four of its delay calculators, beside these methods.
 
 Every number in the tables comes from the project's own ngspice runs. No cell group of a shipped Liberty file is read, and a run that fails stops the command with an error, never with a default value.
 
@@ -228,7 +228,7 @@ Where a pin pair has more than one side state (xor2_1 A and B, mux2_1 A0, A1 and
 | mux2_1 | S | A0 = 0, A1 = 1 | `!A0&A1` | `A0 == 1'b0 && A1 == 1'b1` | positive_unate |
 | mux2_1 | S | A0 = 1, A1 = 0 | `A0&!A1` | `A0 == 1'b1 && A1 == 1'b0` | negative_unate |
 
-The conditional groups serve min-delay analysis. With only the slowest state's group, a hold check through xor2_1 or mux2_1 would take the slower state's delay for the faster one, which is optimistic for hold. OpenSTA reads all the groups of a pin pair without a warning, and with no case analysis it takes the largest delay over them for a max path and the smallest for a min path. `tests/test_side_states.py` times a path through the written xor2_1 of each kit in OpenSTA and checks both against the tables of the states. signoff `arcs` judges each conditional group against ngspice in its own state and the first group against the slowest state.
+The conditional groups serve min-delay analysis. With only the slowest state's group, a hold check through xor2_1 or mux2_1 would take the slower state's delay for the faster one, which is optimistic for hold. OpenSTA reads all the groups of a pin pair without a warning, and with no case analysis it takes the largest delay over them for a max path and the smallest for a min path. Under case analysis it still puts the largest slew over the groups on the output pin (see OpenSTA as a peer). `tests/test_side_states.py` times a path through the written xor2_1 of each kit in OpenSTA and checks both against the tables of the states. signoff `arcs` judges each conditional group against ngspice in its own state and the first group against the slowest state.
 
 ## Driving an RC load
 
@@ -427,6 +427,125 @@ The two histograms `doc/accuracy-sky130A.png` and `doc/accuracy-ihp-sg13g2.png` 
 
 `make sweep` runs the gate on the CI cells with both files, as a step of `make check`. `make sweep-all` sweeps every cell that `make characterise` left in `build/lib/` into `build/sweep-all/` and writes `build/report/accuracy.md`. The committed `reports/accuracy.md` is such a report, and it names the characterisation run whose tables it read.
 
+## OpenSTA as a peer
+
+The `sta-peer` command times the arcs of the written Liberty in OpenSTA on RC nets given as SPEF, under four of its delay calculators, and sets its figures beside those of MVTM, the table current source, single Ceff and ngspice at the same points. It shows what a static timing tool makes of the project's NLDM tables on an RC load, and where its calculators part from the driver models and from ngspice. Nothing is gated.
+
+### The net files
+
+Each load is a SPEF file of its own. The committed nets are the 21 files `tests/cases/net_*.spef`, written by `tests/cases/nets.py` from the grid files:
+
+| files | loads |
+|---|---|
+| `net_grid_01.spef` to `net_grid_12.spef` | the 12 loads of `tests/cases/rc_grid.csv`, at 20 ps |
+| `net_heldout_01.spef` to `net_heldout_09.spef` | nine pi and ladder loads of `tests/cases/rc_heldout.csv`, each at the slew of its row there (20 ps, 200 ps or 500 ps), chosen inside the solved range of every CI cell of both kits and clear of the calibration loads of C_o |
+
+`tests/test_spef.py` checks that the committed files are what the generator writes, so you change the generator and run `python3 tests/cases/nets.py`, never the files.
+
+A net file drives its load from pin Y of instance `u1` to the output port `y`, and holds the input nets `a` and `b` as well. Its comment lines `// load`, `// slew` and `// origin` give the load string, the input slew and where the load came from. The output net has the nodes that the RC solver takes. Cn sits at the driver pin and Cf at the port, and a ladder has R/N and C/N per section, with half a section's capacitance at either end. When a net file is read, its output net must be the load of its `// load` line to within a share of 1e-5 in every capacitance and resistance. You can time loads of your own by writing net files in the same form (`spef.net_file` writes one). Two files with the same load and slew are refused, because they would be one point.
+
+A net without resistance is written as one resistor of 1 mΩ. This applies to the input nets and to a lumped load, because the `dmp_ceff_two_pole` calculator of OpenSTA 3.1.0 stops on an assertion at a net whose only resistor is 0 Ω.
+
+### The design
+
+For each kit the command lays out one design, `peer`, with a driver instance (`d0`, `d1` and so on) for every cell, pin pair, side state and net. Every input and output of a driver is a port of its own, named after the instance and pin (`d0_A`, `d0_Y`), so no driver loads another and every input takes its own transition. The design's SPEF holds every net of the netlist. The output net of each driver is the output net of its net file with the nodes renamed (`u1:Y` to `d0:Y` and `y` to `d0_Y`), and each input net is a 1 mΩ link from its port to the pin. The netlist `peer.v` and the SPEF `peer.spef` are written into the folder of each calculator. OpenSTA reads the `<cell>.lib` that lies beside each table file in the tables folder.
+
+Each kit and calculator runs in a fresh OpenSTA process (`sta -no_init -no_splash -exit`) on `src/numthreshwave/tcl/sta_peer.tcl`, sourced after a settings file that the command writes. The script takes these steps in order:
+
+1. It sets the delay calculator.
+2. It reads every Liberty file, the netlist and the SPEF.
+3. It sets `set_load 0` on every output port, the net's slew by `set_input_transition` on every input port, and each side input of the driver's state by `set_case_analysis`.
+4. It reports the annotation with `report_parasitic_annotation -report_unannotated`.
+5. For every input pin of every driver, it lists the timing edges into the driver's output with their sense, whether a constant or a default condition disables them, and their condition, and then runs `report_dcalc -digits 6` on that pin pair.
+6. For every output edge of every arc, it runs `report_checks -unconstrained -fields {slew cap} -digits 6` from the driver's input port to its output port.
+
+`set_delay_calculator` comes before `read_spef`, and every calculator gets a process of its own, because a calculator set after another in one process has given a wire delay of 0 with no warning. The edge listing is needed because `report_dcalc` prints no `when`, so the groups of a pin pair can be told apart only by their order. Held inputs get the same transition as the switching input, so that every group into the output pin is timed at the net's slew. Each section of the output starts with a `peer section` line, at which the parser splits it.
+
+### The figures
+
+| figure | column | taken from |
+|---|---|---|
+| gate delay | `<calculator>_gate_delay_ps` | the delay of the driver pin (`d0/Y`) in `report_checks` |
+| slew at the driver pin | `<calculator>_near_end_slew_ps` | the slew of the driver pin in `report_checks` |
+| wire delay | `<calculator>_wire_delay_ps` | the delay of the output port in `report_checks` |
+| slew at the port | `<calculator>_far_end_slew_ps` | the slew of the output port in `report_checks` |
+| table slew | `<calculator>_table_slew_ps` | `Slew =` of the arc in `report_dcalc`, the table's transition at Ceff |
+| own slew | `<calculator>_own_slew_ps` | `Driver waveform slew` of the arc in `report_dcalc`, or its `Slew =` where there is none |
+| Ceff | `<calculator>_ceff_ff` | `Ceff` of the `Pi model` line in `report_dcalc`, empty where there is none (as under `arnoldi`) |
+
+The arc in `report_dcalc` is read from the one timing group of the pin pair that the side state leaves enabled. Its `Delay` must equal the gate delay of the path, except under `arnoldi`, which prints there the table value at the total capacitance and not the delay that it times with. The gate delay, the slew at the driver pin and the wire delay are compared with ngspice like the figures of the other methods. For MVTM, the current source, Ceff and ngspice the near-end slew is the time between the waveform's two slew-threshold crossings, and for OpenSTA it is the transition of its own ramp at the pin.
+
+### The calculators
+
+Four calculators are run: `dmp_ceff_elmore`, `dmp_ceff_two_pole`, `arnoldi` and `lumped_cap`. `lumped_cap` gives no wire delay. On a lumped load its gate delay and table slew are the bilinear values of the written tables, and `tests/test_stapeer.py` uses this as a second determination of the whole chain. There nand2_1 of each kit, at 33 ps into 37 fF (between grid points on both axes), must give in OpenSTA the delay and transition that `nldm.py` interpolates from the committed Liberty, on both output edges.
+
+Two calculators are left out (`LEFT_OUT` in `stapeer.py`), for reasons measured on sky130 nand2_1 and xor2_1 with the written Liberty:
+
+| calculator | reason |
+|---|---|
+| `prima` | It gave exactly the gate delay, slew and wire delay of `dmp_ceff_elmore` on the NLDM tables written here. |
+| `ccs_ceff` | It needs CCS tables, which the project does not write. On NLDM tables it gave the gate delay and wire delay of `dmp_ceff_elmore`, and a slew at the driver pin within 0.06 ps of it. |
+
+### The slew at the driver pin
+
+OpenSTA puts on a driver pin the largest slew over every timing group into the output pin, whatever `set_case_analysis` holds, and the groups of a held side input count too. The slew at the pin is therefore not always that of the arc's own group. Under `lumped_cap`, sky130 nand2_1 A to Y rising with B = 1 at 33 ps into 37 fF gets 404.021 ps on the pin from B's table, against 396.817 ps from A's own. Under `dmp_ceff_elmore`, sky130 xor2_1 A to X falling with B = 0 at 20 ps on `pi:Cn=20f,R=500,Cf=480f` gets 2210.3 ps from its own `when !B` group, and OpenSTA puts 3690.8 ps from the `when B` group on the pin. A following stage then sees a slew that the library gives for another state.
+
+Both slews are written. Where the slew at the pin lies more than 1e-4 of it above the own slew under `dmp_ceff_elmore`, the `slew_group` column names the group that it came from by its input pin, `(held)` for a side input, and its condition (`A when B`, `B (held) no when`). Otherwise the column reads `own`. The summary lists these points under "Slews from another group".
+
+### The read-back
+
+Before anything is timed, every net file is read back in OpenSTA on its own by `src/numthreshwave/tcl/readback.tcl`, with the kit's written nand2_1 from the tables folder as the driver `u1` (its pins are A, B and Y in both kits). The read-back must give no warning and no unannotated or partly annotated driver, so a net file with a wrong pin name or a missing input net stops the command before any run. Each run checks the SPEF of its whole design in the same way, in its annotation section.
+
+### Running it
+
+`make sta-peer` times the CI cells of both kits on every committed net file, as the step of `make check` after `make sweep`. `make sta-peer-all` times every cell that `make characterise` left in `build/lib/` into `build/sta-peer-all/` and writes the short report `build/report/sta-peer.md`. The committed `reports/sta-peer.md` is such a report, and it gives the measured errors of every calculator and method. You run the command yourself with
+
+```
+numthreshwave sta-peer --net tests/cases/net_*.spef --kits sky130A,ihp-sg13g2 --cells inv_2,nand2_1,xor2_1,buf_8 --sweep-grid tests/cases/rc_grid.csv,tests/cases/rc_heldout.csv
+```
+
+`--net` takes the net files, given one after another or comma-separated. `--kits` defaults to both kits, and without `--cells` every table file of each kit in `--tables` (default `build/lib`) is timed. `--out` names the output folder (default `build/sta-peer`), `--jobs` sets the ngspice workers, and `--report FILE` also writes the short report.
+
+MVTM, the current source, Ceff and ngspice run through the sweep's own code, one cell per worker with its reference sessions, while OpenSTA runs. A load outside a cell's solved range or on a calibration load of C_o is refused as in the sweep. `--sweep-grid` takes the sweep's grid files. A point that they also hold is sent to ngspice in the sweep's own block, so it comes from the cache where `make sweep` has run on the same tables, and the other points go in a block of their own. Both make targets pass the sweep's grid files.
+
+The command prints, for each kit, the read-back, the number of drivers and points, and each OpenSTA process with its time, and then the points and ngspice blocks of each cell. For every point it prints a line that names it and three lines, one per figure, with each source's value and its error against ngspice in ps.
+
+### Outputs
+
+The command writes into `--out`:
+
+| output | contains |
+|---|---|
+| `results.csv` | one row per point, with the columns below |
+| `summary.md` | the run (command, commit, time, OpenSTA processes, ngspice blocks and the characterisation run of the tables), the worst and median error by kit, figure and source, the slews taken from another group, and every point |
+| `<kit>/<calculator>/` | the run's `peer.v`, `peer.spef`, `sta.settings.tcl` and `sta.tcl`, and OpenSTA's output `sta.out` |
+| `<kit>/readback/` | `net.v`, and for each net file its settings, script and OpenSTA output |
+
+The short report of `--report` is the summary without the list of every point, with the slews from another group counted by arc.
+
+| column of `results.csv` | contains |
+|---|---|
+| `kit`, `cell`, `arc`, `when` | the arc and its side state, named as in the sweep |
+| `net`, `origin` | the net file's name and its `// origin` line |
+| `slew_ps`, `load`, `total_ff` | the input slew, the load string and its total capacitance |
+| `status` | `ok`, because a point that fails stops the command |
+| `<method>_<figure>_ps` | the gate delay, near-end slew and wire delay by `mvtm`, `current`, `ceff` and `ngspice` |
+| `<calculator>_<figure>_ps` | for each of the four calculators, the gate delay, slew at the driver pin (`near_end_slew`), wire delay, table slew, own slew and slew at the port (`far_end_slew`) |
+| `<calculator>_ceff_ff` | OpenSTA's Ceff, empty where it prints none |
+| `slew_group` | `own`, or the group whose slew OpenSTA put on the driver pin under `dmp_ceff_elmore` |
+
+### What fails
+
+The command ends with status 0 whatever the errors against ngspice. It stops with status 2 and an error that names the net file, the cell and the arc, where they apply, on any of these:
+
+- a net file that cannot be read, whose output net is not the load of its `// load` line, or that has the load and slew of another,
+- a missing table file or Liberty file, or no nand2_1 Liberty for the read-back,
+- a read-back with a warning or with an unannotated or partly annotated driver,
+- OpenSTA missing from PATH, ending with a nonzero status or before the end of its script, or printing a warning, an error or an assertion,
+- a missing section, a line of `report_dcalc`, `report_checks` or `report_parasitic_annotation` that the parser does not know, or an unannotated driver in a run,
+- a pin pair whose side state leaves other than exactly one timing group enabled, a path whose input edge differs from the arc's, or a `report_dcalc` delay that differs from the path's gate delay (except under `arnoldi`),
+- a load outside a cell's solved range or on a calibration load of C_o, or a point that a method cannot solve.
+
 ## The ngspice runner
 
 A session is one `ngspice -p` process with one thread, held by a worker while it works on one cell. Cells are spread over a pool of worker processes. Each process claims a run folder of its own per kit, `build/run/<kit>/<n>`, by an exclusive lock on the folder's `.claim` file that it holds until it exits, taking the first free n from its worker number up. Two commands that share `build/` (a `drive` beside a `characterise`) therefore never source each other's circuits. Before a session starts, the runner writes the folder's `.spiceinit` (the kit's own for IHP, the project's short one for sky130), sets `HOME` to the run folder and sets `PDK` and `PDK_ROOT` for both kits. ngspice reads `./.spiceinit` and, when that is missing, `~/.spiceinit`, so an init file in your home or one left by the other kit can never reach a run. The session sources the cell's circuit once, which loads the models once per cell. Each block of commands is sent followed by an `echo` of a sentinel, and stdout and stderr are read up to the sentinel. Only whole `name = value` lines are taken as values, because pipe mode echoes every command after its prompt.
@@ -465,6 +584,7 @@ Set `NUMTHRESHWAVE_BUILD` to move `build/` elsewhere.
 | `characterise-ci` | empties the ngspice cache and characterises the CI cells of both kits into `build/lib/<kit>/`, C_o of every arc included, printing the time per kit |
 | `test` | pytest on `tests/` in two processes side by side. The session, cell and reference tests (`TEST_SHARD` in the Makefile), which spend most of their time in ngspice, run in the second, whose output is printed after the first's, and every other test file runs in the first. The two share the ngspice cache, whose entries are written whole. The drive and sweep tests read the CI cells' tables from `build/lib/`. |
 | `sweep` | `make sweep`, the accuracy gates of MVTM and of the table current source on the CI cells (see The sweep and the accuracy gate) |
+| `sta-peer` | `make sta-peer`, the CI cells on every committed net file in OpenSTA under each calculator beside the drive methods, after every net file is read back (see OpenSTA as a peer). It gates nothing and fails only on an error. |
 | `pending` | checks the form, reasons and keys of `signoff/pending` (see The pending list) |
 | `signoff` | `signoff run` on `signoff/sky130hd.toml` and `signoff/sg13g2.toml`, passing on `SIGNOFF PASS` or `SIGNOFF OPEN` |
 
@@ -493,6 +613,8 @@ The xor2_1 fault changes only the project's own decks, so its build characterise
 
 `python -m numthreshwave.current_report --results build/sweep-all --tables build/lib --out FILE` writes the table current source's report from a sweep (`make sweep-all` writes it to `build/report/current-source.md`). It gives the worst error by kit and slew class and by arc and slew class for MVTM, the current source and Ceff, C_o of every arc beside its ac determination, and, at the worst point of each kit and figure, the current source's error split into the table's part, the time step's part and the method's part with three ngspice runs of its own. The committed `reports/current-source.md` is such a report.
 
+`make sta-peer-all` writes the OpenSTA peer's short report to `build/report/sta-peer.md`, with the worst and median errors of every calculator and method by kit and figure and the slews that OpenSTA took from another group (see OpenSTA as a peer). The committed `reports/sta-peer.md` is such a report.
+
 `python -m numthreshwave.report --out FILE` writes a short characterisation report from a `build/` folder (`--build` names another). For each kit it gives the command and the commit of the characterisation, the number of workers, the wall time, the sessions and blocks, one row per cell from `characterise.csv`, and the signoff verdict with the median error against the kit's tables where signoff has run. Where `bench/sessions.py --out build/bench/sessions.md` has run, its tables of the runner costs before and after sessions are added, and where `bench/throughput.py --out build/bench/throughput.md` has run, its throughput tables. A commit is named with "with uncommitted changes" when the work tree had them. Reports that are kept go into `reports/`.
 
 The committed `reports/characterise.md` was written from the build of `make characterise JOBS=6` at 0beca4e from an empty cache, whose Liberty equals the committed samples byte for byte, and carries over the benchmark sections of earlier reports, each naming its run.
@@ -507,7 +629,7 @@ The committed `reports/characterise.md` was written from the build of `make char
 | an arc and slew class on which MVTM misses, still solved by `drive` and `sweep` and printed as a listed miss until it passes | `numthreshwave:drive:KIT/CELL/ARC@CLASS` | `numthreshwave:drive:ihp-sg13g2/sg13g2_buf_8/A-X-fall@20p` |
 | an arc and slew class on which the table current source misses, in the same way | `numthreshwave:current:KIT/CELL/ARC@CLASS` | `numthreshwave:current:ihp-sg13g2/sg13g2_inv_2/A-Y-rise@20p` |
 | an arc whose C_o and its ac determination differ by more than a factor of 2 | `numthreshwave:current-co:KIT/CELL/ARC` | `numthreshwave:current-co:sky130A/sky130_fd_sc_hd__and2_4/A-X-fall_B1` |
-| a part of the specification not built yet | `numthreshwave:AREA:ITEM` | `numthreshwave:sta-peer:opensta` |
+| a part of the specification not built yet | `numthreshwave:AREA:ITEM` | `numthreshwave:timing:whole_paths` |
 | a shortcoming of signoff itself | any key, with a reason that starts with `tool:` | |
 
 signoff checks the rows with its own keys, the `present` rows among them, and refuses a row under which nothing fails. The project does not check those rows a second time and reads no Liberty for the list. `python -m numthreshwave.pending signoff/pending` (the `pending` step of `make check`) checks the form of every row and fails when
