@@ -75,6 +75,18 @@ def test_lumped_cap_gives_the_written_table(kit_name, tmp_path):
               f"{largest * 1e12:.3f} ps over A and B")
 
 
+def test_two_pole_wire_delay_is_the_elmore_delay_of_a_pi_net(tmp_path):
+    net = net_of(CASES / "net_heldout_01.spef")
+    figures = timed("sky130A", "dmp_ceff_two_pole", [instance("sky130A", "nand2_1", "A", {"B": 1}, net)], tmp_path)
+
+    # R times Cf is the first moment of the far end of a pi net: 500 ohm and 480 fF give 240 ps
+    elmore = net.load.resistance * net.load.far
+    for edge in ("rise", "fall"):
+        assert figures[("d0", edge)]["wire_delay"] == pytest.approx(elmore, abs=0.01e-12)
+        print(f"  sky130A nand2_1 {edge} on {net.load.text}: wire delay {figures[('d0', edge)]['wire_delay'] * 1e12:.3f} ps "
+              f"against R Cf {elmore * 1e12:.3f} ps")
+
+
 # read-back
 
 def test_committed_net_reads_back(kit_name, tmp_path):
