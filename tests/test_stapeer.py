@@ -193,6 +193,24 @@ def test_unheld_side_input_fails(tmp_path):
     print("  a side input without a state fails")
 
 
+def test_results_file_is_read_strictly(tmp_path):
+    record = {name: "1.5" for name in stapeer.COLUMNS}
+    record.update(kit="sky130A", cell="x", arc="A-Y-rise", when="B=1", net="n", origin="o", load="l", status="ok",
+                  slew_group="own", arnoldi_ceff_ff="")
+    path = tmp_path / "results.csv"
+    stapeer.results.write_results([record], path, stapeer.COLUMNS)
+    assert stapeer.read_results(path)[0]["arnoldi_ceff_ff"] is None
+    path.write_text(path.read_text().replace("1.5", "1.5x", 1))
+    with pytest.raises(stapeer.PeerError, match="is not a number"):
+        stapeer.read_results(path)
+    path.write_text("kit,cell\nsky130A,x\n")
+    with pytest.raises(stapeer.PeerError, match="header"):
+        stapeer.read_results(path)
+    with pytest.raises(stapeer.PeerError, match="no results file"):
+        stapeer.read_results(tmp_path / "none.csv")
+    print("  a number that does not parse, a wrong header and a missing file fail")
+
+
 # the sweep's blocks
 
 def test_points_the_sweep_holds_run_in_its_blocks(monkeypatch):

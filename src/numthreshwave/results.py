@@ -22,11 +22,11 @@ class SweepError(RuntimeError):
     pass
 
 
-def write_results(records, path):
+def write_results(records, path, columns=COLUMNS):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     with open(path, "w", newline="") as handle:
-        writer = csv.DictWriter(handle, COLUMNS, lineterminator="\n")
+        writer = csv.DictWriter(handle, columns, lineterminator="\n")
         writer.writeheader()
         writer.writerows(records)
 

@@ -7,7 +7,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import drive, grid, kits, metrics, opensta, spef, spice, sweep, tables
+from . import drive, grid, kits, metrics, opensta, results, spef, spice, sweep, tables
 from .grid import ANY
 from .opensta import CALCULATORS
 from .results import LABEL, OK
@@ -383,7 +383,7 @@ def run(net_paths, kit_names, cell_names=None, folder=None, out=None, jobs=None,
                 if point["status"] != OK:
                     raise PeerError(f"{where}: {point['status']}")
                 records.append(record_of(kit_name, instance, table, point, sta))
-    write_results(records, out / "results.csv")
+    results.write_results(records, out / "results.csv", COLUMNS)
     records = read_results(out / "results.csv")
     seconds = time.time() - started
     run_text = (f"Run: `numthreshwave sta-peer --net {' '.join(str(net.path) for net in nets)} --kits "
@@ -416,15 +416,6 @@ def record_of(kit_name, instance, table, point, sta):
         if calculator == CALCULATORS[0]:
             record["slew_group"] = found["slew_group"]
     return record
-
-
-def write_results(records, path):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with open(path, "w", newline="") as handle:
-        writer = csv.DictWriter(handle, COLUMNS, lineterminator="\n")
-        writer.writeheader()
-        writer.writerows(records)
 
 
 def read_results(path):
