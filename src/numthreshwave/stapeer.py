@@ -204,7 +204,7 @@ def read_run(text, instances, calculator, where):
         elif kind == "dcalc":
             groups[(words[0], words[1])] = opensta.parse_dcalc(lines, here)
         elif kind == "path":
-            instance = by_name.get(words[0].rsplit("_", 1)[0])
+            instance = by_name.get(words[0].split("_", 1)[0])
             if instance is None:
                 raise opensta.StaError(f"{here}: a path from unknown port {words[0]}")
             points = opensta.parse_path(lines, here)
