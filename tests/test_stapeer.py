@@ -200,15 +200,22 @@ def test_results_file_is_read_strictly(tmp_path):
     path = tmp_path / "results.csv"
     stapeer.results.write_results([record], path, stapeer.COLUMNS)
     assert stapeer.read_results(path)[0]["arnoldi_ceff_ff"] is None
-    path.write_text(path.read_text().replace("1.5", "1.5x", 1))
+    good = path.read_text()
+    path.write_text(good.replace("1.5", "1.5x", 1))
     with pytest.raises(stapeer.PeerError, match="is not a number"):
+        stapeer.read_results(path)
+    path.write_text(good.replace("1.5", "nan", 1))
+    with pytest.raises(stapeer.PeerError, match="is not finite"):
+        stapeer.read_results(path)
+    path.write_text(good.rsplit(",", 3)[0] + "\n")
+    with pytest.raises(stapeer.PeerError, match="fields, not"):
         stapeer.read_results(path)
     path.write_text("kit,cell\nsky130A,x\n")
     with pytest.raises(stapeer.PeerError, match="header"):
         stapeer.read_results(path)
     with pytest.raises(stapeer.PeerError, match="no results file"):
         stapeer.read_results(tmp_path / "none.csv")
-    print("  a number that does not parse, a wrong header and a missing file fail")
+    print("  a number that does not parse, one that is not finite, a short row, a wrong header and a missing file fail")
 
 
 # the sweep's blocks

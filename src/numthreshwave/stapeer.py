@@ -1,6 +1,5 @@
 # OpenSTA as a peer
 
-import csv
 import re
 import statistics
 import time
@@ -272,10 +271,6 @@ def path_figures(instance, edge, points, where):
             "far_end_slew": port.slew}
 
 
-def number(value):
-    return "" if value is None else f"{value:.6g}"
-
-
 def readback(net_path, kit_name, liberty_file, folder):
     """Reads one net file back into OpenSTA with the kit's nand2_1 as its driver u1; a warning or an unannotated
     net fails."""
@@ -411,35 +406,23 @@ def record_of(kit_name, instance, table, point, sta):
     for calculator in CALCULATORS:
         found = sta[(kit_name, calculator)][(instance.name, table.output_edge)]
         for figure in STA_FIGURES:
-            record[f"{calculator}_{figure}_ps"] = number(found[figure] * 1e12)
-        record[f"{calculator}_ceff_ff"] = number(found["ceff"] * 1e15) if found["ceff"] is not None else ""
+            record[f"{calculator}_{figure}_ps"] = sweep.number(found[figure] * 1e12)
+        record[f"{calculator}_ceff_ff"] = sweep.number(found["ceff"] * 1e15) if found["ceff"] is not None else ""
         if calculator == CALCULATORS[0]:
             record["slew_group"] = found["slew_group"]
     return record
 
 
 def read_results(path):
-    path = Path(path)
-    if not path.is_file():
-        raise PeerError(f"no results file {path}")
-    with open(path, newline="") as handle:
-        reader = csv.DictReader(handle)
-        if tuple(reader.fieldnames or ()) != tuple(COLUMNS):
-            raise PeerError(f"{path}: the header is not that of sta-peer's results")
-        records = list(reader)
-    if not records:
-        raise PeerError(f"{path} holds no points")
-    for number_, record in enumerate(records, 2):
+    """Reads sta-peer's results file back; Ceff alone may be empty, under a calculator that prints none."""
+    records = []
+    for number_, record in results.read_rows(path, COLUMNS, PeerError, "sta-peer's results"):
         for name in COLUMNS:
-            if name.endswith("_ps") or name.endswith("_ff"):
-                text = record[name]
-                if name.endswith("_ceff_ff") and text == "":
-                    record[name] = None
-                    continue
-                try:
-                    record[name] = float(text)
-                except ValueError:
-                    raise PeerError(f"{path} line {number_}: {name} {text!r} is not a number") from None
+            if name.endswith("_ceff_ff") and record[name] == "":
+                record[name] = None
+            elif name.endswith(("_ps", "_ff")):
+                record[name] = results.finite(record[name], f"{path} line {number_}", name, PeerError)
+        records.append(record)
     return records
 
 
@@ -456,11 +439,7 @@ def errors(records, source, figure):
 
 def worst(found):
     """Gives the error of largest size in ps; of two of equal size the first."""
-    best = None
-    for item in found:
-        if best is None or abs(item[0]) > abs(best[0]):
-            best = item
-    return best
+    return max(found, key=lambda item: abs(item[0]))
 
 
 def stat_cells(found):
