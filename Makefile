@@ -22,7 +22,8 @@ NUMTHRESHWAVE := $(VENV)/bin/numthreshwave
 
 GRIDS := tests/cases/rc_grid.csv,tests/cases/rc_heldout.csv
 
-.PHONY: install characterise characterise-ci liberty test sweep sweep-all sta-peer sta-peer-all pending signoff check report
+.PHONY: install characterise characterise-ci liberty test sweep sweep-all sta-peer sta-peer-all mapping pending signoff \
+  check report
 
 install: $(INSTALLED)
 
@@ -37,7 +38,7 @@ $(INSTALLED): pyproject.toml | $(VENV)/bin/python
 	$(VENV)/bin/python -m pip install --quiet -e ".[test]"
 	touch $@
 
-# Characterise each kit
+# Characterise each kit and join its cells into one library file
 # With no CELLS, each kit takes its own list, since the and2 drive differs between the kits.
 characterise: install
 	@for kit in $(KITS); do \
@@ -49,6 +50,7 @@ characterise: install
 	    *) echo "characterise: no cell list for kit $$kit" >&2; exit 1 ;; \
 	  esac; \
 	  $(NUMTHRESHWAVE) characterise --kit $$kit --cells $${cells:-$$all} --out build/lib/$$kit --jobs $(JOBS); \
+	  $(NUMTHRESHWAVE) library --kit $$kit --out build/lib/$$kit; \
 	  echo "characterise: $$kit took $$(( $$(date +%s) - start )) s"; \
 	done
 
@@ -115,6 +117,17 @@ sta-peer-all: install
 	$(NUMTHRESHWAVE) sta-peer --net $(NETS) --kits sky130A,ihp-sg13g2 --out build/sta-peer-all --jobs $(JOBS) \
 	  --sweep-grid $(GRIDS) --report build/report/sta-peer.md
 
+# Join the rebuilt and committed cells into each kit's library file, and map the designs onto it
+# A rebuilt cell comes from build/lib and every other cell from its committed Liberty.
+DESIGNS := tests/cases/adder4.v tests/cases/parity8.v
+
+mapping: install
+	@for kit in $(KITS); do \
+	  $(NUMTHRESHWAVE) library --kit $$kit --out build/library/$$kit --from build/lib/$$kit --from liberty/$$kit; \
+	done
+	$(NUMTHRESHWAVE) map --kits $$(tr " " , <<< "$(KITS)") --library build/library --design $(DESIGNS) \
+	  --out build/mapping
+
 pending: install
 	$(VENV)/bin/python -m numthreshwave.pending signoff/pending
 
@@ -141,7 +154,7 @@ signoff:
 check:
 	@failed=0; \
 	summary=(); \
-	for step in install characterise-ci test sweep sta-peer pending signoff; do \
+	for step in install characterise-ci test sweep sta-peer mapping pending signoff; do \
 	  echo "check: $$step"; \
 	  start=$$(date +%s); \
 	  if $(MAKE) --no-print-directory $$step; then result=passed; else result=failed; failed=1; fi; \

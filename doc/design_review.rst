@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the architecture found seven faults (rows 1 to 7), a second review added three cases (rows S1 to S3), and the review of the change to one ngspice session per cell found six faults (rows R1 to R6). Rows D1 and D2 are faults found while the MVTM solve, the ngspice reference and the drive command were built, and rows D3 to D5 while the remaining cells were characterised (issue 4). Rows D6 and D7 are defects found by running the written library as a user would, and rows M2 and M4 are two findings of the review of the driver methods and the load range. All four are fixed by the load range work (issue 15). Rows M1, M3 and M8 are findings of the same review that the sweep and its accuracy gate cover (issue 16), and rows M5 to M7 and M9 are those that the table current source covers (issue 17). Rows P1 and P2 are findings of the review of the OpenSTA peer, paths, playback and the next release, which the OpenSTA peer covers (issue 23). A row is fixed when its fix is in the code and the test or run that covers it is part of ``make check``. Parts that are not built yet stand on the pending list. Issue numbers refer to the project's issue list, in which issue 3 is the MVTM solve, issue 5 the sweep as first planned and issue 16 the sweep that replaced it.
+The design review of the architecture found seven faults (rows 1 to 7), a second review added three cases (rows S1 to S3), and the review of the change to one ngspice session per cell found six faults (rows R1 to R6). Rows D1 and D2 are faults found while the MVTM solve, the ngspice reference and the drive command were built, and rows D3 to D5 while the remaining cells were characterised (issue 4). Rows D6 and D7 are defects found by running the written library as a user would, and rows M2 and M4 are two findings of the review of the driver methods and the load range. All four are fixed by the load range work (issue 15). Rows M1, M3 and M8 are findings of the same review that the sweep and its accuracy gate cover (issue 16), and rows M5 to M7 and M9 are those that the table current source covers (issue 17). Rows P1 and P2 are findings of the review of the OpenSTA peer, paths, playback and the next release, which the OpenSTA peer covers (issue 23), and row P3 is the finding of the same review that the library file and the Yosys mapping cover (issue 24). A row is fixed when its fix is in the code and the test or run that covers it is part of ``make check``. Parts that are not built yet stand on the pending list. Issue numbers refer to the project's issue list, in which issue 3 is the MVTM solve, issue 5 the sweep as first planned and issue 16 the sweep that replaced it.
 
 .. list-table::
    :header-rows: 1
@@ -217,3 +217,9 @@ The design review of the architecture found seven faults (rows 1 to 7), a second
      - The peer writes both slews, OpenSTA's at the driver pin and the own slew of the enabled group. Where the slew at the pin lies more than 1e-4 of it above the own slew, the ``slew_group`` column of ``results.csv`` names the group that it came from, of any input pin. The summary states that OpenSTA's slew is the largest over every timing group into the output pin, and lists these points under "Slews from another group". The path part, a path stage with several side states put in the state with the largest transition and the reported xor2_1 path, belongs to the whole paths, which are not built yet and stand on the pending list as ``numthreshwave:timing:whole_paths``.
      - ``tests/test_opensta.py::test_xor_groups_and_the_merged_slew`` on the fixture of real output, ``tests/test_stapeer.py::test_xor_pin_slew_comes_from_another_group`` on both kits, ``test_largest_group_in_both_orders`` for the naming of the group, and the pin slew of nand2_1 in ``test_lumped_cap_gives_the_written_table``, which must be the largest of A's and B's transition tables. The "Slews from another group" table of the summary.
      - Fixed for the peer report. The paths part is open.
+   * - P3
+     - The six cell files of a kit joined under one header. ``abc -liberty`` stops with an assertion in ``Scl_LibertyScanTable``, because ``delay_A_X`` is defined three times with different lengths, while OpenSTA and ``read_liberty`` read the file with no warning. ``equiv_status -assert`` on the mapped adder stops with five unproven cells.
+     - high
+     - ``numthreshwave library`` names every template of the joined file for its cell (``src/numthreshwave/library.py``), and the file's check is the mapping run with ``abc -liberty`` of ``numthreshwave map``, after OpenSTA reads it. The proof flattens the mapped module before ``equiv_make`` (``src/numthreshwave/yosys/prove.ys``).
+     - ``tests/test_mapping.py::test_templates_of_one_name_and_two_lengths_fail_on_the_mapping_run``, which joins the sky130 cell files without renaming, shows that OpenSTA reads the result with no warning and that the mapping run stops on ABC's assertion. ``test_a_swapped_cell_fails_the_proof`` and ``test_the_adder_maps_without_xor2`` on both kits. ``make mapping`` in ``make check``, which maps and proves the adder and the parity tree on both kits' library files.
+     - fixed

@@ -7,8 +7,8 @@ import sys
 import time
 from pathlib import Path
 
-from . import (axes, build, calibrate, cells, ceff, current, characterise, drive, gate, grid, kits, liberty, metrics, mvtm,
-               rc, reference, report, spef, spice, stapeer, opensta, sweep, tables, testbench)
+from . import (axes, build, calibrate, cells, ceff, current, characterise, drive, gate, grid, kits, liberty, library,
+               mapping, metrics, mvtm, rc, reference, report, spef, spice, stapeer, opensta, sweep, tables, testbench)
 
 
 CSV_COLUMNS = ["kit", "cell", "arcs", "transient_points", "sessions", "blocks", "cached_blocks", "simulated_points",
@@ -118,6 +118,34 @@ def _sta_peer(args):
     return 0
 
 
+def _library(args):
+    kit = kits.get(args.kit)
+    folders = args.source or [args.out]
+    target, joined = library.write(kit, folders, args.out)
+    print(f"library: {kit.name}, {len(joined)} cells into {target}", flush=True)
+    for cell, path in joined:
+        print(f"  {cell} from {path}", flush=True)
+    library.read_check(target, Path(args.out) / "opensta-read", [cell for cell, _path in joined])
+    print(f"library: OpenSTA read {target.name} with no warning", flush=True)
+
+
+def _map(args):
+    kit_names = [kits.get(item.strip()).name for item in args.kits.split(",") if item.strip()]
+    if not kit_names:
+        raise SystemExit("map: --kits names no kit")
+    out = Path(args.out)
+    records = []
+    for kit_name in kit_names:
+        records += mapping.run(kits.get(kit_name), Path(args.library) / kit_name, args.design, out / kit_name)
+    text = mapping.summary(records, f"Written by `numthreshwave map` at {report.commit()}.")
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "summary.md").write_text(text)
+    if args.report:
+        Path(args.report).parent.mkdir(parents=True, exist_ok=True)
+        Path(args.report).write_text(text)
+    print(f"map: {len(records)} designs mapped, proven and timed; the summary is {out / 'summary.md'}", flush=True)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="numthreshwave")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -176,6 +204,23 @@ def main(argv=None):
     command.add_argument("--report", default=None, help="also write the short report, without every point, to this file")
     command.set_defaults(handler=_sta_peer)
 
+    command = commands.add_parser("library", help="join the cell Liberty files of a kit into one library file")
+    command.add_argument("--kit", required=True, help=f"one of {', '.join(kits.KITS)}")
+    command.add_argument("--out", required=True, help="folder of the library file, and of the cell files without --from")
+    command.add_argument("--from", dest="source", action="append", default=[],
+                         help="folder of cell files, given again for more; a cell in several comes from the first")
+    command.set_defaults(handler=_library)
+
+    command = commands.add_parser("map", help="map designs onto each kit's library file in Yosys, prove them equal "
+                                               "and time their longest path in OpenSTA")
+    command.add_argument("--kits", default=",".join(kits.KITS), help=f"comma-separated kits (default: {','.join(kits.KITS)})")
+    command.add_argument("--library", default="build/library",
+                         help="folder of library files, one subfolder per kit (default: build/library)")
+    command.add_argument("--design", required=True, nargs="+", help="Verilog files of one module each")
+    command.add_argument("--out", default="build/mapping", help="folder for the runs and summary (default: build/mapping)")
+    command.add_argument("--report", default=None, help="also write the summary to this file")
+    command.set_defaults(handler=_map)
+
     args, _unknown = parser.parse_known_args(argv)
     args = parser.parse_args(argv)
     args.argv = argv
@@ -184,7 +229,8 @@ def main(argv=None):
     except (kits.KitError, cells.CellError, tables.TableError, spice.SpiceError, characterise.CharacteriseError,
             axes.AxisError, rc.LoadError, drive.DriveError, mvtm.SolveError, ceff.CeffError, metrics.MetricsError,
             reference.ReferenceRunError, sweep.SweepError, current.CurrentError, calibrate.CalibrationError,
-            testbench.SetupError, grid.GridError, stapeer.PeerError, opensta.StaError, spef.SpefError) as error:
+            testbench.SetupError, grid.GridError, stapeer.PeerError, opensta.StaError, spef.SpefError,
+            library.LibraryError, mapping.MappingError) as error:
         print(f"numthreshwave {args.command}: error: {error}", file=sys.stderr)
         return 2
     return code or 0

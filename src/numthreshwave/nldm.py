@@ -177,8 +177,9 @@ def _pin(group, farads, default_capacitance, where):
     return pin
 
 
-def read_cell(path):
-    """Reads the pins and timing tables of the one cell of a Liberty file, in SI units."""
+def read_cell(path, name=None):
+    """Reads the pins and timing tables of a cell of a Liberty file, in SI units: the named one, or else the
+    file's only cell."""
     # the parser pulls in sympy, which takes half a second to import
     from liberty.parser import LibertyParserError, parse_liberty
 
@@ -200,7 +201,12 @@ def read_cell(path):
 
     # find the cell and the units
     found = library.get_groups("cell")
-    if len(found) != 1:
+    if name is not None:
+        known = [_text(group.args[0]) for group in found if group.args]
+        found = [group for group in found if group.args and _text(group.args[0]) == name]
+        if len(found) != 1:
+            raise NldmError(f"{path} holds {len(found)} cells named {name} (cells: {', '.join(known) or 'none'})")
+    elif len(found) != 1:
         raise NldmError(f"{path} holds {len(found)} cells, expected exactly one")
     group = found[0]
     name = _text(group.args[0]) if group.args else ""

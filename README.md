@@ -11,9 +11,9 @@ make characterise
 make check
 ```
 
-`make characterise` installs the project into `.venv` and characterises every cell of the specification for both kits (`ALL_CELLS_sky130A` and `ALL_CELLS_ihp-sg13g2` in the Makefile: inv_2, nand2_1, xor2_1, and2, mux2_1 and buf_8, where the and2 is and2_4 on sky130A and and2_1 on ihp-sg13g2). It writes into `build/lib/<kit>/` a table file `<cell>.mvtm.json` and a Liberty file `<cell>.lib` for each cell, and one `characterise.csv` with the grid sizes, session and block counts, and times. Each table file also holds the output capacitance C_o of every arc, which the characterisation fits on six RC load points of its own for the table current source. Each cell runs in one ngspice session, so the device models are loaded once per cell.
+`make characterise` installs the project into `.venv` and characterises every cell of the specification for both kits (`ALL_CELLS_sky130A` and `ALL_CELLS_ihp-sg13g2` in the Makefile: inv_2, nand2_1, xor2_1, and2, mux2_1 and buf_8, where the and2 is and2_4 on sky130A and and2_1 on ihp-sg13g2). It writes into `build/lib/<kit>/` a table file `<cell>.mvtm.json` and a Liberty file `<cell>.lib` for each cell, one `characterise.csv` with the grid sizes, session and block counts, and times, and the library file of the kit, which joins the cell files under one header and is named as the kit's own file of the corner (`sky130_fd_sc_hd__tt_025C_1v80.lib`, `sg13g2_stdcell_typ_1p20V_25C.lib`). Each table file also holds the output capacitance C_o of every arc, which the characterisation fits on six RC load points of its own for the table current source. Each cell runs in one ngspice session, so the device models are loaded once per cell.
 
-`make check` is the test command, and `.ci/run` calls it. It installs, empties the ngspice cache and characterises the fixed list of CI cells (`CI_CELLS` in the Makefile: inv_2, nand2_1, xor2_1 and buf_8 of each kit), runs pytest in two processes side by side, runs the accuracy gates of MVTM and of the table current source on the CI cells (`make sweep`), times the CI cells on the committed SPEF nets in OpenSTA beside the drive methods after reading every net file back (`make sta-peer`), checks the form, reasons and keys of the pending list (`signoff/pending`), runs both signoff configurations and prints the pending list at the end. CI rebuilds only the CI cells, to keep CI within the project's budget of 30 minutes on 2 idle cores from an empty cache. The last measured clean-clone run, at ccadddd, took 21.8 min on 2 idle cores (install 48 s, characterise-ci 844 s, test 72 s, sweep 98 s, sta-peer 35 s, signoff 209 s). At 8db3e3c, before the sta-peer step, it took 18.3 min with the characterisation at 751 s, so most of the difference is the host's speed. The other cells are built by `make characterise`, and their Liberty is committed under `liberty/<kit>/` with the report of that run. Each signoff configuration reads the rebuilt CI cells from `build/lib/<kit>/` and the other cells from `liberty/<kit>/`, so signoff simulates every cell on every run, and compares each rebuilt cell with its committed sample.
+`make check` is the test command, and `.ci/run` calls it. It installs, empties the ngspice cache and characterises the fixed list of CI cells (`CI_CELLS` in the Makefile: inv_2, nand2_1, xor2_1 and buf_8 of each kit), runs pytest in two processes side by side, runs the accuracy gates of MVTM and of the table current source on the CI cells (`make sweep`), times the CI cells on the committed SPEF nets in OpenSTA beside the drive methods after reading every net file back (`make sta-peer`), joins the rebuilt and the committed cells into each kit's library file and maps a 4-bit ripple-carry adder and an 8-bit parity tree onto it in Yosys, proves each mapped netlist equal to its design and times its longest path in OpenSTA (`make mapping`), checks the form, reasons and keys of the pending list (`signoff/pending`), runs both signoff configurations and prints the pending list at the end. CI rebuilds only the CI cells, to keep CI within the project's budget of 30 minutes on 2 idle cores from an empty cache. The last measured clean-clone run, at ccadddd, took 21.8 min on 2 idle cores (install 48 s, characterise-ci 844 s, test 72 s, sweep 98 s, sta-peer 35 s, signoff 209 s). At 8db3e3c, before the sta-peer step, it took 18.3 min with the characterisation at 751 s, so most of the difference is the host's speed. The other cells are built by `make characterise`, and their Liberty is committed under `liberty/<kit>/` with the report of that run. Each signoff configuration reads the rebuilt CI cells from `build/lib/<kit>/` and the other cells from `liberty/<kit>/`, so signoff simulates every cell on every run, and compares each rebuilt cell with its committed sample.
 
 ### What the machine needs
 
@@ -21,7 +21,7 @@ make check
 |---|---|
 | Python 3.11 or later | The packages are numpy, scipy, pandas, matplotlib and liberty-parser, each installed under that name, and pytest for the tests. |
 | ngspice | Runs every deck. |
-| OpenSTA (`sta`) and Yosys | Read the written Liberty in signoff. OpenSTA also runs in `sta-peer` and its tests, whose workarounds were measured on version 3.1.0. |
+| OpenSTA (`sta`) and Yosys | Read the written Liberty in signoff. OpenSTA also runs in `sta-peer`, `library` and `map`, whose workarounds were measured on version 3.1.0, and Yosys with its ABC in `map` (measured on Yosys 0.69). |
 | `signoff` | A tool that the project needs. It is installed on the machine, not kept in the repository. |
 | the kits | `PDK_ROOT` must point at the folder that holds `sky130A` and `ihp-sg13g2` (default `/opt/pdk`). |
 
@@ -37,6 +37,8 @@ signoff ends with a verdict line. Only a last line of `SIGNOFF PASS` is signed o
 | `numthreshwave liberty TABLES --out D` | stored `<cell>.mvtm.json` files | `D/<cell>.lib` |
 | `numthreshwave drive --kit K --cell C --arc A:Y:fall --slew 20p --load pi:Cn=20f,R=500,Cf=480f [--when B=1] [--tables D] [--jobs N]` | the cell's table file, or the kit files when there is none | `build/drive/<kit>/<cell>.mvtm.json` when the cell had to be characterised, nothing otherwise |
 | `numthreshwave sweep --grid F1,F2 --kits K1,K2 [--cells A,B] [--tables D] [--out D] [--pending F] [--jobs N] [--report F]` | the grid files, the cells' table files, `signoff/pending` | `build/sweep/<kit>/results.csv`, histograms per kit, cell and figure, `build/sweep/summary.md` |
+| `numthreshwave library --kit K --out D [--from D1 --from D2]` | the cell Liberty files of D, or of D1 and D2 with a cell in both taken from D1 | `D/<library file of the kit>`, and OpenSTA's read of it in `D/opensta-read/` |
+| `numthreshwave map --design F1.v F2.v [--kits K1,K2] [--library D] [--out D] [--report F]` | the Verilog designs, the library file of each kit in `D/<kit>/` (default `build/library`) | per kit and design the Yosys scripts, the mapped netlist (`mapped.v`, `mapped.json`), the proof and the OpenSTA run under `build/mapping/<kit>/<design>/`, and `build/mapping/summary.md` |
 | `numthreshwave sta-peer --net F1,F2 [--kits K1,K2] [--cells A,B] [--tables D] [--out D] [--jobs N] [--sweep-grid F1,F2] [--report F]` | the SPEF net files, the cells' table files and the Liberty beside them, the sweep's grid files | `build/sta-peer/results.csv`, `build/sta-peer/summary.md`, and per kit the OpenSTA design, script and output of each calculator and the read-back of every net file |
 
 After a characterisation, `make report` writes `build/report/characterise.md` (grids, session and block counts, times and the last signoff verdict of each kit, and the runner costs of `build/bench/sessions.md` where the benchmark has written it) and one PNG per cell under `build/report/plots/` with the T(V) waveforms at the middle slew and the refined grid. The committed `reports/characterise.md` is such a report and names the commit whose build made it.
@@ -51,18 +53,22 @@ After a characterisation, `make report` writes `build/report/characterise.md` (g
 
 `sta-peer` times the same arcs in OpenSTA under the delay calculators `dmp_ceff_elmore`, `dmp_ceff_two_pole`, `arnoldi` and `lumped_cap`, beside MVTM, the table current source, single Ceff and ngspice at the same points. The loads are SPEF net files. The committed ones (`tests/cases/net_*.spef`, written by `tests/cases/nets.py`) hold the 12 loads of the grid at 20 ps and nine held-out loads at the slews of their rows. OpenSTA reads the Liberty beside each table file, and every net file is first read back with the kit's nand2_1 as its driver and must give no warning and no unannotated driver. The command prints the gate delay, the slew at the driver pin and the wire delay of every source against ngspice, and gates nothing. An OpenSTA warning, a report line that the parser does not know or a point that a method cannot solve stops it with an error that names the net, the cell and the arc. OpenSTA puts on a driver pin the largest slew over every timing group into it, a held side input's included, and the results name the group that each slew came from. `make sta-peer` runs it on the CI cells, with the ngspice points of `make sweep` taken from the cache, and `make sta-peer-all` on every cell of `build/lib/` with the report `build/report/sta-peer.md`. The user guide describes the design, the figures and the outputs.
 
+`library` joins the cell files of a kit into one Liberty file with one header and the cells in name order. Every cell file names its table templates after its pins (`delay_A_X`) with axes of its own, so the joined file renames each template for its cell (`sky130_fd_sc_hd__xor2_1_delay_A_X`). A file whose header differs from the others, that holds other than one cell, that names a template it does not define, or that belongs to another kit stops the command. OpenSTA must then read the file with no warning and list exactly the cells written. `map` synthesises each design in Yosys (`synth`, then `abc -liberty` on the library file), requires every cell of the mapped netlist to be a written cell, proves the netlist equal to the design over the cells' Liberty functions after flattening (`equiv_make`, `equiv_simple`, `equiv_status -assert`), and reports the longest path that OpenSTA times on it with every input at 20 ps. A warning or error from Yosys, ABC or OpenSTA, or a proof with an unproven output, stops it. The user guide describes both.
+
 ## Layout
 
 ```
 pyproject.toml  Makefile  README.md  .ci/run
 src/numthreshwave/        modules in three layers, each importing only its own layer and those below:
-                          commands: cli, drive, sweep, gate, accuracy, report, current_report, risk, stapeer
+                          commands: cli, drive, sweep, gate, accuracy, report, current_report, risk, stapeer,
+                            library, mapping
                           methods and runs: mvtm, current, ceff, rc, spef, grid, axes, characterise, calibrate,
                             build, reference, testbench
                           runner and data: spice, opensta, decks, cells, kits, tables, liberty, nldm, results,
                             metrics, units, pending
 src/numthreshwave/decks/  SPICE deck templates (*.sp)
 src/numthreshwave/tcl/    OpenSTA scripts (*.tcl)
+src/numthreshwave/yosys/  Yosys scripts (*.ys)
 signoff/                  sky130hd.toml, sg13g2.toml, their locked *.limits.toml, pending
 spec/accuracy.toml        locked bounds of the project's own checks
 liberty/<kit>/<cell>.lib  committed samples, compared with the rebuilt ones by signoff
@@ -101,4 +107,4 @@ The report gives every figure's error against ngspice by MVTM and Ceff, the spli
 
 ## Further reading
 
-The user guide in `doc/` describes the kits, how a cell is characterised (with its load axis, `max_capacitance` and solved range), the table file, the Liberty output, RC loads and their solver, the MVTM method, the table current source and its output capacitance, the single Ceff method, the ngspice reference, the `drive` command, the sweep and its accuracy gate, OpenSTA as a peer, the ngspice runner and the pending list. The design review table beside it lists each finding against the design and the test or run that covers it.
+The user guide in `doc/` describes the kits, how a cell is characterised (with its load axis, `max_capacitance` and solved range), the table file, the Liberty output, RC loads and their solver, the MVTM method, the table current source and its output capacitance, the single Ceff method, the ngspice reference, the `drive` command, the sweep and its accuracy gate, OpenSTA as a peer, the library file and the Yosys mapping, the ngspice runner and the pending list. The design review table beside it lists each finding against the design and the test or run that covers it.

@@ -546,6 +546,46 @@ The command ends with status 0 whatever the errors against ngspice. It stops wit
 - a pin pair whose side state leaves other than exactly one timing group enabled, a path whose input edge differs from the arc's, or a `report_dcalc` delay that differs from the path's gate delay (except under `arnoldi`),
 - a load outside a cell's solved range or on a calibration load of C_o, or a point that a method cannot solve.
 
+## The library file
+
+A timing engineer reads one Liberty file per library and corner, so `numthreshwave library` joins the cell files of a kit into one. `make characterise` writes it into `build/lib/<kit>/` beside the cell files, and the `mapping` step of `make check` writes it into `build/library/<kit>/` from the rebuilt CI cells and the committed cells together. You run it yourself with
+
+```
+numthreshwave library --kit sky130A --out build/library/sky130A --from build/lib/sky130A --from liberty/sky130A
+```
+
+Without `--from` the command joins the cell files of `--out` itself. With several `--from` folders a cell found in more than one comes from the first, so the rebuilt cells go first. The file is named as the kit's own file of the corner (`sky130_fd_sc_hd__tt_025C_1v80.lib`, `sg13g2_stdcell_typ_1p20V_25C.lib`), and a file of that name in a folder is never read as a cell file. Its library is named `numthreshwave_` and the file's stem, so it does not clash with the kit's own library when a tool reads both.
+
+| part | written as |
+|---|---|
+| header | the header that every cell file shares, once |
+| templates | each cell file's templates in cell order, renamed for their cell, such as `sky130_fd_sc_hd__xor2_1_delay_A_X` |
+| cells | every cell group in name order, its tables pointing at the renamed templates |
+
+The renaming is needed because each cell file names its templates after its pins with axes of its own. sky130 and2_4, buf_8 and xor2_1 each define `delay_A_X` with a load axis of its own, of 13 points in and2_4 and 14 in the others. OpenSTA and Yosys's `read_liberty` read a file that joins them unrenamed with no warning, but ABC stops on it with an assertion in `Scl_LibertyScanTable`. So the check of the file is the mapping run below, not only a read. After writing it, the command reads the file in OpenSTA, which must give no warning and list exactly the cells written (its run folder is `opensta-read/` beside the file).
+
+The command stops with an error on a header that differs between cell files, a cell file that holds other than one cell or a cell not named for the file, a table that names a template its file does not define, a template defined twice in one file, a cell of another kit, unbalanced braces, or a folder with no cell files. A kit such as `nokit` stops it with an error that lists the known kits.
+
+## Mapping a design with Yosys
+
+A library is usable only when synthesis maps designs onto it. `numthreshwave map` maps each Verilog design onto each kit's library file, proves the mapped netlist equal to the design and times it in OpenSTA. `make mapping` runs it on the two designs in `tests/cases/`, a 4-bit ripple-carry adder (`adder4.v`) and an 8-bit parity tree (`parity8.v`):
+
+```
+numthreshwave map --kits sky130A,ihp-sg13g2 --library build/library --design tests/cases/adder4.v tests/cases/parity8.v
+```
+
+Each design file holds one module, which is the top. For each kit and design the command runs three steps in `build/mapping/<kit>/<design>/`:
+
+| step | run | must give |
+|---|---|---|
+| map | Yosys `synth`, then `abc -liberty` on the library file (`map.ys`) | no warning or error, and only written cells in `mapped.v` and `mapped.json`, with no generic `$_` gate left |
+| prove | Yosys reads the cells' Liberty functions (`read_liberty` without `-lib`), flattens the mapped module and proves it equal to the design with `equiv_make`, `equiv_simple` and `equiv_status -assert` (`prove.ys`) | every `$equiv` cell proven, and at least one |
+| time | OpenSTA reads the library file and `mapped.v`, links it, drives every input at 20 ps and reports the longest path with `report_checks -unconstrained -fields {input_pins slew cap} -digits 6` (`sta.tcl`) | no warning, and one path |
+
+The flattening is needed because the proof does not look inside the cell modules. Without it, the adder's proof stops with five unproven `$equiv` cells.
+
+The command prints, per kit and design, the cells that Yosys chose with the area, the number of `$equiv` cells proven, and the longest path with its arrival and the cells along it, and writes the same into `build/mapping/summary.md` (`--report FILE` also writes it elsewhere). The output ports carry no load. A warning or error from Yosys, ABC or OpenSTA (ABC's note that a network is combinational aside), a cell that is not in the library, an unproven or empty proof, or a missing library file stops it with status 2 and names the run's output file. Yosys runs with `TMPDIR=/tmp`, because its ABC hangs with a long temporary folder where `TERM` is unset, as in CI.
+
 ## The ngspice runner
 
 A session is one `ngspice -p` process with one thread, held by a worker while it works on one cell. Cells are spread over a pool of worker processes. Each process claims a run folder of its own per kit, `build/run/<kit>/<n>`, by an exclusive lock on the folder's `.claim` file that it holds until it exits, taking the first free n from its worker number up. Two commands that share `build/` (a `drive` beside a `characterise`) therefore never source each other's circuits. Before a session starts, the runner writes the folder's `.spiceinit` (the kit's own for IHP, the project's short one for sky130), sets `HOME` to the run folder and sets `PDK` and `PDK_ROOT` for both kits. ngspice reads `./.spiceinit` and, when that is missing, `~/.spiceinit`, so an init file in your home or one left by the other kit can never reach a run. The session sources the cell's circuit once, which loads the models once per cell. Each block of commands is sent followed by an `echo` of a sentinel, and stdout and stderr are read up to the sentinel. Only whole `name = value` lines are taken as values, because pipe mode echoes every command after its prompt.
@@ -585,6 +625,7 @@ Set `NUMTHRESHWAVE_BUILD` to move `build/` elsewhere.
 | `test` | pytest on `tests/` in two processes side by side. The session, cell and reference tests (`TEST_SHARD` in the Makefile), which spend most of their time in ngspice, run in the second, whose output is printed after the first's, and every other test file runs in the first. The two share the ngspice cache, whose entries are written whole. The drive and sweep tests read the CI cells' tables from `build/lib/`. |
 | `sweep` | `make sweep`, the accuracy gates of MVTM and of the table current source on the CI cells (see The sweep and the accuracy gate) |
 | `sta-peer` | `make sta-peer`, the CI cells on every committed net file in OpenSTA under each calculator beside the drive methods, after every net file is read back (see OpenSTA as a peer). It gates nothing and fails only on an error. |
+| `mapping` | `make mapping`, the library file of each kit from the rebuilt and committed cells, and the adder and the parity tree mapped onto it, proven equal and timed (see Mapping a design with Yosys) |
 | `pending` | checks the form, reasons and keys of `signoff/pending` (see The pending list) |
 | `signoff` | `signoff run` on `signoff/sky130hd.toml` and `signoff/sg13g2.toml`, passing on `SIGNOFF PASS` or `SIGNOFF OPEN` |
 
