@@ -232,3 +232,12 @@ def test_an_opensta_warning_fails_the_timing(mapped, tmp_path):
     netlist.write_text(re.sub(r"\.A\(", ".Q(", text, count=1))
     with pytest.raises(opensta.StaError, match="Warning|Error"):
         mapping.longest_path(record["liberty"], netlist, "parity8", tmp_path / "sta")
+
+
+def test_summary_has_a_row_per_kit_and_design(mapped):
+    records = list(mapped.values())
+    text = mapping.summary(records, "Written here.")
+    rows = [line for line in text.splitlines() if line.startswith("| sky130A |") or line.startswith("| ihp-sg13g2 |")]
+    assert len(rows) == 4
+    for record, row in zip(records, rows):
+        assert f"| {record['top']} |" in row and f"| {record['path'][-1].arrival * 1e12:.2f} |" in row

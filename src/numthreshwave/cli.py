@@ -137,7 +137,9 @@ def _map(args):
     records = []
     for kit_name in kit_names:
         records += mapping.run(kits.get(kit_name), Path(args.library) / kit_name, args.design, out / kit_name)
-    text = mapping.summary(records, f"Written by `numthreshwave map` at {report.commit()}.")
+    words = sys.argv[1:] if args.argv is None else args.argv
+    text = mapping.summary(records, f"Written by `numthreshwave {' '.join(words)}` at {report.commit()}, on the "
+                                    f"library files in {args.library}.")
     out.mkdir(parents=True, exist_ok=True)
     (out / "summary.md").write_text(text)
     if args.report:
