@@ -191,6 +191,10 @@ def test_the_gravest_yosys_line_is_named():
         mapping.check_output(output, "here")
     with pytest.raises(mapping.MappingError, match=r"line 2: ERROR: ABC failed \(1 more such lines\)"):
         mapping.check_output("Warning: one\nERROR: ABC failed\n", "here")
+    with pytest.raises(mapping.MappingError, match=r"line 2: yosys-abc: .*Assertion .*\(1 more such lines\)"):
+        mapping.check_output("ERROR: ABC failed\nyosys-abc: x.c:1: Assertion `y' failed.\n", "here")
+    with pytest.raises(mapping.MappingError, match=r"line 1: ERROR: ABC failed \(1 more such lines\)"):
+        mapping.check_output("ERROR: ABC failed\nWarning: one\n", "here")
 
 
 def test_yosys_output_with_the_combinational_note_passes():
