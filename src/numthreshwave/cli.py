@@ -16,9 +16,18 @@ CSV_COLUMNS = ["kit", "cell", "arcs", "transient_points", "sessions", "blocks", 
                "python_cpu_seconds", "peak_mb", "worker_peak_mb"]
 
 
+def _items(*texts):
+    """Splits comma-separated command-line values into their items, dropping empty ones."""
+    return [item.strip() for text in texts if text for item in text.split(",") if item.strip()]
+
+
+def _kit_names(text):
+    return [kits.get(item).name for item in _items(text)]
+
+
 def _characterise(args):
     kit = kits.get(args.kit)
-    names = [kit.cell_name(name.strip()) for name in args.cells.split(",") if name.strip()]
+    names = [kit.cell_name(name) for name in _items(args.cells)]
     if not names:
         raise SystemExit("characterise: --cells names no cell")
     for name in names:
@@ -88,9 +97,9 @@ def _drive(args):
 
 
 def _sweep(args):
-    grids = [item.strip() for text in args.grid for item in text.split(",") if item.strip()]
-    kit_names = [kits.get(item.strip()).name for item in args.kits.split(",") if item.strip()]
-    cell_names = [item.strip() for item in (args.cells or "").split(",") if item.strip()] or None
+    grids = _items(*args.grid)
+    kit_names = _kit_names(args.kits)
+    cell_names = _items(args.cells) or None
     if not grids or not kit_names:
         raise SystemExit("sweep: --grid and --kits must name at least one file and one kit")
     verdicts, _records, _stats = sweep.run(grids, kit_names, cell_names, args.tables, args.out, args.pending,
@@ -101,12 +110,12 @@ def _sweep(args):
 
 
 def _sta_peer(args):
-    nets = [item.strip() for text in args.net for item in text.split(",") if item.strip()]
-    kit_names = [kits.get(item.strip()).name for item in args.kits.split(",") if item.strip()]
-    cell_names = [item.strip() for item in (args.cells or "").split(",") if item.strip()] or None
+    nets = _items(*args.net)
+    kit_names = _kit_names(args.kits)
+    cell_names = _items(args.cells) or None
     if not nets or not kit_names:
         raise SystemExit("sta-peer: --net and --kits must name at least one file and one kit")
-    sweep_grids = [item.strip() for item in args.sweep_grid.split(",") if item.strip()]
+    sweep_grids = _items(args.sweep_grid)
     records, _run_text = stapeer.run(nets, kit_names, cell_names, args.tables, args.out, args.jobs, report.commit(),
                                      sweep_grids, args.report)
     for record in records:
@@ -130,7 +139,7 @@ def _library(args):
 
 
 def _map(args):
-    kit_names = [kits.get(item.strip()).name for item in args.kits.split(",") if item.strip()]
+    kit_names = _kit_names(args.kits)
     if not kit_names:
         raise SystemExit("map: --kits names no kit")
     out = Path(args.out)
