@@ -22,8 +22,8 @@ NUMTHRESHWAVE := $(VENV)/bin/numthreshwave
 
 GRIDS := tests/cases/rc_grid.csv,tests/cases/rc_heldout.csv
 
-.PHONY: install characterise characterise-ci liberty test sweep sweep-all sta-peer sta-peer-all mapping pending signoff \
-  check report
+.PHONY: install characterise characterise-ci liberty test sweep sweep-all sta-peer sta-peer-all mapping paths paths-all \
+  pending signoff check report
 
 install: $(INSTALLED)
 
@@ -128,6 +128,18 @@ mapping: install
 	$(NUMTHRESHWAVE) map --kits $$(tr " " , <<< "$(KITS)") --library build/library --design $(DESIGNS) \
 	  --out build/mapping
 
+# Time the whole paths of tests/cases/paths against one ngspice run each, and read their SDF back
+# The gate needs only the library file of make mapping, the SPEF and ngspice, so it judges every
+# path. MVTM and the table current source time the paths whose cells all have tables here, which
+# in CI are the paths of CI cells alone.
+paths: install
+	$(NUMTHRESHWAVE) paths --kit $$(tr " " , <<< "$(KITS)") --library build/library --jobs $(JOBS)
+
+# Time every path by every method on the tables and library files of make characterise
+paths-all: install
+	$(NUMTHRESHWAVE) paths --kit $$(tr " " , <<< "$(KITS)") --library build/lib --out build/paths-all --jobs $(JOBS) \
+	  --report build/report/paths.md
+
 pending: install
 	$(VENV)/bin/python -m numthreshwave.pending signoff/pending
 
@@ -154,7 +166,7 @@ signoff:
 check:
 	@failed=0; \
 	summary=(); \
-	for step in install characterise-ci test sweep sta-peer mapping pending signoff; do \
+	for step in install characterise-ci test sweep sta-peer mapping paths pending signoff; do \
 	  echo "check: $$step"; \
 	  start=$$(date +%s); \
 	  if $(MAKE) --no-print-directory $$step; then result=passed; else result=failed; failed=1; fi; \

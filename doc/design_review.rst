@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the architecture found seven faults (rows 1 to 7), a second review added three cases (rows S1 to S3), and the review of the change to one ngspice session per cell found six faults (rows R1 to R6). Rows D1 and D2 are faults found while the MVTM solve, the ngspice reference and the drive command were built, and rows D3 to D5 while the remaining cells were characterised (issue 4). Rows D6 and D7 are defects found by running the written library as a user would, and rows M2 and M4 are two findings of the review of the driver methods and the load range. All four are fixed by the load range work (issue 15). Rows M1, M3 and M8 are findings of the same review that the sweep and its accuracy gate cover (issue 16), and rows M5 to M7 and M9 are those that the table current source covers (issue 17). Rows P1 and P2 are findings of the review of the OpenSTA peer, paths, playback and the next release, which the OpenSTA peer covers (issue 23), and row P3 is the finding of the same review that the library file and the Yosys mapping cover (issue 24). A row is fixed when its fix is in the code and the test or run that covers it is part of ``make check``. Parts that are not built yet stand on the pending list. Issue numbers refer to the project's issue list, in which issue 3 is the MVTM solve, issue 5 the sweep as first planned and issue 16 the sweep that replaced it.
+The design review of the architecture found seven faults (rows 1 to 7), a second review added three cases (rows S1 to S3), and the review of the change to one ngspice session per cell found six faults (rows R1 to R6). Rows D1 and D2 are faults found while the MVTM solve, the ngspice reference and the drive command were built, and rows D3 to D5 while the remaining cells were characterised (issue 4). Rows D6 and D7 are defects found by running the written library as a user would, and rows M2 and M4 are two findings of the review of the driver methods and the load range. All four are fixed by the load range work (issue 15). Rows M1, M3 and M8 are findings of the same review that the sweep and its accuracy gate cover (issue 16), and rows M5 to M7 and M9 are those that the table current source covers (issue 17). Rows P1 and P2 are findings of the review of the OpenSTA peer, paths, playback and the next release, which the OpenSTA peer covers (issue 23), row P3 is the finding of the same review that the library file and the Yosys mapping cover (issue 24), and row P4 is the one that the whole timed paths cover (issue 25), with row D8, a defect of OpenSTA's SDF that they found. The whole paths also close the path part of row P2. A row is fixed when its fix is in the code and the test or run that covers it is part of ``make check``. Parts that are not built yet stand on the pending list. Issue numbers refer to the project's issue list, in which issue 3 is the MVTM solve, issue 5 the sweep as first planned and issue 16 the sweep that replaced it.
 
 .. list-table::
    :header-rows: 1
@@ -214,9 +214,21 @@ The design review of the architecture found seven faults (rows 1 to 7), a second
    * - P2
      - sky130 xor2_1 A to X falling with B = 0 held by ``set_case_analysis``, at 20 ps on ``pi:Cn=20f,R=500,Cf=480f``. OpenSTA takes the delay from the ``when !B`` group but puts on X the slew of the ``when B`` group, 3690.8 ps against 2210.3 ps of its own group. A path through xor2_1 in that state then moves by OpenSTA's merging, not by the library. The slew on the pin is the largest over every timing group into the output pin, those of a held side input included, so sky130 nand2_1 A to Y rising with B = 1 at 33 ps into 37 fF takes the slew of B's table.
      - high
-     - The peer writes both slews, OpenSTA's at the driver pin and the own slew of the enabled group. Where the slew at the pin lies more than 1e-4 of it above the own slew, the ``slew_group`` column of ``results.csv`` names the group that it came from, of any input pin. The summary states that OpenSTA's slew is the largest over every timing group into the output pin, and lists these points under "Slews from another group". The path part, a path stage with several side states put in the state with the largest transition and the reported xor2_1 path, belongs to the whole paths, which are not built yet and stand on the pending list as ``numthreshwave:timing:whole_paths``.
-     - ``tests/test_opensta.py::test_xor_groups_and_the_merged_slew`` on the fixture of real output, ``tests/test_stapeer.py::test_xor_pin_slew_comes_from_another_group`` on both kits, ``test_largest_group_in_both_orders`` for the naming of the group, and the pin slew of nand2_1 in ``test_lumped_cap_gives_the_written_table``, which must be the largest of A's and B's transition tables. The "Slews from another group" table of the summary.
-     - Fixed for the peer report. The paths part is open.
+     - The peer writes both slews, OpenSTA's at the driver pin and the own slew of the enabled group. Where the slew at the pin lies more than 1e-4 of it above the own slew, the ``slew_group`` column of ``results.csv`` names the group that it came from, of any input pin. The summary states that OpenSTA's slew is the largest over every timing group into the output pin, and lists these points under "Slews from another group". On the whole paths, every gated stage with several side states is put in the state whose transition, at the stage's load and averaged over the slew axis and both edges, is the largest of its pin pair's conditional groups, so the slew that OpenSTA hands on is that of the state that ngspice runs. ``paths`` refuses a gated path file whose stage holds another state. One further path per kit (``sky130A_merge``, ``sg13g2_merge``) puts its xor2_1 stage in the other state, is reported and not gated, and its summary row gives OpenSTA's slew at that stage's output, ngspice's, and the path's end error against that of its gated twin.
+     - ``tests/test_opensta.py::test_xor_groups_and_the_merged_slew`` on the fixture of real output, ``tests/test_stapeer.py::test_xor_pin_slew_comes_from_another_group`` on both kits, ``test_largest_group_in_both_orders`` for the naming of the group, and the pin slew of nand2_1 in ``test_lumped_cap_gives_the_written_table``, which must be the largest of A's and B's transition tables. The "Slews from another group" table of the summary. For the paths, ``tests/test_paths.py::test_side_states_of_gated_paths_are_the_largest_transition``, ``test_gated_xor_in_the_other_state_fails`` and ``test_largest_state_in_both_orders``, and the table "What OpenSTA's merging of slews costs" of ``reports/paths.md``.
+     - fixed
+   * - P4
+     - A path through and2_4 or mux2_1 in CI. Their T(V, C) tables are not committed and CI characterises only the CI cells, so a stage-by-stage solve has no table and the path gate would fail on every run. Building them in CI would double the characterisation, about 14 minutes more on 2 cores.
+     - high
+     - The path gate needs only the library file, the SPEF and ngspice, and judges every path in CI. MVTM and the table current source time a path only where every cell of it has a table in the tables folder, which in CI holds the paths of CI cells alone (``sky130A_ci``, ``sky130A_merge``, ``sg13g2_ci``, ``sg13g2_merge``). On any other path each method's column reads ``not run`` with the reason, and ``make paths-all`` runs every path by every method after ``make characterise``.
+     - ``make paths`` in ``make check``, whose summary lists the mixed paths as not timed by the methods, and ``reports/paths.md`` from ``make paths-all``.
+     - fixed
+   * - D8
+     - The SDF that OpenSTA 3.1.0 writes for a path through xor2_1 or mux2_1. ``write_sdf`` puts a pin pair's unconditional ``IOPATH`` after its ``COND`` entries, and ``read_sdf`` applies an ``IOPATH`` without ``COND`` to every timing group of the pin pair, so the slowest state's delay replaces the conditional ones. Read back as written, the arrival moved by up to 147 ps on ``sky130A_mixed`` (mux2_1 S to X), with no warning.
+     - high
+     - ``pathsta.ordered_sdf`` moves the unconditional entries of each delay block ahead of the ``COND`` entries, which then override them, and fails on an entry that it does not know. The read-back also runs ``report_annotated_delay -report_unannotated`` and fails on any arc that the SDF leaves unannotated, because ``read_sdf`` gives no warning for a missing arc.
+     - ``tests/test_pathsta.py``, which keeps a test that the SDF as written is still off by more than 1 ps, the hand-edited SDF whose changed arc must move the read-back arrival, and the read-back of every path in ``make paths``.
+     - fixed
    * - P3
      - The six cell files of a kit joined under one header. ``abc -liberty`` stops with an assertion in ``Scl_LibertyScanTable``, because ``delay_A_X`` is defined three times with different lengths, while OpenSTA and ``read_liberty`` read the file with no warning. ``equiv_status -assert`` on the mapped adder stops with five unproven cells.
      - high

@@ -8,7 +8,8 @@ import time
 from pathlib import Path
 
 from . import (axes, build, calibrate, cells, ceff, current, characterise, drive, gate, grid, kits, liberty, library,
-               mapping, metrics, mvtm, rc, reference, report, spef, spice, stapeer, opensta, sweep, tables, testbench)
+               mapping, metrics, mvtm, paths, rc, reference, report, spef, spice, stapeer, opensta, sweep, tables,
+               testbench)
 
 
 CSV_COLUMNS = ["kit", "cell", "arcs", "transient_points", "sessions", "blocks", "cached_blocks", "simulated_points",
@@ -127,6 +128,25 @@ def _sta_peer(args):
     return 0
 
 
+def _paths(args):
+    kit_names = _kit_names(args.kit)
+    if not kit_names:
+        raise SystemExit("paths: --kit names no kit")
+    files = _items(*args.paths) or None
+    words = sys.argv[1:] if args.argv is None else args.argv
+    found, _results = paths.run(kit_names, files, args.library, args.tables, args.out, args.jobs, report.commit(),
+                                args.report, "numthreshwave " + " ".join(words))
+    out = Path(args.out or paths.out_folder())
+    print(f"paths: the summaries are {', '.join(str(out / name / 'summary.md') for name in kit_names)}", flush=True)
+    for line in found.misses + found.failures:
+        print(f"paths: {line}", flush=True)
+    worst = (f", worst {found.worst[0]:+.2f} % on {found.worst[1]} input {found.worst[2][1]} at "
+             f"{found.worst[2][0] * 1e12:g} ps" if found.worst else "")
+    print(f"paths: gate {'PASS' if found.passed else 'FAIL'}: {found.gated} gated paths, OpenSTA "
+          f"{paths.DEFAULT_CALCULATOR} against ngspice within the bound{worst}", flush=True)
+    return 0 if found.passed else 1
+
+
 def _library(args):
     kit = kits.get(args.kit)
     folders = args.source or [args.out]
@@ -215,6 +235,19 @@ def main(argv=None):
     command.add_argument("--report", default=None, help="also write the short report, without every point, to this file")
     command.set_defaults(handler=_sta_peer)
 
+    command = commands.add_parser("paths", help="time whole paths by ngspice, OpenSTA, MVTM and the table current "
+                                                 "source, and judge OpenSTA's arrival against ngspice")
+    command.add_argument("--kit", required=True, help=f"comma-separated kits among {', '.join(kits.KITS)}")
+    command.add_argument("--paths", nargs="+", action="extend", default=[],
+                         help="path files (default: every file of tests/cases/paths)")
+    command.add_argument("--library", default=None,
+                         help="folder of library files, one subfolder per kit (default: build/library)")
+    command.add_argument("--tables", default=None, help="folder of table files, one subfolder per kit (default: build/lib)")
+    command.add_argument("--out", default=None, help="folder for results, SDF and summaries (default: build/paths)")
+    command.add_argument("--jobs", type=int, default=None, help="ngspice workers (default: the number of cores)")
+    command.add_argument("--report", default=None, help="also write the summaries of every kit to this file")
+    command.set_defaults(handler=_paths)
+
     command = commands.add_parser("library", help="join the cell Liberty files of a kit into one library file")
     command.add_argument("--kit", required=True, help=f"one of {', '.join(kits.KITS)}")
     command.add_argument("--out", required=True, help="folder of the library file, and of the cell files without --from")
@@ -241,7 +274,7 @@ def main(argv=None):
             axes.AxisError, rc.LoadError, drive.DriveError, mvtm.SolveError, ceff.CeffError, metrics.MetricsError,
             reference.ReferenceRunError, sweep.SweepError, current.CurrentError, calibrate.CalibrationError,
             testbench.SetupError, grid.GridError, stapeer.PeerError, opensta.StaError, spef.SpefError,
-            library.LibraryError, mapping.MappingError) as error:
+            library.LibraryError, mapping.MappingError, paths.PathError) as error:
         print(f"numthreshwave {args.command}: error: {error}", file=sys.stderr)
         return 2
     return code or 0

@@ -27,8 +27,12 @@ _TABLE_LINES = (re.compile(rf"^-+ \S+ = {_NUMBER}$"), re.compile(rf"^\|\s+\S+ = 
 _CONDITIONS = re.compile(rf"^P = {_NUMBER} V = {_NUMBER} T = {_NUMBER}$")
 _FOUND = re.compile(r"^Found (\d+) (unannotated|partially unannotated) drivers\.$")
 _PATH_ROW = re.compile(rf"^({_NUMBER}(?:\s+{_NUMBER})*)\s+([\^v])\s+(\S+)\s+\(([^()]*)\)$")
+_ANNOTATED_ROW = re.compile(r"^(\D*?)\s*(\d+)\s+(\d+)\s+(\d+)$")
 _PATH_FIXED = ("Path Group: unconstrained", "Path Type: max", "(Path is unconstrained)")
 EDGE_WORD = {"^": "rise", "v": "fall"}
+
+# rows of report_annotated_delay, whose arcs an SDF of a whole design must all annotate
+SDF_ARC_KINDS = ("cell arcs", "internal net arcs", "net arcs from primary inputs", "net arcs to primary outputs")
 
 
 class StaError(RuntimeError):
@@ -244,3 +248,38 @@ def parse_path(lines, where):
     if len(points) < 3:
         raise StaError(f"{where}: a path of {len(points)} points, not input port, driver pin and output port")
     return points
+
+
+def parse_sdf_annotation(lines, where):
+    """Reads report_annotated_delay; an arc that the SDF left without a delay fails."""
+    counts, unannotated, listing, header = {}, [], False, False
+    for number, raw in lines:
+        line = raw.strip()
+        here = f"{where} line {number}"
+        if not line or set(line) == {"-"}:
+            continue
+        if listing:
+            unannotated.append(line)
+            continue
+        if line == "Unannotated Arcs":
+            listing = True
+            continue
+        if line == "Not" or line.split() == ["Delay", "type", "Total", "Annotated", "Annotated"]:
+            header = True
+            continue
+        match = _ANNOTATED_ROW.match(line)
+        if not match or (match.group(1) or "total") not in (*SDF_ARC_KINDS, "total"):
+            raise StaError(f"{here}: unknown report_annotated_delay line {line!r}")
+        total, annotated, missing = (int(value) for value in match.groups()[1:])
+        if total != annotated + missing:
+            raise StaError(f"{here}: {total} arcs are not {annotated} annotated and {missing} not")
+        counts[match.group(1) or "total"] = (total, annotated, missing)
+    absent = [kind for kind in (*SDF_ARC_KINDS, "total") if kind not in counts]
+    if not header or absent or not listing:
+        raise StaError(f"{where}: report_annotated_delay lacks "
+                       f"{', '.join(absent) or ('its header' if not header else 'its list of unannotated arcs')}")
+    if counts["total"][0] != sum(counts[kind][0] for kind in SDF_ARC_KINDS) or counts["total"][0] == 0:
+        raise StaError(f"{where}: a total of {counts['total'][0]} arcs against the rows above it")
+    if counts["total"][2] or unannotated:
+        raise StaError(f"{where}: {counts['total'][2]} arcs without an SDF delay: {'; '.join(unannotated)}")
+    return counts

@@ -54,8 +54,11 @@ def number(value):
     return f"{value:.6g}"
 
 
-def load_net(name, driver_pin, port, load):
-    """Gives the net of an RC load from a driver pin to an output port, node by node as the solver takes it."""
+def load_net(name, driver_pin, port, load, receiver=False):
+    """Gives the net of an RC load from a driver pin to an output port, node by node as the solver takes it.
+
+    With receiver set, the far end is an instance's input pin instead of a port.
+    """
     near, further = load.node_capacitances()
     resistors = load.resistors()
     if not resistors:
@@ -67,7 +70,8 @@ def load_net(name, driver_pin, port, load):
         caps = {driver_pin: near}
         caps.update(zip(nodes[1:], further))
     links = [(nodes[index], nodes[index + 1], value) for index, value in enumerate(resistors)]
-    return Net(name, [("I", driver_pin, "O"), ("P", port, "O")], caps, links)
+    far = ("I", port, "I") if receiver else ("P", port, "O")
+    return Net(name, [("I", driver_pin, "O"), far], caps, links)
 
 
 def link_net(name, driver_pin, port):

@@ -13,7 +13,7 @@ make check
 
 `make characterise` installs the project into `.venv` and characterises every cell of the specification for both kits (`ALL_CELLS_sky130A` and `ALL_CELLS_ihp-sg13g2` in the Makefile: inv_2, nand2_1, xor2_1, and2, mux2_1 and buf_8, where the and2 is and2_4 on sky130A and and2_1 on ihp-sg13g2). It writes into `build/lib/<kit>/` a table file `<cell>.mvtm.json` and a Liberty file `<cell>.lib` for each cell, one `characterise.csv` with the grid sizes, session and block counts, and times, and the library file of the kit, which joins the cell files under one header and is named as the kit's own file of the corner (`sky130_fd_sc_hd__tt_025C_1v80.lib`, `sg13g2_stdcell_typ_1p20V_25C.lib`). Each table file also holds the output capacitance C_o of every arc, which the characterisation fits on six RC load points of its own for the table current source. Each cell runs in one ngspice session, so the device models are loaded once per cell.
 
-`make check` is the test command, and `.ci/run` calls it. It installs, empties the ngspice cache and characterises the fixed list of CI cells (`CI_CELLS` in the Makefile: inv_2, nand2_1, xor2_1 and buf_8 of each kit), runs pytest in two processes side by side, runs the accuracy gates of MVTM and of the table current source on the CI cells (`make sweep`), times the CI cells on the committed SPEF nets in OpenSTA beside the drive methods after reading every net file back (`make sta-peer`), joins the rebuilt and the committed cells into each kit's library file and maps a 4-bit ripple-carry adder and an 8-bit parity tree onto it in Yosys, proves each mapped netlist equal to its design and times its longest path in OpenSTA (`make mapping`), checks the form, reasons and keys of the pending list (`signoff/pending`), runs both signoff configurations and prints the pending list at the end. CI rebuilds only the CI cells, to keep CI within the project's budget of 30 minutes on 2 idle cores from an empty cache. The last measured clean-clone run, at 1a3961d, took 21.8 min on 2 idle cores (install 49 s, characterise-ci 828 s, test 87 s, sweep 90 s, sta-peer 28 s, mapping 4 s, signoff 219 s). At 8db3e3c, before the sta-peer step, it took 18.3 min with the characterisation at 751 s, so most of the difference is the host's speed. The other cells are built by `make characterise`, and their Liberty is committed under `liberty/<kit>/` with the report of that run. Each signoff configuration reads the rebuilt CI cells from `build/lib/<kit>/` and the other cells from `liberty/<kit>/`, so signoff simulates every cell on every run, and compares each rebuilt cell with its committed sample.
+`make check` is the test command, and `.ci/run` calls it. It installs, empties the ngspice cache and characterises the fixed list of CI cells (`CI_CELLS` in the Makefile: inv_2, nand2_1, xor2_1 and buf_8 of each kit), runs pytest in two processes side by side, runs the accuracy gates of MVTM and of the table current source on the CI cells (`make sweep`), times the CI cells on the committed SPEF nets in OpenSTA beside the drive methods after reading every net file back (`make sta-peer`), joins the rebuilt and the committed cells into each kit's library file and maps a 4-bit ripple-carry adder and an 8-bit parity tree onto it in Yosys, proves each mapped netlist equal to its design and times its longest path in OpenSTA (`make mapping`), times whole paths of five or more cells on RC nets in OpenSTA against one ngspice run of each path, with OpenSTA's arrival at each gated path's end within 10 % of ngspice, and reads each path's SDF back (`make paths`), checks the form, reasons and keys of the pending list (`signoff/pending`), runs both signoff configurations and prints the pending list at the end. CI rebuilds only the CI cells, to keep CI within the project's budget of 30 minutes on 2 idle cores from an empty cache. The last measured clean-clone run, at 1a3961d, took 21.8 min on 2 idle cores (install 49 s, characterise-ci 828 s, test 87 s, sweep 90 s, sta-peer 28 s, mapping 4 s, signoff 219 s). At 8db3e3c, before the sta-peer step, it took 18.3 min with the characterisation at 751 s, so most of the difference is the host's speed. The other cells are built by `make characterise`, and their Liberty is committed under `liberty/<kit>/` with the report of that run. Each signoff configuration reads the rebuilt CI cells from `build/lib/<kit>/` and the other cells from `liberty/<kit>/`, so signoff simulates every cell on every run, and compares each rebuilt cell with its committed sample.
 
 ### What the machine needs
 
@@ -39,6 +39,7 @@ signoff ends with a verdict line. Only a last line of `SIGNOFF PASS` is signed o
 | `numthreshwave sweep --grid F1,F2 --kits K1,K2 [--cells A,B] [--tables D] [--out D] [--pending F] [--jobs N] [--report F]` | the grid files, the cells' table files, `signoff/pending` | `build/sweep/<kit>/results.csv`, histograms per kit, cell and figure, `build/sweep/summary.md` |
 | `numthreshwave library --kit K --out D [--from D1 --from D2]` | the cell Liberty files of D, or of D1 and D2 with a cell in both taken from D1 | `D/<library file of the kit>`, and OpenSTA's read of it in `D/opensta-read/` |
 | `numthreshwave map --design F1.v F2.v [--kits K1,K2] [--library D] [--out D] [--report F]` | the Verilog designs, the library file of each kit in `D/<kit>/` (default `build/library`) | per kit and design the Yosys scripts, the mapped netlist (`mapped.v`, `mapped.json`), the proof and the OpenSTA run under `build/mapping/<kit>/<design>/`, and `build/mapping/summary.md` |
+| `numthreshwave paths --kit K1,K2 [--paths F1 F2] [--library D] [--tables D] [--out D] [--jobs N] [--report F]` | the path files of `tests/cases/paths/` with their netlists and SPEF, each kit's library file in `D/<kit>/` (default `build/library`), the cells' table files | per kit `build/paths/<kit>/results.csv`, `summary.md`, and per path the OpenSTA runs, the SDF at each input slew and its read-back |
 | `numthreshwave sta-peer --net F1,F2 [--kits K1,K2] [--cells A,B] [--tables D] [--out D] [--jobs N] [--sweep-grid F1,F2] [--report F]` | the SPEF net files, the cells' table files and the Liberty beside them, the sweep's grid files | `build/sta-peer/results.csv`, `build/sta-peer/summary.md`, and per kit the OpenSTA design, script and output of each calculator and the read-back of every net file |
 
 After a characterisation, `make report` writes `build/report/characterise.md` (grids, session and block counts, times and the last signoff verdict of each kit, and the runner costs of `build/bench/sessions.md` where the benchmark has written it) and one PNG per cell under `build/report/plots/` with the T(V) waveforms at the middle slew and the refined grid. The committed `reports/characterise.md` is such a report and names the commit whose build made it.
@@ -55,17 +56,19 @@ After a characterisation, `make report` writes `build/report/characterise.md` (g
 
 `library` joins the cell files of a kit into one Liberty file with one header and the cells in name order. Every cell file names its table templates after its pins (`delay_A_X`) with axes of its own, so the joined file renames each template for its cell (`sky130_fd_sc_hd__xor2_1_delay_A_X`). A file whose header differs from the others, that holds other than one cell, that names a template it does not define, or that belongs to another kit stops the command. OpenSTA must then read the file with no warning and list exactly the cells written. `map` synthesises each design in Yosys (`synth`, then `abc -liberty` on the library file), requires every cell of the mapped netlist to be a written cell, proves the netlist equal to the design over the cells' Liberty functions after flattening (`equiv_make`, `equiv_simple`, `equiv_status -assert`), and reports the longest path that OpenSTA times on it with every input at 20 ps. A warning or error from Yosys, ABC or OpenSTA, or a proof with an unproven output, stops it. The user guide describes both.
 
+`paths` times each path of `tests/cases/paths/` (chains of five or more written cells on RC nets from the grid and held-out loads) for both input edges at 20 ps and 500 ps by one ngspice run of the whole path on the kit's transistor netlists, by OpenSTA with the library file and the path's SPEF under `dmp_ceff_elmore`, `dmp_ceff_two_pole` and `arnoldi`, and stage by stage by MVTM and the table current source where every cell of the path has a table. Its gate holds OpenSTA's `dmp_ceff_elmore` arrival at the end of every gated path within `path.arrival` (10 %) of ngspice. OpenSTA writes each path's SDF with six digits, and a fresh OpenSTA reads it back with no SPEF and must give the same arrival within 0.01 ps. It ends with status 1 when the gate fails or any run fails. `make paths` runs it in `make check`, and `make paths-all` runs every path by every method after `make characterise` with the report `build/report/paths.md`. The committed `reports/paths.md` is such a report. The user guide describes the path files, the runs and the outputs.
+
 ## Layout
 
 ```
 pyproject.toml  Makefile  README.md  .ci/run
 src/numthreshwave/        modules in three layers, each importing only its own layer and those below:
                           commands: cli, drive, sweep, gate, accuracy, report, current_report, risk, stapeer,
-                            library, mapping
+                            library, mapping, paths
                           methods and runs: mvtm, current, ceff, rc, spef, grid, axes, characterise, calibrate,
                             build, reference, testbench
-                          runner and data: spice, opensta, decks, cells, kits, tables, liberty, nldm, results,
-                            metrics, units, pending
+                          runner and data: spice, opensta, pathsta, decks, cells, kits, tables, liberty, nldm,
+                            results, metrics, units, pending
 src/numthreshwave/decks/  SPICE deck templates (*.sp)
 src/numthreshwave/tcl/    OpenSTA scripts (*.tcl)
 src/numthreshwave/yosys/  Yosys scripts (*.ys)

@@ -586,6 +586,104 @@ The flattening is needed because the proof does not look inside the cell modules
 
 The command prints, per kit and design, the cells that Yosys chose with the area, the number of `$equiv` cells proven, and the longest path with its arrival and the cells along it, and writes the same into `build/mapping/summary.md` (`--report FILE` also writes it elsewhere). The output ports carry no load. A warning or error from Yosys, ABC or OpenSTA (ABC's note that a network is combinational aside), a cell that is not in the library, an unproven or empty proof, or a missing library file stops it with status 2 and names the run's output file. Yosys runs with `TMPDIR=/tmp`, because its ABC hangs with a long temporary folder where `TERM` is unset, as in CI.
 
+## Whole timed paths
+
+A library is worth what a path timed with it is worth, so `numthreshwave paths` times whole chains of written cells on RC nets in OpenSTA and checks the arrival at the end against one ngspice run of the same path at transistor level. MVTM and the table current source time the same paths stage by stage beside it.
+
+### The path files
+
+A path file in `tests/cases/paths/` is a TOML file that names the kit and lists the stages in order. Each stage drives the next stage's arc input through its net, and the last stage drives the output port `out`. The path input is the port `in`.
+
+| key | meaning |
+|---|---|
+| `kit` | `sky130A` or `ihp-sg13g2` |
+| `gated` | `true` for a path of the gate, `false` for a path that is only reported |
+| `reason` | why a path is not gated, three words or more |
+| `[[stage]]` `cell` | the cell, full or short (`nand2_1`) |
+| `[[stage]]` `arc` | input and output pin (`A:Y`) |
+| `[[stage]]` `when` | the side state as `drive --when` takes it (`B=1`), for a cell with other inputs |
+| `[[stage]]` `net` | the stage's RC net as a load string, a pi load or a ladder with resistance |
+
+A path needs five stages or more. The committed paths take their nets from the loads of the RC grid and the held-out loads, each inside the driver's `max_capacitance` with the receiver's pin.
+
+| path | stages | gated |
+|---|---|---|
+| `sky130A_ci` | inv_2, nand2_1 A, xor2_1 A, buf_8, inv_2, nand2_1 B | yes |
+| `sky130A_mixed` | and2_4 A, mux2_1 S, inv_2, mux2_1 A1, xor2_1 B, buf_8 | yes |
+| `sky130A_merge` | as `sky130A_ci`, with xor2_1 in its other side state | no |
+| `sg13g2_ci` | inv_2, nand2_1 A, xor2_1 A, buf_8, inv_2, nand2_1 B | yes |
+| `sg13g2_mixed` | and2_1 A, mux2_1 S, inv_2, mux2_1 A1, xor2_1 B, buf_8 | yes |
+| `sg13g2_merge` | as `sg13g2_ci`, with xor2_1 in its other side state | no |
+
+The gated paths of a kit use every written cell of that kit. `tests/cases/paths/generate.py` writes the Verilog netlist (`<path>.v`, module `path_<path>`) and the SPEF (`<path>.spef`) beside each path file, taking the pins from the committed Liberty. The instances are `u1` to `uN`, the stage nets `n1` onwards, and every side input is a port of its own (`u2_B`). The SPEF holds every net, the input port's and the side inputs' included, each input net as a 1 mΩ link. A stage net runs from the driver pin through the load's nodes to the receiver's pin, so its far end carries Cf, and OpenSTA adds the receiver's pin capacitance from the library. `tests/test_paths.py` checks that the committed files are what the generator writes, so you change a path file and run `python3 tests/cases/paths/generate.py`, never the netlist or the SPEF.
+
+OpenSTA puts on a pin the largest slew over every timing group of the pin pair, whatever `set_case_analysis` holds (row P2 of the design review). A gated stage whose pin pair has several side states must therefore hold the state whose transition is the largest of the pair's conditional groups, at the stage's load with the receiver's pin and averaged over the slew axis and both output edges. The command refuses a gated path whose stage holds another state. The two `merge` paths put their xor2_1 stage in the other state on purpose and measure what the merging costs.
+
+### The runs
+
+For each path the command runs these, for both edges of the path input and input slews of 20 ps and 500 ps:
+
+| source | run |
+|---|---|
+| ngspice | One session per path on the kit's transistor netlists, with the models and corner of the characterisation. Every net is laid out node by node as the RC solver takes it, and every side input is a DC source. One transient per input edge and slew measures the input, output and slew thresholds at the input, at every driver pin and at every net's far end. |
+| OpenSTA | A fresh process per calculator (`dmp_ceff_elmore`, `dmp_ceff_two_pole` and `arnoldi`) on `src/numthreshwave/tcl/paths.tcl`, with the kit's library file, the netlist and the SPEF, the side inputs held by `set_case_analysis` and the output port unloaded. `report_checks -unconstrained -fields {slew cap input_pins} -digits 6` from the input port to the output port gives the arrival and slew at every pin. |
+| MVTM, current source | Stage by stage on the T(V, C) tables. The first stage's input is the path's ramp. Every later stage's input is the ramp through the previous far end's slew-threshold crossings, and its output arrival is that ramp's crossing of the input threshold plus the stage's gate delay. Each stage is solved on its net with the receiver's pin capacitance from the library added at the far end (`rise_capacitance` or `fall_capacitance` for the receiver's edge). |
+
+The ngspice transient stops after the path's settling time estimated from the library, and runs again with a longer tail when the output has not reached 98 % of the swing, at most three times. Its largest step is a hundredth of the shorter of the input ramp and the fastest stage transition. Every arrival counts from the input's crossing of the input threshold, and the arrival at a pin is taken at the input threshold on input pins and at the output threshold on driver pins and at the output port. The ngspice runs go to the worker pool while OpenSTA and the methods run.
+
+MVTM and the current source need the tables, which CI builds only for the CI cells (row P4 of the design review). So a method times a path only where every cell of the path has a table in `--tables`, and otherwise its column reads `not run` with the reason. In CI they time the `ci` and `merge` paths. `make paths-all` runs every path by every method after `make characterise`.
+
+### The SDF
+
+Under `dmp_ceff_elmore`, OpenSTA writes the path's SDF at each input slew (`write_sdf -digits 6`, because the default of 3 digits in ns moves a five-stage arrival by 0.42 ps). A fresh OpenSTA then reads the library file, the netlist and the SDF with no SPEF (`src/numthreshwave/tcl/sdf_readback.tcl`). `report_annotated_delay -report_unannotated` must show every cell and net arc annotated, because `read_sdf` gives no warning for a missing arc, and the arrival at the path's end for each edge must equal the first run's within 0.01 ps, with no warning.
+
+OpenSTA 3.1.0 writes a pin pair's unconditional `IOPATH` after its `COND` entries, and `read_sdf` applies an `IOPATH` without a condition to every timing group of the pair, so the slowest state's delay would replace the conditional ones (up to 147 ps on `sky130A_mixed`, row D8 of the design review). The command therefore moves the unconditional entries of each delay block ahead of the conditional ones before the read-back, and the SDF that it keeps, `<path>_20p.sdf` and `<path>_500p.sdf`, is the reordered one. OpenSTA's own file stays in the run folder.
+
+### The gate
+
+The arrival at the end of each gated path by OpenSTA under `dmp_ceff_elmore` must lie within `path.arrival` of `spec/accuracy.toml` (10 %) of ngspice, for both edges, both input slews and every gated path of both kits. It needs only the library file, the SPEF and ngspice, so it judges every path in CI. Like the other accuracy gates it can never stand on the pending list. The other calculators, MVTM and the current source are reported beside it.
+
+The command ends with status 1 when the gate fails. These fail it as well, on any path, gated or not:
+
+- an ngspice run that fails, or whose output does not reach 98 % of the swing after three tries,
+- an OpenSTA run that warns, stops or gives a report that the parser does not know, a pin missing from the path, or a driver that the SPEF leaves unannotated,
+- an SDF that does not read back within 0.01 ps or leaves an arc unannotated,
+- a stage that a method run on the path cannot solve, such as a slew outside the table or a load outside the solved range.
+
+A path file that cannot be read, a gated stage in the wrong side state, or a missing library file stops the command with status 2.
+
+### Running it
+
+`make paths` runs both kits in `make check`, after `make mapping`, on the library files in `build/library/`. `make paths-all` runs both kits on the library files and tables of `make characterise` in `build/lib/`, into `build/paths-all/`, and writes `build/report/paths.md`. The committed `reports/paths.md` is such a report. You run the command yourself with
+
+```
+numthreshwave paths --kit sky130A,ihp-sg13g2 --library build/lib
+```
+
+`--paths` takes path files (default: every file in `tests/cases/paths/`), `--tables` the folder of table files (default `build/lib`), `--library` the folder of library files, one subfolder per kit (default `build/library`), `--out` the output folder (default `build/paths`), `--jobs` the ngspice workers and `--report FILE` a file that joins the kits' summaries. The command prints each path's runs and, for every input edge and slew, the arrival at the end by ngspice and each source's error, and then the gate's verdict.
+
+### Outputs
+
+Per kit the command writes into `--out/<kit>/`:
+
+| output | contains |
+|---|---|
+| `results.csv` | one row per path, input edge, input slew and pin, with the columns below |
+| `summary.md` | the gate's verdict, the arrival at every path's end by every source with its error, the stage where each source's error grows most, the SDF read-back, and the cost of the merged slew on the `merge` path |
+| `<path>/<calculator>/` | the settings, script and output of each OpenSTA run |
+| `<path>/path_<path>_20p.sdf`, `..._500p.sdf` | the SDF at each input slew, and the read-back runs beside them |
+
+| column of `results.csv` | contains |
+|---|---|
+| `kit`, `path`, `gated` | the path |
+| `input_edge`, `slew_ps` | the edge and slew at the path input |
+| `pin` | `in`, each stage's input and output pin (`u2/A`, `u2/Y`), `out` |
+| `ngspice_arrival_ps`, `ngspice_slew_ps` | the reference |
+| `<source>_arrival_ps`, `<source>_slew_ps`, `<source>_error_ps` | for each OpenSTA calculator, `mvtm` and `current`, empty where the source did not run |
+| `mvtm_status`, `current_status` | `ok`, or why the method did not run or failed |
+
+OpenSTA's slew at a pin is the transition of its own ramp, and the other sources' slew is the time between the waveform's slew-threshold crossings.
+
 ## The ngspice runner
 
 A session is one `ngspice -p` process with one thread, held by a worker while it works on one cell. Cells are spread over a pool of worker processes. Each process claims a run folder of its own per kit, `build/run/<kit>/<n>`, by an exclusive lock on the folder's `.claim` file that it holds until it exits, taking the first free n from its worker number up. Two commands that share `build/` (a `drive` beside a `characterise`) therefore never source each other's circuits. Before a session starts, the runner writes the folder's `.spiceinit` (the kit's own for IHP, the project's short one for sky130), sets `HOME` to the run folder and sets `PDK` and `PDK_ROOT` for both kits. ngspice reads `./.spiceinit` and, when that is missing, `~/.spiceinit`, so an init file in your home or one left by the other kit can never reach a run. The session sources the cell's circuit once, which loads the models once per cell. Each block of commands is sent followed by an `echo` of a sentinel, and stdout and stderr are read up to the sentinel. Only whole `name = value` lines are taken as values, because pipe mode echoes every command after its prompt.
@@ -626,6 +724,7 @@ Set `NUMTHRESHWAVE_BUILD` to move `build/` elsewhere.
 | `sweep` | `make sweep`, the accuracy gates of MVTM and of the table current source on the CI cells (see The sweep and the accuracy gate) |
 | `sta-peer` | `make sta-peer`, the CI cells on every committed net file in OpenSTA under each calculator beside the drive methods, after every net file is read back (see OpenSTA as a peer). It gates nothing and fails only on an error. |
 | `mapping` | `make mapping`, the library file of each kit from the rebuilt and committed cells, and the adder and the parity tree mapped onto it, proven equal and timed (see Mapping a design with Yosys) |
+| `paths` | `make paths`, the path gate and the SDF read-back of every path of both kits, with MVTM and the table current source on the paths of CI cells (see Whole timed paths) |
 | `pending` | checks the form, reasons and keys of `signoff/pending` (see The pending list) |
 | `signoff` | `signoff run` on `signoff/sky130hd.toml` and `signoff/sg13g2.toml`, passing on `SIGNOFF PASS` or `SIGNOFF OPEN` |
 
@@ -672,7 +771,7 @@ The committed `reports/characterise.md` was written from the build of `make char
 | an arc and slew class on which MVTM misses, still solved by `drive` and `sweep` and printed as a listed miss until it passes | `numthreshwave:drive:KIT/CELL/ARC@CLASS` | `numthreshwave:drive:ihp-sg13g2/sg13g2_buf_8/A-X-fall@20p` |
 | an arc and slew class on which the table current source misses, in the same way | `numthreshwave:current:KIT/CELL/ARC@CLASS` | `numthreshwave:current:ihp-sg13g2/sg13g2_inv_2/A-Y-rise@20p` |
 | an arc whose C_o and its ac determination differ by more than a factor of 2 | `numthreshwave:current-co:KIT/CELL/ARC` | `numthreshwave:current-co:sky130A/sky130_fd_sc_hd__and2_4/A-X-fall_B1` |
-| a part of the specification not built yet | `numthreshwave:AREA:ITEM` | `numthreshwave:timing:whole_paths` |
+| a part of the specification not built yet | `numthreshwave:AREA:ITEM` | `numthreshwave:playback:ngspice` |
 | a shortcoming of signoff itself | any key, with a reason that starts with `tool:` | |
 
 signoff checks the rows with its own keys, the `present` rows among them, and refuses a row under which nothing fails. The project does not check those rows a second time and reads no Liberty for the list. `python -m numthreshwave.pending signoff/pending` (the `pending` step of `make check`) checks the form of every row and fails when
