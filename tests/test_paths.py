@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from numthreshwave import mvtm, paths, rc, tables, testbench
+from numthreshwave import kits, library, mvtm, paths, rc, spice, tables, testbench
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -235,3 +235,54 @@ def test_stage_slew_outside_the_table_fails():
         paths.solve_stage("mvtm", table, cell_tables, stage, 30e-12, stage.load)
     with pytest.raises(Exception, match="solved range"):
         paths.solve_stage("mvtm", table, cell_tables, stage, 20e-12, rc.parse_load("pi:Cn=20f,R=500,Cf=800f"))
+
+
+# the command's runs
+
+@pytest.fixture(scope="module")
+def library_folder(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("library")
+    for kit in ("sky130A", "ihp-sg13g2"):
+        library.write(kits.get(kit), [LIBERTY / kit], folder / kit)
+    return folder
+
+
+def test_failed_ngspice_run_fails_the_gate(library_folder, tmp_path, monkeypatch):
+    def broken(*_args):
+        raise paths.PathError("the path output reached only 12.0% of the swing, a test")
+
+    monkeypatch.setattr(paths, "reference", broken)
+    spec = paths.read_path(PATHS / "sky130A_ci.toml")
+    with spice.Pool(1) as pool:
+        [result] = paths.time_kit("sky130A", [spec], library_folder, tmp_path / "no-tables", tmp_path / "out", pool)
+    assert result.failures == ["ngspice: the path output reached only 12.0% of the swing, a test"]
+    assert set(result.sources) == set(paths.CALCULATORS) and len(result.readback) == 4
+    assert result.statuses["mvtm"].startswith("not run: no T(V, C) table of sky130_fd_sc_hd__inv_2")
+    found = paths.verdict([result], 10.0)
+    assert not found.passed and "gave 0 of 4 runs" in found.misses[0]
+    print(f"  {found.failures[0]}")
+
+
+def test_opensta_warning_fails_the_path(library_folder, tmp_path):
+    spec = paths.read_path(PATHS / "sg13g2_ci.toml")
+    spec.stages[1].side = {"C": 1}
+    resolved = paths.Resolved(spec, {}, [False] * len(spec.stages), {})
+    with pytest.raises(Exception, match="port 'u2_C' not found"):
+        paths.time_by_sta(resolved, paths.library_file(kits.get("ihp-sg13g2"), library_folder), tmp_path)
+
+
+def test_missing_library_file_fails(tmp_path):
+    with pytest.raises(paths.PathError, match="no library file .*sg13g2_stdcell_typ_1p20V_25C.lib"):
+        paths.library_file(kits.get("ihp-sg13g2"), tmp_path)
+
+
+def test_methods_that_cannot_solve_fail_the_path(tmp_path):
+    spec = paths.read_path(PATHS / "sky130A_ci.toml")
+    result = paths.PathResult(spec, paths.pin_names(spec))
+    resolved = paths.Resolved(spec, {}, [False, False, True, True, False, False],
+                              {(stage.number, edge): stage.load for stage in spec.stages for edge in paths.EDGES})
+    table_paths = {stage.cell: AND2_TABLE for stage in spec.stages}
+    paths.time_by_methods(testbench.setup("sky130A"), resolved, table_paths, result)
+    assert result.statuses["mvtm"].startswith("failed: ") and len(result.failures) == 2
+    assert not paths.verdict([result], 10.0).passed
+    print(f"  {result.failures[0]}")

@@ -422,8 +422,9 @@ def written_files(spec, library):
 
 # ngspice run of the whole path
 
-# largest step as a share of the shorter of the input ramp and the fastest stage edge
-STEPS_PER_EDGE = 100
+# Largest step as a share of the shorter of the input ramp and the fastest stage edge. A fiftieth
+# moved no arrival of sg13g2_ci by more than 0.1 ps against a 300th, at half the time of a hundredth.
+STEPS_PER_EDGE = 50
 
 # stop after the last estimated crossing, then a longer tail on each retry
 STOP_TRIES = (1.5, 3.0, 6.0)

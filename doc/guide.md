@@ -629,7 +629,7 @@ For each path the command runs these, for both edges of the path input and input
 | OpenSTA | A fresh process per calculator (`dmp_ceff_elmore`, `dmp_ceff_two_pole` and `arnoldi`) on `src/numthreshwave/tcl/paths.tcl`, with the kit's library file, the netlist and the SPEF, the side inputs held by `set_case_analysis` and the output port unloaded. `report_checks -unconstrained -fields {slew cap input_pins} -digits 6` from the input port to the output port gives the arrival and slew at every pin. |
 | MVTM, current source | Stage by stage on the T(V, C) tables. The first stage's input is the path's ramp. Every later stage's input is the ramp through the previous far end's slew-threshold crossings, and its output arrival is that ramp's crossing of the input threshold plus the stage's gate delay. Each stage is solved on its net with the receiver's pin capacitance from the library added at the far end (`rise_capacitance` or `fall_capacitance` for the receiver's edge). |
 
-The ngspice transient stops after the path's settling time estimated from the library, and runs again with a longer tail when the output has not reached 98 % of the swing, at most three times. Its largest step is a hundredth of the shorter of the input ramp and the fastest stage transition. Every arrival counts from the input's crossing of the input threshold, and the arrival at a pin is taken at the input threshold on input pins and at the output threshold on driver pins and at the output port. The ngspice runs go to the worker pool while OpenSTA and the methods run.
+The ngspice transient stops after the path's settling time estimated from the library, and runs again with a longer tail when the output has not reached 98 % of the swing, at most three times. Its largest step is a fiftieth of the shorter of the input ramp and the fastest stage transition, which moved no arrival of `sg13g2_ci` by more than 0.1 ps against a 300th. Every arrival counts from the input's crossing of the input threshold, and the arrival at a pin is taken at the input threshold on input pins and at the output threshold on driver pins and at the output port. The ngspice runs go to the worker pool while OpenSTA and the methods run.
 
 MVTM and the current source need the tables, which CI builds only for the CI cells (row P4 of the design review). So a method times a path only where every cell of the path has a table in `--tables`, and otherwise its column reads `not run` with the reason. In CI they time the `ci` and `merge` paths. `make paths-all` runs every path by every method after `make characterise`.
 
@@ -720,7 +720,7 @@ Set `NUMTHRESHWAVE_BUILD` to move `build/` elsewhere.
 |---|---|
 | `install` | creates `.venv` and installs the project with pytest |
 | `characterise-ci` | empties the ngspice cache and characterises the CI cells of both kits into `build/lib/<kit>/`, C_o of every arc included, printing the time per kit |
-| `test` | pytest on `tests/` in two processes side by side. The session, cell and reference tests (`TEST_SHARD` in the Makefile), which spend most of their time in ngspice, run in the second, whose output is printed after the first's, and every other test file runs in the first. The two share the ngspice cache, whose entries are written whole. The drive and sweep tests read the CI cells' tables from `build/lib/`. |
+| `test` | pytest on `tests/` in two processes side by side. The session, cell, reference and path reference tests (`TEST_SHARD` in the Makefile), which spend most of their time in ngspice, run in the second, whose output is printed after the first's, and every other test file runs in the first. The two share the ngspice cache, whose entries are written whole. The drive and sweep tests read the CI cells' tables from `build/lib/`. |
 | `sweep` | `make sweep`, the accuracy gates of MVTM and of the table current source on the CI cells (see The sweep and the accuracy gate) |
 | `sta-peer` | `make sta-peer`, the CI cells on every committed net file in OpenSTA under each calculator beside the drive methods, after every net file is read back (see OpenSTA as a peer). It gates nothing and fails only on an error. |
 | `mapping` | `make mapping`, the library file of each kit from the rebuilt and committed cells, and the adder and the parity tree mapped onto it, proven equal and timed (see Mapping a design with Yosys) |
