@@ -1,6 +1,7 @@
 # Whole timed paths
 
 import importlib.util
+import itertools
 from pathlib import Path
 
 import pytest
@@ -286,3 +287,28 @@ def test_methods_that_cannot_solve_fail_the_path(tmp_path):
     assert result.statuses["mvtm"].startswith("failed: ") and len(result.failures) == 2
     assert not paths.verdict([result], 10.0).passed
     print(f"  {result.failures[0]}")
+
+
+# the summary's figures
+
+def test_stage_where_the_error_grows_in_both_orders():
+    spec = paths.read_path(PATHS / "sky130A_ci.toml")
+    reference = paths.Arrivals("ngspice", [0.0] * 14, [0.0] * 14)
+    for grown, other in ((6, 3), (3, 6)):
+        # let each stage add its error at the next input pin, or at the output port
+        steps = [0.0] * 14
+        steps[2 * grown + 1], steps[2 * other + 1] = 5e-12, 2e-12
+        errors = list(itertools.accumulate(steps))
+        added, stage = paths.growth(reference, paths.Arrivals("mvtm", errors, [0.0] * 14), spec)
+        assert stage.number == grown and added == pytest.approx(5e-12)
+    print("  the stage that adds 5 ps is found before and after one that adds 2 ps")
+
+
+def test_merge_row_gives_the_cost_against_the_twin():
+    specs = paths.read_paths([PATHS / "sky130A_ci.toml", PATHS / "sky130A_merge.toml"])
+    gated, reported = result_of("x", 1000e-12, 950e-12, pins=14), result_of("y", 1000e-12, 980e-12, pins=14)
+    gated.spec, reported.spec = specs
+    assert paths.twin(reported.spec, specs) is gated.spec
+    rows = paths.merge_rows(reported, [gated, reported])
+    assert len(rows) == 4 and "u3 xor2_1 B=0" in rows[0]
+    assert "| -2.00 % | sky130A_ci -5.00 % | +3.00 % |" in rows[0]

@@ -52,10 +52,6 @@ class Stage:
     def side_port(self, pin):
         return f"{self.instance}_{pin}"
 
-    def text(self):
-        state = f", {drive.state_text(self.side)}" if self.side else ""
-        return f"{self.instance} {self.cell} {self.input} to {self.output}{state}"
-
 
 @dataclass
 class PathSpec:
@@ -434,10 +430,14 @@ SETTLED_SHARE = 0.98
 
 @dataclass
 class Node:
-    """A node of the path circuit whose crossings are measured, with the pins that sit on it."""
+    """A node of the path circuit whose crossings are measured: the input, or a stage's near or far end."""
     name: str
     stage: int
     end: str
+
+
+def far_node(stage):
+    return f"p_{stage.net}_{stage.load.sections}"
 
 
 def nodes(spec):
@@ -445,7 +445,7 @@ def nodes(spec):
     found = [Node("p_in", 0, "input")]
     for stage in spec.stages:
         found.append(Node(f"p_{stage.net}", stage.number, "near"))
-        found.append(Node(f"p_{stage.net}_{stage.load.sections}", stage.number, "far"))
+        found.append(Node(far_node(stage), stage.number, "far"))
     return found
 
 
@@ -458,8 +458,7 @@ def circuit(setup_, resolved, netlist_cells):
         sides.append(f"Vs_{stage.instance}_{pin.lower()} p_{stage.instance}_{pin.lower()} 0 dc {decks.number(value * vdd)}")
     for stage in spec.stages:
         cell = netlist_cells[stage.cell]
-        input_node = "p_in" if stage.number == 1 else f"p_{spec.stages[stage.number - 2].net}_" \
-                                                      f"{spec.stages[stage.number - 2].load.sections}"
+        input_node = "p_in" if stage.number == 1 else far_node(spec.stages[stage.number - 2])
         ports = []
         for port in cell.ports:
             role = cell.supplies.get(port)
@@ -972,14 +971,27 @@ def time_kit(kit_name, specs, library_folder, tables_folder, out, pool):
             continue
         result.reference = {key: reference_arrivals(setup_, spec, value) for key, value in crossings.items()}
         for (slew, edge), reference_ in result.reference.items():
-            line = [f"ngspice {reference_.arrivals[-1] * 1e12:.1f} ps"]
-            for source in SOURCES:
-                arrivals = result.sources.get(source, {}).get((slew, edge))
-                if arrivals is not None:
-                    error = arrivals.arrivals[-1] - reference_.arrivals[-1]
-                    line.append(f"{LABELS[source]} {100 * error / reference_.arrivals[-1]:+.2f} %")
-            log(f"paths: {spec.name} input {edge} at {slew * 1e12:g} ps: {', '.join(line)}")
+            log(f"paths: {spec.name} input {edge} at {slew * 1e12:g} ps, arrivals in ps with the error against ngspice")
+            for line in stage_lines(result, (slew, edge)):
+                log(f"  {line}")
     return results
+
+
+def stage_lines(result, key):
+    """Writes the arrival at every driver pin and at the output port by each source."""
+    reference_ = result.reference[key]
+    lines = []
+    for index, pin in enumerate(result.pins):
+        if index < 2 or (index % 2 == 1 and pin != OUTPUT_PORT):
+            continue
+        words = [f"{pin:<6} ngspice {reference_.arrivals[index] * 1e12:8.1f}"]
+        for source in SOURCES:
+            arrivals = result.sources.get(source, {}).get(key)
+            if arrivals is not None:
+                error = arrivals.arrivals[index] - reference_.arrivals[index]
+                words.append(f"{LABELS[source]} {arrivals.arrivals[index] * 1e12:8.1f} ({error * 1e12:+6.1f})")
+        lines.append(", ".join(words))
+    return lines
 
 
 def run(kit_names, files=None, library_folder=None, tables_folder=None, out=None, jobs=None, commit="", report=None,
