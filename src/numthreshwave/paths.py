@@ -8,8 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import cells, current, decks, drive, kits, metrics, mvtm, nldm, opensta, pathsta, rc, spef, spice, tables, \
-    testbench
+from . import cells, current, decks, drive, kits, metrics, mvtm, nldm, opensta, pathsta, rc, spef, spice, sweep, \
+    tables, testbench
 
 FOLDER = Path(__file__).resolve().parents[2] / "tests" / "cases" / "paths"
 SLEWS = (20e-12, 500e-12)
@@ -1078,7 +1078,8 @@ def summary(kit_name, results, kit_verdict, pct, commit, library_path, tables_fo
     """Writes the kit's summary: the arrival at every path's end by every source, the gate, and where errors grow."""
     lines = [f"# Whole timed paths on {kit_name}", "",
              f"Written by `{command}` at {commit or 'an unknown commit'}, with the library file "
-             f"{library_path} and the T(V, C) tables in {tables_folder}. Each path ran once in ngspice on the kit's "
+             f"{library_path} and the T(V, C) tables in {sweep.tables_run(tables_folder, kit_name)}. "
+             f"Each path ran once in ngspice on the kit's "
              f"transistor netlists for each input edge at input slews of "
              f"{' and '.join(f'{slew * 1e12:g} ps' for slew in SLEWS)}. OpenSTA timed it with the library file and "
              f"the path's SPEF in a fresh process per calculator, and MVTM and the table current source timed it "
