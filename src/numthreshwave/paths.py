@@ -762,7 +762,6 @@ class PathResult:
     sources: dict = field(default_factory=dict)
     statuses: dict = field(default_factory=dict)
     readback: list = field(default_factory=list)
-    merged: dict = field(default_factory=dict)
     failures: list = field(default_factory=list)
 
 

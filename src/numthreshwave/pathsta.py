@@ -66,10 +66,7 @@ def time_path(netlist, spef_file, top, library_file, holds, pins, calculator, fo
 def read_run(text, where, pins, slews):
     """Reads the annotation and the path of every slew and edge from the output of a path run."""
     parts = opensta.sections(text, where)
-    annotations = [lines for kind, _words, lines, _number in parts if kind == "annotation"]
-    if len(annotations) != 1:
-        raise StaError(f"{where}: {len(annotations)} annotation sections, not one")
-    opensta.parse_annotation(annotations[0], where)
+    opensta.parse_annotation(only_section(parts, "annotation", where), where)
     found = {}
     for kind, words, lines, number in parts:
         if kind in ("annotation", "end"):
@@ -85,6 +82,14 @@ def read_run(text, where, pins, slews):
     if absent:
         raise StaError(f"{where}: no path at {', '.join(absent)}")
     return found
+
+
+def only_section(parts, kind, where):
+    """Gives the lines of the one section of a kind; none or several fail."""
+    found = [lines for name, _words, lines, _number in parts if name == kind]
+    if len(found) != 1:
+        raise StaError(f"{where}: {len(found)} {kind} sections, not one")
+    return found[0]
 
 
 def hold_words(holds):
@@ -169,10 +174,7 @@ def sdf_readback(netlist, top, library_file, holds, pins, sdf_file, slew, folder
 
     # read the annotation report, then one path per edge
     parts = opensta.sections(text, where)
-    reports = [lines for kind, _words, lines, _number in parts if kind == "sdf"]
-    if len(reports) != 1:
-        raise StaError(f"{where}: {len(reports)} SDF annotation sections, not one")
-    opensta.parse_sdf_annotation(reports[0], where)
+    opensta.parse_sdf_annotation(only_section(parts, "sdf", where), where)
     found = {}
     for kind, words, lines, number in parts:
         if kind in ("sdf", "end"):
