@@ -1135,8 +1135,11 @@ def summary(kit_name, results, kit_verdict, pct, commit, library_path, tables_fo
     if merged:
         lines += ["", "## What OpenSTA's merging of slews costs", "",
                   "These paths put a stage in the side state of the smaller transition. OpenSTA hands on the largest "
-                  "slew over the pin pair's timing groups, so its slew at that stage's output is the other state's. "
-                  "The last column is the path's end error less that of its gated twin.", "",
+                  "slew over the pin pair's timing groups, so its slew at that stage's output is the other state's, "
+                  "against ngspice's slew of the state that runs. The last column is the path's end error less that "
+                  "of its gated twin. Every stage after the changed one switches on the other edge in the twin, so "
+                  "that column holds those stages' own differences as well, and the two slews measure the merging "
+                  "alone.", "",
                   "| path | stage | input | slew ps | OpenSTA slew at the output pin ps | ngspice ps | end error | "
                   "gated twin | cost |", "|---|---|---|---|---|---|---|---|---|"]
         lines += merged
