@@ -929,24 +929,43 @@ def time_by_methods(setup_, resolved, table_paths, result, slews=SLEWS):
         result.statuses[method] = "ok"
 
 
-def time_kit(kit_name, specs, library_folder, tables_folder, out, pool):
-    """Times every path of one kit by ngspice, OpenSTA and the methods; gives a PathResult per path."""
+@dataclass
+class KitRun:
+    """One kit's paths resolved against its library file, with their ngspice runs started."""
+    kit: kits.Kit
+    library_path: Path
+    setup: testbench.Setup
+    resolved: list
+    futures: dict
+
+
+def start_kit(kit_name, specs, library_folder, pool):
+    """Resolves a kit's paths and sends each one's ngspice run to the pool."""
     kit = kits.get(kit_name)
     library_path = library_file(kit, library_folder)
     library = Library(kit.name, library_path)
     setup_ = testbench.setup(kit.name)
     resolved = [resolve(spec, library) for spec in specs]
     netlist_cells = {stage.cell: cells.load(kit.name, stage.cell) for spec in specs for stage in spec.stages}
-    log(f"paths: {kit.name}, {len(specs)} paths on {library_path}")
-
-    # start every ngspice run, then time by OpenSTA and the methods meanwhile
     futures = {item.spec.name: pool.submit_call(reference, setup_, item, netlist_cells) for item in resolved}
+    return KitRun(kit, library_path, setup_, resolved, futures)
+
+
+def time_kit(kit_name, specs, library_folder, tables_folder, out, pool):
+    """Times every path of one kit by ngspice, OpenSTA and the methods; gives a PathResult per path."""
+    return finish_kit(start_kit(kit_name, specs, library_folder, pool), tables_folder, out)
+
+
+def finish_kit(started, tables_folder, out):
+    """Times a kit's paths by OpenSTA and the methods while ngspice runs, then collects the ngspice runs."""
+    kit, setup_ = started.kit, started.setup
+    log(f"paths: {kit.name}, {len(started.resolved)} paths on {started.library_path}")
     results = []
-    for item in resolved:
+    for item in started.resolved:
         spec = item.spec
         result = PathResult(spec, pin_names(spec))
         try:
-            result.sources, result.readback = time_by_sta(item, library_path, Path(out) / kit.name / spec.name)
+            result.sources, result.readback = time_by_sta(item, started.library_path, Path(out) / kit.name / spec.name)
             log(f"paths: {spec.name}: OpenSTA timed it under {', '.join(CALCULATORS)}; the SDF read back within 0.01 ps")
         except (opensta.StaError, PathError) as error:
             result.failures.append(f"OpenSTA: {error}")
@@ -963,7 +982,7 @@ def time_kit(kit_name, specs, library_folder, tables_folder, out, pool):
     for result in results:
         spec = result.spec
         try:
-            crossings = futures[spec.name].result()
+            crossings = started.futures[spec.name].result()
         except (PathError, spice.SpiceError) as error:
             result.failures.append(f"ngspice: {error}")
             log(f"paths: {spec.name}: the ngspice run failed: {error}")
@@ -1002,12 +1021,15 @@ def run(kit_names, files=None, library_folder=None, tables_folder=None, out=None
     library_folder = Path(library_folder or spice.BUILD / "library")
     tables_folder = Path(tables_folder or drive.tables_folder())
     texts, everything = [], []
+    for kit_name in kit_names:
+        if not any(spec.kit == kit_name for spec in specs):
+            raise PathError(f"no path file of {kit_name} among {', '.join(str(spec.file) for spec in specs)}")
     with spice.Pool(jobs) as pool:
-        for kit_name in kit_names:
-            chosen = [spec for spec in specs if spec.kit == kit_name]
-            if not chosen:
-                raise PathError(f"no path file of {kit_name} among {', '.join(str(spec.file) for spec in specs)}")
-            results = time_kit(kit_name, chosen, library_folder, tables_folder, out, pool)
+        # send the ngspice runs of every kit first, so that no worker waits on another kit's OpenSTA runs
+        started = [start_kit(kit_name, [spec for spec in specs if spec.kit == kit_name], library_folder, pool)
+                   for kit_name in kit_names]
+        for kit_name, kit_run in zip(kit_names, started):
+            results = finish_kit(kit_run, tables_folder, out)
             everything += results
             kit_verdict = verdict(results, pct)
             folder = out / kit_name
