@@ -2,7 +2,7 @@
 
 ## sky130A
 
-Written by `numthreshwave paths --kit sky130A,ihp-sg13g2 --library build/lib --out build/paths-all --jobs 6 --report build/report/paths.md` at 53026ae, with the library file build/lib/sky130A/sky130_fd_sc_hd__tt_025C_1v80.lib and the T(V, C) tables in build/lib/sky130A from `numthreshwave characterise --kit sky130A --cells inv_2,nand2_1,xor2_1,and2_4,mux2_1,buf_8 --out build/lib/sky130A --jobs 6` at 2939b53. Each path ran once in ngspice on the kit's transistor netlists for each input edge at input slews of 20 ps and 500 ps. OpenSTA timed it with the library file and the path's SPEF in a fresh process per calculator, and MVTM and the table current source timed it stage by stage. Arrivals are in ps from the input's crossing, with the error against ngspice.
+Written by `numthreshwave paths --kit sky130A,ihp-sg13g2 --library build/lib --out build/paths-all --jobs 6 --report build/report/paths.md` at 1212ae5, with the library file build/lib/sky130A/sky130_fd_sc_hd__tt_025C_1v80.lib and the T(V, C) tables in build/lib/sky130A from `numthreshwave characterise --kit sky130A --cells inv_2,nand2_1,xor2_1,and2_4,mux2_1,buf_8 --out build/lib/sky130A --jobs 6` at 1212ae5. Each path ran once in ngspice on the kit's transistor netlists for each input edge at input slews of 20 ps and 500 ps. OpenSTA timed it with the library file and the path's SPEF in a fresh process per calculator, and MVTM and the table current source timed it stage by stage. Arrivals are in ps from the input's crossing, with the error against ngspice.
 
 Gate: the arrival at the end of each gated path by OpenSTA with dmp_ceff_elmore lies within 10 % of ngspice. Verdict: PASS, 2 gated paths, worst -4.50 % on sky130A_ci input fall at 20 ps.
 
@@ -63,7 +63,7 @@ OpenSTA wrote each path's SDF under dmp_ceff_elmore (`write_sdf -digits 6`), and
 
 ### What OpenSTA's merging of slews costs
 
-These paths put a stage in the side state of the smaller transition. OpenSTA hands on the largest slew over the pin pair's timing groups, so its slew at that stage's output is the other state's. The last column is the path's end error less that of its gated twin.
+These paths put a stage in the side state of the smaller transition. OpenSTA hands on the largest slew over the pin pair's timing groups, so its slew at that stage's output is the other state's, against ngspice's slew of the state that runs. The last column is the path's end error less that of its gated twin. Every stage after the changed one switches on the other edge in the twin, so that column holds those stages' own differences as well, and the two slews measure the merging alone.
 
 | path | stage | input | slew ps | OpenSTA slew at the output pin ps | ngspice ps | end error | gated twin | cost |
 |---|---|---|---|---|---|---|---|---|
@@ -74,7 +74,7 @@ These paths put a stage in the side state of the smaller transition. OpenSTA han
 
 ## ihp-sg13g2
 
-Written by `numthreshwave paths --kit sky130A,ihp-sg13g2 --library build/lib --out build/paths-all --jobs 6 --report build/report/paths.md` at 53026ae, with the library file build/lib/ihp-sg13g2/sg13g2_stdcell_typ_1p20V_25C.lib and the T(V, C) tables in build/lib/ihp-sg13g2 from `numthreshwave characterise --kit ihp-sg13g2 --cells inv_2,nand2_1,xor2_1,and2_1,mux2_1,buf_8 --out build/lib/ihp-sg13g2 --jobs 6` at 2939b53 with uncommitted changes. Each path ran once in ngspice on the kit's transistor netlists for each input edge at input slews of 20 ps and 500 ps. OpenSTA timed it with the library file and the path's SPEF in a fresh process per calculator, and MVTM and the table current source timed it stage by stage. Arrivals are in ps from the input's crossing, with the error against ngspice.
+Written by `numthreshwave paths --kit sky130A,ihp-sg13g2 --library build/lib --out build/paths-all --jobs 6 --report build/report/paths.md` at 1212ae5, with the library file build/lib/ihp-sg13g2/sg13g2_stdcell_typ_1p20V_25C.lib and the T(V, C) tables in build/lib/ihp-sg13g2 from `numthreshwave characterise --kit ihp-sg13g2 --cells inv_2,nand2_1,xor2_1,and2_1,mux2_1,buf_8 --out build/lib/ihp-sg13g2 --jobs 6` at 1212ae5. Each path ran once in ngspice on the kit's transistor netlists for each input edge at input slews of 20 ps and 500 ps. OpenSTA timed it with the library file and the path's SPEF in a fresh process per calculator, and MVTM and the table current source timed it stage by stage. Arrivals are in ps from the input's crossing, with the error against ngspice.
 
 Gate: the arrival at the end of each gated path by OpenSTA with dmp_ceff_elmore lies within 10 % of ngspice. Verdict: PASS, 2 gated paths, worst -7.78 % on sg13g2_ci input fall at 20 ps.
 
@@ -135,7 +135,7 @@ OpenSTA wrote each path's SDF under dmp_ceff_elmore (`write_sdf -digits 6`), and
 
 ### What OpenSTA's merging of slews costs
 
-These paths put a stage in the side state of the smaller transition. OpenSTA hands on the largest slew over the pin pair's timing groups, so its slew at that stage's output is the other state's. The last column is the path's end error less that of its gated twin.
+These paths put a stage in the side state of the smaller transition. OpenSTA hands on the largest slew over the pin pair's timing groups, so its slew at that stage's output is the other state's, against ngspice's slew of the state that runs. The last column is the path's end error less that of its gated twin. Every stage after the changed one switches on the other edge in the twin, so that column holds those stages' own differences as well, and the two slews measure the merging alone.
 
 | path | stage | input | slew ps | OpenSTA slew at the output pin ps | ngspice ps | end error | gated twin | cost |
 |---|---|---|---|---|---|---|---|---|
