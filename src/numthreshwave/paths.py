@@ -898,11 +898,10 @@ def time_by_sta(resolved, library_path, folder, slews=SLEWS):
     sources, readback = {}, []
     for calculator in CALCULATORS:
         timed = pathsta.time_path(netlist, parasitic, spec.top, library_path, holds, pins, calculator,
-                                  Path(folder) / calculator, slews, sdf=calculator == DEFAULT_CALCULATOR)
+                                  folder, slews, sdf=calculator == DEFAULT_CALCULATOR)
         sources[calculator] = {key: sta_arrivals(calculator, points, pins) for key, points in timed.points.items()}
         for slew, sdf_file in timed.sdf.items():
-            read = pathsta.sdf_readback(netlist, spec.top, library_path, holds, pins, sdf_file, slew,
-                                        Path(folder) / f"readback_{slew * 1e12:g}p")
+            read = pathsta.sdf_readback(netlist, spec.top, library_path, holds, pins, sdf_file, slew, folder)
             for edge in EDGES:
                 first = timed.points[(slew, edge)][-1].arrival
                 again = read[edge][-1].arrival

@@ -670,8 +670,9 @@ Per kit the command writes into `--out/<kit>/`:
 |---|---|
 | `results.csv` | one row per path, input edge, input slew and pin, with the columns below |
 | `summary.md` | the gate's verdict, the arrival at every path's end by every source with its error, the stage where each source's error grows most, the SDF read-back, and the cost of the merged slew on the `merge` path |
-| `<path>/<calculator>/` | the settings, script and output of each OpenSTA run |
-| `<path>/path_<path>_20p.sdf`, `..._500p.sdf` | the SDF at each input slew, and the read-back runs beside them |
+| `<path>/<calculator>/` | the settings, script and output of each OpenSTA run, with OpenSTA's own SDF under `dmp_ceff_elmore` |
+| `<path>/path_<path>_20p.sdf`, `..._500p.sdf` | the SDF at each input slew as the read-back takes it |
+| `<path>/readback_path_<path>_20p/`, `..._500p/` | the settings, script and output of each read-back |
 
 | column of `results.csv` | contains |
 |---|---|
