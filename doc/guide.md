@@ -629,7 +629,7 @@ For each path the command runs these, for both edges of the path input and input
 | OpenSTA | A fresh process per calculator (`dmp_ceff_elmore`, `dmp_ceff_two_pole` and `arnoldi`) on `src/numthreshwave/tcl/paths.tcl`, with the kit's library file, the netlist and the SPEF, the side inputs held by `set_case_analysis` and the output port unloaded. `report_checks -unconstrained -fields {slew cap input_pins} -digits 6` from the input port to the output port gives the arrival and slew at every pin. |
 | MVTM, current source | Stage by stage on the T(V, C) tables. The first stage's input is the path's ramp. Every later stage's input is the ramp through the previous far end's slew-threshold crossings, and its output arrival is that ramp's crossing of the input threshold plus the stage's gate delay. Each stage is solved on its net with the receiver's pin capacitance from the library added at the far end (`rise_capacitance` or `fall_capacitance` for the receiver's edge). |
 
-The ngspice transient stops after the path's settling time estimated from the library, and runs again with a longer tail when the output has not reached 98 % of the swing, at most three times. Its largest step is a fiftieth of the shorter of the input ramp and the fastest stage transition, which moved no arrival of `sg13g2_ci` by more than 0.1 ps against a 300th. Every arrival counts from the input's crossing of the input threshold, and the arrival at a pin is taken at the input threshold on input pins and at the output threshold on driver pins and at the output port. The ngspice runs go to the worker pool while OpenSTA and the methods run.
+The ngspice transient stops after the path's settling time estimated from the library, and runs again with a longer tail when the output has not reached 98 % of the swing, at most three times. Its largest step is a fiftieth of the shorter of the input ramp and the fastest stage transition, which moved no arrival of `sg13g2_ci` by more than 0.1 ps against a 300th. Every arrival counts from the input's crossing of the input threshold, and the arrival at a pin is taken at the input threshold on input pins and at the output threshold on driver pins and at the output port. The ngspice runs of every kit go to the worker pool first, and OpenSTA and the methods run while they do.
 
 MVTM and the current source need the tables, which CI builds only for the CI cells (row P4 of the design review). So a method times a path only where every cell of the path has a table in `--tables`, and otherwise its column reads `not run` with the reason. In CI they time the `ci` and `merge` paths. `make paths-all` runs every path by every method after `make characterise`.
 
@@ -637,7 +637,7 @@ MVTM and the current source need the tables, which CI builds only for the CI cel
 
 Under `dmp_ceff_elmore`, OpenSTA writes the path's SDF at each input slew (`write_sdf -digits 6`, because the default of 3 digits in ns moves a five-stage arrival by 0.42 ps). A fresh OpenSTA then reads the library file, the netlist and the SDF with no SPEF (`src/numthreshwave/tcl/sdf_readback.tcl`). `report_annotated_delay -report_unannotated` must show every cell and net arc annotated, because `read_sdf` gives no warning for a missing arc, and the arrival at the path's end for each edge must equal the first run's within 0.01 ps, with no warning.
 
-OpenSTA 3.1.0 writes a pin pair's unconditional `IOPATH` after its `COND` entries, and `read_sdf` applies an `IOPATH` without a condition to every timing group of the pair, so the slowest state's delay would replace the conditional ones (up to 147 ps on `sky130A_mixed`, row D8 of the design review). The command therefore moves the unconditional entries of each delay block ahead of the conditional ones before the read-back, and the SDF that it keeps, `<path>_20p.sdf` and `<path>_500p.sdf`, is the reordered one. OpenSTA's own file stays in the run folder.
+OpenSTA 3.1.0 writes a pin pair's unconditional `IOPATH` after its `COND` entries, and `read_sdf` applies an `IOPATH` without a condition to every timing group of the pair, so the slowest state's delay would replace the conditional ones (up to 147 ps on `sky130A_mixed`, row D8 of the design review). The command therefore moves the unconditional entries of each delay block ahead of the conditional ones before the read-back, and the SDF that it keeps, `path_<path>_20p.sdf` and `path_<path>_500p.sdf`, is the reordered one. OpenSTA's own file stays in the run folder.
 
 ### The gate
 
