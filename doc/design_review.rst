@@ -204,7 +204,7 @@ The design review of the architecture found seven faults (rows 1 to 7), a second
      - medium
      - The RC solver steps the chain in its modes instead of by a matrix exponential, and takes a single node in scalars, which makes an MVTM solve on a pi load about six times cheaper, in the sweep and in the characterisation's pre-pass. The current source costs 0.8 to 1.2 times MVTM a solve (``bench/drive.py``), pytest runs in two processes side by side, and sky130 sessions load a copy of the model section whose FET models keep only the two devices of the cell library, which cuts a model load from 5 to 8 s to about 1 s with byte-equal tables.
      - The CI time per step in the closing note and ``reports/drive-bench.md``. CI on a clean clone on 2 idle cores took 31.4 min at 965f7cc, with the test step at 353 s, and 26.9 min at cf736dc, where pytest runs in two processes side by side (install 63 s, characterisation of the CI cells with C_o 893 s, tests 192 s, sweep 164 s, signoff 292 s). With the trimmed sky130 models at a4c9ae8 the tests took 148 s and the sweep 117 s, but the host ran slower (characterisation 1234 s, signoff 361 s), and the whole run took 32.5 min. At 8db3e3c a clean clone took 18.3 min (install 52 s, characterisation of the CI cells with C_o 751 s, tests 41 s, sweep 60 s, signoff 186 s), and the characterisation ran 1.66 times faster than at 3152080 with the same work, so the host's speed sets most of the spread.
-     - Met at 8db3e3c and 1a3961d to 4db95e3 (18.3 to 27.7 min). Over at 66c3a8e, where a clean clone took 32.2 min with the characterisation of the CI cells 1.40 times and signoff 1.60 times slower than at 2939b53 for the same work, so the ``numthreshwave:budget:ci_time`` row is on the list again.
+     - Met at 8db3e3c and 1a3961d to 4db95e3 (18.3 to 27.7 min). Over at 66c3a8e, where a clean clone took 32.2 min with the characterisation of the CI cells 1.40 times and signoff 1.60 times slower than at 2939b53 for the same work, and met again at e89979e (25.6 min) with the same steps, so the budget holds only while the host runs at its faster speed and the ``numthreshwave:budget:ci_time`` row is on the list again.
    * - P1
      - sky130 nand2_1 on the SPEF of ``pi:Cn=20f,R=500,Cf=480f`` to a port with ``set_load 0``. ``report_dcalc`` from the driver pin to the port prints nothing under any calculator, and the ``Slew =`` line of the arc gives the table's slew at Ceff (3.315 ns) where OpenSTA puts 3.685 ns on the driver pin. ``dmp_ceff_two_pole`` set after another calculator in the same process gives a wire delay of 0, ``prima`` gives exactly the figures of ``dmp_ceff_elmore``, the default digits in ns are too coarse for the comparison, and ``report_parasitic_annotation`` finds the input nets unannotated. A peer read from these reports would compare the wrong figures with no error.
      - high
