@@ -1,6 +1,5 @@
 # Whole timed paths
 
-import csv
 import re
 import tomllib
 from dataclasses import dataclass, field
@@ -10,10 +9,11 @@ import numpy as np
 
 from . import cells, current, decks, drive, kits, metrics, mvtm, nldm, opensta, pathsta, rc, spef, spice, sweep, \
     tables, testbench
+from .results import write_results
 
 FOLDER = Path(__file__).resolve().parents[2] / "tests" / "cases" / "paths"
 SLEWS = (20e-12, 500e-12)
-EDGES = ("rise", "fall")
+EDGES = pathsta.EDGES
 MIN_STAGES = 5
 INPUT_PORT = "in"
 OUTPUT_PORT = "out"
@@ -489,12 +489,15 @@ def circuit(setup_, resolved, netlist_cells):
     return decks.template("path.sp").substitute(fields)
 
 
+def input_share(setup_, edge):
+    level = setup_.input_threshold(edge) / setup_.vdd
+    return round(level if edge == "rise" else 1.0 - level, 4)
+
+
 def node_shares(setup_, edge):
     """The shares of the swing measured on a node of one edge: the input and output thresholds and the slew thresholds."""
     thresholds = tables.thresholds_for(setup_.header, edge)
-    level = setup_.input_threshold(edge) / setup_.vdd
-    level = round(level if edge == "rise" else 1.0 - level, 4)
-    return sorted({level, thresholds["output"], thresholds["slew_low"], thresholds["slew_high"]})
+    return sorted({input_share(setup_, edge), thresholds["output"], thresholds["slew_low"], thresholds["slew_high"]})
 
 
 def node_edges(resolved, input_edge):
@@ -565,8 +568,7 @@ def parse_run(setup_, resolved, slew, input_edge, values, stop, tries, name="p0"
             raise PathError(f"{where}: the crossings of node {node.name} are not in order")
         times.append(crossing)
     # count from the input's crossing of its threshold
-    level = setup_.input_threshold(input_edge) / vdd
-    origin = times[0][round(level if input_edge == "rise" else 1.0 - level, 4)]
+    origin = times[0][input_share(setup_, input_edge)]
     times = [{share: time - origin for share, time in crossing.items()} for crossing in times]
     for index, node in enumerate(found):
         if node.end == "far" and any(times[index][share] < times[index - 1][share] for share in times[index]):
@@ -694,11 +696,6 @@ def solve_stage(method, table, cell_tables, stage, slew, load):
                         f"table's slew axis, {table.slews[0] * 1e12:g} to {table.slews[-1] * 1e12:g} ps")
     drive.check_range(cell_tables, stage.output, load)
     return SOLVERS[method](table, slew, load)
-
-
-def input_share(setup_, edge):
-    level = setup_.input_threshold(edge) / setup_.vdd
-    return round(level if edge == "rise" else 1.0 - level, 4)
 
 
 def solve_path(setup_, resolved, cell_tables, method, slew, input_edge):
@@ -1034,7 +1031,7 @@ def run(kit_names, files=None, library_folder=None, tables_folder=None, out=None
             folder = out / kit_name
             folder.mkdir(parents=True, exist_ok=True)
             rows = [row for result in results for row in records(kit_name, result)]
-            write_results(rows, folder / "results.csv")
+            write_results(rows, folder / "results.csv", COLUMNS)
             text = summary(kit_name, results, kit_verdict, pct, commit, library_file(kits.get(kit_name), library_folder),
                            tables_folder, command)
             (folder / "summary.md").write_text(text)
@@ -1043,13 +1040,6 @@ def run(kit_names, files=None, library_folder=None, tables_folder=None, out=None
         Path(report).parent.mkdir(parents=True, exist_ok=True)
         Path(report).write_text(report_text(texts, commit))
     return verdict(everything, pct), everything
-
-
-def write_results(rows, path):
-    with open(path, "w", newline="") as handle:
-        writer = csv.DictWriter(handle, COLUMNS, lineterminator="\n")
-        writer.writeheader()
-        writer.writerows(rows)
 
 
 def cell_text(reference, arrivals):
