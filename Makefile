@@ -22,8 +22,8 @@ NUMTHRESHWAVE := $(VENV)/bin/numthreshwave
 
 GRIDS := tests/cases/rc_grid.csv,tests/cases/rc_heldout.csv
 
-.PHONY: install characterise characterise-ci liberty test sweep sweep-all sta-peer sta-peer-all mapping paths paths-all \
-  pending signoff check report
+.PHONY: install characterise characterise-ci liberty test sweep sweep-all playback sta-peer sta-peer-all mapping paths \
+  paths-all pending signoff check report
 
 install: $(INSTALLED)
 
@@ -104,6 +104,12 @@ sweep-all: install
 	  --out build/report/current-source.md; \
 	exit $$status
 
+# Play the table current source back in ngspice as a table2D source on nand2_1 of each kit
+# Both edges of A to Y at 20 ps on the specification's load, against the project's solve.
+playback: install
+	$(NUMTHRESHWAVE) playback --kit $$(tr " " , <<< "$(KITS)") --cell nand2_1 --arc A:Y:rise,A:Y:fall --slew 20p \
+	  --load pi:Cn=20f,R=500,Cf=480f --report build/report/playback.md
+
 # Time the CI cells on the SPEF nets by OpenSTA under each calculator beside the drive methods
 # Each net file is read back first. Points that make sweep ran come from the ngspice cache.
 NETS := tests/cases/net_*.spef
@@ -166,7 +172,7 @@ signoff:
 check:
 	@failed=0; \
 	summary=(); \
-	for step in install characterise-ci test sweep sta-peer mapping paths pending signoff; do \
+	for step in install characterise-ci test sweep playback sta-peer mapping paths pending signoff; do \
 	  echo "check: $$step"; \
 	  start=$$(date +%s); \
 	  if $(MAKE) --no-print-directory $$step; then result=passed; else result=failed; failed=1; fi; \

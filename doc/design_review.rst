@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the architecture found seven faults (rows 1 to 7), a second review added three cases (rows S1 to S3), and the review of the change to one ngspice session per cell found six faults (rows R1 to R6). Rows D1 and D2 are faults found while the MVTM solve, the ngspice reference and the drive command were built, and rows D3 to D5 while the remaining cells were characterised (issue 4). Rows D6 and D7 are defects found by running the written library as a user would, and rows M2 and M4 are two findings of the review of the driver methods and the load range. All four are fixed by the load range work (issue 15). Rows M1, M3 and M8 are findings of the same review that the sweep and its accuracy gate cover (issue 16), and rows M5 to M7 and M9 are those that the table current source covers (issue 17). Rows P1 and P2 are findings of the review of the OpenSTA peer, paths, playback and the next release, which the OpenSTA peer covers (issue 23), row P3 is the finding of the same review that the library file and the Yosys mapping cover (issue 24), and row P4 is the one that the whole timed paths cover (issue 25), with row D8, a defect of OpenSTA's SDF that they found. The whole paths also close the path part of row P2. A row is fixed when its fix is in the code and the test or run that covers it is part of ``make check``. Parts that are not built yet stand on the pending list. Issue numbers refer to the project's issue list, in which issue 3 is the MVTM solve, issue 5 the sweep as first planned and issue 16 the sweep that replaced it.
+The design review of the architecture found seven faults (rows 1 to 7), a second review added three cases (rows S1 to S3), and the review of the change to one ngspice session per cell found six faults (rows R1 to R6). Rows D1 and D2 are faults found while the MVTM solve, the ngspice reference and the drive command were built, and rows D3 to D5 while the remaining cells were characterised (issue 4). Rows D6 and D7 are defects found by running the written library as a user would, and rows M2 and M4 are two findings of the review of the driver methods and the load range. All four are fixed by the load range work (issue 15). Rows M1, M3 and M8 are findings of the same review that the sweep and its accuracy gate cover (issue 16), and rows M5 to M7 and M9 are those that the table current source covers (issue 17). Rows P1 and P2 are findings of the review of the OpenSTA peer, paths, playback and the next release, which the OpenSTA peer covers (issue 23), row P3 is the finding of the same review that the library file and the Yosys mapping cover (issue 24), row P4 is the one that the whole timed paths cover (issue 25), with row D8, a defect of OpenSTA's SDF that they found, and row P5 is the one that the playback covers (issue 26), with row D9, a weakness of the table current source's solve that the playback found. The whole paths also close the path part of row P2. A row is fixed when its fix is in the code and the test or run that covers it is part of ``make check``. Parts that are not built yet stand on the pending list. Issue numbers refer to the project's issue list, in which issue 3 is the MVTM solve, issue 5 the sweep as first planned and issue 16 the sweep that replaced it.
 
 .. list-table::
    :header-rows: 1
@@ -229,6 +229,18 @@ The design review of the architecture found seven faults (rows 1 to 7), a second
      - ``pathsta.ordered_sdf`` moves the unconditional entries of each delay block ahead of the ``COND`` entries, which then override them, and fails on an entry that it does not know. The read-back also runs ``report_annotated_delay -report_unannotated`` and fails on any arc that the SDF leaves unannotated, because ``read_sdf`` gives no warning for a missing arc.
      - ``tests/test_pathsta.py``, which keeps a test that the SDF as written is still off by more than 1 ps, the hand-edited SDF whose changed arc must move the read-back arrival, and the read-back of every path in ``make paths``.
      - fixed
+   * - P5
+     - The playback as first planned drives the RC network with the computed near-end waveform through an ideal PWL source. The far end comes out at 296.98 ps whether Cn is 20 fF or 2000 fF, so the check repeats the RC solver's test and cannot see a Cd,p error or the wrong-interval fault.
+     - medium
+     - ``numthreshwave playback`` writes the table current source itself into a stand-alone deck: its I(t, V) at the point's slew, tabulated as an XSPICE ``table2D`` current source on a clock ramp and the near-end voltage, with C_o beside it and the whole load, Cn included, from the first threshold on. Its near-end and far-end crossings at the output and both slew thresholds are judged against the solve within ``rc_solver.crossing``. ``drive --pwl`` writes a method's near-end waveform as a PWL source for a user's deck, and says that such a source does not test the driver model.
+     - ``make playback`` in ``make check`` on nand2_1 A to Y of both kits, both edges, at 20 ps on ``pi:Cn=20f,R=500,Cf=480f``, with ``reports/playback.md``. ``tests/test_playback.py``: the resistor driver's playback against its closed form on three loads, and ``tests/faults/current_previous_interval.patch``, applied to a copy, which makes the playback miss on value where the package as built agrees.
+     - fixed
+   * - D9
+     - The table current source's solve just past MVTM's first step on a shielded near end. On ihp-sg13g2 nand2_1 A to Y falling at 20 ps on ``pi:Cn=20f,R=500,Cf=480f`` the playback crosses the slew-low threshold 10.53 ps (1.82 %) after the solve, and the transistor-level run 10.47 ps after it. The difference alternates in sign over the first thresholds (+28.35, −16.40, +10.53, −5.79 ps at 0.10 to 0.25 of the swing), because the RC state that the first step leaves does not match the source's current, and a near end that moves linearly inside each interval carries the mismatch from step to step.
+     - medium
+     - Not fixed. The point stands on the pending list as ``numthreshwave:playback:ihp-sg13g2/sg13g2_nand2_1/A-Y-fall_B1@20p``. Steps finer than the threshold intervals stall (row M6), so a fix needs another start for the source than MVTM's first step.
+     - ``make playback``, which prints the point as a listed miss and fails once the point agrees while it is still listed.
+     - open
    * - P3
      - The six cell files of a kit joined under one header. ``abc -liberty`` stops with an assertion in ``Scl_LibertyScanTable``, because ``delay_A_X`` is defined three times with different lengths, while OpenSTA and ``read_liberty`` read the file with no warning. ``equiv_status -assert`` on the mapped adder stops with five unproven cells.
      - high

@@ -8,8 +8,8 @@ import time
 from pathlib import Path
 
 from . import (axes, build, calibrate, cells, ceff, current, characterise, drive, gate, grid, kits, liberty, library,
-               mapping, metrics, mvtm, paths, rc, reference, report, spef, spice, stapeer, opensta, sweep, tables,
-               testbench)
+               mapping, metrics, mvtm, paths, playback, rc, reference, report, spef, spice, stapeer, opensta, sweep,
+               tables, testbench)
 
 
 CSV_COLUMNS = ["kit", "cell", "arcs", "transient_points", "sessions", "blocks", "cached_blocks", "simulated_points",
@@ -93,8 +93,33 @@ def _drive(args):
     drive.parse_when(args.when)
     bounds = metrics.load_bounds()
     print(f"drive: {args.kit} {args.cell} {args.arc}, slew {slew * 1e12:g} ps, load {load.text}", flush=True)
+    if args.pwl_method not in playback.PWL_METHODS:
+        raise playback.PlaybackError(f"--pwl-method {args.pwl_method!r}: choose one of {', '.join(playback.PWL_METHODS)}")
     result = drive.solve(args.kit, args.cell, args.arc, slew, load, args.when, args.tables, args.jobs)
     print(drive.report(result, bounds), flush=True)
+    if args.pwl:
+        path = playback.write_pwl(result, args.pwl_method, args.pwl)
+        print(f"drive: wrote the near-end waveform by {playback.PWL_METHODS[args.pwl_method]} as a PWL source "
+              f"to {path}", flush=True)
+
+
+def _playback(args):
+    kit_names = _kit_names(args.kit)
+    if not kit_names:
+        raise SystemExit("playback: --kit names no kit")
+    arcs = playback.parse_arcs(args.arc)
+    slew = drive.parse_slew(args.slew)
+    load = rc.parse_load(args.load)
+    words = sys.argv[1:] if args.argv is None else args.argv
+    out = Path(args.out or spice.BUILD / "playback")
+    points, failing = playback.run(kit_names, args.cell, arcs, slew, load, out, args.tables, args.jobs, args.pending,
+                                   args.report, report.commit(), "numthreshwave " + " ".join(words))
+    for line in failing:
+        print(f"playback: FAIL: {line}", flush=True)
+    listed = sum(1 for point in points if point.misses and point.listed is not None)
+    print(f"playback: {'FAIL' if failing else 'PASS'}: {len(points)} points, {listed} listed misses; "
+          f"the summary is {out / 'summary.md'}", flush=True)
+    return 1 if failing else 0
 
 
 def _sweep(args):
@@ -205,7 +230,25 @@ def main(argv=None):
     command.add_argument("--tables", default=None,
                          help="folder of table files, one subfolder per kit (default: build/lib)")
     command.add_argument("--jobs", type=int, default=None, help="ngspice workers when the cell must be characterised")
+    command.add_argument("--pwl", default=None, help="also write the near-end waveform as a PWL source to this file")
+    command.add_argument("--pwl-method", default="mvtm", help=f"the method of --pwl: {', '.join(playback.PWL_METHODS)} "
+                                                              "(default: mvtm)")
     command.set_defaults(handler=_drive)
+
+    command = commands.add_parser("playback", help="play the table current source back in ngspice as a table2D "
+                                                    "source and judge it against the project's solve")
+    command.add_argument("--kit", required=True, help=f"comma-separated kits among {', '.join(kits.KITS)}")
+    command.add_argument("--cell", default="nand2_1", help="cell name, full or short (default: nand2_1)")
+    command.add_argument("--arc", default="A:Y:rise,A:Y:fall",
+                         help="comma-separated INPUT:OUTPUT:EDGE arcs (default: A:Y:rise,A:Y:fall)")
+    command.add_argument("--slew", default="20p", help="input slew between the library's thresholds (default: 20p)")
+    command.add_argument("--load", default=playback.SPEC_LOAD, help=f"RC load (default: {playback.SPEC_LOAD})")
+    command.add_argument("--tables", default=None, help="folder of table files, one subfolder per kit (default: build/lib)")
+    command.add_argument("--out", default=None, help="folder for the decks, results and summary (default: build/playback)")
+    command.add_argument("--pending", default=None, help="the pending list (default: signoff/pending)")
+    command.add_argument("--jobs", type=int, default=None, help="ngspice workers when a cell must be characterised")
+    command.add_argument("--report", default=None, help="also write the summary to this file")
+    command.set_defaults(handler=_playback)
 
     command = commands.add_parser("sweep", help="solve every arc on the RC grid by MVTM, the table current source, "
                                                  "single Ceff and ngspice, and judge MVTM and the current source "
@@ -274,7 +317,7 @@ def main(argv=None):
             axes.AxisError, rc.LoadError, drive.DriveError, mvtm.SolveError, ceff.CeffError, metrics.MetricsError,
             reference.ReferenceRunError, sweep.SweepError, current.CurrentError, calibrate.CalibrationError,
             testbench.SetupError, grid.GridError, stapeer.PeerError, opensta.StaError, spef.SpefError,
-            library.LibraryError, mapping.MappingError, paths.PathError) as error:
+            library.LibraryError, mapping.MappingError, paths.PathError, playback.PlaybackError) as error:
         print(f"numthreshwave {args.command}: error: {error}", file=sys.stderr)
         return 2
     return code or 0

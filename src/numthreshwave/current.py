@@ -107,7 +107,8 @@ def drive(table, ramp, load, output=None):
     """Computes the near-end waveform of one arc by the table current source, from MVTM's first step.
 
     output is C_o in farads, taken from the table when not given. Gives a metrics.Waveform
-    whose details hold the starting curve's load of every interval and the clamp counts.
+    whose details hold the starting curve's load of every interval, the clamp counts, and the
+    first threshold's crossing with the RC state there, where the source takes over.
     """
     if not ramp > 0:
         raise CurrentError(f"the input slew must be above zero, not {ramp:g} s")
@@ -119,6 +120,7 @@ def drive(table, ramp, load, output=None):
     # start at the first threshold where MVTM's first step puts it
     start, time, _capacitance, state = mvtm.first_step(driver, network)
     times, loads = [start, time], []
+    first = (time, state)
 
     # step one threshold interval at a time
     for k in range(len(driver.shares) - 1):
@@ -126,4 +128,5 @@ def drive(table, ramp, load, output=None):
         times.append(time)
 
     return mvtm.waveform(driver, times, table, load, "current source",
-                         {"loads": np.array(loads), "clamps": dict(family.clamps), "output_capacitance": output})
+                         {"loads": np.array(loads), "clamps": dict(family.clamps), "output_capacitance": output,
+                          "start": first[0], "start_state": first[1]})

@@ -183,6 +183,7 @@ class Result:
     solved: object = None
     listed: dict = field(default_factory=dict)
     key: str = ""
+    vdd: float = 0.0
 
     def error(self, method, figure):
         return self.methods[method].get(figure) - self.methods["ngspice"].get(figure)
@@ -227,6 +228,7 @@ def solve(kit_name, cell_name, arc_text, slew, load, when=None, folder=None, job
     # run the transistor netlist on the same load
     started = time.perf_counter()
     setup_ = testbench.setup(kit.name)
+    result.vdd = setup_.vdd
     cell = cells.load(kit.name, cell_name)
     arc = cells.Arc(table.input, table.output, table.output_edge, table.input_edge, dict(table.side))
     [found] = reference.run(setup_, cell, arc, [(slew, load)], table=table)

@@ -392,7 +392,7 @@ The load is checked against the solved range as soon as the table file is read, 
 
 `--arc` names the input pin, the output pin and the output edge. Where the arc has several side states, `--when` picks one (`--when B=1`, or `--when A1=0,S=0` for several pins, naming every side input of the state). By default every side state is solved by MVTM at the given slew and load, and the one with the largest gate delay is used, because the slowest state changes with the load (in `tests/test_drive.py`, sky130 xor2_1 A to X falling is slower with B = 0 at the middle of the grid and slower with B = 1 on `pi:Cn=20f,R=500,Cf=480f`). The header line shows the side state that was used.
 
-The table is read from `--tables` (default `build/lib`, with one subfolder per kit) and then from `build/drive/<kit>/`, both inside the build folder (`build/`, or the folder that `NUMTHRESHWAVE_BUILD` names). A cell found in neither is characterised first into `build/drive/<kit>/`. Only its table file is written there, and `--jobs` sets the workers. An arc that `signoff/pending` lists as `numthreshwave:drive:KIT/CELL/ARC@CLASS` (MVTM) or `numthreshwave:current:KIT/CELL/ARC@CLASS` (the table current source) is solved like any other. ARC is written as input, output, output edge and side state (`A-Y-fall_B1`), and CLASS is the slew class nearest to the slew on a log scale (`20p`, `200p`, `500p` or `1.5n`). The listed method's misses in that class are printed as `listed miss`, with a line that quotes the row's reason. An error in the input, the table or a solve prints a line that starts with `numthreshwave drive: error:` and ends the command with status 2.
+The table is read from `--tables` (default `build/lib`, with one subfolder per kit) and then from `build/drive/<kit>/`, both inside the build folder (`build/`, or the folder that `NUMTHRESHWAVE_BUILD` names). A cell found in neither is characterised first into `build/drive/<kit>/`. Only its table file is written there, and `--jobs` sets the workers. An arc that `signoff/pending` lists as `numthreshwave:drive:KIT/CELL/ARC@CLASS` (MVTM) or `numthreshwave:current:KIT/CELL/ARC@CLASS` (the table current source) is solved like any other. ARC is written as input, output, output edge and side state (`A-Y-fall_B1`), and CLASS is the slew class nearest to the slew on a log scale (`20p`, `200p`, `500p` or `1.5n`). The listed method's misses in that class are printed as `listed miss`, with a line that quotes the row's reason. An error in the input, the table or a solve prints a line that starts with `numthreshwave drive: error:` and ends the command with status 2. `--pwl FILE` also writes the near-end waveform of one method as a PWL source (see Playback in ngspice).
 
 ## The sweep and the accuracy gate
 
@@ -426,6 +426,72 @@ The near-end slew is the difference of two crossings, so the errors of both add,
 The two histograms `doc/accuracy-sky130A.png` and `doc/accuracy-ihp-sg13g2.png` show the errors of MVTM and of the table current source on every cell of each kit by slew class, from `make sweep-all` at 0beca4e. `doc/accuracy_plots.py` writes them from the results of `make sweep-all`.
 
 `make sweep` runs the gate on the CI cells with both files, as a step of `make check`. `make sweep-all` sweeps every cell that `make characterise` left in `build/lib/` into `build/sweep-all/` and writes `build/report/accuracy.md`. The committed `reports/accuracy.md` is such a report, and it names the characterisation run whose tables it read.
+
+## Playback in ngspice
+
+The T(V, C) tables and the table current source built from them are read by no outside tool, so `playback` plays the current source back in ngspice. A near-end waveform played back through an ideal PWL source would not see Cn and would only repeat the RC solver's own test (design review, row P5). The playback therefore writes the source itself into a stand-alone deck that ngspice runs with `ngspice -b`:
+
+```
+numthreshwave playback --kit sky130A,ihp-sg13g2 --cell nand2_1 --arc A:Y:rise,A:Y:fall --slew 20p --load pi:Cn=20f,R=500,Cf=480f
+```
+
+These are the defaults of `--cell`, `--arc`, `--slew` and `--load`, and `make playback` runs exactly this in `make check`. For each kit and arc the command:
+
+1. Solves the point with `drive`: MVTM, the table current source, Ceff and the transistor-level reference, from the tables in `--tables` (default `build/lib`, a missing cell is characterised first).
+2. Tabulates the current source's I(t, V) for the arc at the slew as an XSPICE `table2D` file, with the time from the playback's start in ns on one axis and the near-end voltage on the other.
+3. Writes a deck in which a `table2D` current source, driven by a clock ramp and the near-end voltage, feeds the near end, with C_o beside it and the whole load, Cn included. ngspice integrates that model with its own step control.
+4. Measures the near-end and far-end crossings at the output threshold and at both slew thresholds, and compares each with the solve. The bound is `rc_solver.crossing` of `spec/accuracy.toml`, 1 % of the crossing time from the input crossing or 0.5 ps, whichever is larger.
+5. Runs the same point again on a time axis four times finer, and reports the difference as the tabulation grid's share.
+
+### The tabulated source
+
+The solve reads interval k's current on the curve through each end of the interval (see The table current source), and that current jumps at every threshold. A time integrator would stall there on a shielded near end, as finer steps of the solve do (design review, row M6). The tabulated source therefore holds each interval's current at the interval's middle voltage, read on the table curve that passes through (t, V_mid) with T linear in V between the interval's thresholds, and it is linear in V between neighbouring middles. The line of the middles goes on to the first and the last threshold, falls to zero at the far rail, and goes on past it, and below the first threshold the source holds its value there. Past either end of the load axis the curve's load is clamped, as in the solve.
+
+The time axis holds every time at which a middle's curve reaches an axis load, because the current is smooth between those times, and cuts every gap into four pieces. The clock ramps on to the end of the run, so a run that outlives the table reads off it, and `table2D` then prints that the value "exceeds table limits", which fails the playback. The voltage axis goes a tenth of the swing past both rails.
+
+The table holds no crossing below the first threshold, and the solve takes MVTM's first step to get there. The playback starts where the source starts: deck time 0 is the first threshold's crossing, and `.ic` with `uic` sets the near end and every node of the load to the RC state that the first step leaves. The deck's largest step is a 4000th of the run, and `reltol` is 1e-5.
+
+### Outputs
+
+Each point writes into `--out` (default `build/playback`) a folder `<kit>/<cell>/<arc>@<slew class>/` with `grid/` and `grid_x4/` (each with `deck.sp`, `source.tab` and the log `deck.out`) and `steps.png`, which plots the playback and the transistor-level run less the solve at every near-end threshold. `results.csv` holds one row per point with the six crossings by the solve, the playback, its error, the grid's share and the transistor-level run, and `summary.md` holds what the command printed for each point and the verdict. `--report FILE` also writes the summary to FILE. For each point the command prints:
+
+```
+ihp-sg13g2 sg13g2_nand2_1 A-Y-fall_B1, slew 20 ps, load pi:Cn=20f,R=500,Cf=480f
+
+crossing               solve ps  playback ps         playback error  grid share ps  transistor ps
+near end, slew low       577.94       588.48       +10.53 ps  +1.82 %         +0.001         588.41
+near end, output        1847.71      1849.25        +1.54 ps  +0.08 %         +0.001        1848.84
+near end, slew high     3405.94      3416.99       +11.05 ps  +0.32 %         +0.001        3410.06
+far end, slew low        829.78       829.58        -0.19 ps  -0.02 %         +0.001         829.51
+far end, output         2091.34      2091.97        +0.63 ps  +0.03 %         +0.001        2091.56
+far end, slew high      3668.34      3672.00        +3.65 ps  +0.10 %         +0.001        3665.44
+
+near end at each threshold, playback less solve in ps: 0.1 +28.35, 0.15 -16.40, 0.2 +10.53, 0.25 -5.79, 0.3 +4.19, ...
+```
+
+A point whose six crossings all lie within the bound passes. A miss fails the command unless `signoff/pending` holds the point as `numthreshwave:playback:KIT/CELL/ARC@CLASS`, and a listed row under which nothing misses fails too, so that a mended point leaves the list. A missing `table2D` code model, an ngspice error line, a failed measurement or a read off the table fails the point with an error that names the folder where the deck, the table and the log are kept. The command ends with status 1 when a point fails the bound and with status 2 on an error.
+
+### What the playback finds
+
+`reports/playback.md` is the summary of `make playback` on the CI cells' tables. On sky130A both edges and on ihp-sg13g2 the rising edge agree with the solve within the bound at all six crossings, and the far end, which the gate and wire delays read, within 0.13 %. The grid's share is at most 0.002 ps, and a run with a four times smaller largest step and `reltol` 1e-6 moved no crossing by more than 0.007 ps, so nearly all of each difference is the solve's own.
+
+On ihp-sg13g2 falling the near end's slew-low crossing is 10.53 ps (1.82 %) later in the playback than in the solve, and this point stands on the pending list. The transistor-level run gives 588.41 ps there, 0.07 ps from the playback and 10.47 ps from the solve. The difference alternates in sign over the first thresholds (+28.35, −16.40, +10.53, −5.79 ps at 0.10 to 0.25 of the swing) and dies out by the middle of the swing. The RC state that MVTM's first step leaves at the first threshold does not match the current that the source gives there. In ngspice the near end leaves the straight line at once to settle the mismatch, while the solve, whose near end moves linearly inside each interval, carries it from step to step. On sky130A rising the same alternation gives −9.44 ps (−0.79 %) at the slew-low crossing, inside the bound. The resistor driver's table shows the same behaviour on this load: the playback lies within 0.03 ps of the closed form at the slew-low crossing where the solve is 2.7 ps early. Taken as the figures that the accuracy gate judges, the solve and the playback differ by at most 0.10 % in gate delay, 0.53 % in near-end slew and 1.23 ps (0.50 %) in wire delay at the four points.
+
+![Playback and transistor level less the solve at every near-end threshold, ihp-sg13g2 nand2_1 A to Y falling](playback-ihp-sg13g2.png)
+
+### Waveforms for your own deck
+
+`drive --pwl FILE` also writes the near-end waveform of one method as an ngspice PWL voltage source, `Vnear near 0 pwl(...)`, for your own deck:
+
+```
+numthreshwave drive --kit sky130A --cell nand2_1 --arc A:Y:fall --slew 20p --load pi:Cn=20f,R=500,Cf=480f --pwl near.pwl --pwl-method current
+```
+
+`--pwl-method` is `mvtm` (the default), `current`, `ceff` or `ngspice`. The `ngspice` waveform runs through the transistor-level run's crossings at every threshold, with the rails reached by continuing the first and the last segment, as the methods' own waveforms go on at the slope of their last segment. Times count from the input's threshold crossing, shifted so that none is negative, and the file's head gives the shift. Through the load in ngspice, the MVTM waveform's far-end crossings agree with the RC solver's within `rc_solver.crossing` (`tests/test_playback.py`). Such a source does not see Cn, so it repeats the waveform and does not test the driver model.
+
+### Tests
+
+`tests/test_playback.py` plays the ideal resistor driver's table back against its closed-form near-end and far-end crossings on both edges, on the specification's load, a pi load with Cn of 2 fF and a ladder. It checks the source's current by hand at a slew and a time off the grid in the last threshold interval, refuses a source whose times or voltages do not rise or whose currents are not numbers, and fails a missing `table2D` code model, an ngspice error line, a failed measurement and a run past the table's end, each with the deck kept. The fault `tests/faults/current_previous_interval.patch` makes the solve's step read both currents from the previous interval. The test applies it to a copy of the package and the playback must then miss on value, on `pi:Cn=100f,R=342,Cf=200f`, where the package as built agrees at all six crossings. With the fault the six crossings differ from the solve by 3.85 % to 12.95 %.
 
 ## OpenSTA as a peer
 
@@ -723,6 +789,7 @@ Set `NUMTHRESHWAVE_BUILD` to move `build/` elsewhere.
 | `characterise-ci` | empties the ngspice cache and characterises the CI cells of both kits into `build/lib/<kit>/`, C_o of every arc included, printing the time per kit |
 | `test` | pytest on `tests/` in two processes side by side. The session, cell, reference and path reference tests (`TEST_SHARD` in the Makefile), which spend most of their time in ngspice, run in the second, whose output is printed after the first's, and every other test file runs in the first. The two share the ngspice cache, whose entries are written whole. The drive and sweep tests read the CI cells' tables from `build/lib/`. |
 | `sweep` | `make sweep`, the accuracy gates of MVTM and of the table current source on the CI cells (see The sweep and the accuracy gate) |
+| `playback` | `make playback`, the table current source played back in ngspice on nand2_1 A to Y of both kits, both edges, at 20 ps on `pi:Cn=20f,R=500,Cf=480f`, against the solve (see Playback in ngspice) |
 | `sta-peer` | `make sta-peer`, the CI cells on every committed net file in OpenSTA under each calculator beside the drive methods, after every net file is read back (see OpenSTA as a peer). It gates nothing and fails only on an error. |
 | `mapping` | `make mapping`, the library file of each kit from the rebuilt and committed cells, and the adder and the parity tree mapped onto it, proven equal and timed (see Mapping a design with Yosys) |
 | `paths` | `make paths`, the path gate and the SDF read-back of every path of both kits, with MVTM and the table current source on the paths of CI cells (see Whole timed paths) |
