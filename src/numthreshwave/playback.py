@@ -1,5 +1,6 @@
 # Playback of the table current source in ngspice
 
+import json
 import os
 import re
 import subprocess
@@ -509,7 +510,8 @@ def run(kit_names, cell_name, arcs, slew, load, out, tables_folder=None, jobs=No
     rows = [record(point) for point in points]
     write_results(rows, out / "results.csv", list(rows[0]) if rows else ["kit"])
     failing = verdict(points)
-    text = summary_text(points, bounds, failing, commit, command)
+    origins = [tables_origin(tables_folder, kit_name) for kit_name in kit_names]
+    text = summary_text(points, bounds, failing, commit, command, origins)
     (out / "summary.md").write_text(text)
     if summary:
         Path(summary).parent.mkdir(parents=True, exist_ok=True)
@@ -517,11 +519,23 @@ def run(kit_names, cell_name, arcs, slew, load, out, tables_folder=None, jobs=No
     return points, failing
 
 
-def summary_text(points, bounds, failing, commit, command):
+def tables_origin(folder, kit_name):
+    """Names the characterisation run that wrote a kit's tables, from the run.json beside them."""
+    path = Path(folder or drive.tables_folder()) / kit_name / "run.json"
+    if not path.is_file():
+        return f"the tables of {kit_name} in {path.parent} have no run.json that names their run"
+    try:
+        run_ = json.loads(path.read_text())
+        return f"the tables of {kit_name} come from `{run_['command']}` at commit {run_['commit']}"
+    except (ValueError, KeyError) as error:
+        raise PlaybackError(f"{path} does not name its run: {error}") from None
+
+
+def summary_text(points, bounds, failing, commit, command, origins=()):
     """Writes the short report: what was run, each point's crossings, and the verdict."""
     pct, ps = metrics.bound(bounds, "rc_solver", "crossing")
     lines = ["# Playback of the table current source in ngspice", "",
-             f"Made by `{command}` at commit {commit or 'unknown'}." if command else "",
+             f"Made by `{command}` at commit {commit or 'unknown'}; {'; '.join(origins)}." if command else "",
              "",
              "Each point solves the arc by the table current source, writes that source as an XSPICE `table2D` "
              "current source with C_o beside it into a stand-alone ngspice deck that drives the same load, and "
