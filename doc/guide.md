@@ -473,7 +473,7 @@ A point whose six crossings all lie within the bound passes. A miss fails the co
 
 ### What the playback finds
 
-`reports/playback.md` is the summary of `make playback` on the CI cells' tables. On sky130A both edges and on ihp-sg13g2 the rising edge agree with the solve within the bound at all six crossings, and the far end, which the gate and wire delays read, within 0.13 %. The grid's share is at most 0.002 ps, and a run with a four times smaller largest step and `reltol` 1e-6 moved no crossing by more than 0.007 ps, so nearly all of each difference is the solve's own.
+`reports/playback.md` is the summary of `make playback` at 669b547, which read the tables of `make characterise` at 1212ae5, and the plot below is that run's `steps.png` of ihp-sg13g2 falling. On sky130A both edges and on ihp-sg13g2 the rising edge agree with the solve within the bound at all six crossings, and the far end, which the gate and wire delays read, within 0.13 %. The grid's share is at most 0.002 ps, and a run with a four times smaller largest step and `reltol` 1e-6 moved no crossing by more than 0.007 ps, so nearly all of each difference is the solve's own.
 
 On ihp-sg13g2 falling the near end's slew-low crossing is 10.53 ps (1.82 %) later in the playback than in the solve, and this point stands on the pending list. The transistor-level run gives 588.41 ps there, 0.07 ps from the playback and 10.47 ps from the solve. The difference alternates in sign over the first thresholds (+28.35, −16.40, +10.53, −5.79 ps at 0.10 to 0.25 of the swing) and dies out by the middle of the swing. The RC state that MVTM's first step leaves at the first threshold does not match the current that the source gives there. In ngspice the near end leaves the straight line at once to settle the mismatch, while the solve, whose near end moves linearly inside each interval, carries it from step to step. On sky130A rising the same alternation gives −9.44 ps (−0.79 %) at the slew-low crossing, inside the bound. The resistor driver's table shows the same behaviour on this load: the playback lies within 0.03 ps of the closed form at the slew-low crossing where the solve is 2.7 ps early. Taken as the figures that the accuracy gate judges, the solve and the playback differ by at most 0.10 % in gate delay, 0.53 % in near-end slew and 1.23 ps (0.50 %) in wire delay at the four points.
 
