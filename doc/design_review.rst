@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the architecture found seven faults (rows 1 to 7), a second review added three cases (rows S1 to S3), and the review of the change to one ngspice session per cell found six faults (rows R1 to R6). Rows D1 and D2 are faults found while the MVTM solve, the ngspice reference and the drive command were built, and rows D3 to D5 while the remaining cells were characterised (issue 4). Rows D6 and D7 are defects found by running the written library as a user would, and rows M2 and M4 are two findings of the review of the driver methods and the load range. All four are fixed by the load range work (issue 15). Rows M1, M3 and M8 are findings of the same review that the sweep and its accuracy gate cover (issue 16), and rows M5 to M7 and M9 are those that the table current source covers (issue 17). Rows P1 and P2 are findings of the review of the OpenSTA peer, paths, playback and the next release, which the OpenSTA peer covers (issue 23), row P3 is the finding of the same review that the library file and the Yosys mapping cover (issue 24), row P4 is the one that the whole timed paths cover (issue 25), with row D8, a defect of OpenSTA's SDF that they found, and row P5 is the one that the playback covers (issue 26), with row D9, a weakness of the table current source's solve that the playback found. The whole paths also close the path part of row P2. A row is fixed when its fix is in the code and the test or run that covers it is part of ``make check``. Parts that are not built yet stand on the pending list. Issue numbers refer to the project's issue list, in which issue 3 is the MVTM solve, issue 5 the sweep as first planned and issue 16 the sweep that replaced it.
+The design review of the architecture found seven faults (rows 1 to 7), a second review added three cases (rows S1 to S3), and the review of the change to one ngspice session per cell found six faults (rows R1 to R6). Rows D1 and D2 are faults found while the MVTM solve, the ngspice reference and the drive command were built, and rows D3 to D5 while the remaining cells were characterised (issue 4). Rows D6 and D7 are defects found by running the written library as a user would, and rows M2 and M4 are two findings of the review of the driver methods and the load range. All four are fixed by the load range work (issue 15). Rows M1, M3 and M8 are findings of the same review that the sweep and its accuracy gate cover (issue 16), and rows M5 to M7 and M9 are those that the table current source covers (issue 17). Rows P1 and P2 are findings of the review of the OpenSTA peer, paths, playback and the next release, which the OpenSTA peer covers (issue 23), row P3 is the finding of the same review that the library file and the Yosys mapping cover (issue 24), row P4 is the one that the whole timed paths cover (issue 25), with row D8, a defect of OpenSTA's SDF that they found, and row P5 is the one that the playback covers (issue 26), with row D9, a weakness of the table current source's solve that the playback found. Rows G1 and G2 are the findings of a mapped design timed against ngspice, which the repair of the timing groups and the input capacitance covers (issue 31). The whole paths also close the path part of row P2. A row is fixed when its fix is in the code and the test or run that covers it is part of ``make check``. Parts that are not built yet stand on the pending list. Issue numbers refer to the project's issue list, in which issue 3 is the MVTM solve, issue 5 the sweep as first planned and issue 16 the sweep that replaced it.
 
 .. list-table::
    :header-rows: 1
@@ -58,8 +58,8 @@ The design review of the architecture found seven faults (rows 1 to 7), a second
    * - S1
      - One timing group per pin pair holds the slowest side state's delay. For xor2 and mux2 the faster side state then gets a delay that is too long, which hides hold failures on that path.
      - high
-     - One timing group per side state, with ``when``, ``sdf_cond`` and its own ``timing_sense``, after the group of the slowest state, which a tool that reads no condition uses for every state. inv_2, nand2_1, and2 and buf_8 have one side state per arc and are not affected.
-     - ``tests/test_liberty.py`` checks the conditional groups of a non-unate pair with unequal states in both orders, and one state writing no condition. ``tests/test_side_states.py`` times a path through the written xor2_1 of each kit in OpenSTA with no warning, and its max path must take the slowest state's table delay and its min path the fastest. signoff ``arcs`` judges each conditional group in its own state (items such as ``A-X@!B/fall``).
+     - One timing group per side state, with ``when``, ``sdf_cond`` and its own ``timing_sense``, after the unconditional groups, which a tool that reads no condition uses for every state. The unconditional groups are one per sense of the pin pair, each with the slowest state of that sense (row G1): a ``non_unate`` group, as first written, charged both input edges with the worse sense. inv_2, nand2_1, and2 and buf_8 have one side state per arc and are not affected.
+     - ``tests/test_liberty.py`` checks the conditional groups of a non-unate pair with unequal states in both orders, one unconditional group per sense with the slower of two states of a sense in both orders, a state with both senses refused, and one state writing no condition. ``tests/test_unate_groups.py`` times xor2_1 A and mux2_1 S of both kits alone in OpenSTA with every input free, between grid points, on the Liberty as written and with the states' tables swapped, and each input edge must give each output edge at its own sense's table value. ``tests/test_side_states.py`` times a path through the written xor2_1 of each kit in OpenSTA with no warning, and its max path must take the slowest state's table delay and its min path the fastest. signoff ``arcs`` judges each conditional group in its own state (items such as ``A-X@!B/fall``).
      - fixed
    * - S2
      - On a falling output the load's charge flows to ground and never passes through the supply, so subtracting or adding it biases the internal energy. Energy, leakage and pin capacitance had no check at a single point.
@@ -228,6 +228,18 @@ The design review of the architecture found seven faults (rows 1 to 7), a second
      - high
      - ``pathsta.ordered_sdf`` moves the unconditional entries of each delay block ahead of the ``COND`` entries, which then override them, and fails on an entry that it does not know. The read-back also runs ``report_annotated_delay -report_unannotated`` and fails on any arc that the SDF leaves unannotated, because ``read_sdf`` gives no warning for a missing arc.
      - ``tests/test_pathsta.py``, which keeps a test that the SDF as written is still off by more than 1 ps, the hand-edited SDF whose changed arc must move the read-back arrival, and the read-back of every path in ``make paths``.
+     - fixed
+   * - G1
+     - sky130 xor2_1 A rising to X falling at 100 ps and 20 fF with B free: OpenSTA gave 207.6 ps from the unconditional ``non_unate`` group (the falling-input state's table) against 161.1 ps of the arc's own ``when B`` group. On a 35-stage path of a mapped design a mux2_1 with S rising got 350.4 ps against 267.2 ps of its own group and 271.9 ps in ngspice.
+     - high
+     - No ``non_unate`` group. A pin pair whose side states have both senses gets an unconditional ``positive_unate`` group and an unconditional ``negative_unate`` group, each with the slowest state of that sense, then the conditional groups. signoff's ``liberty`` check passes the two unate groups on xor2_1.
+     - ``tests/test_unate_groups.py`` (see row S1), which fails on all eight cases with the former writer, and ``make mapping``, which maps and proves both designs on both kits' rebuilt library files.
+     - fixed
+   * - G2
+     - 16 IHP mux2_1 S pins driven by nand2_1 act as 80.3 fF for its 50 % delay, against 98.05 fF summed from the written charge-based capacitance, so that stage was 67.5 ps slow while the nand2_1 table itself matched ngspice to 0.1 ps.
+     - medium
+     - ``rise_capacitance`` and ``fall_capacitance`` are delay-matched: an inv_2 of the kit drives 16 copies of the pin in each side state from a 20 ps ramp, beside lumped loads, and the largest matched value over the side states is written for each edge. ``capacitance`` stays the charge over the swing.
+     - ``tests/test_pin_match.py``: the same inv_2 into 16 times the matched value, lumped, gives the delay into the 16 real pins within 1 %, a pin with one side state gives the same value in either order of its runs, a failed run keeps its deck, and the interpolation between the lumped loads is checked off the loads, in the last interval and just past both ends.
      - fixed
    * - P5
      - The playback as first planned drives the RC network with the computed near-end waveform through an ideal PWL source. The far end comes out at 296.98 ps whether Cn is 20 fF or 2000 fF, so the check repeats the RC solver's test and cannot see a Cd,p error or the wrong-interval fault.

@@ -111,7 +111,9 @@ def reported(setup_, cell, arc, load, point):
     with pytest.MonkeyPatch.context() as patch:
         patch.setattr(characterise, "max_capacitance", lambda *args: load)
         patch.setattr(characterise, "output_range", lambda *args: tables.SolvedRange(load, 1.0, load))
-        document = characterise.build_document(setup_, cell, functions, [result], {}, setup_.shares())
+        # stand in for the input capacitances too, which this energy case does not measure
+        caps = {pin: {"rise": 1e-15, "fall": 1e-15} for pin in cell.inputs}
+        document = characterise.build_document(setup_, cell, functions, [result], caps, setup_.shares(), caps, {})
     return document["pairs"][0]["arcs"][0]["energy"][0][0] * tables.SCALE[document["units"]["energy"]]
 
 

@@ -93,33 +93,64 @@ def pin_group(library, name):
     return next(pin for pin in cell.get_groups("pin") if text_of(pin.args[0]) == name)
 
 
-def non_unate_cell(small, order):
-    """Gives the small cell an xor2-like A to Y pair: B=0 follows a rising A, B=1 inverts a falling A."""
+# a third state that inverts, slower than TWO at every point
+THREE = {"delay": [[50, 60], [70, 80]], "transition": [[21, 22], [23, 24]], "energy": [[0.5, 0.5], [0.5, 0.5]]}
+
+
+def non_unate_cell(small, order, inverting=(("TWO", TWO, {"B": 1}),)):
+    """Gives the small cell an xor2-like A to Y pair: B=0 follows a rising A, each inverting state inverts a falling A."""
     follows = dataclasses.replace(state(ONE, {"B": 0}, edge="rise"), input_edge="rise")
-    inverts = state(TWO, {"B": 1}, edge="rise")
-    arcs = [follows, inverts] if order == "follows-first" else [inverts, follows]
+    inverts = [state(figures, side, edge="rise") for _name, figures, side in inverting]
+    arcs = [follows] + inverts if order == "follows-first" else inverts[::-1] + [follows]
     pair = tables.Pair("A", "Y", cells.timing_sense(arcs), follows.slews, follows.loads, arcs, [])
     pins = {"A": small.pins["A"], "B": small.pins["A"], "Y": small.pins["Y"] | {"function": "(!A&B) | (A&!B)"}}
     return dataclasses.replace(small, cell="synthetic_xor2", pins=pins, pairs=[pair])
 
 
+def unconditional(library):
+    return [group for group in pin_group(library, "Y").get_groups("timing") if "when" not in group]
+
+
 @pytest.mark.parametrize("order", ["follows-first", "inverts-first"])
-def test_non_unate_table_takes_the_slower_state(small, order):
+def test_non_unate_pair_gets_one_unconditional_group_per_sense(small, order):
     library = parse_liberty(liberty.write(non_unate_cell(small, order)))
-    timing = pin_group(library, "Y").get_groups("timing")[0]
-    cell_rise = np.array(timing.get_group("cell_rise").get_array("values"))
-    rise_transition = np.array(timing.get_group("rise_transition").get_array("values"))
-    print(f"{order}: sense {timing['timing_sense']}, cell_rise {cell_rise.tolist()} ns, "
-          f"rise_transition {rise_transition.tolist()} ns")
-    assert text_of(timing["timing_sense"]) == "non_unate"
+    groups = unconditional(library)
+    senses = [text_of(group["timing_sense"]) for group in groups]
+    print(f"{order}: unconditional senses {senses}")
+    assert senses == ["positive_unate", "negative_unate"]
 
-    # B=1 is the slower state at the first point, with its own transition in ns
-    assert cell_rise[0][0] == pytest.approx(TWO["delay"][0][0] * 1e-3, rel=1e-6)
-    assert rise_transition[0][0] == pytest.approx(TWO["transition"][0][0] * 1e-3, rel=1e-6)
+    # each holds its own state's tables, so neither input edge gets the other sense's delay
+    for group, figures in zip(groups, (ONE, TWO)):
+        cell_rise = np.array(group.get_group("cell_rise").get_array("values"))
+        rise_transition = np.array(group.get_group("rise_transition").get_array("values"))
+        print(f"  {text_of(group['timing_sense'])}: cell_rise {cell_rise.tolist()} ns")
+        assert cell_rise == pytest.approx(np.array(figures["delay"]) * 1e-3, rel=1e-6)
+        assert rise_transition == pytest.approx(np.array(figures["transition"]) * 1e-3, rel=1e-6)
 
-    # check the other points too, where either state can be the slower
-    assert cell_rise == pytest.approx(np.array(SLOWEST["delay"]) * 1e-3, rel=1e-6)
-    assert rise_transition == pytest.approx(np.array(SLOWEST["transition"]) * 1e-3, rel=1e-6)
+
+@pytest.mark.parametrize("order", ["follows-first", "inverts-first"])
+@pytest.mark.parametrize("inverting", [(("TWO", TWO, {"B": 1, "C": 0}), ("THREE", THREE, {"B": 1, "C": 1})),
+                                       (("THREE", THREE, {"B": 1, "C": 0}), ("TWO", TWO, {"B": 1, "C": 1}))],
+                         ids=["two-then-three", "three-then-two"])
+def test_sense_group_takes_the_slower_state_of_its_sense(small, order, inverting):
+    # two inverting states in both orders; the follower's faster delays must not enter the negative group
+    library = parse_liberty(liberty.write(non_unate_cell(small, order, inverting)))
+    [negative] = [group for group in unconditional(library) if text_of(group["timing_sense"]) == "negative_unate"]
+    cell_rise = np.array(negative.get_group("cell_rise").get_array("values"))
+    rise_transition = np.array(negative.get_group("rise_transition").get_array("values"))
+    print(f"{order}: negative_unate cell_rise {cell_rise.tolist()} ns, rise_transition {rise_transition.tolist()}")
+    assert cell_rise == pytest.approx(np.array(THREE["delay"]) * 1e-3, rel=1e-6)
+    assert rise_transition == pytest.approx(np.array(THREE["transition"]) * 1e-3, rel=1e-6)
+
+
+def test_state_with_both_senses_is_refused(small):
+    follows = dataclasses.replace(state(ONE, {"B": 0}, edge="rise"), input_edge="rise")
+    inverts = state(TWO, {"B": 0}, edge="rise")
+    pair = tables.Pair("A", "Y", "non_unate", follows.slews, follows.loads, [follows, inverts], [])
+    broken = dataclasses.replace(small, cell="broken", pairs=[pair])
+    with pytest.raises(tables.TableError, match="both senses") as caught:
+        liberty.write(broken)
+    print(f"  {caught.value}")
 
 
 @pytest.mark.parametrize("order", ["follows-first", "inverts-first"])
@@ -128,7 +159,7 @@ def test_each_side_state_gets_a_conditional_group(small, order):
     groups = pin_group(library, "Y").get_groups("timing")
     conditional = {text_of(group["when"]): group for group in groups if "when" in group}
     print(f"{order}: {len(groups)} timing groups, conditions {sorted(conditional)}")
-    assert len(groups) == 3 and sorted(conditional) == ["!B", "B"]
+    assert len(groups) == 4 and sorted(conditional) == ["!B", "B"]
 
     # each state keeps its own sense, condition and tables
     for when, figures, sense, condition in (("!B", ONE, "positive_unate", "B == 1'b0"),
@@ -206,10 +237,12 @@ def test_pins_and_leakage(library):
     assert text_of(timing["related_pin"]) == "A"
     assert float(output["max_capacitance"]) == pytest.approx(0.05, rel=1e-6)
 
-    # check the input pin
+    # check the input pin: delay-matched values per edge, the charge over the swing as capacitance
     source = pin_group(library, "A")
-    assert float(source["rise_capacitance"]) == pytest.approx(0.00231, rel=1e-6)
-    assert float(source["fall_capacitance"]) == pytest.approx(0.00217, rel=1e-6)
+    print(f"A: capacitance {source['capacitance']}, rise {source['rise_capacitance']}, "
+          f"fall {source['fall_capacitance']} pF")
+    assert float(source["rise_capacitance"]) == pytest.approx(0.00198, rel=1e-6)
+    assert float(source["fall_capacitance"]) == pytest.approx(0.00162, rel=1e-6)
     assert float(source["capacitance"]) == pytest.approx(0.00224, rel=1e-6)
 
     # check leakage per state
@@ -218,6 +251,35 @@ def test_pins_and_leakage(library):
     assert [when for when, _value in states] == ["!A", "A"]
     assert [value for _when, value in states] == pytest.approx([0.0034, 0.0085], rel=1e-6)
     assert float(cell["cell_leakage_power"]) == pytest.approx(0.00595, rel=1e-6)
+
+
+def test_former_format_keeps_its_charge_values(raw, tmp_path):
+    # a format 3 file's rise_ and fall_capacitance are charge-based, and capacitance is their mean
+    former = json.loads(json.dumps(raw))
+    former["format"] = tables.FORMER
+    former["pins"]["A"] = {"direction": "input", "rise_capacitance": 0.00231, "fall_capacitance": 0.00217}
+    path = tmp_path / "former.mvtm.json"
+    path.write_text(json.dumps(former))
+    source = pin_group(parse_liberty(liberty.write(tables.load(path))), "A")
+    print(f"A from a format 3 file: capacitance {source['capacitance']}, rise {source['rise_capacitance']}")
+    assert float(source["capacitance"]) == pytest.approx(0.00224, rel=1e-6)
+    assert float(source["rise_capacitance"]) == pytest.approx(0.00231, rel=1e-6)
+
+
+@pytest.mark.parametrize("key, value", [("capacitance", None), ("rise_capacitance", 0.0),
+                                        ("fall_capacitance", -0.001), ("capacitance", "x")])
+def test_missing_or_garbled_input_capacitance_fails(raw, tmp_path, key, value):
+    broken = json.loads(json.dumps(raw))
+    if value is None:
+        del broken["pins"]["A"][key]
+    else:
+        broken["pins"]["A"][key] = value
+    path = tmp_path / "broken.mvtm.json"
+    path.write_text(json.dumps(broken))
+    with pytest.raises(tables.TableError, match=f"input A has a {key}") as caught:
+        tables.load(path)
+    print(f"  {key} = {value!r}: {caught.value}")
+
 
 
 def test_leakage_follows_the_header_unit(small):

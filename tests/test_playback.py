@@ -89,7 +89,7 @@ def test_source_current_off_the_grid_by_hand(edge):
     expected, load = by_hand(table, slew, k, time)
     print(f"  {edge}: interval {k} at {time * 1e12:.2f} ps, curve of {load * 1e15:.3f} fF: "
           f"{found:.6g} against {expected:.6g} by hand")
-    assert found == pytest.approx(expected, rel=1e-9)
+    assert found == pytest.approx(expected, rel=1e-9, abs=0)
     assert family.clamps == {"bottom": 0, "top": 0}
 
 

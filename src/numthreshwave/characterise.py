@@ -211,6 +211,78 @@ def pin_capacitance(session, setup_, cell, arcs):
     return caps
 
 
+# The delay matching's driver, ramp and run
+MATCH_DRIVER = "inv_2"
+MATCH_SLEW = 20e-12
+MATCH_STOP = 1e-9
+MATCH_STEP = 2e-12
+
+
+def side_states_of(arcs, pin):
+    """Lists the distinct side states of one input's arcs, in the order first met."""
+    states = {}
+    for arc in arcs:
+        if arc.input == pin:
+            states.setdefault(cellmod.vector_key(arc.side), dict(arc.side))
+    return list(states.values())
+
+
+def match_value(delays, base, factors, pins, where):
+    """Finds the lumped capacitance whose 50 % crossing equals the pins' one, linear between neighbouring loads.
+
+    delays holds the crossing of each lumped load, at base times each factor, which must rise
+    with the load; a crossing of the pins outside them is an error.
+    """
+    loads = [base * factor for factor in factors]
+    if any(later <= earlier for earlier, later in zip(delays, delays[1:])):
+        raise CharacteriseError(f"{where}: the lumped loads' crossings do not rise with the load")
+    if not delays[0] <= pins <= delays[-1]:
+        raise CharacteriseError(f"{where}: the pins cross at {pins * 1e12:.3f} ps, outside the lumped loads' "
+                                f"{delays[0] * 1e12:.3f} to {delays[-1] * 1e12:.3f} ps ({loads[0] * 1e15:.3g} to "
+                                f"{loads[-1] * 1e15:.3g} fF)")
+    index = next(k for k in range(len(delays) - 1) if delays[k] <= pins <= delays[k + 1])
+    weight = (pins - delays[index]) / (delays[index + 1] - delays[index])
+    return loads[index] + weight * (loads[index + 1] - loads[index])
+
+
+def matched_capacitance(setup_, cell, arcs, charge, netlist=None, order=("rise", "fall")):
+    """Delay-matched capacitance of each input per edge, the largest over its side states.
+
+    An inv_2 of the kit drives MATCH_COPIES copies of the pin in each side state from a
+    MATCH_SLEW ramp, beside lumped loads around the copies' charge-based capacitance, in a
+    session of its own per pin. Gives {pin: {edge: value}} and {pin: [(side, edge, value)]}.
+    """
+    driver = cellmod.load(setup_.kit.name, MATCH_DRIVER, netlist)
+    ramp = setup_.ramp(MATCH_SLEW, "rise")
+    found, details = {}, {}
+    for pin in dict.fromkeys(arc.input for arc in arcs):
+        states = side_states_of(arcs, pin)
+        points = []
+        for number, side in enumerate(states):
+            for edge in order:
+                base = decks.MATCH_COPIES * charge[pin][edge]
+                if not base > 0:
+                    raise CharacteriseError(f"{cell.name} {pin}: no charge-based {edge} capacitance to match around")
+                points.append((f"p{number}_{edge}", side, edge, base))
+        circuit = decks.match_circuit(cell, driver, pin, setup_.corner, axes.LOAD_BOTTOM,
+                                      subckt_text=cell.subckt.text)
+        commands, expect = decks.match_block(cell, pin, setup_.corner, points, ramp, testbench.RAMP_START,
+                                             MATCH_STOP, MATCH_STEP)
+        with spice.Session(setup_.kit.name, circuit, f"{cell.name} {pin} delay matching") as session:
+            values = session.run(spice.Block(commands, expect, label=f"{cell.name} {pin} delay matching",
+                                             points=len(points)))
+
+        # match each point and keep the largest state of each edge
+        entry = found.setdefault(pin, {"rise": 0.0, "fall": 0.0})
+        for name, side, edge, base in points:
+            delays = [values[f"{name}_l{index}"] for index in range(len(decks.MATCH_FACTORS))]
+            where = f"{cell.name} {pin} {edge} with {cellmod.when_text(side) or 'no side inputs'}"
+            value = match_value(delays, base, decks.MATCH_FACTORS, values[f"{name}_pins"], where) / decks.MATCH_COPIES
+            details.setdefault(pin, []).append((side, edge, value))
+            entry[edge] = max(entry[edge], value)
+    return found, details
+
+
 def energy(point, setup_, cell, arc, leak_before, leak_after):
     """Internal energy: supply energy less the load's share where the supply charged it, less leakage over the window."""
     window_leak = leak_before * point["tin"] + leak_after * (point["stop"] - point["tin"])
@@ -243,8 +315,12 @@ def output_range(cell, output, results, largest):
                               max(result["solved"].near for result in results))
 
 
-def build_document(setup_, cell, functions, results, caps, shares):
-    """Gathers a cell's tables into the file format, in the units that the file names."""
+def build_document(setup_, cell, functions, results, caps, shares, matched, details):
+    """Gathers a cell's tables into the file format, in the units that the file names.
+
+    An input's rise_ and fall_capacitance are its delay-matched values, and capacitance is the
+    mean of the charge-based values of both edges, which charge_capacitance gives per edge.
+    """
     units = tables.UNITS
     time_unit = tables.SCALE[units["time"]]
     cap_unit = tables.SCALE[units["capacitance"]]
@@ -254,9 +330,15 @@ def build_document(setup_, cell, functions, results, caps, shares):
 
     pins = {}
     for pin in cell.inputs:
-        cap = caps.get(pin, {"rise": 0.0, "fall": 0.0})
-        pins[pin] = {"direction": "input", "rise_capacitance": cap["rise"] / cap_unit,
-                     "fall_capacitance": cap["fall"] / cap_unit}
+        if pin not in caps or pin not in matched:
+            raise CharacteriseError(f"{cell.name}: input {pin} has no measured capacitance")
+        charge, delay = caps[pin], matched[pin]
+        pins[pin] = {"direction": "input",
+                     "capacitance": (charge["rise"] + charge["fall"]) / 2 / cap_unit,
+                     "charge_capacitance": {edge: charge[edge] / cap_unit for edge in ("rise", "fall")},
+                     "rise_capacitance": delay["rise"] / cap_unit, "fall_capacitance": delay["fall"] / cap_unit,
+                     "matched": [{"side": side, "edge": edge, "value": value / cap_unit}
+                                 for side, edge, value in details.get(pin, [])]}
     limit = max(result["slews"][-1] for result in results)
     for output in cell.outputs:
         mine = [result for result in results if result["output"] == output]
@@ -371,6 +453,7 @@ def characterise_part(kit_name, cell_name, part=0, parts=1, corner_name="tt", ne
         mine = split_pairs(pairs, parts)[part]
         arcs = [arc for key in mine for arc in pairs[key]]
         caps = pin_capacitance(session, setup_, cell, arcs) if arcs else {}
+        matched, match_details = matched_capacitance(setup_, cell, arcs, caps, netlist) if arcs else ({}, {})
         results = []
         for pin, output in mine:
             pair_arcs = pairs[(pin, output)]
@@ -386,7 +469,8 @@ def characterise_part(kit_name, cell_name, part=0, parts=1, corner_name="tt", ne
     stats["python_seconds"] = time.process_time() - cpu
     stats["python_peak_kb"] = resource.getrusage(resource.RUSAGE_SELF).ru_maxrss
     return {"cell": cell.name, "part": part, "parts": parts, "truth": cell.truth, "leakage": cell.leakage,
-            "caps": caps, "results": results, "pin_points": len(arcs), "stats": stats,
+            "caps": caps, "matched": matched, "match_details": match_details, "results": results,
+            "pin_points": len(arcs), "stats": stats,
             "seconds": time.time() - started}
 
 
@@ -400,14 +484,17 @@ def assemble_cell(kit_name, cell_name, found, out_dir, corner_name="tt", netlist
         raise CharacteriseError(f"{cell.name}: the parts found different functions")
     order = list(pin_pairs(cell))
     results = sorted((r for item in found for r in item["results"]), key=lambda r: order.index((r["input"], r["output"])))
-    caps = {}
+    caps, matched, details = {}, {}, {}
     for item in found:
-        for pin, entry in item["caps"].items():
-            merged = caps.setdefault(pin, {"rise": 0.0, "fall": 0.0})
-            for edge in ("rise", "fall"):
-                merged[edge] = max(merged[edge], entry[edge])
+        for source, target in ((item["caps"], caps), (item["matched"], matched)):
+            for pin, entry in source.items():
+                merged = target.setdefault(pin, {"rise": 0.0, "fall": 0.0})
+                for edge in ("rise", "fall"):
+                    merged[edge] = max(merged[edge], entry[edge])
+        for pin, rows in item["match_details"].items():
+            details.setdefault(pin, rows)
     functions = {output: cell.function(output) for output in cell.outputs}
-    document = build_document(setup_, cell, functions, results, caps, setup_.shares())
+    document = build_document(setup_, cell, functions, results, caps, setup_.shares(), matched, details)
     out_dir.mkdir(parents=True, exist_ok=True)
     path = out_dir / f"{cell.name}.mvtm.json"
     tables.save(document, path)

@@ -367,3 +367,94 @@ def output_ac_control(cell, corner, states, biases, frequency):
             commands.append("destroy all")
             expect.append(name)
     return "\n".join(commands), expect
+
+
+# Delay matching of input capacitance
+# An inv_2 of the kit drives MATCH_COPIES copies of one input, and beside it identical inv_2s
+# drive lumped loads at MATCH_FACTORS times the copies' charge-based capacitance, all from one
+# ramp. The lumped load whose 50 % crossing falls with the copies' gives the matched value.
+MATCH_COPIES = 16
+MATCH_FACTORS = tuple(round(0.30 + 0.05 * step, 2) for step in range(25))
+
+
+def instance_line(name, cell, nodes):
+    """An instance of a kit cell with its signal ports on the given nodes and its supplies on the rails."""
+    words = []
+    for port in cell.ports:
+        role = cell.supplies.get(port)
+        if role is None:
+            words.append(nodes[port])
+        else:
+            words.append("vdd" if role in kits.HIGH_ROLES else "0")
+    return f"X{name} {' '.join(words)} {cell.name}"
+
+
+def match_node(index):
+    return f"lump{index}"
+
+
+def match_circuit(cell, driver, pin, corner, output_load, copies=MATCH_COPIES, factors=MATCH_FACTORS,
+                  subckt_text=None):
+    """The circuit of one input's delay matching, with each copy's outputs on output_load."""
+    if pin not in cell.inputs:
+        raise ValueError(f"{cell.name} has no input {pin}")
+    if len(driver.inputs) != 1 or len(driver.outputs) != 1:
+        raise ValueError(f"the matching driver {driver.name} must have one input and one output")
+    driver_in, driver_out = driver.inputs[0], driver.outputs[0]
+    fields = common(cell, corner, subckt_text)
+    subckts = [fields["subckt"]] + ([] if driver.name == cell.name else [driver.subckt.text])
+
+    # the driver into the copies, each copy's other inputs on their side sources
+    lines = [instance_line("drv_pins", driver, {driver_in: "ramp", driver_out: "pins"})]
+    for copy in range(copies):
+        nodes = {other: f"side_{other.lower()}" for other in cell.inputs}
+        nodes[pin] = "pins"
+        nodes.update({output: f"out{copy}_{output.lower()}" for output in cell.outputs})
+        lines.append(instance_line(f"copy{copy}", cell, nodes))
+        lines += [f"Cout{copy}_{output.lower()} out{copy}_{output.lower()} 0 {number(output_load)}"
+                  for output in cell.outputs]
+
+    # the same driver into each lumped load
+    branches = []
+    for index in range(len(factors)):
+        branches.append(instance_line(f"drv{index}", driver, {driver_in: "ramp", driver_out: match_node(index)}))
+        branches.append(f"Clump{index} {match_node(index)} 0 1f")
+    fields.update(pin=pin, driver=driver.name, count=str(copies), subckts="\n".join(subckts),
+                  side_sources="\n".join(f"{source(other).upper()} side_{other.lower()} 0 pwl(0 0 1 0)"
+                                         for other in cell.inputs if other != pin),
+                  copies="\n".join(lines), branches="\n".join(branches))
+    return template("pin_match.sp").substitute(fields)
+
+
+def match_block(cell, pin, corner, points, ramp, start, stop, tmax, factors=MATCH_FACTORS):
+    """Writes one tran per point of one input's delay matching, each setting the whole circuit state.
+
+    points: (name, side state, edge of the pin, base capacitance in farads). The driver's input
+    ramps the other way, so that the pin moves on its edge; the lumped loads are the base times
+    each factor. Gives the commands and the expected names.
+    """
+    vdd = corner.vdd
+    level = number(vdd / 2)
+    commands, expect = [f"option gmin={number(TRAN_GMIN)}"], []
+    for name, side, edge, base in points:
+        others = set(cell.inputs) - {pin} - set(side)
+        if others:
+            raise ValueError(f"{cell.name} {pin}: the side state leaves inputs {sorted(others)} unset")
+        commands.append(f"* {name}: {pin} {edge} with {side or 'no side inputs'}")
+
+        # set the whole circuit state
+        v0, v1 = (vdd, 0.0) if edge == "rise" else (0.0, vdd)
+        commands.append(f"alter @vramp_src[pwl] = [ 0 {number(v0)} {number(start)} {number(v0)} "
+                        f"{number(start + ramp)} {number(v1)} ]")
+        commands += [hold(other, value * vdd) for other, value in sorted(side.items())]
+        commands += [f"alter @clump{index}[capacitance] = {number(base * factor)}"
+                     for index, factor in enumerate(factors)]
+
+        # run and measure each 50 % crossing
+        commands.append(f"tran {number(tmax)} {number(stop)} 0 {number(tmax)}")
+        commands.append(f"meas tran {name}_pins when v(pins)={level} {edge}=1")
+        commands += [f"meas tran {name}_l{index} when v({match_node(index)})={level} {edge}=1"
+                     for index in range(len(factors))]
+        commands.append("destroy all")
+        expect += [f"{name}_pins"] + [f"{name}_l{index}" for index in range(len(factors))]
+    return "\n".join(commands), expect

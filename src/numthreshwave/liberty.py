@@ -45,6 +45,22 @@ def slowest(arcs, edge):
     return delays[pick, rows, cols], transitions[pick, rows, cols], energies[pick, rows, cols]
 
 
+def sense_groups(arcs):
+    """Splits a pin pair's arcs by the sense of their side state: (timing_sense, arcs) per sense, positive first.
+
+    A pair with one sense gives one group of every arc. A side state whose own arcs have both
+    senses cannot be written as a unate group and is an error.
+    """
+    senses = {}
+    for side, members in side_states(arcs) or [({}, list(arcs))]:
+        sense = cellmod.timing_sense(members)
+        if sense == "non_unate":
+            shown = ", ".join(f"{pin}={value}" for pin, value in sorted(side.items())) or "no side inputs"
+            raise tables.TableError(f"the side state {shown} has arcs of both senses, so no unate group can hold it")
+        senses.setdefault(sense, []).extend(members)
+    return [(sense, senses[sense]) for sense in ("positive_unate", "negative_unate") if sense in senses]
+
+
 def side_states(arcs):
     """Groups a pin pair's arcs by side state, in the order first met; empty when there is only one state."""
     states = {}
@@ -153,7 +169,7 @@ def write(cell_tables):
         add("      direction : input;")
         add(f"      related_power_pin : {power};")
         add(f"      related_ground_pin : {ground};")
-        add(f"      capacitance : {(rise + fall) / 2:.6g};")
+        add(f"      capacitance : {entry['capacitance'] / scales['capacitance']:.6g};")
         add(f"      rise_capacitance : {rise:.6g};")
         add(f"      fall_capacitance : {fall:.6g};")
         add("    }")
@@ -178,17 +194,20 @@ def write(cell_tables):
                 _table(lines, 8, f"cell_{edge}", template, slews, loads, delay / scales["time"])
                 _table(lines, 8, f"{edge}_transition", template, slews, loads, transition / scales["time"])
 
-            add("      timing () {")
-            add(f"        related_pin : {_q(pair.input)};")
-            add(f"        timing_sense : {pair.timing_sense};")
-            add("        timing_type : combinational;")
-            for edge in ("rise", "fall"):
-                picked = slowest(pair.arcs, edge)
-                if picked is None:
-                    continue
-                delay, transition, _energy = picked
-                timing_tables(edge, delay, transition)
-            add("      }")
+            # write one unconditional group per sense, each with the slowest side state of that sense
+            # at every grid point; a non_unate group would charge both input edges with the worse sense
+            for sense, arcs in sense_groups(pair.arcs):
+                add("      timing () {")
+                add(f"        related_pin : {_q(pair.input)};")
+                add(f"        timing_sense : {sense};")
+                add("        timing_type : combinational;")
+                for edge in ("rise", "fall"):
+                    picked = slowest(arcs, edge)
+                    if picked is None:
+                        continue
+                    delay, transition, _energy = picked
+                    timing_tables(edge, delay, transition)
+                add("      }")
 
             # add a conditional group per side state where the pair has several
             for side, arcs in side_states(pair.arcs):

@@ -76,6 +76,7 @@ def write(build, kit_names):
                          f"{float(row['ngspice_cpu_seconds']):.0f} | {float(row['load_cpu_seconds']):.1f} | "
                          f"{float(row['peak_mb']):.0f} |")
         lines += [""] + load_limits(folder, [row["cell"] for row in rows])
+        lines += [""] + input_capacitances(folder, [row["cell"] for row in rows])
         config = "sky130hd" if name == "sky130A" else "sg13g2"
         median = _median(build, config)
         lines += ["", f"Signoff (`signoff run signoff/{config}.toml`): {_verdict(build, config)}"]
@@ -109,6 +110,30 @@ def load_limits(folder, cell_names):
             lines.append(f"| {cell_name} | {output} | {pin['max_capacitance'] * 1e15:.1f} | "
                          f"{solved.total * 1e15:.1f} | {solved.resistance:g} | {solved.near * 1e15:g} | "
                          f"{top * 1e15:.0f} |")
+    return lines
+
+
+def input_capacitances(folder, cell_names):
+    """Tabulates every input's charge-based and delay-matched capacitance per edge from the cells' table files."""
+    lines = ["Input capacitance: `capacitance` is the charge over the swing (mean of both edges), and "
+             "`rise_capacitance` and `fall_capacitance` are the delay-matched values, the largest over the side states "
+             "(an inv_2 of the kit drives 16 copies of the pin from a 20 ps ramp).", "",
+             "| cell | input | charge rise fF | charge fall fF | written capacitance fF | matched rise fF | "
+             "matched fall fF | matched over charge, rise / fall |",
+             "|---|---|---|---|---|---|---|---|"]
+    for cell_name in cell_names:
+        try:
+            cell_tables = tables.load(folder / f"{cell_name}.mvtm.json")
+        except tables.TableError as error:
+            raise SystemExit(f"report: {error}") from None
+        for name, pin in cell_tables.pins.items():
+            if pin["direction"] != "input":
+                continue
+            charge = pin["charge_capacitance"]
+            lines.append(f"| {cell_name} | {name} | {charge['rise'] * 1e15:.3f} | {charge['fall'] * 1e15:.3f} | "
+                         f"{pin['capacitance'] * 1e15:.3f} | {pin['rise_capacitance'] * 1e15:.3f} | "
+                         f"{pin['fall_capacitance'] * 1e15:.3f} | {pin['rise_capacitance'] / charge['rise']:.2f} / "
+                         f"{pin['fall_capacitance'] / charge['fall']:.2f} |")
     return lines
 
 

@@ -6,7 +6,10 @@ from pathlib import Path
 
 import numpy as np
 
-FORMAT = "numthreshwave-mvtm 3"
+FORMAT = "numthreshwave-mvtm 4"
+# A format 3 file gives each input's charge-based capacitance as its rise_ and fall_capacitance,
+# which format 4 keeps as charge_capacitance beside the delay-matched values.
+FORMER = "numthreshwave-mvtm 3"
 UNITS = {"time": "ns", "capacitance": "pF", "energy": "pJ", "power": "nW", "voltage": "V", "resistance": "ohm"}
 SCALE = {"ns": 1e-9, "ps": 1e-12, "pF": 1e-12, "fF": 1e-15, "pJ": 1e-12, "fJ": 1e-15,
          "nW": 1e-9, "pW": 1e-12, "V": 1.0, "ohm": 1.0, "kohm": 1e3}
@@ -214,8 +217,9 @@ def load(path, calibrated=True):
         document = json.loads(path.read_text())
     except json.JSONDecodeError as error:
         raise TableError(f"table file {path} is not valid JSON: {error}") from None
-    if document.get("format") != FORMAT:
+    if document.get("format") not in (FORMAT, FORMER):
         raise TableError(f"{path} is not a {FORMAT} file")
+    former = document["format"] == FORMER
     units = document["units"]
     time_scale = _scale(units, "time")
     cap_scale = _scale(units, "capacitance")
@@ -226,9 +230,16 @@ def load(path, calibrated=True):
     pins = {}
     for name, pin in document["pins"].items():
         entry = dict(pin)
-        for key in ("rise_capacitance", "fall_capacitance", "max_capacitance"):
-            if key in entry:
+        for key in ("capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance"):
+            # scale numbers only, and leave anything else for the checks below to name
+            if isinstance(entry.get(key), (int, float)):
                 entry[key] = entry[key] * cap_scale
+        if "charge_capacitance" in entry:
+            entry["charge_capacitance"] = {edge: value * cap_scale for edge, value in entry["charge_capacitance"].items()}
+        if "matched" in entry:
+            entry["matched"] = [dict(row, value=row["value"] * cap_scale) for row in entry["matched"]]
+        if entry.get("direction") == "input":
+            entry = _input_capacitance(path, name, entry, former)
         if entry.get("direction") == "output":
             entry["solved_range"] = _solved_range(path, name, entry, units, cap_scale)
         pins[name] = entry
@@ -260,6 +271,18 @@ def load(path, calibrated=True):
     leakage = [{"when": item["when"], "power": item["power"] * power_scale} for item in document["leakage"]]
     return CellTables(document["kit"], document["corner"], document["cell"], document["vdd"], document["temp"],
                       document["area"], header, document["supplies"], pins, leakage, pairs)
+
+
+def _input_capacitance(path, name, entry, former):
+    """Checks an input's capacitances; a format 3 file's values are charge-based, so they fill in the charge fields."""
+    if former:
+        entry.setdefault("charge_capacitance", {"rise": entry["rise_capacitance"], "fall": entry["fall_capacitance"]})
+        entry.setdefault("capacitance", (entry["rise_capacitance"] + entry["fall_capacitance"]) / 2)
+    for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
+        value = entry.get(key)
+        if not isinstance(value, (int, float)) or not np.isfinite(value) or value <= 0:
+            raise TableError(f"{path}: input {name} has a {key} of {value!r}; it must be a number above zero")
+    return entry
 
 
 def _output_capacitance(path, name, arc, calibrated):

@@ -81,7 +81,11 @@ def small():
         "header": header(),
         "supplies": {"VGND": "primary_ground", "VNB": "pwell", "VPB": "nwell", "VPWR": "primary_power"},
         "pins": {
-            "A": {"direction": "input", "rise_capacitance": 0.00231, "fall_capacitance": 0.00217},
+            "A": {"direction": "input", "capacitance": 0.00224,
+                  "charge_capacitance": {"rise": 0.00231, "fall": 0.00217},
+                  "rise_capacitance": 0.00198, "fall_capacitance": 0.00162,
+                  "matched": [{"side": {}, "edge": "rise", "value": 0.00198},
+                              {"side": {}, "edge": "fall", "value": 0.00162}]},
             "Y": {"direction": "output", "function": "!A", "max_capacitance": 0.05,
                   "solved_range": {"total": 0.6, "resistance": 2000.0, "near": 0.0005}},
         },

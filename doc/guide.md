@@ -167,15 +167,18 @@ After the load axis pre-pass, the centres of the grid cells are simulated for ev
 
 | figure | definition |
 |---|---|
-| pin capacitance | charge drawn by the switching input over the run, divided by VDD, at a 20 ps slew into 0.5 fF, for each input edge. The largest value over the side states is kept. |
+| pin capacitance, charge | charge drawn by the switching input over the run, divided by VDD, at a 20 ps slew into 0.5 fF, for each input edge. The largest value over the side states is kept. |
+| pin capacitance, delay-matched | for each input edge and side state, an inv_2 of the kit, driven by a 20 ps ramp, drives 16 copies of the pin (their outputs on 0.5 fF), and beside it identical inv_2s drive lumped capacitors at 0.30 to 1.50 times 16 copies' charge-based value in steps of 0.05. The lumped capacitance whose 50 % crossing falls with that of the 16 pins, linear between the two neighbouring capacitors, divided by 16, is the pin's value. The largest value over the side states is kept for each edge. |
 | leakage | power drawn from the supply and from the inputs held high, at the DC operating point of every input vector, so that gate leakage is counted |
 | internal energy | supply charge times VDD over the window, less the load's share, less leakage over the window |
+
+A driver's delay sees less than the charge over the swing where the pin's capacitance changes during the swing. 16 IHP mux2_1 S pins act as 80.3 fF for the 50 % delay of the nand2_1 that drives them against the 98.05 fF that the charge-based values add up to (design review, row G2), so the Liberty's `rise_capacitance` and `fall_capacitance` are the delay-matched values, and `capacitance` stays the charge over the swing, the mean of both edges. Each input runs its delay matching in an ngspice session of its own, one `tran` per side state and edge, each setting the whole circuit state, so the value does not depend on the order of the runs. A lumped crossing that does not rise with the capacitance, or a crossing of the pins outside the lumped capacitors, stops the cell with an error that names both. A run that fails stops the cell with its deck kept under `build/failed/<kit>/`. `tests/test_pin_match.py` checks one value against a second simulation: the same inv_2 into 16 times the matched value, lumped, gives the delay into the 16 real pins within 1 %. The report of `make characterise` gives both values for every input of every cell.
 
 The window of a point runs from the start of the run to its stop, after the input ramp has finished and the output has settled within 0.1 % of the rail. On a rising output the load's share is the charge that the load received in the window times VDD (C·VDD·Δv_out), because that charge came from the supply. On a falling output the load's charge goes to ground and nothing is subtracted for it. The leakage over the window is the leakage of the input vector before the edge up to the input crossing, and that of the vector after the edge from there to the stop.
 
 ## The table file
 
-`characterise` writes one JSON file per cell, `<cell>.mvtm.json`, holding every arc. Its format tag is `numthreshwave-mvtm 3`, and its units are written in the file.
+`characterise` writes one JSON file per cell, `<cell>.mvtm.json`, holding every arc. Its format tag is `numthreshwave-mvtm 4`, and its units are written in the file.
 
 | quantity | unit |
 |---|---|
@@ -191,7 +194,7 @@ The window of a point runs from the start of the run to its stop, after the inpu
 | `kit`, `corner`, `cell`, `library`, `vdd`, `temp`, `area` | the cell and its conditions, with the area from the kit LEF in µm² |
 | `header` | the values read from the kit's Liberty header |
 | `supplies` | supply ports and their roles |
-| `pins` | inputs with `rise_capacitance` and `fall_capacitance`, outputs with `function`, `max_capacitance` and `solved_range` |
+| `pins` | inputs with `capacitance` (the charge over the swing, mean of both edges), `charge_capacitance` (the charge-based value of each edge), `rise_capacitance` and `fall_capacitance` (the delay-matched values) and `matched` (the delay-matched value of every side state and edge); outputs with `function`, `max_capacitance` and `solved_range` |
 | `pins.<output>.solved_range` | the output's solved range, `total` (largest total capacitance), `resistance` (largest series resistance) and `near` (smallest near-end capacitance) |
 | `leakage` | one entry per input vector, `when` and `power` |
 | `pairs` | one entry per pin pair with `input`, `output`, `timing_sense`, `slews`, `loads`, `history` and `arcs` |
@@ -200,7 +203,7 @@ The window of a point runs from the start of the run to its stop, after the inpu
 
 `crossings` is T[slew][load][V] in ns from the input crossing, and `energy` is the internal energy [slew][load] in pJ. The reader converts everything to SI units. It interpolates linearly in V and bilinearly in slew and load, as STA tools do for NLDM. A value outside an axis raises an error that names the value and the axis range, and nothing is extrapolated. Asked for an arc without a side state, the reader returns the slowest side state at the middle of the grid.
 
-The reader refuses a file with another format tag, so a table file written before the solved range or C_o existed must be characterised again. It refuses an arc without `output_capacitance`, or whose value or `ac` is zero, negative or not a number, or whose unit is not a capacitance. It also refuses an output pin without `max_capacitance` or without a `solved_range` that holds exactly `total`, `resistance` and `near`, each a positive number. No default stands in for either. The resistance is read in the unit that `units.resistance` names (`ohm` or `kohm`).
+The reader refuses a file with another format tag, so a table file written before the solved range or C_o existed must be characterised again. It still reads format 3, whose `rise_capacitance` and `fall_capacitance` are the charge-based values, and takes them as `charge_capacitance` with `capacitance` as their mean. An input whose `capacitance`, `rise_capacitance` or `fall_capacitance` is missing, zero, negative or not a number is refused. It refuses an arc without `output_capacitance`, or whose value or `ac` is zero, negative or not a number, or whose unit is not a capacitance. It also refuses an output pin without `max_capacitance` or without a `solved_range` that holds exactly `total`, `resistance` and `near`, each a positive number. No default stands in for either. The resistance is read in the unit that `units.resistance` names (`ohm` or `kohm`).
 
 ## The Liberty output
 
@@ -211,12 +214,12 @@ Each cell is written as a library of its own, `<cell>.lib`, from its table file.
 | header | the kit's units and thresholds, `nom_voltage`, `nom_temperature`, operating conditions named after the corner, one `voltage_map` per supply, `default_max_transition` at the top of the slew axis |
 | templates | one `lu_table_template` and one `power_lut_template` per pin pair, with that pair's slew and load axes |
 | cell | `area`, one `leakage_power` group per input vector with its `when`, `cell_leakage_power` as the mean over the vectors, one `pg_pin` per supply |
-| input pin | `rise_capacitance`, `fall_capacitance`, and `capacitance` as their mean |
+| input pin | `rise_capacitance` and `fall_capacitance`, the delay-matched values, and `capacitance`, the charge over the swing |
 | output pin | `function`, and `max_capacitance` from the table file, the smallest load at which any arc of the output reaches `default_max_transition` at the largest slew |
-| timing | one group per pin pair, `timing_sense` from the function, `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition`, and where the pair has several side states one more group per side state with `when`, `sdf_cond` and its own `timing_sense` |
+| timing | one unconditional group per sense of the pin pair, `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition`, and where the pair has several side states one more group per side state with `when`, `sdf_cond` and its own `timing_sense` |
 | internal_power | one group per pin pair, `rise_power` and `fall_power` in the library's capacitance unit times V² |
 
-At every grid point the first timing group of a pin pair holds the delay of the slowest side state and the transition of that same state, and the internal power table takes the energy of that state. This group has no condition, so a tool that reads no `when` uses it for every state, and its `timing_sense` comes from the function (`non_unate` for xor2_1 A and B and for mux2_1 S).
+A pin pair whose side states all have one sense gets one unconditional group, which holds at every grid point the delay of the slowest side state and the transition of that same state. A pin pair whose side states have both senses (xor2_1 A and B, mux2_1 S) gets two, a `positive_unate` group with the slowest state of that sense and a `negative_unate` group with the slowest state of the other, as the kit's own sky130 tables have them. No `non_unate` group is written: such a group has one table per output edge, so OpenSTA would charge both input edges with the worse of the two senses (sky130 xor2_1 A rising to X falling at 100 ps and 20 fF got 207.6 ps from it against 161.1 ps of its own state, design review row G1). The unconditional groups serve a tool that reads no `when`. The internal power table takes the energy of the slowest state over all the pair's states. `tests/test_unate_groups.py` times xor2_1 A of both kits and mux2_1 S of both kits alone in OpenSTA with every input free, at 100 ps and 15 fF, between grid points in both axes: each input edge gives each output edge at the table value of the state of that sense, read through the project's table reader, on the Liberty as written and on a copy with the two states' tables swapped, so the test cannot pass by taking the larger.
 
 Where a pin pair has more than one side state (xor2_1 A and B, mux2_1 A0, A1 and S), the tables of each state follow in a conditional group of their own. The condition is written twice, as `when` in Liberty's syntax and as `sdf_cond` in SDF's. Some of them:
 
@@ -228,7 +231,7 @@ Where a pin pair has more than one side state (xor2_1 A and B, mux2_1 A0, A1 and
 | mux2_1 | S | A0 = 0, A1 = 1 | `!A0&A1` | `A0 == 1'b0 && A1 == 1'b1` | positive_unate |
 | mux2_1 | S | A0 = 1, A1 = 0 | `A0&!A1` | `A0 == 1'b1 && A1 == 1'b0` | negative_unate |
 
-The conditional groups serve min-delay analysis. With only the slowest state's group, a hold check through xor2_1 or mux2_1 would take the slower state's delay for the faster one, which is optimistic for hold. OpenSTA reads all the groups of a pin pair without a warning, and with no case analysis it takes the largest delay over them for a max path and the smallest for a min path. Under case analysis it still puts the largest slew over the groups on the output pin (see OpenSTA as a peer). `tests/test_side_states.py` times a path through the written xor2_1 of each kit in OpenSTA and checks both against the tables of the states. signoff `arcs` judges each conditional group against ngspice in its own state and the first group against the slowest state.
+The conditional groups serve min-delay analysis. With only the slowest state's group, a hold check through xor2_1 or mux2_1 would take the slower state's delay for the faster one, which is optimistic for hold. OpenSTA reads all the groups of a pin pair without a warning, and with no case analysis it takes the largest delay over them for a max path and the smallest for a min path. Under case analysis it still puts the largest slew over the groups on the output pin (see OpenSTA as a peer). `tests/test_side_states.py` times a path through the written xor2_1 of each kit in OpenSTA and checks both against the tables of the states. signoff `arcs` judges each conditional group against ngspice in its own state and each unconditional group against the slowest state that the arc allows.
 
 ## Driving an RC load
 
