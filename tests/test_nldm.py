@@ -93,13 +93,13 @@ def test_units_scale_to_si(tmp_path, time_unit, load_unit, time_scale, load_scal
         nanoseconds.lookup(0.1e-9, 0.007e-12) * time_scale, rel=1e-12)
 
 
-def test_xor_has_three_groups_from_a():
+def test_xor_has_four_groups_from_a():
     cell = read_cell(XOR)
     groups = cell.groups("A", "X")
-    senses = {group.when: group.timing_sense for group in groups}
-    print(f"{cell.name}: A -> X senses {senses}, A {cell.pins['A']['capacitance'] * 1e15:.4f} fF")
-    assert len(groups) == 3
-    assert senses == {"B": "negative_unate", "!B": "positive_unate", "": "non_unate"}
+    senses = sorted((group.when, group.timing_sense) for group in groups)
+    print(f"{cell.name}: A -> X groups {senses}, A {cell.pins['A']['capacitance'] * 1e15:.4f} fF")
+    assert len(groups) == 4
+    assert senses == [("", "negative_unate"), ("", "positive_unate"), ("!B", "positive_unate"), ("B", "negative_unate")]
     assert all(sorted(group.tables) == ["cell_fall", "cell_rise", "fall_transition", "rise_transition"]
                for group in groups)
     assert 0 < cell.pins["A"]["capacitance"] < 10e-15

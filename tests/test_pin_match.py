@@ -88,3 +88,4 @@ def test_match_value_refuses_crossings_that_do_not_rise(delays):
     with pytest.raises(characterise.CharacteriseError, match="do not rise") as caught:
         characterise.match_value(delays, 1e-15, FACTORS, 11e-12, "case")
     print(f"  {caught.value}")
+

@@ -5,7 +5,7 @@ import time
 from dataclasses import dataclass
 
 from . import cells as cellmod
-from . import axes, decks, kits, spice, tables, testbench
+from . import axes, decks, kits, pending, spice, tables, testbench
 
 PROBE_LOAD = 100e-15
 PROBE_LAG = 1e-9
@@ -245,12 +245,13 @@ def match_value(delays, base, factors, pins, where):
     return loads[index] + weight * (loads[index + 1] - loads[index])
 
 
-def matched_capacitance(setup_, cell, arcs, charge, netlist=None, order=("rise", "fall")):
+def matched_capacitance(setup_, cell, arcs, charge, netlist=None, order=("rise", "fall"), stats=None):
     """Delay-matched capacitance of each input per edge, the largest over its side states.
 
     An inv_2 of the kit drives MATCH_COPIES copies of the pin in each side state from a
     MATCH_SLEW ramp, beside lumped loads around the copies' charge-based capacitance, in a
-    session of its own per pin. Gives {pin: {edge: value}} and {pin: [(side, edge, value)]}.
+    session of its own per pin. Gives {pin: {edge: value}} and {pin: [(side, edge, value)]}, and
+    adds the sessions' counts to stats where it is given.
     """
     driver = cellmod.load(setup_.kit.name, MATCH_DRIVER, netlist)
     ramp = setup_.ramp(MATCH_SLEW, "rise")
@@ -271,6 +272,8 @@ def matched_capacitance(setup_, cell, arcs, charge, netlist=None, order=("rise",
         with spice.Session(setup_.kit.name, circuit, f"{cell.name} {pin} delay matching") as session:
             values = session.run(spice.Block(commands, expect, label=f"{cell.name} {pin} delay matching",
                                              points=len(points)))
+        if stats is not None:
+            spice.merge_stats(stats, session.stats)
 
         # match each point and keep the largest state of each edge
         entry = found.setdefault(pin, {"rise": 0.0, "fall": 0.0})
@@ -315,11 +318,19 @@ def output_range(cell, output, results, largest):
                               max(result["solved"].near for result in results))
 
 
-def build_document(setup_, cell, functions, results, caps, shares, matched, details):
+def charge_pins(kit_name, cell, path=pending.PENDING):
+    """Names the inputs that signoff/pending keeps on their charge-based capacitance, as numthreshwave:capacitance:KIT/CELL/PIN."""
+    rows = pending.project_rows("capacitance", path)
+    return {key.rpartition("/")[2] for key in rows if key.rpartition("/")[0] == f"{kit_name}/{cell.name}"}
+
+
+def build_document(setup_, cell, functions, results, caps, shares, matched, details, charge_only=()):
     """Gathers a cell's tables into the file format, in the units that the file names.
 
     An input's rise_ and fall_capacitance are its delay-matched values, and capacitance is the
-    mean of the charge-based values of both edges, which charge_capacitance gives per edge.
+    mean of the charge-based values of both edges, which charge_capacitance gives per edge. An
+    input of charge_only keeps its charge-based values on both edges, with the matched ones
+    still recorded under matched.
     """
     units = tables.UNITS
     time_unit = tables.SCALE[units["time"]]
@@ -332,13 +343,14 @@ def build_document(setup_, cell, functions, results, caps, shares, matched, deta
     for pin in cell.inputs:
         if pin not in caps or pin not in matched:
             raise CharacteriseError(f"{cell.name}: input {pin} has no measured capacitance")
-        charge, delay = caps[pin], matched[pin]
+        charge, delay = caps[pin], (caps[pin] if pin in charge_only else matched[pin])
         pins[pin] = {"direction": "input",
                      "capacitance": (charge["rise"] + charge["fall"]) / 2 / cap_unit,
                      "charge_capacitance": {edge: charge[edge] / cap_unit for edge in ("rise", "fall")},
                      "rise_capacitance": delay["rise"] / cap_unit, "fall_capacitance": delay["fall"] / cap_unit,
                      "matched": [{"side": side, "edge": edge, "value": value / cap_unit}
-                                 for side, edge, value in details.get(pin, [])]}
+                                 for side, edge, value in details.get(pin, [])],
+                     "written": "charge" if pin in charge_only else "matched"}
     limit = max(result["slews"][-1] for result in results)
     for output in cell.outputs:
         mine = [result for result in results if result["output"] == output]
@@ -453,7 +465,6 @@ def characterise_part(kit_name, cell_name, part=0, parts=1, corner_name="tt", ne
         mine = split_pairs(pairs, parts)[part]
         arcs = [arc for key in mine for arc in pairs[key]]
         caps = pin_capacitance(session, setup_, cell, arcs) if arcs else {}
-        matched, match_details = matched_capacitance(setup_, cell, arcs, caps, netlist) if arcs else ({}, {})
         results = []
         for pin, output in mine:
             pair_arcs = pairs[(pin, output)]
@@ -465,7 +476,12 @@ def characterise_part(kit_name, cell_name, part=0, parts=1, corner_name="tt", ne
             results.append({"input": pin, "output": output, "slews": slews, "loads": loads,
                             "arc_objects": pair_arcs, "points": [data[arc.name] for arc in pair_arcs],
                             "history": history, "runs": runs + len(pair_arcs), "solved": solved})
-    stats = dict(session.stats)
+
+    # match the inputs' delays once the cell's session has closed, since a worker's sessions share its run folder
+    matching = {}
+    matched, match_details = (matched_capacitance(setup_, cell, arcs, caps, netlist, stats=matching) if arcs
+                              else ({}, {}))
+    stats = spice.merge_stats(dict(session.stats), matching)
     stats["python_seconds"] = time.process_time() - cpu
     stats["python_peak_kb"] = resource.getrusage(resource.RUSAGE_SELF).ru_maxrss
     return {"cell": cell.name, "part": part, "parts": parts, "truth": cell.truth, "leakage": cell.leakage,
@@ -494,7 +510,8 @@ def assemble_cell(kit_name, cell_name, found, out_dir, corner_name="tt", netlist
         for pin, rows in item["match_details"].items():
             details.setdefault(pin, rows)
     functions = {output: cell.function(output) for output in cell.outputs}
-    document = build_document(setup_, cell, functions, results, caps, setup_.shares(), matched, details)
+    charge_only = charge_pins(kit_name, cell)
+    document = build_document(setup_, cell, functions, results, caps, setup_.shares(), matched, details, charge_only)
     out_dir.mkdir(parents=True, exist_ok=True)
     path = out_dir / f"{cell.name}.mvtm.json"
     tables.save(document, path)

@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 GATE_PREFIXES = ("numthreshwave:accuracy:", "numthreshwave:paths:")
+PENDING = Path(__file__).resolve().parents[2] / "signoff" / "pending"
 MINIMUM_REASON_WORDS = 3
 
 _ROW = re.compile(r"^(?P<key>\S+)(?: *\t| {2,})\s*(?P<reason>\S.*?)\s*$")
@@ -13,6 +14,20 @@ _ROW = re.compile(r"^(?P<key>\S+)(?: *\t| {2,})\s*(?P<reason>\S.*?)\s*$")
 
 class PendingError(RuntimeError):
     pass
+
+
+def project_rows(word, path=PENDING):
+    """Reads the project's rows under numthreshwave:WORD: as {item: reason}; a missing list is an error."""
+    path = Path(path)
+    if not path.is_file():
+        raise PendingError(f"no pending list {path}")
+    prefix = f"numthreshwave:{word}:"
+    found = {}
+    for raw in path.read_text().splitlines():
+        match = _ROW.match(raw.strip())
+        if match and match["key"].startswith(prefix):
+            found[match["key"][len(prefix):]] = match["reason"]
+    return found
 
 
 def _names_gate(key):

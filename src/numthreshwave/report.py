@@ -119,8 +119,8 @@ def input_capacitances(folder, cell_names):
              "`rise_capacitance` and `fall_capacitance` are the delay-matched values, the largest over the side states "
              "(an inv_2 of the kit drives 16 copies of the pin from a 20 ps ramp).", "",
              "| cell | input | charge rise fF | charge fall fF | written capacitance fF | matched rise fF | "
-             "matched fall fF | matched over charge, rise / fall |",
-             "|---|---|---|---|---|---|---|---|"]
+             "matched fall fF | matched over charge, rise / fall | written rise_ and fall_capacitance |",
+             "|---|---|---|---|---|---|---|---|---|"]
     for cell_name in cell_names:
         try:
             cell_tables = tables.load(folder / f"{cell_name}.mvtm.json")
@@ -130,10 +130,14 @@ def input_capacitances(folder, cell_names):
             if pin["direction"] != "input":
                 continue
             charge = pin["charge_capacitance"]
+            matched = {edge: max(row["value"] for row in pin["matched"] if row["edge"] == edge)
+                       for edge in ("rise", "fall")}
+            written = ("delay-matched" if pin.get("written") == "matched" else
+                       "charge-based, held by signoff/pending")
             lines.append(f"| {cell_name} | {name} | {charge['rise'] * 1e15:.3f} | {charge['fall'] * 1e15:.3f} | "
-                         f"{pin['capacitance'] * 1e15:.3f} | {pin['rise_capacitance'] * 1e15:.3f} | "
-                         f"{pin['fall_capacitance'] * 1e15:.3f} | {pin['rise_capacitance'] / charge['rise']:.2f} / "
-                         f"{pin['fall_capacitance'] / charge['fall']:.2f} |")
+                         f"{pin['capacitance'] * 1e15:.3f} | {matched['rise'] * 1e15:.3f} | "
+                         f"{matched['fall'] * 1e15:.3f} | {matched['rise'] / charge['rise']:.2f} / "
+                         f"{matched['fall'] / charge['fall']:.2f} | {written} |")
     return lines
 
 
