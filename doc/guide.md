@@ -826,7 +826,7 @@ The xor2_1 fault changes only the project's own decks, so its build characterise
 
 `make sta-peer-all` writes the OpenSTA peer's short report to `build/report/sta-peer.md`, with the worst and median errors of every calculator and method by kit and figure and the slews that OpenSTA took from another group (see OpenSTA as a peer). The committed `reports/sta-peer.md` is such a report.
 
-`make mapping` writes `build/mapping/summary.md`, with the cells that Yosys chose for each kit and design, the area, the proof and OpenSTA's longest path (see Mapping a design with Yosys). The committed `reports/mapping.md` is that file from the `make mapping` step of a clean-clone CI run at 1a3961d, whose library files joined the CI cells rebuilt from an empty cache with the committed cells.
+`make mapping` writes `build/mapping/summary.md`, with the cells that Yosys chose for each kit and design, the area, the proof and OpenSTA's longest path (see Mapping a design with Yosys). The committed `reports/mapping.md` is that file from `make mapping` at 0a8fda7, whose library files joined the cells of `make characterise` at 0a8fda7 from an empty cache, which equal the committed cells byte for byte. Against the run at 1a3961d before the timing groups and input capacitance were repaired, the longest paths came out shorter: sky130A adder4 612.75 ps against 647.14 ps and parity8 345.22 ps against 416.58 ps, ihp-sg13g2 adder4 540.25 ps against 601.41 ps and parity8 310.59 ps against 330.39 ps.
 
 `python -m numthreshwave.report --out FILE` writes a short characterisation report from a `build/` folder (`--build` names another). For each kit it gives the command and the commit of the characterisation, the number of workers, the wall time, the sessions and blocks, one row per cell from `characterise.csv`, and the signoff verdict with the median error against the kit's tables where signoff has run. Where `bench/sessions.py --out build/bench/sessions.md` has run, its tables of the runner costs before and after sessions are added, and where `bench/throughput.py --out build/bench/throughput.md` has run, its throughput tables. A commit is named with "with uncommitted changes" when the work tree had them. Reports that are kept go into `reports/`.
 
