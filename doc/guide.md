@@ -830,7 +830,7 @@ The xor2_1 fault changes only the project's own decks, so its build characterise
 
 `python -m numthreshwave.report --out FILE` writes a short characterisation report from a `build/` folder (`--build` names another). For each kit it gives the command and the commit of the characterisation, the number of workers, the wall time, the sessions and blocks, one row per cell from `characterise.csv`, and the signoff verdict with the median error against the kit's tables where signoff has run. Where `bench/sessions.py --out build/bench/sessions.md` has run, its tables of the runner costs before and after sessions are added, and where `bench/throughput.py --out build/bench/throughput.md` has run, its throughput tables. A commit is named with "with uncommitted changes" when the work tree had them. Reports that are kept go into `reports/`.
 
-The committed `reports/characterise.md` was written from the build of `make characterise JOBS=6` at 0beca4e from an empty cache, whose Liberty equals the committed samples byte for byte, and carries over the benchmark sections of earlier reports, each naming its run.
+The committed `reports/characterise.md` was written from the build of `make characterise JOBS=8` at 0a8fda7 from an empty cache, whose Liberty equals the committed samples byte for byte. It gives both capacitances of every input of every cell, and it carries over the benchmark sections of earlier reports, each naming its run.
 
 ## The pending list
 

@@ -1,24 +1,24 @@
 # Characterisation report
 
-This report was written by `python -m numthreshwave.report` at commit 0beca4e.
+This report was written by `python -m numthreshwave.report` at commit e70df24.
 It reads each kit's characterise.csv and run.json, the last signoff output and the last session and throughput benchmarks in build/, and runs nothing itself.
-Both kits were characterised by `make characterise JOBS=6` in a clean clone of commit 0beca4e on an 8-core machine, from an empty cache, with no other run on the machine. The signoff lines come from `make signoff` on these Liberty files in the same clone, run after the sweep. Every Liberty file equals the committed sample byte for byte, and every table and Liberty file equals that of a characterisation of commit 3152080 from an empty cache in another clone.
-Each cell's time, sessions and blocks include the calibration of its C_o, which runs after its tables are written: one reference session and one small-signal session per output. The transient points count the characterisation alone.
+Both kits were characterised by `make characterise JOBS=8` at commit 0a8fda7 on an 8-core machine, from an empty cache, with only short OpenSTA runs beside it. The signoff lines come from `make signoff` on these Liberty files in the same checkout, run after the characterisation. Every Liberty file equals the committed sample byte for byte.
+Each cell's time, sessions and blocks include the calibration of its C_o, which runs after its tables are written (one reference session and one small-signal session per output), and the delay matching of its inputs (one session per input). The transient points count the characterisation alone. Against the run at 0beca4e with 6 workers, each cell has one more session per input for its delay matching, and its ngspice CPU time rose with it (sky130A mux2_1 from 442 s to 678 s), in part because 8 workers shared the 8 cores.
 The transient points count every slew and load point of every arc, refinement centres, the load probe and the pin capacitance ramps included. A session is one ngspice process, so it is one load of the device models.
 The refinement bound is half the arc bound (2.5 % or 1 ps, whichever is larger), so a share up to 2 is still inside the 5 % or 2 ps that signoff allows.
 
 ## sky130A
 
-Command: `numthreshwave characterise --kit sky130A --cells inv_2,nand2_1,xor2_1,and2_4,mux2_1,buf_8 --out build/lib/sky130A --jobs 6` at commit 0beca4e with 6 workers, 303 s of wall time, 22 ngspice sessions, 364 blocks sent and 1 taken from the cache.
+Command: `numthreshwave characterise --kit sky130A --cells inv_2,nand2_1,xor2_1,and2_4,mux2_1,buf_8 --out build/lib/sky130A --jobs 8` at commit 0a8fda7 with 8 workers, 509 s of wall time, 33 ngspice sessions, 375 blocks sent and 1 taken from the cache.
 
 | cell | arcs | grids after refinement (slew x load) | transient points | sessions | blocks sent | worst centre error, share of the refinement bound | ngspice CPU s | of it loading | session peak MB |
 |---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__inv_2 | 2 | A-Y:15x16 | 1094 | 3 | 27 | 1.05 | 68 | 0.8 | 49 |
-| sky130_fd_sc_hd__nand2_1 | 4 | A-Y:14x16 B-Y:14x15 | 1918 | 4 | 51 | 0.89 | 105 | 0.9 | 45 |
-| sky130_fd_sc_hd__xor2_1 | 8 | A-X:11x14 B-X:12x14 | 2684 | 4 | 84 | 0.80 | 301 | 1.1 | 62 |
-| sky130_fd_sc_hd__and2_4 | 4 | A-X:10x13 B-X:10x13 | 1040 | 4 | 45 | 0.99 | 155 | 1.1 | 42 |
-| sky130_fd_sc_hd__mux2_1 | 12 | A0-X:10x13 A1-X:10x13 S-X:10x13 | 3128 | 4 | 134 | 0.80 | 442 | 1.0 | 82 |
-| sky130_fd_sc_hd__buf_8 | 2 | A-X:10x14 | 572 | 3 | 23 | 0.92 | 141 | 0.9 | 53 |
+| sky130_fd_sc_hd__inv_2 | 2 | A-Y:15x16 | 1094 | 4 | 28 | 1.05 | 101 | 2.9 | 169 |
+| sky130_fd_sc_hd__nand2_1 | 4 | A-Y:14x16 B-Y:14x15 | 1918 | 6 | 53 | 0.89 | 138 | 5.2 | 169 |
+| sky130_fd_sc_hd__xor2_1 | 8 | A-X:11x14 B-X:12x14 | 2684 | 6 | 86 | 0.80 | 430 | 8.8 | 255 |
+| sky130_fd_sc_hd__and2_4 | 4 | A-X:10x13 B-X:10x13 | 1040 | 6 | 47 | 0.99 | 193 | 8.4 | 283 |
+| sky130_fd_sc_hd__mux2_1 | 12 | A0-X:10x13 A1-X:10x13 S-X:10x13 | 3128 | 7 | 137 | 0.80 | 678 | 9.9 | 283 |
+| sky130_fd_sc_hd__buf_8 | 2 | A-X:10x14 | 572 | 4 | 24 | 0.92 | 223 | 9.4 | 425 |
 
 | cell | output | max_capacitance fF | solved range: total fF | R ohm | Cn fF | load axis top fF |
 |---|---|---|---|---|---|---|
@@ -29,21 +29,37 @@ Command: `numthreshwave characterise --kit sky130A --cells inv_2,nand2_1,xor2_1,
 | sky130_fd_sc_hd__mux2_1 | X | 142.1 | 600.0 | 2000 | 0.5 | 1829 |
 | sky130_fd_sc_hd__buf_8 | X | 1137.8 | 1137.8 | 1400 | 0.5 | 16129 |
 
+Input capacitance: `capacitance` is the charge over the swing (mean of both edges), and `rise_capacitance` and `fall_capacitance` are the delay-matched values, the largest over the side states (an inv_2 of the kit drives 16 copies of the pin from a 20 ps ramp).
+
+| cell | input | charge rise fF | charge fall fF | written capacitance fF | matched rise fF | matched fall fF | matched over charge, rise / fall | written rise_ and fall_capacitance |
+|---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__inv_2 | A | 4.113 | 4.112 | 4.112 | 4.604 | 3.275 | 1.12 / 0.80 | delay-matched |
+| sky130_fd_sc_hd__nand2_1 | A | 2.056 | 2.056 | 2.056 | 1.977 | 1.601 | 0.96 / 0.78 | delay-matched |
+| sky130_fd_sc_hd__nand2_1 | B | 2.022 | 1.998 | 2.010 | 1.984 | 1.625 | 0.98 / 0.81 | delay-matched |
+| sky130_fd_sc_hd__xor2_1 | A | 3.846 | 3.824 | 3.835 | 3.994 | 3.283 | 1.04 / 0.86 | delay-matched |
+| sky130_fd_sc_hd__xor2_1 | B | 3.314 | 3.353 | 3.334 | 4.021 | 3.146 | 1.21 / 0.94 | delay-matched |
+| sky130_fd_sc_hd__and2_4 | A | 2.056 | 2.056 | 2.056 | 1.908 | 1.615 | 0.93 / 0.79 | delay-matched |
+| sky130_fd_sc_hd__and2_4 | B | 2.022 | 1.998 | 2.010 | 2.005 | 1.633 | 0.99 / 0.82 | delay-matched |
+| sky130_fd_sc_hd__mux2_1 | A0 | 1.090 | 1.090 | 1.090 | 0.909 | 0.866 | 0.83 / 0.79 | delay-matched |
+| sky130_fd_sc_hd__mux2_1 | A1 | 1.090 | 1.090 | 1.090 | 0.909 | 0.866 | 0.83 / 0.79 | delay-matched |
+| sky130_fd_sc_hd__mux2_1 | S | 2.142 | 2.133 | 2.137 | 2.012 | 1.804 | 0.94 / 0.85 | delay-matched |
+| sky130_fd_sc_hd__buf_8 | A | 6.169 | 6.169 | 6.169 | 6.117 | 4.928 | 0.99 / 0.80 | delay-matched |
+
 Signoff (`signoff run signoff/sky130hd.toml`): SIGNOFF PASS sky130hd: 7 passed; not applicable: spec, goals
-Median error against the kit's tables: 13.4 %.
+Median error against the kit's tables: 13.1 %.
 
 ## ihp-sg13g2
 
-Command: `numthreshwave characterise --kit ihp-sg13g2 --cells inv_2,nand2_1,xor2_1,and2_1,mux2_1,buf_8 --out build/lib/ihp-sg13g2 --jobs 6` at commit 0beca4e with 6 workers, 568 s of wall time, 22 ngspice sessions, 333 blocks sent and 1 taken from the cache.
+Command: `numthreshwave characterise --kit ihp-sg13g2 --cells inv_2,nand2_1,xor2_1,and2_1,mux2_1,buf_8 --out build/lib/ihp-sg13g2 --jobs 8` at commit 0a8fda7 with 8 workers, 792 s of wall time, 33 ngspice sessions, 345 blocks sent and 0 taken from the cache.
 
 | cell | arcs | grids after refinement (slew x load) | transient points | sessions | blocks sent | worst centre error, share of the refinement bound | ngspice CPU s | of it loading | session peak MB |
 |---|---|---|---|---|---|---|---|---|---|
-| sg13g2_inv_2 | 2 | A-Y:15x16 | 1060 | 3 | 29 | 1.08 | 81 | 0.6 | 39 |
-| sg13g2_nand2_1 | 4 | A-Y:12x15 B-Y:12x14 | 1456 | 4 | 53 | 0.96 | 121 | 0.7 | 32 |
-| sg13g2_xor2_1 | 8 | A-X:10x14 B-X:12x14 | 2516 | 4 | 88 | 0.97 | 577 | 0.8 | 48 |
-| sg13g2_and2_1 | 4 | A-X:8x13 B-X:8x13 | 760 | 4 | 37 | 0.94 | 122 | 0.6 | 23 |
-| sg13g2_mux2_1 | 12 | A0-X:8x13 A1-X:8x13 S-X:8x13 | 2280 | 4 | 102 | 0.96 | 773 | 0.7 | 52 |
-| sg13g2_buf_8 | 2 | A-X:9x13 | 452 | 3 | 24 | 0.98 | 75 | 0.6 | 26 |
+| sg13g2_inv_2 | 2 | A-Y:15x16 | 1060 | 4 | 30 | 1.08 | 99 | 0.8 | 39 |
+| sg13g2_nand2_1 | 4 | A-Y:12x15 B-Y:12x14 | 1456 | 6 | 55 | 0.96 | 202 | 2.1 | 32 |
+| sg13g2_xor2_1 | 8 | A-X:10x14 B-X:12x14 | 2516 | 6 | 91 | 0.97 | 783 | 3.2 | 48 |
+| sg13g2_and2_1 | 4 | A-X:8x13 B-X:8x13 | 760 | 6 | 39 | 0.94 | 210 | 2.2 | 28 |
+| sg13g2_mux2_1 | 12 | A0-X:8x13 A1-X:8x13 S-X:8x13 | 2280 | 7 | 105 | 0.96 | 1093 | 2.9 | 54 |
+| sg13g2_buf_8 | 2 | A-X:9x13 | 452 | 4 | 25 | 0.98 | 96 | 1.2 | 26 |
 
 | cell | output | max_capacitance fF | solved range: total fF | R ohm | Cn fF | load axis top fF |
 |---|---|---|---|---|---|---|
@@ -54,77 +70,28 @@ Command: `numthreshwave characterise --kit ihp-sg13g2 --cells inv_2,nand2_1,xor2
 | sg13g2_mux2_1 | X | 372.4 | 600.0 | 2000 | 0.5 | 2257 |
 | sg13g2_buf_8 | X | 2985.0 | 2985.0 | 1022 | 0.5 | 43735 |
 
+Input capacitance: `capacitance` is the charge over the swing (mean of both edges), and `rise_capacitance` and `fall_capacitance` are the delay-matched values, the largest over the side states (an inv_2 of the kit drives 16 copies of the pin from a 20 ps ramp).
+
+| cell | input | charge rise fF | charge fall fF | written capacitance fF | matched rise fF | matched fall fF | matched over charge, rise / fall | written rise_ and fall_capacitance |
+|---|---|---|---|---|---|---|---|---|
+| sg13g2_inv_2 | A | 6.718 | 6.721 | 6.719 | 5.315 | 5.029 | 0.79 / 0.75 | delay-matched |
+| sg13g2_nand2_1 | A | 3.749 | 3.748 | 3.749 | 2.733 | 2.622 | 0.73 / 0.70 | delay-matched |
+| sg13g2_nand2_1 | B | 3.692 | 3.616 | 3.654 | 2.710 | 2.638 | 0.73 / 0.73 | delay-matched |
+| sg13g2_xor2_1 | A | 5.811 | 5.917 | 5.864 | 5.203 | 4.957 | 0.90 / 0.84 | delay-matched |
+| sg13g2_xor2_1 | B | 5.370 | 5.321 | 5.345 | 5.097 | 4.565 | 0.95 / 0.86 | delay-matched |
+| sg13g2_and2_1 | A | 3.000 | 3.000 | 3.000 | 2.125 | 2.088 | 0.71 / 0.70 | delay-matched |
+| sg13g2_and2_1 | B | 2.951 | 2.884 | 2.917 | 2.116 | 2.124 | 0.72 / 0.74 | delay-matched |
+| sg13g2_mux2_1 | A0 | 3.524 | 3.524 | 3.524 | 2.464 | 2.412 | 0.70 / 0.68 | delay-matched |
+| sg13g2_mux2_1 | A1 | 3.524 | 3.524 | 3.524 | 2.464 | 2.411 | 0.70 / 0.68 | delay-matched |
+| sg13g2_mux2_1 | S | 6.130 | 6.128 | 6.129 | 4.713 | 4.530 | 0.77 / 0.74 | delay-matched |
+| sg13g2_buf_8 | A | 9.686 | 9.691 | 9.688 | 7.501 | 7.111 | 0.77 / 0.73 | charge-based, held by signoff/pending |
+
 Signoff (`signoff run signoff/sg13g2.toml`): SIGNOFF PASS sg13g2: 7 passed; not applicable: spec, goals
-Median error against the kit's tables: 2.8 %.
-
-## Cost of the C_o calibration
-
-Each arc's C_o is fitted on six reference points of its own (three pi loads at 50 ps and 800 ps), and each output's small-signal capacitance is read at 11 biases for every arc's final input state (see the user guide, Output capacitance C_o). The lines below come from the log of the same run. The time is the worker's wall time for the cell's calibration, ngspice and the fit together.
-
-| kit | cell | arcs | sessions | blocks sent | seconds |
-|---|---|---|---|---|---|
-| sky130A | sky130_fd_sc_hd__inv_2 | 2 | 2 | 3 | 2 |
-| sky130A | sky130_fd_sc_hd__nand2_1 | 4 | 2 | 5 | 4 |
-| sky130A | sky130_fd_sc_hd__buf_8 | 2 | 2 | 3 | 5 |
-| sky130A | sky130_fd_sc_hd__and2_4 | 4 | 2 | 5 | 5 |
-| sky130A | sky130_fd_sc_hd__xor2_1 | 8 | 2 | 9 | 6 |
-| sky130A | sky130_fd_sc_hd__mux2_1 | 12 | 2 | 13 | 11 |
-| ihp-sg13g2 | sg13g2_inv_2 | 2 | 2 | 3 | 3 |
-| ihp-sg13g2 | sg13g2_buf_8 | 2 | 2 | 3 | 7 |
-| ihp-sg13g2 | sg13g2_nand2_1 | 4 | 2 | 5 | 7 |
-| ihp-sg13g2 | sg13g2_and2_1 | 4 | 2 | 5 | 9 |
-| ihp-sg13g2 | sg13g2_xor2_1 | 8 | 2 | 9 | 19 |
-| ihp-sg13g2 | sg13g2_mux2_1 | 12 | 2 | 13 | 38 |
-
-On the CI cells the calibration took 17 s of worker time on sky130A and 36 s on ihp-sg13g2.
-
-The sections below are carried over from the report committed at 443d81c, which described `make characterise` at 0059945, and were not measured again.
-
-## Cost of the centre checks
-
-A centre check is read for its delay and transition alone, so it is now measured only up to 0.9 of the swing and stopped where its grid cell's larger load passes 0.95 (see the user guide, Centre checks). The axes, the grids and every refinement decision stay as they were, and only the cost of a check falls. A centre that later becomes a grid point is simulated again as a table point, which adds a few points. The CI cells were characterised side by side with `make characterise-ci JOBS=2` from an empty cache, the code of commit 36226f0 on cores 4 and 5 and that of commit 60439d0 on cores 6 and 7 of the same machine at the same time.
-
-| kit | cell | transient points before | now | ngspice CPU s before | now |
-|---|---|---|---|---|---|
-| sky130A | sky130_fd_sc_hd__inv_2 | 1058 | 1094 | 136 | 78 |
-| sky130A | sky130_fd_sc_hd__nand2_1 | 1866 | 1918 | 199 | 161 |
-| sky130A | sky130_fd_sc_hd__xor2_1 | 2660 | 2684 | 381 | 310 |
-| sky130A | sky130_fd_sc_hd__buf_8 | 568 | 572 | 243 | 176 |
-| ihp-sg13g2 | sg13g2_inv_2 | 1026 | 1060 | 140 | 103 |
-| ihp-sg13g2 | sg13g2_nand2_1 | 1432 | 1456 | 199 | 197 |
-| ihp-sg13g2 | sg13g2_xor2_1 | 2496 | 2516 | 1161 | 646 |
-| ihp-sg13g2 | sg13g2_buf_8 | 452 | 452 | 136 | 89 |
-
-| kit | wall s before | now |
-|---|---|---|
-| sky130A | 568 | 450 |
-| ihp-sg13g2 | 877 | 613 |
-| both | 1446 | 1064 |
-
-Per cell the CPU is noisy on a shared machine, and an earlier side-by-side run of the first version of the change measured IHP nand2_1 at 1.15 times its CPU before while both kits fell by 24 % and 27 %.
-
-## Cost of the longer load axes
-
-This section is carried over from the report at commit af64254, which measured the change of the load axes at commit a409b49.
-
-The load axis now reaches past `max_capacitance` to the Cd,p of the solved range's worst shapes, so the axes of weak cells are 2 to 4 times longer than before, and those of the buffers 7 to 15 times. The number of points hardly changes, since the axis keeps its 16-point limit. The CI cells were characterised with `--jobs 2` from an empty cache by the code of commit c003fa4 (before) and of commit a409b49 (now), each kit and version on two cores of its own, all four runs at once on the 8-core machine. Both versions therefore ran under the same load, which roughly doubles CPU times against an idle machine.
-
-| kit | cell | points before | now | ngspice CPU s before | now | Python CPU s before | now |
-|---|---|---|---|---|---|---|---|
-| sky130A | sky130_fd_sc_hd__inv_2 | 1064 | 1058 | 147 | 160 | 13 | 22 |
-| sky130A | sky130_fd_sc_hd__nand2_1 | 1864 | 1866 | 232 | 241 | 28 | 51 |
-| sky130A | sky130_fd_sc_hd__xor2_1 | 2664 | 2660 | 572 | 608 | 45 | 87 |
-| sky130A | sky130_fd_sc_hd__buf_8 | 488 | 568 | 241 | 294 | 7 | 16 |
-| ihp-sg13g2 | sg13g2_inv_2 | 866 | 1026 | 127 | 159 | 11 | 20 |
-| ihp-sg13g2 | sg13g2_nand2_1 | 1430 | 1432 | 264 | 283 | 23 | 42 |
-| ihp-sg13g2 | sg13g2_xor2_1 | 2500 | 2496 | 1270 | 1387 | 39 | 75 |
-| ihp-sg13g2 | sg13g2_buf_8 | 382 | 452 | 122 | 161 | 5 | 14 |
-
-The wall time of the CI cells grew from 680 s to 794 s on sky130A (1.17 times) and from 1019 s to 1105 s on ihp-sg13g2 (1.08 times). The Python time is the MVTM pre-pass, which solves the worst shapes at every slew. Commit b7d372d, after this measurement, reuses the solves of the range choice in the first extension round and leaves the axis loads to the final check, which removes part of it.
-
-The sections below are carried over from the report at commit c003fa4. Their benchmarks were not run again for this report, and they describe the load axes and centre checks before these changes.
+Median error against the kit's tables: 3.0 %.
 
 ## Runner costs before and after sessions
+
+This section and the next are carried over from earlier reports, each naming its run.
 
 `bench/sessions.py` at commit 185c2a7 on 2 cores: cells inv_2,nand2_1 of each kit from an empty cache with --jobs 2. The figures before come from the batch runner at commit 6c53a82, one `ngspice -b` process per deck, characterising inv_2 and nand2_1 of each kit from an empty cache with --jobs 2 on two other cores of the same machine, run at the same time as this benchmark and timed by /usr/bin/time -v.
 
