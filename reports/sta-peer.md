@@ -1,6 +1,6 @@
 # OpenSTA beside the drive methods
 
-Run: `numthreshwave sta-peer --net tests/cases/net_grid_01.spef tests/cases/net_grid_02.spef tests/cases/net_grid_03.spef tests/cases/net_grid_04.spef tests/cases/net_grid_05.spef tests/cases/net_grid_06.spef tests/cases/net_grid_07.spef tests/cases/net_grid_08.spef tests/cases/net_grid_09.spef tests/cases/net_grid_10.spef tests/cases/net_grid_11.spef tests/cases/net_grid_12.spef tests/cases/net_heldout_01.spef tests/cases/net_heldout_02.spef tests/cases/net_heldout_03.spef tests/cases/net_heldout_04.spef tests/cases/net_heldout_05.spef tests/cases/net_heldout_06.spef tests/cases/net_heldout_07.spef tests/cases/net_heldout_08.spef tests/cases/net_heldout_09.spef --kits sky130A,ihp-sg13g2` at commit 404c0b1, 74 s, 8 OpenSTA timing processes and 42 read-back processes, 292 ngspice blocks sent and 92 taken from the cache. Tables: build/lib/sky130A from `numthreshwave characterise --kit sky130A --cells inv_2,nand2_1,xor2_1,and2_4,mux2_1,buf_8 --out build/lib/sky130A --jobs 6` at 0beca4e; build/lib/ihp-sg13g2 from `numthreshwave characterise --kit ihp-sg13g2 --cells inv_2,nand2_1,xor2_1,and2_1,mux2_1,buf_8 --out build/lib/ihp-sg13g2 --jobs 6` at 0beca4e.
+Run: `numthreshwave sta-peer --net tests/cases/net_grid_01.spef tests/cases/net_grid_02.spef tests/cases/net_grid_03.spef tests/cases/net_grid_04.spef tests/cases/net_grid_05.spef tests/cases/net_grid_06.spef tests/cases/net_grid_07.spef tests/cases/net_grid_08.spef tests/cases/net_grid_09.spef tests/cases/net_grid_10.spef tests/cases/net_grid_11.spef tests/cases/net_grid_12.spef tests/cases/net_heldout_01.spef tests/cases/net_heldout_02.spef tests/cases/net_heldout_03.spef tests/cases/net_heldout_04.spef tests/cases/net_heldout_05.spef tests/cases/net_heldout_06.spef tests/cases/net_heldout_07.spef tests/cases/net_heldout_08.spef tests/cases/net_heldout_09.spef --kits sky130A,ihp-sg13g2` at commit 0a8fda7, 245 s, 8 OpenSTA timing processes and 42 read-back processes, 384 ngspice blocks sent and 0 taken from the cache. Tables: build/lib/sky130A from `numthreshwave characterise --kit sky130A --cells inv_2,nand2_1,xor2_1,and2_4,mux2_1,buf_8 --out build/lib/sky130A --jobs 8` at 0a8fda7; build/lib/ihp-sg13g2 from `numthreshwave characterise --kit ihp-sg13g2 --cells inv_2,nand2_1,xor2_1,and2_1,mux2_1,buf_8 --out build/lib/ihp-sg13g2 --jobs 8` at 0a8fda7.
 
 Each error is taken against ngspice at the same point, over the same points for every source. OpenSTA's gate delay is the delay of the driver pin in `report_checks`, its slew the slew that it puts on the driver pin, and its wire delay the delay from the driver pin to the output port. That slew is the transition of OpenSTA's own ramp, and it is the largest over every timing group into the output pin, the held side input's included, whatever side state `set_case_analysis` holds. The near-end slew of MVTM, the current source, Ceff and ngspice is the time between the waveform's two slew-threshold crossings. `arnoldi` prints the table value at the total capacitance as its `report_dcalc` delay, not the delay that it times with. `lumped_cap` gives no wire delay. Nothing here is gated.
 
