@@ -297,9 +297,10 @@ def characterise_counts(out):
 def test_one_session_per_cell_and_none_when_cached(build, tmp_path, monkeypatch):
     small_grid(monkeypatch)
 
-    # characterise from an empty cache: the cell's session, then the reference and ac sessions of C_o
+    # characterise from an empty cache: the cell's session, the delay matching of its input, then the
+    # reference and ac sessions of C_o
     first, _run = characterise_counts(tmp_path / "first")
-    assert first["sessions"] == "3"
+    assert first["sessions"] == "4"
     assert int(first["blocks"]) > 3 and first["cached_blocks"] == "0"
 
     # characterise again
@@ -309,22 +310,23 @@ def test_one_session_per_cell_and_none_when_cached(build, tmp_path, monkeypatch)
     assert run["sessions"] == 0
     assert (tmp_path / "first" / "sg13g2_inv_2.lib").read_text() == (tmp_path / "second" / "sg13g2_inv_2.lib").read_text()
 
-    # change the pin capacitance point
+    # change the pin capacitance point; the delay matching's loads follow the charge, so its block misses too
     monkeypatch.setattr(characterise, "PIN_SLEW", 21e-12)
     third, _run = characterise_counts(tmp_path / "third")
-    assert third["sessions"] == "1" and third["blocks"] == "1"
-    assert int(third["cached_blocks"]) == int(first["blocks"]) - 1
+    assert third["sessions"] == "2" and third["blocks"] == "2"
+    assert int(third["cached_blocks"]) == int(first["blocks"]) - 2
 
 
 def test_split_cell_loads_twice_and_matches_one_session(build, tmp_path, monkeypatch):
     small_grid(monkeypatch)
 
-    # characterise nand2_1 alone on two workers, so its two pin pairs split; C_o takes two more
+    # characterise nand2_1 alone on two workers, so its two pin pairs split; each input's delay
+    # matching takes one more, and C_o two more
     split = tmp_path / "split"
     assert cli.main(["characterise", "--kit", IHP, "--cells", "nand2_1", "--out", str(split), "--jobs", "2"]) == 0
     row = next(csv.DictReader((split / "characterise.csv").open()))
     print(f"split: sessions {row['sessions']}, blocks {row['blocks']}, grids {row['grids']}")
-    assert row["sessions"] == "4"
+    assert row["sessions"] == "6"
     assert row["grids"].startswith("A-Y:") and " B-Y:" in row["grids"]
 
     # characterise it again on one worker: every block is the same, so all come from the cache

@@ -25,7 +25,7 @@ You characterise cells of one kit with
 numthreshwave characterise --kit sky130A --cells inv_2,nand2_1 --out build/lib/sky130A
 ```
 
-Cells can be named in full or by their short name. Each cell is characterised by one worker in one ngspice session, and `--jobs` sets the number of workers (the number of cores by default). The largest cells start first. With two or more workers, every cell with two or more pin pairs is split over two workers, each taking about half of its pin pairs, so such a cell loads the models twice. A slow cell such as xor2_1 would otherwise run on one worker while the others stand idle. Progress is printed per cell, pin pair, extension of the load axis and refinement round, with the estimate of `max_capacitance` and the solved range of each pin pair. `make characterise` does the same for both kits and every cell that the project characterises.
+Cells can be named in full or by their short name. Each cell is characterised by one worker in one ngspice session, and `--jobs` sets the number of workers (the number of cores by default). After that session closes, the worker runs the delay matching of each of its inputs in a session of its own (see Pin capacitance, leakage and internal energy). The largest cells start first. With two or more workers, every cell with two or more pin pairs is split over two workers, each taking about half of its pin pairs, so such a cell loads the models twice. A slow cell such as xor2_1 would otherwise run on one worker while the others stand idle. Progress is printed per cell, pin pair, extension of the load axis and refinement round, with the estimate of `max_capacitance` and the solved range of each pin pair. `make characterise` does the same for both kits and every cell that the project characterises.
 
 | file in the output folder | contains |
 |---|---|
