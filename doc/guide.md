@@ -789,7 +789,7 @@ Set `NUMTHRESHWAVE_BUILD` to move `build/` elsewhere.
 | step | does |
 |---|---|
 | `install` | creates `.venv` and installs the project with pytest |
-| `characterise-ci` | empties the ngspice cache and characterises the CI cells of both kits into `build/lib/<kit>/`, C_o of every arc included, printing the time per kit |
+| `characterise-ci` | empties the ngspice cache and characterises the CI cells of both kits into `build/lib/<kit>/`, C_o of every arc and the delay-matched capacitance of every input included, printing the time per kit |
 | `test` | pytest on `tests/` in two processes side by side. The session, cell, reference, path reference and delay-matching tests (`TEST_SHARD` in the Makefile), which spend most of their time in ngspice, run in the second, whose output is printed after the first's, and every other test file runs in the first. The two share the ngspice cache, whose entries are written whole. The drive and sweep tests read the CI cells' tables from `build/lib/`. |
 | `sweep` | `make sweep`, the accuracy gates of MVTM and of the table current source on the CI cells (see The sweep and the accuracy gate) |
 | `playback` | `make playback`, the table current source played back in ngspice on nand2_1 A to Y of both kits, both edges, at 20 ps on `pi:Cn=20f,R=500,Cf=480f`, against the solve (see Playback in ngspice) |
