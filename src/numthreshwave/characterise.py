@@ -286,6 +286,44 @@ def matched_capacitance(setup_, cell, arcs, charge, netlist=None, order=("rise",
     return found, details
 
 
+# The holding characteristic's small-signal frequency, and the largest current at the rail, as a
+# share of the largest over the sweep, of an output that its vector holds there
+HOLD_FREQUENCY = 1e8
+HOLD_REST = 1e-2
+
+
+def holding(setup_, cell, output, vectors, netlist=None, stats=None):
+    """Measures the holding characteristic of one output at each (vector, held level) in a session of its own.
+
+    Gives one entry per vector: the vector, the level, the forced volts, the current that the
+    cell drives into the output at each, and the output's small-signal capacitance at the rail.
+    A vector whose current at the rail is not small beside the sweep's does not hold the output
+    there and is an error.
+    """
+    circuit = decks.output_ac_circuit(cell, setup_.corner, output, subckt_text=cell.subckt.text)
+    commands, expect = decks.holding_control(cell, setup_.corner, vectors, HOLD_FREQUENCY)
+    with spice.Session(setup_.kit.name, circuit, f"{cell.name} {output} holding") as session:
+        values = session.run(spice.Block(commands, expect, label=f"{cell.name} {output} holding"))
+    if stats is not None:
+        spice.merge_stats(stats, session.stats)
+
+    found = []
+    for index, (vector, level) in enumerate(vectors):
+        volts = decks.holding_volts(level, setup_.vdd)
+        amps = [values[f"h{index}_{position}"] for position in range(len(volts))]
+        rest = amps[volts.index(min(volts, key=lambda value: abs(value - level * setup_.vdd)))]
+        where = f"{cell.name} {output} at {cellmod.when_text(vector) or 'no inputs'}"
+        if abs(rest) > HOLD_REST * max(abs(value) for value in amps):
+            raise CharacteriseError(f"{where}: the output draws {rest * 1e6:.3g} uA at the {'high' if level else 'low'} "
+                                    f"rail, so the vector does not hold it there")
+        capacitance = values[f"hc{index}"]
+        if not capacitance > 0:
+            raise CharacteriseError(f"{where}: the held output's capacitance is {capacitance * 1e15:.3g} fF, not above zero")
+        found.append({"vector": dict(vector), "level": level, "volts": volts, "amps": amps,
+                      "capacitance": capacitance})
+    return found
+
+
 def energy(point, setup_, cell, arc, leak_before, leak_after):
     """Internal energy: supply energy less the load's share where the supply charged it, less leakage over the window."""
     window_leak = leak_before * point["tin"] + leak_after * (point["stop"] - point["tin"])
@@ -324,7 +362,7 @@ def charge_pins(kit_name, cell, path=pending.PENDING):
     return {key.rpartition("/")[2] for key in rows if key.rpartition("/")[0] == f"{kit_name}/{cell.name}"}
 
 
-def build_document(setup_, cell, functions, results, caps, shares, matched, details, charge_only=()):
+def build_document(setup_, cell, functions, results, caps, shares, matched, details, charge_only=(), held=None):
     """Gathers a cell's tables into the file format, in the units that the file names.
 
     An input's rise_ and fall_capacitance are its delay-matched values, and capacitance is the
@@ -360,6 +398,12 @@ def build_document(setup_, cell, functions, results, caps, shares, matched, deta
                         "solved_range": {"total": solved.total / cap_unit,
                                          "resistance": solved.resistance / tables.SCALE[units["resistance"]],
                                          "near": solved.near / cap_unit}}
+        if held is not None:
+            if output not in held:
+                raise CharacteriseError(f"{cell.name}: output {output} has no holding characteristic")
+            pins[output]["holding"] = [{"vector": entry["vector"], "level": entry["level"], "volts": entry["volts"],
+                                        "amps": entry["amps"], "capacitance": entry["capacitance"]}
+                                       for entry in held[output]]
 
     pairs = []
     for result in results:
@@ -481,11 +525,18 @@ def characterise_part(kit_name, cell_name, part=0, parts=1, corner_name="tt", ne
     matching = {}
     matched, match_details = (matched_capacitance(setup_, cell, arcs, caps, netlist, stats=matching) if arcs
                               else ({}, {}))
+
+    # measure each output's holding characteristic once, in the cell's first part
+    held = {}
+    if part == 0:
+        for output in cell.outputs:
+            vectors = [(vector, cell.truth[cellmod.vector_key(vector)][output]) for vector in cell.vectors()]
+            held[output] = holding(setup_, cell, output, vectors, netlist, stats=matching)
     stats = spice.merge_stats(dict(session.stats), matching)
     stats["python_seconds"] = time.process_time() - cpu
     stats["python_peak_kb"] = resource.getrusage(resource.RUSAGE_SELF).ru_maxrss
     return {"cell": cell.name, "part": part, "parts": parts, "truth": cell.truth, "leakage": cell.leakage,
-            "caps": caps, "matched": matched, "match_details": match_details, "results": results,
+            "caps": caps, "matched": matched, "match_details": match_details, "holding": held, "results": results,
             "pin_points": len(arcs), "stats": stats,
             "seconds": time.time() - started}
 
@@ -511,7 +562,9 @@ def assemble_cell(kit_name, cell_name, found, out_dir, corner_name="tt", netlist
             details.setdefault(pin, rows)
     functions = {output: cell.function(output) for output in cell.outputs}
     charge_only = charge_pins(kit_name, cell)
-    document = build_document(setup_, cell, functions, results, caps, setup_.shares(), matched, details, charge_only)
+    held = found[0]["holding"]
+    document = build_document(setup_, cell, functions, results, caps, setup_.shares(), matched, details, charge_only,
+                              held)
     out_dir.mkdir(parents=True, exist_ok=True)
     path = out_dir / f"{cell.name}.mvtm.json"
     tables.save(document, path)

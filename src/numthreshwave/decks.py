@@ -458,3 +458,37 @@ def match_block(cell, pin, corner, points, ramp, start, stop, tmax, factors=MATC
         commands.append("destroy all")
         expect += [f"{name}_pins"] + [f"{name}_l{index}" for index in range(len(factors))]
     return "\n".join(commands), expect
+
+
+# Holding characteristic of a held output
+HOLD_POINTS = 21
+
+
+def holding_volts(level, vdd, points=HOLD_POINTS):
+    """The forced output voltages of one held level: from half the swing inside its rail to half the swing beyond."""
+    rail = level * vdd
+    return [rail - vdd / 2 + vdd * step / (points - 1) for step in range(points)]
+
+
+def holding_control(cell, corner, vectors, frequency, points=HOLD_POINTS):
+    """Writes the DC points and the ac point at the rail of each held (vector, level) of one forced output.
+
+    Each point sets every input and the forcing source, so no point depends on the one before.
+    The source's branch current flows from the output node into the source, so it is the current
+    that the cell drives into the node.
+    """
+    commands, expect = [f"option gmin={number(OP_GMIN)}"], []
+    for index, (vector, level) in enumerate(vectors):
+        commands += [f"alter {source(pin)} dc = {number(value * corner.vdd)}" for pin, value in sorted(vector.items())]
+        for position, volts in enumerate(holding_volts(level, corner.vdd, points)):
+            name = f"h{index}_{position}"
+            commands += [f"alter vout_src dc = {number(volts)}", "op", f"let {name} = i(vout_src)", f"print {name}",
+                         "destroy all"]
+            expect.append(name)
+        name = f"hc{index}"
+        commands += [f"alter vout_src dc = {number(level * corner.vdd)}",
+                     f"ac lin 1 {number(frequency)} {number(frequency)}",
+                     f"let {name} = -imag(i(vout_src)) / (2 * pi * {number(frequency)})", f"print {name}",
+                     "destroy all"]
+        expect.append(name)
+    return "\n".join(commands), expect
