@@ -253,19 +253,6 @@ def test_pins_and_leakage(library):
     assert float(cell["cell_leakage_power"]) == pytest.approx(0.00595, rel=1e-6)
 
 
-def test_former_format_keeps_its_charge_values(raw, tmp_path):
-    # a format 3 file's rise_ and fall_capacitance are charge-based, and capacitance is their mean
-    former = json.loads(json.dumps(raw))
-    former["format"] = tables.FORMER
-    former["pins"]["A"] = {"direction": "input", "rise_capacitance": 0.00231, "fall_capacitance": 0.00217}
-    path = tmp_path / "former.mvtm.json"
-    path.write_text(json.dumps(former))
-    source = pin_group(parse_liberty(liberty.write(tables.load(path))), "A")
-    print(f"A from a format 3 file: capacitance {source['capacitance']}, rise {source['rise_capacitance']}")
-    assert float(source["capacitance"]) == pytest.approx(0.00224, rel=1e-6)
-    assert float(source["rise_capacitance"]) == pytest.approx(0.00231, rel=1e-6)
-
-
 @pytest.mark.parametrize("key, value", [("capacitance", None), ("rise_capacitance", 0.0),
                                         ("fall_capacitance", -0.001), ("capacitance", "x")])
 def test_missing_or_garbled_input_capacitance_fails(raw, tmp_path, key, value):

@@ -324,6 +324,47 @@ def holding(setup_, cell, output, vectors, netlist=None, stats=None):
     return found
 
 
+def input_crossing(setup_, arc, ramp, start):
+    """The time at which an arc's input ramp crosses the library's input threshold."""
+    level = setup_.input_threshold(arc.input_edge) / setup_.vdd
+    return start + ramp * (level if arc.input_edge == "rise" else 1.0 - level)
+
+
+def starting_band(setup_, cell, results, shares, netlist=None, stats=None):
+    """Measures each arc's starting band in a session of its own per output.
+
+    At every slew of the arc's axis the output is forced to each level of decks.band_shares
+    while the input ramps, and the current that the cell drives into it is sampled from the
+    ramp's start until the latest first-threshold crossing of the arc's table at that slew.
+    Gives {arc name: band} with times in seconds from the input crossing and currents in amperes.
+    """
+    levels = decks.band_shares(shares[0])
+    found = {}
+    for output in dict.fromkeys(result["output"] for result in results):
+        circuit = decks.band_circuit(cell, setup_.corner, output, subckt_text=cell.subckt.text)
+        with spice.Session(setup_.kit.name, circuit, f"{cell.name} {output} starting band") as session:
+            for result in (result for result in results if result["output"] == output):
+                for arc, points in zip(result["arc_objects"], result["points"]):
+                    plan = []
+                    for slew in result["slews"]:
+                        ramp = setup_.ramp(slew, arc.input_edge)
+                        crossing = input_crossing(setup_, arc, ramp, testbench.RAMP_START)
+                        latest = max(points[(slew, load)]["crossings"][0] for load in result["loads"])
+                        plan.append((slew, ramp, testbench.RAMP_START,
+                                     decks.band_times(testbench.RAMP_START, ramp, crossing + latest), crossing))
+                    commands, expect = decks.band_control(cell, setup_.corner, arc, [row[:4] for row in plan], levels)
+                    values = session.run(spice.Block(commands, expect, label=f"{cell.name} {arc.name} starting band",
+                                                     points=len(plan) * len(levels)))
+                    found[arc.name] = {
+                        "shares": levels, "slews": list(result["slews"]),
+                        "times": [[time - crossing for time in times] for _slew, _ramp, _start, times, crossing in plan],
+                        "currents": [[[values[f"b{row}_{level}_{sample}"] for sample in range(len(plan[row][3]))]
+                                      for level in range(len(levels))] for row in range(len(plan))]}
+        if stats is not None:
+            spice.merge_stats(stats, session.stats)
+    return found
+
+
 def energy(point, setup_, cell, arc, leak_before, leak_after):
     """Internal energy: supply energy less the load's share where the supply charged it, less leakage over the window."""
     window_leak = leak_before * point["tin"] + leak_after * (point["stop"] - point["tin"])
@@ -362,7 +403,8 @@ def charge_pins(kit_name, cell, path=pending.PENDING):
     return {key.rpartition("/")[2] for key in rows if key.rpartition("/")[0] == f"{kit_name}/{cell.name}"}
 
 
-def build_document(setup_, cell, functions, results, caps, shares, matched, details, charge_only=(), held=None):
+def build_document(setup_, cell, functions, results, caps, shares, matched, details, charge_only=(), held=None,
+                   band=None):
     """Gathers a cell's tables into the file format, in the units that the file names.
 
     An input's rise_ and fall_capacitance are its delay-matched values, and capacitance is the
@@ -402,7 +444,7 @@ def build_document(setup_, cell, functions, results, caps, shares, matched, deta
             if output not in held:
                 raise CharacteriseError(f"{cell.name}: output {output} has no holding characteristic")
             pins[output]["holding"] = [{"vector": entry["vector"], "level": entry["level"], "volts": entry["volts"],
-                                        "amps": entry["amps"], "capacitance": entry["capacitance"]}
+                                        "amps": entry["amps"], "capacitance": entry["capacitance"] / cap_unit}
                                        for entry in held[output]]
 
     pairs = []
@@ -416,8 +458,17 @@ def build_document(setup_, cell, functions, results, caps, shares, matched, deta
             crossings = [[[t / time_unit for t in points[(s, c)]["crossings"]] for c in loads] for s in slews]
             energies = [[energy(points[(s, c)], setup_, cell, arc, leak_before, leak_after) / energy_unit
                          for c in loads] for s in slews]
-            arcs.append({"output_edge": arc.output_edge, "input_edge": arc.input_edge, "side": arc.side,
-                         "when": arc.when, "shares": shares, "crossings": crossings, "energy": energies})
+            entry = {"output_edge": arc.output_edge, "input_edge": arc.input_edge, "side": arc.side,
+                     "when": arc.when, "shares": shares, "crossings": crossings, "energy": energies}
+            if band is not None:
+                if arc.name not in band:
+                    raise CharacteriseError(f"{cell.name}: arc {arc.name} has no starting band")
+                measured = band[arc.name]
+                entry["starting_band"] = {
+                    "shares": measured["shares"], "slews": [slew / time_unit for slew in measured["slews"]],
+                    "times": [[time / time_unit for time in row] for row in measured["times"]],
+                    "currents": measured["currents"]}
+            arcs.append(entry)
         pairs.append({"input": result["input"], "output": result["output"],
                       "timing_sense": cellmod.timing_sense(result["arc_objects"]),
                       "slews": [s / time_unit for s in slews], "loads": [c / cap_unit for c in loads],
@@ -526,17 +577,30 @@ def characterise_part(kit_name, cell_name, part=0, parts=1, corner_name="tt", ne
     matched, match_details = (matched_capacitance(setup_, cell, arcs, caps, netlist, stats=matching) if arcs
                               else ({}, {}))
 
+    # measure the starting band of this part's arcs
+    band_started, band_stats = time.time(), {}
+    band = starting_band(setup_, cell, results, setup_.shares(), netlist, stats=band_stats)
+    runs = sum(len(entry["slews"]) * len(entry["shares"]) for entry in band.values())
+    log(f"  {name}: starting band of {len(band)} arcs, {runs} transients, {band_stats.get('sessions', 0)} sessions, "
+        f"{band_stats.get('cpu_seconds', 0.0):.1f} s of ngspice CPU, {time.time() - band_started:.1f} s")
+
     # measure each output's holding characteristic once, in the cell's first part
-    held = {}
+    held, hold_started, hold_stats = {}, time.time(), {}
     if part == 0:
         for output in cell.outputs:
             vectors = [(vector, cell.truth[cellmod.vector_key(vector)][output]) for vector in cell.vectors()]
-            held[output] = holding(setup_, cell, output, vectors, netlist, stats=matching)
+            held[output] = holding(setup_, cell, output, vectors, netlist, stats=hold_stats)
+        points = sum(len(entry["volts"]) + 1 for curves in held.values() for entry in curves)
+        log(f"  {name}: holding characteristic of {len(held)} outputs, {points} DC and ac points, "
+            f"{hold_stats.get('sessions', 0)} sessions, {hold_stats.get('cpu_seconds', 0.0):.1f} s of ngspice CPU, "
+            f"{time.time() - hold_started:.1f} s")
+    spice.merge_stats(matching, band_stats)
+    spice.merge_stats(matching, hold_stats)
     stats = spice.merge_stats(dict(session.stats), matching)
     stats["python_seconds"] = time.process_time() - cpu
     stats["python_peak_kb"] = resource.getrusage(resource.RUSAGE_SELF).ru_maxrss
     return {"cell": cell.name, "part": part, "parts": parts, "truth": cell.truth, "leakage": cell.leakage,
-            "caps": caps, "matched": matched, "match_details": match_details, "holding": held, "results": results,
+            "caps": caps, "matched": matched, "match_details": match_details, "holding": held, "band": band, "results": results,
             "pin_points": len(arcs), "stats": stats,
             "seconds": time.time() - started}
 
@@ -563,8 +627,9 @@ def assemble_cell(kit_name, cell_name, found, out_dir, corner_name="tt", netlist
     functions = {output: cell.function(output) for output in cell.outputs}
     charge_only = charge_pins(kit_name, cell)
     held = found[0]["holding"]
+    band = {name: entry for item in found for name, entry in item["band"].items()}
     document = build_document(setup_, cell, functions, results, caps, setup_.shares(), matched, details, charge_only,
-                              held)
+                              held, band)
     out_dir.mkdir(parents=True, exist_ok=True)
     path = out_dir / f"{cell.name}.mvtm.json"
     tables.save(document, path)

@@ -492,3 +492,65 @@ def holding_control(cell, corner, vectors, frequency, points=HOLD_POINTS):
                      "destroy all"]
         expect.append(name)
     return "\n".join(commands), expect
+
+
+# Starting band of a switching output
+BAND_LEVELS = 6
+BAND_SAMPLES = 16
+
+
+def band_circuit(cell, corner, output, subckt_text=None):
+    """The cell with a PWL source on every input and one output forced by a DC source."""
+    if output not in cell.outputs:
+        raise ValueError(f"{cell.name} has no output {output} (outputs {', '.join(cell.outputs)})")
+    fields = common(cell, corner, subckt_text)
+    fields.update(
+        output=output,
+        output_node=node(output),
+        input_sources="\n".join(f"{source(pin).upper()} {node(pin)} 0 pwl(0 0 1 0)" for pin in cell.inputs),
+        loads="\n".join(f"{load_name(pin).capitalize()} {node(pin)} 0 1f" for pin in cell.outputs if pin != output),
+    )
+    return template("band.sp").substitute(fields)
+
+
+def band_shares(first, levels=BAND_LEVELS):
+    """The forced levels of the band, as shares of the swing: from half a swing beyond the starting rail to the first threshold."""
+    return [-0.5 + (first + 0.5) * step / (levels - 1) for step in range(levels)]
+
+
+def band_times(start, ramp, end, samples=BAND_SAMPLES):
+    """The sample times of one slew: evenly over the input ramp, then growing geometrically up to end."""
+    times = [start + ramp * step / (samples - 1) for step in range(samples)]
+    if end > times[-1]:
+        first = times[-1]
+        ratio = (end - start) / (first - start)
+        times += [start + (first - start) * ratio ** (step / samples) for step in range(1, samples + 1)]
+    return times
+
+
+def band_control(cell, corner, arc, points, shares):
+    """Writes one tran per slew and forced level of an arc, each setting the whole circuit state.
+
+    points: (slew, ramp, start, sample times) per slew. Each run measures the current that the
+    cell drives into the forced output at every sample time. Gives the commands and the expected names.
+    """
+    others = set(cell.inputs) - {arc.input} - set(arc.side)
+    if others:
+        raise ValueError(f"{arc.name} leaves inputs {sorted(others)} unset")
+    vdd = corner.vdd
+    commands, expect = [f"option gmin={number(TRAN_GMIN)}"], []
+    v0, v1 = (0.0, vdd) if arc.input_edge == "rise" else (vdd, 0.0)
+    for slew_index, (slew, ramp, start, times) in enumerate(points):
+        tmax = min(ramp, times[-1] - start) / 50
+        for level_index, share in enumerate(shares):
+            name = f"b{slew_index}_{level_index}"
+            commands.append(f"* {name}: {arc.name}, slew {number(slew)}, output at {share:.3g} of the swing")
+            commands.append(ramp_source(arc.input, start, ramp, v0, v1))
+            commands += [hold(pin, value * vdd) for pin, value in sorted(arc.side.items())]
+            commands.append(f"alter vout_src dc = {number(threshold_voltage(share, arc.output_edge, vdd))}")
+            commands.append(f"tran {number(tmax)} {number(times[-1] * 1.001)} 0 {number(tmax)}")
+            for sample, time in enumerate(times):
+                commands.append(f"meas tran {name}_{sample} find i(vout_src) at={number(time)}")
+                expect.append(f"{name}_{sample}")
+            commands.append("destroy all")
+    return "\n".join(commands), expect

@@ -6,13 +6,14 @@ from pathlib import Path
 
 import numpy as np
 
-FORMAT = "numthreshwave-mvtm 4"
-# A format 3 file gives each input's charge-based capacitance as its rise_ and fall_capacitance,
-# which format 4 keeps as charge_capacitance beside the delay-matched values.
-FORMER = "numthreshwave-mvtm 3"
-UNITS = {"time": "ns", "capacitance": "pF", "energy": "pJ", "power": "nW", "voltage": "V", "resistance": "ohm"}
+FORMAT = "numthreshwave-mvtm 5"
+# Earlier formats hold no holding characteristic and no starting band, which only a new
+# characterisation can give.
+FORMERS = ("numthreshwave-mvtm 3", "numthreshwave-mvtm 4")
+UNITS = {"time": "ns", "capacitance": "pF", "energy": "pJ", "power": "nW", "voltage": "V", "resistance": "ohm",
+         "current": "A"}
 SCALE = {"ns": 1e-9, "ps": 1e-12, "pF": 1e-12, "fF": 1e-15, "pJ": 1e-12, "fJ": 1e-15,
-         "nW": 1e-9, "pW": 1e-12, "V": 1.0, "ohm": 1.0, "kohm": 1e3}
+         "nW": 1e-9, "pW": 1e-12, "V": 1.0, "ohm": 1.0, "kohm": 1e3, "A": 1.0, "uA": 1e-6}
 
 CAPACITANCE_UNITS = ("pF", "fF")
 
@@ -118,6 +119,7 @@ class MvtmTable:
     thresholds: dict = field(default_factory=dict)
     output_capacitance: float = None
     calibration: dict = field(default_factory=dict)
+    starting_band: dict = None
 
     @property
     def name(self):
@@ -217,9 +219,11 @@ def load(path, calibrated=True):
         document = json.loads(path.read_text())
     except json.JSONDecodeError as error:
         raise TableError(f"table file {path} is not valid JSON: {error}") from None
-    if document.get("format") not in (FORMAT, FORMER):
+    if document.get("format") in FORMERS:
+        raise TableError(f"{path} is a {document['format']} file, without the holding characteristic and the "
+                         f"starting band; characterise the cell again")
+    if document.get("format") != FORMAT:
         raise TableError(f"{path} is not a {FORMAT} file")
-    former = document["format"] == FORMER
     units = document["units"]
     time_scale = _scale(units, "time")
     cap_scale = _scale(units, "capacitance")
@@ -239,7 +243,9 @@ def load(path, calibrated=True):
         if "matched" in entry:
             entry["matched"] = [dict(row, value=row["value"] * cap_scale) for row in entry["matched"]]
         if entry.get("direction") == "input":
-            entry = _input_capacitance(path, name, entry, former)
+            entry = _input_capacitance(path, name, entry)
+        if entry.get("direction") == "output":
+            entry["holding"] = _holding(path, name, entry, units, cap_scale)
         if entry.get("direction") == "output":
             entry["solved_range"] = _solved_range(path, name, entry, units, cap_scale)
         pins[name] = entry
@@ -259,12 +265,13 @@ def load(path, calibrated=True):
             if energy.shape != (len(slews), len(loads)):
                 raise TableError(f"{path}: {pair['input']}-{pair['output']} energy has shape {energy.shape}, "
                                  f"not {(len(slews), len(loads))}")
-            output, calibration = _output_capacitance(path, f"{pair['input']}-{pair['output']}-{arc['output_edge']}",
-                                                      arc, calibrated)
+            where = f"{pair['input']}-{pair['output']}-{arc['output_edge']}"
+            output, calibration = _output_capacitance(path, where, arc, calibrated)
+            band = _starting_band(path, where, arc, units, time_scale)
             arcs.append(MvtmTable(document["cell"], pair["input"], pair["output"], arc["output_edge"],
                                   arc["input_edge"], dict(arc["side"]), shares, slews, loads, times,
                                   energy,
-                                  thresholds_for(header, arc["output_edge"]), output, calibration))
+                                  thresholds_for(header, arc["output_edge"]), output, calibration, band))
         pairs.append(Pair(pair["input"], pair["output"], pair["timing_sense"], slews, loads, arcs,
                           pair.get("history", [])))
 
@@ -273,11 +280,51 @@ def load(path, calibrated=True):
                       document["area"], header, document["supplies"], pins, leakage, pairs)
 
 
-def _input_capacitance(path, name, entry, former):
-    """Checks an input's capacitances; a format 3 file's values are charge-based, so they fill in the charge fields."""
-    if former:
-        entry.setdefault("charge_capacitance", {"rise": entry["rise_capacitance"], "fall": entry["fall_capacitance"]})
-        entry.setdefault("capacitance", (entry["rise_capacitance"] + entry["fall_capacitance"]) / 2)
+def _holding(path, name, entry, units, cap_scale):
+    """Reads an output's holding characteristic: per held vector, the forced volts, the currents and the capacitance."""
+    curves = entry.get("holding")
+    if not isinstance(curves, list) or not curves:
+        raise TableError(f"{path}: output {name} has no holding characteristic; characterise the cell again")
+    current = _scale(units, "current")
+    found = []
+    for curve in curves:
+        volts = np.array(curve.get("volts", []), dtype=float)
+        amps = np.array(curve.get("amps", []), dtype=float) * current
+        capacitance = curve.get("capacitance")
+        if volts.ndim != 1 or len(volts) < 21 or amps.shape != volts.shape or np.any(np.diff(volts) <= 0):
+            raise TableError(f"{path}: output {name} holds a holding curve without 21 or more rising voltages, "
+                             f"each with a current")
+        if not isinstance(capacitance, (int, float)) or not capacitance > 0:
+            raise TableError(f"{path}: output {name} holds a held capacitance of {capacitance!r}, not above zero")
+        found.append({"vector": dict(curve["vector"]), "level": int(curve["level"]), "volts": volts, "amps": amps,
+                      "capacitance": capacitance * cap_scale})
+    return found
+
+
+def _starting_band(path, name, arc, units, time_scale):
+    """Reads an arc's starting band: forced levels, and per slew the sample times and the currents at each level."""
+    band = arc.get("starting_band")
+    if not isinstance(band, dict):
+        raise TableError(f"{path}: arc {name} has no starting band; characterise the cell again")
+    shares = np.array(band.get("shares", []), dtype=float)
+    slews = np.array(band.get("slews", []), dtype=float) * time_scale
+    times = [np.array(row, dtype=float) * time_scale for row in band.get("times", [])]
+    currents = band.get("currents", [])
+    if len(shares) < 2 or len(slews) < 1 or len(times) != len(slews) or len(currents) != len(slews):
+        raise TableError(f"{path}: arc {name} has a starting band without levels, slews and their samples")
+    scale = _scale(units, "current")
+    found = []
+    for row, (samples, levels) in enumerate(zip(times, currents)):
+        values = np.array(levels, dtype=float) * scale
+        if values.shape != (len(shares), len(samples)) or np.any(np.diff(samples) <= 0):
+            raise TableError(f"{path}: arc {name} has starting-band samples that do not rise or do not match its "
+                             f"levels at slew {row + 1}")
+        found.append(values)
+    return {"shares": shares, "slews": slews, "times": times, "currents": found}
+
+
+def _input_capacitance(path, name, entry):
+    """Checks an input's capacitances."""
     for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
         value = entry.get(key)
         if not isinstance(value, (int, float)) or not np.isfinite(value) or value <= 0:

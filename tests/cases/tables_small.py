@@ -46,6 +46,25 @@ def energy(edge, slew, load):
 OUTPUT_CAPACITANCE = {"rise": (0.0021, 0.0026), "fall": (0.0017, 0.0023)}
 
 
+# holding curves of Y: a made-up square law towards the held rail, in V, A and pF
+def holding(level):
+    rail = 1.8 * level
+    volts = [round(rail - 0.9 + 0.09 * step, 6) for step in range(21)]
+    amps = [round(-4e-4 * (v - rail) - 1e-4 * (v - rail) * abs(v - rail), 12) for v in volts]
+    return {"vector": {"A": 1 - level}, "level": level, "volts": volts, "amps": amps,
+            "capacitance": 0.0015 if level == 0 else 0.0019}
+
+
+# starting band of each output edge: made-up currents at six levels and a few samples a slew
+def band(output_edge):
+    shares = [round(-0.5 + 0.11 * step, 6) for step in range(6)]
+    sign = 1.0 if output_edge == "rise" else -1.0
+    times = [[round(-0.6 * s + 0.25 * s * k, 9) for k in range(5)] for s in SLEWS]
+    currents = [[[round(sign * (1e-4 * k + 2e-4 * (0.1 - share)), 12) for k in range(5)] for share in shares]
+                for _s in SLEWS]
+    return {"shares": shares, "slews": SLEWS, "times": times, "currents": currents}
+
+
 def arc(output_edge, input_edge):
     value, second = OUTPUT_CAPACITANCE[output_edge]
     return {
@@ -54,6 +73,7 @@ def arc(output_edge, input_edge):
         "energy": [[round(energy(output_edge, s, c), 9) for c in LOADS] for s in SLEWS],
         "output_capacitance": {"value": value, "unit": "pF", "slews": [0.05, 0.8], "slew_unit": "ns",
                                "loads": ["pi:Cn=1.5f,R=1200,Cf=150f"], "worst_ratio": 0.0, "ac": second},
+        "starting_band": band(output_edge),
     }
 
 
@@ -70,7 +90,8 @@ def small():
     return {
         "format": tables.FORMAT,
         "generator": GENERATOR,
-        "units": {"time": "ns", "capacitance": "pF", "energy": "pJ", "power": "nW", "voltage": "V", "resistance": "ohm"},
+        "units": {"time": "ns", "capacitance": "pF", "energy": "pJ", "power": "nW", "voltage": "V", "resistance": "ohm",
+                  "current": "A"},
         "kit": KIT,
         "corner": "tt",
         "cell": CELL,
@@ -87,7 +108,8 @@ def small():
                   "matched": [{"side": {}, "edge": "rise", "value": 0.00198},
                               {"side": {}, "edge": "fall", "value": 0.00162}]},
             "Y": {"direction": "output", "function": "!A", "max_capacitance": 0.05,
-                  "solved_range": {"total": 0.6, "resistance": 2000.0, "near": 0.0005}},
+                  "solved_range": {"total": 0.6, "resistance": 2000.0, "near": 0.0005},
+                  "holding": [holding(1), holding(0)]},
         },
         "leakage": [{"when": "!A", "power": 0.0034}, {"when": "A", "power": 0.0085}],
         "pairs": [{
@@ -133,6 +155,17 @@ def broken():
     negative_output_capacitance = small()
     negative_output_capacitance["pairs"][0]["arcs"][1]["output_capacitance"]["value"] = -0.0017
 
+    former_format = small() | {"format": "numthreshwave-mvtm 4"}
+
+    no_holding = small()
+    del no_holding["pins"]["Y"]["holding"]
+
+    no_band = small()
+    del no_band["pairs"][0]["arcs"][0]["starting_band"]
+
+    short_holding = small()
+    short_holding["pins"]["Y"]["holding"][0]["volts"].pop()
+
     # cut inside the first pair, after the generator line
     whole = text(small())
     garbled = whole[:whole.index('"pairs"') + 40]
@@ -149,6 +182,10 @@ def broken():
         "tables_zero_output_capacitance.mvtm.json": text(zero_output_capacitance),
         "tables_negative_output_capacitance.mvtm.json": text(negative_output_capacitance),
         "tables_garbled.mvtm.json": garbled,
+        "tables_former_format.mvtm.json": text(former_format),
+        "tables_no_holding.mvtm.json": text(no_holding),
+        "tables_no_band.mvtm.json": text(no_band),
+        "tables_short_holding.mvtm.json": text(short_holding),
     }
 
 
