@@ -17,6 +17,12 @@ def arc_name(pair, arc):
     return f"{pair['input']}-{pair['output']}-{arc['output_edge']}{state}"
 
 
+def band(entry, keep):
+    """Keeps the starting band's rows of the kept slews."""
+    return dict(entry, slews=[entry["slews"][index] for index in keep], times=[entry["times"][index] for index in keep],
+                currents=[entry["currents"][index] for index in keep])
+
+
 def trim(document, pins, name, slew):
     """Keeps one arc and the two axis slews around a slew; every value is copied from the table file unchanged."""
     [pair] = [pair for pair in document["pairs"] if (pair["input"], pair["output"]) == pins]
@@ -26,7 +32,7 @@ def trim(document, pins, name, slew):
         raise SystemExit(f"{name}: the slew {slew} ns lies outside the table's slew axis")
     keep = [above - 1, above]
     arc = dict(arc, crossings=[arc["crossings"][index] for index in keep],
-               energy=[arc["energy"][index] for index in keep])
+               energy=[arc["energy"][index] for index in keep], starting_band=band(arc["starting_band"], keep))
     pair = dict(pair, slews=[pair["slews"][index] for index in keep], arcs=[arc], history=[])
     return dict(document, pairs=[pair],
                 generator=f"tests/cases/current_tables.py from {document['generator']}; one arc and two slews")

@@ -22,13 +22,20 @@ def around(axis, value, where):
     return [above - 1, above]
 
 
+def band(entry, keep):
+    """Keeps the starting band's rows of the kept slews."""
+    return dict(entry, slews=[entry["slews"][index] for index in keep], times=[entry["times"][index] for index in keep],
+                currents=[entry["currents"][index] for index in keep])
+
+
 def trim(document, pins):
     """Keeps one pin pair at two slews and two loads; every value is copied from the table file unchanged."""
     [pair] = [pair for pair in document["pairs"] if (pair["input"], pair["output"]) == pins]
     slews = around(pair["slews"], SLEW, f"{document['cell']} slews")
     loads = around(pair["loads"], LOAD, f"{document['cell']} loads")
     arcs = [dict(arc, crossings=[[arc["crossings"][i][j] for j in loads] for i in slews],
-                 energy=[[arc["energy"][i][j] for j in loads] for i in slews]) for arc in pair["arcs"]]
+                 energy=[[arc["energy"][i][j] for j in loads] for i in slews],
+                 starting_band=band(arc["starting_band"], slews)) for arc in pair["arcs"]]
     pair = dict(pair, slews=[pair["slews"][i] for i in slews], loads=[pair["loads"][j] for j in loads], arcs=arcs,
                 history=[])
     return dict(document, pairs=[pair],
