@@ -62,7 +62,7 @@ def run_ngspice(tmp_path, text, names):
 
 @pytest.mark.parametrize("text", [ALIKE, APART])
 def test_coupled_lines_match_ngspice(tmp_path, text):
-    load = rc.parse_load(text)
+    load = rc.parse_load(text, coupled=True)
     print(f"  {load.text}")
     values = run_ngspice(tmp_path, coupled_deck(load), [*VICTIM_LEVELS, *AGGRESSOR_LEVELS])
     pct, ps = metrics.bound(metrics.load_bounds(), "rc_solver", "crossing")
@@ -81,7 +81,7 @@ def test_coupled_lines_match_ngspice(tmp_path, text):
 
 
 def test_coupling_slows_a_victim_against_its_aggressor():
-    coupled = rc.parse_load(ALIKE)
+    coupled = rc.parse_load(ALIKE, coupled=True)
     alone = rc.parse_load("ladder:Cn=2f,R=800,C=100f,Cf=20f,N=8")
     times, victim, aggressor = rc.merge_sources(VICTIM, AGGRESSOR)
     slow = coupled.network.far_crossing("victim", times, victim, aggressor, 0.5)
@@ -91,7 +91,7 @@ def test_coupling_slows_a_victim_against_its_aggressor():
 
 
 def test_no_coupling_gives_each_ladder():
-    load = rc.parse_load("coupled:N=8,R=800,C=100f,Cn=2f,Cf=20f,Cc=0,aR=400,aC=50f,aCn=1f,aCf=10f")
+    load = rc.parse_load("coupled:N=8,R=800,C=100f,Cn=2f,Cf=20f,Cc=0,aR=400,aC=50f,aCn=1f,aCf=10f", coupled=True)
     victim = rc.parse_load("ladder:Cn=2f,R=800,C=100f,Cf=20f,N=8").network
     aggressor = rc.parse_load("ladder:Cn=1f,R=400,C=50f,Cf=10f,N=8").network
     network = load.network
@@ -113,7 +113,7 @@ def test_no_coupling_gives_each_ladder():
 def test_near_end_conductance_follows_the_two_node_solution():
     resistance, wire, near, far, g = 600.0, 40e-15, 5e-15, 25e-15, 1 / 1500.0
     load = rc.parse_load(f"coupled:N=1,R={resistance:g},C={wire * 1e15:g}f,Cn={near * 1e15:g}f,"
-                         f"Cf={far * 1e15:g}f,Cc=0")
+                         f"Cf={far * 1e15:g}f,Cc=0", coupled=True)
 
     # by hand, with the victim's source stepping to 1 V at zero
     first, second = near + wire / 2, far + wire / 2
@@ -136,7 +136,7 @@ def test_near_end_conductance_follows_the_two_node_solution():
 
 
 def test_free_near_ends_without_conductance_keep_their_charge():
-    network = rc.parse_load(ALIKE).network
+    network = rc.parse_load(ALIKE, coupled=True).network
     state = np.linspace(0.0, 1.0, network.nodes)
     after = network.step_through(state, (0.0, 0.0), (1.0, 1.0), (0.0, 1.0), 50e-12)
     before, later = network.stored(state), network.stored(after)
@@ -147,7 +147,7 @@ def test_free_near_ends_without_conductance_keep_their_charge():
 
 @pytest.mark.parametrize("conductances", [None, (1 / 400.0, 1 / 250.0), (1 / 300.0, 0.0)])
 def test_charge_from_the_sources_lands_on_the_capacitors(conductances):
-    load = rc.parse_load(APART)
+    load = rc.parse_load(APART, coupled=True)
     network = load.network
     n = load.sections + 1
 
@@ -187,17 +187,17 @@ def test_charge_from_the_sources_lands_on_the_capacitors(conductances):
 
 
 def test_coupled_text_reads_back():
-    load = rc.parse_load(APART)
+    load = rc.parse_load(APART, coupled=True)
     n = load.sections
     print(f"  {load.text}: victim {load.victim.text}, aggressor {load.aggressor.text}, "
           f"coupling {[round(c * 1e15, 3) for c in load.coupling_capacitances()]} fF")
     assert isinstance(load, rc.CoupledLoad) and load.kind == "coupled" and n == 8
     assert load.aggressor == rc.parse_load("ladder:Cn=1f,R=400,C=50f,Cf=10f,N=8")
     assert load.coupling_capacitances() == pytest.approx([6.25e-15] + [12.5e-15] * 7 + [6.25e-15])
-    assert rc.parse_load(load.text) == load
-    assert rc.parse_load(ALIKE).text == ALIKE
-    assert rc.parse_load(ALIKE + ",aN=8,aR=800").text == ALIKE
-    assert rc.parse_load(ALIKE).aggressor == rc.parse_load(ALIKE).victim
+    assert rc.parse_load(load.text, coupled=True) == load
+    assert rc.parse_load(ALIKE, coupled=True).text == ALIKE
+    assert rc.parse_load(ALIKE + ",aN=8,aR=800", coupled=True).text == ALIKE
+    assert rc.parse_load(ALIKE, coupled=True).aggressor == rc.parse_load(ALIKE, coupled=True).victim
 
 
 @pytest.mark.parametrize("text, words", [
@@ -217,13 +217,13 @@ def test_coupled_text_reads_back():
 ])
 def test_bad_coupled_load_is_a_clear_error(text, words):
     with pytest.raises(rc.LoadError) as caught:
-        rc.parse_load(text)
+        rc.parse_load(text, coupled=True)
     print(f"  {text!r}: {caught.value}")
     assert words in str(caught.value)
 
 
 def test_flat_source_needs_a_direction():
-    network = rc.parse_load(ALIKE).network
+    network = rc.parse_load(ALIKE, coupled=True).network
     times, victim, aggressor = rc.merge_sources(([0.0, 50e-12], [0.0, 0.0]), ([0.0, 50e-12], [0.0, 1.0]))
     with pytest.raises(rc.LoadError) as caught:
         network.far_crossing("victim", times, victim, aggressor, 0.05)
@@ -242,3 +242,10 @@ def test_flat_source_needs_a_direction():
     assert glitch[-1] < 0.15 and first - 0.5e-12 < found <= first
     at = network.response([0.0, 50e-12, found], victim, [0.0, 1.0, 1.0])[-1]
     assert network.far(at, "victim") == pytest.approx(0.15, rel=1e-9)
+
+
+def test_single_line_reader_refuses_a_coupled_load():
+    # drive, sweep and the other single-line commands read loads without coupled
+    with pytest.raises(rc.LoadError, match="coupled load needs a victim and an aggressor") as caught:
+        rc.parse_load(ALIKE)
+    print(f"  {caught.value}")

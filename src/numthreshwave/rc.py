@@ -144,8 +144,8 @@ class CoupledLoad:
         return self.text
 
 
-def parse_load(text):
-    """Reads 'pi:Cn=20f,R=500,Cf=480f', 'ladder:Cn=..,R=..,C=..,Cf=..,N=..' or a coupled load.
+def parse_load(text, coupled=False):
+    """Reads 'pi:Cn=20f,R=500,Cf=480f', 'ladder:Cn=..,R=..,C=..,Cf=..,N=..' or, with coupled, a coupled load.
 
     A coupled load such as 'coupled:N=8,R=800,C=100f,Cn=2f,Cf=20f,Cc=100f' may give the
     aggressor's own values as aR, aC, aCn and aCf, each the victim's where not given.
@@ -154,6 +154,10 @@ def parse_load(text):
     kind = kind.strip().lower()
     if not colon or kind not in _KEYS:
         raise LoadError(f"load {text!r}: expected {_FORMS}")
+
+    # keep coupled lines away from the single-line methods, which cannot solve them
+    if kind == "coupled" and not coupled:
+        raise LoadError(f"load {text!r}: a coupled load needs a victim and an aggressor; give a pi or ladder load here")
     wanted = _KEYS[kind]
     values = {}
     for item in rest.split(","):
