@@ -77,7 +77,7 @@ report: install
 # The second takes the session, cell and reference tests, which spend most of their time in
 # ngspice, and every other test file goes to the first. The second's output follows the first's.
 TEST_SHARD := tests/test_session.py tests/test_cells.py tests/test_reference.py tests/test_path_reference.py \
-  tests/test_pin_match.py
+  tests/test_pin_match.py tests/test_holding.py tests/test_band.py tests/test_crosstalk_reference.py
 
 test: install
 	@mkdir -p build; \

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the architecture found seven faults (rows 1 to 7), a second review added three cases (rows S1 to S3), and the review of the change to one ngspice session per cell found six faults (rows R1 to R6). Rows D1 and D2 are faults found while the MVTM solve, the ngspice reference and the drive command were built, and rows D3 to D5 while the remaining cells were characterised (issue 4). Rows D6 and D7 are defects found by running the written library as a user would, and rows M2 and M4 are two findings of the review of the driver methods and the load range. All four are fixed by the load range work (issue 15). Rows M1, M3 and M8 are findings of the same review that the sweep and its accuracy gate cover (issue 16), and rows M5 to M7 and M9 are those that the table current source covers (issue 17). Rows P1 and P2 are findings of the review of the OpenSTA peer, paths, playback and the next release, which the OpenSTA peer covers (issue 23), row P3 is the finding of the same review that the library file and the Yosys mapping cover (issue 24), row P4 is the one that the whole timed paths cover (issue 25), with row D8, a defect of OpenSTA's SDF that they found, and row P5 is the one that the playback covers (issue 26), with row D9, a weakness of the table current source's solve that the playback found. Rows G1 and G2 are the findings of a mapped design timed against ngspice, which the repair of the timing groups and the input capacitance covers (issue 31). The whole paths also close the path part of row P2. A row is fixed when its fix is in the code and the test or run that covers it is part of ``make check``. Parts that are not built yet stand on the pending list. Issue numbers refer to the project's issue list, in which issue 3 is the MVTM solve, issue 5 the sweep as first planned and issue 16 the sweep that replaced it.
+The design review of the architecture found seven faults (rows 1 to 7), a second review added three cases (rows S1 to S3), and the review of the change to one ngspice session per cell found six faults (rows R1 to R6). Rows D1 and D2 are faults found while the MVTM solve, the ngspice reference and the drive command were built, and rows D3 to D5 while the remaining cells were characterised (issue 4). Rows D6 and D7 are defects found by running the written library as a user would, and rows M2 and M4 are two findings of the review of the driver methods and the load range. All four are fixed by the load range work (issue 15). Rows M1, M3 and M8 are findings of the same review that the sweep and its accuracy gate cover (issue 16), and rows M5 to M7 and M9 are those that the table current source covers (issue 17). Rows P1 and P2 are findings of the review of the OpenSTA peer, paths, playback and the next release, which the OpenSTA peer covers (issue 23), row P3 is the finding of the same review that the library file and the Yosys mapping cover (issue 24), row P4 is the one that the whole timed paths cover (issue 25), with row D8, a defect of OpenSTA's SDF that they found, and row P5 is the one that the playback covers (issue 26), with row D9, a weakness of the table current source's solve that the playback found. Rows G1 and G2 are the findings of a mapped design timed against ngspice, which the repair of the timing groups and the input capacitance covers (issue 31). Rows X1 and X4 are findings of the review of crosstalk, whose groundwork covers them (issue 32); the rest of X1 comes with the coupled solve. The whole paths also close the path part of row P2. A row is fixed when its fix is in the code and the test or run that covers it is part of ``make check``. Parts that are not built yet stand on the pending list. Issue numbers refer to the project's issue list, in which issue 3 is the MVTM solve, issue 5 the sweep as first planned and issue 16 the sweep that replaced it.
 
 .. list-table::
    :header-rows: 1
@@ -253,6 +253,18 @@ The design review of the architecture found seven faults (rows 1 to 7), a second
      - Not fixed. The point stands on the pending list as ``numthreshwave:playback:ihp-sg13g2/sg13g2_nand2_1/A-Y-fall_B1@20p``. Steps finer than the threshold intervals stall (row M6), so a fix needs another start for the source than MVTM's first step.
      - ``make playback``, which prints the point as a listed miss and fails once the point agrees while it is still listed.
      - open
+   * - X1
+     - inv_2 victim falling and inv_2 aggressor rising against it on ``coupled:N=8,R=800,C=100f,Cn=2f,Cf=20f,Cc=100f`` at 20 ps, aligned. The aggressor starts 427 ps earlier on sky130, so at the victim's input crossing its near end lies 175 mV beyond VDD (67.7 mV on IHP), and the T(V, C) family, which starts at 0.05 of the swing, holds no current there.
+     - high
+     - The characterisation measures a starting band per arc and slew: the driver's current with the output forced to six levels from half a swing beyond the starting rail to the first threshold while the input ramps, stored in the table file. The current source is to read it until its near end reaches the first threshold, and MVTM is to refuse a case that starts outside the band from the rail to the first threshold (with the coupled solve, not built yet).
+     - ``tests/test_band.py`` (samples against a transient of the same level run alone, within 1 %), and ``tests/test_crosstalk_reference.py``, whose run of this case puts the victim's near end 183.2 mV beyond VDD on sky130A (the aggressor 473.2 ps earlier) and 72.3 mV on ihp-sg13g2 at its input crossing.
+     - partly fixed
+   * - X4
+     - A coupled waveform that crosses a threshold more than once. On sky130 with a rising victim and the aggressor falling 899 ps after it, the far end's dip bottoms out 0.4 mV below 50 % and its last crossing is at 1468.3 ps, while at 900 ps the dip stays 0.4 mV above and the crossing is at 802.2 ps.
+     - medium
+     - The coupled reference takes the last crossing of every threshold and gives how close the waveform comes back to it after it has gone the glitch bound's floor past it, negative where it crosses back, so a crossing that a dip nearly repeats can be judged on the dip's voltage.
+     - ``tests/test_crosstalk_reference.py``: a dip 2 mV above and 2 mV below the output threshold after the first crossing, which keep the last crossing at the first or move it, with closeness +2 and −2 mV.
+     - fixed in the reference
    * - P3
      - The six cell files of a kit joined under one header. ``abc -liberty`` stops with an assertion in ``Scl_LibertyScanTable``, because ``delay_A_X`` is defined three times with different lengths, while OpenSTA and ``read_liberty`` read the file with no warning. ``equiv_status -assert`` on the mapped adder stops with five unproven cells.
      - high

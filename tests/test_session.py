@@ -297,10 +297,10 @@ def characterise_counts(out):
 def test_one_session_per_cell_and_none_when_cached(build, tmp_path, monkeypatch):
     small_grid(monkeypatch)
 
-    # characterise from an empty cache: the cell's session, the delay matching of its input, then the
-    # reference and ac sessions of C_o
+    # characterise from an empty cache: the cell's session, the delay matching of its input, its starting
+    # band and holding characteristic, then the reference and ac sessions of C_o
     first, _run = characterise_counts(tmp_path / "first")
-    assert first["sessions"] == "4"
+    assert first["sessions"] == "6"
     assert int(first["blocks"]) > 3 and first["cached_blocks"] == "0"
 
     # characterise again
@@ -321,12 +321,12 @@ def test_split_cell_loads_twice_and_matches_one_session(build, tmp_path, monkeyp
     small_grid(monkeypatch)
 
     # characterise nand2_1 alone on two workers, so its two pin pairs split; each input's delay
-    # matching takes one more, and C_o two more
+    # matching and each part's starting band take one more, the holding characteristic one, and C_o two
     split = tmp_path / "split"
     assert cli.main(["characterise", "--kit", IHP, "--cells", "nand2_1", "--out", str(split), "--jobs", "2"]) == 0
     row = next(csv.DictReader((split / "characterise.csv").open()))
     print(f"split: sessions {row['sessions']}, blocks {row['blocks']}, grids {row['grids']}")
-    assert row["sessions"] == "6"
+    assert row["sessions"] == "9"
     assert row["grids"].startswith("A-Y:") and " B-Y:" in row["grids"]
 
     # characterise it again on one worker: every block is the same, so all come from the cache

@@ -21,7 +21,8 @@ from . import kits
 BUILD = Path(os.environ.get("NUMTHRESHWAVE_BUILD", "build"))
 
 _NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-_VALUE = re.compile(rf"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*({_NUMBER})(?:\s+from=\s*{_NUMBER}\s+to=\s*{_NUMBER})?\s*$")
+_VALUE = re.compile(rf"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*({_NUMBER})(?:\s+from=\s*{_NUMBER}\s+to=\s*{_NUMBER}"
+                    rf"|\s+at=\s*({_NUMBER}))?\s*$")
 _INCLUDE = re.compile(r"^\s*\.(?:lib\s+['\"]?([^'\"\s]+)['\"]?\s+\S+|(?:include|inc)\s+['\"]?([^'\"\s]+)['\"]?)", re.IGNORECASE)
 _OSDI = re.compile(r"^\s*osdi\s+['\"]?([^'\"\s]+)['\"]?", re.IGNORECASE)
 _SOURCEPATH = re.compile(r"sourcepath\s*=\s*\(([^)]*)\)", re.IGNORECASE)
@@ -265,12 +266,14 @@ def block_key(circuit_key, block):
 
 
 def parse_output(text):
-    """Reads the whole 'name = value' lines of an ngspice log."""
+    """Reads the whole 'name = value' lines of an ngspice log; a max or min meas also gives its time as name_at."""
     values = {}
     for line in text.splitlines():
         match = _VALUE.match(line)
         if match:
             values[match.group(1).lower()] = float(match.group(2))
+            if match.group(3) is not None:
+                values[f"{match.group(1).lower()}_at"] = float(match.group(3))
     return values
 
 

@@ -69,7 +69,7 @@ src/numthreshwave/        modules in three layers, each importing only its own l
                           commands: cli, drive, sweep, gate, accuracy, report, current_report, risk, stapeer,
                             library, mapping, paths, playback
                           methods and runs: mvtm, current, ceff, rc, spef, grid, axes, characterise, calibrate,
-                            build, reference, testbench
+                            build, reference, crosstalk, testbench
                           runner and data: spice, opensta, pathsta, decks, cells, kits, tables, liberty, nldm,
                             results, metrics, units, pending
 src/numthreshwave/decks/  SPICE deck templates (*.sp)

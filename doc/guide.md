@@ -174,11 +174,17 @@ After the load axis pre-pass, the centres of the grid cells are simulated for ev
 
 A driver's delay sees less than the charge over the swing where the pin's capacitance changes during the swing. 16 IHP mux2_1 S pins act as 80.3 fF for the 50 % delay of the nand2_1 that drives them against the 98.05 fF that the charge-based values add up to (design review, row G2), so the Liberty's `rise_capacitance` and `fall_capacitance` are the delay-matched values, and `capacitance` stays the charge over the swing, the mean of both edges. Each input runs its delay matching in an ngspice session of its own, one `tran` per side state and edge, each setting the whole circuit state, so the value does not depend on the order of the runs. A lumped crossing that does not rise with the capacitance, or a crossing of the pins outside the lumped capacitors, stops the cell with an error that names both. A run that fails stops the cell with its deck kept under `build/failed/<kit>/`. `tests/test_pin_match.py` checks one value against a second simulation: the same inv_2 into 16 times the matched value, lumped, gives the delay into the 16 real pins within 1 %. The report of `make characterise` gives both values for every input of every cell.
 
+### Holding characteristic and starting band
+
+An output that does not switch is held at its rail by the devices that its input vector turns on, and a coupled line pushes it off that rail. After the cell's session, each output is forced by a DC source in a session of its own, and at every input vector a DC sweep of 21 points from half the swing inside the held rail to half the swing beyond it gives the current that the cell drives into the output. An ac point at the rail gives the held output's capacitance (1.50 fF for sky130 inv_2 held low, against a C_o of 1.09 fF). A vector whose current at its rail is more than 1 % of the sweep's largest does not hold the output there and stops the cell. `tests/test_holding.py` checks points inside and beyond both rails against a DC operating point of the same vector and voltage within 1 %.
+
+A switching output often starts off its rail on a coupled line, below the first threshold that the T(V, C) tables hold. For each arc at every slew of its axis the output is forced to six levels, from half a swing beyond the starting rail to the first threshold, while the input ramps as in the characterisation, and the current that the cell drives into the output is sampled from the ramp's start, 16 times over the ramp and 16 times more up to the latest first-threshold crossing of the arc's table at that slew. This is the starting band. `tests/test_band.py` checks samples against a transient of the same level run alone within 1 %. In `make characterise` the band took 180 transients for inv_2 and 552 for xor2_1 on sky130A, and the holding characteristic 44 and 88 DC and ac points. The band costs 10 to 130 s of ngspice CPU a cell and the holding characteristic about 1 s. The table file stores both, and the Liberty does not change.
+
 The window of a point runs from the start of the run to its stop, after the input ramp has finished and the output has settled within 0.1 % of the rail. On a rising output the load's share is the charge that the load received in the window times VDD (C·VDD·Δv_out), because that charge came from the supply. On a falling output the load's charge goes to ground and nothing is subtracted for it. The leakage over the window is the leakage of the input vector before the edge up to the input crossing, and that of the vector after the edge from there to the stop.
 
 ## The table file
 
-`characterise` writes one JSON file per cell, `<cell>.mvtm.json`, holding every arc. Its format tag is `numthreshwave-mvtm 4`, and its units are written in the file.
+`characterise` writes one JSON file per cell, `<cell>.mvtm.json`, holding every arc. Its format tag is `numthreshwave-mvtm 5`, and its units are written in the file.
 
 | quantity | unit |
 |---|---|
@@ -199,11 +205,13 @@ The window of a point runs from the start of the run to its stop, after the inpu
 | `leakage` | one entry per input vector, `when` and `power` |
 | `pairs` | one entry per pin pair with `input`, `output`, `timing_sense`, `slews`, `loads`, `history` and `arcs` |
 | `pairs[].arcs` | one entry per output edge and side state with `output_edge`, `input_edge`, `side`, `when`, `shares`, `crossings`, `energy` and `output_capacitance` |
+| `pins.<output>.holding` | per input vector, the `vector`, the held `level` (0 or 1), the forced `volts` in V, the `amps` that the cell drives into the output in A, and the held output's `capacitance` at the rail |
+| `pairs[].arcs[].starting_band` | the forced levels as `shares` of the swing, the `slews`, per slew the sample `times` in ns from the input crossing, and per slew and level the `currents` in A |
 | `pairs[].arcs[].output_capacitance` | the arc's C_o for the table current source: `value` in `unit` (`pF` or `fF`), the calibration's `slews` (in `slew_unit`) and `loads`, its `worst_ratio` on its own points, and `ac`, the second determination in the same unit |
 
 `crossings` is T[slew][load][V] in ns from the input crossing, and `energy` is the internal energy [slew][load] in pJ. The reader converts everything to SI units. It interpolates linearly in V and bilinearly in slew and load, as STA tools do for NLDM. A value outside an axis raises an error that names the value and the axis range, and nothing is extrapolated. Asked for an arc without a side state, the reader returns the slowest side state at the middle of the grid.
 
-The reader refuses a file with another format tag, so a table file written before the solved range or C_o existed must be characterised again. It still reads format 3, whose `rise_capacitance` and `fall_capacitance` are the charge-based values, and takes them as `charge_capacitance` with `capacitance` as their mean. An input whose `capacitance`, `rise_capacitance` or `fall_capacitance` is missing, zero, negative or not a number is refused. It refuses an arc without `output_capacitance`, or whose value or `ac` is zero, negative or not a number, or whose unit is not a capacitance. It also refuses an output pin without `max_capacitance` or without a `solved_range` that holds exactly `total`, `resistance` and `near`, each a positive number. No default stands in for either. The resistance is read in the unit that `units.resistance` names (`ohm` or `kohm`).
+The reader refuses a file with another format tag, so a table file written before the solved range, C_o, the holding characteristic or the starting band existed must be characterised again, and the error says so. It refuses an output without a holding curve of 21 or more rising voltages and an arc without a starting band. An input whose `capacitance`, `rise_capacitance` or `fall_capacitance` is missing, zero, negative or not a number is refused. It refuses an arc without `output_capacitance`, or whose value or `ac` is zero, negative or not a number, or whose unit is not a capacitance. It also refuses an output pin without `max_capacitance` or without a `solved_range` that holds exactly `total`, `resistance` and `near`, each a positive number. No default stands in for either. The resistance is read in the unit that `units.resistance` names (`ohm` or `kohm`).
 
 ## The Liberty output
 
@@ -255,6 +263,10 @@ The charge that the source delivers over a segment comes from charge conservatio
 A far-end crossing is found by `brentq` on the exact solution, inside the segment in which the far end passes the level. When the far end has not reached it by the source's last point, the source holds its last value and the search goes on in spans that start at the far end's Elmore delay and double, at most 60 times. A level beyond the source's last value is an error.
 
 The solver is checked against the analytic ramp response of one RC section, and against ngspice on a five-section ladder driven by a two-slope source, where every far-end crossing must agree within 1 % or 0.5 ps.
+
+### Coupled lines
+
+A coupled load, written `coupled:N=8,R=800,C=100f,Cn=2f,Cf=20f,Cc=100f`, is two lines of N sections, the victim's and the aggressor's, each split as a ladder is, with a coupling capacitance Cc between them split the same way (Cc/N between inner node pairs, half that between the two near ends and between the two far ends). The aggressor's line can be given apart with the same N as `aR`, `aC`, `aCn` and `aCf`, each the victim's where not given. `rc.parse_load(text, coupled=True)` reads it, and every single-line command refuses it. The two lines' capacitance and conductance matrices stay symmetric, so `CoupledNetwork` steps them exactly in the modes of the generalised eigenproblem, with an ideal source at each near end (`step`) or with each near end a free node driven through a conductance from a moving source (`step_through`), the form in which a driver linearised at an update's start enters the network. It gives the charge that each source delivers, and either line's far-end crossing. `tests/test_coupled.py` holds every far-end crossing within 1 % or 0.5 ps of ngspice with two PWL sources, alike and separate lines, gives each line's own ladder exactly at Cc = 0, follows a hand-solved section through a conductance, balances the sources' charge against the stored charge, and refuses a load with unequal N, a negative value, an unknown key, a missing key or a capacitance without a prefix.
 
 BLAS is kept on one thread (`src/numthreshwave/__init__.py` sets `OPENBLAS_NUM_THREADS`, `OMP_NUM_THREADS` and `MKL_NUM_THREADS` to 1 unless they are set already). One waveform takes hundreds of small matrix products, and a threaded BLAS beside busy ngspice workers makes each of them 10 to 40 times slower.
 
@@ -495,6 +507,14 @@ numthreshwave drive --kit sky130A --cell nand2_1 --arc A:Y:fall --slew 20p --loa
 ### Tests
 
 `tests/test_playback.py` plays the ideal resistor driver's table back against its closed-form near-end and far-end crossings on both edges, on the specification's load, a pi load with Cn of 2 fF and a ladder. It checks the source's current by hand at a slew and a time off the grid in the last threshold interval, refuses a source whose times or voltages do not rise or whose currents are not numbers, and fails a missing `table2D` code model, an ngspice error line, a failed measurement and a run past the table's end, each with the deck kept. The fault `tests/faults/current_previous_interval.patch` makes the solve's step read both currents from the previous interval. The test applies it to a copy of the package and the playback must then miss on value, on `pi:Cn=100f,R=342,Cf=200f`, where the package as built agrees at all six crossings. With the fault the six crossings differ from the solve by 3.85 % to 12.95 %.
+
+## Coupled lines at transistor level
+
+The reference for crosstalk is one ngspice run with both cells at transistor level on the same coupled lines (`src/numthreshwave/crosstalk.py`). The victim cell drives the victim line and the aggressor cell the aggressor line, each input from a source of its own. A circuit holds one victim cell, one aggressor cell and one number of sections, every element at a placeholder value, and each point sets the sources and every line element by `alter`, so the points of one victim cell and line shape share a session and load the models once. Each point is cached like every other session block. The aggressor either switches on its arc, with its own slew and the start of its input ramp, or is held in its arc's initial state, and so is a quiet victim.
+
+A switching victim gives its input crossing, its near end's voltage at that crossing, and at both ends the first and the last crossing of the library's output and slew thresholds. A coupled waveform can cross a threshold more than once, and every figure takes the last crossing. For each threshold the run also gives how close the waveform comes back to it: the least distance past the threshold once the waveform has gone the glitch bound's floor past it (0.5 % of VDD), negative where it crosses back. A crossing whose closeness is below the floor is ill-conditioned and is to be judged on the dip's voltage. A quiet victim gives the highest and lowest voltage at both ends with their times, and its glitch is the larger excursion from its rail, signed. A failed measurement stops the run with its deck kept.
+
+`tests/test_crosstalk_reference.py` runs these measurements on waveforms given by hand: a dip to 2 mV above and below the output threshold after the first crossing (the last crossing stays at 75 ps or moves to 150.22 ps, and the closeness is +2 and −2 mV), and a glitch above VDD and one below ground. It also runs inv_2 victim falling against inv_2 aggressor rising on `coupled:N=8,R=800,C=100f,Cn=2f,Cf=20f,Cc=100f` at 20 ps, aligned on the near-end crossings of the uncoupled current-source solves with the coupling grounded. The aggressor starts 473.2 ps earlier on sky130A and 67.1 ps on ihp-sg13g2, and at the victim's input crossing its near end lies 183.2 mV and 72.3 mV beyond VDD (design review row X1). The coupled solve, the command and the gate that judge the methods against this reference are not built yet, and stand on the pending list.
 
 ## OpenSTA as a peer
 
@@ -790,7 +810,7 @@ Set `NUMTHRESHWAVE_BUILD` to move `build/` elsewhere.
 |---|---|
 | `install` | creates `.venv` and installs the project with pytest |
 | `characterise-ci` | empties the ngspice cache and characterises the CI cells of both kits into `build/lib/<kit>/`, C_o of every arc and the delay-matched capacitance of every input included, printing the time per kit |
-| `test` | pytest on `tests/` in two processes side by side. The session, cell, reference, path reference and delay-matching tests (`TEST_SHARD` in the Makefile), which spend most of their time in ngspice, run in the second, whose output is printed after the first's, and every other test file runs in the first. The two share the ngspice cache, whose entries are written whole. The drive and sweep tests read the CI cells' tables from `build/lib/`. |
+| `test` | pytest on `tests/` in two processes side by side. The session, cell, reference, path reference, delay-matching, holding, starting-band and coupled-reference tests (`TEST_SHARD` in the Makefile), which spend most of their time in ngspice, run in the second, whose output is printed after the first's, and every other test file runs in the first. The two share the ngspice cache, whose entries are written whole. The drive and sweep tests read the CI cells' tables from `build/lib/`. |
 | `sweep` | `make sweep`, the accuracy gates of MVTM and of the table current source on the CI cells (see The sweep and the accuracy gate) |
 | `playback` | `make playback`, the table current source played back in ngspice on nand2_1 A to Y of both kits, both edges, at 20 ps on `pi:Cn=20f,R=500,Cf=480f`, against the solve (see Playback in ngspice) |
 | `sta-peer` | `make sta-peer`, the CI cells on every committed net file in OpenSTA under each calculator beside the drive methods, after every net file is read back (see OpenSTA as a peer). It gates nothing and fails only on an error. |
