@@ -113,3 +113,25 @@ def test_aligned_aggressor_starts_the_victim_off_its_rail(kit):
           f"{'earlier' if aggressor_start < victim_start else 'later'}, victim near end {beyond * 1e3:+.1f} mV beyond "
           f"VDD at its input crossing, far-end arrival {found.arrival * 1e12:.1f} ps")
     assert beyond > 0.02
+
+
+def test_failed_measurement_keeps_the_deck(build):
+    # a run that stops before the victim's input has moved measures nothing
+    setup_ = testbench.setup(KIT)
+    cell = cells.load(KIT, "inv_2")
+    victim = crosstalk.Drive(cell, cells.Arc("A", "Y", "fall", "rise", {}), 20e-12, 100e-12)
+    aggressor = crosstalk.Drive(cell, cells.Arc("A", "Y", "rise", "fall", {}), 20e-12, 100e-12)
+    load = rc.parse_load(LOAD, coupled=True)
+    with pytest.raises(spice.SpiceError, match="failed") as caught:
+        crosstalk.run(setup_, victim, aggressor, load, THRESHOLDS, 50e-12, 0.5e-12, 0.009)
+    print(f"  {str(caught.value)[:240]}")
+    kept = list((build / "failed" / KIT).glob("*/deck.sp"))
+    assert kept and "Xvcell" in kept[0].read_text()
+
+
+def test_single_line_load_is_refused():
+    setup_ = testbench.setup(KIT)
+    cell = cells.load(KIT, "inv_2")
+    drive = crosstalk.Drive(cell, cells.Arc("A", "Y", "fall", "rise", {}), 20e-12, 100e-12)
+    with pytest.raises(crosstalk.CrosstalkError, match="not a coupled load"):
+        crosstalk.run(setup_, drive, drive, rc.parse_load("pi:Cn=2f,R=500,Cf=20f"), THRESHOLDS, 1e-9, 1e-12, 0.009)

@@ -178,7 +178,7 @@ A driver's delay sees less than the charge over the swing where the pin's capaci
 
 An output that does not switch is held at its rail by the devices that its input vector turns on, and a coupled line pushes it off that rail. After the cell's session, each output is forced by a DC source in a session of its own, and at every input vector a DC sweep of 21 points from half the swing inside the held rail to half the swing beyond it gives the current that the cell drives into the output. An ac point at the rail gives the held output's capacitance (1.50 fF for sky130 inv_2 held low, against a C_o of 1.09 fF). A vector whose current at its rail is more than 1 % of the sweep's largest does not hold the output there and stops the cell. `tests/test_holding.py` checks points inside and beyond both rails against a DC operating point of the same vector and voltage within 1 %.
 
-A switching output often starts off its rail on a coupled line, below the first threshold that the T(V, C) tables hold. For each arc at every slew of its axis the output is forced to six levels, from half a swing beyond the starting rail to the first threshold, while the input ramps as in the characterisation, and the current that the cell drives into the output is sampled from the ramp's start, 16 times over the ramp and 16 times more up to the latest first-threshold crossing of the arc's table at that slew. This is the starting band. `tests/test_band.py` checks samples against a transient of the same level run alone within 1 %. In `make characterise` the band took 180 transients for inv_2 and 552 for xor2_1 on sky130A, and the holding characteristic 44 and 88 DC and ac points. The band costs 10 to 130 s of ngspice CPU a cell and the holding characteristic about 1 s. The table file stores both, and the Liberty does not change.
+A switching output often starts off its rail on a coupled line, below the first threshold that the T(V, C) tables hold. For each arc at every slew of its axis the output is forced to six levels, from half a swing beyond the starting rail to the first threshold, while the input ramps as in the characterisation, and the current that the cell drives into the output is sampled from the ramp's start, 16 times over the ramp and 16 times more up to the latest first-threshold crossing of the arc's table at that slew. This is the starting band. `tests/test_band.py` checks samples against a transient of the same level run alone within 1 %. In `make characterise` the band took 180 transients for inv_2 and 552 for xor2_1 on sky130A, and the holding characteristic 44 and 88 DC and ac points. The band costs 10 s (inv_2) to 191 s (ihp-sg13g2 mux2_1) of ngspice CPU a cell, and the holding characteristic 0.4 to 1.7 s. The table file stores both, and the Liberty does not change.
 
 The window of a point runs from the start of the run to its stop, after the input ramp has finished and the output has settled within 0.1 % of the rail. On a rising output the load's share is the charge that the load received in the window times VDD (C·VDD·Δv_out), because that charge came from the supply. On a falling output the load's charge goes to ground and nothing is subtracted for it. The leakage over the window is the leakage of the input vector before the edge up to the input crossing, and that of the vector after the edge from there to the stop.
 
