@@ -7,20 +7,25 @@ from pathlib import Path
 
 import numpy as np
 
-from . import cells, current, decks, drive, kits, metrics, mvtm, nldm, opensta, pathsta, rc, spef, spice, sweep, \
-    tables, testbench
+from . import axes, cells, current, decks, drive, kits, metrics, mvtm, nldm, opensta, pathsta, rc, spef, spice, sweep, \
+    tables, testbench, units
 from .results import write_results
 
 FOLDER = Path(__file__).resolve().parents[2] / "tests" / "cases" / "paths"
 SLEWS = (20e-12, 500e-12)
 EDGES = pathsta.EDGES
 MIN_STAGES = 5
+MIN_LUMPED_STAGES = 1
 INPUT_PORT = "in"
 OUTPUT_PORT = "out"
 
 _ARC = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*):([A-Za-z_][A-Za-z0-9_]*)\s*$")
-_STAGE_KEYS = {"cell", "arc", "when", "net"}
-_PATH_KEYS = {"kit", "gated", "reason", "stage"}
+_STAGE_KEYS = {"cell", "arc", "when", "net", "loads"}
+_LOAD_KEYS = {"cell", "pin", "count", "when"}
+_PATH_KEYS = {"kit", "gated", "reason", "slews", "stage"}
+
+# the net of a stage without a wire: the pins on it are its whole load
+NO_WIRE = rc.Load("pi", 0.0, 0.0, 0.0, 0.0, 1)
 
 
 class PathError(ValueError):
@@ -32,14 +37,37 @@ def log(message):
 
 
 @dataclass
+class Fanout:
+    """Input pins of one cell that a stage's net drives beside the next stage, each copy in its side state."""
+    cell: str
+    pin: str
+    count: int
+    side: dict
+
+
+@dataclass
+class LoadInstance:
+    """One copy of a fanout cell on a stage's net."""
+    name: str
+    fanout: Fanout
+
+    def side_port(self, pin):
+        return f"{self.name}_{pin}"
+
+    def output_wire(self, pin):
+        return f"{self.name}_{pin}"
+
+
+@dataclass
 class Stage:
-    """One cell of a path: its arc's pins, its side state and the net that its output drives."""
+    """One cell of a path: its arc's pins, its side state, the net that its output drives and the pins on that net."""
     number: int
     cell: str
     input: str
     output: str
     side: dict
     load: rc.Load
+    fanout: list = field(default_factory=list)
 
     @property
     def instance(self):
@@ -49,8 +77,20 @@ class Stage:
     def net(self):
         return f"n{self.number}"
 
+    @property
+    def wired(self):
+        return self.load.resistance > 0
+
     def side_port(self, pin):
         return f"{self.instance}_{pin}"
+
+    def load_instances(self):
+        """Gives every copy of the fanout cells, named u<stage>_l1 onwards in file order."""
+        found = []
+        for fanout in self.fanout:
+            for _copy in range(fanout.count):
+                found.append(LoadInstance(f"{self.instance}_l{len(found) + 1}", fanout))
+        return found
 
 
 @dataclass
@@ -62,10 +102,15 @@ class PathSpec:
     reason: str
     stages: list
     file: Path
+    slews: tuple = SLEWS
 
     @property
     def top(self):
         return f"path_{self.name}"
+
+    @property
+    def wired(self):
+        return all(stage.wired for stage in self.stages)
 
     def net_of(self, stage):
         """The net that a stage drives: the next stage's input net, or the output port's net."""
@@ -80,6 +125,16 @@ class PathSpec:
 
     def side_ports(self):
         return [(stage, pin, value) for stage in self.stages for pin, value in sorted(stage.side.items())]
+
+    def load_ports(self):
+        """Gives (load instance, pin, value) of every held input of the fanout cells."""
+        return [(instance, pin, value) for stage in self.stages for instance in stage.load_instances()
+                for pin, value in sorted(instance.fanout.side.items())]
+
+    def holds(self):
+        """Gives (port, value) of every held input, the stages' first."""
+        return ([(stage.side_port(pin), value) for stage, pin, value in self.side_ports()]
+                + [(instance.side_port(pin), value) for instance, pin, value in self.load_ports()])
 
 
 def read_path(file):
@@ -106,17 +161,29 @@ def read_path(file):
     reason = str(document.get("reason", "")).strip()
     if not gated and len(reason.split()) < 3:
         raise PathError(f"{file}: a path that is not gated needs a reason of three words or more")
+    slews = read_slews(document["slews"], file) if "slews" in document else SLEWS
+
+    # every stage has a net or none has
     entries = document.get("stage", [])
-    if not isinstance(entries, list) or len(entries) < MIN_STAGES:
-        raise PathError(f"{file}: {len(entries) if isinstance(entries, list) else 0} stages, "
-                        f"a path needs {MIN_STAGES} or more")
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+        raise PathError(f"{file}: stage must be a list of [[stage]] tables")
+    with_net = [number for number, entry in enumerate(entries, 1) if "net" in entry]
+    if with_net and len(with_net) < len(entries):
+        raise PathError(f"{file}: only stages {', '.join(map(str, with_net))} of {len(entries)} have a net; "
+                        f"give every stage a net, or none for lumped nets")
+    wired = bool(with_net)
+    least = MIN_STAGES if wired else MIN_LUMPED_STAGES
+    if len(entries) < least:
+        raise PathError(f"{file}: {len(entries)} stages, a path on {'RC' if wired else 'lumped'} nets needs "
+                        f"{least} or more")
+
     stages = []
     for number, entry in enumerate(entries, 1):
         where = f"{file}: stage {number}"
         unknown = set(entry) - _STAGE_KEYS
         if unknown:
             raise PathError(f"{where}: unknown key {sorted(unknown)[0]!r}")
-        for key in ("cell", "arc", "net"):
+        for key in ("cell", "arc"):
             if key not in entry:
                 raise PathError(f"{where}: no {key}")
         match = _ARC.match(str(entry["arc"]))
@@ -124,13 +191,62 @@ def read_path(file):
             raise PathError(f"{where}: arc {entry['arc']!r} is not INPUT:OUTPUT, such as A:Y")
         try:
             side = drive.parse_when(entry.get("when")) or {}
-            load = rc.parse_load(entry["net"])
+            load = rc.parse_load(entry["net"]) if wired else NO_WIRE
         except (drive.DriveError, rc.LoadError) as error:
             raise PathError(f"{where}: {error}") from None
-        if load.lumped:
+        if wired and load.lumped:
             raise PathError(f"{where}: net {load.text} has no resistance, so it is no RC net")
-        stages.append(Stage(number, kit.cell_name(str(entry["cell"])), match.group(1), match.group(2), side, load))
-    return PathSpec(file.stem, kit.name, gated, reason, stages, file)
+        fanout = read_fanout(entry.get("loads", []), kit, where)
+        if fanout and wired:
+            raise PathError(f"{where}: loads can only sit on a lumped net, a stage without net, and this stage "
+                            f"drives the RC net {load.text}")
+        stages.append(Stage(number, kit.cell_name(str(entry["cell"])), match.group(1), match.group(2), side, load,
+                            fanout))
+    return PathSpec(file.stem, kit.name, gated, reason, stages, file, slews)
+
+
+def read_slews(value, file):
+    """Reads a path's input slews, SPICE numbers such as "20p"; gives them in seconds, in file order."""
+    if not isinstance(value, list) or not value:
+        raise PathError(f"{file}: slews must list one input slew or more, such as [\"5p\", \"20p\"]")
+    low, high = axes.SLEW_RANGE
+    found = []
+    for item in value:
+        try:
+            slew = round(units.parse(item, "s"), 18)
+        except units.UnitError as error:
+            raise PathError(f"{file}: slews: {error}") from None
+        if not low <= slew <= high:
+            raise PathError(f"{file}: slew {item!r} lies outside {low * 1e12:g} ps to {high * 1e9:g} ns")
+        if slew in found:
+            raise PathError(f"{file}: slew {item!r} is given twice")
+        found.append(slew)
+    return tuple(found)
+
+
+def read_fanout(entries, kit, where):
+    """Reads a stage's loads, each an inline table of cell, pin, count and side state."""
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+        raise PathError(f"{where}: loads must be a list of inline tables, such as [{{cell = \"inv_2\", pin = \"A\"}}]")
+    found = []
+    for number, entry in enumerate(entries, 1):
+        here = f"{where}, load {number}"
+        unknown = set(entry) - _LOAD_KEYS
+        if unknown:
+            raise PathError(f"{here}: unknown key {sorted(unknown)[0]!r}; a load holds "
+                            f"{', '.join(sorted(_LOAD_KEYS))}")
+        for key in ("cell", "pin"):
+            if key not in entry:
+                raise PathError(f"{here}: no {key}")
+        count = entry.get("count", 1)
+        if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+            raise PathError(f"{here}: count must be a whole number of 1 or more, not {count!r}")
+        try:
+            side = drive.parse_when(entry.get("when")) or {}
+        except drive.DriveError as error:
+            raise PathError(f"{here}: {error}") from None
+        found.append(Fanout(kit.cell_name(str(entry["cell"])), str(entry["pin"]), count, side))
+    return found
 
 
 def read_paths(files=None):
@@ -242,6 +358,22 @@ def check_stage(stage, cell, where):
     return high == 1
 
 
+def check_fanout(fanout, cell, where):
+    """Checks a load's pin and side state against its cell."""
+    inputs = input_pins(cell)
+    if fanout.pin not in inputs:
+        raise PathError(f"{where}: {fanout.cell} has no input pin {fanout.pin} (inputs {', '.join(inputs)})")
+    wanted = sorted(set(inputs) - {fanout.pin})
+    missing = [pin for pin in wanted if pin not in fanout.side]
+    if missing:
+        raise PathError(f"{where}: the load's when gives no value for {', '.join(missing)}, and it must set "
+                        f"{', '.join(wanted)} of {fanout.cell}")
+    extra = sorted(set(fanout.side) - set(wanted))
+    if extra:
+        raise PathError(f"{where}: the load's when sets {', '.join(extra)}, but only the other inputs of "
+                        f"{fanout.cell} besides {fanout.pin} are held ({', '.join(wanted) or 'none'})")
+
+
 def output_edge(positive, input_edge):
     return input_edge if positive else ("fall" if input_edge == "rise" else "rise")
 
@@ -337,6 +469,12 @@ def resolve(spec, library):
         cell = library.cell(stage.cell)
         found[stage.cell] = cell
         senses.append(check_stage(stage, cell, where))
+        for number, fanout in enumerate(stage.fanout, 1):
+            try:
+                found[fanout.cell] = library.cell(fanout.cell)
+            except PathError as error:
+                raise PathError(f"{where}, load {number}: no cell {fanout.cell} in the library: {error}") from None
+            check_fanout(fanout, found[fanout.cell], f"{where}, load {number}")
     resolved = Resolved(spec, found, senses, {})
     for stage in spec.stages:
         for input_edge in EDGES:
@@ -353,12 +491,19 @@ def resolve(spec, library):
 
 
 def stage_load(resolved, stage, input_edge):
-    """The stage's net with the receiver's pin capacitance for the receiver's edge added at the far end."""
-    receiver = resolved.spec.receiver(stage)
-    if receiver is None:
-        return stage.load
+    """The stage's net with the pins that it drives added at the far end, each pin's capacitance for its edge.
+
+    The pins are the receiver's input and every load pin, which all switch on the stage's output edge.
+    """
     _edge, out = resolved.edges(input_edge)[stage.number - 1]
-    extra = pin_capacitance(resolved.cells[receiver.cell], receiver.input, out)
+    receiver = resolved.spec.receiver(stage)
+    extra = 0.0
+    if receiver is not None:
+        extra += pin_capacitance(resolved.cells[receiver.cell], receiver.input, out)
+    for fanout in stage.fanout:
+        extra += fanout.count * pin_capacitance(resolved.cells[fanout.cell], fanout.pin, out)
+    if extra == 0.0:
+        return stage.load
     load = stage.load
     return rc.Load(load.kind, load.near, load.resistance, load.wire, load.far + extra, load.sections)
 
@@ -366,13 +511,11 @@ def stage_load(resolved, stage, input_edge):
 # Netlist and parasitics
 
 def verilog(spec, library):
-    """Writes the path's netlist: the input and output ports, a port per side input, a wire per stage net."""
+    """Writes the path's netlist: the ports, a port per held input, a wire per stage net and per load output."""
     ports = [("input", INPUT_PORT), ("output", OUTPUT_PORT)]
-    ports += [("input", stage.side_port(pin)) for stage, pin, _value in spec.side_ports()]
+    ports += [("input", port) for port, _value in spec.holds()]
     wires = [stage.net for stage in spec.stages[:-1]]
-    lines = [f"module {spec.top} ({', '.join(name for _kind, name in ports)});"]
-    lines += [f"  {kind} {name};" for kind, name in ports]
-    lines += [f"  wire {name};" for name in wires]
+    instances = []
     for stage in spec.stages:
         cell = library.cell(stage.cell)
         pins = []
@@ -386,8 +529,27 @@ def verilog(spec, library):
                 pins.append(f".{pin}({stage.side_port(pin)})")
             elif direction == "output":
                 raise PathError(f"{spec.file}: {stage.cell} has a second output {pin}, which a path cannot leave open")
-        lines.append(f"  {stage.cell} {stage.instance} ({', '.join(pins)});")
-    return "\n".join(lines + ["endmodule"]) + "\n"
+        instances.append(f"  {stage.cell} {stage.instance} ({', '.join(pins)});")
+
+        # hang the loads on the stage's net, each output on a wire of its own
+        for instance in stage.load_instances():
+            fanout = instance.fanout
+            cell = library.cell(fanout.cell)
+            pins = []
+            for pin in cell.pins:
+                direction = cell.pins[pin].get("direction")
+                if pin == fanout.pin:
+                    pins.append(f".{pin}({spec.net_of(stage)})")
+                elif direction == "input":
+                    pins.append(f".{pin}({instance.side_port(pin)})")
+                elif direction == "output":
+                    wires.append(instance.output_wire(pin))
+                    pins.append(f".{pin}({instance.output_wire(pin)})")
+            instances.append(f"  {fanout.cell} {instance.name} ({', '.join(pins)});")
+    lines = [f"module {spec.top} ({', '.join(name for _kind, name in ports)});"]
+    lines += [f"  {kind} {name};" for kind, name in ports]
+    lines += [f"  wire {name};" for name in wires]
+    return "\n".join(lines + instances + ["endmodule"]) + "\n"
 
 
 def parasitics(spec):
@@ -409,11 +571,18 @@ def parasitics(spec):
 
 
 def written_files(spec, library):
-    """Gives (file name, text) of the netlist and SPEF that the generator writes beside a path file."""
+    """Gives (file name, text) of the netlist, and of the SPEF of a path on RC nets, that the generator writes."""
     banner = "Generated by tests/cases/paths/generate.py; edit the path file and the generator, not this file."
     netlist = f"// {banner}\n" + verilog(spec, library)
+    if not spec.wired:
+        return [(f"{spec.name}.v", netlist)]
     first, rest = spef.text(parasitics(spec)).split("\n", 1)
     return [(f"{spec.name}.v", netlist), (f"{spec.name}.spef", f"{first}\n// {banner}\n{rest}")]
+
+
+def parasitics_file(spec):
+    """Gives the SPEF beside a path on RC nets, or None for a path on lumped nets."""
+    return spec.file.with_suffix(".spef") if spec.wired else None
 
 
 # ngspice run of the whole path
@@ -437,6 +606,9 @@ class Node:
 
 
 def far_node(stage):
+    """The node at the net's far end, which is the driver's own node on a lumped net."""
+    if not stage.wired:
+        return f"p_{stage.net}"
     return f"p_{stage.net}_{stage.load.sections}"
 
 
@@ -450,12 +622,15 @@ def nodes(spec):
 
 
 def circuit(setup_, resolved, netlist_cells):
-    """Writes the path circuit: every cell from the kit's netlist, the side inputs held, and every net as its ladder."""
+    """Writes the path circuit: every cell and load from the kit's netlist, the held inputs, each RC net's ladder."""
     spec = resolved.spec
     vdd = setup_.vdd
     sides, instances, network = [], [], []
     for stage, pin, value in spec.side_ports():
         sides.append(f"Vs_{stage.instance}_{pin.lower()} p_{stage.instance}_{pin.lower()} 0 dc {decks.number(value * vdd)}")
+    for instance, pin, value in spec.load_ports():
+        sides.append(f"Vs_{instance.name}_{pin.lower()} p_{instance.name}_{pin.lower()} 0 dc "
+                     f"{decks.number(value * vdd)}")
     for stage in spec.stages:
         cell = netlist_cells[stage.cell]
         input_node = "p_in" if stage.number == 1 else far_node(spec.stages[stage.number - 2])
@@ -474,6 +649,28 @@ def circuit(setup_, resolved, netlist_cells):
                 raise PathError(f"{spec.file}: {stage.cell} port {port} is neither the arc's pins nor a side input")
         instances.append(f"X{stage.instance} {' '.join(ports)} {stage.cell}")
 
+        # put the loads on the net's far end, their outputs open
+        for load in stage.load_instances():
+            fanout = load.fanout
+            cell = netlist_cells[fanout.cell]
+            ports = []
+            for port in cell.ports:
+                role = cell.supplies.get(port)
+                if role is not None:
+                    ports.append("vdd" if role in kits.HIGH_ROLES else "0")
+                elif port == fanout.pin:
+                    ports.append(far_node(stage))
+                elif port in fanout.side:
+                    ports.append(f"p_{load.name}_{port.lower()}")
+                elif port in cell.outputs:
+                    ports.append(f"p_{load.name}_{port.lower()}")
+                else:
+                    raise PathError(f"{spec.file}: {fanout.cell} port {port} is neither the load pin, a held input "
+                                    f"nor an output")
+            instances.append(f"X{load.name} {' '.join(ports)} {fanout.cell}")
+        if not stage.wired:
+            continue
+
         # lay the net out node by node as the solver takes it
         near, further = stage.load.node_capacitances()
         network.append(f"C{stage.net}_0 p_{stage.net} 0 {decks.number(near)}")
@@ -481,12 +678,23 @@ def circuit(setup_, resolved, netlist_cells):
             before = f"p_{stage.net}" if section == 1 else f"p_{stage.net}_{section - 1}"
             network.append(f"R{stage.net}_{section} {before} p_{stage.net}_{section} {decks.number(resistance)}")
             network.append(f"C{stage.net}_{section} p_{stage.net}_{section} 0 {decks.number(capacitance)}")
-    subckts = "\n".join(dict.fromkeys(netlist_cells[stage.cell].subckt.text for stage in spec.stages))
-    fields = {"name": spec.name, "count": len(spec.stages), "models": str(spice.model_library(setup_.kit, setup_.corner)),
+    used = [stage.cell for stage in spec.stages] + [fanout.cell for stage in spec.stages for fanout in stage.fanout]
+    subckts = "\n".join(dict.fromkeys(netlist_cells[name].subckt.text for name in used))
+    pins = sum(fanout.count for stage in spec.stages for fanout in stage.fanout)
+    nets = "RC nets" if spec.wired else f"lumped nets with {pins} load pins"
+    fields = {"name": spec.name, "count": len(spec.stages), "nets": nets,
+              "models": str(spice.model_library(setup_.kit, setup_.corner)),
               "section": setup_.corner.section, "temp": f"{setup_.corner.temp:g}", "vdd": f"{vdd:g}",
               "subckts": subckts, "sides": "\n".join(sides), "instances": "\n".join(instances),
               "network": "\n".join(network)}
     return decks.template("path.sp").substitute(fields)
+
+
+def netlist_cells_of(kit_name, specs):
+    """Loads the transistor netlist of every stage and load cell of the paths."""
+    names = [stage.cell for spec in specs for stage in spec.stages]
+    names += [fanout.cell for spec in specs for stage in spec.stages for fanout in stage.fanout]
+    return {name: cells.load(kit_name, name) for name in dict.fromkeys(names)}
 
 
 def input_share(setup_, edge):
@@ -597,9 +805,10 @@ def estimate(resolved, slew, input_edge):
     return total + 2 * current, min(edge_times)
 
 
-def reference(setup_, resolved, netlist_cells, slews=SLEWS):
+def reference(setup_, resolved, netlist_cells, slews=None):
     """Runs the whole path in one ngspice session: both input edges at every slew; gives Crossings by (slew, edge)."""
     spec = resolved.spec
+    slews = spec.slews if slews is None else slews
     results = {}
     with spice.Session(setup_.kit.name, circuit(setup_, resolved, netlist_cells), f"path {spec.name}") as session:
         for slew in slews:
@@ -789,8 +998,9 @@ def judge(result, pct):
             misses.append(f"{where}: {LABELS[DEFAULT_CALCULATOR]} {arrivals.arrivals[-1] * 1e12:.2f} ps against "
                           f"ngspice {reference.arrivals[-1] * 1e12:.2f} ps, {100 * error / reference.arrivals[-1]:+.2f} %"
                           f" past {pct:g} %")
-    if len(result.reference) != len(SLEWS) * len(EDGES):
-        misses.append(f"{result.spec.name}: ngspice gave {len(result.reference)} of {len(SLEWS) * len(EDGES)} runs")
+    runs = len(result.spec.slews) * len(EDGES)
+    if len(result.reference) != runs:
+        misses.append(f"{result.spec.name}: ngspice gave {len(result.reference)} of {runs} runs")
     return misses
 
 
@@ -886,12 +1096,13 @@ def table_files(spec, folder):
     return found, "ok"
 
 
-def time_by_sta(resolved, library_path, folder, slews=SLEWS):
+def time_by_sta(resolved, library_path, folder, slews=None):
     """Times the path in a fresh OpenSTA per calculator, writes the SDF under the default one and reads it back."""
     spec = resolved.spec
+    slews = spec.slews if slews is None else slews
     pins = pin_names(spec)
-    holds = [(stage.side_port(pin), value) for stage, pin, value in spec.side_ports()]
-    netlist, parasitic = spec.file.with_suffix(".v"), spec.file.with_suffix(".spef")
+    holds = spec.holds()
+    netlist, parasitic = spec.file.with_suffix(".v"), parasitics_file(spec)
     sources, readback = {}, []
     for calculator in CALCULATORS:
         timed = pathsta.time_path(netlist, parasitic, spec.top, library_path, holds, pins, calculator,
@@ -907,8 +1118,9 @@ def time_by_sta(resolved, library_path, folder, slews=SLEWS):
     return sources, readback
 
 
-def time_by_methods(setup_, resolved, table_paths, result, slews=SLEWS):
+def time_by_methods(setup_, resolved, table_paths, result, slews=None):
     """Solves the path stage by stage by each method; a stage that a method cannot solve is a failure of the path."""
+    slews = resolved.spec.slews if slews is None else slews
     cell_tables = {cell: tables.load(path) for cell, path in table_paths.items()}
     for method, label in METHODS:
         found = {}
@@ -942,7 +1154,7 @@ def start_kit(kit_name, specs, library_folder, pool):
     library = Library(kit.name, library_path)
     setup_ = testbench.setup(kit.name)
     resolved = [resolve(spec, library) for spec in specs]
-    netlist_cells = {stage.cell: cells.load(kit.name, stage.cell) for spec in specs for stage in spec.stages}
+    netlist_cells = netlist_cells_of(kit.name, specs)
     futures = {item.spec.name: pool.submit_call(reference, setup_, item, netlist_cells) for item in resolved}
     return KitRun(kit, library_path, setup_, resolved, futures)
 
@@ -962,7 +1174,8 @@ def finish_kit(started, tables_folder, out):
         result = PathResult(spec, pin_names(spec))
         try:
             result.sources, result.readback = time_by_sta(item, started.library_path, Path(out) / kit.name / spec.name)
-            log(f"paths: {spec.name}: OpenSTA timed it under {', '.join(CALCULATORS)}; the SDF read back within 0.01 ps")
+            log(f"paths: {spec.name}: OpenSTA timed it under {', '.join(CALCULATORS)}"
+                f"{'' if spec.wired else ' with no SPEF'}; the SDF read back within 0.01 ps")
         except (opensta.StaError, PathError) as error:
             result.failures.append(f"OpenSTA: {error}")
             log(f"paths: {spec.name}: OpenSTA failed: {error}")
@@ -1052,7 +1265,7 @@ def cell_text(reference, arrivals):
 def twin(spec, specs):
     """Finds the gated path that differs from a reported one only in side states."""
     def shape(item):
-        return [(stage.cell, stage.input, stage.output, stage.load.text) for stage in item.stages]
+        return [(stage.cell, stage.input, stage.output, stage.load.text, repr(stage.fanout)) for stage in item.stages]
     for other in specs:
         if other.gated and other.kit == spec.kit and shape(other) == shape(spec):
             return other
@@ -1091,8 +1304,9 @@ def summary(kit_name, results, kit_verdict, pct, commit, library_path, tables_fo
              f"{library_path} and the T(V, C) tables in {sweep.tables_run(tables_folder, kit_name)}. "
              f"Each path ran once in ngspice on the kit's "
              f"transistor netlists for each input edge at input slews of "
-             f"{' and '.join(f'{slew * 1e12:g} ps' for slew in SLEWS)}. OpenSTA timed it with the library file and "
-             f"the path's SPEF in a fresh process per calculator, and MVTM and the table current source timed it "
+             f"{' and '.join(f'{slew * 1e12:g} ps' for slew in SLEWS)}, or at the slews that its path file gives. "
+             f"OpenSTA timed it with the library file and the path's SPEF, where its nets have wires, in a fresh "
+             f"process per calculator, and MVTM and the table current source timed it "
              f"stage by stage. Arrivals are in ps from the input's crossing, with the error against ngspice.", ""]
     worst = kit_verdict.worst
     state = "PASS" if kit_verdict.passed else "FAIL"

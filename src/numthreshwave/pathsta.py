@@ -31,7 +31,10 @@ def sdf_name(top, slew):
 
 
 def time_path(netlist, spef_file, top, library_file, holds, pins, calculator, folder, slews, sdf=False):
-    """Times a path in OpenSTA at each input slew for both input edges, and writes an SDF per slew when asked."""
+    """Times a path in OpenSTA at each input slew for both input edges, and writes an SDF per slew when asked.
+
+    A path on lumped nets has no SPEF (spef_file None), and its run has no annotation section.
+    """
     if calculator not in CALCULATORS:
         raise StaError(f"unknown calculator {calculator}; choose one of {', '.join(CALCULATORS)}")
     folder = Path(folder)
@@ -41,7 +44,7 @@ def time_path(netlist, spef_file, top, library_file, holds, pins, calculator, fo
                 "liberty_files": [str(Path(library_file).resolve())],
                 "netlist": str(Path(netlist).resolve()),
                 "top": top,
-                "spef_file": str(Path(spef_file).resolve()),
+                "spef_file": "" if spef_file is None else str(Path(spef_file).resolve()),
                 "holds": hold_words(holds),
                 "input_port": pins[0],
                 "output_port": pins[-1],
@@ -50,7 +53,7 @@ def time_path(netlist, spef_file, top, library_file, holds, pins, calculator, fo
     for path in written:
         path.unlink(missing_ok=True)
     text = opensta.run(settings, run_folder, "sta", "paths.tcl")
-    found = read_run(text, run_folder / "sta.out", pins, slews)
+    found = read_run(text, run_folder / "sta.out", pins, slews, annotated=spef_file is not None)
 
     # put the unconditional delays of each SDF ahead of the conditional ones
     files = {}
@@ -63,13 +66,14 @@ def time_path(netlist, spef_file, top, library_file, holds, pins, calculator, fo
     return PathTiming(found, files)
 
 
-def read_run(text, where, pins, slews):
-    """Reads the annotation and the path of every slew and edge from the output of a path run."""
+def read_run(text, where, pins, slews, annotated=True):
+    """Reads the annotation, where a SPEF was read, and the path of every slew and edge from a path run."""
     parts = opensta.sections(text, where)
-    opensta.parse_annotation(only_section(parts, "annotation", where), where)
+    if annotated:
+        opensta.parse_annotation(only_section(parts, "annotation", where), where)
     found = {}
     for kind, words, lines, number in parts:
-        if kind in ("annotation", "end"):
+        if kind == "end" or (kind == "annotation" and annotated):
             continue
         if kind != "path" or len(words) != 2 or not words[0].isdigit() or int(words[0]) >= len(slews) \
                 or words[1] not in EDGES:

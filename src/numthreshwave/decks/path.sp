@@ -1,4 +1,4 @@
-* $name path circuit: $count stages on RC nets
+* $name path circuit: $count stages on $nets
 .lib "$models" $section
 .temp $temp
 

@@ -11,7 +11,12 @@ foreach file $liberty_files {
 }
 read_verilog $netlist
 link_design $top
-read_spef $spef_file
+
+# Read the parasitics of a path on RC nets
+# A path on lumped nets has none, and each net's load is then its pins.
+if {$spef_file ne ""} {
+  read_spef $spef_file
+}
 
 # Hold the side inputs and leave the output unloaded
 set_load 0 [get_ports $output_port]
@@ -20,8 +25,10 @@ foreach {port value} $holds {
 }
 
 # Report the annotation
-puts "peer section annotation"
-report_parasitic_annotation -report_unannotated
+if {$spef_file ne ""} {
+  puts "peer section annotation"
+  report_parasitic_annotation -report_unannotated
+}
 
 # Report both input edges at each input slew
 # Six digits in ns, because the default of three moves a five-stage arrival by 0.4 ps.

@@ -1,7 +1,8 @@
 # Path netlists and parasitics
 #
-# Writes <path>.v and <path>.spef beside every path file of this folder, for numthreshwave
-# paths. The netlist takes each cell's pins from its committed Liberty under liberty/<kit>/.
+# Writes <path>.v beside every path file of this folder, and <path>.spef beside each path on RC
+# nets, for numthreshwave paths. A path on lumped nets has no SPEF. The netlist takes each cell's
+# pins from its committed Liberty under liberty/<kit>/.
 # Run it with python3 tests/cases/paths/generate.py (with the package installed).
 
 import sys
