@@ -38,10 +38,13 @@ def write_path(folder, text, name="case.toml"):
 
 def test_generator_writes_the_committed_files(tmp_path):
     written = generator().write(tmp_path)
-    assert len(written) == 2 * len(list(PATHS.glob("*.toml")))
+    specs = paths.read_paths()
+    assert len(written) == len(specs) + sum(spec.wired for spec in specs)
     for name, text in written:
         assert (PATHS / name).read_text() == text, f"{name} differs from what the generator writes"
-    print(f"  {len(written)} netlist and SPEF files equal the generator's output")
+    lumped = [spec.name for spec in specs if not spec.wired]
+    assert lumped and not any((PATHS / f"{name}.spef").exists() for name in lumped)
+    print(f"  {len(written)} netlist and SPEF files equal the generator's output, {len(lumped)} paths have no SPEF")
 
 
 def test_paths_of_each_kit_use_every_written_cell():
@@ -51,7 +54,7 @@ def test_paths_of_each_kit_use_every_written_cell():
         written = {path.stem for path in (LIBERTY / kit).glob("*.lib")}
         assert used == written, f"{kit}: the gated paths use {sorted(used)}, not every written cell"
         count = sum(spec.gated for spec in specs if spec.kit == kit)
-        assert count >= 2 and all(len(spec.stages) >= 5 for spec in specs)
+        assert count >= 2 and all(len(spec.stages) >= paths.MIN_STAGES for spec in specs if spec.wired)
         print(f"  {kit}: {count} gated paths use all {len(written)} written cells")
 
 

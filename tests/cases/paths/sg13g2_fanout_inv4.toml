@@ -1,0 +1,9 @@
+# inv_2 of ihp-sg13g2 into four inv_2 A pins on a lumped net
+kit = "ihp-sg13g2"
+gated = true
+slews = ["5p", "20p", "300p"]
+
+[[stage]]
+cell = "inv_2"
+arc = "A:Y"
+loads = [{cell = "inv_2", pin = "A", count = 4}]

@@ -1,0 +1,13 @@
+# inv_2 of ihp-sg13g2 into nand2_1 A, xor2_1 B and mux2_1 S pins on a lumped net
+kit = "ihp-sg13g2"
+gated = true
+slews = ["5p", "20p"]
+
+[[stage]]
+cell = "inv_2"
+arc = "A:Y"
+loads = [
+  {cell = "nand2_1", pin = "A", when = "B=1"},
+  {cell = "xor2_1", pin = "B", when = "A=1"},
+  {cell = "mux2_1", pin = "S", when = "A0=0,A1=1"},
+]

@@ -1,0 +1,10 @@
+# xor2_1 B of ihp-sg13g2 into one inv_2 A pin on a lumped net
+kit = "ihp-sg13g2"
+gated = true
+slews = ["5p", "20p"]
+
+[[stage]]
+cell = "xor2_1"
+arc = "B:X"
+when = "A=1"
+loads = [{cell = "inv_2", pin = "A"}]

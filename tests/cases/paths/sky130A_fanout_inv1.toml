@@ -1,0 +1,9 @@
+# inv_2 of sky130A into one inv_2 A pin on a lumped net
+kit = "sky130A"
+gated = true
+slews = ["5p", "20p", "300p"]
+
+[[stage]]
+cell = "inv_2"
+arc = "A:Y"
+loads = [{cell = "inv_2", pin = "A"}]
