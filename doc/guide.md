@@ -677,7 +677,7 @@ The command prints, per kit and design, the cells that Yosys chose with the area
 
 ## Whole timed paths
 
-A library is worth what a path timed with it is worth, so `numthreshwave paths` times whole chains of written cells on RC nets in OpenSTA and checks the arrival at the end against one ngspice run of the same path at transistor level. MVTM and the table current source time the same paths stage by stage beside it.
+A library is worth what a path timed with it is worth, so `numthreshwave paths` times whole chains of written cells on RC nets in OpenSTA and checks the arrival at the end against one ngspice run of the same path at transistor level. Short paths on lumped nets, whose nets drive real input pins of other cells, are timed the same way. MVTM and the table current source time the same paths stage by stage beside it.
 
 ### The path files
 
@@ -688,12 +688,25 @@ A path file in `tests/cases/paths/` is a TOML file that names the kit and lists 
 | `kit` | `sky130A` or `ihp-sg13g2` |
 | `gated` | `true` for a path of the gate, `false` for a path that is only reported |
 | `reason` | why a path is not gated, three words or more |
+| `slews` | the input slews as SPICE numbers (`["5p", "20p"]`), each from 5 ps to 1.5 ns, none twice (default 20 ps and 500 ps) |
 | `[[stage]]` `cell` | the cell, full or short (`nand2_1`) |
 | `[[stage]]` `arc` | input and output pin (`A:Y`) |
 | `[[stage]]` `when` | the side state as `drive --when` takes it (`B=1`), for a cell with other inputs |
-| `[[stage]]` `net` | the stage's RC net as a load string, a pi load or a ladder with resistance |
+| `[[stage]]` `net` | the stage's RC net as a load string, a pi load or a ladder with resistance, left out on a lumped net |
+| `[[stage]]` `loads` | input pins of other cells on a lumped net, as a list of inline tables |
 
-A path needs five stages or more. The committed paths take their nets from the loads of the RC grid and the held-out loads, each inside the driver's `max_capacitance` with the receiver's pin.
+Either every stage of a path has a net or none has. A path on RC nets needs five stages or more. A path without nets runs on lumped nets with no wire, so each net's load is the pins on it, and it needs one stage or more. The committed RC paths take their nets from the loads of the RC grid and the held-out loads, each inside the driver's `max_capacitance` with the receiver's pin.
+
+A load is an inline table of these keys, for example `{cell = "mux2_1", pin = "S", count = 16, when = "A0=0,A1=1"}`:
+
+| key | meaning |
+|---|---|
+| `cell` | the cell, full or short |
+| `pin` | the input pin on the stage's net |
+| `count` | the number of copies, 1 or more (default 1) |
+| `when` | the value of every other input of the cell, none missing and none extra |
+
+Loads are refused on an RC net. Each copy is an instance of the cell beside the next stage's input pin, so a one-stage path times a cell driving exactly those pins. These paths exist because a single pin capacitance per edge cannot suit every fanout. With the `rise_capacitance` of sky130A inv_2 A matched on 16 pins (4.604 fF), OpenSTA gives 30.32 ps for one inv_2 driving one such pin from a falling 5 ps ramp, against 25.55 ps in ngspice (+18.7 %).
 
 | path | stages | gated |
 |---|---|---|
@@ -704,21 +717,36 @@ A path needs five stages or more. The committed paths take their nets from the l
 | `sg13g2_mixed` | and2_1 A, mux2_1 S, inv_2, mux2_1 A1, xor2_1 B, buf_8 | yes |
 | `sg13g2_merge` | as `sg13g2_ci`, with xor2_1 in its other side state | no |
 
-The gated paths of a kit use every written cell of that kit. `tests/cases/paths/generate.py` writes the Verilog netlist (`<path>.v`, module `path_<path>`) and the SPEF (`<path>.spef`) beside each path file, taking the pins from the committed Liberty. The instances are `u1` to `uN`, the stage nets `n1` onwards, and every side input is a port of its own (`u2_B`). The SPEF holds every net, the input port's and the side inputs' included, each input net as a 1 mΩ link. A stage net runs from the driver pin through the load's nodes to the receiver's pin, so its far end carries Cf, and OpenSTA adds the receiver's pin capacitance from the library. `tests/test_paths.py` checks that the committed files are what the generator writes, so you change a path file and run `python3 tests/cases/paths/generate.py`, never the netlist or the SPEF.
+The paths on lumped nets have one or two stages, and their names begin with the kit (`sky130A_` or `sg13g2_`).
+
+| path | stages and loads | slews ps | gated |
+|---|---|---|---|
+| `fanout_inv1` | inv_2 into one inv_2 A | 5, 20, 300 | yes |
+| `fanout_inv4` | inv_2 into four inv_2 A | 5, 20, 300 | yes |
+| `fanout_nand2` | nand2_1 A (B=1) into two inv_2 A | 5, 20, 300 | yes |
+| `fanout_xor2` | xor2_1 B (A=1) into one inv_2 A | 5, 20 | yes |
+| `fanout_chain` | inv_2, then nand2_1 A (B=1) into two inv_2 A | 20, 1500 | yes |
+| `fanout_mixed` | inv_2 into nand2_1 A (B=1), xor2_1 B (A=1) and mux2_1 S (A0=0, A1=1) | 5, 20 | yes |
+| `sg13g2_fanout_mux16` | nand2_1 A (B=1) into 16 mux2_1 S (A0=0, A1=1), the case of row G2 of the design review | 20, 300 | yes |
+| `sky130A_fanout_inv16` | inv_2 into 16 inv_2 A | 20 | no |
+
+The first six exist for both kits. `sky130A_fanout_inv16` is reported beside the gate, because no single NLDM pin capacitance holds one pin behind a fast edge and 16 pins behind a slow one.
+
+The gated paths of a kit use every written cell of that kit. `tests/cases/paths/generate.py` writes the Verilog netlist (`<path>.v`, module `path_<path>`) beside each path file, and the SPEF (`<path>.spef`) beside each path on RC nets, taking the pins from the committed Liberty. The instances are `u1` to `uN`, the stage nets `n1` onwards, and every side input is a port of its own (`u2_B`). The copies of a stage's loads are `u2_l1` onwards in the order of the file, each held input is a port of its own (`u2_l1_B`), and each load output drives a wire of its own that goes nowhere (`u2_l1_Y`). A path on lumped nets has no SPEF. The SPEF holds every net, the input port's and the side inputs' included, each input net as a 1 mΩ link. A stage net runs from the driver pin through the load's nodes to the receiver's pin, so its far end carries Cf, and OpenSTA adds the receiver's pin capacitance from the library. `tests/test_paths.py` checks that the committed files are what the generator writes, so you change a path file and run `python3 tests/cases/paths/generate.py`, never the netlist or the SPEF.
 
 OpenSTA puts on a pin the largest slew over every timing group of the pin pair, whatever `set_case_analysis` holds (row P2 of the design review). A gated stage whose pin pair has several side states must therefore hold the state whose transition is the largest of the pair's conditional groups, at the stage's load with the receiver's pin and averaged over the slew axis and both output edges. The command refuses a gated path whose stage holds another state. The two `merge` paths put their xor2_1 stage in the other state on purpose and measure what the merging costs.
 
 ### The runs
 
-For each path the command runs these, for both edges of the path input and input slews of 20 ps and 500 ps:
+For each path the command runs these, for both edges of the path input and each of the path's input slews:
 
 | source | run |
 |---|---|
-| ngspice | One session per path on the kit's transistor netlists, with the models and corner of the characterisation. Every net is laid out node by node as the RC solver takes it, and every side input is a DC source. One transient per input edge and slew measures the input, output and slew thresholds at the input, at every driver pin and at every net's far end. |
-| OpenSTA | A fresh process per calculator (`dmp_ceff_elmore`, `dmp_ceff_two_pole` and `arnoldi`) on `src/numthreshwave/tcl/paths.tcl`, with the kit's library file, the netlist and the SPEF, the side inputs held by `set_case_analysis` and the output port unloaded. `report_checks -unconstrained -fields {slew cap input_pins} -digits 6` from the input port to the output port gives the arrival and slew at every pin. |
-| MVTM, current source | Stage by stage on the T(V, C) tables. The first stage's input is the path's ramp. Every later stage's input is the ramp through the previous far end's slew-threshold crossings, and its output arrival is that ramp's crossing of the input threshold plus the stage's gate delay. Each stage is solved on its net with the receiver's pin capacitance from the library added at the far end (`rise_capacitance` or `fall_capacitance` for the receiver's edge). |
+| ngspice | One session per path on the kit's transistor netlists, with the models and corner of the characterisation. Every RC net is laid out node by node as the RC solver takes it, a lumped net is the driver's output node alone, and every side input is a DC source. Each load is an instance of its cell on the net's far end, with its other inputs on DC sources and its outputs left open. One transient per input edge and slew measures the input, output and slew thresholds at the input, at every driver pin and at every net's far end. |
+| OpenSTA | A fresh process per calculator (`dmp_ceff_elmore`, `dmp_ceff_two_pole` and `arnoldi`) on `src/numthreshwave/tcl/paths.tcl`, with the kit's library file, the netlist and the SPEF, the side inputs and the loads' other inputs held by `set_case_analysis` and the output port unloaded. A path on lumped nets reads no SPEF and reports no annotation, so each net's load is the pin capacitance of the library. `report_checks -unconstrained -fields {slew cap input_pins} -digits 6` from the input port to the output port gives the arrival and slew at every pin. |
+| MVTM, current source | Stage by stage on the T(V, C) tables. The first stage's input is the path's ramp. Every later stage's input is the ramp through the previous far end's slew-threshold crossings, and its output arrival is that ramp's crossing of the input threshold plus the stage's gate delay. Each stage is solved on its net with the pin capacitance of the receiver and of every load from the library added at the far end (`rise_capacitance` or `fall_capacitance` for the edge at those pins). |
 
-The ngspice transient stops after the path's settling time estimated from the library, and runs again with a longer tail when the output has not reached 98 % of the swing, at most three times. Its largest step is a fiftieth of the shorter of the input ramp and the fastest stage transition, which moved no arrival of `sg13g2_ci` by more than 0.1 ps against a 300th. Every arrival counts from the input's crossing of the input threshold, and the arrival at a pin is taken at the input threshold on input pins and at the output threshold on driver pins and at the output port. The ngspice runs of every kit go to the worker pool first, and OpenSTA and the methods run while they do.
+The ngspice transient stops after the path's settling time estimated from the library at each stage's load with its pins, and runs again with a longer tail when the output has not reached 98 % of the swing, at most three times. Its largest step is a fiftieth of the shorter of the input ramp and the fastest stage transition, which moved no arrival of `sg13g2_ci` by more than 0.1 ps against a 300th. Every arrival counts from the input's crossing of the input threshold, and the arrival at a pin is taken at the input threshold on input pins and at the output threshold on driver pins and at the output port. The ngspice runs of every kit go to the worker pool first, and OpenSTA and the methods run while they do.
 
 MVTM and the current source need the tables, which CI builds only for the CI cells (row P4 of the design review). So a method times a path only where every cell of the path has a table in `--tables`, and otherwise its column reads `not run` with the reason. In CI they time the `ci` and `merge` paths. `make paths-all` runs every path by every method after `make characterise`.
 
@@ -726,11 +754,11 @@ MVTM and the current source need the tables, which CI builds only for the CI cel
 
 Under `dmp_ceff_elmore`, OpenSTA writes the path's SDF at each input slew (`write_sdf -digits 6`, because the default of 3 digits in ns moves a five-stage arrival by 0.42 ps). A fresh OpenSTA then reads the library file, the netlist and the SDF with no SPEF (`src/numthreshwave/tcl/sdf_readback.tcl`). `report_annotated_delay -report_unannotated` must show every cell and net arc annotated, because `read_sdf` gives no warning for a missing arc, and the arrival at the path's end for each edge must equal the first run's within 0.01 ps, with no warning.
 
-OpenSTA 3.1.0 writes a pin pair's unconditional `IOPATH` after its `COND` entries, and `read_sdf` applies an `IOPATH` without a condition to every timing group of the pair, so the slowest state's delay would replace the conditional ones (up to 147 ps on `sky130A_mixed`, row D8 of the design review). The command therefore moves the unconditional entries of each delay block ahead of the conditional ones before the read-back, and the SDF that it keeps, `path_<path>_20p.sdf` and `path_<path>_500p.sdf`, is the reordered one. OpenSTA's own file stays in the run folder.
+OpenSTA 3.1.0 writes a pin pair's unconditional `IOPATH` after its `COND` entries, and `read_sdf` applies an `IOPATH` without a condition to every timing group of the pair, so the slowest state's delay would replace the conditional ones (up to 147 ps on `sky130A_mixed`, row D8 of the design review). The command therefore moves the unconditional entries of each delay block ahead of the conditional ones before the read-back, and the SDF that it keeps, one per input slew (`path_<path>_20p.sdf`), is the reordered one. OpenSTA's own file stays in the run folder.
 
 ### The gate
 
-The arrival at the end of each gated path by OpenSTA under `dmp_ceff_elmore` must lie within `path.arrival` of `spec/accuracy.toml` (10 %) of ngspice, for both edges, both input slews and every gated path of both kits. It needs only the library file, the SPEF and ngspice, so it judges every path in CI. Like the other accuracy gates it can never stand on the pending list. The other calculators, MVTM and the current source are reported beside it.
+The arrival at the end of each gated path by OpenSTA under `dmp_ceff_elmore` must lie within `path.arrival` of `spec/accuracy.toml` (10 %) of ngspice, for both edges, every input slew of the path and every gated path of both kits. It needs only the library file, the SPEF and ngspice, so it judges every path in CI. A gated path on lumped nets holds the written pin capacitance to the same bound for the fanouts and slews in its file. Like the other accuracy gates it can never stand on the pending list. The other calculators, MVTM and the current source are reported beside it.
 
 The command ends with status 1 when the gate fails. These fail it as well, on any path, gated or not:
 
@@ -760,8 +788,8 @@ Per kit the command writes into `--out/<kit>/`:
 | `results.csv` | one row per path, input edge, input slew and pin, with the columns below |
 | `summary.md` | the gate's verdict, the arrival at every path's end by every source with its error, the stage where each source's error grows most, the SDF read-back, and the cost of the merged slew on the `merge` path |
 | `<path>/<calculator>/` | the settings, script and output of each OpenSTA run, with OpenSTA's own SDF under `dmp_ceff_elmore` |
-| `<path>/path_<path>_20p.sdf`, `..._500p.sdf` | the SDF at each input slew as the read-back takes it |
-| `<path>/readback_path_<path>_20p/`, `..._500p/` | the settings, script and output of each read-back |
+| `<path>/path_<path>_20p.sdf` | the SDF at each input slew as the read-back takes it |
+| `<path>/readback_path_<path>_20p/` | the settings, script and output of the read-back at each input slew |
 
 | column of `results.csv` | contains |
 |---|---|
