@@ -117,6 +117,11 @@ def test_stop_check_alone_fails_a_short_point():
     ("x = 1\n", "Note: Starting true gmin stepping\n", "stderr: Note: Starting true gmin stepping"),
     ("x = 1\n", "Note: Dynamic gmin stepping completed, more\n", "stderr: Note: Dynamic gmin stepping completed"),
     ("x = 1\n", "Warning: something new\n", "stderr: Warning: something new"),
+    ("x = 1\n", "Warning: singular matrix:  check node n.x1.xn0.nsg13_lv_nmos#GP\nNote: Starting dynamic gmin stepping\n"
+                "Note: Dynamic gmin stepping completed\n", None),
+    ("x = 1\n", "Warning: singular matrix:  check node n.x1.xn0.nsg13_lv_nmos#GP\n", "stderr: Warning: singular matrix"),
+    ("x = 1\n", "Warning: singular matrix:  check node n.x1.xn0.nsg13_lv_nmos#GP\nNote: Starting dynamic gmin stepping\n",
+     "stderr: Warning: singular matrix"),
     ("x = 1\ntran simulation(s) aborted\n", "", "aborted"),
     ("x = 1\n", "doAnalyses: TRAN:  Timestep too small; time = 5e-10\n", "Timestep too small"),
     ("x = 1\n meas tran y when v(a)=2 rise=1 failed!\n", "", "failed!"),

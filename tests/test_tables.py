@@ -135,10 +135,12 @@ def test_outside_axis_names_value_and_range(small, share, slew, load, axis, valu
     ("tables_no_output_capacitance.mvtm.json", "A-Y-fall has no output capacitance C_o"),
     ("tables_zero_output_capacitance.mvtm.json", "A-Y-rise has an output capacitance C_o of 0.0 pF"),
     ("tables_negative_output_capacitance.mvtm.json", "A-Y-fall has an output capacitance C_o of -0.0017 pF"),
-    ("tables_former_format.mvtm.json", "without the holding characteristic and the starting band; characterise"),
+    ("tables_former_format.mvtm.json", "from an earlier characterisation whose input capacitances, holding"),
     ("tables_no_holding.mvtm.json", "output Y has no holding characteristic; characterise the cell again"),
     ("tables_no_band.mvtm.json", "arc A-Y-rise has no starting band; characterise the cell again"),
     ("tables_short_holding.mvtm.json", "without 21 or more rising voltages"),
+    ("tables_one_edge_matched.mvtm.json", "input A has no matched situation of its fall edge"),
+    ("tables_garbled_matched.mvtm.json", "without numbers for copies, slew, delay, error and share"),
 ])
 def test_load_refuses_bad_file(name, pattern):
     with pytest.raises(TableError, match=pattern) as caught:

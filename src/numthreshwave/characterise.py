@@ -5,7 +5,7 @@ import time
 from dataclasses import dataclass
 
 from . import cells as cellmod
-from . import axes, decks, kits, pending, spice, tables, testbench
+from . import axes, decks, kits, metrics, spice, tables, testbench
 
 PROBE_LOAD = 100e-15
 PROBE_LAG = 1e-9
@@ -211,11 +211,13 @@ def pin_capacitance(session, setup_, cell, arcs):
     return caps
 
 
-# The delay matching's driver, ramp and run
+# The delay matching's driver, ramps and runs
 MATCH_DRIVER = "inv_2"
-MATCH_SLEW = 20e-12
-MATCH_STOP = 1e-9
+MATCH_SLEWS = (5e-12, 20e-12, 300e-12, 1.5e-9)
+MATCH_SETTLE = 1.5e-9
 MATCH_STEP = 2e-12
+# the solve stops once the value is known to this share of the pin's charge-based value
+MATCH_TOLERANCE = 1e-7
 
 
 def side_states_of(arcs, pin):
@@ -227,62 +229,121 @@ def side_states_of(arcs, pin):
     return list(states.values())
 
 
-def match_value(delays, base, factors, pins, where):
-    """Finds the lumped capacitance whose 50 % crossing equals the pins' one, linear between neighbouring loads.
+@dataclass
+class Situation:
+    """One side state, number of copies and ramp of the delay matching: the delay into the real pins
+    and the driver's delay against lumped loads at the same ramp, both from the ramp's middle."""
+    side: dict
+    copies: int
+    slew: float
+    delay: float
+    loads: list
+    delays: list
 
-    delays holds the crossing of each lumped load, at base times each factor, which must rise
-    with the load; a crossing of the pins outside them is an error.
-    """
-    loads = [base * factor for factor in factors]
+
+def lumped_delay(situation, load, where):
+    """The driver's delay into a lumped load, linear between the two neighbouring loads."""
+    loads, delays = situation.loads, situation.delays
     if any(later <= earlier for earlier, later in zip(delays, delays[1:])):
-        raise CharacteriseError(f"{where}: the lumped loads' crossings do not rise with the load")
-    if not delays[0] <= pins <= delays[-1]:
-        raise CharacteriseError(f"{where}: the pins cross at {pins * 1e12:.3f} ps, outside the lumped loads' "
-                                f"{delays[0] * 1e12:.3f} to {delays[-1] * 1e12:.3f} ps ({loads[0] * 1e15:.3g} to "
-                                f"{loads[-1] * 1e15:.3g} fF)")
-    index = next(k for k in range(len(delays) - 1) if delays[k] <= pins <= delays[k + 1])
-    weight = (pins - delays[index]) / (delays[index + 1] - delays[index])
-    return loads[index] + weight * (loads[index + 1] - loads[index])
+        raise CharacteriseError(f"{where}: the lumped loads' crossings do not rise with the load at "
+                                f"{situation.slew * 1e12:g} ps")
+    if not loads[0] <= load <= loads[-1]:
+        raise CharacteriseError(f"{where}: {load * 1e15:.4g} fF lies outside the lumped loads, "
+                                f"{loads[0] * 1e15:.4g} to {loads[-1] * 1e15:.4g} fF")
+    index = next(k for k in range(1, len(loads)) if load <= loads[k])
+    weight = (load - loads[index - 1]) / (loads[index] - loads[index - 1])
+    return delays[index - 1] + weight * (delays[index] - delays[index - 1])
+
+
+def match_error(situation, value, bound, where):
+    """The delay error of value per copy against the real pins, as a share of the gate-delay bound (pct, ps)."""
+    pct, ps = bound
+    error = lumped_delay(situation, situation.copies * value, where) - situation.delay
+    return error, error / max(pct / 100.0 * abs(situation.delay), ps * 1e-12)
+
+
+def match_value(situations, low, high, bound, where, tolerance):
+    """The capacitance per copy whose largest delay errors either way, over every situation, are equal.
+
+    Each error is taken as a share of the gate-delay bound, so a short delay counts against its
+    floor in ps. Every error grows with the value, so their largest and smallest sum grows with
+    it too and is halved down to tolerance between low and high; a balance outside fails.
+    """
+    def balance(value):
+        shares = [match_error(situation, value, bound, where)[1] for situation in situations]
+        return max(shares) + min(shares)
+
+    if not situations:
+        raise CharacteriseError(f"{where}: no situation to match")
+    if balance(low) > 0 or balance(high) < 0:
+        raise CharacteriseError(f"{where}: the delays balance outside {low * 1e15:.4g} to {high * 1e15:.4g} fF "
+                                f"per copy")
+    while high - low > tolerance:
+        middle = (low + high) / 2
+        if balance(middle) > 0:
+            high = middle
+        else:
+            low = middle
+    return (low + high) / 2
 
 
 def matched_capacitance(setup_, cell, arcs, charge, netlist=None, order=("rise", "fall"), stats=None):
-    """Delay-matched capacitance of each input per edge, the largest over its side states.
+    """Delay-matched capacitance of each input per edge, over its side states, copies and ramps.
 
-    An inv_2 of the kit drives MATCH_COPIES copies of the pin in each side state from a
-    MATCH_SLEW ramp, beside lumped loads around the copies' charge-based capacitance, in a
-    session of its own per pin. Gives {pin: {edge: value}} and {pin: [(side, edge, value)]}, and
-    adds the sessions' counts to stats where it is given.
+    An inv_2 of the kit drives 1, 2 and 4 copies of the pin in each side state, at each ramp of
+    MATCH_SLEWS, beside lumped loads around the pin's charge-based capacitance, in a session of
+    its own per pin. The written value per edge is the one whose largest delay errors either way
+    are equal, each as a share of the specification's gate-delay bound. Gives {pin: {edge: value}}
+    and {pin: [row per situation]}, and adds the sessions' counts to stats where it is given.
     """
     driver = cellmod.load(setup_.kit.name, MATCH_DRIVER, netlist)
-    ramp = setup_.ramp(MATCH_SLEW, "rise")
+    bound = metrics.bound(metrics.load_bounds(), "drive", "gate_delay")
+    factors = decks.MATCH_FACTORS
     found, details = {}, {}
     for pin in dict.fromkeys(arc.input for arc in arcs):
         states = side_states_of(arcs, pin)
         points = []
-        for number, side in enumerate(states):
-            for edge in order:
-                base = decks.MATCH_COPIES * charge[pin][edge]
-                if not base > 0:
-                    raise CharacteriseError(f"{cell.name} {pin}: no charge-based {edge} capacitance to match around")
-                points.append((f"p{number}_{edge}", side, edge, base))
-        circuit = decks.match_circuit(cell, driver, pin, setup_.corner, axes.LOAD_BOTTOM,
+        for edge in order:
+            base = charge[pin][edge]
+            if not base > 0:
+                raise CharacteriseError(f"{cell.name} {pin}: no charge-based {edge} capacitance to match around")
+            driven = "fall" if edge == "rise" else "rise"
+            points += [(f"{edge}_{number}", edge, setup_.ramp(slew, driven), base)
+                       for number, slew in enumerate(MATCH_SLEWS)]
+        circuit = decks.match_circuit(cell, driver, pin, setup_.corner, states, axes.LOAD_BOTTOM,
                                       subckt_text=cell.subckt.text)
-        commands, expect = decks.match_block(cell, pin, setup_.corner, points, ramp, testbench.RAMP_START,
-                                             MATCH_STOP, MATCH_STEP)
+        commands, expect = decks.match_block(cell, pin, setup_.corner, states, points, testbench.RAMP_START,
+                                             MATCH_SETTLE, MATCH_STEP)
         with spice.Session(setup_.kit.name, circuit, f"{cell.name} {pin} delay matching") as session:
             values = session.run(spice.Block(commands, expect, label=f"{cell.name} {pin} delay matching",
                                              points=len(points)))
         if stats is not None:
             spice.merge_stats(stats, session.stats)
 
-        # match each point and keep the largest state of each edge
-        entry = found.setdefault(pin, {"rise": 0.0, "fall": 0.0})
-        for name, side, edge, base in points:
-            delays = [values[f"{name}_l{index}"] for index in range(len(decks.MATCH_FACTORS))]
-            where = f"{cell.name} {pin} {edge} with {cellmod.when_text(side) or 'no side inputs'}"
-            value = match_value(delays, base, decks.MATCH_FACTORS, values[f"{name}_pins"], where) / decks.MATCH_COPIES
-            details.setdefault(pin, []).append((side, edge, value))
-            entry[edge] = max(entry[edge], value)
+        # gather each edge's situations
+        entry, rows = found.setdefault(pin, {}), details.setdefault(pin, [])
+        for edge in order:
+            base = charge[pin][edge]
+            loads = [base * factor for factor in factors]
+            situations = []
+            for number, slew in enumerate(MATCH_SLEWS):
+                name = f"{edge}_{number}"
+                middle = testbench.RAMP_START + setup_.ramp(slew, "fall" if edge == "rise" else "rise") / 2
+                delays = [values[f"{name}_l{index}"] - middle for index in range(len(factors))]
+                for state, side in enumerate(states):
+                    for copies in decks.MATCH_COPIES:
+                        delay = values[f"{name}_{decks.pins_node(state, copies)}"] - middle
+                        situations.append(Situation(side, copies, slew, delay, loads, delays))
+
+            # balance the largest errors either way
+            where = f"{cell.name} {pin} {edge}"
+            low, high = factors[0] * base, factors[-1] * base / max(decks.MATCH_COPIES)
+            value = match_value(situations, low, high, bound, where, MATCH_TOLERANCE * base)
+            entry[edge] = value
+            for situation in situations:
+                error, share = match_error(situation, value, bound, where)
+                rows.append({"side": situation.side, "edge": edge, "copies": situation.copies,
+                             "slew": situation.slew, "delay": situation.delay, "error": error, "share": share})
     return found, details
 
 
@@ -397,20 +458,11 @@ def output_range(cell, output, results, largest):
                               max(result["solved"].near for result in results))
 
 
-def charge_pins(kit_name, cell, path=pending.PENDING):
-    """Names the inputs that signoff/pending keeps on their charge-based capacitance, as numthreshwave:capacitance:KIT/CELL/PIN."""
-    rows = pending.project_rows("capacitance", path)
-    return {key.rpartition("/")[2] for key in rows if key.rpartition("/")[0] == f"{kit_name}/{cell.name}"}
-
-
-def build_document(setup_, cell, functions, results, caps, shares, matched, details, charge_only=(), held=None,
-                   band=None):
+def build_document(setup_, cell, functions, results, caps, shares, matched, details, held=None, band=None):
     """Gathers a cell's tables into the file format, in the units that the file names.
 
     An input's rise_ and fall_capacitance are its delay-matched values, and capacitance is the
-    mean of the charge-based values of both edges, which charge_capacitance gives per edge. An
-    input of charge_only keeps its charge-based values on both edges, with the matched ones
-    still recorded under matched.
+    mean of the charge-based values of both edges, which charge_capacitance gives per edge.
     """
     units = tables.UNITS
     time_unit = tables.SCALE[units["time"]]
@@ -423,14 +475,13 @@ def build_document(setup_, cell, functions, results, caps, shares, matched, deta
     for pin in cell.inputs:
         if pin not in caps or pin not in matched:
             raise CharacteriseError(f"{cell.name}: input {pin} has no measured capacitance")
-        charge, delay = caps[pin], (caps[pin] if pin in charge_only else matched[pin])
+        charge, delay = caps[pin], matched[pin]
         pins[pin] = {"direction": "input",
                      "capacitance": (charge["rise"] + charge["fall"]) / 2 / cap_unit,
                      "charge_capacitance": {edge: charge[edge] / cap_unit for edge in ("rise", "fall")},
                      "rise_capacitance": delay["rise"] / cap_unit, "fall_capacitance": delay["fall"] / cap_unit,
-                     "matched": [{"side": side, "edge": edge, "value": value / cap_unit}
-                                 for side, edge, value in details.get(pin, [])],
-                     "written": "charge" if pin in charge_only else "matched"}
+                     "matched": [dict(row, slew=row["slew"] / time_unit, delay=row["delay"] / time_unit,
+                                      error=row["error"] / time_unit) for row in details.get(pin, [])]}
     limit = max(result["slews"][-1] for result in results)
     for output in cell.outputs:
         mine = [result for result in results if result["output"] == output]
@@ -625,11 +676,9 @@ def assemble_cell(kit_name, cell_name, found, out_dir, corner_name="tt", netlist
         for pin, rows in item["match_details"].items():
             details.setdefault(pin, rows)
     functions = {output: cell.function(output) for output in cell.outputs}
-    charge_only = charge_pins(kit_name, cell)
     held = found[0]["holding"]
     band = {name: entry for item in found for name, entry in item["band"].items()}
-    document = build_document(setup_, cell, functions, results, caps, setup_.shares(), matched, details, charge_only,
-                              held, band)
+    document = build_document(setup_, cell, functions, results, caps, setup_.shares(), matched, details, held, band)
     out_dir.mkdir(parents=True, exist_ok=True)
     path = out_dir / f"{cell.name}.mvtm.json"
     tables.save(document, path)

@@ -370,11 +370,11 @@ def output_ac_control(cell, corner, states, biases, frequency):
 
 
 # Delay matching of input capacitance
-# An inv_2 of the kit drives MATCH_COPIES copies of one input, and beside it identical inv_2s
-# drive lumped loads at MATCH_FACTORS times the copies' charge-based capacitance, all from one
-# ramp. The lumped load whose 50 % crossing falls with the copies' gives the matched value.
-MATCH_COPIES = 16
-MATCH_FACTORS = tuple(round(0.30 + 0.05 * step, 2) for step in range(25))
+# In each side state an inv_2 of the kit drives one, two and four copies of the input, and beside
+# them identical inv_2s drive lumped loads at MATCH_FACTORS times the pin's charge-based value,
+# all from one ramp. The lumped loads give the driver's delay against its load at that ramp.
+MATCH_COPIES = (1, 2, 4)
+MATCH_FACTORS = tuple(round(0.4 * 16 ** (step / 24), 4) for step in range(25))
 
 
 def instance_line(name, cell, nodes):
@@ -393,9 +393,17 @@ def match_node(index):
     return f"lump{index}"
 
 
-def match_circuit(cell, driver, pin, corner, output_load, copies=MATCH_COPIES, factors=MATCH_FACTORS,
+def pins_node(state, copies):
+    return f"pins{state}_{copies}"
+
+
+def match_circuit(cell, driver, pin, corner, states, output_load, copies=MATCH_COPIES, factors=MATCH_FACTORS,
                   subckt_text=None):
-    """The circuit of one input's delay matching, with each copy's outputs on output_load."""
+    """The circuit of one input's delay matching, with each copy's outputs on output_load.
+
+    states lists the side states, each as {pin: 0 or 1}, and every one gets its own drivers,
+    copies and held side inputs.
+    """
     if pin not in cell.inputs:
         raise ValueError(f"{cell.name} has no input {pin}")
     if len(driver.inputs) != 1 or len(driver.outputs) != 1:
@@ -404,59 +412,71 @@ def match_circuit(cell, driver, pin, corner, output_load, copies=MATCH_COPIES, f
     fields = common(cell, corner, subckt_text)
     subckts = [fields["subckt"]] + ([] if driver.name == cell.name else [driver.subckt.text])
 
-    # the driver into the copies, each copy's other inputs on their side sources
-    lines = [instance_line("drv_pins", driver, {driver_in: "ramp", driver_out: "pins"})]
-    for copy in range(copies):
-        nodes = {other: f"side_{other.lower()}" for other in cell.inputs}
-        nodes[pin] = "pins"
-        nodes.update({output: f"out{copy}_{output.lower()}" for output in cell.outputs})
-        lines.append(instance_line(f"copy{copy}", cell, nodes))
-        lines += [f"Cout{copy}_{output.lower()} out{copy}_{output.lower()} 0 {number(output_load)}"
-                  for output in cell.outputs]
+    # hold each state's side inputs
+    sides, lines = [], []
+    for state, side in enumerate(states):
+        others = set(cell.inputs) - {pin}
+        if set(side) != others:
+            raise ValueError(f"{cell.name} {pin}: the side state {side} does not set exactly {sorted(others)}")
+        sides += [f"Vside{state}_{other.lower()} side{state}_{other.lower()} 0 dc {number(value * corner.vdd)}"
+                  for other, value in sorted(side.items())]
 
-    # the same driver into each lumped load
+        # drive each group of copies from its own driver
+        for count in copies:
+            node = pins_node(state, count)
+            lines.append(instance_line(f"drv_{node}", driver, {driver_in: "ramp", driver_out: node}))
+            for copy in range(count):
+                nodes = {other: f"side{state}_{other.lower()}" for other in cell.inputs}
+                nodes[pin] = node
+                nodes.update({output: f"{node}_{copy}_{output.lower()}" for output in cell.outputs})
+                lines.append(instance_line(f"{node}_{copy}", cell, nodes))
+                lines += [f"C{node}_{copy}_{output.lower()} {node}_{copy}_{output.lower()} 0 {number(output_load)}"
+                          for output in cell.outputs]
+
+    # drive each lumped load from the same ramp
     branches = []
     for index in range(len(factors)):
         branches.append(instance_line(f"drv{index}", driver, {driver_in: "ramp", driver_out: match_node(index)}))
         branches.append(f"Clump{index} {match_node(index)} 0 1f")
-    fields.update(pin=pin, driver=driver.name, count=str(copies), subckts="\n".join(subckts),
-                  side_sources="\n".join(f"{source(other).upper()} side_{other.lower()} 0 pwl(0 0 1 0)"
-                                         for other in cell.inputs if other != pin),
-                  copies="\n".join(lines), branches="\n".join(branches))
+    fields.update(pin=pin, driver=driver.name, count="/".join(str(count) for count in copies),
+                  subckts="\n".join(subckts), side_sources="\n".join(sides), copies="\n".join(lines),
+                  branches="\n".join(branches))
     return template("pin_match.sp").substitute(fields)
 
 
-def match_block(cell, pin, corner, points, ramp, start, stop, tmax, factors=MATCH_FACTORS):
+def match_block(cell, pin, corner, states, points, start, settle, tmax, copies=MATCH_COPIES, factors=MATCH_FACTORS):
     """Writes one tran per point of one input's delay matching, each setting the whole circuit state.
 
-    points: (name, side state, edge of the pin, base capacitance in farads). The driver's input
-    ramps the other way, so that the pin moves on its edge; the lumped loads are the base times
-    each factor. Gives the commands and the expected names.
+    points: (name, edge of the pin, ramp in seconds, base capacitance in farads). The driver's
+    input ramps the other way, so that the pin moves on its edge; the lumped loads are the base
+    times each factor. Each run stops settle after the ramp, with its largest step at most a
+    tenth of the ramp. Gives the commands and the expected names.
     """
     vdd = corner.vdd
     level = number(vdd / 2)
     commands, expect = [f"option gmin={number(TRAN_GMIN)}"], []
-    for name, side, edge, base in points:
-        others = set(cell.inputs) - {pin} - set(side)
-        if others:
-            raise ValueError(f"{cell.name} {pin}: the side state leaves inputs {sorted(others)} unset")
-        commands.append(f"* {name}: {pin} {edge} with {side or 'no side inputs'}")
+    for name, edge, ramp, base in points:
+        commands.append(f"* {name}: {pin} {edge} behind a {number(ramp)} ramp")
 
-        # set the whole circuit state
+        # set the ramp and the lumped loads
         v0, v1 = (vdd, 0.0) if edge == "rise" else (0.0, vdd)
         commands.append(f"alter @vramp_src[pwl] = [ 0 {number(v0)} {number(start)} {number(v0)} "
                         f"{number(start + ramp)} {number(v1)} ]")
-        commands += [hold(other, value * vdd) for other, value in sorted(side.items())]
         commands += [f"alter @clump{index}[capacitance] = {number(base * factor)}"
                      for index, factor in enumerate(factors)]
 
         # run and measure each 50 % crossing
-        commands.append(f"tran {number(tmax)} {number(stop)} 0 {number(tmax)}")
-        commands.append(f"meas tran {name}_pins when v(pins)={level} {edge}=1")
+        step = min(tmax, ramp / 10)
+        commands.append(f"tran {number(step)} {number(start + ramp + settle)} 0 {number(step)}")
+        for state in range(len(states)):
+            for count in copies:
+                node = pins_node(state, count)
+                commands.append(f"meas tran {name}_{node} when v({node})={level} {edge}=1")
+                expect.append(f"{name}_{node}")
         commands += [f"meas tran {name}_l{index} when v({match_node(index)})={level} {edge}=1"
                      for index in range(len(factors))]
         commands.append("destroy all")
-        expect += [f"{name}_pins"] + [f"{name}_l{index}" for index in range(len(factors))]
+        expect += [f"{name}_l{index}" for index in range(len(factors))]
     return "\n".join(commands), expect
 
 

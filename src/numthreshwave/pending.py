@@ -16,20 +16,6 @@ class PendingError(RuntimeError):
     pass
 
 
-def project_rows(word, path=PENDING):
-    """Reads the project's rows under numthreshwave:WORD: as {item: reason}; a missing list is an error."""
-    path = Path(path)
-    if not path.is_file():
-        raise PendingError(f"no pending list {path}")
-    prefix = f"numthreshwave:{word}:"
-    found = {}
-    for raw in path.read_text().splitlines():
-        match = _ROW.match(raw.strip())
-        if match and match["key"].startswith(prefix):
-            found[match["key"][len(prefix):]] = match["reason"]
-    return found
-
-
 def _names_gate(key):
     return any(key.startswith(prefix) or key == prefix.rstrip(":") for prefix in GATE_PREFIXES)
 

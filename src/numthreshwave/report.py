@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kits, tables
+from . import characterise, decks, kits, tables
 
 
 def commit():
@@ -113,14 +113,33 @@ def load_limits(folder, cell_names):
     return lines
 
 
+def worst_situation(rows, edge):
+    """The situation of one edge whose delay error is largest as a share of the gate-delay bound."""
+    mine = [row for row in rows if row["edge"] == edge]
+    if not mine:
+        raise SystemExit(f"report: no matched situation of the {edge} edge")
+    return max(mine, key=lambda row: abs(row["share"]))
+
+
+def situation_text(row):
+    state = "".join(f" {pin}={value}" for pin, value in sorted(row["side"].items()))
+    return (f"{row['error'] * 1e12:+.2f} ps of {row['delay'] * 1e12:.1f} ps ({row['share']:+.2f}), "
+            f"{row['copies']} at {row['slew'] * 1e12:g} ps{state}")
+
+
 def input_capacitances(folder, cell_names):
     """Tabulates every input's charge-based and delay-matched capacitance per edge from the cells' table files."""
+    copies = ", ".join(str(count) for count in decks.MATCH_COPIES)
+    slews = ", ".join(f"{slew * 1e12:g}" for slew in characterise.MATCH_SLEWS)
     lines = ["Input capacitance: `capacitance` is the charge over the swing (mean of both edges), and "
-             "`rise_capacitance` and `fall_capacitance` are the delay-matched values, the largest over the side states "
-             "(an inv_2 of the kit drives 16 copies of the pin from a 20 ps ramp).", "",
-             "| cell | input | charge rise fF | charge fall fF | written capacitance fF | matched rise fF | "
-             "matched fall fF | matched over charge, rise / fall | written rise_ and fall_capacitance |",
-             "|---|---|---|---|---|---|---|---|---|"]
+             f"`rise_capacitance` and `fall_capacitance` are the delay-matched values. An {characterise.MATCH_DRIVER} "
+             f"of the kit drives {copies} copies of the pin in every side state from ramps of {slews} ps, and the "
+             "written value balances the largest delay errors either way, each as a share of the gate-delay bound. "
+             "The worst situation of each edge gives its error, the delay into the real pins, the share of the "
+             "bound, the copies, the ramp and the side state.", "",
+             "| cell | input | charge rise fF | charge fall fF | written capacitance fF | rise_capacitance fF | "
+             "fall_capacitance fF | matched over charge, rise / fall | worst rise | worst fall |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
     for cell_name in cell_names:
         try:
             cell_tables = tables.load(folder / f"{cell_name}.mvtm.json")
@@ -130,14 +149,12 @@ def input_capacitances(folder, cell_names):
             if pin["direction"] != "input":
                 continue
             charge = pin["charge_capacitance"]
-            matched = {edge: max(row["value"] for row in pin["matched"] if row["edge"] == edge)
-                       for edge in ("rise", "fall")}
-            written = ("delay-matched" if pin.get("written") == "matched" else
-                       "charge-based, held by signoff/pending")
+            rise, fall = pin["rise_capacitance"], pin["fall_capacitance"]
+            worst = {edge: situation_text(worst_situation(pin["matched"], edge)) for edge in ("rise", "fall")}
             lines.append(f"| {cell_name} | {name} | {charge['rise'] * 1e15:.3f} | {charge['fall'] * 1e15:.3f} | "
-                         f"{pin['capacitance'] * 1e15:.3f} | {matched['rise'] * 1e15:.3f} | "
-                         f"{matched['fall'] * 1e15:.3f} | {matched['rise'] / charge['rise']:.2f} / "
-                         f"{matched['fall'] / charge['fall']:.2f} | {written} |")
+                         f"{pin['capacitance'] * 1e15:.3f} | {rise * 1e15:.3f} | {fall * 1e15:.3f} | "
+                         f"{rise / charge['rise']:.2f} / {fall / charge['fall']:.2f} | {worst['rise']} | "
+                         f"{worst['fall']} |")
     return lines
 
 

@@ -40,6 +40,10 @@ HARMLESS = (
     re.compile(r"^Note: Starting dynamic gmin stepping$"),
     re.compile(r"^Note: Dynamic gmin stepping completed$"),
 )
+# A zero pivot at an internal gate node of the IHP PSP model, which ngspice reports at the start
+# of an operating point (sg13g2_and2_1 behind its delay matching's drivers), is harmless only
+# where that operating point then converged by gmin stepping.
+SINGULAR = re.compile(r"^Warning: singular matrix:\s+check node \S+$")
 
 
 class SpiceError(RuntimeError):
@@ -307,7 +311,10 @@ def check_output(text, deck, returncode):
 def check_block(stdout, stderr, block):
     """Applies the failure rules of a session block; gives the values and the list of problems."""
     problems = _failure_lines(stdout + "\n" + stderr)
+    converged = any(HARMLESS[2].match(line) for line in stderr.splitlines())
     for line in stderr.splitlines():
+        if converged and SINGULAR.match(line):
+            continue
         if not any(pattern.match(line) for pattern in HARMLESS) and line.strip() not in problems:
             problems.append(f"stderr: {line.strip()}")
     values = parse_output(stdout)

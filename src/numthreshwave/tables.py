@@ -6,10 +6,10 @@ from pathlib import Path
 
 import numpy as np
 
-FORMAT = "numthreshwave-mvtm 5"
-# Earlier formats hold no holding characteristic and no starting band, which only a new
-# characterisation can give.
-FORMERS = ("numthreshwave-mvtm 3", "numthreshwave-mvtm 4")
+FORMAT = "numthreshwave-mvtm 6"
+# Earlier formats hold input capacitances matched another way, and formats 3 and 4 no holding
+# characteristic and no starting band, which only a new characterisation can give.
+FORMERS = ("numthreshwave-mvtm 3", "numthreshwave-mvtm 4", "numthreshwave-mvtm 5")
 UNITS = {"time": "ns", "capacitance": "pF", "energy": "pJ", "power": "nW", "voltage": "V", "resistance": "ohm",
          "current": "A"}
 SCALE = {"ns": 1e-9, "ps": 1e-12, "pF": 1e-12, "fF": 1e-15, "pJ": 1e-12, "fJ": 1e-15,
@@ -220,8 +220,8 @@ def load(path, calibrated=True):
     except json.JSONDecodeError as error:
         raise TableError(f"table file {path} is not valid JSON: {error}") from None
     if document.get("format") in FORMERS:
-        raise TableError(f"{path} is a {document['format']} file, without the holding characteristic and the "
-                         f"starting band; characterise the cell again")
+        raise TableError(f"{path} is a {document['format']} file, from an earlier characterisation whose input "
+                         f"capacitances, holding characteristic or starting band differ; characterise the cell again")
     if document.get("format") != FORMAT:
         raise TableError(f"{path} is not a {FORMAT} file")
     units = document["units"]
@@ -240,10 +240,8 @@ def load(path, calibrated=True):
                 entry[key] = entry[key] * cap_scale
         if "charge_capacitance" in entry:
             entry["charge_capacitance"] = {edge: value * cap_scale for edge, value in entry["charge_capacitance"].items()}
-        if "matched" in entry:
-            entry["matched"] = [dict(row, value=row["value"] * cap_scale) for row in entry["matched"]]
         if entry.get("direction") == "input":
-            entry = _input_capacitance(path, name, entry)
+            entry = _input_capacitance(path, name, entry, time_scale)
         if entry.get("direction") == "output":
             entry["holding"] = _holding(path, name, entry, units, cap_scale)
         if entry.get("direction") == "output":
@@ -323,13 +321,29 @@ def _starting_band(path, name, arc, units, time_scale):
     return {"shares": shares, "slews": slews, "times": times, "currents": found}
 
 
-def _input_capacitance(path, name, entry):
-    """Checks an input's capacitances."""
+def _input_capacitance(path, name, entry, time_scale):
+    """Checks an input's capacitances and scales the situations of its delay matching."""
     for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
         value = entry.get(key)
         if not isinstance(value, (int, float)) or not np.isfinite(value) or value <= 0:
             raise TableError(f"{path}: input {name} has a {key} of {value!r}; it must be a number above zero")
-    return entry
+
+    # scale each situation's times, and refuse an edge without one
+    rows = entry.get("matched")
+    if not isinstance(rows, list):
+        raise TableError(f"{path}: input {name} has no list of matched situations")
+    scaled = []
+    for row in rows:
+        if not isinstance(row, dict) or any(not isinstance(row.get(key), (int, float)) or not np.isfinite(row[key])
+                                            for key in ("copies", "slew", "delay", "error", "share")):
+            raise TableError(f"{path}: input {name} has a matched situation {row!r} without numbers for copies, "
+                             f"slew, delay, error and share")
+        scaled.append(dict(row, slew=row["slew"] * time_scale, delay=row["delay"] * time_scale,
+                           error=row["error"] * time_scale))
+    for edge in ("rise", "fall"):
+        if not any(row.get("edge") == edge for row in scaled):
+            raise TableError(f"{path}: input {name} has no matched situation of its {edge} edge")
+    return dict(entry, matched=scaled)
 
 
 def _output_capacitance(path, name, arc, calibrated):

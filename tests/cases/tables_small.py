@@ -105,8 +105,10 @@ def small():
             "A": {"direction": "input", "capacitance": 0.00224,
                   "charge_capacitance": {"rise": 0.00231, "fall": 0.00217},
                   "rise_capacitance": 0.00198, "fall_capacitance": 0.00162,
-                  "matched": [{"side": {}, "edge": "rise", "value": 0.00198},
-                              {"side": {}, "edge": "fall", "value": 0.00162}]},
+                  "matched": [{"side": {}, "edge": "rise", "copies": 1, "slew": 0.005, "delay": 0.0256,
+                               "error": 0.0021, "share": 1.07},
+                              {"side": {}, "edge": "fall", "copies": 2, "slew": 1.5, "delay": 0.0422,
+                               "error": -0.0007, "share": -0.33}]},
             "Y": {"direction": "output", "function": "!A", "max_capacitance": 0.05,
                   "solved_range": {"total": 0.6, "resistance": 2000.0, "near": 0.0005},
                   "holding": [holding(1), holding(0)]},
@@ -155,7 +157,7 @@ def broken():
     negative_output_capacitance = small()
     negative_output_capacitance["pairs"][0]["arcs"][1]["output_capacitance"]["value"] = -0.0017
 
-    former_format = small() | {"format": "numthreshwave-mvtm 4"}
+    former_format = small() | {"format": "numthreshwave-mvtm 5"}
 
     no_holding = small()
     del no_holding["pins"]["Y"]["holding"]
@@ -165,6 +167,12 @@ def broken():
 
     short_holding = small()
     short_holding["pins"]["Y"]["holding"][0]["volts"].pop()
+
+    one_edge_matched = small()
+    one_edge_matched["pins"]["A"]["matched"].pop()
+
+    garbled_matched = small()
+    garbled_matched["pins"]["A"]["matched"][0]["delay"] = "slow"
 
     # cut inside the first pair, after the generator line
     whole = text(small())
@@ -186,6 +194,8 @@ def broken():
         "tables_no_holding.mvtm.json": text(no_holding),
         "tables_no_band.mvtm.json": text(no_band),
         "tables_short_holding.mvtm.json": text(short_holding),
+        "tables_one_edge_matched.mvtm.json": text(one_edge_matched),
+        "tables_garbled_matched.mvtm.json": text(garbled_matched),
     }
 
 

@@ -1,5 +1,5 @@
-* $cell delay matching of input $pin: $driver drives $count copies of the pin, and lumped loads
-* Every source and load is sourced at a placeholder value, because each point sets them all by alter.
+* $cell delay matching of input $pin: $driver drives $count copies of the pin in each side state, and lumped loads
+* The ramp and the lumped loads are sourced at placeholder values, because each point sets them by alter.
 .lib "$models" $section
 .temp $temp
 
