@@ -71,8 +71,8 @@ library (numthreshwave_sg13g2_inv_2_tt) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       capacitance : 0.00671942;
-      rise_capacitance : 0.0053152;
-      fall_capacitance : 0.00502877;
+      rise_capacitance : 0.00513925;
+      fall_capacitance : 0.00497591;
     }
     pin (Y) {
       direction : output;

@@ -168,11 +168,15 @@ After the load axis pre-pass, the centres of the grid cells are simulated for ev
 | figure | definition |
 |---|---|
 | pin capacitance, charge | charge drawn by the switching input over the run, divided by VDD, at a 20 ps slew into 0.5 fF, for each input edge. The largest value over the side states is kept. |
-| pin capacitance, delay-matched | for each input edge and side state, an inv_2 of the kit, driven by a 20 ps ramp, drives 16 copies of the pin (their outputs on 0.5 fF), and beside it identical inv_2s drive lumped capacitors at 0.30 to 1.50 times 16 copies' charge-based value in steps of 0.05. The lumped capacitance whose 50 % crossing falls with that of the 16 pins, linear between the two neighbouring capacitors, divided by 16, is the pin's value. The largest value over the side states is kept for each edge. |
+| pin capacitance, delay-matched | for each input edge, an inv_2 of the kit drives 1, 2 and 4 copies of the pin in every side state (their outputs on 0.5 fF) from ramps of 5, 20, 300 and 1500 ps, and beside it identical inv_2s drive 25 lumped capacitors from 0.4 to 6.4 times the pin's charge-based value, spaced evenly on a log scale. A value per copy gives in each of these situations an error of the driver's 50 % delay into the lumped capacitance, linear between the two neighbouring capacitors, against its delay into the real copies. Each error is taken as a share of the gate-delay bound (5 % or 2 ps). The written value is the one at which the largest share either way is the same. |
 | leakage | power drawn from the supply and from the inputs held high, at the DC operating point of every input vector, so that gate leakage is counted |
 | internal energy | supply charge times VDD over the window, less the load's share, less leakage over the window |
 
-A driver's delay sees less than the charge over the swing where the pin's capacitance changes during the swing. 16 IHP mux2_1 S pins act as 80.3 fF for the 50 % delay of the nand2_1 that drives them against the 98.05 fF that the charge-based values add up to (design review, row G2), so the Liberty's `rise_capacitance` and `fall_capacitance` are the delay-matched values, and `capacitance` stays the charge over the swing, the mean of both edges. Each input runs its delay matching in an ngspice session of its own, one `tran` per side state and edge, each setting the whole circuit state, so the value does not depend on the order of the runs. A lumped crossing that does not rise with the capacitance, or a crossing of the pins outside the lumped capacitors, stops the cell with an error that names both. A run that fails stops the cell with its deck kept under `build/failed/<kit>/`. `tests/test_pin_match.py` checks one value against a second simulation: the same inv_2 into 16 times the matched value, lumped, gives the delay into the 16 real pins within 1 %. The report of `make characterise` gives both values for every input of every cell.
+A driver's 50 % delay counts a receiving pin's charge only up to that crossing, and how much of the receiver's Miller charge falls before it depends on how fast the driver's edge is. Behind an inv_2 and a 5 ps ramp, one sky130 inv_2 A acts as 3.40 fF, four act as 3.95 fF each, and 16 behind a 20 ps ramp act as 4.60 fF each, against 4.11 fF of charge over the swing. No single value holds one copy and 16, so the value is balanced over one to four copies, the fanouts of the short paths that decide hold. The Liberty's `rise_capacitance` and `fall_capacitance` are these delay-matched values, and `capacitance` stays the charge over the swing, the mean of both edges. 16 copies of a pin come out fast: in the reported path `sky130A_fanout_inv16` of `make paths`, beside the gate, OpenSTA gives 252.9 ps for inv_2 into 16 inv_2 A from a falling 20 ps ramp, against 306.2 ps in ngspice (−17.4 %).
+
+Each input runs its delay matching in an ngspice session of its own, one `tran` per edge and ramp with every side state's copies in it, each setting the whole circuit state, so the value does not depend on the order of the runs. A lumped crossing that does not rise with the capacitance, or a balance outside 0.4 to 1.6 times the charge-based value, stops the cell with an error that names it. A run that fails stops the cell with its deck kept under `build/failed/<kit>/`. `tests/test_pin_match.py` runs the worst situation of sky130 inv_2 A again in a deck of its own, and its error must lie within 1 % of the delay of the stored one. The report of `make characterise` gives the charge-based and the written values of every input with the worst situation of each edge.
+
+signoff's `arcs` check holds each of an input's capacitances within 1.35 times the charge over the swing that it measures. The IHP pins act as 0.69 to 0.89 times their charge over the swing, and signoff refuses the `fall_capacitance` of sg13g2_buf_8 A (7.020 fF against 9.685 fF). The written value is kept, and signoff/pending holds the item with a reason that starts with `tool:`. The gated path `sg13g2_fanout_buf8`, an inv_2 into two buf_8 A pins, stands in for it: it lies within 2.9 % of ngspice with the matched values, and the charge-based ones would make it 26.7 % slow at 5 ps.
 
 ### Holding characteristic and starting band
 
@@ -184,7 +188,7 @@ The window of a point runs from the start of the run to its stop, after the inpu
 
 ## The table file
 
-`characterise` writes one JSON file per cell, `<cell>.mvtm.json`, holding every arc. Its format tag is `numthreshwave-mvtm 5`, and its units are written in the file.
+`characterise` writes one JSON file per cell, `<cell>.mvtm.json`, holding every arc. Its format tag is `numthreshwave-mvtm 6`, and its units are written in the file.
 
 | quantity | unit |
 |---|---|
@@ -200,7 +204,7 @@ The window of a point runs from the start of the run to its stop, after the inpu
 | `kit`, `corner`, `cell`, `library`, `vdd`, `temp`, `area` | the cell and its conditions, with the area from the kit LEF in µm² |
 | `header` | the values read from the kit's Liberty header |
 | `supplies` | supply ports and their roles |
-| `pins` | inputs with `capacitance` (the charge over the swing, mean of both edges), `charge_capacitance` (the charge-based value of each edge), `rise_capacitance` and `fall_capacitance` (the delay-matched values) and `matched` (the delay-matched value of every side state and edge); outputs with `function`, `max_capacitance` and `solved_range` |
+| `pins` | inputs with `capacitance` (the charge over the swing, mean of both edges), `charge_capacitance` (the charge-based value of each edge), `rise_capacitance` and `fall_capacitance` (the delay-matched values) and `matched` (every situation of the delay matching, each with its `side`, `edge`, `copies` and `slew`, the `delay` into the real pins, and the `error` of the written value against them, also as a `share` of the gate-delay bound); outputs with `function`, `max_capacitance` and `solved_range` |
 | `pins.<output>.solved_range` | the output's solved range, `total` (largest total capacitance), `resistance` (largest series resistance) and `near` (smallest near-end capacitance) |
 | `leakage` | one entry per input vector, `when` and `power` |
 | `pairs` | one entry per pin pair with `input`, `output`, `timing_sense`, `slews`, `loads`, `history` and `arcs` |
@@ -211,7 +215,7 @@ The window of a point runs from the start of the run to its stop, after the inpu
 
 `crossings` is T[slew][load][V] in ns from the input crossing, and `energy` is the internal energy [slew][load] in pJ. The reader converts everything to SI units. It interpolates linearly in V and bilinearly in slew and load, as STA tools do for NLDM. A value outside an axis raises an error that names the value and the axis range, and nothing is extrapolated. Asked for an arc without a side state, the reader returns the slowest side state at the middle of the grid.
 
-The reader refuses a file with another format tag, so a table file written before the solved range, C_o, the holding characteristic or the starting band existed must be characterised again, and the error says so. It refuses an output without a holding curve of 21 or more rising voltages and an arc without a starting band. An input whose `capacitance`, `rise_capacitance` or `fall_capacitance` is missing, zero, negative or not a number is refused. It refuses an arc without `output_capacitance`, or whose value or `ac` is zero, negative or not a number, or whose unit is not a capacitance. It also refuses an output pin without `max_capacitance` or without a `solved_range` that holds exactly `total`, `resistance` and `near`, each a positive number. No default stands in for either. The resistance is read in the unit that `units.resistance` names (`ohm` or `kohm`).
+The reader refuses a file with another format tag, so a table file written before the solved range, C_o, the holding characteristic, the starting band or the present delay matching existed must be characterised again, and the error says so. It refuses an output without a holding curve of 21 or more rising voltages and an arc without a starting band. An input whose `capacitance`, `rise_capacitance` or `fall_capacitance` is missing, zero, negative or not a number is refused, and so is one without a matched situation of each edge or with a situation that lacks a number. It refuses an arc without `output_capacitance`, or whose value or `ac` is zero, negative or not a number, or whose unit is not a capacitance. It also refuses an output pin without `max_capacitance` or without a `solved_range` that holds exactly `total`, `resistance` and `near`, each a positive number. No default stands in for either. The resistance is read in the unit that `units.resistance` names (`ohm` or `kohm`).
 
 ## The Liberty output
 
@@ -706,7 +710,7 @@ A load is an inline table of these keys, for example `{cell = "mux2_1", pin = "S
 | `count` | the number of copies, 1 or more (default 1) |
 | `when` | the value of every other input of the cell, none missing and none extra |
 
-Loads are refused on an RC net. Each copy is an instance of the cell beside the next stage's input pin, so a one-stage path times a cell driving exactly those pins. These paths exist because a single pin capacitance per edge cannot suit every fanout. With the `rise_capacitance` of sky130A inv_2 A matched on 16 pins (4.604 fF), OpenSTA gives 30.32 ps for one inv_2 driving one such pin from a falling 5 ps ramp, against 25.55 ps in ngspice (+18.7 %).
+Loads are refused on an RC net. Each copy is an instance of the cell beside the next stage's input pin, so a one-stage path times a cell driving exactly those pins. These paths hold the written pin capacitance to the gate where a few pins are the whole load, as on the short paths that decide hold (see Pin capacitance, leakage and internal energy).
 
 | path | stages | gated |
 |---|---|---|
@@ -727,6 +731,7 @@ The paths on lumped nets have one or two stages, and their names begin with the 
 | `fanout_xor2` | xor2_1 B (A=1) into one inv_2 A | 5, 20 | yes |
 | `fanout_chain` | inv_2, then nand2_1 A (B=1) into two inv_2 A | 20, 1500 | yes |
 | `fanout_mixed` | inv_2 into nand2_1 A (B=1), xor2_1 B (A=1) and mux2_1 S (A0=0, A1=1) | 5, 20 | yes |
+| `sg13g2_fanout_buf8` | inv_2 into two buf_8 A, the stand-in for signoff's refused item of sg13g2_buf_8 A | 5, 20, 300 | yes |
 | `sg13g2_fanout_mux16` | nand2_1 A (B=1) into 16 mux2_1 S (A0=0, A1=1), the case of row G2 of the design review | 20, 300 | yes |
 | `sky130A_fanout_inv16` | inv_2 into 16 inv_2 A | 20 | no |
 
