@@ -1,7 +1,7 @@
 # inv_2 of ihp-sg13g2 into four inv_2 A pins on a lumped net
 kit = "ihp-sg13g2"
 gated = true
-slews = ["5p", "20p", "300p"]
+slews = ["5p", "20p", "300p", "1.5n"]
 
 [[stage]]
 cell = "inv_2"

@@ -1,7 +1,7 @@
 # xor2_1 B of ihp-sg13g2 into one inv_2 A pin on a lumped net
 kit = "ihp-sg13g2"
 gated = true
-slews = ["5p", "20p"]
+slews = ["5p", "20p", "300p", "1.5n"]
 
 [[stage]]
 cell = "xor2_1"

@@ -1,7 +1,7 @@
 # inv_2 of sky130A into one inv_2 A pin on a lumped net
 kit = "sky130A"
 gated = true
-slews = ["5p", "20p", "300p"]
+slews = ["5p", "20p", "300p", "1.5n"]
 
 [[stage]]
 cell = "inv_2"

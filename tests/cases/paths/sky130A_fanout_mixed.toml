@@ -1,7 +1,7 @@
 # inv_2 of sky130A into nand2_1 A, xor2_1 B and mux2_1 S pins on a lumped net
 kit = "sky130A"
 gated = true
-slews = ["5p", "20p"]
+slews = ["5p", "20p", "300p", "1.5n"]
 
 [[stage]]
 cell = "inv_2"

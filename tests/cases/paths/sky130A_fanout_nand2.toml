@@ -1,7 +1,7 @@
 # nand2_1 A of sky130A into two inv_2 A pins on a lumped net
 kit = "sky130A"
 gated = true
-slews = ["5p", "20p", "300p"]
+slews = ["5p", "20p", "300p", "1.5n"]
 
 [[stage]]
 cell = "nand2_1"

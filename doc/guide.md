@@ -725,13 +725,13 @@ The paths on lumped nets have one or two stages, and their names begin with the 
 
 | path | stages and loads | slews ps | gated |
 |---|---|---|---|
-| `fanout_inv1` | inv_2 into one inv_2 A | 5, 20, 300 | yes |
-| `fanout_inv4` | inv_2 into four inv_2 A | 5, 20, 300 | yes |
-| `fanout_nand2` | nand2_1 A (B=1) into two inv_2 A | 5, 20, 300 | yes |
-| `fanout_xor2` | xor2_1 B (A=1) into one inv_2 A | 5, 20 | yes |
+| `fanout_inv1` | inv_2 into one inv_2 A | 5, 20, 300, 1500 | yes |
+| `fanout_inv4` | inv_2 into four inv_2 A | 5, 20, 300, 1500 | yes |
+| `fanout_nand2` | nand2_1 A (B=1) into two inv_2 A | 5, 20, 300, 1500 | yes |
+| `fanout_xor2` | xor2_1 B (A=1) into one inv_2 A | 5, 20, 300, 1500 | yes |
 | `fanout_chain` | inv_2, then nand2_1 A (B=1) into two inv_2 A | 20, 1500 | yes |
-| `fanout_mixed` | inv_2 into nand2_1 A (B=1), xor2_1 B (A=1) and mux2_1 S (A0=0, A1=1) | 5, 20 | yes |
-| `sg13g2_fanout_buf8` | inv_2 into two buf_8 A, the stand-in for signoff's refused item of sg13g2_buf_8 A | 5, 20, 300 | yes |
+| `fanout_mixed` | inv_2 into nand2_1 A (B=1), xor2_1 B (A=1) and mux2_1 S (A0=0, A1=1) | 5, 20, 300, 1500 | yes |
+| `sg13g2_fanout_buf8` | inv_2 into two buf_8 A, the stand-in for signoff's refused item of sg13g2_buf_8 A | 5, 20, 300, 1500 | yes |
 | `sg13g2_fanout_mux16` | nand2_1 A (B=1) into 16 mux2_1 S (A0=0, A1=1), the case of row G2 of the design review | 20, 300 | yes |
 | `sky130A_fanout_inv16` | inv_2 into 16 inv_2 A | 20 | no |
 
