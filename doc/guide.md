@@ -172,11 +172,11 @@ After the load axis pre-pass, the centres of the grid cells are simulated for ev
 | leakage | power drawn from the supply and from the inputs held high, at the DC operating point of every input vector, so that gate leakage is counted |
 | internal energy | supply charge times VDD over the window, less the load's share, less leakage over the window |
 
-A driver's 50 % delay counts a receiving pin's charge only up to that crossing, and how much of the receiver's Miller charge falls before it depends on how fast the driver's edge is. Behind an inv_2 and a 5 ps ramp, one sky130 inv_2 A acts as 3.40 fF, four act as 3.95 fF each, and 16 behind a 20 ps ramp act as 4.60 fF each, against 4.11 fF of charge over the swing. No single value holds one copy and 16, so the value is balanced over one to four copies, the fanouts of the short paths that decide hold. The Liberty's `rise_capacitance` and `fall_capacitance` are these delay-matched values, and `capacitance` stays the charge over the swing, the mean of both edges. 16 copies of a pin come out fast: in the reported path `sky130A_fanout_inv16` of `make paths`, beside the gate, OpenSTA gives 252.9 ps for inv_2 into 16 inv_2 A from a falling 20 ps ramp, against 306.2 ps in ngspice (−17.4 %).
+A driver's 50 % delay counts a receiving pin's charge only up to that crossing, and how much of the receiver's Miller charge falls before it depends on how fast the driver's edge is. Behind an inv_2 and a 5 ps ramp, one sky130 inv_2 A acts as 3.40 fF, four act as 3.95 fF each, and 16 behind a 20 ps ramp act as 4.60 fF each, against 4.11 fF of charge over the swing. No single value holds one copy and 16, so the value is balanced over one to four copies, the fanouts of the short paths that decide hold. The Liberty's `rise_capacitance` and `fall_capacitance` are these delay-matched values, and `capacitance` stays the charge over the swing, the mean of both edges. 16 copies of a pin come out fast: in the reported path `sky130A_fanout_inv16` of `make paths`, beside the gate, OpenSTA gives 252.9 ps for inv_2 into 16 inv_2 A from a falling 20 ps ramp, against 306.2 ps in ngspice (−17.4 %, `make paths-all` at f385aaf).
 
 Each input runs its delay matching in an ngspice session of its own, one `tran` per edge and ramp with every side state's copies in it, each setting the whole circuit state, so the value does not depend on the order of the runs. A lumped crossing that does not rise with the capacitance, or a balance outside 0.4 to 1.6 times the charge-based value, stops the cell with an error that names it. A run that fails stops the cell with its deck kept under `build/failed/<kit>/`. `tests/test_pin_match.py` runs the worst situation of sky130 inv_2 A again in a deck of its own, and its error must lie within 1 % of the delay of the stored one. The report of `make characterise` gives the charge-based and the written values of every input with the worst situation of each edge.
 
-signoff's `arcs` check holds each of an input's capacitances within 1.35 times the charge over the swing that it measures. The IHP pins act as 0.69 to 0.89 times their charge over the swing, and signoff refuses the `fall_capacitance` of sg13g2_buf_8 A (7.020 fF against 9.685 fF). The written value is kept, and signoff/pending holds the item with a reason that starts with `tool:`. The gated path `sg13g2_fanout_buf8`, an inv_2 into two buf_8 A pins, stands in for it: it lies within 2.9 % of ngspice with the matched values, and the charge-based ones would make it 26.7 % slow at 5 ps.
+signoff's `arcs` check holds each of an input's capacitances within 1.35 times the charge over the swing that it measures. The IHP pins act as 0.69 to 0.89 times their charge over the swing, and signoff refuses the `fall_capacitance` of sg13g2_buf_8 A (7.020 fF against 9.685 fF). The written value is kept, and signoff/pending holds the item with a reason that starts with `tool:`. The gated path `sg13g2_fanout_buf8`, an inv_2 into two buf_8 A pins, stands in for it: it lies within 2.9 % of ngspice with the matched values (`make paths-all` at f385aaf), and the charge-based ones of the Liberty at 6ce7cfa make it 26.7 % slow at 5 ps.
 
 ### Holding characteristic and starting band
 
