@@ -1,6 +1,6 @@
 # numthreshwave
 
-numthreshwave characterises standard cells of two open PDKs, sky130A (sky130_fd_sc_hd) and ihp-sg13g2 (sg13g2_stdcell), in ngspice on the kit's own transistor netlist. For every timing arc it stores the times at which the output crosses 20 voltage thresholds, over a grid of input slew and load capacitance. These T(V, C) tables give NLDM Liberty that OpenSTA and Yosys read. The `drive` command solves the driver's output waveform on an RC load from them by stepping along the voltage axis, as in "Driver Waveform Computation for Timing Analysis with Multiple Voltage Threshold Driver Models" (DAC 2008, slides 7 to 10), and prints its gate delay, near-end slew and wire delay beside those of a table current source, which reads the same table as a time-variant driver current, the single effective-capacitance method and ngspice. Every number in the tables comes from the project's own ngspice runs. From the kit's shipped Liberty file only the library header (units and thresholds) is read.
+numthreshwave characterises standard cells of two open PDKs, sky130A (sky130_fd_sc_hd) and ihp-sg13g2 (sg13g2_stdcell), in ngspice on the kit's own transistor netlist (the schematic netlist, without layout parasitics). For every timing arc it stores the times at which the output crosses 20 voltage thresholds, over a grid of input slew and load capacitance. These T(V, C) tables give NLDM Liberty that OpenSTA and Yosys read. The `drive` command solves the driver's output waveform on an RC load from them by stepping along the voltage axis, as in "Driver Waveform Computation for Timing Analysis with Multiple Voltage Threshold Driver Models" (DAC 2008, slides 7 to 10), and prints its gate delay, near-end slew and wire delay beside those of a table current source, which reads the same table as a time-variant driver current, the single effective-capacitance method and ngspice. Every number in the tables comes from the project's own ngspice runs. From the kit's shipped Liberty file only the library header (units and thresholds) is read.
 
 ## Setting up
 

@@ -11,7 +11,7 @@ Every number in the tables comes from the project's own ngspice runs. No cell gr
 | `sky130A` | sky130_fd_sc_hd | `libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice` | `libs.tech/combined/sky130.lib.spice`, section `tt` | 1.80 V, 25 °C | `signoff/sky130hd.toml` |
 | `ihp-sg13g2` | sg13g2_stdcell | `libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice` | `libs.tech/ngspice/models/cornerMOSlv.lib`, section `mos_tt`, with the kit's `.spiceinit` | 1.20 V, 25 °C | `signoff/sg13g2.toml` |
 
-Paths are relative to `$PDK_ROOT/<kit>`, and `PDK_ROOT` defaults to `/opt/pdk`. The kit files are used where they lie. Only the typical corner is characterised.
+Paths are relative to `$PDK_ROOT/<kit>`, and `PDK_ROOT` defaults to `/opt/pdk`. The kit files are used where they lie. Only the typical corner is characterised. The kit's SPICE netlist is its schematic netlist and carries no layout parasitics, so the tables, pin capacitances and power leave out the wiring and diffusion capacitance of the laid-out cells.
 
 From the kit's shipped Liberty file (`sky130_fd_sc_hd__tt_025C_1v80.lib` and `sg13g2_stdcell_typ_1p20V_25C.lib`) the library header alone is read with liberty-parser. It gives the units, the input, output and slew thresholds, `slew_derate_from_library` and the nominal conditions. These values set the measurements and are copied into the written header, so the project's figures and the kit's are measured alike. A nominal voltage that differs from the corner's is an error. An unknown kit name stops the command with the list of known kits.
 
