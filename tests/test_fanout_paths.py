@@ -46,7 +46,7 @@ def test_lumped_path_with_loads_reads():
     spec = paths.read_path(PATHS / "sky130A_fanout_mixed.toml")
     [stage] = spec.stages
     assert not spec.wired and not stage.wired and stage.load == paths.NO_WIRE
-    assert spec.slews == (5e-12, 20e-12)
+    assert spec.slews == (5e-12, 20e-12, 300e-12, 1.5e-9)
     assert [(fanout.cell, fanout.pin, fanout.count, fanout.side) for fanout in stage.fanout] == [
         ("sky130_fd_sc_hd__nand2_1", "A", 1, {"B": 1}),
         ("sky130_fd_sc_hd__xor2_1", "B", 1, {"A": 1}),
@@ -123,7 +123,7 @@ def test_every_committed_rc_path_keeps_its_meaning():
 
 
 def test_judge_counts_the_path_slews():
-    spec = paths.read_path(PATHS / "sky130A_fanout_inv1.toml")
+    spec = paths.read_path(PATHS / "sky130A_fanout_chain.toml")
     result = paths.PathResult(spec, paths.pin_names(spec))
     for slew in spec.slews:
         for edge in paths.EDGES:
@@ -132,9 +132,9 @@ def test_judge_counts_the_path_slews():
             result.sources.setdefault(paths.DEFAULT_CALCULATOR, {})[(slew, edge)] = paths.Arrivals(
                 paths.DEFAULT_CALCULATOR, ends, [slew] * 4)
     assert paths.judge(result, 10.0) == []
-    del result.reference[(300e-12, "rise")]
-    assert paths.judge(result, 10.0) == ["sky130A_fanout_inv1: ngspice gave 5 of 6 runs"]
-    print("  a path of three slews needs six runs, and five fail it")
+    del result.reference[(1.5e-9, "rise")]
+    assert paths.judge(result, 10.0) == ["sky130A_fanout_chain: ngspice gave 3 of 4 runs"]
+    print("  a path of two slews needs four runs, and three fail it")
 
 
 # netlist and circuit
