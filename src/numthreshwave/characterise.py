@@ -302,14 +302,15 @@ def matched_capacitance(setup_, cell, arcs, charge, netlist=None, order=("rise",
     found, details = {}, {}
     for pin in dict.fromkeys(arc.input for arc in arcs):
         states = side_states_of(arcs, pin)
+        # the driver's input ramps the other way to the pin
+        ramps = {edge: [setup_.ramp(slew, "fall" if edge == "rise" else "rise") for slew in MATCH_SLEWS]
+                 for edge in order}
         points = []
         for edge in order:
             base = charge[pin][edge]
             if not base > 0:
                 raise CharacteriseError(f"{cell.name} {pin}: no charge-based {edge} capacitance to match around")
-            driven = "fall" if edge == "rise" else "rise"
-            points += [(f"{edge}_{number}", edge, setup_.ramp(slew, driven), base)
-                       for number, slew in enumerate(MATCH_SLEWS)]
+            points += [(f"{edge}_{number}", edge, ramp, base) for number, ramp in enumerate(ramps[edge])]
         circuit = decks.match_circuit(cell, driver, pin, setup_.corner, states, axes.LOAD_BOTTOM,
                                       subckt_text=cell.subckt.text)
         commands, expect = decks.match_block(cell, pin, setup_.corner, states, points, testbench.RAMP_START,
@@ -326,9 +327,9 @@ def matched_capacitance(setup_, cell, arcs, charge, netlist=None, order=("rise",
             base = charge[pin][edge]
             loads = [base * factor for factor in factors]
             situations = []
-            for number, slew in enumerate(MATCH_SLEWS):
+            for number, (slew, ramp) in enumerate(zip(MATCH_SLEWS, ramps[edge])):
                 name = f"{edge}_{number}"
-                middle = testbench.RAMP_START + setup_.ramp(slew, "fall" if edge == "rise" else "rise") / 2
+                middle = testbench.RAMP_START + ramp / 2
                 delays = [values[f"{name}_l{index}"] - middle for index in range(len(factors))]
                 for state, side in enumerate(states):
                     for copies in decks.MATCH_COPIES:

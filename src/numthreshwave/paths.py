@@ -510,42 +510,49 @@ def stage_load(resolved, stage, input_edge):
 
 # Netlist and parasitics
 
+def connections(cell, fixed, side_port, output_net):
+    """Writes an instance's pin connections in the cell's pin order: fixed nets, then held inputs and other outputs."""
+    found = []
+    for pin, entry in cell.pins.items():
+        direction = entry.get("direction")
+        if pin in fixed:
+            found.append(f".{pin}({fixed[pin]})")
+        elif direction == "input":
+            found.append(f".{pin}({side_port(pin)})")
+        elif direction == "output":
+            found.append(f".{pin}({output_net(pin)})")
+    return ", ".join(found)
+
+
 def verilog(spec, library):
     """Writes the path's netlist: the ports, a port per held input, a wire per stage net and per load output."""
     ports = [("input", INPUT_PORT), ("output", OUTPUT_PORT)]
     ports += [("input", port) for port, _value in spec.holds()]
     wires = [stage.net for stage in spec.stages[:-1]]
+
+    def second_output(stage):
+        def refuse(pin):
+            raise PathError(f"{spec.file}: {stage.cell} has a second output {pin}, which a path cannot leave open")
+        return refuse
+
+    def own_wire(instance):
+        def wire(pin):
+            wires.append(instance.output_wire(pin))
+            return wires[-1]
+        return wire
+
     instances = []
     for stage in spec.stages:
-        cell = library.cell(stage.cell)
-        pins = []
-        for pin in cell.pins:
-            direction = cell.pins[pin].get("direction")
-            if pin == stage.input:
-                pins.append(f".{pin}({spec.input_net(stage)})")
-            elif pin == stage.output:
-                pins.append(f".{pin}({spec.net_of(stage)})")
-            elif direction == "input":
-                pins.append(f".{pin}({stage.side_port(pin)})")
-            elif direction == "output":
-                raise PathError(f"{spec.file}: {stage.cell} has a second output {pin}, which a path cannot leave open")
-        instances.append(f"  {stage.cell} {stage.instance} ({', '.join(pins)});")
+        fixed = {stage.input: spec.input_net(stage), stage.output: spec.net_of(stage)}
+        pins = connections(library.cell(stage.cell), fixed, stage.side_port, second_output(stage))
+        instances.append(f"  {stage.cell} {stage.instance} ({pins});")
 
         # hang the loads on the stage's net, each output on a wire of its own
         for instance in stage.load_instances():
             fanout = instance.fanout
-            cell = library.cell(fanout.cell)
-            pins = []
-            for pin in cell.pins:
-                direction = cell.pins[pin].get("direction")
-                if pin == fanout.pin:
-                    pins.append(f".{pin}({spec.net_of(stage)})")
-                elif direction == "input":
-                    pins.append(f".{pin}({instance.side_port(pin)})")
-                elif direction == "output":
-                    wires.append(instance.output_wire(pin))
-                    pins.append(f".{pin}({instance.output_wire(pin)})")
-            instances.append(f"  {fanout.cell} {instance.name} ({', '.join(pins)});")
+            pins = connections(library.cell(fanout.cell), {fanout.pin: spec.net_of(stage)}, instance.side_port,
+                               own_wire(instance))
+            instances.append(f"  {fanout.cell} {instance.name} ({pins});")
     lines = [f"module {spec.top} ({', '.join(name for _kind, name in ports)});"]
     lines += [f"  {kind} {name};" for kind, name in ports]
     lines += [f"  wire {name};" for name in wires]
@@ -651,23 +658,14 @@ def circuit(setup_, resolved, netlist_cells):
 
         # put the loads on the net's far end, their outputs open
         for load in stage.load_instances():
-            fanout = load.fanout
-            cell = netlist_cells[fanout.cell]
-            ports = []
-            for port in cell.ports:
-                role = cell.supplies.get(port)
-                if role is not None:
-                    ports.append("vdd" if role in kits.HIGH_ROLES else "0")
-                elif port == fanout.pin:
-                    ports.append(far_node(stage))
-                elif port in fanout.side:
-                    ports.append(f"p_{load.name}_{port.lower()}")
-                elif port in cell.outputs:
-                    ports.append(f"p_{load.name}_{port.lower()}")
-                else:
-                    raise PathError(f"{spec.file}: {fanout.cell} port {port} is neither the load pin, a held input "
-                                    f"nor an output")
-            instances.append(f"X{load.name} {' '.join(ports)} {fanout.cell}")
+            cell = netlist_cells[load.fanout.cell]
+            nodes = {port: f"p_{load.name}_{port.lower()}" for port in list(load.fanout.side) + cell.outputs}
+            nodes[load.fanout.pin] = far_node(stage)
+            try:
+                instances.append(decks.instance_line(load.name, cell, nodes))
+            except KeyError as port:
+                raise PathError(f"{spec.file}: {load.fanout.cell} port {port} is neither the load pin, a held input "
+                                f"nor an output") from None
         if not stage.wired:
             continue
 

@@ -35,10 +35,11 @@ _PROMPT = re.compile(r"^ngspice \d+ -> ")
 
 # stderr lines that a healthy session prints: blank lines, and the notes of an operating point
 # that converged by gmin stepping (sg13g2_mux2_1 at gmin 1e-15)
+CONVERGED = re.compile(r"^Note: Dynamic gmin stepping completed$")
 HARMLESS = (
     re.compile(r"^\s*$"),
     re.compile(r"^Note: Starting dynamic gmin stepping$"),
-    re.compile(r"^Note: Dynamic gmin stepping completed$"),
+    CONVERGED,
 )
 # A zero pivot at an internal gate node of the IHP PSP model, which ngspice reports at the start
 # of an operating point (sg13g2_and2_1 behind its delay matching's drivers), is harmless only
@@ -311,7 +312,7 @@ def check_output(text, deck, returncode):
 def check_block(stdout, stderr, block):
     """Applies the failure rules of a session block; gives the values and the list of problems."""
     problems = _failure_lines(stdout + "\n" + stderr)
-    converged = any(HARMLESS[2].match(line) for line in stderr.splitlines())
+    converged = any(CONVERGED.match(line) for line in stderr.splitlines())
     for line in stderr.splitlines():
         if converged and SINGULAR.match(line):
             continue
