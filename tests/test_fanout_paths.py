@@ -111,6 +111,31 @@ def test_loads_checked_against_the_library(tmp_path, change, message):
     print(f"  refused: {message}")
 
 
+XOR_LAST = """kit = "sky130A"
+gated = true
+
+[[stage]]
+cell = "xor2_1"
+arc = "B:X"
+when = "A=0"
+loads = [{cell = "inv_2", pin = "A", count = 4}]
+"""
+
+
+def test_lumped_last_stage_may_hold_any_state(tmp_path):
+    # accept the smaller transition's state on a last stage whose slew reaches only the port
+    spec = paths.read_path(write_path(tmp_path, XOR_LAST))
+    library_ = paths.Library(spec.kit, LIBERTY / spec.kit)
+    paths.resolve(spec, library_)
+
+    # refuse it once another stage reads that slew
+    first = XOR_LAST.replace('loads = [{cell = "inv_2", pin = "A", count = 4}]\n', "")
+    chained = first + '\n[[stage]]\ncell = "inv_2"\narc = "A:Y"\n'
+    with pytest.raises(paths.PathError, match="largest transition is that of A=1"):
+        paths.resolve(paths.read_path(write_path(tmp_path, chained, "chained.toml")), library_)
+    print("  a lumped last stage holds A=0; the same stage before another stage is refused")
+
+
 def test_every_committed_rc_path_keeps_its_meaning():
     for spec in paths.read_paths():
         if spec.wired:

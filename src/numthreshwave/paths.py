@@ -460,7 +460,11 @@ class Resolved:
 
 
 def resolve(spec, library):
-    """Checks a path against the library: pins, side states, senses, and the merged-slew state of a gated path."""
+    """Checks a path against the library: pins, side states, senses, and the merged-slew state of a gated path.
+
+    The last stage of a path on lumped nets is exempt from the merged-slew state, since its slew
+    reaches no wire and no further stage, only the output port, whose arrival it does not move.
+    """
     if library.kit != spec.kit:
         raise PathError(f"{spec.file} is a path of {spec.kit}, not of {library.kit}")
     senses, found = [], {}
@@ -479,8 +483,11 @@ def resolve(spec, library):
     for stage in spec.stages:
         for input_edge in EDGES:
             resolved.loads[(stage.number, input_edge)] = stage_load(resolved, stage, input_edge)
+    # check the state of each stage whose slew OpenSTA hands on to a wire or a stage
     if spec.gated:
         for stage in spec.stages:
+            if spec.receiver(stage) is None and not stage.wired:
+                continue
             load = max(resolved.loads[(stage.number, edge)].total for edge in EDGES)
             wanted = largest_transition_state(found[stage.cell], stage, load)
             if wanted is not None and wanted != stage.side:

@@ -1,0 +1,9 @@
+# inv_2 of sky130A into eight xor2_1 B pins on a lumped net
+kit = "sky130A"
+gated = true
+slews = ["5p"]
+
+[[stage]]
+cell = "inv_2"
+arc = "A:Y"
+loads = [{cell = "xor2_1", pin = "B", count = 8, when = "A=0"}]
