@@ -141,6 +141,7 @@ def test_outside_axis_names_value_and_range(small, share, slew, load, axis, valu
     ("tables_short_holding.mvtm.json", "without 21 or more rising voltages"),
     ("tables_one_edge_matched.mvtm.json", "input A has no matched situation of its fall edge"),
     ("tables_garbled_matched.mvtm.json", "without numbers for copies, slew, delay, error and share"),
+    ("tables_driverless_matched.mvtm.json", "without its driver"),
 ])
 def test_load_refuses_bad_file(name, pattern):
     with pytest.raises(TableError, match=pattern) as caught:

@@ -1,8 +1,12 @@
 # Characterisation sweeps
 
+import math
 import resource
 import time
 from dataclasses import dataclass
+
+import numpy as np
+from scipy.interpolate import CubicSpline
 
 from . import cells as cellmod
 from . import axes, decks, kits, metrics, spice, tables, testbench
@@ -211,13 +215,22 @@ def pin_capacitance(session, setup_, cell, arcs):
     return caps
 
 
-# The delay matching's driver, ramps and runs
-MATCH_DRIVER = "inv_2"
+# The delay matching's drivers, ramps and runs
+# Each driver is a cell of the kit, the input that the ramp moves, its held side inputs and its
+# sense: an inv_2 gives the fastest edges, and nand2_1 and xor2_1 the slow edges of weak outputs.
+MATCH_DRIVERS = (("inv_2", "A", {}, False), ("nand2_1", "A", {"B": 1}, False), ("xor2_1", "B", {"A": 0}, True))
 MATCH_SLEWS = (5e-12, 20e-12, 300e-12, 1.5e-9)
-MATCH_SETTLE = 1.5e-9
+# the latest stop after the ramp, since the circuit's autostop ends a run once every node has crossed
+MATCH_SETTLE = 6e-9
 MATCH_STEP = 2e-12
 # the solve stops once the value is known to this share of the pin's charge-based value
 MATCH_TOLERANCE = 1e-7
+
+
+def match_drivers(kit_name, netlist=None, table=MATCH_DRIVERS):
+    """Loads and checks the matching's drivers of one kit."""
+    return [decks.match_driver(cellmod.load(kit_name, name, netlist), pin, side, positive)
+            for name, pin, side, positive in table]
 
 
 def side_states_of(arcs, pin):
@@ -231,28 +244,31 @@ def side_states_of(arcs, pin):
 
 @dataclass
 class Situation:
-    """One side state, number of copies and ramp of the delay matching: the delay into the real pins
-    and the driver's delay against lumped loads at the same ramp, both from the ramp's middle."""
+    """One driver, side state, number of copies and ramp of the delay matching: the delay into the
+    real pins and the same driver's delay against lumped loads at the same ramp, both from the ramp's middle."""
     side: dict
     copies: int
     slew: float
     delay: float
     loads: list
     delays: list
+    driver: str = ""
+    # the spline through the lumped loads, made at the first lookup
+    curve: object = None
 
 
 def lumped_delay(situation, load, where):
-    """The driver's delay into a lumped load, linear between the two neighbouring loads."""
+    """The driver's delay into a lumped load, on a cubic spline through the lumped loads in the log of the load."""
     loads, delays = situation.loads, situation.delays
     if any(later <= earlier for earlier, later in zip(delays, delays[1:])):
-        raise CharacteriseError(f"{where}: the lumped loads' crossings do not rise with the load at "
-                                f"{situation.slew * 1e12:g} ps")
+        raise CharacteriseError(f"{where}: the lumped loads' crossings of {situation.driver or 'the driver'} do not "
+                                f"rise with the load at {situation.slew * 1e12:g} ps")
     if not loads[0] <= load <= loads[-1]:
         raise CharacteriseError(f"{where}: {load * 1e15:.4g} fF lies outside the lumped loads, "
                                 f"{loads[0] * 1e15:.4g} to {loads[-1] * 1e15:.4g} fF")
-    index = next(k for k in range(1, len(loads)) if load <= loads[k])
-    weight = (load - loads[index - 1]) / (loads[index] - loads[index - 1])
-    return delays[index - 1] + weight * (delays[index] - delays[index - 1])
+    if situation.curve is None:
+        situation.curve = CubicSpline(np.log(loads), delays)
+    return float(situation.curve(math.log(load)))
 
 
 def match_error(situation, value, bound, where):
@@ -287,33 +303,33 @@ def match_value(situations, low, high, bound, where, tolerance):
     return (low + high) / 2
 
 
-def matched_capacitance(setup_, cell, arcs, charge, netlist=None, order=("rise", "fall"), stats=None):
-    """Delay-matched capacitance of each input per edge, over its side states, copies and ramps.
+def matched_capacitance(setup_, cell, arcs, charge, netlist=None, order=("rise", "fall"), stats=None,
+                        drivers=None):
+    """Delay-matched capacitance of each input per edge, over its drivers, side states, copies and ramps.
 
-    An inv_2 of the kit drives 1, 2 and 4 copies of the pin in each side state, at each ramp of
-    MATCH_SLEWS, beside lumped loads around the pin's charge-based capacitance, in a session of
-    its own per pin. The written value per edge is the one whose largest delay errors either way
-    are equal, each as a share of the specification's gate-delay bound. Gives {pin: {edge: value}}
-    and {pin: [row per situation]}, and adds the sessions' counts to stats where it is given.
+    Each driver of MATCH_DRIVERS (or of drivers, where given) drives 1, 2, 4, 8 and 16 copies of
+    the pin in each side state, at each ramp of MATCH_SLEWS, beside lumped loads around the pin's
+    charge-based capacitance, in a session of its own per pin. The written value per edge is the
+    one whose largest delay errors either way are equal, each as a share of the specification's
+    gate-delay bound. Gives {pin: {edge: value}} and {pin: [row per situation]}, and adds the
+    sessions' counts to stats where it is given.
     """
-    driver = cellmod.load(setup_.kit.name, MATCH_DRIVER, netlist)
+    drivers = drivers if drivers is not None else match_drivers(setup_.kit.name, netlist)
     bound = metrics.bound(metrics.load_bounds(), "drive", "gate_delay")
     factors = decks.MATCH_FACTORS
     found, details = {}, {}
     for pin in dict.fromkeys(arc.input for arc in arcs):
         states = side_states_of(arcs, pin)
-        # the driver's input ramps the other way to the pin
-        ramps = {edge: [setup_.ramp(slew, "fall" if edge == "rise" else "rise") for slew in MATCH_SLEWS]
-                 for edge in order}
+        ramps = {edge: [setup_.ramp(slew, edge) for slew in MATCH_SLEWS] for edge in order}
         points = []
         for edge in order:
             base = charge[pin][edge]
             if not base > 0:
                 raise CharacteriseError(f"{cell.name} {pin}: no charge-based {edge} capacitance to match around")
             points += [(f"{edge}_{number}", edge, ramp, base) for number, ramp in enumerate(ramps[edge])]
-        circuit = decks.match_circuit(cell, driver, pin, setup_.corner, states, axes.LOAD_BOTTOM,
+        circuit = decks.match_circuit(cell, drivers, pin, setup_.corner, states, axes.LOAD_BOTTOM,
                                       subckt_text=cell.subckt.text)
-        commands, expect = decks.match_block(cell, pin, setup_.corner, states, points, testbench.RAMP_START,
+        commands, expect = decks.match_block(cell, pin, setup_.corner, drivers, states, points, testbench.RAMP_START,
                                              MATCH_SETTLE, MATCH_STEP)
         with spice.Session(setup_.kit.name, circuit, f"{cell.name} {pin} delay matching") as session:
             values = session.run(spice.Block(commands, expect, label=f"{cell.name} {pin} delay matching",
@@ -330,11 +346,12 @@ def matched_capacitance(setup_, cell, arcs, charge, netlist=None, order=("rise",
             for number, (slew, ramp) in enumerate(zip(MATCH_SLEWS, ramps[edge])):
                 name = f"{edge}_{number}"
                 middle = testbench.RAMP_START + ramp / 2
-                delays = [values[f"{name}_l{index}"] - middle for index in range(len(factors))]
-                for state, side in enumerate(states):
-                    for copies in decks.MATCH_COPIES:
-                        delay = values[f"{name}_{decks.pins_node(state, copies)}"] - middle
-                        situations.append(Situation(side, copies, slew, delay, loads, delays))
+                for index, driver in enumerate(drivers):
+                    delays = [values[f"{name}_{decks.match_node(index, step)}"] - middle for step in range(len(factors))]
+                    for state, side in enumerate(states):
+                        for copies in decks.MATCH_COPIES:
+                            delay = values[f"{name}_{decks.pins_node(index, state, copies)}"] - middle
+                            situations.append(Situation(side, copies, slew, delay, loads, delays, driver.label))
 
             # balance the largest errors either way
             where = f"{cell.name} {pin} {edge}"
@@ -343,8 +360,9 @@ def matched_capacitance(setup_, cell, arcs, charge, netlist=None, order=("rise",
             entry[edge] = value
             for situation in situations:
                 error, share = match_error(situation, value, bound, where)
-                rows.append({"side": situation.side, "edge": edge, "copies": situation.copies,
-                             "slew": situation.slew, "delay": situation.delay, "error": error, "share": share})
+                rows.append({"driver": situation.driver, "side": situation.side, "edge": edge,
+                             "copies": situation.copies, "slew": situation.slew, "delay": situation.delay,
+                             "error": error, "share": share})
     return found, details
 
 

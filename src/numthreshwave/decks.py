@@ -1,6 +1,7 @@
 # SPICE deck templates and session blocks
 
 import math
+from dataclasses import dataclass
 from importlib import resources
 from string import Template
 
@@ -370,11 +371,43 @@ def output_ac_control(cell, corner, states, biases, frequency):
 
 
 # Delay matching of input capacitance
-# In each side state an inv_2 of the kit drives one, two and four copies of the input, and beside
-# them identical inv_2s drive lumped loads at MATCH_FACTORS times the pin's charge-based value,
-# all from one ramp. The lumped loads give the driver's delay against its load at that ramp.
-MATCH_COPIES = (1, 2, 4)
-MATCH_FACTORS = tuple(round(0.4 * 16 ** (step / 24), 4) for step in range(25))
+# In each side state every driver of the matching drives 1, 2, 4, 8 and 16 copies of the input,
+# and beside them identical drivers drive lumped loads at MATCH_FACTORS times the pin's
+# charge-based value, all from one ramp. The lumped loads give each driver's delay against its load
+# at that ramp; between 0.4 and 1.6 times the charge-based value per copy, every group of copies
+# has lumped loads on both sides. A group of N copies is one copy whose input current a
+# current-controlled source draws N - 1 more times from the net: identical copies on one net,
+# with the same side inputs and output loads, draw identical currents.
+MATCH_COPIES = (1, 2, 4, 8, 16)
+MATCH_FACTORS = tuple(round(0.4 * 64 ** (step / 12), 4) for step in range(13))
+
+
+@dataclass(frozen=True)
+class MatchDriver:
+    """A driver of the delay matching: a kit cell, the input that the ramp moves, its held side inputs,
+    and whether its output follows the input (positive) or moves against it."""
+    cell: object
+    input: str
+    side: tuple
+    positive: bool
+
+    @property
+    def label(self):
+        state = ",".join(f"{pin}={value}" for pin, value in self.side)
+        return f"{self.cell.name} {self.input}" + (f" ({state})" if state else "")
+
+
+def match_driver(cell, pin, side, positive):
+    """Checks one driver of the matching against its cell: one output, and a side state of exactly its other inputs."""
+    if pin not in cell.inputs:
+        raise ValueError(f"the matching driver {cell.name} has no input {pin}")
+    if len(cell.outputs) != 1:
+        raise ValueError(f"the matching driver {cell.name} must have one output, not {len(cell.outputs)}")
+    others = set(cell.inputs) - {pin}
+    if set(side) != others or any(value not in (0, 1) for value in side.values()):
+        raise ValueError(f"the matching driver {cell.name} {pin}: the side state {side} does not set exactly "
+                         f"{sorted(others)} to 0 or 1")
+    return MatchDriver(cell, pin, tuple(sorted(side.items())), positive)
 
 
 def instance_line(name, cell, nodes):
@@ -389,28 +422,36 @@ def instance_line(name, cell, nodes):
     return f"X{name} {' '.join(words)} {cell.name}"
 
 
-def match_node(index):
-    return f"lump{index}"
+def match_node(driver, index):
+    return f"lump{driver}_{index}"
 
 
-def pins_node(state, copies):
-    return f"pins{state}_{copies}"
+def pins_node(driver, state, copies):
+    return f"pins{driver}_{state}_{copies}"
 
 
-def match_circuit(cell, driver, pin, corner, states, output_load, copies=MATCH_COPIES, factors=MATCH_FACTORS,
+def driver_nodes(driver, output):
+    """A matching driver's nodes: its input on the ramp that makes its output move with the pin, side inputs on the rails."""
+    nodes = {pin: ("vdd" if value else "0") for pin, value in driver.side}
+    nodes[driver.input] = "ramp_with" if driver.positive else "ramp_against"
+    nodes[driver.cell.outputs[0]] = output
+    return nodes
+
+
+def match_circuit(cell, drivers, pin, corner, states, output_load, copies=MATCH_COPIES, factors=MATCH_FACTORS,
                   subckt_text=None):
     """The circuit of one input's delay matching, with each copy's outputs on output_load.
 
-    states lists the side states, each as {pin: 0 or 1}, and every one gets its own drivers,
-    copies and held side inputs.
+    drivers lists MatchDriver objects, and states the side states, each as {pin: 0 or 1}; every
+    driver and state gets its own driver instances, copies and held side inputs.
     """
     if pin not in cell.inputs:
         raise ValueError(f"{cell.name} has no input {pin}")
-    if len(driver.inputs) != 1 or len(driver.outputs) != 1:
-        raise ValueError(f"the matching driver {driver.name} must have one input and one output")
-    driver_in, driver_out = driver.inputs[0], driver.outputs[0]
+    if not drivers:
+        raise ValueError(f"{cell.name} {pin}: the matching needs a driver")
     fields = common(cell, corner, subckt_text)
-    subckts = [fields["subckt"]] + ([] if driver.name == cell.name else [driver.subckt.text])
+    subckts = [fields["subckt"]] + list(dict.fromkeys(driver.cell.subckt.text for driver in drivers
+                                                      if driver.cell.name != cell.name))
 
     # hold each state's side inputs
     sides, lines = [], []
@@ -421,36 +462,51 @@ def match_circuit(cell, driver, pin, corner, states, output_load, copies=MATCH_C
         sides += [f"Vside{state}_{other.lower()} side{state}_{other.lower()} 0 dc {number(value * corner.vdd)}"
                   for other, value in sorted(side.items())]
 
-        # drive each group of copies from its own driver
-        for count in copies:
-            node = pins_node(state, count)
-            lines.append(instance_line(f"drv_{node}", driver, {driver_in: "ramp", driver_out: node}))
-            for copy in range(count):
+        # drive each group of copies from its own driver: one copy, and its input current count - 1 more times
+        for number_, driver in enumerate(drivers):
+            for count in copies:
+                node = pins_node(number_, state, count)
+                lines.append(instance_line(f"drv_{node}", driver.cell, driver_nodes(driver, node)))
+                lines.append(f"Vsense_{node} {node} {node}_in 0")
                 nodes = {other: f"side{state}_{other.lower()}" for other in cell.inputs}
-                nodes[pin] = node
-                nodes.update({output: f"{node}_{copy}_{output.lower()}" for output in cell.outputs})
-                lines.append(instance_line(f"{node}_{copy}", cell, nodes))
-                lines += [f"C{node}_{copy}_{output.lower()} {node}_{copy}_{output.lower()} 0 {number(output_load)}"
+                nodes[pin] = f"{node}_in"
+                nodes.update({output: f"{node}_{output.lower()}" for output in cell.outputs})
+                lines.append(instance_line(node, cell, nodes))
+                lines += [f"C{node}_{output.lower()} {node}_{output.lower()} 0 {number(output_load)}"
                           for output in cell.outputs]
+                if count > 1:
+                    lines.append(f"Fcopies_{node} {node} 0 Vsense_{node} {count - 1}")
 
-    # drive each lumped load from the same ramp
+    # drive each driver's lumped loads from the same ramp
     branches = []
-    for index in range(len(factors)):
-        branches.append(instance_line(f"drv{index}", driver, {driver_in: "ramp", driver_out: match_node(index)}))
-        branches.append(f"Clump{index} {match_node(index)} 0 1f")
-    fields.update(pin=pin, driver=driver.name, count="/".join(str(count) for count in copies),
-                  subckts="\n".join(subckts), side_sources="\n".join(sides), copies="\n".join(lines),
-                  branches="\n".join(branches))
+    for number_, driver in enumerate(drivers):
+        for index in range(len(factors)):
+            node = match_node(number_, index)
+            branches.append(instance_line(f"drv{number_}_{index}", driver.cell, driver_nodes(driver, node)))
+            branches.append(f"Clump{number_}_{index} {node} 0 1f")
+    # stop each run once every driven node has crossed the middle of the swing
+    nodes = [pins_node(number_, state, count) for number_ in range(len(drivers)) for state in range(len(states))
+             for count in copies]
+    nodes += [match_node(number_, index) for number_ in range(len(drivers)) for index in range(len(factors))]
+    stops = [f".meas tran stop_{node} when v({node})={number(corner.vdd / 2)} cross=1" for node in nodes]
+    fields.update(pin=pin, drivers=", ".join(driver.label for driver in drivers),
+                  count="/".join(str(count) for count in copies), subckts="\n".join(subckts),
+                  side_sources="\n".join(sides), copies="\n".join(lines), branches="\n".join(branches),
+                  stops="\n".join(stops))
     return template("pin_match.sp").substitute(fields)
 
 
-def match_block(cell, pin, corner, states, points, start, settle, tmax, copies=MATCH_COPIES, factors=MATCH_FACTORS):
+def match_block(cell, pin, corner, drivers, states, points, start, settle, tmax, copies=MATCH_COPIES,
+                factors=MATCH_FACTORS):
     """Writes one tran per point of one input's delay matching, each setting the whole circuit state.
 
-    points: (name, edge of the pin, ramp in seconds, base capacitance in farads). The driver's
-    input ramps the other way, so that the pin moves on its edge; the lumped loads are the base
-    times each factor. Each run stops settle after the ramp, with its largest step at most a
-    tenth of the ramp. Gives the commands and the expected names.
+    points: (name, edge of the pin, ramp in seconds, base capacitance in farads). Both ramps
+    take that time: one moves with the pin's edge and drives the positive drivers, the other
+    moves against it and drives the rest, so that the pin moves on its edge behind every driver.
+    The lumped loads are the base times each factor. Each run ends once every node has crossed,
+    by the circuit's autostop, and at the latest settle after the ramp. Its largest step is the
+    larger of tmax and a 250th of the ramp, since a slow ramp moves every node slowly. Gives the
+    commands and the expected names.
     """
     vdd = corner.vdd
     level = number(vdd / 2)
@@ -458,25 +514,28 @@ def match_block(cell, pin, corner, states, points, start, settle, tmax, copies=M
     for name, edge, ramp, base in points:
         commands.append(f"* {name}: {pin} {edge} behind a {number(ramp)} ramp")
 
-        # set the ramp and the lumped loads
-        v0, v1 = (vdd, 0.0) if edge == "rise" else (0.0, vdd)
-        commands.append(f"alter @vramp_src[pwl] = [ 0 {number(v0)} {number(start)} {number(v0)} "
-                        f"{number(start + ramp)} {number(v1)} ]")
-        commands += [f"alter @clump{index}[capacitance] = {number(base * factor)}"
-                     for index, factor in enumerate(factors)]
+        # set both ramps and the lumped loads
+        low, high = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
+        for source, (v0, v1) in (("vramp_with", (low, high)), ("vramp_against", (high, low))):
+            commands.append(f"alter @{source}[pwl] = [ 0 {number(v0)} {number(start)} {number(v0)} "
+                            f"{number(start + ramp)} {number(v1)} ]")
+        commands += [f"alter @clump{number_}_{index}[capacitance] = {number(base * factor)}"
+                     for number_ in range(len(drivers)) for index, factor in enumerate(factors)]
 
         # run and measure each 50 % crossing
-        step = min(tmax, ramp / 10)
+        step = max(tmax, ramp / 250)
         commands.append(f"tran {number(step)} {number(start + ramp + settle)} 0 {number(step)}")
-        for state in range(len(states)):
-            for count in copies:
-                node = pins_node(state, count)
+        for number_ in range(len(drivers)):
+            for state in range(len(states)):
+                for count in copies:
+                    node = pins_node(number_, state, count)
+                    commands.append(f"meas tran {name}_{node} when v({node})={level} {edge}=1")
+                    expect.append(f"{name}_{node}")
+            for index in range(len(factors)):
+                node = match_node(number_, index)
                 commands.append(f"meas tran {name}_{node} when v({node})={level} {edge}=1")
                 expect.append(f"{name}_{node}")
-        commands += [f"meas tran {name}_l{index} when v({match_node(index)})={level} {edge}=1"
-                     for index in range(len(factors))]
         commands.append("destroy all")
-        expect += [f"{name}_l{index}" for index in range(len(factors))]
     return "\n".join(commands), expect
 
 

@@ -113,30 +113,34 @@ def load_limits(folder, cell_names):
     return lines
 
 
-def worst_situation(rows, edge):
-    """The situation of one edge whose delay error is largest as a share of the gate-delay bound."""
+def worst_situations(rows, edge):
+    """The situations of one edge whose delay errors are largest either way, as shares of the gate-delay bound:
+    the most negative (OpenSTA early) and the most positive (OpenSTA late)."""
     mine = [row for row in rows if row["edge"] == edge]
     if not mine:
         raise SystemExit(f"report: no matched situation of the {edge} edge")
-    return max(mine, key=lambda row: abs(row["share"]))
+    return min(mine, key=lambda row: row["share"]), max(mine, key=lambda row: row["share"])
 
 
 def situation_text(row):
     state = "".join(f" {pin}={value}" for pin, value in sorted(row["side"].items()))
-    return (f"{row['error'] * 1e12:+.2f} ps of {row['delay'] * 1e12:.1f} ps ({row['share']:+.2f}), "
-            f"{row['copies']} at {row['slew'] * 1e12:g} ps{state}")
+    return (f"{row['error'] * 1e12:+.2f} ps of {row['delay'] * 1e12:.1f} ps ({100 * row['error'] / row['delay']:+.1f} %, "
+            f"{row['share']:+.2f}), {row['driver']} into {row['copies']} at {row['slew'] * 1e12:g} ps{state}")
 
 
 def input_capacitances(folder, cell_names):
     """Tabulates every input's charge-based and delay-matched capacitance per edge from the cells' table files."""
     copies = ", ".join(str(count) for count in decks.MATCH_COPIES)
     slews = ", ".join(f"{slew * 1e12:g}" for slew in characterise.MATCH_SLEWS)
+    drivers = ", ".join(f"{name} {pin}" + (f" ({','.join(f'{key}={value}' for key, value in side.items())})" if side
+                                           else "") for name, pin, side, _positive in characterise.MATCH_DRIVERS)
     lines = ["Input capacitance: `capacitance` is the charge over the swing (mean of both edges), and "
-             f"`rise_capacitance` and `fall_capacitance` are the delay-matched values. An {characterise.MATCH_DRIVER} "
-             f"of the kit drives {copies} copies of the pin in every side state from ramps of {slews} ps, and the "
-             "written value balances the largest delay errors either way, each as a share of the gate-delay bound. "
-             "The worst situation of each edge gives its error, the delay into the real pins, the share of the "
-             "bound, the copies, the ramp and the side state.", "",
+             f"`rise_capacitance` and `fall_capacitance` are the delay-matched values. Each of {drivers} drives "
+             f"{copies} copies of the pin in every side state from ramps of {slews} ps, and the written value "
+             "balances the largest delay errors either way, each as a share of the gate-delay bound. For each "
+             "edge the two worst situations give their error, the delay into the real pins, the error in % of it "
+             "and as a share of the bound, the driver, the copies, the ramp and the side state: first the one "
+             "where OpenSTA is early, then the one where it is late.", "",
              "| cell | input | charge rise fF | charge fall fF | written capacitance fF | rise_capacitance fF | "
              "fall_capacitance fF | matched over charge, rise / fall | worst rise | worst fall |",
              "|---|---|---|---|---|---|---|---|---|---|"]
@@ -150,7 +154,8 @@ def input_capacitances(folder, cell_names):
                 continue
             charge = pin["charge_capacitance"]
             rise, fall = pin["rise_capacitance"], pin["fall_capacitance"]
-            worst = {edge: situation_text(worst_situation(pin["matched"], edge)) for edge in ("rise", "fall")}
+            worst = {edge: "; ".join(situation_text(row) for row in worst_situations(pin["matched"], edge))
+                     for edge in ("rise", "fall")}
             lines.append(f"| {cell_name} | {name} | {charge['rise'] * 1e15:.3f} | {charge['fall'] * 1e15:.3f} | "
                          f"{pin['capacitance'] * 1e15:.3f} | {rise * 1e15:.3f} | {fall * 1e15:.3f} | "
                          f"{rise / charge['rise']:.2f} / {fall / charge['fall']:.2f} | {worst['rise']} | "

@@ -6,10 +6,10 @@ from pathlib import Path
 
 import numpy as np
 
-FORMAT = "numthreshwave-mvtm 6"
+FORMAT = "numthreshwave-mvtm 7"
 # Earlier formats hold input capacitances matched another way, and formats 3 and 4 no holding
 # characteristic and no starting band, which only a new characterisation can give.
-FORMERS = ("numthreshwave-mvtm 3", "numthreshwave-mvtm 4", "numthreshwave-mvtm 5")
+FORMERS = ("numthreshwave-mvtm 3", "numthreshwave-mvtm 4", "numthreshwave-mvtm 5", "numthreshwave-mvtm 6")
 UNITS = {"time": "ns", "capacitance": "pF", "energy": "pJ", "power": "nW", "voltage": "V", "resistance": "ohm",
          "current": "A"}
 SCALE = {"ns": 1e-9, "ps": 1e-12, "pF": 1e-12, "fF": 1e-15, "pJ": 1e-12, "fJ": 1e-15,
@@ -338,6 +338,8 @@ def _input_capacitance(path, name, entry, time_scale):
                                             for key in ("copies", "slew", "delay", "error", "share")):
             raise TableError(f"{path}: input {name} has a matched situation {row!r} without numbers for copies, "
                              f"slew, delay, error and share")
+        if not isinstance(row.get("driver"), str) or not row["driver"].strip():
+            raise TableError(f"{path}: input {name} has a matched situation {row!r} without its driver")
         scaled.append(dict(row, slew=row["slew"] * time_scale, delay=row["delay"] * time_scale,
                            error=row["error"] * time_scale))
     for edge in ("rise", "fall"):

@@ -105,10 +105,10 @@ def small():
             "A": {"direction": "input", "capacitance": 0.00224,
                   "charge_capacitance": {"rise": 0.00231, "fall": 0.00217},
                   "rise_capacitance": 0.00198, "fall_capacitance": 0.00162,
-                  "matched": [{"side": {}, "edge": "rise", "copies": 1, "slew": 0.005, "delay": 0.0256,
-                               "error": 0.0021, "share": 1.07},
-                              {"side": {}, "edge": "fall", "copies": 2, "slew": 1.5, "delay": 0.0422,
-                               "error": -0.0007, "share": -0.33}]},
+                  "matched": [{"driver": "sky130_fd_sc_hd__inv_2 A", "side": {}, "edge": "rise", "copies": 1,
+                               "slew": 0.005, "delay": 0.0256, "error": 0.0021, "share": 1.07},
+                              {"driver": "sky130_fd_sc_hd__nand2_1 A (B=1)", "side": {}, "edge": "fall", "copies": 16,
+                               "slew": 1.5, "delay": 0.0422, "error": -0.0007, "share": -0.33}]},
             "Y": {"direction": "output", "function": "!A", "max_capacitance": 0.05,
                   "solved_range": {"total": 0.6, "resistance": 2000.0, "near": 0.0005},
                   "holding": [holding(1), holding(0)]},
@@ -157,7 +157,7 @@ def broken():
     negative_output_capacitance = small()
     negative_output_capacitance["pairs"][0]["arcs"][1]["output_capacitance"]["value"] = -0.0017
 
-    former_format = small() | {"format": "numthreshwave-mvtm 5"}
+    former_format = small() | {"format": "numthreshwave-mvtm 6"}
 
     no_holding = small()
     del no_holding["pins"]["Y"]["holding"]
@@ -173,6 +173,9 @@ def broken():
 
     garbled_matched = small()
     garbled_matched["pins"]["A"]["matched"][0]["delay"] = "slow"
+
+    driverless_matched = small()
+    del driverless_matched["pins"]["A"]["matched"][1]["driver"]
 
     # cut inside the first pair, after the generator line
     whole = text(small())
@@ -196,6 +199,7 @@ def broken():
         "tables_short_holding.mvtm.json": text(short_holding),
         "tables_one_edge_matched.mvtm.json": text(one_edge_matched),
         "tables_garbled_matched.mvtm.json": text(garbled_matched),
+        "tables_driverless_matched.mvtm.json": text(driverless_matched),
     }
 
 
