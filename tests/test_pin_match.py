@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from numthreshwave import axes, cells, characterise, decks, report, spice, testbench
+from numthreshwave import axes, cells, characterise, decks, metrics, report, spice, testbench
 
 KIT = "sky130A"
 
@@ -41,6 +41,17 @@ def test_largest_errors_either_way_are_equal(inverter):
         assert len(shares) == len(characterise.MATCH_DRIVERS) * len(decks.MATCH_COPIES) * len(characterise.MATCH_SLEWS)
         assert max(shares) == pytest.approx(-min(shares), abs=1e-3)
     assert len(drivers) == len(characterise.MATCH_DRIVERS)
+
+
+def test_errors_are_weighed_by_the_path_bound_with_the_gate_floor():
+    bounds = metrics.load_bounds()
+    assert characterise.match_bound(bounds) == (10.0, 2.0)
+    for missing in ("path", "drive"):
+        broken = {key: value for key, value in bounds.items() if key != missing}
+        with pytest.raises(metrics.MetricsError, match="no \\[") as caught:
+            characterise.match_bound(broken)
+        print(f"  without [{missing}]: {caught.value}")
+    print("  the matching weighs each error by 10 % of the delay or 2 ps")
 
 
 def real_copies_circuit(setup_, cell, driver, copies, load):

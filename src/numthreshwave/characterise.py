@@ -227,6 +227,15 @@ MATCH_STEP = 2e-12
 MATCH_TOLERANCE = 1e-7
 
 
+def match_bound(bounds):
+    """The bound that weighs the matching's errors: the path-arrival bound's share of the delay, since a
+    driver into pins on a lumped net is a whole path, with the gate-delay bound's floor in ps, so that
+    a delay near zero at a slow ramp counts against that floor."""
+    pct, _floor = metrics.bound(bounds, "path", "arrival")
+    _share, ps = metrics.bound(bounds, "drive", "gate_delay")
+    return pct, ps
+
+
 def match_drivers(kit_name, netlist=None, table=MATCH_DRIVERS):
     """Loads and checks the matching's drivers of one kit."""
     return [decks.match_driver(cellmod.load(kit_name, name, netlist), pin, side, positive)
@@ -272,7 +281,7 @@ def lumped_delay(situation, load, where):
 
 
 def match_error(situation, value, bound, where):
-    """The delay error of value per copy against the real pins, as a share of the gate-delay bound (pct, ps)."""
+    """The delay error of value per copy against the real pins, as a share of the bound (pct, ps)."""
     pct, ps = bound
     error = lumped_delay(situation, situation.copies * value, where) - situation.delay
     return error, error / max(pct / 100.0 * abs(situation.delay), ps * 1e-12)
@@ -281,8 +290,7 @@ def match_error(situation, value, bound, where):
 def match_value(situations, low, high, bound, where, tolerance):
     """The capacitance per copy whose largest delay errors either way, over every situation, are equal.
 
-    Each error is taken as a share of the gate-delay bound, so a short delay counts against its
-    floor in ps. Every error grows with the value, so their largest and smallest sum grows with
+    Each error is taken as a share of the bound, so a short delay counts against its floor in ps. Every error grows with the value, so their largest and smallest sum grows with
     it too and is halved down to tolerance between low and high; a balance outside fails.
     """
     def balance(value):
@@ -310,12 +318,11 @@ def matched_capacitance(setup_, cell, arcs, charge, netlist=None, order=("rise",
     Each driver of MATCH_DRIVERS (or of drivers, where given) drives 1, 2, 4, 8 and 16 copies of
     the pin in each side state, at each ramp of MATCH_SLEWS, beside lumped loads around the pin's
     charge-based capacitance, in a session of its own per pin. The written value per edge is the
-    one whose largest delay errors either way are equal, each as a share of the specification's
-    gate-delay bound. Gives {pin: {edge: value}} and {pin: [row per situation]}, and adds the
+    one whose largest delay errors either way are equal, each as a share of match_bound. Gives {pin: {edge: value}} and {pin: [row per situation]}, and adds the
     sessions' counts to stats where it is given.
     """
     drivers = drivers if drivers is not None else match_drivers(setup_.kit.name, netlist)
-    bound = metrics.bound(metrics.load_bounds(), "drive", "gate_delay")
+    bound = match_bound(metrics.load_bounds())
     factors = decks.MATCH_FACTORS
     found, details = {}, {}
     for pin in dict.fromkeys(arc.input for arc in arcs):

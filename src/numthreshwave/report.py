@@ -114,7 +114,7 @@ def load_limits(folder, cell_names):
 
 
 def worst_situations(rows, edge):
-    """The situations of one edge whose delay errors are largest either way, as shares of the gate-delay bound:
+    """The situations of one edge whose delay errors are largest either way, as shares of the matching's bound:
     the most negative (OpenSTA early) and the most positive (OpenSTA late)."""
     mine = [row for row in rows if row["edge"] == edge]
     if not mine:
@@ -137,7 +137,8 @@ def input_capacitances(folder, cell_names):
     lines = ["Input capacitance: `capacitance` is the charge over the swing (mean of both edges), and "
              f"`rise_capacitance` and `fall_capacitance` are the delay-matched values. Each of {drivers} drives "
              f"{copies} copies of the pin in every side state from ramps of {slews} ps, and the written value "
-             "balances the largest delay errors either way, each as a share of the gate-delay bound. For each "
+             "balances the largest delay errors either way, each as a share of 10 % of the delay (the path-arrival "
+             "bound) or 2 ps where that is larger (the gate-delay bound's floor). For each "
              "edge the two worst situations give their error, the delay into the real pins, the error in % of it "
              "and as a share of the bound, the driver, the copies, the ramp and the side state: first the one "
              "where OpenSTA is early, then the one where it is late.", "",
