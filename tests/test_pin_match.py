@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from numthreshwave import axes, cells, characterise, decks, metrics, report, spice, testbench
+from numthreshwave import cells, characterise, decks, metrics, report, spice, testbench
 
 KIT = "sky130A"
 
@@ -55,7 +55,7 @@ def test_errors_are_weighed_by_the_path_bound_with_the_gate_floor():
 
 
 def real_copies_circuit(setup_, cell, driver, copies, load):
-    """A driver of the matching into count real copies of inv_2 A, each output on the matching's load, and a lumped load."""
+    """A driver of the matching into count real copies of inv_2 A, their outputs open, and a lumped load."""
     fields = decks.common(cell, setup_.corner)
     lines = [fields["subckt"]] + ([driver.cell.subckt.text] if driver.cell.name != cell.name else [])
     lines += ["Vdd_src vdd 0 dc " + decks.number(setup_.vdd), "Vramp_with ramp_with 0 pwl(0 0 1 0)",
@@ -63,7 +63,6 @@ def real_copies_circuit(setup_, cell, driver, copies, load):
     lines.append(decks.instance_line("drv_pins", driver.cell, decks.driver_nodes(driver, "pins")))
     for copy in range(copies):
         lines.append(decks.instance_line(f"copy{copy}", cell, {"A": "pins", "Y": f"out{copy}"}))
-        lines.append(f"Cout{copy} out{copy} 0 {decks.number(axes.LOAD_BOTTOM)}")
     lines.append(decks.instance_line("drv_lump", driver.cell, decks.driver_nodes(driver, "lump")))
     lines.append(f"Clump lump 0 {decks.number(load)}")
     return (f"* {copies} real copies of {cell.name} A behind {driver.label}\n.lib \"{fields['models']}\" "
@@ -144,8 +143,12 @@ def test_copies_are_one_instance_and_a_current_source():
     setup_ = testbench.setup(KIT)
     cell = cells.load(KIT, "nand2_1")
     drivers = characterise.match_drivers(KIT)
-    circuit = decks.match_circuit(cell, drivers, "A", setup_.corner, [{"B": 1}], axes.LOAD_BOTTOM)
+    circuit = decks.match_circuit(cell, drivers, "A", setup_.corner, [{"B": 1}], characterise.MATCH_OUTPUT_LOAD)
     lines = circuit.splitlines()
+    assert not any(line.startswith("Cpins") for line in lines)
+    loaded = decks.match_circuit(cell, drivers, "A", setup_.corner, [{"B": 1}], 0.5e-15).splitlines()
+    assert "Cpins1_0_16_y pins1_0_16_y 0 5e-16" in loaded
+    assert sum(line.startswith("Cpins") for line in loaded) == len(drivers) * len(decks.MATCH_COPIES)
     assert "Fcopies_pins1_0_16 pins1_0_16 0 Vsense_pins1_0_16 15" in lines
     assert not any(line.startswith("Fcopies_pins1_0_1 ") for line in lines)
     assert sum(line.startswith("Xpins") for line in lines) == len(drivers) * len(decks.MATCH_COPIES)

@@ -220,6 +220,9 @@ def pin_capacitance(session, setup_, cell, arcs):
 # sense: an inv_2 gives the fastest edges, and nand2_1 and xor2_1 the slow edges of weak outputs.
 MATCH_DRIVERS = (("inv_2", "A", {}, False), ("nand2_1", "A", {"B": 1}, False), ("xor2_1", "B", {"A": 0}, True))
 MATCH_SLEWS = (5e-12, 20e-12, 300e-12, 1.5e-9)
+# each copy's outputs are left open, as those of a path's load pins are, since a receiver that
+# switches sooner draws its Miller charge sooner
+MATCH_OUTPUT_LOAD = 0.0
 # the latest stop after the ramp, since the circuit's autostop ends a run once every node has crossed
 MATCH_SETTLE = 6e-9
 MATCH_STEP = 2e-12
@@ -316,7 +319,7 @@ def matched_capacitance(setup_, cell, arcs, charge, netlist=None, order=("rise",
     """Delay-matched capacitance of each input per edge, over its drivers, side states, copies and ramps.
 
     Each driver of MATCH_DRIVERS (or of drivers, where given) drives 1, 2, 4, 8 and 16 copies of
-    the pin in each side state, at each ramp of MATCH_SLEWS, beside lumped loads around the pin's
+    the pin, their outputs open, in each side state, at each ramp of MATCH_SLEWS, beside lumped loads around the pin's
     charge-based capacitance, in a session of its own per pin. The written value per edge is the
     one whose largest delay errors either way are equal, each as a share of match_bound. Gives {pin: {edge: value}} and {pin: [row per situation]}, and adds the
     sessions' counts to stats where it is given.
@@ -334,7 +337,7 @@ def matched_capacitance(setup_, cell, arcs, charge, netlist=None, order=("rise",
             if not base > 0:
                 raise CharacteriseError(f"{cell.name} {pin}: no charge-based {edge} capacitance to match around")
             points += [(f"{edge}_{number}", edge, ramp, base) for number, ramp in enumerate(ramps[edge])]
-        circuit = decks.match_circuit(cell, drivers, pin, setup_.corner, states, axes.LOAD_BOTTOM,
+        circuit = decks.match_circuit(cell, drivers, pin, setup_.corner, states, MATCH_OUTPUT_LOAD,
                                       subckt_text=cell.subckt.text)
         commands, expect = decks.match_block(cell, pin, setup_.corner, drivers, states, points, testbench.RAMP_START,
                                              MATCH_SETTLE, MATCH_STEP)

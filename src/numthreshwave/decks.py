@@ -440,7 +440,7 @@ def driver_nodes(driver, output):
 
 def match_circuit(cell, drivers, pin, corner, states, output_load, copies=MATCH_COPIES, factors=MATCH_FACTORS,
                   subckt_text=None):
-    """The circuit of one input's delay matching, with each copy's outputs on output_load.
+    """The circuit of one input's delay matching, with each copy's outputs on output_load, or open at 0.
 
     drivers lists MatchDriver objects, and states the side states, each as {pin: 0 or 1}; every
     driver and state gets its own driver instances, copies and held side inputs.
@@ -472,8 +472,9 @@ def match_circuit(cell, drivers, pin, corner, states, output_load, copies=MATCH_
                 nodes[pin] = f"{node}_in"
                 nodes.update({output: f"{node}_{output.lower()}" for output in cell.outputs})
                 lines.append(instance_line(node, cell, nodes))
-                lines += [f"C{node}_{output.lower()} {node}_{output.lower()} 0 {number(output_load)}"
-                          for output in cell.outputs]
+                if output_load > 0:
+                    lines += [f"C{node}_{output.lower()} {node}_{output.lower()} 0 {number(output_load)}"
+                              for output in cell.outputs]
                 if count > 1:
                     lines.append(f"Fcopies_{node} {node} 0 Vsense_{node} {count - 1}")
 
