@@ -653,9 +653,12 @@ def characterise_part(kit_name, cell_name, part=0, parts=1, corner_name="tt", ne
                             "history": history, "runs": runs + len(pair_arcs), "solved": solved})
 
     # match the inputs' delays once the cell's session has closed, since a worker's sessions share its run folder
-    matching = {}
+    match_started, matching = time.time(), {}
     matched, match_details = (matched_capacitance(setup_, cell, arcs, caps, netlist, stats=matching) if arcs
                               else ({}, {}))
+    log(f"  {name}: delay matching of {len(matched)} inputs, {len(MATCH_SLEWS) * 2 * len(matched)} transients, "
+        f"{matching.get('sessions', 0)} sessions, {matching.get('cpu_seconds', 0.0):.1f} s of ngspice CPU, "
+        f"{time.time() - match_started:.1f} s")
 
     # measure the starting band of this part's arcs
     band_started, band_stats = time.time(), {}
