@@ -91,16 +91,16 @@ library (numthreshwave_sg13g2_and2_1_tt) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       capacitance : 0.00299984;
-      rise_capacitance : 0.00215333;
-      fall_capacitance : 0.00213781;
+      rise_capacitance : 0.00214841;
+      fall_capacitance : 0.00212203;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       capacitance : 0.00291747;
-      rise_capacitance : 0.00222322;
-      fall_capacitance : 0.00216629;
+      rise_capacitance : 0.00225519;
+      fall_capacitance : 0.00216017;
     }
     pin (X) {
       direction : output;

@@ -71,8 +71,8 @@ library (numthreshwave_sg13g2_buf_8_tt) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       capacitance : 0.00968846;
-      rise_capacitance : 0.00732896;
-      fall_capacitance : 0.00702019;
+      rise_capacitance : 0.00753003;
+      fall_capacitance : 0.0071565;
     }
     pin (X) {
       direction : output;

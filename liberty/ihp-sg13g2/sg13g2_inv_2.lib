@@ -71,8 +71,8 @@ library (numthreshwave_sg13g2_inv_2_tt) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       capacitance : 0.00671942;
-      rise_capacitance : 0.00513925;
-      fall_capacitance : 0.00497591;
+      rise_capacitance : 0.00536276;
+      fall_capacitance : 0.00530769;
     }
     pin (Y) {
       direction : output;

@@ -91,16 +91,16 @@ library (numthreshwave_sg13g2_nand2_1_tt) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       capacitance : 0.0037486;
-      rise_capacitance : 0.00272523;
-      fall_capacitance : 0.00265499;
+      rise_capacitance : 0.00274392;
+      fall_capacitance : 0.00265809;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       capacitance : 0.00365419;
-      rise_capacitance : 0.00279535;
-      fall_capacitance : 0.0026834;
+      rise_capacitance : 0.00288093;
+      fall_capacitance : 0.00267744;
     }
     pin (Y) {
       direction : output;

@@ -101,16 +101,16 @@ library (numthreshwave_sky130_fd_sc_hd__and2_4_tt) {
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       capacitance : 0.00205628;
-      rise_capacitance : 0.00188175;
-      fall_capacitance : 0.00164607;
+      rise_capacitance : 0.00193209;
+      fall_capacitance : 0.0016464;
     }
     pin (B) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       capacitance : 0.00200992;
-      rise_capacitance : 0.00192767;
-      fall_capacitance : 0.00165591;
+      rise_capacitance : 0.00198805;
+      fall_capacitance : 0.0016551;
     }
     pin (X) {
       direction : output;

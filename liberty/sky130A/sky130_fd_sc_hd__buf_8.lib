@@ -81,8 +81,8 @@ library (numthreshwave_sky130_fd_sc_hd__buf_8_tt) {
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       capacitance : 0.00616894;
-      rise_capacitance : 0.00575835;
-      fall_capacitance : 0.0049489;
+      rise_capacitance : 0.00621612;
+      fall_capacitance : 0.00495824;
     }
     pin (X) {
       direction : output;

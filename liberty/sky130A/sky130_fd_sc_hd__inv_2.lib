@@ -81,8 +81,8 @@ library (numthreshwave_sky130_fd_sc_hd__inv_2_tt) {
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       capacitance : 0.00411234;
-      rise_capacitance : 0.00393393;
-      fall_capacitance : 0.00329519;
+      rise_capacitance : 0.0042765;
+      fall_capacitance : 0.00329638;
     }
     pin (Y) {
       direction : output;

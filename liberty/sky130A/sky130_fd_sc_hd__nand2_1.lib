@@ -101,16 +101,16 @@ library (numthreshwave_sky130_fd_sc_hd__nand2_1_tt) {
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       capacitance : 0.00205628;
-      rise_capacitance : 0.00184175;
-      fall_capacitance : 0.00163789;
+      rise_capacitance : 0.00207176;
+      fall_capacitance : 0.00163287;
     }
     pin (B) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       capacitance : 0.00201007;
-      rise_capacitance : 0.00188699;
-      fall_capacitance : 0.00165118;
+      rise_capacitance : 0.00198243;
+      fall_capacitance : 0.0016499;
     }
     pin (Y) {
       direction : output;
