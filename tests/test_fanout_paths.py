@@ -162,6 +162,47 @@ def test_judge_counts_the_path_slews():
     print("  a path of two slews needs four runs, and three fail it")
 
 
+def reported_result(ends_by_run, gated=False):
+    """A sky130A_fanout_inv16 result whose ngspice end is 100 ps and OpenSTA's end is given per run."""
+    spec = copy.copy(paths.read_path(PATHS / "sky130A_fanout_inv16.toml"))
+    spec.gated = gated
+    spec.slews = (5e-12, 20e-12)
+    result = paths.PathResult(spec, paths.pin_names(spec))
+    for (slew, edge), end in ends_by_run:
+        result.reference[(slew, edge)] = paths.Arrivals("ngspice", [0.0, 0.0, 100e-12, 100e-12], [slew] * 4)
+        result.sources.setdefault(paths.DEFAULT_CALCULATOR, {})[(slew, edge)] = paths.Arrivals(
+            paths.DEFAULT_CALCULATOR, [0.0, 0.0, end, end], [slew] * 4)
+    return result
+
+
+RUNS = [((5e-12, "rise"), 104e-12), ((5e-12, "fall"), 89e-12), ((20e-12, "rise"), 97e-12), ((20e-12, "fall"), 101e-12)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_reported_path_gives_its_worst_error_in_either_order(order):
+    [row] = paths.reported([reported_result(RUNS[::order])], 10.0)
+    print(f"  order {order}: {row[:80]}")
+    assert row.startswith("| sky130A_fanout_inv16 | -11.00 % (input fall at 5 ps) | fails | a failing path")
+
+
+@pytest.mark.parametrize("end, state", [(90.1e-12, "holds"), (89.9e-12, "fails")])
+def test_reported_path_holds_or_fails_just_either_side_of_the_bound(end, state):
+    runs = [((5e-12, "rise"), 100e-12), ((5e-12, "fall"), end), ((20e-12, "rise"), 100e-12), ((20e-12, "fall"), 100e-12)]
+    [row] = paths.reported([reported_result(runs)], 10.0)
+    print(f"  {end * 1e12:g} ps against 100 ps: {state}")
+    assert f" | {state} | " in row
+
+
+def test_reported_path_with_a_missing_run_fails_and_gated_paths_are_left_out():
+    # leave out the run that misses, so that only the missing run fails the path
+    held = [RUNS[0], RUNS[2], RUNS[3]]
+    [row] = paths.reported([reported_result(held), reported_result(RUNS, gated=True)], 10.0)
+    print(f"  {row[:80]}")
+    assert " | fails | " in row and "+4.00 % (input rise at 5 ps)" in row
+    [row] = paths.reported([reported_result([])], 10.0)
+    assert row.startswith("| sky130A_fanout_inv16 | not run | fails |")
+
+
 # netlist and circuit
 
 def test_verilog_has_the_loads_and_their_ports():

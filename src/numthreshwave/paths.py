@@ -1009,6 +1009,27 @@ def judge(result, pct):
     return misses
 
 
+def reported(results, pct):
+    """Gives a row per path that is not gated: its worst end error under the default calculator, whether it
+    holds the bound, and its reason. A path with a run missing or unjudged fails."""
+    rows = []
+    for result in results:
+        if result.spec.gated:
+            continue
+        worst = None
+        for (slew, edge), reference in result.reference.items():
+            arrivals = result.sources.get(DEFAULT_CALCULATOR, {}).get((slew, edge))
+            if arrivals is None or len(arrivals.arrivals) != len(reference.arrivals):
+                continue
+            share = 100.0 * end_error(reference, arrivals) / reference.arrivals[-1]
+            if worst is None or abs(share) > abs(worst[0]):
+                worst = (share, edge, slew)
+        text = "not run" if worst is None else f"{worst[0]:+.2f} % (input {worst[1]} at {worst[2] * 1e12:g} ps)"
+        state = "fails" if judge(result, pct) or worst is None else "holds"
+        rows.append(f"| {result.spec.name} | {text} | {state} | {result.spec.reason} |")
+    return rows
+
+
 @dataclass
 class Verdict:
     passed: bool
@@ -1359,6 +1380,14 @@ def summary(kit_name, results, kit_verdict, pct, commit, library_path, tables_fo
         for slew, edge, first, again, _file in result.readback:
             lines.append(f"| {result.spec.name} | {slew * 1e12:g} | {edge} | {first * 1e12:.4f} | {again * 1e12:.4f} "
                          f"| {(again - first) * 1e12:+.4f} |")
+
+    # paths beside the gate
+    beside = reported(results, pct)
+    if beside:
+        lines += ["", "## Paths reported beside the gate", "",
+                  f"These paths are not gated. Each row gives the worst end error by OpenSTA with {DEFAULT_CALCULATOR} "
+                  f"over the path's runs, whether every run lies within {pct:g} % of ngspice, and the path's reason.", "",
+                  "| path | worst error | bound | reason |", "|---|---|---|---|"] + beside
 
     # merged slews
     merged = [row for result in results if not result.spec.gated for row in merge_rows(result, results)]

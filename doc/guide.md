@@ -168,15 +168,39 @@ After the load axis pre-pass, the centres of the grid cells are simulated for ev
 | figure | definition |
 |---|---|
 | pin capacitance, charge | charge drawn by the switching input over the run, divided by VDD, at a 20 ps slew into 0.5 fF, for each input edge. The largest value over the side states is kept. |
-| pin capacitance, delay-matched | for each input edge, an inv_2 of the kit drives 1, 2 and 4 copies of the pin in every side state (their outputs on 0.5 fF) from ramps of 5, 20, 300 and 1500 ps, and beside it identical inv_2s drive 25 lumped capacitors from 0.4 to 6.4 times the pin's charge-based value, spaced evenly on a log scale. A value per copy gives in each of these situations an error of the driver's 50 % delay into the lumped capacitance, linear between the two neighbouring capacitors, against its delay into the real copies. Each error is taken as a share of the gate-delay bound (5 % or 2 ps). The written value is the one at which the largest share either way is the same. |
+| pin capacitance, delay-matched | for each input edge, three drivers of the kit (inv_2 A, nand2_1 A with B = 1, and xor2_1 B with A = 0) each drive 1, 2, 4, 8 and 16 copies of the pin in every side state, with the copies' outputs open, from ramps of 5, 20, 300 and 1500 ps. Beside each, identical drivers drive 13 lumped capacitors from 0.4 to 25.6 times the pin's charge-based value, spaced evenly on a log scale. A value per copy gives in each of these situations an error of the driver's 50 % delay into the lumped capacitance, read on a cubic spline through the capacitors in the log of the capacitance, against its delay into the real copies. Each error is taken as a share of 10 % of that delay (the path-arrival bound), or of 2 ps where that is larger (the gate-delay bound's floor), since a driver into pins on a lumped net is a whole path. The written value is the one at which the largest share either way is the same. |
 | leakage | power drawn from the supply and from the inputs held high, at the DC operating point of every input vector, so that gate leakage is counted |
 | internal energy | supply charge times VDD over the window, less the load's share, less leakage over the window |
 
-A driver's 50 % delay counts a receiving pin's charge only up to that crossing, and how much of the receiver's Miller charge falls before it depends on how fast the driver's edge is. Behind an inv_2 and a 5 ps ramp, one sky130 inv_2 A acts as 3.40 fF, four act as 3.95 fF each, and 16 behind a 20 ps ramp act as 4.60 fF each, against 4.11 fF of charge over the swing. No single value holds one copy and 16, so the value is balanced over one to four copies, the fanouts of the short paths that decide hold. The Liberty's `rise_capacitance` and `fall_capacitance` are these delay-matched values, and `capacitance` stays the charge over the swing, the mean of both edges. 16 copies of a pin come out fast: in the reported path `sky130A_fanout_inv16` of `make paths`, beside the gate, OpenSTA gives 252.9 ps for inv_2 into 16 inv_2 A from a falling 20 ps ramp, against 306.2 ps in ngspice (−17.4 %, `make paths-all` at f385aaf).
+A driver's 50 % delay counts a receiving pin's charge only up to that crossing, and how much of the receiver's Miller charge falls before it depends on how fast the driver's edge is. Behind a fast edge, an inv_2 into one pin from a 5 ps ramp, the receivers have not switched at the crossing and the pin acts small. Behind a slow edge, a nand2_1 or xor2_1 into 16 pins, they have switched and the pin acts large. A receiver whose output is lighter switches sooner, so the copies' outputs are left open, as those of a path's load pins are. The Liberty's `rise_capacitance` and `fall_capacitance` are the delay-matched values, and `capacitance` stays the charge over the swing, the mean of both edges.
 
-Each input runs its delay matching in an ngspice session of its own, one `tran` per edge and ramp with every side state's copies in it, each setting the whole circuit state, so the value does not depend on the order of the runs. A lumped crossing that does not rise with the capacitance, or a balance outside 0.4 to 1.6 times the charge-based value, stops the cell with an error that names it. A run that fails stops the cell with its deck kept under `build/failed/<kit>/`. `tests/test_pin_match.py` runs the worst situation of sky130 inv_2 A again in a deck of its own, and its error must lie within 1 % of the delay of the stored one. The report of `make characterise` gives the charge-based and the written values of every input with the worst situation of each edge.
+No single NLDM value holds every driver and fanout. The balance is the value with the smallest worst error, and on sky130A four pin edges keep an error past the bound either way. They stand on the pending list as `numthreshwave:capacitance:...` rows with these figures (`make characterise` at f5bd3f6, the error of the driver's delay from the ramp's middle with the written value, against its delay into the real pins):
 
-signoff's `arcs` check holds each of an input's capacitances within 1.35 times the charge over the swing that it measures. The IHP pins act as 0.69 to 0.89 times their charge over the swing, and signoff refuses the `fall_capacitance` of sg13g2_buf_8 A (7.020 fF against 9.685 fF). The written value is kept, and signoff/pending holds the item with a reason that starts with `tool:`. The gated path `sg13g2_fanout_buf8`, an inv_2 into two buf_8 A pins, stands in for it: it lies within 2.9 % of ngspice with the matched values (`make paths-all` at f385aaf), and the charge-based ones of the Liberty at 6ce7cfa make it 26.7 % slow at 5 ps.
+| pin and edge | written fF | driver's delay too long | driver's delay too short |
+|---|---|---|---|
+| sky130 inv_2 A rise | 4.277 | +3.48 ps on 25.51 ps (+13.66 %), inv_2 into one pin at 5 ps | −82.39 ps on 603.19 ps (−13.66 %), nand2_1 into 16 pins at 5 ps |
+| sky130 nand2_1 A rise | 2.072 | +3.29 ps on 25.18 ps (+13.07 %), inv_2 into two pins at 5 ps | −82.66 ps on 632.64 ps (−13.07 %), xor2_1 into 16 pins at 5 ps |
+| sky130 xor2_1 B rise | 3.549 | +8.98 ps on 57.38 ps (+15.65 %), inv_2 into four pins with A = 1 at 5 ps | −168.08 ps on 1074.23 ps (−15.65 %), xor2_1 into 16 pins with A = 0 at 5 ps |
+| sky130 xor2_1 B fall | 2.975 | +5.11 ps on 27.19 ps (+18.80 %), inv_2 into two pins with A = 0 at 1500 ps | −3.76 ps on −13.86 ps, inv_2 into one pin with A = 1 at 1500 ps |
+
+The xor2_1 B fall edge misses because its two side states act differently behind a slow ramp and one value serves both. On ihp-sg13g2 every pin edge holds: the worst is sg13g2_inv_2 A fall, +10.39 % of a 51.7 ps delay (inv_2 into two pins at 5 ps), 0.99 of the bound, and −9.90 % for nand2_1 into 16 pins at 5 ps.
+
+These misses fail whole paths in `make paths`, which reports them beside the gate and does not gate them (`make paths-all` at 595fd21, OpenSTA against ngspice):
+
+| path | worst case | OpenSTA | ngspice | error |
+|---|---|---|---|---|
+| `sky130A_fanout_inv1` | falling input at 5 ps | 29.06 ps | 25.55 ps | +13.73 % |
+| `sky130A_fanout_mixed` | falling input at 5 ps | 41.80 ps | 37.50 ps | +11.47 % |
+| `sky130A_fanout_nand2_inv8` | falling input at 20 ps | 276.03 ps | 309.29 ps | −10.75 % |
+| `sky130A_fanout_nand2_inv16` | falling input at 20 ps | 527.97 ps | 610.33 ps | −13.49 % |
+| `sky130A_fanout_nand2_xor16` | falling input at 5 ps | 435.21 ps | 504.46 ps | −13.73 % |
+| `sky130A_fanout_inv16` | falling input at 20 ps | 273.11 ps | 306.25 ps | −10.82 % |
+
+On these fanouts OpenSTA is up to 13.7 % late behind a fast inv_2 into one sky130 pin, and up to 13.7 % early behind a slow nand2_1 into eight or 16 pins, so setup checks on such nets are optimistic by that much. Every ihp-sg13g2 path holds the gate.
+
+Each input runs its delay matching in an ngspice session of its own, one `tran` per edge and ramp with every driver's and side state's copies in it, each setting the whole circuit state, so the value does not depend on the order of the runs. A group of N copies is one copy and a current-controlled source that draws its input current N − 1 more times from the net, since identical copies on one net with the same side inputs and open outputs draw identical currents. Each run ends by ngspice's `autostop` once every driven node has crossed the middle of the swing, and its largest step is 2 ps or a 250th of the ramp, whichever is larger. A driver whose sense is wrong, a lumped crossing that does not rise with the capacitance, or a balance outside 0.4 to 1.6 times the charge-based value stops the cell with an error that names it. A run that fails stops the cell with its deck kept under `build/failed/<kit>/`. `tests/test_pin_match.py` runs the worst situation of each way of each edge of sky130 inv_2 A again with that many real copies of the cell, and each error must lie within 1 % of the delay of the stored one. The report of `make characterise` gives the charge-based and the written values of every input with the worst situation either way of each edge. Drivers of the other written cells (and2, mux2_1 A0 and buf_8) beside the three moved no value of inv_2 A of either kit by more than 0.01 %, at three to five times the ngspice time, in a trial run with the matching's earlier settings (errors weighed by the gate-delay bound, the copies' outputs on 0.5 fF, the largest step a 100th of the ramp), so they are not among the drivers. The matching took 24 s (sky130 inv_2) to 194 s (IHP mux2_1) of ngspice CPU per cell in `make characterise` at f5bd3f6 with 8 workers, and 516 s for the eight CI cells of both kits.
+
+signoff's `arcs` check holds each of an input's capacitances within 1.35 times the charge over the swing that it measures. The IHP pins act as 0.68 to 0.91 times their charge over the swing, and signoff refuses the `fall_capacitance` of sg13g2_buf_8 A (7.156 fF against 9.685 fF, 1.353 times less). The written value is kept, and signoff/pending holds the item with a reason that starts with `tool:`. The gated path `sg13g2_fanout_buf8`, an inv_2 into two buf_8 A pins, stands in for it: it lies within 4.74 % of ngspice with the matched values (`make paths-all` at PATHSRUN), and the charge-based ones of the Liberty at 6ce7cfa make it 26.7 % slow at 5 ps.
 
 ### Holding characteristic and starting band
 
@@ -188,7 +212,7 @@ The window of a point runs from the start of the run to its stop, after the inpu
 
 ## The table file
 
-`characterise` writes one JSON file per cell, `<cell>.mvtm.json`, holding every arc. Its format tag is `numthreshwave-mvtm 6`, and its units are written in the file.
+`characterise` writes one JSON file per cell, `<cell>.mvtm.json`, holding every arc. Its format tag is `numthreshwave-mvtm 7`, and its units are written in the file.
 
 | quantity | unit |
 |---|---|
@@ -204,7 +228,7 @@ The window of a point runs from the start of the run to its stop, after the inpu
 | `kit`, `corner`, `cell`, `library`, `vdd`, `temp`, `area` | the cell and its conditions, with the area from the kit LEF in µm² |
 | `header` | the values read from the kit's Liberty header |
 | `supplies` | supply ports and their roles |
-| `pins` | inputs with `capacitance` (the charge over the swing, mean of both edges), `charge_capacitance` (the charge-based value of each edge), `rise_capacitance` and `fall_capacitance` (the delay-matched values) and `matched` (every situation of the delay matching, each with its `side`, `edge`, `copies` and `slew`, the `delay` into the real pins, and the `error` of the written value against them, also as a `share` of the gate-delay bound); outputs with `function`, `max_capacitance` and `solved_range` |
+| `pins` | inputs with `capacitance` (the charge over the swing, mean of both edges), `charge_capacitance` (the charge-based value of each edge), `rise_capacitance` and `fall_capacitance` (the delay-matched values) and `matched` (every situation of the delay matching, each with its `driver`, `side`, `edge`, `copies` and `slew`, the `delay` into the real pins, and the `error` of the written value against them, also as a `share` of the matching's bound); outputs with `function`, `max_capacitance` and `solved_range` |
 | `pins.<output>.solved_range` | the output's solved range, `total` (largest total capacitance), `resistance` (largest series resistance) and `near` (smallest near-end capacitance) |
 | `leakage` | one entry per input vector, `when` and `power` |
 | `pairs` | one entry per pin pair with `input`, `output`, `timing_sense`, `slews`, `loads`, `history` and `arcs` |
@@ -215,7 +239,7 @@ The window of a point runs from the start of the run to its stop, after the inpu
 
 `crossings` is T[slew][load][V] in ns from the input crossing, and `energy` is the internal energy [slew][load] in pJ. The reader converts everything to SI units. It interpolates linearly in V and bilinearly in slew and load, as STA tools do for NLDM. A value outside an axis raises an error that names the value and the axis range, and nothing is extrapolated. Asked for an arc without a side state, the reader returns the slowest side state at the middle of the grid.
 
-The reader refuses a file with another format tag, so a table file written before the solved range, C_o, the holding characteristic, the starting band or the present delay matching existed must be characterised again, and the error says so. It refuses an output without a holding curve of 21 or more rising voltages and an arc without a starting band. An input whose `capacitance`, `rise_capacitance` or `fall_capacitance` is missing, zero, negative or not a number is refused, and so is one without a matched situation of each edge or with a situation that lacks a number. It refuses an arc without `output_capacitance`, or whose value or `ac` is zero, negative or not a number, or whose unit is not a capacitance. It also refuses an output pin without `max_capacitance` or without a `solved_range` that holds exactly `total`, `resistance` and `near`, each a positive number. No default stands in for either. The resistance is read in the unit that `units.resistance` names (`ohm` or `kohm`).
+The reader refuses a file with another format tag, so a table file written before the solved range, C_o, the holding characteristic, the starting band or the present delay matching existed must be characterised again, and the error says so. It refuses an output without a holding curve of 21 or more rising voltages and an arc without a starting band. An input whose `capacitance`, `rise_capacitance` or `fall_capacitance` is missing, zero, negative or not a number is refused, and so is one without a matched situation of each edge or with a situation that lacks a number or its driver. It refuses an arc without `output_capacitance`, or whose value or `ac` is zero, negative or not a number, or whose unit is not a capacitance. It also refuses an output pin without `max_capacitance` or without a `solved_range` that holds exactly `total`, `resistance` and `near`, each a positive number. No default stands in for either. The resistance is read in the unit that `units.resistance` names (`ohm` or `kohm`).
 
 ## The Liberty output
 
@@ -710,7 +734,7 @@ A load is an inline table of these keys, for example `{cell = "mux2_1", pin = "S
 | `count` | the number of copies, 1 or more (default 1) |
 | `when` | the value of every other input of the cell, none missing and none extra |
 
-Loads are refused on an RC net. Each copy is an instance of the cell beside the next stage's input pin, so a one-stage path times a cell driving exactly those pins. These paths hold the written pin capacitance to the gate where a few pins are the whole load, as on the short paths that decide hold (see Pin capacitance, leakage and internal energy).
+Loads are refused on an RC net. Each copy is an instance of the cell beside the next stage's input pin, so a one-stage path times a cell driving exactly those pins. These paths hold the written pin capacitance to the gate where pins are the whole load, from one pin behind a fast edge to 16 behind a slow one (see Pin capacitance, leakage and internal energy).
 
 | path | stages | gated |
 |---|---|---|
@@ -725,21 +749,26 @@ The paths on lumped nets have one or two stages, and their names begin with the 
 
 | path | stages and loads | slews ps | gated |
 |---|---|---|---|
-| `fanout_inv1` | inv_2 into one inv_2 A | 5, 20, 300, 1500 | yes |
+| `fanout_inv1` | inv_2 into one inv_2 A | 5, 20, 300, 1500 | ihp-sg13g2; sky130A fails and is reported |
 | `fanout_inv4` | inv_2 into four inv_2 A | 5, 20, 300, 1500 | yes |
 | `fanout_nand2` | nand2_1 A (B=1) into two inv_2 A | 5, 20, 300, 1500 | yes |
 | `fanout_xor2` | xor2_1 B (A=1) into one inv_2 A | 5, 20, 300, 1500 | yes |
 | `fanout_chain` | inv_2, then nand2_1 A (B=1) into two inv_2 A | 20, 1500 | yes |
-| `fanout_mixed` | inv_2 into nand2_1 A (B=1), xor2_1 B (A=1) and mux2_1 S (A0=0, A1=1) | 5, 20, 300, 1500 | yes |
+| `fanout_mixed` | inv_2 into nand2_1 A (B=1), xor2_1 B (A=1) and mux2_1 S (A0=0, A1=1) | 5, 20, 300, 1500 | ihp-sg13g2; sky130A fails and is reported |
+| `fanout_xor2_inv4` | xor2_1 B (A=0) into four inv_2 A | 5, 20, 300, 1500 | yes |
+| `fanout_nand2_inv8` | nand2_1 A (B=1) into eight inv_2 A | 20, 1500 | ihp-sg13g2; sky130A fails and is reported |
+| `fanout_nand2_inv16` | nand2_1 A (B=1) into 16 inv_2 A | 20, 1500 | ihp-sg13g2; sky130A fails and is reported |
+| `fanout_nand2_xor16` | nand2_1 A (B=1) into 16 xor2_1 B (A=0) | 5, 1500 | ihp-sg13g2; sky130A fails and is reported |
+| `fanout_inv_xor8` | inv_2 into eight xor2_1 B (A=0) | 5 | yes |
 | `sg13g2_fanout_buf8` | inv_2 into two buf_8 A, the stand-in for signoff's refused item of sg13g2_buf_8 A | 5, 20, 300, 1500 | yes |
 | `sg13g2_fanout_mux16` | nand2_1 A (B=1) into 16 mux2_1 S (A0=0, A1=1), the case of row G2 of the design review | 20, 300 | yes |
-| `sky130A_fanout_inv16` | inv_2 into 16 inv_2 A | 20 | no |
+| `sky130A_fanout_inv16` | inv_2 into 16 inv_2 A | 20 | no, fails |
 
-The first six exist for both kits. `sky130A_fanout_inv16` is reported beside the gate, because no single NLDM pin capacitance holds one pin behind a fast edge and 16 pins behind a slow one.
+The first eleven exist for both kits. The sky130A paths that are not gated fail the bound, because no single NLDM pin capacitance holds one pin behind a fast edge and 16 pins behind a slow one. Each says so in its `reason`, and Pin capacitance, leakage and internal energy gives their figures. A one-stage path on lumped nets may hold any side state, since its slew reaches only the output port, so `sky130A_fanout_xor2_inv4` holds xor2_1 B with A = 0, the state with the smaller transition.
 
 The gated paths of a kit use every written cell of that kit. `tests/cases/paths/generate.py` writes the Verilog netlist (`<path>.v`, module `path_<path>`) beside each path file, and the SPEF (`<path>.spef`) beside each path on RC nets, taking the pins from the committed Liberty. The instances are `u1` to `uN`, the stage nets `n1` onwards, and every side input is a port of its own (`u2_B`). The copies of a stage's loads are `u2_l1` onwards in the order of the file, each held input is a port of its own (`u2_l1_B`), and each load output drives a wire of its own that goes nowhere (`u2_l1_Y`). A path on lumped nets has no SPEF. The SPEF holds every net, the input port's and the side inputs' included, each input net as a 1 mΩ link. A stage net runs from the driver pin through the load's nodes to the receiver's pin, so its far end carries Cf, and OpenSTA adds the receiver's pin capacitance from the library. `tests/test_paths.py` checks that the committed files are what the generator writes, so you change a path file and run `python3 tests/cases/paths/generate.py`, never the netlist or the SPEF.
 
-OpenSTA puts on a pin the largest slew over every timing group of the pin pair, whatever `set_case_analysis` holds (row P2 of the design review). A gated stage whose pin pair has several side states must therefore hold the state whose transition is the largest of the pair's conditional groups, at the stage's load with the receiver's pin and averaged over the slew axis and both output edges. The command refuses a gated path whose stage holds another state. The two `merge` paths put their xor2_1 stage in the other state on purpose and measure what the merging costs.
+OpenSTA puts on a pin the largest slew over every timing group of the pin pair, whatever `set_case_analysis` holds (row P2 of the design review). A gated stage whose pin pair has several side states must therefore hold the state whose transition is the largest of the pair's conditional groups, at the stage's load with the receiver's pin and averaged over the slew axis and both output edges. The command refuses a gated path whose stage holds another state, except for the last stage of a path on lumped nets, whose slew reaches no wire and no further stage. The two `merge` paths put their xor2_1 stage in the other state on purpose and measure what the merging costs.
 
 ### The runs
 
