@@ -136,7 +136,8 @@ def input_capacitances(folder, cell_names):
                                            else "") for name, pin, side, _positive in characterise.MATCH_DRIVERS)
     lines = ["Input capacitance: `capacitance` is the charge over the swing (mean of both edges), and "
              f"`rise_capacitance` and `fall_capacitance` are the delay-matched values. Each of {drivers} drives "
-             f"{copies} copies of the pin in every side state from ramps of {slews} ps, and the written value "
+             f"{copies} copies of the pin in every side state, with the copies' outputs open, from ramps of {slews} ps, "
+             "and the written value "
              "balances the largest delay errors either way, each as a share of 10 % of the delay (the path-arrival "
              "bound) or 2 ps where that is larger (the gate-delay bound's floor). For each "
              "edge the two worst situations give their error, the delay into the real pins, the error in % of it "
