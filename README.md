@@ -13,7 +13,7 @@ make check
 
 `make characterise` installs the project into `.venv` and characterises every cell of the specification for both kits (`ALL_CELLS_sky130A` and `ALL_CELLS_ihp-sg13g2` in the Makefile: inv_2, nand2_1, xor2_1, and2, mux2_1 and buf_8, where the and2 is and2_4 on sky130A and and2_1 on ihp-sg13g2). It writes into `build/lib/<kit>/` a table file `<cell>.mvtm.json` and a Liberty file `<cell>.lib` for each cell, one `characterise.csv` with the grid sizes, session and block counts, and times, and the library file of the kit, which joins the cell files under one header and is named as the kit's own file of the corner (`sky130_fd_sc_hd__tt_025C_1v80.lib`, `sg13g2_stdcell_typ_1p20V_25C.lib`). Each table file also holds the output capacitance C_o of every arc, which the characterisation fits on six RC load points of its own for the table current source, and each input's capacitance twice: as the charge over the swing, written as Liberty's `capacitance`, and delay-matched, the value per pin whose lumped load gives the smallest worst error of the 50 % delay of an inv_2, a nand2_1 and an xor2_1 of the kit into 1 to 16 copies of the pin, written as `rise_capacitance` and `fall_capacitance`. No single value holds every driver and fanout, and four sky130A pin edges miss the path bound either way; the user guide lists them with their figures and the short paths that they fail. A pin pair whose side states have both senses (xor2_1 A and B, mux2_1 S) gets an unconditional `positive_unate` and `negative_unate` group, each with the slowest state of that sense, and no `non_unate` group. Each cell's arcs run in one ngspice session, so the device models are loaded once for them, and the delay matching of each input and the calibration of C_o take small sessions of their own.
 
-`make check` is the test command, and `.ci/run` calls it. It installs, empties the ngspice cache and characterises the fixed list of CI cells (`CI_CELLS` in the Makefile: inv_2, nand2_1, xor2_1 and buf_8 of each kit), runs pytest in two processes side by side, runs the accuracy gates of MVTM and of the table current source on the CI cells (`make sweep`), plays the table current source back in ngspice as an XSPICE `table2D` source on nand2_1 of both kits against the project's solve (`make playback`), times the CI cells on the committed SPEF nets in OpenSTA beside the drive methods after reading every net file back (`make sta-peer`), joins the rebuilt and the committed cells into each kit's library file and maps a 4-bit ripple-carry adder and an 8-bit parity tree onto it in Yosys, proves each mapped netlist equal to its design and times its longest path in OpenSTA (`make mapping`), times whole paths of five or more cells on RC nets, and short paths on lumped nets into real input pins, in OpenSTA against one ngspice run of each path, with OpenSTA's arrival at each gated path's end within 10 % of ngspice, and reads each path's SDF back (`make paths`), checks the form, reasons and keys of the pending list (`signoff/pending`), runs both signoff configurations and prints the pending list at the end. CI rebuilds only the CI cells, to keep CI within the project's budget of 30 minutes on 2 idle cores from an empty cache. The last measured clean-clone run, at d93821e, took 22.3 min on 2 cores of an otherwise idle host (install 33 s, characterise-ci 771 s, test 156 s, sweep 68 s, playback 7 s, sta-peer 32 s, mapping 4 s, paths 59 s, signoff 207 s). The run at 6ce7cfa took 42.8 min (characterise-ci 1685 s, test 254 s, sweep 116 s, signoff 328 s) on a host that ran the same sweep 1.7 times slower, and scaled by the sweep the run at d93821e would take about 38 min there. Because the budget is met only on the faster host, the row `numthreshwave:budget:ci_time` stands on the pending list. The other cells are built by `make characterise`, and their Liberty is committed under `liberty/<kit>/` with the report of that run. Each signoff configuration reads the rebuilt CI cells from `build/lib/<kit>/` and the other cells from `liberty/<kit>/`, so signoff simulates every cell on every run, and compares each rebuilt cell with its committed sample.
+`make check` is the test command, and `.ci/run` calls it. It installs, empties the ngspice cache and characterises the fixed list of CI cells (`CI_CELLS` in the Makefile: inv_2, nand2_1, xor2_1 and buf_8 of each kit), runs pytest in two processes side by side, runs the accuracy gates of MVTM and of the table current source on the CI cells (`make sweep`), plays the table current source back in ngspice as an XSPICE `table2D` source on nand2_1 of both kits against the project's solve (`make playback`), times the CI cells on the committed SPEF nets in OpenSTA beside the drive methods after reading every net file back (`make sta-peer`), joins the rebuilt and the committed cells into each kit's library file and maps a 4-bit ripple-carry adder and an 8-bit parity tree onto it in Yosys, proves each mapped netlist equal to its design and times its longest path in OpenSTA (`make mapping`), times whole paths of five or more cells on RC nets, and short paths on lumped nets into real input pins, in OpenSTA against one ngspice run of each path, with OpenSTA's arrival at each gated path's end within 10 % of ngspice, and reads each path's SDF back (`make paths`), checks the form, reasons and keys of the pending list (`signoff/pending`), runs both signoff configurations and prints the pending list at the end. CI rebuilds only the CI cells, to keep CI within the project's budget of 30 minutes on 2 idle cores from an empty cache. The last measured clean-clone run, at 7df180c, took 34.3 min on 2 cores of an otherwise idle host (install 48 s, characterise-ci 1158 s, of it 495 s of ngspice CPU for the delay matching, test 239 s, sweep 86 s, playback 11 s, sta-peer 41 s, mapping 6 s, paths 149 s, signoff 311 s). That host ran the unchanged sweep in 86 s. The run at cb4f292 took 19.8 min on a host that ran it in 54 s, and the run at 6ce7cfa 42.8 min on one that took 116 s, so scaled by the sweep the run at 7df180c would take about 22 min on the first and 46 min on the second. Because the budget is met only on the fastest of these hosts, the row `numthreshwave:budget:ci_time` stands on the pending list. The other cells are built by `make characterise`, and their Liberty is committed under `liberty/<kit>/` with the report of that run. Each signoff configuration reads the rebuilt CI cells from `build/lib/<kit>/` and the other cells from `liberty/<kit>/`, so signoff simulates every cell on every run, and compares each rebuilt cell with its committed sample.
 
 ### What the machine needs
 

@@ -198,7 +198,7 @@ These misses fail whole paths in `make paths`, which reports them beside the gat
 
 On these fanouts OpenSTA is up to 13.7 % late behind a fast inv_2 into one sky130 pin, and up to 13.7 % early behind a slow nand2_1 into eight or 16 pins, so setup checks on such nets are optimistic by that much. Every ihp-sg13g2 path holds the gate.
 
-Each input runs its delay matching in an ngspice session of its own, one `tran` per edge and ramp with every driver's and side state's copies in it, each setting the whole circuit state, so the value does not depend on the order of the runs. A group of N copies is one copy and a current-controlled source that draws its input current N − 1 more times from the net, since identical copies on one net with the same side inputs and open outputs draw identical currents. Each run ends by ngspice's `autostop` once every driven node has crossed the middle of the swing, and its largest step is 2 ps or a 250th of the ramp, whichever is larger. A driver whose sense is wrong, a lumped crossing that does not rise with the capacitance, or a balance outside 0.4 to 1.6 times the charge-based value stops the cell with an error that names it. A run that fails stops the cell with its deck kept under `build/failed/<kit>/`. `tests/test_pin_match.py` runs the worst situation of each way of each edge of sky130 inv_2 A again with that many real copies of the cell, and each error must lie within 1 % of the delay of the stored one. The report of `make characterise` gives the charge-based and the written values of every input with the worst situation either way of each edge. Drivers of the other written cells (and2, mux2_1 A0 and buf_8) beside the three moved no value of inv_2 A of either kit by more than 0.01 %, at three to five times the ngspice time, in a trial run with the matching's earlier settings (errors weighed by the gate-delay bound, the copies' outputs on 0.5 fF, the largest step a 100th of the ramp), so they are not among the drivers. The matching took 24 s (sky130 inv_2) to 194 s (IHP mux2_1) of ngspice CPU per cell in `make characterise` at f5bd3f6 with 8 workers, and 516 s for the eight CI cells of both kits.
+Each input runs its delay matching in an ngspice session of its own, one `tran` per edge and ramp with every driver's and side state's copies in it, each setting the whole circuit state, so the value does not depend on the order of the runs. A group of N copies is one copy and a current-controlled source that draws its input current N − 1 more times from the net, since identical copies on one net with the same side inputs and open outputs draw identical currents. Each run ends by ngspice's `autostop` once every driven node has crossed the middle of the swing, and its largest step is 2 ps or a 250th of the ramp, whichever is larger. A driver whose sense is wrong, a lumped crossing that does not rise with the capacitance, or a balance outside 0.4 to 1.6 times the charge-based value stops the cell with an error that names it. A run that fails stops the cell with its deck kept under `build/failed/<kit>/`. `tests/test_pin_match.py` runs the worst situation of each way of each edge of sky130 inv_2 A again with that many real copies of the cell, and each error must lie within 1 % of the delay of the stored one. The report of `make characterise` gives the charge-based and the written values of every input with the worst situation either way of each edge. The matching took 24 s (sky130 inv_2) to 194 s (IHP mux2_1) of ngspice CPU per cell in `make characterise` at f5bd3f6 with 8 workers, and 517 s for the eight CI cells of both kits.
 
 signoff's `arcs` check holds each of an input's capacitances within 1.35 times the charge over the swing that it measures. The IHP pins act as 0.68 to 0.91 times their charge over the swing, and signoff refuses the `fall_capacitance` of sg13g2_buf_8 A (7.156 fF against 9.685 fF, 1.353 times less). The written value is kept, and signoff/pending holds the item with a reason that starts with `tool:`. The gated path `sg13g2_fanout_buf8`, an inv_2 into two buf_8 A pins, stands in for it: it lies within 4.74 % of ngspice with the matched values (`make paths-all` at 4f17d7f), and the charge-based ones of the Liberty at 6ce7cfa make it 26.7 % slow at 5 ps.
 
