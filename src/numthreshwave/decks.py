@@ -430,6 +430,14 @@ def pins_node(driver, state, copies):
     return f"pins{driver}_{state}_{copies}"
 
 
+def match_nodes(drivers, states, copies, factors):
+    """Every node that one input's delay matching measures: each driver's groups of copies in each state, then
+    each driver's lumped loads."""
+    nodes = [pins_node(number_, state, count) for number_ in range(len(drivers)) for state in range(len(states))
+             for count in copies]
+    return nodes + [match_node(number_, index) for number_ in range(len(drivers)) for index in range(len(factors))]
+
+
 def driver_nodes(driver, output):
     """A matching driver's nodes: its input on the ramp that makes its output move with the pin, side inputs on the rails."""
     nodes = {pin: ("vdd" if value else "0") for pin, value in driver.side}
@@ -486,10 +494,8 @@ def match_circuit(cell, drivers, pin, corner, states, output_load, copies=MATCH_
             branches.append(instance_line(f"drv{number_}_{index}", driver.cell, driver_nodes(driver, node)))
             branches.append(f"Clump{number_}_{index} {node} 0 1f")
     # stop each run once every driven node has crossed the middle of the swing
-    nodes = [pins_node(number_, state, count) for number_ in range(len(drivers)) for state in range(len(states))
-             for count in copies]
-    nodes += [match_node(number_, index) for number_ in range(len(drivers)) for index in range(len(factors))]
-    stops = [f".meas tran stop_{node} when v({node})={number(corner.vdd / 2)} cross=1" for node in nodes]
+    stops = [f".meas tran stop_{node} when v({node})={number(corner.vdd / 2)} cross=1"
+             for node in match_nodes(drivers, states, copies, factors)]
     fields.update(pin=pin, drivers=", ".join(driver.label for driver in drivers),
                   count="/".join(str(count) for count in copies), subckts="\n".join(subckts),
                   side_sources="\n".join(sides), copies="\n".join(lines), branches="\n".join(branches),
@@ -526,16 +532,9 @@ def match_block(cell, pin, corner, drivers, states, points, start, settle, tmax,
         # run and measure each 50 % crossing
         step = max(tmax, ramp / 250)
         commands.append(f"tran {number(step)} {number(start + ramp + settle)} 0 {number(step)}")
-        for number_ in range(len(drivers)):
-            for state in range(len(states)):
-                for count in copies:
-                    node = pins_node(number_, state, count)
-                    commands.append(f"meas tran {name}_{node} when v({node})={level} {edge}=1")
-                    expect.append(f"{name}_{node}")
-            for index in range(len(factors)):
-                node = match_node(number_, index)
-                commands.append(f"meas tran {name}_{node} when v({node})={level} {edge}=1")
-                expect.append(f"{name}_{node}")
+        for node in match_nodes(drivers, states, copies, factors):
+            commands.append(f"meas tran {name}_{node} when v({node})={level} {edge}=1")
+            expect.append(f"{name}_{node}")
         commands.append("destroy all")
     return "\n".join(commands), expect
 

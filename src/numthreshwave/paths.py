@@ -1009,6 +1009,20 @@ def judge(result, pct):
     return misses
 
 
+def worst_end_error(result):
+    """Gives the largest end error in % by OpenSTA under the default calculator over a path's runs, with its
+    (slew, edge), or None where no run can be compared."""
+    worst = None
+    for key, reference in result.reference.items():
+        arrivals = result.sources.get(DEFAULT_CALCULATOR, {}).get(key)
+        if arrivals is None or len(arrivals.arrivals) != len(reference.arrivals):
+            continue
+        share = 100.0 * end_error(reference, arrivals) / reference.arrivals[-1]
+        if worst is None or abs(share) > abs(worst[0]):
+            worst = (share, key)
+    return worst
+
+
 def reported(results, pct):
     """Gives a row per path that is not gated: its worst end error under the default calculator, whether it
     holds the bound, and its reason. A path with a run missing or unjudged fails."""
@@ -1016,15 +1030,8 @@ def reported(results, pct):
     for result in results:
         if result.spec.gated:
             continue
-        worst = None
-        for (slew, edge), reference in result.reference.items():
-            arrivals = result.sources.get(DEFAULT_CALCULATOR, {}).get((slew, edge))
-            if arrivals is None or len(arrivals.arrivals) != len(reference.arrivals):
-                continue
-            share = 100.0 * end_error(reference, arrivals) / reference.arrivals[-1]
-            if worst is None or abs(share) > abs(worst[0]):
-                worst = (share, edge, slew)
-        text = "not run" if worst is None else f"{worst[0]:+.2f} % (input {worst[1]} at {worst[2] * 1e12:g} ps)"
+        worst = worst_end_error(result)
+        text = "not run" if worst is None else f"{worst[0]:+.2f} % (input {worst[1][1]} at {worst[1][0] * 1e12:g} ps)"
         state = "fails" if judge(result, pct) or worst is None else "holds"
         rows.append(f"| {result.spec.name} | {text} | {state} | {result.spec.reason} |")
     return rows
@@ -1049,13 +1056,9 @@ def verdict(results, pct):
             continue
         gated += 1
         misses += judge(result, pct)
-        for key, reference in result.reference.items():
-            arrivals = result.sources.get(DEFAULT_CALCULATOR, {}).get(key)
-            if arrivals is None or len(arrivals.arrivals) != len(reference.arrivals):
-                continue
-            share = 100.0 * end_error(reference, arrivals) / reference.arrivals[-1]
-            if worst is None or abs(share) > abs(worst[0]):
-                worst = (share, result.spec.name, key)
+        own = worst_end_error(result)
+        if own is not None and (worst is None or abs(own[0]) > abs(worst[0])):
+            worst = (own[0], result.spec.name, own[1])
     if gated == 0:
         failures.append("no gated path was timed")
     return Verdict(not misses and not failures, gated, misses, failures, worst)
