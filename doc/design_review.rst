@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the architecture found seven faults (rows 1 to 7), a second review added three cases (rows S1 to S3), and the review of the change to one ngspice session per cell found six faults (rows R1 to R6). Rows D1 and D2 are faults found while the MVTM solve, the ngspice reference and the drive command were built, and rows D3 to D5 while the remaining cells were characterised (issue 4). Rows D6 and D7 are defects found by running the written library as a user would, and rows M2 and M4 are two findings of the review of the driver methods and the load range. All four are fixed by the load range work (issue 15). Rows M1, M3 and M8 are findings of the same review that the sweep and its accuracy gate cover (issue 16), and rows M5 to M7 and M9 are those that the table current source covers (issue 17). Rows P1 and P2 are findings of the review of the OpenSTA peer, paths, playback and the next release, which the OpenSTA peer covers (issue 23), row P3 is the finding of the same review that the library file and the Yosys mapping cover (issue 24), row P4 is the one that the whole timed paths cover (issue 25), with row D8, a defect of OpenSTA's SDF that they found, and row P5 is the one that the playback covers (issue 26), with row D9, a weakness of the table current source's solve that the playback found. Rows G1 and G2 are the findings of a mapped design timed against ngspice, which the repair of the timing groups and the input capacitance covers (issue 31). Row G3 is the finding of short timed paths into a few pins (issue 42), and row G4 that of slow drivers into many pins, which the delay matching over three drivers and one to 16 copies covers in part (issue 46). Rows X1 and X4 are findings of the review of crosstalk, whose groundwork covers them (issue 32); the rest of X1 comes with the coupled solve. The whole paths also close the path part of row P2. A row is fixed when its fix is in the code and the test or run that covers it is part of ``make check``. Parts that are not built yet stand on the pending list. Issue numbers refer to the project's issue list, in which issue 3 is the MVTM solve, issue 5 the sweep as first planned and issue 16 the sweep that replaced it.
+The design review of the architecture found seven faults (rows 1 to 7), a second review added three cases (rows S1 to S3), and the review of the change to one ngspice session per cell found six faults (rows R1 to R6). Rows D1 and D2 are faults found while the MVTM solve, the ngspice reference and the drive command were built, and rows D3 to D5 while the remaining cells were characterised (issue 4). Rows D6 and D7 are defects found by running the written library as a user would, and rows M2 and M4 are two findings of the review of the driver methods and the load range. All four are fixed by the load range work (issue 15). Rows M1, M3 and M8 are findings of the same review that the sweep and its accuracy gate cover (issue 16), and rows M5 to M7 and M9 are those that the table current source covers (issue 17). Rows P1 and P2 are findings of the review of the OpenSTA peer, paths, playback and the next release, which the OpenSTA peer covers (issue 23), row P3 is the finding of the same review that the library file and the Yosys mapping cover (issue 24), row P4 is the one that the whole timed paths cover (issue 25), with row D8, a defect of OpenSTA's SDF that they found, and row P5 is the one that the playback covers (issue 26), with row D9, a weakness of the table current source's solve that the playback found. Rows G1 and G2 are the findings of a mapped design timed against ngspice, which the repair of the timing groups and the input capacitance covers (issue 31). Row G3 is the finding of short timed paths into a few pins (issue 42), and row G4 that of slow drivers into many pins, which the delay matching over three drivers and one to 16 copies covers in part (issue 46). Row G5 is the finding that those runs start from rest (issue 49). Rows X1 and X4 are findings of the review of crosstalk, whose groundwork covers them (issue 32); the rest of X1 comes with the coupled solve. The whole paths also close the path part of row P2. A row is fixed when its fix is in the code and the test or run that covers it is part of ``make check``. Parts that are not built yet stand on the pending list. Issue numbers refer to the project's issue list, in which issue 3 is the MVTM solve, issue 5 the sweep as first planned and issue 16 the sweep that replaced it.
 
 .. list-table::
    :header-rows: 1
@@ -252,6 +252,12 @@ The design review of the architecture found seven faults (rows 1 to 7), a second
      - high
      - Three drivers into 1 to 16 copies; four sky130 pin edges still miss (pending).
      - ``tests/test_pin_match.py``, ``make paths``
+     - open
+   * - G5
+     - The matching and path runs start at rest; sky130 xor2_1 B pins with A = 0 that switched before draw more, so their early error is larger than listed.
+     - medium
+     - Listed as figures for pins at rest.
+     - the guide, signoff/pending
      - open
    * - P5
      - The playback as first planned drives the RC network with the computed near-end waveform through an ideal PWL source. The far end comes out at 296.98 ps whether Cn is 20 fF or 2000 fF, so the check repeats the RC solver's test and cannot see a Cd,p error or the wrong-interval fault.

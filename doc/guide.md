@@ -193,10 +193,10 @@ These misses fail whole paths in `make paths`, which reports them beside the gat
 | `sky130A_fanout_mixed` | falling input at 5 ps | 41.80 ps | 37.50 ps | +11.47 % |
 | `sky130A_fanout_nand2_inv8` | falling input at 20 ps | 276.03 ps | 309.29 ps | −10.75 % |
 | `sky130A_fanout_nand2_inv16` | falling input at 20 ps | 527.97 ps | 610.33 ps | −13.49 % |
-| `sky130A_fanout_nand2_xor16` | falling input at 5 ps | 435.21 ps | 504.46 ps | −13.73 % |
+| `sky130A_fanout_nand2_xor16` | falling input at 5 ps, pins at rest, fails by more after an earlier edge | 435.21 ps | 504.46 ps | −13.73 % |
 | `sky130A_fanout_inv16` | falling input at 20 ps | 273.11 ps | 306.25 ps | −10.82 % |
 
-On these fanouts OpenSTA is up to 13.7 % late behind a fast inv_2 into one sky130 pin, and up to 13.7 % early behind a slow nand2_1 into eight or 16 pins, so setup checks on such nets are optimistic by that much. Every ihp-sg13g2 path holds the gate.
+The matching and the path runs start from the DC state, so these figures are for load pins at rest. An xor2_1 B pin with A = 0 that has switched before draws more, and a path into such pins then fails by more than these tables give. On these fanouts OpenSTA is up to 15.7 % late behind a fast inv_2, and up to 15.7 % early from rest behind a slow driver into 16 pins, more after an earlier edge, so setup checks on such nets can be optimistic by more than that. Every ihp-sg13g2 path holds the gate.
 
 Each input runs its delay matching in an ngspice session of its own, one `tran` per edge and ramp with every driver's and side state's copies in it, each setting the whole circuit state, so the value does not depend on the order of the runs. A group of N copies is one copy and a current-controlled source that draws its input current N − 1 more times from the net, since identical copies on one net with the same side inputs and open outputs draw identical currents. Each run ends by ngspice's `autostop` once every driven node has crossed the middle of the swing, and its largest step is 2 ps or a 250th of the ramp, whichever is larger. A driver whose sense is wrong, a lumped crossing that does not rise with the capacitance, or a balance outside 0.4 to 1.6 times the charge-based value stops the cell with an error that names it. A run that fails stops the cell with its deck kept under `build/failed/<kit>/`. `tests/test_pin_match.py` runs the worst situation of each way of each edge of sky130 inv_2 A again with that many real copies of the cell, and each error must lie within 1 % of the delay of the stored one. The report of `make characterise` gives the charge-based and the written values of every input with the worst situation either way of each edge. The matching took 24 s (sky130 inv_2) to 194 s (IHP mux2_1) of ngspice CPU per cell in `make characterise` at f5bd3f6 with 8 workers, and 517 s for the eight CI cells of both kits.
 
