@@ -4,6 +4,8 @@ import json
 import sys
 from pathlib import Path
 
+from numthreshwave import report
+
 HERE = Path(__file__).parent
 ROOT = HERE.parents[1]
 
@@ -23,8 +25,16 @@ def band(entry, keep):
                 currents=[entry["currents"][index] for index in keep])
 
 
+def worst_matched(pins):
+    """Keeps of each input's matched situations the worst either way of each edge, which the report gives."""
+    return {name: dict(pin, matched=[row for edge in ("rise", "fall")
+                                     for row in report.worst_situations(pin["matched"], edge)])
+            if pin["direction"] == "input" else pin for name, pin in pins.items()}
+
+
 def trim(document, pins, name, slew):
-    """Keeps one arc and the two axis slews around a slew; every value is copied from the table file unchanged."""
+    """Keeps one arc, the two axis slews around a slew and each input's worst matched situations; every value is
+    copied from the table file unchanged."""
     [pair] = [pair for pair in document["pairs"] if (pair["input"], pair["output"]) == pins]
     [arc] = [arc for arc in pair["arcs"] if arc_name(pair, arc) == name]
     above = next((index for index, value in enumerate(pair["slews"]) if value > slew), None)
@@ -34,8 +44,9 @@ def trim(document, pins, name, slew):
     arc = dict(arc, crossings=[arc["crossings"][index] for index in keep],
                energy=[arc["energy"][index] for index in keep], starting_band=band(arc["starting_band"], keep))
     pair = dict(pair, slews=[pair["slews"][index] for index in keep], arcs=[arc], history=[])
-    return dict(document, pairs=[pair],
-                generator=f"tests/cases/current_tables.py from {document['generator']}; one arc and two slews")
+    return dict(document, pairs=[pair], pins=worst_matched(document["pins"]),
+                generator=f"tests/cases/current_tables.py from {document['generator']}; one arc and two slews, "
+                          f"and the worst matched situations")
 
 
 def main(argv=None):

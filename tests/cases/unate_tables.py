@@ -4,6 +4,8 @@ import json
 import sys
 from pathlib import Path
 
+from current_tables import band, worst_matched
+
 HERE = Path(__file__).parent
 ROOT = HERE.parents[1]
 
@@ -22,14 +24,9 @@ def around(axis, value, where):
     return [above - 1, above]
 
 
-def band(entry, keep):
-    """Keeps the starting band's rows of the kept slews."""
-    return dict(entry, slews=[entry["slews"][index] for index in keep], times=[entry["times"][index] for index in keep],
-                currents=[entry["currents"][index] for index in keep])
-
-
 def trim(document, pins):
-    """Keeps one pin pair at two slews and two loads; every value is copied from the table file unchanged."""
+    """Keeps one pin pair at two slews and two loads and each input's worst matched situations; every value is
+    copied from the table file unchanged."""
     [pair] = [pair for pair in document["pairs"] if (pair["input"], pair["output"]) == pins]
     slews = around(pair["slews"], SLEW, f"{document['cell']} slews")
     loads = around(pair["loads"], LOAD, f"{document['cell']} loads")
@@ -38,9 +35,9 @@ def trim(document, pins):
                  starting_band=band(arc["starting_band"], slews)) for arc in pair["arcs"]]
     pair = dict(pair, slews=[pair["slews"][i] for i in slews], loads=[pair["loads"][j] for j in loads], arcs=arcs,
                 history=[])
-    return dict(document, pairs=[pair],
+    return dict(document, pairs=[pair], pins=worst_matched(document["pins"]),
                 generator=f"tests/cases/unate_tables.py from {document['generator']}; one pin pair, two slews "
-                          f"and two loads")
+                          f"and two loads, and the worst matched situations")
 
 
 def main(argv=None):
